@@ -1,0 +1,41 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/murline.toml
+PYTHON ?= python3
+
+.PHONY: all netlists loop test pytest signoff install clean
+
+all: netlists
+
+# install the Python packages
+install:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+netlists: $(NETLISTS)
+
+# netlist a leaf cell
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -o build/netlist $< >/dev/null
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<"; exit 1; }
+
+# whole transistor loop at the typical corner
+loop: install netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+pytest: install
+	$(PYTHON) -m pytest -q tests
+
+# pending rows, then the whole sign-off
+signoff: netlists
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,213 @@
+"""Whole-loop bench."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
+from benches import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["bias", "div2", "vcdl", "pfd", "cp", "phases", "div32"]
+LEAVES = ["in_buf", "lvl_up"]
+REFERENCE_HZ = 2e9
+LOCK_WINDOW = (0.9, 1.7)
+
+# Preset codes and start voltage at each corner, chosen from the line bench so that the loop starts
+# about 30 ps away from lock with vctrl settling inside the acquisition window.
+PRESETS = {
+    "tt": {"band": 3, "trim": 7, "vctrl0": 1.25},
+    "ss_hot": {"band": 0, "trim": 7, "vctrl0": 1.40},
+    "ss_cold": {"band": 2, "trim": 7, "vctrl0": 1.15},
+    "ff_cold": {"band": 5, "trim": 7, "vctrl0": 1.23},
+}
+
+# Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
+# other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window.
+SETTLED_EDGES = 10
+LOCK_SPREAD_PS = 2.0
+LOCK_ERROR_PS = 10.0
+
+
+def top_level(standins, folder):
+    text = (ROOT / "spice/murline.spice").read_text()
+
+    # join continuation lines, then rename the stood-in instances' subcircuits
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    lines = []
+    for line in logical:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in standins:
+            words[-1] = "standin_" + words[-1]
+            line = " ".join(words)
+        lines.append(line)
+    path = Path(folder) / "murline.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlists(cells, standins, folder):
+    files = [Path(cells)]
+    if standins:
+        files.append(ROOT / "model/standins/common.spice")
+    for block in LEVELS + LEAVES:
+        if block in standins:
+            files.append(ROOT / f"model/standins/{block}.spice")
+        elif block in LEVELS:
+            files.append(ROOT / f"spice/{block}.spice")
+    files.append(top_level(standins, folder))
+    return files
+
+
+WARM_UP = 300e-9
+WARM_STEP = 50e-12
+NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def warm_up(header, files, folder, params):
+    """Power the deck up from zero with the clock stopped, and return its state as initial conditions."""
+    deck = (ROOT / "benches/loop.sp").read_text()
+    held = {"x1.vctrl"}
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("v"):
+            held.update(words[1:3])
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    text = deck.replace(".tran {tstep} {tstop} 0 {tstep}",
+                        f".save v(x1.vbg)\n.tran 5p {WARM_UP} 0 {WARM_STEP} uic")
+
+    # use gear here, because trap rings on this stiff static circuit at large steps, and leave
+    # vctrl free, because a charged loop capacitor on unpowered switches stops ngspice at ss_hot
+    text = text.replace(".options method=trap", ".options method=gear")
+    text = text.replace(".ic v(x1.vctrl)={vctrl0}", "")
+    text = text.replace(control, ".control\nrun\nwrnodev warm.ic\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "warm.sp"
+    path.write_text(text)
+    spicerun.run(path, header, files, folder, dict(params, ramp=1, tclock=1), log_name="warm.log")
+    lines = []
+    for line in (folder / "warm.ic").read_text().splitlines():
+        match = NODE.match(line)
+        if match and match.group(1).lower() not in held:
+            lines.append(f".ic v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise spicerun.RunError(f"the warm-up wrote no node voltages; see {folder}")
+    seeds = folder / "state.spice"
+    seeds.write_text("\n".join(lines) + "\n")
+    return seeds, len(lines)
+
+
+def phase_figures(data, vddl, period):
+    ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"], edge="rise")
+    fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"], edge="rise")
+    errors = measure.phase_errors(ref, fb, period)
+    if len(errors) < 2 * SETTLED_EDGES:
+        raise ValueError(f"only {len(errors)} feedback edges, too few to judge lock")
+    window = errors[-SETTLED_EDGES:]
+    signed, magnitude = measure.static_phase_error(errors, len(errors) - SETTLED_EDGES)
+    spread = float(np.max(window) - np.min(window))
+    return fb, errors, signed, magnitude, spread
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
+    parser.add_argument("--tstop", type=float, default=30e-9)
+    parser.add_argument("--trelease", type=float, default=3e-9)
+    args = parser.parse_args(argv)
+    if not all([args.corner, args.header, args.cells, args.dir]):
+        parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or options)")
+    if args.corner not in PRESETS:
+        parser.error(f"no preset codes for corner {args.corner}")
+    standins = [name for name in args.standin.split(",") if name]
+    unknown = set(standins) - set(LEVELS + LEAVES)
+    if unknown:
+        parser.error(f"no stand-in for {', '.join(sorted(unknown))}")
+    if standins and "SIGNOFF_DIR" in os.environ and os.environ["SIGNOFF_DIR"] == args.dir:
+        parser.error("stand-ins are for design work, never inside a sign-off run")
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
+    vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
+    preset = PRESETS[args.corner]
+    period = 1 / REFERENCE_HZ
+    params = dict(preset, trelease=args.trelease, tstop=args.tstop, tstep=2.5e-12)
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # run the deck
+    print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
+          f"vctrl from {preset['vctrl0']} V, stand-ins: {', '.join(standins) or 'none'}", flush=True)
+    files = netlists(args.cells, standins, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        seeds, count = warm_up(args.header, files, folder / "warm", params)
+        print(f"loop: warm-up gave the state of {count} nodes", flush=True)
+        spicerun.run(ROOT / "benches/loop.sp", args.header, files + [seeds], folder,
+                     dict(params, ramp=0, tclock=0))
+    except spicerun.RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"loop: ngspice took {cpu:.0f} s of CPU", flush=True)
+
+    # measure
+    names = ["v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
+             "v(ph_p0)", "i(vdd25)", "i(vdd12)"]
+    try:
+        data = measure.read_wrdata(folder / "loop.txt", names)
+        fb, errors, signed, magnitude, spread = phase_figures(data, vddl, period)
+        start = fb[-SETTLED_EDGES]
+        time = data["time"]
+        window = time >= start
+        phase = measure.crossings(time[window], data["v(ph_p0)"][window], vddl / 2, edge="rise")
+        jitter = measure.ripple_jitter(phase, period)
+        power = measure.average_power(time, [(-data["i(vdd25)"], vdd), (-data["i(vdd12)"], vddl)],
+                                      start, time[-1])
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    vctrl_end = float(data["v(x1.vctrl)"][-1])
+    locked = (spread < LOCK_SPREAD_PS * 1e-12 and magnitude < LOCK_ERROR_PS * 1e-12
+              and LOCK_WINDOW[0] < vctrl_end < LOCK_WINDOW[1])
+    settle = measure.settled_index(errors, 1.0, SETTLED_EDGES)
+    released = np.flatnonzero(fb > params["trelease"])
+    if released.size == 0:
+        print("error: no feedback edge after the detector was enabled", file=sys.stderr)
+        return 1
+    start_error = errors[released[0]]
+
+    # report
+    print(f"loop: error at release {start_error * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
+          f"spread of the last {SETTLED_EDGES} edges {spread * 1e12:.2f} ps", flush=True)
+    print(f"locked = {int(locked)}")
+    print(f"spe_ps = {magnitude * 1e12:.3f}")
+    print(f"spe_signed_ps = {signed * 1e12:.3f}")
+    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"vctrl_v = {vctrl_end:.4f}")
+    print(f"start_error_ps = {start_error * 1e12:.2f}")
+    if settle is not None:
+        print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,308 @@
+"""Waveform measurements for the benches."""
+
+import operator
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+HYSTERESIS = 0.02
+PS = 1e-12
+
+
+class StaticPhaseError(NamedTuple):
+    mean: float
+    magnitude: float
+
+
+class Spacing(NamedTuple):
+    errors: np.ndarray
+    worst: float
+    pair: int
+
+
+def _samples(name, values, length=None):
+    array = np.asarray(values, dtype=float)
+    if length is not None and array.ndim == 0:
+        array = np.full(length, float(array))
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} has {array.size} samples, time has {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _time(time):
+    array = _samples("time", time)
+    if array.size < 2:
+        raise ValueError("time needs at least 2 samples")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return array
+
+
+def _edges(name, edges, minimum=1):
+    array = np.asarray(edges, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D array of edge times")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} edges, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite edge times")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} edge times are not strictly increasing")
+    return array
+
+
+def _period(period):
+    value = float(period)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    return value
+
+
+def _nearest(reference, times):
+    upper = np.minimum(np.searchsorted(reference, times), reference.size - 1)
+    lower = np.maximum(upper - 1, 0)
+    closer = np.abs(times - reference[lower]) <= np.abs(times - reference[upper])
+    return np.where(closer, reference[lower], reference[upper])
+
+
+def _last_before(indices, ends):
+    if indices.size == 0:
+        return np.zeros_like(ends)
+    return indices[np.maximum(np.searchsorted(indices, ends) - 1, 0)]
+
+
+def read_wrdata(path, names):
+    """Read the named columns and time from an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"wrdata file {path} does not exist")
+    if isinstance(names, str):
+        names = [names]
+
+    # Split the lines, keeping line numbers for the messages
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = [name.lower() for name in lines[0][1]]
+    if header[0] != "time":
+        raise ValueError(f"{path}: first column is {lines[0][1][0]!r}, expected time "
+                         "(write it with wr_singlescale and wr_vecnames set)")
+
+    # Locate the requested columns
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path}: no column {name} among {' '.join(lines[0][1])}")
+        columns[name] = header.index(name.lower())
+
+    # Convert the rows
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path} has {len(rows)} data rows, at least 2 needed")
+    data = np.empty((len(rows), len(header)))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != len(header):
+            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            data[row] = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path} line {number}: non-numeric field in "
+                             f"{' '.join(fields)!r}") from None
+    bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
+    if bad.size:
+        raise ValueError(f"{path} line {rows[bad[0]][0]}: NaN or infinite value")
+    back = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if back.size:
+        raise ValueError(f"{path} line {rows[back[0] + 1][0]}: time is not increasing")
+
+    result = {"time": data[:, 0]}
+    for name, column in columns.items():
+        result[name] = data[:, column]
+    return result
+
+
+def crossings(time, v_p, v_n, edge="rise", hysteresis=HYSTERESIS):
+    """Times where v_p - v_n crosses zero. v_n can be a scalar threshold."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, got {edge!r}")
+    if not hysteresis > 0:
+        raise ValueError(f"hysteresis must be positive, got {hysteresis}")
+    time = _time(time)
+    difference = _samples("v_p", v_p, time.size) - _samples("v_n", v_n, time.size)
+
+    # Find each swing from one side of the hysteresis band to the other
+    state = np.zeros(time.size, dtype=int)
+    state[difference >= hysteresis] = 1
+    state[difference <= -hysteresis] = -1
+    outside = np.flatnonzero(state)
+    levels = state[outside]
+    change = np.flatnonzero(levels[1:] != levels[:-1]) + 1
+    ends = outside[change]
+    rising = levels[change] > 0
+
+    # Take the last zero crossing before each swing leaves the band
+    positive = difference > 0
+    negative = difference < 0
+    ups = np.flatnonzero(negative[:-1] & ~negative[1:])
+    downs = np.flatnonzero(positive[:-1] & ~positive[1:])
+    starts = np.where(rising, _last_before(ups, ends), _last_before(downs, ends))
+
+    # Interpolate linearly between the two samples around the crossing
+    before = difference[starts]
+    after = difference[starts + 1]
+    times = time[starts] - before * (time[starts + 1] - time[starts]) / (after - before)
+
+    if edge == "rise":
+        times = times[rising]
+    elif edge == "fall":
+        times = times[~rising]
+    if times.size == 0:
+        raise ValueError(f"no {edge} edges: the signal never swings through "
+                         f"+/-{hysteresis} V")
+    return times
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Per feedback edge, t_fb minus the nearest reference edge, wrapped into (-T/2, T/2].
+
+    Positive means the feedback is late.
+    """
+    ref = _edges("ref_edges", ref_edges)
+    fb = _edges("fb_edges", fb_edges)
+    period = _period(period)
+
+    errors = fb - _nearest(ref, fb)
+    return errors - period * np.ceil((errors - period / 2) / period)
+
+
+def static_phase_error(errors, settle_from):
+    """Signed mean of the errors from index settle_from on, and its magnitude."""
+    errors = _samples("errors", errors)
+    if settle_from is None:
+        raise ValueError("the phase error never settled, so it has no static value")
+    try:
+        start = operator.index(settle_from)
+    except TypeError:
+        raise ValueError(f"settle_from must be an integer index, got {settle_from!r}") from None
+    if not 0 <= start < errors.size:
+        raise ValueError(f"settle_from {start} is outside the {errors.size} errors")
+
+    mean = float(np.mean(errors[start:]))
+    return StaticPhaseError(mean, abs(mean))
+
+
+def settled_index(errors, tolerance_ps, hold):
+    """First index from which every error stays within tolerance_ps of the final mean.
+
+    The final mean is taken over the last hold errors, and at least hold errors must
+    follow the index, otherwise the result is None.
+    """
+    errors = _samples("errors", errors)
+
+    # Reject a tolerance given in seconds, which would settle anything at once
+    if not tolerance_ps >= 1e-3:
+        raise ValueError(f"tolerance_ps is in picoseconds and must be at least 0.001, "
+                         f"got {tolerance_ps}")
+    hold = operator.index(hold)
+    if hold < 1:
+        raise ValueError(f"hold must be at least 1, got {hold}")
+    if errors.size < hold:
+        raise ValueError(f"{errors.size} errors, fewer than hold = {hold}")
+
+    final = np.mean(errors[-hold:])
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance_ps * PS)
+    start = int(outside[-1]) + 1 if outside.size else 0
+    return start if errors.size - start >= hold else None
+
+
+def spacing_errors(edges_by_phase, period):
+    """Mean spacing error of each adjacent pair of ph1..ph8, ideally period/8 apart.
+
+    Pair i runs from ph(i+1) to the following phase, so pair 7 is the wrap from ph8 to
+    the next ph1. Returns the eight errors, the worst magnitude and its pair index.
+    """
+    if len(edges_by_phase) != 8:
+        raise ValueError(f"need edges of 8 phases (ph1..ph8), got {len(edges_by_phase)}")
+    phases = [_edges(f"ph{k + 1} edges", edges) for k, edges in enumerate(edges_by_phase)]
+    period = _period(period)
+    step = period / 8
+
+    # Match each edge to the following phase's edge nearest one step later
+    errors = np.empty(8)
+    for pair in range(8):
+        expected = phases[pair] + step
+        following = phases[(pair + 1) % 8]
+        gaps = _nearest(following, expected) - expected
+        matched = np.abs(gaps) < period / 2
+        if not matched.any():
+            raise ValueError(f"no ph{(pair + 1) % 8 + 1} edge within half a period of "
+                             f"a ph{pair + 1} edge plus period/8")
+        errors[pair] = gaps[matched].mean()
+
+    pair = int(np.argmax(np.abs(errors)))
+    return Spacing(errors, float(abs(errors[pair])), pair)
+
+
+def ripple_jitter(edges, period):
+    """Peak-to-peak time-interval error of edges against a straight-line fit."""
+    edges = _edges("edges", edges, minimum=3)
+    period = _period(period)
+
+    # Number the cycles so a missing edge keeps its slot
+    cycles = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(cycles) < 1):
+        raise ValueError("two edges fall in one period (pass one edge polarity and "
+                         "the right period)")
+
+    # Remove the least-squares line
+    cycles -= cycles.mean()
+    offsets = edges - edges.mean()
+    slope = np.dot(cycles, offsets) / np.dot(cycles, cycles)
+    return float(np.ptp(offsets - slope * cycles))
+
+
+def average_power(time, currents_and_voltages, t_start, t_stop):
+    """Mean of the sum of current times voltage over [t_start, t_stop], trapezoidal.
+
+    Each current flows out of its supply's positive terminal, which is minus ngspice's
+    branch current i(vsource). A voltage can be a scalar.
+    """
+    time = _time(time)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"window {t_start}..{t_stop} s is not inside the run "
+                         f"{time[0]}..{time[-1]} s")
+    if len(currents_and_voltages) == 0:
+        raise ValueError("no supplies given")
+
+    # Sum the supplies
+    power = np.zeros(time.size)
+    for number, pair in enumerate(currents_and_voltages):
+        try:
+            current, voltage = pair
+        except (TypeError, ValueError):
+            raise ValueError(f"supply {number} is not a (current, voltage) pair") from None
+        current = np.asarray(current, dtype=float)
+        if current.ndim != 1:
+            raise ValueError(f"supply {number} current must be a 1-D array")
+        power += (_samples(f"supply {number} current", current, time.size)
+                  * _samples(f"supply {number} voltage", voltage, time.size))
+
+    # Integrate with the window ends interpolated
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inside], [t_stop]))
+    values = np.interp(grid, time, power)
+    mean = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (t_stop - t_start))
+
+    # Reject a negative mean, which comes from passing ngspice's branch currents unnegated
+    if mean < 0:
+        raise ValueError(f"mean power {mean} W is negative, so pass each current as it "
+                         "flows out of the supply (-i(vsource))")
+    return mean

@@ -1,0 +1,54 @@
+"""Lock transient plot."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches import measure  # noqa: E402
+
+PERIOD = 0.5e-9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveforms", help="loop.txt written by the loop bench")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--title", default="Lock transient, typical corner, schematic")
+    args = parser.parse_args(argv)
+
+    # read the loop bench waveforms
+    names = ["v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)"]
+    try:
+        data = measure.read_wrdata(args.waveforms, names)
+        ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"])
+        fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"])
+        errors = measure.phase_errors(ref, fb, PERIOD)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # draw phase error and vctrl
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top.plot(fb * 1e9, errors * 1e12, ".-", markersize=3)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("t(tap8) - t(tap0) - T (ps)")
+    top.set_title(args.title, fontsize=10)
+    bottom.plot(data["time"] * 1e9, data["v(x1.vctrl)"])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.output)
+    print(f"plot: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
