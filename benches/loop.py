@@ -19,13 +19,13 @@ LEAVES = ["in_buf", "lvl_up"]
 REFERENCE_HZ = 2e9
 LOCK_WINDOW = (0.9, 1.7)
 
-# Preset codes and start voltage at each corner, chosen from the line bench so that the loop starts
-# about 30 ps away from lock with vctrl settling inside the acquisition window.
+# Preset codes at each corner, chosen from the line bench so that vctrl settles inside the
+# acquisition window and the delay at the preset voltage stays inside T/2 to 3T/2.
 PRESETS = {
-    "tt": {"band": 3, "trim": 7, "vctrl0": 1.25},
-    "ss_hot": {"band": 0, "trim": 7, "vctrl0": 1.40},
-    "ss_cold": {"band": 2, "trim": 7, "vctrl0": 1.15},
-    "ff_cold": {"band": 5, "trim": 7, "vctrl0": 1.23},
+    "tt": {"band": 3, "trim": 7},
+    "ss_hot": {"band": 0, "trim": 7},
+    "ss_cold": {"band": 2, "trim": 7},
+    "ff_cold": {"band": 5, "trim": 7},
 }
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
@@ -72,13 +72,18 @@ def netlists(cells, standins, folder):
 
 WARM_UP = 300e-9
 WARM_STEP = 50e-12
+WARM_CLOCK = 5e-9
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def warm_up(header, files, folder, params):
-    """Power the deck up from zero with the clock stopped, and return its state as initial conditions."""
+    """Power the deck up from zero, and return its state as initial conditions.
+
+    The input clock starts a whole number of its periods before the end, so the detector's retiming
+    flop has cleared and the source stands at the phase that the real run starts from.
+    """
     deck = (ROOT / "benches/loop.sp").read_text()
-    held = {"x1.vctrl"}
+    held = set()
     for line in deck.splitlines():
         words = line.lower().split()
         if words and words[0].startswith("v"):
@@ -87,16 +92,16 @@ def warm_up(header, files, folder, params):
     text = deck.replace(".tran {tstep} {tstop} 0 {tstep}",
                         f".save v(x1.vbg)\n.tran 5p {WARM_UP} 0 {WARM_STEP} uic")
 
-    # use gear here, because trap rings on this stiff static circuit at large steps, and leave
-    # vctrl free, because a charged loop capacitor on unpowered switches stops ngspice at ss_hot
-    text = text.replace(".options method=trap", ".options method=gear")
-    text = text.replace(".ic v(x1.vctrl)={vctrl0}", "")
+    # use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
+    # and the default reltol lets the first clock edges into div32 stall the run
+    text = text.replace(".options method=trap", ".options method=gear reltol=1e-4")
     text = text.replace(control, ".control\nrun\nwrnodev warm.ic\n")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "warm.sp"
     path.write_text(text)
-    spicerun.run(path, header, files, folder, dict(params, ramp=1, tclock=1), log_name="warm.log")
+    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - WARM_CLOCK)
+    spicerun.run(path, header, files, folder, warm, log_name="warm.log")
     lines = []
     for line in (folder / "warm.ic").read_text().splitlines():
         match = NODE.match(line)
@@ -152,14 +157,14 @@ def main(argv=None):
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
-          f"vctrl from {preset['vctrl0']} V, stand-ins: {', '.join(standins) or 'none'}", flush=True)
+          f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
     files = netlists(args.cells, standins, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         seeds, count = warm_up(args.header, files, folder / "warm", params)
         print(f"loop: warm-up gave the state of {count} nodes", flush=True)
         spicerun.run(ROOT / "benches/loop.sp", args.header, files + [seeds], folder,
-                     dict(params, ramp=0, tclock=0))
+                     dict(params, ramp=0, hold=0, tclock=0))
     except spicerun.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 murline whole loop at 2 GHz
 * The composer adds the corner header, the cells, the block levels and these parameters:
-* band, trim (codes), vctrl0 (start), trelease (pfd enable), tstop, tstep, and for the warm-up
-* run ramp = 1 (supplies from zero) and tclock (start of the input clock).
+* band, trim (codes), trelease (pfd enable), tstop, tstep, and for the warm-up run ramp = 1
+* (supplies from zero), tclock (start of the input clock) and hold = 1 (preset held throughout).
 
 .param wire=1
 
@@ -25,7 +25,7 @@ vtrim1 trim1 0 {vddl*(floor(trim/2)-2*floor(trim/4))}
 vtrim2 trim2 0 {vddl*(floor(trim/4)-2*floor(trim/8))}
 vtrim3 trim3 0 {vddl*floor(trim/8)}
 vfallback fallback 0 0
-vpreset preset 0 0
+vpreset preset 0 pwl(0 {vddl} {max(trelease-1.5e-9,0)+hold} {vddl} {max(trelease-1.4e-9,0)+hold} 0)
 vpfd_en pfd_en 0 pwl(0 0 {trelease} 0 {trelease+100p} {vddl})
 
 * macro
@@ -67,10 +67,9 @@ xs6 sb6 ph_s6 vdd12 0 sg13g2_inv_1
 xs7 sb7 ph_s7 vdd12 0 sg13g2_inv_1
 xs8 sb8 ph_s8 vdd12 0 sg13g2_inv_1
 
-* Start with vctrl away from lock. ngspice finds no operating point for the whole deck from
-* scratch, so the composer first powers it up from zero with the clock stopped and adds the
-* settled state as initial conditions, which leaves only the devices' inner nodes to solve.
-.ic v(x1.vctrl)={vctrl0}
+* Start from the preset voltage, away from lock. ngspice finds no operating point for the whole
+* deck from scratch, so the composer first powers it up from zero with vctrl preset and the clock
+* started late, and adds that settled state as initial conditions.
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -65,7 +65,9 @@ so, and the matching item stands in ``signoff/pending``.
      - serious
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
-     - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner; the README records it.
+     - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records
+       it. The deck holds band and trim at preset codes and starts from the preset voltage. The
+       register writes through the logic are not built yet.
    * - DR-08
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
@@ -138,7 +140,7 @@ so, and the matching item stands in ``signoff/pending``.
      - A band acquired at -40 C leaves the lock window at 125 C because the V-to-I input drop
        drifts.
      - serious
-     - dl_vi cancels its input device's drop.
+     - dl_vi holds vctrl across its rppd with an amplifier, so no device drop adds to vctrl.
      - Not built yet: the line-bench check across temperature.
    * - R2-3
      - A signed static phase error lets a large negative error pass its row and improve the
@@ -150,7 +152,8 @@ so, and the matching item stands in ``signoff/pending``.
      - A ten-cycle run started in lock shows only part of the static phase error.
      - moderate
      - The loop deck settles whole at every corner, so the ten-cycle form is not used.
-     - ``loop`` bench at every corner.
+     - ``loop`` bench at every corner, which starts 60 to 110 ps from lock and runs until the last
+       ten phase errors agree within 2 ps.
    * - R2-5
      - Pump mismatch grows towards the window's ends, while the loop deck measures at one vctrl.
      - moderate

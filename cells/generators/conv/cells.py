@@ -25,8 +25,10 @@ def cml2cmos():
                 "63 fF: bypass, 10x the gate load", w="6.5e-6", l="6.5e-6")
         s.place("lv_nmos", f"Ms{side}", 1300, row, {"d": f"lv_{side}", "g": "sg", "s": "vss", "b": "vss"},
                 "4 fingers of the replica master", w="4u", l="1u", ng=4)
-    s.place("npn", "Qr", 0, 400, {"c": "vdd25", "b": "vdd25", "e": "ef_r", "s": "vss"},
+    s.place("npn", "Qr", 0, 400, {"c": "vdd25", "b": "b_r", "e": "ef_r", "s": "vss"},
             "one npn at 1/4 current: same VBE")
+    s.place("rppd", "Rrb", -200, 400, {"p": "vdd25", "m": "b_r"},
+            "R 200: a base tied straight to the rail diverges in ngspice", w="1e-6", l="0.8e-6")
     s.place("rppd", "Rr", 200, 400, {"p": "ef_r", "m": "sg"},
             "R 45k: 4 Rs plus 18k of lift above the master", w="0.5e-6", l=Z["rr"])
     s.place("lv_nmos", "Mr", 400, 400, {"d": "sg", "g": "sg", "s": "vss", "b": "vss"},

@@ -45,7 +45,8 @@ def core():
     c.mos("n", "MRT", "cur", "ibias", "vss", "vss", 5, 1, 1, "50 uA")
     c.npn("QR1", "vdd25", "cur", "gur")
     c.mos("n", "MRF1", "gur", "ibias", "vss", "vss", 5, 1, 1)
-    c.npn("QR2", "vdd25", "vdd25", "er2")
+    c.npn("QR2", "vdd25", "br2", "er2")
+    c.res("RRB", "vdd25", "br2", 1, 0.8, "200 ohm: a base tied straight to the rail diverges in ngspice")
     c.res("RR2", "er2", "gdr", 1, p("rg_l", 3.8), "1k: matches the follower VBE at 6x the current")
     c.mos("n", "MRF2", "gdr", "ibias", "vss", "vss", 5, 1, 1)
 
