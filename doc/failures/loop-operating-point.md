@@ -15,4 +15,5 @@ retiming flop in an arbitrary state, so DN stayed asserted when the real run beg
 The loop bench now powers the deck up from zero with large time steps, vctrl preset and the input
 clock started only for the last 5 ns (a whole number of input periods). That state becomes the
 initial conditions of the real run, whose operating point then only solves the devices' inner
-nodes. The real run holds the preset until 1.5 ns before the detector is enabled.
+nodes. The warm-up uses gear with a reltol of 1e-4. The real run holds the preset until 1.5 ns before
+the detector is enabled.
