@@ -31,15 +31,40 @@ built yet (see `signoff/pending`).
 
 RESULTS_TABLE
 
-The loop bench runs in two steps. A warm-up powers the macro up from zero with the input clock
-stopped, and its settled state starts the real run, in which the detector is enabled after 3 ns with
-vctrl set away from lock. Lock is declared when the last ten phase errors lie within 2 ps of each
+The loop bench runs in two steps. A warm-up powers the macro up from zero with vctrl preset and
+the input clock started only for its last 5 ns, and its settled state starts the real run. The
+real run holds band and trim at the corner's preset codes, releases the preset (vctrl at vpre,
+1.8 V, where the line runs fast) 1.5 ns before the detector is enabled at 3 ns, and runs to
+30 ns. Lock is declared when the last ten phase errors lie within 2 ps of each
 other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to 1.7 V). `spe_ps` is
 the magnitude of the mean phase error over those ten cycles (`spe_signed_ps` keeps the sign,
 positive when the feedback is late), `dj_pp_ps` is the peak-to-peak time-interval error of the
 phase output on port 0 over the same window, and `power_mw` is the mean power of both rails there.
 
 ![Lock transient](doc/plots/lock_tt.png)
+
+### Block benches
+
+Each block has a deck in `benches/blocks/`, run with `signoff sim signoff/murline.toml BENCH
+--corner tt` on the schematic. These decks are not part of `signoff run`, because no locked row
+reads them, so their figures are not judged there.
+
+| Bench | Figures at the typical corner (schematic) |
+|---|---|
+| in_buf | 308 mV swing at 4.4 GHz, 2.00 mA |
+| div2 | divides 3.2 and 4.4 GHz correctly at all four corners, 50.0% duty, 308 mV swing, 2.91 mA |
+| vcdl | eight-stage delay 390 ps (band 0) to 718 ps (band 7) at vctrl 1.30 V, 1.21 to 1.26 tuning over 1.05 to 1.55 V, line gain about -200 ps/V at 2 GHz, 8.9 mA at 1.30 V |
+| pfd | reset time 65.5 ps (57 to 77 ps over the corners), UP minus DN gain 1.07, 4.0 mA |
+| cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, thresholds 0.918, 1.068, 1.567 and 1.717 V rising, charge per cycle -0.06 fC with the amplifier on and -1.30 fC in fallback at 1.55 V, 3.69 mA |
+| phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine |
+| div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
+| bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs |
+
+Known shortfalls of the first cut: the pump draws 3.7 mA against its 1.3 mA budget, its net
+charge per cycle drifts to +1.5 to +2.5 fC at ss_cold, the converters' delay spread under mismatch
+is 4 to 5 ps a pair against 0.8 ps budgeted, the sampler flops misread the guard at ss_cold with a
+2.2 GHz input, the vcdl bench does not converge at ss_hot for vctrl at or below 1.1 V, bands 6 and 7
+tune 1.21 against 1.22, and div32 is one CML divider and four kit flops rather than two and three.
 
 ## Tools
 
@@ -65,7 +90,8 @@ that failed stands in `signoff/pending`.
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | SPICE levels above the leaves and the top level `murline.spice` |
 | benches/ | the loop bench, block benches in `benches/blocks/`, and the measurements |
-| model/standins/ | behavioural stand-ins of every block, used to close the loop before the transistors, kept for the model's fits |
+| cells/generators/ | the scripts that write the schematics and symbols of the vcdl, cp, pfd, cml2cmos and lvl_up cells (`tests/test_generators.py` checks that they still write the committed files) |
+| model/standins/ | behavioural stand-ins of every block, used to close the loop before the transistors, kept for the model's fits (`benches/loop.py --standin`) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, design failure notes, plots |
 | tests/ | pytest tests of the measurements, with their cases in `tests/cases/` |
