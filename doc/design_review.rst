@@ -52,7 +52,8 @@ so, and the matching item stands in ``signoff/pending``.
      - A separate small guard inverter in every converter, and nine sampler flops beside the
        converters.
      - Built in ``cml2cmos`` and ``phases``. The loop bench carries the guard and sampler loads. The
-       spacing bench is not built yet.
+       spacing bench is not built yet. The ``phases`` bench shows the samplers misreading the guard
+       at ss_cold with a 2.2 GHz input, which is still open.
    * - DR-06
      - Every npn13G2 instance has a 10% area error whatever its size, which gives 7.5 to 10 ps of
        spacing error with single-instance pairs.
@@ -66,8 +67,9 @@ so, and the matching item stands in ``signoff/pending``.
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
      - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records
-       it. The deck holds band and trim at preset codes and starts from the preset voltage. The
-       register writes through the logic are not built yet.
+       it (23 to 26 minutes a corner, over the 15 planned). The deck holds band and trim at preset
+       codes and starts from the preset voltage. The register writes through the logic are not
+       built yet.
    * - DR-08
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
@@ -152,8 +154,8 @@ so, and the matching item stands in ``signoff/pending``.
      - A ten-cycle run started in lock shows only part of the static phase error.
      - moderate
      - The loop deck settles whole at every corner, so the ten-cycle form is not used.
-     - ``loop`` bench at every corner, which starts 60 to 110 ps from lock and runs until the last
-       ten phase errors agree within 2 ps.
+     - ``loop`` bench at every corner, which starts from the preset voltage and judges lock on the
+       last ten phase errors. The first transistor loop does not lock yet, so the row stands open.
    * - R2-5
      - Pump mismatch grows towards the window's ends, while the loop deck measures at one vctrl.
      - moderate

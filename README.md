@@ -29,7 +29,24 @@ levels above them), run by `signoff run signoff/murline.toml` at the corner name
 or extracted yet, and the model, the logic and the line, spacing, noise and supply benches are not
 built yet (see `signoff/pending`).
 
-RESULTS_TABLE
+The first transistor loop does not lock yet at any corner. The table gives what the loop bench
+printed in `signoff run signoff/murline.toml` on this tree (schematic, every block on transistors).
+
+| Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| locked | 0 | 0 | no value | 0 | 1 |
+| spe_ps | 141.5 | 122.7 | no value | 25.8 | 5 |
+| dj_pp_ps | 0.44 | 1.56 | no value | 0.25 | 2 |
+| power_mw (both rails) | 62.7 | 53.6 | no value | 88.1 | 75 at tt |
+| vctrl at the end (V) | 0.12 | 1.78 | no value | 1.93 | 0.9 to 1.7 |
+| CPU time of the bench (s, one thread) | 1535 | 1513 | 1388 | 1567 | 900 planned |
+
+At ss_cold the feedback taps never switch after the detector is enabled, and the bench stops
+with no edges. At tt vctrl first rises towards 1.7 V after the preset is released, then falls to
+the bottom rail while the feedback is late by 130 to 250 ps (see the plot). The power row is met at
+tt. The other figures come from an unlocked loop and are not met. Each unmet row stands in
+`signoff/pending` with its reason. The CPU time of each corner (warm-up, operating point and 30
+ns of transient, with four corners side by side) is over the 15 minutes planned for the loop deck.
 
 The loop bench runs in two steps. A warm-up powers the macro up from zero with vctrl preset and
 the input clock started only for its last 5 ns, and its settled state starts the real run. The
