@@ -15,7 +15,10 @@ Not found yet. The start at half a period means that the line inside the macro i
 than in its own bench, so the detector starts at the edge of its pairing range. The points to
 check next are the load of the real converters on every stage output against the copy load of the
 vcdl bench, the pump's sign with the detector's real output levels, and the line's gain below
-the lock window, where dl_vi leaves its range.
+the lock window, where dl_vi leaves its range. A reading of the loop bench also found that the
+warm-up keeps the real run's detector enable time (3 ns), so the detector is enabled through most
+of the warm-up while the clock is stopped and the preset holds vctrl. The warm-up should hold
+pfd_en low as it holds the preset. That has not been changed or rerun yet.
 
 ## Fix
 
