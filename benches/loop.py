@@ -19,14 +19,16 @@ LEAVES = ["in_buf", "lvl_up"]
 REFERENCE_HZ = 2e9
 LOCK_WINDOW = (0.9, 1.7)
 
-# Preset codes at each corner, chosen from the line bench so that vctrl settles inside the
-# acquisition window and the delay at the preset voltage stays inside T/2 to 3T/2.
+# Preset codes at each corner, and the vctrl that the real run starts from, chosen from the vcdl
+# bench so that the line starts about 30 ps short of one period and locks inside the acquisition
+# window. The trim brings the gain per cycle near 0.12 at every corner.
 PRESETS = {
-    "tt": {"band": 3, "trim": 7},
-    "ss_hot": {"band": 0, "trim": 7},
-    "ss_cold": {"band": 2, "trim": 7},
-    "ff_cold": {"band": 5, "trim": 7},
+    "tt": {"band": 3, "trim": 7, "vstart": 1.41},
+    "ss_hot": {"band": 0, "trim": 9, "vstart": 1.33},
+    "ss_cold": {"band": 3, "trim": 11, "vstart": 1.64},
+    "ff_cold": {"band": 6, "trim": 5, "vstart": 1.59},
 }
+START_NODES = ("x1.vctrl", "x1.xcp.xcloop.1", "x1.xcp.dump", "x1.xcp.xcore.xcd.1")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
 # other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window.
@@ -71,59 +73,114 @@ def netlists(cells, standins, folder):
 
 
 WARM_UP = 300e-9
-WARM_STEP = 50e-12
+WARM_STEPS = (70e-12, 40e-12)
 WARM_CLOCK = 5e-9
+WARM_FLOAT = 2e-9
+WARM_DRIFT = 2e-3
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
-def warm_up(header, files, folder, params):
+def loop_deck(standins):
+    """Text of the loop deck.
+
+    KLU cannot take an initial condition on a node that only behavioural sources touch, so the
+    stand-in runs keep the default solver.
+    """
+    deck = (ROOT / "benches/loop.sp").read_text()
+    if standins:
+        deck = deck.replace(".options method=trap klu", ".options method=trap")
+    return deck
+
+
+def warm_up(header, files, folder, params, deck):
     """Power the deck up from zero, and return its state as initial conditions.
 
     The input clock starts a whole number of its periods before the end, so the detector's retiming
-    flop has cleared and the source stands at the phase that the real run starts from.
+    flop has cleared and the source stands at the phase that the real run starts from. The preset
+    lets go of vctrl shortly before the end, so the real run starts with its switch off.
     """
-    deck = (ROOT / "benches/loop.sp").read_text()
     held = set()
     for line in deck.splitlines():
         words = line.lower().split()
         if words and words[0].startswith("v"):
             held.update(words[1:3])
     control = deck[deck.index(".control"):deck.index(".endc")]
-    text = deck.replace(".tran {tstep} {tstop} 0 {tstep}",
-                        f".save v(x1.vbg)\n.tran 5p {WARM_UP} 0 {WARM_STEP} uic")
-
-    # use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
-    # and the default reltol lets the first clock edges into div32 stall the run
-    text = text.replace(".options method=trap", ".options method=gear reltol=1e-4")
-    text = text.replace(control, ".control\nrun\nwrnodev warm.ic\n")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "warm.sp"
-    path.write_text(text)
-    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - WARM_CLOCK)
-    spicerun.run(path, header, files, folder, warm, log_name="warm.log")
+    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - WARM_CLOCK, tpreset=WARM_UP - WARM_FLOAT)
+
+    # Use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
+    # and the default reltol lets the first clock edges into div32 stall the run. An npn's
+    # self-heating node can still turn NaN on a long step while the bias starts, so a warm-up that
+    # stops on a time step too small is run once more with shorter steps.
+    for attempt, step in enumerate(WARM_STEPS, start=1):
+        text = deck.replace(".tran {tstep} {tstop} 0 {tstep}",
+                            f".save v(x1.vbg) v(x1.vpre) v(x1.vctrl)\n"
+                            f".tran 5p {WARM_UP} 0 {step} uic")
+        text = text.replace(".options method=trap", ".options method=gear reltol=1e-4")
+        text = text.replace(control, ".control\nset wr_singlescale\nset wr_vecnames\n"
+                                     "set numdgt=12\nrun\n"
+                                     "wrdata warm.txt v(x1.vbg) v(x1.vpre) v(x1.vctrl)\n"
+                                     "wrnodev warm.ic\n")
+        path = folder / "warm.sp"
+        path.write_text(text)
+        try:
+            spicerun.run(path, header, files, folder, warm, log_name=f"warm{attempt}.log")
+            break
+        except spicerun.RunError:
+            log = (folder / f"warm{attempt}.log").read_text()
+            if attempt == len(WARM_STEPS) or "Timestep too small" not in log:
+                raise
+            print(f"loop: warm-up stopped on a time step too small with {step * 1e12:.0f} ps "
+                  f"steps; running it again with {WARM_STEPS[attempt] * 1e12:.0f} ps steps",
+                  flush=True)
+
+    # refuse a state whose bias or preset is still moving before the clock starts
+    data = measure.read_wrdata(folder / "warm.txt", ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"])
+    time = data["time"]
+    for name in ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"]:
+        late = np.interp([WARM_UP - WARM_CLOCK - 20e-9, WARM_UP - WARM_CLOCK], time, data[name])
+        if abs(late[1] - late[0]) > WARM_DRIFT:
+            raise spicerun.RunError(f"{name} still moved {abs(late[1] - late[0]) * 1e3:.1f} mV "
+                                    f"in the last 20 ns of the warm-up; see {folder}")
+
+    # Start vctrl and the dump node away from lock, inner nodes of their cmim included, because
+    # a cmim keeps its charge on the node behind its 55 mohm terminal resistor. The rest of the
+    # control path follows in a nanosecond, before the detector is enabled.
     lines = []
     for line in (folder / "warm.ic").read_text().splitlines():
         match = NODE.match(line)
         if match and match.group(1).lower() not in held:
-            lines.append(f".ic v({match.group(1)})={match.group(2)}")
+            value = params["vstart"] if match.group(1).lower() in START_NODES else match.group(2)
+            lines.append(f".ic v({match.group(1)})={value}")
     if not lines:
         raise spicerun.RunError(f"the warm-up wrote no node voltages; see {folder}")
     seeds = folder / "state.spice"
     seeds.write_text("\n".join(lines) + "\n")
-    return seeds, len(lines)
+    return seeds, len(lines), float(data["v(x1.vctrl)"][-1])
 
 
-def phase_figures(data, vddl, period):
+def phase_figures(data, period):
     ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"], edge="rise")
     fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"], edge="rise")
     errors = measure.phase_errors(ref, fb, period)
     if len(errors) < 2 * SETTLED_EDGES:
         raise ValueError(f"only {len(errors)} feedback edges, too few to judge lock")
+
+    # fail on a swallowed or doubled edge over the judged window
+    measure.check_edge_counts(ref, fb[-SETTLED_EDGES - 1:], period, stop=data["time"][-1])
     window = errors[-SETTLED_EDGES:]
     signed, magnitude = measure.static_phase_error(errors, len(errors) - SETTLED_EDGES)
     spread = float(np.max(window) - np.min(window))
     return fb, errors, signed, magnitude, spread
+
+
+def release_delay(data, start, vddl):
+    """Eight-stage delay of the first edge after start, followed through ph1 to ph8."""
+    time = data["time"]
+    chain = [measure.crossings(time, data[f"v(ph_p{k % 8})"], vddl / 2, edge="rise")
+             for k in range(1, 9)]
+    return measure.chain_delay(chain, start) * 8 / 7
 
 
 def main(argv=None):
@@ -133,8 +190,8 @@ def main(argv=None):
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
-    parser.add_argument("--tstop", type=float, default=30e-9)
-    parser.add_argument("--trelease", type=float, default=3e-9)
+    parser.add_argument("--tstop", type=float, default=24e-9)
+    parser.add_argument("--trelease", type=float, default=1.5e-9)
     args = parser.parse_args(argv)
     if not all([args.corner, args.header, args.cells, args.dir]):
         parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or options)")
@@ -151,19 +208,24 @@ def main(argv=None):
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     preset = PRESETS[args.corner]
     period = 1 / REFERENCE_HZ
-    params = dict(preset, trelease=args.trelease, tstop=args.tstop, tstep=2.5e-12)
+    params = dict(preset, trelease=args.trelease, tstop=args.tstop, tstep=2.5e-12, tpreset=0)
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
+          f"vctrl from {preset['vstart']} V, "
           f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
     files = netlists(args.cells, standins, folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        seeds, count = warm_up(args.header, files, folder / "warm", params)
-        print(f"loop: warm-up gave the state of {count} nodes", flush=True)
-        spicerun.run(ROOT / "benches/loop.sp", args.header, files + [seeds], folder,
+        deck = loop_deck(standins)
+        seeds, count, vctrl_start = warm_up(args.header, files, folder / "warm", params, deck)
+        print(f"loop: warm-up gave the state of {count} nodes, vctrl {vctrl_start:.3f} V",
+              flush=True)
+        (folder / "deck").mkdir(exist_ok=True)
+        (folder / "deck/loop.sp").write_text(deck)
+        spicerun.run(folder / "deck/loop.sp", args.header, files + [seeds], folder,
                      dict(params, ramp=0, hold=0, tclock=0))
     except spicerun.RunError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -174,10 +236,11 @@ def main(argv=None):
 
     # measure
     names = ["v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
-             "v(ph_p0)", "i(vdd25)", "i(vdd12)"]
+             "i(vdd25)", "i(vdd12)"] + [f"v(ph_p{k})" for k in range(8)]
     try:
         data = measure.read_wrdata(folder / "loop.txt", names)
-        fb, errors, signed, magnitude, spread = phase_figures(data, vddl, period)
+        fb, errors, signed, magnitude, spread = phase_figures(data, period)
+        delay = release_delay(data, params["trelease"], vddl)
         start = fb[-SETTLED_EDGES]
         time = data["time"]
         window = time >= start
@@ -208,6 +271,7 @@ def main(argv=None):
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_v = {vctrl_end:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
+    print(f"release_delay_ps = {delay * 1e12:.1f}")
     if settle is not None:
         print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
     print(f"cpu_s = {cpu:.0f}")

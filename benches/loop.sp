@@ -1,13 +1,17 @@
 murline whole loop at 2 GHz
 * The composer adds the corner header, the cells, the block levels and these parameters:
-* band, trim (codes), trelease (pfd enable), tstop, tstep, and for the warm-up run ramp = 1
-* (supplies from zero), tclock (start of the input clock) and hold = 1 (preset held throughout).
+* band, trim (codes), trelease (pfd enable on), tstop, tstep, and for the warm-up run ramp = 1
+* (supplies from zero), tclock (start of the input clock), hold = 1 (detector off throughout) and
+* tpreset (end of the preset, shortly before the state is taken).
 
 .param wire=1
 
 * supplies
 vdd25 vdd25 0 pwl(0 {vdd*(1-ramp)} 1n {vdd})
 vdd12 vdd12 0 pwl(0 {vddl*(1-ramp)} 1n {vddl})
+
+* the serializer and logic loads on their own 1.2 V source, so power_mw counts the macro alone
+vload vload 0 pwl(0 {vddl*(1-ramp)} 1n {vddl})
 
 * 4 GHz input from the LC PLL, 50 ohm a side, 20 ps edges
 .param tin=250p edge=20p
@@ -25,8 +29,8 @@ vtrim1 trim1 0 {vddl*(floor(trim/2)-2*floor(trim/4))}
 vtrim2 trim2 0 {vddl*(floor(trim/4)-2*floor(trim/8))}
 vtrim3 trim3 0 {vddl*floor(trim/8)}
 vfallback fallback 0 0
-vpreset preset 0 pwl(0 {vddl} {max(trelease-1.5e-9,0)+hold} {vddl} {max(trelease-1.4e-9,0)+hold} 0)
-vpfd_en pfd_en 0 pwl(0 0 {trelease} 0 {trelease+100p} {vddl})
+vpreset preset 0 pwl(0 {vddl*hold} {max(tpreset,1p)} {vddl*hold} {max(tpreset,1p)+50p} 0)
+vpfd_en pfd_en 0 pwl(0 0 {trelease} 0 {trelease+50p} {vddl*(1-hold)})
 
 * macro
 x1 ckin_p ckin_n ph_p0 ph_n0 ph_p1 ph_n1 ph_p2 ph_n2 ph_p3 ph_n3 ph_p4 ph_n4 ph_p5 ph_n5
@@ -35,47 +39,48 @@ x1 ckin_p ckin_n ph_p0 ph_n0 ph_p1 ph_n1 ph_p2 ph_n2 ph_p3 ph_n3 ph_p4 ph_n4 ph_
 + vdd25 vdd12 0 murline
 
 * serializer flops on every phase output
-xsp0 sq_p0 sqb_p0 ph_p0 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn0 sq_n0 sqb_n0 ph_n0 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp1 sq_p1 sqb_p1 ph_p1 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn1 sq_n1 sqb_n1 ph_n1 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp2 sq_p2 sqb_p2 ph_p2 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn2 sq_n2 sqb_n2 ph_n2 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp3 sq_p3 sqb_p3 ph_p3 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn3 sq_n3 sqb_n3 ph_n3 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp4 sq_p4 sqb_p4 ph_p4 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn4 sq_n4 sqb_n4 ph_n4 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp5 sq_p5 sqb_p5 ph_p5 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn5 sq_n5 sqb_n5 ph_n5 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp6 sq_p6 sqb_p6 ph_p6 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn6 sq_n6 sqb_n6 ph_n6 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsp7 sq_p7 sqb_p7 ph_p7 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xsn7 sq_n7 sqb_n7 ph_n7 vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
+xsp0 sq_p0 sqb_p0 ph_p0 vload vload vload 0 sg13g2_dfrbp_1
+xsn0 sq_n0 sqb_n0 ph_n0 vload vload vload 0 sg13g2_dfrbp_1
+xsp1 sq_p1 sqb_p1 ph_p1 vload vload vload 0 sg13g2_dfrbp_1
+xsn1 sq_n1 sqb_n1 ph_n1 vload vload vload 0 sg13g2_dfrbp_1
+xsp2 sq_p2 sqb_p2 ph_p2 vload vload vload 0 sg13g2_dfrbp_1
+xsn2 sq_n2 sqb_n2 ph_n2 vload vload vload 0 sg13g2_dfrbp_1
+xsp3 sq_p3 sqb_p3 ph_p3 vload vload vload 0 sg13g2_dfrbp_1
+xsn3 sq_n3 sqb_n3 ph_n3 vload vload vload 0 sg13g2_dfrbp_1
+xsp4 sq_p4 sqb_p4 ph_p4 vload vload vload 0 sg13g2_dfrbp_1
+xsn4 sq_n4 sqb_n4 ph_n4 vload vload vload 0 sg13g2_dfrbp_1
+xsp5 sq_p5 sqb_p5 ph_p5 vload vload vload 0 sg13g2_dfrbp_1
+xsn5 sq_n5 sqb_n5 ph_n5 vload vload vload 0 sg13g2_dfrbp_1
+xsp6 sq_p6 sqb_p6 ph_p6 vload vload vload 0 sg13g2_dfrbp_1
+xsn6 sq_n6 sqb_n6 ph_n6 vload vload vload 0 sg13g2_dfrbp_1
+xsp7 sq_p7 sqb_p7 ph_p7 vload vload vload 0 sg13g2_dfrbp_1
+xsn7 sq_n7 sqb_n7 ph_n7 vload vload vload 0 sg13g2_dfrbp_1
 
 * logic inputs: clock, window and guard synchronisers
-xlogic_clk lq lqb clk_logic vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
-xvc0 vcb0 vc0 vdd12 0 sg13g2_inv_1
-xvc1 vcb1 vc1 vdd12 0 sg13g2_inv_1
-xvc2 vcb2 vc2 vdd12 0 sg13g2_inv_1
-xvc3 vcb3 vc3 vdd12 0 sg13g2_inv_1
-xs1 sb1 ph_s1 vdd12 0 sg13g2_inv_1
-xs2 sb2 ph_s2 vdd12 0 sg13g2_inv_1
-xs3 sb3 ph_s3 vdd12 0 sg13g2_inv_1
-xs4 sb4 ph_s4 vdd12 0 sg13g2_inv_1
-xs5 sb5 ph_s5 vdd12 0 sg13g2_inv_1
-xs6 sb6 ph_s6 vdd12 0 sg13g2_inv_1
-xs7 sb7 ph_s7 vdd12 0 sg13g2_inv_1
-xs8 sb8 ph_s8 vdd12 0 sg13g2_inv_1
+xlogic_clk lq lqb clk_logic vload vload vload 0 sg13g2_dfrbp_1
+xvc0 vcb0 vc0 vload 0 sg13g2_inv_1
+xvc1 vcb1 vc1 vload 0 sg13g2_inv_1
+xvc2 vcb2 vc2 vload 0 sg13g2_inv_1
+xvc3 vcb3 vc3 vload 0 sg13g2_inv_1
+xs1 sb1 ph_s1 vload 0 sg13g2_inv_1
+xs2 sb2 ph_s2 vload 0 sg13g2_inv_1
+xs3 sb3 ph_s3 vload 0 sg13g2_inv_1
+xs4 sb4 ph_s4 vload 0 sg13g2_inv_1
+xs5 sb5 ph_s5 vload 0 sg13g2_inv_1
+xs6 sb6 ph_s6 vload 0 sg13g2_inv_1
+xs7 sb7 ph_s7 vload 0 sg13g2_inv_1
+xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 
 * Start from the preset voltage, away from lock. ngspice finds no operating point for the whole
 * deck from scratch, so the composer first powers it up from zero with vctrl preset and the clock
 * started late, and adds that settled state as initial conditions.
-.options method=trap
+.options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 run
 wrdata loop.txt v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7) i(vdd25) i(vdd12)
 .endc

@@ -183,6 +183,60 @@ def phase_errors(ref_edges, fb_edges, period):
     return errors - period * np.ceil((errors - period / 2) / period)
 
 
+def check_edge_counts(ref_edges, fb_edges, period, stop=None):
+    """Fail when the feedback has lost or gained an edge against the reference.
+
+    Over the span of the feedback edges, each feedback interval must be about one period, and
+    the reference must give exactly as many edges as the feedback does. A feedback edge within
+    half a period of stop, the end of the record, is left out, because its reference edge may
+    fall after the end.
+    """
+    ref = _edges("ref_edges", ref_edges, minimum=2)
+    fb = _edges("fb_edges", fb_edges, minimum=2)
+    period = _period(period)
+    if stop is not None:
+        fb = fb[fb <= float(stop) - period / 2]
+        if fb.size < 2:
+            raise ValueError(f"fewer than 2 feedback edges end half a period before {stop}")
+
+    # Look for a gap or a doubled edge in either stream
+    for name, edges in (("feedback", fb), ("reference", ref)):
+        intervals = np.diff(edges) / period
+        odd = np.flatnonzero((intervals < 0.5) | (intervals > 1.5))
+        if odd.size:
+            first = odd[0]
+            raise ValueError(f"{name} edge interval of {intervals[first]:.2f} periods after "
+                             f"{edges[first] * 1e9:.3f} ns: an edge was swallowed or doubled")
+
+    # Count the reference edges over the same span
+    inside = np.count_nonzero((ref >= fb[0] - period / 2) & (ref < fb[-1] + period / 2))
+    if inside != fb.size:
+        raise ValueError(f"{inside} reference edges against {fb.size} feedback edges over "
+                         f"{fb[0] * 1e9:.3f} to {fb[-1] * 1e9:.3f} ns")
+    return fb.size
+
+
+def chain_delay(edges_by_stage, start):
+    """Time for the first edge after start to pass from the first edge list to the last.
+
+    Each following list gives its first edge after the one before, so the stages between two
+    lists must take less than a period.
+    """
+    if len(edges_by_stage) < 2:
+        raise ValueError(f"need edges of at least 2 stages, got {len(edges_by_stage)}")
+    stages = [_edges(f"stage {k} edges", edges) for k, edges in enumerate(edges_by_stage)]
+    time = float(start)
+    first = None
+    for number, edges in enumerate(stages):
+        later = edges[edges > time]
+        if later.size == 0:
+            raise ValueError(f"stage {number} has no edge after {time * 1e9:.3f} ns")
+        time = float(later[0])
+        if first is None:
+            first = time
+    return time - first
+
+
 def static_phase_error(errors, settle_from):
     """Signed mean of the errors from index settle_from on, and its magnitude."""
     errors = _samples("errors", errors)
@@ -306,3 +360,80 @@ def average_power(time, currents_and_voltages, t_start, t_stop):
         raise ValueError(f"mean power {mean} W is negative, so pass each current as it "
                          "flows out of the supply (-i(vsource))")
     return mean
+
+
+class Settling(NamedTuple):
+    time: float
+    change: float
+    overshoot: float
+
+
+def chain_delays(edges_by_stage):
+    """Delay of every first-stage edge to the last stage, stamped at the middle of its trip.
+
+    Returns the stamps and the delays. Edges still on their way at the end of the record are
+    left out.
+    """
+    if len(edges_by_stage) < 2:
+        raise ValueError(f"need edges of at least 2 stages, got {len(edges_by_stage)}")
+    stages = [_edges(f"stage {k} edges", edges) for k, edges in enumerate(edges_by_stage)]
+
+    # Follow each edge until one no longer reaches the last stage, and stop there, because
+    # every later edge leaves later and cannot arrive either
+    stamps = []
+    delays = []
+    for edge in stages[0]:
+        try:
+            delay = chain_delay(stages, np.nextafter(edge, -np.inf))
+        except ValueError:
+            break
+        stamps.append(edge + delay / 2)
+        delays.append(delay)
+    if not delays:
+        raise ValueError(f"no edge passes all {len(stages)} stages")
+    return np.array(stamps), np.array(delays)
+
+
+def settle_time(stamps, values, step, stop, band=0.1, count=4, guard=0.0):
+    """Settling of a series after a step at time step, up to time stop.
+
+    The levels before and after are the means of the last count values stamped before step
+    and before stop. The time runs from step to the first value after which every value stays
+    within band of the change from its final level. Overshoot is past the final level, as a
+    fraction of the change. Values stamped less than guard before step count as after it, so
+    pass half the longest delay of a series stamped at the middle of each trip.
+    """
+    stamps = _edges("stamps", stamps, minimum=2)
+    values = _samples("values", values, stamps.size)
+    if not 0 < band < 1:
+        raise ValueError(f"band is a fraction of the change, got {band}")
+    count = operator.index(count)
+    if count < 1:
+        raise ValueError(f"count must be at least 1, got {count}")
+    if not stop > step:
+        raise ValueError(f"stop {stop} s is not after the step at {step} s")
+
+    # Take the levels either side of the step
+    before = values[stamps < step - guard]
+    window = (stamps >= step - guard) & (stamps < stop - guard)
+    times = stamps[window]
+    after = values[window]
+    if before.size < count:
+        raise ValueError(f"{before.size} values before the step at {step * 1e9:.3f} ns, "
+                         f"{count} needed")
+    if after.size <= count:
+        raise ValueError(f"{after.size} values between {step * 1e9:.3f} and "
+                         f"{stop * 1e9:.3f} ns, more than {count} needed")
+    start = np.mean(before[-count:])
+    change = np.mean(after[-count:]) - start
+    if change == 0:
+        raise ValueError(f"the step at {step * 1e9:.3f} ns changes nothing")
+
+    # Find the last value outside the band
+    error = (after - start) / change - 1
+    outside = np.flatnonzero(np.abs(error) > band)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first >= after.size:
+        raise ValueError(f"still outside {band:.0%} of the change at the last value before "
+                         f"{stop * 1e9:.3f} ns")
+    return Settling(float(times[first] - step), float(change), float(max(error.max(), 0.0)))

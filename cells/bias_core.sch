@@ -245,10 +245,10 @@ C {sg13g2_pr/rppd.sym} 320 2080 0 0 {name=R4 w=1e-6 l=202.88e-6 model=rppd spice
 C {lab_pin.sym} 320 2050 0 0 {name=l175 lab=base}
 C {lab_pin.sym} 320 2110 0 0 {name=l176 lab=vss}
 T {20 uA divider} 280 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 2080 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 2080 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 2050 0 0 {name=l177 lab=collector1}
 C {lab_pin.sym} 640 2110 0 0 {name=l178 lab=vss}
-T {1 pF: dominant pole} 600 2125 0 0 0.2 0.2 {}
+T {0.07 pF: parasitics set the pole} 600 2125 0 0 0.2 0.2 {}
 T {amplifier bias} -40 2250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -267,14 +267,14 @@ C {lab_pin.sym} 340 2370 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 340 2340 0 0 {name=l186 lab=vss}
 T {unit tail master} 280 2385 0 0 0.2 0.2 {}
 T {start-up} -40 2510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M5 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.09p ad=0.09p ps=1.2u pd=1.2u}
 C {lab_pin.sym} 20 2630 0 0 {name=l187 lab=start}
 C {lab_pin.sym} -20 2600 0 0 {name=l188 lab=vss}
 C {lab_pin.sym} 20 2570 0 0 {name=l189 lab=vdd25}
 C {lab_pin.sym} 20 2600 0 0 {name=l190 lab=vdd25}
-T {weak pull-up, 1.5 uA} -40 2645 0 0 0.2 0.2 {}
+T {weak pull-up, 4 uA} -40 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 2600 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -283,14 +283,14 @@ C {lab_pin.sym} 300 2600 0 0 {name=l192 lab=vbg}
 C {lab_pin.sym} 340 2630 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 340 2600 0 0 {name=l194 lab=vss}
 T {releases above VTH} 280 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 2600 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 2600 0 0 {name=M7 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {lab_pin.sym} 660 2570 0 0 {name=l195 lab=collector8}
 C {lab_pin.sym} 620 2600 0 0 {name=l196 lab=start}
 C {lab_pin.sym} 660 2630 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 660 2600 0 0 {name=l198 lab=vss}
-T {kicks the mirror on} 600 2645 0 0 0.2 0.2 {}
+T {gentle kick: little overshoot} 600 2645 0 0 0.2 0.2 {}
 T {wire loads} -40 2770 0 0 0.3 0.3 {}
 C {capa.sym} 0 2860 0 0 {name=Cw1 m=1 value="\{wire*4f\}"}
 C {lab_pin.sym} 0 2830 0 0 {name=l199 lab=base}

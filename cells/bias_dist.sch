@@ -38,30 +38,30 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vbg}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vi_tail}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 T {same as M1} 280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 660 30 0 0 {name=l9 lab=vi_diode}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vi_diode}
 C {lab_pin.sym} 660 -30 0 0 {name=l11 lab=vdd25}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd25}
-T {4/2 at 10 uA} 600 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {8/2 at 20 uA} 600 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 980 30 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=vi_diode}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 lab=vdd25}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd25}
 T {same as M3} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M5 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=17.2u pd=17.2u}
+as=3.6p ad=3.6p ps=25.8u pd=25.8u}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vi_tail}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {2 units: 20 uA tail} 1240 45 0 0 0.2 0.2 {}
+T {4 units: 40 uA, faster pgate slew} 1240 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M6 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.0p ad=9.0p ps=61.8u pd=61.8u}
@@ -74,10 +74,10 @@ C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=1e-6 l=46.44e-6 model=rppd spicepref
 C {lab_pin.sym} 0 230 0 0 {name=l25 lab=sense}
 C {lab_pin.sym} 0 290 0 0 {name=l26 lab=vss}
 T {R1: VBG/100 uA} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=pgate}
 C {lab_pin.sym} 320 290 0 0 {name=l28 lab=vdd25}
-T {1 pF: pole, holds VSG on ripple} 280 305 0 0 0.2 0.2 {}
+T {0.25 pF: mirror gates add 2 pF} 280 305 0 0 0.2 0.2 {}
 T {block currents, 100 uA each} -40 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M7 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -130,31 +130,31 @@ C {lab_pin.sym} -20 780 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 20 750 0 0 {name=l55 lab=vdd25}
 C {lab_pin.sym} 20 780 0 0 {name=l56 lab=vdd25}
 T {ladder, 25 uA} -40 950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M14 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M14 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.0p ad=3.0p ps=20.6u pd=20.6u}
+as=9.0p ad=9.0p ps=61.8u pd=61.8u}
 C {lab_pin.sym} 20 1070 0 0 {name=l57 lab=vref3}
 C {lab_pin.sym} -20 1040 0 0 {name=l58 lab=pgate}
 C {lab_pin.sym} 20 1010 0 0 {name=l59 lab=vdd25}
 C {lab_pin.sym} 20 1040 0 0 {name=l60 lab=vdd25}
-T {one finger of M6: 25 uA} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=R2 w=1e-6 l=23.19e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {copy of M6: 100 uA, 4x faster ladder} -40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=R2 w=4e-6 l=22.986e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 320 1010 0 0 {name=l61 lab=vref3}
 C {lab_pin.sym} 320 1070 0 0 {name=l62 lab=vref2}
 T {1.7 to 1.55 V} 280 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=R3 w=1e-6 l=38.83e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=R3 w=4e-6 l=38.489e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=vref2}
 C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=fix_tap}
 T {1.55 to 1.3 V} 600 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=R4 w=1e-6 l=38.83e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=R4 w=4e-6 l=38.489e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 960 1010 0 0 {name=l65 lab=fix_tap}
 C {lab_pin.sym} 960 1070 0 0 {name=l66 lab=vref1}
 T {1.3 to 1.05 V} 920 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=R5 w=1e-6 l=23.19e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=R5 w=4e-6 l=22.986e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1280 1010 0 0 {name=l67 lab=vref1}
 C {lab_pin.sym} 1280 1070 0 0 {name=l68 lab=vref0}
 T {1.05 to 0.9 V} 1240 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=R6 w=1e-6 l=140.49e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=R6 w=4e-6 l=139.256e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1600 1010 0 0 {name=l69 lab=vref0}
 C {lab_pin.sym} 1600 1070 0 0 {name=l70 lab=vss}
 T {0.9 V to ground} 1560 1085 0 0 0.2 0.2 {}
@@ -188,30 +188,30 @@ C {lab_pin.sym} 300 1560 0 0 {name=l84 lab=fix_tap}
 C {lab_pin.sym} 340 1590 0 0 {name=l85 lab=fix_tail}
 C {lab_pin.sym} 340 1560 0 0 {name=l86 lab=vss}
 T {same as M20} 280 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1560 0 0 {name=M22 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1560 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 660 1590 0 0 {name=l87 lab=fix_diode}
 C {lab_pin.sym} 620 1560 0 0 {name=l88 lab=fix_diode}
 C {lab_pin.sym} 660 1530 0 0 {name=l89 lab=vdd25}
 C {lab_pin.sym} 660 1560 0 0 {name=l90 lab=vdd25}
-T {4/2 at 5 uA} 600 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1560 0 0 {name=M23 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {8/2 at 10 uA: density of M25} 600 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1560 0 0 {name=M23 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 980 1590 0 0 {name=l91 lab=fix_stage}
 C {lab_pin.sym} 940 1560 0 0 {name=l92 lab=fix_diode}
 C {lab_pin.sym} 980 1530 0 0 {name=l93 lab=vdd25}
 C {lab_pin.sym} 980 1560 0 0 {name=l94 lab=vdd25}
 T {same as M22} 920 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1560 0 0 {name=M24 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1560 0 0 {name=M24 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=17.2u pd=17.2u}
 C {lab_pin.sym} 1300 1530 0 0 {name=l95 lab=fix_tail}
 C {lab_pin.sym} 1260 1560 0 0 {name=l96 lab=nbias}
 C {lab_pin.sym} 1300 1590 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1300 1560 0 0 {name=l98 lab=vss}
-T {1 unit: 10 uA} 1240 1605 0 0 0.2 0.2 {}
+T {2 units: 20 uA, power-up slew} 1240 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=M25 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.0p ad=9.0p ps=61.8u pd=61.8u}
@@ -224,10 +224,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=M26 l=2u w=40u ng=10 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=7.2p ps=51.6u pd=51.6u}
 C {lab_pin.sym} 20 1790 0 0 {name=l103 lab=vfix}
-C {lab_pin.sym} -20 1820 0 0 {name=l104 lab=nbias}
+C {lab_pin.sym} -20 1820 0 0 {name=l104 lab=sink_bias}
 C {lab_pin.sym} 20 1850 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 20 1820 0 0 {name=l106 lab=vss}
-T {10 units: 100 uA} -40 1865 0 0 0.2 0.2 {}
+T {4x M16: 100 uA} -40 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=C20 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1790 0 0 {name=l107 lab=fix_stage}
 C {lab_pin.sym} 320 1850 0 0 {name=l108 lab=fix_zero}
@@ -246,7 +246,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=6.0p ad=6.0p ps=40.6u pd=40.6u}
 C {lab_pin.sym} 20 2050 0 0 {name=l113 lab=pre_diode}
 C {lab_pin.sym} -20 2080 0 0 {name=l114 lab=pre_feedback}
-C {lab_pin.sym} 20 2110 0 0 {name=l115 lab=pre_tail}
+C {lab_pin.sym} 20 2110 0 0 {name=l115 lab=pre_tail_a}
 C {lab_pin.sym} 20 2080 0 0 {name=l116 lab=vss}
 T {20/2: offset, headroom} -40 2125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 2080 0 0 {name=M31 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -254,57 +254,57 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=6.0p ad=6.0p ps=40.6u pd=40.6u}
 C {lab_pin.sym} 340 2050 0 0 {name=l117 lab=pre_stage}
 C {lab_pin.sym} 300 2080 0 0 {name=l118 lab=fix_tap}
-C {lab_pin.sym} 340 2110 0 0 {name=l119 lab=pre_tail}
+C {lab_pin.sym} 340 2110 0 0 {name=l119 lab=pre_tail_b}
 C {lab_pin.sym} 340 2080 0 0 {name=l120 lab=vss}
 T {same as M30} 280 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=M32 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2080 0 0 {name=M32 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 660 2110 0 0 {name=l121 lab=pre_diode}
 C {lab_pin.sym} 620 2080 0 0 {name=l122 lab=pre_diode}
 C {lab_pin.sym} 660 2050 0 0 {name=l123 lab=vdd25}
 C {lab_pin.sym} 660 2080 0 0 {name=l124 lab=vdd25}
-T {4/2 at 5 uA} 600 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 2080 0 0 {name=M33 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {16/2 at 20 uA: density of M35} 600 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 2080 0 0 {name=M33 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 980 2110 0 0 {name=l125 lab=pre_stage}
 C {lab_pin.sym} 940 2080 0 0 {name=l126 lab=pre_diode}
 C {lab_pin.sym} 980 2050 0 0 {name=l127 lab=vdd25}
 C {lab_pin.sym} 980 2080 0 0 {name=l128 lab=vdd25}
 T {same as M32} 920 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2080 0 0 {name=M34 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2080 0 0 {name=M34 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-C {lab_pin.sym} 1300 2050 0 0 {name=l129 lab=pre_tail}
+as=2.4p ad=2.4p ps=17.2u pd=17.2u}
+C {lab_pin.sym} 1300 2050 0 0 {name=l129 lab=pre_tail_a}
 C {lab_pin.sym} 1260 2080 0 0 {name=l130 lab=nbias}
 C {lab_pin.sym} 1300 2110 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1300 2080 0 0 {name=l132 lab=vss}
-T {1 unit: 10 uA} 1240 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2080 0 0 {name=M35 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {2 units: 20 uA per side} 1240 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2080 0 0 {name=M35 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.0p ad=9.0p ps=61.8u pd=61.8u}
+as=21.0p ad=21.0p ps=144.2u pd=144.2u}
 C {lab_pin.sym} 1620 2110 0 0 {name=l133 lab=vpre}
 C {lab_pin.sym} 1580 2080 0 0 {name=l134 lab=pre_stage}
 C {lab_pin.sym} 1620 2050 0 0 {name=l135 lab=vdd25}
 C {lab_pin.sym} 1620 2080 0 0 {name=l136 lab=vdd25}
-T {100 uA at the density of M33} 1560 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=M36 l=2u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+T {300 uA: fast return after a preset} 1560 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=M36 l=2u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.2p ad=7.2p ps=51.6u pd=51.6u}
+as=19.2p ad=19.2p ps=137.6u pd=137.6u}
 C {lab_pin.sym} 20 2310 0 0 {name=l137 lab=vpre}
-C {lab_pin.sym} -20 2340 0 0 {name=l138 lab=nbias}
+C {lab_pin.sym} -20 2340 0 0 {name=l138 lab=sink_bias}
 C {lab_pin.sym} 20 2370 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 20 2340 0 0 {name=l140 lab=vss}
-T {10 units: 100 uA} -40 2385 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 2340 0 0 {name=C30 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+T {12x M16: 300 uA} -40 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2340 0 0 {name=C30 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 2310 0 0 {name=l141 lab=pre_stage}
 C {lab_pin.sym} 320 2370 0 0 {name=l142 lab=pre_zero}
-T {Miller 1.5 pF} 280 2385 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 2340 0 0 {name=R30 w=1e-6 l=15.3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {Miller 0.5 pF} 280 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2340 0 0 {name=R30 w=1e-6 l=25e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 640 2310 0 0 {name=l143 lab=pre_zero}
 C {lab_pin.sym} 640 2370 0 0 {name=l144 lab=vpre}
-T {zero into the LHP} 600 2385 0 0 0.2 0.2 {}
+T {6.5 k: zero into the LHP} 600 2385 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 2340 0 0 {name=C31 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2310 0 0 {name=l145 lab=vpre}
 C {lab_pin.sym} 960 2370 0 0 {name=l146 lab=vss}
@@ -370,7 +370,7 @@ C {capa.sym} 1280 3120 0 0 {name=Cw17 m=1 value="\{wire*2f\}"}
 C {lab_pin.sym} 1280 3090 0 0 {name=l183 lab=pre_stage}
 C {lab_pin.sym} 1280 3150 0 0 {name=l184 lab=vss}
 C {capa.sym} 1600 3120 0 0 {name=Cw18 m=1 value="\{wire*2f\}"}
-C {lab_pin.sym} 1600 3090 0 0 {name=l185 lab=pre_tail}
+C {lab_pin.sym} 1600 3090 0 0 {name=l185 lab=pre_tail_a}
 C {lab_pin.sym} 1600 3150 0 0 {name=l186 lab=vss}
 C {capa.sym} 0 3380 0 0 {name=Cw19 m=1 value="\{wire*2f\}"}
 C {lab_pin.sym} 0 3350 0 0 {name=l187 lab=pre_zero}
@@ -405,3 +405,67 @@ C {lab_pin.sym} 960 3670 0 0 {name=l206 lab=vss}
 C {capa.sym} 1280 3640 0 0 {name=Cw29 m=1 value="\{wire*10f\}"}
 C {lab_pin.sym} 1280 3610 0 0 {name=l207 lab=vref3}
 C {lab_pin.sym} 1280 3670 0 0 {name=l208 lab=vss}
+C {capa.sym} 1600 3640 0 0 {name=Cw30 m=1 value="\{wire*10f\}"}
+C {lab_pin.sym} 1600 3610 0 0 {name=l300 lab=sink_bias}
+C {lab_pin.sym} 1600 3670 0 0 {name=l301 lab=vss}
+C {capa.sym} 0 3900 0 0 {name=Cw31 m=1 value="\{wire*1f\}"}
+C {lab_pin.sym} 0 3870 0 0 {name=l302 lab=kick}
+C {lab_pin.sym} 0 3930 0 0 {name=l303 lab=vss}
+C {capa.sym} 320 3900 0 0 {name=Cw32 m=1 value="\{wire*2f\}"}
+C {lab_pin.sym} 320 3870 0 0 {name=l304 lab=pre_tail_b}
+C {lab_pin.sym} 320 3930 0 0 {name=l305 lab=vss}
+T {current start-up} -40 4030 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4120 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 20 4090 0 0 {name=l306 lab=pgate}
+C {lab_pin.sym} -20 4120 0 0 {name=l307 lab=kick}
+C {lab_pin.sym} 20 4150 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 20 4120 0 0 {name=l309 lab=vss}
+T {pulls pgate down at power-up} -40 4165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 4120 0 0 {name=M18 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.09p ad=0.09p ps=1.2u pd=1.2u}
+C {lab_pin.sym} 340 4090 0 0 {name=l310 lab=vdd25}
+C {lab_pin.sym} 300 4120 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 340 4150 0 0 {name=l312 lab=kick}
+C {lab_pin.sym} 340 4120 0 0 {name=l313 lab=vdd25}
+T {weak pull-up, 1.5 uA} 280 4165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 4120 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 660 4090 0 0 {name=l314 lab=kick}
+C {lab_pin.sym} 620 4120 0 0 {name=l315 lab=sense}
+C {lab_pin.sym} 660 4150 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 660 4120 0 0 {name=l317 lab=vss}
+T {lets go once sense is up} 600 4165 0 0 0.2 0.2 {}
+T {sink bias} -40 4290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4380 0 0 {name=M15 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.0p ad=3.0p ps=20.6u pd=20.6u}
+C {lab_pin.sym} 20 4350 0 0 {name=l318 lab=vdd25}
+C {lab_pin.sym} -20 4380 0 0 {name=l319 lab=pgate}
+C {lab_pin.sym} 20 4410 0 0 {name=l320 lab=sink_bias}
+C {lab_pin.sym} 20 4380 0 0 {name=l321 lab=vdd25}
+T {one finger of M6: 25 uA} -40 4425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 4380 0 0 {name=M16 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.0p ad=3.0p ps=21.2u pd=21.2u}
+C {lab_pin.sym} 340 4350 0 0 {name=l322 lab=sink_bias}
+C {lab_pin.sym} 300 4380 0 0 {name=l323 lab=sink_bias}
+C {lab_pin.sym} 340 4410 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 340 4380 0 0 {name=l325 lab=vss}
+T {sinks off nbias: fast power-up} 280 4425 0 0 0.2 0.2 {}
+T {vpre pair degeneration} -40 4550 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4640 0 0 {name=M37 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=2.4p ps=17.2u pd=17.2u}
+C {lab_pin.sym} 20 4610 0 0 {name=l326 lab=pre_tail_b}
+C {lab_pin.sym} -20 4640 0 0 {name=l327 lab=nbias}
+C {lab_pin.sym} 20 4670 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 20 4640 0 0 {name=l329 lab=vss}
+T {same as M34} -40 4685 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 4640 0 0 {name=R34 w=1e-6 l=39e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 320 4610 0 0 {name=l330 lab=pre_tail_a}
+C {lab_pin.sym} 320 4670 0 0 {name=l331 lab=pre_tail_b}
+T {10 k: pair stays linear on a preset} 280 4685 0 0 0.2 0.2 {}

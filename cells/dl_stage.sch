@@ -60,14 +60,14 @@ C {lab_pin.sym} 280 230 0 0 {name=l37 lab=out_n}
 C {lab_pin.sym} 240 200 0 0 {name=l38 lab=vpb}
 C {lab_pin.sym} 280 170 0 0 {name=l39 lab=vdd25}
 C {lab_pin.sym} 280 200 0 0 {name=l40 lab=vdd25}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M3 l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M3 l=0.5u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9p ad=9p ps=63u pd=63u}
+as=5.4p ad=5.4p ps=37.8u pd=37.8u}
 C {lab_pin.sym} 540 170 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l42 lab=vnt}
 C {lab_pin.sym} 540 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 540 200 0 0 {name=l44 lab=vss}
-T {8 units: 0.5 mA at mid-window} 560 140 0 0 0.15 0.15 {}
+T {copy of the vnt diode: 0.5 mA, short for a fast vnt} 560 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CFp model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 170 0 0 {name=l45 lab=out_p}
 C {lab_pin.sym} 780 230 0 0 {name=l46 lab=vss}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1560 170 0 0 {name=l53 lab=out_p}
 C {lab_pin.sym} 1560 230 0 0 {name=l54 lab=bank_p1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 200 0 0 {name=MSp1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.8p ad=4.8p ps=33.2u pd=33.2u}
+as=5.4p ad=5.4p ps=37.8u pd=37.8u}
 C {lab_pin.sym} 1840 170 0 0 {name=l55 lab=bank_p1}
 C {lab_pin.sym} 1800 200 0 0 {name=l56 lab=band_h1}
 C {lab_pin.sym} 1840 230 0 0 {name=l57 lab=vss}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1300 370 0 0 {name=l73 lab=out_n}
 C {lab_pin.sym} 1300 430 0 0 {name=l74 lab=bank_n1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 400 0 0 {name=MSn1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.8p ad=4.8p ps=33.2u pd=33.2u}
+as=5.4p ad=5.4p ps=37.8u pd=37.8u}
 C {lab_pin.sym} 1580 370 0 0 {name=l75 lab=bank_n1}
 C {lab_pin.sym} 1540 400 0 0 {name=l76 lab=band_h1}
 C {lab_pin.sym} 1580 430 0 0 {name=l77 lab=vss}

@@ -4,7 +4,8 @@ Design review
 The plan of murline was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan. The table keeps each fault they showed, with its failing case, its
 severity, the fix taken into the plan and the test or run that covers it. A second review of the
-plan added the cases R2-1 to R2-5. Where the covering test or run is not built yet, the entry says
+plan added the cases R2-1 to R2-5, and a review of the first transistor loop, read at its netlists
+and waveforms, added LR-01 to LR-08. Where the covering test or run is not built yet, the entry says
 so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
@@ -162,3 +163,54 @@ so, and the matching item stands in ``signoff/pending``.
      - Pump mismatch is measured across the lock window.
      - The ``cp`` block bench prints UP and DN currents from 0.9 to 1.7 V. The static phase error
        at the worst vctrl is not reported yet.
+   * - LR-01
+     - The control path of the line had poles at tens of MHz (dl_vi 3 uA tail, vnt on ten 48u/1u
+       tails, a 1 pF cmim on vpb behind a weak replica amplifier), so the delay followed vctrl over
+       more than 30 ns and the loop wound vctrl to the bottom rail.
+     - serious
+     - dl_vi runs a 50 uA error pair into a 40u/0.5u source with a 3.0k rppd and a 1:1 mirror into
+       the tails, which are now 24u/0.5u. The replica is an npn pair with rppd loads and an npn
+       follower onto vpb, with no cmim on vpb.
+     - ``vcdl_step`` bench at every corner (``settle_up_ns``, ``settle_down_ns``); ``loop`` bench.
+   * - LR-02
+     - The tt loop released its preset with the feedback 1.54 T behind the reference.
+     - serious
+     - The line in the macro runs as in its bench. The warm-up of the first loop bench enabled the
+       detector while the clock was stopped and ended before vpre had settled, so vctrl sat near
+       1.6 V at release and then ran away on the slow control path. The warm-up now holds the
+       detector off and fails when vbg, vpre or vctrl still move in its last 20 ns.
+     - ``loop`` bench prints ``release_delay_ps`` and ``start_error_ps``. The search_pairing row
+       is not built yet.
+   * - LR-03
+     - At ss_cold the feedback taps stopped switching once the preset was released.
+     - serious
+     - A 100 uA floor in dl_vi keeps the tails running at vctrl = 0.
+     - ``vcdl_step`` edge sweep (``lost_edges``) from 0 V to the rail, band 0 at 2.2 GHz and band 7
+       at 1.6 GHz, at every corner.
+   * - LR-04
+     - The loop bench took 1535 to 2540 s of CPU a corner.
+     - serious
+     - ngspice's KLU solver in both runs, a warm-up with larger steps, and a shorter real run
+       started 0.5 ns after the state is loaded.
+     - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README.
+   * - LR-05
+     - The loop was never shown locked on stand-ins.
+     - moderate
+     - The loop is run on stand-ins first and then with transistor blocks swapped in.
+     - ``benches/loop.py --standin``, recorded in the loop note under ``doc/failures``.
+   * - LR-06
+     - A feedback stream with a swallowed edge gave phase errors with no complaint.
+     - moderate
+     - The loop bench counts reference and feedback edges over the judged window and fails on a
+       difference or on an interval away from one period.
+     - ``tests/test_measure.py`` (a case with one feedback edge removed).
+   * - LR-07
+     - Four schematic writers drew the leaf cells.
+     - moderate
+     - The writers and their test are removed, and the ``.sch`` files are the sources.
+     - None needed.
+   * - LR-08
+     - The pump draws 3.7 mA against 1.3 mA planned.
+     - moderate
+     - Not done yet: the steering drivers are to be brought back to budget.
+     - ``power`` row on the ``loop`` bench.

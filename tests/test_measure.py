@@ -161,6 +161,70 @@ def test_early_and_late_are_opposite():
     assert early_error.magnitude / PS == pytest.approx(3.0, abs=0.01)
 
 
+def loop_edges(name):
+    data = measure.read_wrdata(CASES / name, TAPS)
+    ref = measure.crossings(data["time"], data[TAPS[0]], data[TAPS[1]])
+    fb = measure.crossings(data["time"], data[TAPS[2]], data[TAPS[3]])
+    return ref, fb
+
+
+def test_edge_counts_match():
+    ref, fb = loop_edges("loop_late.txt")
+    assert measure.check_edge_counts(ref, fb, PERIOD) == 23
+
+
+def test_swallowed_edge_fails():
+    ref, fb = loop_edges("loop_swallowed.txt")
+    with pytest.raises(ValueError, match="swallowed"):
+        measure.check_edge_counts(ref, fb, PERIOD)
+
+    # Judged from the last edges only, the counts still expose it
+    with pytest.raises(ValueError, match="swallowed"):
+        measure.check_edge_counts(ref, fb[-10:], PERIOD)
+
+
+def test_edge_counts_near_the_end():
+    ref, fb = loop_edges("loop_early.txt")
+
+    # The last reference edge is cut off, so its early feedback edge is left out
+    assert measure.check_edge_counts(ref[:-1], fb, PERIOD, stop=ref[-2] + 0.6 * PERIOD) == 22
+    with pytest.raises(ValueError, match="22 reference edges against 23"):
+        measure.check_edge_counts(ref[:-1], fb, PERIOD)
+
+
+def test_reference_count_mismatch_fails():
+    ref, fb = loop_edges("loop_late.txt")
+    with pytest.raises(ValueError, match="2 reference edges against 6 feedback"):
+        measure.check_edge_counts(ref[:3], fb[:6], PERIOD)
+
+
+def test_chain_delay():
+    data = measure.read_wrdata(CASES / "phases_a.txt", OUTPUTS)
+    chain = [measure.crossings(data["time"], data[n], 0.6) for n in OUTPUTS]
+
+    # ph1 to ph8 is seven steps of 62.5 ps plus the offsets of ph8 and ph1 (4.0 and 0 ps)
+    assert measure.chain_delay(chain, 0.0) / PS == pytest.approx(7 * 62.5 + 4.0, abs=0.05)
+    assert measure.chain_delay(chain[::-1][:2], 0.0) / PS == pytest.approx(500 - 62.5 - 2.5,
+                                                                          abs=0.05)
+
+
+def test_chain_delay_bad_input():
+    data = measure.read_wrdata(CASES / "phases_a.txt", OUTPUTS)
+    chain = [measure.crossings(data["time"], data[n], 0.6) for n in OUTPUTS]
+    with pytest.raises(ValueError, match="at least 2 stages"):
+        measure.chain_delay(chain[:1], 0.0)
+    with pytest.raises(ValueError, match="no edge after"):
+        measure.chain_delay(chain, 1.9e-9)
+
+
+def test_edge_counts_bad_input():
+    ref, fb = loop_edges("loop_late.txt")
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.check_edge_counts(ref, fb[:1], PERIOD)
+    with pytest.raises(ValueError, match="period"):
+        measure.check_edge_counts(ref, fb, 0)
+
+
 def test_settled_index():
     errors = loop_errors("loop_early.txt")
     assert measure.settled_index(errors, 2.0, 5) == 6

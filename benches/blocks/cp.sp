@@ -154,6 +154,40 @@ alter Vc dc = 1.55
 tran 2p 12n 0 2p
 meas tran q_on_fc integ v(qcyc) from=7n to=12n
 meas tran dq_step_fc pp v(qrun) from=10.9n to=11.4n
+
+* switch gate edges in the last cycle, 10 to 90 % of the swing reached
+echo "bench cp: switch gate edges"
+meas tran gate_up_hi_v max v(xcp.xcore.gu_v) from=10.9n to=11.4n
+meas tran gate_up_lo_v min v(xcp.xcore.gu_v) from=10.9n to=11.4n
+meas tran gate_dn_hi_v max v(xcp.xcore.gd_v) from=10.9n to=11.4n
+meas tran gate_dn_lo_v min v(xcp.xcore.gd_v) from=10.9n to=11.4n
+let up10 = gate_up_lo_v + 0.1*(gate_up_hi_v - gate_up_lo_v)
+let up90 = gate_up_lo_v + 0.9*(gate_up_hi_v - gate_up_lo_v)
+let dn10 = gate_dn_lo_v + 0.1*(gate_dn_hi_v - gate_dn_lo_v)
+let dn90 = gate_dn_lo_v + 0.9*(gate_dn_hi_v - gate_dn_lo_v)
+meas tran tg_up_on trig v(xcp.xcore.gu_v) val=$&up90 fall=1 td=10.9n targ v(xcp.xcore.gu_v) val=$&up10 fall=1 td=10.9n
+meas tran tg_up_off trig v(xcp.xcore.gu_v) val=$&up10 rise=1 td=10.9n targ v(xcp.xcore.gu_v) val=$&up90 rise=1 td=10.9n
+meas tran tg_dn_on trig v(xcp.xcore.gd_v) val=$&dn10 rise=1 td=10.9n targ v(xcp.xcore.gd_v) val=$&dn90 rise=1 td=10.9n
+meas tran tg_dn_off trig v(xcp.xcore.gd_v) val=$&dn90 fall=1 td=10.9n targ v(xcp.xcore.gd_v) val=$&dn10 fall=1 td=10.9n
+let tuon = tg_up_on*1e12
+let tuoff = tg_up_off*1e12
+let tdon = tg_dn_on*1e12
+let tdoff = tg_dn_off*1e12
+set tuon = "$&tuon"
+set tuoff = "$&tuoff"
+set tdon = "$&tdon"
+set tdoff = "$&tdoff"
+echo "t_gate_up_on_ps = $tuon"
+echo "t_gate_up_off_ps = $tuoff"
+echo "t_gate_dn_on_ps = $tdon"
+echo "t_gate_dn_off_ps = $tdoff"
+
+* mean 2.5 V current while pulsing, ibias excluded
+meas tran i_vdd25_pulse avg i(Vdd) from=7n to=12n
+let ipulse = -i_vdd25_pulse*1e3 - 0.1
+set ipulse = "$&ipulse"
+echo "i_vdd25_pulse_ma = $ipulse"
+
 echo "bench cp: charge per cycle, fallback"
 alter Vfbs dc = 1
 tran 2p 12n 0 2p

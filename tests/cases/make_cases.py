@@ -69,11 +69,15 @@ def ringing(folder):
                                   "v(ring_n)": 1.45 - difference / 2})
 
 
-def loop(folder, name, final):
+def loop(folder, name, final, swallow=None):
     # Settle linearly from final + 30 ps to final over six edges
     ref = (100 + np.arange(24) * 500) * PS
     errors = (final + np.sign(final) * 5 * np.maximum(6 - np.arange(23), 0)) * PS
     fb = ref[:23] + PERIOD + errors
+
+    # Drop one feedback edge, as a line that swallows a pulse would
+    if swallow is not None:
+        fb = np.delete(fb, swallow)
     ref_clock = clock(ref, ref + PERIOD / 2, -1.0, 1.0, 30 * PS)
     fb_clock = clock(fb, fb + PERIOD / 2, -1.0, 1.0, 30 * PS)
     time = grid(12000 * PS, 100 * PS, ref_clock, fb_clock)
@@ -142,6 +146,7 @@ def main(argv):
     ringing(folder)
     loop(folder, "loop_late.txt", 3.0)
     loop(folder, "loop_early.txt", -3.0)
+    loop(folder, "loop_swallowed.txt", 3.0, swallow=17)
     phases(folder, "phases_a.txt", [0, 0.5, 0, -1, 0, 0.5, 1.5, 4.0])
     phases(folder, "phases_b.txt", [0, 3.5, 1, 0, 0, 0, 0, 0])
     ripple(folder)

@@ -29,34 +29,40 @@ levels above them), run by `signoff run signoff/murline.toml` at the corner name
 or extracted yet, and the model, the logic and the line, spacing, noise and supply benches are not
 built yet (see `signoff/pending`).
 
-The first transistor loop does not lock yet at any corner. The table gives what the loop bench
-printed in `signoff run signoff/murline.toml` on this tree (schematic, every block on transistors).
+The whole transistor loop locks at all four corners. The table gives what the loop bench printed in
+`signoff run signoff/murline.toml` on this tree (schematic, every block on transistors).
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| locked | 0 | 0 | no value | 0 | 1 |
-| spe_ps | 141.5 | 122.7 | no value | 25.8 | 5 |
-| dj_pp_ps | 0.44 | 1.56 | no value | 0.25 | 2 |
-| power_mw (both rails) | 62.7 | 53.6 | no value | 88.1 | 75 at tt |
-| vctrl at the end (V) | 0.12 | 1.78 | no value | 1.93 | 0.9 to 1.7 |
-| CPU time of the bench (s, one thread) | 1535 | 1513 | 1388 | 1567 | 900 planned |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| spe_ps | 1.35 | 5.63 | 2.58 | 4.09 | 5 |
+| spe_signed_ps | -1.35 | -5.63 | +2.58 | -4.09 | |
+| dj_pp_ps | 0.085 | 0.023 | 0.066 | 0.064 | 2 |
+| power_mw (both rails) | 73.6 | 61.2 | 62.8 | 90.1 | 75 at tt |
+| vctrl at the end (V) | 1.223 | 1.159 | 1.397 | 1.258 | 0.9 to 1.7 |
+| error at release (ps) | -23.7 | -65.5 | -24.3 | -52.1 | |
+| CPU time of the bench (s, one thread) | 1237 | 813 | 846 | 871 | 900 planned |
 
-At ss_cold the feedback taps never switch after the detector is enabled, and the bench stops
-with no edges. At tt vctrl first rises towards 1.7 V after the preset is released, then falls to
-the bottom rail while the feedback is late by 130 to 250 ps (see the plot). The power row is met at
-tt. The other figures come from an unlocked loop and are not met. Each unmet row stands in
-`signoff/pending` with its reason. The CPU time of each corner (warm-up, operating point and 30
-ns of transient, with four corners side by side) is over the 15 minutes planned for the loop deck.
+The static phase error at ss_hot is over the 5 ps row, and that row also asks for the extracted
+line, so it stands in `signoff/pending`. The feedback settles early at three corners and late at
+ss_cold. The power row is met at tt with little to spare, and the pump still draws 3.7 mA against
+its 1.3 mA budget. Each corner's CPU time covers the warm-up, the operating point and 24 ns of
+transient on one thread, with the four corners side by side.
 
-The loop bench runs in two steps. A warm-up powers the macro up from zero with vctrl preset and
-the input clock started only for its last 5 ns, and its settled state starts the real run. The
-real run holds band and trim at the corner's preset codes, releases the preset (vctrl at vpre,
-1.8 V, where the line runs fast) 1.5 ns before the detector is enabled at 3 ns, and runs to
-30 ns. Lock is declared when the last ten phase errors lie within 2 ps of each
-other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to 1.7 V). `spe_ps` is
-the magnitude of the mean phase error over those ten cycles (`spe_signed_ps` keeps the sign,
-positive when the feedback is late), `dj_pp_ps` is the peak-to-peak time-interval error of the
-phase output on port 0 over the same window, and `power_mw` is the mean power of both rails there.
+The loop bench runs in two steps. A warm-up powers the macro up from zero with the detector off,
+vctrl preset to vpre and the input clock started only for its last 5 ns, and releases the preset
+2 ns before its end. It fails when vbg, vpre or vctrl still move by more than 2 mV in the 20 ns
+before the clock starts. Its settled state starts the real run, with vctrl and the pump's dump
+node set to the corner's start voltage (`benches/loop.py`), which puts the line about 30 ps short
+of one period. The real run holds band and trim at the corner's preset codes, enables the detector
+at 1.5 ns and runs to 24 ns. Lock is declared when the last ten phase errors lie within 2 ps of
+each other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to 1.7 V). The
+bench fails when a feedback or reference edge is swallowed or doubled over those ten cycles.
+`spe_ps` is the magnitude of the mean phase error over the ten cycles (`spe_signed_ps` keeps the
+sign, positive when the feedback is late), `dj_pp_ps` is the peak-to-peak time-interval error of
+the phase output on port 0 over the same window, and `power_mw` is the mean power of both of the
+macro's rails there. The serializer flops and the logic inputs that load the outputs in the bench
+run from a 1.2 V source of their own, so their internal power is not counted.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
@@ -70,18 +76,22 @@ reads them, so their figures are not judged there.
 |---|---|
 | in_buf | 308 mV swing at 4.4 GHz, 2.00 mA |
 | div2 | divides 3.2 and 4.4 GHz correctly at all four corners, 50.0% duty, 308 mV swing, 2.91 mA |
-| vcdl | eight-stage delay 390 ps (band 0) to 718 ps (band 7) at vctrl 1.30 V, 1.21 to 1.26 tuning over 1.05 to 1.55 V, line gain about -200 ps/V at 2 GHz, 8.9 mA at 1.30 V |
+| vcdl | eight-stage delay 368 ps (band 0) to 681 ps (band 7) at vctrl 1.30 V, 1.17 to 1.21 tuning over 1.05 to 1.55 V, line gain -164 ps/V in band 3, tail 570 uA and 11.1 mA at 1.30 V |
 | pfd | reset time 65.5 ps (57 to 77 ps over the corners), UP minus DN gain 1.07, 4.0 mA |
 | cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, thresholds 0.918, 1.068, 1.567 and 1.717 V rising, charge per cycle -0.06 fC with the amplifier on and -1.30 fC in fallback at 1.55 V, 3.69 mA |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs |
+| bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
-Known shortfalls of the first cut: the pump draws 3.7 mA against its 1.3 mA budget, its net
-charge per cycle drifts to +1.5 to +2.5 fC at ss_cold, the converters' delay spread under mismatch
-is 4 to 5 ps a pair against 0.8 ps budgeted, the sampler flops misread the guard at ss_cold with a
-2.2 GHz input, the vcdl bench does not converge at ss_hot for vctrl at or below 1.1 V, bands 6 and 7
-tune 1.21 against 1.22, and div32 is one CML divider and four kit flops rather than two and three.
+Known shortfalls: the pump draws 3.7 mA against its 1.3 mA budget (a lower-power driver was tried
+and lost the gate swing, see `doc/failures/cp-driver-power.md`), its net charge per cycle drifts to
++1.5 to +2.5 fC at ss_cold, the converters' delay spread under mismatch is 4 to 5 ps a pair
+against 0.8 ps budgeted, the sampler flops misread the guard at ss_cold with a 2.2 GHz input, the
+vcdl bench's operating point fails at ss_hot for some vctrl (an npn self-heating node turns NaN),
+the bands tune only 1.17 to 1.21 against 1.22 since the control path was rebuilt, band 7 at
+ff_cold reaches 609 ps at 1.05 V against the 625 ps that 1.6 GHz needs, the bias misses its own
+150 ns power-up and 25 ns preset-recovery aims at the slow corners, and div32 is one CML divider
+and four kit flops rather than two and three.
 
 ## Tools
 
@@ -107,7 +117,6 @@ that failed stands in `signoff/pending`.
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | SPICE levels above the leaves and the top level `murline.spice` |
 | benches/ | the loop bench, block benches in `benches/blocks/`, and the measurements |
-| cells/generators/ | the scripts that write the schematics and symbols of the vcdl, cp, pfd, cml2cmos and lvl_up cells (`tests/test_generators.py` checks that they still write the committed files) |
 | model/standins/ | behavioural stand-ins of every block, used to close the loop before the transistors, kept for the model's fits (`benches/loop.py --standin`) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, design failure notes, plots |

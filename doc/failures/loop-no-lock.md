@@ -1,25 +1,37 @@
-# Loop deck: the first transistor loop does not lock
+# Loop deck: the first transistor loop did not lock
 
 ## Seen
 
-In `signoff run` on the schematic, no corner locks. At tt the detector is enabled with the
-feedback about 250 ps from the reference, which is half a period, although the vcdl bench puts
-band 3 at about 480 ps near 1.6 V, only 20 ps from one period. vctrl rises towards 1.7 V for 3 ns,
-then falls to 0.12 V while the measured error shrinks from +250 to +130 ps and stays there. At
-ss_hot vctrl runs up to the top rail, at ff_cold to 1.93 V, and at ss_cold the feedback taps never
-switch once the preset is released.
+In the first `signoff run` on the schematic no corner locked. At tt the detector was enabled with
+the feedback about 250 ps from the reference, vctrl rose towards 1.7 V for 3 ns and then fell to
+0.12 V. At ss_hot vctrl ran to the top rail, at ff_cold to 1.93 V, and at ss_cold the feedback taps
+stopped switching once the preset was released.
 
 ## Cause
 
-Not found yet. The start at half a period means that the line inside the macro is much slower
-than in its own bench, so the detector starts at the edge of its pairing range. The points to
-check next are the load of the real converters on every stage output against the copy load of the
-vcdl bench, the pump's sign with the detector's real output levels, and the line's gain below
-the lock window, where dl_vi leaves its range. A reading of the loop bench also found that the
-warm-up keeps the real run's detector enable time (3 ns), so the detector is enabled through most
-of the warm-up while the clock is stopped and the preset holds vctrl. The warm-up should hold
-pfd_en low as it holds the preset. That has not been changed or rerun yet.
+Three faults added up.
+
+- The control path of the line was far slower than the loop (see the vcdl control path note). The
+  detector drove vctrl for tens of nanoseconds before the delay answered, so vctrl always ran to a
+  rail.
+- The warm-up, which powers the deck up and hands its state to the real run, enabled the detector
+  while the clock was stopped. The pump then fought the preset switch for the whole warm-up.
+- The warm-up ended before vpre had settled. vpre slews at about 6 mV/ns at power-up and reached
+  1.80 V only after about 425 ns at tt, so the real run started near 1.6 V.
+
+The line inside the macro is not slower than in its bench. With the detector held off and the
+preset on, the macro at tt gave an eight-stage delay of 482 ps at vctrl 1.62 V, within 5% of the
+vcdl bench.
 
 ## Fix
 
-None yet. The lock rows stand open in `signoff/pending`.
+- The control path was rebuilt (dl_vi, dl_replica and the stage tails).
+- The warm-up holds the detector off throughout, releases the preset 2 ns before its end, and
+  fails when vbg, vpre or vctrl still move by more than 2 mV in the 20 ns before the clock starts.
+- The real run starts with vctrl and the pump's dump node at a voltage, set per corner in
+  `benches/loop.py`, that puts the line about 30 ps short of one period, and enables the detector
+  at 1.5 ns, after the control path has followed. Starting from the preset voltage instead costs
+  about 15 ns more, because the pump amplifier slews at about 30 mV/ns and the steering nodes share
+  charge until the dump node has caught up with vctrl.
+- The bench prints the eight-stage delay at release (`release_delay_ps`), fails on a swallowed or
+  doubled feedback edge in the judged window, and uses ngspice's KLU solver.
