@@ -81,8 +81,8 @@ C {lab_pin.sym} 780 230 0 0 {name=l44 lab=ca}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R3 w=0.5e-6 l=16.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1040 170 0 0 {name=l45 lab=vdd25}
 C {lab_pin.sym} 1040 230 0 0 {name=l46 lab=cb}
-T {150 fF: dominant pole, replica loop near 400 MHz} 1340 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {55 fF: dominant pole, vpb keeps pace with vnt} 1340 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l47 lab=cb}
 C {lab_pin.sym} 1300 230 0 0 {name=l48 lab=vdd25}
 T {follower drives the 1.1 pF of load gates} 1600 140 0 0 0.15 0.15 {}

@@ -115,8 +115,8 @@ C {lab_pin.sym} 1580 170 0 0 {name=l55 lab=icp_ref}
 C {lab_pin.sym} 1540 200 0 0 {name=l56 lab=vnt}
 C {lab_pin.sym} 1580 230 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=vss}
-T {100 fF: loop of M5 and x stays damped} 1860 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 200 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {600 fF: no overshoot past the mirror and x poles} 1860 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 200 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=g}
 C {lab_pin.sym} 1820 230 0 0 {name=l60 lab=vdd25}
 C {capa.sym} 0 400 0 0 {name=Cw_ibias m=1 value="\{wire*3f\}"}

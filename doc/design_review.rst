@@ -68,9 +68,8 @@ so, and the matching item stands in ``signoff/pending``.
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
      - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records
-       it (23 to 26 minutes a corner, over the 15 planned). The deck holds band and trim at preset
-       codes and starts from the preset voltage. The register writes through the logic are not
-       built yet.
+       it. The deck holds band and trim at preset codes and starts about 30 ps from lock. The
+       register writes through the logic are not built yet.
    * - DR-08
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
@@ -155,8 +154,8 @@ so, and the matching item stands in ``signoff/pending``.
      - A ten-cycle run started in lock shows only part of the static phase error.
      - moderate
      - The loop deck settles whole at every corner, so the ten-cycle form is not used.
-     - ``loop`` bench at every corner, which starts from the preset voltage and judges lock on the
-       last ten phase errors. The first transistor loop does not lock yet, so the row stands open.
+     - ``loop`` bench at every corner, which starts about 30 ps from lock and judges lock on the
+       last ten phase errors. The transistor loop locks at all four corners within its 24 ns run.
    * - R2-5
      - Pump mismatch grows towards the window's ends, while the loop deck measures at one vctrl.
      - moderate

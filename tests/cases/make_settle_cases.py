@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Waveform cases for the line step tests."""
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+PS = 1e-12
+NS = 1e-9
+GRID = 0.01 * PS
+RAMP = 20 * PS
+STAGES = ["tap0", "ph2", "ph4", "ph6", "tap8"]
+
+
+def write(folder, name, columns):
+    """Write columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    table = np.column_stack([columns[n] for n in names])
+    lines = [" " + "".join(f"{n:<16}" for n in names).rstrip()]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path} ({len(table)} rows)")
+
+
+def differential(name, time, edges, stop, high=0.2, low=-0.2, common=1.6):
+    """Columns of a differential pair whose difference ramps between low and high at each edge.
+
+    Edges alternate between rising and falling, starting with a rise, and an edge whose ramp
+    runs past stop is cut off there.
+    """
+    times = [0.0]
+    levels = [low]
+    for number, edge in enumerate(edges):
+        start, end = (low, high) if number % 2 == 0 else (high, low)
+        times += [edge - RAMP / 2, edge + RAMP / 2]
+        levels += [start, end]
+    times.append(max(stop, times[-1]) + RAMP)
+    levels.append(levels[-1])
+    difference = np.interp(time, times, levels)
+    return {f"v({name}_p)": common + difference / 2, f"v({name}_n)": common - difference / 2}
+
+
+def chain_columns(starts, delays, stop):
+    """Columns of the five probed stages for edges leaving tap0 at starts with the given delays."""
+    arrivals = [starts + delays * hop / (len(STAGES) - 1) for hop in range(len(STAGES))]
+    breakpoints = np.concatenate([[0.0, stop]] + [np.concatenate([t - RAMP / 2, t + RAMP / 2])
+                                                  for t in arrivals])
+    time = np.unique(np.rint(breakpoints[(breakpoints >= 0) & (breakpoints <= stop)] / GRID))
+    time = time * GRID
+    columns = {"time": time}
+    for stage, edges in zip(STAGES, arrivals):
+        columns.update(differential(stage, time, edges, stop))
+    return columns
+
+
+def chain(folder):
+    # Give edge k a delay of 400 + 2k ps, so edges 10 and 11 are still inside the line at 3 ns
+    starts = 100 * PS + 250 * PS * np.arange(12)
+    delays = 400 * PS + 2 * PS * np.arange(12)
+    write(folder, "chain.txt", chain_columns(starts, delays, 3 * NS))
+
+
+def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=20 * NS):
+    """tap8 of the edge sweep with the listed rising edges left out.
+
+    The clock starts at start, and tap8 follows it one period later.
+    """
+    rises = [(start + (k + 1) * period, True) for k in range(periods) if k not in missing]
+    falls = [(start + (k + 1.5) * period, False) for k in range(periods)]
+
+    # Keep a fall only where the signal is high, so a missing rise leaves the line low
+    sequence = []
+    high_now = False
+    for edge, rising in sorted(rises + falls):
+        if rising != high_now:
+            sequence.append(edge)
+            high_now = rising
+    stop = start + periods * period
+    breakpoints = np.concatenate([[0.0, stop], np.array(sequence) - RAMP / 2,
+                                  np.array(sequence) + RAMP / 2])
+    time = np.unique(np.rint(breakpoints[(breakpoints >= 0) & (breakpoints <= stop)] / GRID))
+    time = time * GRID
+    columns = {"time": time}
+    columns.update(differential("tap8", time, sequence, stop, high, low))
+    write(folder, name, columns)
+
+
+def sweep(folder):
+    clock(folder, "sweep_lost.txt", 1 / 2.2e9, 10, missing=(5,))
+
+
+def response(time, change, tau, up, down):
+    """Delay difference of a first-order control path, stepped up at up and down at down."""
+    rising = change * (1 - np.exp(-np.clip(time - up, 0, None) / tau))
+    held = change * (1 - np.exp(-(down - up) / tau))
+    falling = held * np.exp(-np.clip(time - down, 0, None) / tau)
+    return np.where(time < down, rising, falling)
+
+
+def run(folder):
+    """A whole run of the step and sweep deck, with a first-order control path.
+
+    The reference delay drifts by 0.5 ps/ns, as the transistor line does after its start, and
+    the step run must cancel it. At 1.3 V the step changes the delay by -3 ps with a 0.4 ns
+    time constant, and at 1.5 V by -2 ps with 0.8 ns.
+    """
+    stop = 20 * NS
+    starts = 200 * PS + 250 * PS * np.arange(79)
+    drift = 480 * PS + 0.5 * PS * starts / NS
+    for tag, change, tau in (("130", -3 * PS, 0.4 * NS), ("150", -2 * PS, 0.8 * NS)):
+        middle = starts + drift / 2
+        step = drift + response(middle, change, tau, 8 * NS, 14 * NS)
+        write(folder, f"ref_v{tag}.txt", chain_columns(starts, drift, stop))
+        write(folder, f"step_v{tag}.txt", chain_columns(starts, step, stop))
+
+    # Leave every edge out at band 0, 0 V and one at band 7, 0.25 V
+    for band, frequency in (("0", 2.2e9), ("7", 1.6e9)):
+        for vctrl in ("0", "0.25", "0.5", "0.75", "1", "1.25", "1.5", "1.75", "2", "2.25",
+                      "2.5"):
+            name = f"sweep_b{band}_v{vctrl}.txt"
+            if band == "0" and vctrl == "0":
+                clock(folder, name, 1 / frequency, 10, missing=range(10), low=-0.05)
+            elif band == "7" and vctrl == "0.25":
+                clock(folder, name, 1 / frequency, 10, missing=(6,))
+            else:
+                clock(folder, name, 1 / frequency, 10)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=Path(__file__).resolve().parent / "settle")
+    parser.add_argument("--run", action="store_true",
+                        help="write a whole synthetic run of the step deck instead")
+    options = parser.parse_args()
+    folder = Path(options.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if options.run:
+        run(folder)
+    else:
+        chain(folder)
+        sweep(folder)
+
+
+if __name__ == "__main__":
+    main()

@@ -69,8 +69,12 @@ run from a 1.2 V source of their own, so their internal power is not counted.
 ### Block benches
 
 Each block has a deck in `benches/blocks/`, run with `signoff sim signoff/murline.toml BENCH
---corner tt` on the schematic. These decks are not part of `signoff run`, because no locked row
-reads them, so their figures are not judged there.
+--corner tt` on the schematic. Apart from `vcdl_step`, these decks are not part of `signoff run`,
+because no row reads them, so their figures are not judged there. `vcdl_step` carries three rows
+of the project's own: after a 20 mV vctrl step the eight-stage delay must stay within 10% of its
+change from 1 ns on, and the line must lose no edge for vctrl from 0 V to the rail. Its post script
+`benches/vcdl_step.py` subtracts a reference run without the step, so the slow drift after the
+operating point cancels.
 
 | Bench | Figures at the typical corner (schematic) |
 |---|---|
@@ -81,6 +85,7 @@ reads them, so their figures are not judged there.
 | cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, thresholds 0.918, 1.068, 1.567 and 1.717 V rising, charge per cycle -0.06 fC with the amplifier on and -1.30 fC in fallback at 1.55 V, 3.69 mA |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
+| vcdl_step | delay change -3.09 ps for +20 mV at vctrl 1.30 V (band 3, 2 GHz), within 10% of it after 2.3 ns with 20% overshoot, 60 edges lost below vctrl 0.5 V (band 0, 2.2 GHz) and 1.0 V (band 7, 1.6 GHz) |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
 Known shortfalls: the pump draws 3.7 mA against its 1.3 mA budget (a lower-power driver was tried
@@ -106,7 +111,7 @@ that failed stands in `signoff/pending`.
 |---|---|
 | `make loop` | netlists the cells and runs the whole transistor loop at the typical corner |
 | `make test` | runs the pytest tests of the measurements, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
-| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (block benches: in_buf, div2, vcdl, pfd, cp, phases, div32, lvl_up, bias) |
+| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, phases, div32, lvl_up, bias) |
 
 `.ci/run` installs the packages and calls `make test`.
 

@@ -26,10 +26,10 @@ also depends on the tail current, so speeding up vpb alone does not help.
 
 - dl_vi: a 50 uA error pair of 6u/0.5u devices, so node x carries little gate load, a 40u/0.5u
   source into a 3.0k rppd, a 100 uA floor from an ibias copy, and a 1:1 copy into the vnt diode.
-  A 100 fF cmim on the amplifier output keeps the loop through x damped.
+  A 600 fF cmim on the amplifier output keeps the loop free of overshoot.
 - dl_stage: tails of 24u/0.5u, the same device as the vnt diode, so vnt carries half the gate area.
 - dl_replica: the half stage on vnt, npn followers into an npn pair with 8.8k rppd loads and a
-  150 fF cmim on the output node as the dominant pole, and an npn follower at 500 uA onto vpb. No
+  55 fF cmim on the output node as the dominant pole, and an npn follower at 500 uA onto vpb. No
   cmim on vpb.
 
 An AC run of the line at tt (schematic, vctrl 1.4 V, band 3) now puts vnt near 600 MHz with 16%
