@@ -62,7 +62,7 @@ T {3.0k: vctrl/R sets the slope} 1860 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=R1 w=1e-6 l=11.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1820 -30 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 1820 30 0 0 {name=l30 lab=vss}
-T {100 uA floor: the line still toggles at vctrl = 0} 40 140 0 0 0.15 0.15 {}
+T {100 uA offset: tails stay on while x is above 0.1 V} 40 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.4p ad=2.4p ps=17.2u pd=17.2u}

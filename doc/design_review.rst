@@ -170,7 +170,9 @@ so, and the matching item stands in ``signoff/pending``.
      - dl_vi runs a 50 uA error pair into a 40u/0.5u source with a 3.0k rppd and a 1:1 mirror into
        the tails, which are now 24u/0.5u. The replica is an npn pair with rppd loads and an npn
        follower onto vpb, with no cmim on vpb.
-     - ``vcdl_step`` bench at every corner (``settle_up_ns``, ``settle_down_ns``); ``loop`` bench.
+     - ``vcdl_step`` bench at every corner (rows ``control_settle_up`` and
+       ``control_settle_down``); ``loop`` bench. The delay now follows within about 2 ns, which the
+       loop locks with, but the 1 ns rows are not met yet and stand in ``signoff/pending``.
    * - LR-02
      - The tt loop released its preset with the feedback 1.54 T behind the reference.
      - serious
@@ -183,14 +185,19 @@ so, and the matching item stands in ``signoff/pending``.
    * - LR-03
      - At ss_cold the feedback taps stopped switching once the preset was released.
      - serious
-     - A 100 uA floor in dl_vi keeps the tails running at vctrl = 0.
-     - ``vcdl_step`` edge sweep (``lost_edges``) from 0 V to the rail, band 0 at 2.2 GHz and band 7
-       at 1.6 GHz, at every corner.
+     - Not done yet. The 100 uA current sink in dl_vi holds a floor only while node x is above
+       about 0.1 V, and the swing falls at low current, so the line still stops below vctrl 0.5 to
+       1.25 V. A missing feedback edge leaves UP asserted in the detector, which should drive vctrl
+       back up, but no run has checked that yet.
+     - ``vcdl_step`` edge sweep (row ``line_edges``) from 0 V to the rail, band 0 at 2.2 GHz and
+       band 7 at 1.6 GHz, at every corner. Not met yet, and listed in ``signoff/pending``.
    * - LR-04
      - The loop bench took 1535 to 2540 s of CPU a corner.
      - serious
-     - ngspice's KLU solver in both runs, a warm-up with larger steps, and a shorter real run
-       started 0.5 ns after the state is loaded.
+     - ngspice's KLU solver in both runs, a faster bias so that the warm-up takes 300 ns, and a
+       real run of 24 ns started 30 ps from lock. The operating point from the warm-up state still
+       costs about 70 s, and a warm-up that ngspice stops on a time step too small is run again
+       with shorter steps.
      - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README.
    * - LR-05
      - The loop was never shown locked on stand-ins.

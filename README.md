@@ -35,19 +35,25 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.35 | 5.63 | 2.58 | 4.09 | 5 |
-| spe_signed_ps | -1.35 | -5.63 | +2.58 | -4.09 | |
-| dj_pp_ps | 0.085 | 0.023 | 0.066 | 0.064 | 2 |
-| power_mw (both rails) | 73.6 | 61.2 | 62.8 | 90.1 | 75 at tt |
-| vctrl at the end (V) | 1.223 | 1.159 | 1.397 | 1.258 | 0.9 to 1.7 |
-| error at release (ps) | -23.7 | -65.5 | -24.3 | -52.1 | |
-| CPU time of the bench (s, one thread) | 1237 | 813 | 846 | 871 | 900 planned |
+| spe_ps | 2.36 | 5.09 | 2.86 | 4.80 | 5 |
+| spe_signed_ps | -2.36 | -5.09 | +2.86 | -4.80 | |
+| dj_pp_ps | 0.094 | 0.107 | 0.055 | 0.065 | 2 |
+| power_mw (both rails) | 73.8 | 60.7 | 62.6 | 89.6 | 75 at tt |
+| vctrl at the end (V) | 1.238 | 1.158 | 1.395 | 1.269 | 0.9 to 1.7 |
+| error at release (ps) | -50.5 | -79.1 | -32.0 | -46.2 | |
+| settle_ns (to within 1 ps of the final error) | 15.3 | 13.8 | 13.5 | 16.0 | |
+| band, trim | 3, 7 | 0, 9 | 3, 11 | 6, 5 | |
+| CPU time of the bench (s, one thread) | 872 | 884 | 921 | 942 | 900 planned |
 
 The static phase error at ss_hot is over the 5 ps row, and that row also asks for the extracted
 line, so it stands in `signoff/pending`. The feedback settles early at three corners and late at
-ss_cold. The power row is met at tt with little to spare, and the pump still draws 3.7 mA against
+ss_cold. The power row is met at tt with 1.2 mW to spare, and the pump still draws 3.7 mA against
 its 1.3 mA budget. Each corner's CPU time covers the warm-up, the operating point and 24 ns of
-transient on one thread, with the four corners side by side.
+transient on one thread, with the four loop corners and the four `vcdl_step` corners side by
+side, and ss_cold and ff_cold are slightly over the 15 minutes planned. The error at release is
+larger than the 30 ps aimed at. The start voltages were chosen from runs with a 100 fF
+compensation cap in dl_vi, and with the present 600 fF the control path has not yet followed the
+start voltage when the detector is enabled.
 
 The loop bench runs in two steps. A warm-up powers the macro up from zero with the detector off,
 vctrl preset to vpre and the input clock started only for its last 5 ns, and releases the preset
@@ -85,7 +91,7 @@ operating point cancels.
 | cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, thresholds 0.918, 1.068, 1.567 and 1.717 V rising, charge per cycle -0.06 fC with the amplifier on and -1.30 fC in fallback at 1.55 V, 3.69 mA |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| vcdl_step | delay change -3.09 ps for +20 mV at vctrl 1.30 V (band 3, 2 GHz), within 10% of it after 2.3 ns with 20% overshoot, 60 edges lost below vctrl 0.5 V (band 0, 2.2 GHz) and 1.0 V (band 7, 1.6 GHz) |
+| vcdl_step | delay change -3.09 ps for +20 mV at vctrl 1.30 V (band 3, 2 GHz), within 10% of it after 1.82 ns (1.51 to 3.11 ns over the corners) with 6% overshoot, 44 edges lost at low vctrl (43 to 80 over the corners) |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
 Known shortfalls: the pump draws 3.7 mA against its 1.3 mA budget (a lower-power driver was tried
@@ -100,10 +106,11 @@ and four kit flops rather than two and three.
 
 ## Tools
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy and pytest,
-and `signoff`, the project's sign-off command, which is installed on the design machine. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy and pytest
+(and matplotlib for `doc/plots/plot_lock.py`, which writes the lock plot), and `signoff`, the
+project's sign-off command, which is installed on the design machine. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`.
 
 ## Commands
 

@@ -29,9 +29,26 @@ vcdl bench.
 - The warm-up holds the detector off throughout, releases the preset 2 ns before its end, and
   fails when vbg, vpre or vctrl still move by more than 2 mV in the 20 ns before the clock starts.
 - The real run starts with vctrl and the pump's dump node at a voltage, set per corner in
-  `benches/loop.py`, that puts the line about 30 ps short of one period, and enables the detector
-  at 1.5 ns, after the control path has followed. Starting from the preset voltage instead costs
+  `benches/loop.py`, that put the line about 30 ps short of one period with the first compensation
+  of dl_vi, and enables the detector at 1.5 ns. With the present dl_vi the control path takes
+  about 3 ns to follow that start, so the error at release reads 32 to 79 ps. Starting from the preset voltage instead costs
   about 15 ns more, because the pump amplifier slews at about 30 mV/ns and the steering nodes share
   charge until the dump node has caught up with vctrl.
 - The bench prints the eight-stage delay at release (`release_delay_ps`), fails on a swallowed or
   doubled feedback edge in the judged window, and uses ngspice's KLU solver.
+
+## Stand-ins first, then transistors
+
+The loop was closed at tt with `benches/loop.py --standin` on the behavioural stand-ins, and the
+transistor blocks were then swapped in. These runs used the cells as they were before the dl_vi
+compensation cap was raised to 600 fF (schematic, band 3, trim 7, started from vctrl = 1.41 V).
+
+| Blocks on transistors | locked | spe_ps | error at release (ps) | CPU (s) |
+|---|---|---|---|---|
+| none (every block a stand-in) | 1 | 1.57 | -41.1 | 241 |
+| vcdl | 1 | 0.98 | -47.9 | 448 |
+| vcdl, pfd, cp | 1 | 3.10 | -49.4 | 707 |
+| every block | 1 | 1.35 | -23.7 | 1237 |
+
+The last row is the loop bench itself. Its CPU time includes a warm-up that ngspice stopped once
+and that was run again with shorter steps.

@@ -25,17 +25,26 @@ also depends on the tail current, so speeding up vpb alone does not help.
 ## Fix
 
 - dl_vi: a 50 uA error pair of 6u/0.5u devices, so node x carries little gate load, a 40u/0.5u
-  source into a 3.0k rppd, a 100 uA floor from an ibias copy, and a 1:1 copy into the vnt diode.
+  source into a 3.0k rppd, a 100 uA offset sink from an ibias copy, and a 1:1 copy into the vnt
+  diode.
   A 600 fF cmim on the amplifier output keeps the loop free of overshoot.
 - dl_stage: tails of 24u/0.5u, the same device as the vnt diode, so vnt carries half the gate area.
 - dl_replica: the half stage on vnt, npn followers into an npn pair with 8.8k rppd loads and a
   55 fF cmim on the output node as the dominant pole, and an npn follower at 500 uA onto vpb. No
   cmim on vpb.
 
-An AC run of the line at tt (schematic, vctrl 1.4 V, band 3) now puts vnt near 600 MHz with 16%
-peaking and vpb near 350 MHz, and a transient at tt moved 90% of the 20 mV step's delay change within
-about 1 ns. Those two runs were made outside the repository on the same circuit as the vcdl bench.
-The step bench `benches/blocks/vcdl_step.sp` measures the settling at every corner.
+The step bench `benches/blocks/vcdl_step.sp` (schematic, in `signoff run`) now shows the
+eight-stage delay within 10% of its change 1.82 ns after a 20 mV step at tt, 1.51 ns at ff_cold,
+1.82 ns at ss_cold and 3.11 ns at ss_hot, with at most 10% overshoot. With a 100 fF cap on the dl_vi
+output the delay reached 90% within about 1 ns but overshot by 18 to 34%, so it left the 10% band
+only after 1.8 to 3.1 ns. The 1 ns rows are not met yet. The next limit is the dl_vi amplifier
+itself: its mirror pole and node x keep its compensation large.
+
+The line still stops passing edges at low vctrl (44 to 80 edges lost over the corners in the same
+bench). The 100 uA sink on node x gives an offset only while x stays above about 0.1 V, so at
+vctrl = 0 the tails carry no current. An operating-point sweep of the line at tt, made outside the
+repository, put the stage swing at 290 mV at vctrl = 1.3 V, 250 mV at 0.5 V and 170 mV at 0.1 V.
 
 The line's current at 1.30 V rose from 8.9 mA to 11.1 mA (vcdl bench, tt), and its delays fell by
-about 7% (band 3: 492 ps against 519 ps at 1.30 V).
+about 7% (band 3: 492 ps against 519 ps at 1.30 V), so the bands now tune only 1.17 to 1.21 over the
+acquisition window.
