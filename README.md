@@ -59,8 +59,8 @@ The loop bench runs in two steps. A warm-up powers the macro up from zero with t
 vctrl preset to vpre and the input clock started only for its last 5 ns, and releases the preset
 2 ns before its end. It fails when vbg, vpre or vctrl still move by more than 2 mV in the 20 ns
 before the clock starts. Its settled state starts the real run, with vctrl and the pump's dump
-node set to the corner's start voltage (`benches/loop.py`), which puts the line about 30 ps short
-of one period. The real run holds band and trim at the corner's preset codes, enables the detector
+node set to the corner's start voltage (`benches/loop.py`), chosen to put the line about 30 ps
+short of one period. The real run holds band and trim at the corner's preset codes, enables the detector
 at 1.5 ns and runs to 24 ns. Lock is declared when the last ten phase errors lie within 2 ps of
 each other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to 1.7 V). The
 bench fails when a feedback or reference edge is swallowed or doubled over those ten cycles.
