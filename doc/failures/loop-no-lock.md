@@ -31,9 +31,10 @@ vcdl bench.
 - The real run starts with vctrl and the pump's dump node at a voltage, set per corner in
   `benches/loop.py`, that put the line about 30 ps short of one period with the first compensation
   of dl_vi, and enables the detector at 1.5 ns. With the present dl_vi the control path takes
-  about 3 ns to follow that start, so the error at release reads 32 to 79 ps. Starting from the preset voltage instead costs
-  about 15 ns more, because the pump amplifier slews at about 30 mV/ns and the steering nodes share
-  charge until the dump node has caught up with vctrl.
+  about 3 ns to follow that start, so the error at release reads 32 to 79 ps. Starting from the
+  preset voltage instead cost about 15 ns more at tt, because the pump amplifier slews at about
+  30 mV/ns (a pump deck made outside the repository) and the steering nodes share charge until
+  the dump node has caught up with vctrl.
 - The bench prints the eight-stage delay at release (`release_delay_ps`), fails on a swallowed or
   doubled feedback edge in the judged window, and uses ngspice's KLU solver.
 
