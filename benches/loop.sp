@@ -71,9 +71,9 @@ xs6 sb6 ph_s6 vload 0 sg13g2_inv_1
 xs7 sb7 ph_s7 vload 0 sg13g2_inv_1
 xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 
-* Start from the preset voltage, away from lock. ngspice finds no operating point for the whole
-* deck from scratch, so the composer first powers it up from zero with vctrl preset and the clock
-* started late, and adds that settled state as initial conditions.
+* Start away from lock. ngspice finds no operating point for the whole deck from scratch, so the
+* composer first powers it up from zero with vctrl preset and the clock started late, and adds that
+* settled state as initial conditions, with vctrl set to the corner's start voltage.
 .options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 
