@@ -86,14 +86,14 @@ C {lab_pin.sym} 620 260 0 0 {name=l42 lab=x}
 C {lab_pin.sym} 660 290 0 0 {name=l43 lab=dump}
 C {lab_pin.sym} 660 260 0 0 {name=l44 lab=vdd25}
 T {load width times the current ratio: no systematic offset} 680 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M7 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M7 l=1u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.5p ad=1.5p ps=10.6u pd=10.6u}
+as=4.5p ad=4.5p ps=30.6u pd=30.6u}
 C {lab_pin.sym} 980 230 0 0 {name=l45 lab=dump}
 C {lab_pin.sym} 940 260 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 980 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l48 lab=vss}
-T {standing sink 50 uA} 1000 190 0 0 0.15 0.15 {}
+T {standing sink 150 uA: stays linear under one-sided pulses} 1000 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
