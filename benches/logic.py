@@ -40,7 +40,7 @@ def main():
     try:
         cases = run("test_logic", folder / "cocotb")
     except Exception as error:
-        print(f"error: the cocotb bench did not run: {error}", flush=True)
+        print(f"error: the cocotb bench did not run: {error} (log in {folder / 'cocotb'})", flush=True)
         return 2
     failures = 0
     for name, passed in cases:
