@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop test pytest signoff install clean
+.PHONY: all netlists loop logic test pytest signoff install clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # whole transistor loop at the typical corner
 loop: install netlists
 	signoff sim $(CONFIG) loop --corner tt
+
+# logic cases around the model and the reset test
+logic: install
+	$(PYTHON) benches/logic.py
 
 pytest: install
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,15 @@
 """Closed loop of the logic and the model's plant."""
 
 import os
+import sys
+from pathlib import Path
 
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
-from model.loop import Params, Plant
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.loop import Params, Plant  # noqa: E402
 
 CTRL, BAND, TRIM, STATUS = 0, 1, 2, 3
 TRIM_TABLE = 4

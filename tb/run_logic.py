@@ -2,7 +2,6 @@
 """Run the logic's cocotb cases under Icarus."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -37,11 +36,7 @@ def simulate(runner, module, build_dir, testcase=None, extra_env=None, name=None
     results = build_dir / f"{name}.xml"
     if results.exists():
         results.unlink()
-    paths = [str(ROOT), str(ROOT / "tb")]
-    if os.environ.get("PYTHONPATH"):
-        paths.append(os.environ["PYTHONPATH"])
-    environment = {"PYTHONPATH": os.pathsep.join(paths)}
-    environment.update(extra_env or {})
+    environment = dict(extra_env or {})
     runner.test(test_module=module, hdl_toplevel=TOP, test_dir=ROOT / "tb", build_dir=build_dir,
                 testcase=testcase, results_xml=str(results), extra_env=environment, seed=1,
                 log_file=build_dir / f"{name}.log")

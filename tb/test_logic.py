@@ -165,25 +165,38 @@ async def clock_stop(dut):
     assert int(dut.lol.value) == 0, "lol not cleared by writing 1"
 
 
-def fast_corner(params):
-    """Fast-corner stand-in: every band 12% faster and the pump 15% stronger."""
+def scaled_corner(params, delay_scale, pump_scale):
+    """Corner stand-in: every band's delay and the pump current scaled alike."""
     return dataclasses.replace(
         params,
-        delay_ps=[[0.88 * value for value in row] for row in params.delay_ps],
-        icp_up_ua=[1.15 * value for value in params.icp_up_ua],
-        icp_dn_ua=[1.15 * value for value in params.icp_dn_ua],
+        delay_ps=[[delay_scale * value for value in row] for row in params.delay_ps],
+        icp_up_ua=[pump_scale * value for value in params.icp_up_ua],
+        icp_dn_ua=[pump_scale * value for value in params.icp_dn_ua],
     )
 
 
+async def corner_case(dut, f_ref_ghz, params):
+    period = 1000.0 / f_ref_ghz
+    for band in range(8):
+        dut._log.info("band %d presets at %.0f ps (T/2 %.0f, 3T/2 %.0f ps)", band,
+                      band_delay(params, band, params.vpre_v), period / 2, 1.5 * period)
+    loop, taken = await lock_from_reset(dut, f_ref_ghz, params)
+    assert loop.lock_us(taken) < LOCK_LIMIT_US, f"lock took {loop.lock_us(taken):.3f} us"
+    await check_holds(loop, 64)
+
+
+# The bands are 12% faster and the pump 15% stronger than the design values, which puts band
+# 0's preset delay under T/2 at 1.6 GHz as the review found at ff_cold.
 @cocotb.test()
 async def fast_corner_1g6(dut):
     """1.6 GHz with fast-corner parameters (DR-04)"""
-    params = fast_corner(load_params())
-    band_0 = band_delay(params, 0, params.vpre_v)
-    dut._log.info("band 0 presets at %.0f ps against T/2 = %.0f ps", band_0, 312.5)
-    loop, taken = await lock_from_reset(dut, 1.6, params)
-    assert loop.lock_us(taken) < LOCK_LIMIT_US, f"lock took {loop.lock_us(taken):.3f} us"
-    await check_holds(loop, 64)
+    await corner_case(dut, 1.6, scaled_corner(load_params(), 0.88, 1.15))
+
+
+@cocotb.test()
+async def slow_corner_2g2(dut):
+    """2.2 GHz with slow-corner parameters (DR-04)"""
+    await corner_case(dut, 2.2, scaled_corner(load_params(), 1.12, 0.87))
 
 
 @cocotb.test()
