@@ -342,6 +342,30 @@ async def short_excursion(dut):
 
 
 @cocotb.test()
+async def glitch_between_edges(dut):
+    """An excursion that no clock edge samples still latches the clear and is counted again (R2-1)"""
+    params = load_params()
+    loop, _ = await lock_from_reset(dut, middle_frequency(params), params)
+    await check_holds(loop, 4)
+
+    # pulse the lock-low comparator for 2 ns in the middle of a low phase
+    await cocotb.triggers.FallingEdge(dut.clk)
+    await cocotb.triggers.Timer(loop.period_ps // 8, unit="ps")
+    held = int(dut.vc.value)
+    start = loop.cycle
+    dut.vc.value = held & 0b1110
+    await cocotb.triggers.Timer(2000, unit="ps")
+    assert int(dut.lock.value) == 0, "lock not cleared by the glitch"
+    assert int(dut.lol.value) == 1, "lol not set by the glitch"
+    dut.vc.value = held
+
+    taken = await loop.wait_lock(limit=200)
+    assert taken is not None, "the sequencer stayed in lock with lock cleared"
+    assert not loop.trials(start), "a glitch restarted the search"
+    dut._log.info("lock returned %d cycles after the glitch", taken)
+
+
+@cocotb.test()
 async def long_excursion(dut):
     """Four cycles outside the lock window restart the search (R2-1)"""
     params = load_params()
