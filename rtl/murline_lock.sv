@@ -38,6 +38,8 @@ module murline_lock (
     logic [1:0] event_sync;
     logic       event_taken;
     logic       lol_held;
+    logic [1:0] lock_sync;
+    logic [1:0] locked_age;
 
     assign tracking       = locking || locked;
     assign in_acquisition = vc_sync[1] && !vc_sync[2];
@@ -54,10 +56,10 @@ module murline_lock (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             inside_count <= 8'd0;
-        else if (locking && in_acquisition && inside_count != 8'hff)
-            inside_count <= inside_count + 8'd1;
-        else
+        else if (!locking || !in_acquisition)
             inside_count <= 8'd0;
+        else if (inside_count != 8'hff)
+            inside_count <= inside_count + 8'd1;
     end
 
     // time out a lock count that never completes
@@ -96,7 +98,7 @@ module murline_lock (
     end
 
     // Catch an excursion while locked with the comparator edge as the clock, because clk_logic
-    // may be stopped. The flag is cleared once the clocked side has taken it.
+    // may be stopped. The flag sets lol and is cleared once the clocked side has taken it.
     always_ff @(posedge outside_now or negedge event_clear_n) begin
         if (!event_clear_n)
             drop_event <= 1'b0;
@@ -116,7 +118,19 @@ module murline_lock (
         end
     end
 
-    assign dropped = locked && event_sync[1];
+    // Send the sequencer back to count whenever lock reads low in lock. This also covers a clear
+    // held across the edge that enters lock, which the excursion flag above cannot see.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            lock_sync  <= 2'b0;
+            locked_age <= 2'd0;
+        end else begin
+            lock_sync  <= {lock_sync[0], lock};
+            locked_age <= !locked ? 2'd0 : (locked_age == 2'd2 ? 2'd2 : locked_age + 2'd1);
+        end
+    end
+
+    assign dropped = locked && (locked_age == 2'd2) && !lock_sync[1];
 
     // sticky loss of lock
     always_ff @(posedge clk or negedge reset_n) begin

@@ -366,6 +366,28 @@ async def glitch_between_edges(dut):
 
 
 @cocotb.test()
+async def glitch_at_lock_entry(dut):
+    """A clear held across the edge that enters lock is counted again, not left stuck (R2-1)"""
+    params = load_params()
+    loop = Loop(dut, middle_frequency(params), params)
+    await loop.start()
+    taken = await loop.wait_for(lambda loop: int(loop.dut.u_lock.lock_done.value) == 1, 200)
+    assert taken is not None, "the lock count never completed"
+
+    # hold the lock-low comparator low from 2 ns before the entry edge to 2 ns after it
+    await cocotb.triggers.Timer(loop.period_ps // 2 - 2000, unit="ps")
+    held = int(dut.vc.value)
+    dut.vc.value = held & 0b1110
+    await cocotb.triggers.Timer(4000, unit="ps")
+    dut.vc.value = held
+    assert int(dut.lock.value) == 0, "lock set while its clear was asserted"
+
+    taken = await loop.wait_lock(limit=100)
+    assert taken is not None, "the sequencer stayed in lock with lock cleared"
+    dut._log.info("lock set %d cycles after a clear across the entry edge", taken)
+
+
+@cocotb.test()
 async def long_excursion(dut):
     """Four cycles outside the lock window restart the search (R2-1)"""
     params = load_params()
