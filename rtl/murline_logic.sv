@@ -18,6 +18,8 @@ module murline_logic (
     output logic       lol
 );
 
+    `include "trim_table.svh"
+
     logic            reset_n;
     logic [3:0]      vc_sync;
     logic [7:0]      ph_sync;
@@ -183,7 +185,7 @@ module murline_logic (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             band     <= 3'd4;
-            trim     <= 4'd7;
+            trim     <= TRIM_TABLE_RESET[19:16];
             preset   <= 1'b1;
             pfd_en   <= 1'b0;
             fallback <= 1'b0;
