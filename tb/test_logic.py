@@ -6,10 +6,11 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from murline_env import (
     ACQUISITION_V, BAND, BUSY, CTRL, ENABLE, FALLBACK, HARMONIC, LOCK, LOCK_COUNT, LOL,
-    MANUAL_BAND, MANUAL_TRIM, RESTART, SEARCH_FAIL, SETTLE, STATUS, TRIM, TRIM_TABLE, Loop,
+    LOCK_WINDOW_V, MANUAL_BAND, MANUAL_TRIM, RESTART, SEARCH_FAIL, SETTLE, STATUS, TRIM, TRIM_TABLE, Loop,
     band_delay, frequency_for, load_params,
 )
 
@@ -146,9 +147,9 @@ async def clock_stop(dut):
     loop.stop_clock()
     outside = False
     for _ in range(round(1e6 / loop.period_ps)):
-        await cocotb.triggers.Timer(loop.period_ps, unit="ps")
+        await Timer(loop.period_ps, unit="ps")
         vctrl = loop.plant.vctrl_v
-        outside = outside or not (0.9 < vctrl < 1.7)
+        outside = outside or not (LOCK_WINDOW_V[0] < vctrl < LOCK_WINDOW_V[1])
     dut._log.info("vctrl %.3f V with the clock stopped", loop.plant.vctrl_v)
     assert outside, "vctrl stayed inside the lock window while the clock was stopped"
     assert int(dut.lock.value) == 0, "lock still set with clk_logic stopped"
@@ -327,11 +328,11 @@ async def short_excursion(dut):
 
     start = loop.cycle
     loop.vc_override = force_vc(0b0000, 2)
-    await cocotb.triggers.FallingEdge(dut.clk)
-    await cocotb.triggers.ReadOnly()
+    await FallingEdge(dut.clk)
+    await ReadOnly()
     assert int(dut.lock.value) == 0, "lock not cleared in the cycle of the excursion"
     assert int(dut.lol.value) == 1, "lol not set in the cycle of the excursion"
-    await cocotb.triggers.Timer(1, unit="ps")
+    await Timer(1, unit="ps")
 
     taken = await loop.wait_lock(limit=200)
     assert taken is not None, "lock never returned after a short excursion"
@@ -349,12 +350,12 @@ async def glitch_between_edges(dut):
     await check_holds(loop, 4)
 
     # pulse the lock-low comparator for 2 ns in the middle of a low phase
-    await cocotb.triggers.FallingEdge(dut.clk)
-    await cocotb.triggers.Timer(loop.period_ps // 8, unit="ps")
+    await FallingEdge(dut.clk)
+    await Timer(loop.period_ps // 8, unit="ps")
     held = int(dut.vc.value)
     start = loop.cycle
     dut.vc.value = held & 0b1110
-    await cocotb.triggers.Timer(2000, unit="ps")
+    await Timer(2000, unit="ps")
     assert int(dut.lock.value) == 0, "lock not cleared by the glitch"
     assert int(dut.lol.value) == 1, "lol not set by the glitch"
     dut.vc.value = held
@@ -375,10 +376,10 @@ async def glitch_at_lock_entry(dut):
     assert taken is not None, "the lock count never completed"
 
     # hold the lock-low comparator low from 2 ns before the entry edge to 2 ns after it
-    await cocotb.triggers.Timer(loop.period_ps // 2 - 2000, unit="ps")
+    await Timer(loop.period_ps // 2 - 2000, unit="ps")
     held = int(dut.vc.value)
     dut.vc.value = held & 0b1110
-    await cocotb.triggers.Timer(4000, unit="ps")
+    await Timer(4000, unit="ps")
     dut.vc.value = held
     assert int(dut.lock.value) == 0, "lock set while its clear was asserted"
 
