@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop test pytest signoff install clean
+.PHONY: all netlists loop test pytest signoff install crossings clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# block benches at the crossings, outside CI
+crossings: install netlists
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -78,6 +78,9 @@ Xsb8 sbq8 sbqb8 outb8 0 vser vser 0 sg13g2_dfrbp_1
 
 .control
 run
+
+* keep every node for the sg13_lv terminal check
+write phases.raw
 echo progress: transient done, measuring from 4.5 ns
 let vm = v(vdd12)[0]/2
 let t0 = 4.5n

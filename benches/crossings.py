@@ -1,0 +1,466 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings"""
+
+import argparse
+import csv
+import io
+import json
+import math
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("benches/crossings/crossings.toml")
+OUT = Path("build/crossings")
+DOC = Path("doc/crossings.md")
+TABLE = Path("doc/crossings.csv")
+
+# words for each crossing, in the order of the table
+CROSSINGS = {
+    "ff_cold_wcs": "fast MOS with slow passives and npn (wcs), -40 C, vdd25 2.625 V, vdd12 1.26 V",
+    "ss_hot_bcs": "slow MOS with fast passives and npn (bcs), 125 C, vdd25 2.375 V, vdd12 1.14 V",
+    "ff_hot_low": "fast and hot at low supply (ff, bcs), 125 C, vdd25 2.375 V, vdd12 1.14 V",
+    "ss_cold_split": "slow and cold (ss, wcs), -40 C, vdd25 high at 2.625 V, vdd12 low at 1.14 V",
+    "ff_cold_split": "fast and cold (ff, bcs), -40 C, vdd25 low at 2.375 V, vdd12 high at 1.26 V",
+    "ff_hot_split": "the converter case of DR-12 (ff, bcs), 125 C, vdd25 2.625 V, vdd12 1.14 V",
+}
+
+# vcdl goes last because its cells are still being changed
+BENCHES = ["in_buf", "div2", "pfd", "cp", "phases", "div32", "lvl_up", "bias", "vcdl"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*error\b|failed!|interrupted|timestep too small|doanalyses",
+                   re.IGNORECASE)
+
+# limits that a crossing is judged against
+SWING_MIN_MV = 200
+DIVIDE_TOLERANCE = 0.01
+BIAS_TOLERANCE = 0.02
+LV_MAX_V = 1.32
+TAIL_MIN_V = 0.3
+RESET_PS = (50, 80)
+DELAY_RANGE_PS = (455, 625)
+DUTY_PCT = (40, 60)
+BIAS_VOLTS = {"vbg_v": 1.2, "vpre_v": 1.8, "vfix_v": 1.3, "vref0_v": 0.9, "vref1_v": 1.05,
+              "vref2_v": 1.55, "vref3_v": 1.7}
+GUARD_ONES = (3, 5)
+
+
+class Judge:
+    def __init__(self, figures, notes=()):
+        self.figures = figures
+        self.notes = list(notes)
+        self.fails = []
+        self.misses = []
+
+    def get(self, name):
+        if name not in self.figures:
+            self.fails.append(f"{name} not printed")
+            return math.nan
+        value = self.figures[name]
+        if not math.isfinite(value):
+            self.fails.append(f"{name} is {value}")
+        return value
+
+    def fail_if(self, condition, text):
+        if condition:
+            self.fails.append(text)
+
+    def miss_if(self, condition, text):
+        if condition:
+            self.misses.append(text)
+
+    def verdict(self):
+        if self.fails:
+            return "fails", "; ".join(self.fails + self.misses)
+        if self.misses:
+            return "misses", "; ".join(self.misses)
+        return "works", ""
+
+
+def number(value, digits=3):
+    if not math.isfinite(value):
+        return str(value)
+    return f"{value:.{digits}g}"
+
+
+def judge_in_buf(j):
+    swing_low = j.get("swing_3g2_mv")
+    swing_high = j.get("swing_4g4_mv")
+    j.fail_if(min(swing_low, swing_high) < SWING_MIN_MV,
+              f"swing collapsed to {number(min(swing_low, swing_high))} mV")
+    return (f"swing {number(swing_low)} and {number(swing_high)} mV at 3.2 and 4.4 GHz, "
+            f"edges {number(j.get('rise_4g4_ps'))} ps, {number(j.get('current_ma'))} mA")
+
+
+def judge_div2(j):
+    for name, expected in (("fout_3g2_ghz", 1.6), ("fout_4g4_ghz", 2.2)):
+        value = j.get(name)
+        j.fail_if(abs(value / expected - 1) > DIVIDE_TOLERANCE,
+                  f"{name} is {number(value)} against {expected}, it stops dividing")
+    swing = j.get("swing_4g4_mv")
+    hold = j.get("hold_4g4_mv")
+    tail = j.get("tail_min_v")
+    j.fail_if(swing < SWING_MIN_MV, f"swing collapsed to {number(swing)} mV")
+    j.fail_if(hold <= 0, f"output does not hold between edges ({number(hold)} mV)")
+    j.miss_if(tail < TAIL_MIN_V, f"tail at {number(tail)} V, under {TAIL_MIN_V} V of headroom")
+    margin = j.figures.get("fout_5g0_ghz", math.nan)
+    beyond = "divides" if abs(margin / 2.5 - 1) <= DIVIDE_TOLERANCE else "fails"
+    return (f"{number(j.get('fout_3g2_ghz'))} and {number(j.get('fout_4g4_ghz'))} GHz out, "
+            f"duty {number(j.get('duty_4g4_pct'))}%, swing {number(swing)} mV, hold "
+            f"{number(hold)} mV, tail {number(tail)} V, 5 GHz input {beyond}, "
+            f"{number(j.get('current_ma'))} mA")
+
+
+def judge_vcdl(j):
+    gains = []
+    for band in range(8):
+        for tag in ("105", "130", "155"):
+            j.get(f"delay_b{band}_v{tag}_ps")
+        gain = j.get(f"k_b{band}_ps_per_v")
+        gains.append(gain)
+        j.fail_if(gain >= 0, f"band {band} gain {number(gain)} ps/V has lost its sign")
+    fastest = j.get("delay_b0_v155_ps")
+    slowest = j.get("delay_b7_v105_ps")
+    tuning = min(j.figures.get(f"delay_b{b}_v105_ps", math.nan)
+                 / j.figures.get(f"delay_b{b}_v155_ps", math.nan) for b in range(8))
+    j.miss_if(fastest > DELAY_RANGE_PS[0],
+              f"band 0 at 1.55 V gives {number(fastest)} ps, over the {DELAY_RANGE_PS[0]} ps "
+              "that 2.2 GHz needs")
+    j.miss_if(slowest < DELAY_RANGE_PS[1],
+              f"band 7 at 1.05 V gives {number(slowest)} ps, under the {DELAY_RANGE_PS[1]} ps "
+              "that 1.6 GHz needs")
+    return (f"delay {number(fastest)} ps (band 0, 1.55 V) to {number(slowest)} ps "
+            f"(band 7, 1.05 V), least tuning {number(tuning)}, band 3 gain "
+            f"{number(gains[3])} ps/V, tail {number(j.get('tail_v130_ma'))} mA at 1.30 V")
+
+
+def judge_pfd(j):
+    reset = j.get("reset_ps")
+    gain = j.get("gain")
+    j.fail_if(not 0.5 < gain < 2, f"gain {number(gain)} (UP minus DN against phase)")
+    for name in ("up_off_max_mv", "dn_off_max_mv"):
+        j.fail_if(j.get(name) >= 0, f"disabled detector asserts ({name} {number(j.get(name))})")
+    j.miss_if(not RESET_PS[0] <= reset <= RESET_PS[1],
+              f"reset {number(reset)} ps outside {RESET_PS[0]} to {RESET_PS[1]} ps")
+    return (f"reset {number(reset)} ps, gain {number(gain)}, offset "
+            f"{number(j.get('offset_ps'))} ps, {number(j.get('idd_ma'))} mA")
+
+
+def judge_cp(j):
+    currents = []
+    mismatch = 0.0
+    for tag in ("090", "105", "130", "155", "170"):
+        up = j.get(f"iup_t7_v{tag}_ua")
+        down = j.get(f"idn_t7_v{tag}_ua")
+        currents += [up, down]
+        mismatch = max(mismatch, abs(j.get(f"mismatch_t7_v{tag}_pct")))
+    j.fail_if(min(currents) < 150, f"pump current at trim 7 falls to {number(min(currents))} uA")
+    thresholds = [j.get(f"vth{k}_rise_v") for k in range(4)]
+    j.fail_if(any(b <= a for a, b in zip(thresholds, thresholds[1:])),
+              "window thresholds out of order")
+    for k, target in enumerate((0.9, 1.05, 1.55, 1.7)):
+        j.miss_if(abs(thresholds[k] - target) > 0.04,
+                  f"threshold {k} at {number(thresholds[k])} V against {target} V")
+    preset = j.get("vctrl_preset_v")
+    j.fail_if(abs(preset - 1.8) > 0.036, f"preset reaches {number(preset)} V")
+    return (f"UP/DN at trim 7 {number(min(currents))} to {number(max(currents))} uA, mismatch "
+            f"within {number(mismatch, 2)}% over 0.9 to 1.7 V, thresholds "
+            + ", ".join(number(t) for t in thresholds)
+            + f" V, charge {number(j.get('q_on_fc'))} fC (on) and {number(j.get('q_fb_fc'))} fC "
+            f"(fallback), {number(j.get('i_vdd25_ma'))} mA")
+
+
+def judge_phases(j):
+    duty = j.get("duty_pct")
+    word = j.get("sampled_word")
+    own = j.get("lv_stress_v")
+    kit = j.get("lv_stress_kit_v")
+    j.fail_if(not DUTY_PCT[0] <= duty <= DUTY_PCT[1], f"duty {number(duty)}%")
+    j.miss_if(not guard_word_valid(word),
+              f"guard word {number(word)} is not one cyclic run of {GUARD_ONES[0]} to "
+              f"{GUARD_ONES[1]} ones")
+    j.miss_if(own > LV_MAX_V, f"{number(own)} V between two terminals of an sg13_lv device "
+                              f"of the converter, over {LV_MAX_V} V")
+    where = {}
+    for note in j.notes:
+        match = re.match(r"lv_stress: (own cells|kit standard cells): \S+ V on (\S+ \S+)", note)
+        if match:
+            where[match.group(1)] = f" ({match.group(2)})"
+    return (f"delay {number(j.get('delay_ps'))} ps, spread {number(j.get('delay_spread_ps'))} "
+            f"ps, duty {number(duty)}%, guard word {number(word)}, sg13_lv worst "
+            f"{number(own)} V in the converters{where.get('own cells', '')} and {number(kit)} V "
+            f"in the kit flops{where.get('kit standard cells', '')}, "
+            f"{number(j.get('i_vdd25_ma'))} and {number(j.get('i_vdd12_ma'))} mA")
+
+
+def guard_word_valid(word, bits=8):
+    """True for one cyclic run of ones, as eight phases 45 degrees apart sample at 2 GHz."""
+    if not math.isfinite(word) or word != int(word) or not 0 <= word < 2 ** bits:
+        return False
+    pattern = [(int(word) >> k) & 1 for k in range(bits)]
+    ones = sum(pattern)
+    rises = sum(1 for k in range(bits) if pattern[k] and not pattern[k - 1])
+    return GUARD_ONES[0] <= ones <= GUARD_ONES[1] and rises == 1
+
+
+def judge_div32(j):
+    freq = j.get("freq_mhz")
+    j.fail_if(abs(freq / 62.5 - 1) > DIVIDE_TOLERANCE,
+              f"clk_logic at {number(freq)} MHz against 62.5, it stops dividing")
+    return (f"clk_logic {number(freq)} MHz, duty {number(j.get('duty_pct'))}%, "
+            f"{number(j.get('i_vdd25_ma'))} and {number(j.get('i_vdd12_ma'))} mA")
+
+
+def judge_lvl_up(j):
+    return (f"delay {number(j.get('rise_delay_ps'))} ps rising and "
+            f"{number(j.get('fall_delay_ps'))} ps falling, static {number(j.get('static_na'))} nA")
+
+
+def judge_bias(j):
+    for name, target in BIAS_VOLTS.items():
+        value = j.get(name)
+        j.fail_if(abs(value / target - 1) > BIAS_TOLERANCE,
+                  f"{name} {number(value, 4)} V is more than 2% from {target} V")
+    span = j.get("vbg_span_pct")
+    j.fail_if(span > 2, f"VBG moves {number(span)}% over temperature")
+    currents = [j.get(n) for n in sorted(j.figures) if n.startswith("ib_") and n.endswith("_ua")]
+    settle = j.get("settle_vpre_ns")
+    return (f"VBG {number(j.get('vbg_v'), 4)} V ({number(span)}% over temperature), vpre "
+            f"{number(j.get('vpre_v'), 4)} V, outputs {number(min(currents))} to "
+            f"{number(max(currents))} uA, vpre settles in {number(settle)} ns, "
+            f"{number(j.get('idd_ma'))} mA")
+
+
+JUDGES = {"in_buf": judge_in_buf, "div2": judge_div2, "vcdl": judge_vcdl, "pfd": judge_pfd,
+          "cp": judge_cp, "phases": judge_phases, "div32": judge_div32, "lvl_up": judge_lvl_up,
+          "bias": judge_bias}
+
+
+def read_figures(text):
+    """Figures printed as 'name = number' in a run's log, the last one of each name kept."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def read_errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def judge(bench, result):
+    """Key figures, verdict and reasons of one run."""
+    if result is None:
+        return "", "not run", ""
+    if result["returncode"] != 0:
+        reason = f"signoff sim exited {result['returncode']}"
+        said = result["errors"] or (result["stderr"] + result["stdout"]).strip().splitlines()[-1:]
+        if said:
+            reason += ": " + said[0].strip()[:160]
+        return "", "fails", reason
+    checker = Judge(result["figures"], result.get("notes", []))
+    checker.fail_if(not result["figures"], "no figure printed")
+    checker.fail_if(bool(result["errors"]), "ngspice: " + "; ".join(result["errors"][:2])[:200])
+    key = JUDGES[bench](checker)
+    for name, value in result["figures"].items():
+        if not math.isfinite(value) and f"{name} is {value}" not in checker.fails:
+            checker.fails.append(f"{name} is {value}")
+    verdict, reasons = checker.verdict()
+    return key, verdict, reasons
+
+
+def load_config(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"crossings: error: cannot read {path}: {error}")
+    corners = {c.get("name"): c for c in config.get("corner", [])}
+    benches = {b.get("name") for b in config.get("bench", [])}
+    if set(corners) != set(CROSSINGS):
+        raise SystemExit(f"crossings: error: {path} has corners {sorted(corners)}, "
+                         f"the script knows {sorted(CROSSINGS)}")
+    if benches != set(BENCHES):
+        raise SystemExit(f"crossings: error: {path} has benches {sorted(benches)}, "
+                         f"the script knows {sorted(BENCHES)}")
+    return corners
+
+
+def run_one(config, bench, corner, out):
+    """Run one bench at one crossing through signoff sim, and keep what it printed."""
+    folder = out / corner / bench
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    logs = sorted((ROOT / folder).glob(f"spec/{bench}/*/run.log"))
+    logs += sorted((ROOT / folder).glob(f"spec/{bench}/*/post.log"))
+    text = "\n".join(log.read_text(errors="replace") for log in logs)
+    result = {
+        "bench": bench,
+        "corner": corner,
+        "command": " ".join(command),
+        "returncode": process.returncode,
+        "cpu_s": round(cpu, 1),
+        "wall_s": round(time.time() - start, 1),
+        "figures": read_figures(text),
+        "errors": read_errors(text)[:20],
+        "notes": [line for line in text.splitlines() if line.startswith("lv_stress: ")],
+        "stdout": process.stdout[-4000:],
+        "stderr": process.stderr[-4000:],
+    }
+    (ROOT / folder).mkdir(parents=True, exist_ok=True)
+    (ROOT / folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def load_result(out, corner, bench):
+    path = ROOT / out / corner / bench / "result.json"
+    if not path.exists():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"crossings: error: {path} is garbled: {error}")
+
+
+def rows_of(out, corners):
+    rows = []
+    for bench in BENCHES:
+        for corner in CROSSINGS:
+            result = load_result(out, corner, bench)
+            key, verdict, reasons = judge(bench, result)
+            cpu = "" if result is None else f"{result['cpu_s']:.0f}"
+            rows.append({"block": bench, "crossing": corner, "key_figures": key,
+                         "verdict": verdict, "reasons": reasons, "cpu_s": cpu})
+    return rows
+
+
+def write_csv(rows, path):
+    buffer = io.StringIO()
+    buffer.write("# written by benches/crossings.py (make crossings); do not edit\n")
+    writer = csv.DictWriter(buffer, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    path.write_text(buffer.getvalue())
+
+
+def write_doc(rows, corners, path):
+    lines = ["<!-- written by benches/crossings.py (make crossings); do not edit -->", "",
+             "# Crossings", "",
+             "The four sign-off corners hold the specification's extremes only in fixed "
+             "combinations. `make crossings` runs the block bench of every block at the "
+             "combinations that they leave out, one simulation at a time, through "
+             "`signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING` on the "
+             "schematic. Nothing here runs in CI, and no row of the sign-off reads these "
+             "figures.", "",
+             "## Crossings", "",
+             "vdd25 is the 2.5 V rail (vdd in the kit header) and vdd12 the 1.2 V rail "
+             "(vddl). The npn models follow the passives.", "",
+             "| Crossing | Process | Passives and npn | Temperature (C) | vdd25 (V) | vdd12 (V) | "
+             "What it holds |", "|---|---|---|---|---|---|---|"]
+    for name, words in CROSSINGS.items():
+        corner = corners[name]
+        lines.append(f"| {name} | {corner['process']} | {corner['res']} | {corner['temp']} | "
+                     f"{corner['vdd']} | {corner['params']['vddl']} | {words} |")
+    lines += ["", "## Verdicts", "",
+              "A block fails at a crossing when its simulation or a measure fails, a figure is "
+              "NaN, a divider stops dividing (output more than 1% from the input over 2 or 32), "
+              f"a CML swing falls under {SWING_MIN_MV} mV, the duty of the converters leaves "
+              f"{DUTY_PCT[0]} to {DUTY_PCT[1]}%, a detector gain leaves 0.5 to 2 or a disabled "
+              "detector asserts, the pump current at trim 7 falls under 150 uA or the preset "
+              "misses 1.8 V by 2%, or a bias voltage is more than 2% from its design value "
+              "(VBG 1.2 V, vpre 1.8 V, vfix 1.3 V, thresholds 0.9, 1.05, 1.55 and 1.7 V). A "
+              "block misses when it works but leaves a design figure: more than "
+              f"{LV_MAX_V} V between two terminals of an sg13_lv device of the converters, a "
+              f"tail under {TAIL_MIN_V} V, a detector reset outside {RESET_PS[0]} to "
+              f"{RESET_PS[1]} ps, a window threshold more than 40 mV off, a sampled guard word "
+              f"that is not one cyclic run of {GUARD_ONES[0]} to {GUARD_ONES[1]} ones, or a "
+              f"line that does not cover {DELAY_RANGE_PS[0]} to {DELAY_RANGE_PS[1]} ps between band 0 at 1.55 V and band 7 at 1.05 V.", "",
+              "The sg13_lv figure is the largest voltage between any two terminals of any "
+              "sg13_lv device over the whole transient of the `phases` bench, read from its "
+              "waveforms by `benches/lv_stress.py`. The converters and the kit's flops are "
+              "given apart.", "",
+              "| Block | Crossing | Key figures | Verdict | Why | CPU (s) |",
+              "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['block']} | {row['crossing']} | {row['key_figures']} | "
+                     f"{row['verdict']} | {row['reasons']} | {row['cpu_s']} |")
+    missing = [f"{r['block']} at {r['crossing']}" for r in rows if r["verdict"] == "not run"]
+    cpu = sum(float(r["cpu_s"]) for r in rows if r["cpu_s"])
+    lines += ["", "## What was not run", ""]
+    if missing:
+        lines.append("These runs have no result yet: " + ", ".join(missing) + ".")
+    else:
+        lines.append("Every block bench ran at every crossing listed above.")
+    lines += ["", f"The runs above took {cpu:.0f} s of CPU in all, on one ngspice thread each.",
+              ""]
+    path.write_text("\n".join(lines))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="block benches at the crossings")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--crossings", default=",".join(CROSSINGS))
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--keep", action="store_true", help="reuse runs that have a result")
+    parser.add_argument("--report", action="store_true", help="only write the tables")
+    args = parser.parse_args(argv)
+
+    # check the names before anything runs
+    corners = load_config(ROOT / args.config)
+    crossings = [c for c in args.crossings.split(",") if c]
+    benches = [b for b in args.benches.split(",") if b]
+    unknown = [c for c in crossings if c not in CROSSINGS] + [b for b in benches
+                                                              if b not in BENCHES]
+    if unknown:
+        raise SystemExit(f"crossings: error: unknown crossing or bench {', '.join(unknown)}")
+    out = Path(args.out)
+
+    # run vcdl after every other bench
+    order = [b for b in BENCHES if b in benches]
+    runs = [(b, c) for b in order if b != "vcdl" for c in crossings]
+    runs += [("vcdl", c) for c in crossings if "vcdl" in order]
+    if args.report:
+        runs = []
+    total = 0.0
+    for index, (bench, corner) in enumerate(runs, 1):
+        if args.keep and load_result(out, corner, bench) is not None:
+            print(f"crossings: [{index}/{len(runs)}] {bench} at {corner}: kept", flush=True)
+            continue
+        print(f"crossings: [{index}/{len(runs)}] {bench} at {corner} ...", flush=True)
+        result = run_one(Path(args.config), bench, corner, out)
+        total += result["cpu_s"]
+        _, verdict, reasons = judge(bench, result)
+        print(f"crossings: {bench} at {corner}: {verdict} {reasons} "
+              f"({result['cpu_s']:.0f} s CPU)", flush=True)
+
+    # write the tables from every result on disk
+    rows = rows_of(out, corners)
+    write_csv(rows, ROOT / TABLE)
+    write_doc(rows, corners, ROOT / DOC)
+    print(f"crossings: wrote {DOC} and {TABLE}, {total:.0f} s of CPU in this call", flush=True)
+    for row in rows:
+        if row["verdict"] in ("fails", "not run"):
+            print(f"crossings: {row['verdict'].upper()} {row['block']} at {row['crossing']} "
+                  f"{row['reasons']}".rstrip())
+    return 1 if any(r["verdict"] == "fails" for r in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
