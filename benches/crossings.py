@@ -22,12 +22,12 @@ TABLE = Path("doc/crossings.csv")
 
 # words for each crossing, in the order of the table
 CROSSINGS = {
-    "ff_cold_wcs": "fast MOS with slow passives and npn (wcs), -40 C, vdd25 2.625 V, vdd12 1.26 V",
-    "ss_hot_bcs": "slow MOS with fast passives and npn (bcs), 125 C, vdd25 2.375 V, vdd12 1.14 V",
-    "ff_hot_low": "fast and hot at low supply (ff, bcs), 125 C, vdd25 2.375 V, vdd12 1.14 V",
-    "ss_cold_split": "slow and cold (ss, wcs), -40 C, vdd25 high at 2.625 V, vdd12 low at 1.14 V",
-    "ff_cold_split": "fast and cold (ff, bcs), -40 C, vdd25 low at 2.375 V, vdd12 high at 1.26 V",
-    "ff_hot_split": "the converter case of DR-12 (ff, bcs), 125 C, vdd25 2.625 V, vdd12 1.14 V",
+    "ff_cold_wcs": "fast MOS against slow passives and npn",
+    "ss_hot_bcs": "slow MOS against fast passives and npn",
+    "ff_hot_low": "fast and hot at low supply",
+    "ss_cold_split": "slow and cold with vdd25 high and vdd12 low",
+    "ff_cold_split": "fast and cold with vdd25 low and vdd12 high",
+    "ff_hot_split": "the converter at 125 C with vdd25 high and vdd12 low (DR-12)",
 }
 
 # vcdl goes last because its cells are still being changed
@@ -359,56 +359,106 @@ def write_csv(rows, path):
     path.write_text(buffer.getvalue())
 
 
-def write_doc(rows, corners, path):
-    lines = ["<!-- written by benches/crossings.py (make crossings); do not edit -->", "",
+CHECKS = [
+    ("every block", "signoff sim or ngspice reports an error, a measure fails, or a figure is "
+     "missing or NaN", ""),
+    ("in_buf", f"swing under {SWING_MIN_MV} mV at 3.2 or 4.4 GHz", ""),
+    ("div2", f"output more than 1% from half of 3.2 or 4.4 GHz, swing under {SWING_MIN_MV} mV, "
+     "or an output that does not hold between edges", f"a tail under {TAIL_MIN_V} V"),
+    ("pfd", "UP minus DN gain outside 0.5 to 2, or a disabled detector that asserts",
+     f"reset outside {RESET_PS[0]} to {RESET_PS[1]} ps"),
+    ("cp", "pump current at trim 7 under 150 uA, window thresholds out of order, or a preset "
+     "more than 2% from 1.8 V", "a threshold more than 40 mV from 0.9, 1.05, 1.55 or 1.7 V"),
+    ("phases", f"converter duty outside {DUTY_PCT[0]} to {DUTY_PCT[1]}%",
+     f"more than {LV_MAX_V} V between two terminals of an sg13_lv device of the converters, "
+     f"or a sampled guard word that is not one cyclic run of {GUARD_ONES[0]} to "
+     f"{GUARD_ONES[1]} ones"),
+    ("div32", "clk_logic more than 1% from 62.5 MHz", ""),
+    ("lvl_up", "(every block only)", ""),
+    ("bias", "VBG, vpre, vfix or a threshold more than 2% from 1.2, 1.8, 1.3, 0.9, 1.05, 1.55 "
+     "or 1.7 V, or VBG moving more than 2% from -40 to 125 C", ""),
+    ("vcdl", "a band whose delay no longer falls as vctrl rises",
+     f"band 0 at 1.55 V over {DELAY_RANGE_PS[0]} ps, or band 7 at 1.05 V under "
+     f"{DELAY_RANGE_PS[1]} ps"),
+]
+
+
+def lv_summary(out):
+    """Sentence on the converter's sg13_lv terminal voltages over the crossings."""
+    figures = {}
+    for corner in CROSSINGS:
+        result = load_result(out, corner, "phases")
+        if result and result["returncode"] == 0 and "lv_stress_v" in result["figures"]:
+            figures[corner] = (result["figures"]["lv_stress_v"],
+                               result["figures"].get("lv_stress_kit_v", math.nan))
+    if "ff_hot_split" not in figures:
+        return ("The DR-12 crossing (ff_hot_split) has no `phases` result, so the converter's "
+                "terminal voltages there are not known.")
+    own, kit = figures["ff_hot_split"]
+    worst = max(figures, key=lambda c: figures[c][0])
+    worst_kit = max(figures, key=lambda c: figures[c][1])
+    text = (f"At the DR-12 crossing (ff_hot_split) the largest voltage between two terminals of "
+            f"an sg13_lv device of the converters is {own:.3f} V, against {LV_MAX_V} V. Over "
+            f"every crossing run it is {figures[worst][0]:.3f} V, at {worst}. ")
+    text += (f"The kit's flops (the samplers and the serializer loads) reach {kit:.3f} V there "
+             f"and {figures[worst_kit][1]:.3f} V at {worst_kit}, on a stacked internal node that "
+             "floats above the 1.2 V rail between clock edges. The typical corner shows it too, "
+             "so it is given apart and not judged.")
+    return text
+
+
+def write_doc(rows, corners, out, path):
+    cpu = sum(float(r["cpu_s"]) for r in rows if r["cpu_s"])
+    missing = [f"{r['block']} at {r['crossing']}" for r in rows if r["verdict"] == "not run"]
+    lines = ["<!-- Written by benches/crossings.py (make crossings). Edit the script, not this "
+             "file. -->", "",
              "# Crossings", "",
-             "The four sign-off corners hold the specification's extremes only in fixed "
-             "combinations. `make crossings` runs the block bench of every block at the "
-             "combinations that they leave out, one simulation at a time, through "
-             "`signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING` on the "
-             "schematic. Nothing here runs in CI, and no row of the sign-off reads these "
-             "figures.", "",
-             "## Crossings", "",
-             "vdd25 is the 2.5 V rail (vdd in the kit header) and vdd12 the 1.2 V rail "
-             "(vddl). The npn models follow the passives.", "",
-             "| Crossing | Process | Passives and npn | Temperature (C) | vdd25 (V) | vdd12 (V) | "
-             "What it holds |", "|---|---|---|---|---|---|---|"]
+             "The sign-off corners move process, passives, both rails and temperature together. "
+             "The specification's ranges also allow the crossings below, where the rails move "
+             "apart and the passives and npn devices lean against the MOS devices. Each block's "
+             "bench is run once at each crossing on the schematic, outside CI, and no sign-off "
+             "row reads these figures.", "",
+             "| Crossing | MOS | Passives and npn | Temperature (C) | vdd25 (V) | vdd12 (V) | "
+             "Case |", "|---|---|---|---|---|---|---|"]
     for name, words in CROSSINGS.items():
         corner = corners[name]
         lines.append(f"| {name} | {corner['process']} | {corner['res']} | {corner['temp']} | "
                      f"{corner['vdd']} | {corner['params']['vddl']} | {words} |")
-    lines += ["", "## Verdicts", "",
-              "A block fails at a crossing when its simulation or a measure fails, a figure is "
-              "NaN, a divider stops dividing (output more than 1% from the input over 2 or 32), "
-              f"a CML swing falls under {SWING_MIN_MV} mV, the duty of the converters leaves "
-              f"{DUTY_PCT[0]} to {DUTY_PCT[1]}%, a detector gain leaves 0.5 to 2 or a disabled "
-              "detector asserts, the pump current at trim 7 falls under 150 uA or the preset "
-              "misses 1.8 V by 2%, or a bias voltage is more than 2% from its design value "
-              "(VBG 1.2 V, vpre 1.8 V, vfix 1.3 V, thresholds 0.9, 1.05, 1.55 and 1.7 V). A "
-              "block misses when it works but leaves a design figure: more than "
-              f"{LV_MAX_V} V between two terminals of an sg13_lv device of the converters, a "
-              f"tail under {TAIL_MIN_V} V, a detector reset outside {RESET_PS[0]} to "
-              f"{RESET_PS[1]} ps, a window threshold more than 40 mV off, a sampled guard word "
-              f"that is not one cyclic run of {GUARD_ONES[0]} to {GUARD_ONES[1]} ones, or a "
-              f"line that does not cover {DELAY_RANGE_PS[0]} to {DELAY_RANGE_PS[1]} ps between band 0 at 1.55 V and band 7 at 1.05 V.", "",
-              "The sg13_lv figure is the largest voltage between any two terminals of any "
-              "sg13_lv device over the whole transient of the `phases` bench, read from its "
-              "waveforms by `benches/lv_stress.py`. The converters and the kit's flops are "
-              "given apart.", "",
+    lines += ["", "## Running", "",
+              "`make crossings` netlists the cells and runs `benches/crossings.py`. For every "
+              "block bench and crossing it calls `signoff sim benches/crossings/crossings.toml "
+              "BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH`, one simulation at "
+              "a time and vcdl last, then reads the run's log and judges it. You can narrow "
+              "the sweep with `--crossings` and `--benches`, reuse runs that already have a "
+              "result with `--keep`, and rewrite the tables alone with `--report`. The script "
+              "exits 1 when a block fails at a crossing. Every result is also written to "
+              "`doc/crossings.csv`.", "",
+              "## Results", "",
+              "A block works, misses (it works but leaves a design figure) or fails. The CPU "
+              "time is that of one ngspice thread for the run.", "",
               "| Block | Crossing | Key figures | Verdict | Why | CPU (s) |",
               "|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['block']} | {row['crossing']} | {row['key_figures']} | "
                      f"{row['verdict']} | {row['reasons']} | {row['cpu_s']} |")
-    missing = [f"{r['block']} at {r['crossing']}" for r in rows if r["verdict"] == "not run"]
-    cpu = sum(float(r["cpu_s"]) for r in rows if r["cpu_s"])
-    lines += ["", "## What was not run", ""]
+    lines += ["", f"The runs took {cpu:.0f} s of CPU in all.", "",
+              "## Converter terminal voltages", "",
+              "The `phases` bench writes its waveforms, and `benches/lv_stress.py` takes the "
+              "largest voltage between any two terminals of any sg13_lv device over the whole "
+              "transient, with the converters and the kit's flops given apart. "
+              + lv_summary(out), "",
+              "## Checks", "",
+              "| Block | Fails when | Misses when |", "|---|---|---|"]
+    for block, fails, misses in CHECKS:
+        lines.append(f"| {block} | {fails} | {misses} |")
+    lines += ["", "## Not run", "",
+              "The loop and `vcdl_step` benches are not run at the crossings, because each block "
+              "is represented by its shortest bench."]
     if missing:
-        lines.append("These runs have no result yet: " + ", ".join(missing) + ".")
+        lines.append("These runs have no result: " + ", ".join(missing) + ".")
     else:
-        lines.append("Every block bench ran at every crossing listed above.")
-    lines += ["", f"The runs above took {cpu:.0f} s of CPU in all, on one ngspice thread each.",
-              ""]
+        lines.append("Every block bench has a result at every crossing.")
+    lines.append("")
     path.write_text("\n".join(lines))
 
 
@@ -453,7 +503,7 @@ def main(argv):
     # write the tables from every result on disk
     rows = rows_of(out, corners)
     write_csv(rows, ROOT / TABLE)
-    write_doc(rows, corners, ROOT / DOC)
+    write_doc(rows, corners, out, ROOT / DOC)
     print(f"crossings: wrote {DOC} and {TABLE}, {total:.0f} s of CPU in this call", flush=True)
     for row in rows:
         if row["verdict"] in ("fails", "not run"):
