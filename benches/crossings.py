@@ -172,8 +172,9 @@ def judge_cp(j):
     return (f"UP/DN at trim 7 {number(min(currents))} to {number(max(currents))} uA, mismatch "
             f"within {number(mismatch, 2)}% over 0.9 to 1.7 V, thresholds "
             + ", ".join(number(t) for t in thresholds)
-            + f" V, charge {number(j.get('q_on_fc'))} fC (on) and {number(j.get('q_fb_fc'))} fC "
-            f"(fallback), {number(j.get('i_vdd25_ma'))} mA")
+            + f" V, charge per cycle {number(j.get('q_on_v130_fc'))} and "
+            f"{number(j.get('q_on_fc'))} fC at 1.3 and 1.55 V (amplifier on), "
+            f"{number(j.get('q_fb_fc'))} fC in fallback, {number(j.get('i_vdd25_ma'))} mA")
 
 
 def judge_phases(j):

@@ -56,8 +56,9 @@ xzero en vdd_b vddclk 0 case delay=0
 xlate en vdd_c vddclk 0 case delay=30p
 xoff en0 vdd_d vddclk 0 case delay=0
 
-* start the tail mirrors on, since from zero the operating point does not converge
-.nodeset v(xearly.ibias)=0.85 v(xzero.ibias)=0.85 v(xlate.ibias)=0.85 v(xoff.ibias)=0.85
+* start the tail mirrors on, since from zero the operating point does not converge. At 0.85 V the
+* npn self-heating nodes turn NaN at ff, 125 C and 2.375 V; 0.7 V converges at every corner.
+.nodeset v(xearly.ibias)=0.7 v(xzero.ibias)=0.7 v(xlate.ibias)=0.7 v(xoff.ibias)=0.7
 
 .tran 0.1p 9n 0 2p
 .option method=trap

@@ -35,18 +35,18 @@ A block works, misses (it works but leaves a design figure) or fails. The CPU ti
 | div2 | ss_cold_split | 1.6 and 2.2 GHz out, duty 50%, swing 328 mV, hold 195 mV, tail 0.775 V, 5 GHz input divides, 2.83 mA | works |  | 23 |
 | div2 | ff_cold_split | 1.6 and 2.2 GHz out, duty 50%, swing 267 mV, hold 153 mV, tail 0.57 V, 5 GHz input divides, 2.78 mA | works |  | 18 |
 | div2 | ff_hot_split | 1.6 and 2.2 GHz out, duty 50%, swing 294 mV, hold 186 mV, tail 1.12 V, 5 GHz input divides, 3.1 mA | works |  | 20 |
-| pfd | ff_cold_wcs | reset 74.9 ps, gain 1.04, offset 0.004 ps, 4.03 mA | works |  | 60 |
-| pfd | ss_hot_bcs | reset 52.5 ps, gain 1.2, offset -0.002 ps, 4 mA | works |  | 74 |
-| pfd | ff_hot_low |  | fails | signoff sim exited 1: Error: Transient op failed, timestep too small | 32 |
-| pfd | ss_cold_split | reset 74.9 ps, gain 1.04, offset 0.00425 ps, 3.96 mA | works |  | 65 |
-| pfd | ff_cold_split | reset 58.3 ps, gain 1.03, offset 0.0035 ps, 3.93 mA | works |  | 73 |
-| pfd | ff_hot_split | reset 52.1 ps, gain 1.19, offset -0.001 ps, 4.09 mA | works |  | 83 |
-| cp | ff_cold_wcs | UP/DN at trim 7 300 to 301 uA, mismatch within 0.36% over 0.9 to 1.7 V, thresholds 0.915, 1.07, 1.57, 1.71 V, charge 2.41 fC (on) and 0.968 fC (fallback), 3.99 mA | works |  | 93 |
-| cp | ss_hot_bcs | UP/DN at trim 7 287 to 308 uA, mismatch within 6% over 0.9 to 1.7 V, thresholds 0.921, 1.07, 1.57, 1.72 V, charge -4.48 fC (on) and -5.42 fC (fallback), 3.48 mA | works |  | 87 |
-| cp | ff_hot_low | UP/DN at trim 7 293 to 303 uA, mismatch within 3.7% over 0.9 to 1.7 V, thresholds 0.92, 1.07, 1.57, 1.72 V, charge -1.43 fC (on) and -3.01 fC (fallback), 3.73 mA | works |  | 79 |
-| cp | ss_cold_split | UP/DN at trim 7 300 to 300 uA, mismatch within 0.25% over 0.9 to 1.7 V, thresholds 0.916, 1.07, 1.57, 1.72 V, charge 0.694 fC (on) and -0.267 fC (fallback), 3.62 mA | works |  | 107 |
-| cp | ff_cold_split | UP/DN at trim 7 298 to 300 uA, mismatch within 0.61% over 0.9 to 1.7 V, thresholds 0.915, 1.07, 1.56, 1.71 V, charge 0.855 fC (on) and -1.01 fC (fallback), 3.9 mA | works |  | 89 |
-| cp | ff_hot_split | UP/DN at trim 7 301 to 305 uA, mismatch within 1.4% over 0.9 to 1.7 V, thresholds 0.92, 1.07, 1.57, 1.72 V, charge -2.15 fC (on) and -3.32 fC (fallback), 3.87 mA | works |  | 86 |
+| pfd | ff_cold_wcs | reset 74.7 ps, gain 1.04, offset 0.0045 ps, 4 mA | works |  | 55 |
+| pfd | ss_hot_bcs | reset 53.6 ps, gain 1.19, offset -0.002 ps, 4.01 mA | works |  | 82 |
+| pfd | ff_hot_low | reset 52.5 ps, gain 1.19, offset -0.002 ps, 4.03 mA | works |  | 84 |
+| pfd | ss_cold_split | reset 74.9 ps, gain 1.04, offset 0.00425 ps, 3.96 mA | works |  | 61 |
+| pfd | ff_cold_split | reset 58.3 ps, gain 1.03, offset 0.0035 ps, 3.93 mA | works |  | 67 |
+| pfd | ff_hot_split | reset 52.1 ps, gain 1.19, offset -0.001 ps, 4.09 mA | works |  | 100 |
+| cp | ff_cold_wcs | UP/DN at trim 7 300 to 301 uA, mismatch within 0.36% over 0.9 to 1.7 V, thresholds 0.915, 1.07, 1.57, 1.71 V, charge per cycle 1.53 and 2.41 fC at 1.3 and 1.55 V (amplifier on), 0.968 fC in fallback, 3.99 mA | works |  | 93 |
+| cp | ss_hot_bcs | UP/DN at trim 7 287 to 308 uA, mismatch within 6% over 0.9 to 1.7 V, thresholds 0.921, 1.07, 1.57, 1.72 V, charge per cycle -4.67 and -4.48 fC at 1.3 and 1.55 V (amplifier on), -5.42 fC in fallback, 3.48 mA | works |  | 87 |
+| cp | ff_hot_low | UP/DN at trim 7 293 to 303 uA, mismatch within 3.7% over 0.9 to 1.7 V, thresholds 0.92, 1.07, 1.57, 1.72 V, charge per cycle -2.07 and -1.43 fC at 1.3 and 1.55 V (amplifier on), -3.01 fC in fallback, 3.73 mA | works |  | 79 |
+| cp | ss_cold_split | UP/DN at trim 7 300 to 300 uA, mismatch within 0.25% over 0.9 to 1.7 V, thresholds 0.916, 1.07, 1.57, 1.72 V, charge per cycle 0.27 and 0.694 fC at 1.3 and 1.55 V (amplifier on), -0.267 fC in fallback, 3.62 mA | works |  | 107 |
+| cp | ff_cold_split | UP/DN at trim 7 298 to 300 uA, mismatch within 0.61% over 0.9 to 1.7 V, thresholds 0.915, 1.07, 1.56, 1.71 V, charge per cycle -0.112 and 0.855 fC at 1.3 and 1.55 V (amplifier on), -1.01 fC in fallback, 3.9 mA | works |  | 89 |
+| cp | ff_hot_split | UP/DN at trim 7 301 to 305 uA, mismatch within 1.4% over 0.9 to 1.7 V, thresholds 0.92, 1.07, 1.57, 1.72 V, charge per cycle -2.59 and -2.15 fC at 1.3 and 1.55 V (amplifier on), -3.32 fC in fallback, 3.87 mA | works |  | 86 |
 | phases | ff_cold_wcs | delay 128 ps, spread 0.101 ps, duty 49.3%, guard word 14, sg13_lv worst 1.31 V in the converters (xph.xconv3.xmgbn d-s) and 1.52 V in the kit flops (xph.xsamp0.xp6 d-s), 2.13 and 3.45 mA | works |  | 68 |
 | phases | ss_hot_bcs | delay 198 ps, spread 0.032 ps, duty 51%, guard word 195, sg13_lv worst 1.17 V in the converters (xph.xconv8.xmgbn d-s) and 1.32 V in the kit flops (xph.xsamp8.xp6 d-s), 2.03 and 2.78 mA | works |  | 71 |
 | phases | ff_hot_low | delay 130 ps, spread 0.026 ps, duty 49.5%, guard word 15, sg13_lv worst 1.17 V in the converters (xph.xconv7.xmgbn d-s) and 1.28 V in the kit flops (xph.xsamp4.xp6 d-s), 2.22 and 3.6 mA | works |  | 72 |
@@ -78,7 +78,7 @@ A block works, misses (it works but leaves a design figure) or fails. The CPU ti
 | vcdl | ff_cold_split | delay 266 ps (band 0, 1.55 V) to 614 ps (band 7, 1.05 V), least tuning 1.19, band 3 gain -156 ps/V, tail 0.636 mA at 1.30 V | misses | band 7 at 1.05 V gives 614 ps, under the 625 ps that 1.6 GHz needs | 271 |
 | vcdl | ff_hot_split | delay 330 ps (band 0, 1.55 V) to 701 ps (band 7, 1.05 V), least tuning 1.17, band 3 gain -158 ps/V, tail 0.629 mA at 1.30 V | works |  | 318 |
 
-The runs took 3333 s of CPU in all.
+The runs took 3395 s of CPU in all.
 
 ## Converter terminal voltages
 

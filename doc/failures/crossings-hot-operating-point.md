@@ -1,0 +1,36 @@
+# crossings: operating point lost at 125 C with the fast passives
+
+## Seen
+
+In the first `make crossings` sweep three runs stopped at the operating point, each with
+"Transient op failed, timestep too small":
+
+| Bench | Crossing | Corner |
+|---|---|---|
+| pfd | ff_hot_low | ff MOS, bcs passives and npn, 125 C, 2.375 V |
+| vcdl | ss_hot_bcs | ss MOS, bcs passives and npn, 125 C, 2.375 V |
+| vcdl | ff_hot_low | ff MOS, bcs passives and npn, 125 C, 2.375 V |
+
+Every log opens with "The temperature limiting function received NaN". The npn13G2 self-heating
+nodes turned NaN while ngspice solved the operating point, and gmin stepping, source stepping and
+the transient operating point all failed after that. No figure was measured, so these runs tell
+nothing about the blocks themselves. The vcdl run at ff_hot_split prints the same message once
+but recovers.
+
+## Cause
+
+Both decks start the operating point from `.nodeset` guesses on the bias lines. In the pfd bench
+the guess was 0.85 V on each ibias mirror gate, where the gate settles near 0.81 V even at
+ff_cold_wcs and lower when hot. Starting from this guess, the first Newton steps at 125 C drive
+the npn drivers hard enough for their thermal nodes to diverge. The same bench without any
+nodeset fails in the same way, and so does the 0.85 V guess with 200 gmin and source steps.
+
+## Fix
+
+The pfd bench now guesses 0.7 V. With it the bench converges at all four sign-off corners (tt
+gives the same figures as before, 65.5 ps reset and gain 1.07) and at every crossing, and the pfd
+works at ff_hot_low with a reset time of 52.5 ps and a gain of 1.19 (see the crossings table).
+
+The vcdl bench is left as it is, because its cells (dl_vi and dl_replica) are being changed. The
+vcdl operating point at ss_hot already fails for some vctrl. Its failures at ss_hot_bcs and
+ff_hot_low stand in the crossings table until the bench is run again on the new cells.
