@@ -401,10 +401,11 @@ def lv_summary(out):
     text = (f"At the DR-12 crossing (ff_hot_split) the largest voltage between two terminals of "
             f"an sg13_lv device of the converters is {own:.3f} V, against {LV_MAX_V} V. Over "
             f"every crossing run it is {figures[worst][0]:.3f} V, at {worst}. ")
-    text += (f"The kit's flops (the samplers and the serializer loads) reach {kit:.3f} V there "
-             f"and {figures[worst_kit][1]:.3f} V at {worst_kit}, on a stacked internal node that "
-             "floats above the 1.2 V rail between clock edges. The typical corner shows it too, "
-             "so it is given apart and not judged.")
+    text += (f"The kit's flops (the samplers and the serializer loads) reach {kit:.3f} V at "
+             f"ff_hot_split and {figures[worst_kit][1]:.3f} V at {worst_kit}, on a stacked "
+             "internal node that floats above the 1.2 V rail between clock edges. That node "
+             "rises above the rail at the typical corner too, so the flops are given apart and "
+             "not judged.")
     return text
 
 
@@ -442,7 +443,12 @@ def write_doc(rows, corners, out, path):
     for row in rows:
         lines.append(f"| {row['block']} | {row['crossing']} | {row['key_figures']} | "
                      f"{row['verdict']} | {row['reasons']} | {row['cpu_s']} |")
-    lines += ["", f"The runs took {cpu:.0f} s of CPU in all.", "",
+    failing = [r for r in rows if r["verdict"] == "fails"]
+    lines += ["", f"The runs took {cpu:.0f} s of CPU in all."]
+    if failing:
+        lines[-1] += (" Each failure is described in the design failure notes, under the "
+                      "block's name.")
+    lines += ["",
               "## Converter terminal voltages", "",
               "The `phases` bench writes its waveforms, and `benches/lv_stress.py` takes the "
               "largest voltage between any two terminals of any sg13_lv device over the whole "
@@ -454,7 +460,8 @@ def write_doc(rows, corners, out, path):
         lines.append(f"| {block} | {fails} | {misses} |")
     lines += ["", "## Not run", "",
               "The loop and `vcdl_step` benches are not run at the crossings, because each block "
-              "is represented by its shortest bench."]
+              "is represented by its shortest bench. The slow and cold case with both rails low "
+              "is the sign-off corner ss_cold, so it is not repeated here."]
     if missing:
         lines.append("These runs have no result: " + ", ".join(missing) + ".")
     else:

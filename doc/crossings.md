@@ -78,11 +78,11 @@ A block works, misses (it works but leaves a design figure) or fails. The CPU ti
 | vcdl | ff_cold_split | delay 266 ps (band 0, 1.55 V) to 614 ps (band 7, 1.05 V), least tuning 1.19, band 3 gain -156 ps/V, tail 0.636 mA at 1.30 V | misses | band 7 at 1.05 V gives 614 ps, under the 625 ps that 1.6 GHz needs | 271 |
 | vcdl | ff_hot_split | delay 330 ps (band 0, 1.55 V) to 701 ps (band 7, 1.05 V), least tuning 1.17, band 3 gain -158 ps/V, tail 0.629 mA at 1.30 V | works |  | 318 |
 
-The runs took 3395 s of CPU in all.
+The runs took 3395 s of CPU in all. Each failure is described in the design failure notes, under the block's name.
 
 ## Converter terminal voltages
 
-The `phases` bench writes its waveforms, and `benches/lv_stress.py` takes the largest voltage between any two terminals of any sg13_lv device over the whole transient, with the converters and the kit's flops given apart. At the DR-12 crossing (ff_hot_split) the largest voltage between two terminals of an sg13_lv device of the converters is 1.185 V, against 1.32 V. Over every crossing run it is 1.307 V, at ff_cold_wcs. The kit's flops (the samplers and the serializer loads) reach 1.282 V there and 1.522 V at ff_cold_split, on a stacked internal node that floats above the 1.2 V rail between clock edges. The typical corner shows it too, so it is given apart and not judged.
+The `phases` bench writes its waveforms, and `benches/lv_stress.py` takes the largest voltage between any two terminals of any sg13_lv device over the whole transient, with the converters and the kit's flops given apart. At the DR-12 crossing (ff_hot_split) the largest voltage between two terminals of an sg13_lv device of the converters is 1.185 V, against 1.32 V. Over every crossing run it is 1.307 V, at ff_cold_wcs. The kit's flops (the samplers and the serializer loads) reach 1.282 V at ff_hot_split and 1.522 V at ff_cold_split, on a stacked internal node that floats above the 1.2 V rail between clock edges. That node rises above the rail at the typical corner too, so the flops are given apart and not judged.
 
 ## Checks
 
@@ -101,5 +101,5 @@ The `phases` bench writes its waveforms, and `benches/lv_stress.py` takes the la
 
 ## Not run
 
-The loop and `vcdl_step` benches are not run at the crossings, because each block is represented by its shortest bench.
+The loop and `vcdl_step` benches are not run at the crossings, because each block is represented by its shortest bench. The slow and cold case with both rails low is the sign-off corner ss_cold, so it is not repeated here.
 Every block bench has a result at every crossing.
