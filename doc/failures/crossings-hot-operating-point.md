@@ -31,6 +31,7 @@ The pfd bench now guesses 0.7 V. With it the bench converges at all four sign-of
 gives the same figures as before, 65.5 ps reset and gain 1.07) and at every crossing, and the pfd
 works at ff_hot_low with a reset time of 52.5 ps and a gain of 1.19 (see the crossings table).
 
-The vcdl bench is left as it is, because its cells (dl_vi and dl_replica) are being changed. The
-vcdl operating point at ss_hot already fails for some vctrl. Its failures at ss_hot_bcs and
+The vcdl bench is left as it is, because its cells (dl_vi and dl_replica) are being changed. A
+lower guess on its ibias line (0.85 V in place of 1.0 V) was tried at ss_hot_bcs and failed in the
+same way. The vcdl operating point at ss_hot already fails for some vctrl. Its failures at ss_hot_bcs and
 ff_hot_low stand in the crossings table until the bench is run again on the new cells.
