@@ -339,7 +339,7 @@ def load_result(out, corner, bench):
         raise SystemExit(f"crossings: error: {path} is garbled: {error}")
 
 
-def rows_of(out, corners):
+def rows_of(out):
     rows = []
     for bench in BENCHES:
         for corner in CROSSINGS:
@@ -509,7 +509,7 @@ def main(argv):
               f"({result['cpu_s']:.0f} s CPU)", flush=True)
 
     # write the tables from every result on disk
-    rows = rows_of(out, corners)
+    rows = rows_of(out)
     write_csv(rows, ROOT / TABLE)
     write_doc(rows, corners, out, ROOT / DOC)
     print(f"crossings: wrote {DOC} and {TABLE}, {total:.0f} s of CPU in this call", flush=True)
