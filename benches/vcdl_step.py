@@ -130,17 +130,26 @@ def sweep_point(folder, band, vctrl):
     if abs(time[-1] - stop) > 0.01 * period:
         raise ValueError(f"{path} ends at {time[-1] / NS:.3f} ns, expected {stop / NS:.3f} ns")
 
-    # Count the swings that reach the upper threshold from below the lower one. The
-    # threshold crossings are as periodic as the edges, so a window of whole periods holds
-    # exactly one of each edge whatever the delay.
+    # Count the swings that reach the upper threshold from below the lower one
     start = stop - COUNTED_PERIODS * period
     state = np.zeros(swing.size, dtype=int)
     state[swing >= SWEEP_HYSTERESIS] = 1
     state[swing <= -SWEEP_HYSTERESIS] = -1
     outside = np.flatnonzero(state)
     levels = state[outside]
-    rises = outside[1:][(levels[1:] > 0) & (levels[:-1] < 0)]
-    edges = np.count_nonzero(time[rises] >= start)
+    crossings = time[outside[1:][(levels[1:] > 0) & (levels[:-1] < 0)]]
+
+    # Move the window of whole periods back until its ends lie half a period from the
+    # crossings. A crossing on one end otherwise comes back on the other, and a line that
+    # drifts by a fraction of a picosecond counts it twice.
+    window = start
+    late = crossings[crossings >= start - period]
+    if late.size:
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (late - start) / period)))
+        phase = (angle / (2 * np.pi)) % 1.0 * period
+        window = start + (phase + period / 2) % period - period
+    edges = np.count_nonzero((crossings >= window)
+                             & (crossings < window + COUNTED_PERIODS * period))
 
     counted = swing[time >= start]
     return edges, min(counted.max(), -counted.min())

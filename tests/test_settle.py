@@ -186,6 +186,12 @@ def test_sweep_point_counts_lost_edge(tmp_path):
     assert swing == pytest.approx(0.2)
 
 
+def test_sweep_point_crossing_at_both_ends(tmp_path):
+    shutil.copy(SETTLE / "sweep_boundary.txt", tmp_path / "sweep_b0_v2.txt")
+    edges, _ = vcdl_step.sweep_point(tmp_path, "0", "2")
+    assert edges == 8
+
+
 def test_sweep_point_wrong_length(tmp_path):
     shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b7_v1.txt")
     with pytest.raises(ValueError, match="ends at 24.545 ns, expected 26.250 ns"):

@@ -62,13 +62,17 @@ def chain(folder):
     write(folder, "chain.txt", chain_columns(starts, delays, 3 * NS))
 
 
-def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=20 * NS):
+def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=20 * NS,
+          shorter=0.0, offset=0.0):
     """tap8 of the edge sweep with the listed rising edges left out.
 
-    The clock starts at start, and tap8 follows it one period later.
+    The clock starts at start, and tap8 follows it one period later. tap8 runs shorter than the
+    clock period and is moved by offset.
     """
-    rises = [(start + (k + 1) * period, True) for k in range(periods) if k not in missing]
-    falls = [(start + (k + 1.5) * period, False) for k in range(periods)]
+    spacing = period - shorter
+    rises = [(start + (k + 1) * spacing + offset, True) for k in range(periods)
+             if k not in missing]
+    falls = [(start + (k + 1.5) * spacing + offset, False) for k in range(periods)]
 
     # Keep a fall only where the signal is high, so a missing rise leaves the line low
     sequence = []
@@ -89,6 +93,12 @@ def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=
 
 def sweep(folder):
     clock(folder, "sweep_lost.txt", 1 / 2.2e9, 10, missing=(5,))
+
+    # Put the last upward threshold crossing 0.05 ps before the end of the record, so that a
+    # tap8 drifting by 0.02 ps a period has its crossing at both ends of eight whole periods
+    upward = RAMP * 0.35 / 0.45 - RAMP / 2
+    clock(folder, "sweep_boundary.txt", 1 / 2.2e9, 10, shorter=0.02 * PS,
+          offset=10 * 0.02 * PS - upward - 0.05 * PS)
 
 
 def response(time, change, tau, up, down):
