@@ -94,6 +94,11 @@ counted again with the fixed post script described below:
 | ss_cold | 2.58 | 2.58 | 15.6 | 55 | 1334 |
 | ff_cold | 0.76 | 0.76 | 7.2 | 14 | 993 |
 
+The vcdl bench at tt (schematic, 346 s of CPU) gives a line current of 11.25 mA at
+vctrl = 1.30 V against 11.07 mA before, band 3 at 490.7 ps against 491.7 ps, and a band 3 gain of
+-164.9 ps/V as before. The loop bench at tt (schematic, 922 s) still locks from 1.41 V, with
+-30.2 ps at release, a static phase error of 1.39 ps, vctrl 1.217 V at the end and 73.90 mW.
+
 Attempt 1 gave 1.82, 3.11, 1.82 and 1.51 ns, and 44, 80, 55 and 43 lost edges. The 1 ns rows are
 met at ff_cold only, and ss_cold became slower.
 
