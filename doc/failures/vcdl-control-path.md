@@ -116,13 +116,13 @@ Three effects remain, each seen in the short deck:
 - At ss_hot the AC response from vctrl falls by 3 dB at 375 MHz at x and at 315 MHz at vnt, below
   the 350 MHz asked for.
 
-The edges lost at tt are all in band 7 at 1.6 GHz for vctrl up to 0.75 V; band 0 at 2.2 GHz now
-passes every edge from 0 V at tt and ff_cold. At ss_hot band 0 still fails up to 0.75 V (swing
-126 mV, under the 150 mV threshold), and band 7 fails below 1.5 V. At ss_cold band 7 also fails at
-1.0 V. Band 7 at 1.6 GHz at the slow corners fails inside the acquisition window (ss_hot at
-1.25 V with 0.31 V of DC swing), so the tail current there is not enough for the stage, and no
-floor below the window can fix it. The line needs a faster stage in band 7 (smaller bank or lower
-swing), which is outside dl_vi and dl_replica.
+The edges lost at tt are all in band 7 at 1.6 GHz for vctrl up to 0.75 V, and band 0 at 2.2 GHz
+now passes every edge from 0 V at tt and ff_cold. ff_cold loses edges only in band 7 up to 0.75 V.
+At ss_cold band 0 passes 3 or 4 of 8 edges up to 0.75 V and band 7 fails up to 1.0 V. At ss_hot
+band 0 fails up to 0.75 V (swing 126 mV, under the 150 mV threshold) and band 7 fails below 1.5 V.
+Band 7 at 1.6 GHz at the slow corners fails inside the acquisition window (ss_hot at 1.25 V with
+0.31 V of DC swing), so the tail current there is not enough for the stage, and no floor below the
+window can fix it. The line needs a faster stage in band 7 (smaller bank or lower swing), which is outside dl_vi and dl_replica.
 
 The sweep also counted 9 edges in band 0 at 2 V at tt, because a tap8 crossing fell 0.1 ps after
 the start of the eight counted periods and its next copy on the last sample of the record. The
