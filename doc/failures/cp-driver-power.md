@@ -68,3 +68,81 @@ swing and the mean vdd25 current while pulsing. The present design gives, on the
 
 Note that neither gate reaches its static level inside a 70 ps pulse (0.52 V for UP and 1.67 V for
 DN at tt), so these times are taken on a partial swing.
+
+## Second attempt: light pull-downs with a large kick capacitor
+
+The kick capacitor and the pull-down gate form a series pair on the opposite collector, so the load
+that the collector sees is set by the smaller of the two, which is the pull-down gate (about 25 fF).
+A larger kick capacitor therefore raises the kick on the pull-down gate at almost no cost in collector
+load, and the rest current can fall. The candidate below uses this. It was not committed, and
+cells/cp_core.sch is unchanged, because its charge per cycle spreads further over the corners than
+that of the present design.
+
+| Device | Present design | Candidate |
+|--------|----------------|-----------|
+| CU1, CU2, CD1, CD2 (kick from the opposite collector) | 5.5 x 5.5 um, 45 fF | 14 x 14 um, about 300 fF |
+| rest bias of the pull-down gates (through the 20k rppd) | ibias | new node kb: MKB 12u/0.45u diode, fed 50 uA by MRK 16u/1.2u from icp_ref |
+| MUF1, MUF2 | 12u/0.45u, about 0.35 mA at rest | 12u/0.45u, 50 uA at rest |
+| MDF1, MDF2 | 12u/0.45u, about 0.35 mA at rest | 14u/0.45u, 58 uA at rest |
+| RU1, RU2 | 1.6k (l 6.3 um), 1.12 V swing | 1.75k (l 6.86 um), 1.22 V swing, which keeps the UP gate low level with the lighter follower |
+| RR (gur replica) | l 92.61 um, 5% over the driver drop | l 96.08 um, equal to the driver drop, because the followers now carry the replica current |
+| RR2 (gdr replica) | 1k | 200 ohm |
+| tails MUT, MDT | 700 and 450 uA | unchanged |
+
+### Candidates at tt
+
+These runs used a private deck that holds the pump-current, charge-per-cycle and gate-edge parts of
+the cp bench, on the schematic netlist with the sizes edited. The rest current is that of each
+pull-down. Kick sizes are the side of the square cap_cmim.
+
+| Candidate | i_vdd25_ma | UP gate low | DN gate high | q_on_v130_fc | q_on_fc |
+|-----------|-----------:|------------:|-------------:|-------------:|--------:|
+| present design | 3.78 | 0.75 V | 1.45 V | -0.64 | -0.08 |
+| kick from the opposite gate, rest 10 uA, tails as now | 2.54 | 1.71 V (no edge) | 1.71 V | -30.8 | -30.3 |
+| kick from the opposite gate, rest 10 uA, tails 450/300 uA | 2.14 | 1.71 V (no edge) | 1.65 V | -21.0 | -20.5 |
+| kick 9 um, rest 80 uA | 2.90 | 0.89 V | 1.39 V | -3.17 | -2.78 |
+| kick 11 um, rest 50 uA | 2.75 | 0.94 V | 1.38 V | -2.03 | -1.71 |
+| kick 14 um, rest 50 uA, UP swing 1.22 V, MDF 14u (the candidate) | 2.76 | 0.88 V | 1.34 V | -0.37 | -0.01 |
+| candidate with DN tail 560 uA | 2.87 | 0.88 V | 1.41 V | -4.15 | -3.79 |
+| candidate with DN kick 8 um | 2.76 | 0.88 V | 1.38 V | -1.58 | -1.22 |
+| candidate with DN kick 8 um and MDF 16u | 2.78 | 0.88 V | 1.36 V | -0.47 | -0.12 |
+| candidate with rest 150 uA | 3.30 | 0.78 V | 1.34 V | -1.34 | -0.68 |
+
+A kick taken from the opposite follower output takes no charge from the collectors, but it stalls
+with both gates high, as in the first attempt, even at full tail current. The charge per cycle moves
+by about 0.6 fC for each micrometre of MDF width, so MDF sets the balance at tt.
+
+### Candidate over the corners
+
+The cp bench was run with `signoff sim signoff/murline.toml cp --corner C` on the schematic, for the
+candidate and for the present design. The present design at ff_cold comes from the private deck, which
+sweeps trims 7 and 15 only. Each cp bench run takes 80 to 105 CPU seconds.
+
+| Corner | Design | i_vdd25_ma | i_vdd25_pulse_ma | q_on_v130_fc | q_on_fc | UP gate swing | DN gate swing | t_gate_up_on/off_ps | t_gate_dn_on/off_ps | worst mismatch, trims 0 and 7 | worst mismatch, trim 15 | worst amp offset |
+|--------|--------|-----:|-----:|------:|------:|--------------|--------------|---------|---------|------:|------:|--------:|
+| tt | present | 3.78 | 3.87 | -0.64 | -0.08 | 0.75 to 1.69 V | 0.77 to 1.45 V | 45/114 | 60/89 | 1.22% | 6.26% | 1.79 mV |
+| tt | candidate | 2.76 | 2.95 | -0.24 | +0.12 | 0.88 to 1.75 V | 0.81 to 1.34 V | 46/135 | 62/136 | 1.37% | 4.99% | 1.64 mV |
+| ss_hot | present | 3.53 | 3.58 | -0.58 | +0.13 | 0.71 to 1.65 V | 0.63 to 1.32 V | 51/130 | 59/105 | 4.43% | 18.2% | 6.17 mV |
+| ss_hot | candidate | 2.72 | 2.87 | -1.41 | -1.11 | 0.91 to 1.71 V | 0.68 to 1.22 V | 50/151 | 57/160 | 4.28% | 18.6% | 6.49 mV |
+| ss_cold | present | 3.58 | 3.68 | +1.45 | +2.53 | 0.55 to 1.51 V | 0.52 to 1.21 V | 45/130 | 61/96 | 2.49% | 4.24% | 1.24 mV |
+| ss_cold | candidate | 2.68 | 2.92 | +3.14 | +3.65 | 0.63 to 1.55 V | 0.56 to 1.10 V | 45/137 | 63/143 | 2.27% | 3.24% | 1.24 mV |
+| ff_cold | present | 4.11 | 4.21 | -0.64 | -0.31 | 0.86 to 1.76 V | 0.93 to 1.59 V | 42/102 | 60/78 | 0.37% (trim 7 only) | 1.30% | 0.77 mV |
+| ff_cold | candidate | 2.82 | 3.04 | -0.71 | -0.36 | 0.94 to 1.82 V | 0.96 to 1.49 V | 43/127 | 66/119 | 1.25% | 0.94% | 0.76 mV |
+
+The candidate saves 1.0 mA at tt (2.5 mW) and keeps the balance at tt and ff_cold, but the charge
+per cycle spans -1.41 to +3.65 fC over the corners against -0.64 to +2.53 fC now. Note that the
+present design also misses the +-0.5 fC goal at ss_cold, and its mismatch at ss_hot (vctrl 1.7 V)
+and at trim 15 misses 1.5% at every corner but ff_cold. The off edges, which the pull-downs make,
+are 20 to 55 ps slower in the candidate, and neither gate reaches its static level inside the pulse.
+Changing the DN tail, the DN kick or the rest current moves tt and ss_cold together, so the spread of
+about 3.4 fC between them stayed in every variant tried.
+
+The loop bench was run once with the candidate at tt (`signoff sim signoff/murline.toml loop
+--corner tt`, schematic, 927 CPU seconds). The loop locked with a static phase error of 0.56 ps
+(2.36 ps with the present design in the last sign-off run) and drew 71.38 mW. The loop with the
+present design was not rerun here, and the candidate was not run in the loop at the other corners,
+where its bench balance is worse.
+
+A driver that meets the goal at every corner will need pull-down edges that vary less with the
+corner than these do. Smaller switches, a class AB driver and a rest current that tracks the npn
+followers instead of icp_ref were not tried.
