@@ -77,8 +77,13 @@ def _last_before(indices, ends):
     return indices[np.maximum(np.searchsorted(indices, ends) - 1, 0)]
 
 
-def read_wrdata(path, names):
-    """Read the named columns and time from an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+def read_wrdata(path, names, scale="time"):
+    """Read the named columns and the scale from an ngspice wrdata file (wr_singlescale,
+    wr_vecnames).
+
+    The scale is time for a transient, which must increase, and v-sweep for a DC sweep, which
+    may run either way but must not turn back.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"wrdata file {path} does not exist")
@@ -92,8 +97,8 @@ def read_wrdata(path, names):
     if not lines:
         raise ValueError(f"{path} is empty")
     header = [name.lower() for name in lines[0][1]]
-    if header[0] != "time":
-        raise ValueError(f"{path}: first column is {lines[0][1][0]!r}, expected time "
+    if header[0] != scale.lower():
+        raise ValueError(f"{path}: first column is {lines[0][1][0]!r}, expected {scale} "
                          "(write it with wr_singlescale and wr_vecnames set)")
 
     # Locate the requested columns
@@ -119,11 +124,15 @@ def read_wrdata(path, names):
     bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
     if bad.size:
         raise ValueError(f"{path} line {rows[bad[0]][0]}: NaN or infinite value")
-    back = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    steps = np.diff(data[:, 0])
+    if scale.lower() != "time" and steps[0] < 0:
+        steps = -steps
+    back = np.flatnonzero(steps <= 0)
     if back.size:
-        raise ValueError(f"{path} line {rows[back[0] + 1][0]}: time is not increasing")
+        trend = "increasing" if scale.lower() == "time" else "monotonic"
+        raise ValueError(f"{path} line {rows[back[0] + 1][0]}: {scale} is not {trend}")
 
-    result = {"time": data[:, 0]}
+    result = {scale: data[:, 0]}
     for name, column in columns.items():
         result[name] = data[:, column]
     return result
@@ -437,3 +446,116 @@ def settle_time(stamps, values, step, stop, band=0.1, count=4, guard=0.0):
         raise ValueError(f"still outside {band:.0%} of the change at the last value before "
                          f"{stop * 1e9:.3f} ns")
     return Settling(float(times[first] - step), float(change), float(max(error.max(), 0.0)))
+
+
+def switch_point(sweep, output, level, hysteresis=HYSTERESIS):
+    """Value of a monotonic sweep at which output crosses level, exactly once."""
+    sweep = _samples("sweep", sweep)
+    output = _samples("output", output, sweep.size)
+    if sweep.size < 2:
+        raise ValueError("sweep needs at least 2 samples")
+    steps = np.diff(sweep)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("sweep is not monotonic")
+
+    # Run the crossing search forwards in the sweep variable
+    if steps[0] < 0:
+        sweep = sweep[::-1]
+        output = output[::-1]
+    points = crossings(sweep, output, level, edge="both", hysteresis=hysteresis)
+    if points.size != 1:
+        raise ValueError(f"output crosses {level} V {points.size} times over the sweep, "
+                         "expected once")
+    return float(points[0])
+
+
+class DelayCurve:
+    """Delay against vctrl from three or more points, as the quadratic through them.
+
+    The delay must fall as vctrl rises over the points. Outside them the curve goes on along
+    its end tangent, so a delay out of reach gives a vctrl beyond the points rather than none.
+    """
+
+    def __init__(self, vctrl, delays):
+        vctrl = _samples("vctrl", vctrl)
+        delays = _samples("delays", delays, vctrl.size)
+        if vctrl.size < 3:
+            raise ValueError(f"a delay curve needs at least 3 points, got {vctrl.size}")
+        order = np.argsort(vctrl)
+        vctrl = vctrl[order]
+        delays = delays[order]
+        if np.any(np.diff(vctrl) <= 0):
+            raise ValueError("two points of a delay curve share one vctrl")
+        if np.any(delays <= 0):
+            raise ValueError("a delay of a curve is not positive")
+        self.low = float(vctrl[0])
+        self.high = float(vctrl[-1])
+        self.coefficients = np.polyfit(vctrl, delays, 2)
+        self.slopes = np.polyval(np.polyder(self.coefficients), [self.low, self.high])
+        if np.any(self.slopes >= 0) or np.any(np.diff(delays) >= 0):
+            raise ValueError("the delay does not fall as vctrl rises over the curve")
+
+    def delay(self, vctrl):
+        vctrl = float(vctrl)
+        if vctrl < self.low:
+            return float(np.polyval(self.coefficients, self.low)
+                         + self.slopes[0] * (vctrl - self.low))
+        if vctrl > self.high:
+            return float(np.polyval(self.coefficients, self.high)
+                         + self.slopes[1] * (vctrl - self.high))
+        return float(np.polyval(self.coefficients, vctrl))
+
+    def vctrl(self, delay):
+        delay = float(delay)
+        longest = self.delay(self.low)
+        shortest = self.delay(self.high)
+        if delay > longest:
+            return self.low + (delay - longest) / self.slopes[0]
+        if delay < shortest:
+            return self.high + (delay - shortest) / self.slopes[1]
+
+        # Take the root inside the points, where the curve is monotonic
+        roots = np.roots(self.coefficients - np.array([0.0, 0.0, delay]))
+        roots = roots[np.abs(roots.imag) < 1e-9].real
+        inside = roots[(roots >= self.low - 1e-9) & (roots <= self.high + 1e-9)]
+        return float(inside[0])
+
+
+def band_overlap(faster, slower, low, high):
+    """Share of the control range low..high over which two adjacent bands reach a common delay.
+
+    For each band the share is the part of low..high whose delays the other band can also reach
+    inside low..high. The smaller of the two shares is returned. When the bands leave a gap, the
+    same reckoning along the curves' end tangents gives a negative share.
+    """
+    if not high > low:
+        raise ValueError(f"control range {low}..{high} V is empty")
+    for name, level in (("low", low), ("high", high)):
+        if not slower.delay(level) > faster.delay(level):
+            raise ValueError(f"the slower band is not slower at the {name} end ({level} V)")
+
+    # Longest delay of the faster band, shortest of the slower one
+    longest = faster.delay(low)
+    shortest = slower.delay(high)
+    span = high - low
+    faster_share = (faster.vctrl(shortest) - low) / span
+    slower_share = (high - slower.vctrl(longest)) / span
+    return float(min(faster_share, slower_share))
+
+
+def lock_margin(source, acquisition, target, lock):
+    """Least distance inside the lock window at another temperature, for every delay acquired.
+
+    source is the band at the temperature of acquisition, with its acquisition window (low,
+    high); target is the same band at the other temperature, with its lock window. Each delay
+    that source reaches inside its window is found again on target, and the smallest distance
+    of that vctrl to an edge of the lock window is returned, negative when outside.
+    """
+    (acquire_low, acquire_high), (lock_low, lock_high) = acquisition, lock
+    if not acquire_high > acquire_low or not lock_high > lock_low:
+        raise ValueError(f"a window is empty: acquisition {acquisition}, lock {lock}")
+
+    # Since the delay is monotonic, the window's ends carry the extremes
+    lowest = target.vctrl(source.delay(acquire_low))
+    highest = target.vctrl(source.delay(acquire_high))
+    return float(min(lowest - lock_low, lock_high - highest))

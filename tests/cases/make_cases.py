@@ -118,6 +118,28 @@ def power(folder):
                                 "i(vdd12)": np.full(time.size, -3e-3)})
 
 
+def window_sweeps(folder):
+    """DC sweeps of a comparator output, as ngspice writes them with v-sweep as the scale."""
+    up = np.round(np.arange(0.8, 1.8001, 0.001), 6)
+    down = up[::-1]
+
+    # Step 1.2 V over 10 mV centred on each threshold, so the crossing of 0.6 V is exact
+    rising = np.interp(up, [1.0575, 1.0675], [0.0, 1.2])
+    falling = np.interp(down, [1.0332, 1.0432], [0.0, 1.2])
+    write(folder, "window_up.txt", {"v-sweep": up, "v(vc1)": rising, "v(vc1b)": 1.2 - rising})
+    write(folder, "window_down.txt", {"v-sweep": down, "v(vc1)": falling})
+
+    # Chatter through the level three times
+    chatter = np.interp(up, [1.05, 1.06, 1.07, 1.08, 1.09, 1.10], [0, 1.2, 1.2, 0, 0, 1.2])
+    write(folder, "window_chatter.txt", {"v-sweep": up, "v(vc1)": chatter})
+
+    # Turn the sweep back half way
+    turned = np.concatenate([up[:500], up[499:0:-1]])
+    write(folder, "window_turned.txt", {"v-sweep": turned,
+                                        "v(vc1)": np.interp(turned, [1.0575, 1.0675],
+                                                            [0.0, 1.2])})
+
+
 def broken(folder):
     header = " time            v(a)            v(b)"
     rows = [row_text([n * 1e-11, 0.1 * n, -0.1 * n]) for n in range(5)]
@@ -151,6 +173,7 @@ def main(argv):
     phases(folder, "phases_b.txt", [0, 3.5, 1, 0, 0, 0, 0, 0])
     ripple(folder)
     power(folder)
+    window_sweeps(folder)
     broken(folder)
     return 0
 

@@ -1,0 +1,265 @@
+"""Line range and band overlap."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
+from benches import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = range(8)
+COLD = -40
+HOT = 125
+STAGES = [f"ph{k}" for k in range(9)]
+
+# Fast bands run at 2.2 GHz and slow ones at 1.6 GHz, the ends of the range where they are used
+FAST_PERIOD = 1 / 2.2e9
+SLOW_PERIOD = 1 / 1.6e9
+EDGE = 25e-12
+FIRST_EDGE = 100e-12
+
+# The replica loop rings for about a nanosecond once the line starts to switch, so the delay is
+# taken from the rising and the falling edge that leave stage 0 within one period after SETTLE.
+SETTLE = 1.4e-9
+MARGIN = 1.15
+FIRST_GUESS = 0.75e-9
+SETTLED_PS = 10.0
+
+# Comparator outputs, and the edges of the two windows taken from them
+COMPARATORS = ["v(vc0)", "v(vc1)", "v(vc2)", "v(vc3)"]
+
+
+def header_at(header, temp, folder):
+    """The corner's header with its temperature replaced."""
+    text = Path(header).read_text()
+    lines = re.findall(r"^\.temp\s+\S+\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(lines) != 1:
+        raise spicerun.RunError(f"{header} holds {len(lines)} .temp lines, expected one")
+    path = Path(folder) / f"header_{temp:+d}.spice"
+    path.write_text(re.sub(r"^\.temp\s+\S+\s*$", f".temp {temp}", text,
+                           flags=re.MULTILINE | re.IGNORECASE))
+    return path
+
+
+def windows(header, cells, folder, vddl):
+    """Rising and falling thresholds of the four comparators, and the two windows."""
+    spicerun.run(ROOT / "benches/window.sp", header, [cells], folder, log_name="window.log")
+    thresholds = {}
+    for direction in ("up", "down"):
+        data = measure.read_wrdata(Path(folder) / f"window_{direction}.txt", COMPARATORS,
+                                   scale="v-sweep")
+        for number, name in enumerate(COMPARATORS):
+            thresholds[number, direction] = measure.switch_point(data["v-sweep"], data[name],
+                                                                 vddl / 2)
+
+    # The search accepts a band between the rising thresholds of vc1 and vc2, and loss of lock
+    # trips when vctrl falls through vc0 or rises through vc3.
+    acquisition = (thresholds[1, "up"], thresholds[2, "up"])
+    lock = (thresholds[0, "down"], thresholds[3, "up"])
+    return thresholds, acquisition, lock
+
+
+def line_deck(folder, flops=False):
+    """The loaded line, by default without the sampler and serializer flops.
+
+    The flops hang behind the converters: with them in place the eight-stage delay moved by
+    under 0.05 ps (tt, band 1, 2 GHz) and a run took 60% longer.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    phases = ROOT / "spice/phases.spice"
+    deck = (ROOT / "benches/line.sp").read_text()
+    if not flops:
+        flop = re.compile(r"^X\S+\s.*\ssg13g2_dfrbp_1\s*$\n?", re.IGNORECASE | re.MULTILINE)
+        text = flop.sub("", phases.read_text())
+        phases = folder / "phases_converters.spice"
+        phases.write_text(text)
+        deck = flop.sub("", deck)
+        if "sg13g2_dfrbp_1" in deck + text:
+            raise spicerun.RunError("a flop is left in the line deck")
+    deck = deck.replace(".include ../spice/phases.spice", f".include {phases.resolve()}")
+    return deck.replace(".include ../spice/vcdl.spice",
+                        f".include {(ROOT / 'spice/vcdl.spice').resolve()}")
+
+
+def period_of(band):
+    return FAST_PERIOD if band < 4 else SLOW_PERIOD
+
+
+def simulate(deck, header, cells, folder, tag, params, stop, columns):
+    """One transient of a deck from its own operating point; returns the waveform file."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}",
+               ".endc", ".end"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{tag}.sp"
+    path.write_text(deck + "\n" + "\n".join(control) + "\n")
+    spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
+    return folder / f"{tag}.txt"
+
+
+def line_params(band, period, vctrl):
+    return {"bit0": band & 1, "bit1": (band >> 1) & 1, "bit2": (band >> 2) & 1,
+            "per": period, "edge": EDGE, "tfirst": FIRST_EDGE, "vset": f"{vctrl:.5f}"}
+
+
+def run_point(deck, header, cells, folder, band, vctrl, guess):
+    """Eight-stage delay of a band at one vctrl, from a run of its own.
+
+    Each point gets its own operating point, because the node set on the dl_vi amplifier input
+    must follow vctrl: at -40 C it fails to converge near the lock window's low end from the
+    node set of the middle, and no stepping method recovers.
+    """
+    period = period_of(band)
+    stop = SETTLE + period + MARGIN * guess + 50e-12
+    columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
+    tag = f"b{band}_v{round(vctrl * 1e4):05d}"
+    path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
+                    columns)
+    try:
+        return point_delay(path, period)
+    except ValueError as error:
+        raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
+
+
+def point_delay(path, period, stages=STAGES):
+    """Delay from the first to the last stage, mean of the rising and the falling edge that
+    leave the first stage within one period after SETTLE."""
+    columns = [f"v({stage}_{side})" for stage in stages for side in "pn"]
+    data = measure.read_wrdata(path, columns)
+    time = data["time"]
+    results = {}
+    for edge in ("rise", "fall"):
+        chain = [measure.crossings(time, data[f"v({stage}_p)"], data[f"v({stage}_n)"], edge)
+                 for stage in stages]
+        stamps, delays = measure.chain_delays(chain)
+        starts = stamps - delays / 2
+        now = (starts >= SETTLE) & (starts < SETTLE + period)
+        before = (starts >= SETTLE - period) & (starts < SETTLE)
+        if np.count_nonzero(now) != 1 or np.count_nonzero(before) != 1:
+            raise ValueError(f"{path.name}: no single {edge} edge passes all stages after "
+                             f"{SETTLE * 1e9:.2f} ns (the run may be too short, or an edge "
+                             "was lost)")
+        results[edge] = (delays[now][0], delays[before][0])
+    delay = (results["rise"][0] + results["fall"][0]) / 2
+    earlier = (results["rise"][1] + results["fall"][1]) / 2
+
+    # Refuse a line that is not yet switching steadily. The pair one period earlier still
+    # rings by several ps at 1.6 GHz, so only a gross difference is refused.
+    if abs(delay - earlier) > SETTLED_PS * 1e-12:
+        raise ValueError(f"{path.name}: delay {delay * 1e12:.1f} ps, still "
+                         f"{(delay - earlier) * 1e12:+.1f} ps from the period before")
+    return delay
+
+
+def sweep_temperature(deck, header, cells, folder, label):
+    """Every band at the lock window's ends and middle, as a delay curve per band."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
+    thresholds, acquisition, lock = windows(header, cells, folder, vddl)
+    print(f"line: {label}: thresholds rising "
+          + " ".join(f"{thresholds[k, 'up']:.4f}" for k in range(4))
+          + ", falling " + " ".join(f"{thresholds[k, 'down']:.4f}" for k in range(4))
+          + " V", flush=True)
+
+    points = [lock[0], (lock[0] + lock[1]) / 2, lock[1]]
+    curves = []
+    previous = None
+    for band in BANDS:
+        guesses = [FIRST_GUESS] * 3 if previous is None else [d * 1.15 for d in previous]
+        delays = [run_point(deck, header, cells, folder, band, vctrl, guess)
+                  for vctrl, guess in zip(points, guesses)]
+        curves.append(measure.DelayCurve(points, delays))
+        previous = delays
+        print(f"line: {label}: band {band}: "
+              + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, delays)),
+              flush=True)
+    return {"thresholds": thresholds, "acquisition": acquisition, "lock": lock,
+            "curves": curves}
+
+
+def figures(main, cold, hot):
+    low, high = main["acquisition"]
+    curves = main["curves"]
+    result = {
+        "fmin_ghz": 1e-9 / curves[-1].delay(low),
+        "fmax_ghz": 1e-9 / curves[0].delay(high),
+        "acquisition_low_v": low,
+        "acquisition_high_v": high,
+    }
+    overlaps = [measure.band_overlap(curves[band], curves[band + 1], low, high)
+                for band in BANDS[:-1]]
+    result["overlap_pct"] = 100 * min(overlaps)
+    result["overlap_pair"] = int(np.argmin(overlaps))
+
+    # A band acquired at one end of the temperature range must hold lock at the other
+    margins = []
+    for source, target in ((cold, hot), (hot, cold)):
+        margins += [measure.lock_margin(source["curves"][band], source["acquisition"],
+                                        target["curves"][band], target["lock"])
+                    for band in BANDS]
+    result["temp_margin_mv"] = 1e3 * min(margins)
+    result["temp_margin_band"] = int(np.argmin(margins)) % len(BANDS)
+    return result, overlaps, margins
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    args = parser.parse_args(argv)
+    if not all([args.corner, args.header, args.cells, args.dir]) or args.temp is None:
+        parser.error("corner, temperature, header, cells netlist and run folder are needed "
+                     "(SIGNOFF_* or options)")
+    args.temp = int(round(args.temp))
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Sweep the corner's own temperature, and both ends of the range
+    try:
+        deck = line_deck(folder)
+        runs = {}
+        for temp in sorted({args.temp, COLD, HOT}):
+            header = args.header if temp == args.temp else header_at(args.header, temp, folder)
+            label = f"{args.corner} at {temp} C"
+            runs[temp] = sweep_temperature(deck, header, args.cells, folder / f"t{temp:+d}",
+                                           label)
+        result, overlaps, margins = figures(runs[args.temp], runs[COLD], runs[HOT])
+    except (spicerun.RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    # Report
+    low, high = runs[args.temp]["acquisition"]
+    for band, curve in enumerate(runs[args.temp]["curves"]):
+        print(f"delay_b{band}_low_ps = {curve.delay(low) * 1e12:.1f}")
+        print(f"delay_b{band}_high_ps = {curve.delay(high) * 1e12:.1f}")
+    print("line: overlap of bands 0-1 to 6-7: "
+          + ", ".join(f"{share * 100:.1f}%" for share in overlaps), flush=True)
+    print("line: lock margin from -40 C at 125 C, bands 0 to 7: "
+          + ", ".join(f"{m * 1e3:.0f}" for m in margins[:8]) + " mV", flush=True)
+    print("line: lock margin from 125 C at -40 C, bands 0 to 7: "
+          + ", ".join(f"{m * 1e3:.0f}" for m in margins[8:]) + " mV", flush=True)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

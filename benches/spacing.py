@@ -1,0 +1,148 @@
+"""Phase spacing under mismatch."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import line  # noqa: E402
+from benches import measure  # noqa: E402
+from benches import spicerun  # noqa: E402
+
+PERIOD = 500e-12
+BAND = 3
+TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
+OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
+
+# Search vctrl until tap8 sits one period after tap0, as the loop would hold it
+START = 1.35
+SLOPE = -180e-12
+TOLERANCE = 0.3e-12
+SEARCH_RUNS = 5
+VCTRL_RANGE = (0.3, 2.4)
+
+# The full run records the converter outputs over three periods after the line settles
+RECORD = 3 * PERIOD
+
+
+def tap_columns():
+    return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
+
+
+def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=()):
+    path = line.simulate(deck, header, cells, folder, tag,
+                         line.line_params(BAND, PERIOD, vctrl), stop,
+                         tap_columns() + list(extra))
+    return path, line.point_delay(path, PERIOD, TAPS)
+
+
+def next_vctrl(points):
+    """Secant step on the last two points, or the nominal slope from the first."""
+    if len(points) == 1:
+        vctrl, delay = points[0]
+        step = (PERIOD - delay) / SLOPE
+    else:
+        (v1, d1), (v2, d2) = points[-2:]
+        slope = (d2 - d1) / (v2 - v1)
+        if not slope < 0:
+            raise ValueError(f"the delay does not fall as vctrl rises ({v1:.4f} V: "
+                             f"{d1 * 1e12:.2f} ps, {v2:.4f} V: {d2 * 1e12:.2f} ps)")
+        vctrl, delay = points[-1]
+        step = (PERIOD - delay) / slope
+    result = vctrl + float(np.clip(step, -0.4, 0.4))
+    if not VCTRL_RANGE[0] <= result <= VCTRL_RANGE[1]:
+        raise ValueError(f"band {BAND} needs vctrl {result:.3f} V for a {PERIOD * 1e12:.0f} ps "
+                         f"line, outside {VCTRL_RANGE[0]} to {VCTRL_RANGE[1]} V")
+    return result
+
+
+def search(header, cells, folder):
+    """vctrl for one period of delay, found on the line without the flops behind it."""
+    deck = line.line_deck(folder)
+    stop = line.SETTLE + PERIOD + line.MARGIN * PERIOD + 50e-12
+    points = []
+    vctrl = START
+    for run in range(SEARCH_RUNS):
+        _, delay = tap_delay(deck, header, cells, folder, f"search{run}", vctrl, stop)
+        print(f"spacing: search {run}: vctrl {vctrl:.4f} V, tap0 to tap8 "
+              f"{delay * 1e12:.2f} ps", flush=True)
+        points.append((vctrl, delay))
+        if abs(delay - PERIOD) < TOLERANCE:
+            return points
+        vctrl = next_vctrl(points)
+    raise ValueError(f"no vctrl within {TOLERANCE * 1e12} ps of one period after "
+                     f"{SEARCH_RUNS} runs")
+
+
+def spacing_run(header, cells, folder, points):
+    """The whole load at the found vctrl, corrected once more if the flops moved the delay."""
+    deck = line.line_deck(folder, flops=True)
+    stop = line.SETTLE + PERIOD + RECORD + 300e-12
+    vctrl = points[-1][0]
+    for run in range(2):
+        path, delay = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop, OUTPUTS)
+        print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps",
+              flush=True)
+        if abs(delay - PERIOD) < TOLERANCE:
+            return path, vctrl, delay
+        points = points + [(vctrl, delay)]
+        vctrl = next_vctrl(points)
+    raise ValueError(f"the full load leaves tap0 to tap8 at {delay * 1e12:.2f} ps")
+
+
+def spacing_figures(path, vddl):
+    data = measure.read_wrdata(path, OUTPUTS)
+    time = data["time"]
+    start = line.SETTLE + PERIOD
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"{path.name} ends before {start * 1e9:.2f} ns")
+    edges = [measure.crossings(time[window], data[name][window], vddl / 2, edge="rise")
+             for name in OUTPUTS]
+    return measure.spacing_errors(edges, PERIOD)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not all([args.header, args.cells, args.dir]):
+        parser.error("header, cells netlist and run folder are needed (SIGNOFF_* or options)")
+    vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"spacing: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed "
+          f"{os.environ.get('SIGNOFF_SEED', 'none')}, band {BAND}, "
+          f"{1e-9 / PERIOD:.1f} GHz", flush=True)
+
+    # Set vctrl, then measure on the whole load
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        points = search(args.header, args.cells, folder / "search")
+        path, vctrl, delay = spacing_run(args.header, args.cells, folder / "full", points)
+        spacing = spacing_figures(path, vddl)
+    except (spicerun.RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    # Report
+    print("spacing: errors of pairs ph1-ph2 to ph8-ph1: "
+          + ", ".join(f"{error * 1e12:+.2f}" for error in spacing.errors) + " ps", flush=True)
+    print(f"mismatch_ps = {spacing.worst * 1e12:.3f}")
+    print(f"mismatch_pair = {spacing.pair + 1}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"residual_ps = {(delay - PERIOD) * 1e12:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
