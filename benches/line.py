@@ -19,18 +19,29 @@ COLD = -40
 HOT = 125
 STAGES = [f"ph{k}" for k in range(9)]
 
-# Fast bands run at 2.2 GHz and slow ones at 1.6 GHz, the ends of the range where they are used
-FAST_PERIOD = 1 / 2.2e9
-SLOW_PERIOD = 1 / 1.6e9
 EDGE = 25e-12
 FIRST_EDGE = 100e-12
 
+# A slow band does not settle within half a period at 2.2 GHz, so its delay depends on the input
+# period (band 3 at tt and 1.3 V: 481 ps at 2.2 GHz, 531 ps at 1.6 GHz). Each point therefore runs
+# with the period equal to its own delay, as in lock, and is run again with the measured delay
+# as the period until the two agree within AGREE. A delay outside the 1.6 to 2.2 GHz range is
+# taken at the nearest end of it, because closer to the delay the line swings from edge to edge by
+# several ps through its shared bias.
+AGREE = 0.015
+SHORTEST = 1 / 2.2e9
+LONGEST = 1 / 1.6e9
+RUNS = 3
+FIRST_GUESS = 450e-12
+NEXT_BAND = 1.1
+
 # The replica loop rings for about a nanosecond once the line starts to switch, so the delay is
-# taken from the rising and the falling edge that leave stage 0 within one period after SETTLE.
-SETTLE = 1.4e-9
+# taken from the edges that leave stage 0 within one period after SETTLE. The mean of the rising
+# and the falling edge is used, because at -40 C and low vctrl the two drift apart by tens of ps
+# over several periods while their mean holds.
+SETTLE = 1.6e-9
 MARGIN = 1.15
-FIRST_GUESS = 0.75e-9
-SETTLED_PS = 10.0
+SETTLED_PS = 8.0
 
 # Comparator outputs, and the edges of the two windows taken from them
 COMPARATORS = ["v(vc0)", "v(vc1)", "v(vc2)", "v(vc3)"]
@@ -89,10 +100,6 @@ def line_deck(folder, flops=False):
                         f".include {(ROOT / 'spice/vcdl.spice').resolve()}")
 
 
-def period_of(band):
-    return FAST_PERIOD if band < 4 else SLOW_PERIOD
-
-
 def simulate(deck, header, cells, folder, tag, params, stop, columns):
     """One transient of a deck from its own operating point; returns the waveform file."""
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
@@ -112,22 +119,29 @@ def line_params(band, period, vctrl):
 
 
 def run_point(deck, header, cells, folder, band, vctrl, guess):
-    """Eight-stage delay of a band at one vctrl, from a run of its own.
+    """Delay of a band at one vctrl with the input period equal to that delay.
 
     Each point gets its own operating point, because the node set on the dl_vi amplifier input
     must follow vctrl: at -40 C it fails to converge near the lock window's low end from the
     node set of the middle, and no stepping method recovers.
     """
-    period = period_of(band)
-    stop = SETTLE + period + MARGIN * guess + 50e-12
     columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
-    tag = f"b{band}_v{round(vctrl * 1e4):05d}"
-    path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
-                    columns)
-    try:
-        return point_delay(path, period)
-    except ValueError as error:
-        raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
+    period = float(np.clip(guess, SHORTEST, LONGEST))
+    for run in range(RUNS):
+        stop = SETTLE + period + MARGIN * period + 50e-12
+        tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
+        path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
+                        columns)
+        try:
+            delay = point_delay(path, period)
+        except ValueError as error:
+            raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
+        target = float(np.clip(delay, SHORTEST, LONGEST))
+        if abs(target - period) < AGREE * period:
+            return delay, period
+        period = target
+    raise ValueError(f"band {band} at {vctrl:.3f} V: the delay ({delay * 1e12:.1f} ps) still "
+                     f"moves with the period after {RUNS} runs")
 
 
 def point_delay(path, period, stages=STAGES):
@@ -152,8 +166,7 @@ def point_delay(path, period, stages=STAGES):
     delay = (results["rise"][0] + results["fall"][0]) / 2
     earlier = (results["rise"][1] + results["fall"][1]) / 2
 
-    # Refuse a line that is not yet switching steadily. The pair one period earlier still
-    # rings by several ps at 1.6 GHz, so only a gross difference is refused.
+    # Refuse a line that is not yet switching steadily
     if abs(delay - earlier) > SETTLED_PS * 1e-12:
         raise ValueError(f"{path.name}: delay {delay * 1e12:.1f} ps, still "
                          f"{(delay - earlier) * 1e12:+.1f} ps from the period before")
@@ -171,15 +184,29 @@ def sweep_temperature(deck, header, cells, folder, label):
           + ", falling " + " ".join(f"{thresholds[k, 'down']:.4f}" for k in range(4))
           + " V", flush=True)
 
-    points = [lock[0], (lock[0] + lock[1]) / 2, lock[1]]
+    # Run from the acquisition window's low end up to the lock window's high end. Below the
+    # acquisition window the line at -40 C drifts in duty cycle and settles too slowly for a short
+    # run, so the lock window's low end is reached along the curve's tangent.
+    points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
     curves = []
-    previous = None
+    history = []
     for band in BANDS:
-        guesses = [FIRST_GUESS] * 3 if previous is None else [d * 1.15 for d in previous]
-        delays = [run_point(deck, header, cells, folder, band, vctrl, guess)
-                  for vctrl, guess in zip(points, guesses)]
+        delays = []
+        for number, vctrl in enumerate(points):
+
+            # Guess the period from the bands before, or from the point before in band 0
+            if len(history) >= 2:
+                guess = history[-1][number] ** 2 / history[-2][number]
+            elif history:
+                guess = history[-1][number] * NEXT_BAND
+            elif delays:
+                guess = delays[-1] * 0.87
+            else:
+                guess = FIRST_GUESS
+            delay, _ = run_point(deck, header, cells, folder, band, vctrl, guess)
+            delays.append(delay)
         curves.append(measure.DelayCurve(points, delays))
-        previous = delays
+        history.append(delays)
         print(f"line: {label}: band {band}: "
               + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, delays)),
               flush=True)
