@@ -72,7 +72,7 @@ C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CFp model=cap_cmim w=3.4e-6 l=3.4e-
 C {lab_pin.sym} 780 170 0 0 {name=l45 lab=out_p}
 C {lab_pin.sym} 780 230 0 0 {name=l46 lab=vss}
 T {fixed cmim: sets band 0} 820 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cp0 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cp0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 0 {name=l47 lab=out_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l48 lab=bank_p0}
 T {band bank: binary cmim} 1080 140 0 0 0.15 0.15 {}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1280 200 0 0 {name=l50 lab=band_h0}
 C {lab_pin.sym} 1320 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l52 lab=vss}
 T {switch: R*C well under a stage delay} 1340 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=Cp1 model=cap_cmim w=4.1e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=Cp1 model=cap_cmim w=4.4e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 0 {name=l53 lab=out_p}
 C {lab_pin.sym} 1560 230 0 0 {name=l54 lab=bank_p1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 200 0 0 {name=MSp1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1840 170 0 0 {name=l55 lab=bank_p1}
 C {lab_pin.sym} 1800 200 0 0 {name=l56 lab=band_h1}
 C {lab_pin.sym} 1840 230 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1840 200 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cp2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cp2 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l59 lab=out_p}
 C {lab_pin.sym} 0 430 0 0 {name=l60 lab=bank_p2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 400 0 0 {name=MSp2 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -107,7 +107,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CFn model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l65 lab=out_n}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=Cn0 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=Cn0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 0 {name=l67 lab=out_n}
 C {lab_pin.sym} 780 430 0 0 {name=l68 lab=bank_n0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=MSn0 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1060 370 0 0 {name=l69 lab=bank_n0}
 C {lab_pin.sym} 1020 400 0 0 {name=l70 lab=band_h0}
 C {lab_pin.sym} 1060 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1060 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=Cn1 model=cap_cmim w=4.1e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=Cn1 model=cap_cmim w=4.4e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l73 lab=out_n}
 C {lab_pin.sym} 1300 430 0 0 {name=l74 lab=bank_n1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 400 0 0 {name=MSn1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1580 370 0 0 {name=l75 lab=bank_n1}
 C {lab_pin.sym} 1540 400 0 0 {name=l76 lab=band_h1}
 C {lab_pin.sym} 1580 430 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1580 400 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 400 0 0 {name=Cn2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 400 0 0 {name=Cn2 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l79 lab=out_n}
 C {lab_pin.sym} 1820 430 0 0 {name=l80 lab=bank_n2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSn2 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
