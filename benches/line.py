@@ -100,8 +100,35 @@ def line_deck(folder, flops=False):
                         f".include {(ROOT / 'spice/vcdl.spice').resolve()}")
 
 
+# Node sets tried in turn, because an npn self-heating node can turn NaN on the way to the
+# operating point and which start avoids that changes with corner, band and vctrl
+NODESETS = [
+    {},
+    {"xline.xvi.x": 1.3},
+    {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
+]
+
+
 def simulate(deck, header, cells, folder, tag, params, stop, columns):
     """One transient of a deck from its own operating point; returns the waveform file."""
+    line = re.search(r"^\.nodeset .*$", deck, flags=re.MULTILINE)
+    if line is None:
+        raise spicerun.RunError("the line deck has no .nodeset line")
+    for attempt, changes in enumerate(NODESETS):
+        nodes = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line.group(0)))
+        nodes.update({name: str(value) for name, value in changes.items()})
+        text = deck.replace(line.group(0), ".nodeset " + " ".join(
+            f"v({name})={value}" for name, value in nodes.items()))
+        try:
+            return transient(text, header, cells, folder, tag, params, stop, columns)
+        except spicerun.RunError:
+            log = (Path(folder) / f"{tag}.log").read_text()
+            if attempt == len(NODESETS) - 1 or "operating point could not" not in log:
+                raise
+            print(f"line: {tag}: no operating point, trying node set {attempt + 2}", flush=True)
+
+
+def transient(deck, header, cells, folder, tag, params, stop, columns):
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
                f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}",
                ".endc", ".end"]
