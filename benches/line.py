@@ -154,15 +154,22 @@ def run_point(deck, header, cells, folder, band, vctrl, guess):
     """
     columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
     period = float(np.clip(guess, SHORTEST, LONGEST))
-    for run in range(RUNS):
-        stop = SETTLE + period + MARGIN * period + 50e-12
+    settle = SETTLE
+    for run in range(RUNS + 1):
+        stop = settle + period + MARGIN * period + 50e-12
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
         path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
                         columns)
+
+        # Give a slow start one more nanosecond, once
         try:
-            delay = point_delay(path, period)
+            delay = point_delay(path, period, settle=settle)
         except ValueError as error:
-            raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
+            if settle > SETTLE:
+                raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
+            print(f"line: {tag}: {error}; running it again 1 ns longer", flush=True)
+            settle += 1e-9
+            continue
         target = float(np.clip(delay, SHORTEST, LONGEST))
         if abs(target - period) < AGREE * period:
             return delay, period
@@ -171,9 +178,9 @@ def run_point(deck, header, cells, folder, band, vctrl, guess):
                      f"moves with the period after {RUNS} runs")
 
 
-def point_delay(path, period, stages=STAGES):
+def point_delay(path, period, stages=STAGES, settle=SETTLE):
     """Delay from the first to the last stage, mean of the rising and the falling edge that
-    leave the first stage within one period after SETTLE."""
+    leave the first stage within one period after settle."""
     columns = [f"v({stage}_{side})" for stage in stages for side in "pn"]
     data = measure.read_wrdata(path, columns)
     time = data["time"]
@@ -183,11 +190,11 @@ def point_delay(path, period, stages=STAGES):
                  for stage in stages]
         stamps, delays = measure.chain_delays(chain)
         starts = stamps - delays / 2
-        now = (starts >= SETTLE) & (starts < SETTLE + period)
-        before = (starts >= SETTLE - period) & (starts < SETTLE)
+        now = (starts >= settle) & (starts < settle + period)
+        before = (starts >= settle - period) & (starts < settle)
         if np.count_nonzero(now) != 1 or np.count_nonzero(before) != 1:
             raise ValueError(f"{path.name}: no single {edge} edge passes all stages after "
-                             f"{SETTLE * 1e9:.2f} ns (the run may be too short, or an edge "
+                             f"{settle * 1e9:.2f} ns (the run may be too short, or an edge "
                              "was lost)")
         results[edge] = (delays[now][0], delays[before][0])
     delay = (results["rise"][0] + results["fall"][0]) / 2
