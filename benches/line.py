@@ -41,7 +41,7 @@ NEXT_BAND = 1.1
 # over several periods while their mean holds.
 SETTLE = 1.6e-9
 MARGIN = 1.15
-SETTLED_PS = 8.0
+SETTLED = 0.015
 
 # Comparator outputs, and the edges of the two windows taken from them
 COMPARATORS = ["v(vc0)", "v(vc1)", "v(vc2)", "v(vc3)"]
@@ -201,7 +201,7 @@ def point_delay(path, period, stages=STAGES, settle=SETTLE):
     earlier = (results["rise"][1] + results["fall"][1]) / 2
 
     # Refuse a line that is not yet switching steadily
-    if abs(delay - earlier) > SETTLED_PS * 1e-12:
+    if abs(delay - earlier) > SETTLED * delay:
         raise ValueError(f"{path.name}: delay {delay * 1e12:.1f} ps, still "
                          f"{(delay - earlier) * 1e12:+.1f} ps from the period before")
     return delay
