@@ -293,11 +293,21 @@ def main(argv=None):
     try:
         deck = line_deck(folder)
         runs = {}
-        for temp in sorted({args.temp, COLD, HOT}):
+        for temp in [args.temp] + [t for t in (COLD, HOT) if t != args.temp]:
             header = args.header if temp == args.temp else header_at(args.header, temp, folder)
             label = f"{args.corner} at {temp} C"
             runs[temp] = sweep_temperature(deck, header, args.cells, folder / f"t{temp:+d}",
                                            label)
+
+            # Show the corner's own figures before the other temperatures are run
+            if temp == args.temp:
+                curves = runs[temp]["curves"]
+                low, high = runs[temp]["acquisition"]
+                shares = [measure.band_overlap(curves[band], curves[band + 1], low, high)
+                          for band in BANDS[:-1]]
+                print(f"line: {label}: fmin {1e-9 / curves[-1].delay(low):.4f} GHz, fmax "
+                      f"{1e-9 / curves[0].delay(high):.4f} GHz, overlap "
+                      f"{100 * min(shares):.1f}%", flush=True)
         result, overlaps, margins = figures(runs[args.temp], runs[COLD], runs[HOT])
     except (spicerun.RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
