@@ -81,7 +81,7 @@ def line_deck(folder, flops=False):
     """The loaded line, by default without the sampler and serializer flops.
 
     The flops hang behind the converters: with them in place the eight-stage delay moved by
-    under 0.05 ps (tt, band 1, 2 GHz) and a run took 60% longer.
+    under 0.05 ps (tt, band 2, 2 GHz) and a run took 60% longer.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
