@@ -45,6 +45,9 @@ class Params:
     vpre_v: float
     preset_tau_ps: float
     sample_offset_ps: float
+    preset_delay_ps: list = None
+    preset_period_ps: list = None
+    pump_gain: float = 1.0
     charge_on_fc: float = 0.0
     charge_fallback_fc: float = 0.0
     notes: dict = field(default_factory=dict)
@@ -136,23 +139,30 @@ class Params:
         number("vpre_v", self.vpre_v, 0.0, self.vdd_v)
         number("preset_tau_ps", self.preset_tau_ps, 1.0, 1e5)
         number("sample_offset_ps", self.sample_offset_ps, -1e4, 1e4)
+        if self.preset_delay_ps is not None or self.preset_period_ps is not None:
+            vector("preset_delay_ps", self.preset_delay_ps, BANDS, 1.0, 1e5)
+            vector("preset_period_ps", self.preset_period_ps, BANDS, 1.0, 1e5)
+        number("pump_gain", self.pump_gain, 0.1, 10.0)
         number("charge_on_fc", self.charge_on_fc, -1e3, 1e3)
         number("charge_fallback_fc", self.charge_fallback_fc, -1e3, 1e3)
         if not isinstance(self.notes, dict):
             raise ParamsError("notes must be an object")
 
-    def line_table(self):
-        return LineTable(self)
+    def line_table(self, period_ps=None):
+        return LineTable(self, period_ps)
 
 
 class LineTable:
     """Line delay and pump currents of one corner on a fine vctrl table.
 
     Delay is interpolated as 1/delay, which is close to linear in vctrl because the tail current
-    is, and extended past the measured points along the end slopes.
+    is, and extended past the measured points along the end slopes. The curves are measured with
+    the period equal to the delay, as in lock. With a period given, each band's delay moves with
+    the period as its preset point showed, because a stage that has not settled within half a
+    period is slower at a longer one.
     """
 
-    def __init__(self, params):
+    def __init__(self, params, period_ps=None):
         from scipy.interpolate import PchipInterpolator
 
         self.params = params
@@ -174,7 +184,10 @@ class LineTable:
             values = np.where(self.volts < grid[0], below,
                               np.where(self.volts > grid[-1], above, inner))
             floor = 1.0 / (STAGES * STAGE_DELAY_MAX_PS)
-            self.stage_ps.append((1.0 / np.maximum(values, floor) / STAGES).tolist())
+            delays = 1.0 / np.maximum(values, floor)
+            if period_ps is not None:
+                delays = delays + self.period_slope(band, curve, slope) * (period_ps - delays)
+            self.stage_ps.append((delays / STAGES).tolist())
 
         # Build the pump tables, collapsing near the rails where the sources leave saturation
         up = np.interp(self.volts, grid, params.icp_up_ua)
@@ -184,6 +197,32 @@ class LineTable:
         self.up_ua = up.tolist()
         self.dn_ua = down.tolist()
         self.leak_na = np.interp(self.volts, grid, params.leak_na).tolist()
+
+    def period_slope(self, band, curve=None, slope=None):
+        """Change of the band's delay per unit change of the period, from its preset point."""
+        params = self.params
+        if params.preset_delay_ps is None:
+            return 0.0
+        grid = params.vgrid_v
+        slopes = []
+        for number in range(BANDS):
+            rate = 1.0 / np.asarray(params.delay_ps[number], dtype=float)
+            volts = params.vpre_v
+            if volts > grid[-1]:
+                end = (rate[-1] - rate[-2]) / (grid[-1] - grid[-2])
+                value = rate[-1] + end * (volts - grid[-1])
+            else:
+                value = float(np.interp(volts, grid, rate))
+            lock = 1.0 / value
+            period = params.preset_period_ps[number]
+            if abs(period - lock) > 0.05 * lock:
+                slopes.append((params.preset_delay_ps[number] - lock) / (period - lock))
+            else:
+                slopes.append(None)
+        known = [value for value in slopes if value is not None]
+        chosen = slopes[band] if slopes[band] is not None else (
+            float(np.median(known)) if known else 0.0)
+        return min(max(chosen, 0.0), 0.6)
 
     def _index(self, volts):
         position = (volts - self.v0) / self.step
@@ -240,8 +279,8 @@ class Plant:
         if not 0.1 <= f_ref_ghz <= 10:
             raise ValueError(f"reference frequency {f_ref_ghz} GHz is out of range")
         self.params = params
-        self.table = LineTable(params)
         self.period = 1000.0 / f_ref_ghz
+        self.table = LineTable(params, self.period)
         self.random = np.random.default_rng(seed)
         if vctrl_v is None:
             vctrl_v = float(self.random.uniform(0.3, params.vdd_v - 0.3))
@@ -282,7 +321,8 @@ class Plant:
         if self.pump_up or self.pump_dn:
             up, down = self.table.pump_ua(volts)
             scale = (self.trim + 1) / 8
-            current += scale * ((up if self.pump_up else 0.0) - (down if self.pump_dn else 0.0))
+            current += scale * self.params.pump_gain * (
+                (up if self.pump_up else 0.0) - (down if self.pump_dn else 0.0))
         current += self.table.leak(volts) * 1e-3
         drive = current * 1e-6 / (params.c_loop_pf * 1e-12) * 1e-12
         if self.preset:

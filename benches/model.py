@@ -1,0 +1,512 @@
+"""Model bench"""
+
+import argparse
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, spicerun  # noqa: E402
+from model import bandwidth  # noqa: E402
+from model.loop import BANDS, Params, ParamsError  # noqa: E402
+from model.search import pairing_margin  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches/params"
+TRIM_TABLE = ROOT / "model/trim_table.json"
+LOCK_TIME = ROOT / "tb/lock_time.py"
+
+# Line points, measured from the fast end down so each run's period can follow the delay
+VGRID = [0.9, 1.2, 1.5, 1.85]
+STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
+PERIOD_TOLERANCE = 0.04
+PERIOD_MIN_PS = 300.0
+PERIOD_MAX_PS = 1200.0
+
+# Design delays at 1.3 V and the tail's offset voltage, for the first guess of each band's period
+GUESS_BAND0_PS = 368.0
+GUESS_STEP = 0.1215
+GUESS_OFFSET_V = 1.5
+
+FREQUENCIES_GHZ = bandwidth.frequency_grid(1.6, 2.2, 10)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"model: {text}", flush=True)
+
+
+def deck_text(name, commands=""):
+    template = DECKS / f"{name}.sp"
+    text = template.read_text().replace("* points", commands)
+    return spicerun.absolute_includes(text, template.parent)
+
+
+def simulate(name, header, netlists, folder, params=None, commands=""):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text(name, commands))
+    return spicerun.run(path, header, netlists, folder, params)
+
+
+def values(output, prefix):
+    """Lines 'prefix name value' or 'name = value' of an ngspice log, as a dict."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith(prefix):
+            found[words[0]] = float(words[2])
+    return found
+
+
+def read_table(path, names):
+    """Columns of a wrdata file whose scale is not time (dc sweeps, ac)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a non-numeric field") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise BenchError(f"{path} has too few rows or ragged columns")
+    result = {"scale": rows[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise BenchError(f"{path} has no column {name}")
+        result[name] = rows[:, header.index(name.lower())]
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+    return result
+
+
+# Bias and references
+
+def run_bias(header, netlists, folder):
+    output = simulate("bias", header, netlists, folder / "bias")
+    found = values(output, "v")
+    names = ["vpre_v", "vfix_v", "vref0_v", "vref1_v", "vref2_v", "vref3_v"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the bias deck printed no {', '.join(missing)}")
+    return {name[:-2]: found[name] for name in names}
+
+
+# Pump reference and control path
+
+def run_control(header, netlists, folder):
+    folder = folder / "control"
+    simulate("control", header, netlists, folder)
+    down = read_table(folder / "icp_down.txt", ["i(vicp)"])
+    up = read_table(folder / "icp_up.txt", ["i(vicp)"])
+    volts = np.concatenate([down["scale"][::-1], up["scale"][1:]])
+    current = -np.concatenate([down["i(vicp)"][::-1], up["i(vicp)"][1:]]) * 1e6
+    if np.any(current <= 0):
+        raise BenchError("the line's pump reference current is not positive over vctrl")
+    icp = np.interp(VGRID, volts, current)
+
+    # Take the slower of the tail-gate and vpb paths, each as the pole of its -3 dB point
+    ac = read_table(folder / "control.txt", ["vnt_mag", "vpb_mag", "cin_real"])
+    frequency = ac["scale"]
+    poles = {}
+    for node in ("vnt", "vpb"):
+        ratio = ac[f"{node}_mag"] / ac[f"{node}_mag"][0]
+        below = np.flatnonzero(ratio < 1 / math.sqrt(2))
+        if below.size == 0 or below[0] == 0:
+            raise BenchError(f"the control path to {node} shows no -3 dB point")
+        k = below[0]
+        corner = np.exp(np.interp(1 / math.sqrt(2), [ratio[k], ratio[k - 1]],
+                                  [math.log(frequency[k]), math.log(frequency[k - 1])]))
+        poles[node] = 1e12 / (2 * math.pi * corner)
+    at = int(np.searchsorted(frequency, 200e6))
+    cin = -ac["cin_real"][at] / (2 * math.pi * frequency[at])
+    return icp, poles, cin
+
+
+# Pump currents, window and preset
+
+def run_pump(header, netlists, folder, references, icp_ua, vdd):
+    commands = []
+    for volts, current in zip(VGRID, icp_ua):
+        tag = f"{volts:.3f}"
+        commands += [f"alter iref dc = {current * 1e-6:.6e}", f"alter vc dc = {volts}"]
+        for state, source in (("idle", None), ("up", "vsu"), ("dn", "vsd")):
+            if source:
+                commands.append(f"alter {source} dc = 1")
+            commands += ["op", "let x = i(vc)", f'echo "{state}_{tag} = $&x"']
+            if source:
+                commands.append(f"alter {source} dc = 0")
+    params = {name: f"{value:.6f}" for name, value in references.items()}
+    output = simulate("pump", header, netlists, folder / "pump", params, "\n".join(commands))
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                continue
+    idle, up, down = [], [], []
+    for volts in VGRID:
+        tag = f"{volts:.3f}"
+        try:
+            idle.append(found[f"idle_{tag}"])
+            up.append(found[f"up_{tag}"] - found[f"idle_{tag}"])
+            down.append(found[f"idle_{tag}"] - found[f"dn_{tag}"])
+        except KeyError as error:
+            raise BenchError(f"the pump deck printed no {error.args[0]}") from None
+    for name in ("c_pump", "i_preset"):
+        if name not in found:
+            raise BenchError(f"the pump deck printed no {name}")
+
+    # Find each comparator's rising and falling threshold in the two sweeps
+    thresholds, hysteresis = [], []
+    names = [f"v(vc{k})" for k in range(4)] + ["v(half)"]
+    rise = read_table(folder / "pump/rise.txt", names)
+    fall = read_table(folder / "pump/fall.txt", names)
+    for k in range(4):
+        edges = []
+        for sweep in (rise, fall):
+            above = sweep[f"v(vc{k})"] > sweep["v(half)"]
+            change = np.flatnonzero(above[1:] != above[:-1])
+            if change.size != 1:
+                raise BenchError(f"comparator {k} switches {change.size} times in a sweep")
+            j = change[0]
+            edges.append((sweep["scale"][j] + sweep["scale"][j + 1]) / 2)
+        thresholds.append(float(edges[0]))
+        hysteresis.append(float((edges[0] - edges[1]) * 1e3))
+    return {
+        "idle_na": [value * 1e9 for value in idle],
+        "up_ua": [value * 1e6 for value in up],
+        "dn_ua": [value * 1e6 for value in down],
+        "c_pump_pf": found["c_pump"] * 1e12,
+        "preset_ohm": 0.1 / found["i_preset"],
+        "thresholds_v": thresholds,
+        "hysteresis_mv": hysteresis,
+    }
+
+
+# Detector reset and pump timing
+
+def pulse_figures(path, period_ps):
+    names = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(up_p)", "v(up_n)", "v(dn_p)",
+             "v(dn_n)", "i(vc)"]
+    data = measure.read_wrdata(path, names)
+    time = data["time"] * 1e12
+    ref = measure.crossings(time, data["v(ref_p)"], data["v(ref_n)"], "rise")
+    fb = measure.crossings(time, data["v(fb_p)"], data["v(fb_n)"], "rise")
+    up_rise = measure.crossings(time, data["v(up_p)"], data["v(up_n)"], "rise")
+    up_fall = measure.crossings(time, data["v(up_p)"], data["v(up_n)"], "fall")
+    dn_rise = measure.crossings(time, data["v(dn_p)"], data["v(dn_n)"], "rise")
+    dn_fall = measure.crossings(time, data["v(dn_p)"], data["v(dn_n)"], "fall")
+
+    # Judge the last two whole cycles
+    cycles = []
+    for start in ref[-4:-2]:
+        stop = start + period_ps
+        window = (time >= start - period_ps / 4) & (time < stop - period_ps / 4)
+        t = time[window]
+        current = data["i(vc)"][window] * 1e6
+        charge = np.trapezoid(current, t)
+        weight = np.trapezoid(np.abs(current), t)
+        centroid = np.trapezoid(np.abs(current) * t, t) / weight
+        feedback = fb[np.argmin(np.abs(fb - start))]
+        ups = up_rise[(up_rise > start - 50) & (up_rise < stop - 50)]
+        dns = dn_rise[(dn_rise > start - 200) & (dn_rise < stop - 200)]
+        if ups.size != 1 or dns.size != 1:
+            raise BenchError(f"{path.name}: no single UP and DN pulse in the cycle at "
+                             f"{start:.0f} ps")
+        up_end = up_fall[up_fall > ups[0]][0]
+        dn_end = dn_fall[dn_fall > dns[0]][0]
+        overlap = min(up_end, dn_end) - max(ups[0], dns[0])
+        cycles.append((charge, centroid - (start + feedback) / 2, overlap, feedback - start))
+    return np.mean(np.array(cycles), axis=0)
+
+
+def run_pfd(header, netlists, folder, up_ratio):
+    folder = folder / "pfd"
+    simulate("pfd", header, netlists, folder)
+    late = pulse_figures(folder / "late.txt", 500.0)
+    early = pulse_figures(folder / "early.txt", 500.0)
+    offset = late[3] - early[3]
+    if not 80 < offset < 120:
+        raise BenchError(f"the pfd deck's feedback offsets differ by {offset:.1f} ps, not 100")
+
+    # Charge per picosecond of error against the pump's static current (fC/ps is mA)
+    gain = (late[0] - early[0]) / offset / (300.0 * up_ratio)
+    return {"reset_ps": (late[2] + early[2]) / 2, "pump_delay_ps": (late[1] + early[1]) / 2,
+            "pump_gain": gain, "charge_fc": (late[0] + early[0]) / 2 * 1e-3}
+
+
+# Line delay
+
+def guess_delay(band, volts):
+    return (GUESS_BAND0_PS * (1 + GUESS_STEP * band) * (1.3 + GUESS_OFFSET_V)
+            / (volts + GUESS_OFFSET_V))
+
+
+def line_commands(runs, ramp):
+    commands = []
+    for number, (band, volts, period, expected) in enumerate(runs):
+        half = period / 2 - 25
+        edges = 5 if expected > 1.1 * period else 4
+        stop = (edges - 1) * period + 1.3 * expected + 100
+        commands += [
+            f'echo "line: run {number}, band {band}, vctrl {volts:.3f} V, period {period:.1f} ps"',
+            f"alter vs0 dc = {band % 2}", f"alter vs1 dc = {(band // 2) % 2}",
+            f"alter vs2 dc = {band // 4}",
+            f"alter @vclkp[pulse] = [ -0.3 0 0 25p 25p {half:.2f}p {period:.2f}p ]",
+            f"alter @vclkn[pulse] = [ 0 -0.3 0 25p 25p {half:.2f}p {period:.2f}p ]"]
+        if ramp:
+            stop += 3000
+            commands.append(f"alter @vstp[pwl] = [ 0 0 0.5n {volts - 1.3:.4f} ]")
+        else:
+            commands.append(f"alter vctl dc = {volts:.4f}")
+        names = " ".join(f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn")
+        commands += [f"tran 5p {stop:.0f}p 0 10p", f"wrdata line{number}.txt {names}",
+                     "destroy all"]
+        if not ramp:
+            commands.append("alter vctl dc = 1.3")
+    return "\n".join(commands)
+
+
+def line_round(header, netlists, folder, runs, label):
+    """Delay of each (band, vctrl, period, expected delay) run, from its last whole edge."""
+    folder = folder / f"line_{label}"
+    try:
+        simulate("line", header, netlists, folder, None, line_commands(runs, ramp=False))
+    except spicerun.RunError:
+        # Start every run from the operating point at 1.3 V when one at its own level fails
+        log(f"line round {label}: an operating point failed, running again from 1.3 V")
+        simulate("line", header, netlists, folder, None, line_commands(runs, ramp=True))
+    delays = []
+    names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]
+    for number, (band, volts, period, _) in enumerate(runs):
+        data = measure.read_wrdata(folder / f"line{number}.txt", names)
+        try:
+            chain = [measure.crossings(data["time"], data[f"v({tap}_p)"], data[f"v({tap}_n)"],
+                                       "rise") for tap in STAGE_TAPS]
+            _, each = measure.chain_delays(chain)
+        except ValueError as error:
+            raise BenchError(f"band {band} at {volts} V: {error}") from None
+        if each.size < 3:
+            raise BenchError(f"band {band} at {volts} V passed only {each.size} edges")
+        delays.append(float(each[-1]) * 1e12)
+    return delays
+
+
+def clamp_period(value):
+    return min(max(value, PERIOD_MIN_PS), PERIOD_MAX_PS)
+
+
+def run_line(header, netlists, folder, vpre):
+    """Curves at the period equal to the delay, then every band's preset point."""
+    delay = [[None] * len(VGRID) for _ in range(BANDS)]
+    period = [[None] * len(VGRID) for _ in range(BANDS)]
+    order = sorted(range(len(VGRID)), key=lambda k: -VGRID[k])
+    done = []
+    for step, k in enumerate(order):
+        volts = VGRID[k]
+        runs = []
+        for band in range(BANDS):
+            if len(done) >= 2:
+                first, second = done[-2], done[-1]
+                slope = ((1 / delay[band][second] - 1 / delay[band][first])
+                         / (VGRID[second] - VGRID[first]))
+                expected = 1 / (1 / delay[band][second] + slope * (volts - VGRID[second]))
+            elif done:
+                last = done[-1]
+                expected = delay[band][last] * guess_delay(band, volts) / guess_delay(
+                    band, VGRID[last])
+            else:
+                expected = guess_delay(band, volts)
+            runs.append((band, volts, clamp_period(expected), expected))
+        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}")
+
+        # Measure again where the period missed the delay by more than the tolerance
+        again = [(band, volts, clamp_period(value), value)
+                 for (band, _, used, _), value in zip(runs, measured)
+                 if abs(value - used) > PERIOD_TOLERANCE * used
+                 and clamp_period(value) != used]
+        if again:
+            log(f"line at {volts:.2f} V: bands {' '.join(str(run[0]) for run in again)} again "
+                f"with the period at their delay")
+            remeasured = line_round(header, netlists, folder, again, f"{volts:.2f}b")
+            for run, value in zip(again, remeasured):
+                runs[run[0]] = run
+                measured[run[0]] = value
+        for band in range(BANDS):
+            delay[band][k] = measured[band]
+            period[band][k] = runs[band][2]
+        log(f"line at {volts:.2f} V: " + " ".join(f"{value:.1f}" for value in measured)
+            + " ps (bands 0 to 7)")
+        done.append(k)
+
+    # Preset delay at the period where its pairing is tightest: 1.6 GHz for a delay under the
+    # middle of the range, 2.2 GHz above it
+    runs = []
+    for band in range(BANDS):
+        rate = [1 / value for value in delay[band]]
+        expected = 1 / float(np.interp(vpre, VGRID, rate)) if vpre <= VGRID[-1] else 1 / (
+            rate[-1] + (rate[-1] - rate[-2]) / (VGRID[-1] - VGRID[-2]) * (vpre - VGRID[-1]))
+        critical = 625.0 if expected < 540.0 else 1000 / 2.2
+        runs.append((band, vpre, critical, expected))
+    preset = line_round(header, netlists, folder, runs, "preset")
+    log("preset delays: " + " ".join(f"{value:.1f}" for value in preset) + " ps")
+    return delay, period, preset, [run[2] for run in runs]
+
+
+def measure_params(corner, header, netlists, folder, vdd):
+    references = run_bias(header, netlists, folder)
+    log(f"bias: vpre {references['vpre']:.4f} V, thresholds "
+        + " ".join(f"{references[f'vref{k}']:.4f}" for k in range(4)) + " V")
+
+    icp, poles, cin = run_control(header, netlists, folder)
+    log("control: pump reference " + " ".join(f"{value:.1f}" for value in icp)
+        + f" uA, poles {poles['vnt']:.0f} ps (tail gate) and {poles['vpb']:.0f} ps (vpb), "
+        f"line input {cin * 1e15:.1f} fF")
+
+    pump = run_pump(header, netlists, folder, references, icp, vdd)
+    log("pump: UP " + " ".join(f"{value:.1f}" for value in pump["up_ua"]) + " uA, DN "
+        + " ".join(f"{value:.1f}" for value in pump["dn_ua"]) + " uA, thresholds "
+        + " ".join(f"{value:.3f}" for value in pump["thresholds_v"]) + " V")
+
+    middle = int(np.argmin(np.abs(np.array(VGRID) - 1.3)))
+    up_ratio = pump["up_ua"][middle] / icp[middle]
+    detector = run_pfd(header, netlists, folder, up_ratio)
+    log(f"pfd: reset {detector['reset_ps']:.1f} ps, pump delay {detector['pump_delay_ps']:.1f} "
+        f"ps, pump gain {detector['pump_gain']:.3f}")
+
+    delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"])
+
+    # vctrl carries the pump's own node, the line's control input and the route between them
+    c_loop = pump["c_pump_pf"] + cin * 1e12 + 0.020
+    tau_ctrl = max(poles.values())
+    params = Params(
+        corner=corner, source=f"model bench at {corner}, schematic", vdd_v=vdd,
+        vgrid_v=list(VGRID), delay_ps=delay, icp_up_ua=pump["up_ua"], icp_dn_ua=pump["dn_ua"],
+        leak_na=pump["idle_na"], c_loop_pf=c_loop, reset_ps=detector["reset_ps"],
+        pump_delay_ps=min(max(detector["pump_delay_ps"], 0.0), 400.0), tau_ctrl_ps=tau_ctrl,
+        thresholds_v=pump["thresholds_v"], hysteresis_mv=pump["hysteresis_mv"],
+        vpre_v=references["vpre"], preset_tau_ps=pump["preset_ohm"] * c_loop,
+        sample_offset_ps=150.0, preset_delay_ps=preset, preset_period_ps=preset_period,
+        pump_gain=detector["pump_gain"],
+        notes={"delay_period_ps": period, "icp_ref_ua": list(icp),
+               "pole_tail_gate_ps": poles["vnt"], "pole_vpb_ps": poles["vpb"],
+               "charge_per_cycle_fc": detector["charge_fc"],
+               "sample_offset": "design value, not measured"})
+    params.check()
+    return params
+
+
+# Figures of the model
+
+def load_trims(path=TRIM_TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no trim table {path}; run model/trim_table.py")
+    try:
+        trims = json.loads(path.read_text())["trims"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise BenchError(f"{path} holds no trims") from None
+    if (not isinstance(trims, list) or len(trims) != BANDS
+            or not all(isinstance(t, int) and 0 <= t <= 15 for t in trims)):
+        raise BenchError(f"{path}: trims must be {BANDS} integers from 0 to 15")
+    return trims
+
+
+def model_figures(params, trims):
+    table = params.line_table()
+    points = bandwidth.band_points(table, trims, FREQUENCIES_GHZ)
+    lowest, highest = bandwidth.extremes(points)
+    margin = pairing_margin(params, FREQUENCIES_GHZ)
+    return points, lowest, highest, margin
+
+
+def lock_time(params_path):
+    if not LOCK_TIME.is_file():
+        raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so lock_us cannot be run")
+    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(params_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        print(f"lock_time: {line}", flush=True)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr[-3000:])
+        raise BenchError(f"tb/lock_time.py failed with exit code {result.returncode}")
+    found = [line.split("=")[1] for line in result.stdout.splitlines()
+             if line.startswith("lock_us =")]
+    if len(found) != 1:
+        raise BenchError("tb/lock_time.py printed no single lock_us line")
+    return float(found[0])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--params", help="use this params file instead of measuring")
+    args = parser.parse_args(argv)
+    if not args.dir or not args.corner:
+        parser.error("corner and run folder are needed (SIGNOFF_* or options)")
+    if not args.params and not (args.header and args.cells):
+        parser.error("header and cells netlist are needed to measure (SIGNOFF_* or options)")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
+    netlists = [Path(args.cells).resolve()] if args.cells else []
+
+    try:
+        if args.params:
+            params = Params.load(args.params)
+            log(f"parameters from {args.params}")
+        else:
+            log(f"measuring the loop's parameters at {args.corner} on the schematic")
+            params = measure_params(args.corner, args.header, netlists, folder, vdd)
+        params_path = folder / "params.json"
+        params.save(params_path)
+        log(f"parameters saved in {params_path}")
+
+        trims = load_trims()
+        points, lowest, highest, margin = model_figures(params, trims)
+        log(f"bandwidth with trims {' '.join(map(str, trims))}: lowest {lowest.bw_mhz:.1f} MHz "
+            f"(band {lowest.band}, {lowest.f_ghz:.3f} GHz, a {lowest.a:.3f}), highest "
+            f"{highest.bw_mhz:.1f} MHz (band {highest.band}, {highest.f_ghz:.3f} GHz, "
+            f"a {highest.a:.3f}) over {len(points)} points")
+        log(f"pairing: smallest margin {margin.pct:.1f}% (band {margin.band} at "
+            f"{margin.f_ghz:.2f} GHz, preset delay {margin.delay_ps:.1f} ps)")
+        print(f"bw_min_mhz = {lowest.bw_mhz:.2f}")
+        print(f"bw_max_mhz = {highest.bw_mhz:.2f}")
+        print(f"pairing_margin_pct = {margin.pct:.2f}", flush=True)
+
+        lock = lock_time(params_path)
+        print(f"lock_us = {lock:.3f}")
+    except (BenchError, ParamsError, spicerun.RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+"""Loop bandwidth from the linearised discrete loop"""
+
+import math
+from typing import NamedTuple
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+from model.loop import BANDS, STAGES, LineTable
+
+SQRT_HALF = 1 / math.sqrt(2)
+
+# Highest gain per cycle for which the first-order loop's response is monotonic
+GAIN_LIMIT = 0.25
+
+
+class OperatingPoint(NamedTuple):
+    band: int
+    f_ghz: float
+    vctrl_v: float
+    gain_ps_per_v: float
+    icp_ua: float
+    a: float
+    bw_mhz: float
+
+
+def first_order_mhz(a, f_ghz):
+    """Bandwidth of e[n+1] = (1 - a) e[n], from cos(w T) = 1 - a^2 / (2 (1 - a))."""
+    if not 0 < a < 1:
+        raise ValueError(f"gain per cycle {a} is outside 0 to 1")
+    return math.acos(1 - a * a / (2 * (1 - a))) / (2 * math.pi) * f_ghz * 1e3
+
+
+def step_weights(period_ps, tau_ps, delay_ps):
+    """Share of a vctrl step at time 0 that reaches the delay of the edges entering j periods later.
+
+    Each edge samples the filtered control as it enters each of the eight stages, so the edge that
+    enters as the pump acts sees the step only in its later stages. Returns h(0) and the constants
+    c and r of h(j) = 1 - c r^j for j >= 1.
+    """
+    entries = np.arange(STAGES) * period_ps / STAGES - delay_ps
+    if tau_ps > 0:
+        response = np.where(entries > 0, 1 - np.exp(-np.maximum(entries, 0) / tau_ps), 0.0)
+        ratio = math.exp(-period_ps / tau_ps)
+        spread = float(np.mean(np.exp(-entries / tau_ps)))
+    else:
+        response = (entries >= 0).astype(float)
+        ratio = 0.0
+        spread = 0.0
+    return float(np.mean(response)), spread, ratio
+
+
+def loop_transfer(a, period_ps, tau_ps=0.0, delay_ps=0.0):
+    """Open-loop transfer a H(z) / z of the phase error, with the latency and the control pole.
+
+    The error compared at cycle n + 1 is the delay of the edge that entered at cycle n, which
+    carries every earlier correction through the weights of step_weights.
+    """
+    if delay_ps >= period_ps:
+        raise ValueError("the pump delay must be shorter than a period")
+    h0, spread, ratio = step_weights(period_ps, tau_ps, delay_ps)
+    dt = period_ps * 1e-12
+    z = control.tf([1, 0], [1], dt)
+    weights = h0 + 1 / (z - 1)
+    if ratio > 0:
+        weights = weights - spread * ratio / (z - ratio)
+    return control.minreal(a * weights / z, verbose=False)
+
+
+def closed_loop(a, period_ps, tau_ps=0.0, delay_ps=0.0):
+    return control.feedback(loop_transfer(a, period_ps, tau_ps, delay_ps), 1)
+
+
+def bandwidth_mhz(a, f_ghz, tau_ps=0.0, delay_ps=0.0):
+    """Frequency where the closed loop's response first falls to -3 dB."""
+    period_ps = 1000.0 / f_ghz
+    system = closed_loop(a, period_ps, tau_ps, delay_ps)
+    poles = control.poles(system)
+    if np.any(np.abs(poles) >= 1):
+        raise ValueError(f"the loop is unstable with a = {a:.3f} at {f_ghz} GHz")
+
+    def magnitude(w):
+        return float(abs(system(np.exp(1j * w)))) - SQRT_HALF
+
+    grid = np.linspace(1e-6, math.pi, 2000)
+    values = np.abs(system(np.exp(1j * grid))) - SQRT_HALF
+    below = np.flatnonzero(values < 0)
+    if below.size == 0:
+        raise ValueError("the closed loop never falls to -3 dB")
+    k = int(below[0])
+    if k == 0:
+        raise ValueError("the closed loop is below -3 dB at the lowest frequency")
+    w = brentq(magnitude, grid[k - 1], grid[k], xtol=1e-12)
+    return w / (2 * math.pi) * f_ghz * 1e3
+
+
+def gain_per_cycle(table, band, trim, f_ghz, vctrl_v=None):
+    """a = I_cp |K| / C_loop at the band's lock point, or None when the band cannot lock."""
+    period_ps = 1000.0 / f_ghz
+    if vctrl_v is None:
+        vctrl_v = table.lock_voltage(band, period_ps)
+        if vctrl_v is None:
+            return None
+    gain = table.gain_ps_per_v(band, vctrl_v)
+    up, down = table.pump_ua(vctrl_v)
+    current = (up + down) / 2 * (trim + 1) / 8 * table.params.pump_gain
+    a = current * 1e-6 * abs(gain) * 1e-12 / (table.params.c_loop_pf * 1e-12)
+    return vctrl_v, gain, current, a
+
+
+def operating_point(table, band, trim, f_ghz, vctrl_v=None):
+    found = gain_per_cycle(table, band, trim, f_ghz, vctrl_v)
+    if found is None:
+        return None
+    vctrl, gain, current, a = found
+    params = table.params
+    bw = bandwidth_mhz(a, f_ghz, params.tau_ctrl_ps, params.pump_delay_ps)
+    return OperatingPoint(band, f_ghz, vctrl, gain, current, a, bw)
+
+
+def served_points(table, band, frequencies_ghz):
+    """Frequencies of the list that the band locks inside the acquisition window, with its edges.
+
+    The window runs from the acquisition-low to the acquisition-high threshold.
+    """
+    low, high = table.params.thresholds_v[1], table.params.thresholds_v[2]
+    f_low, f_high = min(frequencies_ghz), max(frequencies_ghz)
+    points = []
+    for f in frequencies_ghz:
+        vctrl = table.lock_voltage(band, 1000.0 / f)
+        if vctrl is not None and low <= vctrl <= high:
+            points.append((f, vctrl))
+
+    # Add the window edges themselves where they fall inside the range
+    for vctrl in (low, high):
+        f = 1000.0 / table.delay_ps(band, vctrl)
+        if f_low <= f <= f_high:
+            points.append((f, vctrl))
+    return sorted(points)
+
+
+def band_points(table, trims, frequencies_ghz):
+    """Operating points of every band at every frequency it serves."""
+    if len(trims) != BANDS:
+        raise ValueError(f"need {BANDS} trims, got {len(trims)}")
+    result = []
+    for band in range(BANDS):
+        for f, vctrl in served_points(table, band, frequencies_ghz):
+            result.append(operating_point(table, band, trims[band], f, vctrl))
+    return result
+
+
+def frequency_grid(low_ghz=1.6, high_ghz=2.2, step_mhz=10):
+    count = int(round((high_ghz - low_ghz) * 1000 / step_mhz)) + 1
+    return list(np.linspace(low_ghz, high_ghz, count))
+
+
+def extremes(points):
+    """The points with the lowest and the highest bandwidth."""
+    if not points:
+        raise ValueError("no band serves any frequency of the range")
+    lowest = min(points, key=lambda point: point.bw_mhz)
+    highest = max(points, key=lambda point: point.bw_mhz)
+    return lowest, highest
+
+
+def table_for(params):
+    return LineTable(params)
