@@ -438,10 +438,11 @@ def model_figures(params, trims):
 def lock_time(params_path):
     if not LOCK_TIME.is_file():
         raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so lock_us cannot be run")
-    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(params_path)],
+    result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(params_path),
+                             "--out", str(Path(params_path).parent / "lock_time")],
                             cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
-        print(f"lock_time: {line}", flush=True)
+        print(line, flush=True)
     if result.returncode != 0:
         sys.stderr.write(result.stderr[-3000:])
         raise BenchError(f"tb/lock_time.py failed with exit code {result.returncode}")
