@@ -235,6 +235,26 @@ def pulse_figures(path, period_ps):
     return np.mean(np.array(cycles), axis=0)
 
 
+def write_nodeset(header, netlists, folder, corner):
+    """Operating point of the pfd deck as the nodeset file that the deck includes."""
+    template = DECKS / "pfd.sp"
+    text = template.read_text()
+    text = text.replace(".include pfd_nodeset.spice\n", ".nodeset v(ibias)=0.85 v(ibc)=0.85\n")
+    text = text[:text.index(".control")] + ".control\nop\nwrnodev pfd_op.ic\n.endc\n.end\n"
+    folder = Path(folder) / "nodeset"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "pfd.sp"
+    path.write_text(spicerun.absolute_includes(text, template.parent))
+    spicerun.run(path, header, netlists, folder)
+    lines = [f"* Written by benches/model.py --write-nodeset from the pfd deck's operating point "
+             f"at {corner}; do not edit"]
+    for line in (folder / "pfd_op.ic").read_text().splitlines():
+        if line.startswith(".ic") and "#branch" not in line:
+            lines.append(".nodeset" + line[3:])
+    (DECKS / "pfd_nodeset.spice").write_text("\n".join(lines) + "\n")
+    log(f"wrote {len(lines) - 1} node voltages to {DECKS / 'pfd_nodeset.spice'}")
+
+
 def run_pfd(header, netlists, folder, up_ratio):
     folder = folder / "pfd"
     simulate("pfd", header, netlists, folder)
@@ -466,6 +486,8 @@ def main(argv=None):
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params", help="use this params file instead of measuring")
+    parser.add_argument("--write-nodeset", action="store_true",
+                        help="write the pfd deck's nodeset from this corner, then stop")
     args = parser.parse_args(argv)
     if not args.dir or not args.corner:
         parser.error("corner and run folder are needed (SIGNOFF_* or options)")
@@ -475,6 +497,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
     netlists = [Path(args.cells).resolve()] if args.cells else []
+
+    if args.write_nodeset:
+        try:
+            write_nodeset(args.header, netlists, folder, args.corner)
+        except spicerun.RunError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         if args.params:

@@ -62,7 +62,9 @@ Vc vctrl 0 1.3
 xcp up_p up_n dn_p dn_n vctrl icp_ref trim_h0 trim_h1 trim_h2 trim_h3 fallback_h preset_h
 + vpre vfix vref0 vref1 vref2 vref3 vc0 vc1 vc2 vc3 ibc vdd25 vdd12 0 cp
 
-.nodeset v(ibias)=0.85 v(ibc)=0.85
+* Start from the typical corner's operating point, because from the default guess the driver
+* npn's self-heating node turns NaN at ss_hot.
+.include pfd_nodeset.spice
 .options method=trap
 .save v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc)
 
