@@ -106,6 +106,18 @@ def run_bias(header, netlists, folder):
 
 # Pump reference and control path
 
+def pole_ps(frequency, magnitude):
+    """Time constant of a first-order pole at the response's -3 dB frequency."""
+    ratio = np.asarray(magnitude) / magnitude[0]
+    below = np.flatnonzero(ratio < 1 / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise BenchError("the control path shows no -3 dB point")
+    k = below[0]
+    corner = np.exp(np.interp(1 / math.sqrt(2), [ratio[k], ratio[k - 1]],
+                              [math.log(frequency[k]), math.log(frequency[k - 1])]))
+    return 1e12 / (2 * math.pi * corner)
+
+
 def run_control(header, netlists, folder):
     folder = folder / "control"
     simulate("control", header, netlists, folder)
@@ -120,22 +132,26 @@ def run_control(header, netlists, folder):
     # Take the slower of the tail-gate and vpb paths, each as the pole of its -3 dB point
     ac = read_table(folder / "control.txt", ["vnt_mag", "vpb_mag", "cin_real"])
     frequency = ac["scale"]
-    poles = {}
-    for node in ("vnt", "vpb"):
-        ratio = ac[f"{node}_mag"] / ac[f"{node}_mag"][0]
-        below = np.flatnonzero(ratio < 1 / math.sqrt(2))
-        if below.size == 0 or below[0] == 0:
-            raise BenchError(f"the control path to {node} shows no -3 dB point")
-        k = below[0]
-        corner = np.exp(np.interp(1 / math.sqrt(2), [ratio[k], ratio[k - 1]],
-                                  [math.log(frequency[k]), math.log(frequency[k - 1])]))
-        poles[node] = 1e12 / (2 * math.pi * corner)
+    poles = {node: pole_ps(frequency, ac[f"{node}_mag"]) for node in ("vnt", "vpb")}
     at = int(np.searchsorted(frequency, 200e6))
     cin = -ac["cin_real"][at] / (2 * math.pi * frequency[at])
     return icp, poles, cin
 
 
 # Pump currents, window and preset
+
+def switch_points(rise_volts, rise_out, fall_volts, fall_out, half):
+    """Rising threshold (V) and hysteresis (mV) of a comparator from an up and a down sweep."""
+    edges = []
+    for volts, output in ((rise_volts, rise_out), (fall_volts, fall_out)):
+        above = np.asarray(output) > np.asarray(half)
+        change = np.flatnonzero(above[1:] != above[:-1])
+        if change.size != 1:
+            raise BenchError(f"the output switches {change.size} times in a sweep")
+        j = change[0]
+        edges.append((volts[j] + volts[j + 1]) / 2)
+    return float(edges[0]), float((edges[0] - edges[1]) * 1e3)
+
 
 def run_pump(header, netlists, folder, references, icp_ua, vdd):
     commands = []
@@ -177,16 +193,13 @@ def run_pump(header, netlists, folder, references, icp_ua, vdd):
     rise = read_table(folder / "pump/rise.txt", names)
     fall = read_table(folder / "pump/fall.txt", names)
     for k in range(4):
-        edges = []
-        for sweep in (rise, fall):
-            above = sweep[f"v(vc{k})"] > sweep["v(half)"]
-            change = np.flatnonzero(above[1:] != above[:-1])
-            if change.size != 1:
-                raise BenchError(f"comparator {k} switches {change.size} times in a sweep")
-            j = change[0]
-            edges.append((sweep["scale"][j] + sweep["scale"][j + 1]) / 2)
-        thresholds.append(float(edges[0]))
-        hysteresis.append(float((edges[0] - edges[1]) * 1e3))
+        try:
+            threshold, width = switch_points(rise["scale"], rise[f"v(vc{k})"], fall["scale"],
+                                             fall[f"v(vc{k})"], rise["v(half)"])
+        except BenchError as error:
+            raise BenchError(f"comparator {k}: {error}") from None
+        thresholds.append(threshold)
+        hysteresis.append(width)
     return {
         "idle_na": [value * 1e9 for value in idle],
         "up_ua": [value * 1e6 for value in up],
