@@ -303,7 +303,7 @@ def line_commands(runs, ramp):
             f"alter @vclkp[pulse] = [ -0.3 0 0 25p 25p {half:.2f}p {period:.2f}p ]",
             f"alter @vclkn[pulse] = [ 0 -0.3 0 25p 25p {half:.2f}p {period:.2f}p ]"]
         if ramp:
-            stop += 3000
+            stop += 2000
             commands.append(f"alter @vstp[pwl] = [ 0 0 0.5n {volts - 1.3:.4f} ]")
         else:
             commands.append(f"alter vctl dc = {volts:.4f}")
@@ -315,14 +315,21 @@ def line_commands(runs, ramp):
     return "\n".join(commands)
 
 
-def line_round(header, netlists, folder, runs, label):
-    """Delay of each (band, vctrl, period, expected delay) run, from its last whole edge."""
+def line_round(header, netlists, folder, runs, label, mode):
+    """Delay of each (band, vctrl, period, expected delay) run, from its last whole edge.
+
+    Once an operating point at a run's own level has failed, every later run starts from the
+    one at 1.3 V and ramps vctrl (mode["ramp"]), which costs 2 ns more a run.
+    """
     folder = folder / f"line_{label}"
     try:
-        simulate("line", header, netlists, folder, None, line_commands(runs, ramp=False))
+        simulate("line", header, netlists, folder, None, line_commands(runs, mode["ramp"]))
     except spicerun.RunError:
-        # Start every run from the operating point at 1.3 V when one at its own level fails
-        log(f"line round {label}: an operating point failed, running again from 1.3 V")
+        if mode["ramp"]:
+            raise
+        log(f"line round {label}: an operating point failed, so every run from here on starts "
+            "at 1.3 V")
+        mode["ramp"] = True
         simulate("line", header, netlists, folder, None, line_commands(runs, ramp=True))
     delays = []
     names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]
@@ -350,7 +357,8 @@ def run_line(header, netlists, folder, vpre):
     period = [[None] * len(VGRID) for _ in range(BANDS)]
     order = sorted(range(len(VGRID)), key=lambda k: -VGRID[k])
     done = []
-    for step, k in enumerate(order):
+    mode = {"ramp": False}
+    for k in order:
         volts = VGRID[k]
         runs = []
         for band in range(BANDS):
@@ -366,7 +374,7 @@ def run_line(header, netlists, folder, vpre):
             else:
                 expected = guess_delay(band, volts)
             runs.append((band, volts, clamp_period(expected), expected))
-        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}")
+        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}", mode)
 
         # Measure again where the period missed the delay by more than the tolerance
         again = [(band, volts, clamp_period(value), value)
@@ -376,7 +384,7 @@ def run_line(header, netlists, folder, vpre):
         if again:
             log(f"line at {volts:.2f} V: bands {' '.join(str(run[0]) for run in again)} again "
                 f"with the period at their delay")
-            remeasured = line_round(header, netlists, folder, again, f"{volts:.2f}b")
+            remeasured = line_round(header, netlists, folder, again, f"{volts:.2f}b", mode)
             for run, value in zip(again, remeasured):
                 runs[run[0]] = run
                 measured[run[0]] = value
@@ -396,7 +404,7 @@ def run_line(header, netlists, folder, vpre):
             rate[-1] + (rate[-1] - rate[-2]) / (VGRID[-1] - VGRID[-2]) * (vpre - VGRID[-1]))
         critical = 625.0 if expected < 540.0 else 1000 / 2.2
         runs.append((band, vpre, critical, expected))
-    preset = line_round(header, netlists, folder, runs, "preset")
+    preset = line_round(header, netlists, folder, runs, "preset", mode)
     log("preset delays: " + " ".join(f"{value:.1f}" for value in preset) + " ps")
     return delay, period, preset, [run[2] for run in runs]
 
