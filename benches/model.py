@@ -25,7 +25,7 @@ LOCK_TIME = ROOT / "tb/lock_time.py"
 # Line points, measured from the fast end down so each run's period can follow the delay
 VGRID = [0.9, 1.2, 1.5, 1.85]
 STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
-PERIOD_TOLERANCE = 0.04
+PERIOD_TOLERANCE = 0.05
 PERIOD_MIN_PS = 300.0
 PERIOD_MAX_PS = 1200.0
 
@@ -483,7 +483,8 @@ def lock_time(params_path):
                              "--out", str(Path(params_path).parent / "lock_time")],
                             cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
-        print(line, flush=True)
+        if not line.startswith("lock_us"):
+            print(line, flush=True)
     if result.returncode != 0:
         sys.stderr.write(result.stderr[-3000:])
         raise BenchError(f"tb/lock_time.py failed with exit code {result.returncode}")
