@@ -1,0 +1,72 @@
+# Loop model
+
+The model in `model/` runs the loop one edge at a time. Each reference edge enters the line and
+takes, stage by stage, the delay that the filtered control voltage gives at the moment it enters
+that stage, so a correction made during a pump pulse reaches only the stages that the next edge
+has not yet passed. The detector is an edge-state machine: a reference edge sets UP, a feedback
+edge sets DN, and both clear one reset time after the second of them. Edges that arrive during the
+reset are lost, and the enable is retimed on a falling edge of ref, so a delay outside T/2 to 3T/2
+pairs the wrong edges and pumps the wrong way, as the transistors do. The pump's UP and DN currents
+are kept apart and scale as (trim + 1) / 8. The loop capacitor integrates them, and a first-order
+pole (`tau_ctrl_ps`) stands for the path from vctrl through dl_vi and the replica to the stages.
+
+`Plant(params, f_ref_ghz)` takes the logic's outputs once a logic cycle (32 reference cycles) and
+returns the window comparators and the guard samples, which is how `tb/lock_time.py` closes the
+RTL around it.
+
+## Parameters
+
+The bench `model` measures every parameter at its corner on the schematic, in five short decks
+under `benches/params/`, and saves them as `params.json` in its run folder.
+
+| Parameter | Deck | How it is measured |
+|---|---|---|
+| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies), every band at 0.9, 1.2, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock |
+| `preset_delay_ps` | line | every band at vpre, at 1.6 GHz for a delay under 540 ps and at 2.2 GHz above it |
+| `icp_up_ua`, `icp_dn_ua`, `leak_na` | control, pump | dl_vi's pump reference at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
+| `c_loop_pf` | pump, control | vctrl's capacitance at 200 MHz with the pump idle, plus the line's control input and 20 fF of route |
+| `tau_ctrl_ps` | control | the slower of the -3 dB points from vctrl to the tail gate and to vpb (.ac) |
+| `reset_ps`, `pump_delay_ps`, `pump_gain` | pfd | detector and pump at 2 GHz with the feedback 50 ps early and 50 ps late: the UP and DN overlap, the lag of the pump current's centroid, and the charge per picosecond of error against the static current |
+| `thresholds_v`, `hysteresis_mv` | bias, pump | the bias block's references, then a dc sweep of vctrl up and down through cp_window |
+| `vpre_v`, `preset_tau_ps` | bias, pump | vpre from the bias block, and the preset switch's resistance 100 mV below it times the loop capacitance |
+
+The guard's sampling instant (`sample_offset_ps`) is a design value, not a measurement. A line
+stage that has not settled within half a period is slower at a longer period, so the model moves
+each band's delay with the period by the slope that its preset point shows against the curve.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz` | -3 dB bandwidth of the linearised discrete loop (pump latency and control pole included) of every band at every frequency from 1.6 to 2.2 GHz that it locks inside the acquisition window, with the committed trim table |
+| `pairing_margin_pct` | smallest margin of the preset delay of every band that the search visits (successive approximation from band 4, then the linear scan when it fails), inside T/2 to 3T/2, as a share of the period |
+| `lock_us` | worst lock time from reset over 1.6 to 2.2 GHz from `tb/lock_time.py` |
+
+Without the latency and the pole the bandwidth reduces to cos(wT) = 1 - a^2 / (2 (1 - a)), with
+a = I_cp |K| / C_loop.
+
+## Trim table
+
+`model/trim_table.py` chooses, for each band, the trim whose bandwidth stays nearest 40 MHz over
+the frequencies that the band serves at the typical corner, and writes `rtl/trim_table.svh` and
+`model/trim_table.json`. A band that serves no frequency of the range is trimmed over its whole
+acquisition window. Run it again whenever the typical corner's parameters change:
+
+```
+python3 benches/model.py --corner tt --dir build/model_tt   # with SIGNOFF_HEADER and SIGNOFF_NETLIST
+cp build/model_tt/params.json model/params_tt.json
+python3 model/trim_table.py --params model/params_tt.json
+```
+
+## Comparison with the transistor loop
+
+`model.compare.settle_error_pct` takes the transistor loop's phase error per reference cycle from
+the first feedback edge after the detector is enabled (ps, positive when the feedback is late),
+starts the model from the same first error, and compares the settling. The settling is the number
+of cycles, interpolated, until the error first comes within 10% of its initial distance from its
+final value (the mean of the last ten errors). The figure is |model - transistor| / transistor in
+percent.
+
+The pfd deck's operating point starts from `benches/params/pfd_nodeset.spice`, which
+`python3 benches/model.py --write-nodeset --corner tt` writes from the typical corner, because
+from the default guess the driver npn's self-heating node turns NaN at ss_hot.
