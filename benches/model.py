@@ -396,13 +396,14 @@ def run_line(header, netlists, folder, vpre):
         done.append(k)
 
     # Preset delay at the period where its pairing is tightest: 1.6 GHz for a delay under the
-    # middle of the range, 2.2 GHz above it
+    # middle of the range, 2.2 GHz above it. A band whose preset delay is beyond 1.4 periods at
+    # 2.2 GHz is measured at 1.6 GHz, because its edges die out at 2.2 GHz at ss_hot.
     runs = []
     for band in range(BANDS):
         rate = [1 / value for value in delay[band]]
         expected = 1 / float(np.interp(vpre, VGRID, rate)) if vpre <= VGRID[-1] else 1 / (
             rate[-1] + (rate[-1] - rate[-2]) / (VGRID[-1] - VGRID[-2]) * (vpre - VGRID[-1]))
-        critical = 625.0 if expected < 540.0 else 1000 / 2.2
+        critical = 1000 / 2.2 if 540.0 <= expected < 1.4 * 1000 / 2.2 else 625.0
         runs.append((band, vpre, critical, expected))
     preset = line_round(header, netlists, folder, runs, "preset", mode)
     log("preset delays: " + " ".join(f"{value:.1f}" for value in preset) + " ps")
