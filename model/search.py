@@ -26,24 +26,31 @@ def verdict(table, band, period_ps):
 
 
 def visited_bands(table, period_ps):
-    """Bands in the order that successive approximation from band 4 tries them.
+    """Bands in the order that the search tries them.
 
-    A miss moves two, then one band towards the verdict, and the last candidate is tried too.
-    When no candidate hits, the linear scan tries every band.
+    The search halves the interval of candidate bands, starting with band 4 in 0 to 7: a band
+    that reads too fast raises the lower end past it, one that reads too slow lowers the upper end
+    to it. When the interval is empty, a linear scan from band 0 follows, up to the first hit.
     """
-    band, step = START_BAND, 2
+    low, high, band = 0, BANDS, START_BAND
     visited = []
     while True:
         visited.append(band)
         result = verdict(table, band, period_ps)
         if result == "hit":
             return visited
-        following = band + step if result == "fast" else band - step
-        if step == 0 or not 0 <= following < BANDS or following in visited:
+        if result == "fast":
+            low = band + 1
+        else:
+            high = band
+        if low >= high:
             break
-        band = following
-        step //= 2
-    return visited + [number for number in range(BANDS) if number not in visited]
+        band = (low + high) // 2
+    for band in range(BANDS):
+        visited.append(band)
+        if verdict(table, band, period_ps) == "hit":
+            break
+    return visited
 
 
 def preset_margin(delay_ps, period_ps):

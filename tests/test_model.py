@@ -271,3 +271,20 @@ def test_pole_without_a_corner_fails():
     frequency = np.logspace(6, 8, 50)
     with pytest.raises(bench.BenchError):
         bench.pole_ps(frequency, np.ones(50))
+
+
+def test_search_halves_towards_the_slow_bands():
+    params = Params.nominal()
+    table = params.line_table(625.0)
+    visited = search.visited_bands(table, 625.0)
+    assert visited[:2] == [4, 6]
+    assert search.verdict(table, visited[-1], 625.0) == "hit"
+
+
+def test_search_without_a_hit_scans_every_band():
+    params = Params.nominal()
+    params.delay_ps = [[value * 3 for value in row] for row in params.delay_ps]
+    table = params.line_table(500.0)
+    visited = search.visited_bands(table, 500.0)
+    assert visited[:3] == [4, 2, 1]
+    assert visited[-8:] == list(range(8))
