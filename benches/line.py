@@ -248,7 +248,7 @@ def sweep_temperature(deck, header, cells, folder, label):
             "curves": curves}
 
 
-def figures(main, cold, hot):
+def figures(main):
     low, high = main["acquisition"]
     curves = main["curves"]
     result = {
@@ -261,16 +261,19 @@ def figures(main, cold, hot):
                 for band in BANDS[:-1]]
     result["overlap_pct"] = 100 * min(overlaps)
     result["overlap_pair"] = int(np.argmin(overlaps))
+    return result, overlaps
 
-    # A band acquired at one end of the temperature range must hold lock at the other
+
+def temperature_figures(cold, hot):
+    """A band acquired at one end of the temperature range must hold lock at the other."""
     margins = []
     for source, target in ((cold, hot), (hot, cold)):
         margins += [measure.lock_margin(source["curves"][band], source["acquisition"],
                                         target["curves"][band], target["lock"])
                     for band in BANDS]
-    result["temp_margin_mv"] = 1e3 * min(margins)
-    result["temp_margin_band"] = int(np.argmin(margins)) % len(BANDS)
-    return result, overlaps, margins
+    result = {"temp_margin_mv": 1e3 * min(margins),
+              "temp_margin_band": int(np.argmin(margins)) % len(BANDS)}
+    return result, margins
 
 
 def main(argv=None):
@@ -289,29 +292,36 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Sweep the corner's own temperature, and both ends of the range
+    # Sweep the corner's own temperature
     try:
         deck = line_deck(folder)
-        runs = {}
-        for temp in [args.temp] + [t for t in (COLD, HOT) if t != args.temp]:
-            header = args.header if temp == args.temp else header_at(args.header, temp, folder)
-            label = f"{args.corner} at {temp} C"
-            runs[temp] = sweep_temperature(deck, header, args.cells, folder / f"t{temp:+d}",
-                                           label)
-
-            # Show the corner's own figures before the other temperatures are run
-            if temp == args.temp:
-                curves = runs[temp]["curves"]
-                low, high = runs[temp]["acquisition"]
-                shares = [measure.band_overlap(curves[band], curves[band + 1], low, high)
-                          for band in BANDS[:-1]]
-                print(f"line: {label}: fmin {1e-9 / curves[-1].delay(low):.4f} GHz, fmax "
-                      f"{1e-9 / curves[0].delay(high):.4f} GHz, overlap "
-                      f"{100 * min(shares):.1f}%", flush=True)
-        result, overlaps, margins = figures(runs[args.temp], runs[COLD], runs[HOT])
+        runs = {args.temp: sweep_temperature(deck, args.header, args.cells,
+                                             folder / f"t{args.temp:+d}",
+                                             f"{args.corner} at {args.temp} C")}
+        result, overlaps = figures(runs[args.temp])
     except (spicerun.RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(f"line: {args.corner} at {args.temp} C: fmin {result['fmin_ghz']:.4f} GHz, fmax "
+          f"{result['fmax_ghz']:.4f} GHz, overlap {result['overlap_pct']:.1f}%", flush=True)
+
+    # Sweep both ends of the range. A line that loses or slips its edges there leaves the
+    # temperature check without a figure, which fails its row, while the range figures stand.
+    margins = None
+    try:
+        for temp in (COLD, HOT):
+            if temp not in runs:
+                runs[temp] = sweep_temperature(deck, header_at(args.header, temp, folder),
+                                               args.cells, folder / f"t{temp:+d}",
+                                               f"{args.corner} at {temp} C")
+        extra, margins = temperature_figures(runs[COLD], runs[HOT])
+        result.update(extra)
+    except spicerun.RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"line: the lock check across temperature has no figure, so its row fails: {error}",
+              flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -322,10 +332,11 @@ def main(argv=None):
         print(f"delay_b{band}_high_ps = {curve.delay(high) * 1e12:.1f}")
     print("line: overlap of bands 0-1 to 6-7: "
           + ", ".join(f"{share * 100:.1f}%" for share in overlaps), flush=True)
-    print("line: lock margin from -40 C at 125 C, bands 0 to 7: "
-          + ", ".join(f"{m * 1e3:.0f}" for m in margins[:8]) + " mV", flush=True)
-    print("line: lock margin from 125 C at -40 C, bands 0 to 7: "
-          + ", ".join(f"{m * 1e3:.0f}" for m in margins[8:]) + " mV", flush=True)
+    if margins is not None:
+        print("line: lock margin from -40 C at 125 C, bands 0 to 7: "
+              + ", ".join(f"{m * 1e3:.0f}" for m in margins[:8]) + " mV", flush=True)
+        print("line: lock margin from 125 C at -40 C, bands 0 to 7: "
+              + ", ".join(f"{m * 1e3:.0f}" for m in margins[8:]) + " mV", flush=True)
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu:.0f}")

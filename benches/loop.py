@@ -12,6 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from benches import measure  # noqa: E402
+from benches import model as model_bench  # noqa: E402
+from model import compare  # noqa: E402
+from model.loop import ParamsError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["bias", "div2", "vcdl", "pfd", "cp", "phases", "div32"]
@@ -19,15 +22,17 @@ LEAVES = ["in_buf", "lvl_up"]
 REFERENCE_HZ = 2e9
 LOCK_WINDOW = (0.9, 1.7)
 
-# Preset codes at each corner, and the vctrl that the real run starts from, chosen from the vcdl
-# bench so that the line starts about 30 ps short of one period and locks inside the acquisition
-# window. The trim brings the gain per cycle near 0.12 at every corner.
+# Preset codes at each corner, chosen so the loop locks inside the acquisition window. The trim
+# brings the gain per cycle near 0.12 at every corner. The start voltage comes from the line
+# measured by the model bench's decks at the corner, so that the line starts START_ERROR_PS
+# short of one period.
 PRESETS = {
-    "tt": {"band": 3, "trim": 7, "vstart": 1.41},
-    "ss_hot": {"band": 0, "trim": 9, "vstart": 1.33},
-    "ss_cold": {"band": 3, "trim": 11, "vstart": 1.64},
-    "ff_cold": {"band": 6, "trim": 5, "vstart": 1.59},
+    "tt": {"band": 2, "trim": 7},
+    "ss_hot": {"band": 0, "trim": 9},
+    "ss_cold": {"band": 2, "trim": 11},
+    "ff_cold": {"band": 6, "trim": 5},
 }
+START_ERROR_PS = -30.0
 START_NODES = ("x1.vctrl", "x1.xcp.xcloop.1", "x1.xcp.dump", "x1.xcp.xcore.xcd.1")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
@@ -208,16 +213,29 @@ def main(argv=None):
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     preset = PRESETS[args.corner]
     period = 1 / REFERENCE_HZ
-    params = dict(preset, trelease=args.trelease, tstop=args.tstop, tstep=2.5e-12, tpreset=0)
-    folder = Path(args.dir)
+    folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # measure the model's parameters at this corner
+    print(f"loop: measuring the model's parameters at {args.corner} on the schematic", flush=True)
+    try:
+        model = model_bench.measure_params(args.corner, args.header, [Path(args.cells).resolve()],
+                                           folder / "model", vdd)
+        model.save(folder / "model/params.json")
+        table = model.line_table(period * 1e12)
+        vstart = compare.start_voltage(table, preset["band"], period * 1e12, START_ERROR_PS)
+    except (model_bench.BenchError, ParamsError, spicerun.RunError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    params = dict(preset, vstart=round(vstart, 4), trelease=args.trelease, tstop=args.tstop,
+                  tstep=2.5e-12, tpreset=0)
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
-          f"vctrl from {preset['vstart']} V, "
+          f"vctrl from {params['vstart']:.3f} V, "
           f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
     files = netlists(args.cells, standins, folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         deck = loop_deck(standins)
         seeds, count, vctrl_start = warm_up(args.header, files, folder / "warm", params, deck)
@@ -274,6 +292,14 @@ def main(argv=None):
     print(f"release_delay_ps = {delay * 1e12:.1f}")
     if settle is not None:
         print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
+
+    # compare the settling with the model's from the same first error
+    try:
+        agreement = compare.settle_error_pct(errors[released[0]:] * 1e12, model, preset["band"],
+                                             preset["trim"], REFERENCE_HZ * 1e-9)
+        print(f"settle_error_pct = {agreement:.1f}")
+    except (ParamsError, ValueError) as error:
+        print(f"error: no settling comparison with the model: {error}", file=sys.stderr)
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

@@ -28,6 +28,7 @@ STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
 PERIOD_TOLERANCE = 0.05
 PERIOD_MIN_PS = 300.0
 PERIOD_MAX_PS = 1200.0
+LOST_EDGE_STRETCH = 1.5
 
 # Design delays at 1.3 V and the tail's offset voltage, for the first guess of each band's period
 GUESS_BAND0_PS = 368.0
@@ -315,8 +316,11 @@ def line_commands(runs, ramp):
     return "\n".join(commands)
 
 
-def line_round(header, netlists, folder, runs, label, mode):
+def line_round(header, netlists, folder, runs, label, mode, lenient=False):
     """Delay of each (band, vctrl, period, expected delay) run, from its last whole edge.
+
+    With lenient set, a run whose line passed too few edges gives None in place of its delay,
+    so that it can be run again at a longer period.
 
     Once an operating point at a run's own level has failed, every later run starts from the
     one at 1.3 V and ramps vctrl (mode["ramp"]), which costs 2 ns more a run.
@@ -340,8 +344,14 @@ def line_round(header, netlists, folder, runs, label, mode):
                                        "rise") for tap in STAGE_TAPS]
             _, each = measure.chain_delays(chain)
         except ValueError as error:
+            if lenient:
+                delays.append(None)
+                continue
             raise BenchError(f"band {band} at {volts} V: {error}") from None
         if each.size < 3:
+            if lenient:
+                delays.append(None)
+                continue
             raise BenchError(f"band {band} at {volts} V passed only {each.size} edges")
         delays.append(float(each[-1]) * 1e12)
     return delays
@@ -374,13 +384,15 @@ def run_line(header, netlists, folder, vpre):
             else:
                 expected = guess_delay(band, volts)
             runs.append((band, volts, clamp_period(expected), expected))
-        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}", mode)
+        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}", mode, lenient=True)
 
-        # Measure again where the period missed the delay by more than the tolerance
-        again = [(band, volts, clamp_period(value), value)
+        # Measure again where the period missed the delay by more than the tolerance, and at a
+        # longer period where a slow band passed no edges at the guessed one
+        again = [(band, volts, clamp_period(LOST_EDGE_STRETCH * used), LOST_EDGE_STRETCH * used)
+                 if value is None else (band, volts, clamp_period(value), value)
                  for (band, _, used, _), value in zip(runs, measured)
-                 if abs(value - used) > PERIOD_TOLERANCE * used
-                 and clamp_period(value) != used]
+                 if value is None or (abs(value - used) > PERIOD_TOLERANCE * used
+                                      and clamp_period(value) != used)]
         if again:
             log(f"line at {volts:.2f} V: bands {' '.join(str(run[0]) for run in again)} again "
                 f"with the period at their delay")

@@ -21,16 +21,22 @@ so, and the matching item stands in ``signoff/pending``.
      - One 0.9 to 1.7 V window served band acceptance and loss of lock. A band accepted at 0.905 V
        trips loss of lock after 5 mV of drift and restarts the search.
      - serious
-     - Acquisition window 1.05 to 1.55 V for search and lock, lock window 0.9 to 1.7 V for loss
-       of lock. cp_window has four comparators.
-     - The four thresholds are measured by the ``cp`` block bench. The cocotb case (lock near the
-       acquisition edge, then drift) is not built yet, and the line rows are not built yet.
+     - Acquisition window 1.05 to 1.55 V for search and lock, lock window 0.9 to 1.7 V for loss of
+       lock. cp_window has four comparators.
+     - The four thresholds are measured by the ``cp`` block bench and by the ``window`` deck of the
+       ``line`` bench at every corner. The cocotb case ``drift_from_acquisition_edge`` locks about
+       30 mV inside the acquisition window, drifts to 0.96 V with lock held and then leaves the lock
+       window, which sets lol and starts a new search (``logic`` bench, row logic_bench). Rows
+       range_low, range_high and band_overlap are judged on the acquisition window that cp_window
+       makes.
    * - DR-02
      - The input clock stops while locked. clk_logic stops with it, lock stays asserted and vctrl
        rails, and loss of lock is never set.
      - serious
      - vctrl outside the lock window sets lol and clears lock asynchronously.
-     - Not built yet: the cocotb case that stops and restarts the input clock.
+     - cocotb case ``clock_stop`` (``logic`` bench): with the input clock stopped vctrl reaches 0 V,
+       lock clears and lol sets while clk_logic is stopped, lock returns after the clock does, and
+       lol stays set until written 1.
    * - DR-03
      - A delta-VBE bias is PTAT. A ladder on it moves the window to 0.70 to 1.32 V at -40 C and the
        preset above the 2.375 V rail at 125 C.
@@ -41,27 +47,33 @@ so, and the matching item stands in ``signoff/pending``.
      - The detector pairs edges correctly only for delays from T/2 to 3T/2. Band 0 at ff_cold and a
        band 4 search step at ss leave that interval.
      - serious
-     - Successive approximation from band 4 with a 13% linear step and a spread under 1.7, a
-       wrong pattern counts as a miss, a linear scan before search_fail, and the model simulates
-       the pairing.
-     - Not built yet: rows search_pairing and lock_time, and the cocotb case at 1.6 GHz with
-       ff_cold parameters.
+     - Successive approximation from band 4 with a 13% linear step and a spread under 1.7, a wrong
+       pattern counts as a miss, a linear scan before search_fail, and the model simulates the
+       pairing.
+     - The model pairs edges with an edge-state detector released on a falling ref edge
+       (``tests/test_model.py``: a delay of 0.45 T pumps UP, 0.55 T pumps DN). The ``model`` bench
+       prints pairing_margin_pct from the measured preset delay of every band that the search
+       visits, and lock_us from the RTL under cocotb closed around the model. The cocotb cases
+       ``fast_corner_1g6``, ``slow_corner_2g2`` and ``search_fail`` run the search with scaled
+       parameters and with a frequency that no band reaches.
    * - DR-05
-     - The guard sampled the serializer's own phase nets, and the added load slowed ph8 by 9.4 ps
-       on the wrap pair.
+     - The guard sampled the serializer's own phase nets, and the added load slowed ph8 by 9.4 ps on
+       the wrap pair.
      - serious
      - A separate small guard inverter in every converter, and nine sampler flops beside the
        converters.
-     - Built in ``cml2cmos`` and ``phases``. The loop bench carries the guard and sampler loads. The
-       spacing bench is not built yet. The ``phases`` bench shows the samplers misreading the guard
-       at ss_cold with a 2.2 GHz input, which is still open.
+     - The ``spacing`` bench runs with the guard inverters, the sampler flops and the serializer
+       flops in place. The row phase_spacing_mismatch is not met (see ``signoff/pending``). The
+       ``phases`` bench shows the samplers misreading the guard at ss_cold with a 2.2 GHz input,
+       which is still open.
    * - DR-06
      - Every npn13G2 instance has a 10% area error whatever its size, which gives 7.5 to 10 ps of
        spacing error with single-instance pairs.
      - serious
      - Every npn in the timing path is at least four repeated instances, with no ``m=``.
-     - Built in dl_stage, dl_tap, cml2cmos and pfd_ff. The row phase_spacing_mismatch is not built
-       yet.
+     - Built in dl_stage, dl_tap, cml2cmos and pfd_ff. Row phase_spacing_mismatch on the ``spacing``
+       bench (10 fixed-seed samples a corner) is not met: 17.3 ps at tt and 13.4 ps at ff_cold at
+       mean plus 3 sigma, against 7 ps, on the schematic.
    * - DR-07
      - A loop deck sized by the logic's counters runs 30 to 80 minutes a corner.
      - serious
@@ -74,30 +86,40 @@ so, and the matching item stands in ``signoff/pending``.
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
      - All nine taps are dl_tap cells inside vcdl, with matched tap0 and tap8 routes.
-     - Built in ``vcdl``. The extracted line is not built yet.
+     - Built in ``vcdl``. The ``spacing`` bench sets vctrl on tap0 to tap8, as the loop does, so tap
+       mismatch is included. The extracted line is not built yet.
    * - DR-09
      - The continuous-time estimate of the bandwidth reads 56 MHz where the discrete loop gives 68
        MHz at ff_cold.
      - moderate
      - Bandwidth from the exact discrete response, nominal 40 MHz.
-     - Not built yet: rows bandwidth_low and bandwidth_high.
+     - The ``model`` bench takes the bandwidth as the -3 dB point of the linearised discrete loop
+       built with ``control``, with the pump delay, the per-stage latency and the control pole.
+       ``tests/test_model.py`` checks it against cos(wT) = 1 - a^2 / (2 (1 - a)). Rows bandwidth_low
+       and bandwidth_high.
    * - DR-10
      - A SETTLE of 1 or 2 reads the synchroniser while it still holds the preset's state.
      - moderate
      - SETTLE counts from the first synchronised sample after release and is at least 3.
-     - Not built yet: the cocotb case writing SETTLE = 1.
+     - cocotb case ``settle_written_1`` (``logic`` bench): SETTLE reads back 3, and the search tries
+       the same bands and finds the same band as with 4.
    * - DR-11
      - Trim code 0 gave no pump current, so the loop opened.
      - moderate
      - I_cp = icp_ref (trim + 1) / 8.
-     - The ``cp`` block bench measures the pump at trim 0. The cocotb case writing TRIM = 0 is
-       not built yet.
+     - The ``cp`` block bench measures the pump at trim 0, and the model scales the pump by (trim +
+       1) / 8 (``tests/test_model.py``). cocotb case ``trim_written_0`` holds lock for 300 cycles at
+       trim 0 and locks again from a restart.
    * - DR-12
      - At 125 C with 2.625 V and 1.14 V the converter input puts more than 1.32 V on an sg13_lv
        gate.
      - moderate
      - A temperature-flat level shift, and the crossing joins ``make crossings``.
-     - Not built yet: ``make crossings``.
+     - ``make crossings`` runs the ``phases`` bench at ff_hot_split (ff, bcs, 125 C, 2.625 V and
+       1.14 V). The largest voltage between two terminals of an sg13_lv device of the converters is
+       1.185 V there, and 1.307 V at worst over the six crossings (ff_cold_wcs), against 1.32 V. The
+       kit's sampler and serializer flops reach 1.45 V at tt and 1.52 V at fast cold corners on a
+       floating stacked node, which is reported and not judged (see the crossings report).
    * - DR-13
      - A static supply bench hides 0.28 ps/mV of supply sensitivity at 10 MHz.
      - moderate
@@ -107,19 +129,23 @@ so, and the matching item stands in ``signoff/pending``.
      - 115 fF of steering nodes at 5 mV of amplifier offset gives 1.4 ps of static phase error.
      - moderate
      - Amplifier offset under 2 mV.
-     - The ``cp`` block bench measures the charge per cycle with the amplifier on and in
-       fallback; row static_phase_error on the ``loop`` bench.
+     - The ``cp`` block bench measures the amplifier offset (within 1.3 mV from 0.9 to 1.7 V at tt
+       and ss_cold) and the charge per cycle with the amplifier on and in fallback; row
+       static_phase_error on the ``loop`` bench. The amplifier's standing sink was raised to 150 uA
+       after the loop bench showed the dump node 174 mV from vctrl at the end of the ss_hot run (see
+       the note on the dump amplifier's recovery).
    * - DR-15
      - The line's random jitter is 0.19 to 0.22 ps, so the total is about 0.31 ps against 0.3 ps.
      - moderate
      - None within the power row. Recorded as at risk.
      - Not built yet: stretch row random_jitter.
    * - DR-16
-     - 12% band steps with 1.35 tuning give 46 to 71% overlap and leave the corner spread
-       unchecked.
+     - 12% band steps with 1.35 tuning give 46 to 71% overlap and leave the corner spread unchecked.
      - moderate
      - The band plan is built from the spread and the acquisition window.
-     - Not built yet: rows range_low, range_high and band_overlap.
+     - Rows range_low, range_high and band_overlap on the ``line`` bench, against the thresholds
+       that cp_window makes at its corner, after a 15% larger band bank (see the note on the band
+       range). The line bench stops at ss_hot, where slow bands lose their edges at 125 C.
    * - DR-17
      - Mismatch of the taps and detector clock pairs gives about 2.7 ps of random offset between
        tap8 and tap0, and no row measures it.
@@ -131,22 +157,32 @@ so, and the matching item stands in ``signoff/pending``.
      - Eight unconstrained routes to the guard can skew by more than a 57 ps phase step.
      - moderate
      - The first sampling stage sits beside the converters.
-     - Built in ``phases``. The loop deck with the RTL guard is not built yet.
+     - Built in ``phases``. The RTL guard is covered by the cocotb cases ``harmonic_pattern``,
+       ``short_pattern`` and ``wrong_pattern_while_locked``. The loop deck with the samplers and the
+       RTL guard is not built yet.
    * - R2-1
      - A short excursion outside the lock window, or a frequency move during the lock count, leaves
        lock low over a good loop.
      - serious
      - The restart follows a sequencer state, with a timeout on the lock count.
-     - Not built yet: the logic and its cocotb cases.
+     - cocotb cases ``short_excursion``, ``glitch_between_edges``, ``glitch_at_lock_entry``,
+       ``long_excursion`` and ``lock_count_timeout`` (``logic`` bench, row logic_bench). The planted
+       fault in ``tests/faults`` (loss of lock after two cycles outside the lock window) is caught
+       by ``short_excursion``.
    * - R2-2
      - A band acquired at -40 C leaves the lock window at 125 C because the V-to-I input drop
        drifts.
      - serious
-     - dl_vi holds vctrl across its rppd with an amplifier, so no device drop adds to vctrl.
-     - Not built yet: the line-bench check across temperature.
+     - dl_vi holds vctrl across its rppd with an amplifier, so no device drop adds to vctrl. The
+       line's own delay still drifts about 20% from -40 C to 125 C at a fixed vctrl, more than a
+       band tunes over the lock window, and no fix is in place yet.
+     - The ``line`` bench runs every band at -40 C and 125 C with the corner's process and supply,
+       row lock_across_temperature of the project's own. It fails (-586 mV at ff_cold), and at the
+       other corners the line loses edges in slow bands at 125 C, so the row stands in
+       ``signoff/pending``.
    * - R2-3
-     - A signed static phase error lets a large negative error pass its row and improve the
-       spacing goal.
+     - A signed static phase error lets a large negative error pass its row and improve the spacing
+       goal.
      - serious
      - ``spe_ps`` is the magnitude of the mean error. The signed value is printed apart.
      - ``tests/test_measure.py`` (early and late feedback), ``loop`` bench.
@@ -160,44 +196,48 @@ so, and the matching item stands in ``signoff/pending``.
      - Pump mismatch grows towards the window's ends, while the loop deck measures at one vctrl.
      - moderate
      - Pump mismatch is measured across the lock window.
-     - The ``cp`` block bench prints UP and DN currents from 0.9 to 1.7 V. The static phase error
-       at the worst vctrl is not reported yet.
+     - The ``cp`` block bench and the ``model`` bench measure UP and DN currents from 0.9 to 1.7 V
+       at every corner (mismatch within 1.5% over the lock window). The static phase error at the
+       worst vctrl of the lock window is not reported yet.
    * - LR-01
      - The control path of the line had poles at tens of MHz (dl_vi 3 uA tail, vnt on ten 48u/1u
        tails, a 1 pF cmim on vpb behind a weak replica amplifier), so the delay followed vctrl over
        more than 30 ns and the loop wound vctrl to the bottom rail.
      - serious
-     - dl_vi runs a 50 uA error pair into a 40u/0.5u source with a 3.0k rppd and a 1:1 mirror into
-       the tails, which are now 24u/0.5u. The replica is an npn pair with rppd loads and an npn
-       follower onto vpb, with no cmim on vpb.
-     - ``vcdl_step`` bench at every corner (rows ``control_settle_up`` and
-       ``control_settle_down``); ``loop`` bench. The delay now follows within about 2 ns, which the
-       loop locks with, but the 1 ns rows are not met yet and stand in ``signoff/pending``.
+     - dl_vi runs a 150 uA error pair of 12u/0.5u devices into a 4u/0.5u mirror, with a 500 fF cmim
+       behind an rppd zero, and a 1:1 mirror into the 24u/0.5u tails. The replica is an npn pair
+       with rppd loads and an npn follower onto vpb, with no cmim on vpb. The model carries the
+       control pole, measured at every corner by the ``model`` bench.
+     - ``vcdl_step`` bench at every corner (rows control_settle_up and control_settle_down). The
+       delay settles in 0.76 to 2.58 ns over the corners (1.06 ns at tt) after two recorded
+       attempts. The stage answers a vpb step with a lead and the replica loop is underdamped, so
+       the 1 ns rows stand in ``signoff/pending``.
    * - LR-02
      - The tt loop released its preset with the feedback 1.54 T behind the reference.
      - serious
      - The line in the macro runs as in its bench. The warm-up of the first loop bench enabled the
-       detector while the clock was stopped and ended before vpre had settled, so vctrl sat near
-       1.6 V at release and then ran away on the slow control path. The warm-up now holds the
-       detector off and fails when vbg, vpre or vctrl still move in its last 20 ns.
-     - ``loop`` bench prints ``release_delay_ps`` and ``start_error_ps``. The search_pairing row
-       is not built yet.
+       detector while the clock was stopped and ended before vpre had settled, so vctrl sat near 1.6
+       V at release and then ran away on the slow control path. The warm-up now holds the detector
+       off and fails when vbg, vpre or vctrl still move in its last 20 ns.
+     - ``loop`` bench prints ``release_delay_ps`` and ``start_error_ps``. The search_pairing row is
+       not built yet.
    * - LR-03
      - At ss_cold the feedback taps stopped switching once the preset was released.
      - serious
-     - Not done yet. The 100 uA current sink in dl_vi holds a floor only while node x is above
-       about 0.1 V, and the swing falls at low current, so the line still stops below vctrl 0.5 to
-       1.25 V. A missing feedback edge leaves UP asserted in the detector, which should drive vctrl
-       back up, but no run has checked that yet.
-     - ``vcdl_step`` edge sweep (row ``line_edges``) from 0 V to the rail, band 0 at 2.2 GHz and
-       band 7 at 1.6 GHz, at every corner. Not met yet, and listed in ``signoff/pending``.
+     - A third input of the dl_vi error pair holds node x at no less than vfloor (a 25 uA copy of
+       ibias across an rppd, 0.69 to 0.80 V), so the tails keep about 0.35 mA at vctrl = 0 and the
+       acquisition window keeps its gain.
+     - ``vcdl_step`` edge sweep (row line_edges) from 0 V to the rail, band 0 at 2.2 GHz and band 7
+       at 1.6 GHz. Band 0 passes every edge at tt and ff_cold. Band 7 at 1.6 GHz still loses edges
+       below 0.75 to 1.5 V, inside the acquisition window at ss_hot, so the stage needs more speed
+       there. The row stands in ``signoff/pending``.
    * - LR-04
      - The loop bench took 1535 to 2540 s of CPU a corner.
      - serious
-     - ngspice's KLU solver in both runs, a faster bias so that the warm-up takes 300 ns, and a
-       real run of 24 ns started 30 ps from lock. The operating point from the warm-up state still
-       costs about 70 s, and a warm-up that ngspice stops on a time step too small is run again
-       with shorter steps.
+     - ngspice's KLU solver in both runs, a faster bias so that the warm-up takes 300 ns, and a real
+       run of 24 ns started 30 ps from lock. The operating point from the warm-up state still costs
+       about 70 s, and a warm-up that ngspice stops on a time step too small is run again with
+       shorter steps.
      - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README.
    * - LR-05
      - The loop was never shown locked on stand-ins.
@@ -218,5 +258,7 @@ so, and the matching item stands in ``signoff/pending``.
    * - LR-08
      - The pump draws 3.7 mA against 1.3 mA planned.
      - moderate
-     - Not done yet: the steering drivers are to be brought back to budget.
-     - ``power`` row on the ``loop`` bench.
+     - Not done. A second driver attempt (pull-downs resting at 50 uA, kicked through 300 fF) drew
+       2.76 mA at tt but lost the charge balance at ss_hot and ss_cold, so the cell is unchanged
+       (see the note on the pump's steering drivers).
+     - ``power`` row on the ``loop`` bench, and the ``cp`` block bench.
