@@ -79,9 +79,10 @@ so, and the matching item stands in ``signoff/pending``.
      - serious
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
-     - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records
-       it. The deck holds band and trim at preset codes and starts about 30 ps from lock. The
-       register writes through the logic are not built yet.
+     - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records it
+       (1056 to 1455 s, over the 900 s planned since the model's parameter decks run inside it;
+       listed in ``signoff/pending``). The deck holds band and trim at preset codes and starts about
+       30 ps from lock. The register writes through the logic are not built yet.
    * - DR-08
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
@@ -219,8 +220,10 @@ so, and the matching item stands in ``signoff/pending``.
        detector while the clock was stopped and ended before vpre had settled, so vctrl sat near 1.6
        V at release and then ran away on the slow control path. The warm-up now holds the detector
        off and fails when vbg, vpre or vctrl still move in its last 20 ns.
-     - ``loop`` bench prints ``release_delay_ps`` and ``start_error_ps``. The search_pairing row is
-       not built yet.
+     - ``loop`` bench prints ``release_delay_ps`` (468 to 484 ps at 2 GHz over the corners) and
+       ``start_error_ps``. The start voltage now comes from the line measured by the model's decks
+       at the corner. The ``model`` bench's search_pairing row gives 14.6 to 26.5% of margin over
+       the corners.
    * - LR-03
      - At ss_cold the feedback taps stopped switching once the preset was released.
      - serious
@@ -238,7 +241,10 @@ so, and the matching item stands in ``signoff/pending``.
        run of 24 ns started 30 ps from lock. The operating point from the warm-up state still costs
        about 70 s, and a warm-up that ngspice stops on a time step too small is run again with
        shorter steps.
-     - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README.
+     - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README. The transient and
+       warm-up take about 800 s a corner, and the model's parameter decks, which the comparison with
+       the model needs, add 250 to 620 s, so the bench is over 15 minutes and ``loop_cpu`` stands in
+       ``signoff/pending``.
    * - LR-05
      - The loop was never shown locked on stand-ins.
      - moderate

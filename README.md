@@ -38,24 +38,24 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| locked | 1 | SSH_LOCK | 1 | 1 | 1 |
-| spe_ps | TT_SPE | SSH_SPE | 0.56 | 3.76 | 5 |
-| spe_signed_ps | TT_SIGNED | SSH_SIGNED | +0.56 | -3.76 | |
-| dj_pp_ps | TT_DJ | SSH_DJ | 0.069 | 0.047 | 2 |
-| power_mw (both rails) | TT_POWER | SSH_POWER | 61.6 | 92.5 | 75 at tt |
-| settle_error_pct (model against transistors) | TT_AGR | SSH_AGR | 46.7 | 24.2 | 20 |
-| vctrl at the end (V) | TT_VCTRL | SSH_VCTRL | 1.244 | 1.424 | 0.9 to 1.7 |
-| error at release (ps) | TT_START | SSH_START | -20.6 | -34.2 | |
-| settle_ns (to within 1 ps of the final error) | TT_SETTLE | SSH_SETTLE | 10.8 | 15.5 | |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| spe_ps | 3.06 | 4.30 | 0.56 | 3.76 | 5 |
+| spe_signed_ps | -3.06 | -4.30 | +0.56 | -3.76 | |
+| dj_pp_ps | 0.074 | 0.022 | 0.069 | 0.047 | 2 |
+| power_mw (both rails) | 72.7 | 61.1 | 61.6 | 92.5 | 75 at tt |
+| settle_error_pct (model against transistors) | 43.2 | 13.3 | 46.7 | 24.2 | 20 |
+| vctrl at the end (V) | 1.094 | 1.150 | 1.244 | 1.424 | 0.9 to 1.7 |
+| error at release (ps) | -22.1 | -39.1 | -20.6 | -34.2 | |
+| settle_ns (to within 1 ps of the final error) | 15.7 | 14.3 | 10.8 | 15.5 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU time of the bench (s, one thread) | TT_CPU | SSH_CPU | 1363 | 1244 | 900 planned |
+| CPU time of the bench (s, one thread) | 1056 | 1455 | 1363 | 1244 | 900 planned |
 
 The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
 search would end in band 1, and band 0 also locks inside the acquisition window). The static phase
 error row asks for the extracted line, so it stays in `signoff/pending` although the schematic
 meets it. The model's settling differs from the transistors' by more than 20%: the transistor loop
 drops fast for three cycles and then settles with a slow tail that the model's single control
-pole does not show. The bench's CPU time now includes the model's parameter decks (250 to 620 s),
+pole does not show, except at ss_hot (13.3%). The bench's CPU time now includes the model's parameter decks (250 to 620 s),
 which the comparison needs, so it is over the 15 minutes planned.
 
 The loop bench runs in three steps. It first measures the model's parameters at its corner with
