@@ -14,7 +14,10 @@ from benches import measure  # noqa: E402
 from benches import spicerun  # noqa: E402
 
 PERIOD = 500e-12
-BAND = 3
+
+# Band at each corner: the one the loop locks in at 2 GHz, as in the loop bench
+BANDS = {"tt": 2, "ss_hot": 0, "ss_cold": 2, "ff_cold": 6}
+BAND = None
 TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
 
@@ -111,13 +114,19 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     args = parser.parse_args(argv)
-    if not all([args.header, args.cells, args.dir]):
-        parser.error("header, cells netlist and run folder are needed (SIGNOFF_* or options)")
+    if not all([args.header, args.cells, args.dir, args.corner]):
+        parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or "
+                     "options)")
+    if args.corner not in BANDS:
+        parser.error(f"no band for corner {args.corner}")
+    global BAND
+    BAND = BANDS[args.corner]
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"spacing: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed "
+    print(f"spacing: corner {args.corner}, seed "
           f"{os.environ.get('SIGNOFF_SEED', 'none')}, band {BAND}, "
           f"{1e-9 / PERIOD:.1f} GHz", flush=True)
 
