@@ -120,10 +120,13 @@ ss_cold the same happens in the 125 C part, so the lock check across temperature
 there. At a fixed vctrl the delay rises about 20% from -40 C to 125 C, more than a band tunes over
 the lock window, so a band acquired at one end of the range leaves the lock window at the other.
 
-The `spacing` bench sets vctrl so that tap0 to tap8 is one period at 2 GHz (band 3), with the
-converters, guard inverters, sampler and serializer flops in place, and prints the worst
-adjacent spacing error over the eight pairs with the wrap. Over 10 fixed-seed mismatch samples it
-gives 17.3 ps at tt and 13.4 ps at ff_cold (mean plus 3 sigma) against 7 ps, 38 to 61 s a sample.
+The `spacing` bench sets vctrl so that tap0 to tap8 is one period at 2 GHz, in the band that the
+loop locks in at the corner, with the converters, guard inverters, sampler and serializer flops in
+place, and prints the worst adjacent spacing error over the eight pairs with the wrap. In band 3,
+over 10 fixed-seed mismatch samples a corner, it gave 17.3 ps at tt and 13.4 ps at ff_cold (mean
+plus 3 sigma) against 7 ps, 38 to 61 s a sample. In the sign-off run, many samples stopped on an
+operating point that ngspice could not find or a vctrl search that did not converge, and at
+ss_cold the converter outputs in this deck never crossed vddl/2, which is still open.
 
 ### Logic
 
