@@ -80,7 +80,7 @@ so, and the matching item stands in ``signoff/pending``.
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
      - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records it
-       (1056 to 1455 s, over the 900 s planned since the model's parameter decks run inside it;
+       (1051 to 1486 s, over the 900 s planned since the model's parameter decks run inside it;
        listed in ``signoff/pending``). The deck holds band and trim at preset codes and starts about
        30 ps from lock. The register writes through the logic are not built yet.
    * - DR-08
@@ -243,7 +243,7 @@ so, and the matching item stands in ``signoff/pending``.
        shorter steps.
      - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README. The transient and
        warm-up take about 800 s a corner, and the model's parameter decks, which the comparison with
-       the model needs, add 250 to 620 s, so the bench is over 15 minutes and ``loop_cpu`` stands in
+       the model needs, add 270 to 670 s, so the bench is over 15 minutes and ``loop_cpu`` stands in
        ``signoff/pending``.
    * - LR-05
      - The loop was never shown locked on stand-ins.

@@ -48,14 +48,14 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 | error at release (ps) | -22.1 | -39.1 | -20.6 | -34.2 | |
 | settle_ns (to within 1 ps of the final error) | 15.7 | 14.3 | 10.8 | 15.5 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU time of the bench (s, one thread) | 1056 | 1455 | 1363 | 1244 | 900 planned |
+| CPU time of the bench (s, one thread) | 1051 | 1486 | 1449 | 1292 | 900 planned |
 
-The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
+The figures are those of the loop bench in `signoff run` on this tree, which matched the separate runs named above to the last digit apart from CPU time. The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
 search would end in band 1, and band 0 also locks inside the acquisition window). The static phase
-error row asks for the extracted line, so it stays in `signoff/pending` although the schematic
-meets it. The model's settling differs from the transistors' by more than 20%: the transistor loop
+error row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in
+`signoff/pending`), and the schematic meets it at every corner. The model's settling differs from the transistors' by more than 20%: the transistor loop
 drops fast for three cycles and then settles with a slow tail that the model's single control
-pole does not show, except at ss_hot (13.3%). The bench's CPU time now includes the model's parameter decks (250 to 620 s),
+pole does not show, except at ss_hot (13.3%). The bench's CPU time now includes the model's parameter decks (270 to 670 s),
 which the comparison needs, so it is over the 15 minutes planned.
 
 The loop bench runs in three steps. It first measures the model's parameters at its corner with
@@ -93,12 +93,9 @@ by `model/trim_table.py` from the typical corner (trim 4 in every band).
 | bw_max_mhz | 46.9 | 34.6 | 46.8 | 56.0 | at most 70 |
 | pairing_margin_pct | 26.5 | 25.6 | 25.9 | 14.6 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.838 | 0.658 | 0.920 | at most 2 |
-| CPU (s) | 255 | 620 | 333 | 276 | |
+| CPU (s) | 273 | 673 | 435 | 310 | |
 
-The ss_hot and ff_cold figures are from `model` bench runs. The tt and ss_cold figures come from the
-parameters that the loop bench measured at those corners, run through the same model with
-`python3 benches/model.py --params` (the tt and ss_cold CPU times are from the model bench before
-the band bank grew by 15%). The bandwidth at ss_hot is under the 30 MHz row because the pump
+The figures are those of the `model` bench in `signoff run` on this tree. The bandwidth at ss_hot is under the 30 MHz row because the pump
 current is 18% lower there, and the trim table comes from the typical corner.
 
 ### Line and spacing
@@ -106,14 +103,15 @@ current is 18% lower there, and the trim table comes from the typical corner.
 The `line` bench runs vcdl with the loads that it has in the macro, every band at the acquisition
 window's ends (the rising thresholds that cp_window makes at the corner) and the lock window's top,
 with the input period equal to the delay, at the corner's temperature and at -40 C and 125 C.
+The figures are those of `signoff run` on this tree.
 
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.302 | no figure | 1.265 | 1.552 | at most 1.6 |
-| fmax_ghz | 2.922 | no figure | 2.762 | 3.663 | at least 2.2 |
-| overlap_pct | 34.3 | no figure | 32.0 | 33.6 | at least 10 |
-| temp_margin_mv | no figure | no figure | no figure | -586 | at least 0 |
-| CPU (s) | 774 | 520 | 475 | 400 | |
+| fmin_ghz | 1.302 | no figure | 1.265 | 1.555 | at most 1.6 |
+| fmax_ghz | 2.922 | no figure | 2.769 | 3.671 | at least 2.2 |
+| overlap_pct | 34.3 | no figure | 32.1 | 33.7 | at least 10 |
+| temp_margin_mv | no figure | no figure | no figure | -572 | at least 0 |
+| CPU (s) | 843 | stopped | 629 | 524 | |
 
 At ss_hot the bench stops at its own 125 C, where the slow bands lose their edges, and at tt and
 ss_cold the same happens in the 125 C part, so the lock check across temperature has no figure
@@ -195,7 +193,7 @@ operating point cancels.
 | cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, amplifier offset within 1.2 mV, charge per cycle -0.08 fC with the amplifier on at 1.55 V, 3.78 mA |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine, at most 1.24 V between two terminals of an sg13_lv device of the converters (`lv_stress_v`) and 1.45 V in the kit flops (`lv_stress_kit_v`) |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| vcdl_step | before the band bank grew by 15%: delay change -3.07 ps for +20 mV at vctrl 1.30 V (band 3, 2 GHz), within 10% of it after 1.06 ns (0.76 to 2.58 ns over the corners) with 9.8% overshoot, 32 edges lost at low vctrl (14 to 80 over the corners) |
+| vcdl_step | in `signoff run`: within 10% of the change after 1.33 ns up and 1.06 ns down at tt (0.77 to 3.59 ns over the corners, against 1 ns), 40 edges lost at low vctrl (22 to 88 over the corners) |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
 Known shortfalls: the pump draws 3.78 mA against its 1.3 mA budget (two lower-power drivers were
