@@ -10,13 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import line  # noqa: E402
+from benches.loop import PRESETS  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun  # noqa: E402
 
 PERIOD = 500e-12
 
-# Band at each corner: the one the loop locks in at 2 GHz, as in the loop bench
-BANDS = {"tt": 2, "ss_hot": 0, "ss_cold": 2, "ff_cold": 6}
 BAND = None
 TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
@@ -119,10 +118,12 @@ def main(argv=None):
     if not all([args.header, args.cells, args.dir, args.corner]):
         parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or "
                      "options)")
-    if args.corner not in BANDS:
+    if args.corner not in PRESETS:
         parser.error(f"no band for corner {args.corner}")
+
+    # Use the band that the loop bench locks in at this corner
     global BAND
-    BAND = BANDS[args.corner]
+    BAND = PRESETS[args.corner]["band"]
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
