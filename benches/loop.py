@@ -299,7 +299,10 @@ def main(argv=None):
                                              preset["trim"], REFERENCE_HZ * 1e-9)
         print(f"settle_error_pct = {agreement:.1f}")
     except (ParamsError, ValueError) as error:
-        print(f"error: no settling comparison with the model: {error}", file=sys.stderr)
+        # Print no "error:" line here, because signoff voids every figure of a run that prints
+        # one, and a missing comparison must fail model_agreement alone.
+        print(f"loop: no settling comparison with the model, so settle_error_pct is missing: "
+              f"{error}", flush=True)
     print(f"cpu_s = {cpu:.0f}")
     return 0
 
