@@ -1,8 +1,9 @@
-"""Pump trim table from the typical-corner model"""
+"""Pump trim table from the corners' model parameters"""
 
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -10,37 +11,67 @@ from model import bandwidth  # noqa: E402
 from model.loop import BANDS, TRIMS, Params, ParamsError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_MHZ = 40.0
+LIMITS = ROOT / "signoff/murline.limits.toml"
 
 
-def band_frequencies(table, band, frequencies):
-    """Operating points the band serves in the range, or its whole acquisition window."""
-    points = bandwidth.served_points(table, band, frequencies)
-    if points:
-        return points, True
+class TableError(Exception):
+    pass
+
+
+def bandwidth_limits(path=LIMITS):
+    """Lowest and highest loop bandwidth the specification allows, in MHz."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        low = next(row["min"] for row in rows if row["name"] == "bandwidth_low")
+        high = next(row["max"] for row in rows if row["name"] == "bandwidth_high")
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
+        raise TableError(f"{path} gives no bandwidth_low min and bandwidth_high max ({error})")
+    return float(low), float(high)
+
+
+def window_points(table, band):
+    """Eleven points across the band's acquisition window."""
     low, high = table.params.thresholds_v[1], table.params.thresholds_v[2]
     volts = [low + (high - low) * k / 10 for k in range(11)]
-    return [(1000.0 / table.delay_ps(band, v), v) for v in volts], False
+    return [(1000.0 / table.delay_ps(band, v), v) for v in volts]
 
 
-def best_trim(table, band, points):
-    """Trim whose worst distance from the target over the points is smallest."""
+def band_points(tables, band, frequencies):
+    """Each corner's operating points that the band serves in the range.
+
+    A band that serves no frequency at any corner is trimmed over its whole acquisition window
+    at every corner, so that it still gets a sensible code.
+    """
+    points = [bandwidth.served_points(table, band, frequencies) for table in tables]
+    if any(points):
+        return points
+    return [window_points(table, band) for table in tables]
+
+
+def trim_spread(tables, points, band, trim):
+    """Lowest and highest bandwidth of one band and trim over every corner's points."""
+    values = [bandwidth.operating_point(table, band, trim, f, volts).bw_mhz
+              for table, corner_points in zip(tables, points) for f, volts in corner_points]
+    return min(values), max(values)
+
+
+def best_trim(tables, band, frequencies, limits):
+    """Trim whose bandwidth over the corners keeps the largest ratio to both limits."""
+    low_limit, high_limit = limits
     best = None
+    points = band_points(tables, band, frequencies)
     for trim in range(TRIMS):
-        spread = []
-        for f, volts in points:
-            point = bandwidth.operating_point(table, band, trim, f, volts)
-            spread.append(point.bw_mhz)
-        worst = max(abs(value - TARGET_MHZ) for value in spread)
-        if best is None or worst < best[1]:
-            best = (trim, worst, min(spread), max(spread))
+        low, high = trim_spread(tables, points, band, trim)
+        margin = min(low / low_limit, high_limit / high) - 1
+        if best is None or margin > best[1]:
+            best = (trim, margin, low, high)
     return best
 
 
-def write_header(path, trims, source):
+def write_header(path, trims, sources):
     lines = [
-        "// Pump trim table reset values, written by model/trim_table.py from the typical-corner",
-        f"// model ({source}); do not edit",
+        "// Pump trim table reset values, written by model/trim_table.py from the model",
+        f"// parameters of {', '.join(sources)}; do not edit",
         "localparam logic [31:0] TRIM_TABLE_RESET = {",
     ]
     for band in reversed(range(BANDS)):
@@ -52,39 +83,40 @@ def write_header(path, trims, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", required=True, help="typical-corner params JSON")
+    parser.add_argument("--params", nargs="+", required=True,
+                        help="params JSON of each corner, the typical one among them")
+    parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--header", default=str(ROOT / "rtl/trim_table.svh"))
     parser.add_argument("--table", default=str(ROOT / "model/trim_table.json"))
     args = parser.parse_args(argv)
     try:
-        params = Params.load(args.params)
-    except ParamsError as error:
+        corners = [Params.load(path) for path in args.params]
+        if "tt" not in [params.corner for params in corners]:
+            raise TableError("the typical corner's parameters are missing")
+        limits = bandwidth_limits(args.limits)
+    except (ParamsError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if params.corner != "tt":
-        print(f"error: the trim table comes from the typical corner, not {params.corner}",
-              file=sys.stderr)
-        return 1
 
-    table = params.line_table()
+    # Trim each band for the corners together
+    tables = [params.line_table() for params in corners]
     frequencies = bandwidth.frequency_grid()
     trims, rows = [], []
     for band in range(BANDS):
-        points, served = band_frequencies(table, band, frequencies)
-        trim, worst, low, high = best_trim(table, band, points)
+        trim, margin, low, high = best_trim(tables, band, frequencies, limits)
         trims.append(trim)
-        span = f"{min(f for f, _ in points):.3f} to {max(f for f, _ in points):.3f} GHz"
-        rows.append({"band": band, "trim": trim, "served": served, "bw_min_mhz": round(low, 2),
-                     "bw_max_mhz": round(high, 2), "frequencies": span})
-        note = "" if served else " (serves no frequency of the range; its whole window is used)"
-        print(f"trim_table: band {band} trim {trim}, {low:.1f} to {high:.1f} MHz over {span}"
-              f"{note}", flush=True)
+        rows.append({"band": band, "trim": trim, "bw_min_mhz": round(low, 2),
+                     "bw_max_mhz": round(high, 2), "margin_pct": round(100 * margin, 1)})
+        print(f"trim_table: band {band} trim {trim}, {low:.1f} to {high:.1f} MHz over "
+              f"{len(tables)} corners, {100 * margin:.1f}% inside {limits[0]:g} to "
+              f"{limits[1]:g} MHz", flush=True)
 
+    sources = [f"{params.corner} ({params.source})" for params in corners]
     Path(args.header).parent.mkdir(parents=True, exist_ok=True)
-    write_header(args.header, trims, params.source)
+    write_header(args.header, trims, [params.corner for params in corners])
     Path(args.table).write_text(json.dumps(
-        {"source": params.source, "target_mhz": TARGET_MHZ, "trims": trims, "bands": rows},
-        indent=1) + "\n")
+        {"generator": "model/trim_table.py", "sources": sources, "limits_mhz": list(limits),
+         "trims": trims, "bands": rows}, indent=1) + "\n")
     print(f"trim_table: wrote {args.header} and {args.table}")
     return 0
 

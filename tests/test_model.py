@@ -247,6 +247,47 @@ def test_trim_table_with_missing_params_writes_nothing(tmp_path):
     assert not header.exists() and not table.exists()
 
 
+def test_trim_table_reads_the_bandwidth_limits():
+    assert trim_table.bandwidth_limits() == (30.0, 70.0)
+
+
+def test_trim_table_with_garbled_limits_writes_nothing(tmp_path):
+    params = tmp_path / "tt.json"
+    Params.nominal().save(params)
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]]\nname = \"bandwidth_low\"\n")
+    header, table = tmp_path / "trim_table.svh", tmp_path / "trim_table.json"
+    code = trim_table.main(["--params", str(params), "--limits", str(limits),
+                            "--header", str(header), "--table", str(table)])
+    assert code != 0
+    assert not header.exists() and not table.exists()
+
+
+def test_trim_table_needs_the_typical_corner(tmp_path):
+    params = Params.nominal()
+    params.corner = "ss_hot"
+    path = tmp_path / "ss_hot.json"
+    params.save(path)
+    header, table = tmp_path / "trim_table.svh", tmp_path / "trim_table.json"
+    code = trim_table.main(["--params", str(path), "--header", str(header), "--table", str(table)])
+    assert code != 0
+    assert not header.exists()
+
+
+def test_trim_table_raises_the_trim_of_a_weak_corner(tmp_path):
+    typical = Params.nominal()
+    weak = Params.nominal()
+    weak.corner = "ss_hot"
+    weak.icp_up_ua = [value / 2 for value in weak.icp_up_ua]
+    weak.icp_dn_ua = [value / 2 for value in weak.icp_dn_ua]
+    tables = [typical.line_table()]
+    both = tables + [weak.line_table()]
+    frequencies = bandwidth.frequency_grid()
+    alone = trim_table.best_trim(tables, 3, frequencies, (30.0, 70.0))[0]
+    together = trim_table.best_trim(both, 3, frequencies, (30.0, 70.0))[0]
+    assert together > alone
+
+
 # Bench measurements
 
 def test_switch_points_of_a_comparator_with_hysteresis():

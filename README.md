@@ -85,7 +85,8 @@ The model (`model/`, described in `doc/model.md`) is the loop per reference edge
 detector's edge pairing, the pump's UP and DN currents per trim, the line's delay per band, the
 fractional latency and the control pole. The `model` bench measures its parameters at the corner
 on transistors and then prints the rows below. The trim table in `rtl/trim_table.svh` is written
-by `model/trim_table.py` from the typical corner (trim 4 in every band).
+by `model/trim_table.py` from the parameters of all four corners in `model/params/` (trims 6, 6, 5,
+5, 4, 4, 4, 4 for bands 0 to 7).
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -235,7 +236,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
-| `python3 model/trim_table.py` | writes the trim table from the typical-corner parameters |
+| `python3 model/trim_table.py --params model/params/*.json` | writes the trim table from the corners' parameters |
 
 `.ci/run` installs the packages and calls `make test`.
 

@@ -47,16 +47,25 @@ a = I_cp |K| / C_loop.
 
 ## Trim table
 
-`model/trim_table.py` chooses, for each band, the trim whose bandwidth stays nearest 40 MHz over
-the frequencies that the band serves at the typical corner, and writes `rtl/trim_table.svh` and
-`model/trim_table.json`. A band that serves no frequency of the range is trimmed over its whole
-acquisition window. Run it again whenever the typical corner's parameters change:
+`model/trim_table.py` chooses, for each band, the trim whose bandwidth over the four corners stays
+furthest inside the specification's limits (`bandwidth_low` and `bandwidth_high`, read from the
+locked limits), as the smaller of the ratios to the two limits. Each corner counts with the
+frequencies that the band serves there; a band that serves no frequency at any corner is trimmed
+over its whole acquisition window. The script writes `rtl/trim_table.svh` and
+`model/trim_table.json`. The parameters in `model/params/` were measured by the model's decks
+inside the loop bench (signoff run of commit 48b5e81, schematic); each file names its run. Run it
+again whenever the cells change:
 
 ```
 python3 benches/model.py --corner tt --dir build/model_tt   # with SIGNOFF_HEADER and SIGNOFF_NETLIST
-cp build/model_tt/params.json model/params_tt.json
-python3 model/trim_table.py --params model/params_tt.json
+cp build/model_tt/params.json model/params/tt.json            # and the other three corners
+python3 model/trim_table.py --params model/params/*.json
 ```
+
+With those parameters the table is 6, 6, 5, 5, 4, 4, 4, 4 for bands 0 to 7, and the bandwidth
+lies between 41.9 and 56.7 MHz over the four corners (model on schematic parameters). The single
+trim of 4 used before left the slow-hot corner at 27.9 MHz, because its pump current is about 18%
+below the typical one.
 
 ## Comparison with the transistor loop
 
