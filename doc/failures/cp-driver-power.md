@@ -146,3 +146,104 @@ where its bench balance is worse.
 A driver that meets the goal at every corner will need pull-down edges that vary less with the
 corner than these do. Smaller switches, a class AB driver and a rest current that tracks the npn
 followers instead of icp_ref were not tried.
+
+## Third attempt: lighter pull-downs at the same current density
+
+This attempt keeps the topology and the kick capacitors and saves current in three ways. Each
+pull-down is made narrower while its gate still rests at the ibias level, so its rest current falls
+with its width but its overdrive and its tracking over the corners stay those of the present design.
+The tails are lowered and the loads raised to keep the swings. The DN swing is made smaller, and a
+common resistor (RUC) is placed above the two UP loads, which lowers the UP off level while the UP
+on level stays where the DC mismatch needs it. The replica resistor RR2 was shortened to follow the
+lower follower current.
+
+| Device | Present design | Candidate |
+|--------|----------------|-----------|
+| MUF1, MUF2 | 12u/0.45u, about 0.35 mA at rest | 5u/0.45u, about 0.15 mA at rest |
+| MDF1, MDF2 | 12u/0.45u, about 0.35 mA at rest | 6.5u/0.45u, about 0.19 mA at rest |
+| MUT, RU1, RU2 | 700 uA, 1.69k (l 6.3 um) | 500 uA (50u, ng 10), 2.15k (l 8.09 um), on level unchanged at 0.52 V |
+| RUC (new, from vdd25 to the UP loads) | none | 300 ohm (w 2 um, l 2.06 um), UP off level 0.15 V lower |
+| MDT, RD1, RD2 | 450 uA, 2.04k (l 7.65 um), 0.92 V swing | 225 uA (22.5u, ng 4), 3.11k (l 11.84 um), 0.70 V swing |
+| RR2 | 1.05k (l 3.8 um) | 670 ohm (l 2.32 um) |
+| CU1, CU2, CD1, CD2, switches, replicas | | unchanged |
+
+### What sets the charge per cycle
+
+The net charge is not set by the gate crossing times alone. At tt the UP gates cross for 79.5 ps and
+the DN gates for 69.2 ps, yet the present design is balanced. Much of the charge comes from the
+switch source nodes (su and sd). At each crossing su rises by about 0.23 V and sd falls by about
+0.15 V (tt, vctrl 1.55 V), and the current that charges or discharges these nodes does not reach
+vctrl. Because neither gate reaches its static level inside the pulse, the share of this charge that
+lands on vctrl rather than on dump depends on the gate edges. In the candidate with the full DN swing
+(fifth row of the next table), sd falls to 0.19 V at ss_cold, which leaves the sink mirror little
+headroom, and this is the likely reason the charge turns positive there. A smaller DN swing raises
+the DN low level and with it the crossing level, so sd falls less (to 0.23 V at ss_cold in the final
+candidate).
+
+### Candidates at tt
+
+These runs used a private deck that holds the pump-current, supply, charge-per-cycle and gate-edge
+parts of the cp bench with the same stimulus, on the schematic netlist with the sizes edited. On the
+present design it gives the cp bench figures exactly. A run takes 40 to 80 CPU seconds a corner.
+
+| Candidate | i_vdd25_ma | q_on_v130_fc | q_on_fc | worst mismatch, trims 0 and 7 | worst mismatch, trim 15 |
+|-----------|-----------:|-------------:|--------:|------:|------:|
+| present design | 3.78 | -0.64 | -0.08 | 1.22% | 6.26% |
+| pull-downs 6u, all else as now | 3.17 | -6.53 | -6.12 | 1.35% | 7.35% |
+| pull-downs 4u, kick 8 um | 2.97 | -8.83 | -8.44 | 1.41% | 7.92% |
+| pull-downs 5u and 6u, tails 500 and 300 uA | 2.77 | -1.68 | -1.26 | 1.35% | 7.51% |
+| pull-downs 5u and 6.5u, tails 500 and 290 uA, UP on level and RR2 restored | 2.79 | -0.60 | -0.15 | 1.16% | 6.39% |
+| as above, DN swing 0.70 V | 2.79 | -7.24 | -6.78 | 1.16% | 6.40% |
+| as above, RUC drop 0.15 V | 2.79 | -4.51 | -3.97 | 1.16% | 6.33% |
+| as above, RUC drop 0.25 V | 2.79 | -2.37 | -1.78 | 1.16% | 6.12% |
+| RUC drop 0.15 V, DN tail 225 uA, UP swing 20 mV larger (the candidate) | 2.73 | -0.50 | +0.08 | 1.18% | 5.60% |
+| present drivers, switches and replica copies at 0.6 of their width, pull-downs 7.2u | 3.29 | -5.20 | -4.98 | 3.68% | 26.3% |
+
+Note that smaller switches ruin the DC mismatch. With its gate at the on level, the UP switch
+already drops 0.5 V at trim 15 and vctrl 1.7 V, which leaves the source mirror 0.28 V, so a
+narrower switch pushes the mirror out of saturation.
+
+The DN swing sets how far ss_cold lies from tt, and the other sizes mostly move both corners
+together.
+
+| DN swing | q at tt (1.30 V, 1.55 V) | q at ss_cold (1.30 V, 1.55 V) | ss_cold minus tt |
+|---------:|----------------|-----------------|----------------|
+| 0.92 V (present design) | -0.64, -0.08 | +1.45, +2.53 | 2.09, 2.61 |
+| 0.92 V (fifth row above) | -0.60, -0.15 | +2.14, +3.02 | 2.74, 3.17 |
+| 0.78 V | -4.82, -4.36 | -2.65, -1.76 | 2.17, 2.60 |
+| 0.70 V | -7.24, -6.78 | -5.69, -4.79 | 1.55, 1.99 |
+
+A RUC drop of 0.25 V brings the UP off gate so close to su that the off switch probably leaks at
+ss_cold, and the trim 15 mismatch there rises from 4.24% to 5.46%. The drop was therefore held at 0.15 V, and
+the DN tail was lowered instead to balance tt.
+
+### Candidate over the corners
+
+| Corner | Design | i_vdd25_ma | i_vdd25_pulse_ma | q_on_v130_fc | q_on_fc | UP gate swing | DN gate swing | t_gate_up_on/off_ps | t_gate_dn_on/off_ps | worst mismatch, trims 0 and 7 | worst mismatch, trim 15 | worst amp offset |
+|--------|--------|-----:|-----:|------:|------:|--------------|--------------|---------|---------|------:|------:|--------:|
+| tt | present | 3.78 | 3.87 | -0.64 | -0.08 | 0.75 to 1.69 V | 0.77 to 1.45 V | 45/114 | 60/89 | 1.22% | 6.26% | 1.79 mV |
+| tt | candidate | 2.73 | 2.78 | -0.50 | +0.08 | 0.79 to 1.56 V | 1.00 to 1.48 V | 56/90 | 61/105 | 1.18% | 5.60% | 1.72 mV |
+| ss_hot | present | 3.53 | 3.58 | -0.58 | +0.13 | 0.71 to 1.65 V | 0.63 to 1.32 V | 51/130 | 59/105 | 4.43% | 18.2% | 6.17 mV |
+| ss_hot | candidate | 2.56 | 2.60 | -1.60 | -0.82 | 0.82 to 1.52 V | 0.89 to 1.37 V | 62/107 | 60/124 | 4.22% | 18.6% | 6.39 mV |
+| ss_cold | present | 3.58 | 3.68 | +1.45 | +2.53 | 0.55 to 1.51 V | 0.52 to 1.21 V | 45/130 | 61/96 | 2.49% | 4.24% | 1.24 mV |
+| ss_cold | candidate | 2.63 | 2.69 | +1.35 | +2.52 | 0.56 to 1.37 V | 0.77 to 1.25 V | 55/101 | 62/115 | 2.29% | 4.23% | 1.24 mV |
+| ff_cold | present | 4.11 | 4.21 | -0.64 | -0.31 | 0.86 to 1.76 V | 0.93 to 1.59 V | 42/102 | 60/78 | 1.11% | 1.30% | 0.77 mV |
+| ff_cold | candidate | 2.95 | 3.00 | +0.44 | +0.76 | 0.83 to 1.64 V | 1.14 to 1.60 V | 51/78 | 62/92 | 1.10% | 1.02% | 0.76 mV |
+
+The present design's rows come from the cp bench (`signoff sim signoff/murline.toml cp --corner C
+-j 1`, schematic, 84 to 96 CPU seconds a run) and the candidate's from the private deck. The
+candidate saves 1.05 mA at tt (2.6 mW) and keeps its UP and DN on edges inside the 70 ps pulse at
+every corner. It holds the charge per cycle at tt and ss_cold and the mismatch at tt, ss_cold and
+ff_cold. It fails at ss_hot, where the charge reaches -1.60 fC against -0.58 fC and the trim 15
+mismatch 18.6% against 18.2%, and at ff_cold, where the charge reaches +0.76 fC against -0.64 fC.
+Over the corners it spans -1.60 to +2.52 fC against -0.64 to +2.53 fC now.
+
+The shift at ss_hot did not come from the DN swing or the RUC drop alone. With a 0.78 V DN swing,
+ss_hot lay 0.91 and 0.73 fC below tt, and with a 0.05 V drop, 1.17 and 1.06 fC below. With the DN
+tail at 290 uA and the full DN swing it lay only 0.22 and 0.14 fC below tt (the present design lies
+0.06 and 0.21 fC above), so the lighter DN driver is the likely cause. It was not isolated further.
+
+The candidate did not go into cells/cp_core.sch, which is unchanged, and the loop was not run with
+it. A driver that meets every corner will need the su and sd steps at the crossings to settle inside
+the pulse, or to match between UP and DN over temperature. A class AB driver and a rest current that
+tracks the npn followers were still not tried.
