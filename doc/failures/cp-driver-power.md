@@ -238,10 +238,20 @@ ff_cold. It fails at ss_hot, where the charge reaches -1.60 fC against -0.58 fC 
 mismatch 18.6% against 18.2%, and at ff_cold, where the charge reaches +0.76 fC against -0.64 fC.
 Over the corners it spans -1.60 to +2.52 fC against -0.64 to +2.53 fC now.
 
-The shift at ss_hot did not come from the DN swing or the RUC drop alone. With a 0.78 V DN swing,
-ss_hot lay 0.91 and 0.73 fC below tt, and with a 0.05 V drop, 1.17 and 1.06 fC below. With the DN
-tail at 290 uA and the full DN swing it lay only 0.22 and 0.14 fC below tt (the present design lies
-0.06 and 0.21 fC above), so the lighter DN driver is the likely cause. It was not isolated further.
+The smaller DN swing that brings ss_cold closer to tt pushes ss_hot below it, and the lower DN tail
+adds to this. The table gives ss_hot minus tt at both vctrl values (private deck).
+
+| DN swing | DN tail | RUC drop | ss_hot minus tt (fC) |
+|---------:|--------:|---------:|---------------------:|
+| 0.92 V (present design) | 450 uA | none | +0.06, +0.21 |
+| 0.92 V | 290 uA | none | -0.22, -0.14 |
+| 0.70 V | 290 uA | none | -0.84, -0.73 |
+| 0.70 V | 290 uA | 0.15 V | -0.82, -0.61 |
+| 0.78 V | 225 uA | 0.15 V | -0.91, -0.73 |
+| 0.70 V | 225 uA | 0.05 V | -1.17, -1.06 |
+| 0.70 V | 225 uA | 0.15 V (the candidate) | -1.10, -0.90 |
+
+The DN swing therefore trades ss_cold against ss_hot, and no swing was found that holds both.
 
 The candidate did not go into cells/cp_core.sch, which is unchanged, and the loop was not run with
 it. A driver that meets every corner will need the su and sd steps at the crossings to settle inside
