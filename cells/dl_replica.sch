@@ -81,10 +81,13 @@ C {lab_pin.sym} 780 230 0 0 {name=l44 lab=ca}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R3 w=0.5e-6 l=16.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1040 170 0 0 {name=l45 lab=vdd25}
 C {lab_pin.sym} 1040 230 0 0 {name=l46 lab=cb}
-T {55 fF: dominant pole, vpb keeps pace with vnt} 1340 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l47 lab=cb}
+T {dominant pole with a zero from R4, so the loop keeps its phase margin at the floor current} 1340 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 0 {name=l47 lab=cz}
 C {lab_pin.sym} 1300 230 0 0 {name=l48 lab=vdd25}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=R4 w=1e-6 l=3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1300 -130 0 0 {name=l77 lab=cb}
+C {lab_pin.sym} 1300 -70 0 0 {name=l78 lab=cz}
 T {follower drives the 1.1 pF of load gates} 1600 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1560 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1580 170 0 0 {name=l49 lab=vdd25}
@@ -129,6 +132,9 @@ C {lab_pin.sym} 0 630 0 0 {name=l74 lab=vss}
 C {capa.sym} 260 600 0 0 {name=Cw_ibias m=1 value="\{wire*2f\}"}
 C {lab_pin.sym} 260 570 0 0 {name=l75 lab=ibias}
 C {lab_pin.sym} 260 630 0 0 {name=l76 lab=vss}
+C {capa.sym} 520 600 0 0 {name=Cw_cz m=1 value="\{wire*1f\}"}
+C {lab_pin.sym} 520 570 0 0 {name=l79 lab=cz}
+C {lab_pin.sym} 520 630 0 0 {name=l80 lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=vnt}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd25}
