@@ -13,13 +13,13 @@ PS = 1e-12
 NS = 1e-9
 STAGES = ["tap0", "ph2", "ph4", "ph6", "tap8"]
 LEVELS = {"130": 1.3, "150": 1.5}
-STEPS = {"up": (5 * NS, 10 * NS), "down": (10 * NS, 15 * NS)}
+STEPS = {"up": (8 * NS, 14 * NS), "down": (14 * NS, 20 * NS)}
 STARTUP = 2 * NS
 MIN_CHANGE_PS = 0.5
 BAND = 0.1
 
 CLOCKS = {"0": 1 / 2.2e9, "7": 1 / 1.6e9}
-SWEEP_START = 20 * NS
+SWEEP_START = 14 * NS
 SWEEP = ["0", "0.25", "0.5", "0.75", "1", "1.25", "1.5", "1.75", "2", "2.25", "2.5"]
 RECORD_PERIODS = 10
 COUNTED_PERIODS = 8

@@ -194,15 +194,15 @@ def test_sweep_point_crossing_at_both_ends(tmp_path):
 
 def test_sweep_point_wrong_length(tmp_path):
     shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b7_v1.txt")
-    with pytest.raises(ValueError, match="ends at 24.545 ns, expected 26.250 ns"):
+    with pytest.raises(ValueError, match="ends at 18.545 ns, expected 20.250 ns"):
         vcdl_step.sweep_point(tmp_path, "7", "1")
 
 
 # Post script on whole runs
 
 def test_step_under_half_picosecond(monkeypatch):
-    stamps = np.arange(2, 15, 0.25) * NS
-    values = np.where((stamps > 5.5 * NS) & (stamps < 10.5 * NS), -0.3 * PS, 0.0)
+    stamps = np.arange(2, 20, 0.25) * NS
+    values = np.where((stamps > 8.5 * NS) & (stamps < 14.5 * NS), -0.3 * PS, 0.0)
 
     def difference(step_path, reference_path):
         delays = np.full(stamps.size, 480 * PS)
@@ -266,7 +266,7 @@ def test_post_small_change(synthetic_run, tmp_path):
     shutil.copy(tmp_path / "ref_v130.txt", tmp_path / "step_v130.txt")
     result, figures = post(tmp_path)
     assert result.returncode != 0
-    assert "vctrl 1.3 V, step up, rise edges: the step at 5.000 ns changes nothing" in result.stderr
+    assert "vctrl 1.3 V, step up, rise edges: the step at 8.000 ns changes nothing" in result.stderr
     assert "change_up_v130_ps" not in figures
 
 

@@ -27,9 +27,9 @@ Vsense sense 0 0
 Fib vdd25 ibias Vsense 1
 Vicp icp_ref 0 1.5
 
-* vctrl as a level plus a 20 mV pulse with 20 ps edges, up at 5 ns and down at 10 ns
+* vctrl as a level plus a 20 mV pulse with 20 ps edges, up at 8 ns and down at 14 ns
 Vctl vlev 0 1.3
-Vstp vctrl vlev pwl(0 0 5n 0 5.02n 20m 10n 20m 10.02n 0)
+Vstp vctrl vlev pwl(0 0 8n 0 8.02n 20m 14n 20m 14.02n 0)
 
 * band bits as 0 or 1, scaled to the rail
 Vs0 s0 0 1
@@ -75,8 +75,6 @@ Xpr8n tap8_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 
 * The step and reference runs must share the method, the step limit and the breakpoints, because
 * the delay drifts for 10 ns after the start and only cancels when they take the same time steps.
-* The step comes at 5 ns, while the drift is still running, because the two runs are identical up
-* to the step and the subtraction removes the drift.
 .options method=trap
 
 * Every run starts from the operating point at vctrl = 1.3 V and moves vctrl to its level in the
@@ -92,31 +90,30 @@ foreach tag 130 150
   let offset = $tag / 100 - 1.3
   let top = offset + 0.02
   echo "step: band 3, vctrl 1.3 V + $&offset V"
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset 5n $&offset 5.02n $&top 10n $&top 10.02n $&offset ]
-  tran 2.5p 15n 0 2.5p
+  alter @vstp[pwl] = [ 0 0 0.5n $&offset 8n $&offset 8.02n $&top 14n $&top 14.02n $&offset ]
+  tran 2.5p 20n 0 2.5p
   wrdata step_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
   destroy all
   echo "reference: band 3, vctrl 1.3 V + $&offset V"
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset 5n $&offset 5.02n $&offset 10n $&offset 10.02n $&offset ]
-  tran 2.5p 15n 0 2.5p
+  alter @vstp[pwl] = [ 0 0 0.5n $&offset 8n $&offset 8.02n $&offset 14n $&offset 14.02n $&offset ]
+  tran 2.5p 20n 0 2.5p
   wrdata ref_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
   destroy all
 end
 
-* edge sweep in band 0 at 2.2 GHz. The clock is held for 16 ns, because at low vctrl the bias takes
-* over 10 ns to settle, and runs for 4 ns before the ten recorded periods, because the first edges
-* through the line can take over two periods and swing short. The sweep only counts edges, so its
-* step limit is 50 steps a clock period.
+* edge sweep in band 0 at 2.2 GHz. The clock is held for 10 ns while the bias settles, and runs for
+* 4 ns before the ten recorded periods, because the first edges through the line can take over two
+* periods and swing short. The sweep only counts edges, so its step limit is 50 steps a period.
 alter vs0 dc = 0
 alter vs1 dc = 0
 alter vs2 dc = 0
-alter @vclkp[pulse] = [ -0.3 0 16n 25p 25p 202.273p 454.545p ]
-alter @vclkn[pulse] = [ 0 -0.3 16n 25p 25p 202.273p 454.545p ]
+alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 202.273p 454.545p ]
+alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 202.273p 454.545p ]
 foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
   echo "sweep: band 0, vctrl $vc V"
   let offset = $vc - 1.3
   alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 9.09p 24.54545n 0 9.09p
+  tran 9.09p 18.54545n 0 9.09p
   wrdata sweep_b0_v{$vc}.txt v(tap8_p) v(tap8_n)
   destroy all
 end
@@ -125,13 +122,13 @@ end
 alter vs0 dc = 1
 alter vs1 dc = 1
 alter vs2 dc = 1
-alter @vclkp[pulse] = [ -0.3 0 16n 25p 25p 287.5p 625p ]
-alter @vclkn[pulse] = [ 0 -0.3 16n 25p 25p 287.5p 625p ]
+alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 287.5p 625p ]
+alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 287.5p 625p ]
 foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
   echo "sweep: band 7, vctrl $vc V"
   let offset = $vc - 1.3
   alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 12.5p 26.25n 0 12.5p
+  tran 12.5p 20.25n 0 12.5p
   wrdata sweep_b7_v{$vc}.txt v(tap8_p) v(tap8_n)
   destroy all
 end

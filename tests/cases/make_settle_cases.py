@@ -62,7 +62,7 @@ def chain(folder):
     write(folder, "chain.txt", chain_columns(starts, delays, 3 * NS))
 
 
-def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=20 * NS,
+def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=14 * NS,
           shorter=0.0, offset=0.0):
     """tap8 of the edge sweep with the listed rising edges left out.
 
@@ -116,12 +116,12 @@ def run(folder):
     the step run must cancel it. At 1.3 V the step changes the delay by -3 ps with a 0.4 ns
     time constant, and at 1.5 V by -2 ps with 0.8 ns.
     """
-    stop = 15 * NS
-    starts = 200 * PS + 250 * PS * np.arange(59)
+    stop = 20 * NS
+    starts = 200 * PS + 250 * PS * np.arange(79)
     drift = 480 * PS + 0.5 * PS * starts / NS
     for tag, change, tau in (("130", -3 * PS, 0.4 * NS), ("150", -2 * PS, 0.8 * NS)):
         middle = starts + drift / 2
-        step = drift + response(middle, change, tau, 5 * NS, 10 * NS)
+        step = drift + response(middle, change, tau, 8 * NS, 14 * NS)
         write(folder, f"ref_v{tag}.txt", chain_columns(starts, drift, stop))
         write(folder, f"step_v{tag}.txt", chain_columns(starts, step, stop))
 
