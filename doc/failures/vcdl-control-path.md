@@ -127,3 +127,116 @@ window can fix it. The line needs a faster stage in band 7 (smaller bank or lowe
 The sweep also counted 9 edges in band 0 at 2 V at tt, because a tap8 crossing fell 0.1 ps after
 the start of the eight counted periods and its next copy on the last sample of the record. The
 post script now counts over eight periods whose ends lie half a period from the crossings.
+
+## Attempt 3: damped replica loop
+
+### Seen
+
+An AC run of the replica loop, broken at the base of Q3 (short deck of the step bench's circuit,
+schematic, made outside the repository), gave these phase margins:
+
+| Corner | Margin at vctrl 1.3 V | Margin at vctrl 0 V |
+|---|---|---|
+| tt | 21 degrees at 1.36 GHz | -5 degrees at 1.76 GHz |
+| ss_cold | 10 degrees at 1.54 GHz | -17 degrees at 1.97 GHz |
+| ff_cold | 0.5 degrees at 2.28 GHz | -19 degrees at 2.65 GHz |
+| ss_hot | 51 degrees at 680 MHz | no operating point in that deck |
+
+At the floor current the loop was unstable. With the clock held at vctrl = 0 V, vpb wandered by 40
+to 70 mV for 30 ns at tt and ss_cold, and the bench's note that the bias took over 10 ns to settle
+came from this.
+
+### Cause
+
+The pair's output node cb was meant to be the only pole, but the loop crossed between 1.4 and
+2.6 GHz. There the follower Q3 into about 2 pF of load gates on vpb added 42 degrees at 1.5 GHz,
+and the half node another 37 degrees, on top of the 82 degrees of the cb pole. At the floor the
+half stage has more gain, so the crossing moved further out.
+
+### Fix
+
+C1 grew from a 6 um to an 11 um square and now reaches cb through R4, a 1 um by 3 um rppd, whose
+zero gives back phase near the crossing. The loop then crosses at 0.61 GHz (tt), 0.82 GHz (ss_cold),
+1.27 GHz (ff_cold) and 0.25 GHz (ss_hot) at vctrl = 1.3 V with 75 to 98 degrees of margin, and
+at 0.98 to 1.77 GHz with 58 to 71 degrees at vctrl = 0 V. The gain from vnt to vpb no longer peaks
+at any corner. With the clock held, vpb settles within 4 mV in 6 ns at vctrl = 0 V at every corner,
+so the edge sweep now holds the clock for 10 ns instead of 16 ns. The slowest case left is ss_hot
+at vctrl = 2.5 V, where vpb sits at 60 mV against the rail and still moves 13 mV after 10 ns while
+the line swings more than enough.
+
+Other values of the pair (cap side, series rppd length) were tried in the same AC deck and in the
+bench's step runs at tt:
+
+| C1 side (um) | R4 length (um) | Margin at 0 V, worst corner | Settle up at 1.3 / 1.5 V, tt (ns) |
+|---|---|---|---|
+| 12 | 2 | 63 degrees | 1.33 / 1.56 |
+| 11 | 3 | 58 degrees | 1.33 / 1.31 (chosen) |
+| 9 | 4 | 41 degrees | 1.33 at 1.3 V |
+| 8 | 4 | 32 degrees | 1.07 / 1.31 |
+
+A larger follower current (0.7 mA instead of 0.5 mA in Q3) gained only 3 to 4 degrees, so it was
+not kept.
+
+### Result
+
+`signoff sim signoff/murline.toml vcdl_step --corner C -j 2` (schematic, the deck with the cheaper
+sweep described below):
+
+| Corner | Settle up (ns) | Settle down (ns) | Overshoot (%) | Lost edges | Attempt 2 in signoff run (up, down, lost) |
+|---|---|---|---|---|---|
+| tt | 1.327 | 1.328 | 0.95 | 40 | 1.327, 1.059, 40 |
+| ss_hot | 2.377 | 2.395 | 1.2 | 88 | 1.634, 1.895, 88 |
+| ss_cold | 1.347 | 1.348 | 1.7 | 48 | 3.592, 2.594, 63 |
+| ff_cold | 1.018 | 1.020 | 0.35 | 0 | 1.018, 0.7715, 22 |
+
+The row `line_edges` is met at ff_cold, where band 7 now passes every edge at the floor. Band 0
+passes every edge at tt, ss_cold and ff_cold (at ss_cold it passed 3 or 4 of 8 up to 0.75 V
+before), and still fails up to 0.75 V at ss_hot (swing 123 to 141 mV). Band 7 fails up to 1.0 V at
+tt, up to 1.25 V at ss_cold and up to 1.5 V at ss_hot. The old replica loses the same band 7 edge at
+ss_cold and 1.25 V (139 mV) in both the old and the new deck, so the larger band bank moved it, not
+this change.
+
+The 1 ns rows are not met at any corner. ss_cold improved from 3.59 to 1.35 ns, but ss_hot became
+slower, from 1.63 to 2.38 ns. The replica loop has only 11 dB of gain at ss_hot against 16 to 20 dB
+elsewhere, so the larger C1 that keeps the floor stable at ff_cold puts the ss_hot crossing at
+250 MHz.
+
+The overshoot is gone, but the response is now close to first order and as slow as before. From
+vctrl, vpb falls by 3 dB at 425 MHz at tt, below vnt (532 MHz) and x (683 MHz), and at ss_hot
+at 226 MHz, with vnt at 314 MHz and x at 375 MHz. Because an edge spends half a nanosecond in the
+line, the edge stamped 0.83 ns after the step reaches only 78% of the change at tt, and the next one
+comes 0.5 ns later. With the ringing replica the 10% overshoot had hidden this. The 1 ns rows need
+the path from vctrl to vnt to be faster, above all in dl_vi at ss_hot, and a replica loop that
+crosses above 1 GHz with the margin kept, which the two poles at vpb and the half node don't allow.
+
+At tt the band 7 edges did not change. Band 7 at 1.6 GHz still passes no edge up to vctrl = 1.0 V,
+where tap8 swings 133 mV against the 150 mV threshold, and at the floor it swings 77 mV. Earlier the
+oscillating replica had left the line stuck at one level there. The line bench loses slow bands at
+about 806 ps, about 1.29 periods at 1.6 GHz, which fits a stage whose half period must hold a little
+over two time constants. Band 7 must reach 625 ps at vctrl = 1.05 V at ff_cold (643 ps now), so
+every corner would have to keep band 7 under 806 ps down to the floor, a spread of 1.25 at most.
+The tail current at the floor is about 60% of the current at vctrl = 1.3 V (0.35 against 0.57 mA at
+tt), and the delay alone grows about 20% from -40 C to 125 C. At ff_cold the floor is fast enough,
+but at the other corners the row `line_edges` needs a stage that passes edges at longer delays, or
+a floor inside the lock window, neither of which is in dl_replica.
+
+### Bench time
+
+The deck's runs all took as many time points as their step limit allowed. A profile of the old
+deck at tt (the same deck with rusage after each run) gave 204 s for the four step runs and 590 s
+for the 22 sweep runs. The step runs are unchanged, because a step at 5 ns instead of 8 ns moved the
+overshoot of the old replica from 10.4% to 8.8% and its settling from 1.33 to 0.83 ns. The sweep now
+limits its steps to 50 a clock period (9.09 ps in band 0, 12.5 ps in band 7) instead of 5 ps, and
+holds the clock for 10 ns instead of 16 ns. The old replica on the new deck at tt (521 s of CPU
+against 861 s) gave the same step figures to four digits, the same edge count at every point of the
+sweep, and tap8 swings within 4 mV wherever edges passed.
+
+| Corner | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tt | 861 (this deck before the change), 758 (attempt 2) | 632 |
+| ss_hot | 1025 (attempt 2) | 687 |
+| ss_cold | 1334 (attempt 2) | 729 |
+| ff_cold | 993 (attempt 2) | 572 |
+
+The after figures come with the damped replica, which keeps the line switching at the floor and
+costs more than the old replica did on the same deck (521 s at tt).
