@@ -201,6 +201,12 @@ slower, from 1.63 to 2.38 ns. The replica loop has only 11 dB of gain at ss_hot 
 elsewhere, so the larger C1 that keeps the floor stable at ff_cold puts the ss_hot crossing at
 250 MHz.
 
+The change adds no current (11.27 mA from vdd25 at vctrl = 1.3 V at tt, short deck). The line bench
+at tt (`signoff sim signoff/murline.toml line --corner tt -j 2`, schematic, 772 s of CPU) gives
+fmin 1.302 GHz, fmax 2.921 GHz and 34.0% of band overlap, against 1.302 GHz, 2.922 GHz and 34.3%
+before. Its lock_across_temperature figure is still not made at tt, because slow bands lose their
+edges at 125 C.
+
 The overshoot is gone, but the response is now close to first order and as slow as before. From
 vctrl, vpb falls by 3 dB at 425 MHz at tt, below vnt (532 MHz) and x (683 MHz), and at ss_hot
 at 226 MHz, with vnt at 314 MHz and x at 375 MHz. Because an edge spends half a nanosecond in the
