@@ -19,7 +19,7 @@ MIN_CHANGE_PS = 0.5
 BAND = 0.1
 
 CLOCKS = {"0": 1 / 2.2e9, "7": 1 / 1.6e9}
-SWEEP_START = 20 * NS
+SWEEP_START = 14 * NS
 SWEEP = ["0", "0.25", "0.5", "0.75", "1", "1.25", "1.5", "1.75", "2", "2.25", "2.5"]
 RECORD_PERIODS = 10
 COUNTED_PERIODS = 8

@@ -194,7 +194,7 @@ def test_sweep_point_crossing_at_both_ends(tmp_path):
 
 def test_sweep_point_wrong_length(tmp_path):
     shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b7_v1.txt")
-    with pytest.raises(ValueError, match="ends at 24.545 ns, expected 26.250 ns"):
+    with pytest.raises(ValueError, match="ends at 18.545 ns, expected 20.250 ns"):
         vcdl_step.sweep_point(tmp_path, "7", "1")
 
 

@@ -101,19 +101,19 @@ foreach tag 130 150
   destroy all
 end
 
-* edge sweep in band 0 at 2.2 GHz. The clock is held for 16 ns, because at low vctrl the bias takes
-* over 10 ns to settle, and runs for 4 ns before the ten recorded periods, because the first edges
-* through the line can take over two periods and swing short.
+* edge sweep in band 0 at 2.2 GHz. The clock is held for 10 ns while the bias settles, and runs for
+* 4 ns before the ten recorded periods, because the first edges through the line can take over two
+* periods and swing short. The sweep only counts edges, so its step limit is 50 steps a period.
 alter vs0 dc = 0
 alter vs1 dc = 0
 alter vs2 dc = 0
-alter @vclkp[pulse] = [ -0.3 0 16n 25p 25p 202.273p 454.545p ]
-alter @vclkn[pulse] = [ 0 -0.3 16n 25p 25p 202.273p 454.545p ]
+alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 202.273p 454.545p ]
+alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 202.273p 454.545p ]
 foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
   echo "sweep: band 0, vctrl $vc V"
   let offset = $vc - 1.3
   alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 5p 24.54545n 0 5p
+  tran 9.09p 18.54545n 0 9.09p
   wrdata sweep_b0_v{$vc}.txt v(tap8_p) v(tap8_n)
   destroy all
 end
@@ -122,13 +122,13 @@ end
 alter vs0 dc = 1
 alter vs1 dc = 1
 alter vs2 dc = 1
-alter @vclkp[pulse] = [ -0.3 0 16n 25p 25p 287.5p 625p ]
-alter @vclkn[pulse] = [ 0 -0.3 16n 25p 25p 287.5p 625p ]
+alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 287.5p 625p ]
+alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 287.5p 625p ]
 foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
   echo "sweep: band 7, vctrl $vc V"
   let offset = $vc - 1.3
   alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 5p 26.25n 0 5p
+  tran 12.5p 20.25n 0 12.5p
   wrdata sweep_b7_v{$vc}.txt v(tap8_p) v(tap8_n)
   destroy all
 end

@@ -62,7 +62,7 @@ def chain(folder):
     write(folder, "chain.txt", chain_columns(starts, delays, 3 * NS))
 
 
-def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=20 * NS,
+def clock(folder, name, period, periods, missing=(), high=0.25, low=-0.2, start=14 * NS,
           shorter=0.0, offset=0.0):
     """tap8 of the edge sweep with the listed rising edges left out.
 
