@@ -18,9 +18,15 @@ PERIOD = 500e-12
 
 BAND = None
 TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
+PHASES = [f"ph{k}" for k in range(1, 9)]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
 
-# Search vctrl until tap8 sits one period after tap0, as the loop would hold it
+# A converter output must reach within this share of vddl of each rail to count as switching
+RAIL_MARGIN = 0.1
+
+# Search vctrl until tap8 sits one period after tap0, as the loop would hold it. The search uses
+# the rising edges that the detector compares, because mismatch moves the rising and the falling
+# delay of the line apart by several ps, and their mean is not what the loop locks.
 START = 1.35
 SLOPE = -180e-12
 TOLERANCE = 0.3e-12
@@ -35,11 +41,33 @@ def tap_columns():
     return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
 
 
+def rising_delay(path, period=PERIOD, settle=line.SETTLE):
+    """tap0 to tap8 on the rising edge that leaves tap0 within one period after settle."""
+    data = measure.read_wrdata(path, tap_columns())
+    time = data["time"]
+    chain = [measure.crossings(time, data[f"v({stage}_p)"], data[f"v({stage}_n)"], "rise")
+             for stage in TAPS]
+    stamps, delays = measure.chain_delays(chain)
+    starts = stamps - delays / 2
+    now = (starts >= settle) & (starts < settle + period)
+    before = (starts >= settle - period) & (starts < settle)
+    if np.count_nonzero(now) != 1 or np.count_nonzero(before) != 1:
+        raise ValueError(f"{Path(path).name}: no single rising edge passes all stages after "
+                         f"{settle * 1e9:.2f} ns")
+
+    # Refuse a line that is not yet switching steadily
+    delay, earlier = delays[now][0], delays[before][0]
+    if abs(delay - earlier) > line.SETTLED * delay:
+        raise ValueError(f"{Path(path).name}: delay {delay * 1e12:.1f} ps, still "
+                         f"{(delay - earlier) * 1e12:+.1f} ps from the period before")
+    return delay
+
+
 def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=()):
     path = line.simulate(deck, header, cells, folder, tag,
                          line.line_params(BAND, PERIOD, vctrl), stop,
                          tap_columns() + list(extra))
-    return path, line.point_delay(path, PERIOD, TAPS)
+    return path, rising_delay(path)
 
 
 def next_vctrl(points):
@@ -80,13 +108,18 @@ def search(header, cells, folder):
                      f"{SEARCH_RUNS} runs")
 
 
+def phase_columns():
+    return [f"v({phase}_{side})" for phase in PHASES for side in "pn"]
+
+
 def spacing_run(header, cells, folder, points):
     """The whole load at the found vctrl, corrected once more if the flops moved the delay."""
     deck = line.line_deck(folder, flops=True)
     stop = line.SETTLE + PERIOD + RECORD + 300e-12
     vctrl = points[-1][0]
     for run in range(2):
-        path, delay = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop, OUTPUTS)
+        path, delay = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop,
+                                ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS)
         print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps",
               flush=True)
         if abs(delay - PERIOD) < TOLERANCE:
@@ -96,16 +129,34 @@ def spacing_run(header, cells, folder, points):
     raise ValueError(f"the full load leaves tap0 to tap8 at {delay * 1e12:.2f} ps")
 
 
+def check_swing(name, values, vddl):
+    """Refuse a converter output that does not swing from rail to rail."""
+    low, high = float(np.min(values)), float(np.max(values))
+    if low > RAIL_MARGIN * vddl or high < (1 - RAIL_MARGIN) * vddl:
+        raise ValueError(f"{name} swings from {low:.3f} to {high:.3f} V on a {vddl:.3f} V rail, "
+                         "so its converter does not switch")
+
+
 def spacing_figures(path, vddl):
-    data = measure.read_wrdata(path, OUTPUTS)
+    """Spacing at the converter outputs, and at the line's own differential crossings."""
+    data = measure.read_wrdata(path, OUTPUTS + phase_columns())
     time = data["time"]
     start = line.SETTLE + PERIOD
     window = time >= start
     if np.count_nonzero(window) < 2:
         raise ValueError(f"{path.name} ends before {start * 1e9:.2f} ns")
-    edges = [measure.crossings(time[window], data[name][window], vddl / 2, edge="rise")
-             for name in OUTPUTS]
-    return measure.spacing_errors(edges, PERIOD)
+
+    # Check every converter output first
+    for name in OUTPUTS:
+        check_swing(name, data[name][window], vddl)
+
+    # Take rising edges at mid-rail and at the line's zero crossings
+    outputs = [measure.crossings(time[window], data[name][window], vddl / 2, edge="rise")
+               for name in OUTPUTS]
+    phases = [measure.crossings(time[window], data[f"v({phase}_p)"][window],
+                                data[f"v({phase}_n)"][window], edge="rise")
+              for phase in PHASES]
+    return measure.spacing_errors(outputs, PERIOD), measure.spacing_errors(phases, PERIOD)
 
 
 def main(argv=None):
@@ -136,7 +187,7 @@ def main(argv=None):
     try:
         points = search(args.header, args.cells, folder / "search")
         path, vctrl, delay = spacing_run(args.header, args.cells, folder / "full", points)
-        spacing = spacing_figures(path, vddl)
+        spacing, phases = spacing_figures(path, vddl)
     except (spicerun.RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -144,10 +195,15 @@ def main(argv=None):
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     # Report
-    print("spacing: errors of pairs ph1-ph2 to ph8-ph1: "
+    print("spacing: converter outputs, pairs ph1-ph2 to ph8-ph1: "
           + ", ".join(f"{error * 1e12:+.2f}" for error in spacing.errors) + " ps", flush=True)
+    print("spacing: line crossings, pairs ph1-ph2 to ph8-ph1: "
+          + ", ".join(f"{error * 1e12:+.2f}" for error in phases.errors) + " ps", flush=True)
+    converters = spacing.errors - phases.errors
     print(f"mismatch_ps = {spacing.worst * 1e12:.3f}")
     print(f"mismatch_pair = {spacing.pair + 1}")
+    print(f"line_mismatch_ps = {phases.worst * 1e12:.3f}")
+    print(f"converter_share_ps = {np.max(np.abs(converters)) * 1e12:.3f}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"residual_ps = {(delay - PERIOD) * 1e12:.3f}")
     print(f"cpu_s = {cpu:.0f}")
