@@ -33,6 +33,10 @@ TOLERANCE = 0.3e-12
 SEARCH_RUNS = 5
 VCTRL_RANGE = (0.3, 2.4)
 
+# Measure one period later than the line bench, because at ff_cold the rising delay alone still
+# moves by 8 to 9 ps from one period to the next at 1.6 ns, while the mean of both edges holds
+SETTLE = line.SETTLE + PERIOD
+
 # The full run records the converter outputs over three periods after the line settles
 RECORD = 3 * PERIOD
 
@@ -41,7 +45,7 @@ def tap_columns():
     return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
 
 
-def rising_delay(path, period=PERIOD, settle=line.SETTLE):
+def rising_delay(path, period=PERIOD, settle=SETTLE):
     """tap0 to tap8 on the rising edge that leaves tap0 within one period after settle."""
     data = measure.read_wrdata(path, tap_columns())
     time = data["time"]
@@ -93,7 +97,7 @@ def next_vctrl(points):
 def search(header, cells, folder):
     """vctrl for one period of delay, found on the line without the flops behind it."""
     deck = line.line_deck(folder)
-    stop = line.SETTLE + PERIOD + line.MARGIN * PERIOD + 50e-12
+    stop = SETTLE + PERIOD + line.MARGIN * PERIOD + 50e-12
     points = []
     vctrl = START
     for run in range(SEARCH_RUNS):
@@ -115,7 +119,7 @@ def phase_columns():
 def spacing_run(header, cells, folder, points):
     """The whole load at the found vctrl, corrected once more if the flops moved the delay."""
     deck = line.line_deck(folder, flops=True)
-    stop = line.SETTLE + PERIOD + RECORD + 300e-12
+    stop = SETTLE + RECORD + 300e-12
     vctrl = points[-1][0]
     for run in range(2):
         path, delay = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop,
@@ -141,7 +145,7 @@ def spacing_figures(path, vddl):
     """Spacing at the converter outputs, and at the line's own differential crossings."""
     data = measure.read_wrdata(path, OUTPUTS + phase_columns())
     time = data["time"]
-    start = line.SETTLE + PERIOD
+    start = SETTLE
     window = time >= start
     if np.count_nonzero(window) < 2:
         raise ValueError(f"{path.name} ends before {start * 1e9:.2f} ns")
