@@ -21,8 +21,9 @@ TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 PHASES = [f"ph{k}" for k in range(1, 9)]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
 
-# A converter output must reach within this share of vddl of each rail to count as switching
-RAIL_MARGIN = 0.1
+# A converter output must pass 20% and 80% of vddl, the levels a kit flop's clock inverter needs,
+# to count as switching
+RAIL_MARGIN = 0.2
 
 # Search vctrl until tap8 sits one period after tap0, as the loop would hold it. The search uses
 # the rising edges that the detector compares, because mismatch moves the rising and the falling

@@ -9,7 +9,29 @@ schematic, band 3 at every corner).
 | ss_cold | the converter outputs in this deck never crossed vddl/2 at the full load, after the search had set tap0 to tap8 within 0.01 ps of one period |
 | tt, ff_cold | an operating point that ngspice could not find (npn self-heating node), or a search that missed 0.3 ps in five runs |
 
-The bench now runs each corner in the band that the loop bench locks in. In band 0 at ss_hot one of
-two samples then ran (19.7 ps), and the other stopped on its operating point. At ss_cold band 2
-still gives no converter edges. The cause is not found yet, because the loop bench's converters
-switch at ss_cold (release delay 484 ps read on ph_p at vddl/2).
+## Changes
+
+The bench runs each corner in the band that the loop bench locks in. It searches vctrl on the
+rising edges from tap0 to tap8, and takes that delay one period later than the line bench does
+(from 2.1 ns). At ff_cold the rising delay alone still moved by 8 to 9 ps from one period to the
+next at 1.6 ns, which stopped 4 of 10 samples, and one period later it has settled.
+
+Every converter output must now pass 20% and 80% of vddl before its edges are taken.
+A converter that does not switch stops the sample with the output's low and high levels in the
+message, so the stop is not mistaken for a bench fault.
+
+## Results
+
+With these changes every sample ran at tt (10 of 10) and ff_cold (10 of 10), each with its
+operating point found by the line deck's node sets (`signoff sim signoff/murline.toml spacing
+--corner C --samples 10 -j 2`, schematic).
+
+At ss_hot 5 of 10 samples ran, with the worst pair at 18.3 to 31.7 ps. Four stopped because the
+deck with the flops in place found no operating point from any of the three node sets, although the
+same line without the flops had found one in the search. One stopped because out7 swung only from
+0.00 to 0.84 V on 1.14 V. An operating point aid for the full deck at ss_hot is not found yet.
+
+At ss_cold the converters do not switch from rail to rail with the line's own phases (0.2 V a side,
+about 2.5 mV/ps of differential slope). The phases bench drives them with 300 mV and 25 ps edges,
+so it does not show this. The cause and the variants tried are in the note on converter mismatch
+at the line's own edges. It is a fault of the converter, which is still open.
