@@ -18,7 +18,7 @@ signoff/murline.toml spacing --corner C --samples 10 -j 2`, schematic.
 | search on the rising edge, settled from 1.6 ns | tt | 10 | 26.4 | 1.6 to 6.2 | 39 to 122 |
 | search on the rising edge, settled from 1.6 ns | ff_cold | 6 | | 4 stops on an unsettled line | |
 | search on the rising edge, settled from 2.1 ns | ff_cold | 10 | 28.2 | 1.4 to 4.6 | 42 to 77 |
-| search on the rising edge, settled from 2.1 ns | ss_hot | 5 | | worst pair 18.3 to 31.7 ps at the outputs | |
+| search on the rising edge, settled from 2.1 ns | ss_hot | 5 (worst pair 18.3 to 31.7 ps) | | 2.1 to 3.8 | 43 to 58 |
 
 The search on the mean of both edges left the rising edges off by up to 14 ps, and the wrap pair at
 the line's crossings carried that error. On the rising edges the line alone gives 7.4 ps at tt and
