@@ -217,11 +217,13 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # measure the model's parameters at this corner
-    print(f"loop: measuring the model's parameters at {args.corner} on the schematic", flush=True)
+    # Measure the model's parameters at this corner for the preset band alone, because the
+    # comparison and the start voltage use no other, and the model bench measures the full set
+    print(f"loop: measuring the model's parameters at {args.corner} on the schematic for band "
+          f"{preset['band']}", flush=True)
     try:
         model = model_bench.measure_params(args.corner, args.header, [Path(args.cells).resolve()],
-                                           folder / "model", vdd)
+                                           folder / "model", vdd, vddl, bands=[preset["band"]])
         model.save(folder / "model/params.json")
         table = model.line_table(period * 1e12)
         vstart = compare.start_voltage(table, preset["band"], period * 1e12, START_ERROR_PS)
@@ -230,6 +232,10 @@ def main(argv=None):
         return 1
     params = dict(preset, vstart=round(vstart, 4), trelease=args.trelease, tstop=args.tstop,
                   tstep=2.5e-12, tpreset=0)
+    middle = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop: the parameter decks took "
+          f"{middle.ru_utime + middle.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU",
+          flush=True)
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
@@ -278,6 +284,7 @@ def main(argv=None):
         print("error: no feedback edge after the detector was enabled", file=sys.stderr)
         return 1
     start_error = errors[released[0]]
+    ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"], edge="rise")
 
     # report
     print(f"loop: error at release {start_error * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
@@ -295,8 +302,13 @@ def main(argv=None):
 
     # compare the settling with the model's from the same first error
     try:
+        # The line has switched since the warm-up's clock started, and the model's reference
+        # edges are placed where the run's fall
+        schedule = {"release": params["trelease"] * 1e12, "switching": -WARM_CLOCK * 1e12,
+                    "ref_phase": float(ref[0]) * 1e12}
         agreement = compare.settle_error_pct(errors[released[0]:] * 1e12, model, preset["band"],
-                                             preset["trim"], REFERENCE_HZ * 1e-9)
+                                             preset["trim"], REFERENCE_HZ * 1e-9,
+                                             schedule=schedule)
         print(f"settle_error_pct = {agreement:.1f}")
     except (ParamsError, ValueError) as error:
         # Print no "error:" line here, because signoff voids every figure of a run that prints

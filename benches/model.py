@@ -23,7 +23,7 @@ TRIM_TABLE = ROOT / "model/trim_table.json"
 LOCK_TIME = ROOT / "tb/lock_time.py"
 
 # Line points, measured from the fast end down so each run's period can follow the delay
-VGRID = [0.9, 1.2, 1.5, 1.85]
+VGRID = [0.9, 1.05, 1.2, 1.35, 1.5, 1.85]
 STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
 PERIOD_TOLERANCE = 0.05
 PERIOD_MIN_PS = 300.0
@@ -36,6 +36,15 @@ GUESS_STEP = 0.1215
 GUESS_OFFSET_V = 1.5
 
 FREQUENCIES_GHZ = bandwidth.frequency_grid(1.6, 2.2, 10)
+
+# Thermal drift run: a band at its lock voltage for 2 GHz, switching from a static start. The
+# fit skips the first edges, which still carry the control path's own settling.
+DRIFT_PERIOD_PS = 500.0
+DRIFT_STOP_NS = 30.0
+DRIFT_FIT_FROM_PS = 3000.0
+DRIFT_TAU_RANGE_PS = (500.0, 200e3)
+DRIFT_MIDDLE_V = 1.3
+LOCK_SLOPE_SPAN = 0.1
 
 
 class BenchError(RuntimeError):
@@ -269,7 +278,26 @@ def write_nodeset(header, netlists, folder, corner):
     log(f"wrote {len(lines) - 1} node voltages to {DECKS / 'pfd_nodeset.spice'}")
 
 
-def run_pfd(header, netlists, folder, up_ratio):
+def enable_delay(path, vddl):
+    """Time from pfd_en crossing vddl/2 to the retime cell's input pair switching (ps)."""
+    names = ["v(en_l)", "v(xpfd.xret.d_p)", "v(xpfd.xret.d_n)"]
+    data = measure.read_wrdata(path, names)
+    time = data["time"] * 1e12
+    enabled = measure.crossings(time, data["v(en_l)"], vddl / 2, "rise")
+    if enabled.size != 1:
+        raise BenchError(f"{path.name}: pfd_en rises {enabled.size} times, not once")
+    difference = data["v(xpfd.xret.d_p)"] - data["v(xpfd.xret.d_n)"]
+    before = difference[time <= enabled[0]]
+    if before.size == 0 or before[-1] >= 0:
+        raise BenchError(f"{path.name}: the retime input does not stand at disabled before pfd_en")
+    switched = measure.crossings(time, difference, 0.0, "rise")
+    switched = switched[switched > enabled[0]]
+    if switched.size == 0:
+        raise BenchError(f"{path.name}: the retime input never switches after pfd_en")
+    return float(switched[0] - enabled[0])
+
+
+def run_pfd(header, netlists, folder, up_ratio, vddl):
     folder = folder / "pfd"
     simulate("pfd", header, netlists, folder)
     late = pulse_figures(folder / "late.txt", 500.0)
@@ -281,7 +309,8 @@ def run_pfd(header, netlists, folder, up_ratio):
     # Charge per picosecond of error against the pump's static current (fC/ps is mA)
     gain = (late[0] - early[0]) / offset / (300.0 * up_ratio)
     return {"reset_ps": (late[2] + early[2]) / 2, "pump_delay_ps": (late[1] + early[1]) / 2,
-            "pump_gain": gain, "charge_fc": (late[0] + early[0]) / 2 * 1e-3}
+            "pump_gain": gain, "charge_fc": (late[0] + early[0]) / 2 * 1e-3,
+            "enable_delay_ps": enable_delay(folder / "enable.txt", vddl)}
 
 
 # Line delay
@@ -361,8 +390,12 @@ def clamp_period(value):
     return min(max(value, PERIOD_MIN_PS), PERIOD_MAX_PS)
 
 
-def run_line(header, netlists, folder, vpre):
-    """Curves at the period equal to the delay, then every band's preset point."""
+def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS))):
+    """Curves at the period equal to the delay, then each band's preset point.
+
+    Bands left out of bands keep None in every list.
+    """
+    bands = list(bands)
     delay = [[None] * len(VGRID) for _ in range(BANDS)]
     period = [[None] * len(VGRID) for _ in range(BANDS)]
     order = sorted(range(len(VGRID)), key=lambda k: -VGRID[k])
@@ -371,7 +404,7 @@ def run_line(header, netlists, folder, vpre):
     for k in order:
         volts = VGRID[k]
         runs = []
-        for band in range(BANDS):
+        for band in bands:
             if len(done) >= 2:
                 first, second = done[-2], done[-1]
                 slope = ((1 / delay[band][second] - 1 / delay[band][first])
@@ -398,31 +431,126 @@ def run_line(header, netlists, folder, vpre):
                 f"with the period at their delay")
             remeasured = line_round(header, netlists, folder, again, f"{volts:.2f}b", mode)
             for run, value in zip(again, remeasured):
-                runs[run[0]] = run
-                measured[run[0]] = value
-        for band in range(BANDS):
-            delay[band][k] = measured[band]
-            period[band][k] = runs[band][2]
+                slot = bands.index(run[0])
+                runs[slot] = run
+                measured[slot] = value
+        for slot, band in enumerate(bands):
+            delay[band][k] = measured[slot]
+            period[band][k] = runs[slot][2]
         log(f"line at {volts:.2f} V: " + " ".join(f"{value:.1f}" for value in measured)
-            + " ps (bands 0 to 7)")
+            + f" ps (bands {' '.join(map(str, bands))})")
         done.append(k)
 
     # Preset delay at the period where its pairing is tightest: 1.6 GHz for a delay under the
     # middle of the range, 2.2 GHz above it. A band whose preset delay is beyond 1.4 periods at
     # 2.2 GHz is measured at 1.6 GHz, because its edges die out at 2.2 GHz at ss_hot.
     runs = []
-    for band in range(BANDS):
+    for band in bands:
         rate = [1 / value for value in delay[band]]
         expected = 1 / float(np.interp(vpre, VGRID, rate)) if vpre <= VGRID[-1] else 1 / (
             rate[-1] + (rate[-1] - rate[-2]) / (VGRID[-1] - VGRID[-2]) * (vpre - VGRID[-1]))
         critical = 1000 / 2.2 if 540.0 <= expected < 1.4 * 1000 / 2.2 else 625.0
         runs.append((band, vpre, critical, expected))
-    preset = line_round(header, netlists, folder, runs, "preset", mode)
-    log("preset delays: " + " ".join(f"{value:.1f}" for value in preset) + " ps")
-    return delay, period, preset, [run[2] for run in runs]
+    measured = line_round(header, netlists, folder, runs, "preset", mode)
+    log("preset delays: " + " ".join(f"{value:.1f}" for value in measured) + " ps")
+    preset = [None] * BANDS
+    preset_period = [None] * BANDS
+    for run, value in zip(runs, measured):
+        preset[run[0]] = value
+        preset_period[run[0]] = run[2]
+    delay = [row if band in bands else None for band, row in enumerate(delay)]
+    period = [row if band in bands else None for band, row in enumerate(period)]
+    return delay, period, preset, preset_period
 
 
-def measure_params(corner, header, netlists, folder, vdd):
+def run_lock_slope(header, netlists, folder, band, volts, period):
+    """Change of the delay per unit change of the period at a lock point, from periods 10%
+    either side."""
+    runs = [(band, volts, period * (1 + side * LOCK_SLOPE_SPAN), period) for side in (-1, 1)]
+    short, long = line_round(header, netlists, folder, runs, "lock", {"ramp": False})
+    return (long - short) / (2 * LOCK_SLOPE_SPAN * period)
+
+
+# Thermal drift of the line
+
+def drift_commands(band, volts, period, stop_ns):
+    half = period / 2 - 25
+    names = " ".join(f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn")
+    return "\n".join([
+        f'echo "drift: band {band}, vctrl {volts:.3f} V, period {period:.1f} ps, {stop_ns:g} ns"',
+        f"alter vs0 dc = {band % 2}", f"alter vs1 dc = {(band // 2) % 2}",
+        f"alter vs2 dc = {band // 4}",
+        f"alter @vclkp[pulse] = [ -0.3 0 0 25p 25p {half:.2f}p {period:.2f}p ]",
+        f"alter @vclkn[pulse] = [ 0 -0.3 0 25p 25p {half:.2f}p {period:.2f}p ]",
+        f"alter vctl dc = {volts:.4f}",
+        f"tran 5p {stop_ns:g}n 0 10p", f"wrdata drift.txt {names}"])
+
+
+def thermal_drift(stamps_ps, delays_ps, fit_from_ps=DRIFT_FIT_FROM_PS,
+                  tau_range_ps=DRIFT_TAU_RANGE_PS):
+    """Fit delay = settled (1 + share exp(-t / tau)) to the delays after fit_from_ps.
+
+    Returns the settled delay (ps), the share at t = 0 (percent) and tau (ps). The time constant
+    comes from a log-spaced search with a linear fit at each step, and one on either end of the
+    range means that the record does not resolve it.
+    """
+    stamps = np.asarray(stamps_ps, dtype=float)
+    delays = np.asarray(delays_ps, dtype=float)
+    if stamps.shape != delays.shape or stamps.ndim != 1:
+        raise BenchError("the drift fit needs one delay for each stamp")
+    if not (np.all(np.isfinite(stamps)) and np.all(np.isfinite(delays))):
+        raise BenchError("the drift record holds NaN or infinite values")
+    used = stamps >= fit_from_ps
+    if used.sum() < 8:
+        raise BenchError(f"only {int(used.sum())} edges after {fit_from_ps:.0f} ps, too few to "
+                         "fit the drift")
+    stamps, delays = stamps[used], delays[used]
+    taus = np.geomspace(tau_range_ps[0], tau_range_ps[1], 300)
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones(stamps.size), np.exp(-stamps / tau)])
+        coefficients = np.linalg.lstsq(basis, delays, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - delays) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    _, tau, (settled, amplitude) = best
+    if tau in (taus[0], taus[-1]):
+        raise BenchError(f"the drift's time constant lies at the end of the search "
+                         f"({tau:.0f} ps), so the record does not resolve it")
+    return float(settled), float(amplitude / settled * 100), float(tau)
+
+
+def run_drift(header, netlists, folder, band, volts, period):
+    folder = folder / "drift"
+    simulate("line", header, netlists, folder, None,
+             drift_commands(band, volts, period, DRIFT_STOP_NS))
+    names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]
+    data = measure.read_wrdata(folder / "drift.txt", names)
+    chain = [measure.crossings(data["time"], data[f"v({tap}_p)"], data[f"v({tap}_n)"], "rise")
+             for tap in STAGE_TAPS]
+    stamps, delays = measure.chain_delays(chain)
+    return thermal_drift(stamps * 1e12, delays * 1e12)
+
+
+def drift_point(params, bands):
+    """Band and vctrl of the drift run: the lock at 2 GHz nearest the middle of the window."""
+    table = params.line_table()
+    points = []
+    for band in bands:
+        volts = table.lock_voltage(band, DRIFT_PERIOD_PS)
+        if volts is not None:
+            points.append((abs(volts - DRIFT_MIDDLE_V), band, volts))
+    if not points:
+        raise BenchError(f"no measured band locks at {DRIFT_PERIOD_PS:.0f} ps")
+    _, band, volts = min(points)
+    return band, volts
+
+
+def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(range(BANDS))):
+    """Every parameter of the model at this corner, the line for the listed bands only."""
+    bands = sorted(set(bands))
+    if not bands or not all(0 <= band < BANDS for band in bands):
+        raise BenchError(f"bands must be a non-empty selection of 0 to {BANDS - 1}")
     references = run_bias(header, netlists, folder)
     log(f"bias: vpre {references['vpre']:.4f} V, thresholds "
         + " ".join(f"{references[f'vref{k}']:.4f}" for k in range(4)) + " V")
@@ -439,11 +567,13 @@ def measure_params(corner, header, netlists, folder, vdd):
 
     middle = int(np.argmin(np.abs(np.array(VGRID) - 1.3)))
     up_ratio = pump["up_ua"][middle] / icp[middle]
-    detector = run_pfd(header, netlists, folder, up_ratio)
+    detector = run_pfd(header, netlists, folder, up_ratio, vddl)
     log(f"pfd: reset {detector['reset_ps']:.1f} ps, pump delay {detector['pump_delay_ps']:.1f} "
-        f"ps, pump gain {detector['pump_gain']:.3f}")
+        f"ps, pump gain {detector['pump_gain']:.3f}, enable delay "
+        f"{detector['enable_delay_ps']:.0f} ps")
 
-    delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"])
+    delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"],
+                                                    bands)
 
     # vctrl carries the pump's own node, the line's control input and the route between them
     c_loop = pump["c_pump_pf"] + cin * 1e12 + 0.020
@@ -456,11 +586,32 @@ def measure_params(corner, header, netlists, folder, vdd):
         thresholds_v=pump["thresholds_v"], hysteresis_mv=pump["hysteresis_mv"],
         vpre_v=references["vpre"], preset_tau_ps=pump["preset_ohm"] * c_loop,
         sample_offset_ps=150.0, preset_delay_ps=preset, preset_period_ps=preset_period,
-        pump_gain=detector["pump_gain"],
+        pump_gain=detector["pump_gain"], enable_delay_ps=detector["enable_delay_ps"],
         notes={"delay_period_ps": period, "icp_ref_ua": list(icp),
                "pole_tail_gate_ps": poles["vnt"], "pole_vpb_ps": poles["vpb"],
                "charge_per_cycle_fc": detector["charge_fc"],
                "sample_offset": "design value, not measured"})
+    params.check()
+
+    # The table's delays come from runs a few nanoseconds long, so the settled delay at the
+    # drift point sets how far the whole table sits from the settled line
+    band, volts = drift_point(params, bands)
+    static = params.line_table().delay_ps(band, volts)
+    settled, share, tau = run_drift(header, netlists, folder, band, volts, static)
+    params.settled_shift_pct = (settled / static - 1) * 100
+    params.thermal_pct = share
+    params.thermal_tau_ps = tau
+    params.notes["drift_point"] = {"band": band, "vctrl_v": volts, "period_ps": static,
+                                   "settled_ps": settled}
+    log(f"drift: band {band} at {volts:.3f} V settles at {settled:.1f} ps, "
+        f"{params.settled_shift_pct:+.2f}% from the table, {share:+.2f}% at the start, "
+        f"tau {tau / 1e3:.1f} ns")
+
+    # Every band at lock has the same stage delay against the period, so one band's slope
+    # serves them all
+    params.lock_period_slope = run_lock_slope(header, netlists, folder, band, volts, static)
+    log(f"lock: band {band} at {volts:.3f} V moves {params.lock_period_slope:.3f} ps per ps "
+        "of period")
     params.check()
     return params
 
@@ -531,6 +682,7 @@ def main(argv=None):
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
+    vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     netlists = [Path(args.cells).resolve()] if args.cells else []
 
     if args.write_nodeset:
@@ -547,7 +699,7 @@ def main(argv=None):
             log(f"parameters from {args.params}")
         else:
             log(f"measuring the loop's parameters at {args.corner} on the schematic")
-            params = measure_params(args.corner, args.header, netlists, folder, vdd)
+            params = measure_params(args.corner, args.header, netlists, folder, vdd, vddl)
         params_path = folder / "params.json"
         params.save(params_path)
         log(f"parameters saved in {params_path}")

@@ -50,6 +50,11 @@ class Params:
     pump_gain: float = 1.0
     charge_on_fc: float = 0.0
     charge_fallback_fc: float = 0.0
+    enable_delay_ps: float = 0.0
+    settled_shift_pct: float = 0.0
+    thermal_pct: float = 0.0
+    thermal_tau_ps: float = 0.0
+    lock_period_slope: float = None
     notes: dict = field(default_factory=dict)
 
     @classmethod
@@ -125,8 +130,11 @@ class Params:
             raise ParamsError("vgrid_v must rise strictly")
         if not isinstance(self.delay_ps, (list, tuple)) or len(self.delay_ps) != BANDS:
             raise ParamsError(f"delay_ps must hold {BANDS} bands")
+        if all(row is None for row in self.delay_ps):
+            raise ParamsError("delay_ps holds no measured band")
         for band, row in enumerate(self.delay_ps):
-            vector(f"delay_ps[{band}]", row, points, 1.0, 1e5)
+            if row is not None:
+                vector(f"delay_ps[{band}]", row, points, 1.0, 1e5)
         vector("icp_up_ua", self.icp_up_ua, points, 0.0, 1e4)
         vector("icp_dn_ua", self.icp_dn_ua, points, 0.0, 1e4)
         vector("leak_na", self.leak_na, points, -1e5, 1e5)
@@ -140,16 +148,30 @@ class Params:
         number("preset_tau_ps", self.preset_tau_ps, 1.0, 1e5)
         number("sample_offset_ps", self.sample_offset_ps, -1e4, 1e4)
         if self.preset_delay_ps is not None or self.preset_period_ps is not None:
-            vector("preset_delay_ps", self.preset_delay_ps, BANDS, 1.0, 1e5)
-            vector("preset_period_ps", self.preset_period_ps, BANDS, 1.0, 1e5)
+            for name in ("preset_delay_ps", "preset_period_ps"):
+                values = getattr(self, name)
+                if not isinstance(values, (list, tuple)) or len(values) != BANDS:
+                    raise ParamsError(f"{name} must be a list of {BANDS} numbers")
+                for band, value in enumerate(values):
+                    if value is not None or self.delay_ps[band] is not None:
+                        number(f"{name}[{band}]", value, 1.0, 1e5)
         number("pump_gain", self.pump_gain, 0.1, 10.0)
         number("charge_on_fc", self.charge_on_fc, -1e3, 1e3)
         number("charge_fallback_fc", self.charge_fallback_fc, -1e3, 1e3)
+        number("enable_delay_ps", self.enable_delay_ps, 0.0, 1e4)
+        number("settled_shift_pct", self.settled_shift_pct, -20.0, 20.0)
+        number("thermal_pct", self.thermal_pct, -20.0, 20.0)
+        number("thermal_tau_ps", self.thermal_tau_ps, 0.0, 1e6)
+        if self.lock_period_slope is not None:
+            number("lock_period_slope", self.lock_period_slope, -0.5, 1.0)
         if not isinstance(self.notes, dict):
             raise ParamsError("notes must be an object")
 
     def line_table(self, period_ps=None):
         return LineTable(self, period_ps)
+
+    def measured_bands(self):
+        return [band for band, row in enumerate(self.delay_ps) if row is not None]
 
 
 class LineTable:
@@ -175,6 +197,9 @@ class LineTable:
         # Build the delay table of each band
         self.stage_ps = []
         for band in range(BANDS):
+            if params.delay_ps[band] is None:
+                self.stage_ps.append(None)
+                continue
             rate = 1.0 / np.asarray(params.delay_ps[band], dtype=float)
             curve = PchipInterpolator(grid, rate)
             slope = curve.derivative()
@@ -186,7 +211,7 @@ class LineTable:
             floor = 1.0 / (STAGES * STAGE_DELAY_MAX_PS)
             delays = 1.0 / np.maximum(values, floor)
             if period_ps is not None:
-                delays = delays + self.period_slope(band, curve, slope) * (period_ps - delays)
+                delays = delays + self.period_shift(band, delays, period_ps)
             self.stage_ps.append((delays / STAGES).tolist())
 
         # Build the pump tables, collapsing near the rails where the sources leave saturation
@@ -198,14 +223,18 @@ class LineTable:
         self.dn_ua = down.tolist()
         self.leak_na = np.interp(self.volts, grid, params.leak_na).tolist()
 
-    def period_slope(self, band, curve=None, slope=None):
-        """Change of the band's delay per unit change of the period, from its preset point."""
+    def preset_slope(self, band):
+        """Slope of the band's delay against the period at its preset point, and the distance
+        of that point's period from the delay (ps)."""
         params = self.params
         if params.preset_delay_ps is None:
-            return 0.0
+            return 0.0, None
         grid = params.vgrid_v
         slopes = []
         for number in range(BANDS):
+            if params.delay_ps[number] is None:
+                slopes.append(None)
+                continue
             rate = 1.0 / np.asarray(params.delay_ps[number], dtype=float)
             volts = params.vpre_v
             if volts > grid[-1]:
@@ -216,13 +245,42 @@ class LineTable:
             lock = 1.0 / value
             period = params.preset_period_ps[number]
             if abs(period - lock) > 0.05 * lock:
-                slopes.append((params.preset_delay_ps[number] - lock) / (period - lock))
+                slopes.append(((params.preset_delay_ps[number] - lock) / (period - lock),
+                               abs(period - lock)))
             else:
                 slopes.append(None)
         known = [value for value in slopes if value is not None]
-        chosen = slopes[band] if slopes[band] is not None else (
-            float(np.median(known)) if known else 0.0)
-        return min(max(chosen, 0.0), 0.6)
+        if slopes[band] is not None:
+            chosen, distance = slopes[band]
+        elif known:
+            chosen = float(np.median([value[0] for value in known]))
+            distance = float(np.median([value[1] for value in known]))
+        else:
+            chosen, distance = 0.0, None
+        return min(max(chosen, 0.0), 0.6), distance
+
+    def period_slope(self, band):
+        return self.preset_slope(band)[0]
+
+    def period_shift(self, band, delays, period_ps):
+        """Change of the band's delays at period_ps against a period equal to the delay.
+
+        Without a slope measured at lock, the preset point's slope holds everywhere. With one,
+        the slope starts at the lock value and falls to the preset point's over its distance,
+        because the part of a stage's transition left unsettled at half a period shrinks as the
+        half period grows.
+        """
+        offset = period_ps - np.asarray(delays, dtype=float)
+        preset, distance = self.preset_slope(band)
+        lock = self.params.lock_period_slope
+        if lock is None:
+            return preset * offset
+        if distance is None:
+            return lock * offset
+        if preset >= lock:
+            return preset * offset
+        knee = max(distance * preset / (lock - preset), 1.0)
+        return lock * offset / (1 + np.abs(offset) / knee)
 
     def _index(self, volts):
         position = (volts - self.v0) / self.step
@@ -237,11 +295,17 @@ class LineTable:
         index, fraction = self._index(volts)
         return table[index] + (table[index + 1] - table[index]) * fraction
 
+    def _band(self, band):
+        table = self.stage_ps[band]
+        if table is None:
+            raise ValueError(f"band {band} was not measured in this parameter set")
+        return table
+
     def stage_delay_ps(self, band, volts):
-        return self._lookup(self.stage_ps[band], volts)
+        return self._lookup(self._band(band), volts)
 
     def delay_ps(self, band, volts):
-        return STAGES * self._lookup(self.stage_ps[band], volts)
+        return STAGES * self._lookup(self._band(band), volts)
 
     def pump_ua(self, volts):
         return self._lookup(self.up_ua, volts), self._lookup(self.dn_ua, volts)
@@ -251,7 +315,7 @@ class LineTable:
 
     def lock_voltage(self, band, period_ps):
         """vctrl where the band's eight-stage delay equals the period, or None."""
-        delays = STAGES * np.asarray(self.stage_ps[band])
+        delays = STAGES * np.asarray(self._band(band))
         above = np.flatnonzero((delays[:-1] - period_ps) * (delays[1:] - period_ps) <= 0)
         if above.size == 0:
             return None
@@ -271,10 +335,11 @@ class Plant:
     """The loop per reference cycle, driven by the logic's outputs.
 
     Time runs in picoseconds from a reference rising edge at 0, and the logic clock's edges fall
-    sample_offset_ps after every 32nd reference rising edge.
+    sample_offset_ps after every 32nd reference rising edge. The line starts switching at
+    switching_ps, and its delay relaxes from then on with the npn pairs' self-heating.
     """
 
-    def __init__(self, params, f_ref_ghz, vctrl_v=None, seed=0):
+    def __init__(self, params, f_ref_ghz, vctrl_v=None, seed=0, switching_ps=0.0):
         params.check()
         if not 0.1 <= f_ref_ghz <= 10:
             raise ValueError(f"reference frequency {f_ref_ghz} GHz is out of range")
@@ -287,6 +352,7 @@ class Plant:
         self.vctrl = float(vctrl_v)
         self.veff = self.vctrl
         self.time = params.sample_offset_ps
+        self.switching = float(switching_ps)
         self.clock_running = True
         self.half_cycle = math.ceil(self.time / (self.period / 2))
         self.events = []
@@ -296,10 +362,11 @@ class Plant:
         self.band = 0
         self.trim = 7
         self.preset = 0
-        self.pfd_en = 0
+        self._pfd_en = 0
         self.fallback = 0
 
         # Detector state
+        self.pfd_en_seen = 0
         self.enabled = False
         self.up = False
         self.dn = False
@@ -311,6 +378,31 @@ class Plant:
         self.last_rise = [-math.inf] * (STAGES + 1)
         self.feedback = []
         self.comparators = [self.vctrl > v for v in params.thresholds_v]
+
+    @property
+    def pfd_en(self):
+        return self._pfd_en
+
+    @pfd_en.setter
+    def pfd_en(self, value):
+        # The retime cell sees the enable through its rppd divider and input pair
+        value = int(bool(value))
+        if value == self._pfd_en:
+            return
+        self._pfd_en = value
+        if self.params.enable_delay_ps > 0:
+            self._schedule(self.time + self.params.enable_delay_ps, "enable", value)
+        else:
+            self.pfd_en_seen = value
+
+    def line_scale(self, time):
+        """Delay of the line at time against the table's, with its thermal drift."""
+        params = self.params
+        scale = 1 + params.settled_shift_pct / 100
+        if params.thermal_tau_ps > 0 and time >= self.switching:
+            scale *= 1 + params.thermal_pct / 100 * math.exp(
+                -(time - self.switching) / params.thermal_tau_ps)
+        return scale
 
     # Continuous part
 
@@ -394,7 +486,7 @@ class Plant:
             self._both()
 
     def _ref_fall(self):
-        self.enabled = bool(self.pfd_en)
+        self.enabled = bool(self.pfd_en_seen)
         if not self.enabled and (self.up or self.dn):
             self.up = self.dn = False
             self.reset_until = None
@@ -408,7 +500,7 @@ class Plant:
         if stage == STAGES:
             self._feedback(time)
             return
-        delay = self.table.stage_delay_ps(self.band, self.veff)
+        delay = self.table.stage_delay_ps(self.band, self.veff) * self.line_scale(time)
         self._schedule(time + delay, "stage", stage + 1)
 
     def _feedback(self, time):
@@ -454,6 +546,8 @@ class Plant:
                 self._stage(time, data)
             elif kind == "pump":
                 self.pump_up, self.pump_dn = data
+            elif kind == "enable":
+                self.pfd_en_seen = data
             elif kind == "reset":
                 if self.reset_until is not None and time >= self.reset_until:
                     self._reset()
@@ -504,7 +598,7 @@ class Plant:
 
     @property
     def delay_ps(self):
-        return self.table.delay_ps(self.band, self.veff)
+        return self.table.delay_ps(self.band, self.veff) * self.line_scale(self.time)
 
     @property
     def error_ps(self):

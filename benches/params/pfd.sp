@@ -34,10 +34,11 @@ rn sn in_n 50
 xd in_p in_n out_p out_n vddclk vss drive
 .ends
 
-* reference and feedback, detector enabled after 1 ns
+* reference and feedback, detector enabled after 1 ns through the macro's level shifter
 xref ref_p ref_n vddclk 0 source delay=0
 xfb fb_p fb_n vddclk 0 source delay={late}
-ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+ven en_l 0 pwl(0 0 1n 0 1.05n {vddl})
+xlvl en_l en vdd12 vdd25 0 lvl_up
 Vdd vdd25 0 {vdd}
 Vddl vdd12 0 {vddl}
 Iib vdd25 ibias 100u
@@ -66,7 +67,7 @@ xcp up_p up_n dn_p dn_n vctrl icp_ref trim_h0 trim_h1 trim_h2 trim_h3 fallback_h
 * npn's self-heating node turns NaN at ss_hot.
 .include pfd_nodeset.spice
 .options method=trap
-.save v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc)
+.save v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc) v(en_l) v(xpfd.xret.d_p) v(xpfd.xret.d_n)
 
 .control
 set noaskquit
@@ -76,6 +77,7 @@ set numdgt=9
 echo "pfd: feedback 50 ps late"
 tran 0.5p 4n 0 2p
 wrdata late.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc)
+wrdata enable.txt v(en_l) v(xpfd.xret.d_p) v(xpfd.xret.d_n)
 destroy all
 echo "pfd: feedback 50 ps early"
 alterparam late=-50p
