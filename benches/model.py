@@ -45,6 +45,7 @@ DRIFT_FIT_FROM_PS = 3000.0
 DRIFT_TAU_RANGE_PS = (500.0, 200e3)
 DRIFT_MIDDLE_V = 1.3
 LOCK_SLOPE_SPAN = 0.1
+DRIFT_NONE = 2e-4
 
 
 class BenchError(RuntimeError):
@@ -492,7 +493,8 @@ def thermal_drift(stamps_ps, delays_ps, fit_from_ps=DRIFT_FIT_FROM_PS,
 
     Returns the settled delay (ps), the share at t = 0 (percent) and tau (ps). The time constant
     comes from a log-spaced search with a linear fit at each step, and one on either end of the
-    range means that the record does not resolve it.
+    range means that the record does not resolve it. A record flatter than DRIFT_NONE of its
+    delay has no drift.
     """
     stamps = np.asarray(stamps_ps, dtype=float)
     delays = np.asarray(delays_ps, dtype=float)
@@ -505,6 +507,8 @@ def thermal_drift(stamps_ps, delays_ps, fit_from_ps=DRIFT_FIT_FROM_PS,
         raise BenchError(f"only {int(used.sum())} edges after {fit_from_ps:.0f} ps, too few to "
                          "fit the drift")
     stamps, delays = stamps[used], delays[used]
+    if np.ptp(delays) < DRIFT_NONE * np.mean(delays):
+        return float(np.mean(delays)), 0.0, 0.0
     taus = np.geomspace(tau_range_ps[0], tau_range_ps[1], 300)
     best = None
     for tau in taus:

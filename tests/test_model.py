@@ -288,3 +288,180 @@ def test_search_without_a_hit_scans_every_band():
     visited = search.visited_bands(table, 500.0)
     assert visited[:3] == [4, 2, 1]
     assert visited[-8:] == list(range(8))
+
+
+# Thermal drift, enable delay and the lock slope
+
+def drift_record(settled, share, tau, start=0.0, stop=30000.0, step=500.0):
+    stamps = np.arange(start, stop, step)
+    return stamps, settled * (1 + share / 100 * np.exp(-stamps / tau))
+
+
+@pytest.mark.parametrize("share, tau", [(1.4, 10700.0), (-0.7, 4000.0), (2.8, 21000.0)])
+def test_thermal_drift_of_a_known_exponential(share, tau):
+    print(f"drift of {share}% with tau {tau / 1e3} ns")
+    settled, found_share, found_tau = bench.thermal_drift(*drift_record(495.0, share, tau))
+    assert settled == pytest.approx(495.0, abs=0.1)
+    assert found_share == pytest.approx(share, rel=0.05)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+
+
+def test_thermal_drift_of_a_flat_record_is_none():
+    stamps = np.arange(0.0, 30000.0, 500.0)
+    assert bench.thermal_drift(stamps, np.full(stamps.size, 480.0)) == (480.0, 0.0, 0.0)
+
+
+def test_thermal_drift_rejects_bad_records():
+    stamps, delays = drift_record(495.0, 1.4, 10700.0)
+    with pytest.raises(bench.BenchError):
+        bench.thermal_drift(stamps[:6], delays[:6])
+    delays[10] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.thermal_drift(stamps, delays)
+    with pytest.raises(bench.BenchError):
+        bench.thermal_drift(stamps, delays[:-1])
+
+
+def test_thermal_drift_too_slow_for_the_record_fails():
+    stamps = np.arange(0.0, 30000.0, 500.0)
+    with pytest.raises(bench.BenchError):
+        bench.thermal_drift(stamps, 480.0 + 1e-4 * stamps)
+
+
+def write_enable(path, enable_ps, switch_ps, polarity=1.0, twice=False):
+    time = np.arange(0.0, 4000.0, 2.0)
+    en = np.where(time > enable_ps, 1.2, 0.0)
+    if twice:
+        en = np.where((time > enable_ps + 1000.0) & (time < enable_ps + 1500.0), 0.0, en)
+    d_p = np.where(time > switch_ps, 2.2, 1.9) if polarity > 0 else np.full(time.size, 2.2)
+    d_n = 4.1 - d_p
+    rows = [" time v(en_l) v(xpfd.xret.d_p) v(xpfd.xret.d_n)"]
+    rows += [f" {t * 1e-12:.6e} {a:.6e} {b:.6e} {c:.6e}" for t, a, b, c in zip(time, en, d_p, d_n)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_enable_delay_of_a_known_record(tmp_path):
+    for enable, switch in [(1000.0, 1578.0), (1500.0, 1700.0)]:
+        write_enable(tmp_path / "enable.txt", enable, switch)
+        assert bench.enable_delay(tmp_path / "enable.txt", 1.2) == pytest.approx(
+            switch - enable, abs=3.0)
+
+
+def test_enable_delay_rejects_bad_records(tmp_path):
+    path = tmp_path / "enable.txt"
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.enable_delay(path, 1.2)
+    write_enable(path, 1000.0, 1500.0, polarity=-1.0)
+    with pytest.raises(bench.BenchError):
+        bench.enable_delay(path, 1.2)
+    write_enable(path, 1000.0, 1500.0, twice=True)
+    with pytest.raises(bench.BenchError):
+        bench.enable_delay(path, 1.2)
+    write_enable(path, 1000.0, 900.0)
+    with pytest.raises(bench.BenchError):
+        bench.enable_delay(path, 1.2)
+
+
+def first_pump_time(params, enable_ps):
+    params.enable_delay_ps = enable_ps
+    plant = released_plant(params, 2.0, 3, 7, 480.0)
+    released = plant.time
+    while not (plant.pump_up or plant.pump_dn):
+        plant.run_until(plant.time + 10.0)
+    return plant.time - released
+
+
+def test_enable_delay_holds_the_detector_for_whole_periods():
+    without = first_pump_time(quiet_params(), 0.0)
+    late = first_pump_time(quiet_params(), 550.0)
+    print(f"first pump {without:.0f} ps after release without the delay, {late:.0f} ps with it")
+    assert late - without == pytest.approx(500.0, abs=11.0)
+    assert first_pump_time(quiet_params(), 300.0) - without == pytest.approx(500.0, abs=11.0)
+    assert first_pump_time(quiet_params(), 50.0) == pytest.approx(without, abs=11.0)
+
+
+def test_line_scale_relaxes_from_its_start():
+    params = quiet_params(settled_shift_pct=-1.0, thermal_pct=2.0, thermal_tau_ps=10000.0)
+    plant = Plant(params, 2.0, vctrl_v=1.2, switching_ps=-5000.0)
+    assert plant.line_scale(-5000.0) == pytest.approx(0.99 * 1.02)
+    assert plant.line_scale(5000.0) == pytest.approx(0.99 * (1 + 0.02 * math.exp(-1)))
+    assert plant.line_scale(1e7) == pytest.approx(0.99)
+    started = Plant(params, 2.0, vctrl_v=1.2, switching_ps=plant.time)
+    started.set_outputs(3, 7, 0, 0, 0)
+    assert started.delay_ps == pytest.approx(
+        quiet_params().line_table(500.0).delay_ps(3, 1.2) * 0.99 * 1.02, rel=1e-6)
+
+
+def test_lock_slope_sets_the_gain_near_lock_and_keeps_the_preset_point():
+    params = Params.nominal()
+    params.preset_delay_ps = [300.0 + 40 * band for band in range(8)]
+    params.preset_period_ps = [625.0] * 8
+    before = params.line_table(500.0)
+    preset, distance = before.preset_slope(3)
+    params.lock_period_slope = 2 * preset
+    after = params.line_table(500.0)
+    static = params.line_table()
+    lock = static.lock_voltage(3, 500.0)
+    for volts in (lock - 0.02, lock + 0.02):
+        offset = 500.0 - static.delay_ps(3, volts)
+        assert after.delay_ps(3, volts) - static.delay_ps(3, volts) == pytest.approx(
+            2 * preset * offset, rel=0.2)
+    shift = after.period_shift(3, np.array([625.0 - distance]), 625.0)
+    assert shift[0] == pytest.approx(preset * distance, rel=1e-6)
+
+
+def test_lock_slope_below_the_preset_slope_keeps_the_old_line():
+    params = Params.nominal()
+    params.preset_delay_ps = [300.0 + 40 * band for band in range(8)]
+    params.preset_period_ps = [625.0] * 8
+    before = params.line_table(500.0)
+    params.lock_period_slope = 0.5 * before.period_slope(3)
+    assert params.line_table(500.0).delay_ps(3, 1.2) == pytest.approx(before.delay_ps(3, 1.2))
+
+
+# Parameters of some bands only
+
+def partial_params():
+    params = Params.nominal()
+    params.delay_ps = [row if band == 2 else None for band, row in enumerate(params.delay_ps)]
+    return params
+
+
+def test_partial_params_serve_their_own_band(tmp_path):
+    params = partial_params()
+    params.save(tmp_path / "params.json")
+    loaded = Params.load(tmp_path / "params.json")
+    assert loaded.measured_bands() == [2]
+    table = loaded.line_table(500.0)
+    assert table.delay_ps(2, 1.2) == pytest.approx(Params.nominal().line_table(500.0).delay_ps(
+        2, 1.2))
+    with pytest.raises(ValueError):
+        table.delay_ps(3, 1.2)
+    with pytest.raises(ValueError):
+        bandwidth.band_points(table, [7] * 8, [2.0])
+
+
+def test_params_without_any_band_fail(tmp_path):
+    params = Params.nominal()
+    params.delay_ps = [None] * 8
+    with pytest.raises(ParamsError):
+        params.check()
+
+
+def test_drift_point_is_the_lock_nearest_the_middle():
+    band, volts = bench.drift_point(Params.nominal(), range(8))
+    table = Params.nominal().line_table()
+    others = [abs(table.lock_voltage(b, 500.0) - 1.3) for b in range(8)
+              if table.lock_voltage(b, 500.0) is not None]
+    assert abs(volts - 1.3) == pytest.approx(min(others))
+    assert table.delay_ps(band, volts) == pytest.approx(500.0, abs=0.5)
+    assert bench.drift_point(partial_params(), [2])[0] == 2
+
+
+def test_settle_error_with_a_schedule_against_itself_is_small():
+    params = Params.nominal()
+    params.enable_delay_ps = 578.0
+    params.thermal_pct, params.thermal_tau_ps = 1.4, 10700.0
+    schedule = {"release": 1500.0, "switching": -5000.0, "ref_phase": 240.0}
+    errors = model_errors(params, 3, 7, 2.0, -30.0, 60, schedule=schedule)
+    assert settle_error_pct(errors, params, 3, 7, 2.0, schedule=schedule) < 3.0
