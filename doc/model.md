@@ -10,6 +10,17 @@ pairs the wrong edges and pumps the wrong way, as the transistors do. The pump's
 are kept apart and scale as (trim + 1) / 8. The loop capacitor integrates them, and a first-order
 pole (`tau_ctrl_ps`) stands for the path from vctrl through dl_vi and the replica to the stages.
 
+The line's delay also drifts with time. When the line starts switching, every npn pair moves from
+one device carrying the whole tail to both sharing it, and their self-heating settles with a time
+constant near 10 ns. The model multiplies the tabled delay by
+
+    (1 + settled_shift_pct / 100) (1 + thermal_pct / 100 exp(-(t - t_switch) / thermal_tau_ps))
+
+where t_switch is the time when the line started switching. The first factor moves the table,
+whose runs last only a few nanoseconds, to the settled line. The detector's enable passes the level
+shifter and the retime cell's rppd divider and input pair, so the retime flop sees pfd_en
+`enable_delay_ps` late and takes it on the next falling edge of ref.
+
 `Plant(params, f_ref_ghz)` takes the logic's outputs once a logic cycle (32 reference cycles) and
 returns the window comparators and the guard samples, which is how `tb/lock_time.py` closes the
 RTL around it.
@@ -21,8 +32,11 @@ under `benches/params/`, and saves them as `params.json` in its run folder.
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies), every band at 0.9, 1.2, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock |
+| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies), every band at 0.9, 1.05, 1.2, 1.35, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock |
 | `preset_delay_ps` | line | every band at vpre, at 1.6 GHz for a delay under 540 ps and at 2.2 GHz above it |
+| `settled_shift_pct`, `thermal_pct`, `thermal_tau_ps` | line | one band at its lock voltage for 2 GHz, switching for 30 ns from a static start. The delays from 3 ns on are fitted with settled (1 + share exp(-t / tau)), and the settled delay is compared with the table at the same point |
+| `lock_period_slope` | line | the same band and vctrl at periods 10% either side of its delay |
+| `enable_delay_ps` | pfd | from pfd_en crossing vddl/2 at the level shifter's input to the retime cell's input pair switching |
 | `icp_up_ua`, `icp_dn_ua`, `leak_na` | control, pump | dl_vi's pump reference at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
 | `c_loop_pf` | pump, control | vctrl's capacitance at 200 MHz with the pump idle, plus the line's control input and 20 fF of route |
 | `tau_ctrl_ps` | control | the slower of the -3 dB points from vctrl to the tail gate and to vpb (.ac) |
@@ -32,7 +46,15 @@ under `benches/params/`, and saves them as `params.json` in its run folder.
 
 The guard's sampling instant (`sample_offset_ps`) is a design value, not a measurement. A line
 stage that has not settled within half a period is slower at a longer period, so the model moves
-each band's delay with the period by the slope that its preset point shows against the curve.
+each band's delay with the period. Near lock the slope is `lock_period_slope`, which holds for
+every band because each band at lock has the same stage delay against the period. Farther out the
+unsettled part of a transition shrinks, and the slope falls towards the one that the band's preset
+point shows against its curve. With x the period minus the delay, the shift is
+s_lock x / (1 + |x| / x_knee), where x_knee makes it pass through the preset point. A band whose
+preset slope is at least the lock slope keeps its preset slope throughout.
+
+A parameter set can hold some bands only (the others are null). It then serves the comparison and
+the start voltage of those bands, and the bandwidth, search and trim figures refuse it.
 
 ## Figures
 
@@ -62,7 +84,10 @@ python3 model/trim_table.py --params model/params_tt.json
 
 `model.compare.settle_error_pct` takes the transistor loop's phase error per reference cycle from
 the first feedback edge after the detector is enabled (ps, positive when the feedback is late),
-starts the model from the same first error, and compares the settling. The settling is the number
+starts the model from the same first error, and compares the settling. The model follows the loop
+deck's own schedule: pfd_en rises at the same time, the line has switched since the warm-up's
+clock started 5 ns before the run, and the reference edges fall at the same phase. The loop bench
+measures the parameters of its preset band alone, in the model bench's decks at its corner. The settling is the number
 of cycles, interpolated, until the error first comes within 10% of its initial distance from its
 final value (the mean of the last ten errors). The figure is |model - transistor| / transistor in
 percent.
