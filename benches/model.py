@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, spicerun  # noqa: E402
 from model import bandwidth  # noqa: E402
-from model.loop import BANDS, Params, ParamsError  # noqa: E402
+from model.loop import BANDS, LOCK_SLOPE_SPAN, Params, ParamsError  # noqa: E402
 from model.search import pairing_margin  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +44,6 @@ DRIFT_STOP_NS = 30.0
 DRIFT_FIT_FROM_PS = 3000.0
 DRIFT_TAU_RANGE_PS = (500.0, 200e3)
 DRIFT_MIDDLE_V = 1.3
-LOCK_SLOPE_SPAN = 0.1
 DRIFT_NONE = 2e-4
 
 

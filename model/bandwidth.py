@@ -102,7 +102,7 @@ def gain_per_cycle(table, band, trim, f_ghz, vctrl_v=None):
         vctrl_v = table.lock_voltage(band, period_ps)
         if vctrl_v is None:
             return None
-    gain = table.gain_ps_per_v(band, vctrl_v)
+    gain = table.lock_gain_ps_per_v(band, vctrl_v)
     up, down = table.pump_ua(vctrl_v)
     current = (up + down) / 2 * (trim + 1) / 8 * table.params.pump_gain
     a = current * 1e-6 * abs(gain) * 1e-12 / (table.params.c_loop_pf * 1e-12)

@@ -21,6 +21,9 @@ TABLE_STEP_V = 0.002
 # at low vctrl, and the limit only keeps the edge arithmetic finite.
 STAGE_DELAY_MAX_PS = 1000.0
 
+# Share of the period either side of lock over which the lock point's period slope is measured
+LOCK_SLOPE_SPAN = 0.1
+
 
 class ParamsError(ValueError):
     pass
@@ -188,6 +191,7 @@ class LineTable:
         from scipy.interpolate import PchipInterpolator
 
         self.params = params
+        self.period_ps = period_ps
         grid = np.asarray(params.vgrid_v, dtype=float)
         self.v0 = 0.0
         self.step = TABLE_STEP_V
@@ -262,25 +266,27 @@ class LineTable:
     def period_slope(self, band):
         return self.preset_slope(band)[0]
 
+    def lock_slope(self, band):
+        """Slope of the band's delay against the period where the period equals the delay."""
+        lock = self.params.lock_period_slope
+        return self.preset_slope(band)[0] if lock is None else lock
+
     def period_shift(self, band, delays, period_ps):
         """Change of the band's delays at period_ps against a period equal to the delay.
 
-        Without a slope measured at lock, the preset point's slope holds everywhere. With one,
-        the slope starts at the lock value and falls to the preset point's over its distance,
-        because the part of a stage's transition left unsettled at half a period shrinks as the
-        half period grows.
+        Without a slope measured at lock, the preset point's slope holds everywhere. With one, it
+        holds within LOCK_SLOPE_SPAN of the period, and the slope passes linearly over to the
+        preset point's between there and the preset's distance.
         """
         offset = period_ps - np.asarray(delays, dtype=float)
         preset, distance = self.preset_slope(band)
         lock = self.params.lock_period_slope
         if lock is None:
             return preset * offset
-        if distance is None:
+        span = LOCK_SLOPE_SPAN * period_ps
+        if distance is None or distance <= span:
             return lock * offset
-        if preset >= lock:
-            return preset * offset
-        knee = max(distance * preset / (lock - preset), 1.0)
-        return lock * offset / (1 + np.abs(offset) / knee)
+        return np.interp(np.abs(offset), [span, distance], [lock, preset]) * offset
 
     def _index(self, volts):
         position = (volts - self.v0) / self.step
@@ -329,6 +335,17 @@ class LineTable:
         """Slope of the eight-stage delay against vctrl, from the smooth interpolation."""
         half = 0.01
         return (self.delay_ps(band, volts + half) - self.delay_ps(band, volts - half)) / (2 * half)
+
+    def lock_gain_ps_per_v(self, band, volts):
+        """Slope of the delay against vctrl at a fixed period, at the band's lock point.
+
+        The tabled curves move the period with the delay, so without a period of its own the
+        table's slope is reduced by the delay's share that follows the period.
+        """
+        gain = self.gain_ps_per_v(band, volts)
+        if self.period_ps is None:
+            gain *= 1 - self.lock_slope(band)
+        return gain
 
 
 class Plant:

@@ -143,6 +143,18 @@ def test_loop_settles_as_first_order_without_latency():
     assert settle_cycles(errors) == pytest.approx(expected, abs=1.5)
 
 
+def test_bandwidth_gain_follows_the_loop_at_a_fixed_period():
+    params = quiet_params(preset_delay_ps=[300.0 + 40 * band for band in range(8)],
+                          preset_period_ps=[625.0] * 8, lock_period_slope=0.3)
+    errors = model_errors(params, 3, 7, 2.0, -10.0, 120)
+    static = bandwidth.gain_per_cycle(params.line_table(), 3, 7, 2.0)[3]
+    plain = bandwidth.gain_per_cycle(quiet_params().line_table(), 3, 7, 2.0)[3]
+    print(f"gain per cycle {static:.3f} with the lock slope, {plain:.3f} without")
+    assert static == pytest.approx(0.7 * plain, rel=0.01)
+    expected = math.log(0.1) / math.log(1 - static)
+    assert settle_cycles(errors) == pytest.approx(expected, abs=1.5)
+
+
 # Search
 
 def test_pairing_margin_known_values():
@@ -410,13 +422,15 @@ def test_lock_slope_sets_the_gain_near_lock_and_keeps_the_preset_point():
     assert shift[0] == pytest.approx(preset * distance, rel=1e-6)
 
 
-def test_lock_slope_below_the_preset_slope_keeps_the_old_line():
+def test_lock_slope_equal_to_the_preset_slope_keeps_the_old_line():
     params = Params.nominal()
     params.preset_delay_ps = [300.0 + 40 * band for band in range(8)]
     params.preset_period_ps = [625.0] * 8
     before = params.line_table(500.0)
-    params.lock_period_slope = 0.5 * before.period_slope(3)
-    assert params.line_table(500.0).delay_ps(3, 1.2) == pytest.approx(before.delay_ps(3, 1.2))
+    params.lock_period_slope = before.period_slope(3)
+    for volts in (0.9, 1.2, 1.6):
+        assert params.line_table(500.0).delay_ps(3, volts) == pytest.approx(
+            before.delay_ps(3, volts))
 
 
 # Parameters of some bands only

@@ -46,12 +46,15 @@ under `benches/params/`, and saves them as `params.json` in its run folder.
 
 The guard's sampling instant (`sample_offset_ps`) is a design value, not a measurement. A line
 stage that has not settled within half a period is slower at a longer period, so the model moves
-each band's delay with the period. Near lock the slope is `lock_period_slope`, which holds for
-every band because each band at lock has the same stage delay against the period. Farther out the
-unsettled part of a transition shrinks, and the slope falls towards the one that the band's preset
-point shows against its curve. With x the period minus the delay, the shift is
-s_lock x / (1 + |x| / x_knee), where x_knee makes it pass through the preset point. A band whose
-preset slope is at least the lock slope keeps its preset slope throughout.
+each band's delay with the period. Within 10% of the period from lock the slope is
+`lock_period_slope`, which holds for every band because each band at lock has the same stage delay
+against the period. Farther out the unsettled part of a transition shrinks, and the slope passes
+linearly over to the one that the band's preset point shows against its curve, at the preset's
+distance from lock.
+
+The tabled curves move the period with the delay. At a fixed reference the line's gain is
+therefore the table's slope times (1 - `lock_period_slope`), and the bandwidth figures use that
+gain, as the loop itself does.
 
 A parameter set can hold some bands only (the others are null). It then serves the comparison and
 the start voltage of those bands, and the bandwidth, search and trim figures refuse it.
