@@ -39,8 +39,12 @@ preset band alone.
 |---|---|---|---|
 | tt | 43.2% | 8.6% | `signoff sim signoff/murline.toml loop --corner tt -j 2`, schematic |
 | ss_cold | 46.7% | 17.7% | `signoff sim signoff/murline.toml loop --corner ss_cold -j 2`, schematic |
+| ff_cold | 24.2% | 3.3% | `signoff sim signoff/murline.toml loop --corner ff_cold -j 2`, schematic |
 
-ss_hot and ff_cold were not run with this model.
+In these two runs the slope passed from its lock value to the preset point's along a saturating
+curve. The committed model passes over linearly instead (below), and the same runs' waveforms and
+parameters give 6.1% at tt, 16.2% at ss_cold and 8.9% at ff_cold with it. ss_hot was not run
+with either.
 
 What is left at tt is the transistor loop's static phase error of -3 ps, which the model does not
 have, and a slower approach in the last 20 cycles.
@@ -51,3 +55,22 @@ pfd_en, and the retime cell's input pair switches 868 ps after it, only 102 ps b
 edge of ref that the model uses. In the pfd deck at the same corner the same cells take 363 ps and
 693 ps. The level shifter's output rises slower in the macro than in the deck, and the cause was
 not found. The model keeps the deck's figure.
+
+## Bandwidth figures
+
+With the period slope measured at lock (0.28 at tt), the line's gain at a fixed reference is 0.72
+of the tabled curve's slope, which the bandwidth figures had used. The model bench at tt
+(`signoff sim signoff/murline.toml model --corner tt -j 2`, schematic) gave:
+
+| Figure | Before | Attempt 1, table slope | Attempt 1, gain at a fixed period |
+|---|---|---|---|
+| bw_min_mhz | 38.52 | 37.48 | 25.57 |
+| bw_max_mhz | 46.86 | 50.83 | 33.86 |
+| pairing_margin_pct | 26.52 | 27.56 | 28.50 |
+| lock_us | 0.592 | 0.592 | 0.592 |
+| cpu_s | 287 | 386 | |
+
+The last column comes from `python3 benches/model.py --params` on the same run's parameters,
+with the committed trim table (trim 4 in every band). A trim table regenerated from these
+parameters (trims 7 6 6 6 5 5 5 5) gives 34.37 to 42.62 MHz at tt. The trim table and
+`model/params_tt.json` were not regenerated here.
