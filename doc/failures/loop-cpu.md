@@ -7,7 +7,7 @@ pfd, drift and lock slope runs. The model bench still measures every band.
 
 | Corner | Before, s | After, s | Parameter decks after, s |
 |---|---|---|---|
-| tt | 970 | 901 | 134 |
+| tt | 970 | 901, 800 in a second run | 134, 111 |
 | ss_cold | 1373 | 1262 | 194 |
 | ff_cold | 1201 | 1100 | 136 |
 

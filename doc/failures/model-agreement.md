@@ -43,8 +43,8 @@ preset band alone.
 
 In these two runs the slope passed from its lock value to the preset point's along a saturating
 curve. The committed model passes over linearly instead (below), and the same runs' waveforms and
-parameters give 6.1% at tt, 16.2% at ss_cold and 8.9% at ff_cold with it. ss_hot was not run
-with either.
+parameters give 6.1% at tt, 16.2% at ss_cold and 8.9% at ff_cold with it. A new tt run with the
+committed model gave 5.2%. ss_hot was not run with either.
 
 What is left at tt is the transistor loop's static phase error of -3 ps, which the model does not
 have, and a slower approach in the last 20 cycles.
