@@ -108,36 +108,84 @@ NODESETS = [
     {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
 ]
 
+# A node set on every node from one solved operating point of the same temperature cuts the
+# operating point of each later run from about 5.6 s to about 1 s of CPU (tt, 27 C), with the
+# same delay to within 0.001 ps. KLU takes no node set on a node that a source ties to ground.
+SOURCE_NODE = re.compile(r"^V\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
+PRINTED_NODE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
-def simulate(deck, header, cells, folder, tag, params, stop, columns):
-    """One transient of a deck from its own operating point; returns the waveform file."""
+
+def read_operating_point(log, deck):
+    """Node voltages printed by "print all" after an op, without branch currents and without
+    the nodes that the deck's sources hold."""
+    held = {name.lower() for name in SOURCE_NODE.findall(deck)}
+    nodes = {}
+    for name, value in PRINTED_NODE.findall(log):
+        if "#" in name or name.lower() in held:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise spicerun.RunError(f"operating point: {name} = {value} is not a number") from None
+        if not np.isfinite(number):
+            raise spicerun.RunError(f"operating point: {name} = {value}")
+        nodes[name] = f"{number:.6g}"
+    if "xline.xvi.x" not in nodes:
+        raise spicerun.RunError("operating point: no node voltages of the line were printed")
+    return nodes
+
+
+def node_sets(line, nodes):
+    """Node set lines to try in turn: every node of a solved operating point when there is
+    one, then the deck's own line with each entry of NODESETS."""
+    own = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    starts = []
+    if nodes:
+        starts.append({**nodes, "xline.xvi.x": own.get("xline.xvi.x", "{vset}")})
+    for changes in NODESETS:
+        starts.append({**own, **{name: str(value) for name, value in changes.items()}})
+    for start in starts:
+        entries = [f"v({name})={value}" for name, value in start.items()]
+        yield ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 8])
+                                          for k in range(0, len(entries), 8))
+
+
+def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
+    """One run of a deck with a control block, from the first node set that reaches an
+    operating point; returns the log."""
     line = re.search(r"^\.nodeset .*$", deck, flags=re.MULTILINE)
     if line is None:
         raise spicerun.RunError("the line deck has no .nodeset line")
-    for attempt, changes in enumerate(NODESETS):
-        nodes = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line.group(0)))
-        nodes.update({name: str(value) for name, value in changes.items()})
-        text = deck.replace(line.group(0), ".nodeset " + " ".join(
-            f"v({name})={value}" for name, value in nodes.items()))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    starts = list(node_sets(line.group(0), nodes))
+    for attempt, start in enumerate(starts):
+        path = folder / f"{tag}.sp"
+        path.write_text(deck.replace(line.group(0), start) + "\n"
+                        + "\n".join([".control", *control, ".endc", ".end"]) + "\n")
         try:
-            return transient(text, header, cells, folder, tag, params, stop, columns)
+            return spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
         except spicerun.RunError:
-            log = (Path(folder) / f"{tag}.log").read_text()
-            if attempt == len(NODESETS) - 1 or "operating point could not" not in log:
+            log = (folder / f"{tag}.log").read_text()
+            solved_start = nodes and attempt == 0
+            if attempt == len(starts) - 1 or not (solved_start
+                                                   or "operating point could not" in log):
                 raise
             print(f"line: {tag}: no operating point, trying node set {attempt + 2}", flush=True)
 
 
-def transient(deck, header, cells, folder, tag, params, stop, columns):
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}",
-               ".endc", ".end"]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{tag}.sp"
-    path.write_text(deck + "\n" + "\n".join(control) + "\n")
-    spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
-    return folder / f"{tag}.txt"
+def operating_point(deck, header, cells, folder, params, nodes=None):
+    """Every node voltage of the line at one point, as a node set for the runs after it."""
+    log = simulate(deck, header, cells, folder, "op", params, ["op", "print all"], nodes)
+    return read_operating_point(log, deck)
+
+
+def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
+    """One transient from its own operating point; returns the waveform file."""
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}"]
+    simulate(deck, header, cells, folder, tag, params, control, nodes)
+    return Path(folder) / f"{tag}.txt"
 
 
 def line_params(band, period, vctrl):
@@ -145,12 +193,12 @@ def line_params(band, period, vctrl):
             "per": period, "edge": EDGE, "tfirst": FIRST_EDGE, "vset": f"{vctrl:.5f}"}
 
 
-def run_point(deck, header, cells, folder, band, vctrl, guess):
+def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
     """Delay of a band at one vctrl with the input period equal to that delay.
 
-    Each point gets its own operating point, because the node set on the dl_vi amplifier input
-    must follow vctrl: at -40 C it fails to converge near the lock window's low end from the
-    node set of the middle, and no stepping method recovers.
+    Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
+    -40 C the operating point fails to converge near the lock window's low end from the node set
+    of the middle, and no stepping method recovers.
     """
     columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
     period = float(np.clip(guess, SHORTEST, LONGEST))
@@ -158,8 +206,8 @@ def run_point(deck, header, cells, folder, band, vctrl, guess):
     for run in range(RUNS + 1):
         stop = settle + period + MARGIN * period + 50e-12
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
-        path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
-                        columns)
+        path = transient(deck, header, cells, folder, tag, line_params(band, period, vctrl),
+                         stop, columns, nodes)
 
         # Give a slow start one more nanosecond, once
         try:
@@ -207,8 +255,12 @@ def point_delay(path, period, stages=STAGES, settle=SETTLE):
     return delay
 
 
-def sweep_temperature(deck, header, cells, folder, label):
-    """Every band at the lock window's ends and middle, as a delay curve per band."""
+def sweep_temperature(deck, header, cells, folder, label, starts=None):
+    """Every band at the lock window's ends and middle, as a delay curve per band.
+
+    starts holds a node set for each vctrl, from another temperature, to begin the search for
+    the operating points with.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
@@ -222,6 +274,13 @@ def sweep_temperature(deck, header, cells, folder, label):
     # acquisition window the line at -40 C drifts in duty cycle and settles too slowly for a short
     # run, so the lock window's low end is reached along the curve's tangent.
     points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
+
+    # Solve band 0 at each vctrl once, as the node set of every run there
+    nodes = []
+    for number, vctrl in enumerate(points):
+        start = starts[number] if starts else (nodes[-1] if nodes else None)
+        nodes.append(operating_point(deck, header, cells, folder / f"op{number}",
+                                     line_params(0, FIRST_GUESS, vctrl), start))
     curves = []
     history = []
     for band in BANDS:
@@ -237,7 +296,8 @@ def sweep_temperature(deck, header, cells, folder, label):
                 guess = delays[-1] * 0.87
             else:
                 guess = FIRST_GUESS
-            delay, _ = run_point(deck, header, cells, folder, band, vctrl, guess)
+            delay, _ = run_point(deck, header, cells, folder, band, vctrl, guess,
+                                 nodes[number])
             delays.append(delay)
         curves.append(measure.DelayCurve(points, delays))
         history.append(delays)
@@ -245,7 +305,7 @@ def sweep_temperature(deck, header, cells, folder, label):
               + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, delays)),
               flush=True)
     return {"thresholds": thresholds, "acquisition": acquisition, "lock": lock,
-            "curves": curves}
+            "curves": curves, "nodes": nodes}
 
 
 def figures(main):
@@ -313,7 +373,8 @@ def main(argv=None):
             if temp not in runs:
                 runs[temp] = sweep_temperature(deck, header_at(args.header, temp, folder),
                                                args.cells, folder / f"t{temp:+d}",
-                                               f"{args.corner} at {temp} C")
+                                               f"{args.corner} at {temp} C",
+                                               runs[args.temp]["nodes"])
         extra, margins = temperature_figures(runs[COLD], runs[HOT])
         result.update(extra)
     except spicerun.RunError as error:

@@ -1,0 +1,63 @@
+"""Tests of the line bench's node sets."""
+
+from pathlib import Path
+
+import pytest
+
+from benches import line, spicerun
+
+CASES = Path(__file__).resolve().parent / "cases" / "line"
+DECK = """loaded line
+Vdd vdd25 0 {vdd}
+Vctl vctrl 0 {vset}
+Vb0 band_h0 0 {bit0*vdd}
+Fline vdd25 ib_vcdl Vsense 1
+.nodeset v(xline.vnt)=1.05 v(xline.vpb)=0.75 v(xline.xvi.x)={vset}
+"""
+
+
+def printed():
+    return (CASES / "op_print.log").read_text()
+
+
+def test_operating_point_values():
+    nodes = line.read_operating_point(printed(), DECK)
+    assert nodes == {"ib_vcdl": "1.11011", "xline.vnt": "1.04274", "xline.vpb": "0.82514",
+                     "xline.xvi.x": "1.06315", "xline.xs0.xq1.t": "0.012"}
+
+
+def test_operating_point_keeps_nodes_of_current_sources():
+    nodes = line.read_operating_point(printed(), DECK.replace("Vdd vdd25", "Vdd vddx"))
+    assert nodes["vdd25"] == "2.5"
+    assert "ib_vcdl" in nodes
+
+
+def test_operating_point_bad_input():
+    with pytest.raises(spicerun.RunError, match="not a number"):
+        line.read_operating_point(printed().replace("8.2513989893e-01", "8.25e-01x"), DECK)
+    with pytest.raises(spicerun.RunError, match="nan"):
+        line.read_operating_point(printed().replace("1.0427358244e+00", "nan"), DECK)
+    with pytest.raises(spicerun.RunError, match="no node voltages"):
+        line.read_operating_point(printed().replace("xline.xvi.x =", "xline.xvi.y ="), DECK)
+    with pytest.raises(spicerun.RunError, match="no node voltages"):
+        line.read_operating_point("", DECK)
+
+
+def test_node_sets_start_from_the_solved_point():
+    own = DECK.splitlines()[-1]
+    nodes = line.read_operating_point(printed(), DECK)
+    sets = list(line.node_sets(own, nodes))
+    assert len(sets) == 1 + len(line.NODESETS)
+    assert sets[0].startswith(".nodeset v(ib_vcdl)=1.11011 v(xline.vnt)=1.04274")
+    assert "v(xline.xvi.x)={vset}" in sets[0]
+    assert "1.06315" not in sets[0]
+    assert sets[1] == own
+
+
+def test_node_sets_without_a_solved_point():
+    own = DECK.splitlines()[-1]
+    sets = list(line.node_sets(own, None))
+    assert len(sets) == len(line.NODESETS)
+    assert sets[0] == own
+    assert "v(xline.xvi.x)=1.3" in sets[1]
+    assert "v(xline.vpb)=0.85" in sets[2]
