@@ -110,7 +110,9 @@ NODESETS = [
 
 # A node set on every node from one solved operating point of the same temperature cuts the
 # operating point of each later run from about 5.6 s to about 1 s of CPU (tt, 27 C), with the
-# same delay to within 0.001 ps. KLU takes no node set on a node that a source ties to ground.
+# same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin stepping
+# for about 20 s, so a temperature where that happens goes on without it. KLU takes no node
+# set on a node that a source ties to ground.
 SOURCE_NODE = re.compile(r"^V\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
 PRINTED_NODE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
@@ -181,11 +183,12 @@ def operating_point(deck, header, cells, folder, params, nodes=None):
 
 
 def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
-    """One transient from its own operating point; returns the waveform file."""
+    """One transient from its own operating point; returns the waveform file and whether the
+    operating point needed gmin stepping."""
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
                f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}"]
-    simulate(deck, header, cells, folder, tag, params, control, nodes)
-    return Path(folder) / f"{tag}.txt"
+    log = simulate(deck, header, cells, folder, tag, params, control, nodes)
+    return Path(folder) / f"{tag}.txt", "gmin stepping" in log
 
 
 def line_params(band, period, vctrl):
@@ -194,7 +197,8 @@ def line_params(band, period, vctrl):
 
 
 def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
-    """Delay of a band at one vctrl with the input period equal to that delay.
+    """Delay of a band at one vctrl with the input period equal to that delay, the period, and
+    whether the solved node set needed gmin stepping.
 
     Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
     -40 C the operating point fails to converge near the lock window's low end from the node set
@@ -203,11 +207,15 @@ def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
     columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
     period = float(np.clip(guess, SHORTEST, LONGEST))
     settle = SETTLE
+    slow = False
     for run in range(RUNS + 1):
         stop = settle + period + MARGIN * period + 50e-12
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
-        path = transient(deck, header, cells, folder, tag, line_params(band, period, vctrl),
-                         stop, columns, nodes)
+        path, stepped = transient(deck, header, cells, folder, tag,
+                                  line_params(band, period, vctrl), stop, columns, nodes)
+        if nodes and stepped:
+            slow = True
+            nodes = None
 
         # Give a slow start one more nanosecond, once
         try:
@@ -220,7 +228,7 @@ def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
             continue
         target = float(np.clip(delay, SHORTEST, LONGEST))
         if abs(target - period) < AGREE * period:
-            return delay, period
+            return delay, period, slow
         period = target
     raise ValueError(f"band {band} at {vctrl:.3f} V: the delay ({delay * 1e12:.1f} ps) still "
                      f"moves with the period after {RUNS} runs")
@@ -255,12 +263,8 @@ def point_delay(path, period, stages=STAGES, settle=SETTLE):
     return delay
 
 
-def sweep_temperature(deck, header, cells, folder, label, starts=None):
-    """Every band at the lock window's ends and middle, as a delay curve per band.
-
-    starts holds a node set for each vctrl, from another temperature, to begin the search for
-    the operating points with.
-    """
+def sweep_temperature(deck, header, cells, folder, label):
+    """Every band at the lock window's ends and middle, as a delay curve per band."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
@@ -275,12 +279,8 @@ def sweep_temperature(deck, header, cells, folder, label, starts=None):
     # run, so the lock window's low end is reached along the curve's tangent.
     points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
 
-    # Solve band 0 at each vctrl once, as the node set of every run there
-    nodes = []
-    for number, vctrl in enumerate(points):
-        start = starts[number] if starts else (nodes[-1] if nodes else None)
-        nodes.append(operating_point(deck, header, cells, folder / f"op{number}",
-                                     line_params(0, FIRST_GUESS, vctrl), start))
+    nodes = [None] * len(points)
+    solved = True
     curves = []
     history = []
     for band in BANDS:
@@ -296,8 +296,17 @@ def sweep_temperature(deck, header, cells, folder, label, starts=None):
                 guess = delays[-1] * 0.87
             else:
                 guess = FIRST_GUESS
-            delay, _ = run_point(deck, header, cells, folder, band, vctrl, guess,
-                                 nodes[number])
+
+            # Solve band 0 once at each vctrl, as the node set of every run there
+            if solved and nodes[number] is None:
+                nodes[number] = operating_point(deck, header, cells, folder / f"op{number}",
+                                                line_params(0, FIRST_GUESS, vctrl))
+            delay, _, slow = run_point(deck, header, cells, folder, band, vctrl, guess,
+                                       nodes[number] if solved else None)
+            if slow:
+                print(f"line: {label}: band {band} at {vctrl:.3f} V needed gmin stepping from "
+                      "the solved node set, so the runs go on from the deck's own", flush=True)
+                solved = False
             delays.append(delay)
         curves.append(measure.DelayCurve(points, delays))
         history.append(delays)
@@ -305,7 +314,7 @@ def sweep_temperature(deck, header, cells, folder, label, starts=None):
               + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, delays)),
               flush=True)
     return {"thresholds": thresholds, "acquisition": acquisition, "lock": lock,
-            "curves": curves, "nodes": nodes}
+            "curves": curves}
 
 
 def figures(main):
@@ -373,8 +382,7 @@ def main(argv=None):
             if temp not in runs:
                 runs[temp] = sweep_temperature(deck, header_at(args.header, temp, folder),
                                                args.cells, folder / f"t{temp:+d}",
-                                               f"{args.corner} at {temp} C",
-                                               runs[args.temp]["nodes"])
+                                               f"{args.corner} at {temp} C")
         extra, margins = temperature_figures(runs[COLD], runs[HOT])
         result.update(extra)
     except spicerun.RunError as error:
