@@ -111,8 +111,8 @@ NODESETS = [
 # A node set on every node from one solved operating point of the same temperature cuts the
 # operating point of each later run from about 5.6 s to about 1 s of CPU (tt, 27 C), with the
 # same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin stepping
-# for about 20 s, so a temperature where that happens goes on without it. KLU takes no node
-# set on a node that a source ties to ground.
+# for about 20 s or fails, so a temperature where that happens goes on without it. KLU takes
+# no node set on a node that a source ties to ground.
 SOURCE_NODE = re.compile(r"^V\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
 PRINTED_NODE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
@@ -154,7 +154,7 @@ def node_sets(line, nodes):
 
 def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
     """One run of a deck with a control block, from the first node set that reaches an
-    operating point; returns the log."""
+    operating point; returns the log and the number of node sets that failed before."""
     line = re.search(r"^\.nodeset .*$", deck, flags=re.MULTILINE)
     if line is None:
         raise spicerun.RunError("the line deck has no .nodeset line")
@@ -166,7 +166,8 @@ def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
         path.write_text(deck.replace(line.group(0), start) + "\n"
                         + "\n".join([".control", *control, ".endc", ".end"]) + "\n")
         try:
-            return spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
+            return spicerun.run(path, header, [cells], folder, params,
+                                log_name=f"{tag}.log"), attempt
         except spicerun.RunError:
             log = (folder / f"{tag}.log").read_text()
             solved_start = nodes and attempt == 0
@@ -178,17 +179,17 @@ def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
 
 def operating_point(deck, header, cells, folder, params, nodes=None):
     """Every node voltage of the line at one point, as a node set for the runs after it."""
-    log = simulate(deck, header, cells, folder, "op", params, ["op", "print all"], nodes)
+    log, _ = simulate(deck, header, cells, folder, "op", params, ["op", "print all"], nodes)
     return read_operating_point(log, deck)
 
 
 def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
     """One transient from its own operating point; returns the waveform file and whether the
-    operating point needed gmin stepping."""
+    solved node set failed or needed gmin stepping."""
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
                f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}"]
-    log = simulate(deck, header, cells, folder, tag, params, control, nodes)
-    return Path(folder) / f"{tag}.txt", "gmin stepping" in log
+    log, failed = simulate(deck, header, cells, folder, tag, params, control, nodes)
+    return Path(folder) / f"{tag}.txt", bool(nodes) and (failed > 0 or "gmin stepping" in log)
 
 
 def line_params(band, period, vctrl):
@@ -198,7 +199,7 @@ def line_params(band, period, vctrl):
 
 def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
     """Delay of a band at one vctrl with the input period equal to that delay, the period, and
-    whether the solved node set needed gmin stepping.
+    whether the solved node set failed or needed gmin stepping.
 
     Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
     -40 C the operating point fails to converge near the lock window's low end from the node set
@@ -213,7 +214,7 @@ def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
         path, stepped = transient(deck, header, cells, folder, tag,
                                   line_params(band, period, vctrl), stop, columns, nodes)
-        if nodes and stepped:
+        if stepped:
             slow = True
             nodes = None
 
@@ -304,8 +305,9 @@ def sweep_temperature(deck, header, cells, folder, label):
             delay, _, slow = run_point(deck, header, cells, folder, band, vctrl, guess,
                                        nodes[number] if solved else None)
             if slow:
-                print(f"line: {label}: band {band} at {vctrl:.3f} V needed gmin stepping from "
-                      "the solved node set, so the runs go on from the deck's own", flush=True)
+                print(f"line: {label}: band {band} at {vctrl:.3f} V failed or needed gmin "
+                      "stepping from the solved node set, so the runs go on from the deck's own",
+                      flush=True)
                 solved = False
             delays.append(delay)
         curves.append(measure.DelayCurve(points, delays))
