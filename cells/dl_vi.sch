@@ -210,6 +210,10 @@ T {same as R1} 820 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 780 800 0 0 {name=R5 w=1e-6 l=1.92e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 780 770 0 0 {name=l111 lab=ob}
 C {lab_pin.sym} 780 830 0 0 {name=l112 lab=vss}
+T {0.2 pF: x kicks od through M6 Cgd, step overshoot 12% without} 1600 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 770 0 0 {name=l117 lab=od}
+C {lab_pin.sym} 1560 830 0 0 {name=l118 lab=vss}
 C {capa.sym} 1040 800 0 0 {name=Cw_od m=1 value="\{wire*1f\}"}
 C {lab_pin.sym} 1040 770 0 0 {name=l113 lab=od}
 C {lab_pin.sym} 1040 830 0 0 {name=l114 lab=vss}
