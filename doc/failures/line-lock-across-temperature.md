@@ -67,20 +67,19 @@ their bank capacitors add delay without a temperature coefficient of their own.
 
 ### Result
 
-`signoff sim signoff/murline.toml line --corner C` on the schematic. The tt row is the final
-design (with C2) and the bench as it stands. The ff_cold and ss_hot rows were run before C2 was
-added, which does not move the DC point, and with earlier versions of the bench's node-set reuse,
-so their CPU figures are too high.
+`signoff sim signoff/murline.toml line --corner C` on the schematic. The tt and ff_cold rows are
+the final design (with C2) and the bench as it stands. The ss_hot row was run before C2 was added,
+which does not move the DC point.
 
 | Corner | temp_margin_mv | Worst band | fmin_ghz | fmax_ghz | overlap_pct | CPU (s) |
 |---|---|---|---|---|---|---|
 | tt | 54.2 | 0 | 1.3036 | 2.9308 | 34.6 | 595 |
-| ff_cold | -216.3 | 0 | 1.5703 | 3.7196 | 33.0 | 952 |
+| ff_cold | -217.5 | 0 | 1.5704 | 3.7201 | 33.0 | 377 |
 | ss_hot | no figure | | no figure | no figure | no figure | stopped |
 
 At tt every band holds lock across temperature, with 54 to 160 mV from -40 C to 125 C and 70 to
 151 mV the other way. At ff_cold the margin from 125 C at -40 C is 143 to 208 mV, but from -40 C at
-125 C bands 0, 1 and 2 miss by 216, 107 and 35 mV. At ss_hot the bench still stops at its own
+125 C bands 0, 1 and 2 miss by 217, 108 and 35 mV. At ss_hot the bench still stops at its own
 125 C: bands 0 to 5 ran, and band 6 at 1.065 V came out near 807 ps with its delay still moving
 by 329 ps from one period to the next, as before the change. ss_cold was not run.
 
