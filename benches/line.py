@@ -108,36 +108,88 @@ NODESETS = [
     {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
 ]
 
+# A node set on every node from one solved operating point of the same temperature cuts the
+# operating point of each later run from about 5.6 s to about 1 s of CPU (tt, 27 C), with the
+# same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin stepping
+# for about 20 s or fails, so a temperature where that happens goes on without it. KLU takes
+# no node set on a node that a source ties to ground.
+SOURCE_NODE = re.compile(r"^V\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
+PRINTED_NODE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
-def simulate(deck, header, cells, folder, tag, params, stop, columns):
-    """One transient of a deck from its own operating point; returns the waveform file."""
+
+def read_operating_point(log, deck):
+    """Node voltages printed by "print all" after an op, without branch currents and without
+    the nodes that the deck's sources hold."""
+    held = {name.lower() for name in SOURCE_NODE.findall(deck)}
+    nodes = {}
+    for name, value in PRINTED_NODE.findall(log):
+        if "#" in name or name.lower() in held:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise spicerun.RunError(f"operating point: {name} = {value} is not a number") from None
+        if not np.isfinite(number):
+            raise spicerun.RunError(f"operating point: {name} = {value}")
+        nodes[name] = f"{number:.6g}"
+    if "xline.xvi.x" not in nodes:
+        raise spicerun.RunError("operating point: no node voltages of the line were printed")
+    return nodes
+
+
+def node_sets(line, nodes):
+    """Node set lines to try in turn: every node of a solved operating point when there is
+    one, then the deck's own line with each entry of NODESETS."""
+    own = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    starts = []
+    if nodes:
+        starts.append({**nodes, "xline.xvi.x": own.get("xline.xvi.x", "{vset}")})
+    for changes in NODESETS:
+        starts.append({**own, **{name: str(value) for name, value in changes.items()}})
+    for start in starts:
+        entries = [f"v({name})={value}" for name, value in start.items()]
+        yield ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 8])
+                                          for k in range(0, len(entries), 8))
+
+
+def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
+    """One run of a deck with a control block, from the first node set that reaches an
+    operating point; returns the log and the number of node sets that failed before."""
     line = re.search(r"^\.nodeset .*$", deck, flags=re.MULTILINE)
     if line is None:
         raise spicerun.RunError("the line deck has no .nodeset line")
-    for attempt, changes in enumerate(NODESETS):
-        nodes = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line.group(0)))
-        nodes.update({name: str(value) for name, value in changes.items()})
-        text = deck.replace(line.group(0), ".nodeset " + " ".join(
-            f"v({name})={value}" for name, value in nodes.items()))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    starts = list(node_sets(line.group(0), nodes))
+    for attempt, start in enumerate(starts):
+        path = folder / f"{tag}.sp"
+        path.write_text(deck.replace(line.group(0), start) + "\n"
+                        + "\n".join([".control", *control, ".endc", ".end"]) + "\n")
         try:
-            return transient(text, header, cells, folder, tag, params, stop, columns)
+            return spicerun.run(path, header, [cells], folder, params,
+                                log_name=f"{tag}.log"), attempt
         except spicerun.RunError:
-            log = (Path(folder) / f"{tag}.log").read_text()
-            if attempt == len(NODESETS) - 1 or "operating point could not" not in log:
+            log = (folder / f"{tag}.log").read_text()
+            solved_start = nodes and attempt == 0
+            if attempt == len(starts) - 1 or not (solved_start
+                                                   or "operating point could not" in log):
                 raise
             print(f"line: {tag}: no operating point, trying node set {attempt + 2}", flush=True)
 
 
-def transient(deck, header, cells, folder, tag, params, stop, columns):
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}",
-               ".endc", ".end"]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{tag}.sp"
-    path.write_text(deck + "\n" + "\n".join(control) + "\n")
-    spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
-    return folder / f"{tag}.txt"
+def operating_point(deck, header, cells, folder, params, nodes=None):
+    """Every node voltage of the line at one point, as a node set for the runs after it."""
+    log, _ = simulate(deck, header, cells, folder, "op", params, ["op", "print all"], nodes)
+    return read_operating_point(log, deck)
+
+
+def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
+    """One transient from its own operating point; returns the waveform file and whether the
+    solved node set failed or needed gmin stepping."""
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}"]
+    log, failed = simulate(deck, header, cells, folder, tag, params, control, nodes)
+    return Path(folder) / f"{tag}.txt", bool(nodes) and (failed > 0 or "gmin stepping" in log)
 
 
 def line_params(band, period, vctrl):
@@ -145,21 +197,26 @@ def line_params(band, period, vctrl):
             "per": period, "edge": EDGE, "tfirst": FIRST_EDGE, "vset": f"{vctrl:.5f}"}
 
 
-def run_point(deck, header, cells, folder, band, vctrl, guess):
-    """Delay of a band at one vctrl with the input period equal to that delay.
+def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
+    """Delay of a band at one vctrl with the input period equal to that delay, the period, and
+    whether the solved node set failed or needed gmin stepping.
 
-    Each point gets its own operating point, because the node set on the dl_vi amplifier input
-    must follow vctrl: at -40 C it fails to converge near the lock window's low end from the
-    node set of the middle, and no stepping method recovers.
+    Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
+    -40 C the operating point fails to converge near the lock window's low end from the node set
+    of the middle, and no stepping method recovers.
     """
     columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
     period = float(np.clip(guess, SHORTEST, LONGEST))
     settle = SETTLE
+    slow = False
     for run in range(RUNS + 1):
         stop = settle + period + MARGIN * period + 50e-12
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
-        path = simulate(deck, header, cells, folder, tag, line_params(band, period, vctrl), stop,
-                        columns)
+        path, stepped = transient(deck, header, cells, folder, tag,
+                                  line_params(band, period, vctrl), stop, columns, nodes)
+        if stepped:
+            slow = True
+            nodes = None
 
         # Give a slow start one more nanosecond, once
         try:
@@ -172,7 +229,7 @@ def run_point(deck, header, cells, folder, band, vctrl, guess):
             continue
         target = float(np.clip(delay, SHORTEST, LONGEST))
         if abs(target - period) < AGREE * period:
-            return delay, period
+            return delay, period, slow
         period = target
     raise ValueError(f"band {band} at {vctrl:.3f} V: the delay ({delay * 1e12:.1f} ps) still "
                      f"moves with the period after {RUNS} runs")
@@ -222,6 +279,9 @@ def sweep_temperature(deck, header, cells, folder, label):
     # acquisition window the line at -40 C drifts in duty cycle and settles too slowly for a short
     # run, so the lock window's low end is reached along the curve's tangent.
     points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
+
+    nodes = [None] * len(points)
+    solved = True
     curves = []
     history = []
     for band in BANDS:
@@ -237,7 +297,18 @@ def sweep_temperature(deck, header, cells, folder, label):
                 guess = delays[-1] * 0.87
             else:
                 guess = FIRST_GUESS
-            delay, _ = run_point(deck, header, cells, folder, band, vctrl, guess)
+
+            # Solve band 0 once at each vctrl, as the node set of every run there
+            if solved and nodes[number] is None:
+                nodes[number] = operating_point(deck, header, cells, folder / f"op{number}",
+                                                line_params(0, FIRST_GUESS, vctrl))
+            delay, _, slow = run_point(deck, header, cells, folder, band, vctrl, guess,
+                                       nodes[number] if solved else None)
+            if slow:
+                print(f"line: {label}: band {band} at {vctrl:.3f} V failed or needed gmin "
+                      "stepping from the solved node set, so the runs go on from the deck's own",
+                      flush=True)
+                solved = False
             delays.append(delay)
         curves.append(measure.DelayCurve(points, delays))
         history.append(delays)
