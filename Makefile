@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings clean
+.PHONY: all netlists loop logic test pytest signoff install crossings spe_window clean
 
 all: netlists
 
@@ -47,3 +47,7 @@ crossings: install netlists
 
 clean:
 	rm -rf build
+
+# static phase error at both ends of the lock window, transistor loop at tt, outside CI
+spe_window: install netlists
+	$(PYTHON) benches/spe_window.py --corner tt

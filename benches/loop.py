@@ -97,6 +97,11 @@ def loop_deck(standins):
     return deck
 
 
+def clock_lead(period):
+    """Whole reference periods nearest WARM_CLOCK, so the run starts where the warm-up's clock stood."""
+    return max(1, round(WARM_CLOCK / period)) * period
+
+
 def warm_up(header, files, folder, params, deck):
     """Power the deck up from zero, and return its state as initial conditions.
 
@@ -112,7 +117,8 @@ def warm_up(header, files, folder, params, deck):
     control = deck[deck.index(".control"):deck.index(".endc")]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - WARM_CLOCK, tpreset=WARM_UP - WARM_FLOAT)
+    lead = params["lead"]
+    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - lead, tpreset=WARM_UP - WARM_FLOAT)
 
     # Use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
     # and the default reltol lets the first clock edges into div32 stall the run. An npn's
@@ -144,7 +150,7 @@ def warm_up(header, files, folder, params, deck):
     data = measure.read_wrdata(folder / "warm.txt", ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"])
     time = data["time"]
     for name in ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"]:
-        late = np.interp([WARM_UP - WARM_CLOCK - 20e-9, WARM_UP - WARM_CLOCK], time, data[name])
+        late = np.interp([WARM_UP - lead - 20e-9, WARM_UP - lead], time, data[name])
         if abs(late[1] - late[0]) > WARM_DRIFT:
             raise spicerun.RunError(f"{name} still moved {abs(late[1] - late[0]) * 1e3:.1f} mV "
                                     f"in the last 20 ns of the warm-up; see {folder}")
@@ -197,6 +203,10 @@ def main(argv=None):
     parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
     parser.add_argument("--tstop", type=float, default=24e-9)
     parser.add_argument("--trelease", type=float, default=1.5e-9)
+    parser.add_argument("--frequency-ghz", type=float, default=REFERENCE_HZ * 1e-9,
+                        help="reference frequency, for runs away from the sign-off point")
+    parser.add_argument("--band", type=int, help="band in place of the corner's preset")
+    parser.add_argument("--trim", type=int, help="trim in place of the corner's preset")
     args = parser.parse_args(argv)
     if not all([args.corner, args.header, args.cells, args.dir]):
         parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or options)")
@@ -211,8 +221,19 @@ def main(argv=None):
 
     vdd = float(os.environ.get("SIGNOFF_VDD", 2.5))
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
-    preset = PRESETS[args.corner]
-    period = 1 / REFERENCE_HZ
+    if not 1.0 <= args.frequency_ghz <= 3.0:
+        parser.error(f"reference frequency {args.frequency_ghz} GHz is outside 1 to 3 GHz")
+    if args.band is not None and not 0 <= args.band <= 7:
+        parser.error("band must be 0 to 7")
+    if args.trim is not None and not 0 <= args.trim <= 15:
+        parser.error("trim must be 0 to 15")
+    preset = dict(PRESETS[args.corner])
+    if args.band is not None:
+        preset["band"] = args.band
+    if args.trim is not None:
+        preset["trim"] = args.trim
+    frequency_hz = args.frequency_ghz * 1e9
+    period = 1 / frequency_hz
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -231,7 +252,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     params = dict(preset, vstart=round(vstart, 4), trelease=args.trelease, tstop=args.tstop,
-                  tstep=2.5e-12, tpreset=0)
+                  tstep=2.5e-12, tpreset=0, tin=period / 2, lead=clock_lead(period))
     middle = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop: the parameter decks took "
           f"{middle.ru_utime + middle.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU",
@@ -304,10 +325,10 @@ def main(argv=None):
     try:
         # The line has switched since the warm-up's clock started, and the model's reference
         # edges are placed where the run's fall
-        schedule = {"release": params["trelease"] * 1e12, "switching": -WARM_CLOCK * 1e12,
+        schedule = {"release": params["trelease"] * 1e12, "switching": -params["lead"] * 1e12,
                     "ref_phase": float(ref[0]) * 1e12}
         agreement = compare.settle_error_pct(errors[released[0]:] * 1e12, model, preset["band"],
-                                             preset["trim"], REFERENCE_HZ * 1e-9,
+                                             preset["trim"], frequency_hz * 1e-9,
                                              schedule=schedule)
         print(f"settle_error_pct = {agreement:.1f}")
     except (ParamsError, ValueError) as error:

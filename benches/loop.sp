@@ -13,8 +13,8 @@ vdd12 vdd12 0 pwl(0 {vddl*(1-ramp)} 1n {vddl})
 * the serializer and logic loads on their own 1.2 V source, so power_mw counts the macro alone
 vload vload 0 pwl(0 {vddl*(1-ramp)} 1n {vddl})
 
-* 4 GHz input from the LC PLL, 50 ohm a side, 20 ps edges
-.param tin=250p edge=20p
+* input from the LC PLL at twice the reference (tin from the bench), 50 ohm a side, 20 ps edges
+.param edge=20p
 vckp srcp 0 pulse({vdd-0.3} {vdd} {tclock} {edge} {edge} {tin/2-edge} {tin})
 vckn srcn 0 pulse({vdd} {vdd-0.3} {tclock} {edge} {edge} {tin/2-edge} {tin})
 rckp srcp ckin_p 50

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Static phase error across the lock window"""
+
+import argparse
+import csv
+import io
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.loop import Params, ParamsError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/murline.toml"
+OUT = Path("build/spe_window")
+DOC = Path("doc/spe_window.md")
+TABLE = Path("doc/spe_window.csv")
+TRIM_TABLE = ROOT / "model/trim_table.json"
+
+# The loop is placed this far inside each end of the lock window, so that its own lock check,
+# which wants vctrl strictly inside the window, still applies.
+INSIDE_V = 0.05
+REFERENCE_GHZ = 2.0
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class WindowError(Exception):
+    pass
+
+
+def figures_of(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise WindowError(f"unreadable figure line: {line.strip()}") from None
+    return values
+
+
+def model_run(run):
+    """The params, header and cells a model bench run left in its folder."""
+    if not (run / "params.json").is_file():
+        raise WindowError(f"the model bench left no params.json in {run}")
+    for name in ("header.spice", "cells.spice"):
+        if not (run / name).is_file():
+            raise WindowError(f"the model bench left no {name} in {run}")
+    return Params.load(run / "params.json"), run / "header.spice", run / "cells.spice"
+
+
+def measure_line(corner, out):
+    """Run the model bench at the corner, for the line table and the corner's header."""
+    folder = out / "model"
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1",
+               "--out", str(folder)]
+    print(f"spe_window: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    run = folder / "spec/model" / corner
+    (out / "model.log").write_text(result.stdout + result.stderr)
+    try:
+        return model_run(run)
+    except WindowError as error:
+        raise WindowError(f"{error}; see {out / 'model.log'}") from None
+
+
+def load_trims(path=TRIM_TABLE):
+    try:
+        trims = json.loads(Path(path).read_text())["trims"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise WindowError(f"no trims in {path} ({error})") from None
+    if len(trims) != 8:
+        raise WindowError(f"{path} must hold eight trims")
+    return trims
+
+
+def choose_points(params, trims):
+    """The band and frequency that put vctrl near each end of the lock window, and 2 GHz."""
+    table = params.line_table()
+    low, high = params.thresholds_v[0] + INSIDE_V, params.thresholds_v[3] - INSIDE_V
+    points = []
+    for name, volts in (("low end", low), ("high end", high)):
+        candidates = [(abs(1000.0 / table.delay_ps(band, volts) - REFERENCE_GHZ), band)
+                      for band in range(8)]
+        _, band = min(candidates)
+        f_ghz = 1000.0 / table.delay_ps(band, volts)
+        points.append({"point": name, "band": band, "trim": trims[band],
+                       "f_ghz": round(f_ghz, 4), "vctrl_aim_v": round(volts, 3)})
+    return points
+
+
+def run_loop(corner, header, cells, out, point):
+    folder = out / f"loop_{point['point'].replace(' ', '_')}"
+    command = [sys.executable, "benches/loop.py", "--corner", corner, "--header", str(header),
+               "--cells", str(cells), "--dir", str(folder), "--band", str(point["band"]),
+               "--trim", str(point["trim"]), "--frequency-ghz", str(point["f_ghz"])]
+    print(f"spe_window: {point['point']}: band {point['band']}, trim {point['trim']}, "
+          f"{point['f_ghz']:.3f} GHz", flush=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "bench.log").write_text(result.stdout + result.stderr)
+    row = dict(point)
+    if result.returncode != 0:
+        row["outcome"] = f"bench failed (exit {result.returncode}), see {folder / 'bench.log'}"
+        return row
+    values = figures_of(result.stdout)
+    for name in ("locked", "spe_signed_ps", "vctrl_v", "cpu_s"):
+        if name not in values:
+            row["outcome"] = f"bench printed no {name}"
+            return row
+        row[name] = values[name]
+    row["outcome"] = "locked" if values["locked"] == 1 else "not locked"
+    return row
+
+
+def write_results(rows, corner, source, doc, table):
+    fields = ["point", "band", "trim", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
+              "spe_signed_ps", "cpu_s", "outcome"]
+    text = io.StringIO()
+    writer = csv.DictWriter(text, fieldnames=fields, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({name: row.get(name, "") for name in fields})
+    table.write_text(text.getvalue())
+    lines = [
+        "# Static phase error across the lock window",
+        "",
+        f"Written by `benches/spe_window.py` (`make spe_window`) at {corner}, on the schematic, from",
+        f"the transistor loop bench. The line table that places each point came from {source}.",
+        "Each point runs the loop bench with the band and frequency that put vctrl near one end of",
+        "the lock window, with the band's trim from the trim table.",
+        "",
+        "| Point | Band | Trim | Frequency (GHz) | vctrl (V) | Static phase error (ps) | Outcome |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        vctrl = f"{row['vctrl_v']:.3f}" if "vctrl_v" in row else "none"
+        spe = f"{row['spe_signed_ps']:+.2f}" if "spe_signed_ps" in row else "none"
+        lines.append(f"| {row['point']} | {row['band']} | {row['trim']} | {row['f_ghz']:.3f} | "
+                     f"{vctrl} | {spe} | {row['outcome']} |")
+    measured = [abs(row["spe_signed_ps"]) for row in rows
+                if row.get("outcome") == "locked"]
+    lines += ["", "A failed or unlocked point is kept in the table with its outcome."]
+    if measured:
+        lines.append(f"The worst magnitude over the points that locked is {max(measured):.2f} ps.")
+    doc.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--doc", default=str(DOC))
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--model", help="folder of a model bench run at the corner, to reuse")
+    args = parser.parse_args(argv)
+    out = (ROOT / args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        trims = load_trims()
+        if args.model:
+            params, header, cells = model_run(Path(args.model).resolve())
+        else:
+            params, header, cells = measure_line(args.corner, out)
+        points = choose_points(params, trims)
+    except (WindowError, ParamsError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    with ThreadPoolExecutor(len(points)) as pool:
+        rows = list(pool.map(lambda point: run_loop(args.corner, header, cells, out, point),
+                             points))
+    for row in rows:
+        print(f"spe_window: {row['point']}: {row['outcome']}"
+              + (f", {row['spe_signed_ps']:+.2f} ps at {row['vctrl_v']:.3f} V"
+                 if "spe_signed_ps" in row else ""), flush=True)
+    write_results(rows, args.corner, f"the model bench at {args.corner} on the same netlist",
+                  ROOT / args.doc, ROOT / args.table)
+    print(f"spe_window: wrote {args.doc} and {args.table}")
+    return 0 if all(row.get("outcome") == "locked" for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+"""Static phase error sweep across the lock window"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spe_window  # noqa: E402
+from model.loop import Params  # noqa: E402
+
+
+def test_points_sit_inside_each_end_of_the_lock_window():
+    params = Params.nominal()
+    points = spe_window.choose_points(params, [4] * 8)
+    low, high = points
+    assert low["vctrl_aim_v"] == pytest.approx(params.thresholds_v[0] + 0.05)
+    assert high["vctrl_aim_v"] == pytest.approx(params.thresholds_v[3] - 0.05)
+    table = params.line_table()
+    for point in points:
+        delay = table.delay_ps(point["band"], point["vctrl_aim_v"])
+        assert point["f_ghz"] == pytest.approx(1000.0 / delay, rel=1e-3)
+
+
+def test_each_end_takes_the_band_nearest_two_gigahertz():
+    params = Params.nominal()
+    table = params.line_table()
+    for point in spe_window.choose_points(params, list(range(8))):
+        assert point["trim"] == point["band"]
+        distances = [abs(1000.0 / table.delay_ps(band, point["vctrl_aim_v"]) - 2.0)
+                     for band in range(8)]
+        assert distances[point["band"]] == min(distances)
+
+
+def test_figures_are_read_and_garbled_ones_fail():
+    assert spe_window.figures_of("loop: text\nlocked = 1\nspe_signed_ps = -3.05\n") == {
+        "locked": 1.0, "spe_signed_ps": -3.05}
+    with pytest.raises(spe_window.WindowError):
+        spe_window.figures_of("spe_signed_ps = nan-ish\n")
+
+
+def test_missing_trim_table_fails(tmp_path):
+    with pytest.raises(spe_window.WindowError):
+        spe_window.load_trims(tmp_path / "none.json")

@@ -85,8 +85,8 @@ The model (`model/`, described in `doc/model.md`) is the loop per reference edge
 detector's edge pairing, the pump's UP and DN currents per trim, the line's delay per band, the
 fractional latency and the control pole. The `model` bench measures its parameters at the corner
 on transistors and then prints the rows below. The trim table in `rtl/trim_table.svh` is written
-by `model/trim_table.py` from the parameters of all four corners in `model/params/` (trims 6, 6, 5,
-5, 4, 4, 4, 4 for bands 0 to 7).
+by `model/trim_table.py` from the parameters of all four corners in `model/params/` (trims 9, 9, 8,
+7, 6, 6, 5, 5 for bands 0 to 7).
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|

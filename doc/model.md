@@ -77,20 +77,20 @@ furthest inside the specification's limits (`bandwidth_low` and `bandwidth_high`
 locked limits), as the smaller of the ratios to the two limits. Each corner counts with the
 frequencies that the band serves there; a band that serves no frequency at any corner is trimmed
 over its whole acquisition window. The script writes `rtl/trim_table.svh` and
-`model/trim_table.json`. The parameters in `model/params/` were measured by the model's decks
-inside the loop bench (signoff run of commit 48b5e81, schematic); each file names its run. Run it
-again whenever the cells change:
+`model/trim_table.json`. The parameters in `model/params/` were measured by the model bench at
+each corner (`signoff sim signoff/murline.toml model --corner C`, schematic) on the cells of the
+commit that wrote the table. Run it again whenever the cells change:
 
 ```
-python3 benches/model.py --corner tt --dir build/model_tt   # with SIGNOFF_HEADER and SIGNOFF_NETLIST
-cp build/model_tt/params.json model/params/tt.json            # and the other three corners
+signoff sim signoff/murline.toml model --corner tt --out build/signoff/mb_tt
+cp build/signoff/mb_tt/spec/model/tt/params.json model/params/tt.json   # and the other three corners
 python3 model/trim_table.py --params model/params/*.json
 ```
 
-With those parameters the table is 6, 6, 5, 5, 4, 4, 4, 4 for bands 0 to 7, and the bandwidth
-lies between 41.9 and 56.7 MHz over the four corners (model on schematic parameters). The single
-trim of 4 used before left the slow-hot corner at 27.9 MHz, because its pump current is about 18%
-below the typical one.
+With those parameters the table is 9, 9, 8, 7, 6, 6, 5, 5 for bands 0 to 7, and the bandwidth
+lies between 36.8 and 56.0 MHz over the four corners (model on schematic parameters). The trims
+are higher than in the first table because the bandwidth now uses the line's gain at a fixed
+period, about 0.72 of the table's slope near lock.
 
 ## Comparison with the transistor loop
 

@@ -34,3 +34,19 @@ gives:
 The ss_cold and ff_cold figures come from the same parameters through the model's bandwidth
 function without the lock-time run. The lock time is set by the sequencer's counts and did not
 move.
+
+## Attempt 2 on the merged cells
+
+The model now takes the line's gain at a fixed period (about 0.72 of the table's slope near lock),
+and dl_vi, dl_replica and the pfd deck changed. With the committed table of attempt 2 the model
+bench gave bw_min 27.4 MHz at tt, 28.2 at ss_hot, 23.6 at ss_cold and 32.9 at ff_cold (`signoff sim
+signoff/murline.toml model --corner C`, schematic). The table was generated again by the same rule
+from those four runs' parameters, and is now 9, 9, 8, 7, 6, 6, 5, 5. From the same parameters,
+`python3 benches/model.py --params model/params/C.json --corner C` gives:
+
+| Corner | bw_min_mhz | bw_max_mhz | lock_us |
+|---|---|---|---|
+| tt | 39.7 | 56.0 | 0.592 |
+| ss_hot | 41.9 | 55.1 | 0.740 |
+| ss_cold | 36.8 | 52.5 | 0.740 |
+| ff_cold | 40.6 | 53.9 | 0.920 |
