@@ -69,9 +69,9 @@ def rising_delay(path, period=PERIOD, settle=SETTLE):
 
 
 def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=()):
-    path = line.simulate(deck, header, cells, folder, tag,
-                         line.line_params(BAND, PERIOD, vctrl), stop,
-                         tap_columns() + list(extra))
+    path, _ = line.transient(deck, header, cells, folder, tag,
+                             line.line_params(BAND, PERIOD, vctrl), stop,
+                             tap_columns() + list(extra))
     return path, rising_delay(path)
 
 

@@ -135,3 +135,19 @@ def test_rising_delay_refuses_a_short_run(tmp_path):
     path.write_text("\n".join(lines[:1700]) + "\n")
     with pytest.raises(ValueError, match="no single rising edge"):
         spacing.rising_delay(path)
+
+
+def test_tap_delay_runs_through_the_line_bench(tmp_path, monkeypatch):
+    path = write_chain(tmp_path / "run.txt", 505 * PS, 480 * PS)
+    calls = []
+
+    def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
+        calls.append((tag, params["vset"], stop, list(columns)))
+        return path, False
+
+    monkeypatch.setattr(spacing.line, "transient", transient)
+    monkeypatch.setattr(spacing, "BAND", 2)
+    found, delay = spacing.tap_delay("deck", "header", "cells", tmp_path, "s1", 1.25, 3e-9)
+    assert found == path
+    assert delay / PS == pytest.approx(505, abs=0.1)
+    assert calls == [("s1", "1.25000", 3e-9, spacing.tap_columns())]
