@@ -76,12 +76,18 @@ def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=()):
 
 
 def next_vctrl(points):
-    """Secant step on the last two points, or the nominal slope from the first."""
-    if len(points) == 1:
-        vctrl, delay = points[0]
+    """Secant step from the last point and the latest one at another vctrl, or the nominal
+    slope when there is none.
+
+    The full-load run repeats the search's last vctrl, so that pair gives no slope.
+    """
+    v2, d2 = points[-1]
+    others = [(v, d) for v, d in points[:-1] if abs(v - v2) > 1e-6]
+    if not others:
+        vctrl, delay = points[-1]
         step = (PERIOD - delay) / SLOPE
     else:
-        (v1, d1), (v2, d2) = points[-2:]
+        v1, d1 = others[-1]
         slope = (d2 - d1) / (v2 - v1)
         if not slope < 0:
             raise ValueError(f"the delay does not fall as vctrl rises ({v1:.4f} V: "

@@ -118,6 +118,18 @@ def run_loop(corner, header, cells, out, point):
     return row
 
 
+def commit_name():
+    """Short hash of the checked-out commit, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
 def write_results(rows, corner, source, doc, table):
     fields = ["point", "band", "trim", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
               "spe_signed_ps", "cpu_s", "outcome"]
@@ -130,8 +142,9 @@ def write_results(rows, corner, source, doc, table):
     lines = [
         "# Static phase error across the lock window",
         "",
-        f"Written by `benches/spe_window.py` (`make spe_window`) at {corner}, on the schematic, from",
-        f"the transistor loop bench. The line table that places each point came from {source}.",
+        f"Written by `benches/spe_window.py` (`make spe_window`) at {corner}, on the schematic of",
+        f"{commit_name()}, from the transistor loop bench. The line table that places each point",
+        f"came from {source}.",
         "Each point runs the loop bench with the band and frequency that put vctrl near one end of",
         "the lock window, with the band's trim from the trim table.",
         "",

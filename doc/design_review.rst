@@ -72,17 +72,20 @@ so, and the matching item stands in ``signoff/pending``.
      - serious
      - Every npn in the timing path is at least four repeated instances, with no ``m=``.
      - Built in dl_stage, dl_tap, cml2cmos and pfd_ff. Row phase_spacing_mismatch on the ``spacing``
-       bench (10 fixed-seed samples a corner) is not met: 17.3 ps at tt and 13.4 ps at ff_cold at
-       mean plus 3 sigma, against 7 ps, on the schematic.
+       bench (10 fixed-seed samples a corner, rising edges) is not met: 26.4 ps at tt and 28.2 ps at
+       ff_cold at mean plus 3 sigma against 7 ps, schematic, with the line alone at 7.4 and 5.7 ps,
+       so the converters dominate. The converters do not switch at ss_cold with the line's own
+       phases (``converter_ss_cold`` in ``signoff/pending``).
    * - DR-07
      - A loop deck sized by the logic's counters runs 30 to 80 minutes a corner.
      - serious
      - The deck starts near lock with preset codes, a 20 ns slice is timed first, and the two-run
        form is planned.
      - The ``loop`` bench prints its CPU time (``cpu_s``) at every corner, and the README records it
-       (1051 to 1486 s, over the 900 s planned since the model's parameter decks run inside it;
-       listed in ``signoff/pending``). The deck holds band and trim at preset codes and starts about
-       30 ps from lock. The register writes through the logic are not built yet.
+       (844 to 965 s in the sign-off run of commit 5e812b2, over the 900 s planned at three corners;
+       listed in ``signoff/pending``). Its parameter decks measure the preset band alone. The deck
+       holds band and trim at preset codes and starts about 30 ps from lock. The register writes
+       through the logic are not built yet.
    * - DR-08
      - Taps outside the drawn row slowed stage 8 alone by 2.3 ps.
      - moderate
@@ -93,11 +96,13 @@ so, and the matching item stands in ``signoff/pending``.
      - The continuous-time estimate of the bandwidth reads 56 MHz where the discrete loop gives 68
        MHz at ff_cold.
      - moderate
-     - Bandwidth from the exact discrete response, nominal 40 MHz.
+     - Bandwidth from the exact discrete response, with the line's gain taken at a fixed period, and
+       a trim table that holds the four corners inside the limits together.
      - The ``model`` bench takes the bandwidth as the -3 dB point of the linearised discrete loop
        built with ``control``, with the pump delay, the per-stage latency and the control pole.
        ``tests/test_model.py`` checks it against cos(wT) = 1 - a^2 / (2 (1 - a)). Rows bandwidth_low
-       and bandwidth_high.
+       and bandwidth_high are met at every corner (36.8 to 56.0 MHz, sign-off run of commit 5e812b2,
+       model on schematic parameters).
    * - DR-10
      - A SETTLE of 1 or 2 reads the synchroniser while it still holds the preset's state.
      - moderate
@@ -174,13 +179,13 @@ so, and the matching item stands in ``signoff/pending``.
      - A band acquired at -40 C leaves the lock window at 125 C because the V-to-I input drop
        drifts.
      - serious
-     - dl_vi holds vctrl across its rppd with an amplifier, so no device drop adds to vctrl. The
-       line's own delay still drifts about 20% from -40 C to 125 C at a fixed vctrl, more than a
-       band tunes over the lock window, and no fix is in place yet.
+     - dl_vi sets the tail current and its offset with rhigh, whose negative temperature coefficient
+       cancels most of the stage's own drift of about 22% from -40 C to 125 C (within about +3% in
+       band 0 and -1% in the slow bands at tt).
      - The ``line`` bench runs every band at -40 C and 125 C with the corner's process and supply,
-       row lock_across_temperature of the project's own. It fails (-586 mV at ff_cold), and at the
-       other corners the line loses edges in slow bands at 125 C, so the row stands in
-       ``signoff/pending``.
+       row lock_across_temperature of the project's own. It is met at tt (+52.2 mV) and missed at
+       ff_cold (-218.2 mV), where the stage loads run out of range at 125 C; ss_hot and ss_cold stop
+       before the figure is made. The row stands in ``signoff/pending`` after one recorded attempt.
    * - R2-3
      - A signed static phase error lets a large negative error pass its row and improve the spacing
        goal.
@@ -198,8 +203,10 @@ so, and the matching item stands in ``signoff/pending``.
      - moderate
      - Pump mismatch is measured across the lock window.
      - The ``cp`` block bench and the ``model`` bench measure UP and DN currents from 0.9 to 1.7 V
-       at every corner (mismatch within 1.5% over the lock window). The static phase error at the
-       worst vctrl of the lock window is not reported yet.
+       at every corner. ``make spe_window`` runs the transistor loop at tt 50 mV inside each end of
+       the lock window (schematic, cells of commit 5e812b2): -3.86 ps at 0.935 V and -2.75 ps at
+       1.658 V, against -3.11 ps at 1.088 V in the sign-off run, results in ``doc/spe_window.md``.
+       The other corners are not run.
    * - LR-01
      - The control path of the line had poles at tens of MHz (dl_vi 3 uA tail, vnt on ten 48u/1u
        tails, a 1 pF cmim on vpb behind a weak replica amplifier), so the delay followed vctrl over
@@ -207,12 +214,13 @@ so, and the matching item stands in ``signoff/pending``.
      - serious
      - dl_vi runs a 150 uA error pair of 12u/0.5u devices into a 4u/0.5u mirror, with a 500 fF cmim
        behind an rppd zero, and a 1:1 mirror into the 24u/0.5u tails. The replica is an npn pair
-       with rppd loads and an npn follower onto vpb, with no cmim on vpb. The model carries the
-       control pole, measured at every corner by the ``model`` bench.
+       with rppd loads and an npn follower onto vpb, and its dominant-pole cmim reaches its node
+       through an rppd zero, which gives 58 to 98 degrees of phase margin from the floor current to
+       1.3 V. The model carries the control pole, measured at every corner by the ``model`` bench.
      - ``vcdl_step`` bench at every corner (rows control_settle_up and control_settle_down). The
-       delay settles in 0.76 to 2.58 ns over the corners (1.06 ns at tt) after two recorded
-       attempts. The stage answers a vpb step with a lead and the replica loop is underdamped, so
-       the 1 ns rows stand in ``signoff/pending``.
+       delay settles in 1.02 to 2.61 ns over the corners (1.33 ns at tt) after three recorded
+       attempts, with at most 1.3% overshoot. The path from vctrl to vnt through dl_vi sets the
+       pace, so the 1 ns rows stand in ``signoff/pending``.
    * - LR-02
      - The tt loop released its preset with the feedback 1.54 T behind the reference.
      - serious
@@ -231,9 +239,10 @@ so, and the matching item stands in ``signoff/pending``.
        ibias across an rppd, 0.69 to 0.80 V), so the tails keep about 0.35 mA at vctrl = 0 and the
        acquisition window keeps its gain.
      - ``vcdl_step`` edge sweep (row line_edges) from 0 V to the rail, band 0 at 2.2 GHz and band 7
-       at 1.6 GHz. Band 0 passes every edge at tt and ff_cold. Band 7 at 1.6 GHz still loses edges
-       below 0.75 to 1.5 V, inside the acquisition window at ss_hot, so the stage needs more speed
-       there. The row stands in ``signoff/pending``.
+       at 1.6 GHz. Every edge passes at ff_cold. Band 7 at 1.6 GHz still loses edges below 1.0 to
+       1.5 V at the other corners once its delay passes about 1.29 periods (40, 72 and 93 edges at
+       tt, ss_hot and ss_cold after three recorded attempts), so the row stands in
+       ``signoff/pending``.
    * - LR-04
      - The loop bench took 1535 to 2540 s of CPU a corner.
      - serious
@@ -241,10 +250,10 @@ so, and the matching item stands in ``signoff/pending``.
        run of 24 ns started 30 ps from lock. The operating point from the warm-up state still costs
        about 70 s, and a warm-up that ngspice stops on a time step too small is run again with
        shorter steps.
-     - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README. The transient and
-       warm-up take about 800 s a corner, and the model's parameter decks, which the comparison with
-       the model needs, add 270 to 670 s, so the bench is over 15 minutes and ``loop_cpu`` stands in
-       ``signoff/pending``.
+     - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README: 844 to 965 s in the
+       sign-off run of commit 5e812b2. The parameter decks take 110 to 200 s for the preset band,
+       and the transient and warm-up about 770 to 1070 s, so the bench is over 15 minutes at three
+       corners and ``loop_cpu`` stands in ``signoff/pending``.
    * - LR-05
      - The loop was never shown locked on stand-ins.
      - moderate
@@ -264,7 +273,7 @@ so, and the matching item stands in ``signoff/pending``.
    * - LR-08
      - The pump draws 3.7 mA against 1.3 mA planned.
      - moderate
-     - Not done. A second driver attempt (pull-downs resting at 50 uA, kicked through 300 fF) drew
-       2.76 mA at tt but lost the charge balance at ss_hot and ss_cold, so the cell is unchanged
-       (see the note on the pump's steering drivers).
+     - Not done after three recorded driver attempts. The lightest one that holds tt (2.73 mA) moves
+       the charge per cycle by about 1 fC at ss_hot, because a smaller DN swing trades ss_cold
+       against ss_hot, so the cell is unchanged (see the note on the pump's steering drivers).
      - ``power`` row on the ``loop`` bench, and the ``cp`` block bench.

@@ -151,3 +151,23 @@ def test_tap_delay_runs_through_the_line_bench(tmp_path, monkeypatch):
     assert found == path
     assert delay / PS == pytest.approx(505, abs=0.1)
     assert calls == [("s1", "1.25000", 3e-9, spacing.tap_columns())]
+
+
+def test_correction_at_a_repeated_vctrl_uses_the_last_other_point(monkeypatch):
+    monkeypatch.setattr(spacing, "BAND", 2)
+    period = spacing.PERIOD
+    points = [(1.00, period + 10e-12), (1.05, period + 0.2e-12), (1.05, period + 0.4e-12)]
+    slope = (0.4e-12 - 10e-12) / 0.05
+    expected = 1.05 + (-0.4e-12) / slope
+    assert spacing.next_vctrl(points) == pytest.approx(expected, abs=1e-6)
+    with pytest.raises(ValueError):
+        spacing.next_vctrl([(1.05, period), (1.00, period - 10e-12)])
+
+
+def test_first_step_and_repeated_point_use_the_nominal_slope(monkeypatch):
+    monkeypatch.setattr(spacing, "BAND", 2)
+    period = spacing.PERIOD
+    one = spacing.next_vctrl([(1.0, period + 5e-12)])
+    twice = spacing.next_vctrl([(1.0, period + 5e-12), (1.0, period + 5e-12)])
+    assert one == pytest.approx(twice)
+    assert one > 1.0

@@ -28,8 +28,9 @@ Every transistor figure below comes from the schematic (xschem leaf cells with e
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The runs named are
-`signoff sim signoff/murline.toml BENCH --corner C` on this tree, which compose their decks
-exactly as `signoff run` does.
+`signoff run signoff/murline.toml` on commit 5e812b2 (the sign-off run named below), and
+`signoff sim signoff/murline.toml BENCH --corner C`, which composes its decks exactly as
+`signoff run` does. The whole sign-off run took about 32 minutes on 8 cores.
 
 ### Loop on transistors
 
@@ -39,24 +40,31 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 3.06 | 4.30 | 0.56 | 3.76 | 5 |
-| spe_signed_ps | -3.06 | -4.30 | +0.56 | -3.76 | |
-| dj_pp_ps | 0.074 | 0.022 | 0.069 | 0.047 | 2 |
-| power_mw (both rails) | 72.7 | 61.1 | 61.6 | 92.5 | 75 at tt |
-| settle_error_pct (model against transistors) | 43.2 | 13.3 | 46.7 | 24.2 | 20 |
-| vctrl at the end (V) | 1.094 | 1.150 | 1.244 | 1.424 | 0.9 to 1.7 |
-| error at release (ps) | -22.1 | -39.1 | -20.6 | -34.2 | |
-| settle_ns (to within 1 ps of the final error) | 15.7 | 14.3 | 10.8 | 15.5 | |
+| spe_ps | 3.11 | 4.69 | 0.70 | 3.59 | 5 |
+| spe_signed_ps | -3.11 | -4.69 | -0.70 | -3.59 | |
+| dj_pp_ps | 0.082 | 0.058 | 0.146 | 0.047 | 2 |
+| power_mw (both rails) | 72.8 | 61.1 | 61.7 | 92.5 | 75 at tt |
+| settle_error_pct (model against transistors) | 0.4 | 64.1 | 7.8 | 4.9 | 20 |
+| vctrl at the end (V) | 1.088 | 1.012 | 1.649 | 1.386 | 0.9 to 1.7 |
+| error at release (ps) | -37.9 | -76.4 | -30.3 | -39.2 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU time of the bench (s, one thread) | 1051 | 1486 | 1449 | 1292 | 900 planned |
+| CPU time of the bench (s, one thread) | 844 | 965 | 922 | 931 | 900 planned |
 
-The figures are those of the loop bench in `signoff run` on this tree, which matched the separate runs named above to the last digit apart from CPU time. The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
-search would end in band 1, and band 0 also locks inside the acquisition window). The static phase
-error row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in
-`signoff/pending`), and the schematic meets it at every corner. The model's settling differs from the transistors' by more than 20%: the transistor loop
-drops fast for three cycles and then settles with a slow tail that the model's single control
-pole does not show, except at ss_hot (13.3%). The bench's CPU time now includes the model's parameter decks (270 to 670 s),
-which the comparison needs, so it is over the 15 minutes planned.
+The figures are those of the loop bench in the sign-off run of commit 5e812b2. The band at each
+corner is the one that the search reaches at 2 GHz in the model (at ss_hot the search would end in
+band 1, and band 0 also locks inside the acquisition window); at ss_cold the loop holds band 2 and
+locks at 1.649 V, above the acquisition window but inside the lock window. The static phase error
+row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in `signoff/pending`),
+and the schematic meets it at every corner. The model now carries the line's thermal drift after
+switching starts, the detector's enable delay and the period slope at lock, and agrees within 8%
+at tt, ss_cold and ff_cold; at ss_hot the loop started 76 ps from lock rather than 30 and the
+settling differs by 64%. The bench's parameter decks now measure the preset band alone.
+
+`make spe_window` runs the loop at tt with the band and frequency that put vctrl 50 mV inside each
+end of the lock window, with the trim table's trims, and writes `doc/spe_window.md` (schematic,
+cells of commit 5e812b2). The static phase error was -3.86 ps at 0.935 V (band 1, 2.132 GHz) and
+-2.75 ps at 1.658 V (band 4, 2.030 GHz), against -3.11 ps at 1.088 V in the sign-off run, so the
+worst over the lock window is 3.86 ps at its low end.
 
 The loop bench runs in three steps. It first measures the model's parameters at its corner with
 the decks of the `model` bench, and takes from the measured line the vctrl at which the chosen
@@ -90,42 +98,47 @@ by `model/trim_table.py` from the parameters of all four corners in `model/param
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 38.5 | 27.9 | 36.9 | 47.8 | at least 30 |
-| bw_max_mhz | 46.9 | 34.6 | 46.8 | 56.0 | at most 70 |
-| pairing_margin_pct | 26.5 | 25.6 | 25.9 | 14.6 | at least 5 |
-| lock_us (RTL under cocotb) | 0.592 | 0.838 | 0.658 | 0.920 | at most 2 |
-| CPU (s) | 273 | 673 | 435 | 310 | |
+| bw_min_mhz | 39.7 | 41.9 | 36.8 | 40.6 | at least 30 |
+| bw_max_mhz | 56.0 | 55.1 | 52.5 | 53.9 | at most 70 |
+| pairing_margin_pct | 28.6 | 28.3 | 25.7 | 13.7 | at least 5 |
+| lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
 
-The figures are those of the `model` bench in `signoff run` on this tree. The bandwidth at ss_hot is under the 30 MHz row because the pump
-current is 18% lower there, and the trim table comes from the typical corner.
+The figures are those of the `model` bench in the sign-off run of commit 5e812b2. The bandwidth is
+taken from the line's gain at a fixed period, and the trim table was generated from the four
+corners' parameters of the same cells.
 
 ### Line and spacing
 
 The `line` bench runs vcdl with the loads that it has in the macro, every band at the acquisition
 window's ends (the rising thresholds that cp_window makes at the corner) and the lock window's top,
 with the input period equal to the delay, at the corner's temperature and at -40 C and 125 C.
-The figures are those of `signoff run` on this tree.
+The figures are those of the sign-off run of commit 5e812b2.
 
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.302 | no figure | 1.265 | 1.555 | at most 1.6 |
-| fmax_ghz | 2.922 | no figure | 2.769 | 3.671 | at least 2.2 |
-| overlap_pct | 34.3 | no figure | 32.1 | 33.7 | at least 10 |
-| temp_margin_mv | no figure | no figure | no figure | -572 | at least 0 |
-| CPU (s) | 843 | stopped | 629 | 524 | |
+| fmin_ghz | 1.304 | no figure | no figure | 1.567 | at most 1.6 |
+| fmax_ghz | 2.929 | no figure | no figure | 3.721 | at least 2.2 |
+| overlap_pct | 34.4 | no figure | no figure | 33.6 | at least 10 |
+| temp_margin_mv | +52.2 | no figure | no figure | -218.2 | at least 0 |
+| CPU (s) | 576 | stopped | stopped | 422 | |
 
-At ss_hot the bench stops at its own 125 C, where the slow bands lose their edges, and at tt and
-ss_cold the same happens in the 125 C part, so the lock check across temperature has no figure
-there. At a fixed vctrl the delay rises about 20% from -40 C to 125 C, more than a band tunes over
-the lock window, so a band acquired at one end of the range leaves the lock window at the other.
+dl_vi now sets the line current with rhigh, whose negative temperature coefficient cancels most
+of the stage's own drift, so at tt every band acquired at -40 C holds inside the lock window at
+125 C and the reverse. At ff_cold and 125 C the stage loads run out of range above about 1 mA a
+tail, so the fast bands miss. At ss_hot the bench stops at its own 125 C (band 6 near 805 ps) and
+at ss_cold at its own -40 C (band 5 near 793 ps), where the slow bands no longer settle within the
+run. Both bands serve no frequency of the range there, but the bench stops all the same.
 
-The `spacing` bench sets vctrl so that tap0 to tap8 is one period at 2 GHz, in the band that the
-loop locks in at the corner, with the converters, guard inverters, sampler and serializer flops in
-place, and prints the worst adjacent spacing error over the eight pairs with the wrap. In band 3,
-over 10 fixed-seed mismatch samples a corner, it gave 17.3 ps at tt and 13.4 ps at ff_cold (mean
-plus 3 sigma) against 7 ps, 38 to 61 s a sample. In the sign-off run, many samples stopped on an
-operating point that ngspice could not find or a vctrl search that did not converge, and at
-ss_cold the converter outputs in this deck never crossed vddl/2, which is still open.
+The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the detector compares, so
+that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
+converters, guard inverters, sampler and serializer flops in place. It prints the worst adjacent
+spacing error over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at
+the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples (`signoff sim ... spacing
+--corner C --samples 10`, schematic, before the merge with the new dl_vi and replica) it gave 26.4 ps
+at tt and 28.2 ps at ff_cold against 7 ps (mean plus 3 sigma), with the line alone at 7.4 and
+5.7 ps, 39 to 122 s of CPU a sample. The converters dominate, and at ss_cold they do not switch
+with the line's phases (`converter_ss_cold` in `signoff/pending`). In the sign-off run of commit
+5e812b2 every sample stopped on a merge slip in the bench, mended in the next commit.
 
 ### Logic
 
@@ -194,16 +207,15 @@ operating point cancels.
 | cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, amplifier offset within 1.2 mV, charge per cycle -0.08 fC with the amplifier on at 1.55 V, 3.78 mA |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine, at most 1.24 V between two terminals of an sg13_lv device of the converters (`lv_stress_v`) and 1.45 V in the kit flops (`lv_stress_kit_v`) |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| vcdl_step | in `signoff run`: within 10% of the change after 1.33 ns up and 1.06 ns down at tt (0.77 to 3.59 ns over the corners, against 1 ns), 40 edges lost at low vctrl (22 to 88 over the corners) |
+| vcdl_step | in the sign-off run of commit 5e812b2: within 10% of the change after 1.33 ns up and down at tt (1.02 to 2.61 ns over the corners, against 1 ns), 40 edges lost at low vctrl at tt (none at ff_cold, 72 at ss_hot, 93 at ss_cold) |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
-Known shortfalls: the pump draws 3.78 mA against its 1.3 mA budget (two lower-power drivers were
-tried, see `doc/failures/cp-driver-power.md`), its net charge per cycle drifts to +1.5 to +2.5 fC
+Known shortfalls: the pump draws 3.78 mA against its 1.3 mA budget (three lower-power drivers were
+tried, see the note on the steering drivers' current), its net charge per cycle drifts to +1.5 to +2.5 fC
 at ss_cold, the converters' delay spread under mismatch is 4 to 5 ps a pair against 0.8 ps
 budgeted, the sampler flops misread the guard at ss_cold with a 2.2 GHz input, the vcdl bench's
-operating point fails at ss_hot for some vctrl (an npn self-heating node turns NaN), the stage
-answers a vpb step with a lead and the replica loop is underdamped, so the control path settles in
-up to 2.6 ns, band 7 at 1.6 GHz loses its edges at low vctrl at the slow corners, the bias misses
+operating point fails at ss_hot for some vctrl (an npn self-heating node turns NaN), the control
+path settles in up to 2.6 ns although the replica loop is now damped, band 7 at 1.6 GHz loses its edges at low vctrl at the slow corners, the bias misses
 its own 150 ns power-up and 25 ns preset-recovery aims at the slow corners, and div32 is one CML
 divider and four kit flops rather than two and three.
 
@@ -233,6 +245,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make loop` | netlists the cells and runs the whole transistor loop at the typical corner |
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
+| `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |

@@ -1,7 +1,8 @@
 # Static phase error across the lock window
 
-Written by `benches/spe_window.py` (`make spe_window`) at tt, on the schematic, from
-the transistor loop bench. The line table that places each point came from the model bench at tt on the same netlist.
+Written by `benches/spe_window.py` (`make spe_window`) at tt, on the schematic of
+commit 5e812b2, from the transistor loop bench. The line table that places each point
+came from the model bench at tt on the same netlist.
 Each point runs the loop bench with the band and frequency that put vctrl near one end of
 the lock window, with the band's trim from the trim table.
 

@@ -100,3 +100,16 @@ belong to dl_stage and dl_replica, which were not changed here.
 The slow bands at ss_hot need a faster stage in the upper bands, as described in the note on the
 slow control path, and no choice of resistor in dl_vi gives them that. The row
 `lock_across_temperature` therefore stays in `signoff/pending`.
+
+## Seen after the merge with the damped replica
+
+In the sign-off run of commit 5e812b2 (schematic, dl_vi with rhigh and the damped replica loop) the
+row gave +52.2 mV at tt and -218.2 mV at ff_cold, as in the runs above. The line bench now also
+stops at ss_cold, at its own -40 C: band 5 at 1.062 V reached about 793 ps and had not settled
+within the run. Before the change the same point ran, and the range rows were met at ss_cold. The
+rhigh is about 30% larger at -40 C than at 27 C, so the slow bands at the cold corners need longer
+delays than before, and band 5 and above come close to the 806 ps where the line stops passing
+edges (see the note on the line's slow control path). Neither band serves a frequency of the range
+at ss_cold, but the bench stops on them, so range_low, range_high and band_overlap have no figure
+at ss_cold now. A faster stage in the slow bands, as the control-path note asks for band 7, is the
+fix that would serve both.

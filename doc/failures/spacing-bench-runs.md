@@ -35,3 +35,19 @@ At ss_cold the converters do not switch from rail to rail with the line's own ph
 about 2.5 mV/ps of differential slope). The phases bench drives them with 300 mV and 25 ps edges,
 so it does not show this. The cause and the variants tried are in the note on converter mismatch
 at the line's own edges. It is a fault of the converter, which is still open.
+
+## Merge slip: the line bench's runner changed under the spacing bench
+
+The line bench's `simulate` took a new argument list when its runs began to start from a solved
+node set, and the spacing bench, changed in parallel, still called it the old way. In the
+sign-off run of commit 5e812b2 every spacing sample stopped with a TypeError before any
+simulation. The spacing bench now calls the line bench's `transient`, and
+`test_tap_delay_runs_through_the_line_bench` in `tests/test_spacing.py` checks that call. A
+two-sample run at tt afterwards gave figures again (`signoff sim signoff/murline.toml spacing
+--corner tt --samples 2`, schematic).
+
+One of those two samples then stopped in the full-load correction. The search had ended 0.2999 ps
+from one period, the full load gave the same delay at the same vctrl but just over the 0.3 ps
+tolerance, and the secant between two points at one vctrl has no slope. The correction now takes
+its slope from the latest point at another vctrl, or the nominal slope when there is none
+(`tests/test_spacing.py`).
