@@ -72,10 +72,11 @@ so, and the matching item stands in ``signoff/pending``.
      - serious
      - Every npn in the timing path is at least four repeated instances, with no ``m=``.
      - Built in dl_stage, dl_tap, cml2cmos and pfd_ff. Row phase_spacing_mismatch on the ``spacing``
-       bench (10 fixed-seed samples a corner, rising edges) is not met: 26.4 ps at tt and 28.2 ps at
-       ff_cold at mean plus 3 sigma against 7 ps, schematic, with the line alone at 7.4 and 5.7 ps,
-       so the converters dominate. The converters do not switch at ss_cold with the line's own
-       phases (``converter_ss_cold`` in ``signoff/pending``).
+       bench (10 fixed-seed samples a corner, rising edges) is not met: 63.7 ps at tt and 69.0 ps at
+       ff_cold at mean plus 3 sigma against 7 ps in the sign-off run of commit 8599ba6 (schematic),
+       with the line alone at 1.1 to 10.4 ps a sample, so the converters dominate. The converters do
+       not switch at ss_cold with the line's own phases (``converter_ss_cold`` in
+       ``signoff/pending``).
    * - DR-07
      - A loop deck sized by the logic's counters runs 30 to 80 minutes a corner.
      - serious

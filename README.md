@@ -28,9 +28,10 @@ Every transistor figure below comes from the schematic (xschem leaf cells with e
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The runs named are
-`signoff run signoff/murline.toml` on commit 5e812b2 (the sign-off run named below), and
+`signoff run signoff/murline.toml` on commits 5e812b2 and 8599ba6 (the sign-off runs named below,
+which gave the same figures for every bench but the spacing bench, mended between them), and
 `signoff sim signoff/murline.toml BENCH --corner C`, which composes its decks exactly as
-`signoff run` does. The whole sign-off run took about 32 minutes on 8 cores.
+`signoff run` does. The whole of `.ci/run` took about 31 minutes on 8 cores.
 
 ### Loop on transistors
 
@@ -133,12 +134,11 @@ The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the dete
 that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
 converters, guard inverters, sampler and serializer flops in place. It prints the worst adjacent
 spacing error over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at
-the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples (`signoff sim ... spacing
---corner C --samples 10`, schematic, before the merge with the new dl_vi and replica) it gave 26.4 ps
-at tt and 28.2 ps at ff_cold against 7 ps (mean plus 3 sigma), with the line alone at 7.4 and
-5.7 ps, 39 to 122 s of CPU a sample. The converters dominate, and at ss_cold they do not switch
-with the line's phases (`converter_ss_cold` in `signoff/pending`). In the sign-off run of commit
-5e812b2 every sample stopped on a merge slip in the bench, mended in the next commit.
+the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner in the sign-off
+run of commit 8599ba6 (schematic) it gave 63.7 ps at tt and 69.0 ps at ff_cold against 7 ps (mean
+plus 3 sigma; 7.1 to 56.2 ps and 4.0 to 61.1 ps a sample), with the line alone at 1.1 to 10.4 ps a
+sample. The converters dominate, 5 of 10 samples ran at ss_hot, and at ss_cold the converters do
+not switch with the line's phases (`converter_ss_cold` in `signoff/pending`).
 
 ### Logic
 

@@ -25,3 +25,12 @@ the line's crossings carried that error. On the rising edges the line alone give
 5.7 ps at ff_cold (mean plus 3 sigma of line_mismatch_ps), while the converter outputs give 26.4
 and 28.2 ps. The converters therefore set the row. The cause and the converter variants studied
 so far are in the note on converter mismatch at the line's own edges.
+
+## Sign-off run after the merge
+
+In the sign-off run of commit 8599ba6 (schematic, damped replica and dl_vi with rhigh) every tt
+and ff_cold sample ran. The worst pair came to 7.1 to 56.2 ps a sample at tt and 4.0 to 61.1 ps at
+ff_cold (63.7 and 69.0 ps at mean plus 3 sigma, own count from the printed figures), while the line
+alone gave 1.1 to 10.4 ps. Five ss_hot samples ran (24.2 to 33.6 ps); the others stopped on a
+converter output that did not reach the rails or on ngspice failing. No ss_cold sample ran,
+because the converters do not switch there. No design attempt at the row has been made yet.
