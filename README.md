@@ -29,7 +29,8 @@ loads, SPICE levels above them), and every model figure from the z-domain model 
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The runs named are
 `signoff run signoff/murline.toml` on commits 5e812b2 and 8599ba6 (the sign-off runs named below,
-which gave the same figures for every bench but the spacing bench, mended between them), and
+which gave the same figures, apart from CPU time, for every bench but the spacing bench, mended
+between them), and
 `signoff sim signoff/murline.toml BENCH --corner C`, which composes its decks exactly as
 `signoff run` does. The whole of `.ci/run` took about 31 minutes on 8 cores.
 
