@@ -183,7 +183,7 @@ def phase_figures(data, period):
     window = errors[-SETTLED_EDGES:]
     signed, magnitude = measure.static_phase_error(errors, len(errors) - SETTLED_EDGES)
     spread = float(np.max(window) - np.min(window))
-    return fb, errors, signed, magnitude, spread
+    return ref, fb, errors, signed, magnitude, spread
 
 
 def release_delay(data, start, vddl):
@@ -284,7 +284,7 @@ def main(argv=None):
              "i(vdd25)", "i(vdd12)"] + [f"v(ph_p{k})" for k in range(8)]
     try:
         data = measure.read_wrdata(folder / "loop.txt", names)
-        fb, errors, signed, magnitude, spread = phase_figures(data, period)
+        ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
         delay = release_delay(data, params["trelease"], vddl)
         start = fb[-SETTLED_EDGES]
         time = data["time"]
@@ -305,7 +305,6 @@ def main(argv=None):
         print("error: no feedback edge after the detector was enabled", file=sys.stderr)
         return 1
     start_error = errors[released[0]]
-    ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"], edge="rise")
 
     # report
     print(f"loop: error at release {start_error * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "

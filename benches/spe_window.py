@@ -4,7 +4,6 @@
 import argparse
 import csv
 import io
-import json
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import model as model_bench  # noqa: E402
 from model.loop import Params, ParamsError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,12 +71,9 @@ def measure_line(corner, out):
 
 def load_trims(path=TRIM_TABLE):
     try:
-        trims = json.loads(Path(path).read_text())["trims"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise WindowError(f"no trims in {path} ({error})") from None
-    if len(trims) != 8:
-        raise WindowError(f"{path} must hold eight trims")
-    return trims
+        return model_bench.load_trims(path)
+    except model_bench.BenchError as error:
+        raise WindowError(str(error)) from None
 
 
 def choose_points(params, trims):
