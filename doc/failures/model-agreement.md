@@ -74,3 +74,11 @@ The last column comes from `python3 benches/model.py --params` on the same run's
 with the committed trim table (trim 4 in every band). A trim table regenerated from these
 parameters (trims 7 6 6 6 5 5 5 5) gives 34.37 to 42.62 MHz at tt. The trim table and
 `model/params_tt.json` were not regenerated here.
+
+## The pfd deck at ss_hot after the enable change
+
+Once the pfd deck drove pfd_en through lvl_up, the model bench stopped at ss_hot with "no single UP
+and DN pulse in the cycle at 2220 ps" (`signoff sim signoff/murline.toml model --corner ss_hot`,
+schematic). The enable reaches the retime cell later at ss_hot, so the two cycles the deck measures,
+near the end of its 4 ns run, still had no pump pulses. The deck now runs 5 ns, which moves the
+measured cycles 1 ns later at every corner, and the bench ran at all four corners afterwards.
