@@ -41,7 +41,9 @@ module murline_search (
     assign below  = !vc_sync[1];
     assign above  = vc_sync[2];
     assign in_window = !below && !above;
-    assign decide = (state == WAIT) && (count == {1'b0, settle} + SYNC_LATENCY - 1);
+    // End the wait once the count reaches or passes SETTLE, so a write below the count already
+    // reached decides at once instead of waiting for the counter to wrap.
+    assign decide = (state == WAIT) && (count >= {1'b0, settle} + SYNC_LATENCY - 1);
 
     // A harmonic lies too slow; any other wrong pattern is a line too short.
     assign faster = below || (in_window && !pattern_ok && !pattern_harmonic);

@@ -219,6 +219,38 @@ async def settle_written_1(dut):
 
 
 @cocotb.test()
+async def settle_lowered_during_trial(dut):
+    """SETTLE lowered below the count already reached ends the wait at once (LL-13)"""
+    loop, _ = await lock_from_reset(dut, 2.0)
+    band = int(dut.band.value)
+
+    # start a search with a long wait, and let the first trial run 100 cycles into it
+    await loop.write(SETTLE, 200)
+    start = loop.cycle
+    await loop.write(CTRL, ENABLE | RESTART)
+    taken = await loop.wait_for(lambda loop: len(loop.trials(start)) > 0, 20)
+    assert taken is not None, "the restart released no trial"
+    released = loop.cycle
+    await loop.cycles(100)
+    assert loop.trials(start) == [4], f"bands tried {loop.trials(start)} before the wait ended"
+    assert int(dut.u_search.state.value) == 2, "the first trial is no longer waiting"
+
+    # lower SETTLE: the trial decides within a few cycles, not after the counter wraps
+    await loop.write(SETTLE, 3)
+    written = loop.cycle
+    taken = await loop.wait_for(lambda loop: int(loop.dut.u_search.state.value) != 2, 8)
+    assert taken is not None, f"the wait ran on past {loop.cycle - written} cycles after SETTLE 3"
+    dut._log.info("trial released at cycle %d decided %d cycles after SETTLE 3 was written",
+                  released, loop.cycle - written)
+
+    # the search goes on with SETTLE 3 and locks in the same band
+    taken = await loop.wait_for(lambda loop: int(loop.dut.lock.value) == 1, 400)
+    assert taken is not None, f"no lock after SETTLE was lowered, bands tried {loop.trials(start)}"
+    assert int(dut.band.value) == band, f"band {int(dut.band.value)} against {band} before"
+    await check_holds(loop, 32)
+
+
+@cocotb.test()
 async def trim_written_0(dut):
     """TRIM written as 0 in manual trim keeps the loop locked (DR-11)"""
     loop, _ = await lock_from_reset(dut, 2.0)

@@ -181,7 +181,7 @@ than searching. rst_n is asserted asynchronously and released on a clock edge.
 | 3 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 search_fail, 3 harmonic (write 1 to clear), 4 busy |
 | 4 to 11 | TRIM_TABLE | 3:0 trim of bands 0 to 7, reset values from `rtl/trim_table.svh` |
 | 12 | LOCK_COUNT | reset 16; a write below 1 stores 1 |
-| 13 | SETTLE | reset 4; a write below 3 stores 3 |
+| 13 | SETTLE | reset 4; a write below 3 stores 3. A band being tried uses the value in force at each cycle, so a write below the count already reached ends its wait at the next cycle |
 
 The `logic` bench runs 20 cocotb cases that close the RTL around the model (`tb/`), a band search
 that can't succeed among them, and an Icarus reset test. It prints `failures = 0` and
