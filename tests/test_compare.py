@@ -1,0 +1,115 @@
+"""Settling comparison of the model against the transistor loop."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.compare import compare_sequences, fit_time_constant, settle_errors  # noqa: E402
+from model.loop import Params  # noqa: E402
+
+PERIOD_PS = 500.0
+
+
+def decay(first, ratio, cycles=80, final=0.0):
+    """Errors that start at first and approach final by ratio each cycle."""
+    return final + (first - final) * ratio ** np.arange(cycles)
+
+
+# Time constant
+
+def test_time_constant_of_a_geometric_decay():
+    assert fit_time_constant(decay(-50.0, 0.8)) == pytest.approx(-1 / math.log(0.8), rel=1e-3)
+
+
+def test_time_constant_ignores_the_final_error():
+    errors = decay(-40.0, 0.7, final=3.0)
+    assert fit_time_constant(errors) == pytest.approx(-1 / math.log(0.7), rel=1e-3)
+
+
+def test_time_constant_doubles_with_a_loop_twice_as_slow():
+    fast = fit_time_constant(decay(-50.0, 0.8))
+    slow = fit_time_constant(decay(-50.0, math.sqrt(0.8), cycles=160))
+    assert slow / fast == pytest.approx(2.0, rel=0.01)
+
+
+def test_time_constant_rejects_bad_records():
+    with pytest.raises(ValueError):
+        fit_time_constant([-30.0, -20.0, -10.0])
+    with pytest.raises(ValueError):
+        fit_time_constant(np.full(40, np.nan))
+    with pytest.raises(ValueError):
+        fit_time_constant(np.full(40, -2.0))
+    with pytest.raises(ValueError):
+        fit_time_constant(decay(-50.0, 0.9999, cycles=40, final=0.0) + np.linspace(0, 40, 40))
+
+
+# Three errors
+
+def test_a_sequence_against_itself_has_no_error():
+    errors = decay(-30.0, 0.85, final=-2.0)
+    result = compare_sequences(errors, errors, PERIOD_PS)
+    assert result["settle_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["tau_transistor_ns"] == pytest.approx(-PERIOD_PS / math.log(0.85) * 1e-3,
+                                                        rel=1e-3)
+
+
+def test_a_model_twice_as_slow():
+    transistor = decay(-30.0, 0.8)
+    model = decay(-30.0, math.sqrt(0.8), cycles=160)
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    assert result["tau_pct"] == pytest.approx(100.0, rel=0.02)
+    assert result["count_pct"] == pytest.approx(100.0, rel=0.1)
+    assert result["tau_model_ns"] / result["tau_transistor_ns"] == pytest.approx(2.0, rel=0.01)
+    assert result["settle_error_pct"] == max(result["count_pct"], result["tau_pct"],
+                                             result["sequence_pct"])
+
+
+def test_the_transistor_loop_twice_as_slow():
+    transistor = decay(-30.0, math.sqrt(0.8), cycles=160)
+    model = decay(-30.0, 0.8, cycles=160)
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    assert result["tau_pct"] == pytest.approx(50.0, rel=0.02)
+    assert result["settle_error_pct"] == max(result["count_pct"], result["tau_pct"],
+                                             result["sequence_pct"])
+
+
+def test_a_static_offset_shows_in_the_sequence_alone():
+    transistor = decay(-30.0, 0.8, final=-3.0)
+    model = decay(-30.0, 0.8, final=0.0)
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    assert result["count_pct"] < 1.0 and result["tau_pct"] < 1.0
+    assert result["sequence_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert result["settle_error_pct"] == result["sequence_pct"]
+
+
+def test_a_model_of_the_wrong_sign():
+    transistor = decay(-30.0, 0.8)
+    result = compare_sequences(transistor, -transistor, PERIOD_PS)
+    assert result["sequence_pct"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_compare_rejects_garbled_model_records():
+    transistor = decay(-30.0, 0.8)
+    with pytest.raises(ValueError):
+        compare_sequences(transistor, transistor[:20], PERIOD_PS)
+    with pytest.raises(ValueError):
+        compare_sequences(transistor, np.where(np.arange(80) == 5, np.nan, transistor), PERIOD_PS)
+    with pytest.raises(ValueError):
+        compare_sequences(transistor, transistor, 0.0)
+    with pytest.raises(ValueError):
+        compare_sequences(np.full(80, -0.5), transistor, PERIOD_PS)
+
+
+# Against the model
+
+def test_settle_errors_of_the_model_against_itself():
+    from model.compare import model_errors
+    params = Params.nominal()
+    errors = model_errors(params, 3, 7, 2.0, -30.0, 60)
+    result = settle_errors(errors, params, 3, 7, 2.0)
+    print(f"model against itself: {result}")
+    assert result["settle_error_pct"] < 3.0
