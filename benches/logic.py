@@ -2,6 +2,7 @@
 """Logic bench: cocotb cases around the model, and the Icarus reset test."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,12 @@ def reset_test(folder):
     return read_unknown_outputs(result.stdout)
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
 
@@ -57,6 +64,7 @@ def main():
 
     print(f"failures = {failures}", flush=True)
     print(f"unknown_outputs = {unknown}", flush=True)
+    print(f"cpu_s = {cpu_seconds():.0f}", flush=True)
     return 0
 
 
