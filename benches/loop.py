@@ -1,9 +1,11 @@
 """Whole-loop bench."""
 
 import argparse
+import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,10 +38,21 @@ START_ERROR_PS = -30.0
 START_NODES = ("x1.vctrl", "x1.xcp.xcloop.1", "x1.xcp.dump", "x1.xcp.xcore.xcd.1")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
-# other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window.
+# other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window. The figures
+# are read only once the error moves less than SETTLED_CHANGE_PS over those edges.
 SETTLED_EDGES = 10
 LOCK_SPREAD_PS = 2.0
 LOCK_ERROR_PS = 10.0
+SETTLED_CHANGE_PS = 0.1
+
+# The run acquires at 50 steps a cycle and reads its last cycles at 200 steps a cycle, in a
+# second segment started from the first one's state. The operating point at the handover kicks
+# the error by about 1 ps, and the loop takes several nanoseconds to recover, so the read window
+# starts READ_GUARD_CYCLES into the second segment.
+ACQUIRE_STEP = 10e-12
+READ_STEP = 2.5e-12
+READ_CYCLES = 36
+READ_GUARD_CYCLES = 26
 
 
 def top_level(standins, folder):
@@ -78,11 +91,19 @@ def netlists(cells, standins, folder):
 
 
 WARM_UP = 300e-9
-WARM_STEPS = (70e-12, 40e-12)
-WARM_CLOCK = 5e-9
-WARM_FLOAT = 2e-9
+WARM_STEPS = (250e-12, 70e-12, 40e-12)
+WARM_CLOCK = 6e-9
+WARM_FLOAT = 4e-9
 WARM_DRIFT = 2e-3
+THERMAL_SPAN = 3e-9
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(Error|.*simulation interrupted|.*no simulations run|.*measure .* failed)",
+                     re.IGNORECASE | re.MULTILINE)
+PAUSE = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
+NPN = re.compile(r"^(x\S+)\s.*\snpn13g2(\s|$)", re.IGNORECASE)
+NX = re.compile(r"\snx\s*=\s*(\S+)", re.IGNORECASE)
+SAVED = ["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
+         "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)] + ["i(vdd25)", "i(vdd12)"]
 
 
 def loop_deck(standins):
@@ -102,41 +123,169 @@ def clock_lead(period):
     return max(1, round(WARM_CLOCK / period)) * period
 
 
-def warm_up(header, files, folder, params, deck):
-    """Power the deck up from zero, and return its state as initial conditions.
+def run_deck(deck, header, files, folder, params, log_name, pauses=0):
+    """Run a deck as spicerun.run does, allowing exactly `pauses` stops of its control block."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spicerun.spiceinit())
+    text = spicerun.compose(deck, header, files, params)
+    run = folder / (Path(deck).stem + ".sp")
+    run.write_text(text)
+    with open(folder / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    output = (folder / log_name).read_text()
+    if log_failed(output, result.returncode, pauses):
+        raise spicerun.RunError(f"ngspice failed on {run}; see {folder / log_name}")
+    return output
 
-    The input clock starts a whole number of its periods before the end, so the detector's retiming
-    flop has cleared and the source stands at the phase that the real run starts from. The preset
-    lets go of vctrl shortly before the end, so the real run starts with its switch off.
+
+def log_failed(output, returncode, pauses=0):
+    """True when an ngspice log shows a failure, or other than exactly `pauses` stops."""
+    stops = output.count("pause requested")
+    cleared, found = PAUSE.subn("", output, count=pauses)
+    return bool(returncode != 0 or stops != pauses or found != pauses or FAILURE.search(cleared))
+
+
+def read_state(path):
+    """Node voltages of a wrnodev file, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.RunError(f"ngspice wrote no node voltages to {path}")
+    state = {}
+    for line in path.read_text().splitlines():
+        match = NODE.match(line)
+        if match:
+            try:
+                state[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise spicerun.RunError(f"{path}: unreadable value in {line!r}") from None
+    if not state:
+        raise spicerun.RunError(f"{path} holds no node voltages")
+    return state
+
+
+def npn_sizes(files):
+    """nx of every npn13G2 instance name in the netlists, 1 where none is given.
+
+    A name used with two sizes fails, because the thermal nodes carry only the instance name.
     """
+    sizes = {}
+    for path in files:
+        logical = []
+        for line in Path(path).read_text().splitlines():
+            if line.startswith("+") and logical:
+                logical[-1] += " " + line[1:].strip()
+            else:
+                logical.append(line)
+        for line in logical:
+            match = NPN.match(line.strip())
+            if match:
+                name = match.group(1).lower()
+                size = NX.search(line)
+                try:
+                    nx = int(size.group(1)) if size else 1
+                except ValueError:
+                    raise ValueError(f"npn13G2 instance {name} has an unreadable nx") from None
+                if sizes.setdefault(name, nx) != nx:
+                    raise ValueError(f"npn13G2 instance name {name} is used with nx {sizes[name]} "
+                                     f"and {nx}")
+    return sizes
+
+
+def thermal_tau(nx):
+    """rth times cth of one npn13G2 (sg13g2_hbt_mod.lib), in seconds."""
+    if nx < 1:
+        raise ValueError(f"npn13G2 needs nx of at least 1, got {nx}")
+    return 1.60e-12 * (nx * 0.25) ** 0.95 * 3.26e3 * (4 / nx) ** 0.9
+
+
+def settled_temperatures(first, last, span, sizes):
+    """Thermal node of every npn, extrapolated to the end of its approach to the switching state.
+
+    first and last are node voltages span seconds apart while the clock runs. Each thermal node
+    is a single rth-cth pole fed by the device's mean power, so its final value follows from the
+    two samples and the pole alone.
+    """
+    if not span > 0:
+        raise ValueError(f"the two samples must be apart in time, got {span} s")
+    settled = {}
+    for name, value in last.items():
+        parts = name.split(".")
+        if len(parts) < 3 or parts[-1] != "t" or parts[-2] not in sizes:
+            continue
+        if name not in first:
+            raise ValueError(f"thermal node {name} is missing from the first sample")
+        decay = math.exp(-span / thermal_tau(sizes[parts[-2]]))
+        settled[name] = (value - decay * first[name]) / (1 - decay)
+    if not settled:
+        raise ValueError("no npn13G2 thermal node found in the node voltages")
+    return settled
+
+
+def held_nodes(deck):
     held = set()
     for line in deck.splitlines():
         words = line.lower().split()
         if words and words[0].startswith("v"):
             held.update(words[1:3])
+    return held
+
+
+def write_state(path, state, held, replace=None):
+    """Initial conditions of every node that no source drives, with replaced values."""
+    replace = replace or {}
+    lines = [f".ic v({name})={replace.get(name, value):.9g}" for name, value in state.items()
+             if name not in held]
+    if not lines:
+        raise spicerun.RunError(f"no node voltages to start from for {path}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
+def segment_control(deck, data_name, state_name=None):
+    """The deck with its control block writing data_name, and its final state if asked."""
     control = deck[deck.index(".control"):deck.index(".endc")]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+             f"wrdata {data_name} " + " ".join(SAVED)]
+    if state_name:
+        lines.append(f"wrnodev {state_name}")
+    return deck.replace(control, "\n".join(lines) + "\n")
+
+
+def warm_up(header, files, folder, params, deck):
+    """Power the deck up from zero, and return its state with the line thermally settled.
+
+    The input clock starts a whole number of its periods before the end, so the detector's retiming
+    flop has cleared and the source stands at the phase that the real run starts from. The preset
+    holds vctrl until the clock has run for a while, so the real run starts with its switch off.
+    """
+    held = held_nodes(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lead = params["lead"]
-    warm = dict(params, ramp=1, hold=1, tclock=WARM_UP - lead, tpreset=WARM_UP - WARM_FLOAT)
+    warm = dict(params, ramp=1, hold=1, enabled=0, tclock=WARM_UP - lead,
+                tpreset=WARM_UP - WARM_FLOAT, tstop=WARM_UP)
+    span = max(1, round(THERMAL_SPAN / (2 * params["tin"]))) * 2 * params["tin"]
+    sample = WARM_UP - span
+    control = deck[deck.index(".control"):deck.index(".endc")]
 
     # Use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
     # and the default reltol lets the first clock edges into div32 stall the run. An npn's
     # self-heating node can still turn NaN on a long step while the bias starts, so a warm-up that
     # stops on a time step too small is run once more with shorter steps.
     for attempt, step in enumerate(WARM_STEPS, start=1):
-        text = deck.replace(".tran {tstep} {tstop} 0 {tstep}",
-                            f".save v(x1.vbg) v(x1.vpre) v(x1.vctrl)\n"
-                            f".tran 5p {WARM_UP} 0 {step} uic")
+        text = deck.replace(".tran {tstep} {tstop} 0 {tstep}", f".tran 5p {WARM_UP} 0 {step} uic")
+        text = text.replace(".save ", ".save v(x1.vpre) ", 1)
         text = text.replace(".options method=trap", ".options method=gear reltol=1e-4")
-        text = text.replace(control, ".control\nset wr_singlescale\nset wr_vecnames\n"
-                                     "set numdgt=12\nrun\n"
-                                     "wrdata warm.txt v(x1.vbg) v(x1.vpre) v(x1.vctrl)\n"
-                                     "wrnodev warm.ic\n")
+        text = text.replace(control, "\n".join([
+            ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            f"stop when time = {sample:.6g}", "run", "wrnodev sample.ic", "resume",
+            "wrdata warm.txt v(x1.vbg) v(x1.vpre) v(x1.vctrl)", "wrnodev warm.ic"]) + "\n")
         path = folder / "warm.sp"
         path.write_text(text)
         try:
-            spicerun.run(path, header, files, folder, warm, log_name=f"warm{attempt}.log")
+            run_deck(path, header, files, folder, warm, f"warm{attempt}.log", pauses=1)
             break
         except spicerun.RunError:
             log = (folder / f"warm{attempt}.log").read_text()
@@ -155,20 +304,30 @@ def warm_up(header, files, folder, params, deck):
             raise spicerun.RunError(f"{name} still moved {abs(late[1] - late[0]) * 1e3:.1f} mV "
                                     f"in the last 20 ns of the warm-up; see {folder}")
 
-    # Start vctrl and the dump node away from lock, inner nodes of their cmim included, because
-    # a cmim keeps its charge on the node behind its 55 mohm terminal resistor. The rest of the
-    # control path follows in a nanosecond, before the detector is enabled.
-    lines = []
-    for line in (folder / "warm.ic").read_text().splitlines():
-        match = NODE.match(line)
-        if match and match.group(1).lower() not in held:
-            value = params["vstart"] if match.group(1).lower() in START_NODES else match.group(2)
-            lines.append(f".ic v({match.group(1)})={value}")
-    if not lines:
-        raise spicerun.RunError(f"the warm-up wrote no node voltages; see {folder}")
+    # Start the npn thermal nodes at their switching values, vctrl and the dump node away from
+    # lock, inner nodes of their cmim included, because a cmim keeps its charge on the node behind
+    # its 55 mohm terminal resistor. The rest of the control path follows in a nanosecond, before
+    # the detector is enabled.
+    state = read_state(folder / "warm.ic")
+    try:
+        settled = settled_temperatures(read_state(folder / "sample.ic"), state, span,
+                                       npn_sizes(files))
+    except ValueError as error:
+        raise spicerun.RunError(f"{error}; see {folder}") from None
+    replace = dict(settled)
+    replace.update({name: params["vstart"] for name in START_NODES})
     seeds = folder / "state.spice"
-    seeds.write_text("\n".join(lines) + "\n")
-    return seeds, len(lines), float(data["v(x1.vctrl)"][-1])
+    count = write_state(seeds, state, held, replace)
+    rise = max(settled[name] - state[name] for name in settled)
+    return seeds, count, float(data["v(x1.vctrl)"][-1]), len(settled), rise
+
+
+def joined(first, second, offset):
+    """Two segments' waveforms as one record, the second shifted by offset."""
+    later = second["time"] + offset
+    keep = later > first["time"][-1]
+    return {name: np.concatenate([first[name], (later if name == "time" else second[name])[keep]])
+            for name in first}
 
 
 def phase_figures(data, period):
@@ -186,12 +345,30 @@ def phase_figures(data, period):
     return ref, fb, errors, signed, magnitude, spread
 
 
+def error_change(errors, count=SETTLED_EDGES):
+    """Change of the error across its last count values, from their least-squares line."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < count or count < 3:
+        raise ValueError(f"need at least {max(count, 3)} phase errors, got {errors.size}")
+    window = errors[-count:]
+    if not np.all(np.isfinite(window)):
+        raise ValueError("the phase errors contain NaN or infinite values")
+    cycles = np.arange(count, dtype=float)
+    slope = np.polyfit(cycles, window, 1)[0]
+    return float(slope * (count - 1))
+
+
 def release_delay(data, start, vddl):
     """Eight-stage delay of the first edge after start, followed through ph1 to ph8."""
     time = data["time"]
     chain = [measure.crossings(time, data[f"v(ph_p{k % 8})"], vddl / 2, edge="rise")
              for k in range(1, 9)]
     return measure.chain_delay(chain, start) * 8 / 7
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
@@ -201,7 +378,8 @@ def main(argv=None):
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
-    parser.add_argument("--tstop", type=float, default=24e-9)
+    parser.add_argument("--tstop", type=float, default=38e-9,
+                        help="end of the acquisition segment; the read segment follows")
     parser.add_argument("--trelease", type=float, default=1.5e-9)
     parser.add_argument("--frequency-ghz", type=float, default=REFERENCE_HZ * 1e-9,
                         help="reference frequency, for runs away from the sign-off point")
@@ -234,9 +412,12 @@ def main(argv=None):
         preset["trim"] = args.trim
     frequency_hz = args.frequency_ghz * 1e9
     period = 1 / frequency_hz
+    acquire_stop = max(1, round(args.tstop / period)) * period
+    if not acquire_stop > args.trelease + 2 * SETTLED_EDGES * period:
+        parser.error("the acquisition segment must run well past the release")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
 
     # Measure the model's parameters at this corner for the preset band alone, because the
     # comparison and the start voltage use no other, and the model bench measures the full set
@@ -251,48 +432,77 @@ def main(argv=None):
     except (model_bench.BenchError, ParamsError, spicerun.RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    params = dict(preset, vstart=round(vstart, 4), trelease=args.trelease, tstop=args.tstop,
-                  tstep=2.5e-12, tpreset=0, tin=period / 2, lead=clock_lead(period))
-    middle = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop: the parameter decks took "
-          f"{middle.ru_utime + middle.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU",
-          flush=True)
+    params = dict(preset, vstart=round(vstart, 4), trelease=args.trelease, tstop=acquire_stop,
+                  tstep=ACQUIRE_STEP, tpreset=0, enabled=0, tin=period / 2,
+                  lead=clock_lead(period))
+    marks = [cpu_seconds()]
+    print(f"loop: the parameter decks took {marks[-1] - before:.0f} s of CPU", flush=True)
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
           f"vctrl from {params['vstart']:.3f} V, "
           f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
     files = netlists(args.cells, standins, folder)
+    deck = loop_deck(standins)
+    held = held_nodes(deck)
     try:
-        deck = loop_deck(standins)
-        seeds, count, vctrl_start = warm_up(args.header, files, folder / "warm", params, deck)
-        print(f"loop: warm-up gave the state of {count} nodes, vctrl {vctrl_start:.3f} V",
+        seeds, count, vctrl_start, thermal, rise = warm_up(args.header, files, folder / "warm",
+                                                           params, deck)
+        marks.append(cpu_seconds())
+        print(f"loop: warm-up gave the state of {count} nodes, vctrl {vctrl_start:.3f} V, "
+              f"{thermal} npn thermal nodes moved by up to {rise:+.3f} K to their switching "
+              f"values, {marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
+
+        # Acquire, then read the last cycles at the finer step from the acquisition's state,
+        # with the clock source's phase continuous and the detector enabled from the start
+        acquire = folder / "acquire"
+        acquire.mkdir(exist_ok=True)
+        (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
+        run_deck(acquire / "loop.sp", args.header, files + [seeds], acquire,
+                 dict(params, ramp=0, hold=0, tclock=0), "run.log")
+        marks.append(cpu_seconds())
+        print(f"loop: acquisition to {acquire_stop * 1e9:.1f} ns with "
+              f"{ACQUIRE_STEP * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
               flush=True)
-        (folder / "deck").mkdir(exist_ok=True)
-        (folder / "deck/loop.sp").write_text(deck)
-        spicerun.run(folder / "deck/loop.sp", args.header, files + [seeds], folder,
-                     dict(params, ramp=0, hold=0, tclock=0))
+        read = folder / "read"
+        read.mkdir(exist_ok=True)
+        write_state(read / "state.spice", read_state(acquire / "end.ic"), held)
+        (read / "loop.sp").write_text(segment_control(deck, "loop.txt"))
+        run_deck(read / "loop.sp", args.header, files + [read / "state.spice"], read,
+                 dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstep=READ_STEP,
+                      tstop=READ_CYCLES * period), "run.log")
+        marks.append(cpu_seconds())
+        print(f"loop: read segment of {READ_CYCLES} cycles with {READ_STEP * 1e12:g} ps steps "
+              f"took {marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
     except spicerun.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"loop: ngspice took {cpu:.0f} s of CPU", flush=True)
+    cpu = marks[-1] - before
 
     # measure
-    names = ["v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
-             "i(vdd25)", "i(vdd12)"] + [f"v(ph_p{k})" for k in range(8)]
     try:
-        data = measure.read_wrdata(folder / "loop.txt", names)
+        first = measure.read_wrdata(acquire / "loop.txt", SAVED)
+        second = measure.read_wrdata(read / "loop.txt", SAVED)
+        data = joined(first, second, acquire_stop)
         ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
-        delay = release_delay(data, params["trelease"], vddl)
         start = fb[-SETTLED_EDGES]
+        if start < acquire_stop + READ_GUARD_CYCLES * period:
+            raise ValueError(f"the last {SETTLED_EDGES} cycles reach back to {start * 1e9:.3f} ns, "
+                             f"before the read segment settles at "
+                             f"{(acquire_stop + READ_GUARD_CYCLES * period) * 1e9:.3f} ns")
+        change = error_change(errors)
+        delay = release_delay(data, params["trelease"], vddl)
         time = data["time"]
         window = time >= start
         phase = measure.crossings(time[window], data["v(ph_p0)"][window], vddl / 2, edge="rise")
         jitter = measure.ripple_jitter(phase, period)
         power = measure.average_power(time, [(-data["i(vdd25)"], vdd), (-data["i(vdd12)"], vddl)],
                                       start, time[-1])
+        released = np.flatnonzero(fb > params["trelease"])
+        if released.size == 0:
+            raise ValueError("no feedback edge after the detector was enabled")
+        approach = errors[released[0]:] * 1e12
+        tau = compare.fit_time_constant(approach) * period * 1e9
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -300,42 +510,50 @@ def main(argv=None):
     locked = (spread < LOCK_SPREAD_PS * 1e-12 and magnitude < LOCK_ERROR_PS * 1e-12
               and LOCK_WINDOW[0] < vctrl_end < LOCK_WINDOW[1])
     settle = measure.settled_index(errors, 1.0, SETTLED_EDGES)
-    released = np.flatnonzero(fb > params["trelease"])
-    if released.size == 0:
-        print("error: no feedback edge after the detector was enabled", file=sys.stderr)
-        return 1
     start_error = errors[released[0]]
 
     # report
     print(f"loop: error at release {start_error * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
-          f"spread of the last {SETTLED_EDGES} edges {spread * 1e12:.2f} ps", flush=True)
+          f"spread of the last {SETTLED_EDGES} edges {spread * 1e12:.2f} ps, dump node "
+          f"{(data['v(x1.xcp.dump)'][-1] - vctrl_end) * 1e3:+.1f} mV from vctrl", flush=True)
     print(f"locked = {int(locked)}")
     print(f"spe_ps = {magnitude * 1e12:.3f}")
     print(f"spe_signed_ps = {signed * 1e12:.3f}")
+    print(f"spe_change_ps = {change * 1e12:.3f}")
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_v = {vctrl_end:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
     print(f"release_delay_ps = {delay * 1e12:.1f}")
+    print(f"tau_transistor_ns = {tau:.2f}")
     if settle is not None:
         print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
 
     # compare the settling with the model's from the same first error
     try:
-        # The line has switched since the warm-up's clock started, and the model's reference
-        # edges are placed where the run's fall
-        schedule = {"release": params["trelease"] * 1e12, "switching": -params["lead"] * 1e12,
+        # The thermal nodes start at their switching values, so the model's line has switched
+        # since long before the release, and its reference edges are placed where the run's fall
+        schedule = {"release": params["trelease"] * 1e12, "switching": -WARM_UP * 1e12,
                     "ref_phase": float(ref[0]) * 1e12}
-        agreement = compare.settle_error_pct(errors[released[0]:] * 1e12, model, preset["band"],
-                                             preset["trim"], frequency_hz * 1e-9,
-                                             schedule=schedule)
-        print(f"settle_error_pct = {agreement:.1f}")
+        agreement = compare.settle_errors(approach, model, preset["band"], preset["trim"],
+                                          frequency_hz * 1e-9, schedule=schedule)
     except (ParamsError, ValueError) as error:
         # Print no "error:" line here, because signoff voids every figure of a run that prints
         # one, and a missing comparison must fail model_agreement alone.
         print(f"loop: no settling comparison with the model, so settle_error_pct is missing: "
               f"{error}", flush=True)
+    else:
+        print(f"settle_error_pct = {agreement['settle_error_pct']:.1f}")
+        print(f"settle_count_pct = {agreement['count_pct']:.1f}")
+        print(f"settle_tau_pct = {agreement['tau_pct']:.1f}")
+        print(f"settle_sequence_pct = {agreement['sequence_pct']:.1f}")
+        print(f"tau_model_ns = {agreement['tau_model_ns']:.2f}")
     print(f"cpu_s = {cpu:.0f}")
+    if abs(change) >= SETTLED_CHANGE_PS * 1e-12:
+        print(f"error: the phase error still moved {change * 1e12:+.3f} ps over the last "
+              f"{SETTLED_EDGES} cycles, at least {SETTLED_CHANGE_PS} ps, so the loop had not "
+              f"settled when its figures were read", file=sys.stderr)
+        return 1
     return 0
 
 

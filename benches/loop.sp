@@ -1,8 +1,8 @@
 murline whole loop at 2 GHz
 * The composer adds the corner header, the cells, the block levels and these parameters:
-* band, trim (codes), trelease (pfd enable on), tstop, tstep, and for the warm-up run ramp = 1
-* (supplies from zero), tclock (start of the input clock), hold = 1 (detector off throughout) and
-* tpreset (end of the preset, shortly before the state is taken).
+* band, trim (codes), trelease (pfd enable on), enabled = 1 (pfd enabled from the start), tstop,
+* tstep, and for the warm-up run ramp = 1 (supplies from zero), tclock (start of the input clock),
+* hold = 1 (detector off throughout) and tpreset (end of the preset, before the state is taken).
 
 .param wire=1
 
@@ -30,7 +30,7 @@ vtrim2 trim2 0 {vddl*(floor(trim/4)-2*floor(trim/8))}
 vtrim3 trim3 0 {vddl*floor(trim/8)}
 vfallback fallback 0 0
 vpreset preset 0 pwl(0 {vddl*hold} {max(tpreset,1p)} {vddl*hold} {max(tpreset,1p)+50p} 0)
-vpfd_en pfd_en 0 pwl(0 0 {trelease} 0 {trelease+50p} {vddl*(1-hold)})
+vpfd_en pfd_en 0 pwl(0 {vddl*enabled} {trelease} {vddl*enabled} {trelease+50p} {vddl*(1-hold)})
 
 * macro
 x1 ckin_p ckin_n ph_p0 ph_n0 ph_p1 ph_n1 ph_p2 ph_n2 ph_p3 ph_n3 ph_p4 ph_n4 ph_p5 ph_n5
@@ -73,8 +73,12 @@ xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 
 * Start away from lock. ngspice finds no operating point for the whole deck from scratch, so the
 * composer first powers it up from zero with vctrl preset and the clock started late, and adds that
-* settled state as initial conditions, with vctrl set to the corner's start voltage.
-.options method=trap klu
+* settled state as initial conditions, with vctrl set to the corner's start voltage. Skip the
+* direct Newton attempt (noopiter): from those initial conditions it fails after 100 iterations
+* of about 0.5 s each, and gmin stepping converges alone.
+.options method=trap klu noopiter
+.save v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(x1.xcp.dump)
++ v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7) i(vdd25) i(vdd12)
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

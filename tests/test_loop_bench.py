@@ -1,0 +1,159 @@
+"""Tests of the loop bench's own helpers."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loop, spicerun
+
+CASES = Path(__file__).resolve().parent / "cases" / "loop"
+NS = 1e-9
+PS = 1e-12
+PERIOD = 500 * PS
+
+
+# ngspice logs
+
+def test_log_with_its_one_pause_passes():
+    output = (CASES / "pause.log").read_text()
+    print("pause.log with one stop asked for")
+    assert not loop.log_failed(output, 0, pauses=1)
+
+
+def test_unexpected_or_missing_pause_fails():
+    assert loop.log_failed((CASES / "pause.log").read_text(), 0, pauses=0)
+    assert loop.log_failed((CASES / "plain.log").read_text(), 0, pauses=1)
+    assert not loop.log_failed((CASES / "plain.log").read_text(), 0, pauses=0)
+
+
+def test_stopped_run_or_exit_code_fails():
+    assert loop.log_failed((CASES / "stopped.log").read_text(), 0, pauses=1)
+    assert loop.log_failed((CASES / "plain.log").read_text(), 1, pauses=0)
+
+
+# Node voltages
+
+def test_read_state_keeps_every_node():
+    state = loop.read_state(CASES / "warm.ic")
+    assert len(state) == 6
+    assert state["x1.xline.xs3.c"] == pytest.approx(2.3387)
+
+
+@pytest.mark.parametrize("name", ["garbled.ic", "missing.ic", "../empty.txt"])
+def test_read_state_refuses_bad_files(name):
+    with pytest.raises(spicerun.RunError):
+        loop.read_state(CASES / name)
+
+
+def test_write_state_skips_held_nodes_and_replaces(tmp_path):
+    state = loop.read_state(CASES / "warm.ic")
+    count = loop.write_state(tmp_path / "state.spice", state, {"x1.xline.xs3.c"},
+                             {"x1.xbias.xcore.t": 1.5})
+    text = (tmp_path / "state.spice").read_text()
+    assert count == 5
+    assert "x1.xline.xs3.c)" not in text
+    assert ".ic v(x1.xbias.xcore.t)=1.5\n" in text
+    with pytest.raises(spicerun.RunError):
+        loop.write_state(tmp_path / "none.spice", {"a": 1.0}, {"a"})
+
+
+# Thermal nodes
+
+def test_npn_sizes_reads_every_instance():
+    assert loop.npn_sizes([CASES / "npn.spice"]) == {"xq1": 1, "xq2": 1, "xq9": 4}
+
+
+def test_npn_name_with_two_sizes_fails():
+    with pytest.raises(ValueError, match="xq9"):
+        loop.npn_sizes([CASES / "npn_conflict.spice"])
+
+
+def test_thermal_tau_of_the_kit_device():
+    assert loop.thermal_tau(1) == pytest.approx(4.867 * NS, rel=1e-3)
+    assert loop.thermal_tau(4) == pytest.approx(1.60e-12 * 3.26e3, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.thermal_tau(0)
+
+
+def test_settled_temperatures_reach_the_final_value():
+    first = loop.read_state(CASES / "sample.ic")
+    last = loop.read_state(CASES / "warm.ic")
+    settled = loop.settled_temperatures(first, last, 3 * NS, loop.npn_sizes([CASES / "npn.spice"]))
+    print(f"settled thermal nodes: {settled}")
+    assert set(settled) == {"x1.xline.xs3.xq1.t", "x1.xline.xs3.xq2.t", "x1.xbias.xcore.xq1.t"}
+    assert settled["x1.xline.xs3.xq1.t"] == pytest.approx(0.6, abs=1e-6)
+    assert settled["x1.xline.xs3.xq2.t"] == pytest.approx(0.6, abs=1e-6)
+    assert settled["x1.xbias.xcore.xq1.t"] == pytest.approx(0.044541, abs=1e-6)
+
+
+def test_settled_temperatures_catch_swapped_samples_and_a_wrong_span():
+    first = loop.read_state(CASES / "sample.ic")
+    last = loop.read_state(CASES / "warm.ic")
+    sizes = loop.npn_sizes([CASES / "npn.spice"])
+    swapped = loop.settled_temperatures(last, first, 3 * NS, sizes)
+    doubled = loop.settled_temperatures(first, last, 6 * NS, sizes)
+    assert abs(swapped["x1.xline.xs3.xq1.t"] - 0.6) > 0.1
+    assert abs(doubled["x1.xline.xs3.xq1.t"] - 0.6) > 0.02
+
+
+def test_settled_temperatures_refuse_missing_nodes():
+    last = loop.read_state(CASES / "warm.ic")
+    sizes = loop.npn_sizes([CASES / "npn.spice"])
+    with pytest.raises(ValueError, match="missing"):
+        loop.settled_temperatures({}, last, 3 * NS, sizes)
+    with pytest.raises(ValueError, match="no npn13G2"):
+        loop.settled_temperatures(last, last, 3 * NS, {"xr1": 1})
+    with pytest.raises(ValueError):
+        loop.settled_temperatures(last, last, 0.0, sizes)
+
+
+# Settling figures
+
+def test_error_change_of_a_ramp_in_both_directions():
+    rising = -3 * PS + 0.05 * PS * np.arange(30)
+    assert loop.error_change(rising) == pytest.approx(0.45 * PS, rel=1e-9)
+    assert loop.error_change(rising[::-1]) == pytest.approx(-0.45 * PS, rel=1e-9)
+
+
+def test_error_change_of_a_settled_loop_with_ripple():
+    ripple = 0.04 * PS * np.where(np.arange(40) % 2, 1.0, -1.0)
+    change = loop.error_change(-2 * PS + ripple)
+    print(f"change of a settled error with 0.08 ps of ripple: {change / PS:.4f} ps")
+    assert abs(change) < 0.1 * PS
+
+
+def test_error_change_refuses_short_or_garbled_errors():
+    with pytest.raises(ValueError):
+        loop.error_change(np.zeros(5))
+    errors = np.zeros(20)
+    errors[-3] = np.nan
+    with pytest.raises(ValueError):
+        loop.error_change(errors)
+
+
+# Segments
+
+def test_joined_segments_follow_in_time():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 0.5, 1.0]), "v(a)": np.array([2.0, 2.5, 3.0])}
+    data = loop.joined(first, second, 2.0)
+    assert list(data["time"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
+    assert list(data["v(a)"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
+
+
+def test_clock_lead_is_whole_periods():
+    lead = loop.clock_lead(PERIOD)
+    assert lead == pytest.approx(loop.WARM_CLOCK)
+    assert math.isclose(lead / PERIOD, round(lead / PERIOD))
+    assert loop.clock_lead(1 / 2.13e9) / (1 / 2.13e9) == pytest.approx(13)
+
+
+def test_segment_control_writes_data_and_state():
+    deck = loop.loop_deck([])
+    text = loop.segment_control(deck, "loop.txt", "end.ic")
+    control = text[text.index(".control"):text.index(".endc")]
+    assert "wrdata loop.txt " + " ".join(loop.SAVED) in control
+    assert "wrnodev end.ic" in control
+    assert "wrnodev" not in loop.segment_control(deck, "loop.txt")
