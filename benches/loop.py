@@ -48,9 +48,14 @@ SETTLED_CHANGE_PS = 0.1
 # The run acquires at 50 steps a cycle and reads its last cycles at 200 steps a cycle, in a
 # second segment started from the first one's state. The operating point at the handover kicks
 # the error by about 1 ps, and the loop takes several nanoseconds to recover, so the read window
-# starts READ_GUARD_CYCLES into the second segment.
+# starts READ_GUARD_CYCLES into the second segment. Where the pump amplifier recovers slowly
+# (ss_hot), the acquisition runs EXTEND_TIME more, up to EXTEND_MAX times, while its last ten
+# errors still move by EXTEND_CHANGE_PS or more.
 ACQUIRE_STEP = 10e-12
 READ_STEP = 2.5e-12
+EXTEND_TIME = 24e-9
+EXTEND_CHANGE_PS = 0.25
+EXTEND_MAX = 3
 READ_CYCLES = 36
 READ_GUARD_CYCLES = 26
 
@@ -318,7 +323,7 @@ def warm_up(header, files, folder, params, deck):
     replace.update({name: params["vstart"] for name in START_NODES})
     seeds = folder / "state.spice"
     count = write_state(seeds, state, held, replace)
-    rise = max(settled[name] - state[name] for name in settled)
+    rise = max((settled[name] - state[name] for name in settled), key=abs)
     return seeds, count, float(data["v(x1.vctrl)"][-1]), len(settled), rise
 
 
@@ -328,6 +333,27 @@ def joined(first, second, offset):
     keep = later > first["time"][-1]
     return {name: np.concatenate([first[name], (later if name == "time" else second[name])[keep]])
             for name in first}
+
+
+def joined_segments(segments):
+    """Waveforms of the segments (folder, length) as one record."""
+    data = measure.read_wrdata(Path(segments[0][0]) / "loop.txt", SAVED)
+    offset = segments[0][1]
+    for folder, length in segments[1:]:
+        data = joined(data, measure.read_wrdata(Path(folder) / "loop.txt", SAVED), offset)
+        offset += length
+    return data
+
+
+def acquired_change(segments, period):
+    """Change of the error over the last cycles of the acquisition so far."""
+    try:
+        data = joined_segments(segments)
+        ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"])
+        fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"])
+        return error_change(measure.phase_errors(ref, fb, period))
+    except ValueError as error:
+        raise spicerun.RunError(f"the acquisition's phase errors cannot be read: {error}") from None
 
 
 def phase_figures(data, period):
@@ -460,13 +486,33 @@ def main(argv=None):
         (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
         run_deck(acquire / "loop.sp", args.header, files + [seeds], acquire,
                  dict(params, ramp=0, hold=0, tclock=0), "run.log")
+        segments = [(acquire, acquire_stop)]
         marks.append(cpu_seconds())
         print(f"loop: acquisition to {acquire_stop * 1e9:.1f} ns with "
               f"{ACQUIRE_STEP * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
               flush=True)
+
+        # extend the acquisition while the error still moves fast
+        extend = max(1, round(EXTEND_TIME / period)) * period
+        for number in range(1, EXTEND_MAX + 1):
+            change = acquired_change(segments, period)
+            if abs(change) < EXTEND_CHANGE_PS * 1e-12:
+                break
+            previous = segments[-1][0]
+            more = folder / f"acquire{number}"
+            more.mkdir(exist_ok=True)
+            write_state(more / "state.spice", read_state(previous / "end.ic"), held)
+            (more / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
+            run_deck(more / "loop.sp", args.header, files + [more / "state.spice"], more,
+                     dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstop=extend), "run.log")
+            segments.append((more, extend))
+            marks.append(cpu_seconds())
+            print(f"loop: the error moved {change * 1e12:+.3f} ps over the last {SETTLED_EDGES} "
+                  f"cycles, so the acquisition ran {extend * 1e9:.1f} ns more, "
+                  f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
         read = folder / "read"
         read.mkdir(exist_ok=True)
-        write_state(read / "state.spice", read_state(acquire / "end.ic"), held)
+        write_state(read / "state.spice", read_state(segments[-1][0] / "end.ic"), held)
         (read / "loop.sp").write_text(segment_control(deck, "loop.txt"))
         run_deck(read / "loop.sp", args.header, files + [read / "state.spice"], read,
                  dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstep=READ_STEP,
@@ -481,9 +527,8 @@ def main(argv=None):
 
     # measure
     try:
-        first = measure.read_wrdata(acquire / "loop.txt", SAVED)
-        second = measure.read_wrdata(read / "loop.txt", SAVED)
-        data = joined(first, second, acquire_stop)
+        data = joined_segments(segments + [(read, READ_CYCLES * period)])
+        acquire_stop = sum(length for _, length in segments)
         ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
         start = fb[-SETTLED_EDGES]
         if start < acquire_stop + READ_GUARD_CYCLES * period:
