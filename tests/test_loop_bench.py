@@ -1,6 +1,8 @@
 """Tests of the loop bench's own helpers."""
 
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +159,33 @@ def test_segment_control_writes_data_and_state():
     assert "wrdata loop.txt " + " ".join(loop.SAVED) in control
     assert "wrnodev end.ic" in control
     assert "wrnodev" not in loop.segment_control(deck, "loop.txt")
+
+
+def test_segment_cases_match_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_segments.py"), str(tmp_path)], check=True,
+                   capture_output=True)
+    for name in ("segment1/loop.txt", "segment2/loop.txt"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+def test_acquired_change_of_a_rising_error():
+    change = loop.acquired_change([(CASES / "segment1", 24 * PERIOD)], PERIOD)
+    print(f"change over the last ten cycles of segment1: {change / PS:.4f} ps")
+    assert change == pytest.approx(0.45 * PS, rel=1e-3)
+
+
+def test_joined_segments_give_both_error_sequences():
+    data = loop.joined_segments([(CASES / "segment1", 24 * PERIOD),
+                                 (CASES / "segment2", 24 * PERIOD)])
+    _, fb, errors, signed, _, spread = loop.phase_figures(data, PERIOD)
+    assert fb.size == 48
+    assert errors[0] == pytest.approx(-3.2 * PS, abs=1e-4 * PS)
+    assert errors[23] == pytest.approx(-2.05 * PS, abs=1e-4 * PS)
+    assert signed == pytest.approx(-2.0 * PS, abs=1e-4 * PS)
+    assert spread == pytest.approx(0.0, abs=1e-4 * PS)
+    assert loop.error_change(errors) == pytest.approx(0.0, abs=1e-4 * PS)
+
+
+def test_acquired_change_of_a_missing_segment_fails(tmp_path):
+    with pytest.raises(spicerun.RunError):
+        loop.acquired_change([(tmp_path, 24 * PERIOD)], PERIOD)

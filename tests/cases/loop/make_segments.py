@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Two loop bench segments with a known phase error, written as the bench's wrdata files."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from benches.loop import SAVED  # noqa: E402
+
+PS = 1e-12
+PERIOD = 500 * PS
+RAMP = 20 * PS
+CYCLES = 24
+
+
+def square(times, edges, low, high):
+    """Clock rising at edges and falling half a period later, with linear ramps of RAMP."""
+    value = np.full(times.size, low)
+    for rise in edges:
+        for start, stop, fall in ((rise, rise + PERIOD / 2, False),):
+            up = np.clip((times - (start - RAMP / 2)) / RAMP, 0, 1)
+            down = np.clip((times - (stop - RAMP / 2)) / RAMP, 0, 1)
+            value = value + (high - low) * (up - down)
+    return value
+
+
+def segment(errors_ps, phase):
+    """Columns of one segment whose feedback edge k is late by errors_ps[k]."""
+    ref = phase + PERIOD * np.arange(CYCLES)
+    fb = ref + np.asarray(errors_ps) * PS
+    points = [np.arange(0, CYCLES * PERIOD + PS / 2, 50 * PS)]
+    for edges in (ref, fb):
+        for edge in np.concatenate([edges, edges + PERIOD / 2]):
+            points.append([edge - RAMP / 2, edge + RAMP / 2])
+    times = np.unique(np.rint(np.concatenate([np.ravel(p) for p in points]) / (0.01 * PS)))
+    times = times[(times >= 0) & (times <= CYCLES * PERIOD / (0.01 * PS))] * 0.01 * PS
+    tap0 = square(times, ref, -0.15, 0.15)
+    tap8 = square(times, fb, -0.15, 0.15)
+    phases = square(times, fb, 0.0, 1.2)
+    columns = {"v(x1.vbg)": 1.2, "v(x1.tap0_p)": 1.6 + tap0, "v(x1.tap0_n)": 1.6 - tap0,
+               "v(x1.tap8_p)": 1.6 + tap8, "v(x1.tap8_n)": 1.6 - tap8, "v(x1.vctrl)": 1.09,
+               "v(x1.xcp.dump)": 1.08, "i(vdd25)": -0.025, "i(vdd12)": -0.008}
+    for k in range(8):
+        columns[f"v(ph_p{k})"] = phases
+    return times, [np.broadcast_to(columns[name], times.shape) for name in SAVED]
+
+
+def write(path, times, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([times] + list(columns))
+    with open(path, "w") as out:
+        out.write(" ".join(["time"] + SAVED) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def main(argv=None):
+    folder = Path((argv or sys.argv[1:] or [Path(__file__).parent])[0])
+    # The first segment's error rises by 0.05 ps a cycle, the second's stays at -2 ps
+    rising = -3.2 + 0.05 * np.arange(CYCLES)
+    write(folder / "segment1/loop.txt", *segment(rising, 100 * PS))
+    write(folder / "segment2/loop.txt", *segment(np.full(CYCLES, -2.0), 100 * PS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
