@@ -311,8 +311,8 @@ def warm_up(header, files, folder, params, deck):
 
     # Start the npn thermal nodes at their switching values, vctrl and the dump node away from
     # lock, inner nodes of their cmim included, because a cmim keeps its charge on the node behind
-    # its 55 mohm terminal resistor. The rest of the control path follows in a nanosecond, before
-    # the detector is enabled.
+    # its 55 mohm terminal resistor. The rest of the control path follows within about 3 ns, so
+    # the error at release still carries part of the jump from vpre.
     state = read_state(folder / "warm.ic")
     try:
         settled = settled_temperatures(read_state(folder / "sample.ic"), state, span,
