@@ -35,19 +35,21 @@ The bench now runs the warm-up with a 250 ps limit first (70 ps and then 40 ps w
 on a time step too small), acquires with 10 ps steps and reads with 2.5 ps steps in a second
 segment, saves only the vectors that it reads, and skips the direct Newton attempt at each
 handover. At tt the 250 ps warm-up stops at 48 ns every time, so it costs about 30 s before the
-70 ps one. The settled start needs a longer
-run (see the note on the loop's settling), so the bench takes more CPU than before.
+70 ps one. The settled start needs a longer run (see the note "Loop bench: figures read on an
+error that was still moving"), so the bench takes more CPU than before.
 
 | Corner | Parameter decks (s) | Warm-up (s) | Acquisition (s) | Read (s) | cpu_s | Before |
 |---|---|---|---|---|---|---|
 | tt | 114 | 320 | 285 | 308 | 1027 | 805 |
-| ss_hot | | | | | | 965 |
+| ss_hot | 191 | 233 | 786 (38 ns and two extensions of 24 ns) | 345 | 1551 | 965 |
 | ss_cold | 176 | 166 | 340 | 341 | 1022 | 922 |
 | ff_cold | 135 | 202 | 361 | 350 | 1049 | 931 |
 
 The figures come from `signoff sim signoff/murline.toml loop --corner C` on the schematic, the
-"before" column from the sign-off run of commit 5e812b2 (tt from the profile above). The machine
-ran other benches alongside, so one run's CPU varies by 10 to 30% with the load.
+"before" column from the sign-off run of commit 5e812b2 (tt from the profile above). Other benches
+ran on the machine at the same time. The tt, ss_cold and ff_cold runs used the bench of commit
+3ad6034, which had no extension rule (their acquisitions ended with a ten-cycle change of 0.20,
+0.07 and 0.14 ps, so the rule would not have run), and the ss_hot run that of commit 2ba9955.
 
 The 400 s aim is out of reach with this loop. Near lock its error approaches its final value with
 a time constant of about 7 ns, and a change of the step limit or a handover moves the error by

@@ -71,18 +71,27 @@ schematic. The "before" figures are those of the sign-off run of commit 5e812b2.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | spe_ps, before | 3.11 | 4.69 | 0.70 | 3.59 |
-| spe_ps | 1.20 | SS_HOT_SPE | 0.08 | 3.74 |
-| spe_change_ps | 0.072 | SS_HOT_CHANGE | 0.006 | 0.070 |
+| spe_ps | 1.20 | 1.70 (not settled) | 0.08 | 3.74 |
+| spe_change_ps | 0.072 | 0.147 | 0.006 | 0.070 |
 | dj_pp_ps, before | 0.082 | 0.058 | 0.146 | 0.047 |
-| dj_pp_ps | 0.009 | SS_HOT_DJ | 0.005 | 0.009 |
-| power_mw | 72.58 | SS_HOT_POWER | 61.62 | 92.68 |
-| vctrl_v | 1.0759 | SS_HOT_VCTRL | 1.6392 | 1.3955 |
-| tau_transistor_ns | 4.55 | SS_HOT_TAU | 5.10 | 5.59 |
-| tau_model_ns | 5.14 | SS_HOT_TAUM | 4.37 | 5.59M |
+| dj_pp_ps | 0.009 | 0.004 | 0.005 | 0.009 |
+| power_mw | 72.58 | 60.70 | 61.62 | 92.68 |
+| vctrl_v | 1.0759 | 0.9773 | 1.6392 | 1.3955 |
+| tau_transistor_ns | 4.55 | 2.43 | 5.10 | 5.59 |
+| tau_model_ns | 5.14 | 4.76 | 4.37 | 5.59M |
 | settle_error_pct, before | 0.4 | 64.1 | 7.8 | 4.9 |
-| settle_error_pct (count, tau, sequence) | 24.4 (24.2, 13.0, 24.4) | SS_HOT_SETTLE | 24.5 (23.5, 14.3, 24.5) | 35.1 (35.1, 17.5, 20.9) |
+| settle_error_pct (count, tau, sequence) | 24.4 (24.2, 13.0, 24.4) | 95.8 (14.4, 95.8, 51.3) | 24.5 (23.5, 14.3, 24.5) | 35.1 (35.1, 17.5, 20.9) |
 
-Settled, the static phase error is smaller at every corner than the creeping figure that the old
-bench read, and the ripple jitter is an order of magnitude smaller, because the old window
-carried part of the creep. The settling comparison now takes the largest of three errors and sees
-no thermal drift in the model, so it misses its 20% at tt and ss_cold (model_agreement).
+Settled, the static phase error is smaller at tt and ss_cold than the creeping figure that the
+old bench read, and slightly larger at ff_cold. The ripple jitter is about a tenth of the old
+figure. The settling comparison now takes the largest of three errors and sees no thermal drift
+in the model, so it misses its 20% at tt, ss_cold and ff_cold (model_agreement).
+
+At ss_hot the loop does not settle within the bench's run. The dump node stood 324 mV above vctrl
+8 ns after release and came back within 10 mV only about 30 ns after release. From then on the
+error rose by about 0.09 ps/ns while vctrl fell by 0.45 mV/ns. The ten-cycle change was 0.41 ps
+at 38 ns, 0.37 ps at 62 ns and 0.22 ps at 86 ns with 10 ps steps, and 0.147 ps over the read
+window that ends at 104 ns, so the bench fails at ss_hot. The error there had crossed zero and
+read +1.70 ps. The pump amplifier's recovery at ss_hot (see the note "cp: dump amplifier
+recovered slowly after acquisition") needs work before the settled figures can be read at that
+corner.
