@@ -1,5 +1,6 @@
 """Tests of the line step measurements and the vcdl_step post script."""
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -167,6 +168,13 @@ def test_settle_garbled():
 
 # Post script parts
 
+def generator():
+    spec = importlib.util.spec_from_file_location("make_settle_cases", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 @pytest.mark.parametrize("order", [["130", "150"], ["150", "130"]])
 def test_worst_over_levels(order):
     levels = {
@@ -179,23 +187,126 @@ def test_worst_over_levels(order):
     assert worst == {"settle_up_ns": 1.2, "settle_down_ns": 1.1, "overshoot_pct": 30.0}
 
 
-def test_sweep_point_counts_lost_edge(tmp_path):
-    shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b0_v1.txt")
-    edges, swing = vcdl_step.sweep_point(tmp_path, "0", "1")
+@pytest.mark.parametrize("offset", [0.0, 2.5 * PS, 7.0 * PS])
+def test_refined_crossings_exponential_edge(offset):
+    # An RC edge of 50 ps from -0.2 V towards +0.2 V, sampled every 10 ps, crosses at tau ln 2
+    time = np.arange(0, 1 * NS, 10 * PS)
+    start = 300 * PS + offset
+    rising = np.where(time > start, 0.2 * (1 - 2 * np.exp(-(time - start) / (50 * PS))), -0.2)
+    expected = start + 50 * PS * np.log(2)
+    refined = vcdl_step.refined_crossings(time, rising, 0.0, "rise")
+    linear = measure.crossings(time, rising, 0.0, "rise")
+    assert refined == pytest.approx([expected], abs=0.01 * PS)
+    assert abs(linear[0] - expected) > 0.1 * PS
+    falling = vcdl_step.refined_crossings(time, 0.0, rising, "fall")
+    assert falling == pytest.approx([expected], abs=0.01 * PS)
+    with pytest.raises(ValueError, match="no rise edges"):
+        vcdl_step.refined_crossings(time, 0.0, rising, "rise")
+
+
+def test_refined_crossings_flat():
+    time = np.arange(0, 1 * NS, 10 * PS)
+    with pytest.raises(ValueError, match="no rise edges"):
+        vcdl_step.refined_crossings(time, np.zeros(time.size), 0.0, "rise")
+
+
+def test_step_times_known(synthetic_run):
+    path = synthetic_run / "step_v150.txt"
+    data = vcdl_step.read_step_run(path)
+    up, down = vcdl_step.step_times(path, data, 1.5)
+    assert up == pytest.approx(5 * NS, abs=0.001 * PS)
+    assert down == pytest.approx(11 * NS, abs=0.001 * PS)
+
+
+def test_step_times_wrong_level(synthetic_run):
+    path = synthetic_run / "step_v150.txt"
+    data = vcdl_step.read_step_run(path)
+    with pytest.raises(ValueError, match="vctrl leaves 1.3 to 1.32 V"):
+        vcdl_step.step_times(path, data, 1.3)
+
+
+def test_step_times_without_step(synthetic_run):
+    path = synthetic_run / "ref_v130.txt"
+    data = vcdl_step.read_step_run(path)
+    with pytest.raises(ValueError, match="does not step once up from 1.3 V"):
+        vcdl_step.step_times(path, data, 1.3)
+
+
+def count_case(name, period=1 / 2.2e9):
+    data = measure.read_wrdata(SETTLE / name, ["v(tap8_p)", "v(tap8_n)"])
+    swing = data["v(tap8_p)"] - data["v(tap8_n)"]
+    crossings = vcdl_step.upward_crossings(data["time"], swing)
+    return vcdl_step.count_edges(data["time"], swing, crossings, 14 * NS + 10 * period, period)
+
+
+def test_count_edges_lost_edge():
+    edges, swing = count_case("sweep_lost.txt")
     assert edges == 7
     assert swing == pytest.approx(0.2)
 
 
-def test_sweep_point_crossing_at_both_ends(tmp_path):
-    shutil.copy(SETTLE / "sweep_boundary.txt", tmp_path / "sweep_b0_v2.txt")
-    edges, _ = vcdl_step.sweep_point(tmp_path, "0", "2")
+def test_count_edges_crossing_at_both_ends():
+    edges, _ = count_case("sweep_boundary.txt")
     assert edges == 8
 
 
-def test_sweep_point_wrong_length(tmp_path):
-    shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b7_v1.txt")
-    with pytest.raises(ValueError, match="ends at 18.545 ns, expected 20.250 ns"):
-        vcdl_step.sweep_point(tmp_path, "7", "1")
+def test_count_edges_no_samples():
+    with pytest.raises(ValueError, match="no samples over the counted periods"):
+        count_case("sweep_lost.txt", period=1e-15)
+
+
+def test_sweep_points_known(synthetic_run):
+    points = vcdl_step.sweep_points(synthetic_run, "7")
+    assert list(points) == vcdl_step.SWEEP
+    assert points["0.25"][0] == 7
+    assert all(edges == 8 for level, (edges, _) in points.items() if level != "0.25")
+    points = vcdl_step.sweep_points(synthetic_run, "0")
+    assert points["0"] == (0, pytest.approx(0.05))
+    assert points["2.5"] == (8, pytest.approx(0.2))
+
+
+def test_sweep_points_short_level(tmp_path):
+    generator().sweep_run(tmp_path, "7", 1 / 1.6e9, {}, hold=10)
+    with pytest.raises(ValueError, match="holds 2.25 V for 6.250 ns, under 7.494 ns"):
+        vcdl_step.sweep_points(tmp_path, "7")
+
+
+def test_sweep_points_levels_out_of_order(tmp_path, monkeypatch):
+    generator().sweep_run(tmp_path, "0", 1 / 2.2e9, {})
+    monkeypatch.setattr(vcdl_step, "SWEEP", ["2.5", "2", "2.25"])
+    with pytest.raises(ValueError, match="does not hold 2.25 V after"):
+        vcdl_step.sweep_points(tmp_path, "0")
+
+
+def test_sweep_points_level_left_out(tmp_path, monkeypatch):
+    generator().sweep_run(tmp_path, "0", 1 / 2.2e9, {})
+    monkeypatch.setattr(vcdl_step, "SWEEP", vcdl_step.SWEEP[:-1])
+    with pytest.raises(ValueError, match="vctrl moves after its last level"):
+        vcdl_step.sweep_points(tmp_path, "0")
+
+
+def test_sweep_points_wrong_record(tmp_path):
+    shutil.copy(SETTLE / "sweep_lost.txt", tmp_path / "sweep_b0.txt")
+    with pytest.raises(ValueError, match="no column v\\(vctrl\\)"):
+        vcdl_step.sweep_points(tmp_path, "0")
+
+
+@pytest.mark.parametrize("times", [(12.5, 61.75), (61.75, 12.5)])
+def test_cpu_seconds(tmp_path, times):
+    (tmp_path / "run.log").write_text("".join(f"Total analysis time (seconds) = {value}\n"
+                                              for value in times))
+    assert vcdl_step.cpu_seconds(tmp_path) == 61.75
+
+
+def test_cpu_seconds_missing(tmp_path):
+    with pytest.raises(ValueError, match="run.log does not exist"):
+        vcdl_step.cpu_seconds(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) =\n")
+    with pytest.raises(ValueError, match="reports no analysis time"):
+        vcdl_step.cpu_seconds(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1.2.3\n")
+    with pytest.raises(ValueError, match="unreadable analysis time"):
+        vcdl_step.cpu_seconds(tmp_path)
 
 
 # Post script on whole runs
@@ -204,9 +315,10 @@ def test_step_under_half_picosecond(monkeypatch):
     stamps = np.arange(2, 20, 0.25) * NS
     values = np.where((stamps > 8.5 * NS) & (stamps < 14.5 * NS), -0.3 * PS, 0.0)
 
-    def difference(step_path, reference_path):
+    def difference(step_path, reference_path, level):
         delays = np.full(stamps.size, 480 * PS)
-        return {"rise": (stamps, values, delays), "fall": (stamps + 0.1 * NS, values, delays)}
+        series = {"rise": (stamps, values, delays), "fall": (stamps + 0.1 * NS, values, delays)}
+        return series, (8 * NS, 14 * NS, 20 * NS)
 
     monkeypatch.setattr(vcdl_step, "difference", difference)
     with pytest.raises(ValueError, match="vctrl 1.3 V, step up, rise edges: the delay changes -0.300 ps"):
@@ -227,7 +339,8 @@ def test_post_synthetic_run(synthetic_run):
     assert figures["settle_down_ns"] == figures["settle_down_v150_ns"]
     assert figures["overshoot_pct"] < 1
     assert figures["lost_edges"] == 9
-    assert figures["tap8_min_swing_mv"] == pytest.approx(-50)
+    assert figures["tap8_min_swing_mv"] == pytest.approx(50)
+    assert figures["cpu_s"] == 62
 
 
 def test_post_without_folder():
@@ -251,23 +364,32 @@ def test_post_missing_file(synthetic_run, tmp_path):
     assert "lost_edges" in figures
 
 
-def test_post_garbled_file(synthetic_run, tmp_path):
+def test_post_missing_log(synthetic_run, tmp_path):
     shutil.copytree(synthetic_run, tmp_path, dirs_exist_ok=True)
-    shutil.copy(CASES / "garbled_row.txt", tmp_path / "sweep_b7_v1.txt")
+    (tmp_path / "run.log").unlink()
     result, figures = post(tmp_path)
     assert result.returncode != 0
-    assert "sweep_b7_v1.txt" in result.stderr
+    assert "run.log does not exist" in result.stderr
+    assert "cpu_s" not in figures
+    assert "lost_edges" in figures
+
+
+def test_post_garbled_file(synthetic_run, tmp_path):
+    shutil.copytree(synthetic_run, tmp_path, dirs_exist_ok=True)
+    shutil.copy(CASES / "garbled_row.txt", tmp_path / "sweep_b7.txt")
+    result, figures = post(tmp_path)
+    assert result.returncode != 0
+    assert "sweep_b7.txt" in result.stderr
     assert "lost_edges" not in figures
     assert "tap8_min_swing_mv" not in figures
 
 
-def test_post_small_change(synthetic_run, tmp_path):
-    shutil.copytree(synthetic_run, tmp_path, dirs_exist_ok=True)
-    shutil.copy(tmp_path / "ref_v130.txt", tmp_path / "step_v130.txt")
-    result, figures = post(tmp_path)
-    assert result.returncode != 0
-    assert "vctrl 1.3 V, step up, rise edges: the step at 8.000 ns changes nothing" in result.stderr
-    assert "change_up_v130_ps" not in figures
+def test_post_small_change(tmp_path):
+    cases = generator()
+    cases.step_runs(tmp_path, "130", 1.3, 0.0, 0.4 * NS)
+    with pytest.raises(ValueError, match="vctrl 1.3 V, step up, rise edges: the step at 5.000 ns "
+                                         "changes nothing"):
+        vcdl_step.step_figures(tmp_path, "130")
 
 
 def test_post_swapped_runs(synthetic_run, tmp_path):
@@ -275,5 +397,12 @@ def test_post_swapped_runs(synthetic_run, tmp_path):
     shutil.copy(synthetic_run / "ref_v130.txt", tmp_path / "step_v130.txt")
     shutil.copy(synthetic_run / "step_v130.txt", tmp_path / "ref_v130.txt")
     result, figures = post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["change_up_v130_ps"] == pytest.approx(3.0, abs=0.01)
+    assert result.returncode != 0
+    assert "step_v130.txt: vctrl does not step once up from 1.3 V" in result.stderr
+    assert "change_up_v130_ps" not in figures
+
+
+def test_post_reference_with_step(tmp_path):
+    generator().step_runs(tmp_path, "150", 1.5, -2 * PS, 0.8 * NS, reference_step=0.02)
+    with pytest.raises(ValueError, match="ref_v150.txt: vctrl moves 20.0 mV from 1.5 V"):
+        vcdl_step.step_figures(tmp_path, "150")

@@ -27,9 +27,9 @@ Vsense sense 0 0
 Fib vdd25 ibias Vsense 1
 Vicp icp_ref 0 1.5
 
-* vctrl as a level plus a 20 mV pulse with 20 ps edges, up at 8 ns and down at 14 ns
+* vctrl as a level plus a 20 mV pulse with 20 ps edges, up at 4.5 ns and down at 9.5 ns
 Vctl vlev 0 1.3
-Vstp vctrl vlev pwl(0 0 8n 0 8.02n 20m 14n 20m 14.02n 0)
+Vstp vctrl vlev pwl(0 0 4.5n 0 4.52n 20m 9.5n 20m 9.52n 0)
 
 * band bits as 0 or 1, scaled to the rail
 Vs0 s0 0 1
@@ -39,9 +39,12 @@ Eb0 band_h0 0 s0 0 {vdd}
 Eb1 band_h1 0 s1 0 {vdd}
 Eb2 band_h2 0 s2 0 {vdd}
 
-* clock at L0 levels, 25 ps edges, through 50 ohm
-Vclkp clkp 0 pulse(-0.3 0 0 25p 25p 225p 500p)
-Vclkn clkn 0 pulse(0 -0.3 0 25p 25p 225p 500p)
+* clock at L0 levels through 50 ohm, with tanh edges of 20 ps from 10% to 90% that cross at
+* 12.5 ps and a half period later. The edges are shaped from a sine rather than taken from a pulse
+* source, whose four breakpoints a period each cost the run several short steps.
+Vsin csin 0 sin(0 8.742 2g 0 0 -9)
+Bclkp clkp 0 v = 0.15 * tanh(v(csin)) - 0.15
+Bclkn clkn 0 v = -0.15 * tanh(v(csin)) - 0.15
 Esp sp vdd25 clkp 0 1
 Esn sn vdd25 clkn 0 1
 Rsp sp in_p 50
@@ -75,7 +78,12 @@ Xpr8n tap8_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 
 * The step and reference runs must share the method, the step limit and the breakpoints, because
 * the delay drifts for 10 ns after the start and only cancels when they take the same time steps.
-.options method=trap
+* KLU gives the same waveforms as the default solver in about 25% less CPU time.
+.options method=trap klu
+
+* keep only the probed nodes, which saves about 3% of the CPU time
+.save v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
++ v(vctrl)
 
 * Every run starts from the operating point at vctrl = 1.3 V and moves vctrl to its level in the
 * first 0.5 ns, because from the nodeset ngspice finds no operating point at some other levels
@@ -85,51 +93,71 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 
-* step and reference runs in band 3 at 2 GHz
+* step and reference runs in band 3 at 2 GHz. The post script leaves out the edges stamped before
+* 2 ns, because at ss_cold the first three edges into the static line are swallowed, and needs four
+* edges before the up step. The steps are 5 ns apart, because at ss_hot 4 ns would take the final
+* level from edges that are still settling and give 2.12 ns where 6 ns give 2.38 ns. Each run takes
+* 50 steps a period, and the post script finds the crossings on a cubic through four samples.
 foreach tag 130 150
   let offset = $tag / 100 - 1.3
   let top = offset + 0.02
   echo "step: band 3, vctrl 1.3 V + $&offset V"
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset 8n $&offset 8.02n $&top 14n $&top 14.02n $&offset ]
-  tran 2.5p 20n 0 2.5p
-  wrdata step_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
+  alter @vstp[pwl] = [ 0 0 0.5n $&offset 4.5n $&offset 4.52n $&top 9.5n $&top 9.52n $&offset ]
+  tran 10p 14.5n 0 10p
+  rusage time tranpoints traniter
+  wrdata step_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n) v(vctrl)
   destroy all
   echo "reference: band 3, vctrl 1.3 V + $&offset V"
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset 8n $&offset 8.02n $&offset 14n $&offset 14.02n $&offset ]
-  tran 2.5p 20n 0 2.5p
-  wrdata ref_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
+  alter @vstp[pwl] = [ 0 0 0.5n $&offset 4.5n $&offset 4.52n $&offset 9.5n $&offset 9.52n $&offset ]
+  tran 10p 14.5n 0 10p
+  rusage time tranpoints traniter
+  wrdata ref_v{$tag}.txt v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n) v(vctrl)
   destroy all
 end
 
-* edge sweep in band 0 at 2.2 GHz. The clock is held for 10 ns while the bias settles, and runs for
-* 4 ns before the ten recorded periods, because the first edges through the line can take over two
-* periods and swing short. The sweep only counts edges, so its step limit is 50 steps a period.
-alter vs0 dc = 0
-alter vs1 dc = 0
-alter vs2 dc = 0
-alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 202.273p 454.545p ]
-alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 202.273p 454.545p ]
-foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
-  echo "sweep: band 0, vctrl $vc V"
-  let offset = $vc - 1.3
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 9.09p 18.54545n 0 9.09p
-  wrdata sweep_b0_v{$vc}.txt v(tap8_p) v(tap8_n)
-  destroy all
-end
+* edge sweep, one run a band with vctrl stepped down from the rail to 0 V, band 0 at 2.2 GHz and
+* band 7 at 1.6 GHz, at 50 steps a period because it only counts edges. Each level holds for 12
+* clock periods after a 0.2 ns ramp, of which the post script counts eight that end at most one
+* period before the next ramp, so at least three periods settle (band 7 at ss_cold takes three at
+* 1.5 V). The first level holds two periods more while the line starts. At ss_hot a 50 ps ramp from
+* 2.5 V stops the run with a time step too small in the replica's follower.
+foreach band 0 7
+  if $band = 0
+    let period = 454.545p
+    alter vs0 dc = 0
+    alter vs1 dc = 0
+    alter vs2 dc = 0
+  else
+    let period = 625p
+    alter vs0 dc = 1
+    alter vs1 dc = 1
+    alter vs2 dc = 1
+  end
+  let frequency = 1 / period
+  let amplitude = 17.485g * period
+  let phase = -360 * 12.5p / period
+  let step = period / 50
+  alter @vsin[sin] = [ 0 $&amplitude $&frequency 0 0 $&phase ]
 
-* edge sweep in band 7 at 1.6 GHz
-alter vs0 dc = 1
-alter vs1 dc = 1
-alter vs2 dc = 1
-alter @vclkp[pulse] = [ -0.3 0 10n 25p 25p 287.5p 625p ]
-alter @vclkn[pulse] = [ 0 -0.3 10n 25p 25p 287.5p 625p ]
-foreach vc 0 0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5
-  echo "sweep: band 7, vctrl $vc V"
-  let offset = $vc - 1.3
-  alter @vstp[pwl] = [ 0 0 0.5n $&offset ]
-  tran 12.5p 20.25n 0 12.5p
-  wrdata sweep_b7_v{$vc}.txt v(tap8_p) v(tap8_n)
+  * build the vctrl levels
+  let time = 0.5n
+  let hold = 14 * period
+  set pwl = ( 0 0 )
+  foreach vc 2.5 2.25 2 1.75 1.5 1.25 1 0.75 0.5 0.25 0
+    let offset = $vc - 1.3
+    set pwl = ( $pwl $&time $&offset )
+    let time = time + hold
+    set pwl = ( $pwl $&time $&offset )
+    let stop = time
+    let time = time + 200p
+    let hold = 12 * period
+  end
+
+  echo "sweep: band $band, $&period s period"
+  alter @vstp[pwl] = [ $pwl ]
+  tran $&step $&stop 0 $&step
+  rusage time tranpoints traniter
+  wrdata sweep_b{$band}.txt v(tap8_p) v(tap8_n) v(vctrl)
   destroy all
 end
 .endc

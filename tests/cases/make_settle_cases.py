@@ -11,6 +11,7 @@ NS = 1e-9
 GRID = 0.01 * PS
 RAMP = 20 * PS
 STAGES = ["tap0", "ph2", "ph4", "ph6", "tap8"]
+COUNTED = 8
 
 
 def write(folder, name, columns):
@@ -42,11 +43,15 @@ def differential(name, time, edges, stop, high=0.2, low=-0.2, common=1.6):
     return {f"v({name}_p)": common + difference / 2, f"v({name}_n)": common - difference / 2}
 
 
-def chain_columns(starts, delays, stop):
-    """Columns of the five probed stages for edges leaving tap0 at starts with the given delays."""
+def chain_columns(starts, delays, stop, extra=()):
+    """Columns of the five probed stages for edges leaving tap0 at starts with the given delays.
+
+    extra adds breakpoints to the time grid.
+    """
     arrivals = [starts + delays * hop / (len(STAGES) - 1) for hop in range(len(STAGES))]
-    breakpoints = np.concatenate([[0.0, stop]] + [np.concatenate([t - RAMP / 2, t + RAMP / 2])
-                                                  for t in arrivals])
+    breakpoints = np.concatenate([[0.0, stop], list(extra)]
+                                 + [np.concatenate([t - RAMP / 2, t + RAMP / 2])
+                                    for t in arrivals])
     time = np.unique(np.rint(breakpoints[(breakpoints >= 0) & (breakpoints <= stop)] / GRID))
     time = time * GRID
     columns = {"time": time}
@@ -109,33 +114,94 @@ def response(time, change, tau, up, down):
     return np.where(time < down, rising, falling)
 
 
+def control(times, values, time):
+    """vctrl column of a piecewise-linear source."""
+    return {"v(vctrl)": np.interp(time, times, values)}
+
+
+def step_runs(folder, tag, level, change, tau, up=5 * NS, down=11 * NS, stop=17 * NS,
+              reference_step=0.0):
+    """Step and reference runs at one level, vctrl moved from 1.3 V to the level in 0.5 ns.
+
+    The reference delay drifts by 0.5 ps/ns, as the transistor line does after its start, and
+    the step run must cancel it. reference_step puts a step into the reference run.
+    """
+    starts = 200 * PS + 250 * PS * np.arange(int((stop - 200 * PS) / (250 * PS)) - 1)
+    drift = 480 * PS + 0.5 * PS * starts / NS
+    middle = starts + drift / 2
+    step = drift + response(middle, change, tau, up, down)
+    ramps = [0.0, 0.5 * NS, up, up + RAMP, down, down + RAMP, stop]
+    for name, delays, size in (("ref", drift, reference_step), ("step", step, 0.02)):
+        columns = chain_columns(starts, delays, stop, ramps)
+        columns.update(control(ramps, [1.3, level, level, level + size, level + size, level,
+                                       level], columns["time"]))
+        write(folder, f"{name}_v{tag}.txt", columns)
+
+
+def sweep_run(folder, band, period, lost, hold=12, first=4, high=0.25, low=-0.2):
+    """One band's edge sweep, vctrl stepped down through the levels.
+
+    Each level holds for hold periods (first more for the first level) after a 0.1 ns ramp.
+    lost maps a level to the counted periods whose rising edge is left out, or to None for a
+    level where tap8 only swings from -50 to +100 mV.
+    """
+    levels = ["2.5", "2.25", "2", "1.75", "1.5", "1.25", "1", "0.75", "0.5", "0.25", "0"]
+    ramp = 0.2 * NS
+    times = [0.0]
+    values = [1.3]
+    spans = []
+    start = 0.5 * NS
+    for number, level in enumerate(levels):
+        end = start + (hold + (first if number == 0 else 0)) * period
+        times += [start, end]
+        values += [float(level)] * 2
+        spans.append((start, end, level))
+        start = end + ramp
+    stop = spans[-1][1]
+
+    # Rising edges a quarter period after the clock, falls half a period later
+    rises = np.arange(0.3 * NS, stop, period)
+    sequence = []
+    high_now = False
+    for rise in rises:
+        owner = next((span for span in spans if rise <= span[1]), spans[-1])
+        swing = (0.1, -0.05) if lost.get(owner[2], ()) is None else (high, low)
+        counted = np.floor((owner[1] - rise) / period)
+        left_out = lost.get(owner[2], ())
+        if left_out is not None and COUNTED - 1 - counted in left_out:
+            continue
+        for edge, value in ((rise, swing[0]), (rise + period / 2, swing[1])):
+            if edge < stop - RAMP:
+                sequence.append((edge, value))
+    knots_t = [0.0]
+    knots_v = [low]
+    for edge, value in sequence:
+        knots_t += [edge - RAMP / 2, edge + RAMP / 2]
+        knots_v += [knots_v[-1], value]
+    knots_t.append(stop)
+    knots_v.append(knots_v[-1])
+
+    grid = np.concatenate([knots_t, times])
+    time = np.unique(np.rint(grid[(grid >= 0) & (grid <= stop)] / GRID)) * GRID
+    difference = np.interp(time, knots_t, knots_v)
+    columns = {"time": time, "v(tap8_p)": 1.6 + difference / 2, "v(tap8_n)": 1.6 - difference / 2}
+    columns.update(control(times, values, time))
+    write(folder, f"sweep_b{band}.txt", columns)
+
+
 def run(folder):
     """A whole run of the step and sweep deck, with a first-order control path.
 
-    The reference delay drifts by 0.5 ps/ns, as the transistor line does after its start, and
-    the step run must cancel it. At 1.3 V the step changes the delay by -3 ps with a 0.4 ns
-    time constant, and at 1.5 V by -2 ps with 0.8 ns.
+    At 1.3 V the step changes the delay by -3 ps with a 0.4 ns time constant, and at 1.5 V by
+    -2 ps with 0.8 ns. The sweep loses every edge at band 0, 0 V and one at band 7, 0.25 V.
     """
-    stop = 20 * NS
-    starts = 200 * PS + 250 * PS * np.arange(79)
-    drift = 480 * PS + 0.5 * PS * starts / NS
-    for tag, change, tau in (("130", -3 * PS, 0.4 * NS), ("150", -2 * PS, 0.8 * NS)):
-        middle = starts + drift / 2
-        step = drift + response(middle, change, tau, 8 * NS, 14 * NS)
-        write(folder, f"ref_v{tag}.txt", chain_columns(starts, drift, stop))
-        write(folder, f"step_v{tag}.txt", chain_columns(starts, step, stop))
-
-    # Leave every edge out at band 0, 0 V and one at band 7, 0.25 V
-    for band, frequency in (("0", 2.2e9), ("7", 1.6e9)):
-        for vctrl in ("0", "0.25", "0.5", "0.75", "1", "1.25", "1.5", "1.75", "2", "2.25",
-                      "2.5"):
-            name = f"sweep_b{band}_v{vctrl}.txt"
-            if band == "0" and vctrl == "0":
-                clock(folder, name, 1 / frequency, 10, missing=range(10), low=-0.05)
-            elif band == "7" and vctrl == "0.25":
-                clock(folder, name, 1 / frequency, 10, missing=(6,))
-            else:
-                clock(folder, name, 1 / frequency, 10)
+    step_runs(folder, "130", 1.3, -3 * PS, 0.4 * NS)
+    step_runs(folder, "150", 1.5, -2 * PS, 0.8 * NS)
+    sweep_run(folder, "0", 1 / 2.2e9, {"0": None})
+    sweep_run(folder, "7", 1 / 1.6e9, {"0.25": (6,)})
+    (Path(folder) / "run.log").write_text(
+        "step: band 3, vctrl 1.3 V + 0 V\nTotal analysis time (seconds) = 12.5\n"
+        "sweep: band 7\nTotal analysis time (seconds) = 61.75\n")
 
 
 def main():
