@@ -141,7 +141,7 @@ def step_runs(folder, tag, level, change, tau, up=5 * NS, down=11 * NS, stop=17 
 def sweep_run(folder, band, period, lost, hold=12, first=4, high=0.25, low=-0.2):
     """One band's edge sweep, vctrl stepped down through the levels.
 
-    Each level holds for hold periods (first more for the first level) after a 0.1 ns ramp.
+    Each level holds for hold periods (first more for the first level) after a 0.2 ns ramp.
     lost maps a level to the counted periods whose rising edge is left out, or to None for a
     level where tap8 only swings from -50 to +100 mV.
     """
@@ -162,7 +162,6 @@ def sweep_run(folder, band, period, lost, hold=12, first=4, high=0.25, low=-0.2)
     # Rising edges a quarter period after the clock, falls half a period later
     rises = np.arange(0.3 * NS, stop, period)
     sequence = []
-    high_now = False
     for rise in rises:
         owner = next((span for span in spans if rise <= span[1]), spans[-1])
         swing = (0.1, -0.05) if lost.get(owner[2], ()) is None else (high, low)
