@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ from benches import spicerun  # noqa: E402
 PERIOD = 500e-12
 
 BAND = None
+CORNER = None
 TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 PHASES = [f"ph{k}" for k in range(1, 9)]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
@@ -28,11 +30,23 @@ RAIL_MARGIN = 0.2
 # Search vctrl until tap8 sits one period after tap0, as the loop would hold it. The search uses
 # the rising edges that the detector compares, because mismatch moves the rising and the falling
 # delay of the line apart by several ps, and their mean is not what the loop locks.
-START = 1.35
-SLOPE = -180e-12
 TOLERANCE = 0.3e-12
 SEARCH_RUNS = 5
+
+# Stop the search a little inside the tolerance, because the flops move the delay by up to
+# 0.05 ps and a repeated full run costs as much as four search runs
+SEARCH_TOLERANCE = 0.2e-12
+
+# A secant step of up to 2.5 ps landed within 0.1 ps of one period in every tt sample, so from
+# that close the full run takes the last step itself instead of a search run confirming it
+NEAR = 2.5e-12
 VCTRL_RANGE = (0.3, 2.4)
+
+# Start each corner near the middle of the vctrl that its samples need, and take the first step
+# with their typical rising-edge slope there. Mismatch moves the found vctrl by up to 0.15 V and
+# the slope from -80 to -190 ps/V a sample, so the later steps are secants.
+START = {"tt": 1.12, "ss_hot": 1.08, "ss_cold": 1.65, "ff_cold": 1.37}
+SLOPE = {"tt": -155e-12, "ss_hot": -145e-12, "ss_cold": -155e-12, "ff_cold": -115e-12}
 
 # Measure one period later than the line bench, because at ff_cold the rising delay alone still
 # moves by 8 to 9 ps from one period to the next at 1.6 ns, while the mean of both edges holds
@@ -41,6 +55,8 @@ SETTLE = line.SETTLE + PERIOD
 # The full run records the converter outputs over three periods after the line settles
 RECORD = 3 * PERIOD
 
+# tap0 follows each rising reference edge by one stage, well within a quarter period
+TAP0_LAG = PERIOD / 4
 
 def tap_columns():
     return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
@@ -68,14 +84,78 @@ def rising_delay(path, period=PERIOD, settle=SETTLE):
     return delay
 
 
-def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=()):
-    path, _ = line.transient(deck, header, cells, folder, tag,
-                             line.line_params(BAND, PERIOD, vctrl), stop,
-                             tap_columns() + list(extra))
-    return path, rising_delay(path)
+def search_stop(period=PERIOD, settle=SETTLE):
+    """End of a search run: the last reference rise that can start the measured edge, the lag
+    of tap0 behind it and the longest line that the search accepts."""
+    first = line.FIRST_EDGE + line.EDGE / 2
+    last = first + period * np.floor((settle + period - first) / period)
+    if last >= settle + period:
+        last -= period
+    return last + TAP0_LAG + line.MARGIN * period + 50e-12
 
 
-def next_vctrl(points):
+# A line of the operating point table that ngspice prints before a transient
+TABLE_ROW = re.compile(r"^(\S+)\s+(\S+)\s*$")
+
+
+def initial_solution(log, deck):
+    """Node voltages of the operating point that a transient started from, without branch
+    currents, device-internal nodes and the nodes that the deck's sources hold."""
+    parts = log.split("Initial Transient Solution")
+    if len(parts) != 2:
+        raise spicerun.RunError(f"the log holds {len(parts) - 1} initial transient solutions, "
+                                "expected one")
+    lines = parts[1].splitlines()
+    try:
+        first = next(k for k in range(len(lines) - 1)
+                     if lines[k].split() == ["Node", "Voltage"]
+                     and lines[k + 1].split() == ["----", "-------"]) + 2
+    except StopIteration:
+        raise spicerun.RunError("the initial transient solution has no table") from None
+    held = {name.lower() for name in line.SOURCE_NODE.findall(deck)}
+    nodes = {}
+    for text in lines[first:]:
+        if not text.strip():
+            break
+        row = TABLE_ROW.match(text)
+        if row is None:
+            raise spicerun.RunError(f"initial transient solution: unreadable line {text!r}")
+        name, value = row.groups()
+        if "#" in name or name.lower() in held:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise spicerun.RunError(f"initial transient solution: {name} = {value} is not a "
+                                    "number") from None
+        if not np.isfinite(number):
+            raise spicerun.RunError(f"initial transient solution: {name} = {value}")
+        nodes[name] = f"{number:.6g}"
+    if "xline.xvi.x" not in nodes:
+        raise spicerun.RunError("initial transient solution: no node voltages of the line")
+    return nodes
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
+    """Rising tap0 to tap8 delay of one run, its waveform file and its operating point."""
+    path, stepped = line.transient(deck, header, cells, folder, tag,
+                                   line.line_params(BAND, PERIOD, vctrl), stop,
+                                   tap_columns() + list(extra), nodes)
+    if stepped:
+        print(f"spacing: {tag}: the solved node set failed or needed gmin stepping",
+              flush=True)
+    log = Path(folder) / f"{tag}.log"
+    if not log.is_file():
+        raise spicerun.RunError(f"{tag}: no log {log}")
+    return path, rising_delay(path), initial_solution(log.read_text(), deck)
+
+
+def next_vctrl(points, slope=None):
     """Secant step from the last point and the latest one at another vctrl, or the nominal
     slope when there is none.
 
@@ -85,7 +165,7 @@ def next_vctrl(points):
     others = [(v, d) for v, d in points[:-1] if abs(v - v2) > 1e-6]
     if not others:
         vctrl, delay = points[-1]
-        step = (PERIOD - delay) / SLOPE
+        step = (PERIOD - delay) / (SLOPE[CORNER] if slope is None else slope)
     else:
         v1, d1 = others[-1]
         slope = (d2 - d1) / (v2 - v1)
@@ -102,20 +182,30 @@ def next_vctrl(points):
 
 
 def search(header, cells, folder):
-    """vctrl for one period of delay, found on the line without the flops behind it."""
+    """vctrl for one period of delay, found on the line and converters without the flops, and
+    the search's points.
+
+    Only the first run solves its operating point from the deck's own node sets, and every
+    later run starts from the point solved before it.
+    """
     deck = line.line_deck(folder)
-    stop = SETTLE + PERIOD + line.MARGIN * PERIOD + 50e-12
+    stop = search_stop()
     points = []
-    vctrl = START
+    nodes = None
+    vctrl = START[CORNER]
     for run in range(SEARCH_RUNS):
-        _, delay = tap_delay(deck, header, cells, folder, f"search{run}", vctrl, stop)
+        cpu = children_cpu()
+        _, delay, nodes = tap_delay(deck, header, cells, folder, f"search{run}", vctrl, stop,
+                                    nodes=nodes)
         print(f"spacing: search {run}: vctrl {vctrl:.4f} V, tap0 to tap8 "
-              f"{delay * 1e12:.2f} ps", flush=True)
+              f"{delay * 1e12:.2f} ps, {children_cpu() - cpu:.1f} s", flush=True)
         points.append((vctrl, delay))
-        if abs(delay - PERIOD) < TOLERANCE:
-            return points
+        if abs(delay - PERIOD) < SEARCH_TOLERANCE:
+            return vctrl, points
         vctrl = next_vctrl(points)
-    raise ValueError(f"no vctrl within {TOLERANCE * 1e12} ps of one period after "
+        if len(points) >= 2 and abs(delay - PERIOD) < NEAR:
+            return vctrl, points
+    raise ValueError(f"no vctrl within {NEAR * 1e12} ps of one period after "
                      f"{SEARCH_RUNS} runs")
 
 
@@ -123,16 +213,23 @@ def phase_columns():
     return [f"v({phase}_{side})" for phase in PHASES for side in "pn"]
 
 
-def spacing_run(header, cells, folder, points):
-    """The whole load at the found vctrl, corrected once more if the flops moved the delay."""
+def spacing_run(header, cells, folder, vctrl, points):
+    """The whole load at the found vctrl, corrected once more if it misses the period.
+
+    The first run solves its operating point from the deck's own node sets, because from the
+    search's solved point ngspice spent over two minutes in gmin stepping on this deck (tt,
+    sample 3) against about 6 s from its own. A correction starts from the point that the first
+    run solved.
+    """
     deck = line.line_deck(folder, flops=True)
     stop = SETTLE + RECORD + 300e-12
-    vctrl = points[-1][0]
+    nodes = None
     for run in range(2):
-        path, delay = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop,
-                                ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS)
-        print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps",
-              flush=True)
+        cpu = children_cpu()
+        path, delay, nodes = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop,
+                                       ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS, nodes)
+        print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps, "
+              f"{children_cpu() - cpu:.1f} s", flush=True)
         if abs(delay - PERIOD) < TOLERANCE:
             return path, vctrl, delay
         points = points + [(vctrl, delay)]
@@ -180,12 +277,13 @@ def main(argv=None):
     if not all([args.header, args.cells, args.dir, args.corner]):
         parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or "
                      "options)")
-    if args.corner not in PRESETS:
-        parser.error(f"no band for corner {args.corner}")
+    if args.corner not in PRESETS or args.corner not in START:
+        parser.error(f"no band or start for corner {args.corner}")
 
     # Use the band that the loop bench locks in at this corner
-    global BAND
+    global BAND, CORNER
     BAND = PRESETS[args.corner]["band"]
+    CORNER = args.corner
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -194,16 +292,17 @@ def main(argv=None):
           f"{1e-9 / PERIOD:.1f} GHz", flush=True)
 
     # Set vctrl, then measure on the whole load
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     try:
-        points = search(args.header, args.cells, folder / "search")
-        path, vctrl, delay = spacing_run(args.header, args.cells, folder / "full", points)
+        vctrl, points = search(args.header, args.cells, folder / "search")
+        path, vctrl, delay = spacing_run(args.header, args.cells, folder / "full", vctrl,
+                                         points)
         spacing, phases = spacing_figures(path, vddl)
     except (spicerun.RunError, ValueError) as error:
+        print(f"spacing: stopped after {children_cpu() - before:.0f} s of CPU", flush=True)
         print(f"error: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = children_cpu() - before
 
     # Report
     print("spacing: converter outputs, pairs ph1-ph2 to ph8-ph1: "

@@ -1,9 +1,13 @@
 """Tests of the spacing bench's figures."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches import spacing
+from benches import spacing, spicerun
+
+CASES = Path(__file__).resolve().parent / "cases" / "spacing"
 
 PS = 1e-12
 PERIOD = 500 * PS
@@ -139,22 +143,34 @@ def test_rising_delay_refuses_a_short_run(tmp_path):
 
 def test_tap_delay_runs_through_the_line_bench(tmp_path, monkeypatch):
     path = write_chain(tmp_path / "run.txt", 505 * PS, 480 * PS)
+    (tmp_path / "s1.log").write_text((CASES / "initial_solution.log").read_text())
     calls = []
 
     def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
-        calls.append((tag, params["vset"], stop, list(columns)))
+        calls.append((tag, params["vset"], stop, list(columns), nodes))
         return path, False
 
     monkeypatch.setattr(spacing.line, "transient", transient)
     monkeypatch.setattr(spacing, "BAND", 2)
-    found, delay = spacing.tap_delay("deck", "header", "cells", tmp_path, "s1", 1.25, 3e-9)
+    found, delay, solved = spacing.tap_delay(DECK, "header", "cells", tmp_path, "s1", 1.25,
+                                             3e-9, nodes={"xline.vnt": "1.0"})
     assert found == path
     assert delay / PS == pytest.approx(505, abs=0.1)
-    assert calls == [("s1", "1.25000", 3e-9, spacing.tap_columns())]
+    assert calls == [("s1", "1.25000", 3e-9, spacing.tap_columns(), {"xline.vnt": "1.0"})]
+    assert solved["xline.vnt"] == "1.04007"
+
+
+def test_tap_delay_without_a_log_fails(tmp_path, monkeypatch):
+    path = write_chain(tmp_path / "run.txt", 505 * PS, 480 * PS)
+    monkeypatch.setattr(spacing.line, "transient", lambda *args, **kwargs: (path, False))
+    monkeypatch.setattr(spacing, "BAND", 2)
+    with pytest.raises(spicerun.RunError, match="no log"):
+        spacing.tap_delay(DECK, "header", "cells", tmp_path, "s1", 1.25, 3e-9)
 
 
 def test_correction_at_a_repeated_vctrl_uses_the_last_other_point(monkeypatch):
     monkeypatch.setattr(spacing, "BAND", 2)
+    monkeypatch.setattr(spacing, "CORNER", "tt")
     period = spacing.PERIOD
     points = [(1.00, period + 10e-12), (1.05, period + 0.2e-12), (1.05, period + 0.4e-12)]
     slope = (0.4e-12 - 10e-12) / 0.05
@@ -166,8 +182,143 @@ def test_correction_at_a_repeated_vctrl_uses_the_last_other_point(monkeypatch):
 
 def test_first_step_and_repeated_point_use_the_nominal_slope(monkeypatch):
     monkeypatch.setattr(spacing, "BAND", 2)
+    monkeypatch.setattr(spacing, "CORNER", "tt")
     period = spacing.PERIOD
     one = spacing.next_vctrl([(1.0, period + 5e-12)])
     twice = spacing.next_vctrl([(1.0, period + 5e-12), (1.0, period + 5e-12)])
     assert one == pytest.approx(twice)
-    assert one > 1.0
+    assert one == pytest.approx(1.0 + 5e-12 / -spacing.SLOPE["tt"], abs=1e-6)
+    assert spacing.next_vctrl([(1.0, period - 5e-12)]) < 1.0
+
+
+# search_stop
+
+def test_search_stop_covers_the_measured_edge():
+    # The reference rises at 2.1125 ns in the period after 2.1 ns
+    stop = spacing.search_stop(PERIOD, 2.1e-9)
+    assert stop / 1e-9 == pytest.approx(2.1125 + 0.125 + 1.15 * 0.5 + 0.05, abs=1e-6)
+    assert stop < spacing.SETTLE + PERIOD + 1.15 * PERIOD + 50 * PS
+
+
+def test_search_stop_moves_with_the_window():
+    assert spacing.search_stop(PERIOD, 2.0e-9) == pytest.approx(spacing.search_stop(PERIOD,
+                                                                                    2.1e-9))
+    later = spacing.search_stop(PERIOD, 2.2e-9) - spacing.search_stop(PERIOD, 2.1e-9)
+    assert later / PS == pytest.approx(500, abs=1e-6)
+    # A rise exactly at the window's end belongs to the next window
+    assert spacing.search_stop(PERIOD, 1.6125e-9) / 1e-9 == pytest.approx(
+        1.6125 + 0.125 + 1.15 * 0.5 + 0.05, abs=1e-6)
+
+
+# initial_solution
+
+DECK = """loaded line
+Vdd vdd25 0 {vdd}
+Vctl vctrl 0 {vset}
+Fline vdd25 ib_vcdl Vsense 1
+.nodeset v(xline.vnt)=1.05 v(xline.xvi.x)={vset}
+"""
+
+
+def solution_log():
+    return (CASES / "initial_solution.log").read_text()
+
+
+def test_initial_solution_values():
+    nodes = spacing.initial_solution(solution_log(), DECK)
+    assert nodes == {"ib_vcdl": "1.11258", "ib_phases": "0.584751", "xline.xvi.x": "1.35532",
+                     "xline.vnt": "1.04007", "xline.vpb": "0.803861",
+                     "xline.xrep.cb": "1.64544", "xline.xs0.xq1.t": "0.593308",
+                     "xphases.xconv1.e_p": "0.625649"}
+
+
+def test_initial_solution_keeps_nodes_that_no_source_holds():
+    nodes = spacing.initial_solution(solution_log(), DECK.replace("Vdd vdd25", "Vdd vddx"))
+    assert nodes["vdd25"] == "2.5"
+    assert "vctrl" not in nodes
+
+
+def test_initial_solution_bad_input():
+    log = solution_log()
+    with pytest.raises(spicerun.RunError, match="not a number"):
+        spacing.initial_solution(log.replace("1.04007", "1.04x07"), DECK)
+    with pytest.raises(spicerun.RunError, match="nan"):
+        spacing.initial_solution(log.replace("0.803861", "nan"), DECK)
+    with pytest.raises(spicerun.RunError, match="unreadable"):
+        spacing.initial_solution(log.replace("xline.vpb      ", "xline vpb      "), DECK)
+    with pytest.raises(spicerun.RunError, match="no node voltages"):
+        spacing.initial_solution(log.replace("xline.xvi.x ", "xline.xvi.y "), DECK)
+    with pytest.raises(spicerun.RunError, match="no table"):
+        spacing.initial_solution(log.replace("----  ", "====  "), DECK)
+    with pytest.raises(spicerun.RunError, match="holds 0"):
+        spacing.initial_solution(log.replace("Initial Transient", "Initial"), DECK)
+    with pytest.raises(spicerun.RunError, match="holds 2"):
+        spacing.initial_solution(log + log, DECK)
+    with pytest.raises(spicerun.RunError, match="holds 0"):
+        spacing.initial_solution("", DECK)
+
+
+# search and spacing_run
+
+def fake_runs(monkeypatch, delay_at):
+    """Replace the simulations by a delay curve, recording each call."""
+    calls = []
+
+    def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
+        calls.append({"tag": tag, "vctrl": vctrl, "stop": stop, "nodes": nodes,
+                      "flops": "sg13g2_dfrbp_1" in deck})
+        return Path(folder) / f"{tag}.txt", delay_at(vctrl), {"solved": tag}
+
+    monkeypatch.setattr(spacing, "tap_delay", tap_delay)
+    monkeypatch.setattr(spacing, "BAND", 2)
+    monkeypatch.setattr(spacing, "CORNER", "tt")
+    return calls
+
+
+def test_search_reuses_each_solved_point_and_hands_over_near_the_period(tmp_path, monkeypatch):
+    def curve(vctrl):
+        return PERIOD + (vctrl - 1.05) * -120e-12 + 40e-12 * (vctrl - 1.05) ** 2
+
+    calls = fake_runs(monkeypatch, curve)
+    vctrl, points = spacing.search("header", "cells", tmp_path)
+    assert [call["nodes"] for call in calls] == [None] + [{"solved": call["tag"]}
+                                                          for call in calls[:-1]]
+    assert calls[0]["vctrl"] == spacing.START["tt"]
+    assert all(call["stop"] == spacing.search_stop() and not call["flops"] for call in calls)
+    assert len(points) >= 2 and abs(points[-1][1] - PERIOD) < spacing.NEAR
+    assert all(abs(d - PERIOD) >= spacing.NEAR for _, d in points[1:-1])
+    assert vctrl == pytest.approx(spacing.next_vctrl(points))
+    assert abs(curve(vctrl) - PERIOD) < spacing.TOLERANCE
+
+
+def test_search_needs_a_secant_before_it_hands_over(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch,
+                      lambda v: PERIOD + 1e-12 + (v - spacing.START["tt"]) * -150e-12)
+    vctrl, points = spacing.search("header", "cells", tmp_path)
+    assert len(calls) == 2
+    assert abs(points[-1][1] - PERIOD) < spacing.SEARCH_TOLERANCE
+    assert vctrl == points[-1][0]
+
+
+def test_search_that_never_reaches_the_period_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, lambda v: PERIOD + 2e-12 + 1e-12 * np.sin(40 * v))
+    with pytest.raises(ValueError):
+        spacing.search("header", "cells", tmp_path)
+
+
+def test_full_run_starts_from_the_deck_node_sets(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, lambda v: PERIOD + (v - 1.05) * -120e-12)
+    path, vctrl, delay = spacing.spacing_run("header", "cells", tmp_path, 1.05,
+                                             [(1.05, PERIOD + 0.1e-12)])
+    assert len(calls) == 1
+    assert calls[0]["nodes"] is None and calls[0]["flops"]
+    assert calls[0]["stop"] == pytest.approx(spacing.SETTLE + spacing.RECORD + 300 * PS)
+    assert vctrl == 1.05 and path.name == "full0.txt"
+
+
+def test_full_run_corrects_once_from_its_own_point(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, lambda v: PERIOD + 0.5e-12 + (v - 1.05) * -120e-12)
+    _, vctrl, delay = spacing.spacing_run("header", "cells", tmp_path, 1.05,
+                                          [(1.00, PERIOD + 6.5e-12), (1.05, PERIOD + 0.2e-12)])
+    assert [call["nodes"] for call in calls] == [None, {"solved": "full0"}]
+    assert abs(delay - PERIOD) < spacing.TOLERANCE
