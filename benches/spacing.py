@@ -19,6 +19,7 @@ PERIOD = 500e-12
 
 BAND = None
 CORNER = None
+TEMPERATURE = None
 TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 PHASES = [f"ph{k}" for k in range(1, 9)]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
@@ -46,7 +47,7 @@ VCTRL_RANGE = (0.3, 2.4)
 # with their typical rising-edge slope there. Mismatch moves the found vctrl by up to 0.15 V and
 # the slope from -80 to -190 ps/V a sample, so the later steps are secants.
 START = {"tt": 1.12, "ss_hot": 1.08, "ss_cold": 1.65, "ff_cold": 1.37}
-SLOPE = {"tt": -155e-12, "ss_hot": -145e-12, "ss_cold": -155e-12, "ff_cold": -115e-12}
+SLOPE = {"tt": -155e-12, "ss_hot": -145e-12, "ss_cold": -100e-12, "ff_cold": -115e-12}
 
 # Measure one period later than the line bench, because at ff_cold the rising delay alone still
 # moves by 8 to 9 ps from one period to the next at 1.6 ns, while the mean of both edges holds
@@ -54,6 +55,9 @@ SETTLE = line.SETTLE + PERIOD
 
 # The full run records the converter outputs over three periods after the line settles
 RECORD = 3 * PERIOD
+
+# Temperature from which the search runs start from the deck's own node sets
+HOT = 100
 
 # tap0 follows each rising reference edge by one stage, well within a quarter period
 TAP0_LAG = PERIOD / 4
@@ -142,17 +146,15 @@ def children_cpu():
 
 
 def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
-    """Rising tap0 to tap8 delay of one run, its waveform file and its operating point."""
+    """Rising tap0 to tap8 delay of one run, its waveform file, its operating point and whether
+    the given node set failed or needed gmin stepping."""
     path, stepped = line.transient(deck, header, cells, folder, tag,
                                    line.line_params(BAND, PERIOD, vctrl), stop,
                                    tap_columns() + list(extra), nodes)
-    if stepped:
-        print(f"spacing: {tag}: the solved node set failed or needed gmin stepping",
-              flush=True)
     log = Path(folder) / f"{tag}.log"
     if not log.is_file():
         raise spicerun.RunError(f"{tag}: no log {log}")
-    return path, rising_delay(path), initial_solution(log.read_text(), deck)
+    return path, rising_delay(path), initial_solution(log.read_text(), deck), stepped
 
 
 def next_vctrl(points, slope=None):
@@ -186,19 +188,27 @@ def search(header, cells, folder):
     the search's points.
 
     Only the first run solves its operating point from the deck's own node sets, and every
-    later run starts from the point solved before it.
+    later run starts from the point solved before it. At 125 C that start needed gmin stepping
+    in every ss_hot sample and took 17 to 29 s against 5 to 9 s from the deck's own, so there
+    and after any run that reports it the search goes on from the deck's own node sets.
     """
     deck = line.line_deck(folder)
     stop = search_stop()
     points = []
     nodes = None
+    reuse = TEMPERATURE < HOT
     vctrl = START[CORNER]
     for run in range(SEARCH_RUNS):
         cpu = children_cpu()
-        _, delay, nodes = tap_delay(deck, header, cells, folder, f"search{run}", vctrl, stop,
-                                    nodes=nodes)
+        _, delay, solved, stepped = tap_delay(deck, header, cells, folder, f"search{run}",
+                                              vctrl, stop, nodes=nodes)
         print(f"spacing: search {run}: vctrl {vctrl:.4f} V, tap0 to tap8 "
               f"{delay * 1e12:.2f} ps, {children_cpu() - cpu:.1f} s", flush=True)
+        if stepped:
+            print(f"spacing: search {run}: the solved node set failed or needed gmin stepping, "
+                  "so the search goes on from the deck's own", flush=True)
+            reuse = False
+        nodes = solved if reuse else None
         points.append((vctrl, delay))
         if abs(delay - PERIOD) < SEARCH_TOLERANCE:
             return vctrl, points
@@ -226,8 +236,8 @@ def spacing_run(header, cells, folder, vctrl, points):
     nodes = None
     for run in range(2):
         cpu = children_cpu()
-        path, delay, nodes = tap_delay(deck, header, cells, folder, f"full{run}", vctrl, stop,
-                                       ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS, nodes)
+        path, delay, nodes, _ = tap_delay(deck, header, cells, folder, f"full{run}", vctrl,
+                                          stop, ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS, nodes)
         print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps, "
               f"{children_cpu() - cpu:.1f} s", flush=True)
         if abs(delay - PERIOD) < TOLERANCE:
@@ -273,17 +283,19 @@ def main(argv=None):
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     args = parser.parse_args(argv)
-    if not all([args.header, args.cells, args.dir, args.corner]):
-        parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or "
-                     "options)")
+    if not all([args.header, args.cells, args.dir, args.corner]) or args.temp is None:
+        parser.error("corner, temperature, header, cells netlist and run folder are needed "
+                     "(SIGNOFF_* or options)")
     if args.corner not in PRESETS or args.corner not in START:
         parser.error(f"no band or start for corner {args.corner}")
 
     # Use the band that the loop bench locks in at this corner
-    global BAND, CORNER
+    global BAND, CORNER, TEMPERATURE
     BAND = PRESETS[args.corner]["band"]
     CORNER = args.corner
+    TEMPERATURE = args.temp
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)

@@ -152,12 +152,13 @@ def test_tap_delay_runs_through_the_line_bench(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spacing.line, "transient", transient)
     monkeypatch.setattr(spacing, "BAND", 2)
-    found, delay, solved = spacing.tap_delay(DECK, "header", "cells", tmp_path, "s1", 1.25,
-                                             3e-9, nodes={"xline.vnt": "1.0"})
+    found, delay, solved, stepped = spacing.tap_delay(DECK, "header", "cells", tmp_path, "s1",
+                                                      1.25, 3e-9, nodes={"xline.vnt": "1.0"})
     assert found == path
     assert delay / PS == pytest.approx(505, abs=0.1)
     assert calls == [("s1", "1.25000", 3e-9, spacing.tap_columns(), {"xline.vnt": "1.0"})]
     assert solved["xline.vnt"] == "1.04007"
+    assert stepped is False
 
 
 def test_tap_delay_without_a_log_fails(tmp_path, monkeypatch):
@@ -260,18 +261,19 @@ def test_initial_solution_bad_input():
 
 # search and spacing_run
 
-def fake_runs(monkeypatch, delay_at):
+def fake_runs(monkeypatch, delay_at, stepped=()):
     """Replace the simulations by a delay curve, recording each call."""
     calls = []
 
     def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
         calls.append({"tag": tag, "vctrl": vctrl, "stop": stop, "nodes": nodes,
                       "flops": "sg13g2_dfrbp_1" in deck})
-        return Path(folder) / f"{tag}.txt", delay_at(vctrl), {"solved": tag}
+        return Path(folder) / f"{tag}.txt", delay_at(vctrl), {"solved": tag}, tag in stepped
 
     monkeypatch.setattr(spacing, "tap_delay", tap_delay)
     monkeypatch.setattr(spacing, "BAND", 2)
     monkeypatch.setattr(spacing, "CORNER", "tt")
+    monkeypatch.setattr(spacing, "TEMPERATURE", 27.0)
     return calls
 
 
@@ -298,6 +300,29 @@ def test_search_needs_a_secant_before_it_hands_over(tmp_path, monkeypatch):
     assert len(calls) == 2
     assert abs(points[-1][1] - PERIOD) < spacing.SEARCH_TOLERANCE
     assert vctrl == points[-1][0]
+
+
+def test_search_drops_the_solved_point_once_it_needs_gmin_stepping(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, lambda v: PERIOD + 5e-12 - 1e-12 * v, stepped=("search1",))
+    with pytest.raises(ValueError):
+        spacing.search("header", "cells", tmp_path)
+    assert [call["nodes"] for call in calls] == [None, {"solved": "search0"}, None, None, None]
+
+
+def test_search_at_125_c_starts_every_run_from_the_deck_node_sets(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, lambda v: PERIOD + 5e-12 - 1e-12 * v)
+    monkeypatch.setattr(spacing, "TEMPERATURE", 125.0)
+    with pytest.raises(ValueError):
+        spacing.search("header", "cells", tmp_path)
+    assert [call["nodes"] for call in calls] == [None] * 5
+
+
+def test_main_needs_a_temperature(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                 "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        spacing.main(["--header", "h", "--cells", "c", "--dir", str(tmp_path), "--corner", "tt"])
 
 
 def test_search_that_never_reaches_the_period_fails(tmp_path, monkeypatch):
