@@ -39,12 +39,13 @@ SEARCH_RUNS = 5
 SEARCH_TOLERANCE = 0.2e-12
 
 # A secant step of up to 2.5 ps landed within 0.1 ps of one period in every tt sample, so from
-# that close the full run takes the last step itself instead of a search run confirming it
+# that close the full run takes the last step itself instead of a search run confirming it. A
+# delay that flattens near one period (ff_cold, sample 2) then needs a second full run.
 NEAR = 2.5e-12
 VCTRL_RANGE = (0.3, 2.4)
 
 # Start each corner near the middle of the vctrl that its samples need, and take the first step
-# with their typical rising-edge slope there. Mismatch moves the found vctrl by up to 0.15 V and
+# with their typical rising-edge slope there. Mismatch moves the found vctrl by up to 0.2 V and
 # the slope from -80 to -190 ps/V a sample, so the later steps are secants.
 START = {"tt": 1.12, "ss_hot": 1.08, "ss_cold": 1.65, "ff_cold": 1.37}
 SLOPE = {"tt": -155e-12, "ss_hot": -145e-12, "ss_cold": -100e-12, "ff_cold": -115e-12}
@@ -61,6 +62,7 @@ HOT = 100
 
 # tap0 follows each rising reference edge by one stage, well within a quarter period
 TAP0_LAG = PERIOD / 4
+
 
 def tap_columns():
     return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
@@ -157,7 +159,7 @@ def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=Non
     return path, rising_delay(path), initial_solution(log.read_text(), deck), stepped
 
 
-def next_vctrl(points, slope=None):
+def next_vctrl(points):
     """Secant step from the last point and the latest one at another vctrl, or the nominal
     slope when there is none.
 
@@ -167,7 +169,7 @@ def next_vctrl(points, slope=None):
     others = [(v, d) for v, d in points[:-1] if abs(v - v2) > 1e-6]
     if not others:
         vctrl, delay = points[-1]
-        step = (PERIOD - delay) / (SLOPE[CORNER] if slope is None else slope)
+        step = (PERIOD - delay) / SLOPE[CORNER]
     else:
         v1, d1 = others[-1]
         slope = (d2 - d1) / (v2 - v1)
@@ -189,7 +191,7 @@ def search(header, cells, folder):
 
     Only the first run solves its operating point from the deck's own node sets, and every
     later run starts from the point solved before it. At 125 C that start needed gmin stepping
-    in every ss_hot sample and took 17 to 29 s against 5 to 9 s from the deck's own, so there
+    in every ss_hot sample and took 17 to 29 s against 6 to 9 s from the deck's own, so there
     and after any run that reports it the search goes on from the deck's own node sets.
     """
     deck = line.line_deck(folder)
