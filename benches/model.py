@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -25,26 +26,41 @@ LOCK_TIME = ROOT / "tb/lock_time.py"
 # Line points, measured from the fast end down so each run's period can follow the delay
 VGRID = [0.9, 1.05, 1.2, 1.35, 1.5, 1.85]
 STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
+# vctrl of the line deck as written, where its operating point is solved first
+DECK_VCTRL_V = 1.3
+
+# The pfd deck's reference edges fall at 200 ps plus whole periods, and the cycles judged are
+# those from 3.2 ns, after the enable has reached the retime cell at every corner
+PFD_CYCLES_PS = (3000.0, 3900.0)
+LINE_STEPS = 50
+LINE_STEP_MIN_PS = 10.0
 PERIOD_TOLERANCE = 0.05
+RATIO_MAX = 0.3
 PERIOD_MIN_PS = 300.0
 PERIOD_MAX_PS = 1200.0
 LOST_EDGE_STRETCH = 1.5
 
-# Design delays at 1.3 V and the tail's offset voltage, for the first guess of each band's period
-GUESS_BAND0_PS = 368.0
-GUESS_STEP = 0.1215
-GUESS_OFFSET_V = 1.5
+# Band 0's delay at 1.3 V, the step a band and the tail's offset voltage of the typical corner,
+# for the first guess of each band's period. PILOT_SLOPE is a typical delay change per unit of
+# period near lock, which brings a pilot run at a guessed period to its lock delay.
+GUESS_BAND0_PS = 342.0
+GUESS_STEP = 0.18
+GUESS_OFFSET_V = 1.0
+PILOT_SLOPE = 0.3
 
 FREQUENCIES_GHZ = bandwidth.frequency_grid(1.6, 2.2, 10)
 
 # Thermal drift run: a band at its lock voltage for 2 GHz, switching from a static start. The
 # fit skips the first edges, which still carry the control path's own settling.
 DRIFT_PERIOD_PS = 500.0
-DRIFT_STOP_NS = 30.0
+DRIFT_STOP_NS = 20.0
 DRIFT_FIT_FROM_PS = 3000.0
 DRIFT_TAU_RANGE_PS = (500.0, 200e3)
 DRIFT_MIDDLE_V = 1.3
 DRIFT_NONE = 2e-4
+
+
+IC_NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -55,18 +71,32 @@ def log(text):
     print(f"model: {text}", flush=True)
 
 
-def deck_text(name, commands=""):
+def deck_text(name, commands="", nodeset=None):
     template = DECKS / f"{name}.sp"
     text = template.read_text().replace("* points", commands)
+    if nodeset is not None:
+        own = [line for line in text.splitlines() if line.lower().startswith(".nodeset")]
+        if len(own) != 1:
+            raise BenchError(f"the {name} deck has {len(own)} .nodeset lines, not one")
+        text = text.replace(own[0], f".include {Path(nodeset).resolve()}")
     return spicerun.absolute_includes(text, template.parent)
 
 
-def simulate(name, header, netlists, folder, params=None, commands=""):
+def simulate(name, header, netlists, folder, params=None, commands="", nodeset=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck_text(name, commands))
-    return spicerun.run(path, header, netlists, folder, params)
+    path.write_text(deck_text(name, commands, nodeset))
+    start = children_seconds()
+    try:
+        return spicerun.run(path, header, netlists, folder, params)
+    finally:
+        log(f"{folder.name}: {children_seconds() - start:.1f} s of CPU")
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def values(output, prefix):
@@ -102,6 +132,87 @@ def read_table(path, names):
     return result
 
 
+# Operating point of the line
+
+HELD = re.compile(r"^[ve]\S*\s+(\S+)\s+(\S+)", re.IGNORECASE)
+LINE_NODE = re.compile(r"^(xdut\..*|ibias|(ph|tap)\d_[pn])$")
+
+
+def line_operating_point(header, netlists, folder):
+    """Node sets for the line and control decks, from the line deck's own operating point at
+    band 0 and 1.3 V with the clock static.
+
+    The control deck takes the line's nodes alone. Both decks start from their own six node sets
+    otherwise, from which every operating point needs dynamic gmin stepping, about half of a
+    line run's CPU.
+    """
+    folder = folder / "line_op"
+    simulate("line", header, netlists, folder, None, "op\nwrnodev line_op.ic")
+    nodes = line_nodes(folder / "line_op.ic")
+    line_file = folder / "line_nodeset.spice"
+    control_file = folder / "control_nodeset.spice"
+    write_nodeset_file(line_file, nodes)
+    write_nodeset_file(control_file, {name: value for name, value in nodes.items()
+                                      if LINE_NODE.match(name)})
+    return line_file, control_file
+
+
+def line_nodes(path):
+    """Node voltages of a line deck's operating point written by wrnodev, without the nodes
+    its sources hold."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = IC_NODE.match(line)
+        if match:
+            nodes[match.group(1)] = match.group(2)
+    return free_nodes(nodes, path)
+
+
+def initial_nodes(log_text, source):
+    """Node voltages of the first initial transient solution that ngspice printed."""
+    lines = log_text.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines)
+                     if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise BenchError(f"{source} holds no initial transient solution") from None
+    nodes = {}
+    for line in lines[start + 5:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        nodes[words[0]] = words[1]
+    return free_nodes(nodes, source)
+
+
+def free_nodes(nodes, source):
+    """The nodes of an operating point that no source of the line deck holds, checked."""
+    held = set()
+    for line in (DECKS / "line.sp").read_text().splitlines():
+        match = HELD.match(line)
+        if match:
+            held.update(node.lower() for node in match.groups())
+    nodes = {name: value for name, value in nodes.items()
+             if "#" not in name and name.lower() not in held}
+    if "xdut.vnt" not in nodes:
+        raise BenchError(f"the operating point in {source} holds no line nodes")
+    for value in nodes.values():
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"the operating point in {source} holds {value}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"the operating point in {source} holds {value}")
+    return nodes
+
+
+def write_nodeset_file(path, nodes):
+    Path(path).write_text("".join(f".nodeset v({name})={value}\n" for name, value in nodes.items()))
+
+
 # Bias and references
 
 def run_bias(header, netlists, folder):
@@ -128,24 +239,17 @@ def pole_ps(frequency, magnitude):
     return 1e12 / (2 * math.pi * corner)
 
 
-def run_control(header, netlists, folder):
+def run_control(header, netlists, folder, nodeset=None):
     folder = folder / "control"
-    simulate("control", header, netlists, folder)
-    down = read_table(folder / "icp_down.txt", ["i(vicp)"])
-    up = read_table(folder / "icp_up.txt", ["i(vicp)"])
-    volts = np.concatenate([down["scale"][::-1], up["scale"][1:]])
-    current = -np.concatenate([down["i(vicp)"][::-1], up["i(vicp)"][1:]]) * 1e6
-    if np.any(current <= 0):
-        raise BenchError("the line's pump reference current is not positive over vctrl")
-    icp = np.interp(VGRID, volts, current)
+    simulate("control", header, netlists, folder, nodeset=nodeset)
 
-    # Take the slower of the tail-gate and vpb paths, each as the pole of its -3 dB point
+    # Take the tail-gate and vpb paths, each as the pole of its -3 dB point
     ac = read_table(folder / "control.txt", ["vnt_mag", "vpb_mag", "cin_real"])
     frequency = ac["scale"]
     poles = {node: pole_ps(frequency, ac[f"{node}_mag"]) for node in ("vnt", "vpb")}
     at = int(np.searchsorted(frequency, 200e6))
     cin = -ac["cin_real"][at] / (2 * math.pi * frequency[at])
-    return icp, poles, cin
+    return poles, cin
 
 
 # Pump currents, window and preset
@@ -235,9 +339,13 @@ def pulse_figures(path, period_ps):
     dn_rise = measure.crossings(time, data["v(dn_p)"], data["v(dn_n)"], "rise")
     dn_fall = measure.crossings(time, data["v(dn_p)"], data["v(dn_n)"], "fall")
 
-    # Judge the last two whole cycles
+    # Judge the two whole cycles that start inside the window
     cycles = []
-    for start in ref[-4:-2]:
+    starts = ref[(ref >= PFD_CYCLES_PS[0]) & (ref < PFD_CYCLES_PS[1])]
+    if starts.size != 2:
+        raise BenchError(f"{path.name}: {starts.size} reference edges from {PFD_CYCLES_PS[0]:.0f} "
+                         f"to {PFD_CYCLES_PS[1]:.0f} ps, not 2")
+    for start in starts:
         stop = start + period_ps
         window = (time >= start - period_ps / 4) & (time < stop - period_ps / 4)
         t = time[window]
@@ -320,11 +428,18 @@ def guess_delay(band, volts):
             / (volts + GUESS_OFFSET_V))
 
 
-def line_commands(runs, ramp):
+def max_step_ps(period):
+    """Longest time step of a line run: a fiftieth of the period, but never under the 10 ps
+    that the fast bands have always been run with."""
+    return max(period / LINE_STEPS, LINE_STEP_MIN_PS)
+
+
+def line_commands(runs, ramp, short=()):
+    """Commands of a line round. The runs numbered in short pass one edge fewer."""
     commands = []
     for number, (band, volts, period, expected) in enumerate(runs):
         half = period / 2 - 25
-        edges = 5 if expected > 1.1 * period else 4
+        edges = (5 if expected > 1.1 * period else 4) - (number in short)
         stop = (edges - 1) * period + 1.3 * expected + 100
         commands += [
             f'echo "line: run {number}, band {band}, vctrl {volts:.3f} V, period {period:.1f} ps"',
@@ -338,35 +453,90 @@ def line_commands(runs, ramp):
         else:
             commands.append(f"alter vctl dc = {volts:.4f}")
         names = " ".join(f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn")
-        commands += [f"tran 5p {stop:.0f}p 0 10p", f"wrdata line{number}.txt {names}",
+        commands += [f"tran 5p {stop:.0f}p 0 {max_step_ps(period):.1f}p",
+                     f"wrdata line{number}.txt {names}", f"wrdata icp{number}.txt i(vicp)",
                      "destroy all"]
         if not ramp:
             commands.append("alter vctl dc = 1.3")
     return "\n".join(commands)
 
 
-def line_round(header, netlists, folder, runs, label, mode, lenient=False):
+def edge_ratio(each_ps, period_ps):
+    """Ratio of the last two changes between whole edges of a run, or None where the run's
+    period missed its delay by more than the tolerance or the edges do not close in."""
+    if len(each_ps) < 4:
+        return None
+    first, second, third = each_ps[-3:]
+    if abs(third - period_ps) > PERIOD_TOLERANCE * period_ps or first == second:
+        return None
+    ratio = (second - third) / (first - second)
+    return ratio if 0.0 <= ratio <= RATIO_MAX else None
+
+
+def next_edge(each_ps, ratio):
+    """Delay of the edge after a run's last whole one, closing in by ratio a change."""
+    before, last = each_ps[-2:]
+    return last - ratio * (before - last)
+
+
+def line_round(header, netlists, folder, runs, label, mode, lenient=False, shorten=False):
     """Delay of each (band, vctrl, period, expected delay) run, from its last whole edge.
 
     With lenient set, a run whose line passed too few edges gives None in place of its delay,
     so that it can be run again at a longer period.
 
+    With shorten set, every run but the middle one passes one edge fewer, and its last edge is
+    carried one edge on with the ratio of the middle run's last changes. A run whose period
+    missed its delay gives its last edge as it is, and the list of runs that need measuring
+    again comes back as well.
+
     Once an operating point at a run's own level has failed, every later run starts from the
-    one at 1.3 V and ramps vctrl (mode["ramp"]), which costs 2 ns more a run.
+    one at 1.3 V and ramps vctrl (mode["ramp"]), which costs 2 ns more a run, and no run is
+    shortened.
     """
     folder = folder / f"line_{label}"
+    # Start from the operating point of the nearest level solved so far, and keep this one's,
+    # which ngspice prints before the first run
+    levels = mode.setdefault("levels", {})
+    nodeset = nearest_nodeset(mode, runs[0][1])
+    middle = len(runs) // 2
+    short = [number for number in range(len(runs)) if number != middle] if shorten else []
     try:
-        simulate("line", header, netlists, folder, None, line_commands(runs, mode["ramp"]))
+        output = simulate("line", header, netlists, folder, None,
+                          line_commands(runs, mode["ramp"], short=() if mode["ramp"] else short),
+                          nodeset)
     except spicerun.RunError:
         if mode["ramp"]:
             raise
         log(f"line round {label}: an operating point failed, so every run from here on starts "
             "at 1.3 V")
         mode["ramp"] = True
-        simulate("line", header, netlists, folder, None, line_commands(runs, ramp=True))
-    delays = []
+        output = simulate("line", header, netlists, folder, None, line_commands(runs, ramp=True),
+                          nodeset)
+    if mode["ramp"]:
+        short = []
+    mode.setdefault("icp", {})[runs[0][1]] = pump_reference_ua(folder / "icp0.txt",
+                                                                runs[0][2] * 1e-12)
+    if nodeset is not None and "gmin stepping failed" in output:
+        # At ss_hot ngspice falls back to true gmin stepping even from a solved node set, which
+        # takes longer than dynamic gmin stepping from the deck's own six, so the node sets are
+        # dropped for the rest of the run
+        log(f"line round {label}: gmin stepping failed from the node set, so the runs from here "
+            "on start from the deck's own")
+        mode["nodeset"] = None
+        levels.clear()
+    elif not mode["ramp"] and mode.get("nodeset") is not None:
+        level_file = folder / "level_nodeset.spice"
+        write_nodeset_file(level_file, initial_nodes(output, folder / "run.log"))
+        levels[runs[0][1]] = level_file
+
+    # Read the whole runs first, because their ratios carry the short ones
     names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]
-    for number, (band, volts, period, _) in enumerate(runs):
+    order = [number for number in range(len(runs)) if number not in short] + short
+    delays = [None] * len(runs)
+    again = []
+    for number in order:
+        band, volts, period, _ = runs[number]
         data = measure.read_wrdata(folder / f"line{number}.txt", names)
         try:
             chain = [measure.crossings(data["time"], data[f"v({tap}_p)"], data[f"v({tap}_n)"],
@@ -374,35 +544,94 @@ def line_round(header, netlists, folder, runs, label, mode, lenient=False):
             _, each = measure.chain_delays(chain)
         except ValueError as error:
             if lenient:
-                delays.append(None)
                 continue
             raise BenchError(f"band {band} at {volts} V: {error}") from None
         if each.size < 3:
             if lenient:
-                delays.append(None)
                 continue
             raise BenchError(f"band {band} at {volts} V passed only {each.size} edges")
-        delays.append(float(each[-1]) * 1e12)
-    return delays
+        each = each * 1e12
+        if number not in short:
+            ratio = edge_ratio(each, period)
+            if ratio is not None:
+                mode["ratio"] = ratio
+            delays[number] = float(each[-1])
+        elif abs(each[-1] - period) > PERIOD_TOLERANCE * period:
+            delays[number] = float(each[-1])
+        elif mode.get("ratio") is not None:
+            delays[number] = next_edge(each, mode["ratio"])
+        else:
+            delays[number] = float(each[-1])
+            again.append(number)
+    return (delays, again) if shorten else delays
+
+
+def pump_reference_ua(path, period):
+    """dl_vi's pump reference current at the end of a line run, as the mean of its last
+    period (uA)."""
+    data = measure.read_wrdata(path, ["i(vicp)"])
+    time = data["time"]
+    last = time >= time[-1] - period
+    if last.sum() < 2:
+        raise BenchError(f"{path} holds less than a period")
+    current = -float(np.mean(data["i(vicp)"][last])) * 1e6
+    if not current > 0:
+        raise BenchError(f"the line's pump reference current is {current:.1f} uA in {path}")
+    return current
+
+
+def nearest_nodeset(mode, volts):
+    levels = mode.get("levels")
+    if levels:
+        return levels[min(levels, key=lambda level: abs(level - volts))]
+    return mode.get("nodeset")
+
+
+def pilot_scale(scales, band):
+    """Scale of a band's guess, linear in the band between the pilots' own."""
+    if not scales:
+        return 1.0
+    known = sorted(scales)
+    return float(np.interp(band, known, [scales[number] for number in known]))
 
 
 def clamp_period(value):
     return min(max(value, PERIOD_MIN_PS), PERIOD_MAX_PS)
 
 
-def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS))):
+def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS)), mode=None):
     """Curves at the period equal to the delay, then each band's preset point.
 
-    Bands left out of bands keep None in every list.
+    Bands left out of bands keep None in every list. mode carries the node sets and the ramp
+    from round to round.
     """
     bands = list(bands)
     delay = [[None] * len(VGRID) for _ in range(BANDS)]
     period = [[None] * len(VGRID) for _ in range(BANDS)]
     order = sorted(range(len(VGRID)), key=lambda k: -VGRID[k])
     done = []
-    mode = {"ramp": False}
+    if mode is None:
+        mode = {"ramp": False}
     for k in order:
         volts = VGRID[k]
+
+        # Scale the guesses of the first level by the fastest and slowest bands' delays there,
+        # because at the slow corners every band misses the guess by more than the tolerance
+        scales = {}
+        kept = {}
+        if not done and len(bands) > 1:
+            pilots = [(band, volts, clamp_period(guess_delay(band, volts)), guess_delay(band, volts))
+                      for band in (bands[0], bands[-1])]
+            values = line_round(header, netlists, folder, pilots, f"{volts:.2f}p", mode,
+                                lenient=True)
+            for run, value in zip(pilots, values):
+                band, _, used, guess = run
+                if value is not None:
+                    scales[band] = (value - PILOT_SLOPE * used) / (1 - PILOT_SLOPE) / guess
+                    if abs(value - used) <= PERIOD_TOLERANCE * used:
+                        kept[band] = (run, value)
+            log(f"line at {volts:.2f} V: " + ", ".join(
+                f"band {band} at {scale:.3f} of the guess" for band, scale in scales.items()))
         runs = []
         for band in bands:
             if len(done) >= 2:
@@ -415,17 +644,31 @@ def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS))):
                 expected = delay[band][last] * guess_delay(band, volts) / guess_delay(
                     band, VGRID[last])
             else:
-                expected = guess_delay(band, volts)
-            runs.append((band, volts, clamp_period(expected), expected))
-        measured = line_round(header, netlists, folder, runs, f"{volts:.2f}", mode, lenient=True)
+                expected = guess_delay(band, volts) * pilot_scale(scales, band)
+            runs.append(kept[band][0] if band in kept else
+                        (band, volts, clamp_period(expected), expected))
 
-        # Measure again where the period missed the delay by more than the tolerance, and at a
-        # longer period where a slow band passed no edges at the guessed one
+        # A pilot whose period came within the tolerance of its delay stands as it is
+        todo = [slot for slot, run in enumerate(runs) if run[0] not in kept]
+        found, flagged = [], []
+        if todo:
+            found, flagged = line_round(header, netlists, folder, [runs[slot] for slot in todo],
+                                        f"{volts:.2f}", mode, lenient=True, shorten=True)
+        measured = [kept[run[0]][1] if run[0] in kept else None for run in runs]
+        unsure = set()
+        for number, slot in enumerate(todo):
+            measured[slot] = found[number]
+            if number in flagged:
+                unsure.add(slot)
+
+        # Measure again where the period missed the delay by more than the tolerance or a short
+        # run had no ratio to close in by, and at a longer period where a slow band passed no
+        # edges at the guessed one
         again = [(band, volts, clamp_period(LOST_EDGE_STRETCH * used), LOST_EDGE_STRETCH * used)
                  if value is None else (band, volts, clamp_period(value), value)
-                 for (band, _, used, _), value in zip(runs, measured)
-                 if value is None or (abs(value - used) > PERIOD_TOLERANCE * used
-                                      and clamp_period(value) != used)]
+                 for number, ((band, _, used, _), value) in enumerate(zip(runs, measured))
+                 if value is None or number in unsure
+                 or (abs(value - used) > PERIOD_TOLERANCE * used and clamp_period(value) != used)]
         if again:
             log(f"line at {volts:.2f} V: bands {' '.join(str(run[0]) for run in again)} again "
                 f"with the period at their delay")
@@ -463,11 +706,11 @@ def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS))):
     return delay, period, preset, preset_period
 
 
-def run_lock_slope(header, netlists, folder, band, volts, period):
+def run_lock_slope(header, netlists, folder, band, volts, period, mode=None):
     """Change of the delay per unit change of the period at a lock point, from periods 10%
     either side."""
     runs = [(band, volts, period * (1 + side * LOCK_SLOPE_SPAN), period) for side in (-1, 1)]
-    short, long = line_round(header, netlists, folder, runs, "lock", {"ramp": False})
+    short, long = line_round(header, netlists, folder, runs, "lock", dict(mode or {}, ramp=False))
     return (long - short) / (2 * LOCK_SLOPE_SPAN * period)
 
 
@@ -523,10 +766,11 @@ def thermal_drift(stamps_ps, delays_ps, fit_from_ps=DRIFT_FIT_FROM_PS,
     return float(settled), float(amplitude / settled * 100), float(tau)
 
 
-def run_drift(header, netlists, folder, band, volts, period):
+def run_drift(header, netlists, folder, band, volts, period, mode=None):
+    nodeset = nearest_nodeset(mode or {}, volts)
     folder = folder / "drift"
     simulate("line", header, netlists, folder, None,
-             drift_commands(band, volts, period, DRIFT_STOP_NS))
+             drift_commands(band, volts, period, DRIFT_STOP_NS), nodeset)
     names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]
     data = measure.read_wrdata(folder / "drift.txt", names)
     chain = [measure.crossings(data["time"], data[f"v({tap}_p)"], data[f"v({tap}_n)"], "rise")
@@ -558,10 +802,19 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
     log(f"bias: vpre {references['vpre']:.4f} V, thresholds "
         + " ".join(f"{references[f'vref{k}']:.4f}" for k in range(4)) + " V")
 
-    icp, poles, cin = run_control(header, netlists, folder)
-    log("control: pump reference " + " ".join(f"{value:.1f}" for value in icp)
-        + f" uA, poles {poles['vnt']:.0f} ps (tail gate) and {poles['vpb']:.0f} ps (vpb), "
+    line_nodeset, control_nodeset = line_operating_point(header, netlists, folder)
+    poles, cin = run_control(header, netlists, folder, control_nodeset)
+    log(f"control: poles {poles['vnt']:.0f} ps (tail gate) and {poles['vpb']:.0f} ps (vpb), "
         f"line input {cin * 1e15:.1f} fF")
+
+    mode = {"ramp": False, "nodeset": line_nodeset, "levels": {DECK_VCTRL_V: line_nodeset}}
+    delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"],
+                                                    bands, mode)
+    missing = [volts for volts in VGRID if volts not in mode["icp"]]
+    if missing:
+        raise BenchError(f"no line run gave the pump reference at {missing} V")
+    icp = [mode["icp"][volts] for volts in VGRID]
+    log("line: pump reference " + " ".join(f"{value:.1f}" for value in icp) + " uA")
 
     pump = run_pump(header, netlists, folder, references, icp, vdd)
     log("pump: UP " + " ".join(f"{value:.1f}" for value in pump["up_ua"]) + " uA, DN "
@@ -575,17 +828,18 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
         f"ps, pump gain {detector['pump_gain']:.3f}, enable delay "
         f"{detector['enable_delay_ps']:.0f} ps")
 
-    delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"],
-                                                    bands)
-
     # vctrl carries the pump's own node, the line's control input and the route between them
     c_loop = pump["c_pump_pf"] + cin * 1e12 + 0.020
+    # The stages follow vpb, which the replica sets behind the tail gate, so the two poles are
+    # taken in cascade
     tau_ctrl = max(poles.values())
+    tau_ctrl2 = min(poles.values())
     params = Params(
         corner=corner, source=f"model bench at {corner}, schematic", vdd_v=vdd,
         vgrid_v=list(VGRID), delay_ps=delay, icp_up_ua=pump["up_ua"], icp_dn_ua=pump["dn_ua"],
         leak_na=pump["idle_na"], c_loop_pf=c_loop, reset_ps=detector["reset_ps"],
         pump_delay_ps=min(max(detector["pump_delay_ps"], 0.0), 400.0), tau_ctrl_ps=tau_ctrl,
+        tau_ctrl2_ps=tau_ctrl2,
         thresholds_v=pump["thresholds_v"], hysteresis_mv=pump["hysteresis_mv"],
         vpre_v=references["vpre"], preset_tau_ps=pump["preset_ohm"] * c_loop,
         sample_offset_ps=150.0, preset_delay_ps=preset, preset_period_ps=preset_period,
@@ -600,7 +854,7 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
     # drift point sets how far the whole table sits from the settled line
     band, volts = drift_point(params, bands)
     static = params.line_table().delay_ps(band, volts)
-    settled, share, tau = run_drift(header, netlists, folder, band, volts, static)
+    settled, share, tau = run_drift(header, netlists, folder, band, volts, static, mode)
     params.settled_shift_pct = (settled / static - 1) * 100
     params.thermal_pct = share
     params.thermal_tau_ps = tau
@@ -612,7 +866,8 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
 
     # Every band at lock has the same stage delay against the period, so one band's slope
     # serves them all
-    params.lock_period_slope = run_lock_slope(header, netlists, folder, band, volts, static)
+    params.lock_period_slope = run_lock_slope(header, netlists, folder, band, volts, static,
+                                              mode)
     log(f"lock: band {band} at {volts:.3f} V moves {params.lock_period_slope:.3f} ps per ps "
         "of period")
     params.check()

@@ -32,50 +32,58 @@ def first_order_mhz(a, f_ghz):
     return math.acos(1 - a * a / (2 * (1 - a))) / (2 * math.pi) * f_ghz * 1e3
 
 
-def step_weights(period_ps, tau_ps, delay_ps):
+def step_weights(period_ps, tau_ps, delay_ps, tau2_ps=0.0):
     """Share of a vctrl step at time 0 that reaches the delay of the edges entering j periods later.
 
     Each edge samples the filtered control as it enters each of the eight stages, so the edge that
-    enters as the pump acts sees the step only in its later stages. Returns h(0) and the constants
-    c and r of h(j) = 1 - c r^j for j >= 1.
+    enters as the pump acts sees the step only in its later stages. The control path is one pole,
+    or two in cascade with tau2_ps. Returns h(0) and the pairs (c, r) of
+    h(j) = 1 - sum of c r^j for j >= 1.
     """
     entries = np.arange(STAGES) * period_ps / STAGES - delay_ps
-    if tau_ps > 0:
-        response = np.where(entries > 0, 1 - np.exp(-np.maximum(entries, 0) / tau_ps), 0.0)
-        ratio = math.exp(-period_ps / tau_ps)
-        spread = float(np.mean(np.exp(-entries / tau_ps)))
+    after = np.maximum(entries, 0)
+    poles = [tau for tau in (tau_ps, tau2_ps) if tau > 0]
+    if len(poles) == 2 and abs(poles[0] - poles[1]) < 1e-6 * poles[0]:
+        poles[1] *= 1 + 2e-6
+    if not poles:
+        return float(np.mean(entries >= 0)), []
+    if len(poles) == 1:
+        shares = [1.0]
     else:
-        response = (entries >= 0).astype(float)
-        ratio = 0.0
-        spread = 0.0
-    return float(np.mean(response)), spread, ratio
+        first, second = poles
+        shares = [first / (first - second), -second / (first - second)]
+    rest = sum(share * np.exp(-after / tau) for share, tau in zip(shares, poles))
+    response = np.where(entries > 0, 1 - rest, 0.0)
+    terms = [(share * float(np.mean(np.exp(-entries / tau))), math.exp(-period_ps / tau))
+             for share, tau in zip(shares, poles)]
+    return float(np.mean(response)), terms
 
 
-def loop_transfer(a, period_ps, tau_ps=0.0, delay_ps=0.0):
-    """Open-loop transfer a H(z) / z of the phase error, with the latency and the control pole.
+def loop_transfer(a, period_ps, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
+    """Open-loop transfer a H(z) / z of the phase error, with the latency and the control poles.
 
     The error compared at cycle n + 1 is the delay of the edge that entered at cycle n, which
     carries every earlier correction through the weights of step_weights.
     """
     if delay_ps >= period_ps:
         raise ValueError("the pump delay must be shorter than a period")
-    h0, spread, ratio = step_weights(period_ps, tau_ps, delay_ps)
+    h0, terms = step_weights(period_ps, tau_ps, delay_ps, tau2_ps)
     dt = period_ps * 1e-12
     z = control.tf([1, 0], [1], dt)
     weights = h0 + 1 / (z - 1)
-    if ratio > 0:
-        weights = weights - spread * ratio / (z - ratio)
+    for share, ratio in terms:
+        weights = weights - share * ratio / (z - ratio)
     return control.minreal(a * weights / z, verbose=False)
 
 
-def closed_loop(a, period_ps, tau_ps=0.0, delay_ps=0.0):
-    return control.feedback(loop_transfer(a, period_ps, tau_ps, delay_ps), 1)
+def closed_loop(a, period_ps, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
+    return control.feedback(loop_transfer(a, period_ps, tau_ps, delay_ps, tau2_ps), 1)
 
 
-def bandwidth_mhz(a, f_ghz, tau_ps=0.0, delay_ps=0.0):
+def bandwidth_mhz(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
     """Frequency where the closed loop's response first falls to -3 dB."""
     period_ps = 1000.0 / f_ghz
-    system = closed_loop(a, period_ps, tau_ps, delay_ps)
+    system = closed_loop(a, period_ps, tau_ps, delay_ps, tau2_ps)
     poles = control.poles(system)
     if np.any(np.abs(poles) >= 1):
         raise ValueError(f"the loop is unstable with a = {a:.3f} at {f_ghz} GHz")
@@ -115,7 +123,7 @@ def operating_point(table, band, trim, f_ghz, vctrl_v=None):
         return None
     vctrl, gain, current, a = found
     params = table.params
-    bw = bandwidth_mhz(a, f_ghz, params.tau_ctrl_ps, params.pump_delay_ps)
+    bw = bandwidth_mhz(a, f_ghz, params.tau_ctrl_ps, params.pump_delay_ps, params.tau_ctrl2_ps)
     return OperatingPoint(band, f_ghz, vctrl, gain, current, a, bw)
 
 

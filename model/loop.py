@@ -58,6 +58,7 @@ class Params:
     thermal_pct: float = 0.0
     thermal_tau_ps: float = 0.0
     lock_period_slope: float = None
+    tau_ctrl2_ps: float = 0.0
     notes: dict = field(default_factory=dict)
 
     @classmethod
@@ -145,6 +146,7 @@ class Params:
         number("reset_ps", self.reset_ps, 0.0, 1e3)
         number("pump_delay_ps", self.pump_delay_ps, 0.0, 1e3)
         number("tau_ctrl_ps", self.tau_ctrl_ps, 0.0, 1e5)
+        number("tau_ctrl2_ps", self.tau_ctrl2_ps, 0.0, 1e5)
         vector("thresholds_v", self.thresholds_v, 4, 0.0, self.vdd_v)
         vector("hysteresis_mv", self.hysteresis_mv, 4, 0.0, 500.0)
         number("vpre_v", self.vpre_v, 0.0, self.vdd_v)
@@ -348,6 +350,25 @@ class LineTable:
         return gain
 
 
+def lag(signal, start, tau):
+    """First-order lag with time constant tau, from start, of a signal p0 + p1 t + sum of
+    c exp(-k t), given as (p0, p1, [(c, k), ...]); returns the output in the same form."""
+    p0, p1, terms = signal
+    if tau <= 0:
+        return signal
+    if any(abs(k * tau - 1) < 1e-6 for _, k in terms):
+        tau *= 1 + 2e-6
+    out = [(c / (1 - k * tau), k) for c, k in terms]
+    base = p0 - p1 * tau
+    out.append((start - base - sum(c for c, _ in out), 1 / tau))
+    return base, p1, out
+
+
+def value_at(signal, time):
+    p0, p1, terms = signal
+    return p0 + p1 * time + sum(c * math.exp(-k * time) for c, k in terms)
+
+
 class Plant:
     """The loop per reference cycle, driven by the logic's outputs.
 
@@ -395,6 +416,22 @@ class Plant:
         self.last_rise = [-math.inf] * (STAGES + 1)
         self.feedback = []
         self.comparators = [self.vctrl > v for v in params.thresholds_v]
+
+    @property
+    def veff(self):
+        """vctrl as the stages see it, behind the control path's poles."""
+        return self._veff
+
+    @veff.setter
+    def veff(self, volts):
+        # A control path set from outside starts settled, the inner pole included
+        self._veff = self._inner = float(volts)
+
+    def set_control(self, vctrl_v, line_v=None):
+        """Set vctrl, and the voltage that the line's control path still holds (vctrl, settled,
+        when None). A run that sets vctrl away from where its line settled starts this way."""
+        self.veff = vctrl_v if line_v is None else line_v
+        self.vctrl = float(vctrl_v)
 
     @property
     def pfd_en(self):
@@ -446,32 +483,22 @@ class Plant:
         if span == 0:
             return
         drive, rate = self._slopes()
-        tau = self.params.tau_ctrl_ps
-        v0, y0 = self.vctrl, self.veff
         if rate == 0.0:
-            v1 = v0 + drive * span
-            if tau > 0:
-                decay = math.exp(-span / tau)
-                y1 = v1 - drive * tau + (y0 - v0 + drive * tau) * decay
-            else:
-                y1 = v1
+            signal = (self.vctrl, drive, [])
         else:
             final = drive / rate
-            v1 = final + (v0 - final) * math.exp(-rate * span)
-            if tau > 0:
-                if abs(rate * tau - 1) < 1e-6:
-                    rate *= 1 + 2e-6
-                    v1 = final + (v0 - final) * math.exp(-rate * span)
-                amplitude = (v0 - final) / (1 - rate * tau)
-                y1 = (final + amplitude * math.exp(-rate * span)
-                      + (y0 - final - amplitude) * math.exp(-span / tau))
-            else:
-                y1 = v1
+            signal = (final, 0.0, [(self.vctrl - final, rate)])
+
+        # The faster pole of the control path feeds the slower one
+        inner = lag(signal, self._inner, self.params.tau_ctrl2_ps)
+        outer = lag(inner, self._veff, self.params.tau_ctrl_ps)
+        v1, m1, y1 = (value_at(part, span) for part in (signal, inner, outer))
 
         # Hold vctrl inside the rails, as the pump's own devices do
         limit = self.params.vdd_v
         self.vctrl = min(max(v1, 0.0), limit)
-        self.veff = min(max(y1, 0.0), limit)
+        self._inner = min(max(m1, 0.0), limit)
+        self._veff = min(max(y1, 0.0), limit)
         self.time = time
         self._compare()
 

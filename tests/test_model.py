@@ -520,3 +520,91 @@ def test_settle_error_with_a_schedule_against_itself_is_small():
     schedule = {"release": 1500.0, "switching": -5000.0, "ref_phase": 240.0}
     errors = model_errors(params, 3, 7, 2.0, -30.0, 60, schedule=schedule)
     assert settle_error_pct(errors, params, 3, 7, 2.0, schedule=schedule) < 3.0
+
+
+# Control path of two poles
+
+def held_step(params, start_v, step_v, span_ps):
+    """veff after span_ps with vctrl stepped from a settled start and the pump idle."""
+    plant = Plant(params, 2.0, vctrl_v=start_v)
+    plant.vctrl = start_v + step_v
+    plant._advance_to(plant.time + span_ps)
+    return plant.veff
+
+
+@pytest.mark.parametrize("first, second", [(786.0, 554.0), (374.0, 304.0), (500.0, 500.0)])
+def test_two_poles_follow_their_step_response(first, second):
+    params = quiet_params(tau_ctrl_ps=first, tau_ctrl2_ps=second, leak_na=[0.0] * 8)
+    for span in (200.0, 800.0, 2000.0):
+        if first == second:
+            share = 1 - (1 + span / first) * math.exp(-span / first)
+        else:
+            share = 1 - (first * math.exp(-span / first) - second * math.exp(-span / second)) / (
+                first - second)
+        found = (held_step(params, 1.2, 0.1, span) - 1.2) / 0.1
+        print(f"poles {first:.0f} and {second:.0f} ps, {span:.0f} ps: {found:.4f} of the step")
+        assert found == pytest.approx(share, abs=1e-5)
+
+
+def test_second_pole_of_zero_keeps_the_one_pole_path():
+    params = quiet_params(tau_ctrl_ps=600.0, tau_ctrl2_ps=0.0, leak_na=[0.0] * 8)
+    found = (held_step(params, 1.2, 0.1, 600.0) - 1.2) / 0.1
+    assert found == pytest.approx(1 - math.exp(-1), abs=1e-6)
+
+
+def test_a_set_control_path_starts_settled():
+    params = quiet_params(tau_ctrl_ps=786.0, tau_ctrl2_ps=554.0, leak_na=[0.0] * 8)
+    plant = Plant(params, 2.0, vctrl_v=0.0)
+    plant.vctrl = plant.veff = 1.2
+    plant._advance_to(plant.time + 1000.0)
+    assert plant.veff == pytest.approx(1.2, abs=1e-9)
+
+
+def test_step_weights_of_two_poles_sample_the_step_response():
+    period, delay, first, second = 500.0, 100.0, 786.0, 554.0
+    h0, terms = bandwidth.step_weights(period, first, delay, second)
+    entries = np.arange(8) * period / 8 - delay
+
+    def response(t):
+        t = np.maximum(t, 0)
+        return 1 - (first * np.exp(-t / first) - second * np.exp(-t / second)) / (first - second)
+
+    assert h0 == pytest.approx(float(np.mean(np.where(entries > 0, response(entries), 0))))
+    for j in (1, 2, 5):
+        expected = float(np.mean(response(entries + j * period)))
+        found = 1 - sum(share * ratio ** j for share, ratio in terms)
+        assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_second_pole_raises_the_peaking_bandwidth():
+    one = bandwidth.bandwidth_mhz(0.13, 2.0, 786.0, 120.0)
+    two = bandwidth.bandwidth_mhz(0.13, 2.0, 786.0, 120.0, 554.0)
+    none = bandwidth.bandwidth_mhz(0.13, 2.0, 786.0, 120.0, 0.0)
+    print(f"bandwidth {one:.1f} MHz with one pole, {two:.1f} MHz with two")
+    assert none == one
+    assert two > one * 1.05
+
+
+def test_params_without_a_second_pole_load_as_one_pole(tmp_path):
+    path = tmp_path / "params.json"
+    data = json.loads(json.dumps(Params.nominal().__dict__))
+    data.pop("tau_ctrl2_ps")
+    path.write_text(json.dumps(data))
+    assert Params.load(path).tau_ctrl2_ps == 0.0
+    data["tau_ctrl2_ps"] = -1.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+def test_control_path_relaxes_from_where_the_line_settled():
+    params = quiet_params(tau_ctrl_ps=786.0, tau_ctrl2_ps=554.0, leak_na=[0.0] * 8)
+    plant = Plant(params, 2.0, vctrl_v=0.0)
+    plant.set_control(1.18, line_v=1.82)
+    assert plant.vctrl == 1.18 and plant.veff == 1.82
+    plant._advance_to(plant.time + 1500.0)
+    share = 1 - (786.0 * math.exp(-1500.0 / 786.0) - 554.0 * math.exp(-1500.0 / 554.0)) / 232.0
+    print(f"line's control at {plant.veff:.4f} V after 1.5 ns")
+    assert plant.veff == pytest.approx(1.82 - 0.64 * share, abs=1e-6)
+    plant.set_control(1.3)
+    assert plant.veff == 1.3

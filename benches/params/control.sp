@@ -1,4 +1,4 @@
-model parameters: pump reference current and control path of the line
+model parameters: control path of the line
 .include ../../spice/vcdl.spice
 .param wire=1
 
@@ -27,17 +27,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 
-* Sweep the pump reference outwards from 1.3 V, because ngspice finds no operating point from
-* the nodeset at some other levels.
-echo "control: pump reference"
-dc vc 1.3 0.85 -0.05
-wrdata icp_down.txt i(vicp)
-dc vc 1.3 1.95 0.05
-wrdata icp_up.txt i(vicp)
-
 * small-signal path from vctrl to the tail gate and to vpb, and the input capacitance
 echo "control: ac at 1.3 V"
-alter vc dc = 1.3
 alter vc ac = 1
 ac dec 40 1meg 20g
 let vnt_mag = mag(v(xdut.vnt))

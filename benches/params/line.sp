@@ -73,6 +73,7 @@ Xpr8n tap8_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 .nodeset v(ibias)=1.0 v(xdut.vnt)=1.05 v(xdut.vpb)=0.75 v(xdut.xvi.g)=1.22 v(xdut.xvi.x)=1.3 v(xdut.xrep.cb)=1.6
 .options method=trap
 .save v(tap0_p) v(tap0_n) v(ph2_p) v(ph2_n) v(ph4_p) v(ph4_n) v(ph6_p) v(ph6_n) v(tap8_p) v(tap8_n)
++ i(vicp)
 
 * runs of the bench, one a band at each vctrl point
 .control

@@ -75,14 +75,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 echo "pfd: feedback 50 ps late"
-tran 0.5p 5n 0 2p
+tran 0.5p 4.3n 0 5p
 wrdata late.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc)
 wrdata enable.txt v(en_l) v(xpfd.xret.d_p) v(xpfd.xret.d_n)
 destroy all
 echo "pfd: feedback 50 ps early"
 alterparam late=-50p
 reset
-tran 0.5p 5n 0 2p
+tran 0.5p 4.3n 0 5p
 wrdata early.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(up_p) v(up_n) v(dn_p) v(dn_n) i(vc)
 .endc
 .end

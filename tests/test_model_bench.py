@@ -1,0 +1,214 @@
+"""Tests of the model bench's node sets, pump reference and pfd cycles"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import model as bench  # noqa: E402
+
+CASES = ROOT / "tests/cases/model"
+
+
+# Node sets
+
+def test_line_nodes_leave_out_held_nodes_and_branches():
+    nodes = bench.line_nodes(CASES / "line_op.ic")
+    print(f"node set of {len(nodes)} nodes")
+    assert nodes["xdut.vnt"] == "1.04672"
+    assert nodes["ibias"] == "1.11011"
+    assert "vctrl" not in nodes and "vdd25" not in nodes and "band_h0" not in nodes
+    assert not any("#" in name for name in nodes)
+
+
+def test_line_nodes_reject_missing_and_bad_files(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.line_nodes(tmp_path / "none.ic")
+    bad = tmp_path / "nan.ic"
+    bad.write_text((CASES / "line_op.ic").read_text().replace("1.04672", "nan"))
+    with pytest.raises(bench.BenchError):
+        bench.line_nodes(bad)
+    empty = tmp_path / "empty.ic"
+    empty.write_text(".ic v(vdd25)=2.5\n")
+    with pytest.raises(bench.BenchError):
+        bench.line_nodes(empty)
+
+
+def test_control_nodes_are_the_line_alone():
+    nodes = bench.line_nodes(CASES / "line_op.ic")
+    kept = [name for name in nodes if bench.LINE_NODE.match(name)]
+    print(f"{len(kept)} of {len(nodes)} nodes go to the control deck")
+    assert "xdut.vnt" in kept and "ibias" in kept and "tap8_p" in kept
+    assert "xc0.e_p" not in kept and "in_p" not in kept
+
+
+def test_nearest_nodeset_picks_the_closest_level_either_way():
+    mode = {"nodeset": "base", "levels": {1.3: "a", 1.5: "b", 1.05: "c"}}
+    assert bench.nearest_nodeset(mode, 1.45) == "b"
+    assert bench.nearest_nodeset(mode, 1.12) == "c"
+    assert bench.nearest_nodeset(mode, 1.33) == "a"
+    assert bench.nearest_nodeset({"nodeset": "base"}, 0.9) == "base"
+
+
+def test_deck_text_swaps_the_one_nodeset_line(tmp_path):
+    nodeset = tmp_path / "set.spice"
+    nodeset.write_text(".nodeset v(ibias)=1.1\n")
+    text = bench.deck_text("line", "", nodeset)
+    assert f".include {nodeset.resolve()}" in text
+    assert ".nodeset v(ibias)=1.0" not in text
+    with pytest.raises(bench.BenchError):
+        bench.deck_text("pump", "", nodeset)
+
+
+# Line runs
+
+def test_max_step_is_a_fiftieth_of_the_period_above_10_ps():
+    assert bench.max_step_ps(1000.0) == pytest.approx(20.0)
+    assert bench.max_step_ps(300.0) == pytest.approx(10.0)
+    assert bench.max_step_ps(500.0) == pytest.approx(10.0)
+
+
+def write_icp(path, current_ua, ripple_ua=0.0, stop_ps=2000.0):
+    time = np.arange(0.0, stop_ps, 5.0)
+    current = -(current_ua + ripple_ua * np.sin(2 * np.pi * time / 500.0)) * 1e-6
+    current[time < 500.0] = -1e-6
+    rows = [" time i(vicp)"] + [f" {t * 1e-12:.6e} {i:.6e}" for t, i in zip(time, current)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_pump_reference_is_the_mean_of_the_last_period(tmp_path):
+    for value in (246.2, 331.3):
+        write_icp(tmp_path / "icp0.txt", value, ripple_ua=3.0)
+        found = bench.pump_reference_ua(tmp_path / "icp0.txt", 500e-12)
+        print(f"pump reference {value} uA read as {found:.2f} uA")
+        assert found == pytest.approx(value, abs=0.1)
+
+
+def test_pump_reference_rejects_bad_records(tmp_path):
+    with pytest.raises(ValueError):
+        bench.pump_reference_ua(tmp_path / "none.txt", 500e-12)
+    write_icp(tmp_path / "icp0.txt", -100.0)
+    with pytest.raises(bench.BenchError):
+        bench.pump_reference_ua(tmp_path / "icp0.txt", 500e-12)
+    (tmp_path / "bad.txt").write_text(" time i(vicp)\n 0 x\n 1e-12 y\n")
+    with pytest.raises(ValueError):
+        bench.pump_reference_ua(tmp_path / "bad.txt", 500e-12)
+
+
+# Detector cycles
+
+def write_pfd(path, late_ps, stop_ps=4300.0, reset_ps=60.0, period=500.0):
+    """Reference and feedback clocks with UP and DN pulses that clear reset_ps after the later
+    edge, and the pump current of the difference."""
+    time = np.arange(0.0, stop_ps, 1.0)
+    ref = np.array([200.0 + period * k for k in range(int(stop_ps / period) + 1)])
+    phase = (time - 200.0) % period
+    ref_on = (time >= 200.0) & (phase < period / 2)
+    fb_phase = (time - 200.0 - late_ps) % period
+    fb_on = (time >= 200.0 + late_ps) & (fb_phase < period / 2)
+    up = np.zeros(time.size, dtype=bool)
+    dn = np.zeros(time.size, dtype=bool)
+    for edge in ref:
+        up_start, dn_start = edge + 20.0, edge + late_ps + 20.0
+        end = max(up_start, dn_start) + reset_ps
+        up |= (time >= up_start) & (time < end)
+        dn |= (time >= dn_start) & (time < end)
+    current = (up.astype(float) - dn.astype(float)) * 300e-6
+    columns = {"v(ref_p)": np.where(ref_on, 1.6, 1.3), "v(fb_p)": np.where(fb_on, 1.6, 1.3),
+               "v(up_p)": np.where(up, 1.6, 1.3), "v(dn_p)": np.where(dn, 1.6, 1.3)}
+    names = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(up_p)", "v(up_n)", "v(dn_p)",
+             "v(dn_n)", "i(vc)"]
+    values = []
+    for name in names:
+        if name == "i(vc)":
+            values.append(current)
+        elif name.endswith("_n)"):
+            values.append(2.9 - columns[name.replace("_n)", "_p)")])
+        else:
+            values.append(columns[name])
+    rows = [" time " + " ".join(names)]
+    rows += [f" {t * 1e-12:.6e} " + " ".join(f"{v[k]:.6e}" for v in values)
+             for k, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_pfd_cycles_of_a_known_record(tmp_path):
+    for late in (50.0, -50.0):
+        write_pfd(tmp_path / "pfd.txt", late)
+        charge, centroid, overlap, offset = bench.pulse_figures(tmp_path / "pfd.txt", 500.0)
+        print(f"feedback {late:+.0f} ps: charge {charge:.0f} uA ps, overlap {overlap:.1f} ps, "
+              f"offset {offset:.1f} ps")
+        assert offset == pytest.approx(late, abs=1.0)
+        assert overlap == pytest.approx(60.0, abs=2.0)
+        assert charge == pytest.approx(300.0 * late, rel=0.05)
+
+
+def test_pfd_record_that_ends_early_fails(tmp_path):
+    write_pfd(tmp_path / "pfd.txt", 50.0, stop_ps=3500.0)
+    with pytest.raises(bench.BenchError):
+        bench.pulse_figures(tmp_path / "pfd.txt", 500.0)
+
+
+# Short runs
+
+def geometric_edges(settled, first_change, ratio, count):
+    """A first long edge from the static start, then edges closing in on settled by ratio."""
+    edges = [2 * settled]
+    for k in range(count - 1):
+        edges.append(settled + first_change * ratio ** k)
+    return np.array(edges)
+
+
+def test_edge_ratio_of_a_geometric_approach():
+    for ratio in (0.107, 0.14):
+        each = geometric_edges(500.0, 30.0, ratio, 4)
+        assert bench.edge_ratio(each, 500.0) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_edge_ratio_refuses_a_run_off_its_period_or_too_short():
+    each = geometric_edges(500.0, 30.0, 0.11, 4)
+    assert bench.edge_ratio(each, 560.0) is None
+    assert bench.edge_ratio(each[:3], 500.0) is None
+    assert bench.edge_ratio(np.array([1000.0, 531.0, 520.0, 532.0]), 530.0) is None
+
+
+def test_next_edge_carries_a_short_run_one_edge_on():
+    full = geometric_edges(640.0, 41.0, 0.12, 4)
+    short = full[:3]
+    found = bench.next_edge(short, 0.12)
+    print(f"fourth edge {full[-1]:.3f} ps, carried from the third {found:.3f} ps")
+    assert found == pytest.approx(full[-1], abs=1e-9)
+    assert bench.next_edge(short, 0.0) == short[-1]
+
+
+def test_short_runs_pass_one_edge_fewer():
+    runs = [(0, 1.35, 330.0, 330.0), (3, 1.35, 500.0, 500.0), (7, 1.35, 750.0, 750.0)]
+    commands = bench.line_commands(runs, False, short=(0, 2)).splitlines()
+    stops = [float(line.split()[2].rstrip("p")) for line in commands if line.startswith("tran")]
+    print("stops", stops)
+    assert stops[0] == pytest.approx(2 * 330.0 + 1.3 * 330.0 + 100, abs=1)
+    assert stops[1] == pytest.approx(3 * 500.0 + 1.3 * 500.0 + 100, abs=1)
+    assert stops[2] == pytest.approx(2 * 750.0 + 1.3 * 750.0 + 100, abs=1)
+
+
+def test_initial_nodes_of_a_line_run():
+    text = (CASES / "line_run.log").read_text()
+    nodes = bench.initial_nodes(text, "line_run.log")
+    print(f"{len(nodes)} nodes from the printed initial solution")
+    assert nodes["ibias"] == "1.11011"
+    assert "vctrl" not in nodes and "vsense#branch" not in nodes
+    assert "xdut.vnt" in nodes
+
+
+def test_initial_nodes_reject_a_log_without_them():
+    with pytest.raises(bench.BenchError):
+        bench.initial_nodes("line: run 0\nNo. of Data Rows : 176\n", "empty log")
+    text = (CASES / "line_run.log").read_text()
+    lines = [("ibias" + " " * 30 + "nan") if line.split()[:1] == ["ibias"] else line
+             for line in text.splitlines()]
+    with pytest.raises(bench.BenchError, match="nan"):
+        bench.initial_nodes("\n".join(lines), "nan log")

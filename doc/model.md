@@ -7,8 +7,11 @@ has not yet passed. The detector is an edge-state machine: a reference edge sets
 edge sets DN, and both clear one reset time after the second of them. Edges that arrive during the
 reset are lost, and the enable is retimed on a falling edge of ref, so a delay outside T/2 to 3T/2
 pairs the wrong edges and pumps the wrong way, as the transistors do. The pump's UP and DN currents
-are kept apart and scale as (trim + 1) / 8. The loop capacitor integrates them, and a first-order
-pole (`tau_ctrl_ps`) stands for the path from vctrl through dl_vi and the replica to the stages.
+are kept apart and scale as (trim + 1) / 8. The loop capacitor integrates them, and two poles in
+cascade stand for the path from vctrl through dl_vi and the replica to the stages: the tail gate's
+(`tau_ctrl2_ps`) feeds vpb's (`tau_ctrl_ps`), because the stages follow vpb, which the replica sets
+behind the tail current. vpb's measured phase at its -3 dB frequency is 80 to 90 degrees, as two
+poles give, where one pole gives 45. A parameter set without `tau_ctrl2_ps` has the one pole.
 
 The line's delay also drifts with time. When the line starts switching, every npn pair moves from
 one device carrying the whole tail to both sharing it, and their self-heating settles with a time
@@ -28,23 +31,42 @@ RTL around it.
 ## Parameters
 
 The bench `model` measures every parameter at its corner on the schematic, in five short decks
-under `benches/params/`, and saves them as `params.json` in its run folder.
+under `benches/params/`, and saves them as `params.json` in its run folder. It prints the CPU
+time of each deck as it goes, and `cpu_s` at the end.
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies), every band at 0.9, 1.05, 1.2, 1.35, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock |
+| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies) at the fourth edge from a static start, every band at 0.9, 1.05, 1.2, 1.35, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock (see below) |
 | `preset_delay_ps` | line | every band at vpre, at 1.6 GHz for a delay under 540 ps and at 2.2 GHz above it |
-| `settled_shift_pct`, `thermal_pct`, `thermal_tau_ps` | line | one band at its lock voltage for 2 GHz, switching for 30 ns from a static start. The delays from 3 ns on are fitted with settled (1 + share exp(-t / tau)), and the settled delay is compared with the table at the same point |
+| `settled_shift_pct`, `thermal_pct`, `thermal_tau_ps` | line | one band at its lock voltage for 2 GHz, switching for 20 ns from a static start. The delays from 3 ns on are fitted with settled (1 + share exp(-t / tau)), and the settled delay is compared with the table at the same point |
 | `lock_period_slope` | line | the same band and vctrl at periods 10% either side of its delay |
 | `enable_delay_ps` | pfd | from pfd_en crossing vddl/2 at the level shifter's input to the retime cell's input pair switching |
-| `icp_up_ua`, `icp_dn_ua`, `leak_na` | control, pump | dl_vi's pump reference at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
+| `icp_up_ua`, `icp_dn_ua`, `leak_na` | line, pump | dl_vi's pump reference at the end of the first line run at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
 | `c_loop_pf` | pump, control | vctrl's capacitance at 200 MHz with the pump idle, plus the line's control input and 20 fF of route |
-| `tau_ctrl_ps` | control | the slower of the -3 dB points from vctrl to the tail gate and to vpb (.ac) |
-| `reset_ps`, `pump_delay_ps`, `pump_gain` | pfd | detector and pump at 2 GHz with the feedback 50 ps early and 50 ps late: the UP and DN overlap, the lag of the pump current's centroid, and the charge per picosecond of error against the static current |
+| `tau_ctrl_ps`, `tau_ctrl2_ps` | control | the -3 dB points from vctrl to vpb and to the tail gate (.ac), the slower one first |
+| `reset_ps`, `pump_delay_ps`, `pump_gain` | pfd | detector and pump at 2 GHz with the feedback 50 ps early and 50 ps late, over the two cycles from 3.2 ns: the UP and DN overlap, the lag of the pump current's centroid, and the charge per picosecond of error against the static current |
 | `thresholds_v`, `hysteresis_mv` | bias, pump | the bias block's references, then a dc sweep of vctrl up and down through cp_window |
 | `vpre_v`, `preset_tau_ps` | bias, pump | vpre from the bias block, and the preset switch's resistance 100 mV below it times the loop capacitance |
 
-The guard's sampling instant (`sample_offset_ps`) is a design value, not a measurement. A line
+The guard's sampling instant (`sample_offset_ps`) is a design value, not a measurement.
+
+### Line runs
+
+Each line run starts from a static operating point, and its delay closes in on the switching
+line's by a nearly constant ratio from edge to edge (0.09 to 0.15 over the bands, vctrl points and
+corners), so the fourth edge is taken. The middle band of each vctrl point runs four edges, and
+the others three, carried one edge on with the middle band's ratio. Against the fourth edge of
+the same runs this is within 0.27% (0.05 to 0.11% rms) where the period is within 5% of the
+delay. A run whose third edge misses its period by more than 5% is measured again at its delay
+with four edges, as are the retries, the preset points and the lock slope runs. Two pilot runs
+(the fastest and the slowest band) scale the first point's guessed periods to the corner. A line
+run is stepped at most a fiftieth of its period, and never under 10 ps.
+
+ngspice needs dynamic gmin stepping for the line from the decks' own few node sets, which took
+about half of a line run. The bench therefore solves the line deck's operating point once at
+1.3 V, starts each vctrl point from the operating point of the nearest point solved so far, and
+starts the control deck from the line's nodes. The pfd deck still starts from
+`benches/params/pfd_nodeset.spice` (below). A line
 stage that has not settled within half a period is slower at a longer period, so the model moves
 each band's delay with the period. Within 10% of the period from lock the slope is
 `lock_period_slope`, which holds for every band because each band at lock has the same stage delay
@@ -93,6 +115,11 @@ are higher than in the first table because the bandwidth now uses the line's gai
 period, about 0.72 of the table's slope near lock.
 
 ## Comparison with the transistor loop
+
+`Plant.set_control(vctrl_v, line_v)` sets vctrl and the voltage that the line's control path
+still holds, for a run that sets vctrl away from where its line last settled. The loop bench's
+warm-up ends with vctrl at vpre (1.82 V) and its real run starts at the start voltage, so its
+line moves for a few nanoseconds after the start, and at ss_hot well past the release.
 
 `model.compare.settle_error_pct` takes the transistor loop's phase error per reference cycle from
 the first feedback edge after the detector is enabled (ps, positive when the feedback is late),

@@ -82,3 +82,59 @@ and DN pulse in the cycle at 2220 ps" (`signoff sim signoff/murline.toml model -
 schematic). The enable reaches the retime cell later at ss_hot, so the two cycles the deck measures,
 near the end of its 4 ns run, still had no pump pulses. The deck now runs 5 ns, which moves the
 measured cycles 1 ns later at every corner, and the bench ran at all four corners afterwards.
+
+## Attempt 2: the control path's start at ss_hot
+
+In the sign-off run of commit 5e812b2 the transistor loop at ss_hot settled in 11.4 cycles against
+18.7 for the model, so `settle_error_pct` was 64.1%. A loop bench run at ss_hot on this branch
+(`signoff sim signoff/murline.toml loop --corner ss_hot`, schematic, band 0, trim 9) gave the same
+64.1% and the same error sequence.
+
+### Cause
+
+The run's own waveforms rule out a gain that differs from the model's. vctrl stays at 1.167 V from
+the release until the first pump pulse at 3.3 ns, and over those cycles the line's delay still
+climbs from 401 ps to 473 ps, so 46 of the 76 ps of the first error settle with no help from the
+loop. The warm-up ends with vctrl preset to 1.820 V, and the real run sets vctrl and the dump node
+to the start voltage (1.182 V) but leaves dl_vi, the tail gate and vpb at their warm-up state. At
+ss_hot the control path is the slowest of the four corners (-3 dB points of 554 ps at the tail gate
+and 786 ps at vpb, against 219 to 374 ps elsewhere), so the line is still moving 0.64 V worth of
+control when the detector is released at 1.5 ns. The lock point agrees with the model (1.012 V in
+the run, 1.009 V in the table for 500 ps), and from 3.7 ns on the loop-driven part of the sequence
+follows the model's within a few picoseconds, so neither the line's gain in the macro, the pump's
+gain at 125 C nor the detector's pairing at the 76 ps start is the cause. The model started its
+line settled at a vctrl that gives the first error, and its count then rests on the loop alone.
+
+A single pole also misses the shape of the start: vpb's measured phase at its -3 dB frequency is
+82 degrees at ss_hot and about 90 degrees at tt, where one pole gives 45. The two measured poles in
+cascade give 79 and 84 degrees.
+
+### Fix
+
+The model's control path is now the two poles that the control deck measures at the corner, the
+tail gate's (`tau_ctrl2_ps`) feeding vpb's (`tau_ctrl_ps`), and `Plant.set_control(vctrl, line_v)`
+starts a run with vctrl set away from where its line last settled. The comparison in
+`model.compare` still starts the model's line settled (below). Started at the run's own start
+(vctrl at the start voltage, its line at the warm-up's 1.820 V, detector released at 1.5 ns), the
+model gives, against the same transistor run:
+
+| Model (ss_hot run above) | Settling, cycles | Count error | RMS error of the sequence | Worst edge | First error |
+|---|---|---|---|---|---|
+| transistor loop | 11.44 | | | | -76.4 ps |
+| one pole, line settled (the comparison as committed) | 18.67 | 63.1% | 15.8 ps | 41.7 ps | -76.3 ps |
+| one pole, line at the warm-up's vctrl | 14.91 | 30.3% | 5.6 ps | 25.2 ps | -51.2 ps |
+| two poles, line settled | 17.23 | 50.5% | 17.8 ps | 44.8 ps | -76.3 ps |
+| two poles, line at the warm-up's vctrl | 12.16 | 6.2% | 4.1 ps | 5.7 ps | -71.7 ps |
+
+The remaining difference in the tail is the transistor loop's static phase error of -4.7 ps, which
+the model does not have. The count in the loop bench moves only once the comparison starts the
+model from the run's start with `set_control`, or once the loop bench lets the control path settle
+before the release. Either change lies outside the model.
+
+The second pole adds latency to the linearised loop, so the bandwidth figures rise: with the
+parameters in `model/params/` and the committed trims, bw_max becomes 63.9 MHz at tt and 66.5 MHz
+at ss_hot (56.0 and 55.1 MHz with one pole), still under the 70 MHz limit.
+
+The vctrl step per cycle against the error in the same run is about 1.0 mV/ps from 4 to 7 ns,
+against 0.66 mV/ps from the model's pump gain, while the sequence itself agrees. This was not
+followed further.
