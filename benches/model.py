@@ -808,6 +808,10 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
         f"line input {cin * 1e15:.1f} fF")
 
     mode = {"ramp": False, "nodeset": line_nodeset, "levels": {DECK_VCTRL_V: line_nodeset}}
+    if "gmin stepping failed" in (folder / "control/run.log").read_text():
+        log("control: gmin stepping failed from the line's nodes, so the line runs start from "
+            "the deck's own node sets")
+        mode = {"ramp": False, "nodeset": None, "levels": {}}
     delay, period, preset, preset_period = run_line(header, netlists, folder, references["vpre"],
                                                     bands, mode)
     missing = [volts for volts in VGRID if volts not in mode["icp"]]
