@@ -874,8 +874,26 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
                                               mode)
     log(f"lock: band {band} at {volts:.3f} V moves {params.lock_period_slope:.3f} ps per ps "
         "of period")
+
+    # Bring every entry to a period equal to its own delay along the lock slope, because an
+    # entry taken 5% off its period moves by 1.5% and the gains between two points by several
+    # times that. The settled shift is then taken against the table as the model reads it at
+    # the drift run's period.
+    params.notes["delay_measured_ps"] = delay
+    params.delay_ps = at_own_period(delay, period, params.lock_period_slope)
+    params.settled_shift_pct = (settled / params.line_table(static).delay_ps(band, volts) - 1) * 100
+    log(f"table at each delay's own period: {params.settled_shift_pct:+.2f}% to the settled line")
     params.check()
     return params
+
+
+def at_own_period(delay, period, slope):
+    """Each measured delay brought to a period equal to itself along the lock slope."""
+    if not -0.5 < slope < 0.9:
+        raise BenchError(f"a lock slope of {slope:.3f} cannot bring the table to its periods")
+    return [None if row is None else
+            [(value - slope * used) / (1 - slope) for value, used in zip(row, periods)]
+            for row, periods in zip(delay, period)]
 
 
 # Figures of the model

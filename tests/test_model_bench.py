@@ -212,3 +212,22 @@ def test_initial_nodes_reject_a_log_without_them():
              for line in text.splitlines()]
     with pytest.raises(bench.BenchError, match="nan"):
         bench.initial_nodes("\n".join(lines), "nan log")
+
+
+# Table at each delay's own period
+
+def test_entries_come_to_their_own_period_along_the_slope():
+    slope = 0.3
+    lock = [[500.0, 600.0], None]
+    periods = [[470.0, 640.0], None]
+    measured = [[lock[0][k] + slope * (periods[0][k] - lock[0][k]) for k in range(2)], None]
+    found = bench.at_own_period(measured, periods, slope)
+    print("measured", measured[0], "brought back to", found[0])
+    assert found[0] == pytest.approx(lock[0], abs=1e-9)
+    assert found[1] is None
+    assert bench.at_own_period(measured, periods, 0.0)[0] == measured[0]
+
+
+def test_own_period_refuses_a_slope_that_cannot_be():
+    with pytest.raises(bench.BenchError):
+        bench.at_own_period([[500.0]], [[480.0]], 1.0)

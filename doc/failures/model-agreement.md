@@ -127,7 +127,26 @@ model gives, against the same transistor run:
 | two poles, line at the warm-up's vctrl | 12.16 | 6.2% | 4.1 ps | 5.7 ps | -71.7 ps |
 
 The remaining difference in the tail is the transistor loop's static phase error of -4.7 ps, which
-the model does not have. The count in the loop bench moves only once the comparison starts the
+the model does not have.
+
+At tt the start matters less, because the control path settles within about a nanosecond. A loop
+bench run at tt with the two poles (`signoff sim signoff/murline.toml loop --corner tt`,
+schematic, band 2, trim 7) printed `settle_error_pct` = 5.0, against 0.4 with one pole in the
+sign-off run of commit 5e812b2. From the same run:
+
+| Model (tt run above) | Settling, cycles | Count error | RMS error of the sequence | Worst edge | First error |
+|---|---|---|---|---|---|
+| transistor loop | 20.52 | | | | -37.9 ps |
+| one pole, line settled | 19.79 | 3.6% | 3.9 ps | 9.6 ps | -37.7 ps |
+| one pole, line at the warm-up's vctrl | 19.13 | 6.8% | 2.8 ps | 4.8 ps | -36.2 ps |
+| two poles, line settled | 18.88 | 8.0% | 4.4 ps | 10.1 ps | -37.7 ps |
+| two poles, line at the warm-up's vctrl | 16.99 | 17.2% | 3.5 ps | 7.4 ps | -44.2 ps |
+
+So at tt the line settles from the warm-up faster than the two small-signal poles give, and at
+ss_hot slower than one pole gives. The start is a large step (0.54 V at tt, 0.64 V at ss_hot),
+and neither pole set describes it at every corner. The transistor tail at tt is also slower than
+the model's from cycle 15 on, which is the thermal drift of the line after the warm-up's late
+clock (LL-06). The count in the loop bench moves only once the comparison starts the
 model from the run's start with `set_control`, or once the loop bench lets the control path settle
 before the release. Either change lies outside the model.
 
