@@ -36,9 +36,9 @@ time of each deck as it goes, and `cpu_s` at the end.
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies) at the fourth edge from a static start, every band at 0.9, 1.05, 1.2, 1.35, 1.5 and 1.85 V, with the clock period brought within 5% of the delay, as in lock (see below) |
+| `delay_ps` | line | tap0 to tap8 of the loaded line (converter and pfd input copies) at the fourth edge from a static start, every band at 0.9, 1.05, 1.2, 1.35, 1.5 and 1.85 V, with the clock period brought within 5% of the delay and each entry then moved to a period equal to its delay along `lock_period_slope`, as in lock (see below). The measured delays and periods are kept in the notes |
 | `preset_delay_ps` | line | every band at vpre, at 1.6 GHz for a delay under 540 ps and at 2.2 GHz above it |
-| `settled_shift_pct`, `thermal_pct`, `thermal_tau_ps` | line | one band at its lock voltage for 2 GHz, switching for 20 ns from a static start. The delays from 3 ns on are fitted with settled (1 + share exp(-t / tau)), and the settled delay is compared with the table at the same point |
+| `settled_shift_pct`, `thermal_pct`, `thermal_tau_ps` | line | one band at its lock voltage for 2 GHz, switching for 20 ns from a static start. The delays from 3 ns on are fitted with settled (1 + share exp(-t / tau)), and the settled delay is compared with the table as the model reads it at the same point and period |
 | `lock_period_slope` | line | the same band and vctrl at periods 10% either side of its delay |
 | `enable_delay_ps` | pfd | from pfd_en crossing vddl/2 at the level shifter's input to the retime cell's input pair switching |
 | `icp_up_ua`, `icp_dn_ua`, `leak_na` | line, pump | dl_vi's pump reference at the end of the first line run at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
@@ -58,7 +58,13 @@ corners), so the fourth edge is taken. The middle band of each vctrl point runs 
 the others three, carried one edge on with the middle band's ratio. Against the fourth edge of
 the same runs this is within 0.27% (0.05 to 0.11% rms) where the period is within 5% of the
 delay. A run whose third edge misses its period by more than 5% is measured again at its delay
-with four edges, as are the retries, the preset points and the lock slope runs. Two pilot runs
+with four edges, as are the retries, the preset points and the lock slope runs.
+
+An entry taken 5% off its own period lies up to 1.5% from the delay at lock, and the gain between
+two points 0.15 V apart moves by several times that, so the bandwidth figures of two runs that
+chose their periods differently differed by up to 9 MHz. Each entry is therefore moved to a period
+equal to its delay along the lock slope, after which the tables of such runs agree within about
+0.3% (0.1% on average) and their bandwidth figures within about 3 MHz. Two pilot runs
 (the fastest and the slowest band) scale the first point's guessed periods to the corner. A line
 run is stepped at most a fiftieth of its period, and never under 10 ps.
 
@@ -110,7 +116,11 @@ python3 model/trim_table.py --params model/params/*.json
 ```
 
 With those parameters the table is 9, 9, 8, 7, 6, 6, 5, 5 for bands 0 to 7, and the bandwidth
-lies between 36.8 and 56.0 MHz over the four corners (model on schematic parameters). The trims
+lies between 36.8 and 56.0 MHz over the four corners (model on schematic parameters). Those
+parameter files hold one control pole and the table as measured. The model bench on this branch,
+with two poles and each entry at its own period, gives 36.3 to 66.1 MHz over the four corners with the
+same trims (`signoff sim signoff/murline.toml model --corner C`, schematic). The trims were not
+chosen again, because the line and pump gains moved by no more than the table's own spread. The trims
 are higher than in the first table because the bandwidth now uses the line's gain at a fixed
 period, about 0.72 of the table's slope near lock.
 

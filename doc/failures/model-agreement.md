@@ -150,9 +150,18 @@ clock (LL-06). The count in the loop bench moves only once the comparison starts
 model from the run's start with `set_control`, or once the loop bench lets the control path settle
 before the release. Either change lies outside the model.
 
-The second pole adds latency to the linearised loop, so the bandwidth figures rise: with the
-parameters in `model/params/` and the committed trims, bw_max becomes 63.9 MHz at tt and 66.5 MHz
-at ss_hot (56.0 and 55.1 MHz with one pole), still under the 70 MHz limit.
+The second pole adds latency to the linearised loop, so the bandwidth figures rise. The model
+bench on this branch (`signoff sim signoff/murline.toml model --corner C`, model on schematic
+parameters, committed trims) gives the figures below, with the same runs' tables read with one
+pole beside them. Every figure stays inside the 30 to 70 MHz rows, and at ss_hot the highest
+bandwidth comes within 3.9 MHz of the limit, as the review suspected.
+
+| Corner | bw_min_mhz, two poles | bw_max_mhz, two poles | bw_min_mhz, one pole | bw_max_mhz, one pole |
+|---|---|---|---|---|
+| tt | 42.70 | 63.93 | 39.02 | 56.08 |
+| ss_hot | 42.91 | 66.12 | 36.87 | 54.87 |
+| ss_cold | 36.27 | 49.07 | 34.31 | 45.55 |
+| ff_cold | 43.12 | 56.93 | 40.61 | 52.57 |
 
 The vctrl step per cycle against the error in the same run is about 1.0 mV/ps from 4 to 7 ns,
 against 0.66 mV/ps from the model's pump gain, while the sequence itself agrees. This was not
