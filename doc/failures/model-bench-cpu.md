@@ -107,5 +107,6 @@ twice after its operating point failed. ss_hot therefore stays over the allotmen
 ff_cold come within 40 s of it.
 
 The loop bench measures its preset band alone with the same decks. In a loop bench run at tt on
-this branch they took 79 s, and at ss_hot the same decks for band 0 took 186 s (194 s in the loop
-bench run at ss_hot before), because of the failing operating points above.
+this branch they took 79 s. At ss_hot, `measure_params` for band 0 alone, on the header and cells
+of the loop bench's ss_hot run, took 186 s before the last node set change (194 s in that loop
+bench run before this branch), because of the failing operating points above.
