@@ -620,8 +620,8 @@ def run_line(header, netlists, folder, vpre, bands=tuple(range(BANDS)), mode=Non
         scales = {}
         kept = {}
         if not done and len(bands) > 1:
-            pilots = [(band, volts, clamp_period(guess_delay(band, volts)), guess_delay(band, volts))
-                      for band in (bands[0], bands[-1])]
+            guesses = {band: guess_delay(band, volts) for band in (bands[0], bands[-1])}
+            pilots = [(band, volts, clamp_period(guess), guess) for band, guess in guesses.items()]
             values = line_round(header, netlists, folder, pilots, f"{volts:.2f}p", mode,
                                 lenient=True)
             for run, value in zip(pilots, values):
