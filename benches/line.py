@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,8 +25,8 @@ FIRST_EDGE = 100e-12
 
 # A slow band does not settle within half a period at 2.2 GHz, so its delay depends on the input
 # period (band 3 at tt and 1.3 V: 481 ps at 2.2 GHz, 531 ps at 1.6 GHz). Each point therefore runs
-# with the period equal to its own delay, as in lock, and is run again with the measured delay
-# as the period until the two agree within AGREE. A delay outside the 1.6 to 2.2 GHz range is
+# with the period equal to its own delay, as in lock, and is run again at a new period until the
+# two agree within AGREE. A delay outside the 1.6 to 2.2 GHz range is
 # taken at the nearest end of it, because closer to the delay the line swings from edge to edge by
 # several ps through its shared bias.
 AGREE = 0.015
@@ -34,6 +35,17 @@ LONGEST = 1 / 1.6e9
 RUNS = 3
 FIRST_GUESS = 450e-12
 NEXT_BAND = 1.1
+
+# A band's delay takes up about a quarter of a change in the input period (band 3 at tt and
+# 1.3 V: 50 ps over 170 ps of period), so a run that misses is run again at the period where the
+# two would meet on that slope, and on the slope of its two runs after that
+PERIOD_SLOPE = 0.25
+
+# Time step of a run: 50 a period, but never under 10 ps. The lock margin across temperature
+# at ff_cold moves by about 6 mV for 0.1 ps of band 0 at 125 C, and band 0 moved by 0.5 ps
+# (0.11%) from 10 ps to 9.1 ps steps, so the fast bands keep the 10 ps step.
+STEPS = 50
+LONGEST_STEP = 10e-12
 
 # The replica loop rings for about a nanosecond once the line starts to switch, so the delay is
 # taken from the edges that leave stage 0 within one period after SETTLE. The mean of the rising
@@ -45,6 +57,19 @@ SETTLED = 0.015
 
 # Comparator outputs, and the edges of the two windows taken from them
 COMPARATORS = ["v(vc0)", "v(vc1)", "v(vc2)", "v(vc3)"]
+
+# CPU seconds of the simulations, by temperature and kind of run
+SPENT = {}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def charge(label, kind, seconds):
+    runs, spent = SPENT.get((label, kind), (0, 0.0))
+    SPENT[label, kind] = (runs + 1, spent + seconds)
 
 
 def header_at(header, temp, folder):
@@ -59,14 +84,26 @@ def header_at(header, temp, folder):
     return path
 
 
+def header_vdd(header):
+    """The supply that the header sets, which a session's source changes need as a number."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", Path(header).read_text(),
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise spicerun.RunError(f"{header} holds {len(found)} vdd parameters, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise spicerun.RunError(f"{header}: vdd = {found[0]} is not a number") from None
+
+
 def windows(header, cells, folder, vddl):
     """Rising and falling thresholds of the four comparators, and the two windows."""
     spicerun.run(ROOT / "benches/window.sp", header, [cells], folder, log_name="window.log")
     thresholds = {}
-    for direction in ("up", "down"):
-        data = measure.read_wrdata(Path(folder) / f"window_{direction}.txt", COMPARATORS,
-                                   scale="v-sweep")
-        for number, name in enumerate(COMPARATORS):
+    for number, name in enumerate(COMPARATORS):
+        for direction in ("up", "down"):
+            data = measure.read_wrdata(Path(folder) / f"window_{direction}_{number}.txt", [name],
+                                       scale="v-sweep")
             thresholds[number, direction] = measure.switch_point(data["v-sweep"], data[name],
                                                                  vddl / 2)
 
@@ -100,6 +137,18 @@ def line_deck(folder, flops=False):
                         f".include {(ROOT / 'spice/vcdl.spice').resolve()}")
 
 
+def reference_waveforms(vdd, period):
+    """Corners of the two reference sources of line.sp (Vrp, Vrn) as numbers, for a session
+    to set; the sources repeat from FIRST_EDGE on."""
+    times = [0.0, 20e-12, 20e-12 + EDGE, FIRST_EDGE, FIRST_EDGE + EDGE,
+             FIRST_EDGE + period / 2, FIRST_EDGE + period / 2 + EDGE, FIRST_EDGE + period]
+    low, high, middle = vdd - 0.3, vdd, vdd - 0.15
+    positive = [middle, middle, low, low, high, high, low, low]
+    negative = [middle, middle, high, high, low, low, high, high]
+    return ([value for pair in zip(times, positive) for value in pair],
+            [value for pair in zip(times, negative) for value in pair])
+
+
 # Node sets tried in turn, because an npn self-heating node can turn NaN on the way to the
 # operating point and which start avoids that changes with corner, band and vctrl
 NODESETS = [
@@ -108,21 +157,41 @@ NODESETS = [
     {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
 ]
 
-# A node set on every node from one solved operating point of the same temperature cuts the
-# operating point of each later run from about 5.6 s to about 1 s of CPU (tt, 27 C), with the
-# same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin stepping
-# for about 20 s or fails, so a temperature where that happens goes on without it. KLU takes
+# A node set on every node from one solved operating point of the same temperature and vctrl
+# cuts the operating point of each later run from about 4 s to well under 1 s of CPU (tt, 27 C),
+# with the same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin
+# stepping for about 20 s, so a temperature where that happens goes on without it. KLU takes
 # no node set on a node that a source ties to ground.
 SOURCE_NODE = re.compile(r"^V\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
 PRINTED_NODE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
+SOLUTION = "Initial Transient Solution"
+
+
+def solution_rows(log):
+    """Name and value of every row of the initial transient solution in a log."""
+    lines = log.split(SOLUTION, 1)[1].splitlines()
+    heading = [number for number, line in enumerate(lines) if line.split()[:1] == ["----"]]
+    if not heading:
+        raise spicerun.RunError("operating point: the initial transient solution has no heading")
+    rows = []
+    for line in lines[heading[0] + 1:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise spicerun.RunError(f"operating point: garbled row {line.strip()!r}")
+        rows.append(fields)
+    return rows
 
 
 def read_operating_point(log, deck):
-    """Node voltages printed by "print all" after an op, without branch currents and without
-    the nodes that the deck's sources hold."""
+    """Node voltages that a run printed, from "print all" after an op or from the initial
+    transient solution, without branch currents, inner device nodes and the nodes that the
+    deck's sources hold."""
     held = {name.lower() for name in SOURCE_NODE.findall(deck)}
+    rows = solution_rows(log) if SOLUTION in log else PRINTED_NODE.findall(log)
     nodes = {}
-    for name, value in PRINTED_NODE.findall(log):
+    for name, value in rows:
         if "#" in name or name.lower() in held:
             continue
         try:
@@ -152,42 +221,50 @@ def node_sets(line, nodes):
                                           for k in range(0, len(entries), 8))
 
 
-def simulate(deck, header, cells, folder, tag, params, control, nodes=None):
-    """One run of a deck with a control block, from the first node set that reaches an
-    operating point; returns the log and the number of node sets that failed before."""
+def nodeset_line(deck):
     line = re.search(r"^\.nodeset .*$", deck, flags=re.MULTILINE)
     if line is None:
         raise spicerun.RunError("the line deck has no .nodeset line")
+    return line.group(0)
+
+
+def simulate(deck, header, cells, folder, tag, params, control, nodes=None, skip=0):
+    """One run of a deck with a control block, from the first node set that reaches an
+    operating point, leaving out the first skip of them; returns the log and the place of that
+    node set among them all."""
+    line = nodeset_line(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    starts = list(node_sets(line.group(0), nodes))
+    starts = list(node_sets(line, nodes))
     for attempt, start in enumerate(starts):
+        if attempt < skip:
+            continue
         path = folder / f"{tag}.sp"
-        path.write_text(deck.replace(line.group(0), start) + "\n"
+        path.write_text(deck.replace(line, start) + "\n"
                         + "\n".join([".control", *control, ".endc", ".end"]) + "\n")
         try:
             return spicerun.run(path, header, [cells], folder, params,
                                 log_name=f"{tag}.log"), attempt
         except spicerun.RunError:
             log = (folder / f"{tag}.log").read_text()
-            solved_start = nodes and attempt == 0
+            solved_start = nodes and attempt == skip
             if attempt == len(starts) - 1 or not (solved_start
                                                    or "operating point could not" in log):
                 raise
             print(f"line: {tag}: no operating point, trying node set {attempt + 2}", flush=True)
 
 
-def operating_point(deck, header, cells, folder, params, nodes=None):
-    """Every node voltage of the line at one point, as a node set for the runs after it."""
-    log, _ = simulate(deck, header, cells, folder, "op", params, ["op", "print all"], nodes)
-    return read_operating_point(log, deck)
+def tran_line(stop, step=None):
+    if step is None:
+        return f"tran 5p {stop * 1e9:.4f}n 0 10p"
+    return f"tran {step / 2 * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p"
 
 
-def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None):
+def transient(deck, header, cells, folder, tag, params, stop, columns, nodes=None, step=None):
     """One transient from its own operating point; returns the waveform file and whether the
-    solved node set failed or needed gmin stepping."""
+    solved node set failed or needed gmin stepping. The time step is 10 ps unless given."""
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-               f"tran 5p {stop * 1e9:.4f}n 0 10p", f"wrdata {tag}.txt {' '.join(columns)}"]
+               tran_line(stop, step), f"wrdata {tag}.txt {' '.join(columns)}"]
     log, failed = simulate(deck, header, cells, folder, tag, params, control, nodes)
     return Path(folder) / f"{tag}.txt", bool(nodes) and (failed > 0 or "gmin stepping" in log)
 
@@ -197,40 +274,239 @@ def line_params(band, period, vctrl):
             "per": period, "edge": EDGE, "tfirst": FIRST_EDGE, "vset": f"{vctrl:.5f}"}
 
 
-def run_point(deck, header, cells, folder, band, vctrl, guess, nodes=None):
-    """Delay of a band at one vctrl with the input period equal to that delay, the period, and
-    whether the solved node set failed or needed gmin stepping.
+COLUMNS = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
 
-    Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
-    -40 C the operating point fails to converge near the lock window's low end from the node set
-    of the middle, and no stepping method recovers.
+# From a solved node set the operating point takes about 10 iterations at 27 C. Where it takes
+# more, the node set does not fit, and each further iteration costs about 60 ms at 125 C.
+SOLVED_ITERATIONS = 40
+FAILED = re.compile(r"^\s*(Error|.*simulation interrupted|.*no simulations run|.*aborted"
+                    r"|.*timestep too small|.*no such command)", re.IGNORECASE | re.MULTILINE)
+
+
+class Session:
+    """One ngspice process in pipe mode that holds the line deck at one vctrl and runs it at
+    any band, input period and length. Each run there skips parsing the kit's models again,
+    about 1.3 s of CPU of a 4.5 s run at tt and 27 C."""
+
+    def __init__(self, deck, header, cells, folder, tag, vctrl, vdd, nodes=None, variant=0):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.count = 0
+        line = nodeset_line(deck)
+        start = next(node_sets(line, nodes)) if nodes else list(node_sets(line, None))[variant]
+        source = self.folder / f"{tag}_deck.sp"
+        source.write_text(deck.replace(line, start) + "\n.end\n")
+        self.path = self.folder / f"{tag}.sp"
+        self.path.write_text(spicerun.compose(source, header, [cells],
+                                              line_params(0, FIRST_GUESS, vctrl)))
+        (self.folder / ".spiceinit").write_text(spicerun.spiceinit())
+        self.log = open(self.folder / f"{tag}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.solved = bool(nodes)
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=10"])
+
+        # Switch off stepping and the transient op from a solved node set, so that one which
+        # does not fit fails within seconds rather than settling through a transient op
+        if nodes:
+            self.send(["optran 1 0 0 0 0 0", f"option itl1={SOLVED_ITERATIONS}"])
+
+    def send(self, commands):
+        """Run commands, and return what ngspice printed until it echoed a mark after them."""
+        self.count += 1
+        mark = f"line_session_mark_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise spicerun.RunError(f"ngspice stopped on {self.path}; "
+                                    f"see {self.log.name}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise spicerun.RunError(f"ngspice stopped on {self.path}; see {self.log.name}")
+        self.log.flush()
+        output = "".join(lines)
+        if FAILED.search(output):
+            raise spicerun.RunError(f"ngspice failed in {self.path}; see {self.log.name}")
+        return output
+
+    def cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def run(self, tag, band, period, stop, step):
+        """One transient; returns the waveform file, whether it needed gmin stepping from a
+        solved node set, its CPU seconds and what ngspice printed."""
+        positive, negative = reference_waveforms(self.vdd, period)
+        commands = [f"alter vb{bit} dc={((band >> bit) & 1) * self.vdd:.6g}" for bit in range(3)]
+        commands += [f"alter @vrp[pwl] = [ {' '.join(f'{v:.9g}' for v in positive)} ]",
+                     f"alter @vrn[pwl] = [ {' '.join(f'{v:.9g}' for v in negative)} ]",
+                     tran_line(stop, step), f"wrdata {tag}.txt {' '.join(COLUMNS)}",
+                     "destroy all"]
+        start = self.cpu()
+        output = self.send(commands)
+        return (self.folder / f"{tag}.txt", self.solved and "gmin stepping" in output,
+                self.cpu() - start, output)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+class Runner:
+    """The runs at one vctrl and temperature, in a session.
+
+    The session starts from a solved node set: the first solution at the vctrl before, or else
+    that of a first run alone from the deck's own node set. From a solved node set the
+    operating point must converge without stepping, because gmin stepping from a full node set
+    takes about 20 s at 125 C. Where it does not, a node set of the vctrl before gives way to a
+    run alone, and one of the vctrl's own to the deck's own node set for the rest of the
+    temperature. A run that fails from the deck's own node set runs alone from each entry of
+    NODESETS in turn, and the one that worked starts the next session.
     """
-    columns = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
+
+    def __init__(self, deck, header, cells, folder, vctrl, vdd, label, solved=True,
+                 borrowed=None, variant=0):
+        self.deck, self.header, self.cells, self.label = deck, header, cells, label
+        self.folder, self.vctrl, self.vdd = Path(folder), vctrl, vdd
+        self.solved = solved
+        self.nodes = borrowed if solved else None
+        self.borrowed = solved and borrowed is not None
+        self.variant = variant
+        self.first = None
+        self.dropped = False
+        self.session = None
+
+    def alone(self, tag, band, period, stop, step):
+        """One run from the deck's own node set and then each entry of NODESETS after it."""
+        control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+                   tran_line(stop, step), f"wrdata {tag}.txt {' '.join(COLUMNS)}"]
+        start = children_cpu()
+        _, self.variant = simulate(self.deck, self.header, self.cells, self.folder, tag,
+                                   line_params(band, period, self.vctrl), control,
+                                   skip=self.variant)
+        return self.folder / f"{tag}.txt", False, children_cpu() - start
+
+    def __call__(self, tag, band, period, stop, step):
+        if self.solved and self.nodes is None:
+            result = self.alone(tag, band, period, stop, step)
+            self.nodes = read_operating_point((self.folder / f"{tag}.log").read_text(),
+                                              self.deck)
+            self.first = self.nodes
+            return result
+        if self.session is None:
+            start = "solved" if self.solved else f"own{self.variant}"
+            self.session = Session(self.deck, self.header, self.cells, self.folder,
+                                   f"session_v{round(self.vctrl * 1e4):05d}_{tag}_{start}",
+                                   self.vctrl, self.vdd, self.nodes if self.solved else None,
+                                   self.variant)
+            charge(self.label, "session start", self.session.cpu())
+        try:
+            path, stepped, seconds, output = self.session.run(tag, band, period, stop, step)
+        except spicerun.RunError as error:
+            self.close()
+            if not self.solved:
+                print(f"line: {tag}: {error}; running it alone from each node set in turn",
+                      flush=True)
+                return self.alone(tag, band, period, stop, step)
+            if self.borrowed:
+                print(f"line: {tag}: no operating point from the node set of the vctrl before, "
+                      "so it runs alone from the deck's own", flush=True)
+                self.borrowed = False
+                self.nodes = None
+            else:
+                print(f"line: {tag}: no operating point without stepping from the solved node "
+                      "set, so the runs go on from the deck's own", flush=True)
+                self.solved = False
+                self.dropped = True
+            return self(tag, band, period, stop, step)
+        if self.first is None and self.solved:
+            self.first = read_operating_point(output, self.deck)
+        return path, stepped, seconds
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+
+def run_length(settle, period, delay):
+    """Stop time of a run: the later of the two edges measured leaves stage 0 within a period
+    after settle, and needs the delay and a margin to reach the last stage.
+
+    Stage 0 passes each reference edge on about an eighth of the line's delay later (tt, 455 to
+    625 ps), so that edge is found from the reference and given 30 ps more. A line slower than
+    its period holds the margin to one period, which every run of commit 0b5c062 met.
+    """
+    count = int(2 * (settle + period) / period) + 2
+    edges = FIRST_EDGE + EDGE / 2 + delay / 8 + period / 2 * np.arange(count)
+    last = min(edges[edges < settle + period + 30e-12].max(), settle + period)
+    return min(last + MARGIN * delay, settle + period + MARGIN * min(period, delay)) + 50e-12
+
+
+def next_period(tried):
+    """The input period at which delay and period meet, from the runs so far."""
+    period, delay = tried[-1]
+    slope = PERIOD_SLOPE
+    if len(tried) >= 2 and tried[-2][0] != period:
+        slope = (delay - tried[-2][1]) / (period - tried[-2][0])
+        slope = float(np.clip(slope, 0.0, 0.8))
+    return float(np.clip((delay - slope * period) / (1 - slope), SHORTEST, LONGEST))
+
+
+def run_point(run, band, vctrl, guess, label):
+    """Delay of a band at one vctrl with the input period equal to that delay, the period, and
+    whether a run needed gmin stepping from a solved node set.
+
+    run(tag, band, period, stop, step) makes one transient and returns its waveform file,
+    whether it needed gmin stepping and its CPU seconds.
+    """
     period = float(np.clip(guess, SHORTEST, LONGEST))
+    expected = guess
     settle = SETTLE
+    longer = False
     slow = False
-    for run in range(RUNS + 1):
-        stop = settle + period + MARGIN * period + 50e-12
-        tag = f"b{band}_v{round(vctrl * 1e4):05d}_{run}"
-        path, stepped = transient(deck, header, cells, folder, tag,
-                                  line_params(band, period, vctrl), stop, columns, nodes)
-        if stepped:
-            slow = True
-            nodes = None
+    tried = []
+    kind = "first run"
+    for attempt in range(RUNS + 1):
+        stop = run_length(settle, period, expected)
+        tag = f"b{band}_v{round(vctrl * 1e4):05d}_{attempt}"
+        path, stepped, seconds = run(tag, band, period, stop, max(LONGEST_STEP, period / STEPS))
+        charge(label, kind, seconds)
+        slow = slow or stepped
 
         # Give a slow start one more nanosecond, once
         try:
             delay = point_delay(path, period, settle=settle)
         except ValueError as error:
-            if settle > SETTLE:
+            if longer:
                 raise ValueError(f"band {band} at {vctrl:.3f} V: {error}") from None
             print(f"line: {tag}: {error}; running it again 1 ns longer", flush=True)
             settle += 1e-9
+            expected = max(expected, period)
+            longer = True
+            kind = "longer run"
             continue
         target = float(np.clip(delay, SHORTEST, LONGEST))
         if abs(target - period) < AGREE * period:
             return delay, period, slow
-        period = target
+        tried.append((period, delay))
+        period = next_period(tried)
+        expected = delay
+        kind = "period retry"
     raise ValueError(f"band {band} at {vctrl:.3f} V: the delay ({delay * 1e12:.1f} ps) still "
                      f"moves with the period after {RUNS} runs")
 
@@ -264,12 +540,41 @@ def point_delay(path, period, stages=STAGES, settle=SETTLE):
     return delay
 
 
-def sweep_temperature(deck, header, cells, folder, label):
+def first_guess(delays, reference, band, number):
+    """Input period to try first at a point, from the points measured so far.
+
+    At the corner's own temperature a band follows the two bands below it. At another
+    temperature the point follows the same point at the corner's own temperature, scaled as
+    the band below (or the point below in band 0) moved between the temperatures. Over the
+    runs of commit 0b5c062 at tt and ff_cold that guess came within 1% of every delay, where
+    the bands' own trend missed by up to 3.2%.
+    """
+    if reference is not None:
+        if band:
+            change = delays[band - 1, number] / reference[band - 1, number]
+        elif number:
+            change = delays[band, number - 1] / reference[band, number - 1]
+        else:
+            change = 1.0
+        return reference[band, number] * change
+    if band >= 2:
+        return delays[band - 1, number] ** 2 / delays[band - 2, number]
+    if band:
+        return delays[0, number] * NEXT_BAND
+    if number:
+        return delays[0, number - 1] * 0.87
+    return FIRST_GUESS
+
+
+def sweep_temperature(deck, header, cells, folder, label, reference=None):
     """Every band at the lock window's ends and middle, as a delay curve per band."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
+    vdd = header_vdd(header)
+    start = children_cpu()
     thresholds, acquisition, lock = windows(header, cells, folder, vddl)
+    charge(label, "window", children_cpu() - start)
     print(f"line: {label}: thresholds rising "
           + " ".join(f"{thresholds[k, 'up']:.4f}" for k in range(4))
           + ", falling " + " ".join(f"{thresholds[k, 'down']:.4f}" for k in range(4))
@@ -280,43 +585,41 @@ def sweep_temperature(deck, header, cells, folder, label):
     # run, so the lock window's low end is reached along the curve's tangent.
     points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
 
-    nodes = [None] * len(points)
+    # Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
+    # -40 C the operating point fails to converge near the lock window's low end from the node
+    # set of the middle, and no stepping method recovers.
+    delays = {}
     solved = True
+    nodes = None
+    variant = 0
+    for number, vctrl in enumerate(points):
+        runner = Runner(deck, header, cells, folder, vctrl, vdd, label, solved, nodes, variant)
+        try:
+            for band in BANDS:
+                guess = first_guess(delays, reference, band, number)
+                delays[band, number], _, slow = run_point(runner, band, vctrl, guess, label)
+                if slow and runner.solved:
+                    print(f"line: {label}: band {band} at {vctrl:.3f} V needed gmin stepping "
+                          "from the solved node set, so the runs go on from the deck's own",
+                          flush=True)
+                    runner.close()
+                    runner.solved = False
+                    runner.dropped = True
+        finally:
+            runner.close()
+        solved = solved and not runner.dropped
+        nodes = runner.first if solved else None
+        variant = runner.variant
+
     curves = []
-    history = []
     for band in BANDS:
-        delays = []
-        for number, vctrl in enumerate(points):
-
-            # Guess the period from the bands before, or from the point before in band 0
-            if len(history) >= 2:
-                guess = history[-1][number] ** 2 / history[-2][number]
-            elif history:
-                guess = history[-1][number] * NEXT_BAND
-            elif delays:
-                guess = delays[-1] * 0.87
-            else:
-                guess = FIRST_GUESS
-
-            # Solve band 0 once at each vctrl, as the node set of every run there
-            if solved and nodes[number] is None:
-                nodes[number] = operating_point(deck, header, cells, folder / f"op{number}",
-                                                line_params(0, FIRST_GUESS, vctrl))
-            delay, _, slow = run_point(deck, header, cells, folder, band, vctrl, guess,
-                                       nodes[number] if solved else None)
-            if slow:
-                print(f"line: {label}: band {band} at {vctrl:.3f} V failed or needed gmin "
-                      "stepping from the solved node set, so the runs go on from the deck's own",
-                      flush=True)
-                solved = False
-            delays.append(delay)
-        curves.append(measure.DelayCurve(points, delays))
-        history.append(delays)
+        row = [delays[band, number] for number in range(len(points))]
+        curves.append(measure.DelayCurve(points, row))
         print(f"line: {label}: band {band}: "
-              + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, delays)),
+              + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, row)),
               flush=True)
     return {"thresholds": thresholds, "acquisition": acquisition, "lock": lock,
-            "curves": curves}
+            "curves": curves, "delays": delays}
 
 
 def figures(main):
@@ -347,6 +650,13 @@ def temperature_figures(cold, hot):
     return result, margins
 
 
+def print_spent():
+    for label in dict.fromkeys(label for label, _ in SPENT):
+        print(f"line: CPU at {label}: " + ", ".join(
+            f"{kind} {runs}x {seconds:.1f} s" for (where, kind), (runs, seconds) in SPENT.items()
+            if where == label), flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -371,6 +681,7 @@ def main(argv=None):
                                              f"{args.corner} at {args.temp} C")}
         result, overlaps = figures(runs[args.temp])
     except (spicerun.RunError, ValueError) as error:
+        print_spent()
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"line: {args.corner} at {args.temp} C: fmin {result['fmin_ghz']:.4f} GHz, fmax "
@@ -384,10 +695,12 @@ def main(argv=None):
             if temp not in runs:
                 runs[temp] = sweep_temperature(deck, header_at(args.header, temp, folder),
                                                args.cells, folder / f"t{temp:+d}",
-                                               f"{args.corner} at {temp} C")
+                                               f"{args.corner} at {temp} C",
+                                               runs[args.temp]["delays"])
         extra, margins = temperature_figures(runs[COLD], runs[HOT])
         result.update(extra)
     except spicerun.RunError as error:
+        print_spent()
         print(f"error: {error}", file=sys.stderr)
         return 1
     except ValueError as error:
@@ -408,6 +721,7 @@ def main(argv=None):
               + ", ".join(f"{m * 1e3:.0f}" for m in margins[:8]) + " mV", flush=True)
         print("line: lock margin from 125 C at -40 C, bands 0 to 7: "
               + ", ".join(f"{m * 1e3:.0f}" for m in margins[8:]) + " mV", flush=True)
+    print_spent()
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu:.0f}")

@@ -1,4 +1,4 @@
-cp_window thresholds, vctrl swept up and then down
+cp_window thresholds, vctrl swept up and then down past each ladder tap
 .param wire=1
 
 * supplies
@@ -26,10 +26,23 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=8
 
-* sweep each way from a fresh operating point, so each comparator shows its hysteresis
-dc vctl 0.8 1.8 0.5m
-wrdata window_up.txt v(vc0) v(vc1) v(vc2) v(vc3)
-dc vctl 1.8 0.8 -0.5m
-wrdata window_down.txt v(vc0) v(vc1) v(vc2) v(vc3)
+* sweep 50 mV each way past every tap from a fresh operating point, so each comparator shows
+* its hysteresis; the taps lie 150 mV or more apart, so the other comparators start settled
+dc vctl 0.85 0.95 0.5m
+wrdata window_up_0.txt v(vc0)
+dc vctl 0.95 0.85 -0.5m
+wrdata window_down_0.txt v(vc0)
+dc vctl 1.0 1.1 0.5m
+wrdata window_up_1.txt v(vc1)
+dc vctl 1.1 1.0 -0.5m
+wrdata window_down_1.txt v(vc1)
+dc vctl 1.5 1.6 0.5m
+wrdata window_up_2.txt v(vc2)
+dc vctl 1.6 1.5 -0.5m
+wrdata window_down_2.txt v(vc2)
+dc vctl 1.65 1.75 0.5m
+wrdata window_up_3.txt v(vc3)
+dc vctl 1.75 1.65 -0.5m
+wrdata window_down_3.txt v(vc3)
 .endc
 .end
