@@ -56,44 +56,44 @@ C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=vctrl}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=ta}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=2.4p ad=1.8p ps=17.2u pd=8.9u}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=ta}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vss}
-T {tail 20 uA} 2280 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {tail 80 uA: slews the Miller cap at 0.2 V/ns} 2280 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=1.8p ps=17.2u pd=8.9u}
 C {lab_pin.sym} 20 230 0 0 {name=l33 lab=vdd25}
 C {lab_pin.sym} -20 260 0 0 {name=l34 lab=a}
 C {lab_pin.sym} 20 290 0 0 {name=l35 lab=a}
 C {lab_pin.sym} 20 260 0 0 {name=l36 lab=vdd25}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=1.8p ps=17.2u pd=8.9u}
 C {lab_pin.sym} 340 230 0 0 {name=l37 lab=vdd25}
 C {lab_pin.sym} 300 260 0 0 {name=l38 lab=a}
 C {lab_pin.sym} 340 290 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 340 260 0 0 {name=l40 lab=vdd25}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 260 0 0 {name=M6 l=1u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 260 0 0 {name=M6 l=0.45u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=7.2p ps=51.6u pd=51.6u}
 C {lab_pin.sym} 660 230 0 0 {name=l41 lab=vdd25}
 C {lab_pin.sym} 620 260 0 0 {name=l42 lab=x}
 C {lab_pin.sym} 660 290 0 0 {name=l43 lab=dump}
 C {lab_pin.sym} 660 260 0 0 {name=l44 lab=vdd25}
-T {load width times the current ratio: no systematic offset} 680 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M7 l=1u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {short channel lifts the output pole, W/L to M4 at the current ratio} 680 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=M7 l=1u w=45u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.5p ad=4.5p ps=30.6u pd=30.6u}
+as=11.3p ad=11.3p ps=61.5u pd=61.5u}
 C {lab_pin.sym} 980 230 0 0 {name=l45 lab=dump}
 C {lab_pin.sym} 940 260 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 980 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l48 lab=vss}
-T {standing sink 150 uA: stays linear under one-sided pulses} 1000 190 0 0 0.15 0.15 {}
+T {standing sink 450 uA: gm of M6 sets the output pole} 1000 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 260 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
@@ -131,14 +131,14 @@ C {lab_pin.sym} -20 520 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 20 550 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=vss}
 T {push-pull sink: absorbs the idle source current} 40 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RZ w=1e-6 l=8e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=RZ w=1e-6 l=12e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 320 490 0 0 {name=l69 lab=x}
 C {lab_pin.sym} 320 550 0 0 {name=l70 lab=xc}
 T {zero at the output pole} 360 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CC model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l71 lab=xc}
 C {lab_pin.sym} 640 550 0 0 {name=l72 lab=dump}
-T {Miller: 70 MHz closed loop, 1 dB peak} 680 450 0 0 0.15 0.15 {}
+T {Miller: 120 to 280 MHz unity gain, 63 deg or more} 680 450 0 0 0.15 0.15 {}
 C {capa.sym} 0 1040 0 0 {name=Cw1 m=1 value="\{wire*2f\}"}
 C {lab_pin.sym} 0 1010 0 0 {name=l73 lab=a}
 C {lab_pin.sym} 0 1070 0 0 {name=l74 lab=vss}
