@@ -63,7 +63,7 @@ C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=ta}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vss}
-T {tail 80 uA: slews the Miller cap at 0.2 V/ns} 2280 -70 0 0 0.15 0.15 {}
+T {tail 80 uA: 0.37 V/ns on the Miller cap} 2280 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.4p ad=1.8p ps=17.2u pd=8.9u}
@@ -138,7 +138,7 @@ T {zero at the output pole} 360 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CC model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l71 lab=xc}
 C {lab_pin.sym} 640 550 0 0 {name=l72 lab=dump}
-T {Miller: 120 to 280 MHz unity gain, 63 deg or more} 680 450 0 0 0.15 0.15 {}
+T {Miller: 100 to 290 MHz unity gain, 64 deg or more} 680 450 0 0 0.15 0.15 {}
 C {capa.sym} 0 1040 0 0 {name=Cw1 m=1 value="\{wire*2f\}"}
 C {lab_pin.sym} 0 1010 0 0 {name=l73 lab=a}
 C {lab_pin.sym} 0 1070 0 0 {name=l74 lab=vss}
