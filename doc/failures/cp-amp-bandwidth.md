@@ -102,3 +102,52 @@ the trims and vctrl levels of the bench.
 
 The pump draws 0.35 mA more at tt, almost all of it in M6 and M7. The charge per cycle and the
 mismatch are unchanged, and the worst offset at ss_hot fell from 6.2 to 1.4 mV.
+
+### Loop bench
+
+`signoff sim signoff/murline.toml loop --corner C -j 1`, schematic, the four corners run at the same
+time. The dump error is the mean over the 0.5 ns cycle that starts at the given time of the
+acquisition segment. The "before" rows are those of the loop bench's runs before this change.
+
+| Corner | Design | 4 ns | 8 ns | 12 ns | 16 ns | 24 ns | 36 ns |
+|--------|--------|-----:|-----:|------:|------:|------:|------:|
+| tt | before | 202.5 | 137.2 | 31.4 | -8.9 | -6.4 | -1.4 |
+| tt | after | 28.7 | 3.7 | 0.9 | 0.5 | 0.4 | 0.3 |
+| ss_hot | before | 266.3 | 326.2 | 302.8 | 253.2 | 109.6 | -9.6 |
+| ss_hot | after | 67.8 | 15.8 | 5.0 | 1.1 | -1.0 | -0.8 |
+| ss_cold | after | 70.4 | 9.7 | 3.1 | 0.7 | 0.2 | -0.1 |
+| ff_cold | after | 11.7 | 4.5 | 1.7 | 1.1 | 0.3 | 0.1 |
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| spe_ps, before | 1.20 | 1.70 | 0.08 | 3.74 |
+| spe_ps | 1.209 | 1.658 | 0.128 | 3.744 |
+| spe_change_ps, before | 0.072 | 0.147 | 0.006 | 0.070 |
+| spe_change_ps | 0.071 | 0.150 | -0.011 | 0.069 |
+| dj_pp_ps | 0.009 | 0.004 | 0.003 | 0.008 |
+| power_mw, before | 72.58 | 60.70 | 61.62 | 92.68 |
+| power_mw | 73.43 | 61.41 | 62.35 | 93.70 |
+| tau_transistor_ns, before | 4.55 | 2.43 | 5.10 | 5.59 |
+| tau_transistor_ns | 4.10 | 2.43 | 6.88 | 5.43 |
+| tau_model_ns | 5.19 | 27.40 | 4.50 | 4.17 |
+| settle_error_pct (count, tau, sequence), before | 24.4 (24.2, 13.0, 24.4) | 95.8 (14.4, 95.8, 51.3) | 24.5 (23.5, 14.3, 24.5) | 35.1 (35.1, 17.5, 20.9) |
+| settle_error_pct (count, tau, sequence) | 30.5 (30.5, 26.6, 26.4) | 1026.9 (24.6, 1026.9, 56.9) | 34.7 (12.0, 34.7, 23.4) | 41.6 (41.6, 23.3, 23.8) |
+| acquisition (ns) | 38 | 86 | 38 | 38 |
+| cpu_s, before | 1027 | 1551 | 1022 | 1049 |
+| cpu_s | 990 | 1592 | 1258 | 1039 |
+
+The dump node now follows vctrl through acquisition at every corner. It is within 16 mV from 8 ns
+on and within 5 mV from 12 ns on, against 300 mV at 12 ns at ss_hot before. The static phase error
+and the ripple jitter are unchanged, and the loop draws 0.85 mW more at tt.
+
+The loop still does not settle at ss_hot. There the dump node stays within 1 mV of vctrl from 16 ns
+on, yet vctrl falls by about 0.5 mV/ns through both extensions of the acquisition (1.003 to 0.983 V
+from 38 to 86 ns), and the error still moves by 0.150 ps over the read window, so the bench fails on
+its settled check. This drift is therefore not charge shared at the dump node. It is also seen at
+the same rate in the run before this change. The model comparison at ss_hot gave a model time
+constant of 27.4 ns in this run, against 4.76 ns before.
+
+The shorter dump recovery did not shorten the loop's tail at tt (tau_transistor_ns 4.10 against
+4.55, spe_change_ps 0.071 against 0.072). The acquisition at tt, ss_cold and ff_cold still needs its
+38 ns, because the tail follows the loop's own gain per cycle.
