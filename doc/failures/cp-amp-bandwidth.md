@@ -139,15 +139,15 @@ acquisition segment. The "before" rows are those of the loop bench's runs before
 
 The dump node now follows vctrl through acquisition at every corner. It is within 16 mV from 8 ns
 on and within 5 mV from 12 ns on, against 300 mV at 12 ns at ss_hot before. The static phase error
-and the ripple jitter are unchanged, and the loop draws 0.85 mW more at tt.
+and the ripple jitter moved by 0.05 ps or less, and the loop draws 0.85 mW more at tt.
 
 The loop still does not settle at ss_hot. There the dump node stays within 1 mV of vctrl from 16 ns
-on, yet vctrl falls by about 0.5 mV/ns through both extensions of the acquisition (1.003 to 0.983 V
+on, yet vctrl falls by 0.3 to 0.5 mV/ns through both extensions of the acquisition (1.003 to 0.983 V
 from 38 to 86 ns), and the error still moves by 0.150 ps over the read window, so the bench fails on
 its settled check. This drift is therefore not charge shared at the dump node. It is also seen at
 the same rate in the run before this change. The model comparison at ss_hot gave a model time
 constant of 27.4 ns in this run, against 4.76 ns before.
 
 The shorter dump recovery did not shorten the loop's tail at tt (tau_transistor_ns 4.10 against
-4.55, spe_change_ps 0.071 against 0.072). The acquisition at tt, ss_cold and ff_cold still needs its
-38 ns, because the tail follows the loop's own gain per cycle.
+4.55, spe_change_ps 0.071 against 0.072), so the tail there is set by the loop itself and not by the
+pump's recovery.
