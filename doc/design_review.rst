@@ -5,8 +5,9 @@ The plan of murline was reviewed before any circuit was designed, by reviewers w
 specification and the plan. The table keeps each fault they showed, with its failing case, its
 severity, the fix taken into the plan and the test or run that covers it. A second review of the
 plan added the cases R2-1 to R2-5, and a review of the first transistor loop, read at its netlists
-and waveforms, added LR-01 to LR-08. Where the covering test or run is not built yet, the entry says
-so, and the matching item stands in ``signoff/pending``.
+and waveforms, added LR-01 to LR-08, and a review of the locked loop, read at its netlists,
+waveforms and model parameters, added LL-01 to LL-13. Where the covering test or run is not built
+yet, the entry says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +279,100 @@ so, and the matching item stands in ``signoff/pending``.
        the charge per cycle by about 1 fC at ss_hot, because a smaller DN swing trades ss_cold
        against ss_hot, so the cell is unchanged (see the note on the pump's steering drivers).
      - ``power`` row on the ``loop`` bench, and the ``cp`` block bench.
+   * - LL-01
+     - The converters decide single-ended behind AC coupling, so each edge follows the centre of its
+       input pulse and the line's rise and fall split passes through. Spacing at the converter
+       outputs is 63.7 ps at tt and 69.0 ps at ff_cold, and at ss_cold the converters do not switch
+       with the line's own 0.2 V phases.
+     - serious
+     - Not built yet. The converters are to be rebuilt DC-coupled, with one decision on the
+       differential signal and gain ahead of it, within a power budget reviewed first.
+     - Not built yet. The phases bench driven by a line-shaped edge at every corner and at the
+       crossings, and the spacing bench with every sample at every corner, are to cover it. Rows
+       phase_spacing_mismatch and converter_ss_cold stand in ``signoff/pending``.
+   * - LL-02
+     - The converters hang on the raw stage outputs with followers of their own, while the tap
+       followers on stages 1 to 7 drive only dummy capacitors.
+     - serious
+     - Not built yet. Every tap follower is to feed its stage's converter, loaded alike, with the
+       current saved paying for the pre-amplifier.
+     - Not built yet. The loop bench's power at tt, the line bench's fmax and the spacing bench are
+       to cover it once the converters are rebuilt.
+   * - LL-03
+     - Static phase error has the same sign at every corner (-0.7 to -4.7 ps), more than the pump
+       explains, and the line alone gives 1.1 to 10.4 ps of spacing a sample.
+     - serious
+     - Not built yet. A loop run whose two detector inputs see line-shaped edges and a run that
+       splits the pump's share from the detector's are to trace the error, and the line and tap
+       pairs are to be sized for the stage's 0.6 ps sigma a pair.
+     - Not built yet. The loop bench at four corners (row static_phase_error, met) and the spacing
+       bench's ``line_mismatch_ps`` at every corner are to cover it.
+   * - LL-04
+     - dl_vi's rhigh moves the tails with its process spread and temperature slope, so the slow
+       bands at ss_hot and ss_cold stop passing edges and at ff_cold and 125 C the loads run out of
+       range.
+     - serious
+     - Not built yet. The line's current law is to be rewritten from a process-stable V-to-I with a
+       process-free temperature term, reviewed before design.
+     - Not built yet. The line bench at four corners (rows range_low, range_high, band_overlap and
+       lock_across_temperature, in ``signoff/pending``) is to cover it.
+   * - LL-05
+     - The offset leg in dl_vi limits a band's tuning to 1.18 to 1 over the acquisition window.
+     - moderate
+     - Not built yet, with LL-04.
+     - Not built yet. The model bench's bandwidth rows, the line bench and ``vcdl_step`` are to
+       cover it.
+   * - LL-06
+     - The loop's figures were read on a tail still moving with the line's thermal drift after the
+       clock starts.
+     - serious
+     - FILL
+     - FILL
+   * - LL-07
+     - The model's agreement was one count, which passed at tt while the tails differed and failed
+       at ss_hot by 64%.
+     - serious
+     - FILL
+     - FILL
+   * - LL-08
+     - ``.ci/run`` took 67 minutes and 466 CPU-minutes on an 8-core machine and ended in SIGNOFF FAIL,
+       with the model bench out of time at three corners.
+     - serious
+     - FILL
+     - FILL
+   * - LL-09
+     - The loop deck holds the logic's codes from sources, and the README did not say so.
+     - moderate
+     - The README says that the deck holds band, trim, fallback, preset and pfd_en at fixed codes,
+       which nothing in the logic changes during the run. ``loop_rtl`` in ``signoff/pending`` says
+       what running the RTL in the deck through d_cosim would take.
+     - None beyond the README and ``loop_rtl``.
+   * - LL-10
+     - div32 is one CML divide-by-2 and four kit flops, where the specification names a CML
+       divide-by-4 then CMOS.
+     - moderate
+     - Not built yet.
+     - Not built yet. ``div32_as_named`` stands in ``signoff/pending``, and the div32 bench is to
+       cover it.
+   * - LL-11
+     - The samplers misread the guard at ss_cold with a 2.2 GHz input, and no row sees it.
+     - serious
+     - Not built yet, with the rebuilt converters.
+     - Not built yet. ``guard_2g2_ss_cold`` stands in ``signoff/pending``. The phases bench's
+       ``guard_errors`` at 1.6 and 2.2 GHz and every corner is to be a row of the project's
+       configuration.
+   * - LL-12
+     - The crossings were run before dl_vi changed, and the vcdl bench already loses its operating
+       point at ss_hot_bcs and ff_hot_low.
+     - moderate
+     - Not built yet. ``make crossings`` is to be rerun on vcdl, vcdl_step and bias once the line's
+       current law changes.
+     - Not built yet. ``crossings`` stands in ``signoff/pending``.
+   * - LL-13
+     - Writing SETTLE below the count already reached while a band is tried made the wait run on
+       until its counter wrapped (about 8 us).
+     - moderate
+     - The wait ends once its count reaches or passes SETTLE. The register map says that a band
+       being tried uses the SETTLE in force at each cycle.
+     - cocotb case ``settle_lowered_during_trial`` (``logic`` bench, row logic_bench). It fails on
+       the RTL before the fix.
