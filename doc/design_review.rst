@@ -253,7 +253,7 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        about 70 s, and a warm-up that ngspice stops on a time step too small is run again with
        shorter steps.
      - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README: 844 to 965 s in the
-       sign-off run of commit 5e812b2. The parameter decks take 110 to 200 s for the preset band,
+       sign-off run of commit 5e812b2, and 990 to 1592 s with the settled start (LL-06, LL-08). The parameter decks take 110 to 200 s for the preset band,
        and the transient and warm-up about 770 to 1070 s, so the bench is over 15 minutes at three
        corners and ``loop_cpu`` stands in ``signoff/pending``.
    * - LR-05
@@ -278,6 +278,8 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - Not done after three recorded driver attempts. The lightest one that holds tt (2.73 mA) moves
        the charge per cycle by about 1 fC at ss_hot, because a smaller DN swing trades ss_cold
        against ss_hot, so the cell is unchanged (see the note on the pump's steering drivers).
+       The faster dump amplifier (LL-06) added 0.35 mA, so the pump draws 4.14 mA at tt (cp bench,
+       schematic).
      - ``power`` row on the ``loop`` bench, and the ``cp`` block bench.
    * - LL-01
      - The converters decide single-ended behind AC coupling, so each edge follows the centre of its
@@ -326,20 +328,41 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - The loop's figures were read on a tail still moving with the line's thermal drift after the
        clock starts.
      - serious
-     - FILL
-     - FILL
+     - The real run starts every npn thermal node at its switching value, extrapolated from the
+       warm-up's clocked tail with the device's rth times cth, acquires with 10 ps steps (extended
+       while the error still moves) and reads its figures over the last ten of 36 cycles at 2.5 ps
+       steps. The tail was not thermal: the pump's dump amplifier lagged vctrl by up to 326 mV in
+       acquisition, and cp_amp was rebuilt for a loop bandwidth of 103 to 290 MHz (see the note on
+       the dump amplifier's bandwidth).
+     - ``loop`` bench at every corner prints ``spe_change_ps`` and ``tau_transistor_ns``, and the
+       project's row loop_settled holds the change under 0.1 ps. It is met at tt, ss_cold and
+       ff_cold and missed at ss_hot (0.150 ps), where vctrl still drifts at 0.3 to 0.5 mV/ns with
+       the dump node within 1 mV, so ``loop_settled`` stands in ``signoff/pending``. The
+       ``cp_recovery`` block bench covers the dump amplifier.
    * - LL-07
      - The model's agreement was one count, which passed at tt while the tails differed and failed
        at ss_hot by 64%.
      - serious
-     - FILL
-     - FILL
+     - ``settle_error_pct`` is the largest of the count, fitted time-constant and sequence errors
+       (``model/compare.py``, with tests). At ss_hot the line's control path was still settling
+       from the preset when the detector was released, and the model now carries the control path
+       as two measured poles in cascade. Not met yet: with the settled start the three errors are
+       24 to 42% at tt, ss_cold and ff_cold, and the model's time constant at ss_hot does not fit.
+     - ``loop`` bench at every corner (row model_agreement, in ``signoff/pending`` with its
+       figures), ``tests/test_compare.py``.
    * - LL-08
      - ``.ci/run`` took 67 minutes and 466 CPU-minutes on an 8-core machine and ended in SIGNOFF FAIL,
        with the model bench out of time at three corners.
      - serious
-     - FILL
-     - FILL
+     - Each bench is profiled in a note and cut: the model bench's line operating points are
+       solved once a corner, vcdl_step sweeps each band in one run at 50 steps a period, the line
+       bench keeps one ngspice process a vctrl and temperature, and the spacing search starts
+       from its corner's own vctrl and slope. Time-outs are three times each bench's longest
+       corner. Not met yet: the settled loop bench costs 990 to 1592 s a corner, and today's
+       benches take about 150 CPU-minutes against 75.
+     - CPU of every bench, printed as ``cpu_s`` and tabled in the README from the sign-off run;
+       ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``, ``spacing_cpu`` and
+       ``vcdl_step_cpu`` in ``signoff/pending``.
    * - LL-09
      - The loop deck holds the logic's codes from sources, and the README did not say so.
      - moderate
