@@ -192,7 +192,9 @@ it.
 ### Block benches
 
 Each block has a deck in `benches/blocks/`, run with `signoff sim signoff/murline.toml BENCH
---corner tt` on the schematic. Apart from `vcdl_step`, these decks are not part of `signoff run`,
+--corner C` on the schematic (the figures at tt unless named; the cp, cp_recovery and vcdl_step
+figures come from such runs of the present cells, the others from runs of earlier sessions'
+cells). Apart from `vcdl_step`, these decks are not part of `signoff run`,
 because no row reads them, so their figures are not judged there. `vcdl_step` carries three rows
 of the project's own: after a 20 mV vctrl step the eight-stage delay must stay within 10% of its
 change from 1 ns on, and the line must lose no edge for vctrl from 0 V to the rail. Its post script
@@ -205,13 +207,14 @@ operating point cancels.
 | div2 | divides 3.2 and 4.4 GHz correctly at all four corners, 50.0% duty, 308 mV swing, 2.91 mA |
 | vcdl | before the band bank grew by 15%: eight-stage delay 368 ps (band 0) to 681 ps (band 7) at vctrl 1.30 V, line gain -165 ps/V in band 3, 11.25 mA at 1.30 V with the faster dl_vi |
 | pfd | reset time 65.5 ps (57 to 77 ps over the corners), UP minus DN gain 1.07, 4.0 mA |
-| cp | UP and DN 300.4 and 299.9 uA at trim 7 and 0.9 V, mismatch within 0.8% from 0.9 to 1.7 V, amplifier offset within 1.2 mV, charge per cycle -0.08 fC with the amplifier on at 1.55 V, 3.78 mA |
+| cp | UP and DN about 300 uA at trim 7, mismatch within 1.22% at trims 0 and 7 over 0.9 to 1.7 V, amplifier offset within 0.78 mV at tt (1.36 mV at ss_hot), charge per cycle -0.063 fC with the amplifier on, 4.14 mA with the faster dump amplifier |
+| cp_recovery | dump node within 18.6 mV of vctrl at the end of a 255 to 271 mV DN-only walk, and within 1.2 mV from 2 to 6 ns after it (worst of three start levels; 18.4 and 5.1 mV at ss_hot, 9.3 and 8.7 mV at ss_cold, 20.7 and 2.2 mV at ff_cold) |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine, at most 1.24 V between two terminals of an sg13_lv device of the converters (`lv_stress_v`) and 1.45 V in the kit flops (`lv_stress_kit_v`) |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| vcdl_step | in the sign-off run of commit 5e812b2: within 10% of the change after 1.33 ns up and down at tt (1.02 to 2.61 ns over the corners, against 1 ns), 40 edges lost at low vctrl at tt (none at ff_cold, 72 at ss_hot, 93 at ss_cold) |
+| vcdl_step | within 10% of the change after 1.328 ns up and 1.329 ns down at tt (1.015 to 2.610 ns over the corners, against 1 ns), 32 edges lost at low vctrl at tt (none at ff_cold, 40 at ss_hot, 88 at ss_cold), each band's sweep in one run with vctrl stepped through its levels |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
-Known shortfalls: the pump draws 3.78 mA against its 1.3 mA budget (three lower-power drivers were
+Known shortfalls: the pump draws 4.14 mA against its 1.3 mA budget (three lower-power drivers were
 tried, see the note on the steering drivers' current), its net charge per cycle drifts to +1.5 to +2.5 fC
 at ss_cold, the converters' delay spread under mismatch is 4 to 5 ps a pair against 0.8 ps
 budgeted, the sampler flops misread the guard at ss_cold with a 2.2 GHz input, the vcdl bench's
