@@ -27,12 +27,11 @@ ckin_p/n -> in_buf -> div2 --ref--> stage0 -> stage1 -> ... -> stage8 -> stage9 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
-and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The runs named are
-`signoff run signoff/murline.toml` on commits 5e812b2 and 8599ba6 (the sign-off runs named below,
-which gave the same figures, apart from CPU time, for every bench but the spacing bench, mended
-between them), and
-`signoff sim signoff/murline.toml BENCH --corner C`, which composes its decks exactly as
-`signoff run` does. The whole of `.ci/run` took about 31 minutes on 8 cores.
+and the logic's OpenROAD flow are not built yet (see `signoff/pending`). Unless a figure names
+another run, it comes from the sign-off run in `.ci/run` on a clean clone of commit 3182cd9
+(`signoff run signoff/murline.toml`, ended SIGNOFF OPEN). `signoff sim signoff/murline.toml
+BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of `.ci/run` took
+27 minutes on 8 cores.
 
 ### Loop on transistors
 
@@ -42,89 +41,124 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 3.11 | 4.69 | 0.70 | 3.59 | 5 |
-| spe_signed_ps | -3.11 | -4.69 | -0.70 | -3.59 | |
-| dj_pp_ps | 0.082 | 0.058 | 0.146 | 0.047 | 2 |
-| power_mw (both rails) | 72.8 | 61.1 | 61.7 | 92.5 | 75 at tt |
-| settle_error_pct (model against transistors) | 0.4 | 64.1 | 7.8 | 4.9 | 20 |
-| vctrl at the end (V) | 1.088 | 1.012 | 1.649 | 1.386 | 0.9 to 1.7 |
-| error at release (ps) | -37.9 | -76.4 | -30.3 | -39.2 | |
+| spe_ps | 1.209 | 1.658 | 0.128 | 3.744 | 5 |
+| spe_signed_ps | -1.209 | 1.658 | 0.128 | -3.744 | |
+| spe_change_ps (last ten cycles) | 0.071 | 0.150 | 0.011 | 0.069 | 0.1 (loop_settled) |
+| dj_pp_ps | 0.009 | 0.004 | 0.003 | 0.008 | 2 |
+| power_mw (both rails) | 73.43 | 61.41 | 62.35 | 93.70 | 75 at tt |
+| settle_error_pct (model against transistors) | 30.5 | 1026.9 | 34.7 | 41.6 | 20 |
+| settle_count_pct | 30.5 | 24.6 | 12.0 | 41.6 | |
+| settle_tau_pct | 26.6 | 1026.9 | 34.7 | 23.3 | |
+| settle_sequence_pct | 26.4 | 56.9 | 23.4 | 23.8 | |
+| tau_transistor_ns | 4.10 | 2.43 | 6.88 | 5.43 | |
+| tau_model_ns | 5.19 | 27.40 | 4.50 | 4.17 | |
+| vctrl at the end (V) | 1.0759 | 0.9776 | 1.6394 | 1.3955 | 0.9 to 1.7 |
+| error at release (ps) | -38.63 | -69.09 | -41.55 | -28.38 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU time of the bench (s, one thread) | 844 | 965 | 922 | 931 | 900 planned |
+| CPU of the bench (s, one thread) | 996 | 1552 | 1238 | 1018 | 400 allotted |
 
-The figures are those of the loop bench in the sign-off run of commit 5e812b2. The band at each
-corner is the one that the search reaches at 2 GHz in the model (at ss_hot the search would end in
-band 1, and band 0 also locks inside the acquisition window); at ss_cold the loop holds band 2 and
-locks at 1.649 V, above the acquisition window but inside the lock window. The static phase error
-row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in `signoff/pending`),
-and the schematic meets it at every corner. The model now carries the line's thermal drift after
-switching starts, the detector's enable delay and the period slope at lock, and agrees within 8%
-at tt, ss_cold and ff_cold; at ss_hot the loop started 76 ps from lock rather than 30 and the
-settling differs by 64%. The bench's parameter decks now measure the preset band alone.
+The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
+search would end in band 1, and band 0 also locks inside the acquisition window). At ss_cold the
+loop holds band 2 and locks above the acquisition window but inside the lock window. The static
+phase error row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in
+`signoff/pending`), and the schematic meets it at every corner.
+
+Two faults were found once the loop was read on a settled error. The pump's dump amplifier could
+not follow vctrl while the detector pulsed DN alone in acquisition (a 20 uA tail on a 0.6 pF Miller
+capacitor, unity gain at 20 to 51 MHz), so the dump node stood up to 326 mV above vctrl and the
+charge shared at each change-over gave the loop a slow tail. cp_amp now runs an 80 uA tail, a
+450 uA standing sink and a shorter output device, and its loop crosses unity at 103 to 290 MHz
+(see the note on the dump amplifier's bandwidth). The dump node now stays within 10 mV of vctrl
+from 2 ns after a DN-only walk at every corner (`cp_recovery` block bench). At ss_hot a slow drift
+remains after that fix: vctrl keeps falling at 0.3 to 0.5 mV/ns with the dump node within 1 mV,
+so the error still moves 0.150 ps over the last ten cycles and the row `loop_settled` is not met
+there.
+
+The loop bench runs in four steps. It first measures the model's parameters at its corner with
+the decks of the `model` bench, for the preset band alone, and takes from the measured line the
+vctrl at which that band starts 30 ps short of one period. A warm-up then powers the macro up from
+zero with the detector off and vctrl preset to vpre, runs the input clock over its last 6 ns and
+releases the preset shortly before its end. It fails when vbg, vpre or vctrl still move by more
+than 2 mV in the 20 ns before the clock starts. Each npn13G2 thermal node is a single pole fed by
+the device's mean power, so the real run starts every thermal node at its switching value,
+extrapolated from two samples of the warm-up's clocked tail with the device's rth times cth from
+the kit's model, and the line is thermally settled from the start.
+
+The real run holds band and trim at the corner's codes, enables the detector at 1.5 ns and
+acquires to 38 ns with a 10 ps step limit (50 steps a cycle). While the last ten errors of the
+acquisition still move by 0.25 ps or more, it runs 24 ns more from its own state, up to three
+times. It then runs 36 more cycles with a 2.5 ps step limit (200 steps a cycle), started from the
+acquisition's state, and reads its figures over the last ten of them, because the handover kicks
+the error by up to 1 ps. The bench fails unless the error moves less than 0.1 ps over those ten
+cycles (`spe_change_ps`, the change of a straight line through them), and when a feedback or
+reference edge is swallowed or doubled there. Lock is declared when the ten errors lie within
+2 ps of each other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to
+1.7 V). `spe_ps` is the magnitude of their mean (`spe_signed_ps` keeps the sign, positive when
+the feedback is late), `dj_pp_ps` is the peak-to-peak time-interval error of the phase output on
+port 0 over the same cycles, and `power_mw` is the mean power of both of the macro's rails there.
+The serializer flops and the logic inputs that load the outputs run from a 1.2 V source of their
+own, so their internal power is not counted.
+
+The logic is not simulated in the loop deck. Band, trim, fallback, preset and pfd_en are held at
+fixed codes by sources, and nothing in the logic changes them during the run. What running the
+RTL in the deck would take is written in `loop_rtl` in `signoff/pending`.
+
+The model is compared with the transistor loop on the same phase step (`model/compare.py`). The
+model starts from the transistor loop's first error after release, and `settle_error_pct` is the
+largest of three errors: the
+cycles to come within 10% of the first error's distance from the final error
+(`settle_count_pct`), the time constant of an exponential fitted to the approach over the same
+cycles in both records (`settle_tau_pct`, with `tau_transistor_ns` and `tau_model_ns`), and the
+largest difference between the two error sequences as a share of the first error
+(`settle_sequence_pct`).
 
 `make spe_window` runs the loop at tt with the band and frequency that put vctrl 50 mV inside each
 end of the lock window, with the trim table's trims, and writes `doc/spe_window.md` (schematic,
-cells of commit 5e812b2). The static phase error was -3.86 ps at 0.935 V (band 1, 2.132 GHz) and
--2.75 ps at 1.658 V (band 4, 2.030 GHz), against -3.11 ps at 1.088 V in the sign-off run, so the
-worst over the lock window is 3.86 ps at its low end.
-
-The loop bench runs in three steps. It first measures the model's parameters at its corner with
-the decks of the `model` bench, and takes from the measured line the vctrl at which the chosen
-band starts 30 ps short of one period. A warm-up then powers the macro up from zero with the
-detector off, vctrl preset to vpre and the input clock started only for its last 5 ns, and
-releases the preset 2 ns before its end. It fails when vbg, vpre or vctrl still move by more
-than 2 mV in the 20 ns before the clock starts. Its settled state starts the real run, with vctrl
-and the pump's dump node set to the start voltage. The real run holds band and trim at the
-corner's codes, enables the detector at 1.5 ns and runs to 24 ns. Lock is declared when the last
-ten phase errors lie within 2 ps of each other, their mean is under 10 ps and vctrl ends inside
-the lock window (0.9 to 1.7 V). The bench fails when a feedback or reference edge is swallowed or
-doubled over those ten cycles. `spe_ps` is the magnitude of the mean phase error over the ten
-cycles (`spe_signed_ps` keeps the sign, positive when the feedback is late), `dj_pp_ps` is the
-peak-to-peak time-interval error of the phase output on port 0 over the same window, and
-`power_mw` is the mean power of both of the macro's rails there. The serializer flops and the
-logic inputs that load the outputs run from a 1.2 V source of their own, so their internal power
-is not counted. `settle_error_pct` compares the cycles that the transistor loop takes to come
-within 10% of its first error's distance from the final error with the cycles that the model
-takes from the same first error (`model/compare.py`).
+cells and loop bench of commit 5e812b2, before the settled start). The static phase error was
+-3.86 ps at 0.935 V (band 1, 2.132 GHz) and -2.75 ps at 1.658 V (band 4, 2.030 GHz). It has not
+been run with the settled loop bench, which takes about twice the CPU.
 
 ![Lock transient](doc/plots/lock_tt.png)
+
+The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the sign-off
+run of commit 3182cd9. The shaded cycles are the ten that the figures are read from, and the
+dashed line is the handover from the acquisition to the read segment.
 
 ### Model
 
 The model (`model/`, described in `doc/model.md`) is the loop per reference edge, with the
 detector's edge pairing, the pump's UP and DN currents per trim, the line's delay per band, the
-fractional latency and the control pole. The `model` bench measures its parameters at the corner
-on transistors and then prints the rows below. The trim table in `rtl/trim_table.svh` is written
-by `model/trim_table.py` from the parameters of all four corners in `model/params/` (trims 9, 9, 8,
-7, 6, 6, 5, 5 for bands 0 to 7).
+fractional latency and the control path as two measured poles in cascade. The `model` bench
+measures its parameters at the corner on transistors and then prints the rows below. The trim
+table in `rtl/trim_table.svh` is written by `model/trim_table.py` from the parameters of all four
+corners in `model/params/` (trims 9, 9, 8, 7, 6, 6, 5, 5 for bands 0 to 7). Those parameter files
+predate the model bench's present decks, and the gains measured now differ from them by no more
+than the line table's own spread, so the table was not regenerated.
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 39.7 | 41.9 | 36.8 | 40.6 | at least 30 |
-| bw_max_mhz | 56.0 | 55.1 | 52.5 | 53.9 | at most 70 |
-| pairing_margin_pct | 28.6 | 28.3 | 25.7 | 13.7 | at least 5 |
+| bw_min_mhz | 45.01 | 42.10 | 38.11 | 45.72 | at least 30 |
+| bw_max_mhz | 67.68 | 64.91 | 51.66 | 60.53 | at most 70 |
+| pairing_margin_pct | 27.14 | 28.27 | 25.44 | 13.96 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
-
-The figures are those of the `model` bench in the sign-off run of commit 5e812b2. The bandwidth is
-taken from the line's gain at a fixed period, and the trim table was generated from the four
-corners' parameters of the same cells.
+| CPU of the bench (s) | 172 | 604 | 216 | 188 | 180 allotted |
 
 ### Line and spacing
 
 The `line` bench runs vcdl with the loads that it has in the macro, every band at the acquisition
-window's ends (the rising thresholds that cp_window makes at the corner) and the lock window's top,
-with the input period equal to the delay, at the corner's temperature and at -40 C and 125 C.
-The figures are those of the sign-off run of commit 5e812b2.
+window's low end, its middle, and the lock window's top (the thresholds that cp_window makes at
+the corner), with the input period equal to the delay, at the corner's temperature and at -40 C
+and 125 C. One ngspice process serves each vctrl and temperature.
 
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.304 | no figure | no figure | 1.567 | at most 1.6 |
-| fmax_ghz | 2.929 | no figure | no figure | 3.721 | at least 2.2 |
-| overlap_pct | 34.4 | no figure | no figure | 33.6 | at least 10 |
-| temp_margin_mv | +52.2 | no figure | no figure | -218.2 | at least 0 |
-| CPU (s) | 576 | stopped | stopped | 422 | |
+| fmin_ghz | 1.3038 | no figure | no figure | 1.5659 | at most 1.6 |
+| fmax_ghz | 2.9294 | no figure | no figure | 3.7207 | at least 2.2 |
+| overlap_pct | 34.3536 | no figure | no figure | 33.5941 | at least 10 |
+| temp_margin_mv | 52.2463 | no figure | no figure | -218.1638 | at least 0 |
+| CPU (s) | 430 | no figure | no figure | 343 | 160 allotted |
 
-dl_vi now sets the line current with rhigh, whose negative temperature coefficient cancels most
+dl_vi sets the line current with rhigh, whose negative temperature coefficient cancels most
 of the stage's own drift, so at tt every band acquired at -40 C holds inside the lock window at
 125 C and the reverse. At ff_cold and 125 C the stage loads run out of range above about 1 mA a
 tail, so the fast bands miss. At ss_hot the bench stops at its own 125 C (band 6 near 805 ps) and
@@ -135,59 +169,43 @@ The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the dete
 that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
 converters, guard inverters, sampler and serializer flops in place. It prints the worst adjacent
 spacing error over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at
-the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner in the sign-off
-run of commit 8599ba6 (schematic) it gave 63.7 ps at tt and 69.0 ps at ff_cold against 7 ps (mean
-plus 3 sigma; 7.1 to 56.2 ps and 4.0 to 61.1 ps a sample), with the line alone at 1.1 to 10.4 ps a
-sample. The converters dominate, 5 of 10 samples ran at ss_hot, and at ss_cold the converters do
-not switch with the line's phases (`converter_ss_cold` in `signoff/pending`).
+the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave
+7.08 to 56.02 ps a sample at tt and 4.02 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps and 1.27 to 10.40 ps a sample. At ss_hot 3 of 10 samples ran (23.90 to 30.38 ps) and at ss_cold none, so the row has no figure in this run. The converters dominate. At ss_hot the samples stop because a converter output does
+not reach 80% of vddl or no operating point is found with the flops, and at ss_cold the
+converters do not switch with the line's phases (`converter_ss_cold` in `signoff/pending`).
 
 ### Logic
 
-The logic (`rtl/`) runs on clk_logic, the reference divided by 32. After reset it presets vctrl to
-minimum delay and searches for a band by successive approximation from band 4. For each candidate
-the preset is held for two cycles and then released, and the windows are read SETTLE cycles after
-the first synchronised sample that follows the release. vctrl below the acquisition window (1.05
-to 1.55 V) means that the band is too fast, and above it too slow. Inside it with a correct guard
-pattern is a hit. The guard reads ph_s as a ring, and a correct lock shows one run of 3 to 5 ones.
-Two or more runs are read as a harmonic (too slow), and any other pattern as a line that is too
-short (too fast). Either sets `harmonic`. If the approximation ends without a hit, all eight
-bands are scanned in order before `search_fail` is set, and the search runs again 256 cycles
-later.
+The `logic` bench runs 21 cocotb cases that close the RTL around the model (`tb/`), a band search
+that can't succeed among them, and an Icarus reset test. It prints `failures = 0`
+and `unknown_outputs = 0` (10 s of CPU). The planted fault
+`tests/faults/logic_lol_two_cycles.patch` sets loss of lock after two cycles outside the lock
+window instead of four, and the bench catches it.
 
-After a hit, the band's trim from TRIM_TABLE is applied, and lock is set once vctrl has stayed
-inside the acquisition window for LOCK_COUNT cycles. A lock count that has not finished after
-LOCK_COUNT + 32 cycles restarts the search. While locked, vctrl outside the lock window (0.9 to
-1.7 V) for 4 cycles, or a wrong pattern for 2, sets lol and restarts the search. vctrl leaving the
-lock window also clears lock and sets lol straight from the comparators, so the flags are right
-even while clk_logic is stopped. After a short excursion the logic counts LOCK_COUNT again rather
-than searching. rst_n is asserted asynchronously and released on a clock edge.
+### CPU of the sign-off
 
-| Port | Direction | Width | Use |
-|---|---|---|---|
-| clk, rst_n | in | 1 | clk_logic and reset |
-| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write, synchronous to clk |
-| reg_rdata | out | 8 | register read, combinational from reg_addr |
-| ph_s | in | 8 | guard samples, retimed by one more flop |
-| vc | in | 4 | window comparators (lock low, acquisition low, acquisition high, lock high), through two flops |
-| band, trim | out | 3, 4 | band and pump trim, registered |
-| preset, pfd_en, fallback | out | 1 | vctrl preset, detector enable, pump fallback, registered |
-| lock, lol | out | 1 | lock, and sticky loss of lock |
+Every bench prints its CPU (`cpu_s`, one ngspice thread a run). The whole sign-off, with the
+extracted line, the four faults, noise, supply and the flow still to come, is to fit 120
+CPU-minutes, so that a machine with 2 cores at half this one's speed finishes inside CI's 120
+minutes. Today's benches have 75 of them, and no bench may take over 15 CPU-minutes at one
+corner. The table gives the allotments and the CPU of the sign-off run named above. The loop,
+model, line, spacing and vcdl_step benches are over their allotments (`signoff_cpu` and the rows
+it names in `signoff/pending`).
 
-| Address | Register | Bits |
-|---|---|---|
-| 0 | CTRL | 0 enable (reset 1), 1 fallback, 2 manual band, 3 manual trim, 4 restart (clears itself) |
-| 1 | BAND | 2:0 manual band; reads the band in use |
-| 2 | TRIM | 3:0 manual trim; reads the trim in use |
-| 3 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 search_fail, 3 harmonic (write 1 to clear), 4 busy |
-| 4 to 11 | TRIM_TABLE | 3:0 trim of bands 0 to 7, reset values from `rtl/trim_table.svh` |
-| 12 | LOCK_COUNT | reset 16; a write below 1 stores 1 |
-| 13 | SETTLE | reset 4; a write below 3 stores 3. A band being tried uses the value in force at each cycle, so a write below the count already reached ends its wait at the next cycle |
+| Bench | Allotted a corner (s) | tt | ss_hot | ss_cold | ff_cold | Sum (min) |
+|---|---|---|---|---|---|---|
+| loop | 400 | 996 | 1552 | 1238 | 1018 | 80.1 |
+| model | 180 | 172 | 604 | 216 | 188 | 19.7 |
+| line | 160 | 430 | about 85 (stopped) | about 50 (stopped) | 343 | 15.1 |
+| spacing (10 samples) | 220 | 367 | 629 | 425 | 421 | 30.7 |
+| vcdl_step | 120 | 108 | 111 | 128 | 145 | 8.2 |
+| logic, and its fault | 30 (once) | 10 and 10 | | | | 0.3 |
+| Total | 4500 in all | | | | | 154 |
 
-The `logic` bench runs 20 cocotb cases that close the RTL around the model (`tb/`), a band search
-that can't succeed among them, and an Icarus reset test. It prints `failures = 0` and
-`unknown_outputs = 0` (8 s of CPU). The planted fault `tests/faults/logic_lol_two_cycles.patch`
-sets loss of lock after two cycles outside the lock window instead of four, and the bench catches
-it.
+The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures come from
+sampling its ngspice processes every 5 s during the run. The rest of the 120 CPU-minutes (45) is kept for the extracted line's benches beyond these, the
+four faults, noise, supply and the flow. Each bench's time-out (`minutes` in
+`signoff/murline.toml`) is at least three times its longest corner on this machine.
 
 ### Block benches
 
@@ -251,7 +269,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
-| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, phases, div32, lvl_up, bias) |
+| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
 | `python3 model/trim_table.py --params model/params/*.json` | writes the trim table from the corners' parameters |
 
