@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -100,46 +99,14 @@ def search_stop(period=PERIOD, settle=SETTLE):
     return last + TAP0_LAG + line.MARGIN * period + 50e-12
 
 
-# A line of the operating point table that ngspice prints before a transient
-TABLE_ROW = re.compile(r"^(\S+)\s+(\S+)\s*$")
-
-
 def initial_solution(log, deck):
     """Node voltages of the operating point that a transient started from, without branch
-    currents, device-internal nodes and the nodes that the deck's sources hold."""
-    parts = log.split("Initial Transient Solution")
-    if len(parts) != 2:
-        raise spicerun.RunError(f"the log holds {len(parts) - 1} initial transient solutions, "
+    currents and the nodes that the deck's sources hold."""
+    count = log.count(line.SOLUTION)
+    if count != 1:
+        raise spicerun.RunError(f"the log holds {count} initial transient solutions, "
                                 "expected one")
-    lines = parts[1].splitlines()
-    try:
-        first = next(k for k in range(len(lines) - 1)
-                     if lines[k].split() == ["Node", "Voltage"]
-                     and lines[k + 1].split() == ["----", "-------"]) + 2
-    except StopIteration:
-        raise spicerun.RunError("the initial transient solution has no table") from None
-    held = {name.lower() for name in line.SOURCE_NODE.findall(deck)}
-    nodes = {}
-    for text in lines[first:]:
-        if not text.strip():
-            break
-        row = TABLE_ROW.match(text)
-        if row is None:
-            raise spicerun.RunError(f"initial transient solution: unreadable line {text!r}")
-        name, value = row.groups()
-        if "#" in name or name.lower() in held:
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise spicerun.RunError(f"initial transient solution: {name} = {value} is not a "
-                                    "number") from None
-        if not np.isfinite(number):
-            raise spicerun.RunError(f"initial transient solution: {name} = {value}")
-        nodes[name] = f"{number:.6g}"
-    if "xline.xvi.x" not in nodes:
-        raise spicerun.RunError("initial transient solution: no node voltages of the line")
-    return nodes
+    return line.read_operating_point(log, deck)
 
 
 def children_cpu():

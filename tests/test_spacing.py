@@ -245,11 +245,11 @@ def test_initial_solution_bad_input():
         spacing.initial_solution(log.replace("1.04007", "1.04x07"), DECK)
     with pytest.raises(spicerun.RunError, match="nan"):
         spacing.initial_solution(log.replace("0.803861", "nan"), DECK)
-    with pytest.raises(spicerun.RunError, match="unreadable"):
+    with pytest.raises(spicerun.RunError, match="garbled row"):
         spacing.initial_solution(log.replace("xline.vpb      ", "xline vpb      "), DECK)
     with pytest.raises(spicerun.RunError, match="no node voltages"):
         spacing.initial_solution(log.replace("xline.xvi.x ", "xline.xvi.y "), DECK)
-    with pytest.raises(spicerun.RunError, match="no table"):
+    with pytest.raises(spicerun.RunError, match="no heading"):
         spacing.initial_solution(log.replace("----  ", "====  "), DECK)
     with pytest.raises(spicerun.RunError, match="holds 0"):
         spacing.initial_solution(log.replace("Initial Transient", "Initial"), DECK)
