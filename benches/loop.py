@@ -60,18 +60,23 @@ READ_CYCLES = 36
 READ_GUARD_CYCLES = 26
 
 
-def top_level(standins, folder):
-    text = (ROOT / "spice/murline.spice").read_text()
-
-    # join continuation lines, then rename the stood-in instances' subcircuits
+def logical_lines(text):
+    """Lines of a netlist with its continuation lines joined."""
     logical = []
     for line in text.splitlines():
         if line.startswith("+") and logical:
             logical[-1] += " " + line[1:].strip()
         else:
             logical.append(line)
+    return logical
+
+
+def top_level(standins, folder):
+    text = (ROOT / "spice/murline.spice").read_text()
+
+    # rename the stood-in instances' subcircuits
     lines = []
-    for line in logical:
+    for line in logical_lines(text):
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in standins:
             words[-1] = "standin_" + words[-1]
@@ -177,13 +182,7 @@ def npn_sizes(files):
     """
     sizes = {}
     for path in files:
-        logical = []
-        for line in Path(path).read_text().splitlines():
-            if line.startswith("+") and logical:
-                logical[-1] += " " + line[1:].strip()
-            else:
-                logical.append(line)
-        for line in logical:
+        for line in logical_lines(Path(path).read_text()):
             match = NPN.match(line.strip())
             if match:
                 name = match.group(1).lower()
