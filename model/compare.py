@@ -60,8 +60,7 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
     """Phase error of the model per reference cycle from the first feedback edge after release.
 
     schedule gives the transistor run's timing in ps: release (pfd_en raised), switching (when
-    the line started switching) and ref_phase (a reference rising edge, modulo the period), and
-    may give line_v, the voltage that the line's control path holds at the run's start. The
+    the line started switching) and ref_phase (a reference rising edge, modulo the period). The
     model's time is shifted so that its reference edges fall where the run's do. Without a
     schedule the detector is released two periods after a static start.
     """
@@ -71,44 +70,21 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
                     "ref_phase": 0.0}
     shift = schedule["ref_phase"] % period
     release = schedule["release"] - shift
+    plant = Plant(params, f_ghz, vctrl_v=0.0, switching_ps=schedule["switching"] - shift)
 
-    def run(volts, count):
-        plant = Plant(params, f_ghz, vctrl_v=0.0, switching_ps=schedule["switching"] - shift)
-        plant.set_control(volts, schedule.get("line_v"))
-        plant.comparators = [volts > threshold for threshold in params.thresholds_v]
-        plant.set_outputs(band, trim, 0, 0, fallback)
-        plant.run_until(release)
+    # Start vctrl where the first compared edge has the run's first error
+    volts = start_voltage(plant.table, band, plant.period, start_error_ps,
+                          plant.line_scale(release + period))
+    plant.set_control(volts)
+    plant.comparators = [volts > threshold for threshold in params.thresholds_v]
+    plant.set_outputs(band, trim, 0, 0, fallback)
+    plant.run_until(release)
 
-        # release the detector and keep the errors from the next feedback edge on
-        first = len(plant.feedback)
-        plant.pfd_en = 1
-        plant.run_until(release + (count + 2) * plant.period)
-        return plant.phase_errors_ps()[first:first + count], plant
-
-    # Start vctrl where the first compared edge has the run's first error. A run whose control
-    # path still holds line_v at the start is matched by bisection on the whole start, because
-    # the line is still moving when that edge is compared.
-    probe = Plant(params, f_ghz, vctrl_v=0.0, switching_ps=schedule["switching"] - shift)
-    if schedule.get("line_v") is None:
-        volts = start_voltage(probe.table, band, probe.period, start_error_ps,
-                              probe.line_scale(release + period))
-    else:
-        low, high = 0.0, params.vdd_v
-        for _ in range(40):
-            middle = (low + high) / 2
-            first, _ = run(middle, 1)
-            if first.size < 1:
-                raise ValueError("the model gave no feedback edge after release")
-            if first[0] > start_error_ps:
-                low = middle
-            else:
-                high = middle
-        volts = (low + high) / 2
-        first, _ = run(volts, 1)
-        if abs(first[0] - start_error_ps) > 1.0:
-            raise ValueError(f"no start vctrl gives the first error of {start_error_ps:.1f} ps "
-                             f"(nearest {first[0]:.1f} ps)")
-    errors, _ = run(volts, cycles)
+    # Release the detector and keep the errors from the next feedback edge on
+    first = len(plant.feedback)
+    plant.pfd_en = 1
+    plant.run_until(release + (cycles + 2) * plant.period)
+    errors = plant.phase_errors_ps()[first:first + cycles]
     if errors.size < cycles:
         raise ValueError("the model gave fewer feedback edges than asked for")
     return errors

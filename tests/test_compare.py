@@ -114,15 +114,3 @@ def test_settle_errors_of_the_model_against_itself():
     print(f"model against itself: {result}")
     assert result["settle_error_pct"] < 3.0
 
-
-def test_a_start_with_the_control_path_still_at_the_preset():
-    from model.compare import model_errors
-    params = Params.nominal()
-    schedule = {"release": 1500.0, "switching": -1e6, "ref_phase": 240.0, "line_v": 1.8}
-    held = model_errors(params, 3, 7, 2.0, -30.0, 60, schedule=schedule)
-    settled = model_errors(params, 3, 7, 2.0, -30.0, 60, schedule=dict(schedule, line_v=None))
-    print(f"first errors {held[:4]} held, {settled[:4]} settled")
-    assert held[0] == pytest.approx(-30.0, abs=1.0)
-    assert settled[0] == pytest.approx(-30.0, abs=1.0)
-    assert abs(held[1] - settled[1]) > 1.0, "the held control path made no difference"
-    assert settle_errors(held, params, 3, 7, 2.0, schedule=schedule)["settle_error_pct"] < 3.0
