@@ -1,16 +1,25 @@
 """Settling of the model against the transistor loop"""
 
+import argparse
 import math
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
-from model.loop import Plant
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.loop import Params, ParamsError, Plant  # noqa: E402
 
 SETTLE_SHARE = 0.1
 FINAL_CYCLES = 10
 TAU_FLOOR = 0.05
 TAU_RANGE_CYCLES = (0.2, 500.0)
+
+# The time constant is fitted from the first error within START_SHARE of the initial distance
+# from the final error, because the detector's enable and the control path hold the first
+# cycles of either record, and a fit across that start reads the start's shape, not the loop's.
+START_SHARE = 0.6
 
 
 def settle_cycles(errors_ps, share=SETTLE_SHARE, final_cycles=FINAL_CYCLES):
@@ -91,8 +100,9 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
 
 
 def fit_window(errors_ps, final_cycles=FINAL_CYCLES):
-    """Cycles until the error first comes within TAU_FLOOR of its initial distance from the
-    final error, at least four."""
+    """Cycles (first, stop) of the approach that the time constant is fitted over: from the
+    first error within START_SHARE of the initial distance from the final error up to and
+    including the first within TAU_FLOOR of it."""
     errors = np.asarray(errors_ps, dtype=float)
     if errors.ndim != 1 or errors.size < final_cycles + 2:
         raise ValueError(f"need at least {final_cycles + 2} phase errors, got {errors.size}")
@@ -103,41 +113,40 @@ def fit_window(errors_ps, final_cycles=FINAL_CYCLES):
     if abs(start) < 1.0:
         raise ValueError(f"the initial error is within 1 ps of the final error ({final:.2f} ps), "
                          "so there is no step to fit")
-    inside = np.flatnonzero(np.abs((errors - final) / start) <= TAU_FLOOR)
-    return max(int(inside[0]) if inside.size else errors.size, 4)
+    distance = np.abs((errors - final) / start)
+    inside = np.flatnonzero(distance <= START_SHARE)
+    if inside.size == 0:
+        raise ValueError(f"the error never comes within {START_SHARE:.0%} of its start")
+    first = int(inside[0])
+    settled = np.flatnonzero(distance[first:] <= TAU_FLOOR)
+    if settled.size == 0:
+        raise ValueError(f"the error never comes within {TAU_FLOOR:.0%} of its start")
+    return first, first + int(settled[0]) + 1
 
 
-def fit_time_constant(errors_ps, final_cycles=FINAL_CYCLES, range_cycles=TAU_RANGE_CYCLES,
-                      window=None):
-    """Time constant in cycles of errors = final + amplitude exp(-n / tau).
+def fit_time_constant(errors_ps, final_cycles=FINAL_CYCLES):
+    """Time constant in cycles of the approach to the final error (the mean of the last
+    final_cycles errors), from a straight line through the logarithm of the distance to it over
+    the cycles of fit_window.
 
-    The fit searches tau on a log grid with a linear fit of final and amplitude at each step, over
-    the first window cycles (fit_window by default), so the noise of the settled tail does not
-    weigh on it. A tau at either end of the range means the record does not resolve it.
+    The fit starts within START_SHARE of the initial distance, so that neither the start, where
+    the detector's enable and the control path hold the error, nor the noise of the settled tail
+    weighs on it, and it takes the final error from the record rather than from the fit, which
+    would trade the time constant of a tail that slows down against a false final error.
     """
     errors = np.asarray(errors_ps, dtype=float)
-    stop = fit_window(errors, final_cycles)
-    if window is not None:
-        if not 4 <= window <= errors.size:
-            raise ValueError(f"a fit window of {window} cycles does not fit {errors.size} errors")
-        stop = int(window)
-    used = errors[:stop]
-    cycles = np.arange(used.size, dtype=float)
-    def residual(tau):
-        basis = np.column_stack([np.ones(used.size), np.exp(-cycles / tau)])
-        coefficients = np.linalg.lstsq(basis, used, rcond=None)[0]
-        return float(np.sum((basis @ coefficients - used) ** 2))
-
-    # search a log grid, then refine between the best point's neighbours
-    taus = np.geomspace(range_cycles[0], range_cycles[1], 400)
-    residuals = [residual(tau) for tau in taus]
-    k = int(np.argmin(residuals))
-    if k in (0, taus.size - 1):
-        raise ValueError(f"the fitted time constant lies at the end of the search "
-                         f"({taus[k]:.2f} cycles), so the record does not resolve it")
-    found = optimize.minimize_scalar(lambda x: residual(math.exp(x)), method="bounded",
-                                     bounds=(math.log(taus[k - 1]), math.log(taus[k + 1])))
-    return float(math.exp(found.x))
+    first, stop = fit_window(errors, final_cycles)
+    if stop - first < 3:
+        raise ValueError(f"the approach passes from {START_SHARE:.0%} to {TAU_FLOOR:.0%} of its "
+                         f"start in {stop - first - 1} cycles, too few to fit")
+    final = float(np.mean(errors[-final_cycles:]))
+    distance = np.abs(errors[first:stop] - final)
+    slope = np.polyfit(np.arange(first, stop, dtype=float), np.log(distance), 1)[0]
+    tau = -1.0 / slope if slope < 0 else math.inf
+    if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
+        raise ValueError(f"the fitted time constant ({tau:.2f} cycles) lies outside "
+                         f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
+    return float(tau)
 
 
 def compare_sequences(transistor_ps, model_ps, period_ps):
@@ -160,10 +169,10 @@ def compare_sequences(transistor_ps, model_ps, period_ps):
     cycles_model = settle_cycles(model)
     if cycles_transistor <= 0:
         raise ValueError("the transistor loop starts settled, so no settling can be compared")
-    # fit both over the transistor's window, so a dead time or a tail weighs alike on each
-    window = fit_window(transistor)
-    tau_transistor = fit_time_constant(transistor, window=window)
-    tau_model = fit_time_constant(model, window=window)
+    # Fit each record over its own approach, past the start that its own delays hold, and the
+    # model over the transistor record's length, so that both take their final error alike
+    tau_transistor = fit_time_constant(transistor)
+    tau_model = fit_time_constant(model[:transistor.size])
     if abs(transistor[0]) < 1.0:
         raise ValueError("the first error is under 1 ps, so the sequences cannot be compared")
     difference = np.max(np.abs(model[:transistor.size] - transistor))
@@ -199,3 +208,74 @@ def settle_error_pct(transistor_errors_ps, params, band, trim, f_ghz, fallback=0
     """The largest of the three errors of settle_errors."""
     return settle_errors(transistor_errors_ps, params, band, trim, f_ghz, fallback,
                          schedule)["settle_error_pct"]
+
+
+RUN_LINE = re.compile(r"^loop: (\w+), band (\d+), trim (\d+), vctrl from", re.MULTILINE)
+
+
+def run_codes(log_text):
+    """Corner, band and trim of a loop bench run from its printed log."""
+    found = RUN_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ValueError(f"the log names {len(found)} loop runs, not one")
+    corner, band, trim = found[0]
+    return corner, int(band), int(trim)
+
+
+def kept_run(folder, stop_ns=38.0, release_ns=1.5, f_ghz=2.0):
+    """The settling comparison of a loop bench run folder, rebuilt from its waveforms (acquire,
+    acquire1 and on, read), its model parameters and its log, with no simulation."""
+    from benches import loop
+
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file():
+        raise ValueError(f"no loop bench log {log}")
+    corner, band, trim = run_codes(log.read_text())
+    params = Params.load(folder / "model/params.json")
+    period = 1e-9 / f_ghz
+
+    # Join the segments as the bench does
+    segments = [(folder / "acquire", max(1, round(stop_ns * 1e-9 / period)) * period)]
+    extend = max(1, round(loop.EXTEND_TIME / period)) * period
+    number = 1
+    while (folder / f"acquire{number}").is_dir():
+        segments.append((folder / f"acquire{number}", extend))
+        number += 1
+    segments.append((folder / "read", loop.READ_CYCLES * period))
+    for segment, _ in segments:
+        if not (segment / "loop.txt").is_file():
+            raise ValueError(f"no waveforms {segment / 'loop.txt'}")
+    data = loop.joined_segments(segments)
+    ref, feedback, errors, _, _, _ = loop.phase_figures(data, period)
+
+    # Compare from the first feedback edge after the release
+    released = np.flatnonzero(feedback > release_ns * 1e-9)
+    if released.size == 0:
+        raise ValueError("no feedback edge after the detector was enabled")
+    schedule = {"release": release_ns * 1e3, "switching": -loop.WARM_UP * 1e12,
+                "ref_phase": float(ref[0]) * 1e12}
+    result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz,
+                           schedule=schedule)
+    return corner, result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Rebuild the loop bench's settling "
+                                     "comparison from kept run folders.")
+    parser.add_argument("runs", nargs="+", help="loop bench run folders")
+    args = parser.parse_args(argv)
+    for folder in args.runs:
+        print(f"compare: {folder}", flush=True)
+        try:
+            corner, result = kept_run(folder)
+        except (ParamsError, ValueError) as error:
+            print(f"error: {folder}: {error}", file=sys.stderr)
+            return 1
+        print(f"compare: {corner}: " + ", ".join(f"{name} = {value:.2f}"
+                                                 for name, value in result.items()), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,8 +43,31 @@ def test_time_constant_rejects_bad_records():
         fit_time_constant(np.full(40, np.nan))
     with pytest.raises(ValueError):
         fit_time_constant(np.full(40, -2.0))
-    with pytest.raises(ValueError):
-        fit_time_constant(decay(-50.0, 0.9999, cycles=40, final=0.0) + np.linspace(0, 40, 40))
+    with pytest.raises(ValueError, match="never comes within"):
+        fit_time_constant(30.0 * np.cos(np.arange(60) * 2 * math.pi / 10))
+
+
+def held(first, ratio, dead, cycles=80, final=0.0):
+    """A decay that holds its first error for dead cycles before it starts."""
+    steps = np.maximum(np.arange(cycles) - dead, 0)
+    return final + (first - final) * ratio ** steps
+
+
+def test_time_constant_after_a_dead_time():
+    # A fit without the dead time gave 15.5 cycles for this record
+    tau = fit_time_constant(held(-50.0, math.exp(-1 / 4.0), 3))
+    print(f"tau after 3 dead cycles: {tau:.3f} cycles")
+    assert tau == pytest.approx(4.0, rel=1e-3)
+
+
+def test_time_constant_of_a_tail_slower_than_its_start():
+    # The error halves its distance every 2 cycles down to a quarter, then every 8
+    errors = np.concatenate([-40.0 * 0.5 ** (np.arange(5) / 2),
+                             -10.0 * 0.5 ** (np.arange(1, 76) / 8)])
+    tau = fit_time_constant(errors)
+    print(f"tau of a slowing tail: {tau:.2f} cycles")
+    assert 2 / math.log(2) < tau < 8 / math.log(2)
+    assert tau > 6.0, "the slow tail should dominate the approach from 60% to 5%"
 
 
 # Three errors
@@ -75,6 +98,27 @@ def test_the_transistor_loop_twice_as_slow():
     assert result["tau_pct"] == pytest.approx(50.0, rel=0.02)
     assert result["settle_error_pct"] == max(result["count_pct"], result["tau_pct"],
                                              result["sequence_pct"])
+
+
+def test_a_dead_time_in_either_record_leaves_the_time_constants_alone():
+    prompt = held(-30.0, 0.8, 0)
+    late = held(-30.0, 0.8, 3)
+    for transistor, model in ((prompt, late), (late, prompt)):
+        result = compare_sequences(transistor, model, PERIOD_PS)
+        print(f"dead time: {result}")
+        assert result["tau_pct"] < 1.0
+        assert result["sequence_pct"] > 20.0
+        assert result["settle_error_pct"] == result["sequence_pct"]
+
+
+def test_a_slow_model_behind_a_dead_time():
+    transistor = held(-30.0, 0.8, 0, cycles=160)
+    model = held(-30.0, math.sqrt(0.8), 3, cycles=160)
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    assert result["tau_model_ns"] / result["tau_transistor_ns"] == pytest.approx(2.0, rel=0.01)
+    reverse = compare_sequences(model, transistor, PERIOD_PS)
+    assert reverse["tau_pct"] == pytest.approx(50.0, rel=0.02)
+    assert result["tau_pct"] == pytest.approx(100.0, rel=0.02)
 
 
 def test_a_static_offset_shows_in_the_sequence_alone():
@@ -114,3 +158,36 @@ def test_settle_errors_of_the_model_against_itself():
     print(f"model against itself: {result}")
     assert result["settle_error_pct"] < 3.0
 
+
+
+
+# Kept runs
+
+LOG = """model: lock: band 2 at 1.107 V moves 0.299 ps per ps of period
+loop: the parameter decks took 119 s of CPU
+loop: ss_cold, band 2, trim 11, vctrl from 1.894 V, stand-ins: none
+locked = 1
+"""
+
+
+def test_run_codes_from_the_log():
+    from model.compare import run_codes
+    assert run_codes(LOG) == ("ss_cold", 2, 11)
+
+
+def test_run_codes_of_a_garbled_log_fail():
+    from model.compare import run_codes
+    with pytest.raises(ValueError):
+        run_codes(LOG.replace("band 2,", "band two,"))
+    with pytest.raises(ValueError):
+        run_codes(LOG + LOG)
+
+
+def test_a_kept_run_without_its_files_fails(tmp_path):
+    from model.compare import kept_run, main
+    with pytest.raises(ValueError, match="no loop bench log"):
+        kept_run(tmp_path)
+    (tmp_path / "command.log").write_text(LOG)
+    with pytest.raises(ValueError, match="params"):
+        kept_run(tmp_path)
+    assert main([str(tmp_path)]) == 1

@@ -131,15 +131,34 @@ still holds, for a run that sets vctrl away from where its line last settled. Th
 warm-up ends with vctrl at vpre (1.82 V) and its real run starts at the start voltage, so its
 line moves for a few nanoseconds after the start, and at ss_hot well past the release.
 
-`model.compare.settle_error_pct` takes the transistor loop's phase error per reference cycle from
+`model.compare.settle_errors` takes the transistor loop's phase error per reference cycle from
 the first feedback edge after the detector is enabled (ps, positive when the feedback is late),
 starts the model from the same first error, and compares the settling. The model follows the loop
 deck's own schedule: pfd_en rises at the same time, the line has switched since the warm-up's
-clock started 5 ns before the run, and the reference edges fall at the same phase. The loop bench
-measures the parameters of its preset band alone, in the model bench's decks at its corner. The settling is the number
-of cycles, interpolated, until the error first comes within 10% of its initial distance from its
-final value (the mean of the last ten errors). The figure is |model - transistor| / transistor in
-percent.
+clock started, and the reference edges fall at the same phase. The loop bench measures the
+parameters of its preset band alone, in the model bench's decks at its corner.
+
+`settle_error_pct` is the largest of three errors:
+
+| Figure | Meaning |
+|---|---|
+| `settle_count_pct` | cycles, interpolated, until the error first comes within 10% of its initial distance from its final value (the mean of the last ten errors), model against transistor |
+| `settle_tau_pct` | time constant of each record's approach, model against transistor (`tau_transistor_ns`, `tau_model_ns`) |
+| `settle_sequence_pct` | largest difference between the two error sequences over the transistor record, as a share of the first error |
+
+The time constant is minus the inverse slope of a straight line through the logarithm of the
+distance to the record's final value, over the cycles from the first error within 60% of the
+initial distance up to the first within 5% of it. The first cycles are left out because the
+detector's enable and the control path hold the error there, and the final value is taken from the
+record because a fit that also chooses it trades a slowing tail for a false final value. Each
+record is fitted over its own cycles, the model's over the transistor record's length.
+
+You can rebuild the comparison of a kept loop bench run without a simulation, from its waveforms,
+its `model/params.json` and its log:
+
+```
+python3 model/compare.py build/signoff/murline/spec/loop/tt
+```
 
 The pfd deck's operating point starts from `benches/params/pfd_nodeset.spice`, which
 `python3 benches/model.py --write-nodeset --corner tt` writes from the typical corner, because

@@ -1,7 +1,9 @@
 # Model against the transistor loop
 
-The row compares the settling of the first phase step in the loop bench with the model's, both
-counted by `model.compare.settle_cycles`, and allows 20%.
+The row compares the settling of the first phase step in the loop bench with the model's and
+allows 20%. Attempts 1 and 2 judged the count of cycles to within 10% alone (`settle_cycles`).
+Since the review of the locked loop, the figure is the largest of the count, time-constant and
+sequence errors (see the loop model's notes).
 
 ## Before: one control pole
 
@@ -166,3 +168,92 @@ bandwidth comes within 3.9 MHz of the limit, as the review suspected.
 The vctrl step per cycle against the error in the same run is about 1.0 mV/ps from 4 to 7 ns,
 against 0.66 mV/ps from the model's pump gain, while the sequence itself agrees. This was not
 followed further.
+
+## Attempt 3: the time constant, and what the kept runs show
+
+The sign-off run of commit 3182cd9 (`signoff run signoff/murline.toml`, schematic) printed
+`settle_error_pct` = 30.5, 1026.9, 34.7 and 41.6% at tt, ss_hot, ss_cold and ff_cold. Every
+figure below is rebuilt from that run's kept loop folders (waveforms, `model/params.json` and
+`command.log`) with no simulation, by `python3 model/compare.py RUN/spec/loop/C`, which gives the
+printed figures exactly with the comparison as it stood.
+
+### The time constant at ss_hot
+
+The model's own sequence at ss_hot holds its first error for three cycles (the enable delay) and
+then falls along an S, because the two control poles lag the first pump pulses. The fit took the
+transistor record's first 23 cycles and chose the final value freely, and over that span an S is
+fitted best by a nearly straight fall towards a final value far below the record, so it returned
+54.8 cycles (27.4 ns). The same fit gives 15.5 cycles for an exponential of 4 cycles behind a
+dead time of 3.
+
+The time constant is now taken from a straight line through the logarithm of the distance to each
+record's own final value (the mean of its last ten errors), from the first error within 60% of
+the initial distance to the first within 5%, as the loop model's notes describe. A fit that also
+chose the final value gave 1.43 ns against 1.84 ns at ss_cold while the two sequences lay within
+7% of each other, because it traded the transistor's slowing tail for a false final value.
+
+| Corner | Before: error, count, tau, sequence (%) | After: error, count, tau, sequence (%) | tau transistor, model (ns), after |
+|---|---|---|---|
+| tt | 30.5, 30.5, 26.6, 26.4 | 62.6, 30.5, 62.6, 26.4 | 7.52, 2.81 |
+| ss_hot | 1026.9, 24.6, 1026.9, 56.9 | 56.9, 24.6, 50.3, 56.9 | 3.95, 1.97 |
+| ss_cold | 34.7, 12.0, 34.7, 23.4 | 23.4, 12.0, 21.7, 23.4 | 2.35, 1.84 |
+| ff_cold | 41.6, 41.6, 23.3, 23.8 | 54.6, 41.6, 54.6, 23.8 | 7.03, 3.19 |
+
+The figure now fails at tt and ff_cold on the time constant as well as on the count, because the
+transistor's slow tail (below) enters the fit, as the review of the locked loop asked.
+
+### The start
+
+The loop bench sets vctrl to its start voltage but leaves the line's control path at the warm-up's
+vctrl (1.82 V), so the line still moves after the release. With vctrl held, the phase error per
+cycle from the run's start was:
+
+| Corner | vctrl (V) | Errors from the start (ps) | Settled by |
+|---|---|---|---|
+| tt | 1.26 | -108.6, -93.2, -64.0, -38.6, -29.5, -28.9 | 2.2 ns |
+| ss_hot | 1.16 | -102.9, -95.9, -86.0, -69.1, -51.6, -38.0 | after the first pump pulse at 3.3 ns |
+| ss_cold | 1.91 | -29.6, -35.1, -39.5, -41.5, -42.1, -44.6 | still moving at the first pump pulse (3.2 ns) |
+| ff_cold | 1.60 | -55.8, -40.8, -30.3, -28.4, -28.5 | 1.7 ns |
+
+The line waits and then moves fast, as a slewing control path does, and vctrl itself moves 14 to
+31 mV before any pump pulse. The model starts its line settled at a vctrl that gives the first
+compared error, which at ss_hot is 1.446 V against the run's 1.162 V, so the model has 0.28 V more
+to pump away and its count is 25% longer. Starting the model's control path at 1.82 V with the
+two measured poles (attempt 2) put its start vctrl at 1.30 V and its line settled slower than the
+run's, so neither start describes the run. The sequence error at ss_hot (56.9%) and at tt (26.4%,
+the second cycle) comes from this start.
+
+### The tail at tt and ff_cold
+
+From cycle 20 on, the transistor loop approaches its final error far slower than the model. Its
+vctrl step per cycle against the error's distance from the final error is 0.64 mV/ps at 22 ps and
+0.33 mV/ps at 4 ps at tt, and 0.86 mV/ps at 25 ps and 0.51 mV/ps at 1 to 2 ps at ff_cold. The pfd deck of the model bench,
+with Vc replaced by the line's input capacitance and vctrl started at the loop's lock voltage and
+trim, gives 0.76 mV/ps over ±4 ps and 0.73 mV/ps at -20 ps at tt, and 0.80 mV/ps over ±4 ps at
+ff_cold (runs on the kept corner's header and cells, not committed). The same deck with vctrl held
+at 1.08 V and the feedback 4 ps early delivers -2.12 to -2.07 fC a cycle from 4.7 to 22.7 ns, so
+the detector and pump do not drift either. The line's gain at a fixed period near lock is about
+150 ps/V in the run and 180 ps/V from the table.
+
+The gain per cycle near lock is therefore about 0.05 in the macro against 0.12 to 0.16 in the
+model, and the difference lies between the line's taps and the pump, which no deck of the model
+bench places together (tap0 is driven by div2 and tap8 by the line, as in LL-03). A detector zero
+that moves from -6.2 ps to its final -1.2 ps with a time constant of 12 ns, added to the model
+by hand, brings the count error at tt to 7.5% (the time constant's stays at 31.2% and the
+sequence's at 26.6%, which the start sets), and one from -7.7 to -3.7 ps brings ff_cold to 13.3%
+(all three errors). These values are fitted to the runs and were not committed.
+
+### ss_cold
+
+The transistor loop's first pump pulse comes one period after the model's (attempt 1 traced the
+enable path). With the enable delay moved by one period by hand, ss_cold gives 4.2, 21.7 and
+7.2% (count, time constant, sequence). The pump currents at the lock voltage were also measured
+(1.648 V: UP 319.6 and DN 322.2 uA, against 314.1 and 322.6 uA from the table's interpolation
+between 1.5 and 1.85 V), and they move the figure by under 0.1 points.
+
+### Result
+
+The row is not met at any corner. What remains is the loop bench's start with the control path
+away from vctrl (every corner, ss_hot most), a gain per cycle near lock in the macro well below the
+one that the decks give (tt, ff_cold), and the enable path in the macro (ss_cold). Only the last
+two belong to the model, and neither has a deck that measures it yet.
