@@ -45,19 +45,26 @@ LOCK_SPREAD_PS = 2.0
 LOCK_ERROR_PS = 10.0
 SETTLED_CHANGE_PS = 0.1
 
-# The run acquires at 50 steps a cycle and reads its last cycles at 200 steps a cycle, in a
-# second segment started from the first one's state. The operating point at the handover kicks
-# the error by about 1 ps, and the loop takes several nanoseconds to recover, so the read window
-# starts READ_GUARD_CYCLES into the second segment. Where the pump amplifier recovers slowly
-# (ss_hot), the acquisition runs EXTEND_TIME more, up to EXTEND_MAX times, while its last ten
-# errors still move by EXTEND_CHANGE_PS or more.
+# The run steps at most ACQUIRE_STEP, 50 steps a cycle. It acquires to ACQUIRE_STOP, then starts
+# a second segment from that state with the pump's trim gates set to the pump reference, and the
+# figures come from that segment's last cycles. The operating point at the handover kicks the
+# error by about 1 ps, and the loop takes several nanoseconds to recover, so the read window
+# starts at least GUARD_CYCLES after the handover. A loop not settled by then runs EXTEND_TIME
+# more, up to EXTEND_MAX times.
 ACQUIRE_STEP = 10e-12
-READ_STEP = 2.5e-12
-EXTEND_TIME = 24e-9
-EXTEND_CHANGE_PS = 0.25
-EXTEND_MAX = 3
-READ_CYCLES = 36
-READ_GUARD_CYCLES = 26
+ACQUIRE_STOP = 24e-9
+SETTLE_TIME = 18e-9
+EXTEND_TIME = 18e-9
+EXTEND_MAX = 1
+GUARD_CYCLES = 26
+
+# Each pump segment's mirror gate (pg0 to pg3, the largest gate on pg3) reaches the pump reference
+# through a small pmos switch when its trim bit is set. At ss_hot that switch passes the 1.0 to
+# 1.3 V reference so weakly that the gate trails the reference's move with vctrl by more than
+# 100 ns after the jump from the preset, and the pump's balance drifts with it.
+PUMP_REFERENCE = "x1.icp_ref"
+TRIM_GATE = "x1.xcp.xcore.pg{bit}"
+TRIM_BITS = 4
 
 
 def logical_lines(text):
@@ -100,14 +107,17 @@ def netlists(cells, standins, folder):
     return files
 
 
-WARM_UP = 300e-9
-WARM_STEPS = (250e-12, 70e-12, 40e-12)
+WARM_UP = 250e-9
+WARM_STEPS = (100e-12, 40e-12)
+WARM_RELTOL = (1e-3, 1e-4)
+WARM_TIGHTEN = 2e-9
 WARM_CLOCK = 6e-9
 WARM_FLOAT = 4e-9
 WARM_DRIFT = 2e-3
 THERMAL_SPAN = 3e-9
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*(Error|.*simulation interrupted|.*no simulations run|.*measure .* failed)",
+FAILURE = re.compile(r"^\s*(Error|.*simulation interrupted|.*simulation\(s\) aborted|.*no simulations run|"
+                     r".*measure .* failed)",
                      re.IGNORECASE | re.MULTILINE)
 PAUSE = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
 NPN = re.compile(r"^(x\S+)\s.*\snpn13g2(\s|$)", re.IGNORECASE)
@@ -247,6 +257,22 @@ def write_state(path, state, held, replace=None):
     return len(lines)
 
 
+def trim_gates(state, trim):
+    """Pump trim gates whose bit is set, each at the pump reference's value in the state."""
+    if not 0 <= trim < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {trim} is outside 0 to {2 ** TRIM_BITS - 1}")
+    if PUMP_REFERENCE not in state:
+        raise ValueError(f"the state holds no {PUMP_REFERENCE}")
+    gates = {}
+    for bit in range(TRIM_BITS):
+        name = TRIM_GATE.format(bit=bit)
+        if name not in state:
+            raise ValueError(f"the state holds no {name}")
+        if trim >> bit & 1:
+            gates[name] = state[PUMP_REFERENCE]
+    return gates
+
+
 def segment_control(deck, data_name, state_name=None):
     """The deck with its control block writing data_name, and its final state if asked."""
     control = deck[deck.index(".control"):deck.index(".endc")]
@@ -274,22 +300,26 @@ def warm_up(header, files, folder, params, deck):
     sample = WARM_UP - span
     control = deck[deck.index(".control"):deck.index(".endc")]
 
-    # Use gear and a tight reltol here, because trap rings on this stiff circuit at large steps
-    # and the default reltol lets the first clock edges into div32 stall the run. An npn's
-    # self-heating node can still turn NaN on a long step while the bias starts, so a warm-up that
+    # Use gear here, because trap rings on this stiff circuit at large steps. The bias starts
+    # under a loose reltol, and the tight one is set at a pause just before the clock, because
+    # under the loose one the first clock edges into div32 stall the run. An npn's self-heating
+    # node can turn NaN on a long step while the bias starts (250 ps at tt), so a warm-up that
     # stops on a time step too small is run once more with shorter steps.
+    coarse, tight = WARM_RELTOL
     for attempt, step in enumerate(WARM_STEPS, start=1):
         text = deck.replace(".tran {tstep} {tstop} 0 {tstep}", f".tran 5p {WARM_UP} 0 {step} uic")
         text = text.replace(".save ", ".save v(x1.vpre) ", 1)
-        text = text.replace(".options method=trap", ".options method=gear reltol=1e-4")
+        text = text.replace(".options method=trap", f".options method=gear reltol={coarse:g}")
         text = text.replace(control, "\n".join([
             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"stop when time = {sample:.6g}", "run", "wrnodev sample.ic", "resume",
+            f"stop when time = {warm['tclock'] - WARM_TIGHTEN:.6g}",
+            f"stop when time = {sample:.6g}", "run", f"option reltol={tight:g}", "resume",
+            "wrnodev sample.ic", "resume",
             "wrdata warm.txt v(x1.vbg) v(x1.vpre) v(x1.vctrl)", "wrnodev warm.ic"]) + "\n")
         path = folder / "warm.sp"
         path.write_text(text)
         try:
-            run_deck(path, header, files, folder, warm, f"warm{attempt}.log", pauses=1)
+            run_deck(path, header, files, folder, warm, f"warm{attempt}.log", pauses=2)
             break
         except spicerun.RunError:
             log = (folder / f"warm{attempt}.log").read_text()
@@ -403,8 +433,8 @@ def main(argv=None):
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
-    parser.add_argument("--tstop", type=float, default=38e-9,
-                        help="end of the acquisition segment; the read segment follows")
+    parser.add_argument("--tstop", type=float, default=ACQUIRE_STOP,
+                        help="end of the acquisition segment; the settling segment follows")
     parser.add_argument("--trelease", type=float, default=1.5e-9)
     parser.add_argument("--frequency-ghz", type=float, default=REFERENCE_HZ * 1e-9,
                         help="reference frequency, for runs away from the sign-off point")
@@ -478,8 +508,7 @@ def main(argv=None):
               f"{thermal} npn thermal nodes moved by up to {rise:+.3f} K to their switching "
               f"values, {marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
 
-        # Acquire, then read the last cycles at the finer step from the acquisition's state,
-        # with the clock source's phase continuous and the detector enabled from the start
+        # acquire, with the clock source's phase continuous and the detector enabled from the start
         acquire = folder / "acquire"
         acquire.mkdir(exist_ok=True)
         (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
@@ -491,34 +520,40 @@ def main(argv=None):
               f"{ACQUIRE_STEP * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
               flush=True)
 
-        # extend the acquisition while the error still moves fast
+        # Continue near lock with the trim gates at the pump reference, then extend while the
+        # error still moves
+        settle = max(1, round(SETTLE_TIME / period)) * period
         extend = max(1, round(EXTEND_TIME / period)) * period
-        for number in range(1, EXTEND_MAX + 1):
-            change = acquired_change(segments, period)
-            if abs(change) < EXTEND_CHANGE_PS * 1e-12:
-                break
-            previous = segments[-1][0]
-            more = folder / f"acquire{number}"
+        for number in range(EXTEND_MAX + 1):
+            state = read_state(segments[-1][0] / "end.ic")
+            if number == 0:
+                more, length = folder / "settle", settle
+                try:
+                    gates = {} if "cp" in standins else trim_gates(state, preset["trim"])
+                except ValueError as error:
+                    raise spicerun.RunError(f"{error}; see {segments[-1][0]}") from None
+            else:
+                change = acquired_change(segments, period)
+                if abs(change) < SETTLED_CHANGE_PS * 1e-12:
+                    break
+                more, length, gates = folder / f"extend{number}", extend, {}
             more.mkdir(exist_ok=True)
-            write_state(more / "state.spice", read_state(previous / "end.ic"), held)
+            write_state(more / "state.spice", state, held, gates)
             (more / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
             run_deck(more / "loop.sp", args.header, files + [more / "state.spice"], more,
-                     dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstop=extend), "run.log")
-            segments.append((more, extend))
+                     dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstop=length), "run.log")
+            segments.append((more, length))
             marks.append(cpu_seconds())
-            print(f"loop: the error moved {change * 1e12:+.3f} ps over the last {SETTLED_EDGES} "
-                  f"cycles, so the acquisition ran {extend * 1e9:.1f} ns more, "
-                  f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
-        read = folder / "read"
-        read.mkdir(exist_ok=True)
-        write_state(read / "state.spice", read_state(segments[-1][0] / "end.ic"), held)
-        (read / "loop.sp").write_text(segment_control(deck, "loop.txt"))
-        run_deck(read / "loop.sp", args.header, files + [read / "state.spice"], read,
-                 dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstep=READ_STEP,
-                      tstop=READ_CYCLES * period), "run.log")
-        marks.append(cpu_seconds())
-        print(f"loop: read segment of {READ_CYCLES} cycles with {READ_STEP * 1e12:g} ps steps "
-              f"took {marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
+            if number == 0:
+                moved = max((value - state[name] for name, value in gates.items()), key=abs,
+                            default=0.0)
+                print(f"loop: {len(gates)} trim gates moved by up to {moved * 1e3:+.1f} mV to the "
+                      f"pump reference, then {length * 1e9:.1f} ns more, "
+                      f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
+            else:
+                print(f"loop: the error moved {change * 1e12:+.3f} ps over the last "
+                      f"{SETTLED_EDGES} cycles, so the run went on {length * 1e9:.1f} ns more, "
+                      f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
     except spicerun.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -526,14 +561,14 @@ def main(argv=None):
 
     # measure
     try:
-        data = joined_segments(segments + [(read, READ_CYCLES * period)])
-        acquire_stop = sum(length for _, length in segments)
+        data = joined_segments(segments)
+        handover = sum(length for _, length in segments[:-1])
         ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
         start = fb[-SETTLED_EDGES]
-        if start < acquire_stop + READ_GUARD_CYCLES * period:
+        if start < handover + GUARD_CYCLES * period:
             raise ValueError(f"the last {SETTLED_EDGES} cycles reach back to {start * 1e9:.3f} ns, "
-                             f"before the read segment settles at "
-                             f"{(acquire_stop + READ_GUARD_CYCLES * period) * 1e9:.3f} ns")
+                             f"before the last segment settles at "
+                             f"{(handover + GUARD_CYCLES * period) * 1e9:.3f} ns")
         change = error_change(errors)
         delay = release_delay(data, params["trelease"], vddl)
         time = data["time"]

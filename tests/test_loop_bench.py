@@ -30,6 +30,19 @@ def test_unexpected_or_missing_pause_fails():
     assert not loop.log_failed((CASES / "plain.log").read_text(), 0, pauses=0)
 
 
+def test_two_pauses_pass_only_when_asked_for():
+    output = (CASES / "pause2.log").read_text()
+    print("pause2.log with two stops asked for")
+    assert not loop.log_failed(output, 0, pauses=2)
+    assert loop.log_failed(output, 0, pauses=1)
+
+
+def test_run_restarted_after_an_abort_fails():
+    output = (CASES / "aborted.log").read_text()
+    assert output.count("pause requested") == 2
+    assert loop.log_failed(output, 0, pauses=2)
+
+
 def test_stopped_run_or_exit_code_fails():
     assert loop.log_failed((CASES / "stopped.log").read_text(), 0, pauses=1)
     assert loop.log_failed((CASES / "plain.log").read_text(), 1, pauses=0)
@@ -59,6 +72,27 @@ def test_write_state_skips_held_nodes_and_replaces(tmp_path):
     assert ".ic v(x1.xbias.xcore.t)=1.5\n" in text
     with pytest.raises(spicerun.RunError):
         loop.write_state(tmp_path / "none.spice", {"a": 1.0}, {"a"})
+
+
+# Pump trim gates
+
+def test_trim_gates_of_set_bits_take_the_reference():
+    state = loop.read_state(CASES / "pump.ic")
+    gates = loop.trim_gates(state, 9)
+    print(f"trim 9 gates: {gates}")
+    assert gates == {"x1.xcp.xcore.pg0": 1.2579, "x1.xcp.xcore.pg3": 1.2579}
+    assert set(loop.trim_gates(state, 6)) == {"x1.xcp.xcore.pg1", "x1.xcp.xcore.pg2"}
+    assert loop.trim_gates(state, 0) == {}
+
+
+def test_trim_gates_refuse_a_bad_code_or_missing_nodes():
+    state = loop.read_state(CASES / "pump.ic")
+    with pytest.raises(ValueError):
+        loop.trim_gates(state, 16)
+    with pytest.raises(ValueError, match="pg2"):
+        loop.trim_gates({k: v for k, v in state.items() if not k.endswith("pg2")}, 1)
+    with pytest.raises(ValueError, match="icp_ref"):
+        loop.trim_gates({k: v for k, v in state.items() if k != "x1.icp_ref"}, 1)
 
 
 # Thermal nodes
