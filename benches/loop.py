@@ -56,7 +56,7 @@ ACQUIRE_STOP = 24e-9
 SETTLE_TIME = 18e-9
 EXTEND_TIME = 18e-9
 EXTEND_MAX = 1
-GUARD_CYCLES = 26
+GUARD_CYCLES = 25
 
 # Each pump segment's mirror gate (pg0 to pg3, the largest gate on pg3) reaches the pump reference
 # through a small pmos switch when its trim bit is set. At ss_hot that switch passes the 1.0 to
