@@ -51,8 +51,62 @@ ran on the machine at the same time. The tt, ss_cold and ff_cold runs used the b
 3ad6034, which had no extension rule (their acquisitions ended with a ten-cycle change of 0.20,
 0.07 and 0.14 ps, so the rule would not have run), and the ss_hot run that of commit 2ba9955.
 
-The 400 s aim is out of reach with this loop. Near lock its error approaches its final value with
-a time constant of about 7 ns, and a change of the step limit or a handover moves the error by
-0.5 to 1 ps, so the read segment must wait about 13 ns before its ten cycles. The acquisition then
-needs about 38 ns at 50 steps a cycle (270 to 360 s) and the read about 18 ns at 200 steps a cycle
-(about 300 s), beside the parameter decks and the warm-up.
+The 400 s aim was out of reach with that bench. Near lock its error approached its final value
+with a time constant of about 7 ns, and a change of the step limit or a handover moved the error
+by 0.5 to 1 ps, so the read segment had to wait about 13 ns before its ten cycles.
+
+## Cuts for the two-core budget
+
+The sign-off run of commit 3182cd9 took 914, 1495, 1146 and 937 s at tt, ss_hot, ss_cold and
+ff_cold. Runs from its saved states, on the schematic, showed where the time could go.
+
+| Change (tt unless named) | Result |
+|---|---|
+| Warm-up of 200 ns, 100 ps limit, reltol 1e-3 until 4 ns before the clock, 1e-4 after | 141 s against 300 s; vbg, vpre, vctrl and icp_ref within 0.05 mV of the 300 ns state |
+| The same with a 250 ps limit | stopped at 4 ns on a NaN thermal node, and ngspice's `resume` then ran the warm-up again from zero without an error line |
+| The same at ss_cold, 250 ps limit | 210 s against 431 s, but pg3 23 mV further from the pump reference (see the note "Loop bench: figures read on an error that was still moving") |
+| One run to 56 ns with 10 ps steps, in place of 38 ns at 10 ps and 18 ns at 2.5 ps | 372 s against 545 s. Over the same last ten cycles: spe_ps 1.209 against 1.209, dj_pp_ps 0.003 against 0.009, power_mw 73.49 against 73.43, spe_change_ps 0.032 against 0.071 |
+| The same run with trtol 1 set at a pause at 38 ns | 9.0 s/ns after the pause against 6.2 s/ns, and the error stepped by 0.23 ps at the pause |
+
+The 2.5 ps read paid for accuracy that the figures do not need. The error, ripple and power that
+it read agree with the 10 ps run within 0.01 ps, 0.01 ps and 0.1% (the power of a ten-cycle
+window moves by about 0.3 mW with its place in the 16 ns cycle of div32 anyway). Its handover
+cost a netlist parse, an operating point and 26 cycles of guard.
+
+## Bench now
+
+The warm-up runs 250 ns with a 100 ps limit and reltol 1e-3, and sets reltol 1e-4 at a pause 2 ns
+before the clock starts. It keeps 250 ns because the pump's trim gates are still settling at
+200 ns at ss_cold. The bench counts "simulation(s) aborted" in an ngspice log as a failure, so a
+run that ngspice restarts from zero after an abort is never read. The run acquires to 24 ns and
+settles for 18 ns, both with 10 ps steps, and runs 18 ns more once if the last ten errors still
+move by 0.1 ps.
+
+| Corner | Parameter decks (s) | Warm-up (s) | Acquisition, 24 ns (s) | Settling, 18 ns (s) | Extension, 18 ns (s) | cpu_s | cpu_s, commit 3182cd9 |
+|---|---|---|---|---|---|---|---|
+| tt | 69 | 151 | 236 | 137 | | 592 | 914 |
+| ss_hot | 165 | 135 | 216 | 197 | 186 | 900 | 1495 |
+| ss_cold | 86 | 163 | 202 | 157 | | 608 | 1146 |
+| ff_cold | 71 | 204 | 218 | 174 | | 667 | 937 |
+
+These come from `signoff sim signoff/murline.toml loop --corner C` on the schematic, with the bench
+of commit 9fec938 at tt and ff_cold and of commit 0d7159f at ss_hot and ss_cold (the two differ
+only in the guard, 26 against 25 cycles, which both ss runs cleared). Other benches ran on the
+machine at the same time, and the same tt run took 15 s more or less from one run to the next.
+
+The 480 s allotment is still out of reach. With 10 ps steps the transistor loop costs 8 to 9 s of
+CPU for each nanosecond of acquisition and 7 to 11 s near lock, and every segment adds a netlist
+parse and an operating point of about 30 s. The acquisition needs about 24 ns before the gates can
+be set near their lock values, and the approach that the model comparison fits lies in its first
+20 ns. The handover's operating point kicks the error by about 1 ps, so the second segment needs
+25 cycles of guard before its ten cycles. That leaves about 370 s for the run, on top of a
+warm-up of 135 to 205 s and parameter decks of 69 to 165 s. At ss_hot the run also needs its
+extension, and that corner stands at the 900 s ceiling until the parameter decks get cheaper. A
+run that checks the error at a pause, without a new operating point, would save the extension's
+guard; it needs ngspice driven through a pipe rather than in batch mode.
+
+The specification also allows a settling run with a behavioural oscillator and dividers beside ten
+reference cycles on transistors started in lock. It was not built. The transistor part would still
+need the warm-up, the parameter decks and its own operating point, about 300 to 400 s, and ten
+cycles started in lock on a pump whose trim gates settle over more than 100 ns at ss_hot would
+give no settled `spe_ps`, `dj_pp_ps` or `spe_change_ps`.

@@ -26,3 +26,9 @@ vctrl back at once.
 The warm-up runs with 70 ps steps, and when ngspice stops it on a time step too small it is run
 once more with 40 ps steps. The bench says so in its output. The real run sets the start voltage
 on vctrl, on the dump node and on the inner nodes of the loop capacitor and of the dump capacitor.
+
+The warm-up now starts the bias under reltol 1e-3 with a 100 ps limit and tightens reltol to 1e-4
+at a pause 2 ns before the clock. That ran through at every corner. With a 250 ps limit the tt
+warm-up stopped at 4 ns, and the `resume` after the pause then started the transient again from
+zero, so ngspice wrote a full warm-up with no error line. The bench now treats
+"simulation(s) aborted" in a log as a failure.
