@@ -276,9 +276,35 @@ def line_params(band, period, vctrl):
 
 COLUMNS = [f"v({stage}_{side})" for stage in STAGES for side in "pn"]
 
-# From a solved node set the operating point takes about 10 iterations at 27 C. Where it takes
-# more, the node set does not fit, and each further iteration costs about 60 ms at 125 C.
+# From a solved node set the operating point takes 10 to 20 iterations at 27 C and -40 C. Where
+# it takes more, the node set does not fit.
 SOLVED_ITERATIONS = 40
+
+# Leave the npn and resistor thermal nodes and the npn substrate nodes out of a solved node set.
+# Without them an operating point at 27 C took 0.2 s less a run, to the same delay within
+# 0.0001 ps, and a node set that does not fit at 125 C fails sooner.
+THERMAL_NODE = re.compile(r"\.(t|s1|dt)$")
+
+
+def lean_nodes(nodes):
+    """A solved operating point without its thermal and substrate nodes."""
+    return {name: value for name, value in nodes.items() if not THERMAL_NODE.search(name)}
+
+
+def start_options(solved):
+    """Options of a run, by whether it starts from a solved node set.
+
+    From a solved node set, stepping and the transient op are switched off, so that one which
+    does not fit fails within seconds rather than settling through a transient op. From the
+    deck's own node set the direct iteration never converged (every corner and temperature of
+    commit 3182cd9), so it is skipped, which saves about 0.2 s a run at 125 C with the same
+    operating point.
+    """
+    if solved:
+        return ["optran 1 0 0 0 0 0", f"option itl1={SOLVED_ITERATIONS}"]
+    return ["option noopiter"]
+
+
 FAILED = re.compile(r"^\s*(Error|.*simulation interrupted|.*no simulations run|.*aborted"
                     r"|.*timestep too small|.*no such command)", re.IGNORECASE | re.MULTILINE)
 
@@ -293,7 +319,10 @@ class Session:
         self.vdd = vdd
         self.count = 0
         line = nodeset_line(deck)
-        start = next(node_sets(line, nodes)) if nodes else list(node_sets(line, None))[variant]
+        if nodes:
+            start = next(node_sets(line, lean_nodes(nodes)))
+        else:
+            start = list(node_sets(line, None))[variant]
         source = self.folder / f"{tag}_deck.sp"
         source.write_text(deck.replace(line, start) + "\n.end\n")
         self.path = self.folder / f"{tag}.sp"
@@ -305,12 +334,8 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.solved = bool(nodes)
-        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=10"])
-
-        # Switch off stepping and the transient op from a solved node set, so that one which
-        # does not fit fails within seconds rather than settling through a transient op
-        if nodes:
-            self.send(["optran 1 0 0 0 0 0", f"option itl1={SOLVED_ITERATIONS}"])
+        self.send(["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+                   *start_options(self.solved)])
 
     def send(self, commands):
         """Run commands, and return what ngspice printed until it echoed a mark after them."""
@@ -393,7 +418,8 @@ class Runner:
     def alone(self, tag, band, period, stop, step):
         """One run from the deck's own node set and then each entry of NODESETS after it."""
         control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-                   tran_line(stop, step), f"wrdata {tag}.txt {' '.join(COLUMNS)}"]
+                   *start_options(False), tran_line(stop, step),
+                   f"wrdata {tag}.txt {' '.join(COLUMNS)}"]
         start = children_cpu()
         _, self.variant = simulate(self.deck, self.header, self.cells, self.folder, tag,
                                    line_params(band, period, self.vctrl), control,

@@ -61,3 +61,75 @@ def test_node_sets_without_a_solved_point():
     assert sets[0] == own
     assert "v(xline.xvi.x)=1.3" in sets[1]
     assert "v(xline.vpb)=0.85" in sets[2]
+
+
+# lean_nodes and the options a run starts with
+
+def test_lean_nodes_drop_thermal_and_substrate_nodes():
+    nodes = {"xline.xs0.xq1.t": "10.8", "xline.xs0.xq1.s1": "3.8e-08", "xsense.dt": "0",
+             "xline.xs0.tail": "0.41", "xline.xvi.x": "1.06", "xline.vnt": "1.04",
+             "xline.xrep.ht": "2.2"}
+    assert line.lean_nodes(nodes) == {"xline.xs0.tail": "0.41", "xline.xvi.x": "1.06",
+                                      "xline.vnt": "1.04", "xline.xrep.ht": "2.2"}
+    assert line.lean_nodes({}) == {}
+
+
+def test_start_options():
+    solved = line.start_options(True)
+    assert "optran 1 0 0 0 0 0" in solved
+    assert f"option itl1={line.SOLVED_ITERATIONS}" in solved
+    assert "option noopiter" not in solved
+    assert line.start_options(False) == ["option noopiter"]
+
+
+class FakeNgspice:
+    """A pipe-mode ngspice that echoes each mark it is sent and records the rest."""
+
+    def __init__(self, args, cwd, **kwargs):
+        self.sent = []
+        self.stdin = self
+        self.stdout = self.lines()
+        self.pid = 0
+
+    def write(self, text):
+        self.sent.append(text)
+
+    def flush(self):
+        pass
+
+    def lines(self):
+        while True:
+            yield self.sent[-1].split()[-1] + "\n"
+
+    def poll(self):
+        return 0
+
+
+def fake_session(monkeypatch, tmp_path, nodes):
+    monkeypatch.setattr(line.subprocess, "Popen", FakeNgspice)
+    monkeypatch.setattr(spicerun, "spiceinit", lambda: "")
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    cells.write_text("* cells\n")
+    session = line.Session(DECK, header, cells, tmp_path, "s", 1.3, 2.5, nodes)
+    return session, (tmp_path / "s_deck.sp").read_text()
+
+
+def test_session_starts_from_the_lean_solved_point(monkeypatch, tmp_path):
+    nodes = {"xline.vnt": "1.04274", "xline.xs0.xq1.t": "0.012", "xline.xvi.x": "1.06315"}
+    session, deck = fake_session(monkeypatch, tmp_path, nodes)
+    assert "v(xline.vnt)=1.04274" in deck
+    assert "xq1.t" not in deck
+    assert "v(xline.xvi.x)={vset}" in deck
+    assert "option itl1=" in session.process.sent[0]
+    assert "noopiter" not in session.process.sent[0]
+    session.close()
+
+
+def test_session_from_the_own_node_set_skips_the_direct_iteration(monkeypatch, tmp_path):
+    session, deck = fake_session(monkeypatch, tmp_path, None)
+    assert DECK.splitlines()[-1] in deck
+    assert "option noopiter" in session.process.sent[0]
+    assert "itl1" not in session.process.sent[0]
+    session.close()

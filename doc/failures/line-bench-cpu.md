@@ -99,3 +99,144 @@ The bench is still more than twice its 160 s. What is left is the time stepping 
 transients of 2.6 to 3.0 ns at tt, about 3.2 s each) and the operating point at 125 C (about 4 s
 each, 24 of them). Going further means fewer points or a shorter settle, and both move the lock
 margin by more than 5 mV.
+
+## Against the 150 s allotment
+
+The sign-off's CPU budget gives the line bench 150 s a corner. On commit cc8bead, with the bench
+as in the sign-off run of commit 3182cd9, it took 380 s at tt and 304 s at ff_cold. The two changes
+below bring it to 364 s and 294 s with every figure unchanged. That is the cheapest sound form
+found, and the sections below show why the bench cannot reach 150 s while it measures what its rows
+ask for.
+
+### Profile
+
+The table gives CPU seconds by temperature and kind of run, as the bench prints them, from the
+sign-off run of commit 3182cd9 (schematic).
+
+| Corner, temperature | Window deck | Session starts | First runs | Period retries | Sum |
+|---|---|---|---|---|---|
+| tt, 27 C | 2.3 | 3 runs, 2.2 | 24 runs, 79.7 | 3 runs, 9.9 | 94.1 |
+| tt, -40 C | 2.2 | 3 runs, 2.2 | 24 runs, 96.8 | none | 101.2 |
+| tt, 125 C | 1.6 | 4 runs, 3.0 | 24 runs, 176.5 | none | 181.1 |
+| ff_cold, -40 C | 2.6 | 3 runs, 2.2 | 24 runs, 98.8 | 1 run, 3.8 | 107.4 |
+| ff_cold, 125 C | 1.7 | 4 runs, 3.0 | 24 runs, 186.1 | none | 190.8 |
+
+The rest of `cpu_s` (5.6 s at tt and 5.8 s at ff_cold) is the first session at 125 C, which tries
+the solved node set and fails after 101 iterations. With a node set on every node an iteration
+there costs about 11 ms, against under 2 ms from the deck's own node set.
+
+A run costs 3.3 s at 27 C, 4.0 s at -40 C and 7.4 s at 125 C. Single decks taken from that run
+(band 0 at the acquisition window's low end, run again with `rusage all`) split a run up as
+follows.
+
+| Part of a run | 27 C | 125 C |
+|---|---|---|
+| Parsing the kit and the deck, once a session | 1.0 s | 1.0 s |
+| Operating point from the deck's own node set | 3.1 s, 1560 iterations | 3.1 s, 1611 iterations |
+| Operating point from the solved node set | 0.2 s, 10 iterations | fails |
+| Transient of 2.5 ns | 2.6 s, 328 time points, 1250 iterations | 2.6 s, 322 time points, 1223 iterations |
+
+Every operating point from the deck's own node set needs gmin stepping, at every temperature. In a
+session at 125 C the operating point at the middle vctrl took 4.5 s (2293 iterations), so a run
+there is about 60% operating point. At tt the 72 transients take about 200 s, and the 24 operating
+points at 125 C about 100 s.
+
+### What each figure reads
+
+| Figure | Points read |
+|---|---|
+| `fmin_ghz` | band 7 at the acquisition window's low end, corner's temperature |
+| `fmax_ghz` | band 0 at the acquisition window's high end, between the middle and top points |
+| `overlap_pct` | all eight bands, each curve inverted inside the acquisition window |
+| `delay_bN_low_ps`, `delay_bN_high_ps` | all eight bands at both ends of the acquisition window |
+| `temp_margin_mv` | all eight bands at all three points, at -40 C and at 125 C |
+
+Each curve is the quadratic through its three points, so every point of a band moves every figure
+that reads that band. With the middle point dropped (a straight line through the outer two), the
+curves of the sign-off run of commit 3182cd9 give `fmax_ghz` 2.9083 against 2.9302 at tt and
+3.6811 against 3.7206 at ff_cold, `overlap_pct` 25.6 against 34.4 at tt, and `temp_margin_mv` -52.9
+against -220.6 at ff_cold. These figures come from the delays as printed to 0.1 ps, so they differ
+slightly from the bench's own. The middle point therefore stays.
+
+### Bands that bound the temperature margin
+
+The lock margins per band in the sign-off run of commit 3182cd9 were as follows, in mV.
+
+| Corner, direction | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C to 125 C | 52 | 109 | 142 | 150 | 141 | 115 | 112 | 109 |
+| tt, 125 C to -40 C | 134 | 154 | 156 | 136 | 125 | 120 | 106 | 93 |
+| ff_cold, -40 C to 125 C | -218 | -109 | -35 | 22 | 15 | 86 | 100 | 106 |
+| ff_cold, 125 C to -40 C | 150 | 172 | 188 | 200 | 204 | 182 | 181 | 177 |
+
+Band 0 sets the figure at both corners, but the margin is not monotonic across the bands, and the
+corner's own curves do not tell you which band will set it. The curves of bands 1 to 6 at -40 C
+and 125 C were predicted from bands 0 and 7 measured there and from the corner's own curves, in
+three ways: the band's spacing above band 0 scaled as band 7's spacing scaled, the delay ratio
+interpolated over the bands, and the delay shift interpolated over the bands. Their margins missed
+by up to 37, 69 and 37 mV at tt, and by up to 367, 530 and 368 mV at ff_cold, where band 0 runs out
+of range at 125 C. No guard that small separates the binding band from the rest.
+
+A bench that skipped bands would also stop seeing a band that loses its edges at -40 C or 125 C,
+which is how ss_hot and ss_cold fail today, and the lock row would then pass on the bands it ran.
+Skipping would not even be enough. Bands 0 and 7 alone at both ends would cost about 164 s at tt
+and 155 s at ff_cold. Only band 0 alone fits (about 130 s and 133 s).
+
+### Floor
+
+At tt the corner's own sweep costs 90 s, and each band at both ends costs about 33 s (three runs at
+3.9 s and three at 7.1 s), so every band at both ends gives about 360 s. Even with a free operating
+point at 125 C the 72 transients alone take about 200 s. At ff_cold the corner's sweep is the
+-40 C one (105 s), and the 125 C sweep adds about 186 s. Once every band runs at ss_hot and
+ss_cold, expect about 290 s at ss_hot (its own sweep at 125 C, then -40 C) and about 300 s at
+ss_cold, before any extra retries of the slow bands.
+
+The 150 s allotment therefore fits about 40 runs at tt, which is the corner's own sweep and the
+temperature check on one band.
+
+### Changes
+
+- A solved node set leaves out the npn and resistor thermal nodes and the npn substrate nodes
+  (569 of 1018 entries). The operating point at 27 C and -40 C then took 12 to 18 iterations, and
+  a run in a session at 27 C took 0.22 s less, with delays within 0.00002 ps of those from the
+  full node set. At 125 C the first session, which still fails from the solved node set, gives up
+  in about 2 s rather than 5 s.
+- A run from the deck's own node set skips the direct iteration (`option noopiter`), which never
+  converged there. At 125 C that saved 0.2 s a run, with the same delay to the last digit.
+
+### Tried and left out in this round
+
+- Solved node sets at 125 C without the npn thermal nodes, without those and the substrate nodes,
+  and without those and the resistor thermal nodes. The direct iteration still met a NaN and
+  failed, also with 100 and 300 iterations allowed.
+- `gminsteps` 2 or 10 (spice3 gmin stepping, then source stepping) and `gminsteps` 0 (source
+  stepping alone) at 125 C. Each failed after about 460 iterations.
+- A node set of 60 bias nodes at 125 C. It took 1632 iterations, no fewer than the deck's own.
+- Fewer period retries. The three at tt cost 9.4 s, and a different first guess makes the bench
+  accept a point at another period inside the 1.5% agreement, which moves it by up to 0.7%.
+- A shorter tail after the last edge. It saves about 2%, and a run that ends before its edge is
+  run again at a later settle, which moves that point.
+
+### After
+
+The figures come from `signoff sim signoff/murline.toml line --corner C` on the schematic, before
+on commit cc8bead and after on the commit that brought the changes above. At ss_hot and ss_cold
+the bench stops with an error and prints no `cpu_s`, so the CPU there is the user time of the whole
+command. Every delay figure (`delay_bN_low_ps`, `delay_bN_high_ps`) was also the same before and
+after.
+
+| Corner | Commit | CPU, s | fmin_ghz | fmax_ghz | overlap_pct | temp_margin_mv |
+|---|---|---|---|---|---|---|
+| tt | before | 380 | 1.3038 | 2.9294 | 34.3536 | 52.2463 |
+| tt | after | 364 | 1.3038 | 2.9294 | 34.3536 | 52.2463 |
+| ff_cold | before | 304 | 1.5659 | 3.7207 | 33.5941 | -218.1638 |
+| ff_cold | after | 294 | 1.5659 | 3.7207 | 33.5941 | -218.1638 |
+| ss_hot | before | 85 to the stop | stops | stops | stops | stops |
+| ss_hot | after | 82 to the stop | stops | stops | stops | stops |
+| ss_cold | before | 45 to the stop | stops | stops | stops | stops |
+| ss_cold | after | 42 to the stop | stops | stops | stops | stops |
+
+After the changes tt spent 89.5 s at 27 C (24 runs 75.7 s), 97.4 s at -40 C (24 runs 93.1 s) and
+173.9 s at 125 C (24 runs 169.3 s), and ff_cold 105.4 s at -40 C and 186.0 s at 125 C. At ss_hot the
+bench still stops at its own 125 C on band 6 at 1.065 V (804.9 ps, 331 ps from the period before),
+and at ss_cold at its own -40 C on band 5 at 1.062 V (793.3 ps), as in the sign-off run.
