@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -62,6 +63,154 @@ HOT = 100
 # tap0 follows each rising reference edge by one stage, well within a quarter period
 TAP0_LAG = PERIOD / 4
 
+# The full run keeps of each kit flop only the devices that its switching pin sees. A
+# serializer or stage-0 flop has D low and reset high, so only its clock inverters and the
+# gates they drive move, and every other inner node stays at the level in CLOCK_HELD. A sampler
+# has its clock held low, so its data pin sees the input stage and the open master gate. The
+# connections are those of the kit's netlist and are checked against it.
+FLOP = "sg13g2_dfrbp_1"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FLOP_PINS = "Q Q_N CLK D RESET_B VDD VSS"
+CLOCK_DEVICES = {
+    "XN2": "clkneg CLK VSS VSS", "XP2": "clkneg CLK VDD VDD",
+    "XN3": "clkpos clkneg VSS VSS", "XP3": "clkpos clkneg VDD VDD",
+    "XN4": "Db clkneg net6 VSS", "XP4": "Db clkpos net6 VDD", "XP6": "net6 clkneg net7 VDD",
+    "XN5": "net6 clkpos net9 VSS", "XN9": "net4 clkpos net5 VSS", "XP9": "net4 clkneg net5 VDD",
+    "XN10": "net5 clkneg net12 VSS", "XP11": "net5 clkpos net3 VDD",
+}
+CLOCK_HELD = {"Db": "VDD", "net6": "VDD", "net7": "VDD", "net9": "VDD",
+              "net4": "VSS", "net5": "VSS", "net12": "VSS", "net3": "VSS"}
+DATA_DEVICES = {
+    "XN0": "Db D net10 VSS", "XN1": "net10 RESET_B VSS VSS", "XP0": "Db RESET_B VDD VDD",
+    "XP1": "Db D VDD VDD", "XN4": "Db clkneg net6 VSS", "XP4": "Db clkpos net6 VDD",
+    "XN8": "net4 net6 VSS VSS", "XP8": "net4 net6 VDD VDD",
+}
+DATA_HELD = {"clkneg": "VDD", "clkpos": "VSS"}
+
+
+def kit_flop(pdk_root=None):
+    """Device lines of the kit flop, as (name, four nodes, rest of the line)."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise spicerun.RunError("PDK_ROOT is not set")
+    path = Path(root) / STDCELL
+    if not path.is_file():
+        raise spicerun.RunError(f"missing kit cell netlist {path}")
+    found = re.search(rf"^\.subckt {FLOP} (.*?)$(.*?)^\.ends", path.read_text(),
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise spicerun.RunError(f"{path} has no subcircuit {FLOP}")
+    if found.group(1).split() != FLOP_PINS.split():
+        raise spicerun.RunError(f"{FLOP} has pins {found.group(1).strip()}, expected {FLOP_PINS}")
+    devices = []
+    for text in found.group(2).strip().splitlines():
+        fields = text.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X"):
+            raise spicerun.RunError(f"{FLOP}: unexpected line {text.strip()!r}")
+        devices.append((fields[0], fields[1:5], fields[5:]))
+    return devices
+
+
+def mos_draws(header):
+    """Random draws of one instance of each kit MOS subcircuit that the header loads.
+
+    ngspice evaluates the mismatch expressions of every branch of the subcircuit, so an
+    instance takes as many draws as the subcircuit holds agauss calls, 24 with mismatch.
+    """
+    draws = {}
+    for folder, name, section in re.findall(r"^\.lib\s+(\S*/)(cornerMOSlv\.lib)\s+(\S+)\s*$",
+                                           Path(header).read_text(),
+                                           flags=re.MULTILINE | re.IGNORECASE):
+        library = Path(folder.strip("'\"")) / name
+        if not library.is_file():
+            raise spicerun.RunError(f"missing model library {library}")
+        body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl",
+                         library.read_text(), flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if body is None:
+            raise spicerun.RunError(f"{library} has no section {section}")
+        for include in re.findall(r"^\s*\.include\s+(\S+)", body.group(1),
+                                  flags=re.MULTILINE | re.IGNORECASE):
+            text = (library.parent / include.strip("'\"")).read_text()
+            for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                found = re.search(rf"^\.subckt\s+{model}\s(.*?)^\.ends", text,
+                                  flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+                if found:
+                    draws[model] = found.group(1).lower().count("agauss(")
+    if set(draws) != {"sg13_lv_nmos", "sg13_lv_pmos"}:
+        raise spicerun.RunError(f"{header}: the low-voltage MOS subcircuits were not found")
+    return draws
+
+
+def flop_loads(header, pdk_root=None):
+    """Subcircuits of the clock pin and the data pin of the kit flop.
+
+    Every left-out device is replaced by a resistor from VSS to VSS that takes the device's
+    random draws, because the mismatch of every device after it in the deck follows from the
+    count of draws before it. A device added or left out elsewhere moved mismatch_ps by 0.5 ps.
+    """
+    draws = mos_draws(header)
+    devices = kit_flop(pdk_root)
+    text = []
+    for name, kept, held in (("flop_clock_load", CLOCK_DEVICES, CLOCK_HELD),
+                             ("flop_data_load", DATA_DEVICES, DATA_HELD)):
+        lines = [f".subckt {name} {FLOP_PINS}"]
+        for device, nodes, rest in devices:
+            if device in kept:
+                if " ".join(nodes) != kept[device]:
+                    raise spicerun.RunError(f"{FLOP}: {device} connects {' '.join(nodes)}, "
+                                            f"expected {kept[device]}")
+                lines.append(" ".join([device] + [held.get(node, node) for node in nodes]
+                                      + rest))
+                continue
+            model = rest[0].lower()
+            if model not in draws:
+                raise spicerun.RunError(f"{FLOP}: {device} is a {rest[0]}, not a low-voltage MOS")
+            value = "+".join(["1"] + ["0*agauss(0,1,1)"] * draws[model])
+            lines.append(f"R{device} VSS VSS r={{{value}}}")
+        missing = set(kept) - {device for device, _, _ in devices}
+        if missing:
+            raise spicerun.RunError(f"{FLOP} has no {', '.join(sorted(missing))}")
+        text.append("\n".join(lines + [".ends"]))
+    return "\n\n".join(text) + "\n"
+
+
+def reduce_flops(text, ground):
+    """Each kit flop instance of a netlist replaced by the load of its switching pin."""
+    lines = []
+    for row in text.splitlines():
+        fields = row.split()
+        if len(fields) == 9 and fields[-1].lower() == FLOP:
+            _, _, clock, data, reset, supply, _ = fields[1:8]
+            if clock == "clk_logic" and reset == supply:
+                row = " ".join(fields[:-1] + ["flop_data_load"])
+            elif data == ground and reset == supply:
+                row = " ".join(fields[:-1] + ["flop_clock_load"])
+            else:
+                raise spicerun.RunError(f"no reduced load for the flop {fields[0]} "
+                                        f"({' '.join(fields[1:8])})")
+        elif FLOP in row.lower() and not row.lstrip().startswith("*"):
+            raise spicerun.RunError(f"unexpected flop line {row.strip()!r}")
+        lines.append(row)
+    return "\n".join(lines) + "\n"
+
+
+def full_deck(folder, header):
+    """The whole load, with each flop replaced by the devices that its switching pin sees."""
+    folder = Path(folder)
+    deck = line.line_deck(folder, flops=True)
+    if not re.search(r"^Vclk\s+clk_logic\s+0\s+0\s*$", deck, flags=re.MULTILINE):
+        raise spicerun.RunError("the line deck does not hold clk_logic low")
+    loads = folder / "flop_loads.spice"
+    loads.write_text(flop_loads(header))
+    source = line.ROOT / "spice/phases.spice"
+    phases = folder / "phases_loads.spice"
+    phases.write_text(reduce_flops(source.read_text(), "vss"))
+    include = f".include {source.resolve()}"
+    if include not in deck:
+        raise spicerun.RunError(f"the line deck does not include {source}")
+    deck = deck.replace(include, f".include {phases.resolve()}\n.include {loads.resolve()}")
+    return reduce_flops(deck, "0")
+
 
 def tap_columns():
     return [f"v({stage}_{side})" for stage in TAPS for side in "pn"]
@@ -114,12 +263,48 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
+def seeded_transient(deck, header, cells, folder, tag, params, stop, columns, nodes):
+    """One transient from a solved node set with stepping switched off, so that a node set that
+    does not fit fails within seconds; None when it fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    own = line.nodeset_line(deck)
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10", "optran 1 0 0 0 0 0",
+               f"option itl1={line.SOLVED_ITERATIONS}", line.tran_line(stop),
+               f"wrdata {tag}.txt {' '.join(columns)}"]
+    path = folder / f"{tag}.sp"
+    path.write_text(deck.replace(own, next(line.node_sets(own, nodes))) + "\n"
+                    + "\n".join([".control", *control, ".endc", ".end"]) + "\n")
+    try:
+        spicerun.run(path, header, [cells], folder, params, log_name=f"{tag}.log")
+    except spicerun.RunError:
+        return None
+    return folder / f"{tag}.txt"
+
+
+def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None,
+              seeded=False):
     """Rising tap0 to tap8 delay of one run, its waveform file, its operating point and whether
-    the given node set failed or needed gmin stepping."""
-    path, stepped = line.transient(deck, header, cells, folder, tag,
-                                   line.line_params(BAND, PERIOD, vctrl), stop,
-                                   tap_columns() + list(extra), nodes)
+    the given node set failed or needed gmin stepping.
+
+    A seeded run tries the node set with stepping off, and else runs from the deck's own.
+    """
+    params = line.line_params(BAND, PERIOD, vctrl)
+    columns = tap_columns() + list(extra)
+    path = None
+    failed = False
+    if seeded and nodes:
+        path = seeded_transient(deck, header, cells, folder, tag, params, stop, columns, nodes)
+        if path is None:
+            print(f"spacing: {tag}: no operating point from the solved node set without "
+                  "stepping, so it runs from the deck's own", flush=True)
+            failed = True
+            nodes = None
+    stepped = failed
+    if path is None:
+        path, stepped = line.transient(deck, header, cells, folder, tag, params, stop,
+                                       columns, nodes)
+        stepped = stepped or failed
     log = Path(folder) / f"{tag}.log"
     if not log.is_file():
         raise spicerun.RunError(f"{tag}: no log {log}")
@@ -153,8 +338,8 @@ def next_vctrl(points):
 
 
 def search(header, cells, folder):
-    """vctrl for one period of delay, found on the line and converters without the flops, and
-    the search's points.
+    """vctrl for one period of delay, found on the line and converters without the flops, the
+    search's points, and the waveform file and operating point of its last run.
 
     Only the first run solves its operating point from the deck's own node sets, and every
     later run starts from the point solved before it. At 125 C that start needed gmin stepping
@@ -169,8 +354,8 @@ def search(header, cells, folder):
     vctrl = START[CORNER]
     for run in range(SEARCH_RUNS):
         cpu = children_cpu()
-        _, delay, solved, stepped = tap_delay(deck, header, cells, folder, f"search{run}",
-                                              vctrl, stop, nodes=nodes)
+        path, delay, solved, stepped = tap_delay(deck, header, cells, folder, f"search{run}",
+                                                 vctrl, stop, OUTPUTS, nodes)
         print(f"spacing: search {run}: vctrl {vctrl:.4f} V, tap0 to tap8 "
               f"{delay * 1e12:.2f} ps, {children_cpu() - cpu:.1f} s", flush=True)
         if stepped:
@@ -180,10 +365,10 @@ def search(header, cells, folder):
         nodes = solved if reuse else None
         points.append((vctrl, delay))
         if abs(delay - PERIOD) < SEARCH_TOLERANCE:
-            return vctrl, points
+            return vctrl, points, path, solved
         vctrl = next_vctrl(points)
         if len(points) >= 2 and abs(delay - PERIOD) < NEAR:
-            return vctrl, points
+            return vctrl, points, path, solved
     raise ValueError(f"no vctrl within {NEAR * 1e12} ps of one period after "
                      f"{SEARCH_RUNS} runs")
 
@@ -192,21 +377,25 @@ def phase_columns():
     return [f"v({phase}_{side})" for phase in PHASES for side in "pn"]
 
 
-def spacing_run(header, cells, folder, vctrl, points):
+def spacing_run(header, cells, folder, vctrl, points, nodes=None):
     """The whole load at the found vctrl, corrected once more if it misses the period.
 
-    The first run solves its operating point from the deck's own node sets, because from the
-    search's solved point ngspice spent over two minutes in gmin stepping on this deck (tt,
-    sample 3) against about 6 s from its own. A correction starts from the point that the first
-    run solved.
+    Each run starts from a solved node set, the search's last for the first run, with stepping
+    switched off, and from the deck's own node sets where that fails. The nodes of the flop
+    loads are not in the search's set and converge from it within about 25 iterations at tt.
+    At 125 C no solved node set converged (ss_hot, samples 1 to 3, 200 iterations), so there
+    every run starts from the deck's own.
     """
-    deck = line.line_deck(folder, flops=True)
+    deck = full_deck(folder, header)
     stop = SETTLE + RECORD + 300e-12
-    nodes = None
+    if TEMPERATURE >= HOT:
+        nodes = None
     for run in range(2):
         cpu = children_cpu()
-        path, delay, nodes, _ = tap_delay(deck, header, cells, folder, f"full{run}", vctrl,
-                                          stop, ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS, nodes)
+        path, delay, solved, _ = tap_delay(deck, header, cells, folder, f"full{run}", vctrl,
+                                           stop, ["v(ph8_p)", "v(ph8_n)"] + OUTPUTS, nodes,
+                                           seeded=True)
+        nodes = solved if TEMPERATURE < HOT else None
         print(f"spacing: full load: vctrl {vctrl:.4f} V, tap0 to tap8 {delay * 1e12:.2f} ps, "
               f"{children_cpu() - cpu:.1f} s", flush=True)
         if abs(delay - PERIOD) < TOLERANCE:
@@ -214,6 +403,17 @@ def spacing_run(header, cells, folder, vctrl, points):
         points = points + [(vctrl, delay)]
         vctrl = next_vctrl(points)
     raise ValueError(f"the full load leaves tap0 to tap8 at {delay * 1e12:.2f} ps")
+
+
+def check_switching(path, vddl):
+    """Refuse a run in which a converter output does not swing from rail to rail after the
+    line settles."""
+    data = measure.read_wrdata(path, OUTPUTS)
+    window = data["time"] >= SETTLE
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"{Path(path).name} ends before {SETTLE * 1e9:.2f} ns")
+    for name in OUTPUTS:
+        check_swing(name, data[name][window], vddl)
 
 
 def check_swing(name, values, vddl):
@@ -275,9 +475,13 @@ def main(argv=None):
     # Set vctrl, then measure on the whole load
     before = children_cpu()
     try:
-        vctrl, points = search(args.header, args.cells, folder / "search")
+        vctrl, points, last, solved = search(args.header, args.cells, folder / "search")
+
+        # Stop on a converter that does not switch at the search's last vctrl, because the
+        # flops only add load to its output
+        check_switching(last, vddl)
         path, vctrl, delay = spacing_run(args.header, args.cells, folder / "full", vctrl,
-                                         points)
+                                         points, solved)
         spacing, phases = spacing_figures(path, vddl)
     except (spicerun.RunError, ValueError) as error:
         print(f"spacing: stopped after {children_cpu() - before:.0f} s of CPU", flush=True)

@@ -265,12 +265,15 @@ def fake_runs(monkeypatch, delay_at, stepped=()):
     """Replace the simulations by a delay curve, recording each call."""
     calls = []
 
-    def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None):
+    def tap_delay(deck, header, cells, folder, tag, vctrl, stop, extra=(), nodes=None,
+                  seeded=False):
         calls.append({"tag": tag, "vctrl": vctrl, "stop": stop, "nodes": nodes,
-                      "flops": "sg13g2_dfrbp_1" in deck})
+                      "flops": "flop_clock_load" in deck, "seeded": seeded,
+                      "outputs": set(spacing.OUTPUTS) <= set(extra)})
         return Path(folder) / f"{tag}.txt", delay_at(vctrl), {"solved": tag}, tag in stepped
 
     monkeypatch.setattr(spacing, "tap_delay", tap_delay)
+    monkeypatch.setattr(spacing, "full_deck", lambda folder, header: "Xs1 flop_clock_load")
     monkeypatch.setattr(spacing, "BAND", 2)
     monkeypatch.setattr(spacing, "CORNER", "tt")
     monkeypatch.setattr(spacing, "TEMPERATURE", 27.0)
@@ -282,9 +285,11 @@ def test_search_reuses_each_solved_point_and_hands_over_near_the_period(tmp_path
         return PERIOD + (vctrl - 1.05) * -120e-12 + 40e-12 * (vctrl - 1.05) ** 2
 
     calls = fake_runs(monkeypatch, curve)
-    vctrl, points = spacing.search("header", "cells", tmp_path)
+    vctrl, points, last, solved = spacing.search("header", "cells", tmp_path)
     assert [call["nodes"] for call in calls] == [None] + [{"solved": call["tag"]}
                                                           for call in calls[:-1]]
+    assert last.name == f"{calls[-1]['tag']}.txt" and solved == {"solved": calls[-1]["tag"]}
+    assert all(call["outputs"] and not call["seeded"] for call in calls)
     assert calls[0]["vctrl"] == spacing.START["tt"]
     assert all(call["stop"] == spacing.search_stop() and not call["flops"] for call in calls)
     assert len(points) >= 2 and abs(points[-1][1] - PERIOD) < spacing.NEAR
@@ -296,7 +301,7 @@ def test_search_reuses_each_solved_point_and_hands_over_near_the_period(tmp_path
 def test_search_needs_a_secant_before_it_hands_over(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch,
                       lambda v: PERIOD + 1e-12 + (v - spacing.START["tt"]) * -150e-12)
-    vctrl, points = spacing.search("header", "cells", tmp_path)
+    vctrl, points, _, _ = spacing.search("header", "cells", tmp_path)
     assert len(calls) == 2
     assert abs(points[-1][1] - PERIOD) < spacing.SEARCH_TOLERANCE
     assert vctrl == points[-1][0]
@@ -331,12 +336,13 @@ def test_search_that_never_reaches_the_period_fails(tmp_path, monkeypatch):
         spacing.search("header", "cells", tmp_path)
 
 
-def test_full_run_starts_from_the_deck_node_sets(tmp_path, monkeypatch):
+def test_full_run_starts_from_the_search_point(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, lambda v: PERIOD + (v - 1.05) * -120e-12)
     path, vctrl, delay = spacing.spacing_run("header", "cells", tmp_path, 1.05,
-                                             [(1.05, PERIOD + 0.1e-12)])
+                                             [(1.05, PERIOD + 0.1e-12)], {"solved": "search1"})
     assert len(calls) == 1
-    assert calls[0]["nodes"] is None and calls[0]["flops"]
+    assert calls[0]["nodes"] == {"solved": "search1"} and calls[0]["flops"]
+    assert calls[0]["seeded"] and calls[0]["outputs"]
     assert calls[0]["stop"] == pytest.approx(spacing.SETTLE + spacing.RECORD + 300 * PS)
     assert vctrl == 1.05 and path.name == "full0.txt"
 
@@ -346,4 +352,166 @@ def test_full_run_corrects_once_from_its_own_point(tmp_path, monkeypatch):
     _, vctrl, delay = spacing.spacing_run("header", "cells", tmp_path, 1.05,
                                           [(1.00, PERIOD + 6.5e-12), (1.05, PERIOD + 0.2e-12)])
     assert [call["nodes"] for call in calls] == [None, {"solved": "full0"}]
+    assert all(call["seeded"] for call in calls)
     assert abs(delay - PERIOD) < spacing.TOLERANCE
+
+
+# seeded full runs
+
+def test_seeded_run_falls_back_to_the_deck_node_sets(tmp_path, monkeypatch):
+    path = write_chain(tmp_path / "full0.txt", 500 * PS, 490 * PS)
+    (tmp_path / "full0.log").write_text(solution_log())
+    seeded, plain = [], []
+    monkeypatch.setattr(spacing, "seeded_transient",
+                        lambda *args: seeded.append(args[-1]) or None)
+    monkeypatch.setattr(spacing.line, "transient",
+                        lambda *args: plain.append(args[-1]) or (path, False))
+    monkeypatch.setattr(spacing, "BAND", 2)
+    _, delay, _, stepped = spacing.tap_delay(DECK, "header", "cells", tmp_path, "full0", 1.1,
+                                             3.9e-9, nodes={"xline.vnt": "1.0"}, seeded=True)
+    assert seeded == [{"xline.vnt": "1.0"}] and plain == [None]
+    assert stepped is True
+    assert delay / PS == pytest.approx(500, abs=0.1)
+
+
+def test_seeded_run_that_converges_runs_once(tmp_path, monkeypatch):
+    path = write_chain(tmp_path / "full0.txt", 500 * PS, 490 * PS)
+    (tmp_path / "full0.log").write_text(solution_log())
+    monkeypatch.setattr(spacing, "seeded_transient", lambda *args: path)
+    monkeypatch.setattr(spacing.line, "transient",
+                        lambda *args: pytest.fail("ran from the deck's own node sets"))
+    monkeypatch.setattr(spacing, "BAND", 2)
+    _, _, solved, stepped = spacing.tap_delay(DECK, "header", "cells", tmp_path, "full0", 1.1,
+                                              3.9e-9, nodes={"xline.vnt": "1.0"}, seeded=True)
+    assert stepped is False and solved["xline.vnt"] == "1.04007"
+
+
+# flop loads
+
+KIT_FLOP = """* cells
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+XN11 net12 net2 VSS VSS sg13_lv_nmos w=420.00n l=130.00n
+{kept}
+XP16 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=130.00n
+.ends
+"""
+
+
+def kit(tmp_path, changes=None):
+    devices = {**spacing.CLOCK_DEVICES, **spacing.DATA_DEVICES, **(changes or {})}
+    kept = "\n".join(f"{name} {nodes} {'sg13_lv_pmos' if 'P' in name else 'sg13_lv_nmos'} "
+                     "w=1u l=130.00n" for name, nodes in devices.items())
+    folder = tmp_path / "pdk"
+    path = folder / spacing.STDCELL
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(KIT_FLOP.format(kept=kept))
+    return folder
+
+
+def model_header(tmp_path, draws=3):
+    models = tmp_path / "models"
+    models.mkdir(exist_ok=True)
+    body = " ".join(["agauss(0, 1, 1)"] * draws)
+    (models / "mos_mismatch.lib").write_text(
+        f".subckt sg13_lv_nmos d g s b\nN1 d g s b psp w='{body}'\n.ends\n"
+        f".subckt sg13_lv_pmos d g s b\nN1 d g s b psp l='{body} agauss(1,1,1)'\n.ends\n")
+    (models / "cornerMOSlv.lib").write_text(
+        ".LIB mos_tt\n.include other.lib\n.ENDL mos_tt\n"
+        ".LIB mos_tt_mismatch\n.include mos_mismatch.lib\n.ENDL mos_tt_mismatch\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt sample 1\n.lib {models}/cornerMOSlv.lib mos_tt_mismatch\n.temp 27\n")
+    return header
+
+
+def test_draws_follow_the_model_subcircuits(tmp_path):
+    assert spacing.mos_draws(model_header(tmp_path, 3)) == {"sg13_lv_nmos": 3,
+                                                            "sg13_lv_pmos": 4}
+
+
+def test_draws_need_the_mos_library(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(spicerun.RunError, match="not found"):
+        spacing.mos_draws(header)
+
+
+def test_flop_loads_keep_the_pin_devices_and_the_draws(tmp_path):
+    text = spacing.flop_loads(model_header(tmp_path, 3), kit(tmp_path))
+    clock, data = text.split(".subckt ")[1:]
+    clock_lines = clock.strip().splitlines()
+    assert clock_lines[0] == "flop_clock_load " + spacing.FLOP_PINS
+    names = [row.split()[0] for row in clock_lines[1:-1]]
+    assert names[0] == "RXN11" and names[-1] == "RXP16"
+    assert len(names) == 2 + len(set(spacing.CLOCK_DEVICES) | set(spacing.DATA_DEVICES))
+
+    # Held nodes go to the rails and the pins stay
+    assert "XN4 VDD clkneg VDD VSS sg13_lv_nmos w=1u l=130.00n" in clock_lines
+    assert "XN2 clkneg CLK VSS VSS sg13_lv_nmos w=1u l=130.00n" in clock_lines
+    assert "XP4 Db VSS net6 VDD sg13_lv_pmos w=1u l=130.00n" in data.splitlines()
+
+    # Each left-out device takes its model's draws
+    placeholder = next(row for row in clock_lines if row.startswith("RXN11"))
+    assert placeholder.startswith("RXN11 VSS VSS r=") and placeholder.count("agauss(") == 3
+    placeholder = next(row for row in clock_lines if row.startswith("RXP16"))
+    assert placeholder.count("agauss(") == 4
+    assert not any(row.startswith("RXN2 ") for row in clock_lines)
+    assert any(row.startswith("RXN2 ") for row in data.splitlines())
+
+
+def test_flop_loads_refuse_a_changed_kit(tmp_path):
+    header = model_header(tmp_path)
+    with pytest.raises(spicerun.RunError, match="XN2 connects"):
+        spacing.flop_loads(header, kit(tmp_path, {"XN2": "clkneg CLK net1 VSS"}))
+    with pytest.raises(spicerun.RunError, match="missing kit cell netlist"):
+        spacing.flop_loads(header, tmp_path / "nowhere")
+    folder = kit(tmp_path)
+    path = folder / spacing.STDCELL
+    path.write_text(path.read_text().replace("Q Q_N CLK D", "Q CLK D"))
+    with pytest.raises(spicerun.RunError, match="has pins"):
+        spacing.flop_loads(header, folder)
+
+
+def test_flops_become_the_load_of_their_switching_pin():
+    text = ("Xs1 sq1 sqb1 out1 0 vser vser 0 sg13g2_dfrbp_1\n"
+            "Xsamp1 ph_s1 ph_sb1 clk_logic guard1 vdd12 vdd12 vss sg13g2_dfrbp_1\n"
+            "Cwo1 out1 vss 4f\n")
+    rows = spacing.reduce_flops(text, "0").splitlines()
+    assert rows[0] == "Xs1 sq1 sqb1 out1 0 vser vser 0 flop_clock_load"
+    assert rows[1] == "Xsamp1 ph_s1 ph_sb1 clk_logic guard1 vdd12 vdd12 vss flop_data_load"
+    assert rows[2] == "Cwo1 out1 vss 4f"
+
+
+def test_a_flop_that_switches_otherwise_is_refused():
+    with pytest.raises(spicerun.RunError, match="no reduced load for the flop Xs1"):
+        spacing.reduce_flops("Xs1 sq1 sqb1 out1 data vser vser 0 sg13g2_dfrbp_1\n", "0")
+    with pytest.raises(spicerun.RunError, match="no reduced load"):
+        spacing.reduce_flops("Xs1 sq1 sqb1 out1 0 reset vser 0 sg13g2_dfrbp_1\n", "0")
+    with pytest.raises(spicerun.RunError, match="unexpected flop line"):
+        spacing.reduce_flops("Xs1 sq1 sqb1 out1 0 vser vser 0 sg13g2_dfrbp_1 m=1\n", "0")
+
+
+# check_switching
+
+def test_switching_outputs_pass_and_a_stuck_one_stops(tmp_path):
+    spacing.check_switching(write_run(tmp_path / "run.txt", np.zeros(8), np.zeros(8)), VDDL)
+    path = write_run(tmp_path / "stuck.txt", np.zeros(8), np.zeros(8), swing=(0.11, 0.71))
+    with pytest.raises(ValueError, match="v\\(out1\\) swings from 0.110 to 0.710"):
+        spacing.check_switching(path, VDDL)
+
+
+def test_switching_needs_the_settled_window(tmp_path):
+    path = write_run(tmp_path / "run.txt", np.zeros(8), np.zeros(8))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2000]) + "\n")
+    with pytest.raises(ValueError, match="ends before"):
+        spacing.check_switching(path, VDDL)
+    with pytest.raises(ValueError):
+        spacing.check_switching(tmp_path / "none.txt", VDDL)
+
+
+def test_full_run_at_125_c_starts_from_the_deck_node_sets(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, lambda v: PERIOD + 0.5e-12 + (v - 1.05) * -120e-12)
+    monkeypatch.setattr(spacing, "TEMPERATURE", 125.0)
+    spacing.spacing_run("header", "cells", tmp_path, 1.05,
+                        [(1.00, PERIOD + 6.5e-12), (1.05, PERIOD + 0.2e-12)], {"solved": "s1"})
+    assert [call["nodes"] for call in calls] == [None, None]
