@@ -165,7 +165,9 @@ Before is the sign-off run of commit 3182cd9. After is `signoff sim signoff/murl
 | ff_cold 3 | 4.024, 4.025 | 1.660, 1.660 | 40, 35 |
 
 The search took the same steps to the same vctrl in every sample, so the residuals are
-unchanged, and every figure agrees within 0.008 ps.
+unchanged, and every figure agrees within 0.008 ps. All 10 samples at tt (`--samples 10`) took
+200 s against 326 s, with every figure within 0.008 ps of the sign-off run and the row's mean
+plus 3 sigma at 63.449 ps, as before.
 
 | Stopped sample | CPU before (s) | CPU after (s) | What stops it after |
 |---|---|---|---|
@@ -192,6 +194,10 @@ must reach 2.86 ns, so that the edge measured from 2.1 ns is settled. The full r
 2.1 ns of settling before its 1.8 ns of record, because the converter outputs still drift from
 one recorded period to the next. Two search runs and one full run cost 18 to 21 s at tt, and
 tt sample 2, which needs a third search run, takes 24 s.
+
+One ngspice session for the search runs would save only their parsing. The second run of a
+session that changed vctrl with `alter` solved its operating point by gmin stepping again (948
+iterations), 4.8 s against 4.0 s for a run of its own that starts from the point before.
 
 What is left is the settling that the full run repeats (about 3.3 s of its transient) and the
 parsing of three decks (about 4 s). Both would go if the search ran on the full deck with its
