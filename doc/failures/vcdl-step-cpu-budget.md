@@ -51,7 +51,7 @@ forbids `m=` only on its own subcircuits, which ngspice can drop.
 ## Result
 
 `signoff sim signoff/murline.toml vcdl_step --corner C` (schematic), before on commit cc8bead and
-after on commit 0fd2477, one run at a time on this machine. The iteration counts are the same
+after on commit 3642d44 (the deck of commit 0fd2477), one run at a time on this machine. The iteration counts are the same
 before and after. Edge by edge, the step run minus the reference run moved by at most 2e-6 ps and
 the reference delay by at most 2e-6 ps, every sweep level passed the same edges, and the least
 swing of each level moved by at most 2e-5 mV.
@@ -60,10 +60,10 @@ swing of each level moved by at most 2e-5 mV.
 |---|---|---|---|---|---|---|
 | tt | 1.328 | 1.329 | 32 | 120.1 | 104 | 91 |
 | ss_hot | 2.608 | 2.61 | 40 | 88.43 | 107 | 93 |
-| ss_cold | 1.622 | 1.626 | 88 | 84.84 | 125 | 110 |
-| ff_cold | 1.015 | 1.017 | 0 | 167.1 | 141 | 123 |
+| ss_cold | 1.622 | 1.626 | 88 | 84.84 | 125 | 111 |
+| ff_cold | 1.015 | 1.017 | 0 | 167.1 | 141 | 122 |
 
-Every figure is the same before and after, to the last printed digit.
+Every figure that the bench prints is the same before and after, to the last printed digit.
 
 ## Floor
 
