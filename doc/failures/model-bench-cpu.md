@@ -110,3 +110,104 @@ The loop bench measures its preset band alone with the same decks. In a loop ben
 this branch they took 79 s. At ss_hot, `measure_params` for band 0 alone, on the header and cells
 of the loop bench's ss_hot run, took 186 s before the last node set change (194 s in that loop
 bench run before this branch), because of the failing operating points above.
+
+## Second round: the line's operating point at ss_hot
+
+At ss_hot every operating point of the line needs gmin stepping, about 2500 iterations and 4 s
+of CPU a run (band 3 at 1.35 V), from any node set, the exact solution's included. The direct
+iteration meets a NaN in an npn self-heating node, and ngspice takes no node set on the devices'
+inner nodes (they are dropped with a warning). Source stepping and the transient op fail there.
+The floor at ss_hot is therefore about 60 line runs of 5 to 6 s each.
+
+The runs at 1.5 V failed from the deck's own node set through every stepping (band 0, 8.9 s
+before the error), and so the bench went on with ramped runs from the first round below 1.85 V.
+With the node set's `xdut.xvi.x` at the round's vctrl in place of 1.3 V, the same operating point
+converged by gmin stepping in 2626 iterations. The bench now writes that node set for each round
+where no solved node set is in use. The pump deck skips the direct iteration (`option noopiter`),
+which fails at every point and went on into dynamic gmin stepping each time: the pump deck took
+9.1 s in place of 10.6 s at tt, with the same currents, loop capacitance and preset current to
+every printed digit.
+
+### Profile at ss_hot
+
+Seconds of CPU from `signoff sim signoff/murline.toml model --corner ss_hot` (schematic), before
+from the sign-off run of commit 3182cd9 and after on this branch.
+
+| Deck | Before | After |
+|---|---|---|
+| bias, line operating point, control | 14.2 | 14.3 |
+| line pilots at 1.85 V | 10.8 | 11.2 |
+| line at 1.85 V | 42.1 | 42.9 |
+| line at 1.50 V | 68.4 failed, then 59.1 ramped | 48.2 |
+| line at 1.35 V | 58.0 | 46.3 |
+| line at 1.20 V | 58.5 | 48.7 |
+| line at 1.05 V | 57.4 | 57.3, one operating point failed, then ramped |
+| line at 0.90 V | 57.0 | 55.8 |
+| line, preset points | 60.9 | 62.1 |
+| pump | 14.9 | 10.8 |
+| pfd | 36.7 | 36.9 |
+| drift | 23.1 | 19.8 |
+| lock slope | 14.8 | 12.5 |
+| `cpu_s` | 596 | 567 |
+
+At 1.05 V one operating point still failed from the node set at that level, and the bench went
+on with ramped runs from there, as before. At tt, ss_cold and ff_cold the line runs start from
+solved node sets, so only the pump deck changed there.
+
+The static start moves the line table at ss_hot by the runs that were ramped before: at most
+0.51% and 0.17% on average (1.20 to 1.50 V, longer after the change, because a ramped run has
+2 ns more of self-heating behind it). The 1.85 V points and the preset delays are unchanged to
+0.01 ps. The lowest bandwidth went from 42.10 to 43.72 MHz, the highest from 64.91 to 63.30 MHz,
+the pairing margin from 28.27 to 28.24% and the lock time stayed at 0.740 us. These moves lie
+inside the spread of the line table between two runs (up to 1.5% an entry), so the model's
+parameter files and the trim table were not regenerated.
+
+### Profile at tt
+
+Seconds of CPU from `signoff sim signoff/murline.toml model --corner tt` (schematic), before from
+the sign-off run of commit 3182cd9 and after on this branch. Every printed figure and every line
+delay is the same to the last digit.
+
+| Deck | Before | After |
+|---|---|---|
+| bias, line operating point, control | 2.9 | 2.9 |
+| line, pilots and six vctrl points | 81.7 | 80.9 |
+| line, preset points | 16.2 | 16.4 |
+| pump | 10.6 | 9.2 |
+| pfd | 21.9 | 22.3 |
+| drift | 13.3 | 13.5 |
+| lock slope | 4.4 | 4.3 |
+| lock time (cocotb) and Python | 18 | 19 |
+| `cpu_s` | 169 | 169 |
+
+### By corner after this round
+
+`signoff sim signoff/murline.toml model --corner C` on this branch (schematic), against the
+sign-off run of commit 3182cd9. At tt, ss_cold and ff_cold every printed figure and line delay is
+the same to the last digit.
+
+| Corner | bw_min_mhz | bw_max_mhz | pairing_margin_pct | lock_us | pump, s | `cpu_s` before | `cpu_s` after |
+|---|---|---|---|---|---|---|---|
+| tt | 45.01 | 67.68 | 27.14 | 0.592 | 10.6 to 9.2 | 169 | 169 |
+| ss_hot | 43.72 | 63.30 | 28.24 | 0.740 | 14.9 to 10.8 | 596 | 567 |
+| ss_cold | 38.11 | 51.66 | 25.44 | 0.740 | 18.9 to 15.0 | 210 | 212 |
+| ff_cold | 45.72 | 60.53 | 13.96 | 0.920 | 12.9 to 10.8 | 185 | 184 |
+
+The pump's gain is lost in the run-to-run scatter of the line's transients (about 2 s a corner).
+
+### Still over the allotment
+
+The bench stays over 150 s at every corner. At ss_hot the floor is the gmin stepping of about
+60 line operating points (about 4 s each) and the pfd deck (37 s, two 4.3 ns transients, each
+with its own stepping operating point). At tt the line's transients take about 100 s, the pfd
+deck 22 s, the drift run 13 s and the lock time and Python about 18 s.
+
+Tried and left out:
+
+- Sweeping UP and DN at each pump point (`dc vsu 0 1 1 vsd 0 1 1`) so that only the idle state
+  needs a full operating point. Each point of the sweep fell back to gmin stepping, and the deck
+  took 13.7 s at tt in place of 10.6 s, with the same currents.
+- `option noopiter` on the pfd deck. Its first operating point then took 38 s in place of 2 s.
+- `option noopiter` on the line at ss_hot: 2525 in place of 2626 iterations, with the same CPU.
+- A node set on every node of the exact solution, inner device nodes included: ngspice ignores
+  node sets on inner nodes.

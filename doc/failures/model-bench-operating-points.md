@@ -6,10 +6,13 @@ then an npn self-heating node turned NaN), although each block converged alone. 
 in two: the line alone gives dl_vi's pump reference at each vctrl, and the pump alone takes that
 current from a source. The bias block's references are measured in their own deck and passed in.
 
-The line's operating point fails at some vctrl levels at ss_hot, as in the vcdl bench. A line run
-that fails is run again from the operating point at 1.3 V with vctrl ramped to its level in 0.5 ns
-and 2 ns more to settle, and every later run of the bench starts that way. At ss_hot this costs
-about one extra run a round.
+The line's operating point fails at some vctrl levels at ss_hot, as in the vcdl bench. From the
+deck's own node set it failed at 1.5 V (band 0) through every stepping, because the node set holds
+the converter's input node `xdut.xvi.x` at 1.3 V. Where no solved node set is in use, each round now
+starts from the deck's own node set with that node at the round's vctrl, and the same operating
+point converges by gmin stepping. A line run that still fails (one round at 1.05 V in the last
+ss_hot run) is run again from the operating point at 1.3 V with vctrl ramped to its level in 0.5 ns
+and 2 ns more to settle, and every later run of the bench starts that way.
 
 The pfd deck (detector and pump at 2 GHz) found no operating point at ss_hot from a nodeset on the
 bias nodes alone, and a run with uic stopped on a time step too small on the amplifier's node. It
