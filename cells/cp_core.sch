@@ -676,3 +676,32 @@ C {ipin.sym} -400 480 0 0 {name=p13 lab=vfix}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=ibias}
 C {iopin.sym} -400 560 0 0 {name=p15 lab=vdd25}
 C {iopin.sym} -400 600 0 0 {name=p16 lab=vss}
+T {n side of the gate switch: the p switch alone passes 1.0 to 1.3 V too weakly at 125 C} 2580 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 520 0 0 {name=MPN0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+C {lab_pin.sym} 2580 490 0 0 {name=l1000 lab=icp_ref}
+C {lab_pin.sym} 2540 520 0 0 {name=l1001 lab=trim_h0}
+C {lab_pin.sym} 2580 550 0 0 {name=l1002 lab=pg0}
+C {lab_pin.sym} 2580 520 0 0 {name=l1003 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 780 0 0 {name=MPN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+C {lab_pin.sym} 2580 750 0 0 {name=l1004 lab=icp_ref}
+C {lab_pin.sym} 2540 780 0 0 {name=l1005 lab=trim_h1}
+C {lab_pin.sym} 2580 810 0 0 {name=l1006 lab=pg1}
+C {lab_pin.sym} 2580 780 0 0 {name=l1007 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 1040 0 0 {name=MPN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+C {lab_pin.sym} 2580 1010 0 0 {name=l1008 lab=icp_ref}
+C {lab_pin.sym} 2540 1040 0 0 {name=l1009 lab=trim_h2}
+C {lab_pin.sym} 2580 1070 0 0 {name=l1010 lab=pg2}
+C {lab_pin.sym} 2580 1040 0 0 {name=l1011 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 1300 0 0 {name=MPN3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+C {lab_pin.sym} 2580 1270 0 0 {name=l1012 lab=icp_ref}
+C {lab_pin.sym} 2540 1300 0 0 {name=l1013 lab=trim_h3}
+C {lab_pin.sym} 2580 1330 0 0 {name=l1014 lab=pg3}
+C {lab_pin.sym} 2580 1300 0 0 {name=l1015 lab=vss}
