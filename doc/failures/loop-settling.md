@@ -187,3 +187,11 @@ by at most 0.55 ps cycle for cycle over the first 24 ns. The fit covers only the
 comes within 5% of its final value, three of them before the error turns, and the final value
 itself moved by 0.64 ps with the trim gates. The figure is that fragile at ss_cold, and the
 comparison with the model (model_agreement) was missed at every corner before and still is.
+
+### Design fix
+
+cp_core has since taken an n switch beside each trim gate's p switch (see the note on the pump's
+trim gates). With it the ss_hot run settles without its extension, with a ten-cycle change of
+0.037 ps (`signoff sim signoff/murline.toml loop --corner ss_hot`, schematic, commit 9a3b739).
+The bench still starts the gates at the reference after acquisition, which is now close to what
+the circuit does on its own.
