@@ -60,7 +60,6 @@ DRIFT_MIDDLE_V = 1.3
 DRIFT_NONE = 2e-4
 
 
-OWN_INPUT = re.compile(r"v\(xdut\.xvi\.x\)=\S+", re.IGNORECASE)
 IC_NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
@@ -279,10 +278,8 @@ def run_pump(header, netlists, folder, references, icp_ua, vdd):
             commands += ["op", "let x = i(vc)", f'echo "{state}_{tag} = $&x"']
             if source:
                 commands.append(f"alter {source} dc = 0")
-    # The direct iteration fails on the pump's steering nodes at every point, so it is skipped
     params = {name: f"{value:.6f}" for name, value in references.items()}
-    output = simulate("pump", header, netlists, folder / "pump", params,
-                      "\n".join(["option noopiter", *commands]))
+    output = simulate("pump", header, netlists, folder / "pump", params, "\n".join(commands))
     found = {}
     for line in output.splitlines():
         words = line.split()
@@ -501,8 +498,7 @@ def line_round(header, netlists, folder, runs, label, mode, lenient=False, short
     # Start from the operating point of the nearest level solved so far, and keep this one's,
     # which ngspice prints before the first run
     levels = mode.setdefault("levels", {})
-    solved = bool(levels) or mode.get("nodeset") is not None
-    nodeset = nearest_nodeset(mode, DECK_VCTRL_V if mode["ramp"] else runs[0][1], folder)
+    nodeset = nearest_nodeset(mode, runs[0][1])
     middle = len(runs) // 2
     short = [number for number in range(len(runs)) if number != middle] if shorten else []
     try:
@@ -515,15 +511,13 @@ def line_round(header, netlists, folder, runs, label, mode, lenient=False, short
         log(f"line round {label}: an operating point failed, so every run from here on starts "
             "at 1.3 V")
         mode["ramp"] = True
-        if not solved:
-            nodeset = own_nodeset(folder, DECK_VCTRL_V)
         output = simulate("line", header, netlists, folder, None, line_commands(runs, ramp=True),
                           nodeset)
     if mode["ramp"]:
         short = []
     mode.setdefault("icp", {})[runs[0][1]] = pump_reference_ua(folder / "icp0.txt",
                                                                 runs[0][2] * 1e-12)
-    if solved and "gmin stepping failed" in output:
+    if nodeset is not None and "gmin stepping failed" in output:
         # At ss_hot ngspice falls back to true gmin stepping even from a solved node set, which
         # takes longer than dynamic gmin stepping from the deck's own six, so the node sets are
         # dropped for the rest of the run
@@ -586,30 +580,11 @@ def pump_reference_ua(path, period):
     return current
 
 
-def nearest_nodeset(mode, volts, folder):
+def nearest_nodeset(mode, volts):
     levels = mode.get("levels")
     if levels:
         return levels[min(levels, key=lambda level: abs(level - volts))]
-    if mode.get("nodeset") is not None:
-        return mode["nodeset"]
-    return own_nodeset(folder, volts)
-
-
-def own_nodeset(folder, volts):
-    """The line deck's own node set with the converter's input node at the run's vctrl.
-
-    At ss_hot the operating point at 1.5 V failed from the deck's own 1.3 V there through every
-    stepping ngspice has (band 0), and converged through gmin stepping with the node at 1.5 V.
-    """
-    own = [line for line in (DECKS / "line.sp").read_text().splitlines()
-           if line.lower().startswith(".nodeset")]
-    if len(own) != 1 or not OWN_INPUT.search(own[0]):
-        raise BenchError("the line deck has no single .nodeset line on xdut.xvi.x")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "own_nodeset.spice"
-    path.write_text(OWN_INPUT.sub(f"v(xdut.xvi.x)={volts:.4f}", own[0]) + "\n")
-    return path
+    return mode.get("nodeset")
 
 
 def pilot_scale(scales, band):
@@ -792,8 +767,8 @@ def thermal_drift(stamps_ps, delays_ps, fit_from_ps=DRIFT_FIT_FROM_PS,
 
 
 def run_drift(header, netlists, folder, band, volts, period, mode=None):
+    nodeset = nearest_nodeset(mode or {}, volts)
     folder = folder / "drift"
-    nodeset = nearest_nodeset(mode or {}, volts, folder)
     simulate("line", header, netlists, folder, None,
              drift_commands(band, volts, period, DRIFT_STOP_NS), nodeset)
     names = [f"v({tap}_{side})" for tap in STAGE_TAPS for side in "pn"]

@@ -46,32 +46,12 @@ def test_control_nodes_are_the_line_alone():
     assert "xc0.e_p" not in kept and "in_p" not in kept
 
 
-def test_nearest_nodeset_picks_the_closest_level_either_way(tmp_path):
+def test_nearest_nodeset_picks_the_closest_level_either_way():
     mode = {"nodeset": "base", "levels": {1.3: "a", 1.5: "b", 1.05: "c"}}
-    assert bench.nearest_nodeset(mode, 1.45, tmp_path) == "b"
-    assert bench.nearest_nodeset(mode, 1.12, tmp_path) == "c"
-    assert bench.nearest_nodeset(mode, 1.33, tmp_path) == "a"
-    assert bench.nearest_nodeset({"nodeset": "base"}, 0.9, tmp_path) == "base"
-
-
-def test_without_solved_sets_the_deck_own_goes_to_the_level(tmp_path):
-    path = bench.nearest_nodeset({"nodeset": None, "levels": {}}, 1.5, tmp_path / "round")
-    text = path.read_text()
-    print(text)
-    assert text.count(".nodeset") == 1
-    assert "v(xdut.xvi.x)=1.5000" in text and "v(xdut.xvi.x)=1.3" not in text
-    assert "v(xdut.vnt)=1.05" in text and "v(ibias)=1.0" in text
-    low = bench.own_nodeset(tmp_path / "low", 0.9).read_text()
-    assert "v(xdut.xvi.x)=0.9000" in low
-
-
-def test_own_nodeset_needs_the_deck_line(tmp_path, monkeypatch):
-    decks = tmp_path / "decks"
-    decks.mkdir()
-    (decks / "line.sp").write_text("title\n.nodeset v(ibias)=1.0\n.end\n")
-    monkeypatch.setattr(bench, "DECKS", decks)
-    with pytest.raises(bench.BenchError):
-        bench.own_nodeset(tmp_path, 1.5)
+    assert bench.nearest_nodeset(mode, 1.45) == "b"
+    assert bench.nearest_nodeset(mode, 1.12) == "c"
+    assert bench.nearest_nodeset(mode, 1.33) == "a"
+    assert bench.nearest_nodeset({"nodeset": "base"}, 0.9) == "base"
 
 
 def test_deck_text_swaps_the_one_nodeset_line(tmp_path):
