@@ -69,33 +69,39 @@ capacitor, unity gain at 20 to 51 MHz), so the dump node stood up to 326 mV abov
 charge shared at each change-over gave the loop a slow tail. cp_amp now runs an 80 uA tail, a
 450 uA standing sink and a shorter output device, and its loop crosses unity at 103 to 290 MHz
 (see the note on the dump amplifier's bandwidth). The dump node now stays within 10 mV of vctrl
-from 2 ns after a DN-only walk at every corner (`cp_recovery` block bench). At ss_hot a slow drift
-remains after that fix: vctrl keeps falling at 0.3 to 0.5 mV/ns with the dump node within 1 mV,
-so the error still moves 0.150 ps over the last ten cycles and the row `loop_settled` is not met
-there.
+from 2 ns after a DN-only walk at every corner (`cp_recovery` block bench). The slow drift that
+remained at ss_hot came from the pump's trim gates: each segment's mirror gate reached the pump
+reference through a small pmos switch alone, which passes the reference's 1.0 to 1.3 V too weakly
+at 125 C, so the 96 um segment's gate still trailed it by 30 mV 86 ns after release. cp_core now
+has an nmos beside each of those switches, and the gates follow within a few nanoseconds (see the
+note on the pump's trim gates).
 
 The loop bench runs in four steps. It first measures the model's parameters at its corner with
 the decks of the `model` bench, for the preset band alone, and takes from the measured line the
-vctrl at which that band starts 30 ps short of one period. A warm-up then powers the macro up from
-zero with the detector off and vctrl preset to vpre, runs the input clock over its last 6 ns and
-releases the preset shortly before its end. It fails when vbg, vpre or vctrl still move by more
-than 2 mV in the 20 ns before the clock starts. Each npn13G2 thermal node is a single pole fed by
-the device's mean power, so the real run starts every thermal node at its switching value,
+vctrl at which that band starts 30 ps short of one period. A 250 ns warm-up then powers the macro
+up from zero with the detector off and vctrl preset to vpre, under a loose reltol while only the
+bias settles and a tight one from 2 ns before the input clock starts, runs the clock over its last
+6 ns and releases the preset shortly before its end. It fails when vbg, vpre or vctrl still move by
+more than 2 mV in the 20 ns before the clock starts. Each npn13G2 thermal node is a single pole fed
+by the device's mean power, so the real run starts every thermal node at its switching value,
 extrapolated from two samples of the warm-up's clocked tail with the device's rth times cth from
 the kit's model, and the line is thermally settled from the start.
 
 The real run holds band and trim at the corner's codes, enables the detector at 1.5 ns and
-acquires to 38 ns with a 10 ps step limit (50 steps a cycle). While the last ten errors of the
-acquisition still move by 0.25 ps or more, it runs 24 ns more from its own state, up to three
-times. It then runs 36 more cycles with a 2.5 ps step limit (200 steps a cycle), started from the
-acquisition's state, and reads its figures over the last ten of them, because the handover kicks
-the error by up to 1 ps. The bench fails unless the error moves less than 0.1 ps over those ten
-cycles (`spe_change_ps`, the change of a straight line through them), and when a feedback or
-reference edge is swallowed or doubled there. Lock is declared when the ten errors lie within
-2 ps of each other, their mean is under 10 ps and vctrl ends inside the lock window (0.9 to
-1.7 V). `spe_ps` is the magnitude of their mean (`spe_signed_ps` keeps the sign, positive when
-the feedback is late), `dj_pp_ps` is the peak-to-peak time-interval error of the phase output on
-port 0 over the same cycles, and `power_mw` is the mean power of both of the macro's rails there.
+acquires to 24 ns with a 10 ps step limit (50 steps a cycle). It then runs 18 ns more from that
+state, with the pump's trim gates started at the pump reference, and once more for 18 ns when the
+last ten errors still move by 0.1 ps or more. Each handover solves an operating point that kicks
+the error by about 1 ps, so the ten cycles that the figures are read from start at least 25 cycles
+after the last handover. The whole run keeps 50 steps a cycle: rerun as one 10 ps run from the same
+state, the tt loop gave the same `spe_ps` (1.209 ps) as the former read at 2.5 ps steps, and
+`dj_pp_ps` of 0.003 ps against 0.009 ps (see the note on the loop bench's CPU). The bench fails
+unless the error moves less than 0.1 ps over those ten cycles (`spe_change_ps`, the change of a
+straight line through them), and when a feedback or reference edge is swallowed or doubled there.
+Lock is declared when the ten errors lie within 2 ps of each other, their mean is under 10 ps and
+vctrl ends inside the lock window (0.9 to 1.7 V). `spe_ps` is the magnitude of their mean
+(`spe_signed_ps` keeps the sign, positive when the feedback is late), `dj_pp_ps` is the
+peak-to-peak time-interval error of the phase output on port 0 over the same cycles, and
+`power_mw` is the mean power of both of the macro's rails there.
 The serializer flops and the logic inputs that load the outputs run from a 1.2 V source of their
 own, so their internal power is not counted.
 
@@ -105,12 +111,14 @@ RTL in the deck would take is written in `loop_rtl` in `signoff/pending`.
 
 The model is compared with the transistor loop on the same phase step (`model/compare.py`). The
 model starts from the transistor loop's first error after release, and `settle_error_pct` is the
-largest of three errors: the
-cycles to come within 10% of the first error's distance from the final error
-(`settle_count_pct`), the time constant of an exponential fitted to the approach over the same
-cycles in both records (`settle_tau_pct`, with `tau_transistor_ns` and `tau_model_ns`), and the
-largest difference between the two error sequences as a share of the first error
-(`settle_sequence_pct`).
+largest of three errors: the cycles to come within 10% of the first error's distance from the
+final error (`settle_count_pct`), the time constant of each record's approach
+(`settle_tau_pct`, with `tau_transistor_ns` and `tau_model_ns`), and the largest difference
+between the two error sequences as a share of the first error (`settle_sequence_pct`). Each
+record's time constant is the slope of the logarithm of its distance from its own final value
+(the mean of its last ten errors), over the cycles from the first within 60% of the start to the
+first within 5%. `python3 model/compare.py FOLDER` rebuilds the comparison from a loop bench's
+run folder without a simulation.
 
 `make spe_window` runs the loop at tt with the band and frequency that put vctrl 50 mV inside each
 end of the lock window, with the trim table's trims, and writes `doc/spe_window.md` (schematic,

@@ -211,3 +211,14 @@ Tried and left out:
 - `option noopiter` on the line at ss_hot: 2525 in place of 2626 iterations, with the same CPU.
 - A node set on every node of the exact solution, inner device nodes included: ngspice ignores
   node sets on inner nodes.
+
+## The node set at the run's vctrl, taken back
+
+The change above (the line deck's own node set with the converter's input node at the round's
+vctrl, and the pump deck without the direct iteration) was taken back. In the clean-clone sign-off
+run of commit 05bb018 the loop bench at ss_hot, which measures the same parameters for band 0
+alone, stopped in the drift run: from that node set ngspice found no initial time point
+("Timestep too small; initial timepoint" in the replica's xq13), so the corner had no loop
+figures. The model bench's own ss_hot run had passed with it, so the failure depends on which
+levels were solved before the drift run. The bench keeps the starts of commit 3182cd9 (596 s at
+ss_hot in that sign-off run).

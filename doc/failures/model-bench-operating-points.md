@@ -18,3 +18,6 @@ The pfd deck (detector and pump at 2 GHz) found no operating point at ss_hot fro
 bias nodes alone, and a run with uic stopped on a time step too small on the amplifier's node. It
 now starts from the typical corner's operating point, which `benches/model.py --write-nodeset`
 writes to `benches/params/pfd_nodeset.spice`.
+
+The start at the run's vctrl described above was taken back after the loop bench's ss_hot drift
+run failed from it (see the note on the model bench's CPU).
