@@ -253,9 +253,10 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        about 70 s, and a warm-up that ngspice stops on a time step too small is run again with
        shorter steps.
      - ``cpu_s`` of the ``loop`` bench at every corner, recorded in the README: 844 to 965 s in the
-       sign-off run of commit 5e812b2, and 990 to 1592 s with the settled start (LL-06, LL-08). The parameter decks take 110 to 200 s for the preset band,
-       and the transient and warm-up about 770 to 1070 s, so the bench is over 15 minutes at three
-       corners and ``loop_cpu`` stands in ``signoff/pending``.
+       sign-off run of commit 5e812b2, 990 to 1592 s with the settled start, and 606 to 701 s in
+       the sign-off run of commit a41a0e2 after the second round of cuts (LL-08). That is under
+       15 minutes at every corner but over the 480 s allotted, so ``loop_cpu`` stands in
+       ``signoff/pending``.
    * - LR-05
      - The loop was never shown locked on stand-ins.
      - moderate
@@ -329,40 +330,46 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        clock starts.
      - serious
      - The real run starts every npn thermal node at its switching value, extrapolated from the
-       warm-up's clocked tail with the device's rth times cth, acquires with 10 ps steps (extended
-       while the error still moves) and reads its figures over the last ten of 36 cycles at 2.5 ps
-       steps. The tail was not thermal: the pump's dump amplifier lagged vctrl by up to 326 mV in
-       acquisition, and cp_amp was rebuilt for a loop bandwidth of 103 to 290 MHz (see the note on
-       the dump amplifier's bandwidth).
+       warm-up's clocked tail with the device's rth times cth, acquires to 24 ns with 10 ps steps,
+       then runs 18 ns more with the pump's trim gates started at the pump reference (once more
+       while the error still moves), and reads its figures over ten cycles at least 25 cycles
+       after the last handover. The tail was not thermal: the pump's dump amplifier lagged vctrl
+       by up to 326 mV in acquisition, and cp_amp was rebuilt for a loop bandwidth of 103 to
+       290 MHz. The slow drift left at ss_hot came from the trim gates, which reached the pump
+       reference through a pmos switch alone, and cp_core now has an nmos beside each (see the
+       notes on the dump amplifier's bandwidth and on the pump's trim gates).
      - ``loop`` bench at every corner prints ``spe_change_ps`` and ``tau_transistor_ns``, and the
-       project's row loop_settled holds the change under 0.1 ps. It is met at tt, ss_cold and
-       ff_cold and missed at ss_hot (0.150 ps), where vctrl still drifts at 0.3 to 0.5 mV/ns with
-       the dump node within 1 mV, so ``loop_settled`` stands in ``signoff/pending``. The
-       ``cp_recovery`` block bench covers the dump amplifier.
+       project's row loop_settled holds the change under 0.1 ps at every corner (README, from the
+       sign-off run named there). The ``cp_recovery`` block bench covers the dump amplifier.
    * - LL-07
      - The model's agreement was one count, which passed at tt while the tails differed and failed
        at ss_hot by 64%.
      - serious
      - ``settle_error_pct`` is the largest of the count, fitted time-constant and sequence errors
-       (``model/compare.py``, with tests). At ss_hot the line's control path was still settling
-       from the preset when the detector was released, and the model now carries the control path
-       as two measured poles in cascade. Not met yet: with the settled start the three errors are
-       24 to 42% at tt, ss_cold and ff_cold, and the model's time constant at ss_hot does not fit.
+       (``model/compare.py``, with tests). Each record's time constant is now the slope of the
+       logarithm of its distance from its own final value, which mended the 27 ns that the old
+       fit gave the model at ss_hot. Not met after three recorded attempts (see the note on the
+       model against the transistor loop): the loop bench leaves the line's control path at the
+       warm-up's level when vctrl jumps to its start voltage, the approach near lock at tt and
+       ff_cold is slower than the pump and detector decks give, and at ss_cold the first pump
+       pulse comes one period later than the model's enable delay.
      - ``loop`` bench at every corner (row model_agreement, in ``signoff/pending`` with its
        figures), ``tests/test_compare.py``.
    * - LL-08
      - ``.ci/run`` took 67 minutes and 466 CPU-minutes on an 8-core machine and ended in SIGNOFF FAIL,
        with the model bench out of time at three corners.
      - serious
-     - Each bench is profiled in a note and cut: the model bench's line operating points are
-       solved once a corner, vcdl_step sweeps each band in one run at 50 steps a period, the line
-       bench keeps one ngspice process a vctrl and temperature, and the spacing search starts
-       from its corner's own vctrl and slope. Time-outs are three times each bench's longest
-       corner. Not met yet: the settled loop bench costs 990 to 1592 s a corner, and today's
-       benches take about 150 CPU-minutes against 75.
-     - CPU of every bench, printed as ``cpu_s`` and tabled in the README from the sign-off run;
-       ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``, ``spacing_cpu`` and
-       ``vcdl_step_cpu`` in ``signoff/pending``.
+     - Each bench is profiled in a note and cut, in two recorded rounds: the model bench's line
+       operating points are solved once a corner, vcdl_step sweeps each band in one run at 50 steps
+       a period, the line bench keeps one ngspice process a vctrl and temperature, the spacing
+       search starts from its corner's own vctrl and its full run keeps only the flop devices
+       that the switching pins see, and the loop bench warms up for 250 ns under a loose reltol
+       and runs at 50 steps a cycle throughout. Time-outs are at least three times each bench's
+       longest corner. Not met after two recorded attempts: today's benches take 100 CPU-minutes
+       against 75, although every bench is now under 15 CPU-minutes at every corner.
+     - CPU of every bench, printed as ``cpu_s`` and tabled in the README from the sign-off run of
+       commit a41a0e2; ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``,
+       ``spacing_cpu`` and ``vcdl_step_cpu`` in ``signoff/pending``.
    * - LL-09
      - The loop deck holds the logic's codes from sources, and the README did not say so.
      - moderate

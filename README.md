@@ -28,10 +28,10 @@ Every transistor figure below comes from the schematic (xschem leaf cells with e
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). Unless a figure names
-another run, it comes from the sign-off run in `.ci/run` on a clean clone of commit 3182cd9
+another run, it comes from the sign-off run in `.ci/run` on a clean clone of commit a41a0e2
 (`signoff run signoff/murline.toml`, ended SIGNOFF OPEN). `signoff sim signoff/murline.toml
 BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of `.ci/run` took
-27 minutes on 8 cores.
+20 minutes on 8 cores.
 
 ### Loop on transistors
 
@@ -41,21 +41,21 @@ The whole transistor loop locks at all four corners. The table gives what the lo
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.209 | 1.658 | 0.128 | 3.744 | 5 |
-| spe_signed_ps | -1.209 | 1.658 | 0.128 | -3.744 | |
-| spe_change_ps (last ten cycles) | 0.071 | 0.150 | 0.011 | 0.069 | 0.1 (loop_settled) |
-| dj_pp_ps | 0.009 | 0.004 | 0.003 | 0.008 | 2 |
-| power_mw (both rails) | 73.43 | 61.41 | 62.35 | 93.70 | 75 at tt |
-| settle_error_pct (model against transistors) | 30.5 | 1026.9 | 34.7 | 41.6 | 20 |
-| settle_count_pct | 30.5 | 24.6 | 12.0 | 41.6 | |
-| settle_tau_pct | 26.6 | 1026.9 | 34.7 | 23.3 | |
-| settle_sequence_pct | 26.4 | 56.9 | 23.4 | 23.8 | |
-| tau_transistor_ns | 4.10 | 2.43 | 6.88 | 5.43 | |
-| tau_model_ns | 5.19 | 27.40 | 4.50 | 4.17 | |
-| vctrl at the end (V) | 1.0759 | 0.9776 | 1.6394 | 1.3955 | 0.9 to 1.7 |
-| error at release (ps) | -38.63 | -69.09 | -41.55 | -28.38 | |
+| spe_ps | 1.039 | 2.744 | 1.220 | 3.654 | 5 |
+| spe_signed_ps | -1.039 | 2.744 | -1.220 | -3.654 | |
+| spe_change_ps (last ten cycles) | 0.006 | 0.037 | 0.010 | 0.019 | 0.1 (loop_settled) |
+| dj_pp_ps | 0.000 | 0.002 | 0.002 | 0.001 | 2 |
+| power_mw (both rails) | 73.49 | 61.35 | 62.50 | 93.86 | 75 at tt |
+| settle_error_pct (model against transistors) | 22.7 | 59.7 | 32.9 | 36.7 | 20 |
+| settle_count_pct | 5.9 | 33.0 | 20.9 | 25.3 | |
+| settle_tau_pct | 22.7 | 35.4 | 32.9 | 36.7 | |
+| settle_sequence_pct | 11.8 | 59.7 | 24.7 | 17.4 | |
+| tau_transistor_ns | 3.58 | 2.87 | 2.68 | 5.04 | |
+| tau_model_ns | 2.77 | 1.86 | 1.80 | 3.19 | |
+| vctrl at the end (V) | 1.0796 | 0.9746 | 1.6541 | 1.4004 | 0.9 to 1.7 |
+| error at release (ps) | -34.88 | -77.21 | -41.55 | -31.79 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU of the bench (s, one thread) | 996 | 1552 | 1238 | 1018 | 400 allotted |
+| CPU of the bench (s, one thread) | 606 | 701 | 634 | 692 | 480 allotted |
 
 The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
 search would end in band 1, and band 0 also locks inside the acquisition window). At ss_cold the
@@ -129,8 +129,8 @@ been run with the settled loop bench, which takes about twice the CPU.
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the sign-off
-run of commit 3182cd9. The shaded cycles are the ten that the figures are read from, and the
-dashed line is the handover from the acquisition to the read segment.
+run of commit a41a0e2. The shaded cycles are the ten that the figures are read from, and the
+dashed line is the handover from the acquisition to the second segment.
 
 ### Model
 
@@ -145,11 +145,14 @@ than the line table's own spread, so the table was not regenerated.
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 45.01 | 42.10 | 38.11 | 45.72 | at least 30 |
-| bw_max_mhz | 67.68 | 64.91 | 51.66 | 60.53 | at most 70 |
+| bw_min_mhz | 45.42 | 42.67 | 38.72 | 45.87 | at least 30 |
+| bw_max_mhz | 68.34 | 65.77 | 52.53 | 60.74 | at most 70 |
 | pairing_margin_pct | 27.14 | 28.27 | 25.44 | 13.96 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
-| CPU of the bench (s) | 172 | 604 | 216 | 188 | 180 allotted |
+| CPU of the bench (s) | 171 | 600 | 210 | 187 | 150 allotted |
+
+The pump's trim gates now follow the reference within the pfd deck's run, so the measured pump
+gain rose and bw_max at tt moved from 67.68 to 68.34 MHz, near its 70 MHz limit.
 
 ### Line and spacing
 
@@ -164,7 +167,7 @@ and 125 C. One ngspice process serves each vctrl and temperature.
 | fmax_ghz | 2.9294 | no figure | no figure | 3.7207 | at least 2.2 |
 | overlap_pct | 34.3536 | no figure | no figure | 33.5941 | at least 10 |
 | temp_margin_mv | 52.2463 | no figure | no figure | -218.1638 | at least 0 |
-| CPU (s) | 430 | no figure | no figure | 343 | 160 allotted |
+| CPU (s) | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 150 allotted |
 
 dl_vi sets the line current with rhigh, whose negative temperature coefficient cancels most
 of the stage's own drift, so at tt every band acquired at -40 C holds inside the lock window at
@@ -175,12 +178,18 @@ run. Both bands serve no frequency of the range there, but the bench stops all t
 
 The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the detector compares, so
 that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
-converters, guard inverters, sampler and serializer flops in place. It prints the worst adjacent
-spacing error over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at
-the line's own crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave
-7.08 to 56.02 ps a sample at tt and 4.02 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps and 1.27 to 10.40 ps a sample. At ss_hot 3 of 10 samples ran (23.90 to 30.38 ps) and at ss_cold none, so the row has no figure in this run. The converters dominate. At ss_hot the samples stop because a converter output does
-not reach 80% of vddl or no operating point is found with the flops, and at ss_cold the
-converters do not switch with the line's phases (`converter_ss_cold` in `signoff/pending`).
+converters, guard inverters, sampler and serializer flops in place. Each kit flop keeps the devices
+that its switching pin sees, and each device left out is replaced by an element that takes the
+same mismatch draws, because the kit draws every device's mismatch from one sequence in deck order
+(see the note on the spacing bench's mismatch draws). It prints the worst adjacent spacing error
+over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at the line's own
+crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave 7.08 to 56.02 ps a
+sample at tt and 4.03 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps
+and 1.27 to 10.40 ps a sample. At ss_hot 6 of 10 samples ran (19.45 to 33.60 ps, line alone 2.13
+to 3.29 ps) and at ss_cold none, so the row has no figure in this run. The converters dominate.
+At ss_hot the other samples stop because a converter output does not reach 80% of vddl, and at
+ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
+`signoff/pending`).
 
 ### Logic
 
@@ -196,24 +205,35 @@ Every bench prints its CPU (`cpu_s`, one ngspice thread a run). The whole sign-o
 extracted line, the four faults, noise, supply and the flow still to come, is to fit 120
 CPU-minutes, so that a machine with 2 cores at half this one's speed finishes inside CI's 120
 minutes. Today's benches have 75 of them, and no bench may take over 15 CPU-minutes at one
-corner. The table gives the allotments and the CPU of the sign-off run named above. The loop,
-model, line, spacing and vcdl_step benches are over their allotments (`signoff_cpu` and the rows
-it names in `signoff/pending`).
+corner. The table gives the allotments and the CPU of the sign-off run named above. Every bench
+is now under 15 CPU-minutes at every corner, and today's benches take 100 CPU-minutes against 75
+(154 in the sign-off run of commit 3182cd9). The loop, model, line, spacing and vcdl_step benches
+are over their allotments (`signoff_cpu` and the rows it names in `signoff/pending`).
 
 | Bench | Allotted a corner (s) | tt | ss_hot | ss_cold | ff_cold | Sum (min) |
 |---|---|---|---|---|---|---|
-| loop | 400 | 996 | 1552 | 1238 | 1018 | 80.1 |
-| model | 180 | 172 | 604 | 216 | 188 | 19.7 |
-| line | 160 | 430 | about 85 (stopped) | about 50 (stopped) | 343 | 15.1 |
-| spacing (10 samples) | 220 | 367 | 629 | 425 | 421 | 30.7 |
-| vcdl_step | 120 | 108 | 111 | 128 | 145 | 8.2 |
+| loop | 480 | 606 | 701 | 634 | 692 | 43.9 |
+| model | 150 | 171 | 600 | 210 | 187 | 19.5 |
+| line | 150 | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 13.1 |
+| spacing (10 samples) | 150 | 203 | 308 | 162 | 295 | 16.1 |
+| vcdl_step | 90 | 93 | 94 | 111 | 125 | 7.1 |
 | logic, and its fault | 30 (once) | 10 and 10 | | | | 0.3 |
-| Total | 4500 in all | | | | | 154 |
+| Total | 4110 in all | | | | | 100 |
 
-The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures come from
-sampling its ngspice processes every 5 s during the run. The rest of the 120 CPU-minutes (45) is kept for the extracted line's benches beyond these, the
-four faults, noise, supply and the flow. Each bench's time-out (`minutes` in
-`signoff/murline.toml`) is at least three times its longest corner on this machine.
+The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures are the sums of
+the CPU lines that it prints before it stops. The rest of the 120 CPU-minutes (45) is kept for the
+extracted line's benches beyond these, the four faults, noise, supply and the flow. Each bench's
+time-out (`minutes` in `signoff/murline.toml`, 30 where none is given) is at least three times
+its longest corner on this machine.
+
+The second round of cuts (see the notes on the CPU of the loop, model, line, spacing and vcdl_step
+benches) took the loop's warm-up to 250 ns under a loose reltol while only the bias settles, and
+its run to one 10 ps step throughout, trimmed the kit flops in the spacing bench to the devices
+their switching pins see and started its full run from the search's operating point, and removed
+failing first attempts. Merging each group of parallel npn13G2 instances into one instance with
+the kit model's multiplier was tried in the loop, line and model benches and left out: the line's
+figures stayed the same, but the model's thermal time constant moved by 6% and the loop's error
+jumped by up to 2 ps from cycle to cycle.
 
 ### Block benches
 
@@ -233,7 +253,7 @@ operating point cancels.
 | div2 | divides 3.2 and 4.4 GHz correctly at all four corners, 50.0% duty, 308 mV swing, 2.91 mA |
 | vcdl | before the band bank grew by 15%: eight-stage delay 368 ps (band 0) to 681 ps (band 7) at vctrl 1.30 V, line gain -165 ps/V in band 3, 11.25 mA at 1.30 V with the faster dl_vi |
 | pfd | reset time 65.5 ps (57 to 77 ps over the corners), UP minus DN gain 1.07, 4.0 mA |
-| cp | UP and DN about 300 uA at trim 7, mismatch within 1.22% at trims 0 and 7 over 0.9 to 1.7 V, amplifier offset within 0.78 mV at tt (1.36 mV at ss_hot), charge per cycle -0.063 fC with the amplifier on, 4.14 mA with the faster dump amplifier |
+| cp | UP and DN about 300 uA at trim 7, mismatch within 1.22% at trims 0 and 7 over 0.9 to 1.7 V, amplifier offset within 0.78 mV at tt (1.36 mV at ss_hot), charge per cycle -0.074 fC with the amplifier on (with the n switches on the trim gates), 4.14 mA with the faster dump amplifier |
 | cp_recovery | dump node within 18.6 mV of vctrl at the end of a 255 to 271 mV DN-only walk, and within 1.2 mV from 2 to 6 ns after it (worst of three start levels; 18.4 and 5.1 mV at ss_hot, 9.3 and 8.7 mV at ss_cold, 20.7 and 2.2 mV at ff_cold) |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine, at most 1.24 V between two terminals of an sg13_lv device of the converters (`lv_stress_v`) and 1.45 V in the kit flops (`lv_stress_kit_v`) |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |

@@ -257,3 +257,11 @@ The row is not met at any corner. What remains is the loop bench's start with th
 away from vctrl (every corner, ss_hot most), a gain per cycle near lock in the macro well below the
 one that the decks give (tt, ff_cold), and the enable path in the macro (ss_cold). Only the last
 two belong to the model, and neither has a deck that measures it yet.
+
+### After the loop bench's second round and the pump's trim-gate switches
+
+In the sign-off run of commit a41a0e2 (schematic), with the loop bench's 24 ns acquisition and
+18 ns settling segment and cp_core's n switches on the trim gates, the row gave 22.7% at tt, 59.7%
+at ss_hot, 32.9% at ss_cold and 36.7% at ff_cold (count 5.9, 33.0, 20.9, 25.3; time constant
+22.7, 35.4, 32.9, 36.7; sequence 11.8, 59.7, 24.7, 17.4), with tau_transistor_ns 3.58, 2.87,
+2.68, 5.04 and tau_model_ns 2.77, 1.86, 1.80, 3.19. The row stays listed after three attempts.
