@@ -58,10 +58,9 @@ EXTEND_TIME = 18e-9
 EXTEND_MAX = 1
 GUARD_CYCLES = 25
 
-# Each pump segment's mirror gate (pg0 to pg3, the largest gate on pg3) reaches the pump reference
-# through a small pmos switch when its trim bit is set. At ss_hot that switch passes the 1.0 to
-# 1.3 V reference so weakly that the gate trails the reference's move with vctrl by more than
-# 100 ns after the jump from the preset, and the pump's balance drifts with it.
+# Each pump segment's mirror gate (pg0 to pg3) reaches the pump reference through a switch when its
+# trim bit is set, and the reference moves with vctrl. The second segment starts those gates at the
+# reference, the DC value they settle to.
 PUMP_REFERENCE = "x1.icp_ref"
 TRIM_GATE = "x1.xcp.xcore.pg{bit}"
 TRIM_BITS = 4
@@ -421,6 +420,31 @@ def release_delay(data, start, vddl):
     return measure.chain_delay(chain, start) * 8 / 7
 
 
+def comparison_schedule(release, ref):
+    """The model comparison's schedule for a run released at release with reference edges ref.
+
+    The thermal nodes start at their switching values, so the model's line has switched since long
+    before the release, and its reference edges are placed where the run's fall.
+    """
+    return {"release": release * 1e12, "switching": -WARM_UP * 1e12,
+            "ref_phase": float(ref[0]) * 1e12}
+
+
+def kept_segments(folder, period, acquire_stop=ACQUIRE_STOP):
+    """Segments (folder, length) of a kept run folder, in the order the bench ran them."""
+    folder = Path(folder)
+    whole = lambda length: max(1, round(length / period)) * period  # noqa: E731
+    segments = [(folder / "acquire", whole(acquire_stop)), (folder / "settle", whole(SETTLE_TIME))]
+    number = 1
+    while (folder / f"extend{number}").is_dir():
+        segments.append((folder / f"extend{number}", whole(EXTEND_TIME)))
+        number += 1
+    for segment, _ in segments:
+        if not (segment / "loop.txt").is_file():
+            raise ValueError(f"no waveforms {segment / 'loop.txt'}")
+    return segments
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -611,10 +635,7 @@ def main(argv=None):
 
     # compare the settling with the model's from the same first error
     try:
-        # The thermal nodes start at their switching values, so the model's line has switched
-        # since long before the release, and its reference edges are placed where the run's fall
-        schedule = {"release": params["trelease"] * 1e12, "switching": -WARM_UP * 1e12,
-                    "ref_phase": float(ref[0]) * 1e12}
+        schedule = comparison_schedule(params["trelease"], ref)
         agreement = compare.settle_errors(approach, model, preset["band"], preset["trim"],
                                           frequency_hz * 1e-9, schedule=schedule)
     except (ParamsError, ValueError) as error:

@@ -222,9 +222,9 @@ def run_codes(log_text):
     return corner, int(band), int(trim)
 
 
-def kept_run(folder, stop_ns=38.0, release_ns=1.5, f_ghz=2.0):
-    """The settling comparison of a loop bench run folder, rebuilt from its waveforms (acquire,
-    acquire1 and on, read), its model parameters and its log, with no simulation."""
+def kept_run(folder, release_ns=1.5, f_ghz=2.0):
+    """The settling comparison of a loop bench run folder, rebuilt from its waveforms, its model
+    parameters and its log, with no simulation."""
     from benches import loop
 
     folder = Path(folder)
@@ -234,29 +234,15 @@ def kept_run(folder, stop_ns=38.0, release_ns=1.5, f_ghz=2.0):
     corner, band, trim = run_codes(log.read_text())
     params = Params.load(folder / "model/params.json")
     period = 1e-9 / f_ghz
-
-    # Join the segments as the bench does
-    segments = [(folder / "acquire", max(1, round(stop_ns * 1e-9 / period)) * period)]
-    extend = max(1, round(loop.EXTEND_TIME / period)) * period
-    number = 1
-    while (folder / f"acquire{number}").is_dir():
-        segments.append((folder / f"acquire{number}", extend))
-        number += 1
-    segments.append((folder / "read", loop.READ_CYCLES * period))
-    for segment, _ in segments:
-        if not (segment / "loop.txt").is_file():
-            raise ValueError(f"no waveforms {segment / 'loop.txt'}")
-    data = loop.joined_segments(segments)
+    data = loop.joined_segments(loop.kept_segments(folder, period))
     ref, feedback, errors, _, _, _ = loop.phase_figures(data, period)
 
-    # Compare from the first feedback edge after the release
+    # compare from the first feedback edge after the release
     released = np.flatnonzero(feedback > release_ns * 1e-9)
     if released.size == 0:
         raise ValueError("no feedback edge after the detector was enabled")
-    schedule = {"release": release_ns * 1e3, "switching": -loop.WARM_UP * 1e12,
-                "ref_phase": float(ref[0]) * 1e12}
     result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz,
-                           schedule=schedule)
+                           schedule=loop.comparison_schedule(release_ns * 1e-9, ref))
     return corner, result
 
 

@@ -223,3 +223,27 @@ def test_joined_segments_give_both_error_sequences():
 def test_acquired_change_of_a_missing_segment_fails(tmp_path):
     with pytest.raises(spicerun.RunError):
         loop.acquired_change([(tmp_path, 24 * PERIOD)], PERIOD)
+
+
+def test_kept_segments_follow_the_run_order(tmp_path):
+    from benches import loop
+
+    period = 0.5e-9
+    for name in ("acquire", "settle", "extend1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "loop.txt").write_text("time v(x1.vctrl)\n")
+    segments = loop.kept_segments(tmp_path, period)
+    assert [folder.name for folder, _ in segments] == ["acquire", "settle", "extend1"]
+    assert [round(length * 1e9, 3) for _, length in segments] == [24.0, 18.0, 18.0]
+
+    (tmp_path / "settle" / "loop.txt").unlink()
+    with pytest.raises(ValueError, match="no waveforms"):
+        loop.kept_segments(tmp_path, period)
+
+
+def test_comparison_schedule_in_picoseconds():
+    from benches import loop
+
+    schedule = loop.comparison_schedule(1.5e-9, [0.25e-9, 0.75e-9])
+    assert schedule == pytest.approx({"release": 1500.0, "switching": -loop.WARM_UP * 1e12,
+                                      "ref_phase": 250.0})
