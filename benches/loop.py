@@ -35,7 +35,6 @@ PRESETS = {
     "ff_cold": {"band": 6, "trim": 5},
 }
 START_ERROR_PS = -30.0
-START_NODES = ("x1.vctrl", "x1.xcp.xcloop.1", "x1.xcp.dump", "x1.xcp.xcore.xcd.1")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
 # other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window. The row
@@ -45,21 +44,19 @@ LOCK_SPREAD_PS = 2.0
 LOCK_ERROR_PS = 10.0
 SETTLED_CHANGE_PS = 0.1
 
-# The run steps at most ACQUIRE_STEP, 50 steps a cycle. It acquires to ACQUIRE_STOP, then starts
-# a second segment from that state with the pump's trim gates set to the pump reference, and the
-# figures come from that segment's last cycles. The operating point at the handover kicks the
-# error by about 1 ps, and the loop takes several nanoseconds to recover, so the read window
-# starts at least GUARD_CYCLES after the handover. A loop not settled by then runs EXTEND_TIME
-# more, up to EXTEND_MAX times.
+# The run steps at most ACQUIRE_STEP, 50 steps a cycle, from the warm-up's state to
+# ACQUIRE_STOP, and the figures come from its last cycles. A loop not settled by then runs
+# EXTEND_TIME more from the end state, up to EXTEND_MAX times. The operating point at such a
+# handover kicks the error by about 1 ps, and the loop takes several nanoseconds to recover, so the
+# read window then starts at least GUARD_CYCLES after the handover.
 ACQUIRE_STEP = 10e-12
-ACQUIRE_STOP = 24e-9
-SETTLE_TIME = 18e-9
+ACQUIRE_STOP = 36e-9
 EXTEND_TIME = 18e-9
 EXTEND_MAX = 1
 GUARD_CYCLES = 25
 
 # Each pump segment's mirror gate (pg0 to pg3) reaches the pump reference through a switch when its
-# trim bit is set, and the reference moves with vctrl. The second segment starts those gates at the
+# trim bit is set, and the reference moves with vctrl. The warm-up must leave them at the
 # reference, the DC value they settle to.
 PUMP_REFERENCE = "x1.icp_ref"
 TRIM_GATE = "x1.xcp.xcore.pg{bit}"
@@ -113,6 +110,8 @@ WARM_TIGHTEN = 2e-9
 WARM_CLOCK = 6e-9
 WARM_FLOAT = 4e-9
 WARM_DRIFT = 2e-3
+WARM_START_ERROR = 5e-3
+HOLD_SIEMENS = 0.01
 THERMAL_SPAN = 3e-9
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 FAILURE = re.compile(r"^\s*(Error|.*simulation interrupted|.*simulation\(s\) aborted|.*no simulations run|"
@@ -257,7 +256,7 @@ def write_state(path, state, held, replace=None):
 
 
 def trim_gates(state, trim):
-    """Pump trim gates whose bit is set, each at the pump reference's value in the state."""
+    """Pump trim gates whose bit is set, each with the pump reference's value in the state."""
     if not 0 <= trim < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {trim} is outside 0 to {2 ** TRIM_BITS - 1}")
     if PUMP_REFERENCE not in state:
@@ -270,6 +269,21 @@ def trim_gates(state, trim):
         if trim >> bit & 1:
             gates[name] = state[PUMP_REFERENCE]
     return gates
+
+
+def start_offset(state, gates, vstart):
+    """The node furthest from its start value (vctrl at vstart, trim gates at their reference)."""
+    offsets = {name: state[name] - value for name, value in gates.items()}
+    offsets["x1.vctrl"] = state.get("x1.vctrl", math.nan) - vstart
+    worst = max(offsets, key=lambda name: abs(offsets[name]) if math.isfinite(offsets[name])
+                else math.inf)
+    return worst, offsets[worst]
+
+
+def hold_source(vstart, release):
+    """Bench source that holds vctrl at vstart, rising with the supplies, until release."""
+    return (f"bhold x1.vctrl 0 i={HOLD_SIEMENS:g}*(v(x1.vctrl)-{vstart:.6g}*min(time/1n,1))"
+            f"*(1-min(max((time-{release:.6g})/100p,0),1))")
 
 
 def segment_control(deck, data_name, state_name=None):
@@ -286,15 +300,17 @@ def warm_up(header, files, folder, params, deck):
     """Power the deck up from zero, and return its state with the line thermally settled.
 
     The input clock starts a whole number of its periods before the end, so the detector's retiming
-    flop has cleared and the source stands at the phase that the real run starts from. The preset
-    holds vctrl until the clock has run for a while, so the real run starts with its switch off.
+    flop has cleared and the source stands at the phase that the real run starts from. A bench
+    source holds vctrl at the start voltage until WARM_FLOAT before the end, so the control path,
+    the pump's trim gates and the npn temperatures settle where the real run starts, and the
+    preset stays off throughout.
     """
     held = held_nodes(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lead = params["lead"]
-    warm = dict(params, ramp=1, hold=1, enabled=0, tclock=WARM_UP - lead,
-                tpreset=WARM_UP - WARM_FLOAT, tstop=WARM_UP)
+    warm = dict(params, ramp=1, hold=1, enabled=0, tclock=WARM_UP - lead, tpreset=0,
+                tstop=WARM_UP)
     span = max(1, round(THERMAL_SPAN / (2 * params["tin"]))) * 2 * params["tin"]
     sample = WARM_UP - span
     control = deck[deck.index(".control"):deck.index(".endc")]
@@ -308,6 +324,9 @@ def warm_up(header, files, folder, params, deck):
     for attempt, step in enumerate(WARM_STEPS, start=1):
         text = deck.replace(".tran {tstep} {tstop} 0 {tstep}", f".tran 5p {WARM_UP} 0 {step} uic")
         text = text.replace(".save ", ".save v(x1.vpre) ", 1)
+        text = text.replace(".options method=trap", hold_source(params["vstart"],
+                                                                WARM_UP - WARM_FLOAT)
+                            + "\n.options method=trap", 1)
         text = text.replace(".options method=trap", f".options method=gear reltol={coarse:g}")
         text = text.replace(control, "\n".join([
             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -328,7 +347,7 @@ def warm_up(header, files, folder, params, deck):
                   f"steps; running it again with {WARM_STEPS[attempt] * 1e12:.0f} ps steps",
                   flush=True)
 
-    # refuse a state whose bias or preset is still moving before the clock starts
+    # refuse a state whose bias or control is still moving before the clock starts
     data = measure.read_wrdata(folder / "warm.txt", ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"])
     time = data["time"]
     for name in ["v(x1.vbg)", "v(x1.vpre)", "v(x1.vctrl)"]:
@@ -337,18 +356,21 @@ def warm_up(header, files, folder, params, deck):
             raise spicerun.RunError(f"{name} still moved {abs(late[1] - late[0]) * 1e3:.1f} mV "
                                     f"in the last 20 ns of the warm-up; see {folder}")
 
-    # Start the npn thermal nodes at their switching values, vctrl and the dump node away from
-    # lock, inner nodes of their cmim included, because a cmim keeps its charge on the node behind
-    # its 55 mohm terminal resistor. The rest of the control path follows within about 3 ns, so
-    # the error at release still carries part of the jump from vpre.
+    # Start the npn thermal nodes at their switching values. Refuse a state whose vctrl has left
+    # the start voltage while it floated, or whose pump trim gates trail their reference.
     state = read_state(folder / "warm.ic")
     try:
         settled = settled_temperatures(read_state(folder / "sample.ic"), state, span,
                                        npn_sizes(files))
+        gates = (trim_gates(state, params["trim"]) if TRIM_GATE.format(bit=0) in state
+                 else {})
     except ValueError as error:
         raise spicerun.RunError(f"{error}; see {folder}") from None
+    worst, offset = start_offset(state, gates, params["vstart"])
+    if not abs(offset) <= WARM_START_ERROR:
+        raise spicerun.RunError(f"{worst} ends the warm-up {offset * 1e3:+.1f} mV from where the "
+                                f"run starts; see {folder}")
     replace = dict(settled)
-    replace.update({name: params["vstart"] for name in START_NODES})
     seeds = folder / "state.spice"
     count = write_state(seeds, state, held, replace)
     rise = max((settled[name] - state[name] for name in settled), key=abs)
@@ -434,7 +456,7 @@ def kept_segments(folder, period, acquire_stop=ACQUIRE_STOP):
     """Segments (folder, length) of a kept run folder, in the order the bench ran them."""
     folder = Path(folder)
     whole = lambda length: max(1, round(length / period)) * period  # noqa: E731
-    segments = [(folder / "acquire", whole(acquire_stop)), (folder / "settle", whole(SETTLE_TIME))]
+    segments = [(folder / "acquire", whole(acquire_stop))]
     number = 1
     while (folder / f"extend{number}").is_dir():
         segments.append((folder / f"extend{number}", whole(EXTEND_TIME)))
@@ -458,7 +480,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--standin", default="", help="blocks replaced by stand-ins, comma separated")
     parser.add_argument("--tstop", type=float, default=ACQUIRE_STOP,
-                        help="end of the acquisition segment; the settling segment follows")
+                        help="end of the run; the figures come from its last cycles")
     parser.add_argument("--trelease", type=float, default=1.5e-9)
     parser.add_argument("--frequency-ghz", type=float, default=REFERENCE_HZ * 1e-9,
                         help="reference frequency, for runs away from the sign-off point")
@@ -532,7 +554,8 @@ def main(argv=None):
               f"{thermal} npn thermal nodes moved by up to {rise:+.3f} K to their switching "
               f"values, {marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
 
-        # acquire, with the clock source's phase continuous and the detector enabled from the start
+        # acquire and settle, with the clock source's phase continuous and the detector enabled
+        # from the start
         acquire = folder / "acquire"
         acquire.mkdir(exist_ok=True)
         (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
@@ -544,40 +567,23 @@ def main(argv=None):
               f"{ACQUIRE_STEP * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
               flush=True)
 
-        # Continue near lock with the trim gates at the pump reference, then extend while the
-        # error still moves
-        settle = max(1, round(SETTLE_TIME / period)) * period
+        # extend while the error still moves
         extend = max(1, round(EXTEND_TIME / period)) * period
-        for number in range(EXTEND_MAX + 1):
-            state = read_state(segments[-1][0] / "end.ic")
-            if number == 0:
-                more, length = folder / "settle", settle
-                try:
-                    gates = {} if "cp" in standins else trim_gates(state, preset["trim"])
-                except ValueError as error:
-                    raise spicerun.RunError(f"{error}; see {segments[-1][0]}") from None
-            else:
-                change = acquired_change(segments, period)
-                if abs(change) < SETTLED_CHANGE_PS * 1e-12:
-                    break
-                more, length, gates = folder / f"extend{number}", extend, {}
+        for number in range(1, EXTEND_MAX + 1):
+            change = acquired_change(segments, period)
+            if abs(change) < SETTLED_CHANGE_PS * 1e-12:
+                break
+            more = folder / f"extend{number}"
             more.mkdir(exist_ok=True)
-            write_state(more / "state.spice", state, held, gates)
+            write_state(more / "state.spice", read_state(segments[-1][0] / "end.ic"), held)
             (more / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
             run_deck(more / "loop.sp", args.header, files + [more / "state.spice"], more,
-                     dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstop=length), "run.log")
-            segments.append((more, length))
+                     dict(params, ramp=0, hold=0, tclock=0, enabled=1, tstop=extend), "run.log")
+            segments.append((more, extend))
             marks.append(cpu_seconds())
-            if number == 0:
-                moved = max((value - state[name] for name, value in gates.items()), key=abs,
-                            default=0.0)
-                print(f"loop: {len(gates)} trim gates moved by up to {moved * 1e3:+.1f} mV to the "
-                      f"pump reference, then {length * 1e9:.1f} ns more, "
-                      f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
-            else:
-                print(f"loop: the error moved {change * 1e12:+.3f} ps over the last "
-                      f"{SETTLED_EDGES} cycles, so the run went on {length * 1e9:.1f} ns more, "
-                      f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
+            print(f"loop: the error moved {change * 1e12:+.3f} ps over the last "
+                  f"{SETTLED_EDGES} cycles, so the run went on {extend * 1e9:.1f} ns more, "
+                  f"{marks[-1] - marks[-2]:.0f} s of CPU", flush=True)
     except spicerun.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -589,7 +595,7 @@ def main(argv=None):
         handover = sum(length for _, length in segments[:-1])
         ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
         start = fb[-SETTLED_EDGES]
-        if start < handover + GUARD_CYCLES * period:
+        if len(segments) > 1 and start < handover + GUARD_CYCLES * period:
             raise ValueError(f"the last {SETTLED_EDGES} cycles reach back to {start * 1e9:.3f} ns, "
                              f"before the last segment settles at "
                              f"{(handover + GUARD_CYCLES * period) * 1e9:.3f} ns")

@@ -2,7 +2,7 @@ murline whole loop at 2 GHz
 * The composer adds the corner header, the cells, the block levels and these parameters:
 * band, trim (codes), trelease (pfd enable on), enabled = 1 (pfd enabled from the start), tstop,
 * tstep, and for the warm-up run ramp = 1 (supplies from zero), tclock (start of the input clock),
-* hold = 1 (detector off throughout) and tpreset (end of the preset, before the state is taken).
+* hold = 1 (detector off throughout) and tpreset (end of the preset).
 
 .param wire=1
 
@@ -72,8 +72,8 @@ xs7 sb7 ph_s7 vload 0 sg13g2_inv_1
 xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 
 * Start away from lock. ngspice finds no operating point for the whole deck from scratch, so the
-* composer first powers it up from zero with vctrl preset and the clock started late, and adds that
-* settled state as initial conditions, with vctrl set to the corner's start voltage. Skip the
+* composer first powers it up from zero with vctrl held at the corner's start voltage by a bench
+* source and the clock started late, and adds that settled state as initial conditions. Skip the
 * direct Newton attempt (noopiter): from those initial conditions it fails after 100 iterations
 * of about 0.5 s each, and gmin stepping converges alone.
 .options method=trap klu noopiter

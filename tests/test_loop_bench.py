@@ -97,6 +97,28 @@ def test_trim_gates_refuse_a_bad_code_or_missing_nodes():
 
 # Thermal nodes
 
+def test_start_offset_names_the_worst_node():
+    state = {"x1.vctrl": 1.302, "x1.icp_ref": 1.1, "x1.xcp.xcore.pg0": 1.097}
+    gates = {"x1.xcp.xcore.pg0": 1.1}
+    worst, offset = loop.start_offset(state, gates, 1.3)
+    assert worst == "x1.xcp.xcore.pg0" and offset == pytest.approx(-3e-3)
+    worst, offset = loop.start_offset(state, {}, 1.3)
+    assert worst == "x1.vctrl" and offset == pytest.approx(2e-3)
+
+
+def test_start_offset_of_a_missing_or_nan_vctrl_is_not_a_pass():
+    worst, offset = loop.start_offset({"x1.icp_ref": 1.1}, {}, 1.3)
+    assert worst == "x1.vctrl" and not abs(offset) <= loop.WARM_START_ERROR
+    worst, offset = loop.start_offset({"x1.vctrl": float("nan")}, {}, 1.3)
+    assert not abs(offset) <= loop.WARM_START_ERROR
+
+
+def test_hold_source_releases_after_the_float():
+    text = loop.hold_source(1.2875, 246e-9)
+    assert text.startswith("bhold x1.vctrl 0 i=")
+    assert "1.2875*min(time/1n,1)" in text and "(time-2.46e-07)/100p" in text
+
+
 def test_npn_sizes_reads_every_instance():
     assert loop.npn_sizes([CASES / "npn.spice"]) == {"xq1": 1, "xq2": 1, "xq9": 4}
 
@@ -229,14 +251,14 @@ def test_kept_segments_follow_the_run_order(tmp_path):
     from benches import loop
 
     period = 0.5e-9
-    for name in ("acquire", "settle", "extend1"):
+    for name in ("acquire", "extend1"):
         (tmp_path / name).mkdir()
         (tmp_path / name / "loop.txt").write_text("time v(x1.vctrl)\n")
     segments = loop.kept_segments(tmp_path, period)
-    assert [folder.name for folder, _ in segments] == ["acquire", "settle", "extend1"]
-    assert [round(length * 1e9, 3) for _, length in segments] == [24.0, 18.0, 18.0]
+    assert [folder.name for folder, _ in segments] == ["acquire", "extend1"]
+    assert [round(length * 1e9, 3) for _, length in segments] == [36.0, 18.0]
 
-    (tmp_path / "settle" / "loop.txt").unlink()
+    (tmp_path / "extend1" / "loop.txt").unlink()
     with pytest.raises(ValueError, match="no waveforms"):
         loop.kept_segments(tmp_path, period)
 
