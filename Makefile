@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings spe_window clean
+.PHONY: all netlists loop logic test pytest signoff install crossings spe_window line_law clean
 
 all: netlists
 
@@ -51,3 +51,7 @@ clean:
 # static phase error at both ends of the lock window, transistor loop at tt, outside CI
 spe_window: install netlists
 	$(PYTHON) benches/spe_window.py --corner tt
+
+# line delay at fixed tail currents over process, temperature, band and replica drop, outside CI
+line_law: install netlists
+	$(PYTHON) benches/line_law.py

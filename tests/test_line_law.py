@@ -1,0 +1,182 @@
+"""Line law sweep"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import line_law  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def stage_waves(time, delays, period, swing=0.3):
+    """Differential square-ish waves, one pair a stage, each later by its delay."""
+    data = {"time": time}
+    start = 0.0
+    for stage, delay in zip(line_law.STAGES, delays):
+        start += delay
+        phase = 2 * np.pi * (time - start) / period
+        wave = np.tanh(4 * np.sin(phase)) * swing / 2
+        data[f"v({stage}_p)"] = 2.5 - swing / 2 + wave / 2
+        data[f"v({stage}_n)"] = 2.5 - swing / 2 - wave / 2
+    return data
+
+
+def test_figures_are_read_from_the_run_output():
+    output = "law_vpb_v = 0.5695\nnoise\nlaw_tail_ma = 7.3e-01\n"
+    assert line_law.figures_of(output) == {"vpb_v": 0.5695, "tail_ma": 0.73}
+
+
+def test_a_garbled_figure_stops_with_its_name():
+    with pytest.raises(line_law.LawError, match="law_vpb_v"):
+        line_law.figures_of("law_vpb_v = 0.5.6\n")
+    with pytest.raises(line_law.LawError, match="law_drop_v"):
+        line_law.figures_of("law_drop_v = nan\n")
+
+
+def test_corners_come_from_the_limits_file():
+    corners = line_law.load_corners()
+    assert corners["tt"]["vdd"] == 2.5 and corners["tt"]["res"] == "typ"
+    assert corners["ss"]["name"] == "ss_hot" and corners["ss"]["hbt"] == "wcs"
+    assert corners["ff"]["vdd"] == 2.625 and corners["ff"]["vddl"] == 1.26
+
+
+def test_a_limits_file_without_a_corner_stops(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 2.5\n'
+                      'params = {vddl = 1.2}\n')
+    with pytest.raises(line_law.LawError, match="no corner ss_hot"):
+        line_law.load_corners(limits)
+    limits.write_text("[[corner]\n")
+    with pytest.raises(line_law.LawError, match="cannot read"):
+        line_law.load_corners(limits)
+
+
+def test_header_follows_the_corner_at_any_temperature():
+    corner = line_law.load_corners()["ss"]
+    text = line_law.header_text(corner, -40)
+    assert "cornerMOShv.lib mos_ss" in text and "cornerRES.lib res_wcs" in text
+    assert "cornerDIO.lib dio_ss" in text
+    assert ".temp -40\n" in text and ".param vdd=2.375\n" in text
+
+
+def test_line_netlist_loses_dl_vi_and_brings_out_vnt():
+    text = line_law.line_text((ROOT / "spice/vcdl.spice").read_text())
+    assert "dl_vi" not in text
+    assert "vss vnt ibias_rep\n" in text
+    assert "Xrep vnt ibias_rep vdd25 vss vpb dl_replica" in text
+    assert ".ends line_law_line" in text
+
+
+def test_a_changed_line_netlist_stops():
+    text = (ROOT / "spice/vcdl.spice").read_text().replace("dl_vi", "dl_other")
+    with pytest.raises(line_law.LawError, match="Xvi"):
+        line_law.line_text(text)
+
+
+def test_delays_follow_the_chain_of_stages():
+    period = 500e-12
+    time = np.arange(0, 4e-9, period / 200)
+    delays = [60e-12] + [40e-12] * 8
+    data = stage_waves(time, delays, period)
+    result = line_law.edge_delays(data, settle=1e-9)
+    assert result["rise"] == pytest.approx(320e-12, abs=0.2e-12)
+    assert result["fall"] == pytest.approx(320e-12, abs=0.2e-12)
+    assert abs(result["rise_moves"]) < 0.1e-12
+
+
+def test_a_delay_longer_than_the_period_is_still_followed():
+    period = 500e-12
+    time = np.arange(0, 6e-9, period / 200)
+    data = stage_waves(time, [60e-12] + [80e-12] * 8, period)
+    result = line_law.edge_delays(data, settle=1e-9)
+    assert result["rise"] == pytest.approx(640e-12, abs=0.3e-12)
+
+
+def test_too_short_a_run_stops():
+    period = 500e-12
+    time = np.arange(0, 1.6e-9, period / 200)
+    data = stage_waves(time, [60e-12] + [40e-12] * 8, period)
+    with pytest.raises(line_law.LawError, match="needed"):
+        line_law.edge_delays(data, settle=1.2e-9)
+
+
+def test_headroom_takes_the_worst_after_settling():
+    time = np.linspace(0, 2e-9, 5)
+    data = {"time": time, "v(ph4_p)": np.array([2.0, 2.2, 2.5, 2.2, 2.5]),
+            "v(ph4_n)": np.array([2.5, 2.5, 2.2, 2.5, 2.2]),
+            "v(xline.xs4.tail)": np.array([1.0, 1.6, 1.55, 1.6, 1.6])}
+    found = line_law.headroom(data, settle=0.5e-9)
+    assert found["vce_min_v"] == pytest.approx(0.6)
+    assert found["tail_min_v"] == pytest.approx(1.55)
+    assert found["swing_v"] == pytest.approx(0.3)
+
+
+def test_flags_name_each_range_left():
+    row = {"vpb_v": 0.29, "vce_min_v": 0.25, "tail_min_v": 0.3, "vdss_v": 0.35}
+    assert line_law.flags_of(row) == ["vpb under range", "pair near saturation",
+                                      "tail out of saturation"]
+    row = {"vpb_v": 0.5, "vce_min_v": 0.5, "tail_min_v": 1.5, "vdss_v": 0.35}
+    assert line_law.flags_of(row) == []
+
+
+def test_drop_sensitivity_uses_the_measured_drops():
+    low = {"drop_v": 0.27, "delay_ps": 450.0}
+    middle = {"drop_v": 0.30, "delay_ps": 500.0}
+    high = {"drop_v": 0.33, "delay_ps": 550.0}
+    assert line_law.drop_sensitivity(low, middle, high) == pytest.approx(1.0)
+    with pytest.raises(line_law.LawError):
+        line_law.drop_sensitivity(high, middle, low)
+
+
+def test_current_exponent_of_a_power_law():
+    currents = np.array([0.5, 0.7, 0.9, 1.1])
+    assert line_law.current_exponent(currents, 400 * currents ** -0.6) == pytest.approx(-0.6)
+    with pytest.raises(line_law.LawError):
+        line_law.current_exponent([0.5], [400])
+    with pytest.raises(line_law.LawError):
+        line_law.current_exponent([0.5, -0.7], [400, 300])
+
+
+def rows_of(delays):
+    """Measured rows from {(process, temp, tail, band, drop): delay}."""
+    return [{"process": key[0], "temp": key[1], "tail_set_ma": key[2], "band": key[3],
+             "drop_scale": key[4], "delay_ps": delay, "tail_ma": key[2],
+             "outcome": "measured"} for key, delay in delays.items()]
+
+
+def test_temperature_slope_and_process_change():
+    table = line_law.measured(rows_of({
+        ("tt", -40, 0.7, 0, 1.0): 300.0, ("tt", 27, 0.7, 0, 1.0): 310.0,
+        ("tt", 125, 0.7, 0, 1.0): 333.0, ("ss", 27, 0.7, 0, 1.0): 341.0,
+        ("ff", 27, 0.7, 0, 1.0): 279.0}))
+    slopes = line_law.temperature_slopes(table, ["tt"], [0.7], [0])
+    assert slopes["tt", 0, 0.7] == pytest.approx(33 / 310 / 165 * 1e6)
+    changes = line_law.process_changes(table, [0.7], [0])
+    assert changes["ss", 0, 0.7] == pytest.approx(10.0)
+    assert changes["ff", 0, 0.7] == pytest.approx(-10.0)
+
+
+def test_a_point_measured_twice_stops():
+    rows = rows_of({("tt", 27, 0.7, 0, 1.0): 300.0}) * 2
+    with pytest.raises(line_law.LawError, match="twice"):
+        line_law.measured(rows)
+
+
+def test_a_garbled_saved_point_stops(tmp_path):
+    saved = tmp_path / "point.json"
+    saved.write_text('{"band": 0,')
+    with pytest.raises(line_law.LawError, match="cannot read"):
+        line_law.read_point(saved)
+    saved.write_text('{"band": 0}')
+    with pytest.raises(line_law.LawError, match="no point"):
+        line_law.read_point(saved)
+
+
+def test_failure_reasons_from_the_log():
+    assert line_law.failure_of("ok\n", 0) is None
+    assert "timestep too small" in line_law.failure_of("doAnalyses: timestep too small\n", 0)
+    assert line_law.failure_of("fine\n", 1) == "ngspice exit 1"
