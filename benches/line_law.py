@@ -295,6 +295,10 @@ def sweep_points(corners, processes, temperatures, tails, bands, drops):
     return points
 
 
+def in_range(row):
+    return row["vpb_v"] >= VPB_FLOOR
+
+
 def measured(rows):
     """Measured rows by process, temperature, set tail current, band and drop scale."""
     table = {}
@@ -308,9 +312,12 @@ def measured(rows):
     return table
 
 
-def temperature_slopes(table, processes, tails, bands, cold=-40, room=27, hot=125):
+def temperature_slopes(table, processes, tails, bands, outside=None, cold=-40, room=27,
+                       hot=125):
     """Relative change of the delay per kelvin from cold to hot at the nominal drop, in ppm/K
-    of the room temperature delay, by process, band and tail current."""
+    of the room temperature delay, by process, band and tail current. Keys where a point has
+    vpb out of range are added to outside."""
+    outside = set() if outside is None else outside
     slopes = {}
     for process in processes:
         for band in bands:
@@ -319,11 +326,15 @@ def temperature_slopes(table, processes, tails, bands, cold=-40, room=27, hot=12
                 if all(ends):
                     change = ends[2]["delay_ps"] - ends[0]["delay_ps"]
                     slopes[process, band, tail] = change / ends[1]["delay_ps"] / (hot - cold) * 1e6
+                    if not all(in_range(row) for row in ends):
+                        outside.add((process, band, tail))
     return slopes
 
 
-def process_changes(table, tails, bands, temp=27, base="tt"):
-    """Delay of each other process against the base process at the nominal drop, in percent."""
+def process_changes(table, tails, bands, outside=None, temp=27, base="tt"):
+    """Delay of each other process against the base process at the nominal drop, in percent.
+    Keys where a point has vpb out of range are added to outside."""
+    outside = set() if outside is None else outside
     changes = {}
     for process in ("ss", "ff"):
         for band in bands:
@@ -332,6 +343,8 @@ def process_changes(table, tails, bands, temp=27, base="tt"):
                 if all(pair):
                     changes[process, band, tail] = (pair[1]["delay_ps"] / pair[0]["delay_ps"]
                                                     - 1) * 100
+                    if not all(in_range(row) for row in pair):
+                        outside.add((process, band, tail))
     return changes
 
 
@@ -352,7 +365,8 @@ def drop_sensitivities(table, processes, temperatures, tails, bands, drops):
                 for band in bands:
                     rows = [table.get((process, temp, tail, band, drop))
                             for drop in (min(drops), 1.0, max(drops))]
-                    if all(rows) and min(drops) < 1.0 < max(drops):
+                    if (all(rows) and min(drops) < 1.0 < max(drops)
+                            and all(in_range(row) for row in rows)):
                         found[process, temp, tail, band] = drop_sensitivity(*rows)
     return found
 
@@ -374,7 +388,7 @@ def current_exponents(table, processes, temperatures, tails, bands):
         for temp in temperatures:
             for band in bands:
                 rows = [table.get((process, temp, tail, band, 1.0)) for tail in tails]
-                rows = [row for row in rows if row]
+                rows = [row for row in rows if row and in_range(row)]
                 if len(rows) >= 2:
                     found[process, temp, band] = current_exponent(
                         [row["tail_ma"] for row in rows], [row["delay_ps"] for row in rows])
@@ -588,13 +602,15 @@ def summary(rows, args, corners):
                              + " | ".join(cell(row["delay_ps"] if row else None)
                                           for row in found) + " |")
 
-    slopes = temperature_slopes(table, processes, tails, bands)
+    marked = set()
+    slopes = temperature_slopes(table, processes, tails, bands, marked)
     lines += [
         "",
         "## Temperature",
         "",
         "The change of the delay from -40 C to 125 C, per kelvin and relative to the delay at",
-        "27 C, at a fixed set current and the nominal drop:",
+        "27 C, at a fixed set current and the nominal drop. A star marks a figure that takes",
+        f"a point with vpb under {VPB_FLOOR:g} V, where the replica no longer holds its drop:",
         "",
         "| Process | Band | " + " | ".join(f"{tail:g} mA (ppm/K)" for tail in tails) + " |",
         "|---|---|" + "---|" * len(tails),
@@ -602,23 +618,28 @@ def summary(rows, args, corners):
     for process in processes:
         for band in bands:
             lines.append(f"| {process} | {band} | " + " | ".join(
-                cell(slopes.get((process, band, tail)), 0, True) for tail in tails) + " |")
+                cell(slopes.get((process, band, tail)), 0, True)
+                + ("*" if (process, band, tail) in marked else "") for tail in tails) + " |")
 
-    changes = process_changes(table, tails, bands)
+    marked = set()
+    changes = process_changes(table, tails, bands, marked)
     lines += [
         "",
         "## Process",
         "",
         "The delay at ss and ff against tt, at 27 C, a fixed set current and the nominal drop.",
-        "Note that each process runs at its own corner's supply and passives.",
+        "Note that each process runs at its own corner's supply and passives. A star marks a",
+        f"figure that takes a point with vpb under {VPB_FLOOR:g} V.",
         "",
         "| Band | Tail set (mA) | ss against tt (%) | ff against tt (%) |",
         "|---|---|---|---|",
     ]
     for band in bands:
         for tail in tails:
-            lines.append(f"| {band} | {tail:g} | {cell(changes.get(('ss', band, tail)), 1, True)}"
-                         f" | {cell(changes.get(('ff', band, tail)), 1, True)} |")
+            lines.append(f"| {band} | {tail:g} | " + " | ".join(
+                cell(changes.get((process, band, tail)), 1, True)
+                + ("*" if (process, band, tail) in marked else "")
+                for process in ("ss", "ff")) + " |")
 
     sensitivities = drop_sensitivities(table, processes, temps, tails, bands, drops)
     lines += [
@@ -627,7 +648,8 @@ def summary(rows, args, corners):
         "",
         "The percent change of the delay for one percent of replica drop, from the points at 0.9",
         "and 1.1 times the nominal drop on their measured drops. Each cell gives the mean over",
-        "the temperatures and currents, and the range:",
+        "the temperatures and currents, and the range, over the points where vpb stays in range",
+        "at all three drops:",
         "",
         "| Process | " + " | ".join(f"Band {band}" for band in bands) + " |",
         "|---|" + "---|" * len(bands),
@@ -643,7 +665,8 @@ def summary(rows, args, corners):
         "## Tail current",
         "",
         "The exponent d ln(delay) / d ln(I) of a straight-line fit over the four currents, on the",
-        "measured tail current, at the nominal drop:",
+        "measured tail current, at the nominal drop, over the currents where vpb stays in range",
+        "(none where fewer than two do):",
         "",
         "| Process | Temp (C) | " + " | ".join(f"Band {band}" for band in bands) + " |",
         "|---|---|" + "---|" * len(bands),
@@ -699,9 +722,15 @@ def summary(rows, args, corners):
     if slow:
         lines += ["", f"{len(slow)} measured points take more than 1.2 periods of their input, "
                   f"at most {max(row['periods'] for row in slow):.2f}."]
-    moving = max((row["moves_ps"] for row in rows if row["outcome"] == "measured"), default=0)
-    lines += ["", f"The delay moved by at most {moving:.2f} ps between the two edges of one "
-              "direction that a point takes."]
+    moving = [row for row in rows if row["outcome"] == "measured" and row["moves_ps"] > 1]
+    if moving:
+        worst = max(moving, key=lambda row: row["moves_ps"])
+        lines += ["", f"In {len(moving)} points the delay moved by more than 1 ps between the two "
+                  "edges of one direction, at most "
+                  f"{worst['moves_ps']:.1f} ps ({worst['process']}, {worst['temp']} C, "
+                  f"{worst['tail_set_ma']:g} mA, band {worst['band']}, drop scale "
+                  f"{worst['drop_scale']:g}). These have not settled within the run, and "
+                  "their delay depends on the input period."]
 
     cpu = {}
     for row in rows:

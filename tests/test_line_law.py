@@ -141,10 +141,10 @@ def test_current_exponent_of_a_power_law():
         line_law.current_exponent([0.5, -0.7], [400, 300])
 
 
-def rows_of(delays):
+def rows_of(delays, vpb=0.6):
     """Measured rows from {(process, temp, tail, band, drop): delay}."""
     return [{"process": key[0], "temp": key[1], "tail_set_ma": key[2], "band": key[3],
-             "drop_scale": key[4], "delay_ps": delay, "tail_ma": key[2],
+             "drop_scale": key[4], "delay_ps": delay, "tail_ma": key[2], "vpb_v": vpb,
              "outcome": "measured"} for key, delay in delays.items()]
 
 
@@ -158,6 +158,16 @@ def test_temperature_slope_and_process_change():
     changes = line_law.process_changes(table, [0.7], [0])
     assert changes["ss", 0, 0.7] == pytest.approx(10.0)
     assert changes["ff", 0, 0.7] == pytest.approx(-10.0)
+
+
+def test_figures_on_a_load_out_of_range_are_marked():
+    table = line_law.measured(rows_of({
+        ("tt", -40, 1.1, 0, 1.0): 300.0, ("tt", 27, 1.1, 0, 1.0): 310.0,
+        ("tt", 125, 1.1, 0, 1.0): 333.0}, vpb=0.2))
+    marked = set()
+    line_law.temperature_slopes(table, ["tt"], [1.1], [0], marked)
+    assert marked == {("tt", 0, 1.1)}
+    assert line_law.current_exponents(table, ["tt"], [27], [1.1], [0]) == {}
 
 
 def test_a_point_measured_twice_stops():
