@@ -222,3 +222,60 @@ alone, stopped in the drift run: from that node set ngspice found no initial tim
 figures. The model bench's own ss_hot run had passed with it, so the failure depends on which
 levels were solved before the drift run. The bench keeps the starts of commit 3182cd9 (596 s at
 ss_hot in that sign-off run).
+
+## Third round: why the line's operating point fails at 125 C
+
+This round found the cause of the failing operating points only in part, and it changed neither
+the bench nor its figures. The budget at ss_hot still stands as in the sign-off run of commit
+a41a0e2 (600 s, schematic).
+
+### What was run
+
+Every run below is a single `op` of the line deck (band 0, vctrl 1.3 V unless noted). It uses
+the header and cells of the ss_hot model run on main (commit d3c8421, schematic), taken from
+that run's `line_op` folder and run by hand in a scratch folder. CPU is the ngspice process's.
+"Exact" means a node set on every node that the deck's own operating point at 1.3 V wrote,
+thermal nodes included (the bench's `line_nodeset.spice`).
+
+| Start and options | Outcome | Iterations | CPU, s |
+|---|---|---|---|
+| Deck's own node set | NaN in the direct iteration, dynamic gmin stepping completes | 2202 | 6.6 |
+| Deck's own node set, vctrl 1.5 V | NaN, every stepping fails, then the transient op fails | | 102 |
+| Exact | No NaN, but the direct iteration does not converge, dynamic gmin stepping completes | 2351 | 12.3 |
+| Exact, `itl1=1000` | No convergence in 1000 direct iterations | 3251 | 58.8 |
+| Exact, `itl1=200`, no stepping | Every node voltage is the same to six digits in the last two iterations | 201 | 9.1 |
+| Deck's own node set plus the thermal nodes of the exact solution | No NaN, dynamic gmin stepping fails, true gmin stepping completes | 2608 | 11.2 |
+| Exact, `abstol=1e-9` or `reltol=0.003` (diagnosis only) | The same as exact | 2351, 2487 | 18, 20 |
+| Exact, `noopiter gminsteps=10` | NaN during true gmin stepping, source stepping completes | 1292 | 5.6 |
+| Deck's own node set, `noopiter gminsteps=10`, vctrl 1.5 V | Gmin and source stepping fail | | 79 |
+| Deck's own node set, `gminfactor=100` or `1000` | Dynamic gmin stepping fails, true gmin stepping completes | 2482, 2591 | 5.8, 5.9 |
+| Converter copies removed (diagnosis only) | Dynamic gmin stepping as before | 2109 | 8.0 |
+| Self-heating off in every npn, `selft=0` (diagnosis only) | Direct iteration fails, true gmin stepping completes | 2361 | 4.5 |
+| Deck's own node set at 27 C and 90 C, ss models | Dynamic gmin stepping at both | 2014, 2392 | 3.4, 4.9 |
+
+The CPU of the exact runs includes time lost to other runs on the same cores (two at a time),
+so compare their iterations, not their seconds.
+
+### Findings
+
+- The NaN comes from npn thermal nodes that have no node set. On its first iteration ngspice
+  evaluates every npn at its critical junction voltage with no temperature rise, and that
+  state's power lands on the thermal nodes. Once the thermal nodes of the solution are in the
+  node set, the direct iteration meets no NaN.
+- Without the NaN the direct iteration still does not converge, even from the exact solution
+  and even with self-heating off. The circuit's node voltages stand still to six digits while
+  the iteration goes on, so what fails to converge lies inside a device (its internal nodes or
+  its own convergence test), not at a node of the deck. Looser tolerances do not change that.
+- Dynamic gmin stepping clears every node voltage and device state before its first step (see
+  `dynamic_gmin` in ngspice's `cktop.c`), so a node set cannot shorten it. This is why the
+  exact solution costs as many iterations as the deck's own six node sets.
+- True gmin stepping (`gminsteps` above 1) starts from the node set, but it meets the NaN too.
+  Source stepping after it completes in half the iterations from the exact solution, but it
+  fails at 1.5 V from the deck's own node set, so it cannot replace dynamic gmin stepping.
+
+### Left open
+
+The device that stops the direct iteration is not yet known. The next step is to solve the
+operating points of dl_vi, dl_replica, dl_stage and dl_tap alone at ss_hot from their own
+solved node sets, and then go down to single devices. No model bench or loop bench run was made
+in this round, so every figure in the sections above still stands.
