@@ -1,0 +1,113 @@
+# murline architecture note
+
+This note holds the architecture decisions that changed after the plan was reviewed. It covers the
+delay line's current law and the power budget by block and rail. The plan itself, with its block
+table, ports and loop equations, is the project's architecture plan. Every figure here names its
+run and says whether it comes from the schematic or from a model fitted to schematic runs.
+
+## The line's current today
+
+dl_vi forces vctrl across an rhigh resistor (about 2.5 kohm) and adds a fixed current from an
+offset leg (M6 and R5), so every tail carries
+
+    I_tail = vctrl / R_high + I_offset
+
+with a floor input (M16 at vfloor) that keeps about 0.35 mA a tail when vctrl falls to 0 V. At tt
+the tails carry 0.486, 0.575 and 0.668 mA at vctrl = 1.05, 1.3 and 1.55 V (vcdl bench, tt,
+schematic of commit d3c8421). Three faults follow from this law (design review, "Review of the
+locked loop", LL-04 and LL-05):
+
+- rhigh spreads by 25% either way over process and falls 2300 ppm/K, so at ss_cold the tails carry
+  about 30% less than at tt, the slow bands reach about 1.29 periods and the line stops passing
+  edges;
+- at ff and 125 C the tails pass what the PMOS loads can hold, so a band acquired at -40 C misses
+  the lock window at 125 C by 218 mV (line bench, ff_cold, sign-off run of commit a41a0e2);
+- the offset leg leaves a tail span of only 1.38:1 over the acquisition window, so a band tunes
+  1.18:1.
+
+## What the stage asks of its current
+
+`make line_law` runs the ten stages, the taps and the replica with every tail at a fixed current
+from an ideal source, at tt, ss and ff (each at its sign-off corner's supply and passives) and at
+-40, 27 and 125 C, for bands 0, 3 and 7. Its table is `doc/line_law.csv` (schematic, commit
+51c278c, 324 runs, 27.7 CPU-minutes). It shows the following.
+
+| Property at a fixed tail current | tt | ss | ff |
+|---|---|---|---|
+| Delay slope with temperature, loads in range (ppm/K) | +770 to +1380 | +670 to +1150 (0.5 mA only) | +830 to +1570 (up to 0.9 mA) |
+| Delay exponent d ln(delay) / d ln(I) | -0.47 to -0.65 | -0.50 to -0.59 (-40 C only) | -0.48 to -0.69 |
+| Delay against tt at 27 C and 0.5 mA | | +8.4% | -8.0 to -8.7% |
+| Delay per percent of replica drop (%) | 0.32 to 0.36 | 0.27 to 0.34 | 0.35 to 0.37 |
+| Highest measured tail with vpb at or above 0.3 V (mA) | 0.7 at 125 C, 0.9 at -40 C | 0.5 at 125 C, 0.7 at -40 C | 1.1 at 125 C (0.300 V), 1.1 at -40 C |
+
+Two facts set the law. The delay follows the current only as about I^-0.55, because the npn
+transit and the tap followers do not scale with it, so a delay slope of +1000 ppm/K needs a current
+slope of about +1800 ppm/K. And above the currents in the last row the PMOS loads leave their
+triode range, the replica's half stage stops holding its drop (0.47 V against 0.31 V at ss, 125 C
+and 0.9 mA), and more current no longer shortens the delay (ss, 125 C, band 0: 381.5 ps at
+0.9 mA and 389.7 ps at 1.1 mA).
+
+## The new current law
+
+The tail current follows vctrl through a conductance made of rppd and rhigh in parallel, with a
+PTAT share from the bandgap that vanishes at 27 C:
+
+    I_tail = G_vi * (vctrl + k_T * (T - 27 C)),    G_vi = G_ppd + G_high
+
+| Quantity | Value | Reason |
+|---|---|---|
+| Share of G_vi in rhigh at 27 C | 70% | conductance slope about +1560 ppm/K, process spread about 20% either way against 25% |
+| Share of G_vi in rppd at 27 C | 30% | process-stable, +170 ppm/K on its resistance |
+| k_T | 1.0 mV/K | the PTAT share, from the bandgap's delta-VBE less a VBG-derived share at 27 C |
+| Tail at tt, 27 C and vctrl = 1.3 V | 0.575 mA, as today | the line's power and every band's delay at tt stay where they are |
+| Offset leg (M6, R5, the od reference) | removed | a fixed share only narrows the tuning (LL-05) |
+| Floor (M16 at vfloor) | kept, about 0.3 mA | the line passes edges with vctrl at 0 V (row line_edges) |
+
+Because the pump reference is a copy of the tail current, the loop's gain per cycle,
+a = I_cp |K| / C_loop with K = -T g_vi / I_tail and I_cp = (trim + 1) / 8 times a copy of I_tail,
+depends on G_vi and not on vctrl. The trim table is regenerated from the new gains.
+
+A fit of the fixed-current table (log-linear in the current over the points with the loads in
+range, each temperature and band apart, and at ss above 27 C with the tt exponent) predicts the following for this law. It is a model on the
+schematic table, not a simulation of the new circuit.
+
+| Predicted figure | This law | rhigh alone, no offset | rppd alone |
+|---|---|---|---|
+| temp_margin_mv, worst of 9 bands and processes | -45 (ss, band 7, acquired at -40 C at 1.05 V) | -61 | -903 |
+| Tail span over the acquisition window, every corner and temperature (mA) | 0.33 to 1.09 | 0.32 to 1.15 | 0.41 to 0.77 |
+| Tuning of a band over the acquisition window | 1.20 to 1.31 : 1 | 1.20 to 1.31 : 1 | 1.20 to 1.31 : 1 |
+
+The law therefore asks two things of the stage. First, the loads must hold their range up to
+about 1.1 mA at ss and 125 C. The fixed-current table gives a load conductance of about
+2.0 mS per volt of gate drive above 1.04 V there, so the loads grow about 1.8 times, from 24 um to
+about 44 um each,
+and the replica's half stage with them. The fixed band capacitor is then reduced by the added drain
+capacitance, so every band keeps its delay at tt. Second, the law alone leaves lock across
+temperature about 45 mV short at ss band 7. The stage's own temperature slope must come down
+(band 0 rises +1160 ppm/K at 0.5 mA at tt, so most of it lies in the parts that do not scale with
+the current), or the row stays listed with its figure.
+
+## Power budget at 2 GHz, tt
+
+The block figures are from each block's own bench at tt (schematic, commit d3c8421). They do not
+sit at the loop's operating point (band, trim and vctrl differ), so their sum is not the loop's
+figure. The loop bench draws 73.49 mW at tt (sign-off run of commit a41a0e2), against the
+specification's 75 mW.
+
+| Block | vdd25 (mA) | vdd12 (mA) | Power (mW) | Plan (mW) | Bench figure |
+|---|---|---|---|---|---|
+| in_buf | 2.00 | | 5.0 | 5.0 | `current_ma`, at 4.4 GHz |
+| div2 | 2.91 | | 7.3 | 7.5 | `current_ma` |
+| vcdl, with nine taps, dl_vi and the replica | 11.30 | | 28.3 | 22.3 | `i_vdd25_v130_ma`, band 0 at 1.3 V |
+| pfd | 4.00 | | 10.0 | 10.0 | `idd_ma` |
+| cp, idle at trim 7 | 4.14 | | 10.3 | 3.3 | `i_vdd25_ma` |
+| converters and samplers | 2.07 | 3.12 | 8.9 | 10.0 | `i_vdd25_ma`, `i_vdd12_ma` |
+| div32 | 1.86 | 0.30 | 5.0 | 5.4 | `i_vdd25_ma`, `i_vdd12_ma` |
+| bias, its own current | 0.81 | | 2.0 | 2.5 | `idd_ma` |
+| level shifters | | | not measured | 0.3 | the bench gives static current only |
+| logic, from the flow | | about 0.3 | 0.4 | 0.4 | not built yet |
+
+The new law keeps the line's tail current at tt, so the line stays at about 28 mW. Two blocks are
+over their plan: the line by 6 mW (its taps and the replica) and the pump by 7 mW (row pump_power,
+listed after three attempts). The converters' new pre-amplifiers (design review, PW-2) take their
+current from the pump's share, so the pump must give up at least 2 mA before they are added.
