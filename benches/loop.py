@@ -50,7 +50,7 @@ SETTLED_CHANGE_PS = 0.1
 # handover kicks the error by about 1 ps, and the loop takes several nanoseconds to recover, so the
 # read window then starts at least GUARD_CYCLES after the handover.
 ACQUIRE_STEP = 10e-12
-ACQUIRE_STOP = 36e-9
+ACQUIRE_STOP = 40e-9
 EXTEND_TIME = 18e-9
 EXTEND_MAX = 1
 GUARD_CYCLES = 25

@@ -256,7 +256,7 @@ def test_kept_segments_follow_the_run_order(tmp_path):
         (tmp_path / name / "loop.txt").write_text("time v(x1.vctrl)\n")
     segments = loop.kept_segments(tmp_path, period)
     assert [folder.name for folder, _ in segments] == ["acquire", "extend1"]
-    assert [round(length * 1e9, 3) for _, length in segments] == [36.0, 18.0]
+    assert [round(length * 1e9, 3) for _, length in segments] == [40.0, 18.0]
 
     (tmp_path / "extend1" / "loop.txt").unlink()
     with pytest.raises(ValueError, match="no waveforms"):
