@@ -6,7 +6,8 @@ specification and the plan. The table keeps each fault they showed, with its fai
 severity, the fix taken into the plan and the test or run that covers it. A second review of the
 plan added the cases R2-1 to R2-5, and a review of the first transistor loop, read at its netlists
 and waveforms, added LR-01 to LR-08, and a review of the locked loop, read at its netlists,
-waveforms and model parameters, added LL-01 to LL-13. Where the covering test or run is not built
+waveforms and model parameters, added LL-01 to LL-13, and a review of the line's new current law,
+read before its design, added LA-1 to LA-9 and LB-1 to LB-9. Where the covering test or run is not built
 yet, the entry says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
@@ -315,8 +316,9 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        bands at ss_hot and ss_cold stop passing edges and at ff_cold and 125 C the loads run out of
        range.
      - serious
-     - Not built yet. The line's current law is to be rewritten from a process-stable V-to-I with a
-       process-free temperature term, reviewed before design.
+     - Not built yet. A first current law (rppd and rhigh in parallel with a PTAT share, wider
+       loads) was written in the architecture note and reviewed before design, and the review
+       showed it failing (LA-1 to LB-9 below).
      - Not built yet. The line bench at four corners (rows range_low, range_high, band_overlap and
        lock_across_temperature, in ``signoff/pending``) is to cover it.
    * - LL-05
@@ -406,3 +408,148 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        being tried uses the SETTLE in force at each cycle.
      - cocotb case ``settle_lowered_during_trial`` (``logic`` bench, row logic_bench). It fails on
        the RTL before the fix.
+
+
+Review of the line's current law
+--------------------------------
+
+The current law in the architecture note ("The new current law") was read before any circuit was
+changed by two reviewers with no part in it, one on the law and its temperature term and one on
+the loads, headroom and power that it asks for. Both worked their cases at the worst corner with
+single points of the fixed-current deck of ``make line_law``, small decks of dl_vi, cp_core and
+the replica's loop, and the kit's resistor corners (schematic, netlists of commit 5c4c234). The
+law is not built, and the next design must answer each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 36 9 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LA-1
+     - With k_T of 1 mV/K the current rises 2200 to 2510 ppm/K over the window, where band 7 asks
+       about 1200 to 1500. tt band 7 at 1.6 GHz reads 790 ps at -40 C and 1.05 V and needs about
+       0.86 V at 125 C (-38 mV); ff band 7 needs about 0.857 V (-43 mV). The note's fit gives -85
+       mV at tt band 7, not -45 mV at ss.
+     - serious
+     - A temperature term that depends on the band (about 0.8, 0.35 and 0.25 mV/K for bands 0, 3
+       and 7 in the fit), predicted with the line bench's own delay curves at its periods.
+     - Line bench ``temp_margin_mv`` at four corners (row lock_across_temperature).
+   * - LA-2
+     - The law gives the same currents as today's at the slow corners (0.329 against 0.334 mA at
+       ss_cold and 1.05 V), so band 5 at ss and -40 C still moves 51.5 ps edge to edge and the line
+       bench stops where it stops today.
+     - serious
+     - Slow bands that pass settled edges past about 1.28 periods at 1.6 GHz, or more current at
+       the cold low end.
+     - Line bench at ss_hot and ss_cold (rows range_low, range_high, band_overlap).
+   * - LA-3
+     - A floor of about 0.3 mA passes no edge to tap8 in band 7 at 1.6 GHz (0.310 mA at tt, 0.237
+       mA at ss_cold).
+     - serious
+     - No claim on line_edges from the floor; a floor that does not move with process, combined
+       with the temperature term as stated.
+     - vcdl_step ``lost_edges`` (row line_edges).
+   * - LA-4
+     - No PTAT quantity reaches dl_vi: bias_core's PTAT nodes are not ports and bias_dist hands out
+       only VBG/R currents. Added as a current at x the term would not scale with G_vi.
+     - moderate
+     - Name the circuit, the port and its current, and the spread of the term's zero.
+     - bias bench and line bench.
+   * - LA-5
+     - A band tunes 1.18 to 1.20 : 1 over the acquisition window at ss_hot, below the plan's 1.22.
+     - moderate
+     - State the figure against 1.22, or move it with the temperature term or the windows.
+     - Line bench ``overlap_pct`` and the tuning curves.
+   * - LA-6
+     - G_vi is 21.5% above today's slope at tt, so with today's trims bw_max reaches about 74 MHz
+       at tt (indicative, older parameters); the gain K omits the delay exponent n (0.47 to 0.69),
+       which changes sign where the loads run out.
+     - moderate
+     - Measure the parameters at all four corners, then regenerate the trim table; write K with n.
+     - Model bench rows bandwidth_low and bandwidth_high.
+   * - LA-7
+     - At the lock window's top the law gives 1.19 mA with bcs passives at 125 C (ff, ss_hot_bcs,
+       ff_hot_low), above the 1.1 mA the loads were sized for, and no crossings rerun is planned.
+     - moderate
+     - Size the loads for 1.2 mA at ss, 125 C and 2.375 V, or clamp the tail with a process-stable
+       limit; rerun the crossings.
+     - ``make crossings`` on vcdl, vcdl_step and bias.
+   * - LA-8
+     - The sweep runs band 7 at 833 ps and band 0 at 500 ps, where the row uses 625 ps and 455 ps;
+       at 625 ps band 7 reads 11% shorter than the sweep scaled.
+     - minor
+     - Fit on the line bench's own periods.
+     - ``make line_law`` at the bench's periods.
+   * - LA-9
+     - The spread is given in resistance; in current it is -16.7% to +26.7%, and G_vi runs from
+       0.757 to 1.501 of tt with temperature.
+     - minor
+     - Give the spread in current.
+     - None needed beyond the note.
+   * - LB-1
+     - With 44 um loads the replica loses its drop: at tt and 0.5 mA the half-stage drop falls from
+       0.307 to 0.279 V and the swing from 0.243 to 0.207 V; at ff and -40 C and 0.27 mA the drop
+       is 0.256 V against 0.315. No fixed capacitor keeps bands 0, 3 and 7 at their tt delays at
+       once. The replica's loop gain is only about 7.
+     - serious
+     - A replica amplifier with a loop gain of about 100, holding the drop within 2% for vpb from
+       0.3 to 1.6 V; then the loads and the fixed capacitor.
+     - ``make line_law`` with the new loads, and the vcdl bench.
+   * - LB-2
+     - vpb at or above 0.3 V does not mean the drop is held: at ff, 125 C and 0.9 mA vpb is 0.456 V
+       and the drop is 21% high.
+     - moderate
+     - Size the loads on the drop's error, 2% at most.
+     - ``make line_law`` drop columns.
+   * - LB-3
+     - The wider loads double the capacitance on vpb, and the replica loop's phase margin falls
+       from 59 to 33 degrees at ss_cold and 0.35 mA (43 to 24 at 0.25 mA), AC on a static line.
+     - serious
+     - Compensate the replica again for the new loads and budget its follower current.
+     - An AC deck at the cold, low-current corners, and vcdl_step.
+   * - LB-4
+     - The predicted margin, tail span and tuning come from the 24 um sweep: with 44 um loads band
+       7 at ss, -40 C and 0.35 mA reads 943 ps against about 1018 ps from the old sweep.
+     - moderate
+     - Fit again on a sweep with the final loads and replica.
+     - ``make line_law`` on the new stage.
+   * - LB-5
+     - dl_vi's input device leaves saturation at ss_hot with x at 1.79 V (Vds 0.187 V against 0.280
+       V), and at ss_hot_bcs x follows vctrl only to 1.64 V, so the tail caps at 1.07 to 1.12 mA,
+       exactly where lock across temperature needs vctrl at 125 C.
+     - serious
+     - Say where the temperature term enters (a current at the vnt mirror keeps x at vctrl); widen
+       M5 and M7; check at ss_hot, ss_hot_bcs and ff_hot_low.
+     - dl_vi operating points at those corners and crossings.
+   * - LB-6
+     - The pump reference spans 0.14 to 0.73 mA over the law, while the cp bench runs at 0.3 mA: at
+       ss_hot and trim 15 (about 0.55 mA) UP and DN differ by 11.6% at 1.55 V and 18.2% at 1.7 V,
+       about 8 to 12 ps of static error. This holds for today's law at ff and 125 C as well.
+     - moderate
+     - Run the cp bench over the reference's span at each corner and both ends of the lock window;
+       scale the reference or widen the master and its cascode.
+     - cp bench over the reference's span.
+   * - LB-7
+     - At ss_cold band 7 reaches 1.5 to 1.7 periods at 1.6 GHz over the acquisition window, so no
+       floor makes line_edges pass there.
+     - moderate
+     - Keep line_edges listed with these figures, or raise the stage's bandwidth at low current.
+     - vcdl_step ``lost_edges``.
+   * - LB-8
+     - The power table's rows add to 77.2 mW without a total, with no line for the nine pre-
+       amplifiers, the freed converter followers, the PTAT branch or the replica's extra follower
+       current; the pump named as donor failed three attempts to give up current.
+     - moderate
+     - A target table with a total and the pre-amplifiers' estimate; a donor whose cut has been
+       shown, for example dl_vi's x leg at a 1 to 4 ratio (about 0.43 mA).
+     - Loop bench ``power_mw`` at tt (row power).
+   * - LB-9
+     - The sizing case is the crossing, not ss_hot (0.72 mA at ss_hot and 1.55 V); G_vi rises about
+       +1640 ppm/K with rhigh's second-order term; rhigh 1 um by 1.92 um is about 3.0 kohm at tt.
+     - minor
+     - Name the crossing as the sizing case and correct the figures.
+     - None needed beyond the note.

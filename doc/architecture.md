@@ -7,7 +7,7 @@ run and says whether it comes from the schematic or from a model fitted to schem
 
 ## The line's current today
 
-dl_vi forces vctrl across an rhigh resistor (about 2.5 kohm) and adds a fixed current from an
+dl_vi forces vctrl across an rhigh resistor (about 3.0 kohm at tt) and adds a fixed current from an
 offset leg (M6 and R5), so every tail carries
 
     I_tail = vctrl / R_high + I_offset
@@ -56,7 +56,7 @@ PTAT share from the bandgap that vanishes at 27 C:
 
 | Quantity | Value | Reason |
 |---|---|---|
-| Share of G_vi in rhigh at 27 C | 70% | conductance slope about +1560 ppm/K, process spread about 20% either way against 25% |
+| Share of G_vi in rhigh at 27 C | 70% | conductance slope about +1640 ppm/K with rhigh's second-order term; current -16.7% to +26.7% over process, against -20% to +33% |
 | Share of G_vi in rppd at 27 C | 30% | process-stable, +170 ppm/K on its resistance |
 | k_T | 1.0 mV/K | the PTAT share, from the bandgap's delta-VBE less a VBG-derived share at 27 C |
 | Tail at tt, 27 C and vctrl = 1.3 V | 0.575 mA, as today | the line's power and every band's delay at tt stay where they are |
@@ -77,7 +77,7 @@ schematic table, not a simulation of the new circuit.
 | Tail span over the acquisition window, every corner and temperature (mA) | 0.33 to 1.09 | 0.32 to 1.15 | 0.41 to 0.77 |
 | Tuning of a band over the acquisition window | 1.20 to 1.31 : 1 | 1.20 to 1.31 : 1 | 1.20 to 1.31 : 1 |
 
-The law therefore asks two things of the stage. First, the loads must hold their range up to
+The law therefore asks two things of the stage, as first written. First, the loads must hold their range up to
 about 1.1 mA at ss and 125 C. The fixed-current table gives a load conductance of about
 2.0 mS per volt of gate drive above 1.04 V there, so the loads grow about 1.8 times, from 24 um to
 about 44 um each,
@@ -86,6 +86,27 @@ capacitance, so every band keeps its delay at tt. Second, the law alone leaves l
 temperature about 45 mV short at ss band 7. The stage's own temperature slope must come down
 (band 0 rises +1160 ppm/K at 0.5 mA at tt, so most of it lies in the parts that do not scale with
 the current), or the row stays listed with its figure.
+
+## Review of the law
+
+The law above was reviewed before design, and it fails. The findings are LA-1 to LA-9 and LB-1 to
+LB-9 in the project's design review, section "Review of the line's current law". The next design
+must answer them, so the law stands here as reviewed and is not built. In short:
+
+- One temperature term cannot serve every band. Band 7 asks about 1200 to 1500 ppm/K of current
+  and band 0 about 1800, and with k_T of 1 mV/K tt band 7 misses the lock window by about 38 mV
+  in single-point runs of the fixed-current deck (LA-1). The term must depend on the band, and
+  the prediction must use the line bench's own periods and delay curves (LA-8).
+- The law gives the slow corners the currents of today's law, so the slow bands still stop
+  passing settled edges at ss_hot and ss_cold (LA-2), and no floor passes band 7's edges there
+  (LA-3, LB-7). The slow bands need a stage that passes settled edges past about 1.28 periods.
+- Wider loads alone make the replica lose its drop (9% at tt, 19% at ff and -40 C) and its loop's
+  phase margin (down to 24 degrees at ss_cold). The replica amplifier needs a loop gain near 100
+  and new compensation before the loads grow (LB-1 to LB-3), and the loads are sized on the
+  drop's error at the crossing with bcs passives at 125 C, about 1.2 mA (LA-7, LB-2, LB-9).
+- dl_vi's input device and the pump's master run out of headroom at the top of the lock window at
+  125 C (LB-5, LB-6), and the temperature term needs a named source and port (LA-4).
+- The trim table follows only from parameters measured at all four corners (LA-6).
 
 ## Power budget at 2 GHz, tt
 
@@ -106,8 +127,12 @@ specification's 75 mW.
 | bias, its own current | 0.81 | | 2.0 | 2.5 | `idd_ma` |
 | level shifters | | | not measured | 0.3 | the bench gives static current only |
 | logic, from the flow | | about 0.3 | 0.4 | 0.4 | not built yet |
+| Sum of the measured rows | 29.09 | 3.42 | 76.8 | 66.7 with the logic | |
 
-The new law keeps the line's tail current at tt, so the line stays at about 28 mW. Two blocks are
-over their plan: the line by 6 mW (its taps and the replica) and the pump by 7 mW (row pump_power,
-listed after three attempts). The converters' new pre-amplifiers (design review, PW-2) take their
-current from the pump's share, so the pump must give up at least 2 mA before they are added.
+Two blocks are over their plan: the line by 6 mW (its taps, the replica and dl_vi's own 1.4 mA)
+and the pump by 7 mW (row pump_power, listed after three attempts). The loop bench leaves 1.1 mW
+(about 0.44 mA on vdd25) under the specification's 75 mW once the logic's 0.4 mW is counted, and
+the converters' pre-amplifiers (design review, PW-2), the temperature term and a faster replica
+still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
+tail copy, as one that could run at a quarter of it (about 0.43 mA), and the pump gives up current
+only once a design that does so passes at all four corners (LB-8).
