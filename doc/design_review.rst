@@ -331,11 +331,12 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - The loop's figures were read on a tail still moving with the line's thermal drift after the
        clock starts.
      - serious
-     - The real run starts every npn thermal node at its switching value, extrapolated from the
-       warm-up's clocked tail with the device's rth times cth, acquires to 24 ns with 10 ps steps,
-       then runs 18 ns more with the pump's trim gates started at the pump reference (once more
-       while the error still moves), and reads its figures over ten cycles at least 25 cycles
-       after the last handover. The tail was not thermal: the pump's dump amplifier lagged vctrl
+     - The warm-up holds vctrl at the run's start voltage, so the control path and the pump's
+       trim gates settle there, and the real run starts every npn thermal node at its switching
+       value, extrapolated from the warm-up's clocked tail with the device's rth times cth. It
+       runs to 40 ns with 10 ps steps (18 ns more while the error still moves, with the read
+       window at least 25 cycles after that handover) and reads its figures over its last ten
+       cycles. The tail was not thermal: the pump's dump amplifier lagged vctrl
        by up to 326 mV in acquisition, and cp_amp was rebuilt for a loop bandwidth of 103 to
        290 MHz. The slow drift left at ss_hot came from the trim gates, which reached the pump
        reference through a pmos switch alone, and cp_core now has an nmos beside each (see the
@@ -350,10 +351,11 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - ``settle_error_pct`` is the largest of the count, fitted time-constant and sequence errors
        (``model/compare.py``, with tests). Each record's time constant is now the slope of the
        logarithm of its distance from its own final value, which mended the 27 ns that the old
-       fit gave the model at ss_hot. Not met after three recorded attempts (see the note on the
-       model against the transistor loop): the loop bench leaves the line's control path at the
-       warm-up's level when vctrl jumps to its start voltage, the approach near lock at tt and
-       ff_cold is slower than the pump and detector decks give, and at ss_cold the first pump
+       fit gave the model at ss_hot. The loop bench's warm-up now holds vctrl at the start
+       voltage, as the model starts, which took the ss_hot sequence error from 59.7 to 15.7%. Not
+       met after three recorded attempts (see the note on the model against the transistor loop):
+       the transistor loop approaches lock 1.4 to 2.1 times slower than the model, a shortfall
+       between the taps and the pump that no deck places together, and at ss_cold the first pump
        pulse comes one period later than the model's enable delay.
      - ``loop`` bench at every corner (row model_agreement, in ``signoff/pending`` with its
        figures), ``tests/test_compare.py``.
@@ -366,11 +368,13 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        a period, the line bench keeps one ngspice process a vctrl and temperature, the spacing
        search starts from its corner's own vctrl and its full run keeps only the flop devices
        that the switching pins see, and the loop bench warms up for 250 ns under a loose reltol
-       and runs at 50 steps a cycle throughout. Time-outs are at least three times each bench's
-       longest corner. Not met after two recorded attempts: today's benches take 100 CPU-minutes
-       against 75, although every bench is now under 15 CPU-minutes at every corner.
+       and runs at 50 steps a cycle throughout. A third round (the loop's warm-up at its start
+       voltage and one run in place of two segments, the model bench's 125 C operating points
+       traced) cut nothing. Time-outs are at least three times each bench's longest corner. Not
+       met after three recorded attempts: today's benches take about 100 CPU-minutes against 75,
+       although every bench is under 15 CPU-minutes at every corner.
      - CPU of every bench, printed as ``cpu_s`` and tabled in the README from the sign-off run of
-       commit a41a0e2; ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``,
+       commit a41a0e2 and the latest runs; ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``,
        ``spacing_cpu`` and ``vcdl_step_cpu`` in ``signoff/pending``.
    * - LL-09
      - The loop deck holds the logic's codes from sources, and the README did not say so.

@@ -36,26 +36,27 @@ BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of
 ### Loop on transistors
 
 The whole transistor loop locks at all four corners. The table gives what the loop bench printed
-(schematic, every block on transistors).
+(schematic, every block on transistors, `signoff sim signoff/murline.toml loop --corner C` on
+commit ea3762a, the four corners run at once beside other work on the machine).
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.039 | 2.744 | 1.220 | 3.654 | 5 |
-| spe_signed_ps | -1.039 | 2.744 | -1.220 | -3.654 | |
-| spe_change_ps (last ten cycles) | 0.006 | 0.037 | 0.010 | 0.019 | 0.1 (loop_settled) |
-| dj_pp_ps | 0.000 | 0.002 | 0.002 | 0.001 | 2 |
-| power_mw (both rails) | 73.49 | 61.35 | 62.50 | 93.86 | 75 at tt |
-| settle_error_pct (model against transistors) | 22.7 | 59.7 | 32.9 | 36.7 | 20 |
-| settle_count_pct | 5.9 | 33.0 | 20.9 | 25.3 | |
-| settle_tau_pct | 22.7 | 35.4 | 32.9 | 36.7 | |
-| settle_sequence_pct | 11.8 | 59.7 | 24.7 | 17.4 | |
-| tau_transistor_ns | 3.58 | 2.87 | 2.68 | 5.04 | |
-| tau_model_ns | 2.77 | 1.86 | 1.80 | 3.19 | |
-| vctrl at the end (V) | 1.0796 | 0.9746 | 1.6541 | 1.4004 | 0.9 to 1.7 |
-| error at release (ps) | -34.88 | -77.21 | -41.55 | -31.79 | |
+| spe_ps | 1.047 | 2.688 | 1.230 | 3.671 | 5 |
+| spe_signed_ps | -1.047 | 2.688 | -1.230 | -3.671 | |
+| spe_change_ps (last ten cycles) | 0.017 | 0.035 | 0.021 | 0.032 | 0.1 (loop_settled) |
+| dj_pp_ps | 0.002 | 0.008 | 0.001 | 0.003 | 2 |
+| power_mw (both rails) | 73.48 | 61.34 | 62.49 | 93.77 | 75 at tt |
+| settle_error_pct (model against transistors) | 27.0 | 52.0 | 29.1 | 34.4 | 20 |
+| settle_count_pct | 15.8 | 34.2 | 18.1 | 21.3 | |
+| settle_tau_pct | 27.0 | 52.0 | 29.1 | 34.4 | |
+| settle_sequence_pct | 9.7 | 15.7 | 21.0 | 14.7 | |
+| tau_transistor_ns | 3.80 | 3.82 | 2.54 | 4.86 | |
+| tau_model_ns | 2.77 | 1.83 | 1.80 | 3.19 | |
+| vctrl at the end (V) | 1.0796 | 0.9747 | 1.6541 | 1.4004 | 0.9 to 1.7 |
+| error at release (ps) | -36.00 | -32.25 | -39.68 | -36.49 | |
 | band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU of the bench (s, one thread) | 606 | 701 | 634 | 692 | 480 allotted |
+| CPU of the bench (s, one thread) | 593 | 723 | 698 | 760 | 480 allotted |
 
 The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
 search would end in band 1, and band 0 also locks inside the acquisition window). At ss_cold the
@@ -76,27 +77,31 @@ at 125 C, so the 96 um segment's gate still trailed it by 30 mV 86 ns after rele
 has an nmos beside each of those switches, and the gates follow within a few nanoseconds (see the
 note on the pump's trim gates).
 
-The loop bench runs in four steps. It first measures the model's parameters at its corner with
+The loop bench runs in three steps. It first measures the model's parameters at its corner with
 the decks of the `model` bench, for the preset band alone, and takes from the measured line the
 vctrl at which that band starts 30 ps short of one period. A 250 ns warm-up then powers the macro
-up from zero with the detector off and vctrl preset to vpre, under a loose reltol while only the
-bias settles and a tight one from 2 ns before the input clock starts, runs the clock over its last
-6 ns and releases the preset shortly before its end. It fails when vbg, vpre or vctrl still move by
-more than 2 mV in the 20 ns before the clock starts. Each npn13G2 thermal node is a single pole fed
-by the device's mean power, so the real run starts every thermal node at its switching value,
-extrapolated from two samples of the warm-up's clocked tail with the device's rth times cth from
-the kit's model, and the line is thermally settled from the start.
+up from zero with the detector off and the preset off, while a bench source holds vctrl at that
+start voltage, under a loose reltol while only the bias settles and a tight one from 2 ns before
+the input clock starts. The clock runs over the warm-up's last 6 ns, and the source lets vctrl go
+4 ns before the end. So the control path, the pump's trim gates and the line's current stand
+where the real run starts. The warm-up fails when vbg, vpre or vctrl still move by more than 2 mV
+in the 20 ns before the clock starts, and when vctrl or a set trim gate ends it more than 5 mV
+from its start value (vctrl from the start voltage, a gate from the pump reference). Each
+npn13G2 thermal node is a single pole fed by the device's mean power, so the real run starts every
+thermal node at its switching value, extrapolated from two samples of the warm-up's clocked tail
+with the device's rth times cth from the kit's model, and the line is thermally settled from the
+start.
 
-The real run holds band and trim at the corner's codes, enables the detector at 1.5 ns and
-acquires to 24 ns with a 10 ps step limit (50 steps a cycle). It then runs 18 ns more from that
-state, with the pump's trim gates started at the pump reference, and once more for 18 ns when the
-last ten errors still move by 0.1 ps or more. Each handover solves an operating point that kicks
-the error by about 1 ps, so the ten cycles that the figures are read from start at least 25 cycles
-after the last handover. The whole run keeps 50 steps a cycle: rerun as one 10 ps run from the same
-state, the tt loop gave the same `spe_ps` (1.209 ps) as the former read at 2.5 ps steps, and
-`dj_pp_ps` of 0.003 ps against 0.009 ps (see the note on the loop bench's CPU). The bench fails
-unless the error moves less than 0.1 ps over those ten cycles (`spe_change_ps`, the change of a
-straight line through them), and when a feedback or reference edge is swallowed or doubled there.
+The real run holds band and trim at the corner's codes, enables the detector at 1.5 ns and runs to
+40 ns with a 10 ps step limit (50 steps a cycle), and runs 18 ns more from its end state when the
+last ten errors still move by 0.1 ps or more. That handover solves an operating point that kicks
+the error by about 1 ps, so the ten cycles that the figures are read from then start at least 25
+cycles after it. No corner needed it in the runs above. The whole run keeps 50 steps a cycle:
+rerun as one 10 ps run from the same state, the tt loop gave the same `spe_ps` (1.209 ps) as the
+former read at 2.5 ps steps, and `dj_pp_ps` of 0.003 ps against 0.009 ps (see the note on the loop
+bench's CPU). The bench fails unless the error moves less than 0.1 ps over those ten cycles
+(`spe_change_ps`, the change of a straight line through them), and when a feedback or reference
+edge is swallowed or doubled there.
 Lock is declared when the ten errors lie within 2 ps of each other, their mean is under 10 ps and
 vctrl ends inside the lock window (0.9 to 1.7 V). `spe_ps` is the magnitude of their mean
 (`spe_signed_ps` keeps the sign, positive when the feedback is late), `dj_pp_ps` is the
@@ -128,9 +133,8 @@ been run with the settled loop bench, which takes about twice the CPU.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
-The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the sign-off
-run of commit a41a0e2. The shaded cycles are the ten that the figures are read from, and the
-dashed line is the handover from the acquisition to the second segment.
+The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the run of
+commit ea3762a named above. The shaded cycles are the ten that the figures are read from.
 
 ### Model
 
@@ -205,23 +209,34 @@ Every bench prints its CPU (`cpu_s`, one ngspice thread a run). The whole sign-o
 extracted line, the four faults, noise, supply and the flow still to come, is to fit 120
 CPU-minutes, so that a machine with 2 cores at half this one's speed finishes inside CI's 120
 minutes. Today's benches have 75 of them, and no bench may take over 15 CPU-minutes at one
-corner. The table gives the allotments and the CPU of the sign-off run named above. Every bench
-is now under 15 CPU-minutes at every corner, and today's benches take 100 CPU-minutes against 75
-(154 in the sign-off run of commit 3182cd9). The loop, model, line, spacing and vcdl_step benches
-are over their allotments (`signoff_cpu` and the rows it names in `signoff/pending`).
+corner. The table gives the allotments and two measures of each bench's CPU: the sign-off run of
+commit a41a0e2, and the latest ones, which are the loop bench's runs of commit ea3762a named above
+and the other benches in the sign-off run of commit 5c4c234 (`signoff run`, ended SIGNOFF OPEN).
+Two design-review simulations shared the machine with that run and four helper simulations with
+the loop runs, and the benches that did not change since a41a0e2 took 2 to 44% more CPU there,
+so the latest figures carry that load. Every bench is under 15 CPU-minutes at every corner, and
+today's benches take about 100 CPU-minutes against 75. The loop, model, line, spacing and
+vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names in
+`signoff/pending`).
 
-| Bench | Allotted a corner (s) | tt | ss_hot | ss_cold | ff_cold | Sum (min) |
-|---|---|---|---|---|---|---|
-| loop | 480 | 606 | 701 | 634 | 692 | 43.9 |
-| model | 150 | 171 | 600 | 210 | 187 | 19.5 |
-| line | 150 | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 13.1 |
-| spacing (10 samples) | 150 | 203 | 308 | 162 | 295 | 16.1 |
-| vcdl_step | 90 | 93 | 94 | 111 | 125 | 7.1 |
-| logic, and its fault | 30 (once) | 10 and 10 | | | | 0.3 |
-| Total | 4110 in all | | | | | 100 |
+| Bench | Allotted a corner (s) | tt | ss_hot | ss_cold | ff_cold | Sum (min), a41a0e2 | Sum (min), latest |
+|---|---|---|---|---|---|---|---|
+| loop, a41a0e2 | 480 | 606 | 701 | 634 | 692 | 43.9 | |
+| loop, latest | 480 | 593 | 723 | 698 | 760 | | 46.2 |
+| model, a41a0e2 | 150 | 171 | 600 | 210 | 187 | 19.5 | |
+| model, latest | 150 | 183 | 636 | 224 | 196 | | 20.7 |
+| line, a41a0e2 | 150 | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 13.1 | |
+| line, latest | 150 | 479 | about 92 (stopped) | about 51 (stopped) | 385 | | 16.8 |
+| spacing (10 samples), a41a0e2 | 150 | 203 | 308 | 162 | 295 | 16.1 | |
+| spacing (10 samples), latest | 150 | 268 | 442 | 205 | 353 | | 21.1 |
+| vcdl_step, a41a0e2 | 90 | 93 | 94 | 111 | 125 | 7.1 | |
+| vcdl_step, latest | 90 | 99 | 100 | 114 | 127 | | 7.3 |
+| logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
+| Total | 4110 in all | | | | | 100 | 112.5 |
 
 The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures are the sums of
-the CPU lines that it prints before it stops. The rest of the 120 CPU-minutes (45) is kept for the
+the CPU lines that it prints before it stops, and a spacing sample that stops gives the CPU it
+prints with its stop. The rest of the 120 CPU-minutes (45) is kept for the
 extracted line's benches beyond these, the four faults, noise, supply and the flow. Each bench's
 time-out (`minutes` in `signoff/murline.toml`, 30 where none is given) is at least three times
 its longest corner on this machine.
@@ -234,6 +249,16 @@ failing first attempts. Merging each group of parallel npn13G2 instances into on
 the kit model's multiplier was tried in the loop, line and model benches and left out: the line's
 figures stayed the same, but the model's thermal time constant moved by 6% and the loop's error
 jumped by up to 2 ps from cycle to cycle.
+
+The third round cut nothing that counts. The loop's warm-up now holds vctrl at the start voltage,
+so one 40 ns run replaces the acquisition and settling segments and the trim gates need no
+handover, but the warm-up costs more with the hold source and the run's 40 ns cost what the two
+segments did. The model bench's 125 C operating points were traced in part and are unchanged: an
+npn's thermal node without a node set turns NaN on the first iteration, and even from the exact
+solution the direct iteration does not converge, so gmin stepping (about 2400 iterations) stays.
+An input clock drawn as a sine, which would put no breakpoints in the loop's run, stopped on a time
+step too small in div32's converter 206 ps into the run and was left out. The rows stay listed
+after three recorded attempts.
 
 ### Block benches
 

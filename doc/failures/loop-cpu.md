@@ -110,3 +110,33 @@ reference cycles on transistors started in lock. It was not built. The transisto
 need the warm-up, the parameter decks and its own operating point, about 300 to 400 s, and ten
 cycles started in lock on a pump whose trim gates settle over more than 100 ns at ss_hot would
 give no settled `spe_ps`, `dj_pp_ps` or `spe_change_ps`.
+
+## Third round: the warm-up at the start voltage, one run
+
+The warm-up held vctrl at vpre and the run set vctrl, the dump node and the trim gates to their
+start values at the handover, so the control path still moved from vpre at release and the trim
+gates needed a second segment. The warm-up now holds vctrl at the start voltage with a bench
+source (a behavioural current of 10 mS toward the start voltage, released 4 ns before the end),
+and the preset stays off. One run then acquires and settles to 40 ns with 10 ps steps, and the
+18 ns extension is kept for a loop that has not settled.
+
+| Corner | Parameter decks (s) | Warm-up (s) | Run to 40 ns (s) | cpu_s | cpu_s, commit a41a0e2 |
+|---|---|---|---|---|---|
+| tt | 84 | 181 | 329 | 593 | 606 |
+| ss_hot | 191 | 168 | 364 | 723 | 701 |
+| ss_cold | 97 | 199 | 402 | 698 | 634 |
+| ff_cold | 89 | 231 | 440 | 760 | 692 |
+
+These are `signoff sim signoff/murline.toml loop --corner C` on commit ea3762a (schematic), the
+four corners at once beside four other simulations. A run to 36 ns (commit 7b2ef58, in the
+sign-off run of commit 5c4c234) left ss_hot 0.103 ps short of settled, and its extension took the
+bench to 926 s there, so the run was taken to 40 ns.
+
+Nothing was saved. The run costs about 8 to 11 s of CPU a simulated nanosecond, the same as the
+two segments, and 40 ns is what the two segments less the handover's guard came to. The hold
+source made the warm-up slower at tt (221 s against 197 s for the same warm-up of commit d3c8421,
+run side by side). A sine in place of the input pulse would drop the pulse's breakpoints (the
+36 ns run at ff_cold took 5493 time points where 50 steps a cycle give 3600), but the first run
+with it stopped on a time step too small in div32's converter 206 ps after the start, and it was
+left out. What the change did bring is a run whose control path starts settled: settle_error_pct
+went from 59.7 to 52.0% at ss_hot (the note on model agreement).

@@ -265,3 +265,17 @@ In the sign-off run of commit a41a0e2 (schematic), with the loop bench's 24 ns a
 at ss_hot, 32.9% at ss_cold and 36.7% at ff_cold (count 5.9, 33.0, 20.9, 25.3; time constant
 22.7, 35.4, 32.9, 36.7; sequence 11.8, 59.7, 24.7, 17.4), with tau_transistor_ns 3.58, 2.87,
 2.68, 5.04 and tau_model_ns 2.77, 1.86, 1.80, 3.19. The row stays listed after three attempts.
+
+### After the warm-up at the start voltage
+
+The loop bench's warm-up now holds vctrl at the start voltage, so the control path starts settled,
+as the model's does (the note on the loop bench's CPU, third round). In the runs of commit ea3762a
+(`signoff sim signoff/murline.toml loop --corner C`, schematic) the row gave 27.0% at tt, 52.0% at
+ss_hot, 29.1% at ss_cold and 34.4% at ff_cold (count 15.8, 34.2, 18.1, 21.3; time constant 27.0,
+52.0, 29.1, 34.4; sequence 9.7, 15.7, 21.0, 14.7), with tau_transistor_ns 3.80, 3.82, 2.54, 4.86
+and tau_model_ns 2.77, 1.83, 1.80, 3.19. The sequence error at ss_hot fell from 59.7 to 15.7%, so
+the start was most of it. What is left is the time constant: the transistor loop approaches lock
+1.4 times (tt) to 2.1 times (ss_hot) slower than the model. The model's gain per cycle comes from
+the pump and detector decks at the corner, so the shortfall lies between the taps and the pump in
+the macro, which no deck places together. This was not an attempt of its own, and the row stays
+listed after three.
