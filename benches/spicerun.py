@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FAILED = re.compile(r"^\s*(Error|.*simulation interrupted|.*simulation\(s\) aborted|"
+                    r".*no simulations run|.*measure .* failed)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\S+)(.*)$", re.IGNORECASE)
 
 
@@ -58,6 +60,11 @@ def compose(deck, header, netlists, params=None):
     return "\n".join(parts) + "\n" + body
 
 
+def log_failed(output, returncode):
+    """True when ngspice exited non-zero or its log shows an error, an abort or a failed measure."""
+    return bool(returncode != 0 or FAILED.search(output))
+
+
 def run(deck, header, netlists, folder, params=None, log_name="run.log"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -69,9 +76,7 @@ def run(deck, header, netlists, folder, params=None, log_name="run.log"):
         result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     output = (folder / log_name).read_text()
-    failed = result.returncode != 0 or re.search(
-        r"^\s*(Error|.*simulation interrupted|.*no simulations run|.*measure .* failed)",
-        output, re.IGNORECASE | re.MULTILINE)
+    failed = log_failed(output, result.returncode)
     if failed:
         raise RunError(f"ngspice failed on {run_deck}; see {folder / log_name}")
     return output
