@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings spe_window line_law clean
+.PHONY: all netlists loop logic test pytest signoff install crossings spe_window line_law pump_span clean
 
 all: netlists
 
@@ -55,3 +55,7 @@ spe_window: install netlists
 # line delay at fixed tail currents over process, temperature, band and replica drop, outside CI
 line_law: install netlists
 	$(PYTHON) benches/line_law.py
+
+# pump currents and mirror headroom over the reference's span at the sign-off corners, outside CI
+pump_span: install netlists
+	$(PYTHON) benches/pump_span.py

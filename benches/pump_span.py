@@ -1,0 +1,608 @@
+#!/usr/bin/env python3
+"""Charge pump over the reference's span"""
+
+import argparse
+import csv
+import io
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure  # noqa: E402
+from benches import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/murline.limits.toml"
+DECK = ROOT / "benches/pump_span.sp"
+PUMP = ROOT / "spice/cp.spice"
+CELLS = ["cp_core", "cp_amp", "cp_window", "cp_preset"]
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OUT = Path("build/pump_span")
+DOC = Path("doc/pump_span.md")
+TABLE = Path("doc/pump_span.csv")
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+REFERENCES_MA = [0.15, 0.3, 0.45, 0.6, 0.75]
+TRIMS = [4, 7, 15]
+VCTRL_V = [0.9, 1.05, 1.3, 1.55, 1.7]
+
+# The master's headroom is also swept finely with both switches off, at trim 7 and 1.3 V
+SWEEP_MA = (0.1, 0.8, 0.005)
+
+# Devices whose Vds and Vdsat are read, with the switch state they are read in
+DEVICES = {
+    "master": ("up", "xmr0", "pmos"),
+    "cascode": ("up", "xmrc", "pmos"),
+    "sink_copy": ("up", "xmr1", "pmos"),
+    "up_unit": ("up", "xmp0", "pmos"),
+    "dn_unit": ("dn", "xmn0", "nmos"),
+}
+STATES = {"up": "iup_ua", "dn": "idn_ua"}
+POINT = re.compile(r"^pump_(up|dn)\s+(.*)$")
+FAILED = re.compile(r"^\s*(Error\b|.*simulation interrupted|.*no simulations run|.*aborted"
+                    r"|.*iteration limit|.*timestep too small"
+                    r"|.*not available or has zero length)", re.IGNORECASE)
+
+
+class SpanError(Exception):
+    pass
+
+
+def device_vector(name, quantity):
+    _, instance, kind = DEVICES[name]
+    return f"@n.xcp.xcore.{instance}.nsg13_hv_{kind}[{quantity}]"
+
+
+def state_devices(state):
+    return [name for name, (where, _, _) in DEVICES.items() if where == state]
+
+
+def load_corners(names=CORNERS, path=LIMITS):
+    """The named sign-off corners from the limits file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpanError(f"cannot read the corners from {path}: {error}") from None
+    found = {corner.get("name"): corner for corner in data.get("corner", [])}
+    corners = {}
+    for name in names:
+        corner = found.get(name)
+        if corner is None:
+            raise SpanError(f"{path} has no corner {name}")
+        try:
+            corners[name] = {"name": name, "process": str(corner["process"]),
+                             "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+                             "vddl": float(corner.get("params", {})["vddl"]),
+                             "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
+                             "hbt": corner.get("hbt", "typ")}
+        except (KeyError, TypeError, ValueError):
+            raise SpanError(f"corner {name} in {path} lacks a process, vdd, temp or vddl") \
+                from None
+    return corners
+
+
+def header_text(corner):
+    """The corner's header as signoff sim writes it."""
+    process = corner["process"]
+    sections = [("cornerMOSlv", f"mos_{process}"), ("cornerMOShv", f"mos_{process}"),
+                ("cornerRES", f"res_{corner['res']}"), ("cornerCAP", f"cap_{corner['cap']}"),
+                ("cornerHBT", f"hbt_{corner['hbt']}"), ("cornerDIO", f"dio_{process}")]
+    lines = [f"* run at {corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C"]
+    lines += [f".lib {MODELS}/{name}.lib {section}" for name, section in sections]
+    lines += [f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1",
+              f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
+              f".param vddl={corner['vddl']:g}", f'.include "{STDCELLS}"']
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    return spicerun.spiceinit() + "set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+
+
+def echo_line(state):
+    """The line a point prints: state, reference, trim, vctrl, current, then Vds and Vdsat of
+    each device read in that state."""
+    names = ["ma", "code", "vc"]
+    values = [f"${name}" for name in names] + ["$&current"]
+    for name in state_devices(state):
+        values += [f"$&{name}_vds", f"$&{name}_vdss"]
+    return f"echo pump_{state} " + " ".join(values)
+
+
+def control_lines(references, trims, vctrls, sweep=SWEEP_MA):
+    lines = ["set wr_singlescale", "set wr_vecnames",
+             f"foreach ma {' '.join(f'{value:g}' for value in references)}",
+             "alter Iref dc = $ma*1e-3",
+             f"foreach code {' '.join(str(code) for code in trims)}",
+             "let c = $code",
+             "alter Vs0 dc = c - 2*floor(c/2)",
+             "alter Vs1 dc = floor(c/2) - 2*floor(c/4)",
+             "alter Vs2 dc = floor(c/4) - 2*floor(c/8)",
+             "alter Vs3 dc = floor(c/8)",
+             f"foreach vc {' '.join(f'{value:g}' for value in vctrls)}",
+             "alter Vc dc = $vc"]
+    for state, (up, down, sign) in {"up": (1, 0, ""), "dn": (0, 1, "-")}.items():
+        lines += [f"alter Vsu dc = {up}", f"alter Vsd dc = {down}", "op",
+                  f"let current = {sign}i(Vc)*1e6"]
+        for name in state_devices(state):
+            lines += [f"let {name}_vds = {device_vector(name, 'vds')}",
+                      f"let {name}_vdss = {device_vector(name, 'vdss')}"]
+        lines.append(echo_line(state))
+    lines += ["end", "end", "end"]
+
+    # fine sweep of the master and its cascode, idle at trim 7 and 1.3 V
+    low, high, step = sweep
+    vectors = [device_vector(name, quantity) for name in ("master", "cascode")
+               for quantity in ("vds", "vdss")]
+    lines += ["alter Vsu dc = 0", "alter Vsd dc = 0", "alter Vs0 dc = 1", "alter Vs1 dc = 1",
+              "alter Vs2 dc = 1", "alter Vs3 dc = 0", "alter Vc dc = 1.3",
+              "save " + " ".join(vectors),
+              f"dc Iref {low:g}m {high:g}m {step:g}m",
+              "let master_margin = " + f"{vectors[0]} - {vectors[1]}",
+              "let cascode_margin = " + f"{vectors[2]} - {vectors[3]}",
+              "wrdata sweep.txt master_margin cascode_margin"]
+    return lines
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpanError(f"unreadable {what}: {text!r}") from None
+    if not math.isfinite(value):
+        raise SpanError(f"{what} is {text}")
+    return value
+
+
+def parse_points(output):
+    """The points a run printed, each with the trouble ngspice reported since the point before."""
+    points = []
+    trouble = None
+    for line in output.splitlines():
+        if FAILED.match(line):
+            trouble = trouble or line.strip()[:120]
+            continue
+        match = POINT.match(line.strip())
+        if not match:
+            continue
+        state, fields = match.group(1), match.group(2).split()
+        devices = state_devices(state)
+        if len(fields) < 3:
+            raise SpanError(f"a point with {state} on is not named: {line.strip()[:120]}")
+        point = {"state": state, "iref_ma": number(fields[0], "reference"),
+                 "trim": int(number(fields[1], "trim")), "vctrl_v": number(fields[2], "vctrl"),
+                 "trouble": trouble}
+        points.append(point)
+        trouble = None
+
+        # A failed op leaves stale or NaN values, which are not read
+        if point["trouble"]:
+            continue
+        if len(fields) != 4 + 2 * len(devices):
+            raise SpanError(f"a point with {state} on prints {len(fields)} fields, expected "
+                            f"{4 + 2 * len(devices)}: {line.strip()[:120]}")
+        point["current_ua"] = number(fields[3], f"{state} current")
+        for index, name in enumerate(devices):
+            vds = number(fields[4 + 2 * index], f"{name} vds")
+            vdss = number(fields[5 + 2 * index], f"{name} vdsat")
+            point[f"{name}_vds_v"] = vds
+            point[f"{name}_vdsat_v"] = vdss
+            point[f"{name}_margin_v"] = vds - vdss
+    return points
+
+
+def mismatch_pct(up, down):
+    """UP less DN over their mean, as the cp bench gives it."""
+    if up + down <= 0:
+        raise SpanError(f"UP {up} uA and DN {down} uA leave no mean current")
+    return 200 * (up - down) / (up + down)
+
+
+def combine(points, corner):
+    """One row for each reference, trim and vctrl from its UP and DN points."""
+    found = {}
+    for point in points:
+        key = (point["iref_ma"], point["trim"], point["vctrl_v"])
+        if point["state"] in found.setdefault(key, {}):
+            raise SpanError(f"{corner}: point {key} {point['state']} appears twice")
+        found[key][point["state"]] = point
+    rows = []
+    for (iref, trim, vctrl), states in found.items():
+        row = {"corner": corner, "iref_ma": iref, "trim": trim, "vctrl_v": vctrl}
+        missing = [state for state in STATES if state not in states]
+        trouble = [states[state]["trouble"] for state in STATES
+                   if state in states and states[state]["trouble"]]
+        if missing or trouble:
+            row["outcome"] = ("missing " + " and ".join(missing) if missing
+                              else f"run failed: {trouble[0]}")
+            rows.append(row)
+            continue
+        for state, column in STATES.items():
+            row[column] = states[state]["current_ua"]
+            for name in state_devices(state):
+                for quantity in ("vds_v", "vdsat_v", "margin_v"):
+                    row[f"{name}_{quantity}"] = states[state][f"{name}_{quantity}"]
+        row["mismatch_pct"] = mismatch_pct(row["iup_ua"], row["idn_ua"])
+        row["outcome"] = "measured"
+        rows.append(row)
+    return rows
+
+
+def check_grid(rows, corner, references, trims, vctrls):
+    keys = {(row["iref_ma"], row["trim"], row["vctrl_v"]) for row in rows}
+    wanted = {(iref, trim, vctrl) for iref in references for trim in trims for vctrl in vctrls}
+    if keys != wanted:
+        lost = sorted(wanted - keys)
+        extra = sorted(keys - wanted)
+        raise SpanError(f"{corner}: the run printed {len(keys)} points for a grid of "
+                        f"{len(wanted)}" + (f", none for {lost[0]}" if lost else "")
+                        + (f", an unexpected {extra[0]}" if extra else ""))
+
+
+def saturated_ranges(currents, margins):
+    """The ranges of current over which a margin is not negative, each end interpolated to the
+    zero crossing; an end at the first or last current means the range runs on past it."""
+    if len(currents) != len(margins) or not currents:
+        raise SpanError("a saturation search needs one margin for each current")
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise SpanError("the currents of a saturation search must rise")
+    ranges = []
+    start = currents[0] if margins[0] >= 0 else None
+    for index in range(1, len(currents)):
+        before, after = margins[index - 1], margins[index]
+        if (before < 0) == (after < 0):
+            continue
+        share = before / (before - after)
+        crossing = currents[index - 1] + share * (currents[index] - currents[index - 1])
+        if after < 0:
+            ranges.append((start, crossing))
+        else:
+            start = crossing
+    if margins[-1] >= 0:
+        ranges.append((start, currents[-1]))
+    return ranges
+
+
+def leaves_saturation(currents, margins):
+    """The first current at which a margin falls through zero, None where it never does, and
+    the first current where the margin starts negative."""
+    ranges = saturated_ranges(currents, margins)
+    if not ranges or ranges[0][0] != currents[0]:
+        return currents[0]
+    if ranges[0][1] == currents[-1]:
+        return None
+    return ranges[0][1]
+
+
+def worst_mismatch(rows):
+    """The measured row of largest mismatch magnitude for each corner and reference."""
+    worst = {}
+    for row in rows:
+        if row.get("outcome") != "measured":
+            continue
+        key = (row["corner"], row["iref_ma"])
+        if key not in worst or abs(row["mismatch_pct"]) > abs(worst[key]["mismatch_pct"]):
+            worst[key] = row
+    return worst
+
+
+def read_sweep(path):
+    try:
+        data = measure.read_wrdata(path, ["master_margin", "cascode_margin"], scale="i-sweep")
+    except ValueError as error:
+        raise SpanError(f"master sweep: {error}") from None
+    currents = [value * 1e3 for value in data["i-sweep"]]
+    return currents, list(data["master_margin"]), list(data["cascode_margin"])
+
+
+def sweep_figures(path):
+    currents, master, cascode = read_sweep(path)
+    return {"master_ma": leaves_saturation(currents, master),
+            "cascode_ranges": saturated_ranges(currents, cascode),
+            "span_ma": (currents[0], currents[-1])}
+
+
+def run_corner(corner, out, cells, deck, references, trims, vctrls):
+    """One ngspice run at a corner; its rows, the master sweep and its CPU seconds."""
+    name = corner["name"]
+    folder = out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("run.log", "sweep.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(corner))
+    (folder / ".spiceinit").write_text(spiceinit())
+    source = folder / "pump_span.cir"
+    source.write_text(deck + "\n.control\n"
+                      + "\n".join(control_lines(references, trims, vctrls))
+                      + "\n.endc\n.end\n")
+    path = folder / "run.sp"
+    path.write_text(spicerun.compose(source, header, [cells]))
+    print(f"pump_span: {name} started", flush=True)
+
+    # Line-buffer the output, because ngspice's notes on stderr otherwise split the point lines
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    seconds = usage.ru_utime + usage.ru_stime
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SpanError(f"{name}: ngspice exit {code}; see {folder / 'run.log'}")
+    rows = combine(parse_points((folder / "run.log").read_text()), name)
+    check_grid(rows, name, references, trims, vctrls)
+    sweep = sweep_figures(folder / "sweep.txt")
+    rows.sort(key=lambda row: (row["iref_ma"], row["trim"], row["vctrl_v"]))
+    measured = sum(row["outcome"] == "measured" for row in rows)
+    print(f"pump_span: {name} {measured} of {len(rows)} points measured, master leaves "
+          f"saturation at {cell(sweep['master_ma'], 3)} mA ({seconds:.1f} s)", flush=True)
+    return rows, sweep, seconds
+
+
+def commit_name():
+    """Short hash of the checked-out commit, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
+def prepare(out):
+    """The cells and the deck, with the pump's subcircuit at an absolute path."""
+    texts = []
+    for name in CELLS:
+        path = ROOT / "build/netlist" / f"{name}.spice"
+        if not path.is_file():
+            raise SpanError(f"missing netlist {path}; run make netlists")
+        texts.append(path.read_text())
+    cells = out / "cells.spice"
+    cells.write_text("\n".join(texts))
+    for path in (DECK, PUMP):
+        if not path.is_file():
+            raise SpanError(f"missing {path}")
+    deck = DECK.read_text()
+    include = ".include ../spice/cp.spice"
+    if deck.count(include) != 1:
+        raise SpanError(f"{DECK} must include ../spice/cp.spice exactly once")
+    return cells, deck.replace(include, f".include {PUMP}")
+
+
+FIELDS = ["corner", "iref_ma", "trim", "vctrl_v", "iup_ua", "idn_ua", "mismatch_pct",
+          "master_vds_v", "master_vdsat_v", "master_margin_v", "cascode_vds_v",
+          "cascode_vdsat_v", "cascode_margin_v", "sink_copy_margin_v", "up_unit_margin_v",
+          "dn_unit_margin_v", "outcome"]
+DIGITS = {"_ua": 3, "_pct": 3, "_v": 4}
+
+
+def rounded(name, value):
+    if isinstance(value, float):
+        for suffix, digits in DIGITS.items():
+            if name.endswith(suffix):
+                return round(value, digits)
+    return value
+
+
+def table_text(rows, commit):
+    text = io.StringIO()
+    text.write(f"# generated by benches/pump_span.py (make pump_span) from the schematic of "
+               f"{commit}\n")
+    writer = csv.DictWriter(text, fieldnames=FIELDS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({name: rounded(name, row.get(name, "")) for name in FIELDS})
+    return text.getvalue()
+
+
+def cell(value, digits=1, sign=False):
+    if value is None:
+        return "none"
+    return f"{value:+.{digits}f}" if sign else f"{value:.{digits}f}"
+
+
+def saturation_cell(value, span):
+    if value is None:
+        return f"above {span[1]:g}"
+    if value <= span[0]:
+        return f"below {span[0]:g}"
+    return f"{value:.3f}"
+
+
+def ranges_cell(ranges, span):
+    if not ranges:
+        return "nowhere"
+    parts = []
+    for low, high in ranges:
+        low_text = "start" if low == span[0] else f"{low:.3f}"
+        high_text = "end" if high == span[1] else f"{high:.3f}"
+        parts.append(f"{low_text} to {high_text}")
+    return ", ".join(parts)
+
+
+def master_spread(rows):
+    """The largest change of the master's margin with trim and vctrl at one corner and
+    reference."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["corner"], row["iref_ma"]), []).append(row["master_margin_v"])
+    return max((max(group) - min(group) for group in groups.values()), default=0.0)
+
+
+def summary(rows, sweeps, seconds, corners, references, commit):
+    worst = worst_mismatch(rows)
+    measured = [row for row in rows if row["outcome"] == "measured"]
+    lines = [
+        "# Charge pump over the reference's span",
+        "",
+        "The pump takes its reference icp_ref from dl_vi, and over the line's current law that",
+        "reference runs from about 0.14 to 0.73 mA, while the cp bench holds it at 0.3 mA. This",
+        "page gives the pump's UP and DN currents with icp_ref from an ideal source over that",
+        "span, and the headroom of the reference mirror. It is generated by",
+        "`benches/pump_span.py` (`make pump_span`, outside CI) from the schematic of",
+        f"{commit}, and every point is in `doc/pump_span.csv`.",
+        "",
+        "The deck `benches/pump_span.sp` holds the whole cp subcircuit (cp_core, cp_amp,",
+        "cp_window and cp_preset) with the cp bench's supplies, bias, L1 drive and trim bits.",
+        "vctrl is held by an ideal source, and each point is a DC operating point with UP on",
+        "and then DN on, as the cp bench measures its pump currents. The mismatch is UP less DN",
+        "over their mean. Each corner runs with its sign-off header:",
+        "",
+        "| Corner | Process | vdd (V) | Temp (C) | Passives and npn |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners.values():
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | "
+                     f"{corner['temp']:g} | {corner['res']} |")
+    lines += [
+        "",
+        f"The references are {', '.join(f'{value:g}' for value in references)} mA, the trims",
+        f"{', '.join(str(code) for code in sorted({row['trim'] for row in rows}))} and vctrl",
+        f"{', '.join(f'{value:g}' for value in sorted({row['vctrl_v'] for row in rows}))} V.",
+        "",
+        "## Worst mismatch",
+        "",
+        "The largest mismatch magnitude over the trims and vctrl, in percent, with the trim and",
+        "vctrl where it occurs:",
+        "",
+        "| Corner | " + " | ".join(f"{value:g} mA" for value in references) + " |",
+        "|---|" + "---|" * len(references),
+    ]
+    for name in corners:
+        cells = []
+        for reference in references:
+            row = worst.get((name, reference))
+            cells.append("none" if row is None else
+                         f"{row['mismatch_pct']:+.1f} (trim {row['trim']}, "
+                         f"{row['vctrl_v']:g} V)")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    lines += [
+        "",
+        "## Mismatch at trim 15",
+        "",
+        "The mismatch in percent at the highest trim, where the output currents are largest:",
+        "",
+        "| Corner | icp_ref (mA) | " + " | ".join(
+            f"{value:g} V" for value in sorted({row['vctrl_v'] for row in rows})) + " |",
+        "|---|---|" + "---|" * len({row['vctrl_v'] for row in rows}),
+    ]
+    by_point = {(row["corner"], row["iref_ma"], row["trim"], row["vctrl_v"]): row
+                for row in measured}
+    for name in corners:
+        for reference in references:
+            found = [by_point.get((name, reference, 15, vctrl))
+                     for vctrl in sorted({row["vctrl_v"] for row in rows})]
+            lines.append(f"| {name} | {reference:g} | " + " | ".join(
+                cell(row["mismatch_pct"] if row else None, 1, True) for row in found) + " |")
+
+    lines += [
+        "",
+        "## Reference mirror headroom",
+        "",
+        "The margin is Vds less Vdsat, as the PSP model reports them at the operating point, for",
+        "the master MR0 and its cascode MRC. A negative margin means the device has left",
+        "saturation. The crossings come from a DC sweep of icp_ref from",
+        f"{SWEEP_MA[0]:g} to {SWEEP_MA[1]:g} mA in {SWEEP_MA[2] * 1000:g} uA steps with both",
+        "switches off, trim 7 and vctrl at 1.3 V, and a range that reaches the sweep's start",
+        "or end runs on past it. The master's margin at each reference is the least over the",
+        f"UP points, which differ by at most {master_spread(measured) * 1000:.1f} mV with trim",
+        "and vctrl.",
+        "",
+        "| Corner | Master leaves saturation (mA) | Cascode saturated (mA) | "
+        + " | ".join(f"Master at {value:g} mA (V)" for value in references) + " |",
+        "|---|---|---|" + "---|" * len(references),
+    ]
+    for name in corners:
+        sweep = sweeps[name]
+        margins = []
+        for reference in references:
+            group = [row["master_margin_v"] for row in measured
+                     if row["corner"] == name and row["iref_ma"] == reference]
+            margins.append(cell(min(group), 3, True) if group else "none")
+        lines.append(f"| {name} | {saturation_cell(sweep['master_ma'], sweep['span_ma'])} | "
+                     f"{ranges_cell(sweep['cascode_ranges'], sweep['span_ma'])} | "
+                     + " | ".join(margins) + " |")
+
+    lines += [
+        "",
+        "## Output devices",
+        "",
+        "The least margin of the UP source's always-on unit MP0 (UP on), the DN sink's",
+        "always-on unit MN0 (DN on) and the sink's reference copy MR1, over the trims and vctrl,",
+        "in volts:",
+        "",
+        "| Corner | icp_ref (mA) | UP unit | DN unit | Sink copy |",
+        "|---|---|---|---|---|",
+    ]
+    for name in corners:
+        for reference in references:
+            group = [row for row in measured
+                     if row["corner"] == name and row["iref_ma"] == reference]
+            least = [cell(min(row[column] for row in group), 3, True) if group else "none"
+                     for column in ("up_unit_margin_v", "dn_unit_margin_v",
+                                    "sink_copy_margin_v")]
+            lines.append(f"| {name} | {reference:g} | " + " | ".join(least) + " |")
+
+    failed = [row for row in rows if row["outcome"] != "measured"]
+    lines += ["", "## Points not measured", ""]
+    if failed:
+        lines += ["| Corner | icp_ref (mA) | Trim | vctrl (V) | Outcome |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| {row['corner']} | {row['iref_ma']:g} | {row['trim']} | "
+                  f"{row['vctrl_v']:g} | {row['outcome']} |" for row in failed]
+    else:
+        lines.append("Every point converged and was measured.")
+
+    lines += ["", "## CPU", "",
+              f"The {len(seconds)} runs, one a corner, took {sum(seconds.values()):.0f} CPU "
+              "seconds in all:", "", "| Corner | CPU (s) |", "|---|---|"]
+    lines += [f"| {name} | {seconds[name]:.1f} |" for name in corners]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--doc", default=str(DOC))
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--corner", nargs="+", default=CORNERS, choices=CORNERS)
+    args = parser.parse_args(argv)
+    out = (ROOT / args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        corners = load_corners(args.corner)
+        cells, deck = prepare(out)
+        commit = commit_name()
+        print(f"pump_span: {len(corners)} corners, {args.jobs} at a time", flush=True)
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda corner: run_corner(
+                corner, out, cells, deck, REFERENCES_MA, TRIMS, VCTRL_V), corners.values()))
+        rows = [row for result in results for row in result[0]]
+        sweeps = {name: result[1] for name, result in zip(corners, results)}
+        seconds = {name: result[2] for name, result in zip(corners, results)}
+        text = summary(rows, sweeps, seconds, corners, REFERENCES_MA, commit)
+        table = table_text(rows, commit)
+    except (SpanError, spicerun.RunError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (ROOT / args.table).write_text(table)
+    (ROOT / args.doc).write_text(text)
+    failed = sum(row["outcome"] != "measured" for row in rows)
+    print(f"pump_span: {len(rows) - failed} of {len(rows)} points measured, "
+          f"{sum(seconds.values()):.0f} CPU s; wrote {args.doc} and {args.table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
