@@ -116,9 +116,8 @@ def echo_line(state):
     return f"echo pump_{state} " + " ".join(values)
 
 
-def control_lines(references, trims, vctrls, sweep=SWEEP_MA):
-    lines = ["set wr_singlescale", "set wr_vecnames",
-             f"foreach ma {' '.join(f'{value:g}' for value in references)}",
+def grid_lines(references, trims, vctrls):
+    lines = [f"foreach ma {' '.join(f'{value:g}' for value in references)}",
              "alter Iref dc = $ma*1e-3",
              f"foreach code {' '.join(str(code) for code in trims)}",
              "let c = $code",
@@ -135,20 +134,20 @@ def control_lines(references, trims, vctrls, sweep=SWEEP_MA):
             lines += [f"let {name}_vds = {device_vector(name, 'vds')}",
                       f"let {name}_vdss = {device_vector(name, 'vdss')}"]
         lines.append(echo_line(state))
-    lines += ["end", "end", "end"]
+    return lines + ["end", "end", "end"]
 
-    # fine sweep of the master and its cascode, idle at trim 7 and 1.3 V
+
+def sweep_lines(sweep=SWEEP_MA):
+    """A DC sweep of the reference with both switches off, at the deck's trim 7 and 1.3 V."""
     low, high, step = sweep
     vectors = [device_vector(name, quantity) for name in ("master", "cascode")
                for quantity in ("vds", "vdss")]
-    lines += ["alter Vsu dc = 0", "alter Vsd dc = 0", "alter Vs0 dc = 1", "alter Vs1 dc = 1",
-              "alter Vs2 dc = 1", "alter Vs3 dc = 0", "alter Vc dc = 1.3",
-              "save " + " ".join(vectors),
-              f"dc Iref {low:g}m {high:g}m {step:g}m",
-              "let master_margin = " + f"{vectors[0]} - {vectors[1]}",
-              "let cascode_margin = " + f"{vectors[2]} - {vectors[3]}",
-              "wrdata sweep.txt master_margin cascode_margin"]
-    return lines
+    return ["set wr_singlescale", "set wr_vecnames",
+            "save " + " ".join(vectors),
+            f"dc Iref {low:g}m {high:g}m {step:g}m",
+            "let master_margin = " + f"{vectors[0]} - {vectors[1]}",
+            "let cascode_margin = " + f"{vectors[2]} - {vectors[3]}",
+            "wrdata sweep.txt master_margin cascode_margin"]
 
 
 def number(text, what):
@@ -309,36 +308,53 @@ def sweep_figures(path):
             "span_ma": (currents[0], currents[-1])}
 
 
+def simulate(folder, name, deck, header, cells, control):
+    """One ngspice run in folder; its output, exit code and CPU seconds."""
+    source = folder / f"{name}.cir"
+    source.write_text(deck + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    path = folder / f"{name}.sp"
+    path.write_text(spicerun.compose(source, header, [cells]))
+
+    # Line-buffer the output, because ngspice's notes on stderr otherwise split the point lines
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    output = (folder / f"{name}.log").read_text()
+    return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run_corner(corner, out, cells, deck, references, trims, vctrls):
-    """One ngspice run at a corner; its rows, the master sweep and its CPU seconds."""
+    """The grid and the master sweep at a corner; its rows, the sweep figures and CPU seconds.
+
+    The sweep runs in an ngspice of its own, because after the grid's operating points its
+    first point fails to converge at ss_hot while it converges from a fresh start."""
     name = corner["name"]
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("run.log", "sweep.txt"):
+    for stale in ("grid.log", "sweep.log", "sweep.txt"):
         (folder / stale).unlink(missing_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(corner))
     (folder / ".spiceinit").write_text(spiceinit())
-    source = folder / "pump_span.cir"
-    source.write_text(deck + "\n.control\n"
-                      + "\n".join(control_lines(references, trims, vctrls))
-                      + "\n.endc\n.end\n")
-    path = folder / "run.sp"
-    path.write_text(spicerun.compose(source, header, [cells]))
     print(f"pump_span: {name} started", flush=True)
 
-    # Line-buffer the output, because ngspice's notes on stderr otherwise split the point lines
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    seconds = usage.ru_utime + usage.ru_stime
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise SpanError(f"{name}: ngspice exit {code}; see {folder / 'run.log'}")
-    rows = combine(parse_points((folder / "run.log").read_text()), name)
-    check_grid(rows, name, references, trims, vctrls)
+    # grid, where a failed point is kept with its reason as long as every point printed
+    output, code, grid_seconds = simulate(folder, "grid", deck, header, cells,
+                                          grid_lines(references, trims, vctrls))
+    try:
+        rows = combine(parse_points(output), name)
+        check_grid(rows, name, references, trims, vctrls)
+    except SpanError as error:
+        raise SpanError(f"{error} (ngspice exit {code}; see {folder / 'grid.log'})") from None
+
+    # master sweep
+    output, code, sweep_seconds = simulate(folder, "sweep", deck, header, cells, sweep_lines())
+    if code != 0 or any(FAILED.match(line) for line in output.splitlines()):
+        raise SpanError(f"{name}: the master sweep failed; see {folder / 'sweep.log'}")
     sweep = sweep_figures(folder / "sweep.txt")
+
+    seconds = grid_seconds + sweep_seconds
     rows.sort(key=lambda row: (row["iref_ma"], row["trim"], row["vctrl_v"]))
     measured = sum(row["outcome"] == "measured" for row in rows)
     print(f"pump_span: {name} {measured} of {len(rows)} points measured, master leaves "
@@ -564,8 +580,8 @@ def summary(rows, sweeps, seconds, corners, references, commit):
         lines.append("Every point converged and was measured.")
 
     lines += ["", "## CPU", "",
-              f"The {len(seconds)} runs, one a corner, took {sum(seconds.values()):.0f} CPU "
-              "seconds in all:", "", "| Corner | CPU (s) |", "|---|---|"]
+              f"The grid and the sweep at the {len(seconds)} corners took "
+              f"{sum(seconds.values()):.0f} CPU seconds in all:", "", "| Corner | CPU (s) |", "|---|---|"]
     lines += [f"| {name} | {seconds[name]:.1f} |" for name in corners]
     return "\n".join(lines) + "\n"
 

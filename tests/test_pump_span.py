@@ -151,7 +151,7 @@ def test_header_matches_the_sign_off_header():
 
 
 def test_control_prints_every_device_of_a_state():
-    lines = pump_span.control_lines([0.15, 0.3], [4, 15], [0.9, 1.7])
+    lines = pump_span.grid_lines([0.15, 0.3], [4, 15], [0.9, 1.7])
     assert "foreach ma 0.15 0.3" in lines and "foreach vc 0.9 1.7" in lines
     up = next(line for line in lines if line.startswith("echo pump_up"))
     down = next(line for line in lines if line.startswith("echo pump_dn"))
@@ -175,3 +175,9 @@ def test_a_missing_netlist_stops_before_any_result(tmp_path, monkeypatch):
     code = pump_span.main(["--out", str(tmp_path / "out"), "--doc", str(doc),
                            "--table", str(table)])
     assert code == 1 and not doc.exists() and not table.exists()
+
+
+def test_sweep_writes_both_margins():
+    lines = pump_span.sweep_lines((0.1, 0.8, 0.005))
+    assert "dc Iref 0.1m 0.8m 0.005m" in lines
+    assert lines[-1] == "wrdata sweep.txt master_margin cascode_margin"
