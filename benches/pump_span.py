@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -445,33 +446,122 @@ def ranges_cell(ranges, span):
     return ", ".join(parts)
 
 
-def master_spread(rows):
-    """The largest change of the master's margin with trim and vctrl at one corner and
-    reference."""
+def master_spreads(rows, floor=0.002):
+    """The change of the master's margin with trim and vctrl at each corner and reference,
+    where it exceeds floor."""
     groups = {}
     for row in rows:
         groups.setdefault((row["corner"], row["iref_ma"]), []).append(row["master_margin_v"])
-    return max((max(group) - min(group) for group in groups.values()), default=0.0)
+    return {key: max(group) - min(group) for key, group in groups.items()
+            if max(group) - min(group) > floor}
+
+
+def spread_text(measured):
+    spreads = master_spreads(measured)
+    if not spreads:
+        return "These differ by less than 2 mV with trim and vctrl."
+    return ("These differ by less than 2 mV with trim and vctrl, except at " + ", ".join(
+        f"{corner} and {reference:g} mA ({spread * 1000:.0f} mV)"
+        for (corner, reference), spread in spreads.items()) + ".")
+
+
+def first_negative(rows, corner, column):
+    """The lowest reference at a corner where a margin goes negative at any trim and vctrl."""
+    found = [row["iref_ma"] for row in rows if row["corner"] == corner and row[column] < 0]
+    return min(found, default=None)
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=100)
+
+
+def listing(parts):
+    """Items joined with commas and a final "and"."""
+    parts = list(parts)
+    if len(parts) < 2:
+        return "".join(parts)
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def point_text(row):
+    return f"{row['iref_ma']:g} mA, trim {row['trim']} and {row['vctrl_v']:g} V"
+
+
+def findings(measured, worst, sweeps, corners):
+    """The results in sentences, from the measured rows."""
+    texts = []
+    by_corner = {}
+    for (name, _), row in worst.items():
+        if name not in by_corner or abs(row["mismatch_pct"]) > abs(by_corner[name]["mismatch_pct"]):
+            by_corner[name] = row
+    parts = [f"{by_corner[name]['mismatch_pct']:+.1f}% at {name} ({point_text(by_corner[name])})"
+             for name in corners if name in by_corner]
+    if parts:
+        texts.append("The worst mismatch over the span is " + listing(parts) + ".")
+    lowest = min((row["iref_ma"] for row in measured), default=None)
+    low_rows = [row for row in measured if row["iref_ma"] == lowest]
+    if low_rows:
+        texts.append(f"At {lowest:g} mA it stays within "
+                     f"{max(abs(row['mismatch_pct']) for row in low_rows):.1f}% at every corner, "
+                     "trim and vctrl.")
+    texts.append("The master MR0 leaves saturation at " + listing(
+        f"{saturation_cell(sweeps[name]['master_ma'], sweeps[name]['span_ma'])} mA at {name}"
+        for name in corners) + ".")
+    parts = []
+    for name in corners:
+        ranges, span = sweeps[name]["cascode_ranges"], sweeps[name]["span_ma"]
+        if ranges and ranges[0][0] > span[0]:
+            parts.append(f"below {ranges[0][0]:.3f} mA at {name}")
+    if parts:
+        texts.append("The cascode MRC is out of saturation at the low end, "
+                     + listing(parts) + ".")
+    parts = []
+    for name in corners:
+        first = first_negative(measured, name, "up_unit_margin_v")
+        parts.append(f"{first:g} mA at {name}" if first is not None else f"nowhere at {name}")
+    texts.append("The UP source's always-on unit MP0 first shows a negative margin, at its "
+                 "worst trim and vctrl, at " + listing(parts) + ".")
+    case = {row["vctrl_v"]: row for row in measured
+            if row["corner"] == "ss_hot" and row["iref_ma"] == 0.3 and row["trim"] == 15}
+    if 1.55 in case and 1.7 in case:
+        mean = sum(case[1.55][column] for column in STATES.values()) / 2000
+        texts.append(f"At ss_hot, trim 15 and the cp bench's 0.3 mA, the mismatch is "
+                     f"{case[1.55]['mismatch_pct']:+.1f}% at 1.55 V and "
+                     f"{case[1.7]['mismatch_pct']:+.1f}% at 1.7 V, with a mean output of "
+                     f"{mean:.2f} mA at 1.55 V.")
+    return " ".join(texts)
 
 
 def summary(rows, sweeps, seconds, corners, references, commit):
     worst = worst_mismatch(rows)
     measured = [row for row in rows if row["outcome"] == "measured"]
+    trims = sorted({row["trim"] for row in rows})
+    vctrls = sorted({row["vctrl_v"] for row in rows})
+    total = sum(seconds.values())
     lines = [
         "# Charge pump over the reference's span",
         "",
-        "The pump takes its reference icp_ref from dl_vi, and over the line's current law that",
-        "reference runs from about 0.14 to 0.73 mA, while the cp bench holds it at 0.3 mA. This",
-        "page gives the pump's UP and DN currents with icp_ref from an ideal source over that",
-        "span, and the headroom of the reference mirror. It is generated by",
-        "`benches/pump_span.py` (`make pump_span`, outside CI) from the schematic of",
-        f"{commit}, and every point is in `doc/pump_span.csv`.",
+        paragraph("The pump copies its reference icp_ref into an UP source and a DN sink, each "
+                  "(1 + trim)/8 of icp_ref, through the master MR0 and its cascode MRC. icp_ref "
+                  "comes from dl_vi as a copy of the line's tail current, so over the line's "
+                  "current law it runs from about 0.14 to 0.73 mA (Design review, section "
+                  "\"Review of the line's current law\", finding LB-6), while the cp bench holds "
+                  "it at 0.3 mA. This page gives the UP and DN currents over that span with "
+                  "icp_ref from an ideal source, and the headroom of the reference mirror."),
         "",
-        "The deck `benches/pump_span.sp` holds the whole cp subcircuit (cp_core, cp_amp,",
-        "cp_window and cp_preset) with the cp bench's supplies, bias, L1 drive and trim bits.",
-        "vctrl is held by an ideal source, and each point is a DC operating point with UP on",
-        "and then DN on, as the cp bench measures its pump currents. The mismatch is UP less DN",
-        "over their mean. Each corner runs with its sign-off header:",
+        paragraph("It is generated by `benches/pump_span.py` (`make pump_span`, outside CI) "
+                  f"from the schematic of {commit}, and every point is in "
+                  "`doc/pump_span.csv`. You can rerun it with `make pump_span`, which took "
+                  f"{total / 60:.0f} CPU minutes, two corners at a time."),
+        "",
+        "## Bench",
+        "",
+        paragraph("The deck `benches/pump_span.sp` holds the whole cp subcircuit (cp_core, "
+                  "cp_amp, cp_window and cp_preset) with the cp bench's supplies, bias, L1 drive "
+                  "and trim bits. vctrl is held by an ideal source. Each point is a DC operating "
+                  "point with UP on and then one with DN on, as the cp bench measures its pump "
+                  "currents. The mismatch is UP less DN over their mean, so it is negative where "
+                  "DN is larger. Every corner runs with its sign-off header:"),
         "",
         "| Corner | Process | vdd (V) | Temp (C) | Passives and npn |",
         "|---|---|---|---|---|",
@@ -481,14 +571,18 @@ def summary(rows, sweeps, seconds, corners, references, commit):
                      f"{corner['temp']:g} | {corner['res']} |")
     lines += [
         "",
-        f"The references are {', '.join(f'{value:g}' for value in references)} mA, the trims",
-        f"{', '.join(str(code) for code in sorted({row['trim'] for row in rows}))} and vctrl",
-        f"{', '.join(f'{value:g}' for value in sorted({row['vctrl_v'] for row in rows}))} V.",
+        paragraph(f"The references are {', '.join(f'{value:g}' for value in references)} mA, "
+                  f"the trims {', '.join(str(code) for code in trims)} and vctrl "
+                  f"{', '.join(f'{value:g}' for value in vctrls)} V."),
+        "",
+        "## Results",
+        "",
+        paragraph(findings(measured, worst, sweeps, corners)),
         "",
         "## Worst mismatch",
         "",
-        "The largest mismatch magnitude over the trims and vctrl, in percent, with the trim and",
-        "vctrl where it occurs:",
+        paragraph("The largest mismatch magnitude over the trims and vctrl, in percent, with the "
+                  "trim and vctrl where it occurs:"),
         "",
         "| Corner | " + " | ".join(f"{value:g} mA" for value in references) + " |",
         "|---|" + "---|" * len(references),
@@ -508,16 +602,14 @@ def summary(rows, sweeps, seconds, corners, references, commit):
         "",
         "The mismatch in percent at the highest trim, where the output currents are largest:",
         "",
-        "| Corner | icp_ref (mA) | " + " | ".join(
-            f"{value:g} V" for value in sorted({row['vctrl_v'] for row in rows})) + " |",
-        "|---|---|" + "---|" * len({row['vctrl_v'] for row in rows}),
+        "| Corner | icp_ref (mA) | " + " | ".join(f"{value:g} V" for value in vctrls) + " |",
+        "|---|---|" + "---|" * len(vctrls),
     ]
     by_point = {(row["corner"], row["iref_ma"], row["trim"], row["vctrl_v"]): row
                 for row in measured}
     for name in corners:
         for reference in references:
-            found = [by_point.get((name, reference, 15, vctrl))
-                     for vctrl in sorted({row["vctrl_v"] for row in rows})]
+            found = [by_point.get((name, reference, 15, vctrl)) for vctrl in vctrls]
             lines.append(f"| {name} | {reference:g} | " + " | ".join(
                 cell(row["mismatch_pct"] if row else None, 1, True) for row in found) + " |")
 
@@ -525,14 +617,13 @@ def summary(rows, sweeps, seconds, corners, references, commit):
         "",
         "## Reference mirror headroom",
         "",
-        "The margin is Vds less Vdsat, as the PSP model reports them at the operating point, for",
-        "the master MR0 and its cascode MRC. A negative margin means the device has left",
-        "saturation. The crossings come from a DC sweep of icp_ref from",
-        f"{SWEEP_MA[0]:g} to {SWEEP_MA[1]:g} mA in {SWEEP_MA[2] * 1000:g} uA steps with both",
-        "switches off, trim 7 and vctrl at 1.3 V, and a range that reaches the sweep's start",
-        "or end runs on past it. The master's margin at each reference is the least over the",
-        f"UP points, which differ by at most {master_spread(measured) * 1000:.1f} mV with trim",
-        "and vctrl.",
+        paragraph("The margin is Vds less Vdsat, as the PSP model reports them at the operating "
+                  "point, for the master MR0 and its cascode MRC. A negative margin means the "
+                  "device has left saturation. The crossings come from a DC sweep of icp_ref "
+                  f"from {SWEEP_MA[0]:g} to {SWEEP_MA[1]:g} mA in {SWEEP_MA[2] * 1000:g} uA "
+                  "steps with both switches off, trim 7 and vctrl at 1.3 V, and a range that "
+                  "reaches the sweep's start or end runs on past it. The master's margin at "
+                  "each reference is the least over the UP points. " + spread_text(measured)),
         "",
         "| Corner | Master leaves saturation (mA) | Cascode saturated (mA) | "
         + " | ".join(f"Master at {value:g} mA (V)" for value in references) + " |",
@@ -553,9 +644,9 @@ def summary(rows, sweeps, seconds, corners, references, commit):
         "",
         "## Output devices",
         "",
-        "The least margin of the UP source's always-on unit MP0 (UP on), the DN sink's",
-        "always-on unit MN0 (DN on) and the sink's reference copy MR1, over the trims and vctrl,",
-        "in volts:",
+        paragraph("The least margin of the UP source's always-on unit MP0 (UP on), the DN "
+                  "sink's always-on unit MN0 (DN on) and the sink's reference copy MR1, over the "
+                  "trims and vctrl, in volts:"),
         "",
         "| Corner | icp_ref (mA) | UP unit | DN unit | Sink copy |",
         "|---|---|---|---|---|",
@@ -580,8 +671,8 @@ def summary(rows, sweeps, seconds, corners, references, commit):
         lines.append("Every point converged and was measured.")
 
     lines += ["", "## CPU", "",
-              f"The grid and the sweep at the {len(seconds)} corners took "
-              f"{sum(seconds.values()):.0f} CPU seconds in all:", "", "| Corner | CPU (s) |", "|---|---|"]
+              f"The grid and the sweep at the {len(seconds)} corners took {total:.0f} CPU "
+              "seconds in all:", "", "| Corner | CPU (s) |", "|---|---|"]
     lines += [f"| {name} | {seconds[name]:.1f} |" for name in corners]
     return "\n".join(lines) + "\n"
 

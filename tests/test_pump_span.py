@@ -181,3 +181,18 @@ def test_sweep_writes_both_margins():
     lines = pump_span.sweep_lines((0.1, 0.8, 0.005))
     assert "dc Iref 0.1m 0.8m 0.005m" in lines
     assert lines[-1] == "wrdata sweep.txt master_margin cascode_margin"
+
+
+def test_lists_end_with_and():
+    assert pump_span.listing(["a"]) == "a"
+    assert pump_span.listing(["a", "b", "c"]) == "a, b and c"
+
+
+def test_master_spread_lists_only_the_groups_that_move():
+    rows = [{"corner": "tt", "iref_ma": 0.3, "master_margin_v": value} for value in (0.1, 0.1005)]
+    rows += [{"corner": "ss_hot", "iref_ma": 0.75, "master_margin_v": value}
+             for value in (-1.3, -1.24)]
+    spreads = pump_span.master_spreads(rows)
+    assert list(spreads) == [("ss_hot", 0.75)]
+    assert spreads["ss_hot", 0.75] == pytest.approx(0.06)
+    assert "ss_hot and 0.75 mA (60 mV)" in pump_span.spread_text(rows)
