@@ -333,7 +333,7 @@ def run_corner(corner, out, cells, deck, references, trims, vctrls):
     name = corner["name"]
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("grid.log", "sweep.log", "sweep.txt"):
+    for stale in ["grid.log", "sweep.log", "sweep.txt", *folder.glob("retry_*")]:
         (folder / stale).unlink(missing_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(corner))
@@ -349,13 +349,33 @@ def run_corner(corner, out, cells, deck, references, trims, vctrls):
     except SpanError as error:
         raise SpanError(f"{error} (ngspice exit {code}; see {folder / 'grid.log'})") from None
 
+    # retry each failed point alone in a fresh run
+    retry_seconds = 0.0
+    for index, row in enumerate(rows):
+        if row["outcome"] == "measured":
+            continue
+        tag = f"retry_{row['iref_ma']:g}_{row['trim']}_{row['vctrl_v']:g}"
+        output, _, used = simulate(folder, tag, deck, header, cells,
+                                   grid_lines([row["iref_ma"]], [row["trim"]], [row["vctrl_v"]]))
+        retry_seconds += used
+        try:
+            (again,) = combine(parse_points(output), name)
+        except (SpanError, ValueError):
+            again = {"outcome": "no point printed"}
+        print(f"pump_span: {name} {row['iref_ma']:g} mA trim {row['trim']} "
+              f"{row['vctrl_v']:g} V retried: {again['outcome']}", flush=True)
+        again["grid"] = row["outcome"]
+        if again["outcome"] != "measured":
+            again.update({key: row[key] for key in ("corner", "iref_ma", "trim", "vctrl_v")})
+        rows[index] = again
+
     # master sweep
     output, code, sweep_seconds = simulate(folder, "sweep", deck, header, cells, sweep_lines())
     if code != 0 or any(FAILED.match(line) for line in output.splitlines()):
         raise SpanError(f"{name}: the master sweep failed; see {folder / 'sweep.log'}")
     sweep = sweep_figures(folder / "sweep.txt")
 
-    seconds = grid_seconds + sweep_seconds
+    seconds = grid_seconds + retry_seconds + sweep_seconds
     rows.sort(key=lambda row: (row["iref_ma"], row["trim"], row["vctrl_v"]))
     measured = sum(row["outcome"] == "measured" for row in rows)
     print(f"pump_span: {name} {measured} of {len(rows)} points measured, master leaves "
@@ -660,15 +680,19 @@ def summary(rows, sweeps, seconds, corners, references, commit):
                                     "sink_copy_margin_v")]
             lines.append(f"| {name} | {reference:g} | " + " | ".join(least) + " |")
 
-    failed = [row for row in rows if row["outcome"] != "measured"]
-    lines += ["", "## Points not measured", ""]
-    if failed:
-        lines += ["| Corner | icp_ref (mA) | Trim | vctrl (V) | Outcome |",
-                  "|---|---|---|---|---|"]
+    troubled = [row for row in rows if row.get("grid")]
+    lines += ["", "## Convergence", ""]
+    if troubled:
+        lines += [paragraph("A point whose operating point fails in the grid run is run again "
+                            "alone in a fresh ngspice. These points failed in the grid run:"),
+                  "", "| Corner | icp_ref (mA) | Trim | vctrl (V) | Grid run | Outcome |",
+                  "|---|---|---|---|---|---|"]
         lines += [f"| {row['corner']} | {row['iref_ma']:g} | {row['trim']} | "
-                  f"{row['vctrl_v']:g} | {row['outcome']} |" for row in failed]
+                  f"{row['vctrl_v']:g} | {row['grid']} | "
+                  f"{'measured alone' if row['outcome'] == 'measured' else row['outcome']} |"
+                  for row in troubled]
     else:
-        lines.append("Every point converged and was measured.")
+        lines.append("Every point converged in the grid run and was measured.")
 
     lines += ["", "## CPU", "",
               f"The grid and the sweep at the {len(seconds)} corners took {total:.0f} CPU "

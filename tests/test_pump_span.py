@@ -196,3 +196,31 @@ def test_master_spread_lists_only_the_groups_that_move():
     assert list(spreads) == [("ss_hot", 0.75)]
     assert spreads["ss_hot", 0.75] == pytest.approx(0.06)
     assert "ss_hot and 0.75 mA (60 mV)" in pump_span.spread_text(rows)
+
+
+def test_a_failed_point_is_retried_alone(tmp_path, monkeypatch):
+    grid = run_output(UP, "op simulation(s) aborted", DN)
+    calls = []
+
+    def simulate(folder, name, deck, header, cells, control):
+        calls.append(name)
+        if name == "sweep":
+            (folder / "sweep.txt").write_text(" i-sweep master_margin cascode_margin\n"
+                                              " 1e-4 0.2 0.1\n 2e-4 -0.1 0.1\n")
+            return "", 0, 1.0
+        return (grid if name == "grid" else run_output(UP, DN)), 0, 2.0
+
+    monkeypatch.setattr(pump_span, "simulate", simulate)
+    corner = pump_span.load_corners(["tt"])["tt"]
+    rows, sweep, seconds = pump_span.run_corner(corner, tmp_path, tmp_path / "cells.spice", "",
+                                                [0.45], [15], [1.7])
+    assert calls == ["grid", "retry_0.45_15_1.7", "sweep"]
+    assert rows[0]["outcome"] == "measured" and rows[0]["grid"].startswith("run failed")
+    assert sweep["master_ma"] == pytest.approx(0.1667, abs=1e-4) and seconds == 5.0
+
+    grid = run_output(UP, "op simulation(s) aborted", DN)
+    monkeypatch.setattr(pump_span, "simulate", lambda folder, name, *rest: (
+        simulate(folder, name, *rest) if name != "retry_0.45_15_1.7" else (grid, 1, 2.0)))
+    rows, _, _ = pump_span.run_corner(corner, tmp_path, tmp_path / "cells.spice", "",
+                                      [0.45], [15], [1.7])
+    assert rows[0]["outcome"].startswith("run failed") and rows[0]["corner"] == "tt"
