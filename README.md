@@ -321,6 +321,8 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
+| `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
+| `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
