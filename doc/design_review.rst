@@ -536,7 +536,8 @@ law is not built, and the next design must answer each finding.
      - moderate
      - Run the cp bench over the reference's span at each corner and both ends of the lock window;
        scale the reference or widen the master and its cascode.
-     - cp bench over the reference's span.
+     - ``make pump_span``, run and recorded (the fault is there at the reference's 0.3 mA at
+       ss_hot), with ``pump_reference_span`` in ``signoff/pending``.
    * - LB-7
      - At ss_cold band 7 reaches 1.5 to 1.7 periods at 1.6 GHz over the acquisition window, so no
        floor makes line_edges pass there.
