@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import line as bench  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun  # noqa: E402
 
@@ -35,21 +36,27 @@ TABLE = Path("doc/line_law.csv")
 # Each process runs at the supply of the sign-off corner that carries it
 PROCESS_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 TEMPERATURES = [-40, 27, 125]
-TAILS_MA = [0.5, 0.7, 0.9, 1.1]
+TAILS_MA = [0.3, 0.4, 0.5, 0.7, 0.9, 1.1, 1.3]
 BANDS = [0, 3, 7]
 DROPS = [0.9, 1.0, 1.1]
-
-# Input frequency by band, chosen so that the slowest band stays well under 1.2 periods
-FREQUENCY_GHZ = {0: 2.0, 3: 1.6, 7: 1.2}
 STEPS = 50
 EDGE = 25e-12
 FIRST_EDGE = 100e-12
 
+# Input period as in the line bench: the band's own delay, held within 1.6 to 2.2 GHz, found
+# again at a new period until the two agree. The first try comes from a rough delay at 0.3 mA
+# at tt, scaled with the current and the drop, or from the band's last point in the group.
+FIRST_DELAY_PS = {0: 520.0, 3: 760.0, 7: 1100.0}
+FIRST_CURRENT_MA = 0.3
+CURRENT_EXPONENT = -0.6
+DROP_EXPONENT = 0.35
+
 # The replica loop rings for about a nanosecond once the line starts to switch, so the edges
-# are taken from those that leave tap0 after SETTLE, over EDGES_TAKEN of each direction
+# are taken from those that leave tap0 after SETTLE, over EDGES_TAKEN of each direction. A run
+# lasts MARGIN times the larger of the period and the delay expected past the last edge taken.
 SETTLE = 1.6e-9
 EDGES_TAKEN = 2
-MARGIN = 1.3
+MARGIN = 1.5
 
 # Flags on the loads and the tail
 VPB_FLOOR = 0.3
@@ -144,30 +151,52 @@ def line_text(text):
 
 
 def point_tag(point):
+    """File name of a point, without its attempt number."""
     return (f"i{round(point['tail_set_ma'] * 1000):04d}_b{point['band']}"
             f"_r{round(point['drop_scale'] * 100):03d}")
 
 
-def point_params(point):
+def point_params(point, period):
     band = point["band"]
     return {"itail": f"{point['tail_set_ma']:g}m", "rep": f"{point['drop_scale']:g}",
             "bit0": band & 1, "bit1": (band >> 1) & 1, "bit2": (band >> 2) & 1,
-            "per": f"{point['period_ps']:.4f}p", "edge": EDGE, "tfirst": FIRST_EDGE}
+            "per": f"{period * 1e12:.4f}p", "edge": EDGE, "tfirst": FIRST_EDGE}
 
 
-def stop_time(period):
-    """Long enough for EDGES_TAKEN edges of each direction after SETTLE, each taking up to
-    MARGIN periods to reach tap8."""
-    return SETTLE + (EDGES_TAKEN + MARGIN + 0.5) * period
+def stop_time(period, delay):
+    """Long enough for EDGES_TAKEN edges of each direction after SETTLE, each given MARGIN
+    times the larger of the period and the expected delay to reach tap8."""
+    return SETTLE + (EDGES_TAKEN + 0.5) * period + MARGIN * max(period, delay)
 
 
-def control_lines(tag, period):
+def control_lines(tag, period, delay):
     step = period / STEPS
+    stop = stop_time(period, delay)
     prints = [f"echo law_{name} = $&{name}" for name in OP_VALUES]
     lets = [f"let {name} = {expression}" for name, expression in OP_VALUES.items()]
     return ["set wr_singlescale", "set wr_vecnames", "set numdgt=10", "op", *lets, *prints,
-            f"tran {step / 2 * 1e12:.4f}p {stop_time(period) * 1e9:.4f}n 0 {step * 1e12:.4f}p",
+            f"tran {step / 2 * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p",
             f"wrdata {tag}.txt {' '.join(dict.fromkeys(COLUMNS))}"]
+
+
+def bench_period(delay):
+    """The input period that the line bench gives a band of this delay."""
+    return float(np.clip(delay, bench.SHORTEST, bench.LONGEST))
+
+
+def first_delay(band, tail, drop, last=None):
+    """Expected delay of a point, from the band's last point (tail, drop, delay) if any."""
+    if last is None:
+        last = (FIRST_CURRENT_MA, 1.0, FIRST_DELAY_PS[band] * 1e-12)
+    last_tail, last_drop, delay = last
+    return delay * (tail / last_tail) ** CURRENT_EXPONENT * (drop / last_drop) ** DROP_EXPONENT
+
+
+def settling(delays, delay):
+    """The line bench's test between two periods: the mean of the rising and falling delays
+    may move by at most SETTLED of the delay. Returns the move and whether it passes."""
+    move = (delays["rise_moves"] + delays["fall_moves"]) / 2
+    return move, abs(move) <= bench.SETTLED * delay
 
 
 def edge_delays(data, settle=SETTLE, taken=EDGES_TAKEN):
@@ -213,6 +242,10 @@ def flags_of(row):
         flags.append("pair near saturation")
     if row["tail_min_v"] < row["vdss_v"]:
         flags.append("tail out of saturation")
+    if not row.get("settled", True):
+        flags.append("not settled")
+    if not row.get("period_matched", True):
+        flags.append("period unmatched")
     return flags
 
 
@@ -244,16 +277,15 @@ def failure_of(output, returncode):
     return None
 
 
-def run_point(point, folder, header, cells, deck):
-    """Simulate and measure one point; a failed point keeps its reason in outcome."""
-    tag = point_tag(point)
-    period = point["period_ps"] * 1e-12
+def run_once(point, period, expected, folder, header, cells, deck, tag):
+    """Simulate and measure one point at one input period; a failed run keeps its reason in
+    outcome."""
     source = folder / f"{tag}.cir"
-    source.write_text(deck + "\n" + "\n".join([".control", *control_lines(tag, period),
+    source.write_text(deck + "\n" + "\n".join([".control", *control_lines(tag, period, expected),
                                                ".endc", ".end"]) + "\n")
-    row = dict(point)
+    row = dict(point, period_ps=round(period * 1e12, 4))
     output, seconds, returncode = simulate(source, header, cells, folder, tag,
-                                           point_params(point))
+                                           point_params(point, period))
     row["cpu_s"] = round(seconds, 2)
     failure = failure_of(output, returncode)
     if failure:
@@ -275,9 +307,55 @@ def run_point(point, folder, header, cells, deck):
     row["delay_fall_ps"] = delays["fall"] * 1e12
     row["delay_ps"] = (delays["rise"] + delays["fall"]) / 2 * 1e12
     row["moves_ps"] = max(abs(delays["rise_moves"]), abs(delays["fall_moves"])) * 1e12
+    move, row["settled"] = settling(delays, row["delay_ps"] * 1e-12)
+    row["mean_moves_ps"] = move * 1e12
     row["periods"] = row["delay_ps"] / row["period_ps"]
-    row["flags"] = "; ".join(flags_of(row))
     row["outcome"] = "measured"
+    return row
+
+
+def period_search(run, expected):
+    """The point at the line bench's input period, from run(attempt, period, expected delay),
+    which returns a row. Up to the bench's own number of retries are made, and the last row
+    is kept with period_matched false when delay and period still disagree."""
+    period = bench_period(expected)
+    tried = []
+    spent = 0.0
+    longer = False
+    attempt = 0
+    while True:
+        row = run(attempt, period, expected)
+        attempt += 1
+        spent += row["cpu_s"]
+        row["runs"] = attempt
+        row["cpu_s"] = round(spent, 2)
+
+        # Give a run that ended before its edges reached tap8 twice the expected delay, once
+        if row["outcome"].endswith("needed") and not longer:
+            expected *= 2
+            longer = True
+            continue
+        if row["outcome"] != "measured":
+            return row
+        delay = row["delay_ps"] * 1e-12
+        row["period_matched"] = abs(bench_period(delay) - period) < bench.AGREE * period
+        if row["period_matched"] or len(tried) == bench.RUNS:
+            return row
+        tried.append((period, delay))
+        period = bench.next_period(tried)
+        expected = delay
+
+
+def run_point(point, folder, header, cells, deck, expected):
+    """One point at the line bench's input period for its delay."""
+    tag = point_tag(point)
+
+    def run(attempt, period, delay):
+        return run_once(point, period, delay, folder, header, cells, deck, f"{tag}_{attempt}")
+
+    row = period_search(run, expected)
+    if row["outcome"] == "measured":
+        row["flags"] = "; ".join(flags_of(row))
     return row
 
 
@@ -290,8 +368,7 @@ def sweep_points(corners, processes, temperatures, tails, bands, drops):
                     for drop in drops:
                         points.append({"process": process, "corner": corners[process]["name"],
                                        "vdd": corners[process]["vdd"], "temp": temp,
-                                       "tail_set_ma": tail, "band": band, "drop_scale": drop,
-                                       "period_ps": round(1000.0 / FREQUENCY_GHZ[band], 4)})
+                                       "tail_set_ma": tail, "band": band, "drop_scale": drop})
     return points
 
 
@@ -371,6 +448,27 @@ def drop_sensitivities(table, processes, temperatures, tails, bands, drops):
     return found
 
 
+def settled_only(table):
+    """The measured rows whose edges passed the line bench's settling test."""
+    return {key: row for key, row in table.items() if row.get("settled", True)}
+
+
+def settled_limits(table, processes, temperatures, tails, bands, drop=1.0):
+    """By process, temperature and band at one drop: the settled row of the most periods of
+    delay, or None, and the set currents whose point is missing or has not settled."""
+    limits = {}
+    for process in processes:
+        for temp in temperatures:
+            for band in bands:
+                rows = {tail: table.get((process, temp, tail, band, drop)) for tail in tails}
+                steady = [row for row in rows.values() if row and row.get("settled", True)]
+                highest = max(steady, key=lambda row: row["periods"]) if steady else None
+                unsettled = [tail for tail, row in rows.items()
+                             if row is None or not row.get("settled", True)]
+                limits[process, temp, band] = (highest, unsettled)
+    return limits
+
+
 def current_exponent(currents, delays):
     """d ln delay / d ln I, the slope of a straight-line fit in log-log."""
     currents = np.asarray(currents, dtype=float)
@@ -396,9 +494,10 @@ def current_exponents(table, processes, temperatures, tails, bands):
 
 
 FIELDS = ["process", "corner", "vdd", "temp", "tail_set_ma", "tail_ma", "band", "drop_scale",
-          "drop_v", "half_drop_v", "period_ps", "delay_rise_ps", "delay_fall_ps", "delay_ps",
-          "moves_ps", "periods", "vpb_v", "vnt_v", "tail_v", "tail_min_v", "vdss_v",
-          "vce_min_v", "swing_v", "flags", "cpu_s", "outcome"]
+          "drop_v", "half_drop_v", "period_ps", "period_matched", "delay_rise_ps",
+          "delay_fall_ps", "delay_ps", "moves_ps", "mean_moves_ps", "settled", "periods",
+          "vpb_v", "vnt_v", "tail_v", "tail_min_v", "vdss_v", "vce_min_v", "swing_v", "flags",
+          "runs", "cpu_s", "outcome"]
 DIGITS = {"_ps": 2, "_v": 4, "_ma": 4, "periods": 3}
 
 
@@ -440,17 +539,26 @@ def run_group(process, temp, points, corners, cells, deck, out, reuse):
     header.write_text(header_text(corners[process], temp))
     (folder / ".spiceinit").write_text(spicerun.spiceinit())
     rows = []
+    last = {}
     for point in points:
+        band = point["band"]
         saved = folder / f"{point_tag(point)}.json"
+        expected = first_delay(band, point["tail_set_ma"], point["drop_scale"], last.get(band))
         if reuse and saved.is_file():
-            rows.append(read_point(saved))
-            continue
-        row = run_point(point, folder, header, cells, deck)
-        saved.write_text(json.dumps(row))
-        delay = f"{row['delay_ps']:.1f} ps" if "delay_ps" in row else row["outcome"]
-        print(f"line_law: {process} {temp:+d} C {point['tail_set_ma']:.1f} mA band "
-              f"{point['band']} drop x{point['drop_scale']:.1f}: {delay} "
-              f"({row['cpu_s']:.1f} s)", flush=True)
+            row = read_point(saved)
+        else:
+            row = run_point(point, folder, header, cells, deck, expected)
+            saved.write_text(json.dumps(row))
+            if "delay_ps" in row:
+                delay = (f"{row['delay_ps']:.1f} ps at {row['period_ps']:.1f} ps, "
+                         f"{'settled' if row['settled'] else 'not settled'}")
+            else:
+                delay = row["outcome"]
+            print(f"line_law: {process} {temp:+d} C {point['tail_set_ma']:.1f} mA band "
+                  f"{band} drop x{point['drop_scale']:.1f}: {delay} "
+                  f"({row.get('runs', 1)} runs, {row['cpu_s']:.1f} s)", flush=True)
+        if row["outcome"] == "measured":
+            last[band] = (point["tail_set_ma"], point["drop_scale"], row["delay_ps"] * 1e-12)
         rows.append(row)
     return rows
 
@@ -535,6 +643,12 @@ def main(argv=None):
     return 0
 
 
+def delay_cell(row):
+    if row is None:
+        return "none"
+    return f"{row['delay_ps']:.1f}" + ("" if row.get("settled", True) else "#")
+
+
 def cell(value, digits=1, sign=False):
     if value is None:
         return "none"
@@ -580,16 +694,32 @@ def summary(rows, args, corners):
         lines.append(f"| {process} | {corner['name']} | {corner['vdd']:g} | {corner['res']} |")
     lines += [
         "",
-        "Every band runs at one input frequency: " + ", ".join(
-            f"band {band} at {FREQUENCY_GHZ[band]:g} GHz" for band in bands) + ". The time",
-        f"step is at most a fiftieth of the period, with ngspice's default reltol and the kit's",
-        "npn self-heating. The delay is taken from tap0 to tap8 at the differential zero",
-        f"crossings, over the first {EDGES_TAKEN} edges of each direction that leave tap0 after",
-        f"{SETTLE * 1e9:g} ns, and the figures below use the mean of the rising and falling",
-        "delays. Tail currents are the set values, and the measured current of stage 4's tail is",
-        "in the table of every point.",
+        "Each point runs at the input period that the line bench gives it, by the line bench's",
+        "own rule and constants: the period equals the band's delay, held within",
+        f"{bench.SHORTEST * 1e12:.1f} to {bench.LONGEST * 1e12:.1f} ps (2.2 to 1.6 GHz), and a "
+        "point whose delay",
+        f"and period differ by {bench.AGREE * 100:g}% or more runs again at a new period, up to "
+        f"{bench.RUNS} times. In practice",
+        "band 0 runs near 455 ps and band 7 near 625 ps except where their delay falls inside",
+        "the range. The time step is a fiftieth of the period, with ngspice's default reltol",
+        "and the kit's npn self-heating. The delay is taken from tap0 to tap8 at the",
+        f"differential zero crossings, over the first {EDGES_TAKEN} edges of each direction that "
+        "leave tap0",
+        f"after {SETTLE * 1e9:g} ns, and the figures below use the mean of the rising and falling "
+        "delays.",
+        "Tail currents are the set values, and the measured current of stage 4's tail is in the",
+        "table of every point.",
+        "",
+        "A point has settled edges when the mean of its rising and falling delays moves by at",
+        f"most {bench.SETTLED * 100:g}% of the delay from one period to the next, which is the "
+        "line bench's own test.",
+        "A point that fails it keeps its figures, and the table of every point marks it in the",
+        "settled column. The temperature, process, drop and current figures below take settled",
+        "points only.",
         "",
         "## Delay at the nominal drop",
+        "",
+        "A hash marks a delay whose edges have not settled.",
         "",
         "| Process | Temp (C) | Tail set (mA) | Tail (mA) | "
         + " | ".join(f"Band {band} (ps)" for band in bands) + " |",
@@ -601,11 +731,38 @@ def summary(rows, args, corners):
                 found = [table.get((process, temp, tail, band, 1.0)) for band in bands]
                 current = next((row["tail_ma"] for row in found if row), None)
                 lines.append(f"| {process} | {temp} | {tail:g} | {cell(current, 3)} | "
-                             + " | ".join(cell(row["delay_ps"] if row else None)
-                                          for row in found) + " |")
+                             + " | ".join(delay_cell(row) for row in found) + " |")
 
+    limits = settled_limits(table, processes, temps, tails, bands)
+    lines += [
+        "",
+        "## Settled edges",
+        "",
+        "The most periods of its input period that each band reaches with settled edges, over",
+        "the set currents at the nominal drop, with the current and input period of that point.",
+        "The last column lists the set currents whose point has not settled or passed no",
+        "edges. Where it is empty, the limit lies below the lowest current of the sweep and the",
+        "figure is only a lower bound.",
+        "",
+        "| Process | Temp (C) | Band | Delay (periods) | Delay (ps) | Period (ps) | "
+        "Tail set (mA) | Not settled (mA) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for process in processes:
+        for temp in temps:
+            for band in bands:
+                highest, unsettled = limits[process, temp, band]
+                if highest is None:
+                    figures = "none | none | none | none"
+                else:
+                    figures = (f"{highest['periods']:.3f} | {highest['delay_ps']:.1f} | "
+                               f"{highest['period_ps']:.1f} | {highest['tail_set_ma']:g}")
+                lines.append(f"| {process} | {temp} | {band} | {figures} | "
+                             + ", ".join(f"{tail:g}" for tail in unsettled) + " |")
+
+    steady = settled_only(table)
     marked = set()
-    slopes = temperature_slopes(table, processes, tails, bands, marked)
+    slopes = temperature_slopes(steady, processes, tails, bands, marked)
     lines += [
         "",
         "## Temperature",
@@ -624,7 +781,7 @@ def summary(rows, args, corners):
                 + ("*" if (process, band, tail) in marked else "") for tail in tails) + " |")
 
     marked = set()
-    changes = process_changes(table, tails, bands, marked)
+    changes = process_changes(steady, tails, bands, marked)
     lines += [
         "",
         "## Process",
@@ -643,7 +800,7 @@ def summary(rows, args, corners):
                 + ("*" if (process, band, tail) in marked else "")
                 for process in ("ss", "ff")) + " |")
 
-    sensitivities = drop_sensitivities(table, processes, temps, tails, bands, drops)
+    sensitivities = drop_sensitivities(steady, processes, temps, tails, bands, drops)
     lines += [
         "",
         "## Replica drop",
@@ -661,14 +818,14 @@ def summary(rows, args, corners):
             spread([value for key, value in sensitivities.items()
                     if key[0] == process and key[3] == band]) for band in bands) + " |")
 
-    exponents = current_exponents(table, processes, temps, tails, bands)
+    exponents = current_exponents(steady, processes, temps, tails, bands)
     lines += [
         "",
         "## Tail current",
         "",
-        "The exponent d ln(delay) / d ln(I) of a straight-line fit over the four currents, on the",
-        "measured tail current, at the nominal drop, over the currents where vpb stays in range",
-        "(none where fewer than two do):",
+        "The exponent d ln(delay) / d ln(I) of a straight-line fit over the set currents, on the",
+        "measured tail current, at the nominal drop, over the settled points where vpb stays in",
+        "range (none where fewer than two are):",
         "",
         "| Process | Temp (C) | " + " | ".join(f"Band {band}" for band in bands) + " |",
         "|---|---|" + "---|" * len(bands),
@@ -712,7 +869,6 @@ def summary(rows, args, corners):
                     f"{', '.join(flags)} |")
 
     failed = [row for row in rows if row["outcome"] != "measured"]
-    slow = [row for row in rows if row["outcome"] == "measured" and row["periods"] > 1.2]
     lines += ["", "## Points not measured", ""]
     if failed:
         lines += ["| Process | Temp (C) | Tail set (mA) | Band | Drop scale | Outcome |",
@@ -721,9 +877,6 @@ def summary(rows, args, corners):
                   f"| {row['drop_scale']:g} | {row['outcome']} |" for row in failed]
     else:
         lines.append("Every point passed its edges and was measured.")
-    if slow:
-        lines += ["", f"{len(slow)} measured points take more than 1.2 periods of their input, "
-                  f"at most {max(row['periods'] for row in slow):.2f}."]
     done = [row for row in rows if row["outcome"] == "measured"]
     if done:
         apart = max(done, key=lambda row: abs(row["delay_rise_ps"] - row["delay_fall_ps"]))
@@ -731,23 +884,28 @@ def summary(rows, args, corners):
                   f"{abs(apart['delay_rise_ps'] - apart['delay_fall_ps']):.2f} ps "
                   f"({apart['process']}, {apart['temp']} C, {apart['tail_set_ma']:g} mA, band "
                   f"{apart['band']}, drop scale {apart['drop_scale']:g})."]
-    moving = [row for row in rows if row["outcome"] == "measured" and row["moves_ps"] > 1]
+    moving = [row for row in done if not row.get("settled", True)]
     if moving:
-        worst = max(moving, key=lambda row: row["moves_ps"])
-        lines += ["", f"In {len(moving)} points the delay moved by more than 1 ps between the two "
-                  "edges of one direction, at most "
-                  f"{worst['moves_ps']:.1f} ps ({worst['process']}, {worst['temp']} C, "
-                  f"{worst['tail_set_ma']:g} mA, band {worst['band']}, drop scale "
-                  f"{worst['drop_scale']:g}). These have not settled within the run, and "
-                  "their delay depends on the input period."]
+        worst = max(moving, key=lambda row: abs(row["mean_moves_ps"]))
+        lines += ["", f"{len(moving)} of the {len(done)} measured points have not settled, and "
+                  "their mean delay moved by at most "
+                  f"{abs(worst['mean_moves_ps']):.1f} ps from one period to the next "
+                  f"({worst['process']}, {worst['temp']} C, {worst['tail_set_ma']:g} mA, band "
+                  f"{worst['band']}, drop scale {worst['drop_scale']:g})."]
+    unmatched = [row for row in done if not row.get("period_matched", True)]
+    if unmatched:
+        lines += ["", f"In {len(unmatched)} measured points the delay and the period still "
+                  f"differed by {bench.AGREE * 100:g}% or more after {bench.RUNS} retries, and "
+                  "the last run is kept."]
+    runs = sum(row.get("runs", 1) for row in rows)
 
     cpu = {}
     for row in rows:
         cpu.setdefault((row["process"], row["temp"]), []).append(row["cpu_s"])
     total = sum(sum(values) for values in cpu.values())
     lines += ["", "## CPU", "",
-              f"The {len(rows)} runs took {total / 60:.1f} CPU minutes in all:", "",
-              "| Process | Temp (C) | Runs | CPU (s) |", "|---|---|---|---|"]
+              f"The {len(rows)} points took {runs} runs and {total / 60:.1f} CPU minutes in all:",
+              "", "| Process | Temp (C) | Points | CPU (s) |", "|---|---|---|---|"]
     lines += [f"| {process} | {temp} | {len(values)} | {sum(values):.0f} |"
               for (process, temp), values in cpu.items()]
     return "\n".join(lines) + "\n"
