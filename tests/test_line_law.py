@@ -190,3 +190,100 @@ def test_failure_reasons_from_the_log():
     assert line_law.failure_of("ok\n", 0) is None
     assert "timestep too small" in line_law.failure_of("doAnalyses: timestep too small\n", 0)
     assert line_law.failure_of("fine\n", 1) == "ngspice exit 1"
+
+
+def test_period_follows_the_delay_within_the_bench_range():
+    assert line_law.bench_period(300e-12) == pytest.approx(1 / 2.2e9)
+    assert line_law.bench_period(500e-12) == pytest.approx(500e-12)
+    assert line_law.bench_period(900e-12) == pytest.approx(625e-12)
+
+
+def test_first_delay_scales_the_last_point():
+    assert line_law.first_delay(7, 0.3, 1.0) == pytest.approx(1100e-12)
+    last = (0.5, 1.0, 400e-12)
+    assert line_law.first_delay(0, 0.5, 1.1, last) == pytest.approx(400e-12 * 1.1 ** 0.35)
+    assert line_law.first_delay(0, 0.7, 1.0, last) == pytest.approx(400e-12 * 1.4 ** -0.6)
+
+
+def test_stop_time_leaves_room_for_a_slow_delay():
+    period = 625e-12
+    assert line_law.stop_time(period, 300e-12) == pytest.approx(
+        line_law.SETTLE + 2.5 * period + 1.5 * period)
+    assert line_law.stop_time(period, 1000e-12) == pytest.approx(
+        line_law.SETTLE + 2.5 * period + 1.5e-9)
+
+
+def test_settling_takes_the_mean_of_both_directions():
+    move, settled = line_law.settling({"rise_moves": 10e-12, "fall_moves": -4e-12}, 500e-12)
+    assert move == pytest.approx(3e-12) and settled
+    move, settled = line_law.settling({"rise_moves": 10e-12, "fall_moves": 6e-12}, 500e-12)
+    assert move == pytest.approx(8e-12) and not settled
+
+
+def fake_runs(delay_of, outcomes=()):
+    """A run function whose delay follows the period, and the periods it was given."""
+    given = []
+    outcomes = list(outcomes)
+
+    def run(attempt, period, expected):
+        given.append((period, expected))
+        if outcomes:
+            return {"outcome": outcomes.pop(0), "cpu_s": 1.0}
+        return {"outcome": "measured", "cpu_s": 1.0, "delay_ps": delay_of(period) * 1e12}
+    return run, given
+
+
+def test_period_search_meets_the_delay():
+    run, given = fake_runs(lambda period: 400e-12 + 0.25 * period)
+    row = line_law.period_search(run, 500e-12)
+    assert row["period_matched"] and row["runs"] == len(given) == 2
+    assert row["cpu_s"] == pytest.approx(2.0)
+    assert given[1][0] == pytest.approx(400e-12 / 0.75)
+
+
+def test_period_search_holds_the_range_ends():
+    run, given = fake_runs(lambda period: 900e-12)
+    row = line_law.period_search(run, 1100e-12)
+    assert row["period_matched"] and row["runs"] == 1
+    assert given == [(pytest.approx(625e-12), 1100e-12)]
+
+
+def test_period_search_keeps_the_last_run_when_it_never_meets():
+    periods = iter([500e-12, 560e-12, 420e-12, 600e-12])
+    run, given = fake_runs(lambda period: next(periods))
+    row = line_law.period_search(run, 520e-12)
+    assert not row["period_matched"] and row["runs"] == 4
+
+
+def test_period_search_runs_a_short_run_again_once_longer():
+    run, given = fake_runs(lambda period: period, ["no delay: 1 rise edges reach tap8 after "
+                                                   "1.60 ns, 2 needed"])
+    row = line_law.period_search(run, 500e-12)
+    assert row["outcome"] == "measured" and row["runs"] == 2
+    assert given[1][1] == pytest.approx(1000e-12)
+    run, given = fake_runs(lambda period: 600e-12, ["no delay: 2 needed"] * 2)
+    assert line_law.period_search(run, 500e-12)["outcome"] == "no delay: 2 needed"
+    run, given = fake_runs(lambda period: 600e-12, ["run failed: timestep too small"])
+    assert line_law.period_search(run, 500e-12)["runs"] == 1
+
+
+def test_settled_limit_takes_the_most_periods_of_settled_points():
+    rows = rows_of({("ss", -40, tail, 7, 1.0): delay
+                    for tail, delay in [(0.3, 1100.0), (0.4, 900.0), (0.5, 800.0)]})
+    for row in rows:
+        row["period_ps"] = 625.0
+        row["periods"] = row["delay_ps"] / 625.0
+        row["settled"] = row["tail_set_ma"] != 0.3
+    table = line_law.measured(rows)
+    limits = line_law.settled_limits(table, ["ss"], [-40], [0.3, 0.4, 0.5, 0.7], [7])
+    highest, unsettled = limits["ss", -40, 7]
+    assert highest["tail_set_ma"] == 0.4 and highest["periods"] == pytest.approx(1.44)
+    assert unsettled == [0.3, 0.7]
+    assert list(line_law.settled_only(table)) == [("ss", -40, 0.4, 7, 1.0),
+                                                   ("ss", -40, 0.5, 7, 1.0)]
+
+
+def test_flags_name_an_unsettled_point():
+    row = {"vpb_v": 0.5, "vce_min_v": 0.5, "tail_min_v": 1.5, "vdss_v": 0.35,
+           "settled": False, "period_matched": False}
+    assert line_law.flags_of(row) == ["not settled", "period unmatched"]
