@@ -58,6 +58,11 @@ SETTLE = 1.6e-9
 EDGES_TAKEN = 2
 MARGIN = 1.5
 
+# Start of the load gate in the deck's node set, and the start tried after a failed run. At ss
+# and the highest currents vpb sits near 0 V and the operating point fails from the first.
+VPB_START = "v(xline.vpb)=0.75"
+VPB_LOW_START = "v(xline.vpb)=0.3"
+
 # Flags on the loads and the tail
 VPB_FLOOR = 0.3
 VCE_FLOOR = 0.3
@@ -349,11 +354,24 @@ def period_search(run, expected):
 def run_point(point, folder, header, cells, deck, expected):
     """One point at the line bench's input period for its delay."""
     tag = point_tag(point)
+    starts = [(deck, tag)]
+    if VPB_START in deck:
+        starts.append((deck.replace(VPB_START, VPB_LOW_START), f"{tag}_low"))
+    spent = 0.0
+    runs = 0
+    for text, name in starts:
 
-    def run(attempt, period, delay):
-        return run_once(point, period, delay, folder, header, cells, deck, f"{tag}_{attempt}")
+        def run(attempt, period, delay, text=text, name=name):
+            return run_once(point, period, delay, folder, header, cells, text,
+                            f"{name}_{attempt}")
 
-    row = period_search(run, expected)
+        row = period_search(run, expected)
+        spent += row["cpu_s"]
+        runs += row["runs"]
+        if not row["outcome"].startswith("run failed"):
+            break
+    row["cpu_s"] = round(spent, 2)
+    row["runs"] = runs
     if row["outcome"] == "measured":
         row["flags"] = "; ".join(flags_of(row))
     return row
@@ -715,7 +733,9 @@ def summary(rows, args, corners):
         "line bench's own test.",
         "A point that fails it keeps its figures, and the table of every point marks it in the",
         "settled column. The temperature, process, drop and current figures below take settled",
-        "points only.",
+        "points only. Where a stage loses edges on the way to tap8, the crossings pair edges of",
+        "different periods, so such a point can read a delay of several periods that moves by",
+        "about a whole period between edges.",
         "",
         "## Delay at the nominal drop",
         "",

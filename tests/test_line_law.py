@@ -287,3 +287,24 @@ def test_flags_name_an_unsettled_point():
     row = {"vpb_v": 0.5, "vce_min_v": 0.5, "tail_min_v": 1.5, "vdss_v": 0.35,
            "settled": False, "period_matched": False}
     assert line_law.flags_of(row) == ["not settled", "period unmatched"]
+
+
+def test_a_failed_operating_point_is_tried_again_with_vpb_low(monkeypatch):
+    decks = []
+
+    def run_once(point, period, expected, folder, header, cells, deck, tag):
+        decks.append((deck, tag))
+        if line_law.VPB_START in deck:
+            return {"outcome": "run failed: Error", "cpu_s": 60.0}
+        return {**point, "outcome": "measured", "cpu_s": 5.0, "delay_ps": 300.0,
+                "period_ps": 454.5, "vpb_v": 0.06, "vce_min_v": 0.5, "tail_min_v": 1.0,
+                "vdss_v": 0.3, "settled": True}
+
+    monkeypatch.setattr(line_law, "run_once", run_once)
+    point = {"process": "ss", "temp": 27, "tail_set_ma": 1.3, "band": 0, "drop_scale": 0.9}
+    deck = f".nodeset v(vnt)=1.05 {line_law.VPB_START}\n"
+    row = line_law.run_point(point, None, None, None, deck, 300e-12)
+    assert [tag for _, tag in decks] == ["i1300_b0_r090_0", "i1300_b0_r090_low_0"]
+    assert line_law.VPB_LOW_START in decks[1][0]
+    assert row["runs"] == 2 and row["cpu_s"] == pytest.approx(65.0)
+    assert row["flags"] == "vpb under range"
