@@ -898,20 +898,23 @@ def summary(rows, args, corners):
     else:
         lines.append("Every point passed its edges and was measured.")
     done = [row for row in rows if row["outcome"] == "measured"]
-    if done:
-        apart = max(done, key=lambda row: abs(row["delay_rise_ps"] - row["delay_fall_ps"]))
-        lines += ["", "The rising and falling delays differ by at most "
+    steady_rows = [row for row in done if row.get("settled", True)]
+    if steady_rows:
+        apart = max(steady_rows,
+                    key=lambda row: abs(row["delay_rise_ps"] - row["delay_fall_ps"]))
+        lines += ["", "Over the settled points, the rising and falling delays differ by at most "
                   f"{abs(apart['delay_rise_ps'] - apart['delay_fall_ps']):.2f} ps "
                   f"({apart['process']}, {apart['temp']} C, {apart['tail_set_ma']:g} mA, band "
                   f"{apart['band']}, drop scale {apart['drop_scale']:g})."]
     moving = [row for row in done if not row.get("settled", True)]
     if moving:
+        moves = sorted(abs(row["mean_moves_ps"]) for row in moving)
         worst = max(moving, key=lambda row: abs(row["mean_moves_ps"]))
-        lines += ["", f"{len(moving)} of the {len(done)} measured points have not settled, and "
-                  "their mean delay moved by at most "
-                  f"{abs(worst['mean_moves_ps']):.1f} ps from one period to the next "
-                  f"({worst['process']}, {worst['temp']} C, {worst['tail_set_ma']:g} mA, band "
-                  f"{worst['band']}, drop scale {worst['drop_scale']:g})."]
+        lines += ["", f"{len(moving)} of the {len(done)} measured points have not settled. "
+                  f"Their mean delay moved by {moves[0]:.1f} to {moves[-1]:.1f} ps from one "
+                  f"period to the next, the most at {worst['process']}, {worst['temp']} C, "
+                  f"{worst['tail_set_ma']:g} mA, band {worst['band']} and drop scale "
+                  f"{worst['drop_scale']:g}."]
     unmatched = [row for row in done if not row.get("period_matched", True)]
     if unmatched:
         lines += ["", f"In {len(unmatched)} measured points the delay and the period still "
