@@ -487,7 +487,8 @@ law is not built, and the next design must answer each finding.
        at 625 ps band 7 reads 11% shorter than the sweep scaled.
      - minor
      - Fit on the line bench's own periods.
-     - ``make line_law`` at the bench's periods.
+     - ``make line_law`` at the bench's periods, run and recorded (schematic, commit 87a9d3c). The
+       prediction on it is still to be made.
    * - LA-9
      - The spread is given in resistance; in current it is -16.7% to +26.7%, and G_vi runs from
        0.757 to 1.501 of tt with temperature.

@@ -40,6 +40,12 @@ from an ideal source, at tt, ss and ff (each at its sign-off corner's supply and
 | Delay per percent of replica drop (%) | 0.32 to 0.36 | 0.27 to 0.34 | 0.35 to 0.37 |
 | Highest measured tail with vpb at or above 0.3 V (mA) | 0.7 at 125 C, 0.9 at -40 C | 0.5 at 125 C, 0.7 at -40 C | 1.1 at 125 C (0.300 V), 1.1 at -40 C |
 
+The sweep has since been run again at the line bench's own periods (a band's period follows its
+delay within 454.5 to 625 ps) with tails from 0.3 to 1.3 mA (schematic, commit 87a9d3c, design
+review LA-8), and `make line_law` now writes that one. The table above is from the first sweep. At
+the bench's periods band 7 reads 7.7 to 12.9% shorter than at 833 ps, and it keeps settled edges up
+to 1.18 periods of 625 ps at ss and 125 C and up to 1.22 to 1.32 elsewhere.
+
 Two facts set the law. The delay follows the current only as about I^-0.55, because the npn
 transit and the tap followers do not scale with it, so a delay slope of +1000 ppm/K needs a current
 slope of about +1800 ppm/K. And above the currents in the last row the PMOS loads leave their
