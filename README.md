@@ -180,6 +180,18 @@ tail, so the fast bands miss. At ss_hot the bench stops at its own 125 C (band 6
 at ss_cold at its own -40 C (band 5 near 793 ps), where the slow bands no longer settle within the
 run. Both bands serve no frequency of the range there, but the bench stops all the same.
 
+The line's current law is being rewritten (design review LL-04 and LL-05). The first law written
+for it, and the fixed-current sweep behind it (`make line_law`), are in the architecture note
+`doc/architecture.md`, and that law failed its review before design (LA-1 to LA-9 and LB-1 to LB-9
+in the design review), so the line is unchanged.
+
+![Tuning curves](doc/plots/tuning.png)
+
+The tuning curves are drawn by `doc/plots/plot_tuning.py` from the eight-stage delays that the
+model bench's line decks measured at six vctrl points a band in the sign-off run of commit 5c4c234
+(schematic). The shaded span is the acquisition window that cp_window makes at the corner, and the
+dashed lines are 1.6 and 2.2 GHz.
+
 The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the detector compares, so
 that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
 converters, guard inverters, sampler and serializer flops in place. Each kit flop keeps the devices
