@@ -181,8 +181,8 @@ at ss_cold at its own -40 C (band 5 near 793 ps), where the slow bands no longer
 run. Both bands serve no frequency of the range there, but the bench stops all the same.
 
 The line's current law is being rewritten (design review LL-04 and LL-05). The first law written
-for it, and the fixed-current sweep behind it (`make line_law`), are in the architecture note
-`doc/architecture.md`, and that law failed its review before design (LA-1 to LA-9 and LB-1 to LB-9
+for it, and the fixed-current sweep behind it (`make line_law`), are in the murline architecture
+note, and that law failed its review before design (LA-1 to LA-9 and LB-1 to LB-9
 in the design review), so the line is unchanged.
 
 ![Tuning curves](doc/plots/tuning.png)
