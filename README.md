@@ -251,7 +251,10 @@ the CPU lines that it prints before it stops, and a spacing sample that stops gi
 prints with its stop. The rest of the 120 CPU-minutes (45) is kept for the
 extracted line's benches beyond these, the four faults, noise, supply and the flow. Each bench's
 time-out (`minutes` in `signoff/murline.toml`, 30 where none is given) is at least three times
-its longest corner on this machine.
+its longest corner on this machine. The longest came in `.ci/run` on a clean clone of commit
+6279484 (29 minutes on 8 cores, every bench at once, SIGNOFF OPEN, loop figures equal to those
+above): the loop bench took 693 to 875 s a corner and the model bench 823 s at ss_hot, so the
+model bench's time-out is 45 minutes.
 
 The second round of cuts (see the notes on the CPU of the loop, model, line, spacing and vcdl_step
 benches) took the loop's warm-up to 250 ns under a loose reltol while only the bias settles, and
