@@ -372,7 +372,8 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        voltage and one run in place of two segments, the model bench's 125 C operating points
        traced) cut nothing. Time-outs are at least three times each bench's longest corner. Not
        met after three recorded attempts: today's benches take about 100 CPU-minutes against 75,
-       although every bench is under 15 CPU-minutes at every corner.
+       and the loop bench reached 913 s at ff_cold in a clean-clone CI run with every bench at
+       once, over the 15 CPU-minutes a corner.
      - CPU of every bench, printed as ``cpu_s`` and tabled in the README from the sign-off run of
        commit a41a0e2 and the latest runs; ``signoff_cpu``, ``loop_cpu``, ``model_cpu``, ``line_cpu``,
        ``spacing_cpu`` and ``vcdl_step_cpu`` in ``signoff/pending``.

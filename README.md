@@ -226,7 +226,9 @@ commit a41a0e2, and the latest ones, which are the loop bench's runs of commit e
 and the other benches in the sign-off run of commit 5c4c234 (`signoff run`, ended SIGNOFF OPEN).
 Two design-review simulations shared the machine with that run and four helper simulations with
 the loop runs, and the benches that did not change since a41a0e2 took 2 to 44% more CPU there,
-so the latest figures carry that load. Every bench is under 15 CPU-minutes at every corner, and
+so the latest figures carry that load. Every bench is under 15 CPU-minutes at every corner in
+these runs, but in `.ci/run` on a clean clone of commit a3e60a0, with every bench at once, the
+loop bench took 913 s (15.2 minutes) at ff_cold, and
 today's benches take about 100 CPU-minutes against 75. The loop, model, line, spacing and
 vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names in
 `signoff/pending`).
