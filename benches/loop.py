@@ -114,9 +114,6 @@ WARM_START_ERROR = 5e-3
 HOLD_SIEMENS = 0.01
 THERMAL_SPAN = 3e-9
 NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*(Error|.*simulation interrupted|.*simulation\(s\) aborted|.*no simulations run|"
-                     r".*measure .* failed)",
-                     re.IGNORECASE | re.MULTILINE)
 PAUSE = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
 NPN = re.compile(r"^(x\S+)\s.*\snpn13g2(\s|$)", re.IGNORECASE)
 NX = re.compile(r"\snx\s*=\s*(\S+)", re.IGNORECASE)
@@ -162,7 +159,7 @@ def log_failed(output, returncode, pauses=0):
     """True when an ngspice log shows a failure, or other than exactly `pauses` stops."""
     stops = output.count("pause requested")
     cleared, found = PAUSE.subn("", output, count=pauses)
-    return bool(returncode != 0 or stops != pauses or found != pauses or FAILURE.search(cleared))
+    return bool(returncode != 0 or stops != pauses or found != pauses or spicerun.FAILED.search(cleared))
 
 
 def read_state(path):
