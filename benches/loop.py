@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import codes  # noqa: E402
 from benches import spicerun  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
@@ -24,17 +25,18 @@ LEAVES = ["in_buf", "lvl_up"]
 REFERENCE_HZ = 2e9
 LOCK_WINDOW = (0.9, 1.7)
 
-# Preset codes at each corner, chosen so the loop locks inside the acquisition window. The trim
-# brings the gain per cycle near 0.12 at every corner. The start voltage comes from the line
-# measured by the model bench's decks at the corner, so that the line starts START_ERROR_PS
-# short of one period.
-PRESETS = {
-    "tt": {"band": 2, "trim": 7},
-    "ss_hot": {"band": 0, "trim": 9},
-    "ss_cold": {"band": 2, "trim": 11},
-    "ff_cold": {"band": 6, "trim": 5},
-}
+# The band and trim come from the codes table, the ones that the logic's search reaches at the
+# corner. The start voltage comes from the line measured by the model bench's decks at the corner,
+# so that the line starts START_ERROR_PS short of one period.
 START_ERROR_PS = -30.0
+
+# Every phase output must cross SWING_LOW and SWING_HIGH of vddl over the read cycles, or the
+# ripple jitter on them is not given. The run must end inside the acquisition window, as read
+# from the window comparators (vc1 high, vc2 low), because the logic flags lock only there.
+SWING_LOW = 0.1
+SWING_HIGH = 0.9
+PHASES = [f"v(ph_{side}{k})" for k in range(8) for side in "pn"]
+WINDOW_OUTPUTS = ("v(vc1)", "v(vc2)")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
 # other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window. The row
@@ -117,8 +119,10 @@ NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 PAUSE = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
 NPN = re.compile(r"^(x\S+)\s.*\snpn13g2(\s|$)", re.IGNORECASE)
 NX = re.compile(r"\snx\s*=\s*(\S+)", re.IGNORECASE)
-SAVED = ["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
-         "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)] + ["i(vdd25)", "i(vdd12)"]
+SAVED = (["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)",
+          "v(x1.vctrl)", "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)]
+         + [f"v(ph_n{k})" for k in range(8)] + list(WINDOW_OUTPUTS)
+         + ["v(x1.vref1)", "v(x1.vref2)", "i(vdd25)", "i(vdd12)"])
 
 
 def loop_deck(standins):
@@ -431,6 +435,40 @@ def error_change(errors, count=SETTLED_EDGES):
     return float(slope * (count - 1))
 
 
+def phase_swings(data, start, stop):
+    """Lowest and highest level of every phase output over [start, stop]."""
+    return {name[2:-1]: measure.swing(data["time"], data[name], start, stop) for name in PHASES}
+
+
+def short_outputs(swings, vddl):
+    """Phase outputs (0 to 7) either side of which fails to cross SWING_LOW and SWING_HIGH."""
+    short = measure.short_swings(swings, SWING_LOW * vddl, SWING_HIGH * vddl)
+    return sorted({int(name[-1]) for name in short})
+
+
+def output_jitter(data, start, period, vddl):
+    """Ripple jitter of every phase output's rising edges from start on, by output name."""
+    time = data["time"]
+    window = time >= start
+    jitter = {}
+    for name in PHASES:
+        edges = measure.crossings(time[window], data[name][window], vddl / 2, edge="rise")
+        jitter[name[2:-1]] = measure.ripple_jitter(edges, period)
+    return jitter
+
+
+def window_state(data, vddl):
+    """True when the window comparators end with vctrl inside the acquisition window."""
+    levels = []
+    for name in WINDOW_OUTPUTS:
+        value = float(data[name][-1])
+        if not (-0.1 * vddl < value < 0.2 * vddl or 0.8 * vddl < value < 1.1 * vddl):
+            raise ValueError(f"{name} ends at {value:.3f} V, not a logic level of {vddl} V")
+        levels.append(value > vddl / 2)
+    above, below = levels
+    return above and not below
+
+
 def release_delay(data, start, vddl):
     """Eight-stage delay of the first edge after start, followed through ph1 to ph8."""
     time = data["time"]
@@ -481,13 +519,15 @@ def main(argv=None):
     parser.add_argument("--trelease", type=float, default=1.5e-9)
     parser.add_argument("--frequency-ghz", type=float, default=REFERENCE_HZ * 1e-9,
                         help="reference frequency, for runs away from the sign-off point")
-    parser.add_argument("--band", type=int, help="band in place of the corner's preset")
-    parser.add_argument("--trim", type=int, help="trim in place of the corner's preset")
+    parser.add_argument("--band", type=int, help="band in place of the codes table's")
+    parser.add_argument("--trim", type=int, help="trim in place of the codes table's")
+    parser.add_argument("--fallback", type=int, choices=(0, 1), default=0,
+                        help="1 runs the pump in its fallback mode, with the amplifier off")
+    parser.add_argument("--window", choices=("acquisition", "lock"), default="acquisition",
+                        help="window the run must end in; lock is for runs placed near its ends")
     args = parser.parse_args(argv)
     if not all([args.corner, args.header, args.cells, args.dir]):
         parser.error("corner, header, cells netlist and run folder are needed (SIGNOFF_* or options)")
-    if args.corner not in PRESETS:
-        parser.error(f"no preset codes for corner {args.corner}")
     standins = [name for name in args.standin.split(",") if name]
     unknown = set(standins) - set(LEVELS + LEAVES)
     if unknown:
@@ -503,7 +543,11 @@ def main(argv=None):
         parser.error("band must be 0 to 7")
     if args.trim is not None and not 0 <= args.trim <= 15:
         parser.error("trim must be 0 to 15")
-    preset = dict(PRESETS[args.corner])
+    try:
+        band, trim = codes.corner_codes(args.corner)
+    except codes.CodesError as error:
+        parser.error(str(error))
+    preset = {"band": band, "trim": trim, "fallback": args.fallback}
     if args.band is not None:
         preset["band"] = args.band
     if args.trim is not None:
@@ -538,7 +582,7 @@ def main(argv=None):
 
     # run the deck
     print(f"loop: {args.corner}, band {preset['band']}, trim {preset['trim']}, "
-          f"vctrl from {params['vstart']:.3f} V, "
+          f"fallback {preset['fallback']}, vctrl from {params['vstart']:.3f} V, "
           f"stand-ins: {', '.join(standins) or 'none'}", flush=True)
     files = netlists(args.cells, standins, folder)
     deck = loop_deck(standins)
@@ -599,9 +643,10 @@ def main(argv=None):
         change = error_change(errors)
         delay = release_delay(data, params["trelease"], vddl)
         time = data["time"]
-        window = time >= start
-        phase = measure.crossings(time[window], data["v(ph_p0)"][window], vddl / 2, edge="rise")
-        jitter = measure.ripple_jitter(phase, period)
+        swings = phase_swings(data, start, time[-1])
+        short = short_outputs(swings, vddl)
+        jitter = None if short else output_jitter(data, start, period, vddl)
+        inside = window_state(data, vddl)
         power = measure.average_power(time, [(-data["i(vdd25)"], vdd), (-data["i(vdd12)"], vddl)],
                                       start, time[-1])
         released = np.flatnonzero(fb > params["trelease"])
@@ -613,8 +658,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     vctrl_end = float(data["v(x1.vctrl)"][-1])
-    locked = (spread < LOCK_SPREAD_PS * 1e-12 and magnitude < LOCK_ERROR_PS * 1e-12
-              and LOCK_WINDOW[0] < vctrl_end < LOCK_WINDOW[1])
+    if args.window == "acquisition":
+        in_window = inside
+    else:
+        in_window = LOCK_WINDOW[0] < vctrl_end < LOCK_WINDOW[1]
+    locked = (spread < LOCK_SPREAD_PS * 1e-12 and magnitude < LOCK_ERROR_PS * 1e-12 and in_window)
     settle = measure.settled_index(errors, 1.0, SETTLED_EDGES)
     start_error = errors[released[0]]
 
@@ -622,12 +670,32 @@ def main(argv=None):
     print(f"loop: error at release {start_error * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
           f"spread of the last {SETTLED_EDGES} edges {spread * 1e12:.2f} ps, dump node "
           f"{(data['v(x1.xcp.dump)'][-1] - vctrl_end) * 1e3:+.1f} mV from vctrl", flush=True)
+    thresholds = (float(data["v(x1.vref1)"][-1]), float(data["v(x1.vref2)"][-1]))
+    print(f"loop: vctrl ends at {vctrl_end:.4f} V, "
+          f"{'inside' if inside else 'outside'} the acquisition window "
+          f"(taps {thresholds[0]:.3f} to {thresholds[1]:.3f} V, read from vc1 and vc2)", flush=True)
+    for number in range(8):
+        low_p, high_p = swings[f"ph_p{number}"]
+        low_n, high_n = swings[f"ph_n{number}"]
+        shown = ("" if jitter is None else f", ripple jitter {jitter[f'ph_p{number}'] * 1e12:.3f}"
+                 f" / {jitter[f'ph_n{number}'] * 1e12:.3f} ps")
+        print(f"loop: phase output {number} swings {low_p:.3f} to {high_p:.3f} V (p), "
+              f"{low_n:.3f} to {high_n:.3f} V (n){shown}", flush=True)
+    print(f"band = {preset['band']}")
+    print(f"trim = {preset['trim']}")
+    print(f"fallback = {preset['fallback']}")
     print(f"locked = {int(locked)}")
     print(f"spe_ps = {magnitude * 1e12:.3f}")
     print(f"spe_signed_ps = {signed * 1e12:.3f}")
     print(f"spe_change_ps = {abs(change) * 1e12:.3f}")
     print(f"spe_change_signed_ps = {change * 1e12:.3f}")
-    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
+    print(f"phase_swing_short = {len(short)}")
+    if short:
+        # Leave the jitter figure out, because a serializer flop does not toggle on such a clock
+        print(f"loop: phase outputs {', '.join(map(str, short))} do not cross "
+              f"{SWING_LOW:.0%} and {SWING_HIGH:.0%} of vddl, so dj_pp_ps is not given", flush=True)
+    else:
+        print(f"dj_pp_ps = {max(jitter.values()) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_v = {vctrl_end:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
@@ -640,7 +708,8 @@ def main(argv=None):
     try:
         schedule = comparison_schedule(params["trelease"], ref)
         agreement = compare.settle_errors(approach, model, preset["band"], preset["trim"],
-                                          frequency_hz * 1e-9, schedule=schedule)
+                                          frequency_hz * 1e-9, fallback=preset["fallback"],
+                                          schedule=schedule)
     except (ParamsError, ValueError) as error:
         # Print no "error:" line here, because signoff voids every figure of a run that prints
         # one, and a missing comparison must fail model_agreement alone.
@@ -653,6 +722,10 @@ def main(argv=None):
         print(f"settle_sequence_pct = {agreement['sequence_pct']:.1f}")
         print(f"tau_model_ns = {agreement['tau_model_ns']:.2f}")
     print(f"cpu_s = {cpu:.0f}")
+    if not in_window:
+        print(f"error: vctrl ends at {vctrl_end:.4f} V, outside the {args.window} window, where "
+              f"the logic would not flag lock", file=sys.stderr)
+        return 1
     # Judge the settling by the row loop_settled rather than by the exit code, because an
     # error line would void the corner's lock, static phase error and jitter figures with it
     if abs(change) >= SETTLED_CHANGE_PS * 1e-12:

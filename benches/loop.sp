@@ -1,6 +1,6 @@
 murline whole loop at 2 GHz
 * The composer adds the corner header, the cells, the block levels and these parameters:
-* band, trim (codes), trelease (pfd enable on), enabled = 1 (pfd enabled from the start), tstop,
+* band, trim, fallback (codes), trelease (pfd enable on), enabled = 1 (pfd enabled from the start), tstop,
 * tstep, and for the warm-up run ramp = 1 (supplies from zero), tclock (start of the input clock),
 * hold = 1 (detector off throughout) and tpreset (end of the preset).
 
@@ -28,7 +28,7 @@ vtrim0 trim0 0 {vddl*(trim-2*floor(trim/2))}
 vtrim1 trim1 0 {vddl*(floor(trim/2)-2*floor(trim/4))}
 vtrim2 trim2 0 {vddl*(floor(trim/4)-2*floor(trim/8))}
 vtrim3 trim3 0 {vddl*floor(trim/8)}
-vfallback fallback 0 0
+vfallback fallback 0 {vddl*fallback}
 vpreset preset 0 pwl(0 {vddl*hold} {max(tpreset,1p)} {vddl*hold} {max(tpreset,1p)+50p} 0)
 vpfd_en pfd_en 0 pwl(0 {vddl*enabled} {trelease} {vddl*enabled} {trelease+50p} {vddl*(1-hold)})
 
@@ -78,7 +78,9 @@ xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 * of about 0.5 s each, and gmin stepping converges alone.
 .options method=trap klu noopiter
 .save v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(x1.xcp.dump)
-+ v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7) i(vdd25) i(vdd12)
++ v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7)
++ v(ph_n0) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n4) v(ph_n5) v(ph_n6) v(ph_n7)
++ v(vc1) v(vc2) v(x1.vref1) v(x1.vref2) i(vdd25) i(vdd12)
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

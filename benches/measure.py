@@ -332,6 +332,34 @@ def ripple_jitter(edges, period):
     return float(np.ptp(offsets - slope * cycles))
 
 
+def swing(time, values, t_start, t_stop):
+    """Lowest and highest sample of a waveform over [t_start, t_stop]."""
+    time = _time(time)
+    values = _samples("values", values, time.size)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"window {t_start}..{t_stop} s is not inside the run "
+                         f"{time[0]}..{time[-1]} s")
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two samples in the window")
+    return float(values[inside].min()), float(values[inside].max())
+
+
+def short_swings(swings, low, high):
+    """Names whose (lowest, highest) pair fails to reach below low and above high."""
+    if not low < high:
+        raise ValueError(f"the low level {low} must lie under the high level {high}")
+    if not swings:
+        raise ValueError("no swings given")
+    short = []
+    for name, (lowest, highest) in swings.items():
+        if not (np.isfinite(lowest) and np.isfinite(highest) and lowest <= highest):
+            raise ValueError(f"unreadable swing for {name}: {lowest} to {highest}")
+        if lowest > low or highest < high:
+            short.append(name)
+    return short
+
+
 def average_power(time, currents_and_voltages, t_start, t_stop):
     """Mean of the sum of current times voltage over [t_start, t_stop], trapezoidal.
 

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import line  # noqa: E402
-from benches.loop import PRESETS  # noqa: E402
+from benches import codes  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import spicerun  # noqa: E402
 
@@ -47,7 +47,7 @@ VCTRL_RANGE = (0.3, 2.4)
 # Start each corner near the middle of the vctrl that its samples need, and take the first step
 # with their typical rising-edge slope there. Mismatch moves the found vctrl by up to 0.2 V and
 # the slope from -80 to -190 ps/V a sample, so the later steps are secants.
-START = {"tt": 1.12, "ss_hot": 1.08, "ss_cold": 1.65, "ff_cold": 1.37}
+START = {"tt": 1.08, "ss_hot": 1.27, "ss_cold": 1.30, "ff_cold": 1.37}
 SLOPE = {"tt": -155e-12, "ss_hot": -145e-12, "ss_cold": -100e-12, "ff_cold": -115e-12}
 
 # Measure one period later than the line bench, because at ff_cold the rising delay alone still
@@ -457,12 +457,15 @@ def main(argv=None):
     if not all([args.header, args.cells, args.dir, args.corner]) or args.temp is None:
         parser.error("corner, temperature, header, cells netlist and run folder are needed "
                      "(SIGNOFF_* or options)")
-    if args.corner not in PRESETS or args.corner not in START:
-        parser.error(f"no band or start for corner {args.corner}")
+    if args.corner not in START:
+        parser.error(f"no start for corner {args.corner}")
 
     # Use the band that the loop bench locks in at this corner
     global BAND, CORNER, TEMPERATURE
-    BAND = PRESETS[args.corner]["band"]
+    try:
+        BAND = codes.corner_codes(args.corner)[0]
+    except codes.CodesError as error:
+        parser.error(str(error))
     CORNER = args.corner
     TEMPERATURE = args.temp
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))

@@ -269,3 +269,58 @@ def test_comparison_schedule_in_picoseconds():
     schedule = loop.comparison_schedule(1.5e-9, [0.25e-9, 0.75e-9])
     assert schedule == pytest.approx({"release": 1500.0, "switching": -loop.WARM_UP * 1e12,
                                       "ref_phase": 250.0})
+
+
+# Phase outputs and the acquisition window
+
+def segment_data():
+    return loop.joined_segments([(CASES / "segment1", 24 * PERIOD)])
+
+
+def test_full_phase_outputs_count_no_short_swing():
+    data = segment_data()
+    swings = loop.phase_swings(data, 2 * NS, data["time"][-1])
+    assert len(swings) == 16
+    assert loop.short_outputs(swings, 1.2) == []
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_one_short_side_counts_its_output(side):
+    data = dict(segment_data())
+    data[f"v(ph_{side}5)"] = 0.3 + 0.5 * data[f"v(ph_{side}5)"]
+    data["v(ph_p2)"] = 0.5 * data["v(ph_p2)"]
+    swings = loop.phase_swings(data, 2 * NS, data["time"][-1])
+    print({name: swings[name] for name in ("ph_p2", f"ph_{side}5")})
+    assert loop.short_outputs(swings, 1.2) == [2, 5]
+
+
+def test_output_jitter_of_clean_edges_is_zero_and_sees_one_late_edge():
+    data = dict(segment_data())
+    jitter = loop.output_jitter(data, 2 * NS, PERIOD, 1.2)
+    assert len(jitter) == 16
+    assert max(jitter.values()) < 0.05 * PS
+    # delay every sample of ph_p3 past 6 ns by 2 ps
+    time = data["time"]
+    late = time > 6 * NS
+    shifted = np.interp(time - 2 * PS, time, data["v(ph_p3)"])
+    data["v(ph_p3)"] = np.where(late, shifted, data["v(ph_p3)"])
+    jitter = loop.output_jitter(data, 2 * NS, PERIOD, 1.2)
+    print(f"ph_p3 {jitter['ph_p3'] / PS:.3f} ps")
+    assert 1.0 * PS < jitter["ph_p3"] < 2.5 * PS
+    assert jitter["ph_p4"] < 0.05 * PS
+
+
+@pytest.mark.parametrize("levels, inside", [((1.2, 0.0), True), ((0.0, 0.0), False),
+                                            ((1.2, 1.2), False)])
+def test_window_state_reads_the_comparators(levels, inside):
+    data = dict(segment_data())
+    data["v(vc1)"] = np.full(data["time"].size, levels[0])
+    data["v(vc2)"] = np.full(data["time"].size, levels[1])
+    assert loop.window_state(data, 1.2) is inside
+
+
+def test_window_state_refuses_a_comparator_between_levels():
+    data = dict(segment_data())
+    data["v(vc2)"] = np.full(data["time"].size, 0.6)
+    with pytest.raises(ValueError):
+        loop.window_state(data, 1.2)

@@ -340,3 +340,41 @@ def test_average_power_bad_input():
         measure.average_power(time, [(-data["i(vdd25)"][1:], 2.5)], 0.0, 1000 * PS)
     with pytest.raises(ValueError, match="no supplies"):
         measure.average_power(time, [], 0.0, 1000 * PS)
+
+
+# Output swing
+
+def test_swing_reads_the_window_only():
+    time = np.linspace(0, 4e-9, 401)
+    values = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    values[time > 3e-9] = 2.0
+    lowest, highest = measure.swing(time, values, 1e-9, 3e-9)
+    print(f"swing {lowest:.3f} to {highest:.3f} V")
+    assert lowest == pytest.approx(0.1, abs=1e-3)
+    assert highest == pytest.approx(1.1, abs=1e-3)
+
+
+def test_swing_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.swing(time, np.zeros(11), 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.swing(time, np.zeros(10), 0, 1e-9)
+
+
+@pytest.mark.parametrize("order", [("full", "short"), ("short", "full")])
+def test_short_swings_names_each_output_that_misses_a_level(order):
+    levels = {"full": (0.02, 1.15), "short": (0.39, 0.82)}
+    swings = {name: levels[name] for name in order}
+    assert measure.short_swings(swings, 0.12, 1.08) == ["short"]
+    assert measure.short_swings({"high": (0.5, 1.15)}, 0.12, 1.08) == ["high"]
+    assert measure.short_swings({"low": (0.0, 0.9)}, 0.12, 1.08) == ["low"]
+
+
+def test_short_swings_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.short_swings({}, 0.12, 1.08)
+    with pytest.raises(ValueError):
+        measure.short_swings({"x": (1.0, 0.2)}, 0.12, 1.08)
+    with pytest.raises(ValueError):
+        measure.short_swings({"x": (0.0, 1.2)}, 1.08, 0.12)

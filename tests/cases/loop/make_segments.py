@@ -41,9 +41,11 @@ def segment(errors_ps, phase):
     phases = square(times, fb, 0.0, 1.2)
     columns = {"v(x1.vbg)": 1.2, "v(x1.tap0_p)": 1.6 + tap0, "v(x1.tap0_n)": 1.6 - tap0,
                "v(x1.tap8_p)": 1.6 + tap8, "v(x1.tap8_n)": 1.6 - tap8, "v(x1.vctrl)": 1.09,
-               "v(x1.xcp.dump)": 1.08, "i(vdd25)": -0.025, "i(vdd12)": -0.008}
+               "v(x1.xcp.dump)": 1.08, "v(vc1)": 1.2, "v(vc2)": 0.0, "v(x1.vref1)": 1.05,
+               "v(x1.vref2)": 1.55, "i(vdd25)": -0.025, "i(vdd12)": -0.008}
     for k in range(8):
         columns[f"v(ph_p{k})"] = phases
+        columns[f"v(ph_n{k})"] = 1.2 - phases
     return times, [np.broadcast_to(columns[name], times.shape) for name in SAVED]
 
 
