@@ -25,6 +25,7 @@ module murline_logic (
     logic [7:0]      ph_sync;
     logic            pattern_ok;
     logic            pattern_harmonic;
+    logic            pattern_static;
 
     logic            enable;
     logic            fallback_bit;
@@ -77,7 +78,8 @@ module murline_logic (
     murline_guard u_guard (
         .ph_sync          (ph_sync),
         .pattern_ok       (pattern_ok),
-        .pattern_harmonic (pattern_harmonic)
+        .pattern_harmonic (pattern_harmonic),
+        .pattern_static   (pattern_static)
     );
 
     murline_regs u_regs (
@@ -116,6 +118,7 @@ module murline_logic (
         .vc_sync          (vc_sync),
         .pattern_ok       (pattern_ok),
         .pattern_harmonic (pattern_harmonic),
+        .pattern_static   (pattern_static),
         .band             (search_band),
         .preset           (search_preset),
         .active           (search_active),

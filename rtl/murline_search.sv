@@ -9,6 +9,7 @@ module murline_search (
     input  logic [3:0] vc_sync,
     input  logic       pattern_ok,
     input  logic       pattern_harmonic,
+    input  logic       pattern_static,
     output logic [2:0] band,
     output logic       preset,
     output logic       active,
@@ -45,8 +46,9 @@ module murline_search (
     // reached decides at once instead of waiting for the counter to wrap.
     assign decide = (state == WAIT) && (count >= {1'b0, settle} + SYNC_LATENCY - 1);
 
-    // A harmonic lies too slow; any other wrong pattern is a line too short.
-    assign faster = below || (in_window && !pattern_ok && !pattern_harmonic);
+    // A harmonic or a line that passes no edges is too slow, and moves the search to faster
+    // bands. Any other wrong pattern is a line too short.
+    assign faster = below || (in_window && !pattern_ok && !pattern_harmonic && !pattern_static);
 
     // narrow the approximation
     assign next_low  = faster ? {1'b0, band} + 4'd1 : low;

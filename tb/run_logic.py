@@ -56,10 +56,12 @@ def main():
     parser.add_argument("testcase", nargs="*", help="cases to run (all if none)")
     args = parser.parse_args()
 
-    print(f"logic: running cocotb cases in {args.out}", flush=True)
+    # Resolve the folder first, because cocotb writes the results file from the test folder
+    out = Path(args.out).resolve()
+    print(f"logic: running cocotb cases in {out}", flush=True)
     env = {"MURLINE_PARAMS": str(Path(args.params).resolve())} if args.params else {}
     try:
-        cases = run("test_logic", args.out, args.testcase or None, env)
+        cases = run("test_logic", out, args.testcase or None, env)
     except Exception as error:  # the simulation did not run
         print(f"error: cocotb bench did not run: {error}", flush=True)
         return 2

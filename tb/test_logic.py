@@ -302,6 +302,48 @@ async def short_pattern(dut):
     await wrong_pattern_in_search(dut, 0b00111111, 6)
 
 
+async def stopped_line_in_search(dut, level):
+    params = load_params()
+    f_ref_ghz = middle_frequency(params, band=2)
+    loop = Loop(dut, f_ref_ghz, params)
+
+    # Stop the line in bands 4 to 7 with the comparators inside the acquisition window, so the
+    # guard alone decides where the search goes next.
+    def stopped(loop):
+        return loop.plant.band >= 4
+
+    loop.ph_override = lambda loop, ph: level if stopped(loop) else ph
+    loop.vc_override = lambda loop, vc: 0b0011 if stopped(loop) else vc
+    await loop.start()
+
+    # the search leaves the stopped bands for faster ones
+    taken = await loop.wait_for(lambda loop: len(loop.trials()) >= 2, 60)
+    assert taken is not None, "the search stopped after its first candidate"
+    assert loop.trials()[:2] == [4, 2], f"bands tried {loop.trials()} with the line stopped at {level:#04x}"
+    assert (await loop.status()) & HARMONIC, "harmonic not set by a stopped line"
+
+    # lock in band 2
+    taken = await loop.wait_lock(limit=400)
+    assert taken is not None, f"no lock at {f_ref_ghz:.3f} GHz, bands tried {loop.trials()}"
+    dut._log.info("locked at %.3f GHz after %.3f us in band %d, bands tried %s",
+                  f_ref_ghz, loop.lock_us(taken), int(dut.band.value), loop.trials())
+    assert int(dut.band.value) == 2, f"locked in band {int(dut.band.value)}"
+    assert loop.lock_us(taken) < LOCK_LIMIT_US, f"lock took {loop.lock_us(taken):.3f} us"
+    await check_holds(loop, 32)
+
+
+@cocotb.test()
+async def stopped_line_low(dut):
+    """Slow bands stop with every sample low: counted as too slow, the search moves to faster bands"""
+    await stopped_line_in_search(dut, 0b00000000)
+
+
+@cocotb.test()
+async def stopped_line_high(dut):
+    """Slow bands stop with every sample high: counted as too slow, the search moves to faster bands"""
+    await stopped_line_in_search(dut, 0b11111111)
+
+
 @cocotb.test()
 async def wrong_pattern_while_locked(dut):
     """One wrong pattern is ignored, two set lol and restart the search"""
