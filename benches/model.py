@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, spicerun  # noqa: E402
+from benches.codes import CODES, CodesError, corner_codes  # noqa: E402
 from model import bandwidth  # noqa: E402
 from model.loop import BANDS, LOCK_SLOPE_SPAN, Params, ParamsError  # noqa: E402
 from model.search import pairing_margin  # noqa: E402
@@ -22,6 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches/params"
 TRIM_TABLE = ROOT / "model/trim_table.json"
 LOCK_TIME = ROOT / "tb/lock_time.py"
+LOCK_FIGURES = ("lock_us", "search_band", "search_trim")
+CODES_GHZ = 2.0
 
 # Line points, measured from the fast end down so each run's period can follow the delay
 VGRID = [0.9, 1.05, 1.2, 1.35, 1.5, 1.85]
@@ -920,23 +923,83 @@ def model_figures(params, trims):
     return points, lowest, highest, margin
 
 
+def read_lock_figures(text):
+    """lock_us, search_band and search_trim that tb/lock_time.py printed, None where missing."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name not in LOCK_FIGURES:
+            continue
+        if name in found:
+            raise BenchError(f"tb/lock_time.py printed {name} twice")
+        found[name] = value.strip()
+
+    figures = dict.fromkeys(LOCK_FIGURES)
+    if "lock_us" in found:
+        try:
+            value = float(found["lock_us"])
+        except ValueError:
+            raise BenchError(f"garbled lock_us {found['lock_us']!r} from tb/lock_time.py") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"garbled lock_us {found['lock_us']!r} from tb/lock_time.py")
+        figures["lock_us"] = value
+    for name, top in (("search_band", 7), ("search_trim", 15)):
+        if name in found:
+            word = found[name]
+            if not word.isdigit() or int(word) > top:
+                raise BenchError(f"garbled {name} {word!r} from tb/lock_time.py")
+            figures[name] = int(word)
+    if (figures["search_band"] is None) != (figures["search_trim"] is None):
+        raise BenchError("tb/lock_time.py printed only one of search_band and search_trim")
+    return figures
+
+
 def lock_time(params_path):
+    """Figures that tb/lock_time.py printed, and its failure or None."""
     if not LOCK_TIME.is_file():
         raise BenchError(f"{LOCK_TIME.relative_to(ROOT)} is missing, so lock_us cannot be run")
     result = subprocess.run([sys.executable, str(LOCK_TIME), "--params", str(params_path),
                              "--out", str(Path(params_path).parent / "lock_time")],
                             cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
-        if not line.startswith("lock_us"):
+        if line.partition(" = ")[0] not in LOCK_FIGURES:
             print(line, flush=True)
+    failure = None
     if result.returncode != 0:
         sys.stderr.write(result.stderr[-3000:])
-        raise BenchError(f"tb/lock_time.py failed with exit code {result.returncode}")
-    found = [line.split("=")[1] for line in result.stdout.splitlines()
-             if line.startswith("lock_us =")]
-    if len(found) != 1:
-        raise BenchError("tb/lock_time.py printed no single lock_us line")
-    return float(found[0])
+        failure = f"tb/lock_time.py failed with exit code {result.returncode}"
+    return read_lock_figures(result.stdout), failure
+
+
+def lock_lines(corner, figures, failure=None, table=CODES):
+    """Figure lines of the lock-time runs, and the errors that leave any of them missing."""
+    lines = []
+    errors = [failure] if failure else []
+
+    # lock time over the frequencies
+    if figures["lock_us"] is None:
+        errors.append("tb/lock_time.py printed no lock_us")
+    else:
+        lines.append(f"lock_us = {figures['lock_us']:.3f}")
+
+    # codes at 2 GHz against the committed table
+    found = (figures["search_band"], figures["search_trim"])
+    if None in found:
+        errors.append(f"no codes from a lock at {CODES_GHZ:.1f} GHz, so search_band, search_trim "
+                      "and codes_differ are missing")
+    else:
+        lines.append(f"search_band = {found[0]}")
+        lines.append(f"search_trim = {found[1]}")
+    try:
+        committed = corner_codes(corner, table)
+    except CodesError as error:
+        errors.append(f"{error}, so codes_differ is missing")
+        return lines, errors
+    if None not in found:
+        log(f"codes at {CODES_GHZ:.1f} GHz are band {found[0]}, trim {found[1]}, and the table "
+            f"gives band {committed[0]}, trim {committed[1]} at {corner}")
+        lines.append(f"codes_differ = {sum(a != b for a, b in zip(found, committed))}")
+    return lines, errors
 
 
 def cpu_seconds():
@@ -996,8 +1059,14 @@ def main(argv=None):
         print(f"bw_max_mhz = {highest.bw_mhz:.2f}")
         print(f"pairing_margin_pct = {margin.pct:.2f}", flush=True)
 
-        lock = lock_time(params_path)
-        print(f"lock_us = {lock:.3f}")
+        figures, failure = lock_time(params_path)
+        lines, errors = lock_lines(args.corner, figures, failure)
+        for line in lines:
+            print(line, flush=True)
+        for error in errors[:-1]:
+            print(f"error: {error}", file=sys.stderr)
+        if errors:
+            raise BenchError(errors[-1])
     except (BenchError, ParamsError, spicerun.RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")

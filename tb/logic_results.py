@@ -45,6 +45,20 @@ def read_lock_time(path):
     return float(value)
 
 
+def read_lock_codes(path):
+    """Band and trim at lock that one lock-time run wrote, or None when it did not lock."""
+    if read_lock_time(path) is None:
+        return None
+    record = json.loads(Path(path).read_text())
+    codes = []
+    for name, top in (("band", 7), ("trim", 15)):
+        value = record.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise RuntimeError(f"garbled {name} {value!r} in {path}")
+        codes.append(value)
+    return tuple(codes)
+
+
 def worst_lock_time(times):
     """Longest lock time over frequencies; fails when any frequency did not lock."""
     if not times:

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from logic_results import read_cases, read_lock_time, read_unknown_outputs, worst_lock_time  # noqa: E402
+from logic_results import (read_cases, read_lock_codes, read_lock_time, read_unknown_outputs,  # noqa: E402
+                           worst_lock_time)
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
@@ -32,6 +33,18 @@ def test_lock_time_read():
 def test_lock_time_bad_file_fails(name):
     with pytest.raises(RuntimeError):
         read_lock_time(CASES / name)
+
+
+def test_lock_codes_read():
+    assert read_lock_codes(CASES / "lock_locked.json") == (6, 7)
+    assert read_lock_codes(CASES / "lock_unlocked.json") is None
+
+
+@pytest.mark.parametrize("name", ["lock_band_range.json", "lock_trim_text.json", "lock_no_trim.json",
+                                  "lock_band_null.json", "lock_truncated.json", "absent.json"])
+def test_lock_codes_bad_file_fails(name):
+    with pytest.raises(RuntimeError):
+        read_lock_codes(CASES / name)
 
 
 def test_worst_lock_time_both_orders():

@@ -231,3 +231,63 @@ def test_entries_come_to_their_own_period_along_the_slope():
 def test_own_period_refuses_a_slope_that_cannot_be():
     with pytest.raises(bench.BenchError):
         bench.at_own_period([[500.0]], [[480.0]], 1.0)
+
+
+# Lock time and the codes at 2 GHz
+
+CODES = ROOT / "tests/cases/codes"
+
+
+def lock_figures(band, trim, lock_us=0.612):
+    return {"lock_us": lock_us, "search_band": band, "search_trim": trim}
+
+
+def test_lock_figures_of_a_full_run():
+    figures = bench.read_lock_figures((CASES / "lock_time_ok.txt").read_text())
+    assert figures == {"lock_us": pytest.approx(0.612), "search_band": 2, "search_trim": 8}
+
+
+def test_lock_figures_of_a_run_without_lock_at_2_ghz():
+    figures = bench.read_lock_figures((CASES / "lock_time_no_codes.txt").read_text())
+    assert figures == {"lock_us": None, "search_band": None, "search_trim": None}
+
+
+@pytest.mark.parametrize("name", ["lock_time_band_text.txt", "lock_time_band_range.txt",
+                                  "lock_time_trim_negative.txt", "lock_time_one_code.txt",
+                                  "lock_time_twice.txt", "lock_time_nan.txt"])
+def test_garbled_lock_figures_fail(name):
+    with pytest.raises(bench.BenchError):
+        bench.read_lock_figures((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("corner, band, trim, differ", [
+    ("tt", 2, 8, 0), ("tt", 3, 8, 1), ("tt", 2, 9, 1), ("tt", 1, 9, 2),
+    ("ss_hot", 1, 9, 0), ("ss_hot", 2, 8, 2), ("ss_hot", 1, 8, 1), ("ss_hot", 2, 9, 1)])
+def test_codes_differ_counts_each_code(corner, band, trim, differ):
+    lines, errors = bench.lock_lines(corner, lock_figures(band, trim), table=CODES / "two_corners.txt")
+    assert errors == []
+    assert lines == ["lock_us = 0.612", f"search_band = {band}", f"search_trim = {trim}",
+                     f"codes_differ = {differ}"]
+
+
+def test_missing_corner_leaves_codes_differ_missing():
+    lines, errors = bench.lock_lines("ff_cold", lock_figures(6, 5), table=CODES / "two_corners.txt")
+    assert lines == ["lock_us = 0.612", "search_band = 6", "search_trim = 5"]
+    assert len(errors) == 1 and "ff_cold" in errors[0] and "codes_differ is missing" in errors[0]
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "garbled.txt"])
+def test_missing_or_garbled_table_leaves_codes_differ_missing(name):
+    lines, errors = bench.lock_lines("tt", lock_figures(2, 8), table=CODES / name)
+    assert not any(line.startswith("codes_differ") for line in lines)
+    assert len(errors) == 1 and "codes_differ is missing" in errors[0]
+
+
+def test_no_lock_at_2_ghz_leaves_every_code_figure_missing():
+    lines, errors = bench.lock_lines("tt", lock_figures(None, None, lock_us=None),
+                                     "tb/lock_time.py failed with exit code 1",
+                                     table=CODES / "two_corners.txt")
+    assert lines == []
+    assert errors[0] == "tb/lock_time.py failed with exit code 1"
+    assert any("2.0 GHz" in error and "codes_differ are missing" in error for error in errors)
+    assert any("lock_us" in error for error in errors)

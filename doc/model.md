@@ -94,6 +94,12 @@ the start voltage of those bands, and the bandwidth, search and trim figures ref
 | `bw_min_mhz`, `bw_max_mhz` | -3 dB bandwidth of the linearised discrete loop (pump latency and control pole included) of every band at every frequency from 1.6 to 2.2 GHz that it locks inside the acquisition window, with the committed trim table |
 | `pairing_margin_pct` | smallest margin of the preset delay of every band that the search visits (successive approximation from band 4, then the linear scan when it fails), inside T/2 to 3T/2, as a share of the period |
 | `lock_us` | worst lock time from reset over 1.6 to 2.2 GHz from `tb/lock_time.py` |
+| `search_band`, `search_trim` | band and trim on the RTL's outputs when it asserts lock at 2.0 GHz in the same runs |
+| `codes_differ` | how many of those two codes differ from the corner's row of `benches/loop_codes.txt`, the codes that the loop bench runs |
+
+With no lock at 2.0 GHz, `search_band`, `search_trim` and `codes_differ` are missing and the bench
+fails. A missing or unreadable codes table, or one without the corner, does the same to
+`codes_differ`.
 
 Without the latency and the pole the bandwidth reduces to cos(wT) = 1 - a^2 / (2 (1 - a)), with
 a = I_cp |K| / C_loop.
