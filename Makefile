@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings spe_window line_law pump_span clean
+.PHONY: all netlists loop logic test pytest signoff install crossings spe_window spe_modes line_law pump_span clean
 
 all: netlists
 
@@ -51,6 +51,11 @@ clean:
 # static phase error at both ends of the lock window, transistor loop at tt, outside CI
 spe_window: install netlists
 	$(PYTHON) benches/spe_window.py --corner tt
+
+# static phase error at both ends of the acquisition window in both pump modes, loop at tt, outside CI
+spe_modes: install netlists
+	$(PYTHON) benches/spe_window.py --corner tt --window acquisition --modes both \
+		--out build/spe_modes --doc doc/spe_modes.md --table doc/spe_modes.csv
 
 # line delay at fixed tail currents over process, temperature, band and replica drop, outside CI
 line_law: install netlists

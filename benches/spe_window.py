@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static phase error across the lock window"""
+"""Static phase error across the lock and acquisition windows"""
 
 import argparse
 import csv
@@ -21,9 +21,12 @@ DOC = Path("doc/spe_window.md")
 TABLE = Path("doc/spe_window.csv")
 TRIM_TABLE = ROOT / "model/trim_table.json"
 
-# The loop is placed this far inside each end of the lock window, so that its own lock check,
-# which wants vctrl strictly inside the window, still applies.
+# The loop is placed this far inside each end of the window, so that its own lock check, which
+# wants vctrl strictly inside the window, still applies. The lock window's ends are thresholds 0
+# and 3 of cp_window, the acquisition window's 1 and 2.
 INSIDE_V = 0.05
+WINDOW_TAPS = {"lock": (0, 3), "acquisition": (1, 2)}
+MODES = {"on": (0,), "both": (0, 1)}
 REFERENCE_GHZ = 2.0
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -76,10 +79,13 @@ def load_trims(path=TRIM_TABLE):
         raise WindowError(str(error)) from None
 
 
-def choose_points(params, trims):
-    """The band and frequency that put vctrl near each end of the lock window, and 2 GHz."""
+def choose_points(params, trims, window="lock"):
+    """The band and frequency that put vctrl near each end of the window, and 2 GHz."""
+    if window not in WINDOW_TAPS:
+        raise WindowError(f"no window {window!r}; use {' or '.join(WINDOW_TAPS)}")
     table = params.line_table()
-    low, high = params.thresholds_v[0] + INSIDE_V, params.thresholds_v[3] - INSIDE_V
+    first, last = WINDOW_TAPS[window]
+    low, high = params.thresholds_v[first] + INSIDE_V, params.thresholds_v[last] - INSIDE_V
     points = []
     for name, volts in (("low end", low), ("high end", high)):
         candidates = [(abs(1000.0 / table.delay_ps(band, volts) - REFERENCE_GHZ), band)
@@ -91,13 +97,19 @@ def choose_points(params, trims):
     return points
 
 
-def run_loop(corner, header, cells, out, point):
-    folder = out / f"loop_{point['point'].replace(' ', '_')}"
+def with_modes(points, modes):
+    """Every point once in each pump mode (fallback 0 with the amplifier on, 1 in fallback)."""
+    return [dict(point, fallback=fallback) for point in points for fallback in MODES[modes]]
+
+
+def run_loop(corner, header, cells, out, point, window="lock"):
+    folder = out / f"loop_{point['point'].replace(' ', '_')}_fallback{point['fallback']}"
     command = [sys.executable, "benches/loop.py", "--corner", corner, "--header", str(header),
                "--cells", str(cells), "--dir", str(folder), "--band", str(point["band"]),
-               "--trim", str(point["trim"]), "--frequency-ghz", str(point["f_ghz"])]
+               "--trim", str(point["trim"]), "--frequency-ghz", str(point["f_ghz"]),
+               "--fallback", str(point["fallback"]), "--window", window]
     print(f"spe_window: {point['point']}: band {point['band']}, trim {point['trim']}, "
-          f"{point['f_ghz']:.3f} GHz", flush=True)
+          f"{point['f_ghz']:.3f} GHz, fallback {point['fallback']}", flush=True)
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "bench.log").write_text(result.stdout + result.stderr)
@@ -127,8 +139,8 @@ def commit_name():
     return f"commit {head}" + (" with local changes" if dirty else "")
 
 
-def write_results(rows, corner, source, doc, table):
-    fields = ["point", "band", "trim", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
+def write_results(rows, corner, source, doc, table, window="lock"):
+    fields = ["point", "band", "trim", "fallback", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
               "spe_signed_ps", "cpu_s", "outcome"]
     text = io.StringIO()
     writer = csv.DictWriter(text, fieldnames=fields, lineterminator="\n")
@@ -136,23 +148,26 @@ def write_results(rows, corner, source, doc, table):
     for row in rows:
         writer.writerow({name: row.get(name, "") for name in fields})
     table.write_text(text.getvalue())
+    target = "spe_window" if window == "lock" else "spe_modes"
     lines = [
-        "# Static phase error across the lock window",
+        f"# Static phase error across the {window} window",
         "",
-        f"Written by `benches/spe_window.py` (`make spe_window`) at {corner}, on the schematic of",
+        f"Written by `benches/spe_window.py` (`make {target}`) at {corner}, on the schematic of",
         f"{commit_name()}, from the transistor loop bench. The line table that places each point",
         f"came from {source}.",
         "Each point runs the loop bench with the band and frequency that put vctrl near one end of",
-        "the lock window, with the band's trim from the trim table.",
+        f"the {window} window, with the band's trim from the trim table. Fallback 0 runs the pump",
+        "with its amplifier on, and fallback 1 in its fallback mode.",
         "",
-        "| Point | Band | Trim | Frequency (GHz) | vctrl (V) | Static phase error (ps) | Outcome |",
-        "|---|---|---|---|---|---|---|",
+        "| Point | Band | Trim | Fallback | Frequency (GHz) | vctrl (V) | Static phase error (ps) "
+        "| Outcome |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         vctrl = f"{row['vctrl_v']:.3f}" if "vctrl_v" in row else "none"
         spe = f"{row['spe_signed_ps']:+.2f}" if "spe_signed_ps" in row else "none"
-        lines.append(f"| {row['point']} | {row['band']} | {row['trim']} | {row['f_ghz']:.3f} | "
-                     f"{vctrl} | {spe} | {row['outcome']} |")
+        lines.append(f"| {row['point']} | {row['band']} | {row['trim']} | {row['fallback']} | "
+                     f"{row['f_ghz']:.3f} | {vctrl} | {spe} | {row['outcome']} |")
     measured = [abs(row["spe_signed_ps"]) for row in rows
                 if row.get("outcome") == "locked"]
     lines += ["", "A failed or unlocked point is kept in the table with its outcome."]
@@ -168,6 +183,9 @@ def main(argv=None):
     parser.add_argument("--doc", default=str(DOC))
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--model", help="folder of a model bench run at the corner, to reuse")
+    parser.add_argument("--window", choices=sorted(WINDOW_TAPS), default="lock")
+    parser.add_argument("--modes", choices=sorted(MODES), default="on",
+                        help="on runs the amplifier alone, both adds the fallback mode")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -177,20 +195,20 @@ def main(argv=None):
             params, header, cells = model_run(Path(args.model).resolve())
         else:
             params, header, cells = measure_line(args.corner, out)
-        points = choose_points(params, trims)
+        points = with_modes(choose_points(params, trims, args.window), args.modes)
     except (WindowError, ParamsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     with ThreadPoolExecutor(len(points)) as pool:
-        rows = list(pool.map(lambda point: run_loop(args.corner, header, cells, out, point),
-                             points))
+        rows = list(pool.map(lambda point: run_loop(args.corner, header, cells, out, point,
+                                                    args.window), points))
     for row in rows:
-        print(f"spe_window: {row['point']}: {row['outcome']}"
+        print(f"spe_window: {row['point']}, fallback {row['fallback']}: {row['outcome']}"
               + (f", {row['spe_signed_ps']:+.2f} ps at {row['vctrl_v']:.3f} V"
                  if "spe_signed_ps" in row else ""), flush=True)
     write_results(rows, args.corner, f"the model bench at {args.corner} on the same netlist",
-                  ROOT / args.doc, ROOT / args.table)
+                  ROOT / args.doc, ROOT / args.table, args.window)
     print(f"spe_window: wrote {args.doc} and {args.table}")
     return 0 if all(row.get("outcome") == "locked" for row in rows) else 1
 

@@ -42,3 +42,18 @@ def test_figures_are_read_and_garbled_ones_fail():
 def test_missing_trim_table_fails(tmp_path):
     with pytest.raises(spe_window.WindowError):
         spe_window.load_trims(tmp_path / "none.json")
+
+
+def test_acquisition_points_sit_inside_its_ends_in_both_modes():
+    params = Params.nominal()
+    points = spe_window.with_modes(spe_window.choose_points(params, [4] * 8, "acquisition"),
+                                   "both")
+    assert [(point["point"], point["fallback"]) for point in points] == [
+        ("low end", 0), ("low end", 1), ("high end", 0), ("high end", 1)]
+    assert points[0]["vctrl_aim_v"] == pytest.approx(params.thresholds_v[1] + 0.05)
+    assert points[2]["vctrl_aim_v"] == pytest.approx(params.thresholds_v[2] - 0.05)
+
+
+def test_unknown_window_fails():
+    with pytest.raises(spe_window.WindowError):
+        spe_window.choose_points(Params.nominal(), [4] * 8, "capture")
