@@ -15,6 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
+from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, SAVED, SETTLED_EDGES,  # noqa: E402
+                                 WARM_UP, comparison_schedule, error_change, joined_segments,
+                                 kept_segments, phase_figures)
 from model import compare  # noqa: E402
 from model.loop import ParamsError  # noqa: E402
 
@@ -39,7 +42,6 @@ START_ERROR_PS = -30.0
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
 # other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window. The row
 # loop_settled holds the error's change over those edges under SETTLED_CHANGE_PS.
-SETTLED_EDGES = 10
 LOCK_SPREAD_PS = 2.0
 LOCK_ERROR_PS = 10.0
 SETTLED_CHANGE_PS = 0.1
@@ -50,8 +52,6 @@ SETTLED_CHANGE_PS = 0.1
 # handover kicks the error by about 1 ps, and the loop takes several nanoseconds to recover, so the
 # read window then starts at least GUARD_CYCLES after the handover.
 ACQUIRE_STEP = 10e-12
-ACQUIRE_STOP = 40e-9
-EXTEND_TIME = 18e-9
 EXTEND_MAX = 1
 GUARD_CYCLES = 25
 
@@ -103,7 +103,6 @@ def netlists(cells, standins, folder):
     return files
 
 
-WARM_UP = 250e-9
 WARM_STEPS = (100e-12, 40e-12)
 WARM_RELTOL = (1e-3, 1e-4)
 WARM_TIGHTEN = 2e-9
@@ -117,8 +116,6 @@ NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 PAUSE = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
 NPN = re.compile(r"^(x\S+)\s.*\snpn13g2(\s|$)", re.IGNORECASE)
 NX = re.compile(r"\snx\s*=\s*(\S+)", re.IGNORECASE)
-SAVED = ["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)",
-         "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)] + ["i(vdd25)", "i(vdd12)"]
 
 
 def loop_deck(standins):
@@ -374,24 +371,6 @@ def warm_up(header, files, folder, params, deck):
     return seeds, count, float(data["v(x1.vctrl)"][-1]), len(settled), rise
 
 
-def joined(first, second, offset):
-    """Two segments' waveforms as one record, the second shifted by offset."""
-    later = second["time"] + offset
-    keep = later > first["time"][-1]
-    return {name: np.concatenate([first[name], (later if name == "time" else second[name])[keep]])
-            for name in first}
-
-
-def joined_segments(segments):
-    """Waveforms of the segments (folder, length) as one record."""
-    data = measure.read_wrdata(Path(segments[0][0]) / "loop.txt", SAVED)
-    offset = segments[0][1]
-    for folder, length in segments[1:]:
-        data = joined(data, measure.read_wrdata(Path(folder) / "loop.txt", SAVED), offset)
-        offset += length
-    return data
-
-
 def acquired_change(segments, period):
     """Change of the error over the last cycles of the acquisition so far."""
     try:
@@ -403,65 +382,12 @@ def acquired_change(segments, period):
         raise spicerun.RunError(f"the acquisition's phase errors cannot be read: {error}") from None
 
 
-def phase_figures(data, period):
-    ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"], edge="rise")
-    fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"], edge="rise")
-    errors = measure.phase_errors(ref, fb, period)
-    if len(errors) < 2 * SETTLED_EDGES:
-        raise ValueError(f"only {len(errors)} feedback edges, too few to judge lock")
-
-    # fail on a swallowed or doubled edge over the judged window
-    measure.check_edge_counts(ref, fb[-SETTLED_EDGES - 1:], period, stop=data["time"][-1])
-    window = errors[-SETTLED_EDGES:]
-    signed, magnitude = measure.static_phase_error(errors, len(errors) - SETTLED_EDGES)
-    spread = float(np.max(window) - np.min(window))
-    return ref, fb, errors, signed, magnitude, spread
-
-
-def error_change(errors, count=SETTLED_EDGES):
-    """Change of the error across its last count values, from their least-squares line."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < count or count < 3:
-        raise ValueError(f"need at least {max(count, 3)} phase errors, got {errors.size}")
-    window = errors[-count:]
-    if not np.all(np.isfinite(window)):
-        raise ValueError("the phase errors contain NaN or infinite values")
-    cycles = np.arange(count, dtype=float)
-    slope = np.polyfit(cycles, window, 1)[0]
-    return float(slope * (count - 1))
-
-
 def release_delay(data, start, vddl):
     """Eight-stage delay of the first edge after start, followed through ph1 to ph8."""
     time = data["time"]
     chain = [measure.crossings(time, data[f"v(ph_p{k % 8})"], vddl / 2, edge="rise")
              for k in range(1, 9)]
     return measure.chain_delay(chain, start) * 8 / 7
-
-
-def comparison_schedule(release, ref):
-    """The model comparison's schedule for a run released at release with reference edges ref.
-
-    The thermal nodes start at their switching values, so the model's line has switched since long
-    before the release, and its reference edges are placed where the run's fall.
-    """
-    return {"release": release * 1e12, "switching": -WARM_UP * 1e12,
-            "ref_phase": float(ref[0]) * 1e12}
-
-
-def kept_segments(folder, period, acquire_stop=ACQUIRE_STOP):
-    """Segments (folder, length) of a kept run folder, in the order the bench ran them."""
-    folder = Path(folder)
-    whole = lambda length: max(1, round(length / period)) * period  # noqa: E731
-    segments = [(folder / "acquire", whole(acquire_stop))]
-    number = 1
-    while (folder / f"extend{number}").is_dir():
-        segments.append((folder / f"extend{number}", whole(EXTEND_TIME)))
-        number += 1
-    for segment, _ in segments:
-        if not (segment / "loop.txt").is_file():
-            raise ValueError(f"no waveforms {segment / 'loop.txt'}")
-    return segments
 
 
 def cpu_seconds():
@@ -590,7 +516,7 @@ def main(argv=None):
     try:
         data = joined_segments(segments)
         handover = sum(length for _, length in segments[:-1])
-        ref, fb, errors, signed, magnitude, spread = phase_figures(data, period)
+        ref, fb, errors, signed, magnitude, spread = phase_figures(data, period, params["trelease"])
         start = fb[-SETTLED_EDGES]
         if len(segments) > 1 and start < handover + GUARD_CYCLES * period:
             raise ValueError(f"the last {SETTLED_EDGES} cycles reach back to {start * 1e9:.3f} ns, "

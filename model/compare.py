@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import loop_record  # noqa: E402
 from model.loop import Params, ParamsError, Plant  # noqa: E402
 
 SETTLE_SHARE = 0.1
@@ -225,8 +226,6 @@ def run_codes(log_text):
 def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     """The settling comparison of a loop bench run folder, rebuilt from its waveforms, its model
     parameters and its log, with no simulation."""
-    from benches import loop
-
     folder = Path(folder)
     log = folder / "command.log"
     if not log.is_file():
@@ -234,15 +233,15 @@ def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     corner, band, trim = run_codes(log.read_text())
     params = Params.load(folder / "model/params.json")
     period = 1e-9 / f_ghz
-    data = loop.joined_segments(loop.kept_segments(folder, period))
-    ref, feedback, errors, _, _, _ = loop.phase_figures(data, period)
+    data = loop_record.joined_segments(loop_record.kept_segments(folder, period))
+    ref, feedback, errors, _, _, _ = loop_record.phase_figures(data, period, release_ns * 1e-9)
 
     # compare from the first feedback edge after the release
     released = np.flatnonzero(feedback > release_ns * 1e-9)
     if released.size == 0:
         raise ValueError("no feedback edge after the detector was enabled")
     result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz,
-                           schedule=loop.comparison_schedule(release_ns * 1e-9, ref))
+                           schedule=loop_record.comparison_schedule(release_ns * 1e-9, ref))
     return corner, result
 
 

@@ -1,5 +1,6 @@
 """Settling comparison of the model against the transistor loop."""
 
+import ast
 import math
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.compare import compare_sequences, fit_time_constant, settle_errors  # noqa: E402
 from model.loop import Params  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD_PS = 500.0
 
 
@@ -191,3 +193,71 @@ def test_a_kept_run_without_its_files_fails(tmp_path):
     with pytest.raises(ValueError, match="params"):
         kept_run(tmp_path)
     assert main([str(tmp_path)]) == 1
+
+
+def test_a_kept_run_with_an_edge_swallowed_after_the_release_fails(tmp_path):
+    from model.compare import kept_run
+    (tmp_path / "command.log").write_text(LOG)
+    (tmp_path / "model").mkdir()
+    Params.nominal().save(tmp_path / "model/params.json")
+    (tmp_path / "acquire").mkdir()
+    cases = ROOT / "tests/cases/loop"
+    (tmp_path / "acquire/loop.txt").write_text((cases / "swallowed_feedback/loop.txt").read_text())
+    with pytest.raises(ValueError, match="swallowed or doubled"):
+        kept_run(tmp_path)
+
+
+# Module tree
+
+def project_imports():
+    """Modules of benches/ and model/, each with the project modules it imports."""
+    files = {f"{folder}.{path.stem}": path for folder in ("benches", "model")
+             for path in sorted((ROOT / folder).glob("*.py")) if path.stem != "__init__"}
+    graph = {}
+    for name, path in files.items():
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Import):
+                found.update(alias.name for alias in node.names)
+            elif isinstance(node, ast.ImportFrom):
+                assert node.level == 0, f"{path} uses a relative import"
+                found.add(node.module)
+                found.update(f"{node.module}.{alias.name}" for alias in node.names)
+        graph[name] = sorted(found & set(files))
+    return files, graph
+
+
+def test_the_module_tree_has_no_cycle():
+    _, graph = project_imports()
+    state = {}
+
+    def visit(name, path):
+        if state.get(name) == "open":
+            raise AssertionError("import cycle: " + " -> ".join(path + [name]))
+        if state.get(name) == "done":
+            return
+        state[name] = "open"
+        for other in graph[name]:
+            visit(other, path + [name])
+        state[name] = "done"
+
+    for name in graph:
+        visit(name, [])
+    print(f"{len(graph)} modules, no import cycle")
+
+
+def test_the_model_imports_no_bench_script():
+    files, graph = project_imports()
+    scripts = {name for name, path in files.items()
+               if name.startswith("benches.") and "__main__" in path.read_text()}
+    assert "benches.loop" in scripts and "benches.loop_record" not in scripts
+    reached = set()
+    waiting = [name for name in graph if name.startswith("model.")]
+    while waiting:
+        name = waiting.pop()
+        if name not in reached:
+            reached.add(name)
+            waiting.extend(graph[name])
+    print(f"the model reaches {sorted(name for name in reached if name.startswith('benches.'))}")
+    assert not reached & scripts
+

@@ -1,11 +1,8 @@
 """Tests of the loop bench's own helpers."""
 
 import math
-import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from benches import loop, spicerun
@@ -167,39 +164,7 @@ def test_settled_temperatures_refuse_missing_nodes():
         loop.settled_temperatures(last, last, 0.0, sizes)
 
 
-# Settling figures
-
-def test_error_change_of_a_ramp_in_both_directions():
-    rising = -3 * PS + 0.05 * PS * np.arange(30)
-    assert loop.error_change(rising) == pytest.approx(0.45 * PS, rel=1e-9)
-    assert loop.error_change(rising[::-1]) == pytest.approx(-0.45 * PS, rel=1e-9)
-
-
-def test_error_change_of_a_settled_loop_with_ripple():
-    ripple = 0.04 * PS * np.where(np.arange(40) % 2, 1.0, -1.0)
-    change = loop.error_change(-2 * PS + ripple)
-    print(f"change of a settled error with 0.08 ps of ripple: {change / PS:.4f} ps")
-    assert abs(change) < 0.1 * PS
-
-
-def test_error_change_refuses_short_or_garbled_errors():
-    with pytest.raises(ValueError):
-        loop.error_change(np.zeros(5))
-    errors = np.zeros(20)
-    errors[-3] = np.nan
-    with pytest.raises(ValueError):
-        loop.error_change(errors)
-
-
 # Segments
-
-def test_joined_segments_follow_in_time():
-    first = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0])}
-    second = {"time": np.array([0.0, 0.5, 1.0]), "v(a)": np.array([2.0, 2.5, 3.0])}
-    data = loop.joined(first, second, 2.0)
-    assert list(data["time"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
-    assert list(data["v(a)"]) == [0.0, 1.0, 2.0, 2.5, 3.0]
-
 
 def test_clock_lead_is_whole_periods():
     lead = loop.clock_lead(PERIOD)
@@ -217,55 +182,12 @@ def test_segment_control_writes_data_and_state():
     assert "wrnodev" not in loop.segment_control(deck, "loop.txt")
 
 
-def test_segment_cases_match_generator(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_segments.py"), str(tmp_path)], check=True,
-                   capture_output=True)
-    for name in ("segment1/loop.txt", "segment2/loop.txt"):
-        assert (tmp_path / name).read_text() == (CASES / name).read_text()
-
-
 def test_acquired_change_of_a_rising_error():
     change = loop.acquired_change([(CASES / "segment1", 24 * PERIOD)], PERIOD)
     print(f"change over the last ten cycles of segment1: {change / PS:.4f} ps")
     assert change == pytest.approx(0.45 * PS, rel=1e-3)
 
 
-def test_joined_segments_give_both_error_sequences():
-    data = loop.joined_segments([(CASES / "segment1", 24 * PERIOD),
-                                 (CASES / "segment2", 24 * PERIOD)])
-    _, fb, errors, signed, _, spread = loop.phase_figures(data, PERIOD)
-    assert fb.size == 48
-    assert errors[0] == pytest.approx(-3.2 * PS, abs=1e-4 * PS)
-    assert errors[23] == pytest.approx(-2.05 * PS, abs=1e-4 * PS)
-    assert signed == pytest.approx(-2.0 * PS, abs=1e-4 * PS)
-    assert spread == pytest.approx(0.0, abs=1e-4 * PS)
-    assert loop.error_change(errors) == pytest.approx(0.0, abs=1e-4 * PS)
-
-
 def test_acquired_change_of_a_missing_segment_fails(tmp_path):
     with pytest.raises(spicerun.RunError):
         loop.acquired_change([(tmp_path, 24 * PERIOD)], PERIOD)
-
-
-def test_kept_segments_follow_the_run_order(tmp_path):
-    from benches import loop
-
-    period = 0.5e-9
-    for name in ("acquire", "extend1"):
-        (tmp_path / name).mkdir()
-        (tmp_path / name / "loop.txt").write_text("time v(x1.vctrl)\n")
-    segments = loop.kept_segments(tmp_path, period)
-    assert [folder.name for folder, _ in segments] == ["acquire", "extend1"]
-    assert [round(length * 1e9, 3) for _, length in segments] == [40.0, 18.0]
-
-    (tmp_path / "extend1" / "loop.txt").unlink()
-    with pytest.raises(ValueError, match="no waveforms"):
-        loop.kept_segments(tmp_path, period)
-
-
-def test_comparison_schedule_in_picoseconds():
-    from benches import loop
-
-    schedule = loop.comparison_schedule(1.5e-9, [0.25e-9, 0.75e-9])
-    assert schedule == pytest.approx({"release": 1500.0, "switching": -loop.WARM_UP * 1e12,
-                                      "ref_phase": 250.0})

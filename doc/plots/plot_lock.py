@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches import loop, measure  # noqa: E402
+from benches import loop_record, measure  # noqa: E402
 
 PERIOD = 0.5e-9
 NAMES = ["v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)", "v(x1.vctrl)"]
@@ -30,7 +30,7 @@ def main(argv=None):
         starts = []
         for path in args.waveforms[1:]:
             starts.append(data["time"][-1])
-            data = loop.joined(data, measure.read_wrdata(path, NAMES), data["time"][-1])
+            data = loop_record.joined(data, measure.read_wrdata(path, NAMES), data["time"][-1])
         ref = measure.crossings(data["time"], data["v(x1.tap0_p)"], data["v(x1.tap0_n)"])
         fb = measure.crossings(data["time"], data["v(x1.tap8_p)"], data["v(x1.tap8_n)"])
         errors = measure.phase_errors(ref, fb, PERIOD)
@@ -47,7 +47,7 @@ def main(argv=None):
     bottom.plot(data["time"] * 1e9, data["v(x1.vctrl)"])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
-    read = fb[-loop.SETTLED_EDGES] * 1e9
+    read = fb[-loop_record.SETTLED_EDGES] * 1e9
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
         axis.axvspan(read, data["time"][-1] * 1e9, color="orange", alpha=0.2, linewidth=0)
