@@ -5,8 +5,10 @@ import math
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loop_record  # noqa: E402
@@ -22,28 +24,127 @@ TAU_RANGE_CYCLES = (0.2, 500.0)
 # cycles of either record, and a fit across that start reads the start's shape, not the loop's.
 START_SHARE = 0.6
 
+# Each record's final error and time constant come from one fit of
+# final + amplitude * exp(-cycle / tau) over its approach, from the first error within START_SHARE
+# to the end of the record. A mean of the last cycles puts the final error inside a record that is
+# still approaching, and reads it faster than it is. The fit starts from that mean and from a
+# straight line through the logarithm of the distance to it, down to TAU_FLOOR. The window's start
+# is found again from each fitted final error, up to FIT_PASSES times.
+FIT_PASSES = 4
+FIT_CYCLES_MIN = 6
+FIT_EVALUATIONS = 2000
 
-def settle_cycles(errors_ps, share=SETTLE_SHARE, final_cycles=FINAL_CYCLES):
-    """Cycles until the error first comes within share of its initial distance from the final
-    error, interpolated between cycles.
+# A record whose fit leaves more than FIT_RESIDUAL_SHARE of its initial distance (rms) is
+# refused, because noise or a broken record would otherwise give a time constant
+FIT_RESIDUAL_SHARE = 0.05
 
-    The final error is the mean of the last final_cycles errors, so a static phase error does not
-    count as unsettled.
-    """
+
+class Approach(NamedTuple):
+    final: float
+    amplitude: float
+    tau: float
+    first: int
+
+
+def _errors(errors_ps, final_cycles):
     errors = np.asarray(errors_ps, dtype=float)
     if errors.ndim != 1 or errors.size < final_cycles + 2:
         raise ValueError(f"need at least {final_cycles + 2} phase errors, got {errors.size}")
     if not np.all(np.isfinite(errors)):
         raise ValueError("the phase errors contain NaN or infinite values")
-    final = float(np.mean(errors[-final_cycles:]))
+    return errors
+
+
+def _distance(errors, final):
+    """Distance of each error from final, as a share of the first error's."""
     start = errors[0] - final
     if abs(start) < 1.0:
         raise ValueError(f"the initial error is within 1 ps of the final error ({final:.2f} ps), "
                          "so there is no step to settle")
-    distance = np.abs((errors - final) / start)
+    return np.abs((errors - final) / start)
+
+
+def _start_tau(errors, final, first):
+    """Time constant of a straight line through the logarithm of the distance to final."""
+    distance = _distance(errors, final)[first:]
+    inside = np.flatnonzero(distance <= TAU_FLOOR)
+    stop = int(inside[0]) + 1 if inside.size else distance.size
+    cycles = np.arange(stop, dtype=float)
+    keep = distance[:stop] > 0
+    if np.count_nonzero(keep) >= 2:
+        slope = np.polyfit(cycles[keep], np.log(distance[:stop][keep]), 1)[0]
+        if slope < 0:
+            return -1.0 / slope
+    return distance.size / 3.0
+
+
+def approach(errors_ps, final_cycles=FINAL_CYCLES):
+    """Final error, amplitude at the window start and time constant in cycles of a record's
+    approach, with the window's first cycle."""
+    errors = _errors(errors_ps, final_cycles)
+    final = float(np.mean(errors[-final_cycles:]))
+    tau = None
+    first = None
+    for _ in range(FIT_PASSES):
+        # start the window within START_SHARE of the latest final error
+        inside = np.flatnonzero(_distance(errors, final) <= START_SHARE)
+        if inside.size == 0:
+            raise ValueError(f"the error never comes within {START_SHARE:.0%} of its initial "
+                             f"distance from the final error ({final:.2f} ps)")
+        if int(inside[0]) == first:
+            break
+        first = int(inside[0])
+        cycles = np.arange(errors.size - first, dtype=float)
+        window = errors[first:]
+        if window.size < FIT_CYCLES_MIN:
+            raise ValueError(f"the approach from {START_SHARE:.0%} of its start has "
+                             f"{window.size} cycles, too few to fit")
+
+        # fit the three parameters
+        if tau is None:
+            tau = _start_tau(errors, final, first)
+        low, high = TAU_RANGE_CYCLES[0] / 2, TAU_RANGE_CYCLES[1] * 2
+        guess = [final, window[0] - final, min(max(tau, low * 1.01), high * 0.99)]
+        residuals = lambda p: p[0] + p[1] * np.exp(-cycles / p[2]) - window  # noqa: E731
+        try:
+            fit = least_squares(residuals, guess, bounds=([-np.inf, -np.inf, low],
+                                                          [np.inf, np.inf, high]),
+                                x_scale="jac", max_nfev=FIT_EVALUATIONS)
+        except ValueError as error:
+            raise ValueError(f"the approach cannot be fitted: {error}") from None
+        if not fit.success or not np.all(np.isfinite(fit.x)):
+            raise ValueError(f"the approach fit did not converge: {fit.message}")
+        final, amplitude, tau = (float(value) for value in fit.x)
+        spread = math.sqrt(np.mean(fit.fun ** 2))
+
+    # refuse a time constant out of range, a final error beyond the record or a poor fit
+    if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
+        raise ValueError(f"the fitted time constant ({tau:.2f} cycles) lies outside "
+                         f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
+    if not np.any(_distance(errors, final) <= SETTLE_SHARE):
+        raise ValueError(f"the error never comes within {SETTLE_SHARE:.0%} of its initial "
+                         f"distance from the fitted final error ({final:.2f} ps), so that final "
+                         "error lies beyond the record")
+    if spread > FIT_RESIDUAL_SHARE * abs(errors[0] - final):
+        raise ValueError(f"the approach does not follow one time constant: the fit leaves "
+                         f"{spread:.2f} ps rms against an initial distance of "
+                         f"{abs(errors[0] - final):.2f} ps")
+    return Approach(final, amplitude, tau, first)
+
+
+def settle_cycles(errors_ps, share=SETTLE_SHARE, final_cycles=FINAL_CYCLES):
+    """Cycles until the error first comes within share of its initial distance from the final
+    error, interpolated between cycles.
+
+    The final error comes from the fit of approach, so a static phase error does not count as
+    unsettled and a record cut off before it settles is not read as settled.
+    """
+    errors = _errors(errors_ps, final_cycles)
+    distance = _distance(errors, approach(errors, final_cycles).final)
     inside = np.flatnonzero(distance <= share)
-    if inside.size == 0 or inside[0] >= errors.size - final_cycles:
-        raise ValueError("the error does not settle before the final cycles")
+    if inside.size == 0:
+        raise ValueError(f"the error never comes within {share:.0%} of its initial distance from "
+                         "the final error")
     k = int(inside[0])
     if k == 0:
         return 0.0
@@ -101,53 +202,20 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
 
 
 def fit_window(errors_ps, final_cycles=FINAL_CYCLES):
-    """Cycles (first, stop) of the approach that the time constant is fitted over: from the
-    first error within START_SHARE of the initial distance from the final error up to and
-    including the first within TAU_FLOOR of it."""
-    errors = np.asarray(errors_ps, dtype=float)
-    if errors.ndim != 1 or errors.size < final_cycles + 2:
-        raise ValueError(f"need at least {final_cycles + 2} phase errors, got {errors.size}")
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("the phase errors contain NaN or infinite values")
-    final = float(np.mean(errors[-final_cycles:]))
-    start = errors[0] - final
-    if abs(start) < 1.0:
-        raise ValueError(f"the initial error is within 1 ps of the final error ({final:.2f} ps), "
-                         "so there is no step to fit")
-    distance = np.abs((errors - final) / start)
-    inside = np.flatnonzero(distance <= START_SHARE)
-    if inside.size == 0:
-        raise ValueError(f"the error never comes within {START_SHARE:.0%} of its start")
-    first = int(inside[0])
-    settled = np.flatnonzero(distance[first:] <= TAU_FLOOR)
-    if settled.size == 0:
-        raise ValueError(f"the error never comes within {TAU_FLOOR:.0%} of its start")
-    return first, first + int(settled[0]) + 1
+    """Cycles (first, stop) that the approach is fitted over: from the first error within
+    START_SHARE of the initial distance from the fitted final error to the end of the record."""
+    errors = _errors(errors_ps, final_cycles)
+    return approach(errors, final_cycles).first, errors.size
 
 
 def fit_time_constant(errors_ps, final_cycles=FINAL_CYCLES):
-    """Time constant in cycles of the approach to the final error (the mean of the last
-    final_cycles errors), from a straight line through the logarithm of the distance to it over
-    the cycles of fit_window.
+    """Time constant in cycles of the approach to the final error, from the three-parameter fit
+    of approach over the cycles of fit_window.
 
-    The fit starts within START_SHARE of the initial distance, so that neither the start, where
-    the detector's enable and the control path hold the error, nor the noise of the settled tail
-    weighs on it, and it takes the final error from the record rather than from the fit, which
-    would trade the time constant of a tail that slows down against a false final error.
+    The fit starts within START_SHARE of the initial distance, so that the start, where the
+    detector's enable and the control path hold the error, does not weigh on it.
     """
-    errors = np.asarray(errors_ps, dtype=float)
-    first, stop = fit_window(errors, final_cycles)
-    if stop - first < 3:
-        raise ValueError(f"the approach passes from {START_SHARE:.0%} to {TAU_FLOOR:.0%} of its "
-                         f"start in {stop - first - 1} cycles, too few to fit")
-    final = float(np.mean(errors[-final_cycles:]))
-    distance = np.abs(errors[first:stop] - final)
-    slope = np.polyfit(np.arange(first, stop, dtype=float), np.log(distance), 1)[0]
-    tau = -1.0 / slope if slope < 0 else math.inf
-    if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
-        raise ValueError(f"the fitted time constant ({tau:.2f} cycles) lies outside "
-                         f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
-    return float(tau)
+    return approach(errors_ps, final_cycles).tau
 
 
 def compare_sequences(transistor_ps, model_ps, period_ps):

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.compare import compare_sequences, fit_time_constant, settle_errors  # noqa: E402
+from model.compare import (approach, compare_sequences, fit_time_constant,  # noqa: E402
+                           fit_window, settle_cycles, settle_errors)
 from model.loop import Params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,6 +149,81 @@ def test_compare_rejects_garbled_model_records():
         compare_sequences(transistor, transistor, 0.0)
     with pytest.raises(ValueError):
         compare_sequences(np.full(80, -0.5), transistor, PERIOD_PS)
+
+
+# Records cut off before they settle
+
+def cut(first, tau, final=-2.0, dead=0, ripple=0.0, spans=3.0, cycles=None):
+    """An approach with time constant tau cycles after dead cycles of its first error, cut off
+    spans time constants after the dead time, with a ripple of +/-ripple ps a cycle."""
+    cycles = cycles or dead + math.ceil(spans * tau)
+    steps = np.maximum(np.arange(cycles) - dead, 0)
+    wobble = ripple * np.where(np.arange(cycles) % 2, 1.0, -1.0)
+    return final + (first - final) * np.exp(-steps / tau) + wobble
+
+
+def test_a_record_cut_off_after_three_time_constants_reads_its_own_approach():
+    errors = cut(-30.0, 12.0)
+    fit = approach(errors)
+    print(f"36 cycles of a 12-cycle approach: {fit}")
+    assert errors.size == 36
+    assert fit.final == pytest.approx(-2.0, abs=1e-3)
+    assert fit_time_constant(errors) == pytest.approx(12.0, rel=1e-4)
+    assert settle_cycles(errors) == pytest.approx(12.0 * math.log(10), abs=0.05)
+    assert fit_window(errors) == (fit.first, 36)
+    assert fit.first == math.ceil(12.0 * math.log(1 / 0.6))
+
+
+@pytest.mark.parametrize("dead, ripple", [(0, 0.0), (3, 0.02)])
+@pytest.mark.parametrize("ratio", [0.8, 1.2])
+def test_time_constants_twenty_percent_apart_in_records_cut_off_early(ratio, dead, ripple):
+    # Each record ends three of its own time constants after its dead time, and the model's is
+    # fitted over the transistor record's 36 cycles
+    tau = 12.0
+    transistor = cut(-30.0, tau, dead=dead, ripple=ripple)
+    model = cut(-30.0, tau * ratio, dead=dead, ripple=-ripple,
+                cycles=max(transistor.size, dead + math.ceil(3 * tau * ratio)))
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    print(f"model tau {ratio} of the transistor's, dead time {dead}, ripple {ripple} ps: "
+          f"tau_pct {result['tau_pct']:.3f}, count_pct {result['count_pct']:.3f}")
+    assert result["tau_pct"] == pytest.approx(20.0, abs=0.3)
+    assert result["tau_transistor_ns"] == pytest.approx(tau * PERIOD_PS * 1e-3, rel=0.01)
+    assert result["tau_model_ns"] == pytest.approx(tau * ratio * PERIOD_PS * 1e-3, rel=0.01)
+    assert result["settle_error_pct"] == max(result["count_pct"], result["tau_pct"],
+                                             result["sequence_pct"])
+
+
+def test_noise_free_records_give_exact_figures():
+    transistor = cut(-30.0, 12.0)
+    model = cut(-30.0, 14.4, cycles=44)
+    result = compare_sequences(transistor, model, PERIOD_PS)
+    assert result["tau_pct"] == pytest.approx(20.0, abs=1e-3)
+    assert result["cycles_transistor"] == pytest.approx(12.0 * math.log(10), abs=0.05)
+    assert result["cycles_model"] == pytest.approx(14.4 * math.log(10), abs=0.05)
+
+
+def test_a_record_cut_off_at_one_time_constant_fails():
+    with pytest.raises(ValueError, match="beyond the record"):
+        fit_time_constant(cut(-30.0, 12.0, spans=1.0, cycles=14))
+    with pytest.raises(ValueError, match="beyond the record"):
+        settle_cycles(cut(-30.0, 12.0, spans=1.0, cycles=14))
+
+
+@pytest.mark.parametrize("name", ["ramp", "noise", "spike", "infinite", "short"])
+def test_garbled_records_fail(name):
+    rng = np.random.default_rng(5)
+    records = {
+        "ramp": -30.0 + 0.5 * np.arange(40),
+        "noise": rng.normal(0.0, 10.0, 50),
+        "spike": np.where(np.arange(40) == 20, 30.0, 0.0) + cut(-30.0, 5.0, final=0.0, cycles=40),
+        "infinite": np.where(np.arange(40) == 7, np.inf, cut(-30.0, 5.0, cycles=40)),
+        "short": cut(-30.0, 2.0, cycles=11),
+    }
+    with pytest.raises(ValueError) as error:
+        fit_time_constant(records[name])
+    print(f"{name}: {error.value}")
+    with pytest.raises(ValueError):
+        settle_cycles(records[name])
 
 
 # Against the model

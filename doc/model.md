@@ -142,16 +142,20 @@ parameters of its preset band alone, in the model bench's decks at its corner.
 
 | Figure | Meaning |
 |---|---|
-| `settle_count_pct` | cycles, interpolated, until the error first comes within 10% of its initial distance from its final value (the mean of the last ten errors), model against transistor |
+| `settle_count_pct` | cycles, interpolated, until the error first comes within 10% of its initial distance from its fitted final value, model against transistor |
 | `settle_tau_pct` | time constant of each record's approach, model against transistor (`tau_transistor_ns`, `tau_model_ns`) |
 | `settle_sequence_pct` | largest difference between the two error sequences over the transistor record, as a share of the first error |
 
-The time constant is minus the inverse slope of a straight line through the logarithm of the
-distance to the record's final value, over the cycles from the first error within 60% of the
-initial distance up to the first within 5% of it. The first cycles are left out because the
-detector's enable and the control path hold the error there, and the final value is taken from the
-record because a fit that also chooses it trades a slowing tail for a false final value. Each
-record is fitted over its own cycles, the model's over the transistor record's length.
+The final value and the time constant of each record come from one least-squares fit of
+final + amplitude exp(-cycle / tau), over the cycles from the first error within 60% of the
+initial distance from the fitted final value to the end of the record. The first cycles are left
+out because the detector's enable and the control path hold the error there. A record that is
+still approaching its final value at its end is read at its own time constant, where the mean of
+its last cycles would read it faster. The fit starts from that mean and from a straight line
+through the logarithm of the distance to it. A record fails when it never comes within 10% of its
+fitted final value, when the fit leaves more than 5% of the initial distance (rms), or when the
+time constant lies outside 0.2 to 500 cycles. Each record is fitted over its own cycles, the
+model's over the transistor record's length.
 
 You can rebuild the comparison of a kept loop bench run without a simulation, from its waveforms,
 its `model/params.json` and its log:
