@@ -17,7 +17,7 @@ from benches import measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
 from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, SAVED, SETTLED_EDGES,  # noqa: E402
                                  WARM_UP, comparison_schedule, error_change, joined_segments,
-                                 kept_segments, phase_figures)
+                                 phase_figures)
 from model import compare  # noqa: E402
 from model.loop import ParamsError  # noqa: E402
 
