@@ -279,16 +279,27 @@ def settle_error_pct(transistor_errors_ps, params, band, trim, f_ghz, fallback=0
                          schedule)["settle_error_pct"]
 
 
-RUN_LINE = re.compile(r"^loop: (\w+), band (\d+), trim (\d+), vctrl from", re.MULTILINE)
+# Logs written before the fallback bit was printed ran the normal mode
+RUN_LINE = re.compile(r"^loop: (\w+), band (\d+), trim (\d+), (?:fallback ([01]), )?vctrl from",
+                      re.MULTILINE)
+
+
+def _run_line(log_text):
+    found = RUN_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ValueError(f"the log names {len(found)} loop runs, not one")
+    return found[0]
 
 
 def run_codes(log_text):
     """Corner, band and trim of a loop bench run from its printed log."""
-    found = RUN_LINE.findall(log_text)
-    if len(found) != 1:
-        raise ValueError(f"the log names {len(found)} loop runs, not one")
-    corner, band, trim = found[0]
+    corner, band, trim, _ = _run_line(log_text)
     return corner, int(band), int(trim)
+
+
+def run_fallback(log_text):
+    """Fallback bit of a loop bench run from its printed log."""
+    return int(_run_line(log_text)[3] or 0)
 
 
 def kept_run(folder, release_ns=1.5, f_ghz=2.0):
@@ -299,6 +310,7 @@ def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     if not log.is_file():
         raise ValueError(f"no loop bench log {log}")
     corner, band, trim = run_codes(log.read_text())
+    fallback = run_fallback(log.read_text())
     params = Params.load(folder / "model/params.json")
     period = 1e-9 / f_ghz
     data = loop_record.joined_segments(loop_record.kept_segments(folder, period))
@@ -308,7 +320,7 @@ def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     released = np.flatnonzero(feedback > release_ns * 1e-9)
     if released.size == 0:
         raise ValueError("no feedback edge after the detector was enabled")
-    result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz,
+    result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz, fallback,
                            schedule=loop_record.comparison_schedule(release_ns * 1e-9, ref))
     return corner, result
 

@@ -253,12 +253,23 @@ def test_run_codes_from_the_log():
     assert run_codes(LOG) == ("ss_cold", 2, 11)
 
 
+def test_run_codes_and_fallback_from_a_log_that_prints_the_bit():
+    from model.compare import run_codes, run_fallback
+    log = LOG.replace("trim 11, vctrl", "trim 11, fallback 1, vctrl")
+    assert run_codes(log) == ("ss_cold", 2, 11)
+    assert run_fallback(log) == 1
+    assert run_fallback(log.replace("fallback 1", "fallback 0")) == 0
+    assert run_fallback(LOG) == 0
+
+
 def test_run_codes_of_a_garbled_log_fail():
     from model.compare import run_codes
     with pytest.raises(ValueError):
         run_codes(LOG.replace("band 2,", "band two,"))
     with pytest.raises(ValueError):
         run_codes(LOG + LOG)
+    with pytest.raises(ValueError):
+        run_codes(LOG.replace("trim 11, vctrl", "trim 11, fallback 2, vctrl"))
 
 
 def test_a_kept_run_without_its_files_fails(tmp_path):
