@@ -24,12 +24,13 @@ TAU_RANGE_CYCLES = (0.2, 500.0)
 # cycles of either record, and a fit across that start reads the start's shape, not the loop's.
 START_SHARE = 0.6
 
-# Each record's final error and time constant come from one fit of
-# final + amplitude * exp(-cycle / tau) over its approach, from the first error within START_SHARE
-# to the end of the record. A mean of the last cycles puts the final error inside a record that is
-# still approaching, and reads it faster than it is. The fit starts from that mean and from a
-# straight line through the logarithm of the distance to it, down to TAU_FLOOR. The window's start
-# is found again from each fitted final error, up to FIT_PASSES times.
+# Each record's final error comes from a fit of final + amplitude * exp(-cycle / tau) over its
+# approach, from the first error within START_SHARE to the end of the record. A mean of the last
+# cycles puts the final error inside a record that is still approaching, and reads it faster than
+# it is. The fit starts from that mean and from the time constant of _log_line, and the window's
+# start is found again from each fitted final error, up to FIT_PASSES times. The time constant that
+# is compared comes from _log_line with the fitted final error, because the transistor records
+# slow down in their tail, and the fit's own time constant weighs that tail less.
 FIT_PASSES = 4
 FIT_CYCLES_MIN = 6
 FIT_EVALUATIONS = 2000
@@ -64,18 +65,20 @@ def _distance(errors, final):
     return np.abs((errors - final) / start)
 
 
-def _start_tau(errors, final, first):
-    """Time constant of a straight line through the logarithm of the distance to final."""
-    distance = _distance(errors, final)[first:]
-    inside = np.flatnonzero(distance <= TAU_FLOOR)
-    stop = int(inside[0]) + 1 if inside.size else distance.size
-    cycles = np.arange(stop, dtype=float)
-    keep = distance[:stop] > 0
-    if np.count_nonzero(keep) >= 2:
-        slope = np.polyfit(cycles[keep], np.log(distance[:stop][keep]), 1)[0]
-        if slope < 0:
-            return -1.0 / slope
-    return distance.size / 3.0
+def _log_line(errors, final, first):
+    """Stop of the window from first up to and including the first error within TAU_FLOOR of the
+    initial distance from final (the end of a record that stops short of it), and the time
+    constant of a straight line through the logarithm of the distance over it, None when the
+    line does not fall."""
+    distance = _distance(errors, final)
+    inside = np.flatnonzero(distance[first:] <= TAU_FLOOR)
+    stop = first + int(inside[0]) + 1 if inside.size else errors.size
+    cycles = np.arange(first, stop, dtype=float)
+    keep = distance[first:stop] > 0
+    if np.count_nonzero(keep) < 2:
+        return stop, None
+    slope = np.polyfit(cycles[keep], np.log(distance[first:stop][keep]), 1)[0]
+    return stop, (-1.0 / slope if slope < 0 else None)
 
 
 def approach(errors_ps, final_cycles=FINAL_CYCLES):
@@ -102,7 +105,7 @@ def approach(errors_ps, final_cycles=FINAL_CYCLES):
 
         # fit the three parameters
         if tau is None:
-            tau = _start_tau(errors, final, first)
+            tau = _log_line(errors, final, first)[1] or window.size / 3.0
         low, high = TAU_RANGE_CYCLES[0] / 2, TAU_RANGE_CYCLES[1] * 2
         guess = [final, window[0] - final, min(max(tau, low * 1.01), high * 0.99)]
         residuals = lambda p: p[0] + p[1] * np.exp(-cycles / p[2]) - window  # noqa: E731
@@ -202,20 +205,32 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
 
 
 def fit_window(errors_ps, final_cycles=FINAL_CYCLES):
-    """Cycles (first, stop) that the approach is fitted over: from the first error within
-    START_SHARE of the initial distance from the fitted final error to the end of the record."""
+    """Cycles (first, stop) that the time constant is fitted over: from the first error within
+    START_SHARE of the initial distance from the fitted final error up to and including the first
+    within TAU_FLOOR of it, or to the end of a record that stops short of it."""
     errors = _errors(errors_ps, final_cycles)
-    return approach(errors, final_cycles).first, errors.size
+    fit = approach(errors, final_cycles)
+    return fit.first, _log_line(errors, fit.final, fit.first)[0]
 
 
 def fit_time_constant(errors_ps, final_cycles=FINAL_CYCLES):
-    """Time constant in cycles of the approach to the final error, from the three-parameter fit
-    of approach over the cycles of fit_window.
+    """Time constant in cycles of the approach to the fitted final error (approach), from a
+    straight line through the logarithm of the distance to it over the cycles of fit_window.
 
-    The fit starts within START_SHARE of the initial distance, so that the start, where the
+    The window starts within START_SHARE of the initial distance, so that the start, where the
     detector's enable and the control path hold the error, does not weigh on it.
     """
-    return approach(errors_ps, final_cycles).tau
+    errors = _errors(errors_ps, final_cycles)
+    fit = approach(errors, final_cycles)
+    stop, tau = _log_line(errors, fit.final, fit.first)
+    if stop - fit.first < 3:
+        raise ValueError(f"the approach passes from {START_SHARE:.0%} to {TAU_FLOOR:.0%} of its "
+                         f"start in {stop - fit.first - 1} cycles, too few to fit")
+    tau = math.inf if tau is None else tau
+    if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
+        raise ValueError(f"the time constant ({tau:.2f} cycles) lies outside "
+                         f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
+    return float(tau)
 
 
 def compare_sequences(transistor_ps, model_ps, period_ps):

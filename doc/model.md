@@ -146,15 +146,18 @@ parameters of its preset band alone, in the model bench's decks at its corner.
 | `settle_tau_pct` | time constant of each record's approach, model against transistor (`tau_transistor_ns`, `tau_model_ns`) |
 | `settle_sequence_pct` | largest difference between the two error sequences over the transistor record, as a share of the first error |
 
-The final value and the time constant of each record come from one least-squares fit of
+The final value of each record comes from a least-squares fit of
 final + amplitude exp(-cycle / tau), over the cycles from the first error within 60% of the
-initial distance from the fitted final value to the end of the record. The first cycles are left
-out because the detector's enable and the control path hold the error there. A record that is
-still approaching its final value at its end is read at its own time constant, where the mean of
-its last cycles would read it faster. The fit starts from that mean and from a straight line
-through the logarithm of the distance to it. A record fails when it never comes within 10% of its
-fitted final value, when the fit leaves more than 5% of the initial distance (rms), or when the
-time constant lies outside 0.2 to 500 cycles. Each record is fitted over its own cycles, the
+initial distance from the fitted final value to the end of the record. A record that is still
+approaching its final value at its end is read at its own time constant, where the mean of its
+last cycles would read it faster. The time constant is minus the inverse slope of a straight line
+through the logarithm of the distance to that fitted final value, from the same first error up to
+the first within 5% of the initial distance, or to the end of a record that stops short of it.
+The first cycles are left out because the detector's enable and the control path hold the error
+there. The slope is used rather than the fit's own time constant because the transistor records
+slow down in their tail, which the fit weighs less. A record fails when it never comes within 10%
+of its fitted final value, when the fit leaves more than 5% of the initial distance (rms), or when
+the time constant lies outside 0.2 to 500 cycles. Each record is fitted over its own cycles, the
 model's over the transistor record's length.
 
 You can rebuild the comparison of a kept loop bench run without a simulation, from its waveforms,
