@@ -5,10 +5,13 @@ import math
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import loop_record  # noqa: E402
 from model.loop import Params, ParamsError, Plant  # noqa: E402
 
 SETTLE_SHARE = 0.1
@@ -21,28 +24,130 @@ TAU_RANGE_CYCLES = (0.2, 500.0)
 # cycles of either record, and a fit across that start reads the start's shape, not the loop's.
 START_SHARE = 0.6
 
+# Each record's final error comes from a fit of final + amplitude * exp(-cycle / tau) over its
+# approach, from the first error within START_SHARE to the end of the record. A mean of the last
+# cycles puts the final error inside a record that is still approaching, and reads it faster than
+# it is. The fit starts from that mean and from the time constant of _log_line, and the window's
+# start is found again from each fitted final error, up to FIT_PASSES times. The time constant that
+# is compared comes from _log_line with the fitted final error, because the transistor records
+# slow down in their tail, and the fit's own time constant weighs that tail less.
+FIT_PASSES = 4
+FIT_CYCLES_MIN = 6
+FIT_EVALUATIONS = 2000
 
-def settle_cycles(errors_ps, share=SETTLE_SHARE, final_cycles=FINAL_CYCLES):
-    """Cycles until the error first comes within share of its initial distance from the final
-    error, interpolated between cycles.
+# A record whose fit leaves more than FIT_RESIDUAL_SHARE of its initial distance (rms) is
+# refused, because noise or a broken record would otherwise give a time constant
+FIT_RESIDUAL_SHARE = 0.05
 
-    The final error is the mean of the last final_cycles errors, so a static phase error does not
-    count as unsettled.
-    """
+
+class Approach(NamedTuple):
+    final: float
+    amplitude: float
+    tau: float
+    first: int
+
+
+def _errors(errors_ps, final_cycles):
     errors = np.asarray(errors_ps, dtype=float)
     if errors.ndim != 1 or errors.size < final_cycles + 2:
         raise ValueError(f"need at least {final_cycles + 2} phase errors, got {errors.size}")
     if not np.all(np.isfinite(errors)):
         raise ValueError("the phase errors contain NaN or infinite values")
-    final = float(np.mean(errors[-final_cycles:]))
+    return errors
+
+
+def _distance(errors, final):
+    """Distance of each error from final, as a share of the first error's."""
     start = errors[0] - final
     if abs(start) < 1.0:
         raise ValueError(f"the initial error is within 1 ps of the final error ({final:.2f} ps), "
                          "so there is no step to settle")
-    distance = np.abs((errors - final) / start)
+    return np.abs((errors - final) / start)
+
+
+def _log_line(errors, final, first):
+    """Stop of the window from first up to and including the first error within TAU_FLOOR of the
+    initial distance from final (the end of a record that stops short of it), and the time
+    constant of a straight line through the logarithm of the distance over it, None when the
+    line does not fall."""
+    distance = _distance(errors, final)
+    inside = np.flatnonzero(distance[first:] <= TAU_FLOOR)
+    stop = first + int(inside[0]) + 1 if inside.size else errors.size
+    cycles = np.arange(first, stop, dtype=float)
+    keep = distance[first:stop] > 0
+    if np.count_nonzero(keep) < 2:
+        return stop, None
+    slope = np.polyfit(cycles[keep], np.log(distance[first:stop][keep]), 1)[0]
+    return stop, (-1.0 / slope if slope < 0 else None)
+
+
+def approach(errors_ps, final_cycles=FINAL_CYCLES):
+    """Final error, amplitude at the window start and time constant in cycles of a record's
+    approach, with the window's first cycle."""
+    errors = _errors(errors_ps, final_cycles)
+    final = float(np.mean(errors[-final_cycles:]))
+    tau = None
+    first = None
+    for _ in range(FIT_PASSES):
+        # start the window within START_SHARE of the latest final error
+        inside = np.flatnonzero(_distance(errors, final) <= START_SHARE)
+        if inside.size == 0:
+            raise ValueError(f"the error never comes within {START_SHARE:.0%} of its initial "
+                             f"distance from the final error ({final:.2f} ps)")
+        if int(inside[0]) == first:
+            break
+        first = int(inside[0])
+        cycles = np.arange(errors.size - first, dtype=float)
+        window = errors[first:]
+        if window.size < FIT_CYCLES_MIN:
+            raise ValueError(f"the approach from {START_SHARE:.0%} of its start has "
+                             f"{window.size} cycles, too few to fit")
+
+        # fit the three parameters
+        if tau is None:
+            tau = _log_line(errors, final, first)[1] or window.size / 3.0
+        low, high = TAU_RANGE_CYCLES[0] / 2, TAU_RANGE_CYCLES[1] * 2
+        guess = [final, window[0] - final, min(max(tau, low * 1.01), high * 0.99)]
+        residuals = lambda p: p[0] + p[1] * np.exp(-cycles / p[2]) - window  # noqa: E731
+        try:
+            fit = least_squares(residuals, guess, bounds=([-np.inf, -np.inf, low],
+                                                          [np.inf, np.inf, high]),
+                                x_scale="jac", max_nfev=FIT_EVALUATIONS)
+        except ValueError as error:
+            raise ValueError(f"the approach cannot be fitted: {error}") from None
+        if not fit.success or not np.all(np.isfinite(fit.x)):
+            raise ValueError(f"the approach fit did not converge: {fit.message}")
+        final, amplitude, tau = (float(value) for value in fit.x)
+        spread = math.sqrt(np.mean(fit.fun ** 2))
+
+    # refuse a time constant out of range, a final error beyond the record or a poor fit
+    if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
+        raise ValueError(f"the fitted time constant ({tau:.2f} cycles) lies outside "
+                         f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
+    if not np.any(_distance(errors, final) <= SETTLE_SHARE):
+        raise ValueError(f"the error never comes within {SETTLE_SHARE:.0%} of its initial "
+                         f"distance from the fitted final error ({final:.2f} ps), so that final "
+                         "error lies beyond the record")
+    if spread > FIT_RESIDUAL_SHARE * abs(errors[0] - final):
+        raise ValueError(f"the approach does not follow one time constant: the fit leaves "
+                         f"{spread:.2f} ps rms against an initial distance of "
+                         f"{abs(errors[0] - final):.2f} ps")
+    return Approach(final, amplitude, tau, first)
+
+
+def settle_cycles(errors_ps, share=SETTLE_SHARE, final_cycles=FINAL_CYCLES):
+    """Cycles until the error first comes within share of its initial distance from the final
+    error, interpolated between cycles.
+
+    The final error comes from the fit of approach, so a static phase error does not count as
+    unsettled and a record cut off before it settles is not read as settled.
+    """
+    errors = _errors(errors_ps, final_cycles)
+    distance = _distance(errors, approach(errors, final_cycles).final)
     inside = np.flatnonzero(distance <= share)
-    if inside.size == 0 or inside[0] >= errors.size - final_cycles:
-        raise ValueError("the error does not settle before the final cycles")
+    if inside.size == 0:
+        raise ValueError(f"the error never comes within {share:.0%} of its initial distance from "
+                         "the final error")
     k = int(inside[0])
     if k == 0:
         return 0.0
@@ -100,51 +205,30 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
 
 
 def fit_window(errors_ps, final_cycles=FINAL_CYCLES):
-    """Cycles (first, stop) of the approach that the time constant is fitted over: from the
-    first error within START_SHARE of the initial distance from the final error up to and
-    including the first within TAU_FLOOR of it."""
-    errors = np.asarray(errors_ps, dtype=float)
-    if errors.ndim != 1 or errors.size < final_cycles + 2:
-        raise ValueError(f"need at least {final_cycles + 2} phase errors, got {errors.size}")
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("the phase errors contain NaN or infinite values")
-    final = float(np.mean(errors[-final_cycles:]))
-    start = errors[0] - final
-    if abs(start) < 1.0:
-        raise ValueError(f"the initial error is within 1 ps of the final error ({final:.2f} ps), "
-                         "so there is no step to fit")
-    distance = np.abs((errors - final) / start)
-    inside = np.flatnonzero(distance <= START_SHARE)
-    if inside.size == 0:
-        raise ValueError(f"the error never comes within {START_SHARE:.0%} of its start")
-    first = int(inside[0])
-    settled = np.flatnonzero(distance[first:] <= TAU_FLOOR)
-    if settled.size == 0:
-        raise ValueError(f"the error never comes within {TAU_FLOOR:.0%} of its start")
-    return first, first + int(settled[0]) + 1
+    """Cycles (first, stop) that the time constant is fitted over: from the first error within
+    START_SHARE of the initial distance from the fitted final error up to and including the first
+    within TAU_FLOOR of it, or to the end of a record that stops short of it."""
+    errors = _errors(errors_ps, final_cycles)
+    fit = approach(errors, final_cycles)
+    return fit.first, _log_line(errors, fit.final, fit.first)[0]
 
 
 def fit_time_constant(errors_ps, final_cycles=FINAL_CYCLES):
-    """Time constant in cycles of the approach to the final error (the mean of the last
-    final_cycles errors), from a straight line through the logarithm of the distance to it over
-    the cycles of fit_window.
+    """Time constant in cycles of the approach to the fitted final error (approach), from a
+    straight line through the logarithm of the distance to it over the cycles of fit_window.
 
-    The fit starts within START_SHARE of the initial distance, so that neither the start, where
-    the detector's enable and the control path hold the error, nor the noise of the settled tail
-    weighs on it, and it takes the final error from the record rather than from the fit, which
-    would trade the time constant of a tail that slows down against a false final error.
+    The window starts within START_SHARE of the initial distance, so that the start, where the
+    detector's enable and the control path hold the error, does not weigh on it.
     """
-    errors = np.asarray(errors_ps, dtype=float)
-    first, stop = fit_window(errors, final_cycles)
-    if stop - first < 3:
+    errors = _errors(errors_ps, final_cycles)
+    fit = approach(errors, final_cycles)
+    stop, tau = _log_line(errors, fit.final, fit.first)
+    if stop - fit.first < 3:
         raise ValueError(f"the approach passes from {START_SHARE:.0%} to {TAU_FLOOR:.0%} of its "
-                         f"start in {stop - first - 1} cycles, too few to fit")
-    final = float(np.mean(errors[-final_cycles:]))
-    distance = np.abs(errors[first:stop] - final)
-    slope = np.polyfit(np.arange(first, stop, dtype=float), np.log(distance), 1)[0]
-    tau = -1.0 / slope if slope < 0 else math.inf
+                         f"start in {stop - fit.first - 1} cycles, too few to fit")
+    tau = math.inf if tau is None else tau
     if not TAU_RANGE_CYCLES[0] <= tau <= TAU_RANGE_CYCLES[1]:
-        raise ValueError(f"the fitted time constant ({tau:.2f} cycles) lies outside "
+        raise ValueError(f"the time constant ({tau:.2f} cycles) lies outside "
                          f"{TAU_RANGE_CYCLES[0]} to {TAU_RANGE_CYCLES[1]} cycles")
     return float(tau)
 
@@ -210,39 +294,49 @@ def settle_error_pct(transistor_errors_ps, params, band, trim, f_ghz, fallback=0
                          schedule)["settle_error_pct"]
 
 
-RUN_LINE = re.compile(r"^loop: (\w+), band (\d+), trim (\d+), vctrl from", re.MULTILINE)
+# Logs written before the fallback bit was printed ran the normal mode
+RUN_LINE = re.compile(r"^loop: (\w+), band (\d+), trim (\d+), (?:fallback ([01]), )?vctrl from",
+                      re.MULTILINE)
+
+
+def _run_line(log_text):
+    found = RUN_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ValueError(f"the log names {len(found)} loop runs, not one")
+    return found[0]
 
 
 def run_codes(log_text):
     """Corner, band and trim of a loop bench run from its printed log."""
-    found = RUN_LINE.findall(log_text)
-    if len(found) != 1:
-        raise ValueError(f"the log names {len(found)} loop runs, not one")
-    corner, band, trim = found[0]
+    corner, band, trim, _ = _run_line(log_text)
     return corner, int(band), int(trim)
+
+
+def run_fallback(log_text):
+    """Fallback bit of a loop bench run from its printed log."""
+    return int(_run_line(log_text)[3] or 0)
 
 
 def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     """The settling comparison of a loop bench run folder, rebuilt from its waveforms, its model
     parameters and its log, with no simulation."""
-    from benches import loop
-
     folder = Path(folder)
     log = folder / "command.log"
     if not log.is_file():
         raise ValueError(f"no loop bench log {log}")
     corner, band, trim = run_codes(log.read_text())
+    fallback = run_fallback(log.read_text())
     params = Params.load(folder / "model/params.json")
     period = 1e-9 / f_ghz
-    data = loop.joined_segments(loop.kept_segments(folder, period))
-    ref, feedback, errors, _, _, _ = loop.phase_figures(data, period)
+    data = loop_record.joined_segments(loop_record.kept_segments(folder, period))
+    ref, feedback, errors, _, _, _ = loop_record.phase_figures(data, period, release_ns * 1e-9)
 
     # compare from the first feedback edge after the release
     released = np.flatnonzero(feedback > release_ns * 1e-9)
     if released.size == 0:
         raise ValueError("no feedback edge after the detector was enabled")
-    result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz,
-                           schedule=loop.comparison_schedule(release_ns * 1e-9, ref))
+    result = settle_errors(errors[released[0]:] * 1e12, params, band, trim, f_ghz, fallback,
+                           schedule=loop_record.comparison_schedule(release_ns * 1e-9, ref))
     return corner, result
 
 
