@@ -577,7 +577,6 @@ def main(argv=None):
         if released.size == 0:
             raise ValueError("no feedback edge after the detector was enabled")
         approach = errors[released[0]:] * 1e12
-        tau = compare.fit_time_constant(approach) * period * 1e9
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -624,7 +623,15 @@ def main(argv=None):
     print(f"vctrl_v = {vctrl_end:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
     print(f"release_delay_ps = {delay * 1e12:.1f}")
-    print(f"tau_transistor_ns = {tau:.2f}")
+
+    # A record that the fit refuses leaves the comparison's figures out, not the loop's
+    try:
+        tau = compare.fit_time_constant(approach) * period * 1e9
+    except ValueError as error:
+        print(f"loop: no time constant from the error record, so tau_transistor_ns is missing: "
+              f"{error}", flush=True)
+    else:
+        print(f"tau_transistor_ns = {tau:.2f}")
     if settle is not None:
         print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
 
