@@ -35,34 +35,48 @@ BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of
 
 ### Loop on transistors
 
-The whole transistor loop locks at all four corners. The table gives what the loop bench printed
-(schematic, every block on transistors, `signoff sim signoff/murline.toml loop --corner C` on
-commit ea3762a, the four corners run at once beside other work on the machine).
+The whole transistor loop locks at all four corners at the codes that the logic's search reaches
+at 2 GHz. The table gives what the loop bench printed (schematic, every block on transistors,
+`signoff sim signoff/murline.toml loop --corner C` on commit 1b0c7fa, the four corners run at once
+beside other work on the machine). The comparison's figures are those of `python3
+model/compare.py` on the same run folders at commit d2531e5, which reads each record's final
+error from a fit (the bench itself printed 18.4, 55.5, 12.4 and 34.4% with the former reading).
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
+| band, trim (codes table) | 2, 8 | 1, 9 | 1, 9 | 6, 5 | the search's |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.047 | 2.688 | 1.230 | 3.671 | 5 |
-| spe_signed_ps | -1.047 | 2.688 | -1.230 | -3.671 | |
-| spe_change_ps (last ten cycles) | 0.017 | 0.035 | 0.021 | 0.032 | 0.1 (loop_settled) |
-| dj_pp_ps | 0.002 | 0.008 | 0.001 | 0.003 | 2 |
-| power_mw (both rails) | 73.48 | 61.34 | 62.49 | 93.77 | 75 at tt |
-| settle_error_pct (model against transistors) | 27.0 | 52.0 | 29.1 | 34.4 | 20 |
-| settle_count_pct | 15.8 | 34.2 | 18.1 | 21.3 | |
-| settle_tau_pct | 27.0 | 52.0 | 29.1 | 34.4 | |
-| settle_sequence_pct | 9.7 | 15.7 | 21.0 | 14.7 | |
-| tau_transistor_ns | 3.80 | 3.82 | 2.54 | 4.86 | |
-| tau_model_ns | 2.77 | 1.83 | 1.80 | 3.19 | |
-| vctrl at the end (V) | 1.0796 | 0.9747 | 1.6541 | 1.4004 | 0.9 to 1.7 |
-| error at release (ps) | -36.00 | -32.25 | -39.68 | -36.49 | |
-| band, trim | 2, 7 | 0, 9 | 2, 11 | 6, 5 | |
-| CPU of the bench (s, one thread) | 593 | 723 | 698 | 760 | 480 allotted |
+| spe_ps | 0.749 | 4.144 | 1.726 | 3.671 | 5 |
+| spe_signed_ps | -0.749 | 4.144 | -1.726 | -3.671 | |
+| spe_change_ps (last ten cycles) | 0.004 | 0.057 | 0.008 | 0.032 | 0.1 (loop_settled) |
+| phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
+| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.003 | 2 |
+| power_mw (both rails) | 73.54 | 64.90 | 59.26 | 93.77 | 75 at tt |
+| settle_error_pct (model against transistors) | 17.8 | 55.5 | 12.6 | 32.4 | 20 |
+| settle_count_pct | 10.9 | 40.1 | 11.6 | 20.2 | |
+| settle_tau_pct | 17.8 | 55.5 | 12.6 | 32.4 | |
+| settle_sequence_pct | 10.5 | 19.3 | 11.5 | 14.7 | |
+| tau_transistor_ns | 2.78 | 4.38 | 4.06 | 4.72 | |
+| tau_model_ns | 2.28 | 1.95 | 3.55 | 3.19 | |
+| vctrl at the end (V) | 1.0780 | 1.2718 | 1.2957 | 1.4004 | acquisition window |
+| acquisition window, from cp_window (V) | 1.051 to 1.551 | 1.052 to 1.552 | 1.051 to 1.552 | 1.047 to 1.546 | |
+| error at release (ps) | -35.99 | -29.78 | -36.95 | -36.49 | |
+| CPU of the bench (s, one thread) | 682 | 813 | 801 | 857 | 480 allotted |
 
-The band at each corner is the one that the search reaches at 2 GHz in the model (at ss_hot the
-search would end in band 1, and band 0 also locks inside the acquisition window). At ss_cold the
-loop holds band 2 and locks above the acquisition window but inside the lock window. The static
-phase error row asks for the extracted line, which is not drawn yet (see `layout_vcdl` in
-`signoff/pending`), and the schematic meets it at every corner.
+The codes table `benches/loop_codes.txt` holds the band that the RTL's search reaches at 2 GHz
+under cocotb at each corner, and the trim that the trim table gives for it. The model bench prints
+the codes that it reaches (`search_band`, `search_trim`) and `codes_differ`, and the row
+`loop_codes` fails while the table differs from them. Before this table the loop bench held band
+0 at ss_hot and band 2 at ss_cold, where vctrl ended at 0.975 and 1.654 V, outside the acquisition
+window, so the logic would not have flagged lock there. The bench now fails when the window
+comparators (vc1 and vc2) end with vctrl outside the acquisition window.
+
+At ss_hot and ss_cold every phase output falls short of 10% and 90% of vddl (ss_hot 0.13 to 1.05
+V, ss_cold 0.40 to 0.81 V at port 0), so a serializer flop would not toggle on them. The bench
+then gives no jitter figure, and `phase_swing` and `ripple_jitter` stand in `signoff/pending`
+until the converters are rebuilt. The static phase error row asks for the extracted line, which
+is not drawn yet (see `layout_vcdl` in `signoff/pending`), and the schematic meets it at every
+corner, with ss_hot at 4.14 of 5 ps.
 
 Two faults were found once the loop was read on a settled error. The pump's dump amplifier could
 not follow vctrl while the detector pulsed DN alone in acquisition (a 20 uA tail on a 0.6 pF Miller
@@ -92,7 +106,8 @@ thermal node at its switching value, extrapolated from two samples of the warm-u
 with the device's rth times cth from the kit's model, and the line is thermally settled from the
 start.
 
-The real run holds band and trim at the corner's codes, enables the detector at 1.5 ns and runs to
+The real run holds band and trim at the corner's codes (the fallback bit at 0 unless the bench is
+given `--fallback 1`), enables the detector at 1.5 ns and runs to
 40 ns with a 10 ps step limit (50 steps a cycle), and runs 18 ns more from its end state when the
 last ten errors still move by 0.1 ps or more. That handover solves an operating point that kicks
 the error by about 1 ps, so the ten cycles that the figures are read from then start at least 25
@@ -100,13 +115,15 @@ cycles after it. No corner needed it in the runs above. The whole run keeps 50 s
 rerun as one 10 ps run from the same state, the tt loop gave the same `spe_ps` (1.209 ps) as the
 former read at 2.5 ps steps, and `dj_pp_ps` of 0.003 ps against 0.009 ps (see the note on the loop
 bench's CPU). The bench fails unless the error moves less than 0.1 ps over those ten cycles
-(`spe_change_ps`, the change of a straight line through them), and when a feedback or reference
-edge is swallowed or doubled there.
+(`spe_change_ps`, the change of a straight line through them), and when any feedback or
+reference edge is swallowed or doubled from the release to the end of the run.
 Lock is declared when the ten errors lie within 2 ps of each other, their mean is under 10 ps and
-vctrl ends inside the lock window (0.9 to 1.7 V). `spe_ps` is the magnitude of their mean
-(`spe_signed_ps` keeps the sign, positive when the feedback is late), `dj_pp_ps` is the
-peak-to-peak time-interval error of the phase output on port 0 over the same cycles, and
-`power_mw` is the mean power of both of the macro's rails there.
+the window comparators end with vctrl inside the acquisition window, as the logic's lock flag
+asks. `spe_ps` is the magnitude of their mean (`spe_signed_ps` keeps the sign, positive when the
+feedback is late). Over the same cycles every one of the 16 phase output lines must cross 10% and
+90% of vddl (`phase_swing_short` counts the outputs that do not), `dj_pp_ps` is the largest
+peak-to-peak time-interval error of their rising edges at vddl/2, and `power_mw` is the mean power
+of both of the macro's rails.
 The serializer flops and the logic inputs that load the outputs run from a 1.2 V source of their
 own, so their internal power is not counted.
 
@@ -120,9 +137,11 @@ largest of three errors: the cycles to come within 10% of the first error's dist
 final error (`settle_count_pct`), the time constant of each record's approach
 (`settle_tau_pct`, with `tau_transistor_ns` and `tau_model_ns`), and the largest difference
 between the two error sequences as a share of the first error (`settle_sequence_pct`). Each
-record's time constant is the slope of the logarithm of its distance from its own final value
-(the mean of its last ten errors), over the cycles from the first within 60% of the start to the
-first within 5%. `python3 model/compare.py FOLDER` rebuilds the comparison from a loop bench's
+record's final error comes from a least-squares fit of a final value plus a decaying exponential,
+from the first error within 60% of the start to the end of the record, so a record cut off before
+it settles is not read as faster than it is. Its time constant is the slope of the logarithm of
+the distance to that final error, from 60% to 5% of the initial distance (or to the end of a
+record that stops short of 5%). `python3 model/compare.py FOLDER` rebuilds the comparison from a loop bench's
 run folder without a simulation.
 
 `make spe_window` runs the loop at tt with the band and frequency that put vctrl 50 mV inside each
@@ -134,7 +153,7 @@ been run with the settled loop bench, which takes about twice the CPU.
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the run of
-commit ea3762a named above. The shaded cycles are the ten that the figures are read from.
+commit 1b0c7fa named above. The shaded cycles are the ten that the figures are read from.
 
 ### Model
 
