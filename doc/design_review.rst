@@ -7,7 +7,8 @@ severity, the fix taken into the plan and the test or run that covers it. A seco
 plan added the cases R2-1 to R2-5, and a review of the first transistor loop, read at its netlists
 and waveforms, added LR-01 to LR-08, and a review of the locked loop, read at its netlists,
 waveforms and model parameters, added LL-01 to LL-13, and a review of the line's new current law,
-read before its design, added LA-1 to LA-9 and LB-1 to LB-9. Where the covering test or run is not built
+read before its design, added LA-1 to LA-9 and LB-1 to LB-9, and a review of the settled loop,
+read at its netlists, waveforms and held-out cases, added SL-01 to SL-10. Where the covering test or run is not built
 yet, the entry says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
@@ -167,7 +168,8 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - moderate
      - The first sampling stage sits beside the converters.
      - Built in ``phases``. The RTL guard is covered by the cocotb cases ``harmonic_pattern``,
-       ``short_pattern`` and ``wrong_pattern_while_locked``. The loop deck with the samplers and the
+       ``short_pattern``, ``stopped_line_low``, ``stopped_line_high`` and
+       ``wrong_pattern_while_locked``. The loop deck with the samplers and the
        RTL guard is not built yet.
    * - R2-1
      - A short excursion outside the lock window, or a frequency move during the lock count, leaves
@@ -560,3 +562,103 @@ law is not built, and the next design must answer each finding.
      - minor
      - Name the crossing as the sizing case and correct the figures.
      - None needed beyond the note.
+
+
+Review of the settled loop
+--------------------------
+
+The settled loop was read at its netlists, waveforms and held-out cases, and its findings were
+repaired at the bench, the logic and the measurements, with no circuit changed. The loop figures
+named below come from the loop bench on the schematic of commit 1b0c7fa, with the comparison
+rebuilt by ``model/compare.py`` at commit d2531e5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SL-01
+     - The loop bench held codes that the logic never sets. At ss_hot it ran band 0 and locked at
+       0.975 V, at ss_cold band 2 at 1.654 V, both outside the acquisition window, where the lock
+       flag stays low; tt ran trim 7 where the trim table gives 8.
+     - serious
+     - The loop bench runs ``benches/loop_codes.txt``, the band and trim that the RTL's search
+       reaches at 2 GHz under cocotb, and fails when the window comparators end with vctrl outside
+       the acquisition window.
+     - Row ``loop_codes`` (model bench ``codes_differ``, 0 at every corner on the committed
+       parameters). Loop bench at four corners: locked at 1.078, 1.272, 1.296 and 1.400 V, inside
+       the window, static phase error 0.75, 4.14, 1.73 and 3.67 ps.
+   * - SL-02
+     - At ss_cold and ss_hot the phase outputs swing 0.39 to 0.82 V and 0.16 to 1.03 V of 1.14 V
+       while the bench reported a ripple jitter on them.
+     - serious
+     - The loop bench reads swing and jitter on all 16 output lines. ``phase_swing_short`` counts
+       the outputs that fail 10% and 90% of vddl, and the jitter figure is not given while any
+       does. The converters' repair is LL-01.
+     - Row ``phase_swing``: 0 at tt and ff_cold, 8 at ss_hot and ss_cold, listed in
+       ``signoff/pending`` with ``ripple_jitter`` until the converters are rebuilt.
+   * - SL-03
+     - The line bench stopped on bands that serve no frequency, so range, overlap and lock across
+       temperature had no figure at ss_hot and ss_cold, and the ff_cold margin came from bands that
+       serve no frequency.
+     - serious
+     - A band is skipped only when both temperature ends show all its delays over the acquisition
+       window more than 10% outside 455 to 625 ps. The figures judge every delay from 455 to
+       625 ps that a band reaches in the window, and a curve that stops fails the bench.
+     - ``line`` bench at four corners, every figure (SEE_LINE).
+   * - SL-04
+     - The guard read a static pattern as a line too short, so the search moved to slower bands,
+       away from a line that had stopped.
+     - serious
+     - ``murline_guard`` gives ``pattern_static`` for a ring with no 0-to-1 step, and the search
+       reads it as too slow.
+     - cocotb cases ``stopped_line_low`` and ``stopped_line_high`` (``logic`` bench). Both fail on
+       the RTL before the fix (bands tried 4 then 6) and pass after it (4 then 2, lock in band 2).
+   * - SL-05
+     - The dump amplifier lags vctrl in acquisition by 41 to 74 mV, which cancels 19 to 29% of
+       each cycle's net pump charge, and the model's pump gain comes from a deck with vctrl held by
+       an ideal source. At ss_hot the dump node ends 14.2 mV below vctrl.
+     - serious
+     - Not built. The model part waits until the whole specification stands, because
+       ``model_agreement`` is listed after three attempts; the static phase error part goes with
+       the matched line (LL-03).
+     - Loop bench ``settle_error_pct``; ``model_agreement`` in ``signoff/pending``.
+   * - SL-06
+     - The fallback mode had never run in the loop.
+     - serious
+     - The loop bench takes the fallback bit (``--fallback 1``).
+     - ``make spe_modes``: the loop at tt at both ends of the acquisition window in both pump
+       modes, recorded in ``doc/spe_modes.md`` (SEE_MODES). The datasheet's runs at every corner
+       are not built yet (``datasheet`` in ``signoff/pending``).
+   * - SL-07
+     - Power is 73.5 mW at tt at the band's cheapest point and about 77 to 80 mW over band 4,
+       before the converters' pre-amplifiers.
+     - moderate
+     - Not built. The donor goes with the converters.
+     - Loop bench ``power_mw`` at the search's codes (73.54 mW at tt); the datasheet's power sweep
+       is not built yet.
+   * - SL-08
+     - Edge counts were checked only over the last eleven feedback edges, so an edge swallowed
+       early passed.
+     - moderate
+     - Every reference and feedback edge is checked from the release to the end of the run.
+     - ``tests/test_loop_record.py``: a feedback edge swallowed, a feedback edge doubled and a
+       reference edge swallowed three cycles after the release each fail.
+   * - SL-09
+     - Each record's final value was the mean of its last ten cycles, so a record still approaching
+       it read faster, and pairs 20% apart read 19.1%.
+     - moderate
+     - The final value comes from a three-parameter fit of the approach.
+     - ``tests/test_compare.py``: records cut off after three time constants, 20% apart, in both
+       orders and with a dead time and ripple, read 19.86 to 20.09%.
+   * - SL-10
+     - ``model/compare.py`` imported the loop bench, and the two imported each other.
+     - moderate
+     - The record readers and figures moved to ``benches/loop_record.py``, which imports no bench
+       script.
+     - Two module-tree tests in ``tests/test_compare.py`` (no import cycle, and ``model/`` reaches
+       no bench script).
