@@ -172,7 +172,13 @@ than the line table's own spread, so the table was not regenerated.
 | bw_max_mhz | 68.34 | 65.77 | 52.53 | 60.74 | at most 70 |
 | pairing_margin_pct | 27.14 | 28.27 | 25.44 | 13.96 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
+| search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 8 | 1, 9 | 1, 9 | 6, 5 | the codes table (loop_codes) |
 | CPU of the bench (s) | 171 | 600 | 210 | 187 | 150 allotted |
+
+The search's codes come from the RTL under cocotb at 2 GHz, on the model parameters committed in
+`model/params/` (`python3 benches/model.py --corner C --params model/params/C.json`, commit
+ca0747e), and they equal the codes table at every corner. In `signoff run` the model bench reads
+them on the parameters it measures.
 
 The pump's trim gates now follow the reference within the pfd deck's run, so the measured pump
 gain rose and bw_max at tt moved from 67.68 to 68.34 MHz, near its 70 MHz limit.
