@@ -493,12 +493,13 @@ def next_period(tried):
     return float(np.clip((delay - slope * period) / (1 - slope), SHORTEST, LONGEST))
 
 
-def run_point(run, band, vctrl, guess, label):
+def run_point(run, band, vctrl, guess, label, what=""):
     """Delay of a band at one vctrl with the input period equal to that delay, the period, and
     whether a run needed gmin stepping from a solved node set.
 
     run(tag, band, period, stop, step) makes one transient and returns its waveform file,
-    whether it needed gmin stepping and its CPU seconds.
+    whether it needed gmin stepping and its CPU seconds. what names the kind of point in the
+    CPU record.
     """
     period = float(np.clip(guess, SHORTEST, LONGEST))
     expected = guess
@@ -511,7 +512,7 @@ def run_point(run, band, vctrl, guess, label):
         stop = run_length(settle, period, expected)
         tag = f"b{band}_v{round(vctrl * 1e4):05d}_{attempt}"
         path, stepped, seconds = run(tag, band, period, stop, max(LONGEST_STEP, period / STEPS))
-        charge(label, kind, seconds)
+        charge(label, f"{what} {kind}".strip(), seconds)
         slow = slow or stepped
 
         # Give a slow start one more nanosecond, once
@@ -569,111 +570,434 @@ def point_delay(path, period, stages=STAGES, settle=SETTLE):
 def first_guess(delays, reference, band, number):
     """Input period to try first at a point, from the points measured so far.
 
-    At the corner's own temperature a band follows the two bands below it. At another
-    temperature the point follows the same point at the corner's own temperature, scaled as
-    the band below (or the point below in band 0) moved between the temperatures. Over the
-    runs of commit 0b5c062 at tt and ff_cold that guess came within 1% of every delay, where
-    the bands' own trend missed by up to 3.2%.
+    At the first temperature a band follows the two bands below it. At a later temperature the
+    point follows the same point at the first, scaled as the band below (or else the point
+    below) moved between the temperatures. With the corner's own temperature first, over the
+    runs of commit 0b5c062 at tt and ff_cold, that guess came within 1% of every delay, where
+    the bands' own trend missed by up to 3.2%. A point that the first temperature did not run
+    follows the bands' own trend.
     """
-    if reference is not None:
-        if band:
-            change = delays[band - 1, number] / reference[band - 1, number]
-        elif number:
-            change = delays[band, number - 1] / reference[band, number - 1]
-        else:
-            change = 1.0
-        return reference[band, number] * change
-    if band >= 2:
+    if reference is not None and (band, number) in reference:
+        for other in ((band - 1, number), (band, number - 1)):
+            if other in delays and other in reference:
+                return reference[band, number] * delays[other] / reference[other]
+        return reference[band, number]
+    if (band - 1, number) in delays and (band - 2, number) in delays:
         return delays[band - 1, number] ** 2 / delays[band - 2, number]
-    if band:
-        return delays[0, number] * NEXT_BAND
-    if number:
-        return delays[0, number - 1] * 0.87
+    if (band - 1, number) in delays:
+        return delays[band - 1, number] * NEXT_BAND
+    if (band, number - 1) in delays:
+        return delays[band, number - 1] * 0.87
     return FIRST_GUESS
 
 
-def sweep_temperature(deck, header, cells, folder, label, reference=None):
-    """Every band at the lock window's ends and middle, as a delay curve per band."""
+# A band serves no frequency at a temperature when every delay that it reaches over the
+# acquisition window lies more than 10% outside 455 to 625 ps. The delay falls as vctrl rises,
+# so the delay at the window's top tells a slow band and the one at its bottom a fast one. The
+# bottom is the first point of every band. The top is no point of the curve, and a slow band's
+# points may not settle, so the top is run alone (a probe) wherever a band may be slow and its
+# curve can't tell. Bands slow down with their code at every vctrl (the overlap check refuses
+# bands out of that order), so every band above a slow one is slow and every band below a fast
+# one is fast, and neither needs a run to show it. A band is skipped only when both
+# temperature ends show that it serves no frequency, and a band that serves at either end runs
+# every point at both.
+SERVE_MARGIN = 1.1
+SLOW_BOUND = LONGEST * SERVE_MARGIN
+FAST_BOUND = SHORTEST / SERVE_MARGIN
+OUT = ("slow", "fast")
+STATUSES = (None, "serves") + OUT
+
+# A band's top is probed before its bottom point when that point's first guess is beyond 1.25
+# periods at 1.6 GHz, or the band is already slow at the other end. At ss, bottom and top
+# points of 757 to 793 ps did not settle at -40 C and 125 C, while 756 and 767 ps did.
+DOUBTFUL = 1.25 * LONGEST
+
+# Delay at the window's top over that at its bottom (ss, band 4: 0.87 at -40 C and 125 C)
+TOP = 0.87
+
+
+def end_status(bottom=None, top=None):
+    """How a band serves at one temperature from its delays at the acquisition window's bottom
+    and top, either of which may be unknown: "slow" or "fast" when it serves no frequency,
+    "serves", or None while the delays known can't tell."""
+    known = []
+    for name, delay in (("bottom", bottom), ("top", top)):
+        if delay is None:
+            continue
+        try:
+            delay = float(delay)
+        except (TypeError, ValueError):
+            raise ValueError(f"delay at the acquisition window's {name} is {delay!r}") from None
+        if not (np.isfinite(delay) and delay > 0):
+            raise ValueError(f"delay at the acquisition window's {name} is {delay}")
+        known.append(delay)
+    if bottom is not None and top is not None and float(top) > float(bottom):
+        raise ValueError(f"delay at the acquisition window's top ({float(top) * 1e12:.1f} ps) is "
+                         f"longer than at its bottom ({float(bottom) * 1e12:.1f} ps)")
+    if top is not None and float(top) > SLOW_BOUND:
+        return "slow"
+    if bottom is not None and float(bottom) < FAST_BOUND:
+        return "fast"
+    if any(d <= SLOW_BOUND for d in known) and any(d >= FAST_BOUND for d in known):
+        return "serves"
+    return None
+
+
+def end_statuses(own, label):
+    """Every band's status at one temperature end: its own (None where unknown), widened to
+    the bands above a slow band and below a fast one."""
+    if len(own) != len(BANDS):
+        raise ValueError(f"{label}: {len(own)} band statuses, expected {len(BANDS)}")
+    result = list(own)
+    for band, status in enumerate(own):
+        if status not in STATUSES:
+            raise ValueError(f"{label}: band {band} has status {status!r}")
+        if status == "slow":
+            others, where = range(band + 1, len(BANDS)), "above"
+        elif status == "fast":
+            others, where = range(band), "below"
+        else:
+            continue
+        for other in others:
+            if own[other] not in (None, status):
+                raise ValueError(f"{label}: band {band} is {status} but band {other} {where} "
+                                 f"it is {own[other]}, so the bands are out of order")
+            result[other] = status
+    return result
+
+
+def skipped_bands(cold, hot):
+    """Bands that serve no frequency at either end, from every band's own status at -40 C and
+    at 125 C."""
+    cold = end_statuses(cold, f"{COLD} C")
+    hot = end_statuses(hot, f"{HOT} C")
+    return [band for band in BANDS if cold[band] in OUT and hot[band] in OUT]
+
+
+class Sweep:
+    """The runs at one temperature: its windows, every band's delay at three vctrl points, and
+    the delay at the acquisition window's top where a band may serve no frequency."""
+
+    def __init__(self, deck, header, cells, folder, label, vdd, vddl, reference=None):
+        self.deck, self.header, self.cells, self.label = deck, header, cells, label
+        self.folder, self.vdd, self.reference = Path(folder), vdd, reference
+        self.folder.mkdir(parents=True, exist_ok=True)
+        start = children_cpu()
+        self.thresholds, self.acquisition, self.lock = windows(header, cells, self.folder, vddl)
+        charge(label, "window", children_cpu() - start)
+        print(f"line: {label}: thresholds rising "
+              + " ".join(f"{self.thresholds[k, 'up']:.4f}" for k in range(4))
+              + ", falling " + " ".join(f"{self.thresholds[k, 'down']:.4f}" for k in range(4))
+              + " V", flush=True)
+
+        # Run from the acquisition window's low end up to the lock window's high end. Below the
+        # acquisition window the line at -40 C drifts in duty cycle and settles too slowly for a
+        # short run, so the lock window's low end is reached along the curve's tangent.
+        self.points = [self.acquisition[0], (self.acquisition[0] + self.lock[1]) / 2,
+                       self.lock[1]]
+        self.delays = {}
+        self.tops = {}
+        self.stops = {}
+
+        # Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl:
+        # at -40 C the operating point fails to converge near the lock window's low end from
+        # the node set of the middle, and no stepping method recovers.
+        self.solved, self.nodes, self.variant = True, None, 0
+        self.bottom_nodes = None
+        self.prober = None
+
+    def open(self, number):
+        return Runner(self.deck, self.header, self.cells, self.folder, self.points[number],
+                      self.vdd, self.label, self.solved, self.nodes, self.variant)
+
+    def close(self, runner, number):
+        runner.close()
+        self.solved = self.solved and not runner.dropped
+        self.nodes = runner.first if self.solved else None
+        self.variant = runner.variant
+        if number == 0:
+            self.bottom_nodes = self.nodes
+
+    def finish(self):
+        if self.prober is not None:
+            self.prober.close()
+            self.prober = None
+
+    def measure(self, runner, band, vctrl, guess, what=""):
+        delay, _, slow = run_point(runner, band, vctrl, guess, self.label, what)
+        if slow and runner.solved:
+            print(f"line: {self.label}: band {band} at {vctrl:.3f} V needed gmin stepping from "
+                  "the solved node set, so the runs go on from the deck's own", flush=True)
+            runner.close()
+            runner.solved = False
+            runner.dropped = True
+        return delay
+
+    def point(self, runner, band, number):
+        guess = first_guess(self.delays, self.reference, band, number)
+        self.delays[band, number] = self.measure(runner, band, self.points[number], guess)
+
+    def has_curve(self, band):
+        return all((band, number) in self.delays for number in range(len(self.points)))
+
+    def curve(self, band):
+        return measure.DelayCurve(self.points,
+                                  [self.delays[band, number] for number in range(len(self.points))])
+
+    def top(self, band):
+        """Delay at the acquisition window's top, probed or from the curve, or None"""
+        if band in self.tops:
+            return self.tops[band]
+        if self.has_curve(band):
+            return self.curve(band).delay(self.acquisition[1])
+        return None
+
+    def own_statuses(self):
+        return [end_status(self.delays.get((band, 0)), self.top(band)) for band in BANDS]
+
+    def statuses(self):
+        return end_statuses(self.own_statuses(), self.label)
+
+    def probe(self, band, nodes=None):
+        """Delay at the acquisition window's top of a band whose points can't tell whether it
+        serves here."""
+        if band in self.tops:
+            return
+        guess = self.delays.get((band, 0)) or first_guess(self.delays, self.reference, band, 0)
+        if self.prober is None:
+            self.prober = Runner(self.deck, self.header, self.cells, self.folder,
+                                 self.acquisition[1], self.vdd, self.label, self.solved,
+                                 nodes or self.bottom_nodes, self.variant)
+        try:
+            self.tops[band] = self.measure(self.prober, band, self.acquisition[1], guess * TOP,
+                                           "probe")
+        except ValueError as error:
+            raise ValueError(f"{self.label}: band {band} does not settle at the acquisition "
+                             f"window's top either, so whether it serves can't be told: "
+                             f"{error}") from None
+        print(f"line: {self.label}: band {band}: {self.tops[band] * 1e12:.1f} ps at the "
+              f"acquisition window's top ({self.acquisition[1]:.3f} V)", flush=True)
+
+    def bottom(self, other=None):
+        """The acquisition window's bottom, the first point, of every band that may serve here;
+        other holds the statuses at the other end when it has run."""
+        runner = self.open(0)
+        try:
+            for band in BANDS:
+                if self.statuses()[band] == "slow":
+                    continue
+                guess = first_guess(self.delays, self.reference, band, 0)
+                if guess > DOUBTFUL or (other is not None and other[band] == "slow"):
+                    self.probe(band, runner.first)
+                    if self.statuses()[band] == "slow":
+                        continue
+                try:
+                    self.delays[band, 0] = self.measure(runner, band, self.points[0], guess)
+                except ValueError as error:
+                    self.stops[band] = str(error)
+                    self.probe(band, runner.first)
+                    if self.statuses()[band] != "slow":
+                        raise ValueError(f"{self.label}: band {band} serves here "
+                                         f"({self.tops[band] * 1e12:.1f} ps at the acquisition "
+                                         f"window's top), but its point stops: {error}") from None
+                    print(f"line: {self.label}: band {band} stops at {self.points[0]:.3f} V "
+                          "and is slow here", flush=True)
+        finally:
+            self.close(runner, 0)
+
+    def catch_up(self, serving):
+        """The bottom of every band that serves at the other end only"""
+        for band in serving:
+            if band in self.stops:
+                raise ValueError(f"{self.label}: band {band} serves at the other end, so every "
+                                 f"point of it runs here too, but one stops: {self.stops[band]}")
+        missing = [band for band in serving if (band, 0) not in self.delays]
+        if not missing:
+            return
+        runner = Runner(self.deck, self.header, self.cells, self.folder, self.points[0],
+                        self.vdd, self.label, self.solved, self.bottom_nodes, self.variant)
+        try:
+            for band in missing:
+                print(f"line: {self.label}: band {band} serves at the other end, so it runs here "
+                      "too", flush=True)
+                try:
+                    self.point(runner, band, 0)
+                except ValueError as error:
+                    raise ValueError(f"{self.label}: band {band} serves at the other end, so "
+                                     f"every point of it runs here too, but {error}") from None
+        finally:
+            runner.close()
+
+    def later(self, number, skipped, stopped):
+        """One later point of every band not skipped; stopped(band, sweep, error) is asked
+        about a point that stops."""
+        runner = self.open(number)
+        try:
+            for band in BANDS:
+                if band in skipped:
+                    continue
+                try:
+                    self.point(runner, band, number)
+                except ValueError as error:
+                    stopped(band, self, error)
+        finally:
+            self.close(runner, number)
+
+    def full(self, serving):
+        """Every point of the bands that serve, at a temperature that decides no band"""
+        for number in range(len(self.points)):
+            runner = self.open(number)
+            try:
+                for band in serving:
+                    try:
+                        self.point(runner, band, number)
+                    except ValueError as error:
+                        raise ValueError(f"{self.label}: band {band} serves, but {error}") from None
+            finally:
+                self.close(runner, number)
+
+    def reason(self, band):
+        """Why a band serves no frequency here, in words"""
+        own, status = self.own_statuses(), self.statuses()[band]
+        if own[band] == "slow":
+            return (f"{self.top(band) * 1e12:.1f} ps at the acquisition window's top "
+                    f"({self.acquisition[1]:.3f} V)")
+        if own[band] == "fast":
+            return (f"{self.delays[band, 0] * 1e12:.1f} ps at the acquisition window's bottom "
+                    f"({self.points[0]:.3f} V)")
+        if status == "slow":
+            return f"slower than band {max(b for b in range(band) if own[b] == 'slow')}"
+        return f"faster than band {min(b for b in range(band + 1, len(BANDS)) if own[b] == 'fast')}"
+
+    def result(self, serving):
+        """Windows and the curves of the bands that serve"""
+        for band in serving:
+            print(f"line: {self.label}: band {band}: "
+                  + ", ".join(f"{self.delays[band, n] * 1e12:.1f} ps at {v:.3f} V"
+                              for n, v in enumerate(self.points)), flush=True)
+        return {"thresholds": self.thresholds, "acquisition": self.acquisition,
+                "lock": self.lock, "curves": {band: self.curve(band) for band in serving}}
+
+
+def sweep_corner(deck, header, cells, folder, corner, own):
+    """Curves of the bands that serve at -40 C, at 125 C and at the corner's temperature, and
+    the bands skipped with the reason at each end."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
     vdd = header_vdd(header)
-    start = children_cpu()
-    thresholds, acquisition, lock = windows(header, cells, folder, vddl)
-    charge(label, "window", children_cpu() - start)
-    print(f"line: {label}: thresholds rising "
-          + " ".join(f"{thresholds[k, 'up']:.4f}" for k in range(4))
-          + ", falling " + " ".join(f"{thresholds[k, 'down']:.4f}" for k in range(4))
-          + " V", flush=True)
 
-    # Run from the acquisition window's low end up to the lock window's high end. Below the
-    # acquisition window the line at -40 C drifts in duty cycle and settles too slowly for a short
-    # run, so the lock window's low end is reached along the curve's tangent.
-    points = [acquisition[0], (acquisition[0] + lock[1]) / 2, lock[1]]
+    def sweep(temp, reference):
+        at = header if temp == own else header_at(header, temp, folder)
+        return Sweep(deck, at, cells, folder / f"t{temp:+d}", f"{corner} at {temp} C", vdd, vddl,
+                     reference)
 
-    # Each vctrl gets its own node set, because the dl_vi amplifier input must follow vctrl: at
-    # -40 C the operating point fails to converge near the lock window's low end from the node
-    # set of the middle, and no stepping method recovers.
-    delays = {}
-    solved = True
-    nodes = None
-    variant = 0
-    for number, vctrl in enumerate(points):
-        runner = Runner(deck, header, cells, folder, vctrl, vdd, label, solved, nodes, variant)
-        try:
+    cold = sweep(COLD, None)
+    hot = sweep(HOT, cold.delays)
+    ends = (cold, hot)
+    skipped = set()
+
+    def stopped(band, where, error):
+        where.stops[band] = str(error)
+        for end in ends:
+            if end.statuses()[band] is None:
+                end.probe(band)
+        now = skipped_bands(cold.own_statuses(), hot.own_statuses())
+        if band not in now:
+            raise ValueError(f"{where.label}: band {band} serves at one end at least, but its "
+                             f"point stops: {error}")
+        skipped.update(now)
+
+    try:
+        # Bottom of the acquisition window at both ends, and the tops where a band may be slow
+        cold.bottom()
+        hot.bottom(cold.statuses())
+
+        # Probe a band that is out at one end where the other end can't tell yet
+        for end, other in ((cold, hot), (hot, cold)):
             for band in BANDS:
-                guess = first_guess(delays, reference, band, number)
-                delays[band, number], _, slow = run_point(runner, band, vctrl, guess, label)
-                if slow and runner.solved:
-                    print(f"line: {label}: band {band} at {vctrl:.3f} V needed gmin stepping "
-                          "from the solved node set, so the runs go on from the deck's own",
-                          flush=True)
-                    runner.close()
-                    runner.solved = False
-                    runner.dropped = True
-        finally:
-            runner.close()
-        solved = solved and not runner.dropped
-        nodes = runner.first if solved else None
-        variant = runner.variant
+                if other.statuses()[band] in OUT and end.statuses()[band] is None:
+                    end.probe(band)
+        skipped.update(skipped_bands(cold.own_statuses(), hot.own_statuses()))
+        for end in ends:
+            end.catch_up([band for band in BANDS if band not in skipped])
 
-    curves = []
-    for band in BANDS:
-        row = [delays[band, number] for number in range(len(points))]
-        curves.append(measure.DelayCurve(points, row))
-        print(f"line: {label}: band {band}: "
-              + ", ".join(f"{d * 1e12:.1f} ps at {v:.3f} V" for v, d in zip(points, row)),
-              flush=True)
-    return {"thresholds": thresholds, "acquisition": acquisition, "lock": lock,
-            "curves": curves, "delays": delays}
+        # Later points at both ends
+        for number in range(1, len(cold.points)):
+            for end in ends:
+                end.later(number, skipped, stopped)
+    finally:
+        for end in ends:
+            end.finish()
+
+    # Bands whose curves show that they serve no frequency at either end
+    skipped.update(skipped_bands(cold.own_statuses(), hot.own_statuses()))
+    serving = [band for band in BANDS if band not in skipped]
+    reasons = {band: {end.label: end.reason(band) for end in ends} for band in sorted(skipped)}
+
+    runs = {COLD: cold.result(serving), HOT: hot.result(serving)}
+    if own not in runs:
+        middle = sweep(own, cold.delays)
+        middle.full(serving)
+        runs[own] = middle.result(serving)
+    return runs, reasons
+
+
+def judged(faster, slower, low, high):
+    """Whether a pair of adjacent bands hands over between 455 and 625 ps: the faster band's
+    longest delay in the window and the slower band's shortest, their overlap or the gap
+    between them, meet that range."""
+    ends = sorted((faster.delay(low), slower.delay(high)))
+    return ends[1] >= SHORTEST and ends[0] <= LONGEST
 
 
 def figures(main):
+    """Range and band overlap at the corner's temperature over the bands that serve.
+
+    A pair whose overlap or gap lies wholly outside 455 to 625 ps is not judged, because one
+    of its bands then reaches that end of the range alone."""
     low, high = main["acquisition"]
     curves = main["curves"]
+    bands = sorted(curves)
+    if not bands:
+        raise ValueError("no band serves")
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError(f"the bands that serve ({', '.join(map(str, bands))}) leave a gap")
     result = {
-        "fmin_ghz": 1e-9 / curves[-1].delay(low),
-        "fmax_ghz": 1e-9 / curves[0].delay(high),
+        "fmin_ghz": 1e-9 / max(curves[band].delay(low) for band in bands),
+        "fmax_ghz": 1e-9 / min(curves[band].delay(high) for band in bands),
         "acquisition_low_v": low,
         "acquisition_high_v": high,
     }
-    overlaps = [measure.band_overlap(curves[band], curves[band + 1], low, high)
-                for band in BANDS[:-1]]
-    result["overlap_pct"] = 100 * min(overlaps)
-    result["overlap_pair"] = int(np.argmin(overlaps))
-    return result, overlaps
+    overlaps = {band: measure.band_overlap(curves[band], curves[band + 1], low, high)
+                for band in bands[:-1]}
+    inside = [band for band in bands[:-1]
+              if judged(curves[band], curves[band + 1], low, high)]
+    if not inside:
+        raise ValueError("no two adjacent bands that serve hand over between 455 and 625 ps")
+    pair = min(inside, key=overlaps.get)
+    result["overlap_pct"] = 100 * overlaps[pair]
+    result["overlap_pair"] = pair
+    return result, overlaps, inside
 
 
 def temperature_figures(cold, hot):
-    """A band acquired at one end of the temperature range must hold lock at the other."""
-    margins = []
-    for source, target in ((cold, hot), (hot, cold)):
-        margins += [measure.lock_margin(source["curves"][band], source["acquisition"],
-                                        target["curves"][band], target["lock"])
-                    for band in BANDS]
-    result = {"temp_margin_mv": 1e3 * min(margins),
-              "temp_margin_band": int(np.argmin(margins)) % len(BANDS)}
-    return result, margins
+    """A band acquired at one end of the temperature range must hold lock at the other, for
+    every delay from 455 to 625 ps that it reaches inside the acquisition window."""
+    if sorted(cold["curves"]) != sorted(hot["curves"]):
+        raise ValueError("the bands that serve differ between -40 C and 125 C")
+    margins = {}
+    for direction, (source, target) in enumerate(((cold, hot), (hot, cold))):
+        for band in sorted(source["curves"]):
+            margins[direction, band] = measure.lock_margin(
+                source["curves"][band], source["acquisition"], target["curves"][band],
+                target["lock"], span=(SHORTEST, LONGEST))
+    known = {key: margin for key, margin in margins.items() if margin is not None}
+    if not known:
+        raise ValueError("no band that serves reaches 455 to 625 ps inside the acquisition "
+                         "window at either end")
+    worst = min(known, key=known.get)
+    return {"temp_margin_mv": 1e3 * known[worst], "temp_margin_band": worst[1]}, margins
 
 
 def print_spent():
@@ -681,6 +1005,12 @@ def print_spent():
         print(f"line: CPU at {label}: " + ", ".join(
             f"{kind} {runs}x {seconds:.1f} s" for (where, kind), (runs, seconds) in SPENT.items()
             if where == label), flush=True)
+
+
+def listed(values, scale, digits, unit):
+    """Values in a line, with a dash for a band that has none"""
+    text = ", ".join("-" if value is None else f"{value * scale:.{digits}f}" for value in values)
+    return text + unit
 
 
 def main(argv=None):
@@ -699,54 +1029,41 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Sweep the corner's own temperature
+    # Sweep both temperature ends, then the corner's own temperature
     try:
         deck = line_deck(folder)
-        runs = {args.temp: sweep_temperature(deck, args.header, args.cells,
-                                             folder / f"t{args.temp:+d}",
-                                             f"{args.corner} at {args.temp} C")}
-        result, overlaps = figures(runs[args.temp])
+        runs, reasons = sweep_corner(deck, args.header, args.cells, folder, args.corner,
+                                     args.temp)
+        for band, why in reasons.items():
+            print(f"line: band {band} skipped, it serves no frequency (every delay over the "
+                  f"acquisition window above {SLOW_BOUND * 1e12:.1f} ps or below "
+                  f"{FAST_BOUND * 1e12:.1f} ps at both ends): "
+                  + "; ".join(f"{label}: {text}" for label, text in why.items()), flush=True)
+        result, overlaps, inside = figures(runs[args.temp])
+        extra, margins = temperature_figures(runs[COLD], runs[HOT])
+        result.update(extra)
     except (spicerun.RunError, ValueError) as error:
         print_spent()
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"line: {args.corner} at {args.temp} C: fmin {result['fmin_ghz']:.4f} GHz, fmax "
-          f"{result['fmax_ghz']:.4f} GHz, overlap {result['overlap_pct']:.1f}%", flush=True)
-
-    # Sweep both ends of the range. A line that loses or slips its edges there leaves the
-    # temperature check without a figure, which fails its row, while the range figures stand.
-    margins = None
-    try:
-        for temp in (COLD, HOT):
-            if temp not in runs:
-                runs[temp] = sweep_temperature(deck, header_at(args.header, temp, folder),
-                                               args.cells, folder / f"t{temp:+d}",
-                                               f"{args.corner} at {temp} C",
-                                               runs[args.temp]["delays"])
-        extra, margins = temperature_figures(runs[COLD], runs[HOT])
-        result.update(extra)
-    except spicerun.RunError as error:
-        print_spent()
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except ValueError as error:
-        print(f"line: the lock check across temperature has no figure, so its row fails: {error}",
-              flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     # Report
     low, high = runs[args.temp]["acquisition"]
-    for band, curve in enumerate(runs[args.temp]["curves"]):
+    curves = runs[args.temp]["curves"]
+    for band, curve in curves.items():
         print(f"delay_b{band}_low_ps = {curve.delay(low) * 1e12:.1f}")
         print(f"delay_b{band}_high_ps = {curve.delay(high) * 1e12:.1f}")
+    print("line: bands skipped: " + (", ".join(map(str, reasons)) or "none"), flush=True)
     print("line: overlap of bands 0-1 to 6-7: "
-          + ", ".join(f"{share * 100:.1f}%" for share in overlaps), flush=True)
-    if margins is not None:
-        print("line: lock margin from -40 C at 125 C, bands 0 to 7: "
-              + ", ".join(f"{m * 1e3:.0f}" for m in margins[:8]) + " mV", flush=True)
-        print("line: lock margin from 125 C at -40 C, bands 0 to 7: "
-              + ", ".join(f"{m * 1e3:.0f}" for m in margins[8:]) + " mV", flush=True)
+          + listed([overlaps.get(band) for band in BANDS[:-1]], 100, 1, "%")
+          + "; judged between 455 and 625 ps: "
+          + ", ".join(f"{band}-{band + 1}" for band in inside), flush=True)
+    for direction, (source, target) in enumerate(((COLD, HOT), (HOT, COLD))):
+        print(f"line: lock margin from {source} C at {target} C over 455 to 625 ps, bands 0 to "
+              "7: " + listed([margins.get((direction, band)) for band in BANDS], 1e3, 0, " mV"),
+              flush=True)
     print_spent()
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

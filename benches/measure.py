@@ -543,19 +543,30 @@ def band_overlap(faster, slower, low, high):
     return float(min(faster_share, slower_share))
 
 
-def lock_margin(source, acquisition, target, lock):
+def lock_margin(source, acquisition, target, lock, span=None):
     """Least distance inside the lock window at another temperature, for every delay acquired.
 
     source is the band at the temperature of acquisition, with its acquisition window (low,
     high); target is the same band at the other temperature, with its lock window. Each delay
     that source reaches inside its window is found again on target, and the smallest distance
-    of that vctrl to an edge of the lock window is returned, negative when outside.
+    of that vctrl to an edge of the lock window is returned, negative when outside. With span
+    (shortest, longest), only the delays inside it are judged, and None is returned when the
+    band reaches none of them.
     """
     (acquire_low, acquire_high), (lock_low, lock_high) = acquisition, lock
     if not acquire_high > acquire_low or not lock_high > lock_low:
         raise ValueError(f"a window is empty: acquisition {acquisition}, lock {lock}")
 
     # Since the delay is monotonic, the window's ends carry the extremes
-    lowest = target.vctrl(source.delay(acquire_low))
-    highest = target.vctrl(source.delay(acquire_high))
+    longest = source.delay(acquire_low)
+    shortest = source.delay(acquire_high)
+    if span is not None:
+        if not (np.all(np.isfinite(span)) and 0 < span[0] < span[1]):
+            raise ValueError(f"span of delays {span} is not a range")
+        longest = min(longest, span[1])
+        shortest = max(shortest, span[0])
+        if shortest > longest:
+            return None
+    lowest = target.vctrl(longest)
+    highest = target.vctrl(shortest)
     return float(min(lowest - lock_low, lock_high - highest))
