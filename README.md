@@ -190,22 +190,37 @@ window's low end, its middle, and the lock window's top (the thresholds that cp_
 the corner), with the input period equal to the delay, at the corner's temperature and at -40 C
 and 125 C. One ngspice process serves each vctrl and temperature.
 
+A band serves no frequency at a temperature when every delay that it reaches over the
+acquisition window lies more than 10% outside 455 to 625 ps. The bench skips a band only when
+that holds at both -40 C and 125 C, and prints which bands it skipped and why. A band that serves
+at either end runs every point at both, and a point that does not settle stops the bench with an
+error. The range is taken over the bands that serve, the overlap on adjacent bands that hand over
+between 455 and 625 ps, and the lock across temperature on the delays from 455 to 625 ps that a
+band reaches inside the acquisition window. The table gives what the bench printed (schematic,
+`signoff sim signoff/murline.toml line --corner C` on commit f025423, three corners at once).
+
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.3038 | no figure | no figure | 1.5659 | at most 1.6 |
-| fmax_ghz | 2.9294 | no figure | no figure | 3.7207 | at least 2.2 |
-| overlap_pct | 34.3536 | no figure | no figure | 33.5941 | at least 10 |
-| temp_margin_mv | 52.2463 | no figure | no figure | -218.1638 | at least 0 |
-| CPU (s) | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 150 allotted |
+| fmin_ghz | 1.3038 | 1.3233 | 1.3037 | 1.5659 | at most 1.6 |
+| fmax_ghz | 2.6038 | 2.3841 | 2.4369 | 2.6695 | at least 2.2 |
+| overlap_pct (worst pair) | 42.69 (bands 3, 4) | 32.93 (0, 1) | 27.54 (0, 1) | 59.12 (4, 5) | at least 10 |
+| temp_margin_mv (band) | 114.74 (5) | 100.37 (0) | 100.37 (0) | 99.74 (6) | at least 0 |
+| bands skipped | 0 | 5, 6, 7 | 5, 6, 7 | 0, 1, 2 | |
+| CPU (s) | 380 | 246 | 261 | 254 | 150 allotted |
 
-dl_vi sets the line current with rhigh, whose negative temperature coefficient cancels most
-of the stage's own drift, so at tt every band acquired at -40 C holds inside the lock window at
-125 C and the reverse. At ff_cold and 125 C the stage loads run out of range above about 1 mA a
-tail, so the fast bands miss. At ss_hot the bench stops at its own 125 C (band 6 near 805 ps) and
-at ss_cold at its own -40 C (band 5 near 793 ps), where the slow bands no longer settle within the
-run. Both bands serve no frequency of the range there, but the bench stops all the same.
+At ss_hot and ss_cold band 5 reaches 712 ps at -40 C and 700 ps at 125 C at the window's top, so
+bands 5 to 7 are too slow at both ends. At tt band 0 reaches only 407 and 413 ps at the window's
+bottom, and at ff_cold bands 0 to 2 at most 409 ps, so they are too fast. Before the bench judged
+only these delays, it stopped on the slow bands at ss_hot and ss_cold and gave -218 mV at ff_cold
+from bands 0 to 2, which serve no frequency there (design review SL-03). At ss band 4 serves within
+the 10% margin but reaches no delay of 455 to 625 ps, and sets fmin. At ff_cold and 125 C band 7
+reaches only 624.8 ps.
 
-The line's current law is being rewritten (design review LL-04 and LL-05). The first law written
+dl_vi sets the line current with rhigh, whose negative temperature coefficient cancels most of
+the stage's own drift over the bands that serve. A band still tunes only about 1.18:1 over the
+acquisition window, and the current law is still to be rewritten.
+
+The line's current law is to be rewritten (design review LL-04 and LL-05). The first law written
 for it, and the fixed-current sweep behind it (`make line_law`), are in the murline architecture
 note, and that law failed its review before design (LA-1 to LA-9 and LB-1 to LB-9
 in the design review), so the line is unchanged.
@@ -247,31 +262,34 @@ extracted line, the four faults, noise, supply and the flow still to come, is to
 CPU-minutes, so that a machine with 2 cores at half this one's speed finishes inside CI's 120
 minutes. Today's benches have 75 of them, and no bench may take over 15 CPU-minutes at one
 corner. The table gives the allotments and two measures of each bench's CPU: the sign-off run of
-commit a41a0e2, and the latest ones, which are the loop bench's runs of commit ea3762a named above
-and the other benches in the sign-off run of commit 5c4c234 (`signoff run`, ended SIGNOFF OPEN).
+commit a41a0e2, and the latest ones, which are the loop bench's runs of commit 1b0c7fa at the
+logic's codes and the line bench's of commit f025423, both named above, and the other benches in
+the sign-off run of commit 5c4c234 (`signoff run`, ended SIGNOFF OPEN).
 Two design-review simulations shared the machine with that run and four helper simulations with
 the loop runs, and the benches that did not change since a41a0e2 took 2 to 44% more CPU there,
 so the latest figures carry that load. Every bench is under 15 CPU-minutes at every corner in
 these runs, but in `.ci/run` on a clean clone of commit a3e60a0, with every bench at once, the
 loop bench took 913 s (15.2 minutes) at ff_cold, and
-today's benches take about 100 CPU-minutes against 75. The loop, model, line, spacing and
+today's benches take about 100 to 121 CPU-minutes against 75. The loop at the logic's codes
+costs about 6 CPU-minutes more than at the former codes, and the line bench, which now runs the
+serving bands at the slow corners to the end, about 2 more. The loop, model, line, spacing and
 vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names in
 `signoff/pending`).
 
 | Bench | Allotted a corner (s) | tt | ss_hot | ss_cold | ff_cold | Sum (min), a41a0e2 | Sum (min), latest |
 |---|---|---|---|---|---|---|---|
 | loop, a41a0e2 | 480 | 606 | 701 | 634 | 692 | 43.9 | |
-| loop, latest | 480 | 593 | 723 | 698 | 760 | | 46.2 |
+| loop, latest | 480 | 682 | 813 | 801 | 857 | | 52.6 |
 | model, a41a0e2 | 150 | 171 | 600 | 210 | 187 | 19.5 | |
 | model, latest | 150 | 183 | 636 | 224 | 196 | | 20.7 |
 | line, a41a0e2 | 150 | 369 | about 79 (stopped) | about 43 (stopped) | 293 | 13.1 | |
-| line, latest | 150 | 479 | about 92 (stopped) | about 51 (stopped) | 385 | | 16.8 |
+| line, latest | 150 | 380 | 246 | 261 | 254 | | 19.0 |
 | spacing (10 samples), a41a0e2 | 150 | 203 | 308 | 162 | 295 | 16.1 | |
 | spacing (10 samples), latest | 150 | 268 | 442 | 205 | 353 | | 21.1 |
 | vcdl_step, a41a0e2 | 90 | 93 | 94 | 111 | 125 | 7.1 | |
 | vcdl_step, latest | 90 | 99 | 100 | 114 | 127 | | 7.3 |
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
-| Total | 4110 in all | | | | | 100 | 112.5 |
+| Total | 4110 in all | | | | | 100 | 121.1 |
 
 The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures are the sums of
 the CPU lines that it prints before it stops, and a spacing sample that stops gives the CPU it
