@@ -609,7 +609,7 @@ rebuilt by ``model/compare.py`` at commit d2531e5.
      - A band is skipped only when both temperature ends show all its delays over the acquisition
        window more than 10% outside 455 to 625 ps. The figures judge every delay from 455 to
        625 ps that a band reaches in the window, and a curve that stops fails the bench.
-     - ``line`` bench at four corners (commit f025423, schematic): every figure at every corner, range 1.30 to 2.38 GHz or wider, overlap at least 27.5%, lock across temperature at least +99.7 mV. Bands 5 to 7 skipped at ss_hot and ss_cold, 0 at tt, 0 to 2 at ff_cold.
+     - ``line`` bench at four corners (commit f025423, schematic): every figure at every corner, range at least 1.3233 to 2.3841 GHz, overlap at least 27.5%, lock across temperature at least +99.7 mV. Bands 5 to 7 skipped at ss_hot and ss_cold, 0 at tt, 0 to 2 at ff_cold.
    * - SL-04
      - The guard read a static pattern as a line too short, so the search moved to slower bands,
        away from a line that had stopped.
