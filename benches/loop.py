@@ -54,6 +54,11 @@ SETTLED_CHANGE_PS = 0.1
 # handover kicks the error by about 1 ps, and the loop takes several nanoseconds to recover, so the
 # read window then starts at least GUARD_CYCLES after the handover.
 ACQUIRE_STEP = 10e-12
+
+# An npn's self-heating node in div32's converter can turn NaN on one step and stop the run on a
+# time step too small (tt, band 4 at 1.877 GHz, 9.65 ns into the run), so such a run is made once
+# more from the same state with a shorter step limit.
+ACQUIRE_RETRY_STEP = 8e-12
 EXTEND_MAX = 1
 GUARD_CYCLES = 25
 
@@ -524,12 +529,23 @@ def main(argv=None):
         acquire = folder / "acquire"
         acquire.mkdir(exist_ok=True)
         (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
-        run_deck(acquire / "loop.sp", args.header, files + [seeds], acquire,
-                 dict(params, ramp=0, hold=0, tclock=0), "run.log")
+        for step in (ACQUIRE_STEP, ACQUIRE_RETRY_STEP):
+            try:
+                run_deck(acquire / "loop.sp", args.header, files + [seeds], acquire,
+                         dict(params, ramp=0, hold=0, tclock=0, tstep=step), "run.log")
+                break
+            except spicerun.RunError:
+                log = (acquire / "run.log").read_text()
+                if step == ACQUIRE_RETRY_STEP or "Timestep too small" not in log:
+                    raise
+                (acquire / "run.log").rename(acquire / "run_first.log")
+                print(f"loop: the acquisition stopped on a time step too small with "
+                      f"{step * 1e12:g} ps steps; running it again with "
+                      f"{ACQUIRE_RETRY_STEP * 1e12:g} ps steps", flush=True)
         segments = [(acquire, acquire_stop)]
         marks.append(cpu_seconds())
         print(f"loop: acquisition to {acquire_stop * 1e9:.1f} ns with "
-              f"{ACQUIRE_STEP * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
+              f"{step * 1e12:g} ps steps took {marks[-1] - marks[-2]:.0f} s of CPU",
               flush=True)
 
         # extend while the error still moves
