@@ -249,9 +249,11 @@ ss_cold the converters do not switch with the line's phases (`converter_ss_cold`
 
 ### Logic
 
-The `logic` bench runs 21 cocotb cases that close the RTL around the model (`tb/`), a band search
+The `logic` bench runs 22 cocotb cases that close the RTL around the model (`tb/`), a band search
 that can't succeed among them, and an Icarus reset test. It prints `failures = 0`
-and `unknown_outputs = 0` (10 s of CPU). The planted fault
+and `unknown_outputs = 0` (12 s of CPU, commit d2531e5). The guard reads a static pattern from
+the samplers (all ones or all zeros, a line that passes no edges) as a line too slow, so the search
+moves to faster bands (cases `stopped_line_low` and `stopped_line_high`). The planted fault
 `tests/faults/logic_lol_two_cycles.patch` sets loss of lock after two cycles outside the lock
 window instead of four, and the bench catches it.
 
