@@ -528,8 +528,9 @@ def main(argv=None):
         # from the start
         acquire = folder / "acquire"
         acquire.mkdir(exist_ok=True)
-        (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
         for step in (ACQUIRE_STEP, ACQUIRE_RETRY_STEP):
+            # write the deck each time, because run_deck composes it in place
+            (acquire / "loop.sp").write_text(segment_control(deck, "loop.txt", "end.ic"))
             try:
                 run_deck(acquire / "loop.sp", args.header, files + [seeds], acquire,
                          dict(params, ramp=0, hold=0, tclock=0, tstep=step), "run.log")
