@@ -632,7 +632,8 @@ rebuilt by ``model/compare.py`` at commit d2531e5.
      - serious
      - The loop bench takes the fallback bit (``--fallback 1``).
      - ``make spe_modes``: the loop at tt at both ends of the acquisition window in both pump
-       modes, recorded in ``doc/spe_modes.md`` (SEE_MODES). The datasheet's runs at every corner
+       modes, recorded in ``doc/spe_modes.md`` (loop bench of commit db13892, schematic: -0.74 and -1.32 ps
+       with the amplifier on, -1.90 and -0.02 ps in fallback, low and high end). The datasheet's runs at every corner
        are not built yet (``datasheet`` in ``signoff/pending``).
    * - SL-07
      - Power is 73.5 mW at tt at the band's cheapest point and about 77 to 80 mW over band 4,

@@ -150,6 +150,18 @@ cells and loop bench of commit 5e812b2, before the settled start). The static ph
 -3.86 ps at 0.935 V (band 1, 2.132 GHz) and -2.75 ps at 1.658 V (band 4, 2.030 GHz). It has not
 been run with the settled loop bench, which takes about twice the CPU.
 
+`make spe_modes` runs the loop at tt 50 mV inside each end of the acquisition window, with the
+amplifier on and in the fallback mode (`--fallback 1`), and writes `doc/spe_modes.md` (schematic,
+loop bench of commit db13892). The high end's acquisition stopped on a time step too small at
+10 ps steps in both modes and ran again at 8 ps.
+
+| Point (tt, schematic) | Band, trim | Frequency (GHz) | Amplifier on | Fallback |
+|---|---|---|---|---|
+| acquisition window's low end | 2, 8 | 2.008 | -0.74 ps at 1.085 V | -1.90 ps at 1.091 V |
+| acquisition window's high end | 4, 6 | 1.877 | -1.32 ps at 1.478 V | -0.02 ps at 1.470 V |
+
+The datasheet is to give both modes at every corner, which has not been run.
+
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot is drawn by `doc/plots/plot_lock.py` from the tt loop bench's waveforms in the run of
@@ -383,6 +395,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
+| `make spe_modes` | runs the transistor loop at tt near both ends of the acquisition window with the amplifier on and in fallback, outside CI (about 20 minutes on four cores), and writes `doc/spe_modes.md` and `doc/spe_modes.csv` |
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
