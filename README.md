@@ -305,6 +305,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
 
+In `.ci/run` on a clean clone of commit e4b7bbe (34 minutes on 8 cores, SIGNOFF OPEN), the loop
+bench took 673 / 835 / 802 / 882 s (tt / ss_hot / ss_cold / ff_cold), the model bench 220 / 764 /
+269 / 235 s, the line bench 460 / 309 / 301 / 318 s, vcdl_step 165 / 148 / 123 / 120 s and the
+spacing bench 932 s for its 40 samples, of which 13 stopped early on converters that do not
+switch. That is about 126 CPU-minutes, which on 2 cores at half this machine's speed would take
+longer than CI's 120 minutes (`signoff_cpu`). Every figure of that run equals the runs named in
+the loop and line tables above, except `settle_error_pct` at ss_hot, which the bench printed as
+55.4%.
+
 The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures are the sums of
 the CPU lines that it prints before it stops, and a spacing sample that stops gives the CPU it
 prints with its stop. The rest of the 120 CPU-minutes (45) is kept for the
