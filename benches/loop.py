@@ -16,9 +16,9 @@ from benches import codes  # noqa: E402
 from benches import spicerun  # noqa: E402
 from benches import measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
-from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, SAVED, SETTLED_EDGES,  # noqa: E402
-                                 WARM_UP, comparison_schedule, error_change, joined_segments,
-                                 phase_figures)
+from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, PHASES, SAVED,  # noqa: E402
+                                 SETTLED_EDGES, WARM_UP, WINDOW_OUTPUTS, comparison_schedule,
+                                 error_change, joined_segments, phase_figures)
 from model import compare  # noqa: E402
 from model.loop import ParamsError  # noqa: E402
 
@@ -35,14 +35,13 @@ START_ERROR_PS = -30.0
 
 # Every phase output must cross SWING_LOW and SWING_HIGH of vddl over the read cycles, or the
 # ripple jitter on them is not given. The run must end inside the acquisition window, as read
-# from the window comparators (vc1 high, vc2 low), because the logic flags lock only there.
+# from the window comparators, because the logic flags lock only there.
 SWING_LOW = 0.1
 SWING_HIGH = 0.9
-PHASES = [f"v(ph_{side}{k})" for k in range(8) for side in "pn"]
-WINDOW_OUTPUTS = ("v(vc1)", "v(vc2)")
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
-# other, their mean is under LOCK_ERROR_PS and vctrl ends inside the lock window. The row
+# other, their mean is under LOCK_ERROR_PS and vctrl ends inside the acquisition window (the lock
+# window, LOCK_WINDOW, for runs placed near its ends). The row
 # loop_settled holds the error's change over those edges under SETTLED_CHANGE_PS.
 LOCK_SPREAD_PS = 2.0
 LOCK_ERROR_PS = 10.0

@@ -6,11 +6,16 @@ import numpy as np
 
 from benches import measure
 
+# Phase output lines, and the window comparators that say whether vctrl is inside the
+# acquisition window (vc1 high, vc2 low)
+PHASES = [f"v(ph_{side}{k})" for k in range(8) for side in "pn"]
+WINDOW_OUTPUTS = ("v(vc1)", "v(vc2)")
+
 # Nodes that every segment of the loop bench writes, in its wrdata column order
 SAVED = (["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)",
           "v(x1.vctrl)", "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)]
-         + [f"v(ph_n{k})" for k in range(8)] + ["v(vc1)", "v(vc2)", "v(x1.vref1)", "v(x1.vref2)",
-                                                "i(vdd25)", "i(vdd12)"])
+         + [f"v(ph_n{k})" for k in range(8)] + list(WINDOW_OUTPUTS)
+         + ["v(x1.vref1)", "v(x1.vref2)", "i(vdd25)", "i(vdd12)"])
 
 # Run timing: the warm-up ahead of the run, the acquisition segment and each extension
 WARM_UP = 250e-9

@@ -324,8 +324,9 @@ def kept_run(folder, release_ns=1.5, f_ghz=2.0):
     log = folder / "command.log"
     if not log.is_file():
         raise ValueError(f"no loop bench log {log}")
-    corner, band, trim = run_codes(log.read_text())
-    fallback = run_fallback(log.read_text())
+    text = log.read_text()
+    corner, band, trim = run_codes(text)
+    fallback = run_fallback(text)
     params = Params.load(folder / "model/params.json")
     period = 1e-9 / f_ghz
     data = loop_record.joined_segments(loop_record.kept_segments(folder, period))
