@@ -33,11 +33,11 @@ LOCK_WINDOW = (0.9, 1.7)
 # so that the line starts START_ERROR_PS short of one period.
 START_ERROR_PS = -30.0
 
-# Every phase output must cross SWING_LOW and SWING_HIGH of vddl over the read cycles, or the
-# ripple jitter on them is not given. The run must end inside the acquisition window, as read
-# from the window comparators, because the logic flags lock only there.
-SWING_LOW = 0.1
-SWING_HIGH = 0.9
+# Every phase output must cross measure.SWING_LOW and SWING_HIGH of vddl over the read cycles, or
+# no figure is read on them. The run must end inside the acquisition window, as read from the
+# window comparators, because the logic flags lock only there.
+SWING_LOW = measure.SWING_LOW
+SWING_HIGH = measure.SWING_HIGH
 
 # Lock is declared when the last SETTLED_EDGES phase errors lie within LOCK_SPREAD_PS of each
 # other, their mean is under LOCK_ERROR_PS and vctrl ends inside the acquisition window (the lock
@@ -581,11 +581,11 @@ def main(argv=None):
                              f"before the last segment settles at "
                              f"{(handover + GUARD_CYCLES * period) * 1e9:.3f} ns")
         change = error_change(errors)
-        delay = release_delay(data, params["trelease"], vddl)
         time = data["time"]
         swings = phase_swings(data, start, time[-1])
         short = short_outputs(swings, vddl)
         jitter = None if short else output_jitter(data, start, period, vddl)
+        delay = None if short else release_delay(data, params["trelease"], vddl)
         inside = window_state(data, vddl)
         power = measure.average_power(time, [(-data["i(vdd25)"], vdd), (-data["i(vdd12)"], vddl)],
                                       start, time[-1])
@@ -632,13 +632,15 @@ def main(argv=None):
     if short:
         # Leave the jitter figure out, because a serializer flop does not toggle on such a clock
         print(f"loop: phase outputs {', '.join(map(str, short))} do not cross "
-              f"{SWING_LOW:.0%} and {SWING_HIGH:.0%} of vddl, so dj_pp_ps is not given", flush=True)
+              f"{SWING_LOW:.0%} and {SWING_HIGH:.0%} of vddl, so dj_pp_ps and release_delay_ps "
+              f"are not given", flush=True)
     else:
         print(f"dj_pp_ps = {max(jitter.values()) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_v = {vctrl_end:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
-    print(f"release_delay_ps = {delay * 1e12:.1f}")
+    if delay is not None:
+        print(f"release_delay_ps = {delay * 1e12:.1f}")
 
     # A record that the fit refuses leaves the comparison's figures out, not the loop's
     try:

@@ -345,6 +345,12 @@ def swing(time, values, t_start, t_stop):
     return float(values[inside].min()), float(values[inside].max())
 
 
+# A phase output counts as a logic level when it crosses these shares of its rail, as a
+# serializer flop's clock needs
+SWING_LOW = 0.1
+SWING_HIGH = 0.9
+
+
 def short_swings(swings, low, high):
     """Names whose (lowest, highest) pair fails to reach below low and above high."""
     if not low < high:

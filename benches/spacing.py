@@ -24,10 +24,6 @@ TAPS = ["tap0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "tap8"]
 PHASES = [f"ph{k}" for k in range(1, 9)]
 OUTPUTS = [f"v(out{k})" for k in range(1, 9)]
 
-# A converter output must pass 20% and 80% of vddl, the levels a kit flop's clock inverter needs,
-# to count as switching
-RAIL_MARGIN = 0.2
-
 # Search vctrl until tap8 sits one period after tap0, as the loop would hold it. The search uses
 # the rising edges that the detector compares, because mismatch moves the rising and the falling
 # delay of the line apart by several ps, and their mean is not what the loop locks.
@@ -417,9 +413,10 @@ def check_switching(path, vddl):
 
 
 def check_swing(name, values, vddl):
-    """Refuse a converter output that does not swing from rail to rail."""
+    """Refuse a converter output that does not cross SWING_LOW and SWING_HIGH of vddl."""
     low, high = float(np.min(values)), float(np.max(values))
-    if low > RAIL_MARGIN * vddl or high < (1 - RAIL_MARGIN) * vddl:
+    if measure.short_swings({name: (low, high)}, measure.SWING_LOW * vddl,
+                            measure.SWING_HIGH * vddl):
         raise ValueError(f"{name} swings from {low:.3f} to {high:.3f} V on a {vddl:.3f} V rail, "
                          "so its converter does not switch")
 

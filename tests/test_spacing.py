@@ -88,7 +88,9 @@ def test_missing_file_is_refused(tmp_path):
 # check_swing
 
 def test_swing_limits():
-    spacing.check_swing("out1", np.array([0.2, 1.0]), VDDL)
+    spacing.check_swing("out1", np.array([0.1, 1.1]), VDDL)
+    with pytest.raises(ValueError, match="0.200 to 1.000"):
+        spacing.check_swing("out1", np.array([0.2, 1.0]), VDDL)
     with pytest.raises(ValueError, match="0.300 to 1.150"):
         spacing.check_swing("out1", np.array([0.3, 1.15]), VDDL)
     with pytest.raises(ValueError, match="0.050 to 0.900"):

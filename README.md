@@ -255,9 +255,11 @@ crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave 7.08
 sample at tt and 4.03 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps
 and 1.27 to 10.40 ps a sample. At ss_hot 6 of 10 samples ran (19.45 to 33.60 ps, line alone 2.13
 to 3.29 ps) and at ss_cold none, so the row has no figure in this run. The converters dominate.
-At ss_hot the other samples stop because a converter output does not reach 80% of vddl, and at
-ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
-`signoff/pending`).
+At ss_hot the other samples stopped because a converter output did not reach 80% of vddl, and
+at ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
+`signoff/pending`). The spacing bench now refuses an output that does not cross 10% and 90% of
+vddl, the levels the loop bench holds its outputs to, so no spacing is read on
+an output that is not a logic level.
 
 ### Logic
 
