@@ -254,7 +254,9 @@ over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and 
 crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave 7.08 to 56.02 ps a
 sample at tt and 4.03 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps
 and 1.27 to 10.40 ps a sample. At ss_hot 6 of 10 samples ran (19.45 to 33.60 ps, line alone 2.13
-to 3.29 ps) and at ss_cold none, so the row has no figure in this run. The converters dominate.
+to 3.29 ps) and at ss_cold none, so the row has no figure in this run. In `.ci/run` on a clean
+clone of commit e3b8fb1 the tt and ff_cold samples gave the same figures (7.09 to 55.73 ps at tt),
+and no sample ran at ss_hot or ss_cold. The converters dominate.
 At ss_hot the other samples stopped because a converter output did not reach 80% of vddl, and
 at ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
 `signoff/pending`). The spacing bench now refuses an output that does not cross 10% and 90% of
@@ -307,14 +309,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
 
-In `.ci/run` on a clean clone of commit e4b7bbe (34 minutes on 8 cores, SIGNOFF OPEN), the loop
-bench took 673 / 835 / 802 / 882 s (tt / ss_hot / ss_cold / ff_cold), the model bench 220 / 764 /
-269 / 235 s, the line bench 460 / 309 / 301 / 318 s, vcdl_step 165 / 148 / 123 / 120 s and the
-spacing bench 932 s for its 40 samples, of which 13 stopped early on converters that do not
-switch. That is about 126 CPU-minutes, which on 2 cores at half this machine's speed would take
-longer than CI's 120 minutes (`signoff_cpu`). Every figure of that run equals the runs named in
-the loop and line tables above, except `settle_error_pct` at ss_hot, which the bench printed as
-55.4%.
+In `.ci/run` on a clean clone of commit e3b8fb1 (about 30 minutes on 8 cores, SIGNOFF OPEN), the
+loop bench took 770 / 910 / 894 / 970 s (tt / ss_hot / ss_cold / ff_cold), the model bench 221 /
+807 / 276 / 237 s, the line bench 490 / 343 / 308 / 328 s, vcdl_step 170 / 154 / 132 / 123 s and
+the spacing bench 810 s for its 40 samples, of which the 20 at ss_hot and ss_cold stopped early on
+converter outputs that do not cross 10% and 90% of vddl. That is about 133 CPU-minutes (126 in
+the same run of commit e4b7bbe), which on 2 cores at half this machine's speed would take longer
+than CI's 120 minutes, and the loop bench went over 15 CPU-minutes at ss_hot and ff_cold
+(`signoff_cpu`, `loop_cpu`). Every other figure of that run equals the runs named in the loop and
+line tables above, except `settle_error_pct` at ss_hot, which the bench printed as 55.4%.
 
 The line bench prints no `cpu_s` when it stops, so its ss_hot and ss_cold figures are the sums of
 the CPU lines that it prints before it stops, and a spacing sample that stops gives the CPU it
