@@ -58,17 +58,11 @@ C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=g}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 lab=vdd25}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=vdd25}
-T {3.0k rhigh: vctrl/R sets the slope, NTC} 1860 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R1 w=1e-6 l=1.92e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {2.48k rhigh: vctrl/R alone sets the tail, NTC} 1860 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R1 w=1e-6 l=1.57e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1820 -30 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 1820 30 0 0 {name=l30 lab=vss}
-T {100 uA offset: 0.3 V across rhigh R5} 40 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=17.2u pd=17.2u}
 C {lab_pin.sym} 20 170 0 0 {name=l31 lab=x}
-C {lab_pin.sym} -20 200 0 0 {name=l32 lab=od}
-C {lab_pin.sym} 20 230 0 0 {name=l33 lab=ob}
 C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vss}
 T {copy of M5 into the tails} 300 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=M7 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -147,7 +141,7 @@ T {zero resistor} 2120 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=R3 w=2e-6 l=2.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 2080 170 0 0 {name=l77 lab=g}
 C {lab_pin.sym} 2080 230 0 0 {name=l78 lab=gz}
-T {floor: x never falls below vfloor, so the tails keep about 0.35 mA at vctrl = 0} 40 540 0 0 0.15 0.15 {}
+T {floor: x never falls below vfloor, so the tails keep about 0.33 mA at vctrl = 0} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M16 l=0.5u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=25.2u pd=25.2u}
@@ -187,39 +181,9 @@ C {lab_pin.sym} 1300 630 0 0 {name=l98 lab=vss}
 C {capa.sym} 1560 600 0 0 {name=Cw_pref m=1 value="\{wire*1f\}"}
 C {lab_pin.sym} 1560 570 0 0 {name=l99 lab=pref}
 C {lab_pin.sym} 1560 630 0 0 {name=l100 lab=vss}
-T {offset reference: 25 uA, 0.3 V on R4} 40 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M20 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 20 830 0 0 {name=l101 lab=od}
-C {lab_pin.sym} -20 800 0 0 {name=l102 lab=pref}
-C {lab_pin.sym} 20 770 0 0 {name=l103 lab=vdd25}
-C {lab_pin.sym} 20 800 0 0 {name=l104 lab=vdd25}
-T {M6 at 4x its density} 300 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 280 770 0 0 {name=l105 lab=od}
-C {lab_pin.sym} 240 800 0 0 {name=l106 lab=od}
-C {lab_pin.sym} 280 830 0 0 {name=l107 lab=oa}
-C {lab_pin.sym} 280 800 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R4 w=0.5e-6 l=21.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 520 770 0 0 {name=l109 lab=oa}
-C {lab_pin.sym} 520 830 0 0 {name=l110 lab=vss}
-T {same as R1} 820 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 780 800 0 0 {name=R5 w=1e-6 l=1.92e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 780 770 0 0 {name=l111 lab=ob}
-C {lab_pin.sym} 780 830 0 0 {name=l112 lab=vss}
-T {0.2 pF: x kicks od through M6 Cgd, step overshoot 12% without} 1600 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 770 0 0 {name=l117 lab=od}
-C {lab_pin.sym} 1560 830 0 0 {name=l118 lab=vss}
-C {capa.sym} 1040 800 0 0 {name=Cw_od m=1 value="\{wire*1f\}"}
-C {lab_pin.sym} 1040 770 0 0 {name=l113 lab=od}
-C {lab_pin.sym} 1040 830 0 0 {name=l114 lab=vss}
-C {capa.sym} 1300 800 0 0 {name=Cw_ob m=1 value="\{wire*1f\}"}
-C {lab_pin.sym} 1300 770 0 0 {name=l115 lab=ob}
-C {lab_pin.sym} 1300 830 0 0 {name=l116 lab=vss}
+C {capa.sym} 1820 600 0 0 {name=Cw_gz m=1 value="\{wire*1f\}"}
+C {lab_pin.sym} 1820 570 0 0 {name=l119 lab=gz}
+C {lab_pin.sym} 1820 630 0 0 {name=l120 lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=icp_ref}
