@@ -50,10 +50,10 @@ C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=g}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=vdd25}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd25}
-T {V to I, saturated up to x = 1.7 V at ss_cold} 1600 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=M5 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+T {V to I: wide, so g leaves M14 saturated at 1.7 V and 125 C} 1600 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=M5 l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.5p ad=7.5p ps=53u pd=53u}
+as=11.25p ad=11.25p ps=79.5u pd=79.5u}
 C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=g}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 lab=vdd25}
@@ -65,9 +65,9 @@ C {lab_pin.sym} 1820 30 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 20 170 0 0 {name=l31 lab=x}
 C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vss}
 T {copy of M5 into the tails} 300 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=M7 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.5p ad=7.5p ps=53u pd=53u}
+as=11.25p ad=11.25p ps=79.5u pd=79.5u}
 C {lab_pin.sym} 280 230 0 0 {name=l35 lab=vnt}
 C {lab_pin.sym} 240 200 0 0 {name=l36 lab=g}
 C {lab_pin.sym} 280 170 0 0 {name=l37 lab=vdd25}

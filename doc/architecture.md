@@ -114,6 +114,48 @@ must answer them, so the law stands here as reviewed and is not built. In short:
   125 C (LB-5, LB-6), and the temperature term needs a named source and port (LA-4).
 - The trim table follows only from parameters measured at all four corners (LA-6).
 
+## The law built
+
+The first law asked more of the stage than it can give, so the law built is a smaller step from
+the old one. The offset leg goes (M6, its reference M20 and M21, R4, R5 and C2), and rhigh alone
+sets the tails:
+
+    I_tail = a * vctrl / R1,    R1 = rhigh, 1 um by 1.57 um (2.48 kohm at tt)
+
+where a, about 1.07 at tt, is the gain from the x leg through M7 and the vnt mirror into a tail at
+their drain voltages. The floor input M16 at vfloor (about 0.75 V) is kept, so the tails carry
+about 0.33 mA with vctrl at 0 V.
+
+| Figure at tt (vcdl bench, schematic) | Before | Built |
+|---|---|---|
+| Tail at vctrl 1.05, 1.3 and 1.55 V (mA) | 0.486, 0.575, 0.668 | 0.459, 0.566, 0.676 |
+| Tail span over the acquisition window | 1.38 : 1 | 1.47 : 1 |
+| Slope of the tail (mA/V) | 0.366 | 0.433 |
+| Band 0 delay at 1.05 and 1.55 V (ps) | 407.1, 335.1 | 420.5, 332.5 |
+| Band gain k, bands 0 to 3 (ps/V) | -144 to -168 | -176 to -205 |
+
+"Before" is the vcdl bench on main at commit a819ca6, "built" the same bench on the changed cell;
+both run at tt with the bench's own periods (2 GHz for bands 0 to 3, 1.6 GHz above). The line's
+power falls by the offset leg's 0.1 mA and its reference's 25 uA, and the slope, and with it the
+loop's gain per cycle, rises by 18 to 22%.
+
+The law answers the findings as follows.
+
+- Temperature (LA-1, LA-4). The offset current was 0.3 V on rppd over an rhigh, so it already
+  followed 1/rhigh. The tail keeps the temperature slope it had, and the line bench gave lock
+  across temperature of at least +99.7 mV on the old law over the delays that each band serves
+  (design review SL-03). No PTAT term and no new port are needed.
+- Process (LA-2, LA-3, LB-7). The law keeps rhigh's spread, so the slow bands at ss_hot and
+  ss_cold still stop passing edges at low vctrl. Bands 0 to 4 cover 1.6 to 2.2 GHz there, and
+  line_edges stays listed with its figures.
+- Loads and replica (LB-1 to LB-4, LA-7, LB-2, LB-9). The highest tail rises by about 1% at the
+  acquisition window's top, so the loads, the replica and its compensation are unchanged.
+- Headroom (LB-5). x still equals vctrl, so the input device's headroom is as before.
+- Gain (LA-6). The trim table and the codes table are regenerated from the model bench's
+  parameters at all four corners, and the gain is measured, not predicted.
+- Pump reference (LB-6). The reference follows the tail, so its span grows by the tail's and
+  pump_reference_span stays listed.
+
 ## Power budget at 2 GHz, tt
 
 The block figures are from each block's own bench at tt (schematic, commit d3c8421). They do not
