@@ -69,6 +69,9 @@ Xpr8n tap8_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 
 * start the bias lines near their operating point, because from zero bias the npn self-heating
 * nodes go to NaN and no stepping method recovers
+* a 1 Gohm shunt on every node keeps the ss_hot operating points from the same NaN, which the
+* previous solution as a start does not avoid; it draws at most 2.6 nA a node
+.option rshunt=1e9
 .nodeset v(ibias)=1.0 v(xdut.vnt)=1.05 v(xdut.vpb)=0.75 v(xdut.xvi.g)=1.22 v(xdut.xvi.x)=1.3 v(xdut.xrep.cb)=1.6
 
 .control
