@@ -27,19 +27,20 @@ Xsense vbg sense 0 rppd w=1e-6 l=44.8e-6 m=1 b=0
 Vsense sense 0 0
 Fib vdd25 ibias Vsense 1
 Vicp icp_ref 0 1.5
-Vctl vctrl 0 1.3
+.param vset=1.3 bit0=0 bit1=0 bit2=0 per=500p
+Vctl vctrl 0 {vset}
 
 * band bits as 0 or 1, scaled to the rail
-Vs0 s0 0 0
-Vs1 s1 0 0
-Vs2 s2 0 0
+Vs0 s0 0 {bit0}
+Vs1 s1 0 {bit1}
+Vs2 s2 0 {bit2}
 Eb0 band_h0 0 s0 0 {vdd}
 Eb1 band_h1 0 s1 0 {vdd}
 Eb2 band_h2 0 s2 0 {vdd}
 
 * 2 GHz at L0 levels, 25 ps edges, through 50 ohm
-Vclkp clkp 0 pulse(-0.3 0 0 25p 25p 225p 500p)
-Vclkn clkn 0 pulse(0 -0.3 0 25p 25p 225p 500p)
+Vclkp clkp 0 pulse(-0.3 0 0 25p 25p {per/2-25p} {per})
+Vclkn clkn 0 pulse(0 -0.3 0 25p 25p {per/2-25p} {per})
 Esp sp vdd25 clkp 0 1
 Esn sn vdd25 clkn 0 1
 Rsp sp in_p 50
@@ -72,42 +73,44 @@ Xpr8n tap8_n 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 * a 1 Gohm shunt on every node keeps the ss_hot operating points from the same NaN, which the
 * previous solution as a start does not avoid; it draws at most 2.6 nA a node
 .option rshunt=1e9
-.nodeset v(ibias)=1.0 v(xdut.vnt)=1.05 v(xdut.vpb)=0.75 v(xdut.xvi.g)=1.22 v(xdut.xvi.x)=1.3 v(xdut.xrep.cb)=1.6
+.nodeset v(ibias)=1.0 v(xdut.vnt)=1.05 v(xdut.vpb)=0.75 v(xdut.xvi.g)=1.22 v(xdut.xvi.x)={vset} v(xdut.xrep.cb)=1.6
 
 .control
 set noaskquit
 
-* solve once at mid-window before the sweep
-op
 setplot const
 
-let vset = vector(3)
-let vset[0] = 1.05
-let vset[1] = 1.30
-let vset[2] = 1.55
+let levels = vector(3)
+let levels[0] = 1.05
+let levels[1] = 1.30
+let levels[2] = 1.55
 let dly = vector(24)
 let bands = vector(8)
 let nb = 0
 while nb < 8
   let b = bands[nb]
-  alter vs0 dc = b % 2
-  alter vs1 dc = floor(b / 2) % 2
-  alter vs2 dc = floor(b / 4)
+  let bit0 = b % 2
+  let bit1 = floor(b / 2) % 2
+  let bit2 = floor(b / 4)
 
   * slow bands run at 1.6 GHz, where they are used, so that every stage settles
   let per = 500e-12
   if b >= 4
     let per = 625e-12
   end
-  let hp = per / 2 - 25e-12
   let tstop = 9 * per
-  alter @vclkp[pulse] = [ -0.3 0 0 25p 25p $&hp $&per ]
-  alter @vclkn[pulse] = [ 0 -0.3 0 25p 25p $&hp $&per ]
   let j = 0
   while j < 3
-    let vc = vset[j]
+    let vc = levels[j]
     let tag = floor(vc * 100 + 0.5)
-    alter vctl dc = vc
+    * start each point afresh from a node set at its own vctrl, because from the previous
+    * solution the npn thermal nodes turn NaN at ss_hot
+    alterparam vset = $&vc
+    alterparam bit0 = $&bit0
+    alterparam bit1 = $&bit1
+    alterparam bit2 = $&bit2
+    alterparam per = $&per
+    reset
     if b = 0
       op
       let it = @n.xdut.xs4.xm3.nsg13_hv_nmos[ids] * 1e3
@@ -192,21 +195,26 @@ while nb < 8
       end
       let k = k + 1
     end
+    * a slow band at a slow corner can stop passing edges at the window's bottom; say so and
+    * give that point no delay
     if m < 3
-      echo "error: band $&b vctrl $&vc lost the edge chain"
-      quit 1
+      let dly[b * 3 + j] = -1
+      echo "lost_b{$&b}_v{$&tag} = 1"
+    else
+      let d = sum / m * 1e12
+      let dly[b * 3 + j] = d
+      echo "delay_b{$&b}_v{$&tag}_ps = $&d"
     end
-    let d = sum / m * 1e12
-    let dly[b * 3 + j] = d
-    echo "delay_b{$&b}_v{$&tag}_ps = $&d"
     if b = 0
       let iv = mean(-i(vdd)) * 1e3
       echo "i_vdd25_v{$&tag}_ma = $&iv"
     end
     let j = j + 1
   end
-  let kg = (dly[b * 3 + 2] - dly[b * 3]) / 0.5
-  echo "k_b{$&b}_ps_per_v = $&kg"
+  if dly[b * 3] > 0 & dly[b * 3 + 2] > 0
+    let kg = (dly[b * 3 + 2] - dly[b * 3]) / 0.5
+    echo "k_b{$&b}_ps_per_v = $&kg"
+  end
   let nb = nb + 1
 end
 .endc
