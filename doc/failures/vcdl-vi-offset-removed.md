@@ -1,0 +1,39 @@
+# dl_vi: removing the offset leg, and what its review found
+
+## Seen
+
+dl_vi set each line tail as a copy of vctrl over an rhigh (R1, 3.0 kohm at tt) plus a fixed
+offset of about 0.1 mA from a second rhigh (R5) on 0.3 V. The offset narrowed the tail's span over
+the acquisition window to 1.38:1 at tt, so a band tuned only about 1.18:1 (design review LL-05).
+The first change removed the leg and shortened R1 to 1.57 um, which gave tails of 0.459, 0.566 and
+0.676 mA at 1.05, 1.3 and 1.55 V at tt (vcdl bench, schematic), a span of 1.47:1.
+
+Its review (design review, section "Review of the line's revised current law", LC-1 to LC-9) found
+three faults in that first change:
+
+- The vcdl block bench lost its operating point at ss_hot, band 0 and 1.55 V, with the npn
+  thermal nodes turning NaN ("Transient op failed, timestep too small").
+- With the larger current through R1 at the top of the window, g fell and M14 left saturation
+  at ss_hot, 125 C and 1.7 V (-13 mV past the edge). At the crossing ss_hot_bcs, x fell 104 mV
+  below vctrl at 1.7 V, so the tail stopped following vctrl from about 1.45 V.
+- The tail's temperature slope rose from about 2100 to 2400 ppm/K, because the offset's
+  reference (rppd R4 and the vgs of M21 and M6) had damped it.
+
+## Cause
+
+The operating point exists: from a node set at vctrl, or with a 1 Gohm shunt on every node, the
+same deck solves at 1.05, 1.3 and 1.55 V (tail 0.679 mA and vpb 0.253 V at 1.55 V). Started from
+the previous solution or a node set at 1.3 V, Newton's first steps drive an npn's thermal node to
+NaN, and no stepping method recovers. The parent cell failed the same way for some vctrl at
+ss_hot.
+
+M5 and M7 share g, so the density of M5 sets g. At 40 um, 0.74 mA needs g near 1.08 V at
+ss_hot and 125 C, which leaves M14's drain too close to etail.
+
+## Fix
+
+- The vcdl block bench carries `.option rshunt=1e9`, which draws at most 2.6 nA from a node.
+- M5 and M7 are 60 um (12 fingers of 5 um). In dc sweeps of dl_vi at 125 C, x now follows vctrl
+  within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs, ff_hot_low and ff, where the parent fell 4.5 to
+  83 mV short, and M14's margin past saturation at ss_hot and 1.7 V is 0.163 V.
+- The temperature slope is kept, and the line bench's lock across temperature is the test.
