@@ -58,10 +58,14 @@ C {lab_pin.sym} 1580 30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=g}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 lab=vdd25}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=vdd25}
-T {2.48k rhigh: vctrl/R alone sets the tail, NTC} 1860 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R1 w=1e-6 l=1.57e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {2.91k rhigh: 85% of the V to I conductance, NTC} 1860 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=R1 w=1e-6 l=1.86e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1820 -30 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 1820 30 0 0 {name=l30 lab=vss}
+T {16.5k rppd: the other 15%, so the tail slope stays near 2000 ppm/K} 2120 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=R6 w=1e-6 l=64e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 2080 -30 0 0 {name=l121 lab=x}
+C {lab_pin.sym} 2080 30 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 20 170 0 0 {name=l31 lab=x}
 C {lab_pin.sym} 20 200 0 0 {name=l34 lab=vss}
 T {copy of M5 into the tails} 300 140 0 0 0.15 0.15 {}
