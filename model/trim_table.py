@@ -55,17 +55,28 @@ def trim_spread(tables, points, band, trim):
     return min(values), max(values)
 
 
-def best_trim(tables, band, frequencies, limits):
-    """Trim whose bandwidth over the corners keeps the largest ratio to both limits."""
+# Bandwidth kept from each limit, as a ratio less one
+MARGIN = 0.10
+
+
+def best_trim(tables, band, frequencies, limits, margin_needed=MARGIN):
+    """Highest trim whose bandwidth over the corners stays the margin inside both limits, or
+    else the trim that keeps the largest ratio to them.
+
+    The pump's fixed charge offsets give a static phase error that falls as the pump current
+    rises (at ff_cold band 4 it read 5.30 ps at trim 4 and 3.40 ps at trim 6), so the table takes
+    the most current that the bandwidth allows.
+    """
     low_limit, high_limit = limits
-    best = None
     points = band_points(tables, band, frequencies)
+    spreads = []
     for trim in range(TRIMS):
         low, high = trim_spread(tables, points, band, trim)
-        margin = min(low / low_limit, high_limit / high) - 1
-        if best is None or margin > best[1]:
-            best = (trim, margin, low, high)
-    return best
+        spreads.append((trim, min(low / low_limit, high_limit / high) - 1, low, high))
+    inside = [spread for spread in spreads if spread[1] >= margin_needed]
+    if inside:
+        return max(inside, key=lambda spread: spread[0])
+    return max(spreads, key=lambda spread: spread[1])
 
 
 def write_header(path, trims, sources):

@@ -4,7 +4,7 @@ localparam logic [31:0] TRIM_TABLE_RESET = {
     4'd4,  // band 7
     4'd4,  // band 6
     4'd4,  // band 5
-    4'd4,  // band 4
+    4'd5,  // band 4
     4'd5,  // band 3
     4'd6,  // band 2
     4'd6,  // band 1

@@ -608,3 +608,30 @@ def test_control_path_relaxes_from_where_the_line_settled():
     assert plant.veff == pytest.approx(1.82 - 0.64 * share, abs=1e-6)
     plant.set_control(1.3)
     assert plant.veff == 1.3
+
+
+def spreads_of(monkeypatch, spreads):
+    monkeypatch.setattr(trim_table, "band_points", lambda tables, band, frequencies: [])
+    monkeypatch.setattr(trim_table, "trim_spread",
+                        lambda tables, points, band, trim: spreads[trim])
+
+
+def test_best_trim_takes_the_highest_trim_inside_the_margin(monkeypatch):
+    # bandwidth grows with the trim; trims 4 to 6 keep 10% from 30 and 70 MHz
+    spreads = [(20.0 + 4 * trim, 30.0 + 5 * trim) for trim in range(16)]
+    spreads_of(monkeypatch, spreads)
+    trim, margin, low, high = trim_table.best_trim([], 0, [], (30.0, 70.0))
+    assert trim == 6
+    assert (low, high) == (44.0, 60.0)
+    assert margin == pytest.approx(70 / 60 - 1)
+
+
+def test_best_trim_falls_back_to_the_largest_margin(monkeypatch):
+    # no trim keeps 10%, and the best ratio is at trim 2, not at the highest trim
+    spreads = [(10.0, 75.0)] * 16
+    spreads[2] = (29.0, 69.0)
+    spreads[9] = (28.0, 71.0)
+    spreads_of(monkeypatch, spreads)
+    trim, margin, _, _ = trim_table.best_trim([], 0, [], (30.0, 70.0))
+    assert trim == 2
+    assert margin == pytest.approx(29 / 30 - 1)

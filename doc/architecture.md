@@ -117,43 +117,51 @@ must answer them, so the law stands here as reviewed and is not built. In short:
 ## The law built
 
 The first law asked more of the stage than it can give, so the law built is a smaller step from
-the old one. The offset leg goes (M6, its reference M20 and M21, R4, R5 and C2), and rhigh alone
-sets the tails:
+the old one. The offset leg goes (M6, its reference M20 and M21, R4, R5 and C2), and the tails
+follow vctrl through a conductance that is 85% rhigh and 15% rppd at 27 C:
 
-    I_tail = a * vctrl / R1,    R1 = rhigh, 1 um by 1.57 um (2.48 kohm at tt)
+    I_tail = a * vctrl * (1 / R1 + 1 / R6),    R1 = rhigh 1 um by 1.86 um (2.91 kohm at tt),
+                                               R6 = rppd 1 um by 64 um (16.5 kohm at tt)
 
 where a, about 1.07 at tt, is the gain from the x leg through M7 and the vnt mirror into a tail at
-their drain voltages. The floor input M16 at vfloor (about 0.75 V) is kept, so the tails carry
-about 0.33 mA with vctrl at 0 V.
+their drain voltages. The floor input M16 at vfloor (about 0.75 V) is kept. M5 and M7 are 60 um
+wide, so that g leaves M14 in saturation at the lock window's top at 125 C.
 
-| Figure at tt (vcdl bench, schematic) | Before | Built |
-|---|---|---|
-| Tail at vctrl 1.05, 1.3 and 1.55 V (mA) | 0.486, 0.575, 0.668 | 0.459, 0.566, 0.676 |
-| Tail span over the acquisition window | 1.38 : 1 | 1.47 : 1 |
-| Slope of the tail (mA/V) | 0.366 | 0.433 |
-| Band 0 delay at 1.05 and 1.55 V (ps) | 407.1, 335.1 | 420.5, 332.5 |
-| Band gain k, bands 0 to 3 (ps/V) | -144 to -168 | -176 to -205 |
+The law was reviewed on its first form (R1 alone, 1.57 um, and M5 and M7 at 40 um), and the
+review failed it (design review, section "Review of the line's revised current law", LC-1 to
+LC-9). The tail's temperature slope had risen from about 2100 to 2400 ppm/K, because the offset's
+reference had damped it, and M14 left saturation at ss_hot and 1.7 V. The rppd share and the wider
+M5 and M7 answer those two findings. The rppd share brings the tail at ff, 125 C and 1.7 V back to
+1.107 mA, where the old law gave 1.109 mA and the first form 1.159 mA (dc sweep of dl_vi,
+schematic), which the loads need: on the first form the line bench at ff_cold found the delay
+rising again at the lock window's top at 125 C.
 
-"Before" is the vcdl bench on main at commit a819ca6, "built" the same bench on the changed cell;
-both run at tt with the bench's own periods (2 GHz for bands 0 to 3, 1.6 GHz above). The line's
-power falls by the offset leg's 0.1 mA and its reference's 25 uA, and the slope, and with it the
-loop's gain per cycle, rises by 18 to 22%.
+| Figure at tt (vcdl bench, schematic) | Old law | First form | Built |
+|---|---|---|---|
+| Tail at vctrl 1.05, 1.3 and 1.55 V (mA) | 0.486, 0.575, 0.668 | 0.459, 0.566, 0.676 | VCDL_TAILS |
+| Tail span over the acquisition window | 1.38 : 1 | 1.47 : 1 | VCDL_SPAN |
+| Band 0 delay at 1.05 and 1.55 V (ps) | 407.1, 335.1 | 420.5, 332.5 | VCDL_B0 |
 
-The law answers the findings as follows.
+The old law is the vcdl bench on main at commit a819ca6, the other two the same bench on the
+changed cell, all at tt with the bench's own periods (2 GHz for bands 0 to 3, 1.6 GHz above). The
+line's power falls by the offset leg's 0.1 mA and its reference's 25 uA, and the slope, and with
+it the loop's gain per cycle, rises by about 20%, so the trims fall.
 
-- Temperature (LA-1, LA-4). The offset current was 0.3 V on rppd over an rhigh, so it already
-  followed 1/rhigh. The tail keeps the temperature slope it had, and the line bench gave lock
-  across temperature of at least +99.7 mV on the old law over the delays that each band serves
-  (design review SL-03). No PTAT term and no new port are needed.
-- Process (LA-2, LA-3, LB-7). The law keeps rhigh's spread, so the slow bands at ss_hot and
-  ss_cold still stop passing edges at low vctrl. Bands 0 to 4 cover 1.6 to 2.2 GHz there, and
-  line_edges stays listed with its figures.
-- Loads and replica (LB-1 to LB-4, LA-7, LB-2, LB-9). The highest tail rises by about 1% at the
-  acquisition window's top, so the loads, the replica and its compensation are unchanged.
-- Headroom (LB-5). x still equals vctrl, so the input device's headroom is as before.
+The law answers the earlier findings as follows.
+
+- Temperature (LA-1, LA-4). The tail keeps about the temperature slope of the old law, which
+  gave lock across temperature of at least +99.7 mV over the delays that each band serves (design
+  review SL-03). No PTAT term and no new port are needed.
+- Process (LA-2, LA-3, LB-7). rhigh still sets most of the spread, so the slow bands at ss_hot
+  and ss_cold still stop passing edges at low vctrl. Bands 0 to 4 cover 1.6 to 2.2 GHz there,
+  and line_edges stays listed with its figures.
+- Loads and replica (LB-1 to LB-4, LA-7, LB-9). The highest tail stays where the old law had it,
+  so the loads, the replica and its compensation are unchanged.
+- Headroom (LB-5). x follows vctrl within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs, ff_hot_low and
+  ff, all at 125 C (dc sweeps of dl_vi, schematic), where the old cell fell up to 83 mV short.
 - Gain (LA-6). The trim table and the codes table are regenerated from the model bench's
-  parameters at all four corners, and the gain is measured, not predicted.
-- Pump reference (LB-6). The reference follows the tail, so its span grows by the tail's and
+  parameters at all four corners, so the gain is measured, not predicted.
+- Pump reference (LB-6). The reference follows the tail, so its span grows with the tail's, and
   pump_reference_span stays listed.
 
 ## Power budget at 2 GHz, tt

@@ -106,9 +106,13 @@ a = I_cp |K| / C_loop.
 
 ## Trim table
 
-`model/trim_table.py` chooses, for each band, the trim whose bandwidth over the four corners stays
-furthest inside the specification's limits (`bandwidth_low` and `bandwidth_high`, read from the
-locked limits), as the smaller of the ratios to the two limits. Each corner counts with the
+`model/trim_table.py` chooses, for each band, the highest trim whose bandwidth over the four
+corners stays at least 10% inside the specification's limits (`bandwidth_low` and
+`bandwidth_high`, read from the locked limits), as the smaller of the ratios to the two limits,
+and where no trim keeps 10%, the trim that keeps the largest ratio. The highest trim is taken
+because the pump's fixed charge offsets give a static phase error that falls as the pump
+current rises: the loop at ff_cold in band 4 read -5.30 ps at trim 4 and -3.40 ps at trim 6
+(loop bench, schematic, cells of the first form of the new current law). Each corner counts with the
 frequencies that the band serves there; a band that serves no frequency at any corner is trimmed
 over its whole acquisition window. The script writes `rtl/trim_table.svh` and
 `model/trim_table.json`. The parameters in `model/params/` were measured by the model bench at
@@ -121,14 +125,11 @@ cp build/signoff/mb_tt/spec/model/tt/params.json model/params/tt.json   # and th
 python3 model/trim_table.py --params model/params/*.json
 ```
 
-With those parameters the table is 9, 9, 8, 7, 6, 6, 5, 5 for bands 0 to 7, and the bandwidth
-lies between 36.8 and 56.0 MHz over the four corners (model on schematic parameters). Those
-parameter files hold one control pole and the table as measured. The model bench on this branch,
-with two poles and each entry at its own period, gives 36.3 to 66.1 MHz over the four corners with the
-same trims (`signoff sim signoff/murline.toml model --corner C`, schematic). The trims were not
-chosen again, because the line and pump gains moved by no more than the table's own spread. The trims
-are higher than in the first table because the bandwidth now uses the line's gain at a fixed
-period, about 0.72 of the table's slope near lock.
+With the parameters of the current law the table is 7, 6, 6, 5, 5, 4, 4, 4 for bands 0 to 7, and
+the bandwidth lies between 33.0 and 62.2 MHz over the four corners (model on schematic
+parameters, `python3 benches/model.py --corner C --params model/params/C.json`). The trims are
+lower than under the old law because the line's gain rose by about 20% when dl_vi lost its
+offset leg.
 
 ## Comparison with the transistor loop
 
