@@ -8,7 +8,8 @@ plan added the cases R2-1 to R2-5, and a review of the first transistor loop, re
 and waveforms, added LR-01 to LR-08, and a review of the locked loop, read at its netlists,
 waveforms and model parameters, added LL-01 to LL-13, and a review of the line's new current law,
 read before its design, added LA-1 to LA-9 and LB-1 to LB-9, and a review of the settled loop,
-read at its netlists, waveforms and held-out cases, added SL-01 to SL-10. Where the covering test or run is not built
+read at its netlists, waveforms and held-out cases, added SL-01 to SL-10, and a review of the
+line's revised current law added LC-1 to LC-9. Where the covering test or run is not built
 yet, the entry says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
@@ -563,6 +564,90 @@ law is not built, and the next design must answer each finding.
      - Name the crossing as the sizing case and correct the figures.
      - None needed beyond the note.
 
+
+Review of the line's revised current law
+----------------------------------------
+
+The law built in place of the rejected one (architecture note, "The law built") was read in its
+first form, with R1 alone at 1 um by 1.57 um and M5 and M7 at 40 um, by one reviewer with no part
+in it, on dc sweeps of dl_vi against the old cell at tt, ss and ff from -40 to 125 C and at the
+crossings ss_hot_bcs and ff_hot_low, and on the vcdl bench at tt and ss_hot (schematic). The
+review failed the first form. The fixes below were built in the same session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LC-1
+     - The vcdl block bench lost its operating point at ss_hot, band 0 and 1.55 V ("Transient op
+       failed", npn thermal nodes at NaN), where the old cell solved.
+     - serious
+     - The operating point exists: from a node set at its own vctrl with a 1 Gohm shunt on every
+       node the deck solves at 1.05, 1.3 and 1.55 V (tail 0.679 mA, vpb 0.253 V at 1.55 V). The
+       bench now starts every point afresh (``reset``) from a node set at its own vctrl, with
+       ``.option rshunt=1e9``, and reports a band that stops passing edges (``lost_b7_v105`` at
+       ss_hot) in place of stopping.
+     - vcdl bench at tt and ss_hot (VCDL_RUNS), and at the crossings (``make crossings``).
+   * - LC-2
+     - The tail's temperature slope rose from about 2100 to 2400 ppm/K, because the offset's
+       reference had damped it.
+     - serious
+     - 15% of the V-to-I conductance is an rppd (R6, 16.5 kohm), and R1 is 1.86 um (2.91 kohm),
+       so the tail keeps the old law's slope and its current at ff, 125 C and 1.7 V (1.107 mA
+       against 1.109 mA, dc sweep of dl_vi).
+     - Line bench ``temp_margin_mv`` at four corners (row lock_across_temperature): LINE_MARGINS.
+   * - LC-3
+     - The commit changed only the cell, and with the slope about 20% higher the trims gave
+       bw_max up to 100 MHz at tt.
+     - serious
+     - Model bench at four corners, trim table 7, 6, 6, 5, 5, 4, 4, 4 and the codes table
+       regenerated. The trim table now takes the highest trim that keeps the bandwidth 10%
+       inside its limits, because at ff_cold band 4 trim 4 the static phase error was -5.30 ps
+       against -3.40 ps at trim 6 (loop bench, schematic, first form).
+     - Model bench rows bandwidth_low, bandwidth_high and loop_codes (33.0 to 62.2 MHz, codes equal
+       at every corner); loop bench at four corners: LOOP_SPE.
+   * - LC-4
+     - The low end and the floor lose current, most at cold (ss, -40 C, 1.05 V: -8%), and band 7
+       at tt reads 805 ps at 1.05 V, near where slow bands stop passing edges.
+     - moderate
+     - R6 gives back part of it at cold. The floor is about 0.30 mA at tt with vctrl at 0 V.
+       Band 7 at tt settles at every point in the line bench.
+     - vcdl_step ``lost_edges`` (row line_edges, listed): STEP_LOST. Line bench at tt.
+   * - LC-5
+     - With more current through R1 at the window's top, g fell and M14 left saturation at
+       ss_hot, 125 C and 1.7 V; at ss_hot_bcs x fell 104 mV short of vctrl at 1.7 V.
+     - moderate
+     - M5 and M7 are 60 um. x follows vctrl within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs,
+       ff_hot_low and ff at 125 C, and M14 keeps 0.163 V past saturation at ss_hot.
+     - dc sweeps of dl_vi at those corners (schematic); ``make crossings``.
+   * - LC-6
+     - The highest tail, about 1.25 mA at ff and 125 C at the lock window's top, is past what
+       the loads hold. On the first form the line bench at ff_cold stopped because the delay no
+       longer fell as vctrl rose at 125 C.
+     - moderate
+     - R6 (LC-2) brings the tail there back to the old law's.
+     - Line bench at ff_cold: LINE_FF.
+   * - LC-7
+     - The tail at 1.3 V was 0.566 mA at tt, not the 0.575 mA stated.
+     - minor
+     - The architecture note gives the measured tails.
+     - vcdl bench at tt.
+   * - LC-8
+     - The pump reference spans wider (0.613 against 0.584 mA at ff, 125 C and 1.7 V).
+     - minor
+     - Not done. ``pump_reference_span`` stays listed, and ``make pump_span`` was not rerun.
+     - ``make pump_span``.
+   * - LC-9
+     - At 1.05 V etail sits at 0.14 to 0.20 V, so M2 carries only 91 to 111 uA of its 150 uA, which
+       lowers the amplifier's gm. The old cell does the same.
+     - minor
+     - Not done. The control path's settling rows are listed after three attempts.
+     - vcdl_step (rows control_settle_up and control_settle_down, listed).
 
 Review of the settled loop
 --------------------------

@@ -37,31 +37,39 @@ BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of
 
 The whole transistor loop locks at all four corners at the codes that the logic's search reaches
 at 2 GHz. The table gives what the loop bench printed (schematic, every block on transistors,
-`signoff sim signoff/murline.toml loop --corner C` on commit 1b0c7fa, the four corners run at once
-beside other work on the machine). The comparison's figures are those of `python3
-model/compare.py` on the same run folders at commit d2531e5, which reads each record's final
-error from a fit (the bench itself printed 18.4, 55.5, 12.4 and 34.4% with the former reading).
+`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 10896bf, the line's
+current law of the murline architecture note, with the codes table of commit b88d498; tt, ss_hot
+and ss_cold ran at once at commit 724223c, whose codes there are the same, and ff_cold at commit
+b88d498, beside other simulations on the machine).
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| band, trim (codes table) | 2, 8 | 1, 9 | 1, 9 | 6, 5 | the search's |
+| band, trim (codes table) | 2, 6 | 1, 6 | 1, 6 | 4, 5 | the search's |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 0.749 | 4.144 | 1.726 | 3.671 | 5 |
-| spe_signed_ps | -0.749 | 4.144 | -1.726 | -3.671 | |
-| spe_change_ps (last ten cycles) | 0.004 | 0.057 | 0.008 | 0.032 | 0.1 (loop_settled) |
+| spe_ps | 1.980 | 0.761 | 3.354 | 4.193 | 5 |
+| spe_signed_ps | -1.980 | 0.761 | -3.354 | -4.193 | |
+| spe_change_ps (last ten cycles) | 0.017 | 0.021 | 0.061 | 0.024 | 0.1 (loop_settled) |
 | phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
-| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.003 | 2 |
-| power_mw (both rails) | 73.54 | 64.90 | 59.26 | 93.77 | 75 at tt |
-| settle_error_pct (model against transistors) | 17.8 | 55.5 | 12.6 | 32.4 | 20 |
-| settle_count_pct | 10.9 | 40.1 | 11.6 | 20.2 | |
-| settle_tau_pct | 17.8 | 55.5 | 12.6 | 32.4 | |
-| settle_sequence_pct | 10.5 | 19.3 | 11.5 | 14.7 | |
-| tau_transistor_ns | 2.78 | 4.38 | 4.06 | 4.72 | |
-| tau_model_ns | 2.28 | 1.95 | 3.55 | 3.19 | |
-| vctrl at the end (V) | 1.0780 | 1.2718 | 1.2957 | 1.4004 | acquisition window |
-| acquisition window, from cp_window (V) | 1.051 to 1.551 | 1.052 to 1.552 | 1.051 to 1.552 | 1.047 to 1.546 | |
-| error at release (ps) | -35.99 | -29.78 | -36.95 | -36.49 | |
-| CPU of the bench (s, one thread) | 682 | 813 | 801 | 857 | 480 allotted |
+| dj_pp_ps (worst of 16 outputs) | 0.002 | not given | not given | 0.002 | 2 |
+| power_mw (both rails) | 73.42 | 64.91 | 59.08 | 88.18 | 75 at tt |
+| settle_error_pct (model against transistors) | 29.5 | 51.4 | 17.7 | 33.7 | 20 |
+| settle_count_pct | 16.9 | 39.1 | 11.2 | 17.3 | |
+| settle_tau_pct | 29.5 | 51.4 | 17.7 | 33.7 | |
+| settle_sequence_pct | 10.2 | 21.5 | 10.9 | 14.4 | |
+| tau_transistor_ns | 3.63 | 6.34 | 5.13 | 4.14 | |
+| tau_model_ns | 2.56 | 3.08 | 4.22 | 2.75 | |
+| vctrl at the end (V) | 1.1278 | 1.3028 | 1.2834 | 1.0867 | acquisition window |
+| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.551 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
+| error at release (ps) | -37.78 | -30.25 | -38.65 | -39.41 | |
+| CPU of the bench (s, one thread) | 789 | 1204 | 892 | 902 | 480 allotted |
+
+The pump's trims fell with the line's new gain (trim table 7, 6, 6, 5, 5, 4, 4, 4 against 9, 9,
+8, 7, 6, 6, 5, 5), and the static phase error rose at tt, ss_cold and ff_cold and fell at ss_hot.
+Most of it follows the pump's current: at ff_cold in band 4 the loop read -5.30 ps at trim 4 and
+-3.40 ps at trim 6 (loop bench, schematic, the first form of the law in the design review's LC
+rows), so the trim table now takes the highest trim that keeps the bandwidth 10% inside its
+limits. The loop at the old law's codes gave 0.749, 4.144, 1.726 and 3.671 ps (runs of commit
+1b0c7fa). The CPU figures carry the load of up to ten simulations on the eight cores.
 
 The codes table `benches/loop_codes.txt` holds the band that the RTL's search reaches at 2 GHz
 under cocotb at each corner, and the trim that the trim table gives for it. The model bench prints
@@ -76,7 +84,7 @@ V, ss_cold 0.40 to 0.81 V at port 0), so a serializer flop would not toggle on t
 then gives no jitter figure, and `phase_swing` and `ripple_jitter` stand in `signoff/pending`
 until the converters are rebuilt. The static phase error row asks for the extracted line, which
 is not drawn yet (see `layout_vcdl` in `signoff/pending`), and the schematic meets it at every
-corner, with ss_hot at 4.14 of 5 ps.
+corner, with ff_cold at 4.19 of 5 ps.
 
 Two faults were found once the loop was read on a settled error. The pump's dump amplifier could
 not follow vctrl while the detector pulsed DN alone in acquisition (a 20 uA tail on a 0.6 pF Miller
@@ -174,26 +182,24 @@ detector's edge pairing, the pump's UP and DN currents per trim, the line's dela
 fractional latency and the control path as two measured poles in cascade. The `model` bench
 measures its parameters at the corner on transistors and then prints the rows below. The trim
 table in `rtl/trim_table.svh` is written by `model/trim_table.py` from the parameters of all four
-corners in `model/params/` (trims 9, 9, 8, 7, 6, 6, 5, 5 for bands 0 to 7). Those parameter files
-predate the model bench's present decks, and the gains measured now differ from them by no more
-than the line table's own spread, so the table was not regenerated.
+corners in `model/params/`, which the model bench measured on the cells of commit 10896bf (trims
+7, 6, 6, 5, 5, 4, 4, 4 for bands 0 to 7). For each band it takes the highest trim whose bandwidth
+over the four corners stays 10% inside the limits.
 
 | Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 45.42 | 42.67 | 38.72 | 45.87 | at least 30 |
-| bw_max_mhz | 68.34 | 65.77 | 52.53 | 60.74 | at most 70 |
-| pairing_margin_pct | 27.14 | 28.27 | 25.44 | 13.96 | at least 5 |
+| bw_min_mhz | 38.19 | 33.30 | 33.00 | 46.48 | at least 30 |
+| bw_max_mhz | 59.45 | 57.34 | 43.63 | 62.23 | at most 70 |
+| pairing_margin_pct | 26.71 | 28.86 | 29.05 | 12.95 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
-| search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 8 | 1, 9 | 1, 9 | 6, 5 | the codes table (loop_codes) |
-| CPU of the bench (s) | 171 | 600 | 210 | 187 | 150 allotted |
+| search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 6 | 1, 6 | 1, 6 | 4, 5 | the codes table (loop_codes) |
+| CPU of the bench (s) | 193 | 1009 | 249 | 231 | 150 allotted |
 
-The search's codes come from the RTL under cocotb at 2 GHz, on the model parameters committed in
-`model/params/` (`python3 benches/model.py --corner C --params model/params/C.json`, commit
-ca0747e), and they equal the codes table at every corner. In `signoff run` the model bench reads
-them on the parameters it measures.
-
-The pump's trim gates now follow the reference within the pfd deck's run, so the measured pump
-gain rose and bw_max at tt moved from 67.68 to 68.34 MHz, near its 70 MHz limit.
+The figures come from `python3 benches/model.py --corner C --params model/params/C.json` at
+commit b88d498, with the committed trim table; the CPU is that of the measuring runs
+(`signoff sim signoff/murline.toml model --corner C` at commit 10896bf, four corners at once
+beside other simulations). The codes equal the codes table at every corner. In `signoff run` the
+model bench reads them on the parameters it measures.
 
 ### Line and spacing
 
