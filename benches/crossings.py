@@ -6,12 +6,15 @@ import csv
 import io
 import json
 import math
+import os
 import re
-import resource
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +33,10 @@ CROSSINGS = {
     "ff_hot_split": "the converter at 125 C with vdd25 high and vdd12 low (DR-12)",
 }
 
-# vcdl goes last because its cells are still being changed
-BENCHES = ["in_buf", "div2", "pfd", "cp", "phases", "div32", "lvl_up", "bias", "vcdl"]
+# the line's benches go last because its cells are still being changed
+BENCHES = ["in_buf", "div2", "pfd", "cp", "phases", "div32", "lvl_up", "bias", "vcdl",
+           "vcdl_step"]
+LINE_BENCHES = ("vcdl", "vcdl_step")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*error\b|failed!|interrupted|timestep too small|doanalyses",
@@ -49,6 +54,8 @@ DUTY_PCT = (40, 60)
 BIAS_VOLTS = {"vbg_v": 1.2, "vpre_v": 1.8, "vfix_v": 1.3, "vref0_v": 0.9, "vref1_v": 1.05,
               "vref2_v": 1.55, "vref3_v": 1.7}
 GUARD_ONES = (3, 5)
+SETTLE_MAX_NS = 1
+LOST_EDGES_MAX = 0
 
 
 class Judge:
@@ -119,12 +126,23 @@ def judge_div2(j):
 
 def judge_vcdl(j):
     gains = []
+    turning = {}
     for band in range(8):
-        for tag in ("105", "130", "155"):
-            j.get(f"delay_b{band}_v{tag}_ps")
+        delays = [j.get(f"delay_b{band}_v{tag}_ps") for tag in ("105", "130", "155")]
         gain = j.get(f"k_b{band}_ps_per_v")
         gains.append(gain)
         j.fail_if(gain >= 0, f"band {band} gain {number(gain)} ps/V has lost its sign")
+
+        # the end points alone miss a delay that turns back up inside the window
+        if gain < 0 and not delays[0] > delays[1] > delays[2]:
+            turning[band] = delays
+    if turning:
+        first = min(turning)
+        j.fail_if(True, "delay does not fall throughout the window in "
+                  + ("band " if len(turning) == 1 else "bands ")
+                  + ", ".join(str(band) for band in turning) + f" (band {first}: "
+                  + ", ".join(number(d, 4) for d in turning[first])
+                  + " ps at 1.05, 1.3 and 1.55 V)")
     fastest = j.get("delay_b0_v155_ps")
     slowest = j.get("delay_b7_v105_ps")
     tuning = min(j.figures.get(f"delay_b{b}_v105_ps", math.nan)
@@ -138,6 +156,21 @@ def judge_vcdl(j):
     return (f"delay {number(fastest)} ps (band 0, 1.55 V) to {number(slowest)} ps "
             f"(band 7, 1.05 V), least tuning {number(tuning)}, band 3 gain "
             f"{number(gains[3])} ps/V, tail {number(j.get('tail_v130_ma'))} mA at 1.30 V")
+
+
+def judge_vcdl_step(j):
+    up = j.get("settle_up_ns")
+    down = j.get("settle_down_ns")
+    lost = j.get("lost_edges")
+    j.miss_if(max(up, down) > SETTLE_MAX_NS,
+              f"settles in {number(up)} ns up and {number(down)} ns down, over "
+              f"{SETTLE_MAX_NS} ns")
+    j.miss_if(lost > LOST_EDGES_MAX, f"{number(lost)} edges lost at tap8 in the vctrl sweep")
+    return (f"settles in {number(up)} ns up and {number(down)} ns down (worst of 1.3 and "
+            f"1.5 V), overshoot {number(j.get('overshoot_pct'))}%, delay "
+            f"{number(j.get('delay_v130_ps'))} and {number(j.get('delay_v150_ps'))} ps, "
+            f"{number(lost)} edges lost, tap8 swing at least "
+            f"{number(j.get('tap8_min_swing_mv'))} mV")
 
 
 def judge_pfd(j):
@@ -238,8 +271,9 @@ def judge_bias(j):
             f"{number(j.get('idd_ma'))} mA")
 
 
-JUDGES = {"in_buf": judge_in_buf, "div2": judge_div2, "vcdl": judge_vcdl, "pfd": judge_pfd,
-          "cp": judge_cp, "phases": judge_phases, "div32": judge_div32, "lvl_up": judge_lvl_up,
+JUDGES = {"in_buf": judge_in_buf, "div2": judge_div2, "vcdl": judge_vcdl,
+          "vcdl_step": judge_vcdl_step, "pfd": judge_pfd, "cp": judge_cp,
+          "phases": judge_phases, "div32": judge_div32, "lvl_up": judge_lvl_up,
           "bias": judge_bias}
 
 
@@ -299,15 +333,28 @@ def load_config(path):
     return corners
 
 
+def run_command(command, cwd=ROOT):
+    """Exit code, output, error output and CPU seconds of one command and its children.
+
+    The CPU time comes from wait4 on the command's own process, because the usage of every
+    child of this process would also count the runs beside it.
+    """
+    with tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+        process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=errors, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        return (process.returncode, output.read(), errors.read(),
+                usage.ru_utime + usage.ru_stime)
+
+
 def run_one(config, bench, corner, out):
     """Run one bench at one crossing through signoff sim, and keep what it printed."""
     folder = out / corner / bench
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    returncode, stdout, stderr, cpu = run_command(command)
     logs = sorted((ROOT / folder).glob(f"spec/{bench}/*/run.log"))
     logs += sorted((ROOT / folder).glob(f"spec/{bench}/*/post.log"))
     text = "\n".join(log.read_text(errors="replace") for log in logs)
@@ -315,18 +362,51 @@ def run_one(config, bench, corner, out):
         "bench": bench,
         "corner": corner,
         "command": " ".join(command),
-        "returncode": process.returncode,
+        "returncode": returncode,
         "cpu_s": round(cpu, 1),
         "wall_s": round(time.time() - start, 1),
         "figures": read_figures(text),
         "errors": read_errors(text)[:20],
         "notes": [line for line in text.splitlines() if line.startswith("lv_stress: ")],
-        "stdout": process.stdout[-4000:],
-        "stderr": process.stderr[-4000:],
+        "stdout": stdout[-4000:],
+        "stderr": stderr[-4000:],
     }
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+def run_all(runs, config, out, jobs=1, keep=False):
+    """Run (bench, crossing) pairs, up to jobs at once, and print each start and verdict in the
+    order of runs. Returns the CPU seconds of the runs made."""
+    kept = {index for index, (bench, corner) in enumerate(runs, 1)
+            if keep and load_result(out, corner, bench) is not None}
+    started = {index: threading.Event() for index in range(1, len(runs) + 1)}
+
+    def start(index, bench, corner):
+        started[index].set()
+        return run_one(config, bench, corner, out)
+
+    total = 0.0
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    futures = {index: pool.submit(start, index, bench, corner)
+               for index, (bench, corner) in enumerate(runs, 1) if index not in kept}
+    try:
+        for index, (bench, corner) in enumerate(runs, 1):
+            if index in kept:
+                print(f"crossings: [{index}/{len(runs)}] {bench} at {corner}: kept", flush=True)
+                continue
+            started[index].wait()
+            print(f"crossings: [{index}/{len(runs)}] {bench} at {corner} ...", flush=True)
+            result = futures[index].result()
+            total += result["cpu_s"]
+            _, verdict, reasons = judge(bench, result)
+            print(f"crossings: {bench} at {corner}: {verdict} {reasons} "
+                  f"({result['cpu_s']:.0f} s CPU)", flush=True)
+    finally:
+        # leave the queued runs unstarted when one raises
+        pool.shutdown(wait=True, cancel_futures=True)
+    return total
 
 
 def load_result(out, corner, bench):
@@ -378,9 +458,12 @@ CHECKS = [
     ("lvl_up", "(every block only)", ""),
     ("bias", "VBG, vpre, vfix or a threshold more than 2% from 1.2, 1.8, 1.3, 0.9, 1.05, 1.55 "
      "or 1.7 V, or VBG moving more than 2% from -40 to 125 C", ""),
-    ("vcdl", "a band whose delay no longer falls as vctrl rises",
+    ("vcdl", "a band whose delay does not fall from 1.05 to 1.3 V and on to 1.55 V",
      f"band 0 at 1.55 V over {DELAY_RANGE_PS[0]} ps, or band 7 at 1.05 V under "
      f"{DELAY_RANGE_PS[1]} ps"),
+    ("vcdl_step", "(every block only)",
+     f"settling after the 20 mV vctrl step up or down over {SETTLE_MAX_NS} ns, or an edge lost "
+     "or doubled at tap8 in the vctrl sweep"),
 ]
 
 
@@ -429,15 +512,22 @@ def write_doc(rows, corners, out, path):
     lines += ["", "## Running", "",
               "`make crossings` netlists the cells and runs `benches/crossings.py`. For every "
               "block bench and crossing it calls `signoff sim benches/crossings/crossings.toml "
-              "BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH`, one simulation at "
-              "a time and vcdl last, then reads the run's log and judges it. You can narrow "
-              "the sweep with `--crossings` and `--benches`, reuse runs that already have a "
-              "result with `--keep`, and rewrite the tables alone with `--report`. The script "
-              "exits 1 when a block fails at a crossing. Every result is also written to "
-              "`doc/crossings.csv`.", "",
+              "BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH`, with vcdl and "
+              "vcdl_step last, then reads the run's log and judges it. `--jobs N` runs up to N "
+              "simulations at once (one by default), and the progress is printed in the same "
+              "order either way. You can narrow the sweep with `--crossings` and `--benches`, "
+              "reuse runs that already have a result with `--keep`, and rewrite the tables "
+              "alone with `--report`. The script exits 1 when a block fails at a crossing. "
+              "Every result is also written to `doc/crossings.csv`.", "",
               "## Results", "",
               "A block works, misses (it works but leaves a design figure) or fails. The CPU "
-              "time is that of one ngspice thread for the run.", "",
+              "time is that of the whole run, one ngspice thread and the post script where "
+              "there is one. The vcdl_step bench is judged against the limits of the sign-off "
+              "rows control_settle_up, control_settle_down and line_edges, which are still "
+              "open at the sign-off corners, so a miss there is expected. The vcdl bench "
+              "follows each edge from tap0 to tap8 and does not count lost edges. Where a slow "
+              "band drops some of them, its delay jumps by a period or more above the band "
+              "below, and only the vcdl_step sweep (bands 0 and 7) counts them.", "",
               "| Block | Crossing | Key figures | Verdict | Why | CPU (s) |",
               "|---|---|---|---|---|---|"]
     for row in rows:
@@ -459,9 +549,9 @@ def write_doc(rows, corners, out, path):
     for block, fails, misses in CHECKS:
         lines.append(f"| {block} | {fails} | {misses} |")
     lines += ["", "## Not run", "",
-              "The loop and `vcdl_step` benches are not run at the crossings, because each block "
-              "is represented by its shortest bench. The slow and cold case with both rails low "
-              "is the sign-off corner ss_cold, so it is not repeated here."]
+              "The loop bench is not run at the crossings, because its blocks are run here one "
+              "by one. The slow and cold case with both rails low is the sign-off corner "
+              "ss_cold, so it is not repeated here."]
     if missing:
         lines.append("These runs have no result: " + ", ".join(missing) + ".")
     else:
@@ -478,7 +568,10 @@ def main(argv):
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--keep", action="store_true", help="reuse runs that have a result")
     parser.add_argument("--report", action="store_true", help="only write the tables")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        raise SystemExit(f"crossings: error: --jobs is {args.jobs}, it must be at least 1")
 
     # check the names before anything runs
     corners = load_config(ROOT / args.config)
@@ -490,23 +583,13 @@ def main(argv):
         raise SystemExit(f"crossings: error: unknown crossing or bench {', '.join(unknown)}")
     out = Path(args.out)
 
-    # run vcdl after every other bench
+    # run the line's benches after every other bench
     order = [b for b in BENCHES if b in benches]
-    runs = [(b, c) for b in order if b != "vcdl" for c in crossings]
-    runs += [("vcdl", c) for c in crossings if "vcdl" in order]
+    runs = [(b, c) for b in order if b not in LINE_BENCHES for c in crossings]
+    runs += [(b, c) for b in order if b in LINE_BENCHES for c in crossings]
     if args.report:
         runs = []
-    total = 0.0
-    for index, (bench, corner) in enumerate(runs, 1):
-        if args.keep and load_result(out, corner, bench) is not None:
-            print(f"crossings: [{index}/{len(runs)}] {bench} at {corner}: kept", flush=True)
-            continue
-        print(f"crossings: [{index}/{len(runs)}] {bench} at {corner} ...", flush=True)
-        result = run_one(Path(args.config), bench, corner, out)
-        total += result["cpu_s"]
-        _, verdict, reasons = judge(bench, result)
-        print(f"crossings: {bench} at {corner}: {verdict} {reasons} "
-              f"({result['cpu_s']:.0f} s CPU)", flush=True)
+    total = run_all(runs, Path(args.config), out, args.jobs, args.keep)
 
     # write the tables from every result on disk
     rows = rows_of(out)
