@@ -31,7 +31,16 @@ The pfd bench now guesses 0.7 V. With it the bench converges at all four sign-of
 gives the same figures as before, 65.5 ps reset and gain 1.07) and at every crossing, and the pfd
 works at ff_hot_low with a reset time of 52.5 ps and a gain of 1.19 (see the crossings table).
 
-The vcdl bench is left as it is, because its cells (dl_vi and dl_replica) are being changed. A
-lower guess on its ibias line (0.85 V in place of 1.0 V) was tried at ss_hot_bcs and failed in the
-same way. The vcdl operating point at ss_hot already fails for some vctrl. Its failures at ss_hot_bcs and
-ff_hot_low stand in the crossings table until the bench is run again on the new cells.
+The vcdl bench was first left as it was, because its cells (dl_vi and dl_replica) were being
+changed. A lower guess on its ibias line (0.85 V in place of 1.0 V) was tried at ss_hot_bcs and
+failed in the same way.
+
+On the rhigh law the vcdl bench carries a 1 Gohm shunt on every node, and its operating point at
+vctrl 1.55 V still turned NaN at ss_hot_bcs and at the sign-off corner ss_hot. The node set held the
+converter input `xdut.xvi.x` at 1.3 V, while that node follows vctrl. The same operating point at
+ss_hot_bcs converges by true gmin stepping with the guess at 1.55 V, and a DC sweep from 1.3 V
+reaches the same solution. The guess now follows vctrl (parameter `vstart`, set before a reset at
+each point). With it every operating point converges at the six crossings and at ss_hot. At tt
+the 41 figures of the bench are the same as before to the last printed digit, and at ss_hot the
+points that converged before are unchanged. The results are in the note on the rhigh law at the
+crossings.
