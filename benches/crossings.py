@@ -125,12 +125,18 @@ def judge_div2(j):
 
 
 def judge_vcdl(j):
-    gains = []
+    # a point that passes no edge prints lost_b{band}_v{tag} and no delay
+    lost = [(band, tag) for band in range(8) for tag in ("105", "130", "155")
+            if j.figures.get(f"lost_b{band}_v{tag}") == 1]
+    lost_bands = {band for band, _ in lost}
+    gains = {}
     turning = {}
     for band in range(8):
+        if band in lost_bands:
+            continue
         delays = [j.get(f"delay_b{band}_v{tag}_ps") for tag in ("105", "130", "155")]
         gain = j.get(f"k_b{band}_ps_per_v")
-        gains.append(gain)
+        gains[band] = gain
         j.fail_if(gain >= 0, f"band {band} gain {number(gain)} ps/V has lost its sign")
 
         # the end points alone miss a delay that turns back up inside the window
@@ -143,19 +149,25 @@ def judge_vcdl(j):
                   + ", ".join(str(band) for band in turning) + f" (band {first}: "
                   + ", ".join(number(d, 4) for d in turning[first])
                   + " ps at 1.05, 1.3 and 1.55 V)")
+    j.miss_if(bool(lost), "no edge passes in "
+              + ", ".join(f"band {band} at {int(tag) / 100:.2f} V" for band, tag in lost))
     fastest = j.get("delay_b0_v155_ps")
-    slowest = j.get("delay_b7_v105_ps")
-    tuning = min(j.figures.get(f"delay_b{b}_v105_ps", math.nan)
-                 / j.figures.get(f"delay_b{b}_v155_ps", math.nan) for b in range(8))
+    slowest = math.nan if (7, "105") in lost else j.get("delay_b7_v105_ps")
+    ratios = [j.figures.get(f"delay_b{b}_v105_ps", math.nan)
+              / j.figures.get(f"delay_b{b}_v155_ps", math.nan) for b in range(8)]
+    ratios = [ratio for ratio in ratios if math.isfinite(ratio)]
+    tuning = min(ratios) if ratios else math.nan
     j.miss_if(fastest > DELAY_RANGE_PS[0],
               f"band 0 at 1.55 V gives {number(fastest)} ps, over the {DELAY_RANGE_PS[0]} ps "
               "that 2.2 GHz needs")
     j.miss_if(slowest < DELAY_RANGE_PS[1],
               f"band 7 at 1.05 V gives {number(slowest)} ps, under the {DELAY_RANGE_PS[1]} ps "
               "that 1.6 GHz needs")
-    return (f"delay {number(fastest)} ps (band 0, 1.55 V) to {number(slowest)} ps "
+    slow_text = "no edge" if (7, "105") in lost else f"{number(slowest)} ps"
+    return (f"delay {number(fastest)} ps (band 0, 1.55 V) to {slow_text} "
             f"(band 7, 1.05 V), least tuning {number(tuning)}, band 3 gain "
-            f"{number(gains[3])} ps/V, tail {number(j.get('tail_v130_ma'))} mA at 1.30 V")
+            f"{number(gains.get(3, math.nan))} ps/V, tail {number(j.get('tail_v130_ma'))} mA "
+            "at 1.30 V")
 
 
 def judge_vcdl_step(j):

@@ -341,3 +341,25 @@ def test_run_command_output_and_exit():
     assert code == 1
     assert output == "fout = 1.6\n"
     assert "no deck" in errors
+
+
+def test_line_point_without_edges_misses_and_keeps_the_other_bands():
+    figures = line_figures(LINE_DELAYS)
+    for name in ("delay_b7_v105_ps", "k_b7_ps_per_v"):
+        del figures[name]
+    figures["lost_b7_v105"] = 1
+    key, state, reasons = crossings.judge("vcdl", result(figures))
+    assert state == "misses"
+    assert reasons == "no edge passes in band 7 at 1.05 V"
+    assert "to no edge (band 7, 1.05 V)" in key
+    assert "band 3 gain -203 ps/V" in key
+
+
+def test_line_point_without_edges_still_fails_a_turning_band():
+    figures = line_figures([LINE_DELAYS[0], (470.0, 512.5, 467.7)] + LINE_DELAYS[2:])
+    del figures["delay_b6_v105_ps"]
+    figures["lost_b6_v105"] = 1
+    state, reasons = crossings.judge("vcdl", result(figures))[1:]
+    assert state == "fails"
+    assert "band 1 (band 1: 470, 512.5, 467.7 ps" in reasons
+    assert "no edge passes in band 6 at 1.05 V" in reasons
