@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib

@@ -319,17 +319,26 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        bands at ss_hot and ss_cold stop passing edges and at ff_cold and 125 C the loads run out of
        range.
      - serious
-     - Not built yet. A first current law (rppd and rhigh in parallel with a PTAT share, wider
-       loads) was written in the architecture note and reviewed before design, and the review
-       showed it failing (LA-1 to LB-9 below).
-     - Not built yet. The line bench at four corners (rows range_low, range_high, band_overlap and
-       lock_across_temperature, in ``signoff/pending``) is to cover it.
+     - A first current law (rppd and rhigh in parallel with a PTAT share, wider loads) failed its
+       review before design (LA-1 to LB-9 below). The law built removes the offset leg and sets
+       the tails through 85% rhigh and 15% rppd, with M5 and M7 at 60 um, after a review of its
+       first form (LC-1 to LC-9 below). The slow bands at ss_hot and ss_cold still stop passing
+       edges at low vctrl, but they serve no frequency there, and bands 0 to 4 cover 1.6 to
+       2.2 GHz (SL-03).
+     - ``line`` bench at four corners on the cells of commit 10896bf (schematic): range at least
+       1.2883 to 2.3981 GHz, overlap at least 40.7%, lock across temperature at least +71.2 mV
+       (rows range_low, range_high, band_overlap and lock_across_temperature, met).
+       ``line_edges`` stays listed (vcdl_step).
    * - LL-05
      - The offset leg in dl_vi limits a band's tuning to 1.18 to 1 over the acquisition window.
      - moderate
-     - Not built yet, with LL-04.
-     - Not built yet. The model bench's bandwidth rows, the line bench and ``vcdl_step`` are to
-       cover it.
+     - The offset leg is removed, so the tails span 1.47 : 1 over the acquisition window at tt
+       against 1.38 : 1, and the trim table is regenerated from parameters measured at all four
+       corners (7, 6, 6, 5, 5, 4, 4, 4).
+     - vcdl bench at tt: each band tunes 1.21 to 1.26 : 1 against 1.17 to 1.22 : 1. Model bench
+       rows bandwidth_low and bandwidth_high (33.0 to 62.2 MHz over the corners), line bench
+       overlap (at least 40.7%), ``vcdl_step`` at four corners (schematic, cells of commit
+       10896bf).
    * - LL-06
      - The loop's figures were read on a tail still moving with the line's thermal drift after the
        clock starts.
@@ -592,7 +601,8 @@ review failed the first form. The fixes below were built in the same session.
        bench now starts every point afresh (``reset``) from a node set at its own vctrl, with
        ``.option rshunt=1e9``, and reports a band that stops passing edges (``lost_b7_v105`` at
        ss_hot) in place of stopping.
-     - vcdl bench at tt and ss_hot (VCDL_RUNS), and at the crossings (``make crossings``).
+     - vcdl bench at tt and ss_hot (cells of commit 10896bf, schematic: every point solves at both, and ss_hot reports
+       band 7 at 1.05 V without edges), and at the crossings (``make crossings``).
    * - LC-2
      - The tail's temperature slope rose from about 2100 to 2400 ppm/K, because the offset's
        reference had damped it.
@@ -600,7 +610,9 @@ review failed the first form. The fixes below were built in the same session.
      - 15% of the V-to-I conductance is an rppd (R6, 16.5 kohm), and R1 is 1.86 um (2.91 kohm),
        so the tail keeps the old law's slope and its current at ff, 125 C and 1.7 V (1.107 mA
        against 1.109 mA, dc sweep of dl_vi).
-     - Line bench ``temp_margin_mv`` at four corners (row lock_across_temperature): LINE_MARGINS.
+     - Line bench ``temp_margin_mv`` at four corners (row lock_across_temperature): +117.4, +71.2,
+       +71.2 and +79.1 mV at tt, ss_hot, ss_cold and ff_cold (cells of commit 10896bf, schematic),
+       against +114.7, +100.4, +100.4 and +99.7 mV on the old law.
    * - LC-3
      - The commit changed only the cell, and with the slope about 20% higher the trims gave
        bw_max up to 100 MHz at tt.
@@ -610,14 +622,16 @@ review failed the first form. The fixes below were built in the same session.
        inside its limits, because at ff_cold band 4 trim 4 the static phase error was -5.30 ps
        against -3.40 ps at trim 6 (loop bench, schematic, first form).
      - Model bench rows bandwidth_low, bandwidth_high and loop_codes (33.0 to 62.2 MHz, codes equal
-       at every corner); loop bench at four corners: LOOP_SPE.
+       at every corner); loop bench at four corners: static phase error 1.98, 0.76, 3.35 and 4.19 ps at
+       tt, ss_hot, ss_cold and ff_cold (schematic, cells of commit 10896bf).
    * - LC-4
      - The low end and the floor lose current, most at cold (ss, -40 C, 1.05 V: -8%), and band 7
        at tt reads 805 ps at 1.05 V, near where slow bands stop passing edges.
      - moderate
      - R6 gives back part of it at cold. The floor is about 0.30 mA at tt with vctrl at 0 V.
        Band 7 at tt settles at every point in the line bench.
-     - vcdl_step ``lost_edges`` (row line_edges, listed): STEP_LOST. Line bench at tt.
+     - vcdl_step ``lost_edges`` (row line_edges, listed): 40, 75, 88 and 1 edges lost at
+       tt, ss_hot, ss_cold and ff_cold (32, 40, 88 and none on the old law). Line bench at tt.
    * - LC-5
      - With more current through R1 at the window's top, g fell and M14 left saturation at
        ss_hot, 125 C and 1.7 V; at ss_hot_bcs x fell 104 mV short of vctrl at 1.7 V.
@@ -631,7 +645,8 @@ review failed the first form. The fixes below were built in the same session.
        longer fell as vctrl rose at 125 C.
      - moderate
      - R6 (LC-2) brings the tail there back to the old law's.
-     - Line bench at ff_cold: LINE_FF.
+     - Line bench at ff_cold: every figure on the final cells (fmin 1.5199 GHz,
+       fmax 2.9365 GHz, lock across temperature +79.1 mV).
    * - LC-7
      - The tail at 1.3 V was 0.566 mA at tt, not the 0.575 mA stated.
      - minor

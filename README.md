@@ -215,40 +215,37 @@ at either end runs every point at both, and a point that does not settle stops t
 error. The range is taken over the bands that serve, the overlap on adjacent bands that hand over
 between 455 and 625 ps, and the lock across temperature on the delays from 455 to 625 ps that a
 band reaches inside the acquisition window. The table gives what the bench printed (schematic,
-`signoff sim signoff/murline.toml line --corner C` on commit f025423, three corners at once).
+`signoff sim signoff/murline.toml line --corner C` on the cells of commit 10896bf, run at commits
+724223c and b88d498, which differ only in the trim table, beside other simulations).
 
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.3038 | 1.3233 | 1.3037 | 1.5659 | at most 1.6 |
-| fmax_ghz | 2.6038 | 2.3841 | 2.4369 | 2.6695 | at least 2.2 |
-| overlap_pct (worst pair) | 42.69 (bands 3, 4) | 32.93 (0, 1) | 27.54 (0, 1) | 59.12 (4, 5) | at least 10 |
-| temp_margin_mv (band) | 114.74 (5) | 100.37 (0) | 100.37 (0) | 99.74 (6) | at least 0 |
-| bands skipped | 0 | 5, 6, 7 | 5, 6, 7 | 0, 1, 2 | |
-| CPU (s) | 380 | 246 | 261 | 254 | 150 allotted |
+| fmin_ghz | 1.2938 | 1.3008 | 1.2883 | 1.5199 | at most 1.6 |
+| fmax_ghz | 2.9551 | 2.3981 | 2.4926 | 2.9365 | at least 2.2 |
+| overlap_pct (worst pair) | 49.85 (bands 3, 4) | 40.86 (0, 1) | 40.69 (0, 1) | 57.03 (3, 4) | at least 10 |
+| temp_margin_mv (band) | 117.37 (3) | 71.22 (1) | 71.22 (1) | 79.14 (6) | at least 0 |
+| bands skipped | none | 5, 6, 7 | 5, 6, 7 | 0, 1 | |
+| CPU (s) | 665 | 328 | 310 | 484 | 150 allotted |
 
-At ss_hot and ss_cold band 5 reaches 712 ps at -40 C and 700 ps at 125 C at the window's top, so
-bands 5 to 7 are too slow at both ends. At tt band 0 reaches only 407 and 413 ps at the window's
-bottom, and at ff_cold bands 0 to 2 at most 409 ps, so they are too fast. Before the bench judged
-only these delays, it stopped on the slow bands at ss_hot and ss_cold and gave -218 mV at ff_cold
-from bands 0 to 2, which serve no frequency there (design review SL-03). At ss band 4 serves within
-the 10% margin but reaches no delay of 455 to 625 ps, and sets fmin. At ff_cold and 125 C band 7
-reaches only 624.8 ps.
+ss_hot and ss_cold run the same -40 C and 125 C simulations, so their lock across temperature
+is the same figure. The old law gave 1.3038 / 1.3233 / 1.3037 / 1.5659 GHz for fmin, 2.6038 /
+2.3841 / 2.4369 / 2.6695 GHz for fmax, 42.69 / 32.93 / 27.54 / 59.12% overlap and 114.7 / 100.4 /
+100.4 / 99.7 mV of lock across temperature (commit f025423). The wider tuning raised the range and
+the overlap everywhere, and the lock across temperature fell at the slow and fast corners, where
+the margin is still 71 mV or more.
 
-dl_vi sets the line current with rhigh, whose negative temperature coefficient cancels most of
-the stage's own drift over the bands that serve. A band still tunes only about 1.18:1 over the
-acquisition window, and the current law is still to be rewritten.
-
-The line's current law is to be rewritten (design review LL-04 and LL-05). The first law written
-for it, and the fixed-current sweep behind it (`make line_law`), are in the murline architecture
-note, and that law failed its review before design (LA-1 to LA-9 and LB-1 to LB-9
-in the design review), so the line is unchanged.
+dl_vi sets the line current through a conductance that is 85% rhigh and 15% rppd, with no fixed
+offset (the murline architecture note, "The law built"). rhigh's negative temperature coefficient
+cancels most of the stage's own drift over the bands that serve, and the vcdl bench at tt gives
+each band 1.21 to 1.26 : 1 over the acquisition window, against 1.17 to 1.22 : 1 with the old
+offset leg (design review LL-05 and LC-1 to LC-9).
 
 ![Tuning curves](doc/plots/tuning.png)
 
 The tuning curves are drawn by `doc/plots/plot_tuning.py` from the eight-stage delays that the
-model bench's line decks measured at six vctrl points a band in the sign-off run of commit 5c4c234
-(schematic). The shaded span is the acquisition window that cp_window makes at the corner, and the
-dashed lines are 1.6 and 2.2 GHz.
+model bench's line decks measured at six vctrl points a band (schematic, the parameters in
+`model/params/`, measured on the cells of commit 10896bf). The shaded span is the acquisition
+window that cp_window makes at the corner, and the dashed lines are 1.6 and 2.2 GHz.
 
 The `spacing` bench sets vctrl on the rising tap0 to tap8 edge, the one the detector compares, so
 that it is one period at 2 GHz in the band that the loop locks in at the corner, with the
@@ -357,9 +354,9 @@ after three recorded attempts.
 ### Block benches
 
 Each block has a deck in `benches/blocks/`, run with `signoff sim signoff/murline.toml BENCH
---corner C` on the schematic (the figures at tt unless named; the cp, cp_recovery and vcdl_step
-figures come from such runs of the present cells, the others from runs of earlier sessions'
-cells). Apart from `vcdl_step`, these decks are not part of `signoff run`,
+--corner C` on the schematic (the figures at tt unless named; the cp and cp_recovery
+figures come from such runs of the present cells, and vcdl and vcdl_step from runs on the cells of
+commit 10896bf, the others from runs of earlier sessions' cells). Apart from `vcdl_step`, these decks are not part of `signoff run`,
 because no row reads them, so their figures are not judged there. `vcdl_step` carries three rows
 of the project's own: after a 20 mV vctrl step the eight-stage delay must stay within 10% of its
 change from 1 ns on, and the line must lose no edge for vctrl from 0 V to the rail. Its post script
@@ -370,20 +367,19 @@ operating point cancels.
 |---|---|
 | in_buf | 308 mV swing at 4.4 GHz, 2.00 mA |
 | div2 | divides 3.2 and 4.4 GHz correctly at all four corners, 50.0% duty, 308 mV swing, 2.91 mA |
-| vcdl | before the band bank grew by 15%: eight-stage delay 368 ps (band 0) to 681 ps (band 7) at vctrl 1.30 V, line gain -165 ps/V in band 3, 11.25 mA at 1.30 V with the faster dl_vi |
+| vcdl | eight-stage delay 370 ps (band 0) to 723 ps (band 7) at vctrl 1.30 V, line gain -202 ps/V in band 3, tails 0.462, 0.568 and 0.677 mA at 1.05, 1.3 and 1.55 V, 11.19 mA at 1.30 V (cells of commit 10896bf) |
 | pfd | reset time 65.5 ps (57 to 77 ps over the corners), UP minus DN gain 1.07, 4.0 mA |
 | cp | UP and DN about 300 uA at trim 7, mismatch within 1.22% at trims 0 and 7 over 0.9 to 1.7 V, amplifier offset within 0.78 mV at tt (1.36 mV at ss_hot), charge per cycle -0.074 fC with the amplifier on (with the n switches on the trim gates), 4.14 mA with the faster dump amplifier |
 | cp_recovery | dump node within 18.6 mV of vctrl at the end of a 255 to 271 mV DN-only walk, and within 1.2 mV from 2 to 6 ns after it (worst of three start levels; 18.4 and 5.1 mV at ss_hot, 9.3 and 8.7 mV at ss_cold, 20.7 and 2.2 mV at ff_cold) |
 | phases | converter delay 157 ps, 49.9% duty, 2.07 mA at 2.5 V and 3.12 mA at 1.2 V for nine, at most 1.24 V between two terminals of an sg13_lv device of the converters (`lv_stress_v`) and 1.45 V in the kit flops (`lv_stress_kit_v`) |
 | div32 | clk_logic 62.5 MHz from 2 GHz, 1.86 mA at 2.5 V and 0.30 mA at 1.2 V |
-| vcdl_step | within 10% of the change after 1.328 ns up and 1.329 ns down at tt (1.015 to 2.610 ns over the corners, against 1 ns), 32 edges lost at low vctrl at tt (none at ff_cold, 40 at ss_hot, 88 at ss_cold), each band's sweep in one run with vctrl stepped through its levels |
+| vcdl_step | within 10% of the change after 1.555 ns up and 1.557 ns down at tt (1.018 to 2.609 ns over the corners, against 1 ns), 40 edges lost at low vctrl at tt (1 at ff_cold, 75 at ss_hot, 88 at ss_cold), each band's sweep in one run with vctrl stepped through its levels (cells of commit 10896bf) |
 | bias | VBG 1.200 V (1.196 to 1.203 V over the four corners, within 0.2% over temperature), seven 100 uA outputs, vpre within 2 mV 142 ns after power-up (132 to 184 ns over the corners), back within 2 mV 25 ns after a preset from 0.3 V, 1.51 mA |
 
 Known shortfalls: the pump draws 4.14 mA against its 1.3 mA budget (three lower-power drivers were
 tried, see the note on the steering drivers' current), its net charge per cycle drifts to +1.5 to +2.5 fC
 at ss_cold, the converters' delay spread under mismatch is 4 to 5 ps a pair against 0.8 ps
-budgeted, the sampler flops misread the guard at ss_cold with a 2.2 GHz input, the vcdl bench's
-operating point fails at ss_hot for some vctrl (an npn self-heating node turns NaN), the control
+budgeted, the sampler flops misread the guard at ss_cold with a 2.2 GHz input, the control
 path settles in up to 2.6 ns although the replica loop is now damped, band 7 at 1.6 GHz loses its edges at low vctrl at the slow corners, the bias misses
 its own 150 ns power-up and 25 ns preset-recovery aims at the slow corners, and div32 is one CML
 divider and four kit flops rather than two and three.

@@ -138,12 +138,14 @@ rising again at the lock window's top at 125 C.
 
 | Figure at tt (vcdl bench, schematic) | Old law | First form | Built |
 |---|---|---|---|
-| Tail at vctrl 1.05, 1.3 and 1.55 V (mA) | 0.486, 0.575, 0.668 | 0.459, 0.566, 0.676 | VCDL_TAILS |
-| Tail span over the acquisition window | 1.38 : 1 | 1.47 : 1 | VCDL_SPAN |
-| Band 0 delay at 1.05 and 1.55 V (ps) | 407.1, 335.1 | 420.5, 332.5 | VCDL_B0 |
+| Tail at vctrl 1.05, 1.3 and 1.55 V (mA) | 0.486, 0.575, 0.668 | 0.459, 0.566, 0.676 | 0.462, 0.568, 0.677 |
+| Tail span over the acquisition window | 1.38 : 1 | 1.47 : 1 | 1.47 : 1 |
+| Band 0 delay at 1.05 and 1.55 V (ps) | 407.1, 335.1 | 420.5, 332.5 | 419.2, 332.1 |
+| Tuning of a band over the window, bands 0 to 7 | 1.17 to 1.22 : 1 | | 1.21 to 1.26 : 1 |
 
-The old law is the vcdl bench on main at commit a819ca6, the other two the same bench on the
-changed cell, all at tt with the bench's own periods (2 GHz for bands 0 to 3, 1.6 GHz above). The
+The old law is the vcdl bench on main at commit a819ca6, the first form the same bench on the
+cell of commit eaf0c21 and the built law on the cells of commit 10896bf, all at tt with the
+bench's own periods (2 GHz for bands 0 to 3, 1.6 GHz above). The
 line's power falls by the offset leg's 0.1 mA and its reference's 25 uA, and the slope, and with
 it the loop's gain per cycle, rises by about 20%, so the trims fall.
 
@@ -166,16 +168,17 @@ The law answers the earlier findings as follows.
 
 ## Power budget at 2 GHz, tt
 
-The block figures are from each block's own bench at tt (schematic, commit d3c8421). They do not
-sit at the loop's operating point (band, trim and vctrl differ), so their sum is not the loop's
-figure. The loop bench draws 73.49 mW at tt (sign-off run of commit a41a0e2), against the
+The block figures are from each block's own bench at tt (schematic, commit d3c8421, and the vcdl
+row on the cells of commit 10896bf with the law built). They do not sit at the loop's operating
+point (band, trim and vctrl differ), so their sum is not the loop's figure. The loop bench draws
+73.42 mW at tt (loop bench on the cells of commit 10896bf, named in the README), against the
 specification's 75 mW.
 
 | Block | vdd25 (mA) | vdd12 (mA) | Power (mW) | Plan (mW) | Bench figure |
 |---|---|---|---|---|---|
 | in_buf | 2.00 | | 5.0 | 5.0 | `current_ma`, at 4.4 GHz |
 | div2 | 2.91 | | 7.3 | 7.5 | `current_ma` |
-| vcdl, with nine taps, dl_vi and the replica | 11.30 | | 28.3 | 22.3 | `i_vdd25_v130_ma`, band 0 at 1.3 V |
+| vcdl, with nine taps, dl_vi and the replica | 11.19 | | 28.0 | 22.3 | `i_vdd25_v130_ma`, band 0 at 1.3 V |
 | pfd | 4.00 | | 10.0 | 10.0 | `idd_ma` |
 | cp, idle at trim 7 | 4.14 | | 10.3 | 3.3 | `i_vdd25_ma` |
 | converters and samplers | 2.07 | 3.12 | 8.9 | 10.0 | `i_vdd25_ma`, `i_vdd12_ma` |
@@ -183,12 +186,11 @@ specification's 75 mW.
 | bias, its own current | 0.81 | | 2.0 | 2.5 | `idd_ma` |
 | level shifters | | | not measured | 0.3 | the bench gives static current only |
 | logic, from the flow | | about 0.3 | 0.4 | 0.4 | not built yet |
-| Sum of the measured rows | 29.09 | 3.42 | 76.8 | 66.7 with the logic | |
+| Sum of the measured rows | 28.98 | 3.42 | 76.5 | 66.7 with the logic | |
 
 Two blocks are over their plan: the line by 6 mW (its taps, the replica and dl_vi's own 1.4 mA)
-and the pump by 7 mW (row pump_power, listed after three attempts). The loop bench leaves 1.1 mW
-(about 0.44 mA on vdd25) under the specification's 75 mW once the logic's 0.4 mW is counted, and
-the converters' pre-amplifiers (design review, PW-2), the temperature term and a faster replica
-still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
+and the pump by 7 mW (row pump_power, listed after three attempts). The loop bench leaves 1.2 mW
+(about 0.47 mA on vdd25) under the specification's 75 mW once the logic's 0.4 mW is counted, and
+the converters' pre-amplifiers (design review, PW-2) and a faster replica still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
 tail copy, as one that could run at a quarter of it (about 0.43 mA), and the pump gives up current
 only once a design that does so passes at all four corners (LB-8).
