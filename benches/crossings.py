@@ -537,9 +537,10 @@ def write_doc(rows, corners, out, path):
               "there is one. The vcdl_step bench is judged against the limits of the sign-off "
               "rows control_settle_up, control_settle_down and line_edges, which are still "
               "open at the sign-off corners, so a miss there is expected. The vcdl bench "
-              "follows each edge from tap0 to tap8 and does not count lost edges. Where a slow "
-              "band drops some of them, its delay jumps by a period or more above the band "
-              "below, and only the vcdl_step sweep (bands 0 and 7) counts them.", "",
+              "follows each edge from tap0 to tap8, and a point where no edge reaches tap8 is "
+              "a miss. It does not count edges lost on the way: where a slow band drops some "
+              "of them, its delay jumps by a period or more above the band below, and only "
+              "the vcdl_step sweep (bands 0 and 7) counts them.", "",
               "| Block | Crossing | Key figures | Verdict | Why | CPU (s) |",
               "|---|---|---|---|---|---|"]
     for row in rows:

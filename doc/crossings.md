@@ -19,7 +19,7 @@ The sign-off corners move process, passives, both rails and temperature together
 
 ## Results
 
-A block works, misses (it works but leaves a design figure) or fails. The CPU time is that of the whole run, one ngspice thread and the post script where there is one. The vcdl_step bench is judged against the limits of the sign-off rows control_settle_up, control_settle_down and line_edges, which are still open at the sign-off corners, so a miss there is expected. The vcdl bench follows each edge from tap0 to tap8 and does not count lost edges. Where a slow band drops some of them, its delay jumps by a period or more above the band below, and only the vcdl_step sweep (bands 0 and 7) counts them.
+A block works, misses (it works but leaves a design figure) or fails. The CPU time is that of the whole run, one ngspice thread and the post script where there is one. The vcdl_step bench is judged against the limits of the sign-off rows control_settle_up, control_settle_down and line_edges, which are still open at the sign-off corners, so a miss there is expected. The vcdl bench follows each edge from tap0 to tap8, and a point where no edge reaches tap8 is a miss. It does not count edges lost on the way: where a slow band drops some of them, its delay jumps by a period or more above the band below, and only the vcdl_step sweep (bands 0 and 7) counts them.
 
 | Block | Crossing | Key figures | Verdict | Why | CPU (s) |
 |---|---|---|---|---|---|
@@ -71,20 +71,20 @@ A block works, misses (it works but leaves a design figure) or fails. The CPU ti
 | bias | ss_cold_split | VBG 1.204 V (0.437% over temperature), vpre 1.808 V, outputs 92.1 to 92.1 uA, vpre settles in 169 ns, 0.719 mA | works |  | 10 |
 | bias | ff_cold_split | VBG 1.194 V (0.373% over temperature), vpre 1.79 V, outputs 112 to 112 uA, vpre settles in 131 ns, 0.872 mA | works |  | 9 |
 | bias | ff_hot_split | VBG 1.197 V (0.11% over temperature), vpre 1.799 V, outputs 109 to 109 uA, vpre settles in 150 ns, 0.925 mA | works |  | 12 |
-| vcdl | ff_cold_wcs | delay 386 ps (band 0, 1.55 V) to 2.19e+03 ps (band 7, 1.05 V), least tuning 1.2, band 3 gain -219 ps/V, tail 0.417 mA at 1.30 V | works |  | 382 |
-| vcdl | ss_hot_bcs | delay 352 ps (band 0, 1.55 V) to 681 ps (band 7, 1.05 V), least tuning 1.04, band 3 gain -46.2 ps/V, tail 0.888 mA at 1.30 V | fails | delay does not fall throughout the window in bands 0, 1, 2, 3, 4, 5, 6, 7 (band 0: 366.9, 347.7, 352 ps at 1.05, 1.3 and 1.55 V) | 435 |
-| vcdl | ff_hot_low | delay 271 ps (band 0, 1.55 V) to 633 ps (band 7, 1.05 V), least tuning 1.18, band 3 gain -147 ps/V, tail 0.908 mA at 1.30 V | works |  | 490 |
-| vcdl | ss_cold_split |  | fails | signoff sim exited 1: error: band 7 vctrl 1.05 lost the edge chain | 428 |
-| vcdl | ff_cold_split | delay 263 ps (band 0, 1.55 V) to 670 ps (band 7, 1.05 V), least tuning 1.23, band 3 gain -189 ps/V, tail 0.634 mA at 1.30 V | works |  | 428 |
-| vcdl | ff_hot_split | delay 270 ps (band 0, 1.55 V) to 629 ps (band 7, 1.05 V), least tuning 1.17, band 3 gain -142 ps/V, tail 0.921 mA at 1.30 V | works |  | 480 |
-| vcdl_step | ff_cold_wcs | settles in 1.37 ns up and 1.62 ns down (worst of 1.3 and 1.5 V), overshoot 19.6%, delay 572 and 539 ps, 88 edges lost, tap8 swing at least 79.2 mV | misses | settles in 1.37 ns up and 1.62 ns down, over 1 ns; 88 edges lost at tap8 in the vctrl sweep | 165 |
-| vcdl_step | ss_hot_bcs |  | fails | signoff sim exited 1: error: vctrl 1.3 V, step up, rise edges: the delay changes -0.358 ps, under 0.5 ps | 140 |
-| vcdl_step | ff_hot_low | settles in 3.25 ns up and 3 ns down (worst of 1.3 and 1.5 V), overshoot 4.1%, delay 405 and 382 ps, 0 edges lost, tap8 swing at least 162 mV | misses | settles in 3.25 ns up and 3 ns down, over 1 ns | 141 |
-| vcdl_step | ss_cold_split | settles in 1.62 ns up and 1.63 ns down (worst of 1.3 and 1.5 V), overshoot 30.5%, delay 591 and 559 ps, 88 edges lost, tap8 swing at least 76.4 mV | misses | settles in 1.62 ns up and 1.63 ns down, over 1 ns; 88 edges lost at tap8 in the vctrl sweep | 161 |
-| vcdl_step | ff_cold_split | settles in 1.02 ns up and 1.25 ns down (worst of 1.3 and 1.5 V), overshoot 1.12%, delay 419 and 385 ps, 32 edges lost, tap8 swing at least 143 mV | misses | settles in 1.02 ns up and 1.25 ns down, over 1 ns; 32 edges lost at tap8 in the vctrl sweep | 166 |
-| vcdl_step | ff_hot_split | settles in 2.5 ns up and 2.5 ns down (worst of 1.3 and 1.5 V), overshoot 1.42%, delay 402 and 380 ps, 0 edges lost, tap8 swing at least 169 mV | misses | settles in 2.5 ns up and 2.5 ns down, over 1 ns | 149 |
+| vcdl | ff_cold_wcs | delay 376 ps (band 0, 1.55 V) to 1.55e+03 ps (band 7, 1.05 V), least tuning 1.2, band 3 gain -212 ps/V, tail 0.435 mA at 1.30 V | works |  | 414 |
+| vcdl | ss_hot_bcs | delay 350 ps (band 0, 1.55 V) to 691 ps (band 7, 1.05 V), least tuning 1.07, band 3 gain -64.9 ps/V, tail 0.85 mA at 1.30 V | fails | delay does not fall throughout the window in band 0 (band 0: 373.7, 349.3, 349.8 ps at 1.05, 1.3 and 1.55 V) | 442 |
+| vcdl | ff_hot_low | delay 275 ps (band 0, 1.55 V) to 647 ps (band 7, 1.05 V), least tuning 1.19, band 3 gain -157 ps/V, tail 0.869 mA at 1.30 V | works |  | 430 |
+| vcdl | ss_cold_split | delay 397 ps (band 0, 1.55 V) to no edge (band 7, 1.05 V), least tuning 1.2, band 3 gain -234 ps/V, tail 0.423 mA at 1.30 V | misses | no edge passes in band 7 at 1.05 V | 377 |
+| vcdl | ff_cold_split | delay 262 ps (band 0, 1.55 V) to 669 ps (band 7, 1.05 V), least tuning 1.23, band 3 gain -189 ps/V, tail 0.637 mA at 1.30 V | works |  | 377 |
+| vcdl | ff_hot_split | delay 274 ps (band 0, 1.55 V) to 643 ps (band 7, 1.05 V), least tuning 1.18, band 3 gain -151 ps/V, tail 0.882 mA at 1.30 V | works |  | 414 |
+| vcdl_step | ff_cold_wcs | settles in 1.37 ns up and 1.37 ns down (worst of 1.3 and 1.5 V), overshoot 15.7%, delay 561 and 528 ps, 80 edges lost, tap8 swing at least 83.3 mV | misses | settles in 1.37 ns up and 1.37 ns down, over 1 ns; 80 edges lost at tap8 in the vctrl sweep | 130 |
+| vcdl_step | ss_hot_bcs |  | fails | signoff sim exited 1: error: vctrl 1.5 V, step up, rise edges: the delay changes 0.417 ps, under 0.5 ps | 117 |
+| vcdl_step | ff_hot_low | settles in 2.76 ns up and 2.76 ns down (worst of 1.3 and 1.5 V), overshoot 2.5%, delay 413 and 387 ps, 0 edges lost, tap8 swing at least 154 mV | misses | settles in 2.76 ns up and 2.76 ns down, over 1 ns | 125 |
+| vcdl_step | ss_cold_split | settles in 1.62 ns up and 1.62 ns down (worst of 1.3 and 1.5 V), overshoot 24.8%, delay 581 and 549 ps, 80 edges lost, tap8 swing at least 81 mV | misses | settles in 1.62 ns up and 1.62 ns down, over 1 ns; 80 edges lost at tap8 in the vctrl sweep | 150 |
+| vcdl_step | ff_cold_split | settles in 1.02 ns up and 1.02 ns down (worst of 1.3 and 1.5 V), overshoot 1.15%, delay 418 and 384 ps, 32 edges lost, tap8 swing at least 143 mV | misses | settles in 1.02 ns up and 1.02 ns down, over 1 ns; 32 edges lost at tap8 in the vctrl sweep | 162 |
+| vcdl_step | ff_hot_split | settles in 2.51 ns up and 2.51 ns down (worst of 1.3 and 1.5 V), overshoot 0.825%, delay 410 and 386 ps, 0 edges lost, tap8 swing at least 162 mV | misses | settles in 2.51 ns up and 2.51 ns down, over 1 ns | 129 |
 
-The runs took 5785 s of CPU in all. Each failure is described in the design failure notes, under the block's name.
+The runs took 5487 s of CPU in all. Each failure is described in the design failure notes, under the block's name.
 
 ## Converter terminal voltages
 

@@ -35,12 +35,11 @@ The vcdl bench was first left as it was, because its cells (dl_vi and dl_replica
 changed. A lower guess on its ibias line (0.85 V in place of 1.0 V) was tried at ss_hot_bcs and
 failed in the same way.
 
-On the rhigh law the vcdl bench carries a 1 Gohm shunt on every node, and its operating point at
-vctrl 1.55 V still turned NaN at ss_hot_bcs and at the sign-off corner ss_hot. The node set held the
-converter input `xdut.xvi.x` at 1.3 V, while that node follows vctrl. The same operating point at
-ss_hot_bcs converges by true gmin stepping with the guess at 1.55 V, and a DC sweep from 1.3 V
-reaches the same solution. The guess now follows vctrl (parameter `vstart`, set before a reset at
-each point). With it every operating point converges at the six crossings and at ss_hot. At tt
-the 41 figures of the bench are the same as before to the last printed digit, and at ss_hot the
-points that converged before are unchanged. The results are in the note on the rhigh law at the
+On the new current law the vcdl bench carries a 1 Gohm shunt on every node, and its operating
+point at vctrl 1.55 V still turned NaN at ss_hot_bcs and at the sign-off corner ss_hot. The node
+set held `xdut.xvi.x` at 1.3 V, while that node follows vctrl, and each point started from the
+previous run's solution. The same operating point converges with the guess at 1.55 V. Each point
+now starts afresh (a reset after the parameters vset, the band bits and the period are set) from a
+node set with x at its own vctrl. With it every operating point converges at the six crossings and
+at the four sign-off corners. The results are in the note on the new current law at the
 crossings.
