@@ -389,10 +389,15 @@ divider and four kit flops rather than two and three.
 `make crossings` runs every block bench, outside CI, at six crossings beyond the four corners
 (fast and slow MOS against the other passives and npn, fast and hot at low supply, each rail at
 its own extreme, and the converter at 125 C with 2.625 V and 1.14 V). The results, failures
-included, are in `doc/crossings.md`, which the script writes. The vcdl bench loses its operating
-point at the two hot crossings with slow MOS or low supply, band 7 reaches 614 ps at one fast cold
-crossing against 625 ps, and the pump's charge per cycle at 125 C with fast passives reaches
--4.7 fC. The vcdl figures there predate the faster dl_vi and the larger band bank.
+included, are in `doc/crossings.md`, which the script writes; `--jobs N` runs N simulations at
+once. On the line's new current law (cells of commit 10896bf) the vcdl bench fails at ss_hot_bcs,
+where the tail reaches 1.03 mA at 1.55 V and the delay stops falling above 1.3 V in every band
+because the replica can no longer hold the loads, and vcdl_step stops there for the same reason.
+Band 7 passes no edge at 1.05 V at ss_cold_split, vcdl_step loses edges at the cold crossings with
+slow passives and settles in 1.02 to 2.76 ns elsewhere, and the pump's charge per cycle at 125 C
+with fast passives reaches -4.47 fC at 1.3 V (see the note on the new current law at the
+crossings and the `crossings` row). The other blocks, whose decks hold no dl_vi, were run in the
+same session on cells that differ from these only in dl_vi, and work at every crossing.
 
 ## Tools
 

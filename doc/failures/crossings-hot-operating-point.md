@@ -41,5 +41,6 @@ set held `xdut.xvi.x` at 1.3 V, while that node follows vctrl, and each point st
 previous run's solution. The same operating point converges with the guess at 1.55 V. Each point
 now starts afresh (a reset after the parameters vset, the band bits and the period are set) from a
 node set with x at its own vctrl. With it every operating point converges at the six crossings and
-at the four sign-off corners. The results are in the note on the new current law at the
+at the four sign-off corners (vcdl bench on the cells of commit 10896bf), where band 7 at 1.05 V
+passes no edge at ss_hot and ss_cold and is reported as such. The results are in the note on the new current law at the
 crossings.
