@@ -27,11 +27,11 @@ ckin_p/n -> in_buf -> div2 --ref--> stage0 -> stage1 -> ... -> stage8 -> stage9 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
-and the logic's OpenROAD flow are not built yet (see `signoff/pending`). Unless a figure names
-another run, it comes from the sign-off run in `.ci/run` on a clean clone of commit a41a0e2
-(`signoff run signoff/murline.toml`, ended SIGNOFF OPEN). `signoff sim signoff/murline.toml
-BENCH --corner C` composes its decks exactly as `signoff run` does. The whole of `.ci/run` took
-20 minutes on 8 cores.
+and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The last sign-off run was
+`.ci/run` on a clean clone of commit 41e8c56 (`signoff run signoff/murline.toml`, 558 tests,
+ended SIGNOFF OPEN, 34 minutes on 8 cores), and every figure of the loop, model, line and
+vcdl_step benches in the tables below equals what it printed. `signoff sim signoff/murline.toml
+BENCH --corner C` composes its decks exactly as `signoff run` does.
 
 ### Loop on transistors
 
@@ -254,13 +254,16 @@ that its switching pin sees, and each device left out is replaced by an element 
 same mismatch draws, because the kit draws every device's mismatch from one sequence in deck order
 (see the note on the spacing bench's mismatch draws). It prints the worst adjacent spacing error
 over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at the line's own
-crossings (`line_mismatch_ps`). Over 10 fixed-seed samples a corner it gave 7.08 to 56.02 ps a
-sample at tt and 4.03 to 61.24 ps at ff_cold against 7 ps, with the line alone at 1.11 to 5.32 ps
-and 1.27 to 10.40 ps a sample. At ss_hot 6 of 10 samples ran (19.45 to 33.60 ps, line alone 2.13
-to 3.29 ps) and at ss_cold none, so the row has no figure in this run. In `.ci/run` on a clean
-clone of commit e3b8fb1 the tt and ff_cold samples gave the same figures (7.09 to 55.73 ps at tt),
-and no sample ran at ss_hot or ss_cold. The converters dominate.
-At ss_hot the other samples stopped because a converter output did not reach 80% of vddl, and
+crossings (`line_mismatch_ps`). In `.ci/run` on a clean clone of commit 41e8c56 (the line's new
+current law, schematic), over 10 fixed-seed samples a corner, it gave 7.46 to 23.78 ps a sample at
+tt and 5.43 to 18.31 ps at ff_cold against 7 ps, with the line alone at 1.46 to 3.51 ps and 1.35
+to 3.42 ps a sample. No sample ran at ss_hot or ss_cold, so the row has no figure there. On the
+old law the same samples gave 7.09 to 55.73 ps at tt and 4.03 to 61.24 ps at ff_cold, with the
+line alone at 1.10 to 5.30 ps and 1.27 to 10.40 ps (`.ci/run` on a clean clone of commit e3b8fb1). The worst
+samples fell with the new law, at ff_cold in band 4 where the old codes ran band 6, and the cause
+of the fall at tt was not traced. The converters still dominate.
+At ss_hot the samples stop because a converter output does not cross 10% and 90% of vddl (sample
+1: out4 swings 0.026 to 1.019 V on a 1.140 V rail), and
 at ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
 `signoff/pending`). The spacing bench now refuses an output that does not cross 10% and 90% of
 vddl, the levels the loop bench holds its outputs to, so no spacing is read on
@@ -311,6 +314,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | vcdl_step, latest | 90 | 99 | 100 | 114 | 127 | | 7.3 |
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
+
+In `.ci/run` on a clean clone of commit 41e8c56 (34 minutes on 8 cores, SIGNOFF OPEN, the line's
+new current law), the loop bench took 720 / 1082 / 825 / 898 s (tt / ss_hot / ss_cold / ff_cold),
+the model bench 200 / 771 / 249 / 251 s, the line bench 623 / 319 / 301 / 437 s, vcdl_step 118 /
+116 / 152 / 170 s and the spacing bench 1664 s for its 40 samples (378 s at tt, 574 s at ff_cold,
+and 487 and 225 s at ss_hot and ss_cold for the samples that stopped), with the logic and its fault
+21 s. That is about 149 CPU-minutes against the 75 allotted, and the loop bench went over 15
+CPU-minutes at ss_hot. The time-outs are at least three times these: loop 80, model 55 and line 40
+minutes, the rest 30.
 
 In `.ci/run` on a clean clone of commit e3b8fb1 (about 30 minutes on 8 cores, SIGNOFF OPEN), the
 loop bench took 770 / 910 / 894 / 970 s (tt / ss_hot / ss_cold / ff_cold), the model bench 221 /
