@@ -54,8 +54,23 @@ DUTY_PCT = (40, 60)
 BIAS_VOLTS = {"vbg_v": 1.2, "vpre_v": 1.8, "vfix_v": 1.3, "vref0_v": 0.9, "vref1_v": 1.05,
               "vref2_v": 1.55, "vref3_v": 1.7}
 GUARD_ONES = (3, 5)
-SETTLE_MAX_NS = 1
-LOST_EDGES_MAX = 0
+PROJECT = ROOT / "signoff/murline.toml"
+
+
+def project_max(name, path=PROJECT):
+    """The max of one of the project's own [[spec]] rows, so the crossings judge vcdl_step by
+    the sign-off's own bound."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        return float(next(row["max"] for row in rows if row["name"] == name))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError,
+            ValueError) as error:
+        raise SystemExit(f"crossings: error: {path} gives no max for row {name} ({error!r})")
+
+
+SETTLE_UP_MAX_NS = project_max("control_settle_up")
+SETTLE_DOWN_MAX_NS = project_max("control_settle_down")
+LOST_EDGES_MAX = project_max("line_edges")
 
 
 class Judge:
@@ -174,9 +189,10 @@ def judge_vcdl_step(j):
     up = j.get("settle_up_ns")
     down = j.get("settle_down_ns")
     lost = j.get("lost_edges")
-    j.miss_if(max(up, down) > SETTLE_MAX_NS,
+    bound = SETTLE_UP_MAX_NS if up > SETTLE_UP_MAX_NS else SETTLE_DOWN_MAX_NS
+    j.miss_if(up > SETTLE_UP_MAX_NS or down > SETTLE_DOWN_MAX_NS,
               f"settles in {number(up)} ns up and {number(down)} ns down, over "
-              f"{SETTLE_MAX_NS} ns")
+              f"{number(bound)} ns")
     j.miss_if(lost > LOST_EDGES_MAX, f"{number(lost)} edges lost at tap8 in the vctrl sweep")
     return (f"settles in {number(up)} ns up and {number(down)} ns down (worst of 1.3 and "
             f"1.5 V), overshoot {number(j.get('overshoot_pct'))}%, delay "
@@ -452,6 +468,12 @@ def write_csv(rows, path):
     path.write_text(buffer.getvalue())
 
 
+def step_bounds():
+    if SETTLE_UP_MAX_NS == SETTLE_DOWN_MAX_NS:
+        return f"up or down over {number(SETTLE_UP_MAX_NS)} ns"
+    return f"up over {number(SETTLE_UP_MAX_NS)} ns or down over {number(SETTLE_DOWN_MAX_NS)} ns"
+
+
 CHECKS = [
     ("every block", "signoff sim or ngspice reports an error, a measure fails, or a figure is "
      "missing or NaN", ""),
@@ -474,7 +496,7 @@ CHECKS = [
      f"band 0 at 1.55 V over {DELAY_RANGE_PS[0]} ps, or band 7 at 1.05 V under "
      f"{DELAY_RANGE_PS[1]} ps"),
     ("vcdl_step", "(every block only)",
-     f"settling after the 20 mV vctrl step up or down over {SETTLE_MAX_NS} ns, or an edge lost "
+     f"settling after the 20 mV vctrl step {step_bounds()}, or an edge lost "
      "or doubled at tap8 in the vctrl sweep"),
 ]
 

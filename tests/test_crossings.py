@@ -363,3 +363,27 @@ def test_line_point_without_edges_still_fails_a_turning_band():
     assert state == "fails"
     assert "band 1 (band 1: 470, 512.5, 467.7 ps" in reasons
     assert "no edge passes in band 6 at 1.05 V" in reasons
+
+
+def test_step_bounds_come_from_the_project_rows():
+    assert crossings.SETTLE_UP_MAX_NS == crossings.project_max("control_settle_up") == 1.0
+    assert crossings.LOST_EDGES_MAX == 0.0
+
+
+def test_step_bound_from_a_garbled_configuration_stops(tmp_path):
+    path = tmp_path / "murline.toml"
+    path.write_text('[[spec]]\nname = "control_settle_up"\nmax = "soon"\n')
+    with pytest.raises(SystemExit, match="gives no max for row control_settle_up"):
+        crossings.project_max("control_settle_up", path)
+    with pytest.raises(SystemExit, match="gives no max for row line_edges"):
+        crossings.project_max("line_edges", path)
+
+
+def test_step_judged_by_its_own_bound_each_way(monkeypatch):
+    monkeypatch.setattr(crossings, "SETTLE_DOWN_MAX_NS", 2.0)
+    assert verdict("vcdl_step", VCDL_STEP, settle_up_ns=0.5, settle_down_ns=1.5)[0] == "works"
+    state, reasons = verdict("vcdl_step", VCDL_STEP, settle_up_ns=0.5, settle_down_ns=2.5)
+    assert state == "misses" and reasons.endswith("over 2 ns")
+    state, reasons = verdict("vcdl_step", VCDL_STEP, settle_up_ns=1.5, settle_down_ns=0.5)
+    assert state == "misses" and reasons.endswith("over 1 ns")
+    assert crossings.step_bounds() == "up over 1 ns or down over 2 ns"
