@@ -414,9 +414,13 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - The crossings were run before dl_vi changed, and the vcdl bench already loses its operating
        point at ss_hot_bcs and ff_hot_low.
      - moderate
-     - Not built yet. ``make crossings`` is to be rerun on vcdl, vcdl_step and bias once the line's
-       current law changes.
-     - Not built yet. ``crossings`` stands in ``signoff/pending``.
+     - ``make crossings`` now runs vcdl_step too, and was rerun on the law built. The vcdl bench
+       starts every point from a node set at its own vctrl and converges at every crossing.
+       The vcdl bench fails at ss_hot_bcs, where the loads run out above 1.3 V (LA-7, not
+       built), and band 7 passes no edge at 1.05 V at ss_cold_split.
+     - ``make crossings`` on the cells of commit 10896bf (vcdl and vcdl_step; bias and the
+       blocks without dl_vi from the same session), recorded in ``doc/crossings.md``; the
+       failures stand in the ``crossings`` row of ``signoff/pending``.
    * - LL-13
      - Writing SETTLE below the count already reached while a band is tried made the wait run on
        until its counter wrapped (about 8 us).
@@ -609,7 +613,7 @@ review failed the first form. The fixes below were built in the same session.
      - serious
      - 15% of the V-to-I conductance is an rppd (R6, 16.5 kohm), and R1 is 1.86 um (2.91 kohm),
        so the tail keeps the old law's slope and its current at ff, 125 C and 1.7 V (1.107 mA
-       against 1.109 mA, dc sweep of dl_vi).
+       against 1.109 mA, dc sweep of dl_vi in a deck outside the repository, schematic).
      - Line bench ``temp_margin_mv`` at four corners (row lock_across_temperature): +117.4, +71.2,
        +71.2 and +79.1 mV at tt, ss_hot, ss_cold and ff_cold (cells of commit 10896bf, schematic),
        against +114.7, +100.4, +100.4 and +99.7 mV on the old law.
@@ -638,7 +642,8 @@ review failed the first form. The fixes below were built in the same session.
      - moderate
      - M5 and M7 are 60 um. x follows vctrl within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs,
        ff_hot_low and ff at 125 C, and M14 keeps 0.163 V past saturation at ss_hot.
-     - dc sweeps of dl_vi at those corners (schematic); ``make crossings``.
+     - dc sweeps of dl_vi at those corners (a deck outside the repository, schematic, cells
+       of commit 10896bf); ``make crossings``.
    * - LC-6
      - The highest tail, about 1.25 mA at ff and 125 C at the lock window's top, is past what
        the loads hold. On the first form the line bench at ff_cold stopped because the delay no

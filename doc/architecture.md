@@ -132,8 +132,8 @@ review failed it (design review, section "Review of the line's revised current l
 LC-9). The tail's temperature slope had risen from about 2100 to 2400 ppm/K, because the offset's
 reference had damped it, and M14 left saturation at ss_hot and 1.7 V. The rppd share and the wider
 M5 and M7 answer those two findings. The rppd share brings the tail at ff, 125 C and 1.7 V back to
-1.107 mA, where the old law gave 1.109 mA and the first form 1.159 mA (dc sweep of dl_vi,
-schematic), which the loads need: on the first form the line bench at ff_cold found the delay
+1.107 mA, where the old law gave 1.109 mA and the first form 1.159 mA (dc sweep of dl_vi in
+a deck outside the repository holding the new and the old dl_vi side by side, vctrl swept 0 to 1.8 V, schematic, cells of commit 10896bf), which the loads need: on the first form the line bench at ff_cold found the delay
 rising again at the lock window's top at 125 C.
 
 | Figure at tt (vcdl bench, schematic) | Old law | First form | Built |
@@ -160,7 +160,7 @@ The law answers the earlier findings as follows.
 - Loads and replica (LB-1 to LB-4, LA-7, LB-9). The highest tail stays where the old law had it,
   so the loads, the replica and its compensation are unchanged.
 - Headroom (LB-5). x follows vctrl within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs, ff_hot_low and
-  ff, all at 125 C (dc sweeps of dl_vi, schematic), where the old cell fell up to 83 mV short.
+  ff, all at 125 C (dc sweeps of dl_vi in a deck outside the repository holding the new and the old dl_vi side by side, vctrl swept 0 to 1.8 V, schematic, cells of commit 10896bf), where the old cell fell up to 83 mV short.
 - Gain (LA-6). The trim table and the codes table are regenerated from the model bench's
   parameters at all four corners, so the gain is measured, not predicted.
 - Pump reference (LB-6). The reference follows the tail, so its span grows with the tail's, and

@@ -28,7 +28,7 @@ are then in triode, the swing grows with the tail, and the delay no longer follo
 
 The rppd share took the tail at 1.55 V from 1.074 to 1.029 mA there, and band 3's gain from -46 to
 -65 ps/V, which is not enough. The old law put 0.997 mA through the vnt diode at the same point
-(dc sweep of dl_vi), so the loads ran out there as well; the design review's LA-7 asked for loads
+(dc sweep of dl_vi in a deck outside the repository, schematic), so the loads ran out there as well; the design review's LA-7 asked for loads
 sized for about 1.2 mA at this crossing, or a process-stable clamp on the tail. Neither is built,
 and the `crossings` row in `signoff/pending` keeps the case. The vcdl_step bench agrees: a 20 mV
 step at 1.5 V moves the delay by 0.417 ps, under the 0.5 ps that `benches/vcdl_step.py` needs to

@@ -41,7 +41,7 @@ ss_hot and 125 C, which leaves M14's drain too close to etail.
 - The vcdl block bench starts every point afresh from a node set at its own vctrl, and carries
   `.option rshunt=1e9`, which draws at most 2.6 nA from a node. A band that stops passing edges
   is reported (`lost_b7_v105` at ss_hot) instead of stopping the bench.
-- M5 and M7 are 60 um (12 fingers of 5 um). In dc sweeps of dl_vi at 125 C, x now follows vctrl
+- M5 and M7 are 60 um (12 fingers of 5 um). In dc sweeps of dl_vi at 125 C (a deck outside the repository, schematic), x now follows vctrl
   within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs, ff_hot_low and ff, where the parent fell 4.5 to
   83 mV short, and M14's margin past saturation at ss_hot and 1.7 V is 0.163 V.
 - 15% of the V-to-I conductance is an rppd (R6, 1 um by 64 um, 16.5 kohm), and R1 is 1.86 um
