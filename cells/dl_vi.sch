@@ -145,7 +145,7 @@ T {zero resistor} 2120 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=R3 w=2e-6 l=2.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 2080 170 0 0 {name=l77 lab=g}
 C {lab_pin.sym} 2080 230 0 0 {name=l78 lab=gz}
-T {floor: x never falls below vfloor, so the tails keep about 0.33 mA at vctrl = 0} 40 540 0 0 0.15 0.15 {}
+T {floor: x never falls below vfloor, so the tails keep about 0.3 mA at vctrl = 0} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M16 l=0.5u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.6p ad=3.6p ps=25.2u pd=25.2u}

@@ -632,8 +632,9 @@ review failed the first form. The fixes below were built in the same session.
      - The low end and the floor lose current, most at cold (ss, -40 C, 1.05 V: -8%), and band 7
        at tt reads 805 ps at 1.05 V, near where slow bands stop passing edges.
      - moderate
-     - R6 gives back part of it at cold. The floor is about 0.30 mA at tt with vctrl at 0 V.
-       Band 7 at tt settles at every point in the line bench.
+     - R6 gives back part of it at cold. The floor is about 0.3 mA at tt with vctrl at 0 V
+       (0.30 mA at the vnt diode on the first form). Band 7 at tt settles at every point in the
+       line bench.
      - vcdl_step ``lost_edges`` (row line_edges, listed): 40, 75, 88 and 1 edges lost at
        tt, ss_hot, ss_cold and ff_cold (32, 40, 88 and none on the old law). Line bench at tt.
    * - LC-5
