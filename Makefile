@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings spe_window spe_modes line_law pump_span clean
+.PHONY: all netlists loop logic test pytest signoff install crossings spe_window spe_modes line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -64,3 +64,7 @@ line_law: install netlists
 # pump currents and mirror headroom over the reference's span at the sign-off corners, outside CI
 pump_span: install netlists
 	$(PYTHON) benches/pump_span.py
+
+# transistor loop's gain over the pump trim at the sign-off corners, then the loop gain table, outside CI
+loop_gain: install netlists
+	$(PYTHON) benches/loop_gain_sweep.py --jobs $(or $(JOBS),1)

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ from benches import model as model_bench  # noqa: E402
 from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, PHASES, SAVED,  # noqa: E402
                                  SETTLED_EDGES, WARM_UP, WINDOW_OUTPUTS, comparison_schedule,
                                  error_change, joined_segments, phase_figures)
-from model import compare  # noqa: E402
+from model import bandwidth, compare, loop_gain  # noqa: E402
 from model.loop import ParamsError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -430,6 +431,43 @@ def release_delay(data, start, vddl):
     return measure.chain_delay(chain, start) * 8 / 7
 
 
+def gain_lines(params, preset, f_ghz, tau_ns, corner, table=loop_gain.TABLE):
+    """Bandwidth that the record's time constant gives, the gain per cycle against the block
+    decks' model, and its change from the loop gain table, as figure lines.
+
+    The linearised loop, with the corner's control poles and pump delay, is given the gain per
+    cycle at which its step response approaches lock with the record's time constant.
+    """
+    lines = []
+    try:
+        block = bandwidth.gain_per_cycle(replace(params, loop_gain=None).line_table(),
+                                         preset["band"], preset["trim"], f_ghz)
+        if block is None:
+            raise ValueError(f"band {preset['band']} of the model does not lock at {f_ghz} GHz")
+        delays = (params.tau_ctrl_ps, params.pump_delay_ps, params.tau_ctrl2_ps)
+        matched = bandwidth.matching_gain(tau_ns, f_ghz, *delays)
+        bw = bandwidth.bandwidth_mhz(matched, f_ghz, *delays)
+    except ValueError as error:
+        print(f"loop: no gain per cycle matches the record, so bw_transistor_mhz and the loop "
+              f"gain are missing: {error}", flush=True)
+        return lines
+    measured = matched / block[3]
+    print(f"loop: gain per cycle {matched:.4f} on transistors against {block[3]:.4f} from the "
+          f"block decks at {block[0]:.3f} V", flush=True)
+    lines += [f"bw_transistor_mhz = {bw:.2f}", f"loop_gain_measured = {measured:.4f}"]
+
+    # compare with the table that the trims were chosen from
+    try:
+        committed = loop_gain.load(corner, table)[preset["trim"]]
+    except loop_gain.GainError as error:
+        print(f"loop: {error}, so loop_gain_change_pct is missing", flush=True)
+        return lines
+    print(f"loop: the loop gain table gives {committed:.4f} at {corner}, trim {preset['trim']}",
+          flush=True)
+    lines.append(f"loop_gain_change_pct = {abs(measured / committed - 1) * 100:.1f}")
+    return lines
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -646,10 +684,12 @@ def main(argv=None):
     try:
         tau = compare.fit_time_constant(approach) * period * 1e9
     except ValueError as error:
-        print(f"loop: no time constant from the error record, so tau_transistor_ns is missing: "
-              f"{error}", flush=True)
+        print(f"loop: no time constant from the error record, so tau_transistor_ns, "
+              f"bw_transistor_mhz and the loop gain are missing: {error}", flush=True)
     else:
         print(f"tau_transistor_ns = {tau:.2f}")
+        for line in gain_lines(model, preset, frequency_hz * 1e-9, tau, args.corner):
+            print(line, flush=True)
     if settle is not None:
         print(f"settle_ns = {(fb[settle] - params['trelease']) * 1e9:.2f}")
 

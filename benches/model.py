@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure, spicerun  # noqa: E402
 from benches.codes import CODES, CodesError, corner_codes  # noqa: E402
-from model import bandwidth  # noqa: E402
+from model import bandwidth, loop_gain  # noqa: E402
 from model.loop import BANDS, LOCK_SLOPE_SPAN, Params, ParamsError  # noqa: E402
 from model.search import pairing_margin  # noqa: E402
 
@@ -1043,6 +1043,11 @@ def main(argv=None):
         else:
             log(f"measuring the loop's parameters at {args.corner} on the schematic")
             params = measure_params(args.corner, args.header, netlists, folder, vdd, vddl)
+
+        # Take the gain per cycle that the transistor loop delivers at this corner
+        params.loop_gain = loop_gain.load(args.corner)
+        log(f"loop gain by trim at {args.corner} from the loop gain table: "
+            + " ".join(f"{gain:.3f}" for gain in params.loop_gain))
         params_path = folder / "params.json"
         params.save(params_path)
         log(f"parameters saved in {params_path}")

@@ -57,12 +57,12 @@ def model_run(run):
     return Params.load(run / "params.json"), run / "header.spice", run / "cells.spice"
 
 
-def measure_line(corner, out):
+def measure_line(corner, out, label="spe_window"):
     """Run the model bench at the corner, for the line table and the corner's header."""
     folder = out / "model"
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1",
                "--out", str(folder)]
-    print(f"spe_window: {' '.join(command)}", flush=True)
+    print(f"{label}: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     run = folder / "spec/model" / corner
     (out / "model.log").write_text(result.stdout + result.stderr)

@@ -106,8 +106,8 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - The ``model`` bench takes the bandwidth as the -3 dB point of the linearised discrete loop
        built with ``control``, with the pump delay, the per-stage latency and the control pole.
        ``tests/test_model.py`` checks it against cos(wT) = 1 - a^2 / (2 (1 - a)). Rows bandwidth_low
-       and bandwidth_high are met at every corner (36.8 to 56.0 MHz, sign-off run of commit 5e812b2,
-       model on schematic parameters).
+       and bandwidth_high were met on the block decks' gain (36.8 to 56.0 MHz, sign-off run of
+       commit 5e812b2), and with the transistor loop's gain they are not met (SL-11).
    * - DR-10
      - A SETTLE of 1 or 2 reads the synchroniser while it still holds the preset's state.
      - moderate
@@ -336,7 +336,7 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        against 1.38 : 1, and the trim table is regenerated from parameters measured at all four
        corners (7, 6, 6, 5, 5, 4, 4, 4).
      - vcdl bench at tt: each band tunes 1.21 to 1.26 : 1 against 1.17 to 1.22 : 1. Model bench
-       rows bandwidth_low and bandwidth_high (33.0 to 62.2 MHz over the corners), line bench
+       rows bandwidth_low and bandwidth_high (33.0 to 62.2 MHz on the block decks' gain), line bench
        overlap (at least 40.7%), ``vcdl_step`` at four corners (schematic, cells of commit
        10896bf).
    * - LL-06
@@ -625,8 +625,8 @@ review failed the first form. The fixes below were built in the same session.
        regenerated. The trim table now takes the highest trim that keeps the bandwidth 10%
        inside its limits, because at ff_cold band 4 trim 4 the static phase error was -5.30 ps
        against -3.40 ps at trim 6 (loop bench, schematic, first form).
-     - Model bench rows bandwidth_low, bandwidth_high and loop_codes (33.0 to 62.2 MHz, codes equal
-       at every corner); loop bench at four corners: static phase error 1.98, 0.76, 3.35 and 4.19 ps at
+     - Model bench rows bandwidth_low, bandwidth_high and loop_codes (33.0 to 62.2 MHz on the block
+       decks' gain, codes equal at every corner); loop bench at four corners: static phase error 1.98, 0.76, 3.35 and 4.19 ps at
        tt, ss_hot, ss_cold and ff_cold (schematic, cells of commit 10896bf).
    * - LC-4
      - The low end and the floor lose current, most at cold (ss, -40 C, 1.05 V: -8%), and band 7
@@ -769,3 +769,9 @@ rebuilt by ``model/compare.py`` at commit d2531e5.
        script.
      - Two module-tree tests in ``tests/test_compare.py`` (no import cycle, and ``model/`` reaches
        no bench script).
+   * - SL-11
+     - Trims came from block decks whose gain per cycle was 1.6 times the transistor loop's at
+       ss_hot, which ran 24.1 MHz.
+     - serious
+     - Trims from a loop gain table read off the loop bench.
+     - Rows ``loop_bandwidth`` and ``loop_gain_table`` at four corners.

@@ -14,6 +14,13 @@ SQRT_HALF = 1 / math.sqrt(2)
 # Highest gain per cycle for which the first-order loop's response is monotonic
 GAIN_LIMIT = 0.25
 
+# A step response is read over STEP_CYCLES cycles, scaled to STEP_SCALE_PS so that the time
+# constant's fit sees an error of the loop bench's size, and a gain per cycle is matched to a time
+# constant between the two MATCH_GAINS.
+STEP_CYCLES = 600
+STEP_SCALE_PS = 30.0
+MATCH_GAINS = (0.01, 0.24)
+
 
 class OperatingPoint(NamedTuple):
     band: int
@@ -103,8 +110,43 @@ def bandwidth_mhz(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
     return w / (2 * math.pi) * f_ghz * 1e3
 
 
+def step_errors(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0, cycles=STEP_CYCLES):
+    """Phase error per cycle of the linearised loop after a unit phase step."""
+    period_ps = 1000.0 / f_ghz
+    system = closed_loop(a, period_ps, tau_ps, delay_ps, tau2_ps)
+    _, response = control.step_response(system, T=np.arange(cycles) * period_ps * 1e-12)
+    return 1.0 - np.asarray(response, dtype=float).ravel()
+
+
+def step_tau_ns(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
+    """Time constant of the linearised loop's approach, read as the loop bench reads its record."""
+    from model.compare import fit_time_constant
+
+    errors = STEP_SCALE_PS * step_errors(a, f_ghz, tau_ps, delay_ps, tau2_ps)
+    return fit_time_constant(errors) / f_ghz
+
+
+def matching_gain(tau_ns, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
+    """Gain per cycle at which the linearised loop approaches lock with the time constant tau_ns."""
+    if not (isinstance(tau_ns, (int, float)) and math.isfinite(tau_ns) and tau_ns > 0):
+        raise ValueError(f"the time constant must be a positive number of ns, got {tau_ns!r}")
+
+    def excess(a):
+        return step_tau_ns(a, f_ghz, tau_ps, delay_ps, tau2_ps) - tau_ns
+
+    low, high = MATCH_GAINS
+    if excess(high) > 0:
+        raise ValueError(f"a time constant of {tau_ns:.2f} ns is faster than the loop reaches "
+                         f"with a gain per cycle of {high}")
+    if excess(low) < 0:
+        raise ValueError(f"a time constant of {tau_ns:.2f} ns is slower than the loop gives with "
+                         f"a gain per cycle of {low}")
+    return brentq(excess, low, high, xtol=1e-6)
+
+
 def gain_per_cycle(table, band, trim, f_ghz, vctrl_v=None):
-    """a = I_cp |K| / C_loop at the band's lock point, or None when the band cannot lock."""
+    """a = I_cp |K| / C_loop at the band's lock point, times the corner's loop gain, or None when
+    the band cannot lock."""
     period_ps = 1000.0 / f_ghz
     if vctrl_v is None:
         vctrl_v = table.lock_voltage(band, period_ps)
@@ -112,7 +154,8 @@ def gain_per_cycle(table, band, trim, f_ghz, vctrl_v=None):
             return None
     gain = table.lock_gain_ps_per_v(band, vctrl_v)
     up, down = table.pump_ua(vctrl_v)
-    current = (up + down) / 2 * (trim + 1) / 8 * table.params.pump_gain
+    scale = (trim + 1) / 8 * table.params.pump_gain * table.params.trim_gain(trim)
+    current = (up + down) / 2 * scale
     a = current * 1e-6 * abs(gain) * 1e-12 / (table.params.c_loop_pf * 1e-12)
     return vctrl_v, gain, current, a
 

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 from typing import NamedTuple
 
@@ -179,6 +180,9 @@ def model_errors(params, band, trim, f_ghz, start_error_ps, cycles, fallback=0, 
     schedule the detector is released two periods after a static start.
     """
     period = 1000.0 / f_ghz
+
+    # Judge the block decks' model alone, because the loop gain is read off the same record
+    params = replace(params, loop_gain=None)
     if schedule is None:
         schedule = {"release": params.sample_offset_ps + 2 * period, "switching": 0.0,
                     "ref_phase": 0.0}

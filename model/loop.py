@@ -59,6 +59,8 @@ class Params:
     thermal_tau_ps: float = 0.0
     lock_period_slope: float = None
     tau_ctrl2_ps: float = 0.0
+    # Gain per cycle of the transistor loop against the block decks', by trim (model/loop_gain.json)
+    loop_gain: list = None
     notes: dict = field(default_factory=dict)
 
     @classmethod
@@ -161,6 +163,8 @@ class Params:
                     if value is not None or self.delay_ps[band] is not None:
                         number(f"{name}[{band}]", value, 1.0, 1e5)
         number("pump_gain", self.pump_gain, 0.1, 10.0)
+        if self.loop_gain is not None:
+            vector("loop_gain", self.loop_gain, TRIMS, 0.1, 10.0)
         number("charge_on_fc", self.charge_on_fc, -1e3, 1e3)
         number("charge_fallback_fc", self.charge_fallback_fc, -1e3, 1e3)
         number("enable_delay_ps", self.enable_delay_ps, 0.0, 1e4)
@@ -171,6 +175,10 @@ class Params:
             number("lock_period_slope", self.lock_period_slope, -0.5, 1.0)
         if not isinstance(self.notes, dict):
             raise ParamsError("notes must be an object")
+
+    def trim_gain(self, trim):
+        """Loop gain at a trim, 1 for the block decks' model alone."""
+        return 1.0 if self.loop_gain is None else float(self.loop_gain[trim])
 
     def line_table(self, period_ps=None):
         return LineTable(self, period_ps)
@@ -467,7 +475,7 @@ class Plant:
         if self.pump_up or self.pump_dn:
             up, down = self.table.pump_ua(volts)
             scale = (self.trim + 1) / 8
-            current += scale * self.params.pump_gain * (
+            current += scale * self.params.pump_gain * self.params.trim_gain(self.trim) * (
                 (up if self.pump_up else 0.0) - (down if self.pump_dn else 0.0))
         current += self.table.leak(volts) * 1e-3
         drive = current * 1e-6 / (params.c_loop_pf * 1e-12) * 1e-12

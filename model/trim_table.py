@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import bandwidth  # noqa: E402
+from model import bandwidth, loop_gain  # noqa: E402
 from model.loop import BANDS, TRIMS, Params, ParamsError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,7 +82,7 @@ def best_trim(tables, band, frequencies, limits, margin_needed=MARGIN):
 def write_header(path, trims, sources):
     lines = [
         "// Pump trim table reset values, written by model/trim_table.py from the model",
-        f"// parameters of {', '.join(sources)}; do not edit",
+        f"// parameters of {', '.join(sources)} and the loop gain table; do not edit",
         "localparam logic [31:0] TRIM_TABLE_RESET = {",
     ]
     for band in reversed(range(BANDS)):
@@ -99,13 +99,21 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--header", default=str(ROOT / "rtl/trim_table.svh"))
     parser.add_argument("--table", default=str(ROOT / "model/trim_table.json"))
+    parser.add_argument("--loop-gain", default=str(loop_gain.TABLE),
+                        help="loop gain table of the transistor loop at each corner")
     args = parser.parse_args(argv)
     try:
         corners = [Params.load(path) for path in args.params]
         if "tt" not in [params.corner for params in corners]:
             raise TableError("the typical corner's parameters are missing")
         limits = bandwidth_limits(args.limits)
-    except (ParamsError, TableError) as error:
+
+        # Trim for the gain that the transistor loop delivers at each corner
+        for params in corners:
+            params.loop_gain = loop_gain.load(params.corner, args.loop_gain)
+            print(f"trim_table: {params.corner} loop gain by trim "
+                  + " ".join(f"{gain:.3f}" for gain in params.loop_gain), flush=True)
+    except (ParamsError, TableError, loop_gain.GainError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -126,7 +134,10 @@ def main(argv=None):
     Path(args.header).parent.mkdir(parents=True, exist_ok=True)
     write_header(args.header, trims, [params.corner for params in corners])
     Path(args.table).write_text(json.dumps(
-        {"generator": "model/trim_table.py", "sources": sources, "limits_mhz": list(limits),
+        {"generator": "model/trim_table.py", "sources": sources,
+         "loop_gain": {params.corner: [round(gain, 4) for gain in params.loop_gain]
+                       for params in corners},
+         "limits_mhz": list(limits),
          "trims": trims, "bands": rows}, indent=1) + "\n")
     print(f"trim_table: wrote {args.header} and {args.table}")
     return 0

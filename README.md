@@ -29,47 +29,57 @@ loads, SPICE levels above them), and every model figure from the z-domain model 
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The last sign-off run was
 `.ci/run` on a clean clone of commit 41e8c56 (`signoff run signoff/murline.toml`, 558 tests,
-ended SIGNOFF OPEN, 34 minutes on 8 cores), and every figure of the loop, model, line and
-vcdl_step benches in the tables below equals what it printed. `signoff sim signoff/murline.toml
+ended SIGNOFF OPEN, 34 minutes on 8 cores), and every figure of the line and vcdl_step benches
+in the tables below equals what it printed. The loop and model tables come from the runs that
+they name, made after the trims changed. `signoff sim signoff/murline.toml
 BENCH --corner C` composes its decks exactly as `signoff run` does.
 
 ### Loop on transistors
 
 The whole transistor loop locks at all four corners at the codes that the logic's search reaches
 at 2 GHz. The table gives what the loop bench printed (schematic, every block on transistors,
-`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 10896bf, the line's
-current law of the murline architecture note, with the codes table of commit b88d498; tt, ss_hot
-and ss_cold ran at once at commit 724223c, whose codes there are the same, and ff_cold at commit
-b88d498, beside other simulations on the machine).
+`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 7442f5b with the codes
+table of this tree, each corner in a clone of its own, up to eight simulations at once on eight
+cores).
 
 | Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| band, trim (codes table) | 2, 6 | 1, 6 | 1, 6 | 4, 5 | the search's |
+| band, trim (codes table) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the search's |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.980 | 0.761 | 3.354 | 4.193 | 5 |
-| spe_signed_ps | -1.980 | 0.761 | -3.354 | -4.193 | |
-| spe_change_ps (last ten cycles) | 0.017 | 0.021 | 0.061 | 0.024 | 0.1 (loop_settled) |
+| spe_ps | 1.156 | 2.884 | 2.227 | 3.381 | 5 |
+| spe_signed_ps | -1.156 | 2.884 | -2.227 | -3.381 | |
+| spe_change_ps (last ten cycles) | 0.007 | 0.050 | 0.002 | 0.011 | 0.1 (loop_settled) |
 | phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
-| dj_pp_ps (worst of 16 outputs) | 0.002 | not given | not given | 0.002 | 2 |
-| power_mw (both rails) | 73.42 | 64.91 | 59.08 | 88.18 | 75 at tt |
-| settle_error_pct (model against transistors) | 29.5 | 51.4 | 17.7 | 33.7 | 20 |
-| settle_count_pct | 16.9 | 39.1 | 11.2 | 17.3 | |
-| settle_tau_pct | 29.5 | 51.4 | 17.7 | 33.7 | |
-| settle_sequence_pct | 10.2 | 21.5 | 10.9 | 14.4 | |
-| tau_transistor_ns | 3.63 | 6.34 | 5.13 | 4.14 | |
-| tau_model_ns | 2.56 | 3.08 | 4.22 | 2.75 | |
-| vctrl at the end (V) | 1.1278 | 1.3028 | 1.2834 | 1.0867 | acquisition window |
-| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.551 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
-| error at release (ps) | -37.78 | -30.25 | -38.65 | -39.41 | |
-| CPU of the bench (s, one thread) | 789 | 1204 | 892 | 902 | 480 allotted |
+| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.001 | 2 |
+| power_mw (both rails) | 73.45 | 64.88 | 59.16 | 88.23 | 75 at tt |
+| bw_transistor_mhz | 58.16 | 36.79 | 47.70 | 57.11 | 30 to 70 (loop_bandwidth) |
+| loop_gain_measured | 0.8663 | 0.6725 | 0.9291 | 0.8568 | the loop gain table's |
+| settle_error_pct (model against transistors) | 19.9 | 52.0 | 10.9 | 19.2 | 20 |
+| settle_count_pct | 9.8 | 36.4 | 6.3 | 3.5 | |
+| settle_tau_pct | 19.9 | 52.0 | 7.4 | 19.2 | |
+| settle_sequence_pct | 11.1 | 20.7 | 10.9 | 10.2 | |
+| tau_transistor_ns | 2.51 | 3.87 | 3.25 | 2.69 | |
+| tau_model_ns | 2.01 | 1.86 | 3.01 | 2.18 | |
+| vctrl at the end (V) | 1.1240 | 1.2905 | 1.2773 | 1.0831 | acquisition window |
+| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
+| error at release (ps) | -37.78 | -30.27 | -38.65 | -39.40 | |
+| CPU of the bench (s, one thread) | 796 | 966 | 928 | 1007 | 480 allotted |
 
-The pump's trims fell with the line's new gain (trim table 7, 6, 6, 5, 5, 4, 4, 4 against 9, 9,
-8, 7, 6, 6, 5, 5), and the static phase error rose at tt, ss_cold and ff_cold and fell at ss_hot.
-Most of it follows the pump's current: at ff_cold in band 4 the loop read -5.30 ps at trim 4 and
--3.40 ps at trim 6 (loop bench, schematic, the first form of the law in the design review's LC
-rows), so the trim table now takes the highest trim that keeps the bandwidth 10% inside its
-limits. The loop at the old law's codes gave 0.749, 4.144, 1.726 and 3.671 ps (runs of commit
-1b0c7fa). The CPU figures carry the load of up to ten simulations on the eight cores.
+`bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
+the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
+step response approaches lock with the record's time constant (`tau_transistor_ns`, read the same
+way), and its -3 dB bandwidth is taken there. `loop_gain_measured` is that gain over the block
+decks' gain per cycle at the same band, trim and lock voltage. The row `loop_bandwidth` holds the
+bandwidth to 30 to 70 MHz, and the row `loop_gain_table` holds the loop gain within 10% of the
+loop gain table that the trims are chosen from (`loop_gain_change_pct`). At the former codes
+(trims 6, 6, 6 and 5) the same bench read 24.1 MHz at ss_hot, with a time constant of 6.34 ns
+against the model's 3.08 ns (loop bench at band 1, trim 6, cells of commit 7442f5b).
+
+The trims now come from the gain that the transistor loop delivers (see the model section), and
+they rose by one or two steps at every corner. The static phase error fell at tt, ss_cold and
+ff_cold and rose at ss_hot, where it grows with the trim: band 1 at ss_hot read 0.76 ps at trim 6, 2.88 ps at
+trim 8, 4.08 ps at trim 9 and 5.09 ps at trim 10 (loop bench, schematic, runs above). The CPU
+figures carry the load of up to eight simulations on the eight cores.
 
 The codes table `benches/loop_codes.txt` holds the band that the RTL's search reaches at 2 GHz
 under cocotb at each corner, and the trim that the trim table gives for it. The model bench prints
@@ -180,26 +190,40 @@ commit 1b0c7fa named above. The shaded cycles are the ten that the figures are r
 The model (`model/`, described in `doc/model.md`) is the loop per reference edge, with the
 detector's edge pairing, the pump's UP and DN currents per trim, the line's delay per band, the
 fractional latency and the control path as two measured poles in cascade. The `model` bench
-measures its parameters at the corner on transistors and then prints the rows below. The trim
-table in `rtl/trim_table.svh` is written by `model/trim_table.py` from the parameters of all four
-corners in `model/params/`, which the model bench measured on the cells of commit 10896bf (trims
-7, 6, 6, 5, 5, 4, 4, 4 for bands 0 to 7). For each band it takes the highest trim whose bandwidth
-over the four corners stays 10% inside the limits.
+measures its parameters at the corner on transistors and then prints the rows below. The pump
+current is multiplied by the loop gain of the corner at the trim in use, from
+`model/loop_gain.json`, which `model/loop_gain.py` writes from the loop bench's output (the loop
+gains are in the model guide). The trim table in `rtl/trim_table.svh` is written by
+`model/trim_table.py` from the parameters of all four corners in `model/params/`, which the model
+bench measured on the cells of commit 10896bf (a rerun on the cells of commit 7442f5b gave the
+same parameters), and from the loop gain table (trims 10, 8, 7, 7, 6, 5, 5, 5 for bands 0 to 7). For each band it takes the highest trim
+whose bandwidth over the four corners stays 10% inside the limits, and where none does, the trim
+that keeps the largest ratio to them.
 
-| Figure (model on schematic parameters) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure (model on schematic parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 38.19 | 33.30 | 33.00 | 46.48 | at least 30 |
-| bw_max_mhz | 59.45 | 57.34 | 43.63 | 62.23 | at most 70 |
+| bw_min_mhz | 40.21 | 28.54 | 39.94 | 48.17 | at least 30 |
+| bw_max_mhz | 72.17 | 48.65 | 60.37 | 81.38 | at most 70 |
 | pairing_margin_pct | 26.71 | 28.86 | 29.05 | 12.95 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
-| search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 6 | 1, 6 | 1, 6 | 4, 5 | the codes table (loop_codes) |
-| CPU of the bench (s) | 193 | 1009 | 249 | 231 | 150 allotted |
+| search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the codes table (loop_codes) |
+| CPU of the bench (s) | 249 | 1046 | 308 | 302 | 150 allotted |
 
-The figures come from `python3 benches/model.py --corner C --params model/params/C.json` at
-commit b88d498, with the committed trim table; the CPU is that of the measuring runs
-(`signoff sim signoff/murline.toml model --corner C` at commit 10896bf, four corners at once
-beside other simulations). The codes equal the codes table at every corner. In `signoff run` the
-model bench reads them on the parameters it measures.
+The figures come from `python3 benches/model.py --corner C --params model/params/C.json` with the
+committed trim and loop gain tables. The CPU is that of the measuring runs (`signoff sim
+signoff/murline.toml model --corner C` on the same cells, four corners at once beside four loop
+benches), whose parameters equal the committed ones. The codes equal the codes table at every
+corner. In `signoff run` the model bench reads them on the parameters it measures.
+
+The bandwidth rows are missed at three corners. The loop at the codes meets 30 to 70 MHz at every
+corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers about two
+thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver
+0.86 to 1.03 of it. Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
+inside 30 to 70 MHz at both: the lowest bandwidth is 28.54 MHz at ss_hot (band 3, 1.716 GHz) and
+the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 2.2 GHz). These
+figures of bands other than the corner's codes band carry that band's loop gain, so they are
+estimates. The detector's gain at ss_hot is the repair that remains (`detector_gain_ss_hot` in
+`signoff/pending`).
 
 ### Line and spacing
 
@@ -434,7 +458,9 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
-| `python3 model/trim_table.py --params model/params/*.json` | writes the trim table from the corners' parameters |
+| `make loop_gain` | runs the transistor loop at each corner at the codes table's trim and one trim either side, outside CI (`JOBS=N` runs N at once, about 16 CPU-minutes a run), and writes `model/loop_gain.json` |
+| `python3 model/loop_gain.py LOG...` | writes the loop gain table from loop bench output, one log a corner and trim |
+| `python3 model/trim_table.py --params model/params/*.json` | writes the trim table from the corners' parameters and the loop gain table |
 
 `.ci/run` installs the packages and calls `make test`.
 
@@ -445,7 +471,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | SPICE levels above the leaves and the top level `murline.spice` |
 | benches/ | the loop, model, line, spacing and logic benches, block benches in `benches/blocks/`, the model's parameter decks in `benches/params/`, the crossings configuration, and the measurements |
-| model/ | the z-domain model, its bandwidth, search and comparison, the trim table, and `model/standins/`, behavioural stand-ins of every block used to close the loop before the transistors (`benches/loop.py --standin`) |
+| model/ | the z-domain model, its bandwidth, search and comparison, the loop gain and trim tables, and `model/standins/`, behavioural stand-ins of every block used to close the loop before the transistors (`benches/loop.py --standin`) |
 | rtl/, tb/ | the SystemVerilog logic, its cocotb bench and the Icarus reset test |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, model guide, crossings report, design failure notes, plots |

@@ -162,7 +162,8 @@ The law answers the earlier findings as follows.
 - Headroom (LB-5). x follows vctrl within 9 mV up to 1.7 V at ss_hot, ss_hot_bcs, ff_hot_low and
   ff, all at 125 C (dc sweeps of dl_vi in a deck outside the repository holding the new and the old dl_vi side by side, vctrl swept 0 to 1.8 V, schematic, cells of commit 10896bf), where the old cell fell up to 83 mV short.
 - Gain (LA-6). The trim table and the codes table are regenerated from the model bench's
-  parameters at all four corners, so the gain is measured, not predicted.
+  parameters at all four corners and from the gain per cycle that the transistor loop delivers at
+  each corner (the model guide's loop gain table), so the gain is measured, not predicted.
 - Pump reference (LB-6). The reference follows the tail, so its span grows with the tail's, and
   pump_reference_span stays listed.
 

@@ -91,7 +91,7 @@ the start voltage of those bands, and the bandwidth, search and trim figures ref
 
 | Figure | Meaning |
 |---|---|
-| `bw_min_mhz`, `bw_max_mhz` | -3 dB bandwidth of the linearised discrete loop (pump latency and control pole included) of every band at every frequency from 1.6 to 2.2 GHz that it locks inside the acquisition window, with the committed trim table |
+| `bw_min_mhz`, `bw_max_mhz` | -3 dB bandwidth of the linearised discrete loop (pump latency and control poles included) of every band at every frequency from 1.6 to 2.2 GHz that it locks inside the acquisition window, with the committed trim table and the corner's loop gain (below) |
 | `pairing_margin_pct` | smallest margin of the preset delay of every band that the search visits (successive approximation from band 4, then the linear scan when it fails), inside T/2 to 3T/2, as a share of the period |
 | `lock_us` | worst lock time from reset over 1.6 to 2.2 GHz from `tb/lock_time.py` |
 | `search_band`, `search_trim` | band and trim on the RTL's outputs when it asserts lock at 2.0 GHz in the same runs |
@@ -104,32 +104,69 @@ fails. A missing or unreadable codes table, or one without the corner, does the 
 Without the latency and the pole the bandwidth reduces to cos(wT) = 1 - a^2 / (2 (1 - a)), with
 a = I_cp |K| / C_loop.
 
+## Loop gain
+
+The block decks do not give the gain per cycle that the transistor loop delivers, so the model
+takes it from the loop bench. The loop bench reads the time constant of its approach to lock
+(`tau_transistor_ns`), finds the gain per cycle at which the linearised loop, with the corner's
+control poles and pump delay, approaches lock with the same time constant read the same way, and
+prints the bandwidth of the linearised loop at that gain (`bw_transistor_mhz`) and that gain over
+the block decks' gain per cycle at the same band, trim and lock voltage (`loop_gain_measured`).
+
+`model/loop_gain.json` holds the loop gain of each corner at every trim that was run, on the
+corner's band of the codes table. `model/loop_gain.py` writes it from the loop bench's output, and
+`make loop_gain` runs the loop bench at each corner at the codes table's trim and one trim either
+side, then writes the table. The model multiplies its pump current by the loop gain at the trim in
+use, linear between the trims that were run and at the nearest one outside them, so the gain of a
+band other than the corner's codes band is an estimate. The settling comparison with the
+transistor loop runs the block decks' model alone, because the loop gain is read off the same
+record. The committed table was written by `model/loop_gain.py` from the output of `signoff sim
+signoff/murline.toml loop --corner C` runs, each with the codes table set to the trim, on the
+schematic and the cells of commit 7442f5b. The sweep of `make loop_gain` has been run at tt, trim
+7 alone, where it printed the same figures. The table holds these loop gains:
+
+| Corner, band | Trim: loop gain |
+|---|---|
+| tt, band 2 | 7: 0.866, 8: 0.916, 10: 0.992 |
+| ss_hot, band 1 | 6: 0.633, 7: 0.670, 8: 0.673, 9: 0.669, 10: 0.650, 11: 0.634 |
+| ss_cold, band 1 | 7: 0.898, 8: 0.929, 9: 0.929 |
+| ff_cold, band 4 | 6: 0.857, 7: 0.962, 8: 1.032 |
+
+At ss_hot the detector and pump deliver about two thirds of the charge per picosecond of error that
+the pfd deck gives. Driven by the tap waveforms recorded in the loop (2.4 mV/ps at the crossing,
+where the deck's sources give 12 mV/ps), the same deck gives the loop's figure there (see the note
+on the loop bandwidth on transistors).
+
 ## Trim table
 
 `model/trim_table.py` chooses, for each band, the highest trim whose bandwidth over the four
-corners stays at least 10% inside the specification's limits (`bandwidth_low` and
-`bandwidth_high`, read from the locked limits), as the smaller of the ratios to the two limits,
-and where no trim keeps 10%, the trim that keeps the largest ratio. The highest trim is taken
-because the pump's fixed charge offsets give a static phase error that falls as the pump
-current rises: the loop at ff_cold in band 4 read -5.30 ps at trim 4 and -3.40 ps at trim 6
-(loop bench, schematic, cells of the first form of the new current law). Each corner counts with the
-frequencies that the band serves there; a band that serves no frequency at any corner is trimmed
-over its whole acquisition window. The script writes `rtl/trim_table.svh` and
-`model/trim_table.json`. The parameters in `model/params/` were measured by the model bench at
-each corner (`signoff sim signoff/murline.toml model --corner C`, schematic) on the cells of the
-commit that wrote the table. Run it again whenever the cells change:
+corners, with each corner's loop gain, stays at least 10% inside the specification's limits
+(`bandwidth_low` and `bandwidth_high`, read from the locked limits), as the smaller of the ratios
+to the two limits, and where no trim keeps 10%, the trim that keeps the largest ratio. The highest
+trim is taken because the pump's fixed charge offsets give a static phase error that falls as the
+pump current rises at ff_cold (band 4: -5.30 ps at trim 4, -3.38 ps at trim 6, -2.72 ps at trim 7).
+At ss_hot it rises with the trim instead (band 1: 0.76 ps at trim 6, 2.88 ps at trim 8, 4.08 ps at
+trim 9, 5.09 ps at trim 10). Each corner counts with the frequencies that the band serves there; a
+band that serves no frequency at any corner is trimmed over its whole acquisition window. The
+script writes `rtl/trim_table.svh` and `model/trim_table.json`. The parameters in `model/params/`
+were measured by the model bench at each corner (`signoff sim signoff/murline.toml model --corner
+C`, schematic) on the cells of the commit that wrote the table. Run it again whenever the cells
+change, after the loop gain table:
 
 ```
+make loop_gain JOBS=4
 signoff sim signoff/murline.toml model --corner tt --out build/signoff/mb_tt
 cp build/signoff/mb_tt/spec/model/tt/params.json model/params/tt.json   # and the other three corners
 python3 model/trim_table.py --params model/params/*.json
 ```
 
-With the parameters of the current law the table is 7, 6, 6, 5, 5, 4, 4, 4 for bands 0 to 7, and
-the bandwidth lies between 33.0 and 62.2 MHz over the four corners (model on schematic
-parameters, `python3 benches/model.py --corner C --params model/params/C.json`). The trims are
-lower than under the old law because the line's gain rose by about 20% when dl_vi lost its
-offset leg.
+With the loop gain table the trims are 10, 8, 7, 7, 6, 5, 5, 5 for bands 0 to 7, and the model's
+bandwidth lies between 28.5 and 81.4 MHz over the four corners (model on schematic parameters and
+the loop gain table, `python3 benches/model.py --corner C --params model/params/C.json`). So
+`bandwidth_low` is missed at ss_hot and `bandwidth_high` at tt and ff_cold, because one trim a band
+cannot hold bands 1 to 3 inside the limits at both tt and ss_hot. On transistors, the loop at the
+codes table's band and trim reads 58.2 MHz at tt, 36.8 MHz at ss_hot, 47.7 MHz at ss_cold and
+57.1 MHz at ff_cold (`bw_transistor_mhz`, loop bench at 2 GHz, schematic).
 
 ## Comparison with the transistor loop
 
