@@ -28,10 +28,10 @@ Every transistor figure below comes from the schematic (xschem leaf cells with e
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
 and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The last sign-off run was
-`.ci/run` on a clean clone of commit 41e8c56 (`signoff run signoff/murline.toml`, 558 tests,
-ended SIGNOFF OPEN, 34 minutes on 8 cores), and every figure of the line and vcdl_step benches
-in the tables below equals what it printed. The loop and model tables come from the runs that
-they name, made after the trims changed. `signoff sim signoff/murline.toml
+`.ci/run` on a clean clone of commit 0a99d56 (`signoff run signoff/murline.toml`, 603 tests,
+ended SIGNOFF OPEN, 32 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
+benches in the tables below equals what it printed, but for the CPU figures, which name their
+runs. `signoff sim signoff/murline.toml
 BENCH --corner C` composes its decks exactly as `signoff run` does.
 
 ### Loop on transistors
@@ -77,9 +77,9 @@ against the model's 3.08 ns (loop bench at band 1, trim 6, cells of commit 7442f
 
 The trims now come from the gain that the transistor loop delivers (see the model section), and
 they rose by one or two steps at every corner. The static phase error fell at tt, ss_cold and
-ff_cold and rose at ss_hot, where it grows with the trim: band 1 at ss_hot read 0.76 ps at trim 6, 2.88 ps at
-trim 8, 4.08 ps at trim 9 and 5.09 ps at trim 10 (loop bench, schematic, runs above). The CPU
-figures carry the load of up to eight simulations on the eight cores.
+ff_cold and rose at ss_hot, where it grows with the trim: band 1 at ss_hot read 0.76 ps at trim 6,
+2.88 ps at trim 8, 4.08 ps at trim 9 and 5.09 ps at trim 10 (loop bench, schematic, runs above).
+The CPU figures carry the load of up to eight simulations on the eight cores.
 
 The codes table `benches/loop_codes.txt` holds the band that the RTL's search reaches at 2 GHz
 under cocotb at each corner, and the trim that the trim table gives for it. The model bench prints
@@ -195,10 +195,10 @@ current is multiplied by the loop gain of the corner at the trim in use, from
 `model/loop_gain.json`, which `model/loop_gain.py` writes from the loop bench's output (the loop
 gains are in the model guide). The trim table in `rtl/trim_table.svh` is written by
 `model/trim_table.py` from the parameters of all four corners in `model/params/`, which the model
-bench measured on the cells of commit 10896bf (a rerun on the cells of commit 7442f5b gave the
-same parameters), and from the loop gain table (trims 10, 8, 7, 7, 6, 5, 5, 5 for bands 0 to 7). For each band it takes the highest trim
-whose bandwidth over the four corners stays 10% inside the limits, and where none does, the trim
-that keeps the largest ratio to them.
+bench measured on the cells of commit 10896bf (a rerun on the cells of commit 7442f5b gave the same
+parameters), and from the loop gain table (trims 10, 8, 7, 7, 6, 5, 5, 5 for bands 0 to 7). For
+each band it takes the highest trim whose bandwidth over the four corners stays 10% inside the
+limits, and where none does, the trim that keeps the largest ratio to them.
 
 | Figure (model on schematic parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -211,8 +211,8 @@ that keeps the largest ratio to them.
 
 The figures come from `python3 benches/model.py --corner C --params model/params/C.json` with the
 committed trim and loop gain tables. The CPU is that of the measuring runs (`signoff sim
-signoff/murline.toml model --corner C` on the same cells, four corners at once beside four loop
-benches), whose parameters equal the committed ones. The codes equal the codes table at every
+signoff/murline.toml model --corner C` on the same cells, four corners at once beside one loop
+bench), whose parameters equal the committed ones. The codes equal the codes table at every
 corner. In `signoff run` the model bench reads them on the parameters it measures.
 
 The bandwidth rows are missed at three corners. The loop at the codes meets 30 to 70 MHz at every
@@ -220,8 +220,8 @@ corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop de
 thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver
 0.86 to 1.03 of it. Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
 inside 30 to 70 MHz at both: the lowest bandwidth is 28.54 MHz at ss_hot (band 3, 1.716 GHz) and
-the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 2.2 GHz). These
-figures of bands other than the corner's codes band carry that band's loop gain, so they are
+the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 2.2 GHz). The figures
+of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's gain at ss_hot is the repair that remains (`detector_gain_ss_hot` in
 `signoff/pending`).
 
