@@ -9,10 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import codes  # noqa: E402
 from benches.spe_window import WindowError, measure_line  # noqa: E402
+from model import loop_gain  # noqa: E402
 from model.loop import TRIMS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 # Trims run either side of the codes table's, so that the trim table can move by one step
 SPAN = (-1, 0, 1)
@@ -64,7 +64,8 @@ def run_loop(corner, band, trim, header, cells, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--corners", nargs="+",
+                        help="corners to sweep, by default every corner of the limits file")
     parser.add_argument("--trims", nargs="*", default=[], help="CORNER:T,T,... in place of the "
                         "codes table's trim and its neighbours")
     parser.add_argument("--jobs", type=int, default=1, help="loop benches run side by side")
@@ -72,8 +73,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     try:
+        args.corners = args.corners or loop_gain.corners()
         runs = plan(args.corners, args.trims)
-    except SweepError as error:
+    except (SweepError, loop_gain.GainError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -90,8 +92,7 @@ def main(argv=None):
         return 1
 
     # write the table from every log
-    return subprocess.run([sys.executable, "model/loop_gain.py"] + [str(log) for log in logs],
-                          cwd=ROOT).returncode
+    return loop_gain.main([str(log) for log in logs])
 
 
 if __name__ == "__main__":

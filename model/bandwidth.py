@@ -7,6 +7,7 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
+from model.compare import fit_time_constant
 from model.loop import BANDS, STAGES, LineTable
 
 SQRT_HALF = 1 / math.sqrt(2)
@@ -120,8 +121,6 @@ def step_errors(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0, cycles=STEP_CYC
 
 def step_tau_ns(a, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
     """Time constant of the linearised loop's approach, read as the loop bench reads its record."""
-    from model.compare import fit_time_constant
-
     errors = STEP_SCALE_PS * step_errors(a, f_ghz, tau_ps, delay_ps, tau2_ps)
     return fit_time_constant(errors) / f_ghz
 
