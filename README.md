@@ -339,6 +339,16 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
 
+In `.ci/run` on a clean clone of commit 0a99d56 (32 minutes on 8 cores, SIGNOFF OPEN, the trims
+of the loop gain table), the loop bench took 848 / 992 / 939 / 1029 s (tt / ss_hot / ss_cold /
+ff_cold), the model bench 238 / 912 / 292 / 269 s, the line bench 818 / 400 / 408 / 583 s,
+vcdl_step 132 / 135 / 166 / 183 s and the spacing bench 1853 s for its 40 samples (451 s at tt,
+599 s at ff_cold, and 575 and 228 s at ss_hot and ss_cold for the samples that stopped), with the
+logic and its fault about 30 s. That is about 170 CPU-minutes against the 75 allotted, and the
+loop bench went over 15 CPU-minutes at ss_hot, ss_cold and ff_cold. The line bench's 818 s at tt
+raised its time-out to 45 minutes, and the loop's 80 and the model's 55 minutes stay at least
+three times these.
+
 In `.ci/run` on a clean clone of commit 41e8c56 (34 minutes on 8 cores, SIGNOFF OPEN, the line's
 new current law), the loop bench took 720 / 1082 / 825 / 898 s (tt / ss_hot / ss_cold / ff_cold),
 the model bench 200 / 771 / 249 / 251 s, the line bench 623 / 319 / 301 / 437 s, vcdl_step 118 /
