@@ -729,10 +729,13 @@ rebuilt by ``model/compare.py`` at commit d2531e5.
        each cycle's net pump charge, and the model's pump gain comes from a deck with vctrl held by
        an ideal source. At ss_hot the dump node ends 14.2 mV below vctrl.
      - serious
-     - Not built. The model part waits until the whole specification stands, because
-       ``model_agreement`` is listed after three attempts; the static phase error part goes with
-       the matched line (LL-03).
-     - Loop bench ``settle_error_pct``; ``model_agreement`` in ``signoff/pending``.
+     - The pump gain is not measured on a free capacitor in the model bench. The pfd deck at
+       ss_hot, trim 9, gave 0.73 mV/ps with vctrl on its own capacitance and 0.70 with it held
+       (deck outside the repository), so the held source does not hide the loop's 0.53. The
+       trims carry the transistor loop's gain instead (SL-11); the static phase error part goes
+       with the matched line (LL-03).
+     - Loop bench ``settle_error_pct`` and ``loop_gain_table``; ``model_agreement`` in
+       ``signoff/pending``.
    * - SL-06
      - The fallback mode had never run in the loop.
      - serious
