@@ -222,7 +222,10 @@ thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and f
 inside 30 to 70 MHz at both: the lowest bandwidth is 28.54 MHz at ss_hot (band 3, 1.716 GHz) and
 the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 2.2 GHz). The figures
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
-estimates. The detector's gain at ss_hot is the repair that remains (`detector_gain_ss_hot` in
+estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
+reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
+reset lifted ss_hot against tt in the loop but sent the static phase error past 5 ps, so it was
+not kept (the note on the loop bandwidth on transistors, and `detector_gain_ss_hot` in
 `signoff/pending`).
 
 ### Line and spacing

@@ -134,8 +134,10 @@ schematic and the cells of commit 7442f5b. The sweep of `make loop_gain` has bee
 
 At ss_hot the detector and pump deliver about two thirds of the charge per picosecond of error that
 the pfd deck gives. Driven by the tap waveforms recorded in the loop (2.4 mV/ps at the crossing,
-where the deck's sources give 12 mV/ps), the same deck gives the loop's figure there (see the note
-on the loop bandwidth on transistors).
+where the deck's sources give 12 mV/ps), the same deck gives the loop's figure there. UP and DN
+reach only about half their swing before the reset clears them, so the charge per picosecond of
+error grows with the pulses' height, which the input edges and the corner set (see the note on the
+loop bandwidth on transistors).
 
 ## Trim table
 

@@ -72,3 +72,36 @@ static phase error row.
 The repair that remains is the detector's gain with the taps' own edges at ss_hot, which a
 limiting stage ahead of the detector or a detector that resolves a 2.4 mV/ps edge would give.
 Either adds current at tt, where the macro draws 73.45 of its 75 mW.
+
+## Second attempt: a longer detector reset
+
+The pfd deck of the model bench was run at ss_hot (trim 9, vctrl held at 1.283 V) and tt (trim
+8) with errors of 3 and 8 ps either way, once with its own sources (25 ps edges, 0.3 V) and once
+with 175 ps edges of 0.2 V, close to the taps in the loop. These decks ran outside the repository
+on the cells of commit a2aa6ef and are not kept. In every case UP and DN reach only 0.11 to 0.15 V
+of their 0.3 V differential swing, because the reset clears both flops about 60 ps after the later
+one fires. The pulses are runts whose height grows with the error, so the charge per picosecond
+depends on the input edges and the corner. Against the static pump current it was 1.36 at ss_hot
+and 1.64 at tt with the sharp sources, and 1.03 and 1.13 with the slow ones.
+
+The second attempt delayed the reset with 120 fF of MIM capacitance on each of the reset gate's
+load nodes (x and y in pfd_and), so that the pulses reach 0.19 to 0.25 V. The loop bench at the
+codes (schematic, run in a clone with the two capacitors) gave:
+
+| Corner, band, trim | bw_transistor_mhz | loop_gain_measured | spe_ps | locked |
+|---|---|---|---|---|
+| tt, band 2, trim 7 | 75.51 (58.16 before) | 1.090 | 9.894 (1.156 before) | 1 |
+| ss_hot, band 1, trim 8 | 56.76 (36.79 before) | 0.862 | 14.534 (2.884 before) | 0 |
+
+The ratio of the ss_hot bandwidth to the tt bandwidth rose from 0.63 to 0.75, so the runt pulses are
+the part of the gain that changes with the corner. The longer overlap of UP and DN carried the pump's
+charge offsets into a static phase error of 9.9 ps at tt and 14.5 ps at ss_hot, however, so the
+capacitors were not kept.
+
+A repair needs full-swing UP and DN pulses with the overlap that the detector has now, which asks
+for faster flop outputs and therefore current, or a pump whose UP and DN charges match well enough
+to bear a longer overlap. The model on the committed parameters and loop gain table shows what
+either must give (a calculation outside the repository). One trim a band holds every band at every
+corner if ss_hot's gain rises 1.35 times against the other corners (at least 2.8% inside both
+limits), or if the pump current rises about 2000 ppm/K against the line's tail (1.196 times at 125 C
+and 0.866 times at -40 C, at least 1.8% inside).
