@@ -21,6 +21,7 @@ GAIN_LIMIT = 0.25
 STEP_CYCLES = 600
 STEP_SCALE_PS = 30.0
 MATCH_GAINS = (0.01, 0.24)
+MATCH_STEPS = 46
 
 
 class OperatingPoint(NamedTuple):
@@ -134,13 +135,20 @@ def matching_gain(tau_ns, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
         return step_tau_ns(a, f_ghz, tau_ps, delay_ps, tau2_ps) - tau_ns
 
     low, high = MATCH_GAINS
-    if excess(high) > 0:
-        raise ValueError(f"a time constant of {tau_ns:.2f} ns is faster than the loop reaches "
-                         f"with a gain per cycle of {high}")
     if excess(low) < 0:
         raise ValueError(f"a time constant of {tau_ns:.2f} ns is slower than the loop gives with "
                          f"a gain per cycle of {low}")
-    return brentq(excess, low, high, xtol=1e-6)
+
+    # Take the lowest gain that matches. Past about 0.17 the step response rings, its fitted time
+    # constant jumps about, and a root search over the whole range can land on a spurious match.
+    gains = np.linspace(low, high, MATCH_STEPS + 1)
+    previous = low
+    for gain in gains[1:]:
+        if excess(gain) <= 0:
+            return brentq(excess, previous, gain, xtol=1e-6)
+        previous = gain
+    raise ValueError(f"a time constant of {tau_ns:.2f} ns is faster than the loop reaches "
+                     f"with a gain per cycle of {high}")
 
 
 def gain_per_cycle(table, band, trim, f_ghz, vctrl_v=None):

@@ -30,9 +30,15 @@ def delays(params):
 
 def test_matching_gain_returns_the_gain_that_made_the_time_constant():
     params = Params.load(SS_HOT)
-    for gain in (0.04, 0.1, 0.18):
+    for gain in (0.04, 0.1):
         tau = bandwidth.step_tau_ns(gain, 2.0, *delays(params))
         assert bandwidth.matching_gain(tau, 2.0, *delays(params)) == pytest.approx(gain, rel=1e-3)
+
+    # past about 0.17 the response rings and a lower gain gives the same time constant
+    tau = bandwidth.step_tau_ns(0.18, 2.0, *delays(params))
+    matched = bandwidth.matching_gain(tau, 2.0, *delays(params))
+    assert matched <= 0.18
+    assert bandwidth.step_tau_ns(matched, 2.0, *delays(params)) == pytest.approx(tau, rel=1e-3)
 
 
 def test_a_loop_twice_as_slow_has_about_half_the_gain():
@@ -235,3 +241,12 @@ def test_sweep_plan_refuses_a_corner_without_codes(tmp_path):
     table.write_text("tt 2 7\n")
     with pytest.raises(loop_gain_sweep.SweepError):
         loop_gain_sweep.plan(["tt", "ss_hot"], [], table)
+
+
+def test_matching_gain_takes_the_lowest_match_where_the_step_response_rings():
+    # control poles and pump delay of an ss_hot run with faster detector outputs, where a root
+    # search over the whole range returned 0.2247 for 3.66 ns
+    ringing = (782.32, 119.08, 556.66)
+    gain = bandwidth.matching_gain(3.66, 2.0, *ringing)
+    assert 0.08 < gain < 0.09
+    assert bandwidth.step_tau_ns(gain, 2.0, *ringing) == pytest.approx(3.66, rel=1e-3)

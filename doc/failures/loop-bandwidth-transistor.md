@@ -105,3 +105,22 @@ either must give (a calculation outside the repository). One trim a band holds e
 corner if ss_hot's gain rises 1.35 times against the other corners (at least 2.8% inside both
 limits), or if the pump current rises about 2000 ppm/K against the line's tail (1.196 times at 125 C
 and 0.866 times at -40 C, at least 1.8% inside).
+
+## Third attempt: stronger flop outputs
+
+The pfd deck showed that each flop's q reaches its full swing within about 40 ps of the clock edge,
+while the output followers that drive the pump (125 uA into about 30 fF a side) slew for about
+70 ps, so they make the pulses runts. The third attempt doubled the followers' current (Mop and Mon
+in pfd_ff at 250 uA, 1.25 mW more at tt). The pulses then reach 0.17 to 0.22 V in the deck, which
+is still short of the swing. The loop bench at the codes (schematic, run in a clone) gave:
+
+| Corner, band, trim | bw_transistor_mhz | loop_gain_measured | spe_ps | power_mw |
+|---|---|---|---|---|
+| tt, band 2, trim 7 | 52.78 (58.16 before) | 0.835 | 1.609 | 74.78 |
+| ss_hot, band 1, trim 8 | 38.36 (36.79 before) | 0.712 | 3.537 | 65.93 |
+
+ss_hot's loop gain against tt's rose 1.10 times, where 1.35 is needed, and tt is left 0.22 mW under
+the specification's 75 mW, so the change was not kept. In this run the bench first printed 128.96
+MHz at ss_hot, because the root search for the matching gain landed where the step response rings
+and its fitted time constant jumps. `model/bandwidth.py` now takes the lowest gain that matches, and
+the figure above is from that.
