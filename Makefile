@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic test pytest signoff install crossings spe_window spe_modes line_law pump_span loop_gain clean
+.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_modes line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -29,6 +29,10 @@ loop: install netlists
 # logic cases around the model and the reset test
 logic: install
 	$(PYTHON) benches/logic.py
+
+# logic through the kit's OpenROAD flow, then its slack and power
+flow:
+	$(PYTHON) benches/flow.py
 
 pytest: install
 	$(PYTHON) -m pytest -q tests

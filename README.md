@@ -27,7 +27,7 @@ ckin_p/n -> in_buf -> div2 --ref--> stage0 -> stage1 -> ... -> stage8 -> stage9 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
-and the logic's OpenROAD flow are not built yet (see `signoff/pending`). The last sign-off run was
+are not built yet (see `signoff/pending`). The last sign-off run was
 `.ci/run` on a clean clone of commit 0a99d56 (`signoff run signoff/murline.toml`, 603 tests,
 ended SIGNOFF OPEN, 32 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
 benches in the tables below equals what it printed, but for the CPU figures, which name their
@@ -68,7 +68,8 @@ cores).
 `bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
 the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
 step response approaches lock with the record's time constant (`tau_transistor_ns`, read the same
-way), and its -3 dB bandwidth is taken there. `loop_gain_measured` is that gain over the block
+way), and its -3 dB bandwidth is taken there. Where a gain over about 0.17 would ring and give the
+same time constant, the lowest gain that matches is taken. `loop_gain_measured` is that gain over the block
 decks' gain per cycle at the same band, trim and lock voltage. The row `loop_bandwidth` holds the
 bandwidth to 30 to 70 MHz, and the row `loop_gain_table` holds the loop gain within 10% of the
 loop gain table that the trims are chosen from (`loop_gain_change_pct`). At the former codes
@@ -224,9 +225,10 @@ the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
 reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
-reset lifted ss_hot against tt in the loop but sent the static phase error past 5 ps, so it was
-not kept (the note on the loop bandwidth on transistors, and `detector_gain_ss_hot` in
-`signoff/pending`).
+reset lifted ss_hot against tt in the loop but sent the static phase error past 5 ps, and output
+followers at twice their current lifted it only 1.10 times of the 1.35 needed, so neither was kept.
+The two rows stand after three recorded attempts (the note on the loop bandwidth on transistors,
+and `detector_gain_ss_hot` in `signoff/pending`).
 
 ### Line and spacing
 
@@ -305,6 +307,27 @@ the samplers (all ones or all zeros, a line that passes no edges) as a line too 
 moves to faster bands (cases `stopped_line_low` and `stopped_line_high`). The planted fault
 `tests/faults/logic_lol_two_cycles.patch` sets loss of lock after two cycles outside the lock
 window instead of four, and the bench catches it.
+
+The `flow` bench (`make flow`) runs `murline_logic` through the kit's stock OpenROAD-flow-scripts
+on ihp-sg13g2 at a 13.3 ns clock (`flow/config.mk` and `flow/constraint.sdc`), on one core. It then
+times the routed netlist with its extracted parasitics in OpenSTA at the slow and fast Liberty
+corners with a 5% derate (`flow/timing.tcl`), and reads the power at the typical corner with the
+clock at 62.5 MHz and OpenSTA's default input activity. The flow repairs timing at the slow and fast
+corners with 0.1 ns of hold margin, and keeps the pins on the north and south edges, because pins on
+the east and west edges shorted to the power ring's via stacks on Metal3.
+
+| Figure (`signoff sim signoff/murline.toml flow`) | Value | Limit |
+|---|---|---|
+| violations (detailed-route DRC, antenna, unrouted nets) | 0 (0, 0, 0) | 0 (logic_routing) |
+| setup_slack_ns, worst of slow and fast | 5.706 (slow) | at least 0 (logic_setup) |
+| hold_slack_ns, worst of slow and fast | 0.068 (fast) | at least 0 (logic_hold) |
+| power_mw, typical corner | 1.33 | stretch row (logic_power) |
+| CPU of the bench (s) | 663 | |
+
+The logic draws 1.33 mW (0.65 mW in its 155 flops, 0.43 mW in the clock tree), over the 0.4 mW
+that the power budget planned, so with the loop's 73.45 mW at tt the macro and its logic come to
+74.78 mW against the 75 mW goal. The flow repairs against the Liberty copies in the flow's
+platform, while the bench times against the kit's own Liberty files.
 
 ### CPU of the sign-off
 
@@ -451,7 +474,8 @@ same session on cells that differ from these only in dl_vi, and work at every cr
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog 13 (`iverilog`,
-`vvp`), Python 3 with the packages in `requirements.txt` (numpy, scipy, control, cocotb, pytest),
+`vvp`), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA, Yosys (with its slang
+front end) and KLayout, Python 3 with the packages in `requirements.txt` (numpy, scipy, control, cocotb, pytest),
 matplotlib for `doc/plots/plot_lock.py`, which writes the lock plot, and `signoff`, the project's
 sign-off command, which is installed on the design machine. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -463,13 +487,14 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 |---|---|
 | `make loop` | netlists the cells and runs the whole transistor loop at the typical corner |
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
+| `make flow` | runs the logic through the kit's OpenROAD flow in `build/flow/`, then times it at the slow and fast corners and reads its power (about 11 minutes on one core) |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
 | `make spe_modes` | runs the transistor loop at tt near both ends of the acquisition window with the amplifier on and in fallback, outside CI (about 20 minutes on four cores), and writes `doc/spe_modes.md` and `doc/spe_modes.csv` |
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
-| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
+| `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic, flow; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
 | `make loop_gain` | runs the transistor loop at each corner at the codes table's trim and one trim either side, outside CI (`JOBS=N` runs N at once, about 16 CPU-minutes a run), and writes `model/loop_gain.json` |
 | `python3 model/loop_gain.py LOG...` | writes the loop gain table from loop bench output, one log a corner and trim |
@@ -486,6 +511,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | benches/ | the loop, model, line, spacing and logic benches, block benches in `benches/blocks/`, the model's parameter decks in `benches/params/`, the crossings configuration, and the measurements |
 | model/ | the z-domain model, its bandwidth, search and comparison, the loop gain and trim tables, and `model/standins/`, behavioural stand-ins of every block used to close the loop before the transistors (`benches/loop.py --standin`) |
 | rtl/, tb/ | the SystemVerilog logic, its cocotb bench and the Icarus reset test |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the logic |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, model guide, crossings report, design failure notes, plots |
 | tests/ | pytest tests of the measurements, the model and the logic bench's readers, with their cases in `tests/cases/` and the planted faults in `tests/faults/` |
