@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_modes line_law pump_span loop_gain clean
+.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -55,6 +55,13 @@ clean:
 # static phase error at both ends of the lock window, transistor loop at tt, outside CI
 spe_window: install netlists
 	$(PYTHON) benches/spe_window.py --corner tt
+
+# static phase error at both ends of the lock window at the other corners, outside CI
+spe_window_corners: install netlists
+	status=0; for corner in ss_hot ss_cold ff_cold; do \
+		$(PYTHON) benches/spe_window.py --corner $$corner --out build/spe_window_$$corner \
+			--doc doc/spe_window_$$corner.md --table doc/spe_window_$$corner.csv || status=1; \
+	done; exit $$status
 
 # static phase error at both ends of the acquisition window in both pump modes, loop at tt, outside CI
 spe_modes: install netlists

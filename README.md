@@ -167,7 +167,13 @@ run folder without a simulation.
 end of the lock window, with the trim table's trims, and writes `doc/spe_window.md` (schematic,
 cells and loop bench of commit 5e812b2, before the settled start). The static phase error was
 -3.86 ps at 0.935 V (band 1, 2.132 GHz) and -2.75 ps at 1.658 V (band 4, 2.030 GHz). It has not
-been run with the settled loop bench, which takes about twice the CPU.
+been run with the settled loop bench, which takes about twice the CPU. `make spe_window_corners`
+does the same at the other corners with the settled loop bench (commit f4292c2, on model bench
+runs of the same cells) and writes `doc/spe_window_ss_hot.md`, `doc/spe_window_ss_cold.md` and
+`doc/spe_window_ff_cold.md`. The static phase error was -1.91 and -3.23 ps at ss_cold and -2.34 and
+-3.73 ps at ff_cold at the low and high ends, and +3.09 ps at ss_hot at the low end (band 0, trim
+10, 0.932 V). The ss_hot high end (band 2, 2.016 GHz) stopped before its loop ran, because the loop
+bench's drift deck found no transient operating point there.
 
 `make spe_modes` runs the loop at tt 50 mV inside each end of the acquisition window, with the
 amplifier on and in the fallback mode (`--fallback 1`), and writes `doc/spe_modes.md` (schematic,
@@ -490,6 +496,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make flow` | runs the logic through the kit's OpenROAD flow in `build/flow/`, then times it at the slow and fast corners and reads its power (about 11 minutes on one core) |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
+| `make spe_window_corners` | runs the same at ss_hot, ss_cold and ff_cold, outside CI, and writes `doc/spe_window_C.md` and `doc/spe_window_C.csv` for each corner C |
 | `make spe_modes` | runs the transistor loop at tt near both ends of the acquisition window with the amplifier on and in fallback, outside CI (about 20 minutes on four cores), and writes `doc/spe_modes.md` and `doc/spe_modes.csv` |
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
