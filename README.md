@@ -65,6 +65,11 @@ cores).
 | error at release (ps) | -37.78 | -30.27 | -38.65 | -39.40 | |
 | CPU of the bench (s, one thread) | 796 | 966 | 928 | 1007 | 480 allotted |
 
+The planted fault `tests/faults/in_buf_master_half.patch` draws the master of in_buf's mirrors at
+half its width, so the input buffer's tail and followers carry twice their current. The loop still
+locks at tt (1.134 ps), and the bench reads 77.18 mW, which fails the row `power`
+(`signoff sim signoff/murline.toml loop --corner tt` with the patch applied, schematic).
+
 `bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
 the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
 step response approaches lock with the record's time constant (`tau_transistor_ns`, read the same
