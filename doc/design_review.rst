@@ -212,8 +212,9 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        at every corner. ``make spe_window`` runs the transistor loop at tt 50 mV inside each end of
        the lock window (schematic, cells of commit 5e812b2): -3.86 ps at 0.935 V and -2.75 ps at
        1.658 V, against -3.11 ps at 1.088 V in the sign-off run, results in ``doc/spe_window.md``.
-       ``make spe_window_corners`` runs ss_hot, ss_cold and ff_cold (-3.73 to +3.09 ps); the ss_hot
-       high end has no figure, listed as ``spe_window_corners``.
+       ``make spe_window_corners`` runs ss_hot, ss_cold and ff_cold (schematic, loop bench of
+       commit f4292c2): -3.73 to +3.09 ps, results in ``doc/spe_window_C.md``; the ss_hot high end
+       has no figure, listed as ``spe_window_corners``.
    * - LR-01
      - The control path of the line had poles at tens of MHz (dl_vi 3 uA tail, vnt on ten 48u/1u
        tails, a 1 pF cmim on vpb behind a weak replica amplifier), so the delay followed vctrl over

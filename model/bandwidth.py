@@ -145,7 +145,11 @@ def matching_gain(tau_ns, f_ghz, tau_ps=0.0, delay_ps=0.0, tau2_ps=0.0):
     previous = low
     for gain in gains[1:]:
         if excess(gain) <= 0:
-            return brentq(excess, previous, gain, xtol=1e-6)
+            found = brentq(excess, previous, gain, xtol=1e-6)
+            if abs(excess(found)) > 0.01 * tau_ns:
+                raise ValueError(f"the time constant jumps near a gain per cycle of {found:.4f}, so "
+                                 f"no gain matches {tau_ns:.2f} ns")
+            return found
         previous = gain
     raise ValueError(f"a time constant of {tau_ns:.2f} ns is faster than the loop reaches "
                      f"with a gain per cycle of {high}")

@@ -37,7 +37,7 @@ def test_matching_gain_returns_the_gain_that_made_the_time_constant():
     # past about 0.17 the response rings and a lower gain gives the same time constant
     tau = bandwidth.step_tau_ns(0.18, 2.0, *delays(params))
     matched = bandwidth.matching_gain(tau, 2.0, *delays(params))
-    assert matched <= 0.18
+    assert matched < 0.17
     assert bandwidth.step_tau_ns(matched, 2.0, *delays(params)) == pytest.approx(tau, rel=1e-3)
 
 
@@ -245,8 +245,9 @@ def test_sweep_plan_refuses_a_corner_without_codes(tmp_path):
 
 def test_matching_gain_takes_the_lowest_match_where_the_step_response_rings():
     # control poles and pump delay of an ss_hot run with faster detector outputs, where a root
-    # search over the whole range returned 0.2247 for 3.66 ns
+    # search over the whole range returned 0.2247 for 3.66 ns, at a jump of the fitted time constant
     ringing = (782.32, 119.08, 556.66)
+    assert bandwidth.step_tau_ns(0.2245, 2.0, *ringing) > 3.66 > bandwidth.step_tau_ns(0.2247, 2.0, *ringing)
     gain = bandwidth.matching_gain(3.66, 2.0, *ringing)
     assert 0.08 < gain < 0.09
     assert bandwidth.step_tau_ns(gain, 2.0, *ringing) == pytest.approx(3.66, rel=1e-3)

@@ -26,7 +26,7 @@ ckin_p/n -> in_buf -> div2 --ref--> stage0 -> stage1 -> ... -> stage8 -> stage9 
 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
-schematic at the corner named. Nothing is drawn or extracted yet, and the noise and supply benches
+schematic at the corner named. The line is not drawn or extracted yet, and the noise and supply benches
 are not built yet (see `signoff/pending`). The last sign-off run was
 `.ci/run` on a clean clone of commit 0a99d56 (`signoff run signoff/murline.toml`, 603 tests,
 ended SIGNOFF OPEN, 32 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
@@ -66,9 +66,10 @@ cores).
 | CPU of the bench (s, one thread) | 796 | 966 | 928 | 1007 | 480 allotted |
 
 The planted fault `tests/faults/in_buf_master_half.patch` draws the master of in_buf's mirrors at
-half its width, so the input buffer's tail and followers carry twice their current. The loop still
+half its width, so the input buffer's tail and followers are mirrored at twice their ratio. The loop still
 locks at tt (1.134 ps), and the bench reads 77.18 mW, which fails the row `power`
-(`signoff sim signoff/murline.toml loop --corner tt` with the patch applied, schematic).
+(`signoff sim signoff/murline.toml loop --corner tt` with the patch applied to commit f4292c2,
+schematic).
 
 `bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
 the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
@@ -236,8 +237,9 @@ the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
 reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
-reset lifted ss_hot against tt in the loop but sent the static phase error past 5 ps, and output
-followers at twice their current lifted it only 1.10 times of the 1.35 needed, so neither was kept.
+reset and output followers at twice their current lifted ss_hot's gain against tt's only 1.13 and
+1.10 times of the 1.35 needed, and the longer reset sent the static phase error past 5 ps, so
+neither was kept.
 The two rows stand after three recorded attempts (the note on the loop bandwidth on transistors,
 and `detector_gain_ss_hot` in `signoff/pending`).
 
@@ -335,7 +337,8 @@ the east and west edges shorted to the power ring's via stacks on Metal3.
 | power_mw, typical corner | 1.33 | stretch row (logic_power) |
 | CPU of the bench (s) | 663 | |
 
-The logic draws 1.33 mW (0.65 mW in its 155 flops, 0.43 mW in the clock tree), over the 0.4 mW
+The logic draws 1.33 mW (0.65 mW in its 155 flops, 0.43 mW in the clock tree) with OpenSTA's
+default input activity, an estimate that a switching record from the cocotb bench would refine, over the 0.4 mW
 that the power budget planned, so with the loop's 73.45 mW at tt the macro and its logic come to
 74.78 mW against the 75 mW goal. The flow repairs against the Liberty copies in the flow's
 platform, while the bench times against the kit's own Liberty files.
@@ -343,7 +346,7 @@ platform, while the bench times against the kit's own Liberty files.
 ### CPU of the sign-off
 
 Every bench prints its CPU (`cpu_s`, one ngspice thread a run). The whole sign-off, with the
-extracted line, the four faults, noise, supply and the flow still to come, is to fit 120
+extracted line, the faults not built yet, noise and supply still to come, is to fit 120
 CPU-minutes, so that a machine with 2 cores at half this one's speed finishes inside CI's 120
 minutes. Today's benches have 75 of them, and no bench may take over 15 CPU-minutes at one
 corner. The table gives the allotments and two measures of each bench's CPU: the sign-off run of
@@ -498,7 +501,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 |---|---|
 | `make loop` | netlists the cells and runs the whole transistor loop at the typical corner |
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
-| `make flow` | runs the logic through the kit's OpenROAD flow in `build/flow/`, then times it at the slow and fast corners and reads its power (about 11 minutes on one core) |
+| `make flow` | runs the logic through the kit's OpenROAD flow in `build/flow/`, then times it at the slow and fast corners and reads its power (11 to 14 minutes on one core) |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
 | `make spe_window_corners` | runs the same at ss_hot, ss_cold and ff_cold, outside CI, and writes `doc/spe_window_C.md` and `doc/spe_window_C.csv` for each corner C |

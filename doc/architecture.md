@@ -186,13 +186,14 @@ specification's 75 mW.
 | div32 | 1.86 | 0.30 | 5.0 | 5.4 | `i_vdd25_ma`, `i_vdd12_ma` |
 | bias, its own current | 0.81 | | 2.0 | 2.5 | `idd_ma` |
 | level shifters | | | not measured | 0.3 | the bench gives static current only |
-| logic, from the flow | | 1.11 | 1.33 | 0.4 | `power_mw` of the flow bench, typical Liberty corner at 62.5 MHz |
+| logic, from the flow | | 1.11 | 1.33 | 0.4 | `power_mw` of the flow bench, typical Liberty corner at 62.5 MHz, default input activity |
 | Sum of the measured rows | 28.98 | 4.53 | 77.9 | 66.7 with the logic | |
 
 Three blocks are over their plan: the line by 6 mW (its taps, the replica and dl_vi's own 1.4 mA),
 the pump by 7 mW (row pump_power, listed after three attempts) and the logic by 0.9 mW (its 155
-flops and clock tree). The loop bench leaves 0.22 mW
-under the specification's 75 mW once the logic's 1.33 mW from the flow is counted, and
+flops and clock tree, with OpenSTA's default input activity). The loop bench's 73.45 mW at tt
+(the README's loop table) leaves 0.22 mW under the specification's 75 mW once the logic's 1.33 mW
+from the flow is counted, and
 the converters' pre-amplifiers (design review, PW-2) and a faster replica still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
 tail copy, as one that could run at a quarter of it (about 0.43 mA), and the pump gives up current
 only once a design that does so passes at all four corners (LB-8).

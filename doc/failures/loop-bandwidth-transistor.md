@@ -88,20 +88,22 @@ The second attempt delayed the reset with 120 fF of MIM capacitance on each of t
 load nodes (x and y in pfd_and), so that the pulses reach 0.19 to 0.25 V. The loop bench at the
 codes (schematic, run in a clone with the two capacitors) gave:
 
-| Corner, band, trim | bw_transistor_mhz | loop_gain_measured | spe_ps | locked |
+| Corner, band, trim | Gain per cycle | bw_transistor_mhz | spe_ps | locked |
 |---|---|---|---|---|
-| tt, band 2, trim 7 | 75.51 (58.16 before) | 1.090 | 9.894 (1.156 before) | 1 |
-| ss_hot, band 1, trim 8 | 56.76 (36.79 before) | 0.862 | 14.534 (2.884 before) | 0 |
+| tt, band 2, trim 7 | 0.1516 (0.1279 before) | 75.51 (58.16 before) | 9.894 (1.156 before) | 1 |
+| ss_hot, band 1, trim 8 | 0.1088 (0.0810 before) | 56.76 (36.79 before) | 14.534 (2.884 before) | 0 |
 
-The ratio of the ss_hot bandwidth to the tt bandwidth rose from 0.63 to 0.75, so the runt pulses are
-the part of the gain that changes with the corner. The longer overlap of UP and DN carried the pump's
-charge offsets into a static phase error of 9.9 ps at tt and 14.5 ps at ss_hot, however, so the
-capacitors were not kept.
+The gain per cycle that the transistor record gives rose 1.18 times at tt and 1.34 times at ss_hot,
+so ss_hot's gain against tt's rose only 1.13 times, where one trim a band needs 1.35 (below). The
+longer overlap of UP and DN also carried the pump's charge offsets into a static phase error of
+9.9 ps at tt and 14.5 ps at ss_hot, where the bench's lock test failed, so the capacitors were not
+kept. The "before" figures are the loop bench's at the codes in the README's loop table.
 
 A repair needs full-swing UP and DN pulses with the overlap that the detector has now, which asks
 for faster flop outputs and therefore current, or a pump whose UP and DN charges match well enough
 to bear a longer overlap. The model on the committed parameters and loop gain table shows what
-either must give (a calculation outside the repository). One trim a band holds every band at every
+either must give (a calculation with `model/trim_table.py`'s functions, outside the repository and
+not kept). One trim a band holds every band at every
 corner if ss_hot's gain rises 1.35 times against the other corners (at least 2.8% inside both
 limits), or if the pump current rises about 2000 ppm/K against the line's tail (1.196 times at 125 C
 and 0.866 times at -40 C, at least 1.8% inside).
@@ -111,16 +113,19 @@ and 0.866 times at -40 C, at least 1.8% inside).
 The pfd deck showed that each flop's q reaches its full swing within about 40 ps of the clock edge,
 while the output followers that drive the pump (125 uA into about 30 fF a side) slew for about
 70 ps, so they make the pulses runts. The third attempt doubled the followers' current (Mop and Mon
-in pfd_ff at 250 uA, 1.25 mW more at tt). The pulses then reach 0.17 to 0.22 V in the deck, which
+in pfd_ff at 250 uA, 1.25 mW more at tt by design). The pulses then reach 0.17 to 0.22 V in the deck, which
 is still short of the swing. The loop bench at the codes (schematic, run in a clone) gave:
 
-| Corner, band, trim | bw_transistor_mhz | loop_gain_measured | spe_ps | power_mw |
+| Corner, band, trim | Gain per cycle | bw_transistor_mhz | spe_ps | power_mw |
 |---|---|---|---|---|
-| tt, band 2, trim 7 | 52.78 (58.16 before) | 0.835 | 1.609 | 74.78 |
-| ss_hot, band 1, trim 8 | 38.36 (36.79 before) | 0.712 | 3.537 | 65.93 |
+| tt, band 2, trim 7 | 0.1194 (0.1279 before) | 52.78 (58.16 before) | 1.609 | 74.78 |
+| ss_hot, band 1, trim 8 | 0.0835 (0.0810 before) | 38.36 (36.79 before) | 3.537 | 65.93 |
 
-ss_hot's loop gain against tt's rose 1.10 times, where 1.35 is needed, and tt is left 0.22 mW under
-the specification's 75 mW, so the change was not kept. In this run the bench first printed 128.96
+ss_hot's gain against tt's rose 1.10 times, where 1.35 is needed. The loop bench drew 74.78 mW at
+tt, 1.33 mW more than at the codes, and 76.11 mW with the logic's 1.33 mW from the flow, so the
+change was not kept. In this run the bench first printed 128.96
 MHz at ss_hot, because the root search for the matching gain landed where the step response rings
 and its fitted time constant jumps. `model/bandwidth.py` now takes the lowest gain that matches, and
-the figure above is from that.
+the figure above is from that. For the loop bench's records at the codes, which lie where the
+step response does not ring, the new search gives the same gains (within the rounding of the
+printed time constants).
