@@ -327,7 +327,12 @@ times the routed netlist with its extracted parasitics in OpenSTA at the slow an
 corners with a 5% derate (`flow/timing.tcl`), and reads the power at the typical corner with the
 clock at 62.5 MHz and OpenSTA's default input activity. The flow repairs timing at the slow and fast
 corners with 0.1 ns of hold margin, and keeps the pins on the north and south edges, because pins on
-the east and west edges shorted to the power ring's via stacks on Metal3.
+the east and west edges shorted to the power ring's via stacks on Metal3. rst_n and vc are false
+paths, because flops inside the logic synchronise them. On the routed netlist OpenSTA therefore
+leaves six endpoints untimed (the first flops of the vc synchroniser, and the lock-drop flag that
+the window comparator clocks with its synchroniser's first flop), and the only drivers without
+parasitics are the six load cells of the clock tree (a run of OpenSTA on the results of `make
+flow`, outside the bench).
 
 | Figure (`signoff sim signoff/murline.toml flow`) | Value | Limit |
 |---|---|---|
