@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes line_law pump_span loop_gain clean
+.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -67,6 +67,14 @@ spe_window_corners: install netlists
 spe_modes: install netlists
 	$(PYTHON) benches/spe_window.py --corner tt --window acquisition --modes both \
 		--out build/spe_modes --doc doc/spe_modes.md --table doc/spe_modes.csv
+
+# the same at the other corners, outside CI
+spe_modes_corners: install netlists
+	status=0; for corner in ss_hot ss_cold ff_cold; do \
+		$(PYTHON) benches/spe_window.py --corner $$corner --window acquisition --modes both \
+			--out build/spe_modes_$$corner --doc doc/spe_modes_$$corner.md \
+			--table doc/spe_modes_$$corner.csv || status=1; \
+	done; exit $$status
 
 # line delay at fixed tail currents over process, temperature, band and replica drop, outside CI
 line_law: install netlists

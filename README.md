@@ -184,7 +184,12 @@ bench's drift deck found no transient operating point there.
 `make spe_modes` runs the loop at tt 50 mV inside each end of the acquisition window, with the
 amplifier on and in the fallback mode (`--fallback 1`), and writes `doc/spe_modes.md` (schematic,
 loop bench of commit db13892). The high end's acquisition stopped on a time step too small at
-10 ps steps in both modes and ran again at 8 ps.
+10 ps steps in both modes and ran again at 8 ps. `make spe_modes_corners` does the same at the
+other corners (loop bench of commit f4292c2, on model bench runs of the same cells) and writes
+`doc/spe_modes_C.md` for each corner C. It read -3.38 and -4.52 ps at ff_cold's low end (amplifier
+on and fallback), -3.47 and -2.52 ps at its high end, -1.89 and -3.14 ps and -2.28 and -0.74 ps at
+ss_cold, and +3.58 and +2.30 ps at ss_hot's low end. The ss_hot high end stopped before its loop
+ran, on the drift deck's operating point (`loop_drift_ss_hot` in `signoff/pending`).
 
 | Point (tt, schematic) | Band, trim | Frequency (GHz) | Amplifier on | Fallback |
 |---|---|---|---|---|
@@ -511,6 +516,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make spe_window` | runs the transistor loop at tt near both ends of the lock window, outside CI (about 20 minutes on two cores), and writes `doc/spe_window.md` and `doc/spe_window.csv` |
 | `make spe_window_corners` | runs the same at ss_hot, ss_cold and ff_cold, outside CI, and writes `doc/spe_window_C.md` and `doc/spe_window_C.csv` for each corner C |
 | `make spe_modes` | runs the transistor loop at tt near both ends of the acquisition window with the amplifier on and in fallback, outside CI (about 20 minutes on four cores), and writes `doc/spe_modes.md` and `doc/spe_modes.csv` |
+| `make spe_modes_corners` | runs the same at ss_hot, ss_cold and ff_cold, outside CI, and writes `doc/spe_modes_C.md` and `doc/spe_modes_C.csv` for each corner C |
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
 | `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |

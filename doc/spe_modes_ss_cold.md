@@ -1,0 +1,18 @@
+# Static phase error across the acquisition window
+
+Written by `benches/spe_window.py` (`make spe_modes`) at ss_cold, on the schematic of
+commit aa00299, from the transistor loop bench. The line table that places each point
+came from the model bench at ss_cold on the same netlist.
+Each point runs the loop bench with the band and frequency that put vctrl near one end of
+the acquisition window, with the band's trim from the trim table. Fallback 0 runs the pump
+with its amplifier on, and fallback 1 in its fallback mode.
+
+| Point | Band | Trim | Fallback | Frequency (GHz) | vctrl (V) | Static phase error (ps) | Outcome |
+|---|---|---|---|---|---|---|---|
+| low end | 0 | 10 | 0 | 2.114 | 1.078 | -1.89 | locked |
+| low end | 0 | 10 | 1 | 2.114 | 1.084 | -3.14 | locked |
+| high end | 2 | 7 | 0 | 1.898 | 1.474 | -2.28 | locked |
+| high end | 2 | 7 | 1 | 1.898 | 1.464 | -0.74 | locked |
+
+A failed or unlocked point is kept in the table with its outcome.
+The worst magnitude over the points that locked is 3.14 ps.
