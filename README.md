@@ -28,8 +28,8 @@ Every transistor figure below comes from the schematic (xschem leaf cells with e
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. The line is not drawn or extracted yet, and the noise and supply benches
 are not built yet (see `signoff/pending`). The last sign-off run was
-`.ci/run` on a clean clone of commit 0a99d56 (`signoff run signoff/murline.toml`, 603 tests,
-ended SIGNOFF OPEN, 32 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
+`.ci/run` on a clean clone of commit 4b39d47 (`signoff run signoff/murline.toml`, 624 tests,
+ended SIGNOFF OPEN, 45 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
 benches in the tables below equals what it printed, but for the CPU figures, which name their
 runs. `signoff sim signoff/murline.toml
 BENCH --corner C` composes its decks exactly as `signoff run` does.
@@ -388,6 +388,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | vcdl_step, latest | 90 | 99 | 100 | 114 | 127 | | 7.3 |
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
+
+In `.ci/run` on a clean clone of commit 4b39d47 (45 minutes on 8 cores, SIGNOFF OPEN), with the
+flow and the in_buf fault added, the loop bench took 670 / 806 / 790 / 841 s (tt / ss_hot / ss_cold
+/ ff_cold), the model bench 190 / 792 / 244 / 232 s, the line bench 574 / 271 / 270 / 411 s,
+vcdl_step 105 / 117 / 141 / 168 s, the spacing bench 897 s for its 40 samples, the flow 618 s, the
+loop bench at tt under the in_buf fault 976 s and the logic and its fault about 20 s. That is about
+152 CPU-minutes against the 75 allotted to today's benches. Every bench stayed under 15 CPU-minutes
+at every corner, but the fault's loop run did not. Every row figure of that run equals the tables
+above.
 
 In `.ci/run` on a clean clone of commit 0a99d56 (32 minutes on 8 cores, SIGNOFF OPEN, the trims
 of the loop gain table), the loop bench took 848 / 992 / 939 / 1029 s (tt / ss_hot / ss_cold /
