@@ -4,6 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
 PYTHON ?= python3
+OTHER_CORNERS := ss_hot ss_cold ff_cold
 
 .PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners line_law pump_span loop_gain clean
 
@@ -58,7 +59,7 @@ spe_window: install netlists
 
 # static phase error at both ends of the lock window at the other corners, outside CI
 spe_window_corners: install netlists
-	status=0; for corner in ss_hot ss_cold ff_cold; do \
+	status=0; for corner in $(OTHER_CORNERS); do \
 		$(PYTHON) benches/spe_window.py --corner $$corner --out build/spe_window_$$corner \
 			--doc doc/spe_window_$$corner.md --table doc/spe_window_$$corner.csv || status=1; \
 	done; exit $$status
@@ -70,7 +71,7 @@ spe_modes: install netlists
 
 # the same at the other corners, outside CI
 spe_modes_corners: install netlists
-	status=0; for corner in ss_hot ss_cold ff_cold; do \
+	status=0; for corner in $(OTHER_CORNERS); do \
 		$(PYTHON) benches/spe_window.py --corner $$corner --window acquisition --modes both \
 			--out build/spe_modes_$$corner --doc doc/spe_modes_$$corner.md \
 			--table doc/spe_modes_$$corner.csv || status=1; \
