@@ -6,7 +6,7 @@ CONFIG := signoff/murline.toml
 PYTHON ?= python3
 OTHER_CORNERS := ss_hot ss_cold ff_cold
 
-.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners line_law pump_span loop_gain clean
+.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners spe_top_ss_hot line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -76,6 +76,11 @@ spe_modes_corners: install netlists
 			--out build/spe_modes_$$corner --doc doc/spe_modes_$$corner.md \
 			--table doc/spe_modes_$$corner.csv || status=1; \
 	done; exit $$status
+
+# static phase error at ss_hot at 2.2 GHz in band 0 at trim 10, where the logic's search locks, outside CI
+spe_top_ss_hot: install netlists
+	$(PYTHON) benches/spe_window.py --corner ss_hot --point 0,10,2.2 --target spe_top_ss_hot \
+		--out build/spe_top_ss_hot --doc doc/spe_top_ss_hot.md --table doc/spe_top_ss_hot.csv
 
 # line delay at fixed tail currents over process, temperature, band and replica drop, outside CI
 line_law: install netlists

@@ -19,7 +19,7 @@ from benches import measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
 from benches.loop_record import (ACQUIRE_STOP, EXTEND_TIME, PHASES, SAVED,  # noqa: E402
                                  SETTLED_EDGES, WARM_UP, WINDOW_OUTPUTS, comparison_schedule,
-                                 error_change, joined_segments, phase_figures)
+                                 error_change, joined_segments, line_figures, phase_figures)
 from model import bandwidth, compare, loop_gain  # noqa: E402
 from model.loop import ParamsError  # noqa: E402
 
@@ -664,6 +664,16 @@ def main(argv=None):
     print(f"locked = {int(locked)}")
     print(f"spe_ps = {magnitude * 1e12:.3f}")
     print(f"spe_signed_ps = {signed * 1e12:.3f}")
+    # The line's own phases over the same cycles; a record they cannot be read from leaves the
+    # figure out, which fails its row, and not the figures above
+    try:
+        line_signed, line_magnitude = line_figures(data, fb, period)
+    except ValueError as error:
+        print(f"loop: the line's own phases give no static phase error, so spe_line_ps is "
+              f"missing: {error}", flush=True)
+    else:
+        print(f"spe_line_ps = {line_magnitude * 1e12:.3f}")
+        print(f"spe_line_signed_ps = {line_signed * 1e12:.3f}")
     print(f"spe_change_ps = {abs(change) * 1e12:.3f}")
     print(f"spe_change_signed_ps = {change * 1e12:.3f}")
     print(f"phase_swing_short = {len(short)}")

@@ -78,6 +78,7 @@ xs8 sb8 ph_s8 vload 0 sg13g2_inv_1
 * of about 0.5 s each, and gmin stepping converges alone.
 .options method=trap klu noopiter
 .save v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(x1.xcp.dump)
++ v(x1.ph0_p) v(x1.ph0_n) v(x1.ph8_p) v(x1.ph8_n)
 + v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7)
 + v(ph_n0) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n4) v(ph_n5) v(ph_n6) v(ph_n7)
 + v(vc1) v(vc2) v(x1.vref1) v(x1.vref2) i(vdd25) i(vdd12)
@@ -88,6 +89,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata loop.txt v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7) i(vdd25) i(vdd12)
+wrdata loop.txt v(x1.vbg) v(x1.tap0_p) v(x1.tap0_n) v(x1.tap8_p) v(x1.tap8_n) v(x1.vctrl) v(x1.ph0_p) v(x1.ph0_n) v(x1.ph8_p) v(x1.ph8_n) v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7) i(vdd25) i(vdd12)
 .endc
 .end

@@ -11,9 +11,12 @@ from benches import measure
 PHASES = [f"v(ph_{side}{k})" for k in range(8) for side in "pn"]
 WINDOW_OUTPUTS = ("v(vc1)", "v(vc2)")
 
+# The line's own first and last phases, ph0 and ph8, ahead of the tap buffers
+LINE_PHASES = ["v(x1.ph0_p)", "v(x1.ph0_n)", "v(x1.ph8_p)", "v(x1.ph8_n)"]
+
 # Nodes that every segment of the loop bench writes, in its wrdata column order
 SAVED = (["v(x1.vbg)", "v(x1.tap0_p)", "v(x1.tap0_n)", "v(x1.tap8_p)", "v(x1.tap8_n)",
-          "v(x1.vctrl)", "v(x1.xcp.dump)"] + [f"v(ph_p{k})" for k in range(8)]
+          "v(x1.vctrl)", "v(x1.xcp.dump)"] + LINE_PHASES + [f"v(ph_p{k})" for k in range(8)]
          + [f"v(ph_n{k})" for k in range(8)] + list(WINDOW_OUTPUTS)
          + ["v(x1.vref1)", "v(x1.vref2)", "i(vdd25)", "i(vdd12)"])
 
@@ -70,6 +73,34 @@ def phase_figures(data, period, release):
     signed, magnitude = measure.static_phase_error(errors, len(errors) - SETTLED_EDGES)
     spread = float(np.max(window) - np.min(window))
     return ref, fb, errors, signed, magnitude, spread
+
+
+def line_figures(data, fb, period):
+    """Static phase error on the line's own phases, ph8 against ph0, signed and magnitude.
+
+    It is read over the same cycles as the detector's inputs: for each of the last SETTLED_EDGES
+    feedback edges fb (tap8), the last rising ph8 edge before it, against the nearest ph0 edge.
+    The detector aligns tap8 with tap0, so this differs from the static phase error at its inputs
+    by the difference of the two tap buffers' delays.
+    """
+    time = data["time"]
+    ph0 = measure.crossings(time, data["v(x1.ph0_p)"], data["v(x1.ph0_n)"], edge="rise")
+    ph8 = measure.crossings(time, data["v(x1.ph8_p)"], data["v(x1.ph8_n)"], edge="rise")
+    fb = np.asarray(fb, dtype=float)
+    if fb.size < SETTLED_EDGES:
+        raise ValueError(f"only {fb.size} feedback edges, {SETTLED_EDGES} are needed")
+    chosen = []
+    for edge in fb[-SETTLED_EDGES:]:
+        earlier = ph8[ph8 < edge]
+        if earlier.size == 0 or edge - earlier[-1] >= period / 2:
+            raise ValueError(f"no rising ph8 edge within half a period before the tap8 edge at "
+                             f"{edge * 1e9:.4f} ns")
+        chosen.append(earlier[-1])
+    if ph0.size < 2:
+        raise ValueError(f"only {ph0.size} rising ph0 edges")
+    errors = measure.phase_errors(ph0, np.array(chosen), period)
+    signed, magnitude = measure.static_phase_error(errors, 0)
+    return signed, magnitude
 
 
 def error_change(errors, count=SETTLED_EDGES):

@@ -97,6 +97,20 @@ def choose_points(params, trims, window="lock"):
     return points
 
 
+def named_point(text, trims):
+    """A point given as BAND,TRIM,GHZ, in place of the window's ends."""
+    parts = text.split(",")
+    try:
+        band, trim, f_ghz = int(parts[0]), int(parts[1]), float(parts[2])
+    except (IndexError, ValueError):
+        raise WindowError(f"a point is BAND,TRIM,GHZ, got {text!r}") from None
+    if len(parts) != 3 or not 0 <= band <= 7 or not 0 <= trim <= 15 or not 1 <= f_ghz <= 3:
+        raise WindowError(f"a point is BAND,TRIM,GHZ with band 0 to 7, trim 0 to 15 and 1 to "
+                          f"3 GHz, got {text!r}")
+    return [{"point": f"band {band} trim {trim}", "band": band, "trim": trim,
+             "f_ghz": round(f_ghz, 4), "vctrl_aim_v": None}]
+
+
 def with_modes(points, modes):
     """Every point once in each pump mode (fallback 0 with the amplifier on, 1 in fallback)."""
     return [dict(point, fallback=fallback) for point in points for fallback in MODES[modes]]
@@ -123,6 +137,8 @@ def run_loop(corner, header, cells, out, point, window="lock"):
             row["outcome"] = f"bench printed no {name}"
             return row
         row[name] = values[name]
+    if "spe_line_signed_ps" in values:
+        row["spe_line_signed_ps"] = values["spe_line_signed_ps"]
     row["outcome"] = "locked" if values["locked"] == 1 else "not locked"
     return row
 
@@ -139,40 +155,57 @@ def commit_name():
     return f"commit {head}" + (" with local changes" if dirty else "")
 
 
-def write_results(rows, corner, source, doc, table, window="lock"):
+def write_results(rows, corner, source, doc, table, window="lock", target=None):
     fields = ["point", "band", "trim", "fallback", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
-              "spe_signed_ps", "cpu_s", "outcome"]
+              "spe_signed_ps", "spe_line_signed_ps", "cpu_s", "outcome"]
     text = io.StringIO()
     writer = csv.DictWriter(text, fieldnames=fields, lineterminator="\n")
     writer.writeheader()
     for row in rows:
         writer.writerow({name: row.get(name, "") for name in fields})
     table.write_text(text.getvalue())
-    target = "spe_window" if window == "lock" else "spe_modes"
+    target = target or ("spe_window" if window == "lock" else "spe_modes")
+    named = all(row.get("vctrl_aim_v") is None for row in rows)
     lines = [
-        f"# Static phase error across the {window} window",
+        f"# Static phase error {'at named points' if named else f'across the {window} window'}",
         "",
         f"Written by `benches/spe_window.py` (`make {target}`) at {corner}, on the schematic of",
         f"{commit_name()}, from the transistor loop bench. The line table that places each point",
         f"came from {source}.",
-        "Each point runs the loop bench with the band and frequency that put vctrl near one end of",
-        f"the {window} window, with the band's trim from the trim table. Fallback 0 runs the pump",
-        "with its amplifier on, and fallback 1 in its fallback mode.",
+    ]
+    if named:
+        lines.append("Each point runs the loop bench at the band, trim and frequency given.")
+    else:
+        lines += ["Each point runs the loop bench with the band and frequency that put vctrl near "
+                  "one end of",
+                  f"the {window} window, with the band's trim from the trim table."]
+    lines += [
+        "Fallback 0 runs the pump with its amplifier on, and fallback 1 in its fallback mode.",
+        "The static phase error is read at the detector's inputs (tap8 against tap0) and on the",
+        "line's own phases (ph8 against ph0), over the same ten cycles; none where the bench",
+        "printed no figure.",
         "",
-        "| Point | Band | Trim | Fallback | Frequency (GHz) | vctrl (V) | Static phase error (ps) "
-        "| Outcome |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Point | Band | Trim | Fallback | Frequency (GHz) | vctrl (V) | Static phase error at "
+        "the detector's inputs (ps) | On the line's phases (ps) | Outcome |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         vctrl = f"{row['vctrl_v']:.3f}" if "vctrl_v" in row else "none"
         spe = f"{row['spe_signed_ps']:+.2f}" if "spe_signed_ps" in row else "none"
+        line = f"{row['spe_line_signed_ps']:+.2f}" if "spe_line_signed_ps" in row else "none"
         lines.append(f"| {row['point']} | {row['band']} | {row['trim']} | {row['fallback']} | "
-                     f"{row['f_ghz']:.3f} | {vctrl} | {spe} | {row['outcome']} |")
+                     f"{row['f_ghz']:.3f} | {vctrl} | {spe} | {line} | {row['outcome']} |")
     measured = [abs(row["spe_signed_ps"]) for row in rows
                 if row.get("outcome") == "locked"]
     lines += ["", "A failed or unlocked point is kept in the table with its outcome."]
     if measured:
-        lines.append(f"The worst magnitude over the points that locked is {max(measured):.2f} ps.")
+        lines.append(f"The worst magnitude at the detector's inputs over the points that locked is "
+                     f"{max(measured):.2f} ps.")
+    on_line = [abs(row["spe_line_signed_ps"]) for row in rows
+               if row.get("outcome") == "locked" and "spe_line_signed_ps" in row]
+    if on_line:
+        lines.append(f"The worst magnitude on the line's phases over the points that locked is "
+                     f"{max(on_line):.2f} ps.")
     doc.write_text("\n".join(lines) + "\n")
 
 
@@ -186,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--window", choices=sorted(WINDOW_TAPS), default="lock")
     parser.add_argument("--modes", choices=sorted(MODES), default="on",
                         help="on runs the amplifier alone, both adds the fallback mode")
+    parser.add_argument("--point", help="BAND,TRIM,GHZ: run this point in place of the window's ends")
+    parser.add_argument("--target", help="make target named in the doc")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -195,7 +230,9 @@ def main(argv=None):
             params, header, cells = model_run(Path(args.model).resolve())
         else:
             params, header, cells = measure_line(args.corner, out)
-        points = with_modes(choose_points(params, trims, args.window), args.modes)
+        chosen = (named_point(args.point, trims) if args.point
+                  else choose_points(params, trims, args.window))
+        points = with_modes(chosen, args.modes)
     except (WindowError, ParamsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -208,7 +245,7 @@ def main(argv=None):
               + (f", {row['spe_signed_ps']:+.2f} ps at {row['vctrl_v']:.3f} V"
                  if "spe_signed_ps" in row else ""), flush=True)
     write_results(rows, args.corner, f"the model bench at {args.corner} on the same netlist",
-                  ROOT / args.doc, ROOT / args.table, args.window)
+                  ROOT / args.doc, ROOT / args.table, args.window, args.target)
     print(f"spe_window: wrote {args.doc} and {args.table}")
     return 0 if all(row.get("outcome") == "locked" for row in rows) else 1
 

@@ -124,3 +124,48 @@ def test_a_release_outside_the_record_fails():
         loop_record.phase_figures(data, PERIOD, 1.5)
     with pytest.raises(ValueError, match="outside the record"):
         loop_record.phase_figures(data, PERIOD, 20e-9)
+
+
+# The line's own phases
+
+def test_line_figures_add_the_tap_buffers_difference():
+    # The generator delays tap0 38 ps and tap8 35 ps behind ph0 and ph8, so the line runs 3 ps
+    # later than the detector's inputs over the same ten cycles
+    data = record("segment1", "segment2")
+    _, fb, _, signed, _, _ = loop_record.phase_figures(data, PERIOD, RELEASE)
+    line_signed, line_magnitude = loop_record.line_figures(data, fb, PERIOD)
+    assert signed == pytest.approx(-2.0 * PS, abs=1e-4 * PS)
+    assert line_signed == pytest.approx(1.0 * PS, abs=1e-3 * PS)
+    assert line_magnitude == pytest.approx(1.0 * PS, abs=1e-3 * PS)
+
+
+def test_line_figures_read_the_same_cycles_as_the_taps():
+    # segment1's error rises 0.05 ps a cycle, so the last ten cycles give -2.275 ps at the taps
+    data = record("segment1")
+    _, fb, _, signed, _, _ = loop_record.phase_figures(data, PERIOD, RELEASE)
+    line_signed, _ = loop_record.line_figures(data, fb, PERIOD)
+    assert line_signed - signed == pytest.approx(3.0 * PS, abs=1e-3 * PS)
+
+
+def test_line_figures_refuse_a_record_without_ph8_edges():
+    data = dict(record("segment2"))
+    _, fb, _, _, _, _ = loop_record.phase_figures(data, PERIOD, RELEASE)
+    data["v(x1.ph8_p)"] = np.full(data["time"].size, 2.2)
+    data["v(x1.ph8_n)"] = np.full(data["time"].size, 2.4)
+    with pytest.raises(ValueError, match="no rise edges"):
+        loop_record.line_figures(data, fb, PERIOD)
+
+
+def test_line_figures_refuse_ph8_edges_away_from_tap8():
+    # ph8 with its sides swapped rises half a period away from where tap8 follows it
+    data = dict(record("segment2"))
+    _, fb, _, _, _, _ = loop_record.phase_figures(data, PERIOD, RELEASE)
+    data["v(x1.ph8_p)"], data["v(x1.ph8_n)"] = data["v(x1.ph8_n)"], data["v(x1.ph8_p)"]
+    with pytest.raises(ValueError, match="no rising ph8 edge"):
+        loop_record.line_figures(data, fb, PERIOD)
+
+
+def test_line_figures_refuse_too_few_feedback_edges():
+    data = record("segment2")
+    with pytest.raises(ValueError, match="feedback edges"):
+        loop_record.line_figures(data, np.array([1e-9, 1.5e-9]), PERIOD)

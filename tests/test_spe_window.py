@@ -57,3 +57,28 @@ def test_acquisition_points_sit_inside_its_ends_in_both_modes():
 def test_unknown_window_fails():
     with pytest.raises(spe_window.WindowError):
         spe_window.choose_points(Params.nominal(), [4] * 8, "capture")
+
+
+def test_a_named_point_runs_its_band_trim_and_frequency():
+    points = spe_window.with_modes(spe_window.named_point("0,10,2.2", [4] * 8), "on")
+    assert points == [{"point": "band 0 trim 10", "band": 0, "trim": 10, "f_ghz": 2.2,
+                       "vctrl_aim_v": None, "fallback": 0}]
+
+
+@pytest.mark.parametrize("text", ["0,10", "9,10,2.2", "0,16,2.2", "0,10,5", "a,b,c", "0,1,2,3"])
+def test_a_garbled_point_fails(text):
+    with pytest.raises(spe_window.WindowError):
+        spe_window.named_point(text, [4] * 8)
+
+
+def test_results_give_both_static_phase_errors(tmp_path):
+    rows = [{"point": "band 0 trim 10", "band": 0, "trim": 10, "fallback": 0, "f_ghz": 2.2,
+             "vctrl_aim_v": None, "vctrl_v": 1.2, "locked": 1.0, "spe_signed_ps": 4.08,
+             "spe_line_signed_ps": 7.15, "cpu_s": 900.0, "outcome": "locked"}]
+    doc, table = tmp_path / "point.md", tmp_path / "point.csv"
+    spe_window.write_results(rows, "ss_hot", "a model run", doc, table, "lock", "spe_top_ss_hot")
+    text = doc.read_text()
+    assert "`make spe_top_ss_hot`" in text
+    assert "| +4.08 | +7.15 | locked |" in text
+    assert "on the line's phases over the points that locked is 7.15 ps" in text
+    assert "spe_line_signed_ps" in table.read_text().splitlines()[0]

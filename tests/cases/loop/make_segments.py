@@ -14,6 +14,11 @@ PERIOD = 500 * PS
 RAMP = 20 * PS
 CYCLES = 24
 
+# The tap buffers' delays from the line's phases, ph0 to tap0 and ph8 to tap8, so the line's own
+# static phase error is the taps' plus their difference, 3 ps
+TAP0_DELAY = 38 * PS
+TAP8_DELAY = 35 * PS
+
 
 def square(times, edges, falls, low, high):
     """Clock rising at edges and falling at falls, with linear ramps of RAMP."""
@@ -34,6 +39,8 @@ def segment(errors_ps, phase, swallow=None, double=None, reference=False):
     ref = phase + PERIOD * np.arange(CYCLES)
     fb = ref + np.asarray(errors_ps) * PS
     clocks = {}
+    clocks["ph0"] = (ref - TAP0_DELAY, ref - TAP0_DELAY + PERIOD / 2)
+    clocks["ph8"] = (fb - TAP8_DELAY, fb - TAP8_DELAY + PERIOD / 2)
     for name, edges in (("ref", ref), ("fb", fb)):
         falls = edges + PERIOD / 2
         if (name == "ref") == reference:
@@ -50,11 +57,15 @@ def segment(errors_ps, phase, swallow=None, double=None, reference=False):
             points.append([edge - RAMP / 2, edge + RAMP / 2])
     times = np.unique(np.rint(np.concatenate([np.ravel(p) for p in points]) / (0.01 * PS)))
     times = times[(times >= 0) & (times <= CYCLES * PERIOD / (0.01 * PS))] * 0.01 * PS
+    line0 = square(times, *clocks["ph0"], -0.12, 0.12)
+    line8 = square(times, *clocks["ph8"], -0.12, 0.12)
     tap0 = square(times, *clocks["ref"], -0.15, 0.15)
     tap8 = square(times, *clocks["fb"], -0.15, 0.15)
     phases = square(times, *clocks["fb"], 0.0, 1.2)
     columns = {"v(x1.vbg)": 1.2, "v(x1.tap0_p)": 1.6 + tap0, "v(x1.tap0_n)": 1.6 - tap0,
                "v(x1.tap8_p)": 1.6 + tap8, "v(x1.tap8_n)": 1.6 - tap8, "v(x1.vctrl)": 1.09,
+               "v(x1.ph0_p)": 2.3 + line0, "v(x1.ph0_n)": 2.3 - line0,
+               "v(x1.ph8_p)": 2.3 + line8, "v(x1.ph8_n)": 2.3 - line8,
                "v(x1.xcp.dump)": 1.08, "v(vc1)": 1.2, "v(vc2)": 0.0, "v(x1.vref1)": 1.05,
                "v(x1.vref2)": 1.55, "i(vdd25)": -0.025, "i(vdd12)": -0.008}
     for k in range(8):
