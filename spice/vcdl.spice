@@ -6,8 +6,20 @@
 Xvi vctrl ibias icp_ref vdd25 vss vnt dl_vi
 Xrep vnt ibias vdd25 vss vpb dl_replica
 
+* Stage 0's input edge, shaped like a stage output. div2 drives stage0 with sharp 0.27 V edges,
+* while every later stage sees the line's own 0.2 V edges. Unshaped, ph0 swung 10% wider than ph8
+* with a faster start, and the tap0 follower lagged the tap8 one by 1.8 ps at tt and 3.3 ps at
+* ss_hot (150 uA taps), all of which the loop passed to ph8 against ph0. A 1 kohm, 46 fF low-pass
+* a side (about 45 ps at tt, 54 ps at ss_hot, following the kit's resistor and capacitor corners)
+* gives ph0 a line-shaped edge. It draws no current, stage0's own delay lies outside the loop, and
+* the base currents drop alike on both sides.
+XRf0p in_p sin_p vss rppd w=1e-6 l=3.5e-6 m=1 b=0
+XRf0n in_n sin_n vss rppd w=1e-6 l=3.5e-6 m=1 b=0
+XCf0p sin_p vss cap_cmim w=5.5e-6 l=5.5e-6 m=1
+XCf0n sin_n vss cap_cmim w=5.5e-6 l=5.5e-6 m=1
+
 * stages 0 to 8, stage9 a dummy load on stage8
-Xs0 in_p in_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph0_p ph0_n dl_stage
+Xs0 sin_p sin_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph0_p ph0_n dl_stage
 Xs1 ph0_p ph0_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph1_p ph1_n dl_stage
 Xs2 ph1_p ph1_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph2_p ph2_n dl_stage
 Xs3 ph2_p ph2_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph3_p ph3_n dl_stage
@@ -18,16 +30,16 @@ Xs7 ph6_p ph6_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph7_p ph7_n dl_stage
 Xs8 ph7_p ph7_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss ph8_p ph8_n dl_stage
 Xs9 ph8_p ph8_n vpb vnt band_h0 band_h1 band_h2 vdd25 vss end_p end_n dl_stage
 
-* taps on every stage output
-Xt0 ph0_p ph0_n ibias vdd25 vss tap0_p tap0_n dl_tap
-Xt1 ph1_p ph1_n ibias vdd25 vss tap1_p tap1_n dl_tap
-Xt2 ph2_p ph2_n ibias vdd25 vss tap2_p tap2_n dl_tap
-Xt3 ph3_p ph3_n ibias vdd25 vss tap3_p tap3_n dl_tap
-Xt4 ph4_p ph4_n ibias vdd25 vss tap4_p tap4_n dl_tap
-Xt5 ph5_p ph5_n ibias vdd25 vss tap5_p tap5_n dl_tap
-Xt6 ph6_p ph6_n ibias vdd25 vss tap6_p tap6_n dl_tap
-Xt7 ph7_p ph7_n ibias vdd25 vss tap7_p tap7_n dl_tap
-Xt8 ph8_p ph8_n ibias vdd25 vss tap8_p tap8_n dl_tap
+* taps on every stage output: the detector's two at 300 uA a side, the others at 75 uA
+Xt0 ph0_p ph0_n ibias vdd25 vss tap0_p tap0_n dl_tap_pfd
+Xt1 ph1_p ph1_n ibias vdd25 vss tap1_p tap1_n dl_tap_mid
+Xt2 ph2_p ph2_n ibias vdd25 vss tap2_p tap2_n dl_tap_mid
+Xt3 ph3_p ph3_n ibias vdd25 vss tap3_p tap3_n dl_tap_mid
+Xt4 ph4_p ph4_n ibias vdd25 vss tap4_p tap4_n dl_tap_mid
+Xt5 ph5_p ph5_n ibias vdd25 vss tap5_p tap5_n dl_tap_mid
+Xt6 ph6_p ph6_n ibias vdd25 vss tap6_p tap6_n dl_tap_mid
+Xt7 ph7_p ph7_n ibias vdd25 vss tap7_p tap7_n dl_tap_mid
+Xt8 ph8_p ph8_n ibias vdd25 vss tap8_p tap8_n dl_tap_pfd
 
 * pfd input copies on the unused taps, 4 npn bases a side
 Xd1p tap1_p vss cap_cmim w=2.6e-6 l=2.6e-6 m=1
@@ -68,6 +80,8 @@ Cw_endp end_p vss {wire*4f}
 Cw_inp in_p vss {wire*4f}
 Cw_endn end_n vss {wire*4f}
 Cw_inn in_n vss {wire*4f}
+Cw_sinp sin_p vss {wire*2f}
+Cw_sinn sin_n vss {wire*2f}
 Cw_tap0p tap0_p vss {wire*8f}
 Cw_tap0n tap0_n vss {wire*8f}
 Cw_tap8p tap8_p vss {wire*8f}

@@ -11,13 +11,13 @@ technique). A register bit selects a fallback mode that turns the amplifier off 
 drains to a fixed bias.
 
 ```
-ckin_p/n -> in_buf -> div2 --ref--> stage0 -> stage1 -> ... -> stage8 -> stage9 (dummy load)
-                        |             |tap0     |ph1            |ph8, tap8       (vcdl)
-                        |             v         v               v
-                        |            pfd <------+---------------+   phases: cml2cmos x9 -> ph_p/n[7:0]
-                        |             | up, dn                        |  guard -> samplers -> ph_s
-                        |             v                               v
-                        |            cp (amplifier, fallback, preset, window) -> vctrl -> vcdl
+ckin_p/n -> in_buf -> div2 --ref--> rc -> stage0 -> stage1 -> ... -> stage8 -> stage9 (dummy load)
+                        |                   |ph0, tap0|ph1            |ph8, tap8       (vcdl)
+                        |                   v         v               v
+                        |                  pfd <------+---------------+   phases: cml2cmos x9 -> ph_p/n[7:0]
+                        |                   | up, dn                        |  guard -> samplers -> ph_s
+                        |                   v                               v
+                        |                  cp (amplifier, fallback, preset, window) -> vctrl -> vcdl
                         v
                       div32 -> clk_logic                  bias: bandgap, currents, vpre, vfix, vref
 ```
