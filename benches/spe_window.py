@@ -155,7 +155,7 @@ def commit_name():
     return f"commit {head}" + (" with local changes" if dirty else "")
 
 
-def write_results(rows, corner, source, doc, table, window="lock", target=None):
+def write_results(rows, corner, source, doc, table, window="lock", target=None, commit=None):
     fields = ["point", "band", "trim", "fallback", "f_ghz", "vctrl_aim_v", "vctrl_v", "locked",
               "spe_signed_ps", "spe_line_signed_ps", "cpu_s", "outcome"]
     text = io.StringIO()
@@ -170,7 +170,7 @@ def write_results(rows, corner, source, doc, table, window="lock", target=None):
         f"# Static phase error {'at named points' if named else f'across the {window} window'}",
         "",
         f"Written by `benches/spe_window.py` (`make {target}`) at {corner}, on the schematic of",
-        f"{commit_name()}, from the transistor loop bench. The line table that places each point",
+        f"{commit or commit_name()}, from the transistor loop bench. The line table that places each point",
         f"came from {source}.",
     ]
     if named:
@@ -222,6 +222,9 @@ def main(argv=None):
     parser.add_argument("--point", help="BAND,TRIM,GHZ: run this point in place of the window's ends")
     parser.add_argument("--target", help="make target named in the doc")
     args = parser.parse_args(argv)
+
+    # name the commit before this run writes its own tracked results
+    commit = commit_name()
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
@@ -245,7 +248,7 @@ def main(argv=None):
               + (f", {row['spe_signed_ps']:+.2f} ps at {row['vctrl_v']:.3f} V"
                  if "spe_signed_ps" in row else ""), flush=True)
     write_results(rows, args.corner, f"the model bench at {args.corner} on the same netlist",
-                  ROOT / args.doc, ROOT / args.table, args.window, args.target)
+                  ROOT / args.doc, ROOT / args.table, args.window, args.target, commit)
     print(f"spe_window: wrote {args.doc} and {args.table}")
     return 0 if all(row.get("outcome") == "locked" for row in rows) else 1
 

@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l33 lab=out_p}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-T {1.5 ibias units: 75 uA a side. Drives only the detector copies; the base loads ph1 to ph7 as the detector taps load ph0 and ph8, and the current saved pays for them} 40 140 0 0 0.15 0.15 {}
+T {1.5 ibias units: 75 uA a side. Drives only the detector copy, and the current saved pays for the detector taps. A converter fed from here needs the detector taps' current and load} 40 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=M2 l=1u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=9.6u pd=9.6u}

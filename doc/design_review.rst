@@ -304,18 +304,21 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        followers on stages 1 to 7 drive only dummy capacitors.
      - serious
      - Not built yet. Every tap follower is to feed its stage's converter, loaded alike, with the
-       current saved paying for the pre-amplifier.
+       current saved paying for the pre-amplifier. Since LL-03's mend the middle taps run 75 uA a
+       side and the detector's 300 uA, so all nine converter feeds must first get the detector
+       taps' current and load.
      - Not built yet. The loop bench's power at tt, the line bench's fmax and the spacing bench are
        to cover it once the converters are rebuilt.
    * - LL-03
      - Static phase error has the same sign at every corner (-0.7 to -4.7 ps), more than the pump
        explains, and the line alone gives 1.1 to 10.4 ps of spacing a sample.
      - serious
-     - Not built yet. A loop run whose two detector inputs see line-shaped edges and a run that
-       splits the pump's share from the detector's are to trace the error, and the line and tap
-       pairs are to be sized for the stage's 0.6 ps sigma a pair.
-     - Not built yet. The loop bench at four corners (row static_phase_error, met) and the spacing
-       bench's ``line_mismatch_ps`` at every corner are to cover it.
+     - The taps' skew put the line's phases at +6.25 ps at ss_hot. A 1 kohm, 46 fF low-pass
+       shapes stage0's input, and the detector taps run 300 uA. The line and tap pairs are not yet
+       sized for 0.6 ps sigma a pair.
+     - Loop bench at four corners, rows static_phase_error and line_phase_error (met, cells of
+       commit 38c88f5), ``make spe_top_ss_hot``; the spacing bench's ``line_mismatch_ps`` is to
+       cover the sizing.
    * - LL-04
      - dl_vi's rhigh moves the tails with its process spread and temperature slope, so the slow
        bands at ss_hot and ss_cold stop passing edges and at ff_cold and 125 C the loads run out of

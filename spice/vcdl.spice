@@ -10,9 +10,10 @@ Xrep vnt ibias vdd25 vss vpb dl_replica
 * while every later stage sees the line's own 0.2 V edges. Unshaped, ph0 swung 10% wider than ph8
 * with a faster start, and the tap0 follower lagged the tap8 one by 1.8 ps at tt and 3.3 ps at
 * ss_hot (150 uA taps), all of which the loop passed to ph8 against ph0. A 1 kohm, 46 fF low-pass
-* a side (about 45 ps at tt, 54 ps at ss_hot, following the kit's resistor and capacitor corners)
-* gives ph0 a line-shaped edge. It draws no current, stage0's own delay lies outside the loop, and
-* the base currents drop alike on both sides.
+* a side gives ph0 a line-shaped edge. Its time constant (about 45 ps at tt, 54 ps at ss_hot)
+* follows the kit's resistor and capacitor corners, not the line's edge, which the 300 uA detector
+* taps make up for. It draws no current, stage0's own delay lies outside the loop, and the base
+* current drops the same on every edge.
 XRf0p in_p sin_p vss rppd w=1e-6 l=3.5e-6 m=1 b=0
 XRf0n in_n sin_n vss rppd w=1e-6 l=3.5e-6 m=1 b=0
 XCf0p sin_p vss cap_cmim w=5.5e-6 l=5.5e-6 m=1

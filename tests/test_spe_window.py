@@ -82,3 +82,13 @@ def test_results_give_both_static_phase_errors(tmp_path):
     assert "| +4.08 | +7.15 | locked |" in text
     assert "on the line's phases over the points that locked is 7.15 ps" in text
     assert "spe_line_signed_ps" in table.read_text().splitlines()[0]
+
+
+def test_results_name_the_commit_given(tmp_path):
+    rows = [{"point": "band 1 trim 8", "band": 1, "trim": 8, "fallback": 0, "f_ghz": 2.0,
+             "vctrl_aim_v": None, "outcome": "bench failed (exit 1)"}]
+    doc, table = tmp_path / "point.md", tmp_path / "point.csv"
+    spe_window.write_results(rows, "tt", "a model run", doc, table, "lock", "spe_top_ss_hot",
+                             "commit 0123abc")
+    assert "commit 0123abc, from the transistor loop bench" in doc.read_text()
+    assert "| none | none | bench failed (exit 1) |" in doc.read_text()

@@ -27,18 +27,17 @@ ckin_p/n -> in_buf -> div2 --ref--> rc -> stage0 -> stage1 -> ... -> stage8 -> s
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
 schematic at the corner named. The line is not drawn or extracted yet, and the noise and supply benches
-are not built yet (see `signoff/pending`). The last sign-off run was
-`.ci/run` on a clean clone of commit 4b39d47 (`signoff run signoff/murline.toml`, 624 tests,
-ended SIGNOFF OPEN, 45 minutes on 8 cores). Every figure of the loop, model, line and vcdl_step
-benches in the tables below equals what it printed, but for the CPU figures, which name their
-runs. `signoff sim signoff/murline.toml
-BENCH --corner C` composes its decks exactly as `signoff run` does.
+are not built yet (see `signoff/pending`). Each table names the run it comes from. The loop, model
+and line tables come from `signoff sim signoff/murline.toml BENCH --corner C` on the cells of
+commit 38c88f5, which composes its decks exactly as `signoff run` does. The CPU section gives the
+last whole sign-off whose CPU was read, `.ci/run` on a clean clone of commit 4b39d47
+(`signoff run signoff/murline.toml`, 624 tests, ended SIGNOFF OPEN, 45 minutes on 8 cores).
 
 ### Loop on transistors
 
 The whole transistor loop locks at all four corners at the codes that the logic's search reaches
 at 2 GHz. The table gives what the loop bench printed (schematic, every block on transistors,
-`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 7442f5b with the codes
+`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 38c88f5 with the codes
 table of this tree, each corner in a clone of its own, up to eight simulations at once on eight
 cores).
 
@@ -46,24 +45,32 @@ cores).
 |---|---|---|---|---|---|
 | band, trim (codes table) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the search's |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps | 1.156 | 2.884 | 2.227 | 3.381 | 5 |
-| spe_signed_ps | -1.156 | 2.884 | -2.227 | -3.381 | |
-| spe_change_ps (last ten cycles) | 0.007 | 0.050 | 0.002 | 0.011 | 0.1 (loop_settled) |
+| spe_ps (detector's inputs, tap8 against tap0) | 1.357 | 2.187 | 2.086 | 3.382 | 5 (static_phase_error) |
+| spe_signed_ps | -1.357 | 2.187 | -2.086 | -3.382 | |
+| spe_line_ps (line's phases, ph8 against ph0) | 1.217 | 1.989 | 2.065 | 3.433 | 5 (line_phase_error) |
+| spe_line_signed_ps | -1.217 | 1.989 | -2.065 | -3.433 | |
+| spe_change_ps (last ten cycles) | 0.008 | 0.053 | 0.004 | 0.005 | 0.1 (loop_settled) |
 | phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
-| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.001 | 2 |
-| power_mw (both rails) | 73.45 | 64.88 | 59.16 | 88.23 | 75 at tt |
-| bw_transistor_mhz | 58.16 | 36.79 | 47.70 | 57.11 | 30 to 70 (loop_bandwidth) |
-| loop_gain_measured | 0.8663 | 0.6725 | 0.9291 | 0.8568 | the loop gain table's |
-| settle_error_pct (model against transistors) | 19.9 | 52.0 | 10.9 | 19.2 | 20 |
-| settle_count_pct | 9.8 | 36.4 | 6.3 | 3.5 | |
-| settle_tau_pct | 19.9 | 52.0 | 7.4 | 19.2 | |
-| settle_sequence_pct | 11.1 | 20.7 | 10.9 | 10.2 | |
-| tau_transistor_ns | 2.51 | 3.87 | 3.25 | 2.69 | |
-| tau_model_ns | 2.01 | 1.86 | 3.01 | 2.18 | |
-| vctrl at the end (V) | 1.1240 | 1.2905 | 1.2773 | 1.0831 | acquisition window |
-| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
-| error at release (ps) | -37.78 | -30.27 | -38.65 | -39.40 | |
-| CPU of the bench (s, one thread) | 796 | 966 | 928 | 1007 | 480 allotted |
+| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.000 | 2 |
+| power_mw (both rails) | 72.64 | 64.38 | 58.63 | 87.32 | 75 at tt |
+| bw_transistor_mhz | 58.66 | 32.96 | 46.08 | 56.40 | 30 to 70 (loop_bandwidth) |
+| loop_gain_measured | 0.8717 | 0.6334 | 0.9073 | 0.7967 | the loop gain table's |
+| loop_gain_change_pct | 0.6 | 5.8 | 2.3 | 7.0 | 10 (loop_gain_table) |
+| settle_error_pct (model against transistors) | 19.6 | 58.3 | 10.8 | 27.7 | 20 |
+| settle_count_pct | 11.1 | 42.7 | 6.7 | 10.1 | |
+| settle_tau_pct | 19.6 | 58.3 | 10.8 | 27.7 | |
+| settle_sequence_pct | 10.7 | 26.6 | 9.8 | 11.4 | |
+| tau_transistor_ns | 2.49 | 4.44 | 3.37 | 2.73 | |
+| tau_model_ns | 2.00 | 1.85 | 3.01 | 1.98 | |
+| vctrl at the end (V) | 1.1352 | 1.3214 | 1.2907 | 1.0838 | acquisition window |
+| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.552 | 1.051 to 1.552 | 1.048 to 1.547 | |
+| error at release (ps) | -36.07 | -28.55 | -37.61 | -38.71 | |
+| CPU of the bench (s, one thread) | 740 | 918 | 853 | 949 | 480 allotted |
+
+`spe_ps` is read at the detector's inputs, tap8 against tap0, after the tap followers, and
+`spe_line_ps` on the line's own phases, ph8 against ph0, over the same ten cycles. The second is the
+offset of the eight stages from one period, which the specification's static phase error and
+spacing rows mean, and the row `line_phase_error` holds it to 5 ps at every corner.
 
 The planted fault `tests/faults/in_buf_master_half.patch` draws the master of in_buf's mirrors at
 half its width, so the input buffer's tail and followers are mirrored at twice their ratio. The loop still
@@ -83,9 +90,10 @@ loop gain table that the trims are chosen from (`loop_gain_change_pct`). At the 
 against the model's 3.08 ns (loop bench at band 1, trim 6, cells of commit 7442f5b).
 
 The trims now come from the gain that the transistor loop delivers (see the model section), and
-they rose by one or two steps at every corner. The static phase error fell at tt, ss_cold and
-ff_cold and rose at ss_hot, where it grows with the trim: band 1 at ss_hot read 0.76 ps at trim 6,
-2.88 ps at trim 8, 4.08 ps at trim 9 and 5.09 ps at trim 10 (loop bench, schematic, runs above).
+they rose by one or two steps at every corner. At the detector's inputs the static phase error
+fell at tt, ss_cold and ff_cold and rose at ss_hot, where it grows with the trim: band 1 at ss_hot
+read 0.76 ps at trim 6, 2.88 ps at trim 8, 4.08 ps at trim 9 and 5.09 ps at trim 10 (loop bench,
+schematic, cells of commit 7442f5b, before the tap mend below).
 The CPU figures carry the load of up to eight simulations on the eight cores.
 
 The codes table `benches/loop_codes.txt` holds the band that the RTL's search reaches at 2 GHz
@@ -100,8 +108,21 @@ At ss_hot and ss_cold every phase output falls short of 10% and 90% of vddl (ss_
 V, ss_cold 0.40 to 0.81 V at port 0), so a serializer flop would not toggle on them. The bench
 then gives no jitter figure, and `phase_swing` and `ripple_jitter` stand in `signoff/pending`
 until the converters are rebuilt. The static phase error row asks for the extracted line, which
-is not drawn yet (see `layout_vcdl` in `signoff/pending`), and the schematic meets it at every
-corner, with ff_cold at 4.19 of 5 ps.
+is not drawn yet (see `layout_vcdl` in `signoff/pending`). On the schematic it is met at every
+corner, at the detector's inputs (1.36 to 3.38 ps) and on the line's phases (1.22 to 3.43 ps), in
+the table above.
+
+Before commit 38c88f5 the line's phases missed it at ss_hot. div2 drove stage0 with a sharp
+0.27 V edge, the tap followers lagged that faster-starting edge more than the line's own, and the
+detector aligned tap8 with tap0, so the line locked 6.245 ps long at ss_hot while the detector's
+inputs read 2.884 ps. A 1 kohm, 46 fF low-pass a side now shapes stage0's input like a stage
+output, the two taps that drive the detector run 300 uA a side (`dl_tap_pfd`) and the seven others
+75 uA (`dl_tap_mid`). At 2.2 GHz in band 0 and trim 10, where the search locks at ss_hot,
+`make spe_top_ss_hot` writes `doc/spe_top_ss_hot.md`; it read +4.02 ps at the detector's inputs
+and +7.07 ps on the line before the mend, and +3.56 and +2.98 ps after it. The mend lowered the transistor
+loop's gain per cycle at ss_hot by 7.5% (bw_transistor_mhz 36.79 to 32.96) and raised the block
+decks' gain at ff_cold by 6.5%, so `settle_error_pct` went from 52.0 to 58.3% at ss_hot and from
+19.2 to 27.7% at ff_cold (the note on the line's tap skew).
 
 Two faults were found once the loop was read on a settled error. The pump's dump amplifier could
 not follow vctrl while the detector pulsed DN alone in acquisition (a 20 uA tail on a 0.6 pF Miller
@@ -197,6 +218,8 @@ ran, on the drift deck's operating point (`loop_drift_ss_hot` in `signoff/pendin
 | acquisition window's high end | 4, 6 | 1.877 | -1.32 ps at 1.478 V | -0.02 ps at 1.470 V |
 
 The datasheet is to give both modes at every corner, which has not been run.
+The window and mode runs above were read at the detector's inputs on cells before the tap mend
+of commit 38c88f5, and have not been run again since.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
@@ -220,25 +243,28 @@ limits, and where none does, the trim that keeps the largest ratio to them.
 
 | Figure (model on schematic parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 40.21 | 28.54 | 39.94 | 48.17 | at least 30 |
-| bw_max_mhz | 72.17 | 48.65 | 60.37 | 81.38 | at most 70 |
-| pairing_margin_pct | 26.71 | 28.86 | 29.05 | 12.95 | at least 5 |
+| bw_min_mhz | 39.47 | 28.96 | 38.88 | 49.01 | at least 30 |
+| bw_max_mhz | 71.36 | 46.95 | 60.90 | 82.16 | at most 70 |
+| pairing_margin_pct | 26.92 | 27.03 | 28.31 | 13.02 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
 | search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the codes table (loop_codes) |
-| CPU of the bench (s) | 249 | 1046 | 308 | 302 | 150 allotted |
+| CPU of the bench (s) | 234 | 1116 | 269 | 253 | 150 allotted |
 
-The figures come from `python3 benches/model.py --corner C --params model/params/C.json` with the
-committed trim and loop gain tables. The CPU is that of the measuring runs (`signoff sim
-signoff/murline.toml model --corner C` on the same cells, four corners at once beside one loop
-bench), whose parameters equal the committed ones. The codes equal the codes table at every
-corner. In `signoff run` the model bench reads them on the parameters it measures.
+The figures are what `signoff sim signoff/murline.toml model --corner C` printed on the cells of
+commit 38c88f5 (four corners at once beside the loop bench runs), on the parameters that it
+measured there, with the committed trim and loop gain tables. The codes equal the codes table at
+every corner. `python3 benches/model.py --corner C --params model/params/C.json`, on the
+committed parameters from the cells before the tap mend, gives 40.21, 28.54, 39.94 and 48.17 MHz
+for bw_min_mhz and 72.17, 48.65, 60.37 and 81.38 MHz for bw_max_mhz. The trim table was not written again from the new cells' parameters. Written from
+them, it would move band 5 from trim 5 to 6, and the bandwidth rows stand after three attempts.
 
 The bandwidth rows are missed at three corners. The loop at the codes meets 30 to 70 MHz at every
 corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers about two
 thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver
-0.86 to 1.03 of it. Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
-inside 30 to 70 MHz at both: the lowest bandwidth is 28.54 MHz at ss_hot (band 3, 1.716 GHz) and
-the highest 72.17 MHz at tt (band 1, 2.2 GHz) and 81.38 MHz at ff_cold (band 3, 2.2 GHz). The figures
+0.86 to 1.03 of it in the loop gain table (0.80 at ff_cold's codes on the cells of commit 38c88f5,
+7% under the table, which the row `loop_gain_table` allows). Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
+inside 30 to 70 MHz at both: the lowest bandwidth is 28.96 MHz at ss_hot and the highest
+71.36 MHz at tt and 82.16 MHz at ff_cold (the table above). The figures
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
 reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
@@ -262,24 +288,26 @@ at either end runs every point at both, and a point that does not settle stops t
 error. The range is taken over the bands that serve, the overlap on adjacent bands that hand over
 between 455 and 625 ps, and the lock across temperature on the delays from 455 to 625 ps that a
 band reaches inside the acquisition window. The table gives what the bench printed (schematic,
-`signoff sim signoff/murline.toml line --corner C` on the cells of commit 10896bf, run at commits
-724223c and b88d498, which differ only in the trim table, beside other simulations).
+`signoff sim signoff/murline.toml line --corner C` on the cells of commit 38c88f5, beside other
+simulations). The cells of commit 10896bf, before the tap mend, gave 1.2938, 1.3008, 1.2883 and
+1.5199 GHz for fmin, 2.9551, 2.3981, 2.4926 and 2.9365 GHz for fmax and 117.37, 71.22, 71.22 and
+79.14 mV of lock across temperature.
 
 | Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.2938 | 1.3008 | 1.2883 | 1.5199 | at most 1.6 |
-| fmax_ghz | 2.9551 | 2.3981 | 2.4926 | 2.9365 | at least 2.2 |
-| overlap_pct (worst pair) | 49.85 (bands 3, 4) | 40.86 (0, 1) | 40.69 (0, 1) | 57.03 (3, 4) | at least 10 |
-| temp_margin_mv (band) | 117.37 (3) | 71.22 (1) | 71.22 (1) | 79.14 (6) | at least 0 |
+| fmin_ghz | 1.2942 | 1.3149 | 1.3044 | 1.5213 | at most 1.6 |
+| fmax_ghz | 2.9490 | 2.3881 | 2.4893 | 2.9352 | at least 2.2 |
+| overlap_pct (worst pair) | 49.84 (bands 3, 4) | 40.60 (0, 1) | 40.63 (0, 1) | 56.92 (3, 4) | at least 10 |
+| temp_margin_mv (band) | 111.00 (3) | 57.82 (1) | 57.82 (1) | 76.15 (6) | at least 0 |
 | bands skipped | none | 5, 6, 7 | 5, 6, 7 | 0, 1 | |
-| CPU (s) | 665 | 328 | 310 | 484 | 150 allotted |
+| CPU (s) | 726 | 461 | 458 | 382 | 150 allotted |
 
 ss_hot and ss_cold run the same -40 C and 125 C simulations, so their lock across temperature
 is the same figure. The old law gave 1.3038 / 1.3233 / 1.3037 / 1.5659 GHz for fmin, 2.6038 /
 2.3841 / 2.4369 / 2.6695 GHz for fmax, 42.69 / 32.93 / 27.54 / 59.12% overlap and 114.7 / 100.4 /
 100.4 / 99.7 mV of lock across temperature (commit f025423). The wider tuning raised the range and
 the overlap everywhere, and the lock across temperature fell at the slow and fast corners, where
-the margin is still 71 mV or more.
+the margin is still 57 mV or more.
 
 dl_vi sets the line current through a conductance that is 85% rhigh and 15% rppd, with no fixed
 offset (the murline architecture note, "The law built"). rhigh's negative temperature coefficient
@@ -349,8 +377,8 @@ flow`, outside the bench).
 
 The logic draws 1.33 mW (0.65 mW in its 155 flops, 0.43 mW in the clock tree) with OpenSTA's
 default input activity, an estimate that a switching record from the cocotb bench would refine, over the 0.4 mW
-that the power budget planned, so with the loop's 73.45 mW at tt the macro and its logic come to
-74.78 mW against the 75 mW goal. The flow repairs against the Liberty copies in the flow's
+that the power budget planned, so with the loop's 72.64 mW at tt the macro and its logic come to
+73.97 mW against the 75 mW goal. The flow repairs against the Liberty copies in the flow's
 platform, while the bench times against the kit's own Liberty files.
 
 ### CPU of the sign-off

@@ -170,16 +170,16 @@ The law answers the earlier findings as follows.
 ## Power budget at 2 GHz, tt
 
 The block figures are from each block's own bench at tt (schematic, commit d3c8421, and the vcdl
-row on the cells of commit 10896bf with the law built). They do not sit at the loop's operating
+row on the cells of commit 38c88f5, with the law built and the taps of the tap mend). They do not sit at the loop's operating
 point (band, trim and vctrl differ), so their sum is not the loop's figure. The loop bench draws
-73.42 mW at tt (loop bench on the cells of commit 10896bf, named in the README), against the
+72.64 mW at tt (loop bench on the cells of commit 38c88f5, named in the README), against the
 specification's 75 mW.
 
 | Block | vdd25 (mA) | vdd12 (mA) | Power (mW) | Plan (mW) | Bench figure |
 |---|---|---|---|---|---|
 | in_buf | 2.00 | | 5.0 | 5.0 | `current_ma`, at 4.4 GHz |
 | div2 | 2.91 | | 7.3 | 7.5 | `current_ma` |
-| vcdl, with nine taps, dl_vi and the replica | 11.19 | | 28.0 | 22.3 | `i_vdd25_v130_ma`, band 0 at 1.3 V |
+| vcdl, with nine taps, dl_vi and the replica | 10.81 | | 27.0 | 22.3 | `i_vdd25_v130_ma`, band 0 at 1.3 V |
 | pfd | 4.00 | | 10.0 | 10.0 | `idd_ma` |
 | cp, idle at trim 7 | 4.14 | | 10.3 | 3.3 | `i_vdd25_ma` |
 | converters and samplers | 2.07 | 3.12 | 8.9 | 10.0 | `i_vdd25_ma`, `i_vdd12_ma` |
@@ -187,13 +187,14 @@ specification's 75 mW.
 | bias, its own current | 0.81 | | 2.0 | 2.5 | `idd_ma` |
 | level shifters | | | not measured | 0.3 | the bench gives static current only |
 | logic, from the flow | | 1.11 | 1.33 | 0.4 | `power_mw` of the flow bench, typical Liberty corner at 62.5 MHz, default input activity |
-| Sum of the measured rows | 28.98 | 4.53 | 77.9 | 66.7 with the logic | |
+| Sum of the measured rows | 28.60 | 4.53 | 76.9 | 66.7 with the logic | |
 
-Three blocks are over their plan: the line by 6 mW (its taps, the replica and dl_vi's own 1.4 mA),
+Three blocks are over their plan: the line by 4.7 mW (its taps, the replica and dl_vi's own 1.4 mA),
 the pump by 7 mW (row pump_power, listed after three attempts) and the logic by 0.9 mW (its 155
-flops and clock tree, with OpenSTA's default input activity). The loop bench's 73.45 mW at tt
-(the README's loop table) leaves 0.22 mW under the specification's 75 mW once the logic's 1.33 mW
-from the flow is counted, and
-the converters' pre-amplifiers (design review, PW-2) and a faster replica still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
+flops and clock tree, with OpenSTA's default input activity). The loop bench's 72.64 mW at tt
+(the README's loop table) leaves 1.03 mW under the specification's 75 mW once the logic's 1.33 mW
+from the flow is counted. The tap mend gave back 0.81 mW (73.45 mW before it), because the
+detector's two taps draw 300 uA a side and the seven middle taps 75 uA, where all nine drew 150 uA.
+The converters' pre-amplifiers (design review, PW-2) and a faster replica still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
 tail copy, as one that could run at a quarter of it (about 0.43 mA), and the pump gives up current
 only once a design that does so passes at all four corners (LB-8).

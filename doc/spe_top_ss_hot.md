@@ -1,7 +1,7 @@
 # Static phase error at named points
 
 Written by `benches/spe_window.py` (`make spe_top_ss_hot`) at ss_hot, on the schematic of
-commit e8844ec with local changes, from the transistor loop bench. The line table that places each point
+commit 38c88f5, from the transistor loop bench. The line table that places each point
 came from the model bench at ss_hot on the same netlist.
 Each point runs the loop bench at the band, trim and frequency given.
 Fallback 0 runs the pump with its amplifier on, and fallback 1 in its fallback mode.
@@ -11,8 +11,8 @@ printed no figure.
 
 | Point | Band | Trim | Fallback | Frequency (GHz) | vctrl (V) | Static phase error at the detector's inputs (ps) | On the line's phases (ps) | Outcome |
 |---|---|---|---|---|---|---|---|---|
-| band 0 trim 10 | 0 | 10 | 0 | 2.200 | 1.182 | +4.02 | +7.07 | locked |
+| band 0 trim 10 | 0 | 10 | 0 | 2.200 | 1.214 | +3.56 | +2.98 | locked |
 
 A failed or unlocked point is kept in the table with its outcome.
-The worst magnitude at the detector's inputs over the points that locked is 4.02 ps.
-The worst magnitude on the line's phases over the points that locked is 7.07 ps.
+The worst magnitude at the detector's inputs over the points that locked is 3.56 ps.
+The worst magnitude on the line's phases over the points that locked is 2.98 ps.
