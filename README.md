@@ -29,9 +29,10 @@ loads, SPICE levels above them), and every model figure from the z-domain model 
 schematic at the corner named. The line is not drawn or extracted yet, and the noise and supply benches
 are not built yet (see `signoff/pending`). Each table names the run it comes from. The loop, model
 and line tables come from `signoff sim signoff/murline.toml BENCH --corner C` on the cells of
-commit 38c88f5, which composes its decks exactly as `signoff run` does. The CPU section gives the
-last whole sign-off whose CPU was read, `.ci/run` on a clean clone of commit 4b39d47
-(`signoff run signoff/murline.toml`, 624 tests, ended SIGNOFF OPEN, 45 minutes on 8 cores).
+commit 38c88f5, which composes its decks exactly as `signoff run` does. The last whole sign-off,
+`.ci/run` on a clean clone of commit ddded75 (`signoff run signoff/murline.toml`, 638 tests, ended
+SIGNOFF OPEN, 49 minutes on 8 cores), printed the same row figures, and the CPU section gives its
+CPU.
 
 ### Loop on transistors
 
@@ -74,9 +75,8 @@ spacing rows mean, and the row `line_phase_error` holds it to 5 ps at every corn
 
 The planted fault `tests/faults/in_buf_master_half.patch` draws the master of in_buf's mirrors at
 half its width, so the input buffer's tail and followers are mirrored at twice their ratio. The loop still
-locks at tt (1.134 ps), and the bench reads 77.18 mW, which fails the row `power`
-(`signoff sim signoff/murline.toml loop --corner tt` with the patch applied to commit f4292c2,
-schematic).
+locks at tt (1.314 ps at the detector's inputs), and the bench reads 76.37 mW, which fails the row
+`power` (the faults check of `.ci/run` on a clean clone of commit ddded75, schematic).
 
 `bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
 the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
@@ -417,6 +417,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
 
+In `.ci/run` on a clean clone of commit ddded75 (49 minutes on 8 cores, 638 tests, SIGNOFF OPEN,
+the cells of the tap mend), the loop bench took 807 / 966 / 903 / 973 s (tt / ss_hot / ss_cold /
+ff_cold), the model bench 233 / 1129 / 292 / 266 s, the line bench 650 / 442 / 443 / 349 s,
+vcdl_step 113 / 127 / 160 / 184 s, the spacing bench 983 s for its 40 samples, the flow 722 s, the
+loop bench at tt under the in_buf fault 862 s and the logic and its fault 30 s. That is about 177
+CPU-minutes against the 75 allotted to today's benches. The model bench's 1129 s at ss_hot raised
+its time-out to 60 minutes. Every row figure of that run equals the loop, model and line tables
+above.
+
 In `.ci/run` on a clean clone of commit 4b39d47 (45 minutes on 8 cores, SIGNOFF OPEN), with the
 flow and the in_buf fault added, the loop bench took 670 / 806 / 790 / 841 s (tt / ss_hot / ss_cold
 / ff_cold), the model bench 190 / 792 / 244 / 232 s, the line bench 574 / 271 / 270 / 411 s,
@@ -463,7 +472,8 @@ time-out (`minutes` in `signoff/murline.toml`, 30 where none is given) is at lea
 its longest corner on this machine. The longest came in `.ci/run` on a clean clone of commit
 6279484 (29 minutes on 8 cores, every bench at once, SIGNOFF OPEN, loop figures equal to those
 above): the loop bench took 693 to 875 s a corner and the model bench 823 s at ss_hot, so the
-model bench's time-out is 45 minutes.
+model bench's time-out was set to 45 minutes. It is 60 minutes now, after the run of commit
+ddded75 above.
 
 The second round of cuts (see the notes on the CPU of the loop, model, line, spacing and vcdl_step
 benches) took the loop's warm-up to 250 ns under a loose reltol while only the bias settles, and
