@@ -422,9 +422,10 @@ the cells of the tap mend), the loop bench took 807 / 966 / 903 / 973 s (tt / ss
 ff_cold), the model bench 233 / 1129 / 292 / 266 s, the line bench 650 / 442 / 443 / 349 s,
 vcdl_step 113 / 127 / 160 / 184 s, the spacing bench 983 s for its 40 samples, the flow 722 s, the
 loop bench at tt under the in_buf fault 862 s and the logic and its fault 30 s. That is about 177
-CPU-minutes against the 75 allotted to today's benches. The model bench's 1129 s at ss_hot raised
-its time-out to 60 minutes. Every row figure of that run equals the loop, model and line tables
-above.
+CPU-minutes against the 75 allotted to today's benches. Every row figure of that run equals the
+loop, model and line tables above. The same run of commit 15f6640 (53 minutes, the same row
+figures) took about 199 CPU-minutes, with the loop bench at 874 / 1124 / 1026 / 1114 s and the
+model bench at 1250 s at ss_hot, so the model bench's time-out is 75 minutes.
 
 In `.ci/run` on a clean clone of commit 4b39d47 (45 minutes on 8 cores, SIGNOFF OPEN), with the
 flow and the in_buf fault added, the loop bench took 670 / 806 / 790 / 841 s (tt / ss_hot / ss_cold
@@ -472,8 +473,8 @@ time-out (`minutes` in `signoff/murline.toml`, 30 where none is given) is at lea
 its longest corner on this machine. The longest came in `.ci/run` on a clean clone of commit
 6279484 (29 minutes on 8 cores, every bench at once, SIGNOFF OPEN, loop figures equal to those
 above): the loop bench took 693 to 875 s a corner and the model bench 823 s at ss_hot, so the
-model bench's time-out was set to 45 minutes. It is 60 minutes now, after the run of commit
-ddded75 above.
+model bench's time-out was set to 45 minutes. It is 75 minutes now, after the run of commit
+15f6640 above.
 
 The second round of cuts (see the notes on the CPU of the loop, model, line, spacing and vcdl_step
 benches) took the loop's warm-up to 250 ns under a loose reltol while only the bias settles, and
