@@ -97,7 +97,7 @@ def choose_points(params, trims, window="lock"):
     return points
 
 
-def named_point(text, trims):
+def named_point(text):
     """A point given as BAND,TRIM,GHZ, in place of the window's ends."""
     parts = text.split(",")
     try:
@@ -228,13 +228,14 @@ def main(argv=None):
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
+        # refuse a garbled point before the model bench's run
+        named = named_point(args.point) if args.point else None
         trims = load_trims()
         if args.model:
             params, header, cells = model_run(Path(args.model).resolve())
         else:
             params, header, cells = measure_line(args.corner, out)
-        chosen = (named_point(args.point, trims) if args.point
-                  else choose_points(params, trims, args.window))
+        chosen = named or choose_points(params, trims, args.window)
         points = with_modes(chosen, args.modes)
     except (WindowError, ParamsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -60,7 +60,7 @@ def test_unknown_window_fails():
 
 
 def test_a_named_point_runs_its_band_trim_and_frequency():
-    points = spe_window.with_modes(spe_window.named_point("0,10,2.2", [4] * 8), "on")
+    points = spe_window.with_modes(spe_window.named_point("0,10,2.2"), "on")
     assert points == [{"point": "band 0 trim 10", "band": 0, "trim": 10, "f_ghz": 2.2,
                        "vctrl_aim_v": None, "fallback": 0}]
 
@@ -68,7 +68,7 @@ def test_a_named_point_runs_its_band_trim_and_frequency():
 @pytest.mark.parametrize("text", ["0,10", "9,10,2.2", "0,16,2.2", "0,10,5", "a,b,c", "0,1,2,3"])
 def test_a_garbled_point_fails(text):
     with pytest.raises(spe_window.WindowError):
-        spe_window.named_point(text, [4] * 8)
+        spe_window.named_point(text)
 
 
 def test_results_give_both_static_phase_errors(tmp_path):
