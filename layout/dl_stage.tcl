@@ -1,0 +1,410 @@
+# dl_stage layout tile
+
+set failed [catch {
+
+# Read the kit's npn13G2
+# Magic's own npn generator writes GDS that the kit's DRC deck refuses, so the kit cell is
+# read read-only, which writes its layers back unchanged.
+puts "dl_stage: reading kit cells"
+gds readonly true
+gds rescale false
+set kit_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+if {![file readable $kit_gds]} {error "cannot read $kit_gds"}
+gds read $kit_gds
+if {[cellname list exists npn13G2] eq "0"} {error "npn13G2 is not in $kit_gds"}
+file mkdir build/layout
+cd build/layout
+cellname create dl_stage
+load dl_stage
+snap internal
+
+# Set the frame
+set width 64.0
+set x_mid [expr {$width / 2.0}]
+set mirror 0
+
+# Define drawing helpers
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# Paint a rectangle, mirrored about the frame's centre line while drawing the n half
+proc rect {layer x1 y1 x2 y2} {
+    global mirror width
+    if {$mirror} {
+        set left [expr {$width - $x2}]
+        set x2 [expr {$width - $x1}]
+        set x1 $left
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from one metal level to another (1 is Metal1, 6 is TopMetal1)
+proc stack {x y from to} {
+    set metals {- m1 m2 m3 m4 m5 m6}
+    set vias {- via1 via2 via3 via4 via5}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            square m5 $x $y 0.82
+            square m6 $x $y 1.64
+            square via5 $x $y 0.62
+        } else {
+            square [lindex $metals $level] $x $y 0.40
+            square [lindex $metals [expr {$level + 1}]] $x $y 0.40
+            square [lindex $vias $level] $x $y 0.26
+        }
+    }
+}
+
+# Draw a thick-oxide MOS with vertical fingers from its lower left diffusion corner
+# Stripe k is source for even k. The gates join in a poly strap on the top (t) or bottom (b)
+# side, contacted over every gate (all) or beyond the left end (end), so that drains can
+# cross the strap in Metal1. Returns the stripe centres and the gate contact.
+proc mos {type x0 y0 finger length fingers side contacts} {
+    set sd 0.62
+    if {$type eq "n"} {
+        set diffusion hvndiff; set channel hvnfet; set contact hvndc
+    } else {
+        set diffusion hvpdiff; set channel hvpfet; set contact hvpdc
+    }
+    set y1 [expr {$y0 + $finger}]
+    set x1 [expr {$x0 + $fingers * $length + ($fingers + 1) * $sd}]
+    rect $diffusion $x0 $y0 $x1 $y1
+
+    # Draw source and drain stripes
+    set stripes {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$x0 + $k * ($sd + $length) + $sd / 2.0}]
+        lappend stripes $xs
+        rect $contact [expr {$xs - 0.08}] [expr {$y0 + 0.1}] [expr {$xs + 0.08}] [expr {$y1 - 0.1}]
+        rect m1 [expr {$xs - 0.18}] [expr {$y0 + 0.05}] [expr {$xs + 0.18}] [expr {$y1 - 0.05}]
+    }
+
+    # Draw gates and strap
+    if {$side eq "t"} {
+        set strap_low [expr {$y1 + 0.3}]
+        set end_cap [expr {$y0 - 0.25}]
+    } else {
+        set strap_low [expr {$y0 - 0.7}]
+        set end_cap [expr {$y1 + 0.25}]
+    }
+    set strap_high [expr {$strap_low + 0.4}]
+    set gates {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        set g0 [expr {$x0 + $sd + $k * ($sd + $length)}]
+        set g1 [expr {$g0 + $length}]
+        lappend gates [expr {($g0 + $g1) / 2.0}]
+        rect $channel $g0 $y0 $g1 $y1
+        if {$side eq "t"} {
+            rect poly $g0 $y1 $g1 $strap_high
+            rect poly $g0 $end_cap $g1 $y0
+        } else {
+            rect poly $g0 $strap_low $g1 $y0
+            rect poly $g0 $y1 $g1 $end_cap
+        }
+    }
+    set strap_y [expr {($strap_low + $strap_high) / 2.0}]
+    set gate_right [expr {$x1 - $sd}]
+    if {$contacts eq "all"} {
+        rect poly [expr {$x0 + $sd}] $strap_low $gate_right $strap_high
+        foreach xg $gates {
+            rect pc [expr {$xg - 0.14}] [expr {$strap_low + 0.12}] [expr {$xg + 0.14}] [expr {$strap_low + 0.28}]
+        }
+        rect m1 [expr {[lindex $gates 0] - 0.2}] [expr {$strap_low - 0.05}] \
+            [expr {[lindex $gates end] + 0.2}] [expr {$strap_high + 0.05}]
+        set gate [list [expr {([lindex $gates 0] + [lindex $gates end]) / 2.0}] $strap_y]
+    } else {
+        set xe [expr {$x0 - 0.55}]
+        rect poly [expr {$x0 - 0.9}] $strap_low $gate_right $strap_high
+        rect pc [expr {$xe - 0.14}] [expr {$strap_low + 0.12}] [expr {$xe + 0.14}] [expr {$strap_low + 0.28}]
+        rect m1 [expr {$xe - 0.25}] [expr {$strap_low - 0.05}] [expr {$xe + 0.25}] [expr {$strap_high + 0.05}]
+        set gate [list $xe $strap_y]
+    }
+    return [list $stripes $gate]
+}
+
+# Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
+proc mim {x0 y0 w l} {
+    set x1 [expr {$x0 + $w}]
+    set y1 [expr {$y0 + $l}]
+    rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    rect m6 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    global mirror
+    set mirror 0
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Set heights
+# Each bus sits between two quiet lines 0.8 um away. The row's centre line is placed so that
+# the middle vss rail is the quiet line below in_p.
+set y_vss_bottom {0.0 1.4}
+set y_switch     1.9
+set y_band       {11.2 12.0 12.8}
+set y_vnt        13.8
+set y_cap        14.2
+set y_tail       15.3
+set y_vss_middle {21.8 23.0}
+set y_row        28.9
+set gap          0.8
+set step         [expr {0.4 + $gap}]
+set y_in_p       [expr {$y_row - 1.5 - 3 * $step}]
+set y_in_n       [expr {$y_row - 1.5 - $step}]
+set y_out_p      [expr {$y_row + 1.1 + $step}]
+set y_out_n      [expr {$y_row + 1.1 + 3 * $step}]
+set y_shields    {}
+foreach k {2 0} {
+    lappend y_shields [expr {$y_row - 1.5 - $k * $step}]
+}
+foreach k {0 2} {
+    lappend y_shields [expr {$y_row + 1.1 + $k * $step}]
+}
+set y_vpb        [expr {$y_row + 1.1 + 4 * $step}]
+set y_nwell      [expr {$y_vpb + 0.8}]
+set y_load       [expr {$y_nwell + 1.3}]
+set y_vdd        [list [expr {$y_load + 6.5}] [expr {$y_load + 8.2}]]
+set height       [lindex $y_vdd 1]
+
+# Draw rails
+puts "dl_stage: rails"
+rect hvpsd 0 0.3 $width 1.1
+rect hvpsc 0.3 0.5 [expr {$width - 0.3}] 0.9
+rect m1 0 [lindex $y_vss_bottom 0] $width [lindex $y_vss_bottom 1]
+rect hvpsd 0 22.0 $width 22.8
+rect hvpsc 0.3 22.2 [expr {$width - 0.3}] 22.6
+rect m1 0 [lindex $y_vss_middle 0] $width [lindex $y_vss_middle 1]
+rect m2 0 [lindex $y_vss_middle 0] $width [lindex $y_vss_middle 1]
+foreach y [concat $y_band $y_vnt $y_vpb] {
+    rect m2 0 $y $width [expr {$y + 0.4}]
+}
+rect nwell 0 $y_nwell $width $height
+rect m1 0 [lindex $y_vdd 0] $width $height
+
+# Keep the n tap 0.7 um inside the frame, because NW.e1 asks 0.62 um of NWell around it
+set y_tap [expr {[lindex $y_vdd 0] + 0.3}]
+rect hvnsd 0.7 $y_tap [expr {$width - 0.7}] [expr {$y_tap + 0.6}]
+rect hvnsc 1.0 [expr {$y_tap + 0.15}] [expr {$width - 1.0}] [expr {$y_tap + 0.45}]
+
+# Strap the supplies for the row's current
+rect m2 0 [lindex $y_vdd 0] $width $height
+rect m4 0 [expr {$height - 5.9}] $width $height
+rect m2 0 [lindex $y_vss_bottom 0] $width [lindex $y_vss_bottom 1]
+rect m4 0 0 $width 4.4
+for {set x 2.0} {$x < $width} {set x [expr {$x + 4.0}]} {
+    if {abs($x - $x_mid) < 5.0} continue
+    stack $x [expr {$height - 0.4}] 1 4
+    stack $x 1.15 1 4
+    if {abs($x - $x_mid) < 10.0} continue
+    stack $x 22.4 1 2
+}
+
+# Draw shield lines
+# They keep out_p from out_n and give both the same neighbours. They join vss at both edges.
+foreach y $y_shields {
+    rect m2 0 $y $width [expr {$y + 0.4}]
+    square via1 0.3 [expr {$y + 0.2}] 0.26
+    square via1 [expr {$width - 0.3}] [expr {$y + 0.2}] 0.26
+}
+set y_join [expr {[lindex $y_shields end] + 0.4}]
+rect m1 0 0 0.6 $y_join
+rect m1 [expr {$width - 0.6}] 0 $width $y_join
+
+# Place the input pair, ABBA BAAB
+# Group A (Q1 to Q4) takes in_p and drives out_n. Every base and collector wire spans both
+# buses and has its via on its own one, so the two sides carry the same metal.
+puts "dl_stage: input pair"
+set pitch 7.2
+set first [expr {$x_mid - 3.5 * $pitch}]
+set groups {A B B A B A A B}
+set names_a {Q1 Q2 Q3 Q4}
+set names_b {Q5 Q6 Q7 Q8}
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$first + $i * $pitch}]
+    box [um $x] [um $y_row] [um $x] [um $y_row]
+    getcell npn13G2 child 0 0
+    if {[lindex $groups $i] eq "A"} {
+        set name [lindex $names_a 0]
+        set names_a [lrange $names_a 1 end]
+        set y_collector $y_out_n
+        set y_base $y_in_p
+    } else {
+        set name [lindex $names_b 0]
+        set names_b [lrange $names_b 1 end]
+        set y_collector $y_out_p
+        set y_base $y_in_n
+    }
+    identify $name
+    rect m1 [expr {$x - 0.3}] [expr {$y_row + 1.01}] [expr {$x + 0.3}] [expr {$y_out_n + 0.4}]
+    square via1 $x [expr {$y_collector + 0.2}] 0.26
+    rect m1 [expr {$x - 0.3}] $y_in_p [expr {$x + 0.3}] [expr {$y_row - 1.02}]
+    square via1 $x [expr {$y_base + 0.2}] 0.26
+    rect m2 [expr {$x - 0.8}] [expr {$y_row - 0.2}] [expr {$x + 0.8}] [expr {$y_row + 0.2}]
+    foreach dx {-0.5 0 0.5} {
+        square via2 [expr {$x + $dx}] $y_row 0.26
+    }
+}
+set row_left [expr {$first - 1.0}]
+set row_right [expr {$first + 7 * $pitch + 1.0}]
+rect m3 $row_left [expr {$y_row - 0.3}] $row_right [expr {$y_row + 0.3}]
+
+# Draw base and collector buses
+set x_out_p 61.0
+set x_out_n 62.2
+rect m2 0 $y_in_p [expr {$row_right + 0.3}] [expr {$y_in_p + 0.4}]
+rect m2 0 $y_in_n [expr {$row_right + 0.3}] [expr {$y_in_n + 0.4}]
+rect m2 $row_left $y_out_p [expr {$x_out_p + 0.4}] [expr {$y_out_p + 0.4}]
+rect m2 $row_left $y_out_n [expr {$x_out_n + 0.4}] [expr {$y_out_n + 0.4}]
+
+# Bring the outputs to the right edge at the input heights
+foreach {x y_from y_to} [list $x_out_p $y_in_p $y_out_p $x_out_n $y_in_n $y_out_n] {
+    rect m3 $x $y_from [expr {$x + 0.4}] [expr {$y_to + 0.4}]
+    square via2 [expr {$x + 0.2}] [expr {$y_to + 0.2}] 0.26
+    square via2 [expr {$x + 0.2}] [expr {$y_from + 0.2}] 0.26
+    rect m2 $x $y_from $width [expr {$y_from + 0.4}]
+}
+
+# Bring the outputs to the top edge for the tap
+rect m3 [expr {$x_mid - 2.6}] $y_out_p [expr {$x_mid - 2.2}] $height
+square via2 [expr {$x_mid - 2.4}] [expr {$y_out_p + 0.2}] 0.26
+rect m3 [expr {$x_mid + 2.2}] $y_out_p [expr {$x_mid + 2.6}] $height
+square via2 [expr {$x_mid + 2.4}] [expr {$y_out_n + 0.2}] 0.26
+
+# Draw the tail M3
+puts "dl_stage: tail"
+set tail [mos n [expr {$x_mid - 2.55}] $y_tail 6.0 0.5 4 b all]
+set stripes [lindex $tail 0]
+foreach k {0 2 4} {
+    set xs [lindex $stripes $k]
+    rect m1 [expr {$xs - 0.18}] [expr {$y_tail + 5.0}] [expr {$xs + 0.18}] [lindex $y_vss_middle 0]
+}
+foreach k {1 3} {
+    stack [lindex $stripes $k] [expr {$y_tail + 5.5}] 1 3
+}
+rect m3 [expr {[lindex $stripes 1] - 0.2}] [expr {$y_tail + 5.3}] \
+    [expr {[lindex $stripes 3] + 0.2}] [expr {$y_tail + 5.7}]
+rect m3 [expr {$x_mid - 0.2}] [expr {$y_tail + 5.3}] [expr {$x_mid + 0.2}] [expr {$y_row + 0.3}]
+lassign [lindex $tail 1] xg yg
+rect m1 [expr {$xg - 0.2}] $y_vnt [expr {$xg + 0.2}] $yg
+square via1 $xg [expr {$y_vnt + 0.2}] 0.26
+
+# Draw one half of the stage; the n half is the mirror image of the p half
+proc half {side} {
+    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_out_p y_out_n x_mid
+    set mirror [expr {$side eq "n"}]
+    if {$side eq "p"} {set y_out $y_out_p} else {set y_out $y_out_n}
+
+    # Draw the load
+    set load [mos p [expr {$x_mid - 16.85}] $y_load 6.0 0.45 4 b end]
+    set stripes [lindex $load 0]
+    foreach k {0 2 4} {
+        set xs [lindex $stripes $k]
+        rect m1 [expr {$xs - 0.18}] [expr {$y_load + 5.0}] [expr {$xs + 0.18}] [expr {[lindex $y_vdd 0] + 0.2}]
+    }
+    foreach k {1 3} {
+        set xs [lindex $stripes $k]
+        rect m1 [expr {$xs - 0.18}] $y_out_p [expr {$xs + 0.18}] [expr {$y_load + 1.0}]
+        square via1 $xs [expr {$y_out + 0.2}] 0.26
+    }
+    lassign [lindex $load 1] xg yg
+    rect m1 [expr {$xg - 0.25}] $y_vpb [expr {$xg + 0.25}] $yg
+    square via1 $xg [expr {$y_vpb + 0.2}] 0.26
+
+    # Draw capacitors, the fixed one last
+    foreach {x0 w l} {1.6 8.8 8.8  12.6 4.4 8.8  19.2 4.4 4.4  25.8 3.4 3.4} {
+        mim $x0 $y_cap $w $l
+    }
+    rect m6 1.8 [expr {$y_cap + 0.2}] 29.0 [expr {$y_cap + 3.2}]
+    rect m6 1.8 [expr {$y_cap + 0.2}] 16.8 [expr {$y_cap + 8.6}]
+
+    # Take the top plate to the output bus
+    # The TopMetal1 riser leaves from over the largest MIM, because TopMetal1 beside a MIM
+    # must keep 0.6 um from it (MIM.e).
+    rect m6 8.2 [expr {$y_cap + 6.0}] 10.2 [expr {$y_out_n + 1.2}]
+    stack 9.2 [expr {$y_out + 0.2}] 2 6
+
+    # Tie the fixed capacitor's bottom plate to the middle vss rail
+    rect m5 26.0 [expr {$y_cap + 3.4}] 27.0 [lindex $y_vss_middle 1]
+    stack 26.5 22.4 1 5
+
+    # Draw band switches
+    # Each drain climbs to a Metal5 tab of its capacitor's bottom plate below the MIM,
+    # because Via4 must keep 0.81 um clear of a MIM.
+    foreach {x0 fingers bit} {3.5 4 2  13.4 2 1  20.5 1 0} {
+        set switch [mos n $x0 $y_switch 8.0 0.45 $fingers t all]
+        set stripes [lindex $switch 0]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set xs [lindex $stripes $k]
+            if {$k % 2 == 0} {
+                rect m1 [expr {$xs - 0.18}] [lindex $y_vss_bottom 0] [expr {$xs + 0.18}] [expr {$y_switch + 1.0}]
+            } else {
+                stack $xs [expr {$y_switch + 4.0}] 1 5
+            }
+        }
+        rect m5 [expr {$x0 - 0.2}] [expr {$y_switch + 3.5}] [expr {[lindex $stripes end] + 0.5}] [expr {$y_cap - 0.6}]
+        lassign [lindex $switch 1] xg yg
+        set y_rail [lindex $y_band $bit]
+        rect m1 [expr {$xg - 0.2}] $yg [expr {$xg + 0.2}] [expr {$y_rail + 0.4}]
+        square via1 $xg [expr {$y_rail + 0.2}] 0.26
+    }
+    set mirror 0
+}
+puts "dl_stage: p half"
+half p
+puts "dl_stage: n half"
+half n
+
+# Label ports
+set edge 0.5
+pin in_p 1 m2 0 $y_in_p $edge [expr {$y_in_p + 0.4}]
+pin in_n 2 m2 0 $y_in_n $edge [expr {$y_in_n + 0.4}]
+pin vpb 3 m2 0 $y_vpb $edge [expr {$y_vpb + 0.4}]
+pin vnt 4 m2 0 $y_vnt $edge [expr {$y_vnt + 0.4}]
+foreach name {band_h0 band_h1 band_h2} index {5 6 7} y $y_band {
+    pin $name $index m2 0 $y $edge [expr {$y + 0.4}]
+}
+pin vdd25 8 m1 0 [lindex $y_vdd 0] $edge $height
+pin vss 9 m1 0 [lindex $y_vss_bottom 0] $edge [lindex $y_vss_bottom 1]
+pin out_p 10 m2 [expr {$width - $edge}] $y_in_p $width [expr {$y_in_p + 0.4}]
+pin out_n 11 m2 [expr {$width - $edge}] $y_in_n $width [expr {$y_in_n + 0.4}]
+
+# Mark the abutment frame
+units internal
+box 0 0 [expr {int(round($width * 200))}] [expr {int(round($height * 200))}]
+property FIXED_BBOX [box values]
+units microns
+
+# Save and write GDS
+puts "dl_stage: writing build/layout/dl_stage.mag and dl_stage.gds"
+save dl_stage
+foreach cell {npn13G2 npn13G2_base_CDNS_675179387640} {
+    load $cell
+    save $cell
+}
+load dl_stage
+gds write dl_stage.gds
+foreach file {dl_stage.mag npn13G2.mag dl_stage.gds} {
+    if {![file exists $file] || [file size $file] == 0} {error "$file was not written"}
+}
+
+} message]
+
+if {$failed} {
+    puts stderr "dl_stage: $message"
+    exit 1
+}
+puts "dl_stage: done"
+quit -noprompt
