@@ -150,8 +150,8 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 # Set heights
-# Each bus sits between two quiet lines 0.8 um away. The row's centre line is placed so that
-# the middle vss rail is the quiet line below in_p.
+# Each bus sits between two vss lines 0.8 um away. The row's centre line is placed so that
+# the middle vss rail is the line below in_p.
 set y_vss_bottom {0.0 1.4}
 set y_switch     1.9
 set y_band       {11.2 12.0 12.8}
@@ -170,10 +170,10 @@ set y_shields    {}
 foreach k {2 0} {
     lappend y_shields [expr {$y_row - 1.5 - $k * $step}]
 }
-foreach k {0 2} {
+foreach k {0 2 4} {
     lappend y_shields [expr {$y_row + 1.1 + $k * $step}]
 }
-set y_vpb        [expr {$y_row + 1.1 + 4 * $step}]
+set y_vpb        [expr {[lindex $y_shields end] + 0.8}]
 set y_nwell      [expr {$y_vpb + 0.8}]
 set y_load       [expr {$y_nwell + 1.3}]
 set y_vdd        [list [expr {$y_load + 6.5}] [expr {$y_load + 8.2}]]
