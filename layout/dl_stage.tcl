@@ -46,20 +46,36 @@ proc square {layer x y size} {
 }
 
 # Stack vias from one metal level to another (1 is Metal1, 6 is TopMetal1)
-proc stack {x y from to} {
+# The pads are 0.4 um squares unless a width and height are given.
+proc stack {x y from to {pad {0.40 0.40}}} {
     set metals {- m1 m2 m3 m4 m5 m6}
     set vias {- via1 via2 via3 via4 via5}
+    lassign $pad pad_width pad_height
+    set dx [expr {$pad_width / 2.0}]
+    set dy [expr {$pad_height / 2.0}]
     for {set level $from} {$level < $to} {incr level} {
         if {$level == 5} {
             square m5 $x $y 0.82
             square m6 $x $y 1.64
             square via5 $x $y 0.62
         } else {
-            square [lindex $metals $level] $x $y 0.40
-            square [lindex $metals [expr {$level + 1}]] $x $y 0.40
+            foreach metal [lrange $metals $level [expr {$level + 1}]] {
+                rect $metal [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+            }
             square [lindex $vias $level] $x $y 0.26
         }
     }
+}
+
+# Draw wires along one axis, between the centres of their ends
+proc hwire {layer x1 x2 y {wide 0.3}} {
+    set half [expr {$wide / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {wide 0.3}} {
+    set half [expr {$wide / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Draw a thick-oxide MOS with vertical fingers from its lower left diffusion corner
@@ -150,8 +166,8 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 # Set heights
-# Each bus sits between two vss lines 0.8 um away. The row's centre line is placed so that
-# the middle vss rail is the line below in_p.
+# Each signal has a Metal4 track near the row and a far one, and no shield lines run
+# between the tracks.
 set y_vss_bottom {0.0 1.4}
 set y_switch     1.9
 set y_band       {11.2 12.0 12.8}
@@ -159,25 +175,24 @@ set y_vnt        13.8
 set y_cap        14.2
 set y_tail       15.3
 set y_vss_middle {21.8 23.0}
+set y_in_p       23.8
+set y_in_n       26.2
+set y_base_far   24.9
+set y_base_near  27.4
 set y_row        28.9
-set gap          0.8
-set step         [expr {0.4 + $gap}]
-set y_in_p       [expr {$y_row - 1.5 - 3 * $step}]
-set y_in_n       [expr {$y_row - 1.5 - $step}]
-set y_out_p      [expr {$y_row + 1.1 + $step}]
-set y_out_n      [expr {$y_row + 1.1 + 3 * $step}]
-set y_shields    {}
-foreach k {2 0} {
-    lappend y_shields [expr {$y_row - 1.5 - $k * $step}]
-}
-foreach k {0 2 4} {
-    lappend y_shields [expr {$y_row + 1.1 + $k * $step}]
-}
-set y_vpb        [expr {[lindex $y_shields end] + 0.8}]
-set y_nwell      [expr {$y_vpb + 0.8}]
-set y_load       [expr {$y_nwell + 1.3}]
-set y_vdd        [list [expr {$y_load + 6.5}] [expr {$y_load + 8.2}]]
+set y_collector_near 30.45
+set y_collector_far  33.7
+set y_vpb        35.6
+set y_nwell      36.4
+set y_load       37.7
+set y_vdd        {44.2 45.9}
 set height       [lindex $y_vdd 1]
+
+# Size via pads to the minimum Metal2 and Metal3 area
+# Collector wires are wider, because they carry the load current.
+set pad {0.3 0.5}
+set collector_pad {0.4 0.5}
+set collector_wide 0.4
 
 # Draw rails
 puts "dl_stage: rails"
@@ -187,7 +202,8 @@ rect m1 0 [lindex $y_vss_bottom 0] $width [lindex $y_vss_bottom 1]
 rect hvpsd 0 22.0 $width 22.8
 rect hvpsc 0.3 22.2 [expr {$width - 0.3}] 22.6
 rect m1 0 [lindex $y_vss_middle 0] $width [lindex $y_vss_middle 1]
-rect m2 0 [lindex $y_vss_middle 0] $width [lindex $y_vss_middle 1]
+rect m2 0 [lindex $y_vss_middle 0] [expr {$x_mid - 1.0}] [lindex $y_vss_middle 1]
+rect m2 [expr {$x_mid + 1.0}] [lindex $y_vss_middle 0] $width [lindex $y_vss_middle 1]
 foreach y [concat $y_band $y_vnt $y_vpb] {
     rect m2 0 $y $width [expr {$y + 0.4}]
 }
@@ -200,8 +216,11 @@ rect hvnsd 0.7 $y_tap [expr {$width - 0.7}] [expr {$y_tap + 0.6}]
 rect hvnsc 1.0 [expr {$y_tap + 0.15}] [expr {$width - 1.0}] [expr {$y_tap + 0.45}]
 
 # Strap the supplies for the row's current
-rect m2 0 [lindex $y_vdd 0] $width $height
-rect m4 0 [expr {$height - 5.9}] $width $height
+# The vdd straps above Metal1 leave a gap for the Metal3 risers of the outputs.
+foreach {x1 x2} [list 0 [expr {$x_mid - 3.4}] [expr {$x_mid + 3.4}] $width] {
+    rect m2 $x1 [lindex $y_vdd 0] $x2 $height
+    rect m4 $x1 [expr {$height - 5.9}] $x2 $height
+}
 rect m2 0 [lindex $y_vss_bottom 0] $width [lindex $y_vss_bottom 1]
 rect m4 0 0 $width 4.4
 for {set x 2.0} {$x < $width} {set x [expr {$x + 4.0}]} {
@@ -212,23 +231,18 @@ for {set x 2.0} {$x < $width} {set x [expr {$x + 4.0}]} {
     stack $x 22.4 1 2
 }
 
-# Draw shield lines
-# They keep out_p from out_n and give both the same neighbours. They join vss at both edges.
-foreach y $y_shields {
-    rect m2 0 $y $width [expr {$y + 0.4}]
-    square via1 0.3 [expr {$y + 0.2}] 0.26
-    square via1 [expr {$width - 0.3}] [expr {$y + 0.2}] 0.26
-}
-set y_join [expr {[lindex $y_shields end] + 0.4}]
-rect m1 0 0 0.6 $y_join
-rect m1 [expr {$width - 0.6}] 0 $width $y_join
+# Join the vss rails at both edges
+rect m1 0 0 0.6 [lindex $y_vss_middle 1]
+rect m1 [expr {$width - 0.6}] 0 $width [lindex $y_vss_middle 1]
 
 # Place the input pair, ABBA BAAB
-# Group A (Q1 to Q4) takes in_p and drives out_n. Every base and collector wire spans both
-# buses and has its via on its own one, so the two sides carry the same metal.
+# Group A (Q1 to Q4) takes in_p and drives out_n. The tracks of each pair swap at the centre
+# line, so every net reaches two devices from its near track and two from its far one. At
+# 5.3 um the substrate rings of neighbouring npn13G2 cells abut.
 puts "dl_stage: input pair"
-set pitch 7.2
+set pitch 5.3
 set first [expr {$x_mid - 3.5 * $pitch}]
+set last [expr {$x_mid + 3.5 * $pitch}]
 set groups {A B B A B A A B}
 set names_a {Q1 Q2 Q3 Q4}
 set names_b {Q5 Q6 Q7 Q8}
@@ -236,52 +250,90 @@ for {set i 0} {$i < 8} {incr i} {
     set x [expr {$first + $i * $pitch}]
     box [um $x] [um $y_row] [um $x] [um $y_row]
     getcell npn13G2 child 0 0
+    set left [expr {$i < 4}]
     if {[lindex $groups $i] eq "A"} {
         set name [lindex $names_a 0]
         set names_a [lrange $names_a 1 end]
-        set y_collector $y_out_n
-        set y_base $y_in_p
+        set base_near [expr {!$left}]
+        set collector_near $left
     } else {
         set name [lindex $names_b 0]
         set names_b [lrange $names_b 1 end]
-        set y_collector $y_out_p
-        set y_base $y_in_n
+        set base_near $left
+        set collector_near [expr {!$left}]
     }
     identify $name
-    rect m1 [expr {$x - 0.3}] [expr {$y_row + 1.01}] [expr {$x + 0.3}] [expr {$y_out_n + 0.4}]
-    square via1 $x [expr {$y_collector + 0.2}] 0.26
-    rect m1 [expr {$x - 0.3}] $y_in_p [expr {$x + 0.3}] [expr {$y_row - 1.02}]
-    square via1 $x [expr {$y_base + 0.2}] 0.26
+    set y_base [expr {$base_near ? $y_base_near : $y_base_far}]
+    set y_collector [expr {$collector_near ? $y_collector_near : $y_collector_far}]
+    rect m1 [expr {$x - 0.15}] [expr {$y_base - 0.15}] [expr {$x + 0.15}] [expr {$y_row - 1.02}]
+    stack $x $y_base 1 4 $pad
+    rect m1 [expr {$x - 0.2}] [expr {$y_row + 1.01}] [expr {$x + 0.2}] [expr {$y_collector + 0.25}]
+    stack $x $y_collector 1 4 $collector_pad
     rect m2 [expr {$x - 0.8}] [expr {$y_row - 0.2}] [expr {$x + 0.8}] [expr {$y_row + 0.2}]
     foreach dx {-0.5 0 0.5} {
         square via2 [expr {$x + $dx}] $y_row 0.26
     }
 }
-set row_left [expr {$first - 1.0}]
-set row_right [expr {$first + 7 * $pitch + 1.0}]
-rect m3 $row_left [expr {$y_row - 0.3}] $row_right [expr {$y_row + 0.3}]
+rect m3 [expr {$first - 0.8}] [expr {$y_row - 0.3}] [expr {$last + 0.8}] [expr {$y_row + 0.3}]
 
-# Draw base and collector buses
-set x_out_p 61.0
-set x_out_n 62.2
-rect m2 0 $y_in_p [expr {$row_right + 0.3}] [expr {$y_in_p + 0.4}]
-rect m2 0 $y_in_n [expr {$row_right + 0.3}] [expr {$y_in_n + 0.4}]
-rect m2 $row_left $y_out_p [expr {$x_out_p + 0.4}] [expr {$y_out_p + 0.4}]
-rect m2 $row_left $y_out_n [expr {$x_out_n + 0.4}] [expr {$y_out_n + 0.4}]
-
-# Bring the outputs to the right edge at the input heights
-foreach {x y_from y_to} [list $x_out_p $y_in_p $y_out_p $x_out_n $y_in_n $y_out_n] {
-    rect m3 $x $y_from [expr {$x + 0.4}] [expr {$y_to + 0.4}]
-    square via2 [expr {$x + 0.2}] [expr {$y_to + 0.2}] 0.26
-    square via2 [expr {$x + 0.2}] [expr {$y_from + 0.2}] 0.26
-    rect m2 $x $y_from $width [expr {$y_from + 0.4}]
+# Swap a pair of tracks at the centre line
+# The first net steps on Metal4 from y_first to y_second, and the second net jumps the other
+# way on Metal5, clear of the tail riser.
+set x_step [expr {$x_mid - 0.85}]
+set x_jump [list [expr {$x_mid - 1.7}] [expr {$x_mid + 1.0}]]
+proc swap {y_first y_second {wide 0.3}} {
+    global x_step x_jump
+    lassign $x_jump x1 x2
+    set y_mid [expr {($y_first + $y_second) / 2.0}]
+    vwire m4 $x_step $y_first $y_second $wide
+    square via4 $x1 $y_second 0.26
+    vwire m5 $x1 $y_second $y_mid $wide
+    hwire m5 $x1 $x2 $y_mid $wide
+    vwire m5 $x2 $y_mid $y_first $wide
+    square via4 $x2 $y_first 0.26
 }
 
+# Draw the base tracks from the left edge
+set x_edge 0.5
+foreach {y_port y_track} [list $y_in_p $y_base_far $y_in_n $y_base_near] {
+    set y_pin [expr {$y_port + 0.2}]
+    rect m2 0 $y_port [expr {$x_edge + 0.15}] [expr {$y_port + 0.4}]
+    stack $x_edge $y_pin 2 4 $pad
+    vwire m4 $x_edge $y_pin $y_track
+}
+# Run in_p 1.35 um on past Q4, which brings its capacitance to that of in_n, whose far
+# track has to reach Q8.
+lassign $x_jump x_jump_left x_jump_right
+set x_in_p_end [expr {$last - $pitch + 1.35}]
+hwire m4 $x_edge $x_step $y_base_far
+hwire m4 $x_step $x_in_p_end $y_base_near
+hwire m4 $x_edge $x_jump_left $y_base_near
+hwire m4 $x_jump_right $last $y_base_far
+swap $y_base_far $y_base_near
+
+# Draw the collector tracks to the right edge
+# Both drops stay clear of the n half's largest bottom plate, so out_n drops on Metal5
+# across the end of the out_p track.
+set x_drop_p [expr {$width - $x_edge}]
+set x_drop_n [expr {$width - 1.4}]
+hwire m4 $first $x_step $y_collector_far $collector_wide
+hwire m4 $first $x_jump_left $y_collector_near $collector_wide
+swap $y_collector_far $y_collector_near $collector_wide
+hwire m4 $x_step $x_drop_p $y_collector_near $collector_wide
+vwire m4 $x_drop_p $y_collector_near [expr {$y_in_p + 0.2}] $collector_wide
+stack $x_drop_p [expr {$y_in_p + 0.2}] 2 4 $collector_pad
+rect m2 [expr {$x_drop_p - 0.15}] $y_in_p $width [expr {$y_in_p + 0.4}]
+hwire m4 $x_jump_right $x_drop_n $y_collector_far $collector_wide
+square via4 $x_drop_n $y_collector_far 0.26
+vwire m5 $x_drop_n $y_collector_far [expr {$y_in_n + 0.2}] $collector_wide
+stack $x_drop_n [expr {$y_in_n + 0.2}] 2 5 $collector_pad
+rect m2 [expr {$x_drop_n - 0.15}] $y_in_n $width [expr {$y_in_n + 0.4}]
+
 # Bring the outputs to the top edge for the tap
-rect m3 [expr {$x_mid - 2.6}] $y_out_p [expr {$x_mid - 2.2}] $height
-square via2 [expr {$x_mid - 2.4}] [expr {$y_out_p + 0.2}] 0.26
-rect m3 [expr {$x_mid + 2.2}] $y_out_p [expr {$x_mid + 2.6}] $height
-square via2 [expr {$x_mid + 2.4}] [expr {$y_out_n + 0.2}] 0.26
+foreach x [list [expr {$x_mid - 2.4}] [expr {$x_mid + 2.4}]] {
+    rect m3 [expr {$x - 0.2}] [expr {$y_collector_far - 0.15}] [expr {$x + 0.2}] $height
+    square via3 $x $y_collector_far 0.26
+}
 
 # Draw the tail M3
 puts "dl_stage: tail"
@@ -296,19 +348,18 @@ foreach k {1 3} {
 }
 rect m3 [expr {[lindex $stripes 1] - 0.2}] [expr {$y_tail + 5.3}] \
     [expr {[lindex $stripes 3] + 0.2}] [expr {$y_tail + 5.7}]
-rect m3 [expr {$x_mid - 0.2}] [expr {$y_tail + 5.3}] [expr {$x_mid + 0.2}] [expr {$y_row + 0.3}]
+vwire m3 $x_mid [expr {$y_tail + 5.5}] $y_row
 lassign [lindex $tail 1] xg yg
 rect m1 [expr {$xg - 0.2}] $y_vnt [expr {$xg + 0.2}] $yg
 square via1 $xg [expr {$y_vnt + 0.2}] 0.26
 
 # Draw one half of the stage; the n half is the mirror image of the p half
 proc half {side} {
-    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_out_p y_out_n x_mid
+    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad
     set mirror [expr {$side eq "n"}]
-    if {$side eq "p"} {set y_out $y_out_p} else {set y_out $y_out_n}
 
-    # Draw the load
-    set load [mos p [expr {$x_mid - 16.85}] $y_load 6.0 0.45 4 b end]
+    # Draw the load, its drain stacks clear of the collector stack of Q5
+    set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end]
     set stripes [lindex $load 0]
     foreach k {0 2 4} {
         set xs [lindex $stripes $k]
@@ -316,8 +367,8 @@ proc half {side} {
     }
     foreach k {1 3} {
         set xs [lindex $stripes $k]
-        rect m1 [expr {$xs - 0.18}] $y_out_p [expr {$xs + 0.18}] [expr {$y_load + 1.0}]
-        square via1 $xs [expr {$y_out + 0.2}] 0.26
+        rect m1 [expr {$xs - 0.18}] [expr {$y_collector_far - 0.15}] [expr {$xs + 0.18}] [expr {$y_load + 1.0}]
+        stack $xs $y_collector_far 1 4 $collector_pad
     }
     lassign [lindex $load 1] xg yg
     rect m1 [expr {$xg - 0.25}] $y_vpb [expr {$xg + 0.25}] $yg
@@ -327,14 +378,18 @@ proc half {side} {
     foreach {x0 w l} {1.6 8.8 8.8  12.6 4.4 8.8  19.2 4.4 4.4  25.8 3.4 3.4} {
         mim $x0 $y_cap $w $l
     }
-    rect m6 1.8 [expr {$y_cap + 0.2}] 29.0 [expr {$y_cap + 3.2}]
-    rect m6 1.8 [expr {$y_cap + 0.2}] 16.8 [expr {$y_cap + 8.6}]
+    rect m6 1.8 [expr {$y_cap + 0.2}] 29.0 [expr {$y_cap + 1.84}]
 
-    # Take the top plate to the output bus
-    # The TopMetal1 riser leaves from over the largest MIM, because TopMetal1 beside a MIM
-    # must keep 0.6 um from it (MIM.e).
-    rect m6 8.2 [expr {$y_cap + 6.0}] 10.2 [expr {$y_out_n + 1.2}]
-    stack 9.2 [expr {$y_out + 0.2}] 2 6
+    # Take the top plate to the output track
+    # The TopMetal1 riser leaves from over the 4.4 x 8.8 um MIM, because TopMetal1 beside a MIM
+    # must keep 0.6 um from it (MIM.e). It drops to Metal5 just past the MIM's bottom plate.
+    set x_riser 15.98
+    set y_via 24.3
+    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap + 5.8}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
+    square m5 $x_riser $y_via 0.62
+    square via5 $x_riser $y_via 0.62
+    vwire m5 $x_riser $y_via $y_collector_far
+    square via4 $x_riser $y_collector_far 0.26
 
     # Tie the fixed capacitor's bottom plate to the middle vss rail
     rect m5 26.0 [expr {$y_cap + 3.4}] 27.0 [lindex $y_vss_middle 1]
