@@ -267,15 +267,16 @@ set y_vss        {0.0 1.4}
 set y_vdd        {44.2 45.9}
 set y_nwell      36.4
 set y_bottom     2.4
+set y_mirror     7.5
 set y_pair       27.4
 set y_top        37.7
-set y_icp        10.0
+set y_icp        8.0
 set y_ibias      10.8
 set y_etail      11.6
 set y_pref       12.4
 set y_vnt        13.8
 set y_etail_bar  30.2
-set y_lower      35.0
+set y_lower      34.6
 set y_upper      35.8
 set y_x          4.45
 set y_vfloor     3.1
@@ -294,8 +295,9 @@ for {set x 2.0} {$x < $width} {set x [expr {$x + 4.0}]} {
 }
 
 # Place the PMOS row in its well
-# M5 and M7 share one diffusion with dummies at both ends. Their drains run ABBA ABBA ABBA,
-# and each one crosses both buses and takes its via on its own.
+# M5 and M7 share one diffusion with dummies at both ends, and their drains run ABBA ABBA
+# ABBA. The vnt drains stop on the upper bus and only the x drains cross it, which keeps
+# vnt short. The buses keep 0.8 um apart to hold their coupling down.
 puts "dl_vi: pmos row"
 set x_nwell 43.6
 rect nwell 0 $y_nwell $x_nwell $height
@@ -312,19 +314,20 @@ foreach k {0 1 3 5 7 9 11 13 15 17 19 21 23 25 26} {
 }
 foreach group {A B B A A B B A A B B A} k {2 4 6 8 10 12 14 16 18 20 22 24} {
     set xs [lindex $stripes $k]
-    riser1 $xs $y_lower [expr {$y_top + 0.1}]
     if {$group eq "A"} {
-        square via1 $xs [expr {$y_upper + 0.2}] 0.26
+        riser1 $xs $y_lower [expr {$y_top + 0.1}]
+        square via1 $xs [expr {$y_lower + 0.2}] 0.26
         lappend drains_x $xs
     } else {
-        square via1 $xs [expr {$y_lower + 0.2}] 0.26
+        riser1 $xs $y_upper [expr {$y_top + 0.1}]
+        square via1 $xs [expr {$y_upper + 0.2}] 0.26
         lappend drains_vnt $xs
     }
 }
 set x_riser_x 29.6
 set x_riser_vnt 0.9
-track $y_upper [lindex $drains_x 0] $x_riser_x
-track $y_lower $x_riser_vnt [lindex $drains_vnt end]
+track $y_lower [lindex $drains_x 0] $x_riser_x
+track $y_upper $x_riser_vnt [lindex $drains_vnt end]
 lassign $gate x_gate_g y_gate_g
 rect m1 [expr {$x_gate_g - 0.25}] $y_upper [expr {$x_gate_g + 0.25}] $y_gate_g
 square via1 $x_gate_g [expr {$y_upper + 0.2}] 0.26
@@ -389,7 +392,7 @@ riser1 [expr {[lindex $x_tie 0] + 0.2}] [lindex $y_vss 1] $y_tie
 
 # Join g on the upper bus
 lassign $gate_m16 x_gate_vfloor y_gate_vfloor
-set x_r3 45.47
+set x_r3 44.47
 track $y_upper $x_gate_g $x_r3
 
 # Take vfloor straight down from M19 past the M16 gate
@@ -398,8 +401,8 @@ square via1 $x_vfloor [expr {$y_vfloor + 0.2}] 0.26
 
 # Take x down from the upper bus to the M15 gate
 lassign $gate_m15 x_gate_x y_gate_x
-square via2 $x_riser_x [expr {$y_upper + 0.2}] 0.26
-riser3 $x_riser_x [expr {$y_x + 0.2}] [expr {$y_upper + 0.2}]
+square via2 $x_riser_x [expr {$y_lower + 0.2}] 0.26
+riser3 $x_riser_x [expr {$y_x + 0.2}] [expr {$y_lower + 0.2}]
 square via2 $x_riser_x $y_gate_x 0.26
 rect m2 [expr {$x_riser_x - 0.2}] [expr {$y_gate_x - 0.2}] [expr {$x_gate_x + 0.2}] [expr {$y_gate_x + 0.2}]
 square via1 $x_gate_x $y_gate_x 0.26
@@ -412,19 +415,22 @@ stack $x_vctrl $y_gate_vctrl 1 3
 # Place the bottom row
 puts "dl_vi: nmos row"
 
-lassign [mos n 1.6 $y_bottom 6.0 0.5 4 t left] stripes gate
-sources $stripes {0 2 4} [expr {$y_bottom + 1.0}]
-foreach k {1 3} {drop [lindex $stripes $k] [expr {$y_bottom + 5.0}] $y_vnt}
-drop [lindex $gate 0] [lindex $gate 1] $y_vnt
+# M8 and M9 to M12 sit up against the vnt line, with their straps right under it, so vnt
+# needs no Metal1 risers. The icp_ref drains go down to a bus below.
+lassign [mos n 1.6 $y_mirror 6.0 0.5 4 t left] stripes gate
+sources $stripes {0 2 4} [expr {$y_mirror + 1.0}]
+foreach k {1 3} {drop [lindex $stripes $k] [expr {$y_mirror + 5.0}] $y_vnt}
+square via1 {*}$gate 0.26
 
-lassign [mos n 8.0 $y_bottom 3.0 0.5 4 t left] stripes gate
-sources $stripes {0 2 4} [expr {$y_bottom + 1.0}]
+lassign [mos n 8.0 [expr {$y_mirror + 3.0}] 3.0 0.5 4 t left] stripes gate
+sources $stripes {0 2 4} [expr {$y_mirror + 4.0}]
 set icp {}
 foreach k {1 3} {
-    drop [lindex $stripes $k] [expr {$y_bottom + 2.0}] $y_icp
+    riser1 [lindex $stripes $k] $y_icp [expr {$y_mirror + 4.0}]
+    square via1 [lindex $stripes $k] [expr {$y_icp + 0.2}] 0.26
     lappend icp [lindex $stripes $k]
 }
-drop [lindex $gate 0] [lindex $gate 1] $y_vnt
+square via1 {*}$gate 0.26
 set x_vnt_end [lindex $gate 0]
 track $y_icp {*}$icp
 set x_icp [lindex $stripes 2]
@@ -458,8 +464,8 @@ square via2 $x_riser_pref [expr {$y_pref + 0.2}] 0.26
 riser3 $x_riser_pref [expr {$y_pref + 0.2}] [expr {$y_lower + 0.2}]
 
 # Take vnt from the drain bus down the left side to the stage's vnt height
-square via2 $x_riser_vnt [expr {$y_lower + 0.2}] 0.26
-riser3 $x_riser_vnt [expr {$y_vnt + 0.2}] [expr {$y_lower + 0.2}]
+square via2 $x_riser_vnt [expr {$y_upper + 0.2}] 0.26
+riser3 $x_riser_vnt [expr {$y_vnt + 0.2}] [expr {$y_upper + 0.2}]
 square via2 $x_riser_vnt [expr {$y_vnt + 0.2}] 0.26
 rect m2 0 $y_vnt [expr {$x_vnt_end + 0.2}] [expr {$y_vnt + 0.4}]
 
@@ -515,12 +521,12 @@ rect m1 [lindex $x_r2 1] [expr {$r2_low - 0.2}] [expr {$x_edge_vfloor + 0.2}] [e
 
 # Place the compensation resistor R3 across y, right of the well
 set y_r3 38.5
-box position [um 47.0] [um $y_r3]
+box position [um 46.0] [um $y_r3]
 getcell $r3_cell 90 child 0 0
 identify R3
 set r3_head [expr {2.5 / 2.0 + 0.28}]
-set x_r3_g [expr {47.0 - $r3_head}]
-set x_r3_gz [expr {47.0 + $r3_head}]
+set x_r3_g [expr {46.0 - $r3_head}]
+set x_r3_gz [expr {46.0 + $r3_head}]
 foreach x [list $x_r3_g $x_r3_gz] {
     rect m1 [expr {$x - 0.2}] [expr {$y_r3 - 1.0}] [expr {$x + 0.2}] [expr {$y_r3 + 1.0}]
 }
