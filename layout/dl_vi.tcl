@@ -6,7 +6,7 @@ puts "dl_vi: starting"
 file mkdir build/layout
 cd build/layout
 set folder [pwd]
-foreach old [glob -nocomplain dl_vi.mag dl_vi.gds rppd_*.* rhigh_*.*] {
+foreach old [glob -nocomplain dl_vi.mag dl_vi.gds] {
     file delete $old
 }
 gds readonly true
@@ -15,7 +15,7 @@ drc off
 snap internal
 
 # Set the frame
-set width 53.0
+set width 50.8
 set height 45.9
 
 # Define drawing helpers
@@ -474,9 +474,9 @@ rect m2 0 $y_vnt [expr {$x_vnt_end + 0.2}] [expr {$y_vnt + 0.4}]
 # neither fits the tile's height in one piece.
 puts "dl_vi: resistors"
 set y_base 1.9
-set x_r1 44.4
-set x_r6 {46.2 48.2}
-set x_r2 {49.95 51.45}
+set x_r1 40.5
+set x_r6 {44.3 46.2}
+set x_r2 {47.85 49.25}
 set y_r6 [expr {$y_base + 16.0 + 0.61}]
 set y_r2 [expr {$y_base + 13.25 + 0.61}]
 set y_r1 [expr {$y_base + 0.93 + 0.61}]
@@ -502,8 +502,9 @@ foreach {x w} [list $x_r1 1.0 [lindex $x_r6 1] 1.0 [lindex $x_r2 0] 0.5] {
 }
 
 # Join x to R1 and R6
-# The x bus runs above R1 and drops between R1 and R6a, so no metal lies on a body.
-set x_gap 45.3
+# The x bus takes R1's upper head on its way and drops left of R6a to its lower head, so
+# no metal lies on R6a's body.
+set x_gap 43.3
 square via2 $x_riser_x [expr {$y_x + 0.2}] 0.26
 track $y_x $x_riser_x $x_gap
 square via1 $x_r1 [expr {$y_x + 0.2}] 0.26
@@ -513,7 +514,7 @@ rect m1 [expr {$x_gap - 0.2}] [expr {$r6_low - 0.2}] [expr {$x_gap + 0.2}] [expr
 rect m1 [expr {$x_gap - 0.2}] [expr {$r6_low - 0.2}] [lindex $x_r6 0] [expr {$r6_low + 0.2}]
 
 # Join vfloor to R2 from the right
-set x_edge_vfloor 52.3
+set x_edge_vfloor 50.1
 track $y_vfloor $x_vfloor $x_edge_vfloor
 square via1 $x_edge_vfloor [expr {$y_vfloor + 0.2}] 0.26
 rect m1 [expr {$x_edge_vfloor - 0.2}] [expr {$r2_low - 0.2}] [expr {$x_edge_vfloor + 0.2}] [expr {$y_vfloor + 0.4}]
@@ -537,14 +538,14 @@ rect m1 [expr {$x_r3_g - 0.2}] $y_upper [expr {$x_r3_g + 0.2}] $y_r3
 # The top plate (gz) leaves over the MIM's top edge to a stack on R3, because TopMetal1
 # must keep 0.6 um from a MIM it does not cover and Via4 0.81 um.
 puts "dl_vi: capacitor"
-set x_mim 32.9
+set x_mim 31.4
 set y_mim 15.5
 mim $x_mim $y_mim 18.5 18.5
 rect m6 [expr {$x_r3_gz - 1.0}] [expr {$y_mim + 14.0}] [expr {$x_r3_gz + 1.0}] [expr {$y_r3 + 0.82}]
 stack $x_r3_gz $y_r3 1 6
 
 # Tie the bottom plate to the vdd25 rail
-set x_tab 51.4
+set x_tab 49.6
 rect m5 [expr {$x_tab - 0.6}] [expr {$y_mim + 18.0}] [expr {$x_tab + 0.6}] [expr {$height - 0.4}]
 stack $x_tab [expr {$height - 0.85}] 2 5
 
