@@ -204,7 +204,7 @@ proc resistor_cell {model width length} {
     if {$model eq "rhigh"} {lappend layers 7}
     set python python3
     if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {set python $env(PYTHON_EXE)}
-    exec $python -c {
+    exec -ignorestderr $python -c {
 import sys
 import klayout.db as db
 path, layers = sys.argv[1], [int(n) for n in sys.argv[2:]]
@@ -305,8 +305,7 @@ set y_tap [expr {[lindex $y_vdd 0] + 0.3}]
 rect hvnsd 0.7 $y_tap [expr {$x_nwell - 0.7}] [expr {$y_tap + 0.6}]
 rect hvnsc 1.0 [expr {$y_tap + 0.15}] [expr {$x_nwell - 1.0}] [expr {$y_tap + 0.45}]
 
-set mirror_pair [mos p 1.6 $y_top 5.0 0.5 26 b right 1]
-lassign $mirror_pair stripes gate x_end
+lassign [mos p 1.6 $y_top 5.0 0.5 26 b right 1] stripes gate
 set drains_x {}
 set drains_vnt {}
 foreach k {0 1 3 5 7 9 11 13 15 17 19 21 23 25 26} {
@@ -390,16 +389,19 @@ rect hvpsc [expr {[lindex $x_tie 0] + 0.3}] [expr {$y_tie + 0.2}] [expr {[lindex
 rect m1 [lindex $x_tie 0] [expr {$y_tie - 0.1}] [lindex $x_tie 1] [expr {$y_tie + 0.9}]
 riser1 [expr {[lindex $x_tie 0] + 0.2}] [lindex $y_vss 1] $y_tie
 
-# Join g on the upper bus
-lassign $gate_m16 x_gate_vfloor y_gate_vfloor
-set x_r3 44.47
-track $y_upper $x_gate_g $x_r3
+# Join g on the upper bus, out to the head of R3
+set x_r3 46.0
+set y_r3 38.5
+set r3_head [expr {2.5 / 2.0 + 0.28}]
+set x_r3_g [expr {$x_r3 - $r3_head}]
+set x_r3_gz [expr {$x_r3 + $r3_head}]
+track $y_upper $x_gate_g $x_r3_g
 
-# Take vfloor straight down from M19 past the M16 gate
+# Take vfloor straight down from M19 through the M16 gate contact
 riser1 $x_vfloor [expr {$y_top + 0.1}] $y_vfloor
 square via1 $x_vfloor [expr {$y_vfloor + 0.2}] 0.26
 
-# Take x down from the upper bus to the M15 gate
+# Take x down from the lower bus to the M15 gate
 lassign $gate_m15 x_gate_x y_gate_x
 square via2 $x_riser_x [expr {$y_lower + 0.2}] 0.26
 riser3 $x_riser_x [expr {$y_x + 0.2}] [expr {$y_lower + 0.2}]
@@ -496,9 +498,9 @@ foreach {x w low high} [list $x_r1 1.0 $r1_low $r1_high \
 rect m1 [expr {[lindex $x_r6 0] - 0.5}] [expr {$r6_high - 0.2}] [expr {[lindex $x_r6 1] + 0.5}] [expr {$r6_high + 0.2}]
 rect m1 [expr {[lindex $x_r2 0] - 0.25}] [expr {$r2_high - 0.2}] [expr {[lindex $x_r2 1] + 0.25}] [expr {$r2_high + 0.2}]
 
-# Tie the vss ends to the rail
+# Tie the vss ends to the rail; every lower head sits at one height
 foreach {x w} [list $x_r1 1.0 [lindex $x_r6 1] 1.0 [lindex $x_r2 0] 0.5] {
-    rect m1 [expr {$x - $w / 2.0}] [lindex $y_vss 1] [expr {$x + $w / 2.0}] [expr {$r1_low + 0.2}]
+    rect m1 [expr {$x - $w / 2.0}] [lindex $y_vss 1] [expr {$x + $w / 2.0}] [expr {$r6_low + 0.2}]
 }
 
 # Join x to R1 and R6
@@ -520,14 +522,10 @@ square via1 $x_edge_vfloor [expr {$y_vfloor + 0.2}] 0.26
 rect m1 [expr {$x_edge_vfloor - 0.2}] [expr {$r2_low - 0.2}] [expr {$x_edge_vfloor + 0.2}] [expr {$y_vfloor + 0.4}]
 rect m1 [lindex $x_r2 1] [expr {$r2_low - 0.2}] [expr {$x_edge_vfloor + 0.2}] [expr {$r2_low + 0.2}]
 
-# Place the compensation resistor R3 across y, right of the well
-set y_r3 38.5
-box position [um 46.0] [um $y_r3]
+# Place the compensation resistor R3 along x, right of the well
+box position [um $x_r3] [um $y_r3]
 getcell $r3_cell 90 child 0 0
 identify R3
-set r3_head [expr {2.5 / 2.0 + 0.28}]
-set x_r3_g [expr {46.0 - $r3_head}]
-set x_r3_gz [expr {46.0 + $r3_head}]
 foreach x [list $x_r3_g $x_r3_gz] {
     rect m1 [expr {$x - 0.2}] [expr {$y_r3 - 1.0}] [expr {$x + 0.2}] [expr {$y_r3 + 1.0}]
 }
@@ -569,7 +567,7 @@ puts "dl_vi: writing build/layout/dl_vi.mag and dl_vi.gds"
 select top cell
 writeall force dl_vi $r6_cell $r2_cell $r3_cell $r1_cell
 gds write dl_vi.gds
-foreach file [list dl_vi.mag dl_vi.gds $r6_cell.mag $r1_cell.mag] {
+foreach file [list dl_vi.mag dl_vi.gds $r6_cell.mag $r2_cell.mag $r3_cell.mag $r1_cell.mag] {
     if {![file exists $file] || [file size $file] == 0} {error "$file was not written"}
 }
 puts "dl_vi: [format {%.1f x %.1f um} $width $height]"
