@@ -1,0 +1,279 @@
+# Delay line assembly
+
+namespace eval vcdl {
+    variable folder build/layout
+    variable leaves {dl_stage dl_tap_mid dl_tap_pfd dl_replica}
+
+    # Row of stages, with the low-pass column at its start
+    variable column 18.0
+    variable pitch 64.0
+    variable stages 10
+    variable stage_height 45.9
+
+    # Stage rails and buses, in the stage's own y
+    variable vss_bottom {0.0 1.4}
+    variable vss_middle {21.8 23.0}
+    variable vdd_rail {44.2 45.9}
+    variable bands {11.2 12.0 12.8}
+    variable vnt_rail 13.8
+    variable vpb_rail 35.6
+    variable in_p_rail 23.8
+    variable in_n_rail 26.2
+
+    # Low-pass column
+    variable resistor_x 4.0
+    variable resistor_cell {}
+    variable sin_p_stack 9.0
+    variable sin_n_stack 14.2
+    variable filter_cap 5.5
+}
+
+proc vcdl::log {text} {
+    puts stdout "vcdl: $text"
+    flush stdout
+}
+
+proc vcdl::um {value} {
+    return [format %.3fum $value]
+}
+
+proc vcdl::rect {layer x1 y1 x2 y2} {
+    box [vcdl::um $x1] [vcdl::um $y1] [vcdl::um $x2] [vcdl::um $y2]
+    paint $layer
+}
+
+proc vcdl::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    vcdl::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from one metal to another (1 is Metal1, 6 is TopMetal1)
+proc vcdl::stack {x y from to} {
+    set metals {- m1 m2 m3 m4 m5 m6}
+    set vias {- via1 via2 via3 via4 via5}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            vcdl::square m5 $x $y 0.82
+            vcdl::square m6 $x $y 1.64
+            vcdl::square via5 $x $y 0.62
+        } else {
+            vcdl::square [lindex $metals $level] $x $y 0.40
+            vcdl::square [lindex $metals [expr {$level + 1}]] $x $y 0.40
+            vcdl::square [lindex $vias $level] $x $y 0.26
+        }
+    }
+}
+
+# Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
+proc vcdl::mim {x0 y0 w l} {
+    set x1 [expr {$x0 + $w}]
+    set y1 [expr {$y0 + $l}]
+    vcdl::rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+    vcdl::rect m6 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    vcdl::rect mimcap $x0 $y0 $x1 $y1
+    vcdl::rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+proc vcdl::pin {name index layer x1 y1 x2 y2} {
+    vcdl::rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+proc vcdl::port_index {name} {
+    set order {in_p in_n}
+    foreach phase {0 1 2 3 4 5 6 7 8} {
+        lappend order ph${phase}_p ph${phase}_n
+    }
+    lappend order tap0_p tap0_n tap8_p tap8_n vctrl band_h0 band_h1 band_h2 icp_ref ibias vdd25 vss
+    return [expr {[lsearch -exact $order $name] + 1}]
+}
+
+proc vcdl::stage_x {index} {
+    variable column
+    variable pitch
+    return [expr {$column + $index * $pitch}]
+}
+
+# Make the filter's rppd from the kit's generator and read it back from its own GDS
+# Magic writes rppd without EXTBlock and a .mag keeps no mask hints, so the cell is written
+# with the hints and read back read-only, which copies its GDS unchanged.
+proc vcdl::make_resistor {width length} {
+    variable folder
+    variable resistor_cell
+
+    set cell [magic::gencell_makecell sg13g2::rppd w $width l $length guard 0 bar 0 vias 0 full_metal 1 doports 0]
+    set half_width [expr {$width / 2.0}]
+    set half_length [expr {$length / 2.0}]
+    set implant [list [expr {-$half_width - 0.18}] [expr {-$half_length - 0.61}] [expr {$half_width + 0.18}] [expr {$half_length + 0.61}]]
+    set salicide [list [expr {-$half_width - 0.2}] [expr {-$half_length}] [expr {$half_width + 0.2}] $half_length]
+    load $cell
+    property MASKHINTS_EXTBLOCK [concat $implant $salicide]
+    set path [file normalize $folder/$cell.gds]
+    gds write $path
+    load vcdl
+    cellname delete $cell
+    gds read $path
+    cellname filepath $cell $folder
+    load vcdl
+    box values 0 0 0 0
+    set resistor_cell $cell
+}
+
+# Place the filter's rppd turned along x and return its two heads
+proc vcdl::resistor {name x y} {
+    variable resistor_cell
+    box position [vcdl::um $x] [vcdl::um $y]
+    getcell $resistor_cell 90 child 0 0
+    identify $name
+    set head [expr {3.5 / 2.0 + 0.28}]
+    set heads [list [expr {$x - $head}] [expr {$x + $head}]]
+    foreach end $heads {
+        vcdl::rect m1 [expr {$end - 0.2}] [expr {$y - 0.5}] [expr {$end + 0.2}] [expr {$y + 0.5}]
+    }
+    return $heads
+}
+
+proc vcdl::place {cell name x y} {
+    box position [vcdl::um $x] [vcdl::um $y]
+    getcell $cell child 0 0
+    identify $name
+    if {$name ni [cellname list childinst vcdl]} {
+        error "$cell was not placed as $name"
+    }
+}
+
+proc vcdl::row {} {
+    variable stages
+    for {set index 0} {$index < $stages} {incr index} {
+        vcdl::place dl_stage Xs$index [vcdl::stage_x $index] 0
+    }
+}
+
+# Low-pass ahead of stage 0, ports on the left edge
+proc vcdl::filter {} {
+    variable column
+    variable vss_bottom
+    variable vss_middle
+    variable vdd_rail
+    variable bands
+    variable in_p_rail
+    variable in_n_rail
+    variable resistor_x
+    variable sin_p_stack
+    variable sin_n_stack
+    variable filter_cap
+
+    # Carry the supplies and bands to the left edge
+    foreach rail [list $vss_bottom $vss_middle $vdd_rail] {
+        vcdl::rect m1 0 {*}[lindex $rail 0] $column [lindex $rail 1]
+        vcdl::rect m2 0 {*}[lindex $rail 0] $column [lindex $rail 1]
+    }
+    foreach y $bands {
+        vcdl::rect m2 0 $y $column [expr {$y + 0.4}]
+    }
+
+    # Place the resistors on the input buses
+    set edge 0.5
+    foreach side {p n} y_rail [list $in_p_rail $in_n_rail] stack_x [list $sin_p_stack $sin_n_stack] {
+        set y [expr {$y_rail + 0.2}]
+        lassign [vcdl::resistor XRf0$side $resistor_x $y] left right
+        vcdl::rect m2 0 $y_rail [expr {$left + 0.2}] [expr {$y_rail + 0.4}]
+        vcdl::rect m2 [expr {$right - 0.2}] $y_rail $column [expr {$y_rail + 0.4}]
+        vcdl::square via1 $left $y 0.26
+        vcdl::square via1 $right $y 0.26
+        vcdl::pin in_$side [vcdl::port_index in_$side] m2 0 $y_rail $edge [expr {$y_rail + 0.4}]
+        vcdl::stack $stack_x $y 2 6
+    }
+
+    # Hang the capacitors below on TopMetal1 strips
+    # The n capacitor sits under the p one, so its strip keeps 1.64 um (TM1.b) from the p top plate.
+    set half [expr {$filter_cap / 2.0}]
+    set p_bottom 13.0
+    set n_bottom 5.0
+    vcdl::mim [expr {$sin_p_stack - $half}] $p_bottom $filter_cap $filter_cap
+    vcdl::mim [expr {$sin_n_stack - $half}] $n_bottom $filter_cap $filter_cap
+    vcdl::rect m6 [expr {$sin_p_stack - 0.82}] [expr {$p_bottom + $filter_cap - 0.2}] \
+        [expr {$sin_p_stack + 0.82}] [expr {$in_p_rail + 0.2}]
+    vcdl::rect m6 [expr {$sin_n_stack - 0.82}] [expr {$n_bottom + $filter_cap - 0.2}] \
+        [expr {$sin_n_stack + 0.82}] [expr {$in_n_rail + 0.2}]
+
+    # Tie the bottom plates to the vss rails
+    set p_tab [expr {$sin_p_stack - $half + 0.25}]
+    vcdl::rect m5 [expr {$p_tab - 0.5}] [expr {$p_bottom + $filter_cap}] [expr {$p_tab + 0.5}] [expr {[lindex $vss_middle 0] + 1.0}]
+    vcdl::stack $p_tab [expr {[lindex $vss_middle 0] + 0.6}] 1 5
+    set n_tab [expr {$sin_n_stack + $half - 0.75}]
+    vcdl::rect m5 [expr {$n_tab - 0.5}] 0.5 [expr {$n_tab + 0.5}] $n_bottom
+    vcdl::stack $n_tab 0.7 1 5
+
+    # Label the left edge
+    foreach name {band_h0 band_h1 band_h2} y $bands {
+        vcdl::pin $name [vcdl::port_index $name] m2 0 $y $edge [expr {$y + 0.4}]
+    }
+    vcdl::pin vdd25 [vcdl::port_index vdd25] m1 0 {*}[lindex $vdd_rail 0] $edge [lindex $vdd_rail 1]
+    vcdl::pin vss [vcdl::port_index vss] m1 0 {*}[lindex $vss_bottom 0] $edge [lindex $vss_bottom 1]
+}
+
+proc vcdl::build {} {
+    variable folder
+    variable leaves
+    variable resistor_cell
+
+    set cell vcdl
+    foreach leaf $leaves {
+        if {![file exists $folder/$leaf.mag]} {
+            error "$folder/$leaf.mag is missing; run layout/$leaf.tcl first"
+        }
+    }
+    foreach old [glob -nocomplain $folder/$cell.mag $folder/$cell.gds] {
+        file delete $old
+    }
+
+    # Keep the kit's cells read-only, as the leaves were drawn
+    gds readonly true
+    gds rescale false
+    drc off
+    snap internal
+    addpath $folder
+    load $cell
+    cellname filepath $cell $folder
+    box values 0 0 0 0
+
+    vcdl::log "generating the filter's rppd"
+    vcdl::make_resistor 1.0 3.5
+
+    vcdl::log "placing the stage row"
+    vcdl::row
+
+    vcdl::log "drawing the low-pass"
+    vcdl::filter
+
+    # Label the bias rails at the row's end until the bias cells are placed
+    variable vpb_rail
+    variable vnt_rail
+    set right [vcdl::stage_x 10]
+    vcdl::pin vpb 33 m2 [expr {$right - 0.5}] $vpb_rail $right [expr {$vpb_rail + 0.4}]
+    vcdl::pin vnt 34 m2 [expr {$right - 0.5}] $vnt_rail $right [expr {$vnt_rail + 0.4}]
+
+    vcdl::log "writing $folder/$cell.mag and $folder/$cell.gds"
+    load $cell
+    select top cell
+    writeall force $cell $resistor_cell
+    gds write $folder/$cell.gds
+    foreach output [list $folder/$cell.mag $folder/$cell.gds] {
+        if {![file exists $output] || [file size $output] == 0} {
+            error "$output was not written"
+        }
+    }
+    select top cell
+    lassign [box values] left bottom right top
+    vcdl::log "done, [format %.1f [expr {$right - $left}]] x [format %.1f [expr {$top - $bottom}]] um"
+}
+
+if {[catch {vcdl::build} message]} {
+    puts stderr "vcdl: failed: $message"
+    exit 1
+}
+quit -noprompt
