@@ -26,6 +26,25 @@ namespace eval vcdl {
     variable sin_p_stack 9.0
     variable sin_n_stack 14.2
     variable filter_cap 5.5
+
+    # Taps above their stages, in the stage's own x
+    variable tap_x 19.5
+    variable tap_bottom 47.3
+    variable tap_height 21.4
+    variable tap_rails {vss {0.0 1.2} ibias {6.35 6.95} vdd25 {18.05 19.45}}
+    variable riser {p 29.6 n 34.4}
+    variable tap_out {p 31.2 n 32.8}
+    variable branch_y 46.35
+    variable phase_x {p 17.0 n 47.0}
+    variable vdd_drop 4.0
+    variable line_width 0.4
+
+    # Dummy loads of the middle taps on a Metal5 vss strap
+    variable dummy_x {p 28.5 n 35.5}
+    variable dummy_stack_y 70.0
+    variable dummy_bottom 72.0
+    variable dummy_cap 2.6
+    variable top 76.0
 }
 
 proc vcdl::log {text} {
@@ -216,6 +235,107 @@ proc vcdl::filter {} {
     vcdl::pin vss [vcdl::port_index vss] m1 0 {*}[lindex $vss_bottom 0] $edge [lindex $vss_bottom 1]
 }
 
+proc vcdl::tap_cell {index} {
+    return [expr {$index == 0 || $index == 8 ? "dl_tap_pfd" : "dl_tap_mid"}]
+}
+
+# Taps, their rails and the phase lines up to the top edge
+proc vcdl::taps {} {
+    variable pitch
+    variable stages
+    variable stage_height
+    variable vss_bottom
+    variable vdd_rail
+    variable tap_x
+    variable tap_bottom
+    variable tap_height
+    variable tap_rails
+    variable riser
+    variable tap_out
+    variable branch_y
+    variable phase_x
+    variable vdd_drop
+    variable line_width
+    variable dummy_x
+    variable dummy_stack_y
+    variable dummy_bottom
+    variable dummy_cap
+    variable top
+
+    set half [expr {$line_width / 2.0}]
+    set row_left [vcdl::stage_x 0]
+    set row_right [vcdl::stage_x $stages]
+    set tap_top [expr {$tap_bottom + $tap_height}]
+    set strap_bottom [expr {$dummy_bottom - 0.6}]
+    set strap_top [expr {$dummy_bottom + $dummy_cap + 0.6}]
+
+    # Strap the tap rails along the row; ibias runs on to the left edge as its port
+    dict for {net span} $tap_rails {
+        lassign $span low high
+        set left [expr {$net eq "ibias" ? 0 : $row_left}]
+        vcdl::rect m1 $left [expr {$tap_bottom + $low}] $row_right [expr {$tap_bottom + $high}]
+    }
+    lassign [dict get $tap_rails ibias] low high
+    vcdl::pin ibias [vcdl::port_index ibias] m1 0 [expr {$tap_bottom + $low}] 0.5 [expr {$tap_bottom + $high}]
+
+    # Draw the Metal5 vss strap that carries the dummy capacitors
+    vcdl::rect m5 $row_left $strap_bottom $row_right $strap_top
+
+    # Drop vss at every stage boundary from the dummy strap through the tap rail to the row's bottom rail
+    set tap_vss [expr {$tap_bottom + [tcl::mathop::+ {*}[dict get $tap_rails vss]] / 2.0}]
+    set strap_middle [expr {($strap_bottom + $strap_top) / 2.0}]
+    set rail_middle [expr {[tcl::mathop::+ {*}$vss_bottom] / 2.0}]
+    for {set index 0} {$index <= $stages} {incr index} {
+        set x [vcdl::stage_x $index]
+        vcdl::rect m3 [expr {$x - 0.3}] [expr {$rail_middle - 0.25}] [expr {$x + 0.3}] [expr {$strap_middle + 0.25}]
+        vcdl::stack $x $rail_middle 2 3
+        vcdl::stack $x $tap_vss 1 3
+        vcdl::stack $x $strap_middle 3 5
+    }
+
+    for {set index 0} {$index < 9} {incr index} {
+        set x0 [vcdl::stage_x $index]
+        vcdl::place [vcdl::tap_cell $index] Xt$index [expr {$x0 + $tap_x}] $tap_bottom
+
+        # Join the tap's vdd25 rail to the stage's
+        set x [expr {$x0 + $vdd_drop}]
+        set stage_vdd [expr {[lindex $vdd_rail 0] + 0.85}]
+        set tap_vdd [expr {$tap_bottom + [tcl::mathop::+ {*}[dict get $tap_rails vdd25]] / 2.0}]
+        vcdl::rect m3 [expr {$x - 0.2}] [expr {$stage_vdd - 0.2}] [expr {$x + 0.2}] [expr {$tap_vdd + 0.2}]
+        vcdl::stack $x $stage_vdd 2 3
+        vcdl::stack $x $tap_vdd 1 3
+
+        # Bridge the stage's outputs to the tap and branch them out past its sides
+        foreach side {p n} {
+            set net ph${index}_$side
+            set xr [expr {$x0 + [dict get $riser $side]}]
+            set xp [expr {$x0 + [dict get $phase_x $side]}]
+            vcdl::rect m3 [expr {$xr - 0.25}] $stage_height [expr {$xr + 0.25}] $tap_bottom
+            vcdl::rect m3 [expr {min($xr, $xp) - $half}] $branch_y [expr {max($xr, $xp) + $half}] [expr {$branch_y + $line_width}]
+            vcdl::rect m3 [expr {$xp - $half}] $branch_y [expr {$xp + $half}] $top
+            vcdl::pin $net [vcdl::port_index $net] m3 [expr {$xp - $half}] [expr {$top - 0.5}] [expr {$xp + $half}] $top
+        }
+
+        # Take the detector's taps to the top edge and the others to their dummy capacitors
+        foreach side {p n} {
+            set xo [expr {$x0 + [dict get $tap_out $side]}]
+            if {$index == 0 || $index == 8} {
+                set net tap${index}_$side
+                vcdl::rect m3 [expr {$xo - 0.25}] $tap_top [expr {$xo + 0.25}] $top
+                vcdl::pin $net [vcdl::port_index $net] m3 [expr {$xo - 0.25}] [expr {$top - 0.5}] [expr {$xo + 0.25}] $top
+                continue
+            }
+            set xd [expr {$x0 + [dict get $dummy_x $side]}]
+            vcdl::rect m3 [expr {$xo - 0.25}] $tap_top [expr {$xo + 0.25}] [expr {$dummy_stack_y + 0.25}]
+            vcdl::rect m3 [expr {min($xo, $xd) - 0.25}] [expr {$dummy_stack_y - 0.25}] [expr {max($xo, $xd) + 0.25}] [expr {$dummy_stack_y + 0.25}]
+            vcdl::stack $xd $dummy_stack_y 3 6
+            set cap_left [expr {$xd - $dummy_cap / 2.0}]
+            vcdl::mim $cap_left $dummy_bottom $dummy_cap $dummy_cap
+            vcdl::rect m6 [expr {$xd - 0.82}] $dummy_stack_y [expr {$xd + 0.82}] [expr {$dummy_bottom + 0.2}]
+        }
+    }
+}
+
 proc vcdl::build {} {
     variable folder
     variable leaves
@@ -249,6 +369,9 @@ proc vcdl::build {} {
 
     vcdl::log "drawing the low-pass"
     vcdl::filter
+
+    vcdl::log "placing the taps and their dummy loads"
+    vcdl::taps
 
     # Label the bias rails at the row's end until the bias cells are placed
     variable vpb_rail
