@@ -45,6 +45,16 @@ namespace eval vcdl {
     variable dummy_bottom 72.0
     variable dummy_cap 2.6
     variable top 76.0
+
+    # Replica past the row's end, in its own coordinates
+    variable replica_gap 3.0
+    variable replica_width 38.2
+    variable replica_vdd {20.3 21.5}
+    variable replica_gate_y 8.65
+    variable replica_vnt_x 1.2
+    variable replica_ibias_x 32.5
+    variable replica_vpb {30.5 12.65}
+    variable vnt_drop 1.2
 }
 
 proc vcdl::log {text} {
@@ -261,6 +271,7 @@ proc vcdl::taps {} {
     variable dummy_bottom
     variable dummy_cap
     variable top
+    variable replica_ibias_x
 
     set half [expr {$line_width / 2.0}]
     set row_left [vcdl::stage_x 0]
@@ -273,7 +284,8 @@ proc vcdl::taps {} {
     dict for {net span} $tap_rails {
         lassign $span low high
         set left [expr {$net eq "ibias" ? 0 : $row_left}]
-        vcdl::rect m1 $left [expr {$tap_bottom + $low}] $row_right [expr {$tap_bottom + $high}]
+        set right [expr {$net eq "ibias" ? [vcdl::replica_x] + $replica_ibias_x + 0.5 : $row_right}]
+        vcdl::rect m1 $left [expr {$tap_bottom + $low}] $right [expr {$tap_bottom + $high}]
     }
     lassign [dict get $tap_rails ibias] low high
     vcdl::pin ibias [vcdl::port_index ibias] m1 0 [expr {$tap_bottom + $low}] 0.5 [expr {$tap_bottom + $high}]
@@ -336,6 +348,65 @@ proc vcdl::taps {} {
     }
 }
 
+proc vcdl::replica_x {} {
+    variable stages
+    variable replica_gap
+    return [expr {[vcdl::stage_x $stages] + $replica_gap}]
+}
+
+# Replica bias past the row's end, joined to the row's rails
+proc vcdl::bias {} {
+    variable stages
+    variable vss_bottom
+    variable vdd_rail
+    variable vnt_rail
+    variable vpb_rail
+    variable tap_bottom
+    variable tap_rails
+    variable replica_width
+    variable replica_vdd
+    variable replica_gate_y
+    variable replica_vnt_x
+    variable replica_ibias_x
+    variable replica_vpb
+    variable vnt_drop
+
+    set row_right [vcdl::stage_x $stages]
+    set x0 [vcdl::replica_x]
+    set right [expr {$x0 + $replica_width}]
+    vcdl::place dl_replica Xrep $x0 0
+
+    # Bridge vss and carry vdd25 over the replica, down its right edge to its own rail
+    vcdl::rect m1 $row_right 0 $x0 1.2
+    vcdl::rect m1 $row_right {*}[lindex $vdd_rail 0] $right [lindex $vdd_rail 1]
+    vcdl::rect m2 $row_right {*}[lindex $vdd_rail 0] $right [lindex $vdd_rail 1]
+    vcdl::rect m1 [expr {$right - 1.0}] [lindex $replica_vdd 0] $right [lindex $vdd_rail 1]
+
+    # Take vpb from the replica's track up to the row's rail
+    lassign $replica_vpb x y
+    set x [expr {$x0 + $x}]
+    set y_rail [expr {$vpb_rail + 0.2}]
+    vcdl::stack $x $y 2 3
+    vcdl::rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y_rail + 0.2}]
+    vcdl::stack $x $y_rail 2 3
+    vcdl::rect m2 $row_right $vpb_rail [expr {$x + 0.2}] [expr {$vpb_rail + 0.4}]
+
+    # Run vnt down the gap to the replica's tail gate
+    set x [expr {$row_right + $vnt_drop}]
+    set x_gate [expr {$x0 + $replica_vnt_x}]
+    vcdl::rect m2 $row_right $vnt_rail [expr {$x + 0.2}] [expr {$vnt_rail + 0.4}]
+    vcdl::rect m2 [expr {$x - 0.2}] [expr {$replica_gate_y - 0.3}] [expr {$x + 0.2}] [expr {$vnt_rail + 0.4}]
+    vcdl::rect m2 [expr {$x - 0.2}] [expr {$replica_gate_y - 0.3}] [expr {$x_gate + 0.2}] [expr {$replica_gate_y + 0.3}]
+    vcdl::stack $x_gate $replica_gate_y 1 2
+
+    # Lift ibias from the replica's sinks to the taps' rail
+    set x [expr {$x0 + $replica_ibias_x}]
+    set y_tap [expr {$tap_bottom + [tcl::mathop::+ {*}[dict get $tap_rails ibias]] / 2.0}]
+    vcdl::stack $x $replica_gate_y 1 3
+    vcdl::rect m3 [expr {$x - 0.2}] [expr {$replica_gate_y - 0.2}] [expr {$x + 0.2}] [expr {$y_tap + 0.2}]
+    vcdl::stack $x $y_tap 1 3
+}
+
 proc vcdl::build {} {
     variable folder
     variable leaves
@@ -373,12 +444,13 @@ proc vcdl::build {} {
     vcdl::log "placing the taps and their dummy loads"
     vcdl::taps
 
-    # Label the bias rails at the row's end until the bias cells are placed
-    variable vpb_rail
+    vcdl::log "placing the replica bias"
+    vcdl::bias
+
+    # Label vnt in the gap until dl_vi is placed
     variable vnt_rail
-    set right [vcdl::stage_x 10]
-    vcdl::pin vpb 33 m2 [expr {$right - 0.5}] $vpb_rail $right [expr {$vpb_rail + 0.4}]
-    vcdl::pin vnt 34 m2 [expr {$right - 0.5}] $vnt_rail $right [expr {$vnt_rail + 0.4}]
+    set x [expr {[vcdl::stage_x 10] + 1.2}]
+    vcdl::pin vnt 33 m2 [expr {$x - 0.2}] [expr {$vnt_rail - 1.0}] [expr {$x + 0.2}] [expr {$vnt_rail - 0.5}]
 
     vcdl::log "writing $folder/$cell.mag and $folder/$cell.gds"
     load $cell
