@@ -2,7 +2,7 @@
 
 namespace eval vcdl {
     variable folder build/layout
-    variable leaves {dl_stage dl_tap_mid dl_tap_pfd dl_replica}
+    variable leaves {dl_stage dl_tap_mid dl_tap_pfd dl_replica dl_vi}
 
     # Row of stages, with the low-pass column at its start
     variable column 18.0
@@ -21,6 +21,7 @@ namespace eval vcdl {
     variable in_n_rail 26.2
 
     # Low-pass column
+    variable resistor {1.0 3.5}
     variable resistor_x 4.0
     variable resistor_cell {}
     variable sin_p_stack 9.0
@@ -37,6 +38,7 @@ namespace eval vcdl {
     variable branch_y 46.35
     variable phase_x {p 17.0 n 47.0}
     variable vdd_drop 4.0
+    variable vss_drop {0.8 2.2}
     variable line_width 0.4
 
     # Dummy loads of the middle taps on a Metal5 vss strap
@@ -55,6 +57,10 @@ namespace eval vcdl {
     variable replica_ibias_x 32.5
     variable replica_vpb {30.5 12.65}
     variable vnt_drop 1.2
+
+    # Voltage-to-current cell past the replica, its pins on its bottom edge
+    variable vi_gap 2.0
+    variable ibias_track 0.7
 }
 
 proc vcdl::log {text} {
@@ -129,10 +135,12 @@ proc vcdl::stage_x {index} {
 # Make the filter's rppd from the kit's generator and read it back from its own GDS
 # Magic writes rppd without EXTBlock and a .mag keeps no mask hints, so the cell is written
 # with the hints and read back read-only, which copies its GDS unchanged.
-proc vcdl::make_resistor {width length} {
+proc vcdl::make_resistor {} {
     variable folder
+    variable resistor
     variable resistor_cell
 
+    lassign $resistor width length
     set cell [magic::gencell_makecell sg13g2::rppd w $width l $length guard 0 bar 0 vias 0 full_metal 1 doports 0]
     set half_width [expr {$width / 2.0}]
     set half_length [expr {$length / 2.0}]
@@ -152,15 +160,19 @@ proc vcdl::make_resistor {width length} {
 }
 
 # Place the filter's rppd turned along x and return its two heads
-proc vcdl::resistor {name x y} {
+proc vcdl::place_resistor {name x y} {
+    variable resistor
     variable resistor_cell
+
+    lassign $resistor width length
     box position [vcdl::um $x] [vcdl::um $y]
     getcell $resistor_cell 90 child 0 0
     identify $name
-    set head [expr {3.5 / 2.0 + 0.28}]
+    set head [expr {$length / 2.0 + 0.28}]
+    set half_width [expr {$width / 2.0}]
     set heads [list [expr {$x - $head}] [expr {$x + $head}]]
     foreach end $heads {
-        vcdl::rect m1 [expr {$end - 0.2}] [expr {$y - 0.5}] [expr {$end + 0.2}] [expr {$y + 0.5}]
+        vcdl::rect m1 [expr {$end - 0.2}] [expr {$y - $half_width}] [expr {$end + 0.2}] [expr {$y + $half_width}]
     }
     return $heads
 }
@@ -208,7 +220,7 @@ proc vcdl::filter {} {
     set edge 0.5
     foreach side {p n} y_rail [list $in_p_rail $in_n_rail] stack_x [list $sin_p_stack $sin_n_stack] {
         set y [expr {$y_rail + 0.2}]
-        lassign [vcdl::resistor XRf0$side $resistor_x $y] left right
+        lassign [vcdl::place_resistor XRf0$side $resistor_x $y] left right
         vcdl::rect m2 0 $y_rail [expr {$left + 0.2}] [expr {$y_rail + 0.4}]
         vcdl::rect m2 [expr {$right - 0.2}] $y_rail $column [expr {$y_rail + 0.4}]
         vcdl::square via1 $left $y 0.26
@@ -251,7 +263,6 @@ proc vcdl::tap_cell {index} {
 
 # Taps, their rails and the phase lines up to the top edge
 proc vcdl::taps {} {
-    variable pitch
     variable stages
     variable stage_height
     variable vss_bottom
@@ -265,6 +276,7 @@ proc vcdl::taps {} {
     variable branch_y
     variable phase_x
     variable vdd_drop
+    variable vss_drop
     variable line_width
     variable dummy_x
     variable dummy_stack_y
@@ -281,26 +293,36 @@ proc vcdl::taps {} {
     set strap_top [expr {$dummy_bottom + $dummy_cap + 0.6}]
 
     # Strap the tap rails along the row; ibias runs on to the left edge as its port
+    set strap_left [expr {$row_left - [lindex $vss_drop 0]}]
+    set strap_right [expr {$row_right + [lindex $vss_drop 1]}]
     dict for {net span} $tap_rails {
         lassign $span low high
-        set left [expr {$net eq "ibias" ? 0 : $row_left}]
-        set right [expr {$net eq "ibias" ? [vcdl::replica_x] + $replica_ibias_x + 0.5 : $row_right}]
+        set left [expr {$net eq "ibias" ? 0 : $strap_left - 0.5}]
+        set right [expr {$net eq "ibias" ? [vcdl::replica_x] + $replica_ibias_x + 0.5 : $strap_right + 0.5}]
         vcdl::rect m1 $left [expr {$tap_bottom + $low}] $right [expr {$tap_bottom + $high}]
     }
     lassign [dict get $tap_rails ibias] low high
     vcdl::pin ibias [vcdl::port_index ibias] m1 0 [expr {$tap_bottom + $low}] 0.5 [expr {$tap_bottom + $high}]
 
     # Draw the Metal5 vss strap that carries the dummy capacitors
-    vcdl::rect m5 $row_left $strap_bottom $row_right $strap_top
+    vcdl::rect m5 [expr {$strap_left - 0.5}] $strap_bottom [expr {$strap_right + 0.5}] $strap_top
 
-    # Drop vss at every stage boundary from the dummy strap through the tap rail to the row's bottom rail
+    # Tie the tap rail to the dummy strap at every inner stage boundary
     set tap_vss [expr {$tap_bottom + [tcl::mathop::+ {*}[dict get $tap_rails vss]] / 2.0}]
     set strap_middle [expr {($strap_bottom + $strap_top) / 2.0}]
-    set rail_middle [expr {[tcl::mathop::+ {*}$vss_bottom] / 2.0}]
-    for {set index 0} {$index <= $stages} {incr index} {
+    for {set index 1} {$index < $stages} {incr index} {
         set x [vcdl::stage_x $index]
+        vcdl::rect m3 [expr {$x - 0.3}] [expr {$tap_vss - 0.25}] [expr {$x + 0.3}] [expr {$strap_middle + 0.25}]
+        vcdl::stack $x $tap_vss 1 3
+        vcdl::stack $x $strap_middle 3 5
+    }
+
+    # Drop both to the row's bottom rail just outside the row
+    # The stage draws Metal3 up to its side edges, so no drop crosses a stage.
+    set rail_middle [expr {[tcl::mathop::+ {*}$vss_bottom] / 2.0}]
+    foreach x [list $strap_left $strap_right] {
         vcdl::rect m3 [expr {$x - 0.3}] [expr {$rail_middle - 0.25}] [expr {$x + 0.3}] [expr {$strap_middle + 0.25}]
-        vcdl::stack $x $rail_middle 2 3
+        vcdl::stack $x $rail_middle 1 3
         vcdl::stack $x $tap_vss 1 3
         vcdl::stack $x $strap_middle 3 5
     }
@@ -407,6 +429,80 @@ proc vcdl::bias {} {
     vcdl::stack $x $y_tap 1 3
 }
 
+proc vcdl::vi_x {} {
+    variable replica_width
+    variable vi_gap
+    return [expr {[vcdl::replica_x] + $replica_width + $vi_gap}]
+}
+
+# Find a pin of a placed leaf, in the leaf's own coordinates
+proc vcdl::pin_centre {cell name} {
+    load $cell
+    box values 0 0 0 0
+    if {[catch {findlabel $name}]} {
+        load vcdl
+        box values 0 0 0 0
+        error "$cell has no label $name"
+    }
+    lassign [box values] x1 y1 x2 y2
+    load vcdl
+    box values 0 0 0 0
+    if {$x1 == 0 && $x2 == 0} {
+        error "the label $name of $cell was not found"
+    }
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# dl_vi past the replica, joined on the row's rail heights
+proc vcdl::vi {} {
+    variable stages
+    variable vss_bottom
+    variable vdd_rail
+    variable vnt_rail
+    variable vnt_drop
+    variable replica_width
+    variable replica_gate_y
+    variable replica_ibias_x
+    variable ibias_track
+
+    set row_right [vcdl::stage_x $stages]
+    set x0 [vcdl::vi_x]
+    set pins {}
+    foreach name {vctrl ibias icp_ref} {
+        dict set pins $name [lindex [vcdl::pin_centre dl_vi $name] 0]
+    }
+    vcdl::place dl_vi Xvi $x0 0
+
+    # Run the supplies on into the cell, vss on Metal2 because the replica's corner is vdd25 on Metal1
+    set replica_right [expr {[vcdl::replica_x] + $replica_width}]
+    vcdl::rect m1 $replica_right {*}[lindex $vdd_rail 0] [expr {$x0 + 0.5}] [lindex $vdd_rail 1]
+    vcdl::rect m2 $replica_right {*}[lindex $vdd_rail 0] [expr {$x0 + 0.5}] [lindex $vdd_rail 1]
+    vcdl::rect m2 $row_right {*}[lindex $vss_bottom 0] [expr {$x0 + 0.5}] [lindex $vss_bottom 1]
+
+    # Carry vnt over the replica on Metal4 from the gap before it to the gap after it
+    set y [expr {$vnt_rail + 0.2}]
+    set x_before [expr {$row_right + $vnt_drop}]
+    set x_after [expr {$x0 - 1.0}]
+    vcdl::stack $x_before $y 2 4
+    vcdl::stack $x_after $y 2 4
+    vcdl::rect m4 $x_before [expr {$y - 0.2}] $x_after [expr {$y + 0.2}]
+    vcdl::rect m2 $x_after $vnt_rail [expr {$x0 + 0.5}] [expr {$vnt_rail + 0.4}]
+
+    # Label vctrl and icp_ref where they leave the bottom edge
+    foreach name {vctrl icp_ref} {
+        set x [expr {$x0 + [dict get $pins $name]}]
+        vcdl::pin $name [vcdl::port_index $name] m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.5
+    }
+
+    # Join ibias to the replica's riser on Metal4 along the vss rail
+    set x [expr {$x0 + [dict get $pins ibias]}]
+    set x_replica [expr {[vcdl::replica_x] + $replica_ibias_x}]
+    vcdl::rect m3 [expr {$x_replica - 0.2}] [expr {$ibias_track - 0.2}] [expr {$x_replica + 0.2}] $replica_gate_y
+    vcdl::stack $x $ibias_track 3 4
+    vcdl::stack $x_replica $ibias_track 3 4
+    vcdl::rect m4 $x_replica [expr {$ibias_track - 0.2}] $x [expr {$ibias_track + 0.2}]
+}
+
 proc vcdl::build {} {
     variable folder
     variable leaves
@@ -416,6 +512,18 @@ proc vcdl::build {} {
     foreach leaf $leaves {
         if {![file exists $folder/$leaf.mag]} {
             error "$folder/$leaf.mag is missing; run layout/$leaf.tcl first"
+        }
+    }
+
+    # Check the leaves' own subcells, because Magic places a missing one as an empty cell
+    foreach leaf $leaves {
+        set handle [open $folder/$leaf.mag]
+        set text [read $handle]
+        close $handle
+        foreach {line child} [regexp -all -inline -line {^use (\S+)} $text] {
+            if {![file exists $folder/$child.mag]} {
+                error "$folder/$child.mag, used by $leaf, is missing; run layout/$leaf.tcl again"
+            }
         }
     }
     foreach old [glob -nocomplain $folder/$cell.mag $folder/$cell.gds] {
@@ -433,7 +541,7 @@ proc vcdl::build {} {
     box values 0 0 0 0
 
     vcdl::log "generating the filter's rppd"
-    vcdl::make_resistor 1.0 3.5
+    vcdl::make_resistor
 
     vcdl::log "placing the stage row"
     vcdl::row
@@ -447,10 +555,8 @@ proc vcdl::build {} {
     vcdl::log "placing the replica bias"
     vcdl::bias
 
-    # Label vnt in the gap until dl_vi is placed
-    variable vnt_rail
-    set x [expr {[vcdl::stage_x 10] + 1.2}]
-    vcdl::pin vnt 33 m2 [expr {$x - 0.2}] [expr {$vnt_rail - 1.0}] [expr {$x + 0.2}] [expr {$vnt_rail - 0.5}]
+    vcdl::log "placing dl_vi"
+    vcdl::vi
 
     vcdl::log "writing $folder/$cell.mag and $folder/$cell.gds"
     load $cell
