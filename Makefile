@@ -3,10 +3,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/murline.toml
+LAYOUT_CONFIG := signoff/vcdl.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := dl_stage dl_tap_mid dl_tap_pfd dl_replica dl_vi
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON ?= python3
 OTHER_CORNERS := ss_hot ss_cold ff_cold
 
-.PHONY: all netlists loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners spe_top_ss_hot line_law pump_span loop_gain clean
+.PHONY: all netlists layout loop logic flow test pytest signoff install crossings spe_window spe_window_corners spe_modes spe_modes_corners spe_top_ss_hot line_law pump_span loop_gain clean
 
 all: netlists
 
@@ -22,6 +26,23 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@rm -f $@
 	$(XSCHEM) -o build/netlist $< >/dev/null
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<"; exit 1; }
+
+# draw the line, leaf cells first
+layout: build/layout/vcdl.gds build/lvs/vcdl.spice
+
+build/layout/vcdl.gds: layout/vcdl.tcl $(LAYOUTS)
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "error: magic wrote no layout for $<"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "error: magic wrote no layout for $<"; exit 1; }
+
+# netlist the line for LVS, leaves and top level without their wire loads
+build/lvs/vcdl.spice: spice/vcdl.spice $(DRAWN:%=build/netlist/%.spice)
+	@mkdir -p build/lvs
+	cat $(DRAWN:%=build/netlist/%.spice) $< | grep -v '^Cw' > $@.tmp
+	mv $@.tmp $@
 
 # whole transistor loop at the typical corner
 loop: install netlists
@@ -39,9 +60,10 @@ pytest: install
 	$(PYTHON) -m pytest -q tests
 
 # pending rows, then the whole sign-off
-signoff: netlists
+signoff: netlists layout
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(LAYOUT_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -157,6 +157,10 @@ NODESETS = [
     {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
 ]
 
+# dl_vi's copy of vctrl, whose node set follows vctrl. The drawn-range bench renames it for a
+# flat extraction of the line.
+VCTRL_NODE = "xline.xvi.x"
+
 # A node set on every node from one solved operating point of the same temperature and vctrl
 # cuts the operating point of each later run from about 4 s to well under 1 s of CPU (tt, 27 C),
 # with the same delay to within 0.001 ps. At 125 C the same node set sends ngspice into gmin
@@ -201,7 +205,7 @@ def read_operating_point(log, deck):
         if not np.isfinite(number):
             raise spicerun.RunError(f"operating point: {name} = {value}")
         nodes[name] = f"{number:.6g}"
-    if "xline.xvi.x" not in nodes:
+    if VCTRL_NODE not in nodes:
         raise spicerun.RunError("operating point: no node voltages of the line were printed")
     return nodes
 
@@ -212,7 +216,7 @@ def node_sets(line, nodes):
     own = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
     starts = []
     if nodes:
-        starts.append({**nodes, "xline.xvi.x": own.get("xline.xvi.x", "{vset}")})
+        starts.append({**nodes, VCTRL_NODE: own.get(VCTRL_NODE, "{vset}")})
     for changes in NODESETS:
         starts.append({**own, **{name: str(value) for name, value in changes.items()}})
     for start in starts:

@@ -26,8 +26,10 @@ ckin_p/n -> in_buf -> div2 --ref--> rc -> stage0 -> stage1 -> ... -> stage8 -> s
 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
 loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
-schematic at the corner named. The line is not drawn or extracted yet, and the noise and supply benches
-are not built yet (see `signoff/pending`). Each table names the run it comes from. The loop, model
+schematic at the corner named. The line is drawn and extracted, and its range is judged on the
+extraction in `signoff/vcdl.toml` (see "Drawn line" below), but every bench of
+`signoff/murline.toml` still simulates the line's schematic. The noise and supply benches are not
+built yet (see `signoff/pending`). Each table names the run it comes from. The loop, model
 and line tables come from `signoff sim signoff/murline.toml BENCH --corner C` on the cells of
 commit 38c88f5, which composes its decks exactly as `signoff run` does. The last whole sign-off,
 `.ci/run` on a clean clone of commit ddded75 (`signoff run signoff/murline.toml`, 638 tests, ended
@@ -108,7 +110,7 @@ At ss_hot and ss_cold every phase output falls short of 10% and 90% of vddl (ss_
 V, ss_cold 0.40 to 0.81 V at port 0), so a serializer flop would not toggle on them. The bench
 then gives no jitter figure, and `phase_swing` and `ripple_jitter` stand in `signoff/pending`
 until the converters are rebuilt. The static phase error row asks for the extracted line, which
-is not drawn yet (see `layout_vcdl` in `signoff/pending`). On the schematic it is met at every
+is drawn but not yet put back into the loop (see `layout_vcdl` in `signoff/pending`). On the schematic it is met at every
 corner, at the detector's inputs (1.36 to 3.38 ps) and on the line's phases (1.22 to 3.43 ps), in
 the table above.
 
@@ -344,6 +346,27 @@ at ss_cold the converters do not switch with the line's phases (`converter_ss_co
 vddl, the levels the loop bench holds its outputs to, so no spacing is read on
 an output that is not a logic level.
 
+### Drawn line
+
+`doc/layout.md` describes the layout. Magic Tcl scripts in `layout/` draw vcdl (752.0 by 76.0 um,
+57173 um2) from five leaf cells. `signoff run signoff/vcdl.toml` finds no DRC violation in the
+kit's deck, matches 397 devices in LVS and extracts 2090 fF of wiring (layout scripts of commit
+298b95e). The range bench runs the extraction inside the line bench's loaded deck at the corner's
+temperature (`signoff sim signoff/vcdl.toml vcdl --corner C` on the same scripts).
+
+| Figure (range bench, extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| shortest_ps (band 0, acquisition window's top) | 379.6 | 469.9 | 445.6 | 302.5 | |
+| longest_ps (acquisition window's bottom) | 778.1 | 759.2 | 761.0 | 682.6 | |
+| range_margin_ps | 74.9 | -15.4 | 8.9 | 57.6 | at least 0 |
+| cpu_s | 99 | 301 | 164 | 88 | |
+
+At ss_hot the drawn line misses the row: band 0 reaches only 2.128 GHz, where the schematic's
+line reaches 2.388 GHz (418.7 ps). Each node between two stages carries 23.1 to 23.3 fF of drawn
+wiring against the schematic's estimate of 5 fF (see the note on the drawn line's range). The
+longest delay comes from the slowest band that settles at the window's bottom (band 6 at tt,
+band 3 at ss_hot and ss_cold, band 7 at ff_cold), because a band near 1.3 periods loses edges.
+
 ### Logic
 
 The `logic` bench runs 22 cocotb cases that close the RTL around the model (`tb/`), a band search
@@ -546,8 +569,8 @@ same session on cells that differ from these only in dl_vi, and work at every cr
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog 13 (`iverilog`,
-`vvp`), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA, Yosys (with its slang
-front end) and KLayout, Python 3 with the packages in `requirements.txt` (numpy, scipy, control, cocotb, pytest),
+`vvp`), Magic 8.3 with the kit's Magic technology, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD, OpenSTA, Yosys (with its slang front end) and KLayout, Python 3 with the packages in `requirements.txt` (numpy, scipy, control, cocotb, pytest),
 matplotlib for `doc/plots/plot_lock.py`, which writes the lock plot, and `signoff`, the project's
 sign-off command, which is installed on the design machine. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -567,7 +590,8 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make spe_modes_corners` | runs the same at ss_hot, ss_cold and ff_cold, outside CI, and writes `doc/spe_modes_C.md` and `doc/spe_modes_C.csv` for each corner C |
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
-| `make test` | runs the pytest tests, prints `signoff/pending`, then `signoff run signoff/murline.toml` over every corner |
+| `make layout` | runs the Magic scripts in `layout/`, which write the drawn cells to `build/layout/`, and writes their LVS netlists (the leaf netlists without wire loads) to `build/lvs/` |
+| `make test` | runs the pytest tests, draws the layout, prints `signoff/pending`, then runs `signoff run signoff/vcdl.toml` (DRC, LVS and extraction of the drawn cells) and `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic, flow; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
 | `make loop_gain` | runs the transistor loop at each corner at the codes table's trim and one trim either side, outside CI (`JOBS=N` runs N at once, about 16 CPU-minutes a run), and writes `model/loop_gain.json` |
@@ -586,6 +610,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | model/ | the z-domain model, its bandwidth, search and comparison, the loop gain and trim tables, and `model/standins/`, behavioural stand-ins of every block used to close the loop before the transistors (`benches/loop.py --standin`) |
 | rtl/, tb/ | the SystemVerilog logic, its cocotb bench and the Icarus reset test |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of the logic |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the Magic Tcl scripts of the line's drawn cells |
+| signoff/ | the locked limits, the configurations (`murline.toml` of kind models, `vcdl.toml` of kind analog for the drawn line) and the pending list |
 | doc/ | design review, model guide, crossings report, design failure notes, plots |
 | tests/ | pytest tests of the measurements, the model and the logic bench's readers, with their cases in `tests/cases/` and the planted faults in `tests/faults/` |

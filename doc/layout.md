@@ -1,0 +1,98 @@
+# Layout
+
+The delay line, vcdl, is drawn by Magic Tcl scripts in `layout/`, one for each leaf cell and one
+that assembles the line from them. Every device is the kit's own: the npn13G2 cells are read from
+the kit's GDS, and the MOS, rppd, rhigh and cap_cmim devices come from Magic's generators for the
+kit. The rest of murline is still simulated from its schematic.
+
+## Building and checking
+
+`make layout` runs the leaf scripts, then `layout/vcdl.tcl`, and writes the views to
+`build/layout/` (a `.mag` and a `.gds` for each cell, and one GDS for each resistor cell). It also
+writes `build/lvs/vcdl.spice`, the LVS netlist: the leaf netlists and `spice/vcdl.spice` without
+their estimated wire loads. Each script stops with an error if a kit cell, a leaf view or a
+written file is missing.
+
+`signoff run signoff/vcdl.toml` then checks the drawn line (kind analog): DRC in the kit's KLayout
+deck, LVS by Magic's extraction and netgen, the capacitance extraction, and the range bench on the
+extraction at the four corners. `make test` runs it ahead of the models configuration.
+
+## Floorplan
+
+The ten stages abut in one row, so every stage sees the same wiring, and each band bank sits
+under its own stage. Each tap sits above its stage and reads the stage's outputs, which rise on
+Metal3 through the tap row. The replica bias and dl_vi close the row at its right end, and the
+low-pass that shapes stage 0's input sits in a column at its left end.
+
+| Instance | Cell | Lower-left corner (um) |
+|---|---|---|
+| XRf0p, XRf0n, XCf0p, XCf0n | rppd and cap_cmim | column at x 0 to 18 |
+| Xs0 to Xs9 | dl_stage | x = 18 + 64k, y 0 |
+| Xt0 to Xt8 | dl_tap_pfd at 0 and 8, dl_tap_mid between | x = 37.5 + 64k, y 47.3 |
+| Xd1p to Xd7n | cap_cmim | above their taps, y 72.0, on a Metal5 vss strap |
+| Xrep | dl_replica | (661.0, 0) |
+| Xvi | dl_vi | (701.2, 0) |
+
+The outline is 752.0 by 76.0 um. Its ports lie on three edges.
+
+| Edge | Ports |
+|---|---|
+| Left | in_p, in_n, band_h0 to band_h2 (Metal2), vss, vdd25, ibias (Metal1) |
+| Top | ph0_p, tap0_p, tap0_n, ph0_n, ph1_p, ph1_n, and on to ph8_p, tap8_p, tap8_n, ph8_n (Metal3) |
+| Bottom | icp_ref, vctrl (Metal3) |
+
+## Cells
+
+The figures are from `signoff run signoff/vcdl.toml` on the layout scripts of commit 298b95e,
+with each leaf cell checked alone and then the assembled line.
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) | LVS | DRC |
+|---|---|---|---|---|---|
+| dl_stage | 64.0 x 45.9 | 2962.4 | 131.3 | 25 devices, 11 ports match | no violation |
+| dl_tap_mid | 25.0 x 21.4 | 535 | 36.9 | 10 devices, 7 ports match | no violation |
+| dl_tap_pfd | 25.0 x 21.4 | 535 | 45.0 | 10 devices, 7 ports match | no violation |
+| dl_replica | 38.2 x 40.2 | 1535.6 | 73.5 | 17 devices, 5 ports match | no violation |
+| dl_vi | 50.8 x 45.9 | 2356.5 | 114.8 | 22 devices, 6 ports match | no violation |
+| vcdl | 752.0 x 76.0 | 57173 | 2090.1 | 397 devices, 32 ports match | no violation |
+
+The stage's input pair is one row of eight npn13G2 in the order ABBA BAAB, and its p and n halves
+are mirror images. The input and output nets run on Metal4 tracks that swap at the centre line,
+so each net reaches two transistors from its near track and two from its far one. In the
+extraction every node between two stages carries 23.1 to 23.3 fF of wiring, against the 5 fF that
+the schematic estimates (3 fF from the stage, 2 fF from the next), and ph0 to ph8 carry 34.9 to
+35.0 fF each in the assembled line, with tap0 and tap8 alike. The taps share one outline, with
+their eight npn13G2 in a checkerboard of p and n.
+
+![The assembled line](plots/layout_vcdl.png)
+
+![One stage](plots/layout_dl_stage.png)
+
+`doc/plots/plot_layout.py` draws these pictures from the GDS that `make layout` writes.
+
+## Range of the drawn line
+
+The range bench (`benches/drawn_range.py`) runs the extracted line inside the line bench's loaded
+deck, so the converters, the detector's inputs and the routes between blocks load it from their
+schematic as in the macro. It reads the comparator windows at the corner's temperature, runs
+band 0 at the acquisition window's top and every band at its bottom, and prints the smaller of
+two margins: 455 ps minus the shortest eight-stage delay, and the longest minus 625 ps. A band
+that loses edges at the window's bottom, because its delay nears 1.3 periods, is run at the
+window's top, and that delay bounds the longest from below.
+
+| Figure (extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| shortest_ps | 379.6 | 469.9 | 445.6 | 302.5 | |
+| longest_ps | 778.1 | 759.2 | 761.0 | 682.6 | |
+| range_margin_ps | 74.9 | -15.4 | 8.9 | 57.6 | at least 0 |
+
+The figures are from `signoff sim signoff/vcdl.toml vcdl --corner C` on the layout scripts of
+commit 298b95e. At ss_hot band 0 reaches only 2.128 GHz, because the drawn wiring slows it by 12%
+against the schematic (see the note on the drawn line's range under `doc/failures/`).
+
+## Not done yet
+
+- The extraction is not yet put back into the loop, model, line and spacing benches, which still
+  simulate vcdl's schematic with its estimated wire loads (`layout_vcdl` in `signoff/pending`).
+- No LEF is written, and density and antenna rules are not run.
+- The taps' vss reaches the row's rail only at its two ends, and the voltage drop along it has
+  not been estimated.
