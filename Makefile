@@ -28,15 +28,22 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<"; exit 1; }
 
 # draw the line, leaf cells first
+define draw
+	@mkdir -p build/layout
+	@echo "magic layout/$(1).tcl"
+	@$(MAGIC) layout/$(1).tcl </dev/null > build/layout/$(1).log 2>&1 || { tail -30 build/layout/$(1).log; echo "error: magic failed on layout/$(1).tcl, see build/layout/$(1).log"; exit 1; }
+	@test -s build/layout/$(1).gds || { tail -30 build/layout/$(1).log; echo "error: magic wrote no layout for layout/$(1).tcl"; exit 1; }
+	@grep -E '^$(1): ' build/layout/$(1).log || true
+endef
+
 layout: build/layout/vcdl.gds build/lvs/vcdl.spice
 
+# Magic's own messages go to build/layout/CELL.log, and its tail is shown on a failure
 build/layout/vcdl.gds: layout/vcdl.tcl $(LAYOUTS)
-	$(MAGIC) $< </dev/null
-	@test -s $@ || { echo "error: magic wrote no layout for $<"; exit 1; }
+	$(call draw,vcdl)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
-	$(MAGIC) $< </dev/null
-	@test -s $@ || { echo "error: magic wrote no layout for $<"; exit 1; }
+	$(call draw,$*)
 
 # netlist the line for LVS, leaves and top level without their wire loads
 build/lvs/vcdl.spice: spice/vcdl.spice $(DRAWN:%=build/netlist/%.spice)

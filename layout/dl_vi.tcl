@@ -357,7 +357,7 @@ square via2 $x_riser_pref [expr {$y_lower + 0.2}] 0.26
 # Place the error pair
 # M15 and M14 share a diffusion whose drains line up under the pd and g stripes of M3 and
 # M4, so that those nets drop straight down in Metal1.
-puts "dl_vi: error pair"
+puts "dl_vi: amplifier pair"
 set x0_pair [expr {$x_pd - 0.31 - 1.12}]
 lassign [mos n $x0_pair $y_pair 6.0 0.5 2 b left] stripes gate_m15
 set stripes_pair $stripes

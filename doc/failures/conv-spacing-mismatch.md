@@ -61,11 +61,56 @@ figures are from the study deck with sine inputs, seeds 1 and 2, schematic.
 | npn pair into an AC-coupled nmos pair with DC-coupled inverters | outputs stuck | outputs stuck | |
 | as above, pair loads pulled down to centre the swing | low level 0.39 V | no output | 378 / 307 |
 
+## A DC-coupled converter in the study deck
+
+A second study deck drove eight converters with 2 GHz sines of 0.2 V differential amplitude
+around vdd25 - 0.12 V through 300 ohm, each out and outb loaded by a kit flop's clock pin and
+4 fF, and the guard by a flop's data pin. It found a DC-coupled chain that switches from rail to
+rail at all four corners within today's power. The study deck and the cell are not part of the
+project, and the cell has not run in the project's benches.
+
+| Stage | Devices | Reason |
+|---|---|---|
+| Limiter on the line | three npn13G2 a side, rppd tail of about 120 uA, 0.5 x 9 um rppd loads | Each npn instance carries its own area mismatch (about 2.6 mV), so three a side average it, and the gain divides every later offset. |
+| Followers | two npn13G2 a side | |
+| Level shift | rppd divider, 13.5 kohm over 19 kohm, bypassed by a 6.5 um cap_cmim | Its offset is a resistor-ratio error on 0.85 V, where sinks biased from a replica gave sink mismatch times the 0.66 V drop. |
+| Gain stage | sg13_lv_nmos pair 4 um / 0.13 um, tail of about 125 uA from a 4 / 2 um diode, 1 x 30 um rppd loads on vdd12 | |
+| Decision | two inverters (1.5 / 3.6 um) tied by a weak cross-coupled pair (0.3 / 0.6 um) | The cross pair holds the two outputs complementary, so a common-mode offset against the trip point moves both edges alike. |
+| Outputs | today's drivers and guard buffer, with a dummy on the other side | |
+
+| Corner | Rising delay (ps) | Worst out levels (V) | vdd25 / vdd12 (mA) |
+|---|---|---|---|
+| tt | 228.4 | -0.026 and 1.237 | 0.225 / 0.304 |
+| ss_hot | 292.8 | -0.030 and 1.173 | 0.198 / 0.287 |
+| ss_cold | 281.9 | -0.046 and 1.207 | 0.183 / 0.269 |
+| ff_cold | 182.3 | -0.018 and 1.292 | 0.260 / 0.339 |
+
+Today's converter in the same deck swings only 0.118 to 1.064 V at ss_hot and 0.308 to 0.904 V at
+ss_cold, at 0.231 / 0.305 mA. With the kit's mismatch the spread of the rising delay over the
+eight converters is 2.68 ps rms over seeds 1 to 8 at tt (2.87 ps for today's converter) and 1.44
+to 1.91 ps at ff_cold (2.19 to 2.29 ps). outb leads or lags out by up to 29 ps at ss_hot. One
+seed's spread scatters by about 25%, so candidates were compared over eight seeds.
+
+What failed in that study (spread at tt, seeds 1 to 4):
+
+| Change | Spread (ps) |
+|---|---|
+| current-mirror amplifiers as the decision | 6.4 to 9.6, with 330 ps of delay |
+| followers on the line with no limiter | MOS offsets dominate at 1.6 mV/ps |
+| divider driven straight from the limiter | 12.9, with 400 ps of delay |
+| the limiter ahead of today's replica-biased level shift | 4.3 to 6.7 |
+| no cross pair | 2.8 to 7.4 |
+| a second resistor-loaded pair before the drivers | 6.5 at seed 1, 70 ps of skew |
+| four npn a side in the limiter | 3.3 to 4.4 rms |
+
+The divider's bypass capacitor is kept at 6.5 um, because a 9 um one settles in about 1 ns and a
+short run then reads a spread that is only the divider still settling.
+
 ## Next step
 
-A converter that meets the row must take its edge from the differential zero crossing, so that the
-line's duty-cycle error does not reach the outputs, and must switch at ss_cold with a 0.2 V,
-2.5 mV/ps input. That points to a DC-coupled differential chain with gain ahead of a single decision
-stage, and its level must track the inverter threshold over the corners. The earlier DC-coupled
-converters failed on that level (see the note on the differential stage coupled straight into
-inverters). The power left for it is small, because the loop draws 72.7 mW at tt against 75 mW.
+The DC-coupled converter above is to be drawn into `cells/cml2cmos.sch` and run in the phases,
+spacing, line, model and loop benches. Its limiter loads each phase differently from today's
+four followers a side, so the line's delay and the codes it locks at must be checked again. A
+converter that meets the row must still take its edge from the differential zero crossing, so
+that the line's duty-cycle error does not reach the outputs. The power left for it is small,
+because the loop draws 72.6 mW at tt against 75 mW.
