@@ -146,13 +146,13 @@ proc mos {type x0 y0 finger length fingers side contacts} {
 }
 
 # Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
+# The top plate is contacted along its lower edge only, under the TopMetal1 strap.
 proc mim {x0 y0 w l} {
     set x1 [expr {$x0 + $w}]
     set y1 [expr {$y0 + $l}]
     rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
-    rect m6 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect mimcap $x0 $y0 $x1 $y1
-    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + 1.84}]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -385,7 +385,8 @@ proc half {side} {
     # must keep 0.6 um from it (MIM.e). It drops to Metal5 just past the MIM's bottom plate.
     set x_riser 15.98
     set y_via 24.3
-    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap + 5.8}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
+    rect mimcc [expr {$x_riser - 0.82}] [expr {$y_cap + 0.2}] [expr {$x_riser + 0.82}] [expr {$y_cap + 8.6}]
+    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap + 0.2}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
     square m5 $x_riser $y_via 0.62
     square via5 $x_riser $y_via 0.62
     vwire m5 $x_riser $y_via $y_collector_far
