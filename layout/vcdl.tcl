@@ -35,14 +35,14 @@ namespace eval vcdl {
     variable tap_rails {vss {0.0 1.2} ibias {6.35 6.95} vdd25 {18.05 19.45}}
     variable riser {p 29.6 n 34.4}
     variable tap_out {p 31.2 n 32.8}
-    variable branch_y 46.35
-    variable phase_x {p 17.0 n 47.0}
+    variable phase_via 46.6
+    variable phase_clearance 1.0
     variable vdd_drop 4.0
     variable vss_drop {0.8 2.2}
     variable line_width 0.4
 
     # Dummy loads of the middle taps on a Metal5 vss strap
-    variable dummy_x {p 28.5 n 35.5}
+    variable dummy_x {p 25.0 n 39.0}
     variable dummy_stack_y 70.0
     variable dummy_bottom 72.0
     variable dummy_cap 2.6
@@ -273,8 +273,8 @@ proc vcdl::taps {} {
     variable tap_rails
     variable riser
     variable tap_out
-    variable branch_y
-    variable phase_x
+    variable phase_via
+    variable phase_clearance
     variable vdd_drop
     variable vss_drop
     variable line_width
@@ -305,7 +305,16 @@ proc vcdl::taps {} {
     vcdl::pin ibias [vcdl::port_index ibias] m1 0 [expr {$tap_bottom + $low}] 0.5 [expr {$tap_bottom + $high}]
 
     # Draw the Metal5 vss strap that carries the dummy capacitors
-    vcdl::rect m5 [expr {$strap_left - 0.5}] $strap_bottom [expr {$strap_right + 0.5}] $strap_top
+    # The strap is cut around each tap's phase lines, which pass it on Metal5, and every piece
+    # keeps one of the stage boundaries or row ends where it is tied to the tap rail.
+    set piece_left [expr {$strap_left - 0.5}]
+    for {set index 0} {$index < 9} {incr index} {
+        set x0 [vcdl::stage_x $index]
+        set cut_left [expr {$x0 + [dict get $riser p] - $phase_clearance}]
+        vcdl::rect m5 $piece_left $strap_bottom $cut_left $strap_top
+        set piece_left [expr {$x0 + [dict get $riser n] + $phase_clearance}]
+    }
+    vcdl::rect m5 $piece_left $strap_bottom [expr {$strap_right + 0.5}] $strap_top
 
     # Tie the tap rail to the dummy strap at every inner stage boundary
     set tap_vss [expr {$tap_bottom + [tcl::mathop::+ {*}[dict get $tap_rails vss]] / 2.0}]
@@ -339,15 +348,14 @@ proc vcdl::taps {} {
         vcdl::stack $x $stage_vdd 2 3
         vcdl::stack $x $tap_vdd 1 3
 
-        # Bridge the stage's outputs to the tap and branch them out past its sides
+        # Bridge the stage's outputs to the tap and lift them on Metal5 straight over it
         foreach side {p n} {
             set net ph${index}_$side
             set xr [expr {$x0 + [dict get $riser $side]}]
-            set xp [expr {$x0 + [dict get $phase_x $side]}]
             vcdl::rect m3 [expr {$xr - 0.25}] $stage_height [expr {$xr + 0.25}] $tap_bottom
-            vcdl::rect m3 [expr {min($xr, $xp) - $half}] $branch_y [expr {max($xr, $xp) + $half}] [expr {$branch_y + $line_width}]
-            vcdl::rect m3 [expr {$xp - $half}] $branch_y [expr {$xp + $half}] $top
-            vcdl::pin $net [vcdl::port_index $net] m3 [expr {$xp - $half}] [expr {$top - 0.5}] [expr {$xp + $half}] $top
+            vcdl::stack $xr $phase_via 3 5
+            vcdl::rect m5 [expr {$xr - $half}] [expr {$phase_via - 0.2}] [expr {$xr + $half}] $top
+            vcdl::pin $net [vcdl::port_index $net] m5 [expr {$xr - $half}] [expr {$top - 0.5}] [expr {$xr + $half}] $top
         }
 
         # Take the detector's taps to the top edge and the others to their dummy capacitors
