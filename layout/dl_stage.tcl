@@ -146,13 +146,17 @@ proc mos {type x0 y0 finger length fingers side contacts} {
 }
 
 # Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
-# The top plate is contacted along its lower edge only, under the TopMetal1 strap.
-proc mim {x0 y0 w l} {
+# The top plate is contacted along its lower edge only, under the TopMetal1 strap, because
+# TopMetal1 over the plate adds fringe that the extraction counts on top of the MIM's own.
+proc mim {x0 y0 w l {contact {}}} {
     set x1 [expr {$x0 + $w}]
     set y1 [expr {$y0 + $l}]
+    if {$contact eq ""} {
+        set contact [list [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]]
+    }
     rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
     rect mimcap $x0 $y0 $x1 $y1
-    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y0 + 1.84}]
+    rect mimcc [lindex $contact 0] [expr {$y0 + 0.2}] [lindex $contact 1] [expr {$y0 + 1.84}]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -375,10 +379,13 @@ proc half {side} {
     square via1 $xg [expr {$y_vpb + 0.2}] 0.26
 
     # Draw capacitors, the fixed one last
-    foreach {x0 w l} {1.6 8.8 8.8  12.6 4.4 8.8  19.2 4.4 4.4  25.8 3.4 3.4} {
-        mim $x0 $y_cap $w $l
-    }
-    rect m6 1.8 [expr {$y_cap + 0.2}] 29.0 [expr {$y_cap + 1.84}]
+    # The outer two are contacted only at their inner ends, which keeps the strap short.
+    set strap {9.0 27.4}
+    mim 1.6 $y_cap 8.8 8.8 [list [lindex $strap 0] 10.2]
+    mim 12.6 $y_cap 4.4 8.8
+    mim 19.2 $y_cap 4.4 4.4
+    mim 25.8 $y_cap 3.4 3.4 [list 26.0 [lindex $strap 1]]
+    rect m6 [lindex $strap 0] [expr {$y_cap + 0.2}] [lindex $strap 1] [expr {$y_cap + 1.84}]
 
     # Take the top plate to the output track
     # The TopMetal1 riser leaves from over the 4.4 x 8.8 um MIM, because TopMetal1 beside a MIM
