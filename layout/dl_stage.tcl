@@ -82,7 +82,9 @@ proc vwire {layer x y1 y2 {wide 0.3}} {
 # Stripe k is source for even k. The gates join in a poly strap on the top (t) or bottom (b)
 # side, contacted over every gate (all) or beyond the left end (end), so that drains can
 # cross the strap in Metal1. Returns the stripe centres and the gate contact.
-proc mos {type x0 y0 finger length fingers side contacts} {
+# A split contacts each drain only over its first split um from the strap side and each source
+# over the rest, so drain and source Metal1 never run side by side.
+proc mos {type x0 y0 finger length fingers side contacts {split {}}} {
     set sd 0.62
     if {$type eq "n"} {
         set diffusion hvndiff; set channel hvnfet; set contact hvndc
@@ -98,8 +100,19 @@ proc mos {type x0 y0 finger length fingers side contacts} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$x0 + $k * ($sd + $length) + $sd / 2.0}]
         lappend stripes $xs
-        rect $contact [expr {$xs - 0.08}] [expr {$y0 + 0.1}] [expr {$xs + 0.08}] [expr {$y1 - 0.1}]
-        rect m1 [expr {$xs - 0.18}] [expr {$y0 + 0.05}] [expr {$xs + 0.18}] [expr {$y1 - 0.05}]
+        set low [expr {$y0 + 0.1}]
+        set high [expr {$y1 - 0.1}]
+        if {$split ne ""} {
+            set edge [expr {$side eq "t" ? $y1 - $split : $y0 + $split}]
+            set near_strap [expr {($k % 2 == 1) == ($side eq "b")}]
+            if {$near_strap} {
+                set high $edge
+            } else {
+                set low [expr {$edge + 0.5}]
+            }
+        }
+        rect $contact [expr {$xs - 0.08}] $low [expr {$xs + 0.08}] $high
+        rect m1 [expr {$xs - 0.18}] [expr {$low - 0.05}] [expr {$xs + 0.18}] [expr {$high + 0.05}]
     }
 
     # Draw gates and strap
@@ -363,7 +376,7 @@ proc half {side} {
     set mirror [expr {$side eq "n"}]
 
     # Draw the load, its drain stacks clear of the collector stack of Q5
-    set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end]
+    set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end 1.5]
     set stripes [lindex $load 0]
     foreach k {0 2 4} {
         set xs [lindex $stripes $k]
