@@ -372,10 +372,10 @@ square via1 $xg [expr {$y_vnt + 0.2}] 0.26
 
 # Draw one half of the stage; the n half is the mirror image of the p half
 proc half {side} {
-    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad
+    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad collector_wide
     set mirror [expr {$side eq "n"}]
 
-    # Draw the load, its drain stacks clear of the collector stack of Q5
+    # Draw the load, its drains dropping on Metal4 clear of the collector stack of Q5
     set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end 1.5]
     set stripes [lindex $load 0]
     foreach k {0 2 4} {
@@ -384,8 +384,9 @@ proc half {side} {
     }
     foreach k {1 3} {
         set xs [lindex $stripes $k]
-        rect m1 [expr {$xs - 0.18}] [expr {$y_collector_far - 0.15}] [expr {$xs + 0.18}] [expr {$y_load + 1.0}]
-        stack $xs $y_collector_far 1 4 $collector_pad
+        set y_drain [expr {$y_load + 0.6}]
+        stack $xs $y_drain 1 4 $collector_pad
+        vwire m4 $xs $y_drain $y_collector_far $collector_wide
     }
     lassign [lindex $load 1] xg yg
     rect m1 [expr {$xg - 0.25}] $y_vpb [expr {$xg + 0.25}] $yg
