@@ -20,9 +20,9 @@ namespace eval tap {
     variable risers {in_p 10.8 out_p 11.7 out_n 13.3 in_n 14.2}
     variable in_riser_top 15.6
 
-    # Inputs enter 2.4 um either side of the centre line, as the stage's outputs leave it, and jog in to their risers
-    variable in_pins {in_p 10.1 in_n 14.9}
-    variable in_jog {1.5 2.0}
+    # Inputs arrive from above on Metal5 and drop onto their risers just below the lowest track,
+    # so no input wire runs up from the bottom edge
+    variable in_riser_bottom 6.9
 
     # Base strip of the kit's npn13G2 in its own coordinates
     variable npn_base {-0.965 -1.26 0.975 -1.02}
@@ -225,18 +225,13 @@ proc tap::risers {sink_middle} {
     variable base_tracks
     variable emitter_tracks
     variable in_riser_top
-    variable in_pins
-    variable in_jog
+    variable in_riser_bottom
 
     set half [expr {$riser_width / 2.0}]
     foreach net {in_p in_n out_p out_n} {
         set x [tap::riser_x $net]
         if {[string match in_* $net]} {
-            set pin [dict get $in_pins $net]
-            lassign $in_jog low high
-            tap::rect metal3 [expr {$pin - $half}] 0 [expr {$pin + $half}] $high
-            tap::rect metal3 [expr {min($pin, $x) - $half}] $low [expr {max($pin, $x) + $half}] $high
-            tap::rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $in_riser_top
+            tap::rect metal3 [expr {$x - $half}] $in_riser_bottom [expr {$x + $half}] $in_riser_top
         } else {
             tap::rect metal3 [expr {$x - $half}] [expr {$sink_middle - 0.4}] [expr {$x + $half}] $height
         }
@@ -273,12 +268,12 @@ proc tap::pins {} {
     variable ibias_rail
     variable rows
     variable collector_bus
-
-    variable in_pins
+    variable in_riser_bottom
 
     set edge 0.3
-    tap::pin in_p metal3 [dict get $in_pins in_p] $edge
-    tap::pin in_n metal3 [dict get $in_pins in_n] $edge
+    set y_in [expr {$in_riser_bottom + 0.2}]
+    tap::pin in_p metal3 [tap::riser_x in_p] $y_in
+    tap::pin in_n metal3 [tap::riser_x in_n] $y_in
     tap::pin ibias metal1 0.6 [expr {[tcl::mathop::+ {*}$ibias_rail] / 2.0}]
     tap::pin vdd25 metal1 0.6 [expr {[lindex $rows 1] + [tcl::mathop::+ {*}$collector_bus] / 2.0}]
     tap::pin vss metal1 0.6 0.15

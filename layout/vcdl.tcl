@@ -34,6 +34,8 @@ namespace eval vcdl {
     variable tap_height 21.4
     variable tap_rails {vss {0.0 1.2} ibias {6.35 6.95} vdd25 {18.05 19.45}}
     variable riser {p 29.6 n 34.4}
+    variable tap_in {p 30.3 n 33.7}
+    variable tap_in_y 7.1
     variable tap_out {p 31.2 n 32.8}
     variable phase_via 46.6
     variable phase_clearance 1.0
@@ -272,6 +274,8 @@ proc vcdl::taps {} {
     variable tap_height
     variable tap_rails
     variable riser
+    variable tap_in
+    variable tap_in_y
     variable tap_out
     variable phase_via
     variable phase_clearance
@@ -348,13 +352,17 @@ proc vcdl::taps {} {
         vcdl::stack $x $stage_vdd 2 3
         vcdl::stack $x $tap_vdd 1 3
 
-        # Bridge the stage's outputs to the tap and lift them on Metal5 straight over it
+        # Lift the stage's outputs on Metal5 straight over the tap and drop them onto its input risers
         foreach side {p n} {
             set net ph${index}_$side
             set xr [expr {$x0 + [dict get $riser $side]}]
-            vcdl::rect m3 [expr {$xr - 0.25}] $stage_height [expr {$xr + 0.25}] $tap_bottom
+            set xi [expr {$x0 + [dict get $tap_in $side]}]
+            set yi [expr {$tap_bottom + $tap_in_y}]
+            vcdl::rect m3 [expr {$xr - 0.25}] $stage_height [expr {$xr + 0.25}] [expr {$phase_via + 0.2}]
             vcdl::stack $xr $phase_via 3 5
             vcdl::rect m5 [expr {$xr - $half}] [expr {$phase_via - 0.2}] [expr {$xr + $half}] $top
+            vcdl::stack $xi $yi 3 5
+            vcdl::rect m5 [expr {min($xr, $xi) - $half}] [expr {$yi - $half}] [expr {max($xr, $xi) + $half}] [expr {$yi + $half}]
             vcdl::pin $net [vcdl::port_index $net] m5 [expr {$xr - $half}] [expr {$top - 0.5}] [expr {$xr + $half}] $top
         }
 
