@@ -346,10 +346,10 @@ vwire m5 $x_drop_n $y_collector_far [expr {$y_in_n + 0.2}] $collector_wide
 stack $x_drop_n [expr {$y_in_n + 0.2}] 2 5 $collector_pad
 rect m2 [expr {$x_drop_n - 0.15}] $y_in_n $width [expr {$y_in_n + 0.4}]
 
-# Bring the outputs to the top edge for the tap
+# Bring the outputs to the top edge for the tap on Metal5, over the supply straps
 foreach x [list [expr {$x_mid - 2.4}] [expr {$x_mid + 2.4}]] {
-    rect m3 [expr {$x - 0.2}] [expr {$y_collector_far - 0.15}] [expr {$x + 0.2}] $height
-    square via3 $x $y_collector_far 0.26
+    rect m5 [expr {$x - 0.2}] [expr {$y_collector_far - 0.2}] [expr {$x + 0.2}] $height
+    square via4 $x $y_collector_far 0.26
 }
 
 # Draw the tail M3

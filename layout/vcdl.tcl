@@ -37,7 +37,6 @@ namespace eval vcdl {
     variable tap_in {p 30.3 n 33.7}
     variable tap_in_y 7.1
     variable tap_out {p 31.2 n 32.8}
-    variable phase_via 46.6
     variable phase_clearance 1.0
     variable vdd_drop 4.0
     variable vss_drop {0.8 2.2}
@@ -277,7 +276,6 @@ proc vcdl::taps {} {
     variable tap_in
     variable tap_in_y
     variable tap_out
-    variable phase_via
     variable phase_clearance
     variable vdd_drop
     variable vss_drop
@@ -358,9 +356,7 @@ proc vcdl::taps {} {
             set xr [expr {$x0 + [dict get $riser $side]}]
             set xi [expr {$x0 + [dict get $tap_in $side]}]
             set yi [expr {$tap_bottom + $tap_in_y}]
-            vcdl::rect m3 [expr {$xr - 0.25}] $stage_height [expr {$xr + 0.25}] [expr {$phase_via + 0.2}]
-            vcdl::stack $xr $phase_via 3 5
-            vcdl::rect m5 [expr {$xr - $half}] [expr {$phase_via - 0.2}] [expr {$xr + $half}] $top
+            vcdl::rect m5 [expr {$xr - $half}] $stage_height [expr {$xr + $half}] $top
             vcdl::stack $xi $yi 3 5
             vcdl::rect m5 [expr {min($xr, $xi) - $half}] [expr {$yi - $half}] [expr {max($xr, $xi) + $half}] [expr {$yi + $half}]
             vcdl::pin $net [vcdl::port_index $net] m5 [expr {$xr - $half}] [expr {$top - 0.5}] [expr {$xr + $half}] $top
