@@ -159,7 +159,7 @@ proc mos {type x0 y0 finger length fingers side contacts {split {}}} {
 }
 
 # Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
-# The top plate is contacted along its lower edge only, under the TopMetal1 strap, because
+# The top plate is contacted along its upper edge only, under the TopMetal1 strap, because
 # TopMetal1 over the plate adds fringe that the extraction counts on top of the MIM's own.
 proc mim {x0 y0 w l {contact {}}} {
     set x1 [expr {$x0 + $w}]
@@ -169,7 +169,7 @@ proc mim {x0 y0 w l {contact {}}} {
     }
     rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
     rect mimcap $x0 $y0 $x1 $y1
-    rect mimcc [lindex $contact 0] [expr {$y0 + 0.2}] [lindex $contact 1] [expr {$y0 + 1.84}]
+    rect mimcc [lindex $contact 0] [expr {$y1 - 1.84}] [lindex $contact 1] [expr {$y1 - 0.2}]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -190,6 +190,7 @@ set y_switch     1.9
 set y_band       {11.2 12.0 12.8}
 set y_vnt        13.8
 set y_cap        14.2
+set y_cap_top    23.0
 set y_tail       15.3
 set y_vss_middle {21.8 23.0}
 set y_in_p       23.8
@@ -372,7 +373,7 @@ square via1 $xg [expr {$y_vnt + 0.2}] 0.26
 
 # Draw one half of the stage; the n half is the mirror image of the p half
 proc half {side} {
-    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad collector_wide
+    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_cap_top y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad collector_wide
     set mirror [expr {$side eq "n"}]
 
     # Draw the load, its drains dropping on Metal4 clear of the collector stack of Q5
@@ -392,30 +393,30 @@ proc half {side} {
     rect m1 [expr {$xg - 0.25}] $y_vpb [expr {$xg + 0.25}] $yg
     square via1 $xg [expr {$y_vpb + 0.2}] 0.26
 
-    # Draw capacitors, the fixed one last
+    # Draw capacitors, the fixed one last, their top edges in line under the output tracks
     # The outer two are contacted only at their inner ends, which keeps the strap short.
     set strap {9.0 27.4}
     mim 1.6 $y_cap 8.8 8.8 [list [lindex $strap 0] 10.2]
     mim 12.6 $y_cap 4.4 8.8
-    mim 19.2 $y_cap 4.4 4.4
-    mim 25.8 $y_cap 3.4 3.4 [list 26.0 [lindex $strap 1]]
-    rect m6 [lindex $strap 0] [expr {$y_cap + 0.2}] [lindex $strap 1] [expr {$y_cap + 1.84}]
+    mim 19.2 [expr {$y_cap_top - 4.4}] 4.4 4.4
+    mim 25.8 [expr {$y_cap_top - 3.4}] 3.4 3.4 [list 26.0 [lindex $strap 1]]
+    rect m6 [lindex $strap 0] [expr {$y_cap_top - 1.84}] [lindex $strap 1] [expr {$y_cap_top - 0.2}]
 
     # Take the top plate to the output track
     # The TopMetal1 riser leaves from over the 4.4 x 8.8 um MIM, because TopMetal1 beside a MIM
     # must keep 0.6 um from it (MIM.e). It drops to Metal5 just past the MIM's bottom plate.
     set x_riser 15.98
     set y_via 24.3
-    rect mimcc [expr {$x_riser - 0.82}] [expr {$y_cap + 0.2}] [expr {$x_riser + 0.82}] [expr {$y_cap + 8.6}]
-    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap + 0.2}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
+    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap_top - 1.84}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
     square m5 $x_riser $y_via 0.62
     square via5 $x_riser $y_via 0.62
     vwire m5 $x_riser $y_via $y_collector_far
     square via4 $x_riser $y_collector_far 0.26
 
-    # Tie the fixed capacitor's bottom plate to the middle vss rail
-    rect m5 26.0 [expr {$y_cap + 3.4}] 27.0 [lindex $y_vss_middle 1]
-    stack 26.5 22.4 1 5
+    # Tie the fixed capacitor's bottom plate to the middle vss rail beside it
+    # The plate lies over the rail, but Via4 must keep 0.81 um clear of the MIM (MIM.i).
+    rect m5 29.2 22.0 30.3 22.8
+    stack 30.1 22.4 1 5
 
     # Draw band switches
     # Each drain climbs to a Metal5 tab of its capacitor's bottom plate below the MIM,
@@ -431,7 +432,8 @@ proc half {side} {
                 stack $xs [expr {$y_switch + 4.0}] 1 5
             }
         }
-        rect m5 [expr {$x0 - 0.2}] [expr {$y_switch + 3.5}] [expr {[lindex $stripes end] + 0.5}] [expr {$y_cap - 0.6}]
+        set y_plate [expr {$x0 > 20.0 ? $y_cap_top - 5.0 : $y_cap - 0.6}]
+        rect m5 [expr {$x0 - 0.2}] [expr {$y_switch + 3.5}] [expr {[lindex $stripes end] + 0.5}] $y_plate
         lassign [lindex $switch 1] xg yg
         set y_rail [lindex $y_band $bit]
         rect m1 [expr {$xg - 0.2}] $yg [expr {$xg + 0.2}] [expr {$y_rail + 0.4}]
