@@ -287,12 +287,10 @@ for {set i 0} {$i < 8} {incr i} {
     stack $x $y_base 1 4 $pad
     rect m1 [expr {$x - 0.2}] [expr {$y_row + 1.01}] [expr {$x + 0.2}] [expr {$y_collector + 0.25}]
     stack $x $y_collector 1 4 $collector_pad
-    rect m2 [expr {$x - 0.8}] [expr {$y_row - 0.2}] [expr {$x + 0.8}] [expr {$y_row + 0.2}]
-    foreach dx {-0.5 0 0.5} {
-        square via2 [expr {$x + $dx}] $y_row 0.26
-    }
 }
-rect m3 [expr {$first - 0.8}] [expr {$y_row - 0.3}] [expr {$last + 0.8}] [expr {$y_row + 0.3}]
+
+# Join the emitters on Metal2, two levels below the signal tracks
+rect m2 [expr {$first - 0.8}] [expr {$y_row - 0.3}] [expr {$last + 0.8}] [expr {$y_row + 0.3}]
 
 # Swap a pair of tracks at the centre line
 # The first net steps on Metal4 from y_first to y_second, and the second net jumps the other
@@ -333,7 +331,7 @@ swap $y_base_far $y_base_near
 # Both drops stay clear of the n half's largest bottom plate, so out_n drops on Metal5
 # across the end of the out_p track.
 set x_drop_p [expr {$width - $x_edge}]
-set x_drop_n [expr {$width - 1.4}]
+set x_drop_n [expr {$width - 3.0}]
 hwire m4 $first $x_step $y_collector_far $collector_wide
 hwire m4 $first $x_jump_left $y_collector_near $collector_wide
 swap $y_collector_far $y_collector_near $collector_wide
@@ -367,6 +365,7 @@ foreach k {1 3} {
 rect m3 [expr {[lindex $stripes 1] - 0.2}] [expr {$y_tail + 5.3}] \
     [expr {[lindex $stripes 3] + 0.2}] [expr {$y_tail + 5.7}]
 vwire m3 $x_mid [expr {$y_tail + 5.5}] $y_row
+stack $x_mid $y_row 2 3
 lassign [lindex $tail 1] xg yg
 rect m1 [expr {$xg - 0.2}] $y_vnt [expr {$xg + 0.2}] $yg
 square via1 $xg [expr {$y_vnt + 0.2}] 0.26
