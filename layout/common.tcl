@@ -149,11 +149,12 @@ proc tap::npn {x y base_track emitter_track} {
     getcell npn13G2 child 0 0
 
     # Extend the base strip down to its metal2 track
+    # The extension is no wider than its via, because it is part of the stage's output node.
     lassign [dict get $base_tracks $base_track] low high
     set centre [expr {($low + $high) / 2.0}]
     lassign $npn_base bx1 by1 bx2 by2
-    tap::rect metal1 [expr {$x + $bx1}] [expr {$y + $centre - 0.15}] [expr {$x + $bx2}] [expr {$y + $by2}]
-    tap::via via1 metal1 metal2 [expr {$x - 0.6}] [expr {$y + $centre - 0.1}] [expr {$x + 0.6}] [expr {$y + $centre + 0.1}]
+    tap::rect metal1 [expr {$x - 0.3}] [expr {$y + $centre - 0.15}] [expr {$x + 0.3}] [expr {$y + $by2}]
+    tap::via via1 metal1 metal2 [expr {$x - 0.25}] [expr {$y + $centre - 0.1}] [expr {$x + 0.25}] [expr {$y + $centre + 0.1}]
 
     # Stack the emitter up to its metal4 track
     lassign [dict get $emitter_tracks $emitter_track] low high
