@@ -34,8 +34,6 @@ namespace eval vcdl {
     variable tap_height 21.4
     variable tap_rails {vss {0.0 1.2} ibias {6.35 6.95} vdd25 {18.05 19.45}}
     variable riser {p 29.6 n 34.4}
-    variable tap_in {p 30.3 n 33.7}
-    variable tap_in_y 7.1
     variable tap_out {p 31.2 n 32.8}
     variable phase_clearance 1.0
     variable vdd_drop 4.0
@@ -273,8 +271,6 @@ proc vcdl::taps {} {
     variable tap_height
     variable tap_rails
     variable riser
-    variable tap_in
-    variable tap_in_y
     variable tap_out
     variable phase_clearance
     variable vdd_drop
@@ -288,6 +284,10 @@ proc vcdl::taps {} {
     variable replica_ibias_x
 
     set half [expr {$line_width / 2.0}]
+    set tap_in {}
+    foreach side {p n} {
+        dict set tap_in $side [vcdl::pin_centre dl_tap_mid in_$side]
+    }
     set row_left [vcdl::stage_x 0]
     set row_right [vcdl::stage_x $stages]
     set tap_top [expr {$tap_bottom + $tap_height}]
@@ -354,8 +354,9 @@ proc vcdl::taps {} {
         foreach side {p n} {
             set net ph${index}_$side
             set xr [expr {$x0 + [dict get $riser $side]}]
-            set xi [expr {$x0 + [dict get $tap_in $side]}]
-            set yi [expr {$tap_bottom + $tap_in_y}]
+            lassign [dict get $tap_in $side] xi yi
+            set xi [expr {$x0 + $tap_x + $xi}]
+            set yi [expr {$tap_bottom + $yi}]
             vcdl::rect m5 [expr {$xr - $half}] $stage_height [expr {$xr + $half}] $top
             vcdl::stack $xi $yi 3 5
             vcdl::rect m5 [expr {min($xr, $xi) - $half}] [expr {$yi - $half}] [expr {max($xr, $xi) + $half}] [expr {$yi + $half}]
