@@ -234,8 +234,8 @@ rect hvnsd 0.7 $y_tap [expr {$width - 0.7}] [expr {$y_tap + 0.6}]
 rect hvnsc 1.0 [expr {$y_tap + 0.15}] [expr {$width - 1.0}] [expr {$y_tap + 0.45}]
 
 # Strap the supplies for the row's current
-# The vdd straps above Metal1 leave a gap for the Metal3 risers of the outputs.
-foreach {x1 x2} [list 0 [expr {$x_mid - 3.4}] [expr {$x_mid + 3.4}] $width] {
+# The vdd straps above Metal1 leave a gap for the Metal5 risers of the outputs.
+foreach {x1 x2} [list 0 [expr {$x_mid - 5.0}] [expr {$x_mid + 5.0}] $width] {
     rect m2 $x1 [lindex $y_vdd 0] $x2 $height
     rect m4 $x1 [expr {$height - 5.9}] $x2 $height
 }
@@ -346,7 +346,7 @@ stack $x_drop_n [expr {$y_in_n + 0.2}] 2 5 $collector_pad
 rect m2 [expr {$x_drop_n - 0.15}] $y_in_n $width [expr {$y_in_n + 0.4}]
 
 # Bring the outputs to the top edge for the tap on Metal5, over the supply straps
-foreach x [list [expr {$x_mid - 2.4}] [expr {$x_mid + 2.4}]] {
+foreach x [list [expr {$x_mid - 3.6}] [expr {$x_mid + 3.6}]] {
     rect m5 [expr {$x - 0.2}] [expr {$y_collector_far - 0.2}] [expr {$x + 0.2}] $height
     square via4 $x $y_collector_far 0.26
 }

@@ -33,7 +33,7 @@ namespace eval vcdl {
     variable tap_bottom 47.3
     variable tap_height 21.4
     variable tap_rails {vss {0.0 1.2} ibias {6.35 6.95} vdd25 {18.05 19.45}}
-    variable riser {p 29.6 n 34.4}
+    variable riser {p 28.4 n 35.6}
     variable tap_out {p 31.2 n 32.8}
     variable phase_clearance 1.0
     variable vdd_drop 4.0
