@@ -20,8 +20,7 @@ namespace eval tap {
     variable risers {in_p 10.8 out_p 11.7 out_n 13.3 in_n 14.2}
     variable in_riser_top 15.6
 
-    # Inputs arrive from above on Metal5 and drop onto their risers just below the lowest track,
-    # so no input wire runs up from the bottom edge
+    # Inputs arrive from above and drop onto their risers just below the lowest track
     variable in_riser_bottom 6.9
 
     # Base strip of the kit's npn13G2 in its own coordinates
@@ -209,11 +208,11 @@ proc tap::npn_array {} {
         }
     }
 
-    # Strap the lower bus to the rail at both edges and the centre
+    # Strap the lower bus to the rail at both edges
+    # A strap at the centre would pass under both inputs' tracks.
     set bottom [expr {[lindex $rows 0] + [lindex $collector_bus 0]}]
     set top [expr {[lindex $rows 1] + [lindex $collector_bus 1]}]
-    set centre [expr {$width / 2.0}]
-    foreach {x1 x2} [list 0.2 1.4 [expr {$centre - 0.4}] [expr {$centre + 0.4}] [expr {$width - 1.4}] [expr {$width - 0.2}]] {
+    foreach {x1 x2} [list 0.2 1.4 [expr {$width - 1.4}] [expr {$width - 0.2}]] {
         tap::rect metal1 $x1 $bottom $x2 $top
     }
 }
