@@ -231,7 +231,7 @@ proc tap::risers {sink_middle} {
     foreach net {in_p in_n out_p out_n} {
         set x [tap::riser_x $net]
         if {[string match in_* $net]} {
-            tap::rect metal3 [expr {$x - $half}] $in_riser_bottom [expr {$x + $half}] $in_riser_top
+            tap::rect metal3 [expr {$x - 0.15}] $in_riser_bottom [expr {$x + 0.15}] $in_riser_top
         } else {
             tap::rect metal3 [expr {$x - $half}] [expr {$sink_middle - 0.4}] [expr {$x + $half}] $height
         }
