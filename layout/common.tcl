@@ -20,9 +20,8 @@ namespace eval tap {
     variable risers {in_p 10.8 out_p 11.7 out_n 13.3 in_n 14.2}
     variable in_riser_top 15.6
 
-    # Inputs enter 2.4 um either side of the centre line, as the stage's outputs leave it, and jog in to their risers
-    variable in_pins {in_p 10.1 in_n 14.9}
-    variable in_jog {1.5 2.0}
+    # Inputs arrive from above and drop onto their risers just below the lowest track
+    variable in_riser_bottom 6.9
 
     # Base strip of the kit's npn13G2 in its own coordinates
     variable npn_base {-0.965 -1.26 0.975 -1.02}
@@ -149,11 +148,12 @@ proc tap::npn {x y base_track emitter_track} {
     getcell npn13G2 child 0 0
 
     # Extend the base strip down to its metal2 track
+    # The extension is no wider than its via, because it is part of the stage's output node.
     lassign [dict get $base_tracks $base_track] low high
     set centre [expr {($low + $high) / 2.0}]
     lassign $npn_base bx1 by1 bx2 by2
-    tap::rect metal1 [expr {$x + $bx1}] [expr {$y + $centre - 0.15}] [expr {$x + $bx2}] [expr {$y + $by2}]
-    tap::via via1 metal1 metal2 [expr {$x - 0.6}] [expr {$y + $centre - 0.1}] [expr {$x + 0.6}] [expr {$y + $centre + 0.1}]
+    tap::rect metal1 [expr {$x - 0.3}] [expr {$y + $centre - 0.15}] [expr {$x + 0.3}] [expr {$y + $by2}]
+    tap::via via1 metal1 metal2 [expr {$x - 0.25}] [expr {$y + $centre - 0.1}] [expr {$x + 0.25}] [expr {$y + $centre + 0.1}]
 
     # Stack the emitter up to its metal4 track
     lassign [dict get $emitter_tracks $emitter_track] low high
@@ -208,11 +208,11 @@ proc tap::npn_array {} {
         }
     }
 
-    # Strap the lower bus to the rail at both edges and the centre
+    # Strap the lower bus to the rail at both edges
+    # A strap at the centre would pass under both inputs' tracks.
     set bottom [expr {[lindex $rows 0] + [lindex $collector_bus 0]}]
     set top [expr {[lindex $rows 1] + [lindex $collector_bus 1]}]
-    set centre [expr {$width / 2.0}]
-    foreach {x1 x2} [list 0.2 1.4 [expr {$centre - 0.4}] [expr {$centre + 0.4}] [expr {$width - 1.4}] [expr {$width - 0.2}]] {
+    foreach {x1 x2} [list 0.2 1.4 [expr {$width - 1.4}] [expr {$width - 0.2}]] {
         tap::rect metal1 $x1 $bottom $x2 $top
     }
 }
@@ -225,18 +225,13 @@ proc tap::risers {sink_middle} {
     variable base_tracks
     variable emitter_tracks
     variable in_riser_top
-    variable in_pins
-    variable in_jog
+    variable in_riser_bottom
 
     set half [expr {$riser_width / 2.0}]
     foreach net {in_p in_n out_p out_n} {
         set x [tap::riser_x $net]
         if {[string match in_* $net]} {
-            set pin [dict get $in_pins $net]
-            lassign $in_jog low high
-            tap::rect metal3 [expr {$pin - $half}] 0 [expr {$pin + $half}] $high
-            tap::rect metal3 [expr {min($pin, $x) - $half}] $low [expr {max($pin, $x) + $half}] $high
-            tap::rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $in_riser_top
+            tap::rect metal3 [expr {$x - 0.15}] $in_riser_bottom [expr {$x + 0.15}] $in_riser_top
         } else {
             tap::rect metal3 [expr {$x - $half}] [expr {$sink_middle - 0.4}] [expr {$x + $half}] $height
         }
@@ -273,12 +268,12 @@ proc tap::pins {} {
     variable ibias_rail
     variable rows
     variable collector_bus
-
-    variable in_pins
+    variable in_riser_bottom
 
     set edge 0.3
-    tap::pin in_p metal3 [dict get $in_pins in_p] $edge
-    tap::pin in_n metal3 [dict get $in_pins in_n] $edge
+    set y_in [expr {$in_riser_bottom + 0.2}]
+    tap::pin in_p metal3 [tap::riser_x in_p] $y_in
+    tap::pin in_n metal3 [tap::riser_x in_n] $y_in
     tap::pin ibias metal1 0.6 [expr {[tcl::mathop::+ {*}$ibias_rail] / 2.0}]
     tap::pin vdd25 metal1 0.6 [expr {[lindex $rows 1] + [tcl::mathop::+ {*}$collector_bus] / 2.0}]
     tap::pin vss metal1 0.6 0.15

@@ -82,7 +82,9 @@ proc vwire {layer x y1 y2 {wide 0.3}} {
 # Stripe k is source for even k. The gates join in a poly strap on the top (t) or bottom (b)
 # side, contacted over every gate (all) or beyond the left end (end), so that drains can
 # cross the strap in Metal1. Returns the stripe centres and the gate contact.
-proc mos {type x0 y0 finger length fingers side contacts} {
+# A split contacts each drain only over its first split um from the strap side and each source
+# over the rest, so drain and source Metal1 never run side by side.
+proc mos {type x0 y0 finger length fingers side contacts {split {}}} {
     set sd 0.62
     if {$type eq "n"} {
         set diffusion hvndiff; set channel hvnfet; set contact hvndc
@@ -98,8 +100,19 @@ proc mos {type x0 y0 finger length fingers side contacts} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$x0 + $k * ($sd + $length) + $sd / 2.0}]
         lappend stripes $xs
-        rect $contact [expr {$xs - 0.08}] [expr {$y0 + 0.1}] [expr {$xs + 0.08}] [expr {$y1 - 0.1}]
-        rect m1 [expr {$xs - 0.18}] [expr {$y0 + 0.05}] [expr {$xs + 0.18}] [expr {$y1 - 0.05}]
+        set low [expr {$y0 + 0.1}]
+        set high [expr {$y1 - 0.1}]
+        if {$split ne ""} {
+            set edge [expr {$side eq "t" ? $y1 - $split : $y0 + $split}]
+            set near_strap [expr {($k % 2 == 1) == ($side eq "b")}]
+            if {$near_strap} {
+                set high $edge
+            } else {
+                set low [expr {$edge + 0.5}]
+            }
+        }
+        rect $contact [expr {$xs - 0.08}] $low [expr {$xs + 0.08}] $high
+        rect m1 [expr {$xs - 0.18}] [expr {$low - 0.05}] [expr {$xs + 0.18}] [expr {$high + 0.05}]
     }
 
     # Draw gates and strap
@@ -146,13 +159,17 @@ proc mos {type x0 y0 finger length fingers side contacts} {
 }
 
 # Draw a cap_cmim with its Metal5 bottom plate; width along x, length along y
-proc mim {x0 y0 w l} {
+# The top plate is contacted along its upper edge only, under the TopMetal1 strap, because
+# TopMetal1 over the plate adds fringe that the extraction counts on top of the MIM's own.
+proc mim {x0 y0 w l {contact {}}} {
     set x1 [expr {$x0 + $w}]
     set y1 [expr {$y0 + $l}]
+    if {$contact eq ""} {
+        set contact [list [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]]
+    }
     rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
-    rect m6 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect mimcap $x0 $y0 $x1 $y1
-    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect mimcc [lindex $contact 0] [expr {$y1 - 1.84}] [lindex $contact 1] [expr {$y1 - 0.2}]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -173,6 +190,7 @@ set y_switch     1.9
 set y_band       {11.2 12.0 12.8}
 set y_vnt        13.8
 set y_cap        14.2
+set y_cap_top    23.0
 set y_tail       15.3
 set y_vss_middle {21.8 23.0}
 set y_in_p       23.8
@@ -216,8 +234,8 @@ rect hvnsd 0.7 $y_tap [expr {$width - 0.7}] [expr {$y_tap + 0.6}]
 rect hvnsc 1.0 [expr {$y_tap + 0.15}] [expr {$width - 1.0}] [expr {$y_tap + 0.45}]
 
 # Strap the supplies for the row's current
-# The vdd straps above Metal1 leave a gap for the Metal3 risers of the outputs.
-foreach {x1 x2} [list 0 [expr {$x_mid - 3.4}] [expr {$x_mid + 3.4}] $width] {
+# The vdd straps above Metal1 leave a gap for the Metal5 risers of the outputs.
+foreach {x1 x2} [list 0 [expr {$x_mid - 5.0}] [expr {$x_mid + 5.0}] $width] {
     rect m2 $x1 [lindex $y_vdd 0] $x2 $height
     rect m4 $x1 [expr {$height - 5.9}] $x2 $height
 }
@@ -269,12 +287,10 @@ for {set i 0} {$i < 8} {incr i} {
     stack $x $y_base 1 4 $pad
     rect m1 [expr {$x - 0.2}] [expr {$y_row + 1.01}] [expr {$x + 0.2}] [expr {$y_collector + 0.25}]
     stack $x $y_collector 1 4 $collector_pad
-    rect m2 [expr {$x - 0.8}] [expr {$y_row - 0.2}] [expr {$x + 0.8}] [expr {$y_row + 0.2}]
-    foreach dx {-0.5 0 0.5} {
-        square via2 [expr {$x + $dx}] $y_row 0.26
-    }
 }
-rect m3 [expr {$first - 0.8}] [expr {$y_row - 0.3}] [expr {$last + 0.8}] [expr {$y_row + 0.3}]
+
+# Join the emitters on Metal2, two levels below the signal tracks
+rect m2 [expr {$first - 0.8}] [expr {$y_row - 0.3}] [expr {$last + 0.8}] [expr {$y_row + 0.3}]
 
 # Swap a pair of tracks at the centre line
 # The first net steps on Metal4 from y_first to y_second, and the second net jumps the other
@@ -315,7 +331,7 @@ swap $y_base_far $y_base_near
 # Both drops stay clear of the n half's largest bottom plate, so out_n drops on Metal5
 # across the end of the out_p track.
 set x_drop_p [expr {$width - $x_edge}]
-set x_drop_n [expr {$width - 1.4}]
+set x_drop_n [expr {$width - 3.0}]
 hwire m4 $first $x_step $y_collector_far $collector_wide
 hwire m4 $first $x_jump_left $y_collector_near $collector_wide
 swap $y_collector_far $y_collector_near $collector_wide
@@ -329,10 +345,10 @@ vwire m5 $x_drop_n $y_collector_far [expr {$y_in_n + 0.2}] $collector_wide
 stack $x_drop_n [expr {$y_in_n + 0.2}] 2 5 $collector_pad
 rect m2 [expr {$x_drop_n - 0.15}] $y_in_n $width [expr {$y_in_n + 0.4}]
 
-# Bring the outputs to the top edge for the tap
-foreach x [list [expr {$x_mid - 2.4}] [expr {$x_mid + 2.4}]] {
-    rect m3 [expr {$x - 0.2}] [expr {$y_collector_far - 0.15}] [expr {$x + 0.2}] $height
-    square via3 $x $y_collector_far 0.26
+# Bring the outputs to the top edge for the tap on Metal5, over the supply straps
+foreach x [list [expr {$x_mid - 3.6}] [expr {$x_mid + 3.6}]] {
+    rect m5 [expr {$x - 0.2}] [expr {$y_collector_far - 0.2}] [expr {$x + 0.2}] $height
+    square via4 $x $y_collector_far 0.26
 }
 
 # Draw the tail M3
@@ -349,17 +365,18 @@ foreach k {1 3} {
 rect m3 [expr {[lindex $stripes 1] - 0.2}] [expr {$y_tail + 5.3}] \
     [expr {[lindex $stripes 3] + 0.2}] [expr {$y_tail + 5.7}]
 vwire m3 $x_mid [expr {$y_tail + 5.5}] $y_row
+stack $x_mid $y_row 2 3
 lassign [lindex $tail 1] xg yg
 rect m1 [expr {$xg - 0.2}] $y_vnt [expr {$xg + 0.2}] $yg
 square via1 $xg [expr {$y_vnt + 0.2}] 0.26
 
 # Draw one half of the stage; the n half is the mirror image of the p half
 proc half {side} {
-    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad
+    global mirror y_switch y_band y_vss_bottom y_vss_middle y_cap y_cap_top y_load y_vpb y_vdd y_base_far y_base_near y_collector_far x_mid collector_pad collector_wide
     set mirror [expr {$side eq "n"}]
 
-    # Draw the load, its drain stacks clear of the collector stack of Q5
-    set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end]
+    # Draw the load, its drains dropping on Metal4 clear of the collector stack of Q5
+    set load [mos p [expr {$x_mid - 18.0}] $y_load 6.0 0.45 4 b end 1.5]
     set stripes [lindex $load 0]
     foreach k {0 2 4} {
         set xs [lindex $stripes $k]
@@ -367,33 +384,38 @@ proc half {side} {
     }
     foreach k {1 3} {
         set xs [lindex $stripes $k]
-        rect m1 [expr {$xs - 0.18}] [expr {$y_collector_far - 0.15}] [expr {$xs + 0.18}] [expr {$y_load + 1.0}]
-        stack $xs $y_collector_far 1 4 $collector_pad
+        set y_drain [expr {$y_load + 0.6}]
+        stack $xs $y_drain 1 4 $collector_pad
+        vwire m4 $xs $y_drain $y_collector_far $collector_wide
     }
     lassign [lindex $load 1] xg yg
     rect m1 [expr {$xg - 0.25}] $y_vpb [expr {$xg + 0.25}] $yg
     square via1 $xg [expr {$y_vpb + 0.2}] 0.26
 
-    # Draw capacitors, the fixed one last
-    foreach {x0 w l} {1.6 8.8 8.8  12.6 4.4 8.8  19.2 4.4 4.4  25.8 3.4 3.4} {
-        mim $x0 $y_cap $w $l
-    }
-    rect m6 1.8 [expr {$y_cap + 0.2}] 29.0 [expr {$y_cap + 1.84}]
+    # Draw capacitors, the fixed one last, their top edges in line under the output tracks
+    # The outer two are contacted only at their inner ends, which keeps the strap short.
+    set strap {9.0 27.4}
+    mim 1.6 $y_cap 8.8 8.8 [list [lindex $strap 0] 10.2]
+    mim 12.6 $y_cap 4.4 8.8
+    mim 19.2 [expr {$y_cap_top - 4.4}] 4.4 4.4
+    mim 25.8 [expr {$y_cap_top - 3.4}] 3.4 3.4 [list 26.0 [lindex $strap 1]]
+    rect m6 [lindex $strap 0] [expr {$y_cap_top - 1.84}] [lindex $strap 1] [expr {$y_cap_top - 0.2}]
 
     # Take the top plate to the output track
     # The TopMetal1 riser leaves from over the 4.4 x 8.8 um MIM, because TopMetal1 beside a MIM
     # must keep 0.6 um from it (MIM.e). It drops to Metal5 just past the MIM's bottom plate.
     set x_riser 15.98
     set y_via 24.3
-    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap + 5.8}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
+    rect m6 [expr {$x_riser - 0.82}] [expr {$y_cap_top - 1.84}] [expr {$x_riser + 0.82}] [expr {$y_via + 0.63}]
     square m5 $x_riser $y_via 0.62
     square via5 $x_riser $y_via 0.62
     vwire m5 $x_riser $y_via $y_collector_far
     square via4 $x_riser $y_collector_far 0.26
 
-    # Tie the fixed capacitor's bottom plate to the middle vss rail
-    rect m5 26.0 [expr {$y_cap + 3.4}] 27.0 [lindex $y_vss_middle 1]
-    stack 26.5 22.4 1 5
+    # Tie the fixed capacitor's bottom plate to the middle vss rail beside it
+    # The plate lies over the rail, but Via4 must keep 0.81 um clear of the MIM (MIM.i).
+    rect m5 29.2 22.0 30.3 22.8
+    stack 30.1 22.4 1 5
 
     # Draw band switches
     # Each drain climbs to a Metal5 tab of its capacitor's bottom plate below the MIM,
@@ -409,7 +431,8 @@ proc half {side} {
                 stack $xs [expr {$y_switch + 4.0}] 1 5
             }
         }
-        rect m5 [expr {$x0 - 0.2}] [expr {$y_switch + 3.5}] [expr {[lindex $stripes end] + 0.5}] [expr {$y_cap - 0.6}]
+        set y_plate [expr {$x0 > 20.0 ? $y_cap_top - 5.0 : $y_cap - 0.6}]
+        rect m5 [expr {$x0 - 0.2}] [expr {$y_switch + 3.5}] [expr {[lindex $stripes end] + 0.5}] $y_plate
         lassign [lindex $switch 1] xg yg
         set y_rail [lindex $y_band $bit]
         rect m1 [expr {$xg - 0.2}] $yg [expr {$xg + 0.2}] [expr {$y_rail + 0.4}]
