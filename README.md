@@ -350,22 +350,22 @@ an output that is not a logic level.
 
 `doc/layout.md` describes the layout. Magic Tcl scripts in `layout/` draw vcdl (752.0 by 76.0 um,
 57173 um2) from five leaf cells. `signoff run signoff/vcdl.toml` finds no DRC violation in the
-kit's deck, matches 397 devices in LVS and extracts 2090 fF of wiring (layout scripts of commit
-298b95e). The range bench runs the extraction inside the line bench's loaded deck at the corner's
+kit's deck, matches 397 devices in LVS and extracts 1936 fF of wiring (layout scripts of commit
+76e4732). The range bench runs the extraction inside the line bench's loaded deck at the corner's
 temperature (`signoff sim signoff/vcdl.toml vcdl --corner C` on the same scripts).
 
 | Figure (range bench, extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| shortest_ps (band 0, acquisition window's top) | 379.6 | 469.9 | 445.6 | 302.5 | |
-| longest_ps (acquisition window's bottom) | 778.1 | 759.2 | 761.0 | 682.6 | |
-| range_margin_ps | 74.9 | -15.4 | 8.9 | 57.6 | at least 0 |
-| cpu_s | 99 | 301 | 164 | 88 | |
+| shortest_ps (band 0, acquisition window's top) | 367.6 | 454.1 | 433.9 | 291.8 | |
+| longest_ps (acquisition window's bottom) | 785.1 | 778.9 | 782.8 | 671.6 | |
+| range_margin_ps | 86.9 | 0.5 | 20.7 | 46.6 | at least 0 |
 
-At ss_hot the drawn line misses the row: band 0 reaches only 2.128 GHz, where the schematic's
-line reaches 2.388 GHz (418.7 ps). Each node between two stages carries 23.1 to 23.3 fF of drawn
-wiring against the schematic's estimate of 5 fF (see the note on the drawn line's range). The
-longest delay comes from the slowest band that settles at the window's bottom (band 6 at tt,
-band 3 at ss_hot and ss_cold, band 7 at ff_cold), because a band near 1.3 periods loses edges.
+At ss_hot band 0 just reaches 2.2 GHz, where the schematic's line reaches 2.388 GHz (418.7 ps),
+because each of ph0 to ph8 carries about 27 fF of drawn wiring against the schematic's estimate
+of 5 fF (see the note on the drawn line's range). The longest delay comes from the slowest band
+that settles at the window's bottom, because a band near 1.3 periods loses edges. In `.ci/run` on
+a clean clone of commit 70179b2, with the earlier layout, the range bench took 108, 310, 182 and
+92 s of CPU at tt, ss_hot, ss_cold and ff_cold.
 
 ### Logic
 

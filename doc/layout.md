@@ -20,8 +20,9 @@ extraction at the four corners. `make test` runs it ahead of the models configur
 ## Floorplan
 
 The ten stages abut in one row, so every stage sees the same wiring, and each band bank sits
-under its own stage. Each tap sits above its stage and reads the stage's outputs, which rise on
-Metal3 through the tap row. The replica bias and dl_vi close the row at its right end, and the
+under its own stage. Each tap sits above its stage. The stage's outputs rise on Metal5 straight
+over the tap to the top edge, where they are the phase ports, and drop onto the tap's input
+risers on the way. The replica bias and dl_vi close the row at its right end, and the
 low-pass that shapes stage 0's input sits in a column at its left end.
 
 | Instance | Cell | Lower-left corner (um) |
@@ -29,7 +30,7 @@ low-pass that shapes stage 0's input sits in a column at its left end.
 | XRf0p, XRf0n, XCf0p, XCf0n | rppd and cap_cmim | column at x 0 to 18 |
 | Xs0 to Xs9 | dl_stage | x = 18 + 64k, y 0 |
 | Xt0 to Xt8 | dl_tap_pfd at 0 and 8, dl_tap_mid between | x = 37.5 + 64k, y 47.3 |
-| Xd1p to Xd7n | cap_cmim | above their taps, y 72.0, on a Metal5 vss strap |
+| Xd1p to Xd7n | cap_cmim | above their taps at x + 25.0 and x + 39.0, y 72.0, on pieces of a Metal5 vss strap |
 | Xrep | dl_replica | (661.0, 0) |
 | Xvi | dl_vi | (701.2, 0) |
 
@@ -38,13 +39,14 @@ The outline is 752.0 by 76.0 um. Its ports lie on three edges.
 | Edge | Ports |
 |---|---|
 | Left | in_p, in_n, band_h0 to band_h2 (Metal2), vss, vdd25, ibias (Metal1) |
-| Top | ph0_p, tap0_p, tap0_n, ph0_n, ph1_p, ph1_n, and on to ph8_p, tap8_p, tap8_n, ph8_n (Metal3) |
+| Top | ph0_p, tap0_p, tap0_n, ph0_n, ph1_p, ph1_n, and on to ph8_p, tap8_p, tap8_n, ph8_n (phases on Metal5 at x = 46.4 + 64k and 53.6 + 64k, the detector's taps on Metal3) |
 | Bottom | icp_ref, vctrl (Metal3) |
 
 ## Cells
 
-The figures are from `signoff run signoff/vcdl.toml` on the layout scripts of commit 298b95e,
-with each leaf cell checked alone and then the assembled line.
+The figures are from `signoff run signoff/vcdl.toml` on the layout scripts of commit 76e4732 for
+the assembled line, and of commit 298b95e for each leaf cell checked alone (the stage and the taps
+have since lost some wiring).
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | LVS | DRC |
 |---|---|---|---|---|---|
@@ -53,14 +55,16 @@ with each leaf cell checked alone and then the assembled line.
 | dl_tap_pfd | 25.0 x 21.4 | 535 | 45.0 | 10 devices, 7 ports match | no violation |
 | dl_replica | 38.2 x 40.2 | 1535.6 | 73.5 | 17 devices, 5 ports match | no violation |
 | dl_vi | 50.8 x 45.9 | 2356.5 | 114.8 | 22 devices, 6 ports match | no violation |
-| vcdl | 752.0 x 76.0 | 57173 | 2090.1 | 397 devices, 32 ports match | no violation |
+| vcdl | 752.0 x 76.0 | 57173 | 1936.4 | 397 devices, 32 ports match | no violation |
 
 The stage's input pair is one row of eight npn13G2 in the order ABBA BAAB, and its p and n halves
 are mirror images. The input and output nets run on Metal4 tracks that swap at the centre line,
-so each net reaches two transistors from its near track and two from its far one. In the
-extraction every node between two stages carries 23.1 to 23.3 fF of wiring, against the 5 fF that
-the schematic estimates (3 fF from the stage, 2 fF from the next), and ph0 to ph8 carry 34.9 to
-35.0 fF each in the assembled line, with tap0 and tap8 alike. The taps share one outline, with
+so each net reaches two transistors from its near track and two from its far one. Each MIM's top
+plate is contacted along one edge only, under a short TopMetal1 strap, because TopMetal1 over a
+MIM adds fringe that the extraction counts on top of the MIM's own model. In the assembled line
+each of ph0 to ph8 carries 26.8 to 27.0 fF of wiring (about 12.1 fF from the stage's output, 6.5
+fF from the next stage's input, 6.1 fF from the tap's input and 2.2 fF of routing), against the
+5 fF that the schematic estimates, with p and n within 0.45% and tap0 and tap8 alike. The taps share one outline, with
 their eight npn13G2 in a checkerboard of p and n.
 
 ![The assembled line](plots/layout_vcdl.png)
@@ -81,13 +85,15 @@ window's top, and that delay bounds the longest from below.
 
 | Figure (extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| shortest_ps | 379.6 | 469.9 | 445.6 | 302.5 | |
-| longest_ps | 778.1 | 759.2 | 761.0 | 682.6 | |
-| range_margin_ps | 74.9 | -15.4 | 8.9 | 57.6 | at least 0 |
+| shortest_ps | 367.6 | 454.1 | 433.9 | 291.8 | |
+| longest_ps | 785.1 | 778.9 | 782.8 | 671.6 | |
+| range_margin_ps | 86.9 | 0.5 | 20.7 | 46.6 | at least 0 |
 
 The figures are from `signoff sim signoff/vcdl.toml vcdl --corner C` on the layout scripts of
-commit 298b95e. At ss_hot band 0 reaches only 2.128 GHz, because the drawn wiring slows it by 12%
-against the schematic (see the note on the drawn line's range under `doc/failures/`).
+commit 76e4732. At ss_hot band 0 just reaches 2.2 GHz, because the drawn wiring slows it by 8%
+against the schematic's 418.7 ps (see the note on the drawn line's range under
+`doc/failures/`). The margin there is thinner than the bench's own resolution, because a point is
+accepted once the input period lies within 1.5% of the delay it gives.
 
 ## Not done yet
 

@@ -19,6 +19,11 @@ fixed capacitor and the tails leave band 0 the least margin, it costs 12% of spe
 
 ## Fix
 
-Not done yet. The stage's fixed capacitor (CFp and CFn, 3.4 um square) and the band banks are to
-be resized for the drawn wiring, and the line bench run again on the extraction, before the
-extraction goes back into the loop.
+The wiring was cut by layout alone, to 26.8 to 27.0 fF on each of ph0 to ph8 in the assembled line
+(34.9 to 35.0 fF before). The stage's outputs now rise on Metal5 straight over the tap to the top
+edge, where a Metal3 branch used to run out to each side, each MIM's top plate is contacted along
+one edge only under a short TopMetal1 strap, the load drains drop on Metal4, and the tap's inputs
+enter just below its lowest track. Band 0 at ss_hot now takes 454.1 ps and the margin is 0.5 ps
+(range bench on the layout scripts of commit 76e4732). That margin is thin. The stage's fixed
+capacitor (CFp and CFn, 3.4 um square) is to be resized for the drawn wiring before the extraction
+goes back into the loop, which needs the line bench and the loop run again.
