@@ -96,7 +96,9 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - moderate
      - All nine taps are dl_tap cells inside vcdl, with matched tap0 and tap8 routes.
      - Built in ``vcdl``. The ``spacing`` bench sets vctrl on tap0 to tap8, as the loop does, so tap
-       mismatch is included. The extracted line is not built yet.
+       mismatch is included. The drawn line places the nine taps over their stages, and its
+       extraction gives tap0 and tap8 the same wiring (12.03 and 11.83 fF on p and n, layout scripts
+       of commit 76e4732), but the spacing bench does not run the extraction yet (``layout_vcdl``).
    * - DR-09
      - The continuous-time estimate of the bandwidth reads 56 MHz where the discrete loop gives 68
        MHz at ff_cold.
