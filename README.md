@@ -440,6 +440,14 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
 
+In `.ci/run` on a clean clone of commit 9740b13 (53 minutes on 8 cores, 647 tests), `signoff run
+signoff/vcdl.toml` ended SIGNOFF PASS and `signoff run signoff/murline.toml` SIGNOFF OPEN with the
+same row figures as the tables above. The drawn line's range bench took 88 / 289 / 165 / 82 s
+(tt / ss_hot / ss_cold / ff_cold), the loop bench 700 / 866 / 818 / 872 s, the model bench 199 /
+970 / 247 / 229 s, the line bench 595 / 380 / 381 / 318 s and the spacing bench 841 s for its
+samples, and the drawn line's configuration ran ahead of the models one, which added about 5
+minutes to the run.
+
 In `.ci/run` on a clean clone of commit ddded75 (49 minutes on 8 cores, 638 tests, SIGNOFF OPEN,
 the cells of the tap mend), the loop bench took 807 / 966 / 903 / 973 s (tt / ss_hot / ss_cold /
 ff_cold), the model bench 233 / 1129 / 292 / 266 s, the line bench 650 / 442 / 443 / 349 s,
