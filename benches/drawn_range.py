@@ -49,7 +49,7 @@ def flat(name):
 
 def loaded_deck(folder, drawn):
     """The line bench's loaded line. Once vcdl itself is extracted, its schematic level is left
-    out and the node sets name its inner nodes as the flat extraction does."""
+    out and the deck's node set names its inner nodes as the flat extraction does."""
     deck = line.line_deck(folder)
     if "vcdl" not in drawn:
         return deck
@@ -59,10 +59,14 @@ def loaded_deck(folder, drawn):
     deck = deck.replace(include, "* vcdl from the extraction")
     nodeset = line.nodeset_line(deck)
     renamed = re.sub(r"v\(([^)]+)\)", lambda match: f"v({flat(match.group(1))})", nodeset)
+    return deck.replace(nodeset, renamed)
+
+
+def use_flat_names():
+    """Name the line bench's own node sets and its vctrl node as the flat extraction does."""
     line.NODESETS = [{flat(name): value for name, value in start.items()}
                      for start in line.NODESETS]
     line.VCTRL_NODE = flat(line.VCTRL_NODE)
-    return deck.replace(nodeset, renamed)
 
 
 def ends(sweep):
@@ -131,9 +135,11 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Run the fastest band at the window's top and the slowest at its bottom
+    # Run every band at the window's bottom and the fastest at its top
     try:
         cells, drawn = cells_netlist(args.cells, folder)
+        if "vcdl" in drawn:
+            use_flat_names()
         vdd = line.header_vdd(args.header)
         vddl = float(os.environ.get("SIGNOFF_VDDL", 1.2))
         sweep = line.Sweep(loaded_deck(folder, drawn), args.header, cells, folder / "own",

@@ -83,8 +83,17 @@ def test_loaded_deck_takes_the_extracted_line(tmp_path, monkeypatch):
     assert "v(xline.xrep_cb)=" in nodeset
     assert "v(xline.vnt)=" in nodeset
     assert "xline.xvi.x" not in nodeset
+    assert line.VCTRL_NODE == "xline.xvi.x"
+
+
+def test_flat_names_for_the_line_bench(monkeypatch):
+    monkeypatch.setattr(line, "NODESETS", [dict(start) for start in line.NODESETS])
+    monkeypatch.setattr(line, "VCTRL_NODE", line.VCTRL_NODE)
+    drawn_range.use_flat_names()
+    drawn_range.use_flat_names()
     assert line.VCTRL_NODE == "xline.xvi_x"
     assert {"xline.xrep_cb": 1.75, "xline.vpb": 0.85, "xline.vnt": 1.0} in line.NODESETS
+    assert {"xline.xvi_x": 1.3} in line.NODESETS
 
 
 def test_loaded_deck_keeps_the_schematic_line(tmp_path, monkeypatch):
