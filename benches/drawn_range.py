@@ -41,10 +41,7 @@ def cells_netlist(extracted, folder):
     return path, drawn
 
 
-def flat(name):
-    """A node inside the line as a flat extraction names it (xline.xvi.x becomes xline.xvi_x)."""
-    top, *inner = name.split(".")
-    return ".".join([top, "_".join(inner)]) if len(inner) > 1 else name
+flat = line.flat
 
 
 def loaded_deck(folder, drawn):
@@ -64,9 +61,7 @@ def loaded_deck(folder, drawn):
 
 def use_flat_names():
     """Name the line bench's own node sets and its vctrl node as the flat extraction does."""
-    line.NODESETS = [{flat(name): value for name, value in start.items()}
-                     for start in line.NODESETS]
-    line.VCTRL_NODE = flat(line.VCTRL_NODE)
+    line.use_flat_names()
 
 
 def ends(sweep):

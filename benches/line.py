@@ -157,9 +157,22 @@ NODESETS = [
     {"xline.vpb": 0.85, "xline.vnt": 1.0, "xline.xrep.cb": 1.75},
 ]
 
-# dl_vi's copy of vctrl, whose node set follows vctrl. The drawn-range bench renames it for a
-# flat extraction of the line.
+# dl_vi's copy of vctrl, whose node set follows vctrl. use_flat_names renames it, and the
+# entries of NODESETS, for a flat extraction of the line.
 VCTRL_NODE = "xline.xvi.x"
+
+
+def flat(name):
+    """A node inside the line as a flat extraction names it (xline.xvi.x becomes xline.xvi_x)."""
+    top, *inner = name.split(".")
+    return ".".join([top, "_".join(inner)]) if len(inner) > 1 else name
+
+
+def use_flat_names():
+    """Name the bench's own node sets and its vctrl node as the flat extraction does."""
+    global NODESETS, VCTRL_NODE
+    NODESETS = [{flat(name): value for name, value in start.items()} for start in NODESETS]
+    VCTRL_NODE = flat(VCTRL_NODE)
 
 # A node set on every node from one solved operating point of the same temperature and vctrl
 # cuts the operating point of each later run from about 4 s to well under 1 s of CPU (tt, 27 C),
@@ -1033,8 +1046,13 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Sweep both temperature ends, then the corner's own temperature
+    # Sweep both temperature ends, then the corner's own temperature, on the drawn line's
+    # extraction where the cells bring it (spicerun then leaves out the line's schematic level)
     try:
+        drawn = spicerun.defines_line([args.cells])
+        if drawn:
+            use_flat_names()
+        print(f"drawn_line = {int(drawn)}")
         deck = line_deck(folder)
         runs, reasons = sweep_corner(deck, args.header, args.cells, folder, args.corner,
                                      args.temp)

@@ -528,8 +528,16 @@ def main(argv=None):
     before = cpu_seconds()
 
     # Measure the model's parameters at this corner for the preset band alone, because the
-    # comparison and the start voltage use no other, and the model bench measures the full set
-    print(f"loop: measuring the model's parameters at {args.corner} on the schematic for band "
+    # comparison and the start voltage use no other, and the model bench measures the full set.
+    # Where the cells bring the drawn line's extraction, every deck runs it in place of the line's
+    # schematic level, the parameter decks as much as the loop.
+    try:
+        drawn = spicerun.defines_line([args.cells])
+    except (OSError, spicerun.RunError) as error:
+        parser.error(f"cannot read the cells netlist: {error}")
+    line_view = "the drawn line's extraction" if drawn else "the line's schematic"
+    print(f"drawn_line = {int(drawn)}")
+    print(f"loop: measuring the model's parameters at {args.corner} on {line_view} for band "
           f"{preset['band']}", flush=True)
     try:
         model = model_bench.measure_params(args.corner, args.header, [Path(args.cells).resolve()],

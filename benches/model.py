@@ -1041,7 +1041,11 @@ def main(argv=None):
             params = Params.load(args.params)
             log(f"parameters from {args.params}")
         else:
-            log(f"measuring the loop's parameters at {args.corner} on the schematic")
+            drawn = spicerun.defines_line(netlists)
+            print(f"drawn_line = {int(drawn)}")
+            view = "the drawn line's extraction" if drawn else "the line's schematic"
+            log(f"measuring the loop's parameters at {args.corner} on {view} and the other "
+                "blocks' schematics")
             params = measure_params(args.corner, args.header, netlists, folder, vdd, vddl)
 
         # Take the gain per cycle that the transistor loop delivers at this corner

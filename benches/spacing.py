@@ -472,9 +472,14 @@ def main(argv=None):
           f"{os.environ.get('SIGNOFF_SEED', 'none')}, band {BAND}, "
           f"{1e-9 / PERIOD:.1f} GHz", flush=True)
 
-    # Set vctrl, then measure on the whole load
+    # Set vctrl, then measure on the whole load, on the drawn line's extraction where the cells
+    # bring it (spicerun then leaves out the line's schematic level)
     before = children_cpu()
     try:
+        drawn = spicerun.defines_line([args.cells])
+        if drawn:
+            line.use_flat_names()
+        print(f"drawn_line = {int(drawn)}")
         vctrl, points, last, solved = search(args.header, args.cells, folder / "search")
 
         # Stop on a converter that does not switch at the search's last vctrl, because the

@@ -12,6 +12,10 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FAILED = re.compile(r"^\s*(Error|.*simulation interrupted|.*simulation\(s\) aborted|"
                     r".*no simulations run|.*measure .* failed)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\S+)(.*)$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+# The line's schematic level, which a deck leaves out when its cells bring the drawn line
+LINE_LEVEL = ROOT / "spice/vcdl.spice"
 
 
 class RunError(RuntimeError):
@@ -44,6 +48,74 @@ def absolute_includes(text, base):
     return "\n".join(out) + "\n"
 
 
+def subcircuits(path, depth=2):
+    """Names of the subcircuits that a netlist defines, through its includes up to depth levels
+    (signoff's cells netlist includes a cell given by its own netlist file)."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"missing netlist {path}")
+    text = path.read_text()
+    names = {name.lower() for name in SUBCIRCUIT.findall(text)}
+    if depth > 0:
+        for line in text.splitlines():
+            match = INCLUDE.match(line)
+            if match and match.group(1).strip().lower().startswith(".inc"):
+                target = Path(match.group(2).strip("'\""))
+                target = target if target.is_absolute() else path.parent / target
+                if not target.is_file():
+                    raise RunError(f"{path} includes {target}, which is missing")
+                names |= subcircuits(target, depth - 1)
+    return names
+
+
+def defines_line(netlists):
+    """True when a cell netlist other than the line's schematic level defines vcdl, as the drawn
+    line's extraction does."""
+    return any(Path(path).resolve() != LINE_LEVEL and "vcdl" in subcircuits(path)
+               for path in netlists)
+
+
+def logical_lines(text):
+    """Lines of a netlist with its continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def flat_line_nodes(body):
+    """The deck with its nodes inside each top-level vcdl instance named as in the flat
+    extraction: v(xdut.xvi.g) becomes v(xdut.xvi_g), and v(xdut.vnt) stays."""
+    instances = []
+    for line in logical_lines(body):
+        words = line.split()
+        if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() == "vcdl":
+            instances.append(re.escape(words[0].lower()))
+    if not instances:
+        return body
+    inner = re.compile(rf"^({'|'.join(instances)})\.(\S+\.\S+)$", re.IGNORECASE)
+
+    def flat(match):
+        name = inner.sub(lambda part: f"{part.group(1)}.{part.group(2).replace('.', '_')}",
+                         match.group(1))
+        return f"v({name})"
+
+    return re.sub(r"v\(([^),]+)\)", flat, body)
+
+
+def use_drawn_line(body, netlists):
+    """Where a netlist brings the drawn line, the deck's include of the line's schematic level is
+    dropped and its nodes inside the line take the flat extraction's names."""
+    include = f".include {LINE_LEVEL}"
+    lines = [("* vcdl from the extraction of the drawn line" if line.strip() == include else line)
+             for line in body.splitlines()]
+    return flat_line_nodes("\n".join(lines) + "\n"), [
+        path for path in netlists if Path(path).resolve() != LINE_LEVEL]
+
+
 def compose(deck, header, netlists, params=None):
     deck = Path(deck)
     for path in [deck, header, *netlists]:
@@ -53,6 +125,8 @@ def compose(deck, header, netlists, params=None):
     if not lines or not lines[0].strip():
         raise RunError(f"{deck} has no title line")
     body = absolute_includes("\n".join(lines[1:]), deck.parent)
+    if defines_line(netlists):
+        body, netlists = use_drawn_line(body, netlists)
     parts = [lines[0], f".include {Path(header).resolve()}"]
     parts += [f".include {Path(n).resolve()}" for n in netlists]
     for name, value in (params or {}).items():

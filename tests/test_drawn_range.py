@@ -112,3 +112,12 @@ def test_plot_layout_refuses_a_missing_view(tmp_path):
     assert result.returncode == 1
     assert "make layout" in result.stderr
     assert not out.exists()
+
+
+def test_line_bench_takes_flat_names_once(monkeypatch):
+    monkeypatch.setattr(line, "NODESETS", [dict(start) for start in line.NODESETS])
+    monkeypatch.setattr(line, "VCTRL_NODE", line.VCTRL_NODE)
+    line.use_flat_names()
+    line.use_flat_names()
+    assert line.VCTRL_NODE == "xline.xvi_x"
+    assert {"xline.xvi_x": 1.3} in line.NODESETS

@@ -1,5 +1,7 @@
 vcdl control step and edge sweep
-.include ../../spice/vcdl.spice
+* the line's schematic level as vcdl_schematic (make netlists), because signoff/murline.toml
+* gives vcdl itself as the drawn line's extraction
+.include ../../build/levels/vcdl_schematic.spice
 .param wire=1
 
 * converter input copy, 4 npn followers a side at 0.15 mA
@@ -49,7 +51,7 @@ Rsn sn in_n 50
 
 Xdut in_p in_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n
 + ph7_p ph7_n ph8_p ph8_n tap0_p tap0_n tap8_p tap8_n vctrl band_h0 band_h1 band_h2 icp_ref ibias
-+ vdd25 0 vcdl
++ vdd25 0 vcdl_schematic
 
 * converter copies on every phase, on their own supply
 Vconv vconv 0 {vdd}
