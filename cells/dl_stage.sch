@@ -68,10 +68,10 @@ C {lab_pin.sym} 500 200 0 0 {name=l42 lab=vnt}
 C {lab_pin.sym} 540 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 540 200 0 0 {name=l44 lab=vss}
 T {copy of the vnt diode: 0.5 mA, short for a fast vnt} 560 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CFp model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CFp model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 170 0 0 {name=l45 lab=out_p}
 C {lab_pin.sym} 780 230 0 0 {name=l46 lab=vss}
-T {fixed cmim: sets band 0} 820 140 0 0 0.15 0.15 {}
+T {fixed cmim 2.0 um: with the drawn wiring, sets band 0} 820 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=Cp0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 0 {name=l47 lab=out_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l48 lab=bank_p0}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 280 370 0 0 {name=l61 lab=bank_p2}
 C {lab_pin.sym} 240 400 0 0 {name=l62 lab=band_h2}
 C {lab_pin.sym} 280 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CFn model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CFn model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l65 lab=out_n}
 C {lab_pin.sym} 520 430 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=Cn0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
@@ -137,10 +137,11 @@ C {lab_pin.sym} 20 570 0 0 {name=l81 lab=bank_n2}
 C {lab_pin.sym} -20 600 0 0 {name=l82 lab=band_h2}
 C {lab_pin.sym} 20 630 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l84 lab=vss}
-C {capa.sym} 260 600 0 0 {name=Cw_out_p m=1 value="\{wire*3f\}"}
+T {output wiring: with the inputs' 2 fF each, 19 fF to vss stand for the drawn 27 fF a phase node (line decks within 2.4%)} 260 520 0 0 0.15 0.15 {}
+C {capa.sym} 260 600 0 0 {name=Cw_out_p m=1 value="\{wire*15f\}"}
 C {lab_pin.sym} 260 570 0 0 {name=l85 lab=out_p}
 C {lab_pin.sym} 260 630 0 0 {name=l86 lab=vss}
-C {capa.sym} 520 600 0 0 {name=Cw_out_n m=1 value="\{wire*3f\}"}
+C {capa.sym} 520 600 0 0 {name=Cw_out_n m=1 value="\{wire*15f\}"}
 C {lab_pin.sym} 520 570 0 0 {name=l87 lab=out_n}
 C {lab_pin.sym} 520 630 0 0 {name=l88 lab=vss}
 C {capa.sym} 780 600 0 0 {name=Cw_tail m=1 value="\{wire*2f\}"}

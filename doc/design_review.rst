@@ -98,7 +98,7 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - Built in ``vcdl``. The ``spacing`` bench sets vctrl on tap0 to tap8, as the loop does, so tap
        mismatch is included. The drawn line places the nine taps over their stages, and its
        extraction gives tap0 and tap8 the same wiring (12.03 and 11.83 fF on p and n, layout scripts
-       of commit 76e4732), but the spacing bench does not run the extraction yet (``layout_vcdl``).
+       of commit 76e4732). The spacing bench runs the extraction.
    * - DR-09
      - The continuous-time estimate of the bandwidth reads 56 MHz where the discrete loop gives 68
        MHz at ff_cold.
@@ -174,6 +174,11 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
        ``short_pattern``, ``stopped_line_low``, ``stopped_line_high`` and
        ``wrong_pattern_while_locked``. The loop deck with the samplers and the
        RTL guard is not built yet.
+   * - DR-19
+     - The drawn line's wiring slowed every band, so at tt the loop drew 75.98 mW with the logic.
+     - moderate
+     - Fixed capacitor cut to 2.0 um; loop, model, line and spacing benches run the extraction.
+     - Row ``loop_drawn_line``, goal ``drawn_power_mw``.
    * - R2-1
      - A short excursion outside the lock window, or a frequency move during the lock count, leaves
        lock low over a good loop.

@@ -393,12 +393,13 @@ proc half {side} {
     square via1 $xg [expr {$y_vpb + 0.2}] 0.26
 
     # Draw capacitors, the fixed one last, their top edges in line under the output tracks
-    # The outer two are contacted only at their inner ends, which keeps the strap short.
+    # The outer two are contacted only at their inner ends, which keeps the strap short. The fixed
+    # one is 2.0 um square, because each phase node's drawn wiring carries the rest of band 0's load.
     set strap {9.0 27.4}
     mim 1.6 $y_cap 8.8 8.8 [list [lindex $strap 0] 10.2]
     mim 12.6 $y_cap 4.4 8.8
     mim 19.2 [expr {$y_cap_top - 4.4}] 4.4 4.4
-    mim 25.8 [expr {$y_cap_top - 3.4}] 3.4 3.4 [list 26.0 [lindex $strap 1]]
+    mim 25.8 [expr {$y_cap_top - 2.0}] 2.0 2.0 [list 26.0 [lindex $strap 1]]
     rect m6 [lindex $strap 0] [expr {$y_cap_top - 1.84}] [lindex $strap 1] [expr {$y_cap_top - 0.2}]
 
     # Take the top plate to the output track
@@ -414,8 +415,8 @@ proc half {side} {
 
     # Tie the fixed capacitor's bottom plate to the middle vss rail beside it
     # The plate lies over the rail, but Via4 must keep 0.81 um clear of the MIM (MIM.i).
-    rect m5 29.2 22.0 30.3 22.8
-    stack 30.1 22.4 1 5
+    rect m5 27.20 22.0 28.90 22.8
+    stack 28.70 22.4 1 5
 
     # Draw band switches
     # Each drain climbs to a Metal5 tab of its capacitor's bottom plate below the MIM,

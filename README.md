@@ -25,50 +25,58 @@ ckin_p/n -> in_buf -> div2 --ref--> rc -> stage0 -> stage1 -> ... -> stage8 -> s
 ## Results
 
 Every transistor figure below comes from the schematic (xschem leaf cells with estimated wire
-loads, SPICE levels above them), and every model figure from the z-domain model fitted to the
-schematic at the corner named. The line is drawn and extracted, and its range is judged on the
-extraction in `signoff/vcdl.toml` (see "Drawn line" below), but every bench of
-`signoff/murline.toml` still simulates the line's schematic. The noise and supply benches are not
-built yet (see `signoff/pending`). Each table names the run it comes from. The loop, model
-and line tables come from `signoff sim signoff/murline.toml BENCH --corner C` on the cells of
-commit 38c88f5, which composes its decks exactly as `signoff run` does. The last whole sign-off,
-`.ci/run` on a clean clone of commit ddded75 (`signoff run signoff/murline.toml`, 638 tests, ended
-SIGNOFF OPEN, 49 minutes on 8 cores), printed the same row figures, and the CPU section gives its
-CPU.
+loads, SPICE levels above them) or, where the table says so, from the drawn line's extraction
+with every other block's schematic, and every model figure from the z-domain model fitted at the
+corner named. The line is drawn and extracted (see "Drawn line" below). The loop, model, line and
+spacing benches of `signoff/murline.toml` simulate its extraction, which `make extracted` writes
+with signoff's own extraction, and the block benches `vcdl` and `vcdl_step` simulate its
+schematic, which `make netlists` names `vcdl_schematic` for them. The noise and supply benches are not built yet (see `signoff/pending`).
+Each table names the run it comes from. The loop, model and line tables come from
+`signoff sim signoff/murline.toml BENCH --corner C` on the cells and layout scripts of the commit
+that put the extraction into the loop (the stage's fixed capacitor at 2.0 um square), which
+composes its decks exactly as `signoff run` does, each corner in a clone of its own beside up to
+eleven other simulations on eight cores.
 
 ### Loop on transistors
 
 The whole transistor loop locks at all four corners at the codes that the logic's search reaches
-at 2 GHz. The table gives what the loop bench printed (schematic, every block on transistors,
-`signoff sim signoff/murline.toml loop --corner C` on the cells of commit 38c88f5 with the codes
-table of this tree, each corner in a clone of its own, up to eight simulations at once on eight
-cores).
+at 2 GHz, with the drawn line's extraction in place of the line's schematic (`drawn_line` = 1,
+held by the row `loop_drawn_line`). The table gives what the loop bench printed
+(`signoff sim signoff/murline.toml loop --corner C`, the run named above).
 
-| Figure (loop bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure (loop bench, extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | band, trim (codes table) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the search's |
 | locked | 1 | 1 | 1 | 1 | 1 |
-| spe_ps (detector's inputs, tap8 against tap0) | 1.357 | 2.187 | 2.086 | 3.382 | 5 (static_phase_error) |
-| spe_signed_ps | -1.357 | 2.187 | -2.086 | -3.382 | |
-| spe_line_ps (line's phases, ph8 against ph0) | 1.217 | 1.989 | 2.065 | 3.433 | 5 (line_phase_error) |
-| spe_line_signed_ps | -1.217 | 1.989 | -2.065 | -3.433 | |
-| spe_change_ps (last ten cycles) | 0.008 | 0.053 | 0.004 | 0.005 | 0.1 (loop_settled) |
+| spe_ps (detector's inputs, tap8 against tap0) | 1.322 | 1.922 | 2.203 | 3.567 | 5 (static_phase_error) |
+| spe_signed_ps | -1.322 | 1.922 | -2.203 | -3.567 | |
+| spe_line_ps (line's phases, ph8 against ph0) | 1.199 | 1.338 | 2.296 | 3.511 | 5 (line_phase_error) |
+| spe_line_signed_ps | -1.199 | 1.338 | -2.296 | -3.511 | |
+| spe_change_ps (last ten cycles) | 0.009 | 0.019 | 0.004 | 0.007 | 0.1 (loop_settled) |
 | phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
-| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.000 | 2 |
-| power_mw (both rails) | 72.64 | 64.38 | 58.63 | 87.32 | 75 at tt |
-| bw_transistor_mhz | 58.66 | 32.96 | 46.08 | 56.40 | 30 to 70 (loop_bandwidth) |
-| loop_gain_measured | 0.8717 | 0.6334 | 0.9073 | 0.7967 | the loop gain table's |
-| loop_gain_change_pct | 0.6 | 5.8 | 2.3 | 7.0 | 10 (loop_gain_table) |
-| settle_error_pct (model against transistors) | 19.6 | 58.3 | 10.8 | 27.7 | 20 |
-| settle_count_pct | 11.1 | 42.7 | 6.7 | 10.1 | |
-| settle_tau_pct | 19.6 | 58.3 | 10.8 | 27.7 | |
-| settle_sequence_pct | 10.7 | 26.6 | 9.8 | 11.4 | |
-| tau_transistor_ns | 2.49 | 4.44 | 3.37 | 2.73 | |
-| tau_model_ns | 2.00 | 1.85 | 3.01 | 1.98 | |
-| vctrl at the end (V) | 1.1352 | 1.3214 | 1.2907 | 1.0838 | acquisition window |
-| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.552 | 1.051 to 1.552 | 1.048 to 1.547 | |
-| error at release (ps) | -36.07 | -28.55 | -37.61 | -38.71 | |
-| CPU of the bench (s, one thread) | 740 | 918 | 853 | 949 | 480 allotted |
+| dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.001 | 2 |
+| power_mw (both rails) | 73.12 | 64.74 | 58.70 | 87.32 | 75 at tt |
+| bw_transistor_mhz | 57.46 | 35.92 | 44.50 | 57.42 | 30 to 70 (loop_bandwidth) |
+| loop_gain_measured | 0.8549 | 0.6711 | 0.8742 | 0.7994 | the loop gain table's |
+| loop_gain_change_pct | 1.3 | 0.2 | 5.9 | 6.7 | 10 (loop_gain_table) |
+| settle_error_pct (model against transistors) | 21.6 | 53.3 | 15.2 | 27.6 | 20 |
+| settle_count_pct | 10.8 | 35.3 | 11.3 | 7.5 | |
+| settle_tau_pct | 21.6 | 53.3 | 15.2 | 27.6 | |
+| settle_sequence_pct | 9.2 | 19.5 | 10.5 | 11.7 | |
+| tau_transistor_ns | 2.53 | 3.98 | 3.50 | 2.67 | |
+| tau_model_ns | 1.98 | 1.86 | 2.97 | 1.94 | |
+| vctrl at the end (V) | 1.1684 | 1.3468 | 1.2989 | 1.0847 | acquisition window |
+| acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
+| error at release (ps) | -36.80 | -31.17 | -36.39 | -38.46 | |
+| CPU of the bench (s, one thread) | 1035 | 1474 | 1007 | 1069 | 480 allotted |
+
+With the logic's 1.33 mW from the flow bench, tt draws 74.45 mW, which the goal `drawn_power_mw`
+holds to 75 mW. The loop bench on the line's schematic gave 72.64 mW at tt at 1.1352 V and
+settle_error_pct of 19.6, 58.3, 10.8 and 27.7% (cells of commit 38c88f5). With the first drawn
+line, whose stage kept the schematic's 3.4 um fixed capacitor, tt locked at 1.2723 V and drew
+74.65 mW, 75.98 mW with the logic (see the note on the drawn line's power under `doc/failures/`).
+On the extraction the model's agreement is missed at tt as well; the parameter decks measure the
+line on the same extraction.
 
 `spe_ps` is read at the detector's inputs, tap8 against tap0, after the tap followers, and
 `spe_line_ps` on the line's own phases, ph8 against ph0, over the same ten cycles. The second is the
@@ -77,8 +85,10 @@ spacing rows mean, and the row `line_phase_error` holds it to 5 ps at every corn
 
 The planted fault `tests/faults/in_buf_master_half.patch` draws the master of in_buf's mirrors at
 half its width, so the input buffer's tail and followers are mirrored at twice their ratio. The loop still
-locks at tt (1.314 ps at the detector's inputs), and the bench reads 76.37 mW, which fails the row
-`power` (the faults check of `.ci/run` on a clean clone of commit ddded75, schematic).
+locks at tt (1.334 ps at the detector's inputs), and the bench reads 76.88 mW, which fails the row
+`power` (the loop bench at tt with the patch applied in a clone, on the drawn line's extraction,
+the run named above; 76.37 mW on the line's schematic in the faults check of `.ci/run` on a clean
+clone of commit ddded75).
 
 `bw_transistor_mhz` is the loop bandwidth that the transistor record gives. The linearised loop of
 the model, with the corner's control poles and pump delay, is given the gain per cycle at which its
@@ -110,9 +120,9 @@ At ss_hot and ss_cold every phase output falls short of 10% and 90% of vddl (ss_
 V, ss_cold 0.40 to 0.81 V at port 0), so a serializer flop would not toggle on them. The bench
 then gives no jitter figure, and `phase_swing` and `ripple_jitter` stand in `signoff/pending`
 until the converters are rebuilt. The static phase error row asks for the extracted line, which
-is drawn but not yet put back into the loop (see `layout_vcdl` in `signoff/pending`). On the schematic it is met at every
-corner, at the detector's inputs (1.36 to 3.38 ps) and on the line's phases (1.22 to 3.43 ps), in
-the table above.
+the loop bench now runs: it is met at every corner, at the detector's inputs (1.322 to 3.567 ps)
+and on the line's phases (1.199 to 3.511 ps), in the table above. On the line's schematic it read
+1.36 to 3.38 ps and 1.22 to 3.43 ps (cells of commit 38c88f5).
 
 Before commit 38c88f5 the line's phases missed it at ss_hot. div2 drove stage0 with a sharp
 0.27 V edge, the tap followers lagged that faster-starting edge more than the line's own, and the
@@ -243,30 +253,33 @@ parameters), and from the loop gain table (trims 10, 8, 7, 7, 6, 5, 5, 5 for ban
 each band it takes the highest trim whose bandwidth over the four corners stays 10% inside the
 limits, and where none does, the trim that keeps the largest ratio to them.
 
-| Figure (model on schematic parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure (model on the extracted line's parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 39.47 | 28.96 | 38.88 | 49.01 | at least 30 |
-| bw_max_mhz | 71.36 | 46.95 | 60.90 | 82.16 | at most 70 |
-| pairing_margin_pct | 26.92 | 27.03 | 28.31 | 13.02 | at least 5 |
-| lock_us (RTL under cocotb) | 0.592 | 0.740 | 0.740 | 0.920 | at most 2 |
+| bw_min_mhz | 40.80 | 28.30 | 40.69 | 47.34 | at least 30 |
+| bw_max_mhz | 75.11 | 49.38 | 62.91 | 87.73 | at most 70 |
+| pairing_margin_pct | 28.32 | 27.73 | 28.83 | 12.84 | at least 5 |
+| lock_us (RTL under cocotb) | 0.592 | 0.800 | 0.740 | 0.920 | at most 2 |
 | search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the codes table (loop_codes) |
-| CPU of the bench (s) | 234 | 1116 | 269 | 253 | 150 allotted |
+| CPU of the bench (s) | 432 | 1913 | 504 | 496 | 150 allotted |
 
-The figures are what `signoff sim signoff/murline.toml model --corner C` printed on the cells of
-commit 38c88f5 (four corners at once beside the loop bench runs), on the parameters that it
-measured there, with the committed trim and loop gain tables. The codes equal the codes table at
-every corner. `python3 benches/model.py --corner C --params model/params/C.json`, on the
+The figures are what `signoff sim signoff/murline.toml model --corner C` printed in the run named
+above, on the parameters that it measured there with the drawn line's extraction and every
+other block's schematic, with the committed trim and loop gain tables. The codes equal the codes
+table at every corner. On the line's schematic (cells of commit 38c88f5) the same bench gave
+39.47, 28.96, 38.88 and 49.01 MHz for bw_min_mhz and 71.36, 46.95, 60.90 and 82.16 MHz for
+bw_max_mhz; on the extraction band 1 at tt and band 3 at ff_cold serve up to 2.2 GHz, where the
+highest figures sit. `python3 benches/model.py --corner C --params model/params/C.json`, on the
 committed parameters from the cells before the tap mend, gives 40.21, 28.54, 39.94 and 48.17 MHz
-for bw_min_mhz and 72.17, 48.65, 60.37 and 81.38 MHz for bw_max_mhz. The trim table was not written again from the new cells' parameters. Written from
-them, it would move band 5 from trim 5 to 6, and the bandwidth rows stand after three attempts.
+for bw_min_mhz and 72.17, 48.65, 60.37 and 81.38 MHz for bw_max_mhz. The trim table was not
+written again from the new parameters, and the bandwidth rows stand after three attempts.
 
 The bandwidth rows are missed at three corners. The loop at the codes meets 30 to 70 MHz at every
 corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers about two
 thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver
-0.86 to 1.03 of it in the loop gain table (0.80 at ff_cold's codes on the cells of commit 38c88f5,
-7% under the table, which the row `loop_gain_table` allows). Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
-inside 30 to 70 MHz at both: the lowest bandwidth is 28.96 MHz at ss_hot and the highest
-71.36 MHz at tt and 82.16 MHz at ff_cold (the table above). The figures
+0.86 to 1.03 of it in the loop gain table (0.80 at ff_cold's codes on the extracted line,
+6.7% under the table, which the row `loop_gain_table` allows). Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
+inside 30 to 70 MHz at both: the lowest bandwidth is 28.30 MHz at ss_hot and the highest
+75.11 MHz at tt and 87.73 MHz at ff_cold (the table above). The figures
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
 reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
@@ -289,23 +302,25 @@ that holds at both -40 C and 125 C, and prints which bands it skipped and why. A
 at either end runs every point at both, and a point that does not settle stops the bench with an
 error. The range is taken over the bands that serve, the overlap on adjacent bands that hand over
 between 455 and 625 ps, and the lock across temperature on the delays from 455 to 625 ps that a
-band reaches inside the acquisition window. The table gives what the bench printed (schematic,
-`signoff sim signoff/murline.toml line --corner C` on the cells of commit 38c88f5, beside other
-simulations). The cells of commit 10896bf, before the tap mend, gave 1.2938, 1.3008, 1.2883 and
-1.5199 GHz for fmin, 2.9551, 2.3981, 2.4926 and 2.9365 GHz for fmax and 117.37, 71.22, 71.22 and
-79.14 mV of lock across temperature.
+band reaches inside the acquisition window. The table gives what the bench printed on the drawn
+line's extraction (`signoff sim signoff/murline.toml line --corner C`, the run named above). On
+the line's schematic (cells of commit 38c88f5) it gave 1.2942, 1.3149, 1.3044 and 1.5213 GHz for
+fmin, 2.9490, 2.3881, 2.4893 and 2.9352 GHz for fmax, 49.84, 40.60, 40.63 and 56.92% overlap and
+111.00, 57.82, 57.82 and 76.15 mV of lock across temperature.
 
-| Figure (line bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure (line bench, extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.2942 | 1.3149 | 1.3044 | 1.5213 | at most 1.6 |
-| fmax_ghz | 2.9490 | 2.3881 | 2.4893 | 2.9352 | at least 2.2 |
-| overlap_pct (worst pair) | 49.84 (bands 3, 4) | 40.60 (0, 1) | 40.63 (0, 1) | 56.92 (3, 4) | at least 10 |
-| temp_margin_mv (band) | 111.00 (3) | 57.82 (1) | 57.82 (1) | 76.15 (6) | at least 0 |
+| fmin_ghz | 1.2975 | 1.3162 | 1.3087 | 1.5253 | at most 1.6 |
+| fmax_ghz | 2.9019 | 2.3491 | 2.4651 | 2.8832 | at least 2.2 |
+| overlap_pct (worst pair) | 50.00 (bands 1, 2) | 35.98 (1, 2) | 36.84 (1, 2) | 61.23 (3, 4) | at least 10 |
+| temp_margin_mv (band) | 103.99 (3) | 25.43 (1) | 25.43 (1) | 45.93 (6) | at least 0 |
 | bands skipped | none | 5, 6, 7 | 5, 6, 7 | 0, 1 | |
-| CPU (s) | 726 | 461 | 458 | 382 | 150 allotted |
+| CPU (s) | 760 | 473 | 464 | 590 | 150 allotted |
 
 ss_hot and ss_cold run the same -40 C and 125 C simulations, so their lock across temperature
-is the same figure. The old law gave 1.3038 / 1.3233 / 1.3037 / 1.5659 GHz for fmin, 2.6038 /
+is the same figure. On the extraction band 1's lock across temperature at those corners fell from
+57.82 to 25.43 mV. Bands 0 to 3 run about 2.4% slower there than on the schematic (model bench at
+tt), and the fall was not traced further. The old law gave 1.3038 / 1.3233 / 1.3037 / 1.5659 GHz for fmin, 2.6038 /
 2.3841 / 2.4369 / 2.6695 GHz for fmax, 42.69 / 32.93 / 27.54 / 59.12% overlap and 114.7 / 100.4 /
 100.4 / 99.7 mV of lock across temperature (commit f025423). The wider tuning raised the range and
 the overlap everywhere, and the lock across temperature fell at the slow and fast corners, where
@@ -331,16 +346,15 @@ that its switching pin sees, and each device left out is replaced by an element 
 same mismatch draws, because the kit draws every device's mismatch from one sequence in deck order
 (see the note on the spacing bench's mismatch draws). It prints the worst adjacent spacing error
 over the eight pairs with the wrap at the converter outputs (`mismatch_ps`) and at the line's own
-crossings (`line_mismatch_ps`). In `.ci/run` on a clean clone of commit 41e8c56 (the line's new
-current law, schematic), over 10 fixed-seed samples a corner, it gave 7.46 to 23.78 ps a sample at
-tt and 5.43 to 18.31 ps at ff_cold against 7 ps, with the line alone at 1.46 to 3.51 ps and 1.35
-to 3.42 ps a sample. No sample ran at ss_hot or ss_cold, so the row has no figure there. On the
-old law the same samples gave 7.09 to 55.73 ps at tt and 4.03 to 61.24 ps at ff_cold, with the
-line alone at 1.10 to 5.30 ps and 1.27 to 10.40 ps (`.ci/run` on a clean clone of commit e3b8fb1). The worst
-samples fell with the new law, at ff_cold in band 4 where the old codes ran band 6, and the cause
-of the fall at tt was not traced. The converters still dominate.
+crossings (`line_mismatch_ps`). With the drawn line's extraction (`signoff sim signoff/murline.toml
+spacing --corner C --samples 10`, the run named above), over 10 fixed-seed samples a corner, it
+gave 8.91 to 23.52 ps a sample at tt and 5.22 to 18.76 ps at ff_cold against 7 ps, with the line
+alone at 0.98 to 2.87 ps and 1.05 to 2.22 ps a sample. No sample ran at ss_hot or ss_cold, so the
+row has no figure there. On the line's schematic (`.ci/run` on a clean clone of commit 41e8c56)
+samples of the same seeds gave 7.46 to 23.78 ps at tt and 5.43 to 18.31 ps at ff_cold, with the line alone at
+1.46 to 3.51 ps and 1.35 to 3.42 ps. The converters still dominate.
 At ss_hot the samples stop because a converter output does not cross 10% and 90% of vddl (sample
-1: out4 swings 0.026 to 1.019 V on a 1.140 V rail), and
+1: out2 swings 0.130 to 1.053 V on a 1.140 V rail), and
 at ss_cold the converters do not switch with the line's phases (`converter_ss_cold` in
 `signoff/pending`). The spacing bench now refuses an output that does not cross 10% and 90% of
 vddl, the levels the loop bench holds its outputs to, so no spacing is read on
@@ -349,23 +363,25 @@ an output that is not a logic level.
 ### Drawn line
 
 `doc/layout.md` describes the layout. Magic Tcl scripts in `layout/` draw vcdl (752.0 by 76.0 um,
-57173 um2) from five leaf cells. `signoff run signoff/vcdl.toml` finds no DRC violation in the
-kit's deck, matches 397 devices in LVS and extracts 1936 fF of wiring (layout scripts of commit
-76e4732). The range bench runs the extraction inside the line bench's loaded deck at the corner's
-temperature (`signoff sim signoff/vcdl.toml vcdl --corner C` on the same scripts).
+57173 um2) from five leaf cells. `signoff run signoff/vcdl.toml --only drc,lvs,pex` finds no DRC
+violation in the kit's deck, matches 397 devices in LVS and extracts 1934 fF of wiring (the
+layout scripts of the commit that put the extraction into the loop). The range bench runs the
+extraction inside the line bench's loaded deck at the corner's temperature
+(`signoff sim signoff/vcdl.toml vcdl`, the same scripts, corners one after another).
 
 | Figure (range bench, extracted line) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| shortest_ps (band 0, acquisition window's top) | 367.6 | 454.1 | 433.9 | 291.8 | |
-| longest_ps (acquisition window's bottom) | 785.1 | 778.9 | 782.8 | 671.6 | |
-| range_margin_ps | 86.9 | 0.5 | 20.7 | 46.6 | at least 0 |
+| shortest_ps (band 0, acquisition window's top) | 345.1 | 429.2 | 408.3 | 273.4 | |
+| longest_ps (acquisition window's bottom) | 770.7 | 759.8 | 764.1 | 655.6 | |
+| range_margin_ps | 109.4 | 25.3 | 46.3 | 30.6 | at least 0 |
+| CPU (s) | 86 | 343 | 169 | 97 | |
 
-At ss_hot band 0 just reaches 2.2 GHz, where the schematic's line reaches 2.388 GHz (418.7 ps),
-because each of ph0 to ph8 carries about 27 fF of drawn wiring against the schematic's estimate
-of 5 fF (see the note on the drawn line's range). The longest delay comes from the slowest band
-that settles at the window's bottom, because a band near 1.3 periods loses edges. In `.ci/run` on
-a clean clone of commit 70179b2, with the earlier layout, the range bench took 108, 310, 182 and
-92 s of CPU at tt, ss_hot, ss_cold and ff_cold.
+Each of ph0 to ph8 carries 26.8 to 27.0 fF of drawn wiring, where the schematic first estimated
+7 fF. With the stage's 3.4 um fixed capacitor the drawn line reached 2.2 GHz at ss_hot by 0.5 ps,
+and the loop on it drew 75.98 mW at tt with the logic, so the fixed capacitor is now 2.0 um square
+and the schematic estimates 15 fF at the stage's output (see the notes on the drawn line's range
+and power). The longest delay comes from the slowest band that settles at the window's bottom,
+because a band near 1.3 periods loses edges.
 
 ### Logic
 
@@ -439,6 +455,15 @@ vcdl_step benches are over their allotments (`signoff_cpu` and the rows it names
 | vcdl_step, latest | 90 | 99 | 100 | 114 | 127 | | 7.3 |
 | logic, and its fault | 30 (once) | 10 and 11 | | | | 0.3 | 0.4 |
 | Total | 4110 in all | | | | | 100 | 121.1 |
+
+With the drawn line's extraction in the loop, model, line and spacing benches (`signoff sim` of
+the commit that put it there, beside up to eleven other simulations), the loop bench took 1035 /
+1474 / 1007 / 1069 s (tt / ss_hot / ss_cold / ff_cold), the model bench 432 / 1913 / 504 / 496 s,
+the line bench 760 / 473 / 464 / 590 s, the spacing bench 521 s at tt and 1110 s at ff_cold for
+its 10 samples and the range bench 86 / 343 / 169 / 97 s. Against the `.ci/run` of commit 9740b13
+on the line's schematic (below) the loop bench took 23 to 70% more CPU and the model bench about
+twice as much, part of it the load of the other simulations, so the loop's time-out is 90 minutes
+and the model's 100, at least three times these.
 
 In `.ci/run` on a clean clone of commit 9740b13 (53 minutes on 8 cores, 647 tests), `signoff run
 signoff/vcdl.toml` ended SIGNOFF PASS and `signoff run signoff/murline.toml` SIGNOFF OPEN with the
@@ -588,7 +613,7 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the cells and runs the whole transistor loop at the typical corner |
+| `make loop` | netlists the cells, extracts the drawn line and runs the whole transistor loop at the typical corner |
 | `make logic` | runs the cocotb cases and the Icarus reset test of the logic |
 | `make flow` | runs the logic through the kit's OpenROAD flow in `build/flow/`, then times it at the slow and fast corners and reads its power (11 to 14 minutes on one core) |
 | `make crossings` | runs every block bench at the six crossings beyond the sign-off corners, outside CI, and writes `doc/crossings.md` and `doc/crossings.csv` |
@@ -599,7 +624,8 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | `make line_law` | runs the line's stages, taps and replica at fixed tail currents over process, temperature, band and replica drop, outside CI, and writes `doc/line_law.md` and `doc/line_law.csv` |
 | `make pump_span` | runs the pump's UP and DN currents over its reference's span, trims and vctrl at the four corners, outside CI, and writes `doc/pump_span.md` and `doc/pump_span.csv` |
 | `make layout` | runs the Magic scripts in `layout/`, which write the drawn cells to `build/layout/`, and writes their LVS netlists (the leaf netlists without wire loads) to `build/lvs/` |
-| `make test` | runs the pytest tests, draws the layout, prints `signoff/pending`, then runs `signoff run signoff/vcdl.toml` (DRC, LVS and extraction of the drawn cells) and `signoff run signoff/murline.toml` over every corner |
+| `make extracted` | draws the layout and writes the drawn line's extraction to `build/extracted/vcdl.spice` with `signoff extract signoff/vcdl.toml vcdl`, which matches it against the schematic first; the loop, model, line and spacing benches simulate it |
+| `make test` | runs the pytest tests, draws and extracts the layout, prints `signoff/pending`, then runs `signoff run signoff/vcdl.toml` (DRC, LVS and extraction of the drawn cells) and `signoff run signoff/murline.toml` over every corner |
 | `signoff sim signoff/murline.toml BENCH --corner tt` | runs one bench at one corner while you design (command benches: loop, model, line, spacing, logic, flow; block benches: in_buf, div2, vcdl, vcdl_step, pfd, cp, cp_recovery, phases, div32, lvl_up, bias) |
 | `python3 tb/lock_time.py --params PARAMS.json` | lock time from reset over 1.6 to 2.2 GHz, RTL under cocotb around the model |
 | `make loop_gain` | runs the transistor loop at each corner at the codes table's trim and one trim either side, outside CI (`JOBS=N` runs N at once, about 16 CPU-minutes a run), and writes `model/loop_gain.json` |

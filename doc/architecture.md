@@ -172,8 +172,8 @@ The law answers the earlier findings as follows.
 The block figures are from each block's own bench at tt (schematic, commit d3c8421, and the vcdl
 row on the cells of commit 38c88f5, with the law built and the taps of the tap mend). They do not sit at the loop's operating
 point (band, trim and vctrl differ), so their sum is not the loop's figure. The loop bench draws
-72.64 mW at tt (loop bench on the cells of commit 38c88f5, named in the README), against the
-specification's 75 mW.
+73.12 mW at tt with the drawn line's extraction (the run that the README's loop table names),
+against the specification's 75 mW.
 
 | Block | vdd25 (mA) | vdd12 (mA) | Power (mW) | Plan (mW) | Bench figure |
 |---|---|---|---|---|---|
@@ -191,10 +191,13 @@ specification's 75 mW.
 
 Three blocks are over their plan: the line by 4.7 mW (its taps, the replica and dl_vi's own 1.4 mA),
 the pump by 7 mW (row pump_power, listed after three attempts) and the logic by 0.9 mW (its 155
-flops and clock tree, with OpenSTA's default input activity). The loop bench's 72.64 mW at tt
-(the README's loop table) leaves 1.03 mW under the specification's 75 mW once the logic's 1.33 mW
-from the flow is counted. The tap mend gave back 0.81 mW (73.45 mW before it), because the
-detector's two taps draw 300 uA a side and the seven middle taps 75 uA, where all nine drew 150 uA.
+flops and clock tree, with OpenSTA's default input activity). The loop bench's 73.12 mW at tt
+on the drawn line (the README's loop table) leaves 0.55 mW under the specification's 75 mW once
+the logic's 1.33 mW from the flow is counted; on the line's schematic it read 72.64 mW. The drawn
+line's wiring first slowed every band, and the loop locked 0.14 V higher and drew 74.65 mW, until
+the stage's fixed capacitor was cut to 2.0 um square (the note on the drawn line's power). The tap
+mend gave back 0.81 mW (73.45 mW before it, schematic), because the detector's two taps draw
+300 uA a side and the seven middle taps 75 uA, where all nine drew 150 uA.
 The converters' pre-amplifiers (design review, PW-2) and a faster replica still need current. No donor is settled yet. The review names dl_vi's x leg, which carries a full
 tail copy, as one that could run at a quarter of it (about 0.43 mA), and the pump gives up current
 only once a design that does so passes at all four corners (LB-8).

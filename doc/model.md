@@ -30,8 +30,8 @@ RTL around it.
 
 ## Parameters
 
-The bench `model` measures every parameter at its corner on the schematic, in five short decks
-under `benches/params/`, and saves them as `params.json` in its run folder. It prints the CPU
+The bench `model` measures every parameter at its corner on transistors, with the drawn line's
+extraction and every other block's schematic, in five short decks under `benches/params/`, and saves them as `params.json` in its run folder. It prints the CPU
 time of each deck as it goes, and `cpu_s` at the end.
 
 | Parameter | Deck | How it is measured |

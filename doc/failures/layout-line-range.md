@@ -24,6 +24,6 @@ The wiring was cut by layout alone, to 26.8 to 27.0 fF on each of ph0 to ph8 in 
 edge, where a Metal3 branch used to run out to each side, each MIM's top plate is contacted along
 one edge only under a short TopMetal1 strap, the load drains drop on Metal4, and the tap's inputs
 enter just below its lowest track. Band 0 at ss_hot now takes 454.1 ps and the margin is 0.5 ps
-(range bench on the layout scripts of commit 76e4732). That margin is thin. The stage's fixed
-capacitor (CFp and CFn, 3.4 um square) is to be resized for the drawn wiring before the extraction
-goes back into the loop, which needs the line bench and the loop run again.
+(range bench on the layout scripts of commit 76e4732). That margin was thin, and once the
+extraction ran in the loop, tt drew over 75 mW with the logic. The stage's fixed capacitor is now
+2.0 um square, which leaves ss_hot 25.3 ps of margin (see the note on the drawn line's power).
