@@ -267,8 +267,8 @@ above, on the parameters that it measured there with the drawn line's extraction
 other block's schematic, with the committed trim and loop gain tables. The codes equal the codes
 table at every corner. On the line's schematic (cells of commit 38c88f5) the same bench gave
 39.47, 28.96, 38.88 and 49.01 MHz for bw_min_mhz and 71.36, 46.95, 60.90 and 82.16 MHz for
-bw_max_mhz; on the extraction band 1 at tt and band 3 at ff_cold serve up to 2.2 GHz, where the
-highest figures sit. `python3 benches/model.py --corner C --params model/params/C.json`, on the
+bw_max_mhz. On the extraction the highest figures sit at 2.2 GHz, in band 1 at tt and in band 3
+at ff_cold; on the schematic of commit 3774393 tt's sat in band 1 at 2.18 GHz (model bench at tt). `python3 benches/model.py --corner C --params model/params/C.json`, on the
 committed parameters from the cells before the tap mend, gives 40.21, 28.54, 39.94 and 48.17 MHz
 for bw_min_mhz and 72.17, 48.65, 60.37 and 81.38 MHz for bw_max_mhz. The trim table was not
 written again from the new parameters, and the bandwidth rows stand after three attempts.
