@@ -279,3 +279,39 @@ the start was most of it. What is left is the time constant: the transistor loop
 the pump and detector decks at the corner, so the shortfall lies between the taps and the pump in
 the macro, which no deck places together. This was not an attempt of its own, and the row stays
 listed after three.
+
+## On the drawn line, and the detector's edges (study, not yet in the model)
+
+With the drawn line's extraction in the loop and in the parameter decks (the README's loop table)
+the row reads 21.6% at tt, 53.3% at ss_hot, 15.2% at ss_cold and 27.6% at ff_cold. At every corner
+the model settles faster than the transistor loop (tau_model_ns 1.98, 1.86, 2.97 and 1.94 against
+2.53, 3.98, 3.50 and 2.67).
+
+The pfd deck drives the detector with 25 ps edges through follower copies, where the loop drives it
+from the tap followers on the line's own edges. Two decks outside the repository ran the pfd deck's
+detector and pump with PWL sources in place of its clock drivers, on the same corner headers and
+cells as those loop runs, with the feedback 50 ps late and early as the deck does:
+
+- sources copied from the loop bench's own record of tap0 (one period, both sides), and
+- sources built from the model bench's `line_lock` deck at the corner: the rising and falling
+  edges of tap0 and of tap8, 120 ps either side of each crossing, set into a 500 ps period.
+
+Charge per ps of error (fC/ps), and the ratio to the 25 ps deck:
+
+| Corner | 25 ps deck | loop's tap0 record | line_lock edges | ratio, line_lock edges |
+|---|---|---|---|---|
+| tt | 0.4645 | 0.4101 | 0.4146 | 0.893 |
+| ss_hot | 0.4469 | 0.3816 | 0.3890 | 0.870 |
+| ss_cold | 0.4699 | 0.4235 | 0.4271 | 0.909 |
+| ff_cold | 0.4431 | 0.3889 | 0.3953 | 0.892 |
+
+The line_lock edges, which a block deck at the corner can make, come within 2% of the loop's own
+record. With the pump gain of each loop run's parameters scaled by that ratio,
+`model/compare.py`'s `kept_run` on the same records gives 7.2% at tt, 37.6% at ss_hot, 8.6% at
+ss_cold and 13.0% at ff_cold (the 25 ps deck's ratio of 1 gives the table's 21.6, 53.3, 15.2 and
+27.6%). The pfd deck is therefore to take its sources from the line_lock run; `measure_params`
+runs that after the pfd deck today, so the two are to be reordered. The loop gain table is the
+transistor loop's gain over the block decks', so it must then be written again from a
+`make loop_gain` sweep (its ratios rise by 1/0.87 to 1/0.91), or `loop_gain_table` fails. The
+bandwidth rows take the product of the two, so they should not move, which was not run. None of
+this is in the model yet.
