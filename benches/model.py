@@ -32,9 +32,22 @@ STAGE_TAPS = ["tap0", "ph2", "ph4", "ph6", "tap8"]
 # vctrl of the line deck as written, where its operating point is solved first
 DECK_VCTRL_V = 1.3
 
-# The pfd deck's reference edges fall at 200 ps plus whole periods, and the cycles judged are
-# those from 3.2 ns, after the enable has reached the retime cell at every corner
+# The pfd deck's reference edges cross at PFD_START_PS + PFD_EDGE_HALF_PS = 245 ps plus whole
+# periods, and the cycles judged are those from 3.2 ns, after the enable has reached the retime
+# cell at every corner
 PFD_CYCLES_PS = (3000.0, 3900.0)
+
+# The detector is driven by tap0's and tap8's own edges, copied from the lock-slope run of the
+# line deck at the corner (its shorter period): each rising and falling edge PFD_EDGE_HALF_PS
+# either side of its crossing, set into one PFD_PERIOD_PS period with the rise at 0 and the fall
+# half a period later, and repeated. The period starts PFD_START_PS after time zero, so the
+# deck's operating point sits on a flat part of both inputs.
+PFD_PERIOD_PS = 500.0
+PFD_EDGE_HALF_PS = 120.0
+PFD_START_PS = 125.0
+PFD_EDGE_STEP_PS = 10.0
+# The deck's own clock sources, which run_pfd replaces and write_nodeset keeps
+PFD_SOURCES = "xref ref_p ref_n vddclk 0 source delay=0\nxfb fb_p fb_n vddclk 0 source delay={late}\n"
 LINE_STEPS = 50
 LINE_STEP_MIN_PS = 10.0
 PERIOD_TOLERANCE = 0.05
@@ -408,9 +421,70 @@ def enable_delay(path, vddl):
     return float(switched[0] - enabled[0])
 
 
-def run_pfd(header, netlists, folder, up_ratio, vddl):
+def lock_edges(path):
+    """One period of tap0's and tap8's edges, from a line run's record, as (times in ps, p side,
+    n side) for each tap: the last whole rising edge centred at 0 and the falling edge after it at
+    half a period."""
+    path = Path(path)
+    names = [f"v({tap}_{side})" for tap in ("tap0", "tap8") for side in "pn"]
+    if not path.is_file():
+        raise BenchError(f"no line record {path} for the detector's edges")
+    data = measure.read_wrdata(path, names)
+    time = np.asarray(data["time"], dtype=float) * 1e12
+    span = np.arange(-PFD_EDGE_HALF_PS, PFD_EDGE_HALF_PS + PFD_EDGE_STEP_PS / 2, PFD_EDGE_STEP_PS)
+    frames = {}
+    for tap in ("tap0", "tap8"):
+        p, n = data[f"v({tap}_p)"], data[f"v({tap}_n)"]
+        try:
+            rises = measure.crossings(time, p, n, "rise")
+            falls = measure.crossings(time, p, n, "fall")
+        except ValueError as error:
+            raise BenchError(f"{path.name}: no whole rising and falling edge of {tap}: "
+                             f"{error}") from None
+        usable = [rise for rise in rises[:-1]
+                  if rise - PFD_EDGE_HALF_PS >= time[0]
+                  and np.any((falls > rise) & (falls + PFD_EDGE_HALF_PS <= time[-1]))]
+        if not usable:
+            raise BenchError(f"{path.name}: no whole rising and falling edge of {tap}")
+        rise = usable[-1]
+        fall = falls[falls > rise][0]
+        if not PFD_EDGE_HALF_PS < fall - rise < 1000.0 - PFD_EDGE_HALF_PS:
+            raise BenchError(f"{path.name}: {tap} falls {fall - rise:.1f} ps after it rises")
+        times = np.concatenate([span, PFD_PERIOD_PS / 2 + span])
+        frames[tap] = (times, np.interp(np.concatenate([rise + span, fall + span]), time, p),
+                       np.interp(np.concatenate([rise + span, fall + span]), time, n))
+    return frames
+
+
+def pfd_sources(frames):
+    """PWL sources of the pfd deck's ref (tap0's edges) and fb (tap8's, moved by the deck's
+    late parameter), repeating every PFD_PERIOD_PS."""
+    lines = []
+    for node, tap, delay in (("ref", "tap0", f"{PFD_START_PS:g}p"),
+                             ("fb", "tap8", f"{{{PFD_START_PS:g}p+late}}")):
+        times, p, n = frames[tap]
+        start = times[0]
+        for side, values in (("p", p), ("n", n)):
+            points = [(time - start, value) for time, value in zip(times, values)]
+            points.append((PFD_PERIOD_PS, values[0]))
+            text = " ".join(f"{time:.1f}p {value:.5f}" for time, value in points)
+            lines.append(f"v{node}{side} {node}_{side} 0 pwl({text}) r=0 td={delay}")
+    return "\n".join(lines) + "\n"
+
+
+def run_pfd(header, netlists, folder, up_ratio, vddl, frames):
     folder = folder / "pfd"
-    simulate("pfd", header, netlists, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck_text("pfd")
+    if text.count(PFD_SOURCES) != 1:
+        raise BenchError("the pfd deck does not hold its two clock sources once")
+    path = folder / "pfd.sp"
+    path.write_text(text.replace(PFD_SOURCES, pfd_sources(frames)))
+    start = children_seconds()
+    try:
+        spicerun.run(path, header, netlists, folder)
+    finally:
+        log(f"pfd: {children_seconds() - start:.1f} s of CPU")
     late = pulse_figures(folder / "late.txt", 500.0)
     early = pulse_figures(folder / "early.txt", 500.0)
     offset = late[3] - early[3]
@@ -830,10 +904,11 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
 
     middle = int(np.argmin(np.abs(np.array(VGRID) - 1.3)))
     up_ratio = pump["up_ua"][middle] / icp[middle]
-    detector = run_pfd(header, netlists, folder, up_ratio, vddl)
-    log(f"pfd: reset {detector['reset_ps']:.1f} ps, pump delay {detector['pump_delay_ps']:.1f} "
-        f"ps, pump gain {detector['pump_gain']:.3f}, enable delay "
-        f"{detector['enable_delay_ps']:.0f} ps")
+
+    # The detector is measured on the line's own edges once the lock-slope run has made them, so
+    # the parameters hold no detector figures until then
+    detector = {"reset_ps": 0.0, "pump_delay_ps": 0.0, "pump_gain": 1.0, "charge_fc": 0.0,
+                "enable_delay_ps": 0.0}
 
     # vctrl carries the pump's own node, the line's control input and the route between them
     c_loop = pump["c_pump_pf"] + cin * 1e12 + 0.020
@@ -842,7 +917,7 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
     tau_ctrl = max(poles.values())
     tau_ctrl2 = min(poles.values())
     params = Params(
-        corner=corner, source=f"model bench at {corner}, schematic", vdd_v=vdd,
+        corner=corner, source=f"model bench at {corner}", vdd_v=vdd,
         vgrid_v=list(VGRID), delay_ps=delay, icp_up_ua=pump["up_ua"], icp_dn_ua=pump["dn_ua"],
         leak_na=pump["idle_na"], c_loop_pf=c_loop, reset_ps=detector["reset_ps"],
         pump_delay_ps=min(max(detector["pump_delay_ps"], 0.0), 400.0), tau_ctrl_ps=tau_ctrl,
@@ -855,7 +930,6 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
                "pole_tail_gate_ps": poles["vnt"], "pole_vpb_ps": poles["vpb"],
                "charge_per_cycle_fc": detector["charge_fc"],
                "sample_offset": "design value, not measured"})
-    params.check()
 
     # The table's delays come from runs a few nanoseconds long, so the settled delay at the
     # drift point sets how far the whole table sits from the settled line
@@ -877,6 +951,19 @@ def measure_params(corner, header, netlists, folder, vdd, vddl=1.2, bands=tuple(
                                               mode)
     log(f"lock: band {band} at {volts:.3f} V moves {params.lock_period_slope:.3f} ps per ps "
         "of period")
+
+    # The detector and pump, driven by tap0's and tap8's edges from the shorter lock-slope run,
+    # as the loop drives them from its tap followers
+    detector = run_pfd(header, netlists, folder, up_ratio, vddl,
+                       lock_edges(folder / "line_lock" / "line0.txt"))
+    log(f"pfd: reset {detector['reset_ps']:.1f} ps, pump delay {detector['pump_delay_ps']:.1f} "
+        f"ps, pump gain {detector['pump_gain']:.3f}, enable delay "
+        f"{detector['enable_delay_ps']:.0f} ps, on band {band}'s edges at {volts:.3f} V")
+    params.reset_ps = detector["reset_ps"]
+    params.pump_delay_ps = min(max(detector["pump_delay_ps"], 0.0), 400.0)
+    params.pump_gain = detector["pump_gain"]
+    params.enable_delay_ps = detector["enable_delay_ps"]
+    params.notes["charge_per_cycle_fc"] = detector["charge_fc"]
 
     # Bring every entry to a period equal to its own delay along the lock slope, because an
     # entry taken 5% off its period moves by 1.5% and the gains between two points by several

@@ -179,6 +179,12 @@ yet, the entry says so, and the matching item stands in ``signoff/pending``.
      - moderate
      - Fixed capacitor cut to 2.0 um; loop, model, line and spacing benches run the extraction.
      - Row ``loop_drawn_line``, goal ``drawn_power_mw``.
+   * - DR-20
+     - The pfd deck's 25 ps edges gave 10 to 15% more charge per ps than the taps' own, so the
+       model settled 27.7% faster than the loop at ff_cold.
+     - moderate
+     - The pfd deck takes tap0 and tap8 edges from the lock-slope run.
+     - Row ``model_agreement_held``.
    * - R2-1
      - A short excursion outside the lock window, or a frequency move during the lock count, leaves
        lock low over a good loop.

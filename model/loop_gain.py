@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -61,9 +62,13 @@ def read_run(text, label):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise GainError(f"{label}: no {', '.join(missing)} in the log")
+    drawn = re.findall(r"^drawn_line = (\S+)$", text, re.MULTILINE)
+    if len(drawn) > 1 or drawn and drawn[0] not in ("0", "1"):
+        raise GainError(f"{label}: garbled drawn_line lines {drawn}")
     return corner, {"band": band, "trim": trim, "loop_gain": round(found["loop_gain_measured"], 4),
                     "tau_transistor_ns": found["tau_transistor_ns"],
-                    "bw_transistor_mhz": found["bw_transistor_mhz"]}
+                    "bw_transistor_mhz": found["bw_transistor_mhz"],
+                    "drawn": bool(drawn) and drawn[0] == "1"}
 
 
 def by_trim(points):
@@ -131,6 +136,14 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    # The line that the runs simulated, which must be the same in every run
+    views = {run["drawn"] for corner_runs in runs.values() for run in corner_runs.values()}
+    if len(views) != 1:
+        print("error: the logs mix runs on the drawn line's extraction and on the line's "
+              "schematic", file=sys.stderr)
+        return 1
+    line = "the drawn line's extraction" if views.pop() else "the line's schematic"
+
     # write the table
     table = {}
     for name in names:
@@ -146,7 +159,7 @@ def main(argv=None):
                                                 "bw_transistor_mhz")}
     Path(args.table).write_text(json.dumps(
         {"generator": "model/loop_gain.py from the loop bench's output at each corner and trim",
-         "source": "loop bench, schematic, at the corner's band of the codes table",
+         "source": f"loop bench on {line}, at the corner's band of the codes table",
          "corners": table}, indent=1) + "\n")
     print(f"loop_gain: wrote {args.table}")
     return 0

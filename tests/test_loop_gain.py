@@ -166,6 +166,29 @@ def test_table_holds_each_trim_of_a_corner(tmp_path):
     assert gains[10:] == [0.9836] * 6
 
 
+def test_table_names_the_line_that_the_runs_simulated(tmp_path):
+    logs = []
+    for corner in CORNERS:
+        log = tmp_path / f"{corner}.log"
+        log.write_text("drawn_line = 1\n" + (CASES / f"{corner}.log").read_text())
+        logs.append(str(log))
+    table = tmp_path / "loop_gain.json"
+    assert loop_gain.main(logs + ["--table", str(table)]) == 0
+    assert "drawn line's extraction" in json.loads(table.read_text())["source"]
+    assert loop_gain.main([str(CASES / f"{corner}.log") for corner in CORNERS]
+                          + ["--table", str(table)]) == 0
+    assert "line's schematic" in json.loads(table.read_text())["source"]
+
+
+def test_logs_of_both_lines_write_nothing(tmp_path):
+    mixed = tmp_path / "tt.log"
+    mixed.write_text("drawn_line = 1\n" + (CASES / "tt.log").read_text())
+    logs = [str(CASES / f"{corner}.log") for corner in CORNERS if corner != "tt"] + [str(mixed)]
+    table = tmp_path / "loop_gain.json"
+    assert loop_gain.main(logs + ["--table", str(table)]) != 0
+    assert not table.exists()
+
+
 def test_by_trim_in_both_orders():
     assert loop_gain.by_trim({4: 1.0, 2: 0.5})[:6] == [0.5, 0.5, 0.5, 0.75, 1.0, 1.0]
     assert loop_gain.by_trim({2: 1.0, 4: 0.5})[:6] == [1.0, 1.0, 1.0, 0.75, 0.5, 0.5]

@@ -153,6 +153,67 @@ def test_pfd_record_that_ends_early_fails(tmp_path):
         bench.pulse_figures(tmp_path / "pfd.txt", 500.0)
 
 
+# The detector's edges from the lock-slope run
+
+def write_line(path, period=450.0, stop_ps=2600.0, tap8_delay=520.0, names=None):
+    """tap0 and tap8 as tanh edges of 0.2 V a side, tap8 tap8_delay ps after tap0, and the other
+    taps of the line deck's record as flat lines."""
+    time = np.arange(0.0, stop_ps, 1.0)
+    def side(delay):
+        phase = (time - 100.0 - delay) % period
+        level = np.tanh((phase - 0.0) / 30.0) - np.tanh((phase - period / 2) / 30.0) - 1.0
+        level = np.where(phase > 0.75 * period, np.tanh((phase - period) / 30.0), level)
+        return 2.4 + 0.1 * level, 2.4 - 0.1 * level
+    p0, n0 = side(0.0)
+    p8, n8 = side(tap8_delay)
+    columns = {"v(tap0_p)": p0, "v(tap0_n)": n0, "v(tap8_p)": p8, "v(tap8_n)": n8}
+    names = names or [f"v({tap}_{s})" for tap in bench.STAGE_TAPS for s in "pn"]
+    rows = [" time " + " ".join(names)]
+    rows += [f" {t * 1e-12:.6e} " + " ".join(f"{columns.get(name, np.full(time.size, 2.3))[k]:.6e}"
+                                             for name in names)
+             for k, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_lock_edges_centre_each_rise_at_zero_and_its_fall_half_a_period_on(tmp_path):
+    write_line(tmp_path / "line0.txt")
+    frames = bench.lock_edges(tmp_path / "line0.txt")
+    for tap in ("tap0", "tap8"):
+        times, p, n = frames[tap]
+        assert times[0] == pytest.approx(-bench.PFD_EDGE_HALF_PS)
+        assert times[-1] == pytest.approx(bench.PFD_PERIOD_PS / 2 + bench.PFD_EDGE_HALF_PS)
+        middle = int(np.argmin(np.abs(times)))
+        assert p[middle] == pytest.approx(n[middle], abs=2e-3)
+        assert p[0] < n[0] and p[middle + 3] > n[middle + 3]
+        half = int(np.argmin(np.abs(times - bench.PFD_PERIOD_PS / 2)))
+        assert p[half] == pytest.approx(n[half], abs=2e-3)
+
+
+def test_lock_edges_refuse_a_missing_or_short_record(tmp_path):
+    with pytest.raises(bench.BenchError, match="no line record"):
+        bench.lock_edges(tmp_path / "line0.txt")
+    write_line(tmp_path / "line0.txt", stop_ps=300.0)
+    with pytest.raises(bench.BenchError, match="no whole rising and falling edge"):
+        bench.lock_edges(tmp_path / "line0.txt")
+
+
+def test_pfd_sources_repeat_one_period_and_move_the_feedback_by_late(tmp_path):
+    write_line(tmp_path / "line0.txt")
+    text = bench.pfd_sources(bench.lock_edges(tmp_path / "line0.txt"))
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines] == ["vrefp", "vrefn", "vfbp", "vfbn"]
+    for line in lines:
+        assert line.split()[1] in ("ref_p", "ref_n", "fb_p", "fb_n")
+        assert " r=0 td=" in line
+        assert f"pwl(0.0p " in line and f" {bench.PFD_PERIOD_PS:.1f}p " in line
+    assert lines[0].endswith(f"td={bench.PFD_START_PS:g}p")
+    assert lines[2].endswith(f"td={{{bench.PFD_START_PS:g}p+late}}")
+
+
+def test_the_pfd_deck_holds_the_sources_that_run_pfd_replaces():
+    assert bench.deck_text("pfd").count(bench.PFD_SOURCES) == 1
+
+
 # Short runs
 
 def geometric_edges(settled, first_change, ratio, count):

@@ -34,7 +34,10 @@ rn sn in_n 50
 xd in_p in_n out_p out_n vddclk vss drive
 .ends
 
-* reference and feedback, detector enabled after 1 ns through the macro's level shifter
+* Reference and feedback, detector enabled after 1 ns through the macro's level shifter. The model
+* bench puts PWL copies of tap0's and tap8's edges from the line deck's lock-slope run in place of
+* these two clocks (run_pfd in benches/model.py), as the loop drives the detector from its taps;
+* the follower clocks serve the node set writer alone.
 xref ref_p ref_n vddclk 0 source delay=0
 xfb fb_p fb_n vddclk 0 source delay={late}
 ven en_l 0 pwl(0 0 1n 0 1.05n {vddl})

@@ -56,15 +56,15 @@ held by the row `loop_drawn_line`). The table gives what the loop bench printed
 | phase_swing_short (outputs) | 0 | 8 | 8 | 0 | 0 (phase_swing) |
 | dj_pp_ps (worst of 16 outputs) | 0.000 | not given | not given | 0.001 | 2 |
 | power_mw (both rails) | 73.12 | 64.74 | 58.70 | 87.32 | 75 at tt |
-| bw_transistor_mhz | 57.46 | 35.92 | 44.50 | 57.42 | 30 to 70 (loop_bandwidth) |
-| loop_gain_measured | 0.8549 | 0.6711 | 0.8742 | 0.7994 | the loop gain table's |
-| loop_gain_change_pct | 1.3 | 0.2 | 5.9 | 6.7 | 10 (loop_gain_table) |
-| settle_error_pct (model against transistors) | 21.6 | 53.3 | 15.2 | 27.6 | 20 |
-| settle_count_pct | 10.8 | 35.3 | 11.3 | 7.5 | |
-| settle_tau_pct | 21.6 | 53.3 | 15.2 | 27.6 | |
-| settle_sequence_pct | 9.2 | 19.5 | 10.5 | 11.7 | |
+| bw_transistor_mhz | 57.48 | 35.93 | 44.51 | 57.43 | 30 to 70 (loop_bandwidth) |
+| loop_gain_measured | 0.9589 | 0.7676 | 0.9631 | 0.8989 | the loop gain table's |
+| loop_gain_change_pct | 0.0 | 0.0 | 0.0 | 0.0 | 10 (loop_gain_table) |
+| settle_error_pct (model against transistors) | 7.3 | 38.6 | 8.7 | 12.5 | 20 (tt, ss_cold, ff_cold: model_agreement_held) |
+| settle_count_pct | 1.7 | 26.2 | 1.5 | 6.6 | |
+| settle_tau_pct | 3.9 | 38.6 | 3.0 | 12.5 | |
+| settle_sequence_pct | 7.3 | 11.5 | 8.7 | 10.2 | |
 | tau_transistor_ns | 2.53 | 3.98 | 3.50 | 2.67 | |
-| tau_model_ns | 1.98 | 1.86 | 2.97 | 1.94 | |
+| tau_model_ns | 2.43 | 2.44 | 3.39 | 2.34 | |
 | vctrl at the end (V) | 1.1684 | 1.3468 | 1.2989 | 1.0847 | acquisition window |
 | acquisition window, from vc1 and vc2 (V) | 1.051 to 1.552 | 1.052 to 1.553 | 1.051 to 1.552 | 1.048 to 1.547 | |
 | error at release (ps) | -36.80 | -31.17 | -36.39 | -38.46 | |
@@ -75,8 +75,12 @@ holds to 75 mW. The loop bench on the line's schematic gave 72.64 mW at tt at 1.
 settle_error_pct of 19.6, 58.3, 10.8 and 27.7% (cells of commit 38c88f5). With the first drawn
 line, whose stage kept the schematic's 3.4 um fixed capacitor, tt locked at 1.2723 V and drew
 74.65 mW, 75.98 mW with the logic (see the note on the drawn line's power under `doc/failures/`).
-On the extraction the model's agreement is missed at tt as well; the parameter decks measure the
-line on the same extraction.
+The rows from bw_transistor_mhz to tau_model_ns come from the loop bench at the codes in the sweep
+that wrote the loop gain table again (below), where the pfd deck takes the line's own tap edges;
+its transistor records are those of the run above, and loop_gain_change_pct is 0.0 because the
+table is read off those runs. With the pfd deck's former 25 ps edges the same records gave
+settle_error_pct of 21.6, 53.3, 15.2 and 27.6%, and loop_gain_measured 0.8549, 0.6711, 0.8742 and
+0.7994 (see the note on model agreement).
 
 `spe_ps` is read at the detector's inputs, tap8 against tap0, after the tap followers, and
 `spe_line_ps` on the line's own phases, ph8 against ph0, over the same ten cycles. The second is the
@@ -264,8 +268,12 @@ limits, and where none does, the trim that keeps the largest ratio to them.
 
 The figures are what `signoff sim signoff/murline.toml model --corner C` printed in the run named
 above, on the parameters that it measured there with the drawn line's extraction and every
-other block's schematic, with the committed trim and loop gain tables. The codes equal the codes
-table at every corner. On the line's schematic (cells of commit 38c88f5) the same bench gave
+other block's schematic, with the committed trim table and the loop gain table of that time.
+The codes equal the codes table at every corner. The pfd deck then ran its 25 ps edges; with the
+line's own tap edges it gives 0.87 to 0.91 of that charge per ps, and the loop gain table, written
+again from the same loop records, rose by the inverse, so the bandwidth, which takes the product
+of the two, should stay where the table shows. The model bench was not run again with both before
+this commit. On the line's schematic (cells of commit 38c88f5) the same bench gave
 39.47, 28.96, 38.88 and 49.01 MHz for bw_min_mhz and 71.36, 46.95, 60.90 and 82.16 MHz for
 bw_max_mhz. On the extraction the highest figures sit at 2.2 GHz, in band 1 at tt and in band 3
 at ff_cold; on the schematic of commit 3774393 tt's sat in band 1 at 2.18 GHz (model bench at tt). `python3 benches/model.py --corner C --params model/params/C.json`, on the
@@ -274,10 +282,9 @@ for bw_min_mhz and 72.17, 48.65, 60.37 and 81.38 MHz for bw_max_mhz. The trim ta
 written again from the new parameters, and the bandwidth rows stand after three attempts.
 
 The bandwidth rows are missed at three corners. The loop at the codes meets 30 to 70 MHz at every
-corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers about two
-thirds of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver
-0.86 to 1.03 of it in the loop gain table (0.80 at ff_cold's codes on the extracted line,
-6.7% under the table, which the row `loop_gain_table` allows). Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
+corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers 0.71 to 0.77
+of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver 0.90 to
+1.08 of it in the loop gain table, written again with the detector on the line's own edges. Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
 inside 30 to 70 MHz at both: the lowest bandwidth is 28.30 MHz at ss_hot and the highest
 75.11 MHz at tt and 87.73 MHz at ff_cold (the table above). The figures
 of bands other than the corner's codes band carry the codes band's loop gain, so they are

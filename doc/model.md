@@ -44,7 +44,7 @@ time of each deck as it goes, and `cpu_s` at the end.
 | `icp_up_ua`, `icp_dn_ua`, `leak_na` | line, pump | dl_vi's pump reference at the end of the first line run at each vctrl, then the pump at trim 7 with that reference, static UP, DN and idle |
 | `c_loop_pf` | pump, control | vctrl's capacitance at 200 MHz with the pump idle, plus the line's control input and 20 fF of route |
 | `tau_ctrl_ps`, `tau_ctrl2_ps` | control | the -3 dB points from vctrl to vpb and to the tail gate (.ac), the slower one first |
-| `reset_ps`, `pump_delay_ps`, `pump_gain` | pfd | detector and pump at 2 GHz with the feedback 50 ps early and 50 ps late, over the two cycles from 3.2 ns: the UP and DN overlap, the lag of the pump current's centroid, and the charge per picosecond of error against the static current |
+| `reset_ps`, `pump_delay_ps`, `pump_gain` | pfd, line | detector and pump at 2 GHz, driven by PWL copies of tap0's and tap8's edges from the lock-slope run's shorter period (the rising and falling edge of each, 120 ps either side of its crossing, set into a 500 ps period), with the feedback 50 ps early and 50 ps late, over the two cycles from 3.2 ns: the UP and DN overlap, the lag of the pump current's centroid, and the charge per picosecond of error against the static current |
 | `thresholds_v`, `hysteresis_mv` | bias, pump | the bias block's references, then a dc sweep of vctrl up and down through cp_window |
 | `vpre_v`, `preset_tau_ps` | bias, pump | vpre from the bias block, and the preset switch's resistance 100 mV below it times the loop capacitance |
 
@@ -120,21 +120,23 @@ side, then writes the table. The model multiplies its pump current by the loop g
 use, linear between the trims that were run and at the nearest one outside them, so the gain of a
 band other than the corner's codes band is an estimate. The settling comparison with the
 transistor loop runs the block decks' model alone, because the loop gain is read off the same
-record. The committed table was written by `model/loop_gain.py` from the output of `signoff sim
-signoff/murline.toml loop --corner C` runs, each with the codes table set to the trim, on the
-schematic and the cells of commit 7442f5b. The sweep of `make loop_gain` has been run at tt, trim
-7 alone, where it printed the same figures. The table holds these loop gains:
+record. The committed table was written by `model/loop_gain.py` from the output of the loop bench
+at the trims that the table held before (run by `benches/loop_gain_sweep.py`'s `run_loop`, with
+each corner's header and cells from the loop bench runs of the commit that put the drawn line's
+extraction into the loop), on that extraction, with the pfd deck on the line's own tap edges. The
+table holds these loop gains:
 
 | Corner, band | Trim: loop gain |
 |---|---|
-| tt, band 2 | 7: 0.866, 8: 0.916, 10: 0.992 |
-| ss_hot, band 1 | 6: 0.633, 7: 0.670, 8: 0.673, 9: 0.669, 10: 0.650, 11: 0.634 |
-| ss_cold, band 1 | 7: 0.898, 8: 0.929, 9: 0.929 |
-| ff_cold, band 4 | 6: 0.857, 7: 0.962, 8: 1.032 |
+| tt, band 2 | 7: 0.959, 8: 1.004, 10: 1.060 |
+| ss_hot, band 1 | 6: 0.742, 7: 0.757, 8: 0.768, 9: 0.756, 10: 0.738, 11: 0.709 |
+| ss_cold, band 1 | 7: 0.926, 8: 0.963, 9: 0.963 |
+| ff_cold, band 4 | 6: 0.899, 7: 1.010, 8: 1.084 |
 
-At ss_hot the detector and pump deliver about two thirds of the charge per picosecond of error that
-the pfd deck gives. Driven by the tap waveforms recorded in the loop (2.4 mV/ps at the crossing,
-where the deck's sources give 12 mV/ps), the same deck gives the loop's figure there. UP and DN
+The pfd deck takes tap0's and tap8's own edges from the line deck's lock-slope run, which give
+0.87 to 0.91 of the charge per picosecond of error that its former 25 ps edges gave (the note on
+model agreement). At ss_hot the transistor loop still delivers about three quarters of the block
+decks' gain per cycle. UP and DN
 reach only about half their swing before the reset clears them, so the charge per picosecond of
 error grows with the pulses' height, which the input edges and the corner set (see the note on the
 loop bandwidth on transistors).
@@ -214,5 +216,7 @@ python3 model/compare.py build/signoff/murline/spec/loop/tt
 ```
 
 The pfd deck's operating point starts from `benches/params/pfd_nodeset.spice`, which
-`python3 benches/model.py --write-nodeset --corner tt` writes from the typical corner, because
-from the default guess the driver npn's self-heating node turns NaN at ss_hot.
+`python3 benches/model.py --write-nodeset --corner tt` writes from the typical corner with the
+deck's own follower clocks, because from the default guess the driver npn's self-heating node
+turns NaN at ss_hot. The bench runs the deck with the tap edges in place of those clocks, so the
+clocks' nodes in the file are ignored there.

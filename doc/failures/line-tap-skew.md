@@ -75,6 +75,8 @@ less charge per ps at ss_hot, so the transistor loop there is 7.5% slower. At ff
 transistor loop kept its gain, but band 4's delay in the model bench's line deck rose 2.42 ps at
 1.05 V and only 0.33 ps at 1.2 V, so the line gain near the lock voltage and the block decks'
 gain per cycle rose (0.1590 to 0.1694), and the model now settles 27.7% faster than the
-transistors, past the 20% of `model_agreement`. That row stands after three attempts, and its repair, a pfd deck driven by
-line-shaped edges, waits with it. The model bench's bw_max_mhz at ff_cold rose from 81.38 to
-82.16 MHz on the same account.
+transistors, past the 20% of `model_agreement`. The model bench's bw_max_mhz at ff_cold rose from 81.38 to
+82.16 MHz on the same account. The pfd deck now takes tap0's and tap8's own edges from the line
+deck's lock-slope run, which give 0.87 to 0.91 of the charge per ps of its former 25 ps edges, and
+on the drawn line's extraction the row reads 7.3% at tt, 38.6% at ss_hot, 8.7% at ss_cold and
+12.5% at ff_cold (see the note on model agreement).

@@ -280,38 +280,65 @@ the pump and detector decks at the corner, so the shortfall lies between the tap
 the macro, which no deck places together. This was not an attempt of its own, and the row stays
 listed after three.
 
-## On the drawn line, and the detector's edges (study, not yet in the model)
+## Attempt on the drawn line: the detector on the line's own edges
 
-With the drawn line's extraction in the loop and in the parameter decks (the README's loop table)
-the row reads 21.6% at tt, 53.3% at ss_hot, 15.2% at ss_cold and 27.6% at ff_cold. At every corner
-the model settles faster than the transistor loop (tau_model_ns 1.98, 1.86, 2.97 and 1.94 against
-2.53, 3.98, 3.50 and 2.67).
+### Seen
 
-The pfd deck drives the detector with 25 ps edges through follower copies, where the loop drives it
+With the drawn line's extraction in the loop and in the parameter decks, the row read 21.6% at tt,
+53.3% at ss_hot, 15.2% at ss_cold and 27.6% at ff_cold (loop bench at the codes, the run that put
+the extraction into the loop). At every corner the model settled faster than the transistor loop
+(tau_model_ns 1.98, 1.86, 2.97 and 1.94 against 2.53, 3.98, 3.50 and 2.67). The tap mend had
+left ff_cold, which met the row before it (19.2%), at 27.7% on the schematic.
+
+### Cause
+
+The pfd deck drove the detector with 25 ps edges through follower copies, where the loop drives it
 from the tap followers on the line's own edges. Two decks outside the repository ran the pfd deck's
 detector and pump with PWL sources in place of its clock drivers, on the same corner headers and
-cells as those loop runs, with the feedback 50 ps late and early as the deck does:
+cells as those loop runs, with the feedback 50 ps late and early as the deck does: one copied the
+loop bench's own record of tap0, and one set the rising and falling edges of tap0 and tap8 from
+the model bench's lock-slope deck at the corner, 120 ps either side of each crossing, into a
+500 ps period. Charge per ps of error (fC/ps):
 
-- sources copied from the loop bench's own record of tap0 (one period, both sides), and
-- sources built from the model bench's `line_lock` deck at the corner: the rising and falling
-  edges of tap0 and of tap8, 120 ps either side of each crossing, set into a 500 ps period.
-
-Charge per ps of error (fC/ps), and the ratio to the 25 ps deck:
-
-| Corner | 25 ps deck | loop's tap0 record | line_lock edges | ratio, line_lock edges |
+| Corner | 25 ps deck | loop's tap0 record | lock-slope edges | ratio, lock-slope edges |
 |---|---|---|---|---|
 | tt | 0.4645 | 0.4101 | 0.4146 | 0.893 |
 | ss_hot | 0.4469 | 0.3816 | 0.3890 | 0.870 |
 | ss_cold | 0.4699 | 0.4235 | 0.4271 | 0.909 |
 | ff_cold | 0.4431 | 0.3889 | 0.3953 | 0.892 |
 
-The line_lock edges, which a block deck at the corner can make, come within 2% of the loop's own
-record. With the pump gain of each loop run's parameters scaled by that ratio,
-`model/compare.py`'s `kept_run` on the same records gives 7.2% at tt, 37.6% at ss_hot, 8.6% at
-ss_cold and 13.0% at ff_cold (the 25 ps deck's ratio of 1 gives the table's 21.6, 53.3, 15.2 and
-27.6%). The pfd deck is therefore to take its sources from the line_lock run; `measure_params`
-runs that after the pfd deck today, so the two are to be reordered. The loop gain table is the
-transistor loop's gain over the block decks', so it must then be written again from a
-`make loop_gain` sweep (its ratios rise by 1/0.87 to 1/0.91), or `loop_gain_table` fails. The
-bandwidth rows take the product of the two, so they should not move, which was not run. None of
-this is in the model yet.
+The lock-slope edges, which a block deck at the corner makes, come within 2% of the loop's own
+record, and the 25 ps deck gives 10 to 15% more charge per ps than either.
+
+### Fix
+
+`measure_params` runs the pfd deck after the lock-slope run, and the deck takes PWL copies of tap0's
+and tap8's edges from that run's shorter period in place of its follower clocks (`lock_edges` and
+`pfd_sources` in `benches/model.py`; `PFD_EDGE_STEP_PS` of 10 ps, which gives the same pump gain
+as 2 ps within 0.1%). The loop gain table is the transistor loop's gain over the block decks', so
+it was written again by `model/loop_gain.py` from the loop bench at the trims that it held before
+(tt 7, 8, 10; ss_hot 6 to 11; ss_cold 7 to 9; ff_cold 6 to 8), run by `benches/loop_gain_sweep.py`'s
+`run_loop` with each corner's header and cells from the loop bench runs of the commit before, on
+the drawn line's extraction. The project's row `model_agreement_held` holds the figure to 20% at
+tt, ss_cold and ff_cold, the corners that met it before the tap mend.
+
+### Result
+
+The loop bench at the codes on the drawn line's extraction, run by the sweep above, with the
+parameters measured on the detector's new edges (the transistor loop is the same run as before,
+so its records and tau_transistor_ns are unchanged):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| settle_error_pct, 25 ps deck | 21.6 | 53.3 | 15.2 | 27.6 |
+| settle_error_pct, line's edges | 7.3 | 38.6 | 8.7 | 12.5 |
+| tau_model_ns, line's edges (tau_transistor_ns) | 2.43 (2.53) | 2.44 (3.98) | 3.39 (3.50) | 2.34 (2.67) |
+| pump_gain, 25 ps deck and line's edges | 1.548, 1.382 | 1.488, 1.303 | 1.568, 1.425 | 1.476, 1.315 |
+| loop_gain_measured at the codes | 0.9589 | 0.7676 | 0.9631 | 0.8989 |
+
+The row now holds at tt, ss_cold and ff_cold, and ss_hot is 14.7 points nearer than on the 25 ps
+deck and under the 52.0% of the cells before the tap mend. ss_hot stays listed: there the
+transistor loop still delivers about three quarters of the block decks' gain per cycle, where the
+other corners deliver 0.90 to 1.08 of it (`detector_gain_ss_hot`). The loop gain table rose by
+1/0.87 to 1/0.91 with the detector's new figure, and the trims, taken from the product of the two,
+were not written again.
