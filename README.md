@@ -35,7 +35,9 @@ Each table names the run it comes from. The loop, model and line tables come fro
 `signoff sim signoff/murline.toml BENCH --corner C` on the cells and layout scripts of the commit
 that put the extraction into the loop (the stage's fixed capacitor at 2.0 um square), which
 composes its decks exactly as `signoff run` does, each corner in a clone of its own beside up to
-eleven other simulations on eight cores.
+eleven other simulations on eight cores; `.ci/run` on a clean clone of that commit (cb36cb5)
+printed the same figures. The model table and the loop table's model rows come from the later
+runs that they name, with the pfd deck on the line's own tap edges.
 
 ### Loop on transistors
 
@@ -259,22 +261,23 @@ limits, and where none does, the trim that keeps the largest ratio to them.
 
 | Figure (model on the extracted line's parameters and the loop gain table) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bw_min_mhz | 40.80 | 28.30 | 40.69 | 47.34 | at least 30 |
-| bw_max_mhz | 75.11 | 49.38 | 62.91 | 87.73 | at most 70 |
+| bw_min_mhz | 40.02 | 27.85 | 37.41 | 43.32 | at least 30 |
+| bw_max_mhz | 72.41 | 48.88 | 57.87 | 79.01 | at most 70 |
 | pairing_margin_pct | 28.32 | 27.73 | 28.83 | 12.84 | at least 5 |
 | lock_us (RTL under cocotb) | 0.592 | 0.800 | 0.740 | 0.920 | at most 2 |
 | search_band, search_trim at 2 GHz (RTL under cocotb) | 2, 7 | 1, 8 | 1, 8 | 4, 6 | the codes table (loop_codes) |
-| CPU of the bench (s) | 432 | 1913 | 504 | 496 | 150 allotted |
+| CPU of the bench (s) | 614 | 3177 | 690 | 655 | 150 allotted |
 
-The figures are what `signoff sim signoff/murline.toml model --corner C` printed in the run named
-above, on the parameters that it measured there with the drawn line's extraction and every
-other block's schematic, with the committed trim table and the loop gain table of that time.
-The codes equal the codes table at every corner. The pfd deck then ran its 25 ps edges; with the
-line's own tap edges it gives 0.87 to 0.91 of that charge per ps, and the loop gain table, written
-again from the same loop records, rose by the inverse, so the bandwidth, which takes the product
-of the two, should stay where the table shows. The model bench was not run again with both before
-this commit. On the line's schematic (cells of commit 38c88f5) the same bench gave
-39.47, 28.96, 38.88 and 49.01 MHz for bw_min_mhz and 71.36, 46.95, 60.90 and 82.16 MHz for
+The figures are what the model bench printed in `.ci/run` on a clean clone of commit b0f2012, on
+the parameters that it measured there with the drawn line's extraction, every other block's
+schematic and the pfd deck on the line's own tap edges, with the committed trim table and the loop
+gain table written again from those edges. The codes equal the codes table at every corner. With
+the pfd deck's former 25 ps edges and the former loop gain table the same bench gave 40.80, 28.30,
+40.69 and 47.34 MHz for bw_min_mhz and 75.11, 49.38, 62.91 and 87.73 MHz for bw_max_mhz (the run
+that put the extraction into the loop); the new table is read off the extraction and the old one
+off the schematic of commit 7442f5b. On the line's schematic (cells of
+commit 38c88f5) the bench gave 39.47, 28.96, 38.88 and 49.01 MHz for bw_min_mhz and 71.36, 46.95,
+60.90 and 82.16 MHz for
 bw_max_mhz. On the extraction the highest figures sit at 2.2 GHz, in band 1 at tt and in band 3
 at ff_cold; on the schematic of commit 3774393 tt's sat in band 1 at 2.18 GHz (model bench at tt). `python3 benches/model.py --corner C --params model/params/C.json`, on the
 committed parameters from the cells before the tap mend, gives 40.21, 28.54, 39.94 and 48.17 MHz
@@ -285,8 +288,8 @@ The bandwidth rows are missed at three corners. The loop at the codes meets 30 t
 corner (row `loop_bandwidth`, table above), but at ss_hot the transistor loop delivers 0.71 to 0.77
 of the block decks' gain per cycle at every trim, where tt, ss_cold and ff_cold deliver 0.90 to
 1.08 of it in the loop gain table, written again with the detector on the line's own edges. Bands 1 to 3 serve both tt and ss_hot, and one trim a band cannot hold them
-inside 30 to 70 MHz at both: the lowest bandwidth is 28.30 MHz at ss_hot and the highest
-75.11 MHz at tt and 87.73 MHz at ff_cold (the table above). The figures
+inside 30 to 70 MHz at both: the lowest bandwidth is 27.85 MHz at ss_hot and the highest
+72.41 MHz at tt and 79.01 MHz at ff_cold (the table above). The figures
 of bands other than the corner's codes band carry the codes band's loop gain, so they are
 estimates. The detector's UP and DN pulses are runts that reach about half their swing before the
 reset, so the charge per picosecond of error depends on the taps' edges and the corner. A longer
@@ -470,7 +473,7 @@ the line bench 760 / 473 / 464 / 590 s, the spacing bench 521 s at tt and 1110 s
 its 10 samples and the range bench 86 / 343 / 169 / 97 s. Against the `.ci/run` of commit 9740b13
 on the line's schematic (below) the loop bench took 23 to 70% more CPU and the model bench about
 twice as much, part of it the load of the other simulations, so the loop's time-out is 90 minutes
-and the model's 100, at least three times these.
+and the model's 160, at least three times the 3177 s that the model bench took at ss_hot in `.ci/run` of commit b0f2012.
 
 In `.ci/run` on a clean clone of commit 9740b13 (53 minutes on 8 cores, 647 tests), `signoff run
 signoff/vcdl.toml` ended SIGNOFF PASS and `signoff run signoff/murline.toml` SIGNOFF OPEN with the
