@@ -70,15 +70,8 @@ TRIM_GATE = "x1.xcp.xcore.pg{bit}"
 TRIM_BITS = 4
 
 
-def logical_lines(text):
-    """Lines of a netlist with its continuation lines joined."""
-    logical = []
-    for line in text.splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:].strip()
-        else:
-            logical.append(line)
-    return logical
+# Lines of a netlist with its continuation lines joined
+logical_lines = spicerun.logical_lines
 
 
 def top_level(standins, folder):
